@@ -1,0 +1,215 @@
+# ------------------------------------------------------------------------------------------------
+# todlc_sim.py   Corner set-up, ngspice runs and waveform measurement
+# ------------------------------------------------------------------------------------------------
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A")
+COMBINED = KIT / "libs.tech" / "combined"
+
+# ------------------------------------------------------------------------------------------------
+# Corners
+# ------------------------------------------------------------------------------------------------
+# The first three match the locked limits file. The rest are the crossings that the ranges allow.
+CORNERS = {
+    "tt":     dict(process="tt", vdd=1.80, temp=27,  res="typical", cap="typical"),
+    "ss":     dict(process="ss", vdd=1.71, temp=125, res="high",    cap="high"),
+    "ff":     dict(process="ff", vdd=1.89, temp=-40, res="low",     cap="low"),
+    "sscold": dict(process="ss", vdd=1.71, temp=-40, res="high",    cap="high"),
+    "ffhot":  dict(process="ff", vdd=1.71, temp=125, res="low",     cap="low"),
+    "ssrlow": dict(process="ss", vdd=1.71, temp=125, res="low",     cap="low"),
+    "ffrhigh": dict(process="ff", vdd=1.89, temp=-40, res="high",   cap="high"),
+}
+CROSSINGS = ["sscold", "ffhot", "ssrlow", "ffrhigh"]
+
+
+class BenchError(RuntimeError):
+    """A simulation or measurement that could not give its figure."""
+
+
+def corner():
+    """The corner of this run: signoff's environment, else TODLC_CORNER, else tt."""
+    name = os.environ.get("SIGNOFF_CORNER") or os.environ.get("TODLC_CORNER", "tt")
+    if os.environ.get("SIGNOFF_HEADER"):
+        return dict(name=name, process=os.environ["SIGNOFF_PROCESS"],
+                    vdd=float(os.environ["SIGNOFF_VDD"]), temp=float(os.environ["SIGNOFF_TEMP"]),
+                    res=os.environ.get("SIGNOFF_RES", "typical"),
+                    cap=os.environ.get("SIGNOFF_CAP", "typical"))
+    if name not in CORNERS:
+        raise BenchError(f"unknown corner {name}")
+    return dict(name=name, **CORNERS[name])
+
+
+def header_text(c):
+    """Model includes for a corner, as signoff lays them out for kind models."""
+    if os.environ.get("SIGNOFF_HEADER"):
+        return f".include {os.environ['SIGNOFF_HEADER']}\n"
+    res = {"typical": "nom"}.get(c["res"], c["res"])
+    cap = {"typical": "nom"}.get(c["cap"], c["cap"])
+    p = c["process"]
+    lines = [".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
+             ".param process_mc_factor=1", ".param mismatch_factor=1"]
+    cont = COMBINED / "continuous"
+    for f in [f"parameters_fet_{p}", f"parameters_res_{res}", f"parameters_cap_{cap}",
+              "models_global", "models_fet", "models_bjt", "models_diodes", "models_resistors",
+              "models_capacitors"]:
+        lines.append(f".include {cont / (f + '.spice')}")
+    lines.append(f".include {COMBINED / 'corners' / (p + '.spice')}")
+    lines.append(f".include {COMBINED / 'corners' / p / 'specialized_cells.spice'}")
+    rc = f"res_{c['res']}__cap_{c['cap']}"
+    lines.append(f".include {COMBINED / 'rescap' / (rc + '.spice')}")
+    lines.append(f".include {COMBINED / 'rescap' / (rc + '__lin.spice')}")
+    lines.append(f".temp {c['temp']}")
+    return "\n".join(lines) + "\n"
+
+
+def cells_path(workdir):
+    """The block netlists: signoff's copy under sign-off, else every spice/todlc_*.spice."""
+    if os.environ.get("SIGNOFF_NETLIST"):
+        return Path(os.environ["SIGNOFF_NETLIST"])
+    out = Path(workdir) / "cells.spice"
+    parts = [p.read_text() for p in sorted((ROOT / "spice").glob("todlc_*.spice"))]
+    out.write_text("* block netlists\n" + "\n".join(parts))
+    return out
+
+
+def workdir(bench):
+    """One folder a run: signoff's, else build/bench/BENCH/CORNER."""
+    if os.environ.get("SIGNOFF_DIR"):
+        d = Path(os.environ["SIGNOFF_DIR"])
+    else:
+        d = ROOT / "build" / "bench" / bench / corner()["name"]
+    d.mkdir(parents=True, exist_ok=True)
+    return d
+
+
+# ------------------------------------------------------------------------------------------------
+# ngspice
+# ------------------------------------------------------------------------------------------------
+ERROR_PATTERNS = [r"^Error", r"\berror:", r"could not find a valid modelname", r"Timestep too small",
+                  r"singular matrix", r"simulation\(s\) aborted", r"no such vector", r"unknown subckt",
+                  r"doAnalyses: TRAN:", r"measure .* failed"]
+
+
+def run_deck(name, body, wd, timeout_s=3600):
+    """Run one deck in folder wd with the corner's models and the block netlists.
+
+    body is a deck without models or blocks; its first line is the title. Returns the log text.
+    Raises BenchError on any ngspice error, a non-zero exit or a time-out.
+    """
+    wd = Path(wd)
+    c = corner()
+    title, _, rest = body.partition("\n")
+    deck = wd / f"{name}.sp"
+    deck.write_text(f"{title}\n{header_text(c)}.param vdd={c['vdd']}\n"
+                    f".include {cells_path(wd)}\n{rest}")
+    (wd / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
+                                   f"setcs sourcepath = ( $sourcepath {ROOT} )\n")
+    log = wd / f"{name}.log"
+    try:
+        proc = subprocess.run(["ngspice", "-b", deck.name], cwd=wd, capture_output=True, text=True,
+                              timeout=timeout_s)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{name}: ngspice timed out after {timeout_s} s")
+    text = proc.stdout + proc.stderr
+    log.write_text(text)
+    if proc.returncode != 0:
+        raise BenchError(f"{name}: ngspice exited {proc.returncode}, see {log}")
+    for pat in ERROR_PATTERNS:
+        m = re.search(pat, text, re.MULTILINE | re.IGNORECASE)
+        if m:
+            line = text[max(0, m.start() - 80):m.end() + 80].replace("\n", " | ")
+            raise BenchError(f"{name}: ngspice reported '{line}', see {log}")
+    return text
+
+
+def read_table(path, names):
+    """Read an ngspice wrdata file (time and value pairs per vector) into a dict of arrays."""
+    path = Path(path)
+    if not path.exists():
+        raise BenchError(f"missing waveform file {path}")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as exc:
+        raise BenchError(f"garbled waveform file {path}: {exc}")
+    if data.shape[1] != 2 * len(names) or data.shape[0] < 2:
+        raise BenchError(f"{path}: expected {2 * len(names)} columns, found {data.shape[1]}")
+    out = {"time": data[:, 0]}
+    for i, n in enumerate(names):
+        out[n] = data[:, 2 * i + 1]
+    return out
+
+
+def log_value(text, name):
+    """A value that the deck printed as 'name = number'."""
+    m = re.search(rf"^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)", text, re.MULTILINE)
+    if not m:
+        raise BenchError(f"the log has no value for {name}")
+    return float(m.group(1))
+
+
+# ------------------------------------------------------------------------------------------------
+# Waveform measurement
+# ------------------------------------------------------------------------------------------------
+def crossings(t, v, level, edge="rise"):
+    """Times at which v crosses level, linearly interpolated; edge is rise, fall or both."""
+    t = np.asarray(t, float)
+    v = np.asarray(v, float) - level
+    if t.size != v.size or t.size < 2:
+        raise BenchError("crossings: time and value differ in length or are too short")
+    a, b = v[:-1], v[1:]
+    if edge == "rise":
+        idx = np.nonzero((a < 0) & (b >= 0))[0]
+    elif edge == "fall":
+        idx = np.nonzero((a > 0) & (b <= 0))[0]
+    elif edge == "both":
+        idx = np.nonzero(((a < 0) & (b >= 0)) | ((a > 0) & (b <= 0)))[0]
+    else:
+        raise BenchError(f"crossings: unknown edge {edge}")
+    frac = a[idx] / (a[idx] - b[idx])
+    return t[idx] + frac * (t[idx + 1] - t[idx])
+
+
+def frequency(t, v, level, skip=0):
+    """Mean frequency from the rising crossings, leaving out the first skip edges."""
+    r = crossings(t, v, level, "rise")[skip:]
+    if r.size < 3:
+        raise BenchError("frequency: fewer than three rising edges")
+    return (r.size - 1) / (r[-1] - r[0])
+
+
+def duty_cycle(t, v, level, skip=0):
+    """Mean high time over period, from whole periods after skip rising edges."""
+    r = crossings(t, v, level, "rise")[skip:]
+    f = crossings(t, v, level, "fall")
+    if r.size < 2:
+        raise BenchError("duty_cycle: fewer than two rising edges")
+    highs = []
+    for t0, t1 in zip(r[:-1], r[1:]):
+        fall = f[(f > t0) & (f < t1)]
+        if fall.size != 1:
+            raise BenchError("duty_cycle: a period without exactly one falling edge")
+        highs.append((fall[0] - t0) / (t1 - t0))
+    return float(np.mean(highs))
+
+
+def figure(name, value, digits=6):
+    """Print a figure as signoff reads it."""
+    if value is None or not np.isfinite(value):
+        raise BenchError(f"figure {name} has no finite value")
+    print(f"{name} = {value:.{digits}g}", flush=True)
+
+
+def main(run):
+    """Call run() and turn a BenchError into a message and a non-zero exit."""
+    try:
+        run()
+    except BenchError as exc:
+        print(f"bench failed: {exc}", file=sys.stderr, flush=True)
+        sys.exit(1)
