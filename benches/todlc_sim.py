@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------------------------
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -10,8 +11,7 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A")
-COMBINED = KIT / "libs.tech" / "combined"
+COMBINED = Path(os.environ.get("PDK_ROOT", "")) / "sky130A" / "libs.tech" / "combined"
 
 # ------------------------------------------------------------------------------------------------
 # Corners
@@ -50,6 +50,8 @@ def header_text(c):
     """Model includes for a corner, as signoff lays them out for kind models."""
     if os.environ.get("SIGNOFF_HEADER"):
         return f".include {os.environ['SIGNOFF_HEADER']}\n"
+    if not os.environ.get("PDK_ROOT") or not COMBINED.is_dir():
+        raise BenchError("PDK_ROOT does not hold the SKY130 PDK")
     res = {"typical": "nom"}.get(c["res"], c["res"])
     cap = {"typical": "nom"}.get(c["cap"], c["cap"])
     p = c["process"]
@@ -69,13 +71,26 @@ def header_text(c):
     return "\n".join(lines) + "\n"
 
 
+def subcircuits(text):
+    """Names of the subcircuits that a netlist defines, in lower case."""
+    return set(m.lower() for m in re.findall(r"^\s*\.subckt\s+(\S+)", text, re.MULTILINE | re.IGNORECASE))
+
+
 def cells_path(workdir):
-    """The block netlists: signoff's copy under sign-off, else every spice/todlc_*.spice."""
-    if os.environ.get("SIGNOFF_NETLIST"):
-        return Path(os.environ["SIGNOFF_NETLIST"])
+    """The netlists: signoff's copy of the blocks under sign-off, else every spice/todlc_*.spice.
+
+    Under sign-off the files that define no listed block (the coil model, the loop top) are
+    added from spice/, so that a deck sees the same set of subcircuits either way.
+    """
     out = Path(workdir) / "cells.spice"
-    parts = [p.read_text() for p in sorted((ROOT / "spice").glob("todlc_*.spice"))]
-    out.write_text("* block netlists\n" + "\n".join(parts))
+    files = sorted((ROOT / "spice").glob("todlc_*.spice"))
+    if os.environ.get("SIGNOFF_NETLIST"):
+        given = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+        known = subcircuits(given)
+        extra = [f for f in files if not (subcircuits(f.read_text()) & known)]
+        out.write_text(given + "\n" + "\n".join(f".include {f}" for f in extra) + "\n")
+    else:
+        out.write_text("* block netlists\n" + "\n".join(f.read_text() for f in files))
     return out
 
 
@@ -97,11 +112,12 @@ ERROR_PATTERNS = [r"^Error", r"\berror:", r"could not find a valid modelname", r
                   r"doAnalyses: TRAN:", r"measure .* failed"]
 
 
-def run_deck(name, body, wd, timeout_s=3600):
+def run_deck(name, body, wd):
     """Run one deck in folder wd with the corner's models and the block netlists.
 
     body is a deck without models or blocks; its first line is the title. Returns the log text.
-    Raises BenchError on any ngspice error, a non-zero exit or a time-out.
+    Raises BenchError on any ngspice error or a non-zero exit. A run is bounded by its own
+    simulated time, so no wall-clock limit is set here.
     """
     wd = Path(wd)
     c = corner()
@@ -112,11 +128,7 @@ def run_deck(name, body, wd, timeout_s=3600):
     (wd / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
                                    f"setcs sourcepath = ( $sourcepath {ROOT} )\n")
     log = wd / f"{name}.log"
-    try:
-        proc = subprocess.run(["ngspice", "-b", deck.name], cwd=wd, capture_output=True, text=True,
-                              timeout=timeout_s)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{name}: ngspice timed out after {timeout_s} s")
+    proc = subprocess.run(["ngspice", "-b", deck.name], cwd=wd, capture_output=True, text=True)
     text = proc.stdout + proc.stderr
     log.write_text(text)
     if proc.returncode != 0:
@@ -197,6 +209,13 @@ def duty_cycle(t, v, level, skip=0):
             raise BenchError("duty_cycle: a period without exactly one falling edge")
         highs.append((fall[0] - t0) / (t1 - t0))
     return float(np.mean(highs))
+
+
+def cpu_minutes():
+    """CPU minutes used so far by this script and the simulations it ran."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    kids = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime + kids.ru_utime + kids.ru_stime) / 60.0
 
 
 def figure(name, value, digits=6):

@@ -1,0 +1,224 @@
+# ------------------------------------------------------------------------------------------------
+# closedloop.py   Phase error, settling and spurs of the loop
+# ------------------------------------------------------------------------------------------------
+from pathlib import Path
+
+import numpy as np
+
+from todlc_sim import BenchError, crossings, run_deck
+
+FREF = 156.25e6
+TREF = 1.0 / FREF
+NDIV = 32
+
+
+# ------------------------------------------------------------------------------------------------
+# Loop with the fitted oscillator
+# ------------------------------------------------------------------------------------------------
+LOOP_DECK = """{title}
+.include benches/bench_cells.spice
+
+* ------------------------------------------------------------------------------------------------
+* Supply and controls
+* ------------------------------------------------------------------------------------------------
+vdd    vdd    0 {{vdd}}
+ven    en     0 {{vdd}}
+vcpen  cpen   0 {{vdd}}
+vchen  chen   0 {{vdd}}
+vpre   preset 0 0
+vicp0  icp0   0 {{vdd}}
+vicp1  icp1   0 {{vdd}}
+vicp2  icp2   0 0
+
+* ------------------------------------------------------------------------------------------------
+* Reference through its input buffer
+* ------------------------------------------------------------------------------------------------
+vref   refsrc 0 pulse(0 {{vdd}} {ref_delay} 50p 50p {half_period} {period})
+rref   refsrc refin 50
+xrefbuf refin ref vdd 0 bench_buffer
+
+* ------------------------------------------------------------------------------------------------
+* Blocks on transistors
+* ------------------------------------------------------------------------------------------------
+xbias vdd 0 en vcm ibcp ibvco ibdiv1 ibdiv2 ibout                        todlc_bias
+xpfd  vdd 0 ref div chen up upb dn dnb ch chb                           todlc_pfd
+xcp   vdd 0 cpen up upb dn dnb ch chb icp0 icp1 icp2 ibcp vcm cpo cpob  todlc_cp
+xlf   0 cpo cpob vcm preset                                             todlc_lf
+
+* unused bias outputs carry the diode loads of their blocks
+xlvco  ibvco  ibvco  vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6
+xldiv1 ibdiv1 ibdiv1 0   0   sky130_fd_pr__nfet_01v8 w=5  l=0.5 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xldiv2 ibdiv2 ibdiv2 0   0   sky130_fd_pr__nfet_01v8 w=5  l=0.5 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xlout  ibout  ibout  0   0   sky130_fd_pr__nfet_01v8 w=5  l=0.5 ad=1.45 as=1.45 pd=10.6 ps=10.6
+
+* ------------------------------------------------------------------------------------------------
+* Oscillator and dividers fitted to the tuning curve
+* ------------------------------------------------------------------------------------------------
+xosc cpo cpob div vdd 0 bench_oscdiv a0={a0} a1={a1} a2={a2} a3={a3}
+.ic v(cpo)={cpo0} v(cpob)={cpob0} v(xosc.tau)={tau0}
+
+.options method=trap
+.tran 10p {stop} 0 {max_step}
+.save v(ref) v(div) v(cpo) v(cpob)
+.control
+set filetype=binary
+run
+write {raw} v(ref) v(div) v(cpo) v(cpob)
+.endc
+.end
+"""
+
+
+def run_loop(name, wd, coef, vd0, lead, stop, vcm):
+    """Run the loop from Vd = vd0 with the divider leading by lead seconds; return the waveforms.
+
+    coef holds the oscillator's cubic in Hz against Vd, lowest order first.
+    """
+    deck = LOOP_DECK.format(
+        title=f"{name} loop with fitted oscillator",
+        ref_delay=TREF - 25e-12, half_period=TREF / 2 - 50e-12, period=TREF,
+        a0=coef[0], a1=coef[1], a2=coef[2], a3=coef[3],
+        cpo0=vcm + vd0 / 2, cpob0=vcm - vd0 / 2, tau0=lead * 1e9,
+        stop=stop, max_step=50e-12, raw=f"{name}.raw")
+    run_deck(name, deck, wd)
+    return read_raw(Path(wd) / f"{name}.raw")
+
+
+# ------------------------------------------------------------------------------------------------
+# ngspice binary raw files
+# ------------------------------------------------------------------------------------------------
+def read_raw(path):
+    """Read a real transient ngspice raw file (binary or ASCII) into a dict of arrays."""
+    path = Path(path)
+    if not path.exists():
+        raise BenchError(f"missing raw file {path}")
+    blob = path.read_bytes()
+    names, npoints, nvars, pos, binary = [], None, None, 0, None
+    while True:
+        end = blob.find(b"\n", pos)
+        if end < 0:
+            raise BenchError(f"{path}: raw header ends early")
+        line = blob[pos:end].decode("latin-1")
+        pos = end + 1
+        key = line.split(":", 1)[0].strip().lower()
+        if key == "flags" and "complex" in line:
+            raise BenchError(f"{path}: complex data is not a transient")
+        if key == "no. variables":
+            nvars = int(line.split(":", 1)[1])
+        elif key == "no. points":
+            npoints = int(line.split(":", 1)[1])
+        elif key == "variables":
+            if nvars is None:
+                raise BenchError(f"{path}: variables before their count")
+            for _ in range(nvars):
+                end = blob.find(b"\n", pos)
+                fields = blob[pos:end].decode("latin-1").split()
+                pos = end + 1
+                if len(fields) < 2:
+                    raise BenchError(f"{path}: garbled variable line")
+                names.append(fields[1].lower())
+        elif key in ("binary", "values"):
+            binary = key == "binary"
+            break
+    if not names or npoints is None:
+        raise BenchError(f"{path}: no variables or no point count")
+    if binary:
+        if len(blob) - pos < 8 * npoints * nvars:
+            raise BenchError(f"{path}: binary values cut short")
+        data = np.frombuffer(blob, dtype="<f8", count=npoints * nvars, offset=pos)
+        data = data.reshape(npoints, nvars)
+    else:
+        values = blob[pos:].decode("latin-1").split()
+        rows = []
+        try:
+            for k in range(npoints):
+                chunk = values[k * (nvars + 1):(k + 1) * (nvars + 1)]
+                rows.append([float(v) for v in chunk[1:]])
+            data = np.array(rows)
+        except (ValueError, IndexError):
+            raise BenchError(f"{path}: garbled ASCII values")
+        if data.shape != (npoints, nvars):
+            raise BenchError(f"{path}: ASCII values cut short")
+    out = {n: data[:, i].copy() for i, n in enumerate(names)}
+    for n in list(out):
+        if n.startswith("v(") and n.endswith(")"):
+            out[n[2:-1]] = out[n]
+    return out
+
+
+# ------------------------------------------------------------------------------------------------
+# Phase error at the detector inputs
+# ------------------------------------------------------------------------------------------------
+def phase_errors(t, ref, div, level):
+    """Each reference rising edge paired with the nearest divider rising edge.
+
+    Returns (times of the reference edges, DIV minus REF in seconds): positive when DIV is late.
+    A reference edge farther than half a period from every divider edge is a missed pair.
+    """
+    tr = crossings(t, ref, level, "rise")
+    td = crossings(t, div, level, "rise")
+    if tr.size < 4 or td.size < 4:
+        raise BenchError("phase_errors: fewer than four edges on REF or DIV")
+    k = np.clip(np.searchsorted(td, tr), 1, td.size - 1)
+    nearer = np.where(np.abs(td[k - 1] - tr) < np.abs(td[k] - tr), td[k - 1], td[k])
+    err = nearer - tr
+    if np.any(np.abs(err) > TREF / 2):
+        raise BenchError("phase_errors: a reference edge with no divider edge within half a period")
+    return tr, err
+
+
+def settle_time(times, errors, tol, hold, final_cycles=32):
+    """Time after which the error stays within tol of its final value, and the hold after it.
+
+    The final value is the mean of the last final_cycles errors (a whole number of chop periods).
+    Returns (settle time, hold time). The settle time is that of the first edge of the run of
+    edges, to the end, that all lie within tol; a run shorter than hold is reported as 99.
+    """
+    times = np.asarray(times, float)
+    errors = np.asarray(errors, float)
+    if times.size != errors.size or times.size < final_cycles + 2:
+        raise BenchError("settle_time: too few cycles to judge settling")
+    if final_cycles % 2:
+        raise BenchError("settle_time: the final window must be whole chop periods")
+    final = errors[-final_cycles:].mean()
+    outside = np.nonzero(np.abs(errors - final) > tol)[0]
+    first_in = 0 if outside.size == 0 else outside[-1] + 1
+    if first_in >= times.size:
+        return 99.0, 0.0
+    held = times[-1] - times[first_in]
+    if held < hold:
+        return 99.0, held
+    return float(times[first_in]), float(held)
+
+
+def static_phase_error(errors, cycles):
+    """Mean error over the last whole chop periods, as a magnitude."""
+    errors = np.asarray(errors, float)
+    if cycles % 2 or cycles < 2 or errors.size < cycles:
+        raise BenchError("static_phase_error: need an even number of cycles that the run holds")
+    return float(abs(errors[-cycles:].mean()))
+
+
+# ------------------------------------------------------------------------------------------------
+# Spurs from the control voltage
+# ------------------------------------------------------------------------------------------------
+def tone_amplitude(t, v, freq, periods):
+    """Peak amplitude of the tone at freq over the last whole periods of the waveform."""
+    t = np.asarray(t, float)
+    v = np.asarray(v, float)
+    span = periods / freq
+    if t[-1] - t[0] < span:
+        raise BenchError("tone_amplitude: the run is shorter than the window")
+    grid = np.linspace(t[-1] - span, t[-1], periods * 200, endpoint=False)
+    w = np.interp(grid, t, v)
+    w = w - w.mean()
+    phase = np.exp(-2j * np.pi * freq * grid)
+    return float(2 * abs(np.mean(w * phase)))
+
+
+def spur_dbc(vd_amplitude, kvco_hz_per_v, freq):
+    """Sideband of narrow-band FM: control ripple of vd_amplitude at freq through Kvco."""
+    beta = kvco_hz_per_v * vd_amplitude / freq
+    if beta <= 0:
+        return -300.0
+    return float(20 * np.log10(beta / 2))

@@ -1,0 +1,308 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------------------------
+# cp.py   Charge pump current, mismatch, common mode and stretch
+# ------------------------------------------------------------------------------------------------
+import resource
+
+import numpy as np
+
+import todlc_sim as sim
+from todlc_sim import BenchError
+
+BENCH = "cp"
+
+# ------------------------------------------------------------------------------------------------
+# Stimulus and timing
+# ------------------------------------------------------------------------------------------------
+PERIOD       = 6.4e-9
+PULSE        = 250e-12
+EDGE         = 40e-12
+SOURCE_OHM   = 50
+FIRST_PULSE  = 2e-9
+CHOP_DELAY   = 3e-9
+STEP         = 10e-12
+CODE         = 3
+IBCP         = 25e-6
+SWEEP        = 0.2
+SWEEP_STEP   = 0.1
+HOLD_OHM     = 10
+LOCK_CYCLES  = 40
+CM_OFFSET    = 0.05
+UNIT         = 50e-6
+
+# Held-output run: cycle schedule of (UP pulses, DN pulses). The first six settle the stretch.
+HELD = [(1, 1)] * 10 + [(1, 0)] * 2 + [(0, 1)] * 2
+HELD_LOCK = range(6, 10)
+HELD_UP = range(10, 12)
+HELD_DN = range(12, 14)
+
+STATIC_CASES = {"up_ch0": (1, 0, 0), "up_ch1": (1, 0, 1), "dn_ch0": (0, 1, 0), "dn_ch1": (0, 1, 1)}
+
+
+# ------------------------------------------------------------------------------------------------
+# Stimulus
+# ------------------------------------------------------------------------------------------------
+def pwl(points):
+    return "PWL(" + " ".join(f"{t:.5e} {v:.4f}" for t, v in points) + ")"
+
+
+def pulse_train(vdd, active, inverted=False):
+    """PWL of a 250 ps pulse at the start of each cycle whose flag is set."""
+    low, high = (vdd, 0.0) if inverted else (0.0, vdd)
+    points = [(0.0, low)]
+    for k, on in enumerate(active):
+        if not on:
+            continue
+        t0 = FIRST_PULSE + k * PERIOD
+        points += [(t0, low), (t0 + EDGE, high), (t0 + PULSE, high), (t0 + PULSE + EDGE, low)]
+    return pwl(points)
+
+
+def chop_wave(vdd, cycles, inverted=False):
+    """CH low in even cycles and high in odd ones, switching 3 ns after each pulse."""
+    level = lambda k: vdd * ((k % 2 == 1) != inverted)
+    points = [(0.0, level(0))]
+    for k in range(1, cycles + 1):
+        t = FIRST_PULSE + (k - 1) * PERIOD + CHOP_DELAY
+        points += [(t, level(k - 1)), (t + EDGE, level(k))]
+    return pwl(points)
+
+
+def drivers(vdd, up, dn, cycles):
+    """Every pump input from a PWL source through its resistor and two kit inverters."""
+    waves = {"up": pulse_train(vdd, up), "upb": pulse_train(vdd, up, True),
+             "dn": pulse_train(vdd, dn), "dnb": pulse_train(vdd, dn, True),
+             "ch": chop_wave(vdd, cycles), "chb": chop_wave(vdd, cycles, True)}
+    lines = []
+    for name, wave in waves.items():
+        lines += [f"vs{name} s{name} 0 {wave}",
+                  f"rs{name} s{name} r{name} {SOURCE_OHM}",
+                  f"xb{name} r{name} {name} vdrv 0 bench_buffer"]
+    return lines
+
+
+def common(vdd):
+    bits = [(CODE >> i) & 1 for i in range(3)]
+    return [".include benches/bench_cells.spice",
+            "vdd   vdd  0 {vdd}",
+            "vdrv  vdrv 0 {vdd}",
+            "ven   en   0 {vdd}",
+            *[f"vicp{i} icp{i} 0 {b * vdd}" for i, b in enumerate(bits)],
+            f"ibcp  ibcp 0 {IBCP}",
+            "vvcm  vcms 0 {vdd/2}",
+            "rvcm  vcms vcm 200",
+            "cvcm  vcm  0 20p",
+            "xcp   vdd 0 en up upb dn dnb ch chb icp0 icp1 icp2 ibcp vcm cpo cpob todlc_cp"]
+
+
+# ------------------------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------------------------
+def static_deck(vdd):
+    vcm = vdd / 2
+    lines = ["cp static current", *common(vdd),
+             "vup  up  0 0", "vupb upb 0 {vdd}", "vdn  dn  0 0", "vdnb dnb 0 {vdd}",
+             "vch  ch  0 0", "vchb chb 0 {vdd}",
+             f"vo  ho  0 {vcm}", f"ro  ho  cpo {HOLD_OHM}",
+             f"vob hob 0 {vcm}", f"rob hob cpob {HOLD_OHM}",
+             # Without the higher limit every sweep point falls back to gmin stepping.
+             ".options itl2=300",
+             ".control"]
+    for name, (up, dn, ch) in STATIC_CASES.items():
+        lines += [f"alter vup dc = {up * vdd}", f"alter vupb dc = {(1 - up) * vdd}",
+                  f"alter vdn dc = {dn * vdd}", f"alter vdnb dc = {(1 - dn) * vdd}",
+                  f"alter vch dc = {ch * vdd}", f"alter vchb dc = {(1 - ch) * vdd}",
+                  f"dc vo {vcm - SWEEP:.4f} {vcm + SWEEP + 1e-6:.4f} {SWEEP_STEP} "
+                  f"vob {vcm - SWEEP:.4f} {vcm + SWEEP + 1e-6:.4f} {SWEEP_STEP}",
+                  f"wrdata static_{name}.txt v(cpo) v(cpob) i(vo) i(vob)"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def held_deck(vdd):
+    vcm = vdd / 2
+    cycles = len(HELD)
+    stop = FIRST_PULSE + cycles * PERIOD
+    lines = ["cp held outputs", *common(vdd),
+             *drivers(vdd, [u for u, _ in HELD], [d for _, d in HELD], cycles),
+             f"vo  ho  0 {vcm}", f"ro  ho  cpo {HOLD_OHM}",
+             f"vob hob 0 {vcm}", f"rob hob cpob {HOLD_OHM}",
+             ".options method=trap",
+             f".tran 1p {stop:.4e} 0 {STEP}",
+             ".control", "run",
+             "wrdata held.txt i(vo) i(vob)",
+             ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def lock_deck(vdd):
+    vcm = vdd / 2
+    stop = FIRST_PULSE + LOCK_CYCLES * PERIOD
+    on = [1] * LOCK_CYCLES
+    lines = ["cp in lock", *common(vdd), *drivers(vdd, on, on, LOCK_CYCLES),
+             "vpre  preset 0 0",
+             "xlf   0 cpo cpob vcm preset todlc_lf",
+             f".ic v(cpo)={vcm + CM_OFFSET} v(cpob)={vcm + CM_OFFSET}",
+             ".options method=trap",
+             f".tran 1p {stop:.4e} 0 {STEP}",
+             ".control", "run",
+             "wrdata lock.txt v(cpo) v(cpob) v(vcm) i(vdd) v(up) v(xcp.pa_dump) v(xcp.na_dump)",
+             ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# ------------------------------------------------------------------------------------------------
+# Measurement
+# ------------------------------------------------------------------------------------------------
+def static_figures(cases, vcm, sweep=SWEEP):
+    """Current at VCM and the largest deviation from it, each output within VCM +- sweep.
+
+    cases maps a case name to arrays vo, vob, io, iob (current into each bench source, so a
+    sourcing pump gives a positive value). Returns the up current of case up_ch0 and the
+    deviation in percent, the worst over every case and both outputs.
+    """
+    if "up_ch0" not in cases:
+        raise BenchError("static run: case up_ch0 is missing")
+    icp, worst = None, 0.0
+    for name, d in cases.items():
+        vo, vob = np.asarray(d["vo"]), np.asarray(d["vob"])
+        inside = (np.abs(vo - vcm) <= sweep + 5e-3) & (np.abs(vob - vcm) <= sweep + 5e-3)
+        centre = np.argmin(np.abs(vo - vcm) + np.abs(vob - vcm))
+        if not inside.any() or abs(vo[centre] - vcm) > 0.01 or abs(vob[centre] - vcm) > 0.01:
+            raise BenchError(f"static run {name}: no point at VCM")
+        if np.ptp(vo[inside]) < 2 * sweep - 0.02 or np.ptp(vob[inside]) < 2 * sweep - 0.02:
+            raise BenchError(f"static run {name}: the outputs do not span VCM +- {sweep} V")
+        for key in ("io", "iob"):
+            i = np.asarray(d[key])
+            ref = i[centre]
+            if abs(ref) < 1e-6:
+                raise BenchError(f"static run {name}: no current in {key}")
+            worst = max(worst, float(np.max(np.abs(i[inside] / ref - 1))) * 100)
+        if name == "up_ch0":
+            icp = float(d["io"][centre])
+    if icp <= 0:
+        raise BenchError("static run: the up current does not flow into CPO")
+    return icp, worst
+
+
+def cycle_charges(t, i, starts):
+    """Charge of current i over each interval [starts[k], starts[k+1])."""
+    t = np.asarray(t, float)
+    i = np.asarray(i, float)
+    if t.size < 2 or t.size != i.size:
+        raise BenchError("cycle_charges: empty or uneven waveform")
+    if starts[0] < t[0] or starts[-1] > t[-1]:
+        raise BenchError("cycle_charges: the cycles run past the waveform")
+    charge = np.concatenate([[0.0], np.cumsum(np.diff(t) * (i[1:] + i[:-1]) / 2)])
+    return np.diff(np.interp(starts, t, charge))
+
+
+def mismatch(qd, lock, up, down):
+    """Up-to-down mismatch per chop phase, in percent of the mean single-path charge.
+
+    qd holds the differential charge (into CPO minus into CPOB, halved) of each cycle; lock, up
+    and down are the cycle numbers with both paths, UP alone and DN alone. Returns the worst
+    phase's magnitude and the residue after averaging a chop period.
+    """
+    qd = np.asarray(qd, float)
+    q_up = np.mean(np.abs(qd[list(up)]))
+    q_dn = np.mean(np.abs(qd[list(down)]))
+    if min(q_up, q_dn) <= 0:
+        raise BenchError("mismatch: a path delivered no charge")
+    if np.any(np.sign(qd[list(up)]) == np.sign(qd[list(down)])):
+        raise BenchError("mismatch: UP and DN move the differential output the same way")
+    q = (q_up + q_dn) / 2
+    phase = qd[list(lock)] / q * 100
+    if phase.size < 2 or phase.size % 2:
+        raise BenchError("mismatch: the lock cycles must cover whole chop periods")
+    return float(np.max(np.abs(phase))), float(abs(np.mean(phase)))
+
+
+def pulse_widths(t, v, level, start, invert=False):
+    """Widths of the high pulses of v (low pulses if invert) that begin after start."""
+    v = np.asarray(v, float)
+    if invert:
+        v = 2 * level - v
+    rise = sim.crossings(t, v, level, "rise")
+    fall = sim.crossings(t, v, level, "fall")
+    rise = rise[rise > start]
+    widths = []
+    for r in rise:
+        later = fall[fall > r]
+        if later.size:
+            widths.append(later[0] - r)
+    if not widths:
+        raise BenchError("pulse_widths: no whole pulse after the start time")
+    return np.array(widths)
+
+
+def window_mean(t, v, start, stop):
+    t = np.asarray(t, float)
+    v = np.asarray(v, float)
+    keep = (t >= start) & (t <= stop)
+    if keep.sum() < 2:
+        raise BenchError("window_mean: no samples in the window")
+    return float(np.trapezoid(v[keep], t[keep]) / (t[keep][-1] - t[keep][0]))
+
+
+# ------------------------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------------------------
+def load_static(folder, prefix="static_", names=tuple(STATIC_CASES)):
+    return {name: sim.read_table(folder / f"{prefix}{name}.txt", ["vo", "vob", "io", "iob"])
+            for name in names}
+
+
+def run_static(vdd, wd):
+    sim.run_deck("static", static_deck(vdd), wd)
+    return static_figures(load_static(wd), vdd / 2)
+
+
+def run_held(vdd, wd):
+    sim.run_deck("held", held_deck(vdd), wd)
+    d = sim.read_table(wd / "held.txt", ["io", "iob"])
+    starts = FIRST_PULSE - 1e-9 + PERIOD * np.arange(len(HELD) + 1)
+    starts[-1] = min(starts[-1], d["time"][-1])
+    q_cpo = cycle_charges(d["time"], d["io"], starts)
+    q_cpob = cycle_charges(d["time"], d["iob"], starts)
+    return mismatch((q_cpo - q_cpob) / 2, HELD_LOCK, HELD_UP, HELD_DN)
+
+
+def run_lock(vdd, wd):
+    sim.run_deck("lock", lock_deck(vdd), wd)
+    d = sim.read_table(wd / "lock.txt", ["cpo", "cpob", "vcm", "idd", "up", "wp", "xn"])
+    end = FIRST_PULSE + LOCK_CYCLES * PERIOD - 1e-9
+    last = end - 2 * PERIOD
+    cm = (d["cpo"] + d["cpob"]) / 2 - d["vcm"]
+    cm_error = abs(window_mean(d["time"], cm, last, end))
+    power = -window_mean(d["time"], d["idd"], last, end) * vdd
+    start = last - PERIOD / 2
+    up = pulse_widths(d["time"], d["up"], vdd / 2, start)
+    wp = pulse_widths(d["time"], d["wp"], vdd / 2, start)
+    xn = pulse_widths(d["time"], d["xn"], vdd / 2, start, invert=True)
+    if not up.size == wp.size == xn.size:
+        raise BenchError("lock run: the pulse counts of UP and the switch gates differ")
+    return dict(cm_error=cm_error, power=power, stretch=float(np.mean(wp - up)),
+                nstretch=float(np.mean(xn - up)))
+
+
+def run():
+    c = sim.corner()
+    wd = sim.workdir(BENCH)
+    vdd = c["vdd"]
+    icp, dev = run_static(vdd, wd)
+    worst, residue = run_held(vdd, wd)
+    lock = run_lock(vdd, wd)
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    sim.figure("cp.icp_ua", icp * 1e6)
+    sim.figure("cp.icp_dev_pct", dev)
+    sim.figure("cp.mismatch_pct", worst)
+    sim.figure("cp.cm_error_mv", lock["cm_error"] * 1e3)
+    sim.figure("cp.stretch_ps", lock["stretch"] * 1e12)
+    sim.figure("cp.power_mw", lock["power"] * 1e3)
+    sim.figure("cp.cpu_min", (usage.ru_utime + usage.ru_stime) / 60)
+    print(f"chopped residue {residue:.3f} %, NMOS extension {lock['nstretch'] * 1e12:.1f} ps")
+
+
+if __name__ == "__main__":
+    sim.main(run)

@@ -1,0 +1,120 @@
+# ------------------------------------------------------------------------------------------------
+# fullloop.py   Whole PLL on transistors, reference placed against DIV
+# ------------------------------------------------------------------------------------------------
+from pathlib import Path
+
+import numpy as np
+
+import closedloop as cl
+import todlc_sim as ts
+
+KICK = 0.05
+FREE_RUN = 30e-9
+SETTLED_AFTER = 15e-9
+
+TOP_DECK = """{title}
+.include benches/bench_cells.spice
+
+* ------------------------------------------------------------------------------------------------
+* Supply and controls
+* ------------------------------------------------------------------------------------------------
+vdd    vdd    0 {{vdd}}
+ven    en     0 {{vdd}}
+vcpen  cpen   0 pwl(0 0 {enable} 0 {enable_end} {{vdd}})
+vchen  chen   0 {{vdd}}
+vpre   preset 0 0
+vhalf  half   0 0
+vb0    b0     0 {b0}
+vb1    b1     0 {b1}
+vb2    b2     0 {b2}
+vb3    b3     0 {b3}
+vicp0  icp0   0 {{vdd}}
+vicp1  icp1   0 {{vdd}}
+vicp2  icp2   0 0
+
+* ------------------------------------------------------------------------------------------------
+* Reference through its input buffer
+* ------------------------------------------------------------------------------------------------
+vref   refsrc 0 pulse(0 {{vdd}} {ref_delay} 50p 50p {half_period} {period})
+rref   refsrc refin 50
+xrefbuf refin ref vdd 0 bench_buffer
+
+* ------------------------------------------------------------------------------------------------
+* PLL and its loads
+* ------------------------------------------------------------------------------------------------
+xpll vdd 0 ref en cpen chen preset half b0 b1 b2 b3 icp0 icp1 icp2 cko ckob ckl todlc_top
+ccko   cko  0 50f
+cckob  ckob 0 50f
+cckl   ckl  0 20f
+.ic v(xpll.cpo)={cpo0} v(xpll.cpob)={cpob0} v(xpll.xvco.tankp)={tankp0} v(xpll.xvco.tankn)={tankn0}
+
+.options method=trap
+.tran 2p {stop} 0 {max_step}
+.save v(ref) v(xpll.div) v(xpll.cpo) v(xpll.cpob) v(xpll.v5p) v(xpll.v5n) v(xpll.ch) i(vdd)
+.control
+set filetype=binary
+run
+write {raw} v(ref) v(xpll.div) v(xpll.cpo) v(xpll.cpob) v(xpll.v5p) v(xpll.v5n) v(xpll.ch) i(vdd)
+.endc
+.end
+"""
+
+
+def band_bits(band, vdd):
+    """Voltages of the band pins B0..B3 for a band code."""
+    if not 0 <= band <= 15:
+        raise ts.BenchError(f"band {band} is outside the bank")
+    return {f"b{i}": (vdd if band >> i & 1 else 0.0) for i in range(4)}
+
+
+def run_top(name, wd, band, vd0, stop, ref_delay, enable):
+    """Run the whole PLL from Vd = vd0 with the pump enabled at `enable`; return the waveforms."""
+    c = ts.corner()
+    vcm = c["vdd"] / 2
+    deck = TOP_DECK.format(
+        title=f"{name} whole PLL on transistors", enable=enable, enable_end=enable + 100e-12,
+        ref_delay=ref_delay, half_period=cl.TREF / 2 - 50e-12, period=cl.TREF,
+        cpo0=vcm + vd0 / 2, cpob0=vcm - vd0 / 2, tankp0=0.7 + KICK, tankn0=0.7 - KICK,
+        stop=stop, max_step=4e-12, raw=f"{name}.raw", **band_bits(band, c["vdd"]))
+    ts.run_deck(name, deck, wd)
+    data = cl.read_raw(Path(wd) / f"{name}.raw")
+    for key in ("xpll.div", "xpll.cpo", "xpll.cpob", "xpll.v5p", "xpll.v5n", "xpll.ch"):
+        data[key.split(".", 1)[1]] = data[key]
+    return data
+
+
+def divider_edges(wd, band, vd0):
+    """Free run with the reference held low and the pump off: the DIV rising edges."""
+    c = ts.corner()
+    data = run_top("freerun", wd, band, vd0, FREE_RUN, ref_delay=1.0, enable=1.0)
+    edges = ts.crossings(data["time"], data["div"], c["vdd"] / 2, "rise")
+    edges = edges[edges > SETTLED_AFTER]
+    if edges.size < 1:
+        raise ts.BenchError("DIV has no rising edge after the oscillator start-up")
+    return edges
+
+
+def reference_delay(div_edge, div_late, buffer_offset=25e-12):
+    """Delay of the reference source so that DIV follows its buffered edge by div_late."""
+    return div_edge - div_late - buffer_offset
+
+
+def cycle_counts(t, osc_p, osc_n, div, level):
+    """Oscillator rising crossings in each whole DIV period."""
+    osc = ts.crossings(t, np.asarray(osc_p) - np.asarray(osc_n), 0.0, "rise")
+    edges = ts.crossings(t, div, level, "rise")
+    if edges.size < 2:
+        raise ts.BenchError("fewer than two DIV edges to count between")
+    counts = np.array([np.count_nonzero((osc >= a) & (osc < b)) for a, b in zip(edges[:-1], edges[1:])])
+    return edges, counts
+
+
+def supply_power(t, current, vdd, start, stop):
+    """Mean power drawn from the supply source between start and stop."""
+    t = np.asarray(t, float)
+    sel = (t >= start) & (t <= stop)
+    if np.count_nonzero(sel) < 10:
+        raise ts.BenchError("too few points to average the supply current")
+    mean_current = np.trapezoid(np.asarray(current)[sel], t[sel]) / (t[sel][-1] - t[sel][0])
+    # the source's branch current is positive into its + node, so power drawn is -V*I
+    return float(-vdd * mean_current)

@@ -1,0 +1,91 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------------------------
+# lock.py   Settling run from preset with the fitted oscillator
+# ------------------------------------------------------------------------------------------------
+import numpy as np
+
+import closedloop as cl
+import todlc_sim as ts
+
+TARGET = 5.0e9
+FIT_POINTS = (-0.4, -0.2, 0.0, 0.2, 0.4)
+START_ERROR = 200e-12
+RUN = 3.0e-6
+TOLERANCE = 10e-12
+HOLD = 1.0e-6
+
+
+def fit_band(curve, band):
+    """Cubic through the band's measured points, in Hz against Vd."""
+    vds = np.array(sorted(v for b, v in curve if b == band))
+    freqs = np.array([curve[(band, v)] for v in vds])
+    if vds.size < 4:
+        raise ts.BenchError(f"band {band} has {vds.size} tuning points, four are needed")
+    return np.polyfit(vds, freqs, 3)[::-1]
+
+
+def lock_point(coef, target=TARGET, lo=-0.4, hi=0.4):
+    """Vd at which the fitted band reaches the target, inside the control range."""
+    grid = np.linspace(lo, hi, 801)
+    f = np.polyval(coef[::-1], grid)
+    if np.any(np.diff(f) <= 0):
+        raise ts.BenchError("the fitted tuning curve is not rising over the control range")
+    if not f[0] <= target <= f[-1]:
+        raise ts.BenchError(f"the band spans {f[0]/1e9:.4f} to {f[-1]/1e9:.4f} GHz, not the target")
+    return float(np.interp(target, f, grid))
+
+
+def search_band(freq, target=TARGET):
+    """The band that the calibration keeps: binary search from the top bit, then the nearer neighbour.
+
+    freq(band) is the band's frequency at Vd = 0, and rises with the band code.
+    """
+    band = 0
+    for bit in (8, 4, 2, 1):
+        if freq(band + bit) <= target:
+            band += bit
+    candidates = [b for b in (band, band + 1) if b <= 15]
+    return min(candidates, key=lambda b: abs(freq(b) - target))
+
+
+def centre_frequency(wd):
+    """Frequency of a band at Vd = 0 on the transistor oscillator, each band simulated once."""
+    seen = {}
+
+    def freq(band):
+        if band not in seen:
+            seen[band] = tuning_curve([band], [0.0], wd)[(band, 0.0)]
+        return seen[band]
+    return freq
+
+
+def tuning_curve(bands, vds, wd):
+    """The transistor oscillator's frequencies, from the VCO bench."""
+    import vco
+
+    return vco.tuning_curve(bands, vds, wd)
+
+
+def run():
+    c = ts.corner()
+    wd = ts.workdir("lock")
+    band = search_band(centre_frequency(wd))
+    curve = tuning_curve([band], list(FIT_POINTS), wd)
+    coef = fit_band(curve, band)
+    vd0 = lock_point(coef)
+    vcm = c["vdd"] / 2
+
+    data = cl.run_loop("lock", wd, coef, vd0, -START_ERROR, RUN, vcm)
+
+    times, errors = cl.phase_errors(data["time"], data["ref"], data["div"], c["vdd"] / 2)
+    settle, held = cl.settle_time(times, errors, TOLERANCE, HOLD)
+    ts.figure("lock.settle_us", settle if settle == 99.0 else settle * 1e6)
+    ts.figure("lock.hold_us", held * 1e6)
+    ts.figure("lock.final_error_ps", cl.static_phase_error(errors, 32) * 1e12)
+    ts.figure("lock.band", band)
+    ts.figure("lock.vd0_v", vd0)
+    ts.figure("lock.cpu_min", ts.cpu_minutes())
+
+
+if __name__ == "__main__":
+    ts.main(run)

@@ -1,0 +1,45 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------------------------
+# loop.py   Whole transistor loop settling from preset
+# ------------------------------------------------------------------------------------------------
+import numpy as np
+
+import closedloop as cl
+import fullloop as fl
+import lock
+import todlc_sim as ts
+
+RUN = 3.0e-6
+
+
+def run():
+    c = ts.corner()
+    wd = ts.workdir("loop")
+    band = lock.search_band(lock.centre_frequency(wd))
+    vd0 = lock.lock_point(lock.fit_band(lock.tuning_curve([band], list(lock.FIT_POINTS), wd), band))
+
+    edges = fl.divider_edges(wd, band, vd0)
+    first = edges[0]
+    delay = fl.reference_delay(first, lock.START_ERROR)
+    delay -= np.floor(delay / cl.TREF) * cl.TREF
+    enable = first - 1e-9
+    data = fl.run_top("loop", wd, band, vd0, enable + RUN, delay, enable)
+
+    level = c["vdd"] / 2
+    times, errors = cl.phase_errors(data["time"], data["ref"], data["div"], level)
+    keep = times > enable
+    settle, held = cl.settle_time(times[keep] - enable, errors[keep], lock.TOLERANCE, lock.HOLD)
+    np.savetxt(wd / "phase_error.txt", np.column_stack([times, errors]), header="time_s error_s")
+
+    ts.figure("loop.settle_us", settle if settle == 99.0 else settle * 1e6)
+    ts.figure("loop.hold_us", held * 1e6)
+    ts.figure("loop.final_error_ps", cl.static_phase_error(errors[keep], 32) * 1e12)
+    ts.figure("loop.power_mw", fl.supply_power(data["time"], data["i(vdd)"], c["vdd"],
+                                               enable + RUN - 0.5e-6, enable + RUN) * 1e3)
+    ts.figure("loop.band", band)
+    ts.figure("loop.vd0_v", vd0)
+    ts.figure("loop.cpu_min", ts.cpu_minutes())
+
+
+if __name__ == "__main__":
+    ts.main(run)

@@ -1,0 +1,156 @@
+=======================
+todlc design review
+=======================
+
+1 Scope
+=======
+
+The plan was reviewed against the specification before design work, and a second time by
+reading the plan alone. Each finding below is stated with the case that fails, its severity, the
+fix now in the design, and the test or run that shows the case. The last column says whether that
+test exists in the project today. No limit of the specification was eased by any fix.
+
+2 Findings of the first review
+==============================
+
+The first review found the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 20 8
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+     - Exists
+   * - DR1
+     - serious
+     - A band search that keeps only the sign of each count stops beside the target, not on the
+       nearest band. At ss, with bands 55 MHz apart, the band 1 MHz below the target is dropped
+       and the one 54 MHz above is kept, which at Kvco -20 % needs Vd = -0.61 V.
+     - After the binary search the neighbour on the other side is counted too, the nearer count
+       is kept, and it must lie within 4 counts of 512.
+     - The settling, pump and inlock benches choose the band with this rule on the transistor
+       oscillator (``lock.search_band``, tested in ``tests/test_lock.py`` with the 1 MHz case).
+       The logic bench case waits for the logic.
+     - partly
+   * - DR2
+     - serious
+     - Varactors centred at 0 V gate to well sit on the shoulder of the kit's C-V curve, so Kvco
+       over the lock window spans 20 to 127 MHz/V at ss and the bandwidth falls to 0.47 MHz.
+     - Both varactor groups are AC-coupled to the tank and biased at the knee. The model reads
+       each band's whole tuning curve.
+     - VCO bench at tt, ss and ff: ``vco.kvco_min_mhz_v`` and ``vco.kvco_max_mhz_v`` from the
+       slopes at Vd = -0.35, 0 and +0.35 V over all bands. Model bandwidth at the window's edges
+       waits for the model.
+     - partly
+   * - DR3
+     - serious
+     - The first loop values gave 3.13 MHz closed-loop bandwidth at tt and 1.52 MHz at ss.
+     - The loop is centred at Kvco 150 MHz/V, Icp 200 uA, Rz 10 kOhm, C1 48 pF, C2 2.5 pF, and
+       bandwidth is the -3 dB point of the jitter transfer.
+     - Model figures ``bw_min_mhz``, ``bw_max_mhz`` and ``pm_min_deg`` at every corner.
+     - no
+   * - DR4
+     - serious
+     - A detector that compares each 256-cycle count with 256 +-1 misses a slip slower than one
+       count a window, so a loop pinned 2000 ppm off still reports lock.
+     - Free-running DIV and REF counters are compared, and a move of two counts from the value at
+       lock clears ``locked``.
+     - Logic bench with the model's control clamped, and a 1 ms clean lock.
+     - no
+   * - DR5
+     - serious
+     - The whole transistor loop runs 25 to 90 minutes a corner, which pushes CI past its aim.
+     - CI uses the settling run with a fitted oscillator and dividers (bench lock) and ten
+       cycles on transistors (bench inlock). The whole loop is ``make loop`` and is recorded.
+     - Each bench prints its CPU minutes, and CI lists them. The whole loop at tt is recorded in
+       ``doc/runs.rst``.
+     - yes
+   * - DR6
+     - serious
+     - With a control range of +-0.6 V, a four-device PMOS stack at 125 C runs out of headroom
+       near the ends of the range, and static phase error was judged only near Vd = 0.
+     - The range is +-0.4 V, each branch stacks three devices, and Icp must hold within 2 % over
+       VCM +-0.2 V at ss.
+     - Pump bench with lock points at Vd = -0.35, 0 and +0.35 V (``pump.spe_ps`` and the three
+       ``pump.spe_*_ps``). The cp bench prints the current against each output
+       (``cp.icp_dev_pct``).
+     - yes
+   * - DR7
+     - minor
+     - With the coil's centre tap at VDD the tank peaks at 2.39 V at ff, above the 1.98 V rating.
+     - The NMOS pair is fed from the top by a PMOS tail, so the tank sits near 0.8 V.
+     - VCO bench figure ``vco.vmax_v`` at every corner.
+     - yes
+   * - DR8
+     - minor
+     - A sticky loss-of-lock bit that cannot be cleared hides a second loss.
+     - ``loss_of_lock`` is write 1 to clear.
+     - Logic bench case with two losses.
+     - no
+
+3 Cases of the second review
+============================
+
+The second review worked five cases through the plan without simulation. Each is entered below
+with what the design does about it today.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 20 8
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+     - Exists
+   * - R1
+     - serious
+     - The band is chosen at the start-up temperature. Started at -40 C and warmed to 125 C in
+       one band, the tank drifts by about 25 MHz, which can push the lock point out of the
+       control range, while each corner run searches again at its own temperature and passes.
+     - The lock window must keep room for the drift of one band over temperature and supply,
+       through band spacing, control range or compensation.
+     - A VCO run that keeps one band while temperature and supply move end to end, with the Vd
+       that holds 5.0 GHz at each end.
+     - no
+   * - R2
+     - serious
+     - The divider runs free during the search, so the detector may see up to 6.4 ns of error at
+       release. The pump then drives Vd into the range end and C1 winds up, so settling may take
+       longer than 5 us, while the transistor run starts only 200 ps off.
+     - The logic aligns the divide-by-8 to REF when the preset is released. The model's settling
+       row is judged over a full period of start phases at both ends of the lock window, with
+       the pump's compliance and the tuning curve to the rails.
+     - Model settling over start phases.
+     - no
+   * - R3
+     - serious
+     - A constant-gm core has a stable zero-current state. A start-up that fails, or takes
+       10 us, at slow and cold passes every run that begins in lock or from preset.
+     - The bias has a start-up circuit, and its start is simulated from a supply ramp and from an
+       EN off-on cycle.
+     - Bias bench ``bias.start_us`` against the sequencer's 2 us, at every corner and crossing.
+     - yes
+   * - R4
+     - serious
+     - A band whose top lies 400 ppm under the target makes DIV slip two counts in 5000 cycles,
+       so lock is declared, lost after 32 us and declared again 4.9 us later.
+     - The lock detector also requires the DIV edge to stay within a small window around the
+       REF edge for the three windows, and clears ``locked`` when it leaves.
+     - Logic bench case with that band forced by ``band_override``.
+     - no
+   * - R5
+     - serious
+     - The band search tries bands up to the fastest, near 5.3 GHz at the fast end of the tank's
+       spread, but the dividers are proven only at 5.0 GHz. A CML divider that drops cycles
+       there sends the search to faster bands and ends in ``cal_fail``.
+     - The first CML divider is designed to divide from 4.0 to 6.2 GHz at every corner and
+       crossing.
+     - Divider bench at 4.0, 5.0 and 6.2 GHz, which must count exactly 32 input cycles a DIV
+       cycle (``div.ratio_min``, ``div.ratio_max``, ``div.fmax_ok``).
+     - yes

@@ -1,0 +1,287 @@
+* ------------------------------------------------------------------------------------------------
+* todlc_cp.spice   Chopped differential charge pump with CMFB stretcher
+* ------------------------------------------------------------------------------------------------
+* Junction rule: nf fingers of width wf = w/nf have ceil(nf/2) drain strips and floor(nf/2)+1
+* source strips, each 0.29 um long (area 0.29*wf, perimeter 2*(0.29+wf)).
+
+* ------------------------------------------------------------------------------------------------
+* Logic cells
+* ------------------------------------------------------------------------------------------------
+
+.subckt todlc_cp_inv A Y VDD VSS
+xn        Y      A      VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.65  l=0.15 nf=1  ad=0.1885 as=0.1885 pd=1.88   ps=1.88   ; static and bias-free control
+xp        Y      A      VDD    VDD  sky130_fd_pr__pfet_01v8     w=1.3   l=0.15 nf=1  ad=0.377  as=0.377  pd=3.18   ps=3.18   ; twice the nfet for a mid-supply trip
+.ends todlc_cp_inv
+
+.subckt todlc_cp_nand2 A B Y VDD VSS
+xna       Y      A      MID    VSS  sky130_fd_pr__nfet_01v8     w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58   ; series pair, drives eight switch gates
+xnb       MID    B      VSS    VSS  sky130_fd_pr__nfet_01v8     w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58   ; same as xna
+xpa       Y      A      VDD    VDD  sky130_fd_pr__pfet_01v8     w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58   ; parallel pull-up, matches the series pull-down
+xpb       Y      B      VDD    VDD  sky130_fd_pr__pfet_01v8     w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58   ; same as xpa
+.ends todlc_cp_nand2
+
+.subckt todlc_cp_nor2 A B Y VDD VSS
+xpa       MID    A      VDD    VDD  sky130_fd_pr__pfet_01v8     w=4     l=0.15 nf=2  ad=0.58   as=1.16   pd=4.58   ps=9.16   ; series pair, drives eight switch gates
+xpb       Y      B      MID    VDD  sky130_fd_pr__pfet_01v8     w=4     l=0.15 nf=2  ad=0.58   as=1.16   pd=4.58   ps=9.16   ; same as xpa
+xna       Y      A      VSS    VSS  sky130_fd_pr__nfet_01v8     w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58   ; parallel pull-down
+xnb       Y      B      VSS    VSS  sky130_fd_pr__nfet_01v8     w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58   ; same as xna
+.ends todlc_cp_nor2
+
+.subckt todlc_cp_nand2s A B Y VDD VSS
+xna       Y      A      MID    VSS  sky130_fd_pr__nfet_01v8     w=0.65  l=0.15 nf=1  ad=0.1885 as=0.1885 pd=1.88   ps=1.88   ; static decode
+xnb       MID    B      VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.65  l=0.15 nf=1  ad=0.1885 as=0.1885 pd=1.88   ps=1.88   ; static decode
+xpa       Y      A      VDD    VDD  sky130_fd_pr__pfet_01v8     w=0.65  l=0.15 nf=1  ad=0.1885 as=0.1885 pd=1.88   ps=1.88   ; static decode
+xpb       Y      B      VDD    VDD  sky130_fd_pr__pfet_01v8     w=0.65  l=0.15 nf=1  ad=0.1885 as=0.1885 pd=1.88   ps=1.88   ; static decode
+.ends todlc_cp_nand2s
+
+.subckt todlc_cp_nor2s A B Y VDD VSS
+xpa       MID    A      VDD    VDD  sky130_fd_pr__pfet_01v8     w=1.3   l=0.15 nf=1  ad=0.377  as=0.377  pd=3.18   ps=3.18   ; static decode
+xpb       Y      B      MID    VDD  sky130_fd_pr__pfet_01v8     w=1.3   l=0.15 nf=1  ad=0.377  as=0.377  pd=3.18   ps=3.18   ; static decode
+xna       Y      A      VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; static decode
+xnb       Y      B      VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; static decode
+.ends todlc_cp_nor2s
+
+* ------------------------------------------------------------------------------------------------
+* Mirror bias
+* ------------------------------------------------------------------------------------------------
+
+* IBCP is the gate line of every PMOS source. The cascode gates come from diodes fed by plain
+* mirrors, so the bias cannot rest with VBPC at VDD while the bias block sinks IBCP.
+.subckt todlc_cp_bias VDD VSS IBCP VBPC VBN VBNC
+xpref     PR1    IBCP   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=4     l=1    nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58   ; one finger of a unit source, 25 uA
+xprsw     PR2    VSS    PR1    VDD  sky130_fd_pr__pfet_01v8     w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58   ; switch replica at the unit current density
+xprcas    IBCP   VBPC   PR2    VDD  sky130_fd_pr__pfet_01v8_lvt w=4     l=0.5  nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58   ; one finger of a unit cascode
+
+xpstart   NS     IBCP   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=4     l=1    nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58   ; plain 25 uA leg for the cascode bias
+xnstart   NS     NS     VSS    VSS  sky130_fd_pr__nfet_01v8     w=4     l=1    nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58   ; diode for the VBPC sink
+xnpc      VBPC   NS     VSS    VSS  sky130_fd_pr__nfet_01v8     w=4     l=1    nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58   ; 25 uA into the VBPC diode
+xpc       VBPC   VBPC   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=1.5   l=1    nf=1  ad=0.435  as=0.435  pd=3.58   ps=3.58   ; sets 0.3 V across the PMOS sources
+
+xpnref    PN1    IBCP   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=4     l=1    nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58   ; cascoded 25 uA leg, feeds the NMOS reference
+xpnsw     PN2    VSS    PN1    VDD  sky130_fd_pr__pfet_01v8     w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58   ; switch replica
+xpncas    VBN    VBPC   PN2    VDD  sky130_fd_pr__pfet_01v8_lvt w=4     l=0.5  nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58   ; cascode replica
+xnrcas    VBN    VBNC   NR2    VSS  sky130_fd_pr__nfet_01v8_lvt w=2     l=0.5  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58   ; one finger of a unit NMOS cascode
+xnrsw     NR2    VDD    NR1    VSS  sky130_fd_pr__nfet_01v8     w=0.5   l=0.15 nf=1  ad=0.145  as=0.145  pd=1.58   ps=1.58   ; switch replica at the unit current density
+xnref     NR1    VBN    VSS    VSS  sky130_fd_pr__nfet_01v8     w=4     l=1    nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58   ; one finger of a unit NMOS sink, 25 uA
+
+xpnc      VBNC   IBCP   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=4     l=1    nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58   ; plain 25 uA leg for the NMOS cascode bias
+xnc       VBNC   VBNC   VSS    VSS  sky130_fd_pr__nfet_01v8     w=1.5   l=2    nf=1  ad=0.435  as=0.435  pd=3.58   ps=3.58   ; sets 0.3 V across the NMOS sinks
+
+xdbp      IBCP   VDD                sky130_fd_pr__cap_mim_m3_1  w=16 l=16                                                       ; 0.5 pF, holds the source gates to VDD
+xdbpc     VBPC   VDD                sky130_fd_pr__cap_mim_m3_1  w=16 l=16                                                       ; 0.5 pF
+xdbn      VBN    VSS                sky130_fd_pr__cap_mim_m3_1  w=16 l=16                                                       ; 0.5 pF, holds the sink gates to VSS
+xdbnc     VBNC   VSS                sky130_fd_pr__cap_mim_m3_1  w=16 l=16                                                       ; 0.5 pF
+.ends todlc_cp_bias
+
+* ------------------------------------------------------------------------------------------------
+* Half cell
+* ------------------------------------------------------------------------------------------------
+
+* Each source steers into CPO, CPOB or DUMP. Every branch has its own cascode, so the source
+* drain sits at the same voltage whichever switch is on.
+.subckt todlc_cp_half VDD VSS GP GN SWP_CPO SWP_CPOB SWP_DUMP SWN_CPO SWN_CPOB SWN_DUMP VBPC VBNC CPO CPOB DUMP
+xps       SP     GP     VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=8     l=1    nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16  ; 50 uA, long for matching and output resistance
+xpswo     PO     SWP_CPO SP     VDD  sky130_fd_pr__pfet_01v8     w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58   ; 30 mV drop at 50 uA
+xpswob    POB    SWP_CPOB SP     VDD  sky130_fd_pr__pfet_01v8     w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58   ; same as xpswo
+xpswd     PD     SWP_DUMP SP     VDD  sky130_fd_pr__pfet_01v8     w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58   ; same as xpswo
+xpco      CPO    VBPC   PO     VDD  sky130_fd_pr__pfet_01v8_lvt w=8     l=0.5  nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16  ; cascode, 0.2 V saturation at 50 uA
+xpcob     CPOB   VBPC   POB    VDD  sky130_fd_pr__pfet_01v8_lvt w=8     l=0.5  nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16  ; same as xpco
+xpcd      DUMP   VBPC   PD     VDD  sky130_fd_pr__pfet_01v8_lvt w=8     l=0.5  nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16  ; same as xpco
+
+xns       SN     GN     VSS    VSS  sky130_fd_pr__nfet_01v8     w=8     l=1    nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16  ; 50 uA, long for matching and output resistance
+xnswo     NO     SWN_CPO SN     VSS  sky130_fd_pr__nfet_01v8     w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58   ; 30 mV drop at 50 uA
+xnswob    NOB    SWN_CPOB SN     VSS  sky130_fd_pr__nfet_01v8     w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58   ; same as xnswo
+xnswd     ND     SWN_DUMP SN     VSS  sky130_fd_pr__nfet_01v8     w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58   ; same as xnswo
+xnco      CPO    VBNC   NO     VSS  sky130_fd_pr__nfet_01v8_lvt w=4     l=0.5  nf=2  ad=0.58   as=1.16   pd=4.58   ps=9.16   ; cascode, 0.2 V saturation at 50 uA
+xncob     CPOB   VBNC   NOB    VSS  sky130_fd_pr__nfet_01v8_lvt w=4     l=0.5  nf=2  ad=0.58   as=1.16   pd=4.58   ps=9.16   ; same as xnco
+xncd      DUMP   VBNC   ND     VSS  sky130_fd_pr__nfet_01v8_lvt w=4     l=0.5  nf=2  ad=0.58   as=1.16   pd=4.58   ps=9.16   ; same as xnco
+.ends todlc_cp_half
+
+* ------------------------------------------------------------------------------------------------
+* Unit cell
+* ------------------------------------------------------------------------------------------------
+
+* A disabled unit has its source gates tied to the rails, so it draws no current at all.
+.subckt todlc_cp_unit VDD VSS ON OFF IBCP VBN VBPC VBNC
++ PA_CPO PA_CPOB PA_DUMP NA_CPO NA_CPOB NA_DUMP PB_CPO PB_CPOB PB_DUMP NB_CPO NB_CPOB NB_DUMP CPO CPOB DUMP
+xgpn      GP     ON     IBCP   VSS  sky130_fd_pr__nfet_01v8     w=0.5   l=0.15 nf=1  ad=0.145  as=0.145  pd=1.58   ps=1.58   ; static pass gate
+xgpp      GP     OFF    IBCP   VDD  sky130_fd_pr__pfet_01v8     w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58   ; static pass gate
+xgpoff    GP     ON     VDD    VDD  sky130_fd_pr__pfet_01v8     w=0.5   l=0.15 nf=1  ad=0.145  as=0.145  pd=1.58   ps=1.58   ; holds the sources off
+xgnn      GN     ON     VBN    VSS  sky130_fd_pr__nfet_01v8     w=0.5   l=0.15 nf=1  ad=0.145  as=0.145  pd=1.58   ps=1.58   ; static pass gate
+xgnp      GN     OFF    VBN    VDD  sky130_fd_pr__pfet_01v8     w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58   ; static pass gate
+xgnoff    GN     OFF    VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.5   l=0.15 nf=1  ad=0.145  as=0.145  pd=1.58   ps=1.58   ; holds the sinks off
+xhalfa    VDD VSS GP GN PA_CPO PA_CPOB PA_DUMP NA_CPO NA_CPOB NA_DUMP VBPC VBNC CPO CPOB DUMP todlc_cp_half
+xhalfb    VDD VSS GP GN PB_CPO PB_CPOB PB_DUMP NB_CPO NB_CPOB NB_DUMP VBPC VBNC CPO CPOB DUMP todlc_cp_half
+cwgp      GP     VSS    5f                                                                                                   ; wire estimate
+cwgn      GN     VSS    5f                                                                                                   ; wire estimate
+.ends todlc_cp_unit
+
+* ------------------------------------------------------------------------------------------------
+* Pulse stretch and steering gates
+* ------------------------------------------------------------------------------------------------
+
+* WP is the PMOS pulse. Its rising edge is fast and its falling edge is set by the starved
+* pull-down on VSP. XN is the inverted NMOS pulse, whose end is set by the starved pull-up on VSN.
+* The dump switches take WP and XN directly, so the dump opens about a gate delay before the
+* output switch closes.
+.subckt todlc_cp_steer VDD VSS PULSE PULSEB SWAP SWAPB VSP VSN VMIN
++ SWP_CPO SWP_CPOB SWP_DUMP SWN_CPO SWN_CPOB SWN_DUMP
+xwpu      SWP_DUMP PULSEB VDD    VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.15 nf=2  ad=0.87   as=1.74   pd=6.58   ps=13.16  ; fast rise into 40 fF
+xwpd      SWP_DUMP PULSEB WS     VSS  sky130_fd_pr__nfet_01v8     w=4     l=0.15 nf=2  ad=0.58   as=1.16   pd=4.58   ps=9.16   ; input of the starved pull-down
+xwps      WS     VSP    VSS    VSS  sky130_fd_pr__nfet_01v8     w=12    l=0.5  nf=4  ad=1.74   as=2.61   pd=13.16  ps=19.74  ; starved pull-down, ratio to the CMFB diode
+xwpm      WS     VMIN   VSS    VSS  sky130_fd_pr__nfet_01v8     w=5     l=1    nf=1  ad=1.45   as=1.45   pd=10.58  ps=10.58  ; fixed floor, bounds the longest stretch
+xpo       SWP_DUMP SWAPB SWP_CPO VDD VSS todlc_cp_nand2
+xpob      SWP_DUMP SWAP SWP_CPOB VDD VSS todlc_cp_nand2
+
+xxnd      SWN_DUMP PULSE  VSS    VSS  sky130_fd_pr__nfet_01v8     w=3     l=0.15 nf=2  ad=0.435  as=0.87   pd=3.58   ps=7.16   ; fast fall into 30 fF
+xxnu      SWN_DUMP PULSE  XS     VDD  sky130_fd_pr__pfet_01v8     w=4     l=0.15 nf=2  ad=0.58   as=1.16   pd=4.58   ps=9.16   ; input of the starved pull-up
+xxns      XS     VSN    VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=16    l=0.5  nf=4  ad=2.32   as=3.48   pd=17.16  ps=25.74  ; starved pull-up on the source bias
+xno       SWN_DUMP SWAPB SWN_CPO VDD VSS todlc_cp_nor2
+xnob      SWN_DUMP SWAP SWN_CPOB VDD VSS todlc_cp_nor2
+.ends todlc_cp_steer
+
+* ------------------------------------------------------------------------------------------------
+* Common-mode sense
+* ------------------------------------------------------------------------------------------------
+
+* CPO and CPOB reach only gates here. The CPO-CPOB side current grows with the common mode,
+* and its mirror raises VSP, which shortens the PMOS pulses. The fixed leg on VSP bounds the
+* longest stretch.
+.subckt todlc_cp_cmfb VDD VSS CPO CPOB VCM VBN VSP
+xtail     TAIL   VBN    VSS    VSS  sky130_fd_pr__nfet_01v8     w=4     l=1    nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58   ; 25 uA, one unit sink finger
+xcpo      SENSE  CPO    TAIL   VSS  sky130_fd_pr__nfet_01v8_lvt w=2     l=0.5  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58   ; low Vt keeps the tail in saturation at ss
+xcpob     SENSE  CPOB   TAIL   VSS  sky130_fd_pr__nfet_01v8_lvt w=2     l=0.5  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58   ; same as xcpo
+xrefa     REF    VCM    TAIL   VSS  sky130_fd_pr__nfet_01v8_lvt w=2     l=0.5  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58   ; same as xcpo
+xrefb     REF    VCM    TAIL   VSS  sky130_fd_pr__nfet_01v8_lvt w=2     l=0.5  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58   ; same as xcpo
+xlsense   SENSE  SENSE  VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=2     l=0.5  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58   ; diode load
+xlref     REF    REF    VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=2     l=0.5  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58   ; same as xlsense
+xmir      VSP    SENSE  VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=4     l=0.5  nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58   ; twice the sense current
+xsink     VSP    VBN    VSS    VSS  sky130_fd_pr__nfet_01v8     w=3.4   l=1    nf=1  ad=0.986  as=0.986  pd=7.38   ps=7.38   ; takes most of the mirrored current
+xdsp      VSP    VSP    VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.5   l=0.5  nf=1  ad=0.145  as=0.145  pd=1.58   ps=1.58   ; diode of the starved pull-downs
+xcsp      VSP    VSS                sky130_fd_pr__cap_mim_m3_1  w=10 l=10                                                       ; 0.2 pF, smooths the control
+.ends todlc_cp_cmfb
+
+* ------------------------------------------------------------------------------------------------
+* Dump buffer
+* ------------------------------------------------------------------------------------------------
+
+.subckt todlc_cp_dump VDD VSS VCM VBN DUMP
+xtail     TAIL   VBN    VSS    VSS  sky130_fd_pr__nfet_01v8     w=8     l=1    nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16  ; 50 uA, covers the source mismatch
+xinp      MIR    VCM    TAIL   VSS  sky130_fd_pr__nfet_01v8_lvt w=4     l=0.5  nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58   ; input pair
+xinn      DUMP   DUMP   TAIL   VSS  sky130_fd_pr__nfet_01v8_lvt w=4     l=0.5  nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58   ; same as xinp, unity feedback
+xlmir     MIR    MIR    VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=4     l=0.5  nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58   ; mirror load
+xlout     DUMP   MIR    VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=4     l=0.5  nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58   ; same as xlmir
+xcdump    DUMP   VSS                sky130_fd_pr__cap_mim_m3_1  w=32 l=32                                                       ; 2 pF, takes the steering steps
+.ends todlc_cp_dump
+
+* ------------------------------------------------------------------------------------------------
+* Charge pump
+* ------------------------------------------------------------------------------------------------
+
+.subckt todlc_cp VDD VSS EN UP UPB DN DNB CH CHB ICP0 ICP1 ICP2 IBCP VCM CPO CPOB
+
+* ------------------------------------------------------------------------------------------------
+* Bias, sense and dump
+* ------------------------------------------------------------------------------------------------
+xbias     VDD VSS IBCP VBPC VBN VBNC todlc_cp_bias
+xcmfb     VDD VSS CPO CPOB VCM VBN VSP todlc_cp_cmfb
+xdump     VDD VSS VCM VBN DUMP todlc_cp_dump
+
+* ------------------------------------------------------------------------------------------------
+* Unit enables
+* ------------------------------------------------------------------------------------------------
+* Unit k is on when EN is high and the code is at least k.
+xi0b      ICP0 C0B VDD VSS todlc_cp_inv
+xi1b      ICP1 C1B VDD VSS todlc_cp_inv
+xi2b      ICP2 C2B VDD VSS todlc_cp_inv
+xor01b    ICP0 ICP1 OR01B VDD VSS todlc_cp_nor2s
+xor01     OR01B OR01 VDD VSS todlc_cp_inv
+xand01b   ICP0 ICP1 AND01B VDD VSS todlc_cp_nand2s
+xge1      C2B OR01B GE1 VDD VSS todlc_cp_nand2s
+xge2      C2B C1B GE2 VDD VSS todlc_cp_nand2s
+xge3      C2B AND01B GE3 VDD VSS todlc_cp_nand2s
+xge5b     ICP2 OR01 GE5B VDD VSS todlc_cp_nand2s
+xge5      GE5B GE5 VDD VSS todlc_cp_inv
+xge6b     ICP2 ICP1 GE6B VDD VSS todlc_cp_nand2s
+xge6      GE6B GE6 VDD VSS todlc_cp_inv
+xge7      GE6B C0B GE7 VDD VSS todlc_cp_nor2s
+xoff0     EN OFF0 VDD VSS todlc_cp_inv
+xoff1     EN GE1 OFF1 VDD VSS todlc_cp_nand2s
+xoff2     EN GE2 OFF2 VDD VSS todlc_cp_nand2s
+xoff3     EN GE3 OFF3 VDD VSS todlc_cp_nand2s
+xoff4     EN ICP2 OFF4 VDD VSS todlc_cp_nand2s
+xoff5     EN GE5 OFF5 VDD VSS todlc_cp_nand2s
+xoff6     EN GE6 OFF6 VDD VSS todlc_cp_nand2s
+xoff7     EN GE7 OFF7 VDD VSS todlc_cp_nand2s
+xon0      OFF0 ON0 VDD VSS todlc_cp_inv
+xon1      OFF1 ON1 VDD VSS todlc_cp_inv
+xon2      OFF2 ON2 VDD VSS todlc_cp_inv
+xon3      OFF3 ON3 VDD VSS todlc_cp_inv
+xon4      OFF4 ON4 VDD VSS todlc_cp_inv
+xon5      OFF5 ON5 VDD VSS todlc_cp_inv
+xon6      OFF6 ON6 VDD VSS todlc_cp_inv
+xon7      OFF7 ON7 VDD VSS todlc_cp_inv
+
+* ------------------------------------------------------------------------------------------------
+* Stretch and steering
+* ------------------------------------------------------------------------------------------------
+* Half B gets CH and CHB swapped, so with CH low the DN pulse lowers V(CPO) - V(CPOB).
+xsteera   VDD VSS UP UPB CH CHB VSP IBCP VBN PA_CPO PA_CPOB PA_DUMP NA_CPO NA_CPOB NA_DUMP todlc_cp_steer
+xsteerb   VDD VSS DN DNB CHB CH VSP IBCP VBN PB_CPO PB_CPOB PB_DUMP NB_CPO NB_CPOB NB_DUMP todlc_cp_steer
+
+* ------------------------------------------------------------------------------------------------
+* Unit cells
+* ------------------------------------------------------------------------------------------------
+* Eight instances, never m=, because ngspice can drop m= on a subcircuit.
+xunit0    VDD VSS ON0 OFF0 IBCP VBN VBPC VBNC PA_CPO PA_CPOB PA_DUMP NA_CPO NA_CPOB NA_DUMP
++ PB_CPO PB_CPOB PB_DUMP NB_CPO NB_CPOB NB_DUMP CPO CPOB DUMP todlc_cp_unit
+xunit1    VDD VSS ON1 OFF1 IBCP VBN VBPC VBNC PA_CPO PA_CPOB PA_DUMP NA_CPO NA_CPOB NA_DUMP
++ PB_CPO PB_CPOB PB_DUMP NB_CPO NB_CPOB NB_DUMP CPO CPOB DUMP todlc_cp_unit
+xunit2    VDD VSS ON2 OFF2 IBCP VBN VBPC VBNC PA_CPO PA_CPOB PA_DUMP NA_CPO NA_CPOB NA_DUMP
++ PB_CPO PB_CPOB PB_DUMP NB_CPO NB_CPOB NB_DUMP CPO CPOB DUMP todlc_cp_unit
+xunit3    VDD VSS ON3 OFF3 IBCP VBN VBPC VBNC PA_CPO PA_CPOB PA_DUMP NA_CPO NA_CPOB NA_DUMP
++ PB_CPO PB_CPOB PB_DUMP NB_CPO NB_CPOB NB_DUMP CPO CPOB DUMP todlc_cp_unit
+xunit4    VDD VSS ON4 OFF4 IBCP VBN VBPC VBNC PA_CPO PA_CPOB PA_DUMP NA_CPO NA_CPOB NA_DUMP
++ PB_CPO PB_CPOB PB_DUMP NB_CPO NB_CPOB NB_DUMP CPO CPOB DUMP todlc_cp_unit
+xunit5    VDD VSS ON5 OFF5 IBCP VBN VBPC VBNC PA_CPO PA_CPOB PA_DUMP NA_CPO NA_CPOB NA_DUMP
++ PB_CPO PB_CPOB PB_DUMP NB_CPO NB_CPOB NB_DUMP CPO CPOB DUMP todlc_cp_unit
+xunit6    VDD VSS ON6 OFF6 IBCP VBN VBPC VBNC PA_CPO PA_CPOB PA_DUMP NA_CPO NA_CPOB NA_DUMP
++ PB_CPO PB_CPOB PB_DUMP NB_CPO NB_CPOB NB_DUMP CPO CPOB DUMP todlc_cp_unit
+xunit7    VDD VSS ON7 OFF7 IBCP VBN VBPC VBNC PA_CPO PA_CPOB PA_DUMP NA_CPO NA_CPOB NA_DUMP
++ PB_CPO PB_CPOB PB_DUMP NB_CPO NB_CPOB NB_DUMP CPO CPOB DUMP todlc_cp_unit
+
+* ------------------------------------------------------------------------------------------------
+* Wire estimates
+* ------------------------------------------------------------------------------------------------
+cwcpo     CPO    VSS    20f                                                                                                  ; wire estimate
+cwcpob    CPOB   VSS    20f                                                                                                  ; wire estimate
+cwup      UP     VSS    10f                                                                                                  ; wire estimate
+cwupb     UPB    VSS    10f                                                                                                  ; wire estimate
+cwdn      DN     VSS    10f                                                                                                  ; wire estimate
+cwdnb     DNB    VSS    10f                                                                                                  ; wire estimate
+cwch      CH     VSS    10f                                                                                                  ; wire estimate
+cwchb     CHB    VSS    10f                                                                                                  ; wire estimate
+cwibcp    IBCP   VSS    20f                                                                                                  ; wire estimate
+cwvcm     VCM    VSS    10f                                                                                                  ; wire estimate
+cwen      EN     VSS    5f                                                                                                   ; wire estimate
+cwicp0    ICP0   VSS    5f                                                                                                   ; wire estimate
+cwicp1    ICP1   VSS    5f                                                                                                   ; wire estimate
+cwicp2    ICP2   VSS    5f                                                                                                   ; wire estimate
+cwvbpc    VBPC   VSS    20f                                                                                                  ; wire estimate
+cwvbn     VBN    VSS    20f                                                                                                  ; wire estimate
+cwvbnc    VBNC   VSS    20f                                                                                                  ; wire estimate
+cwdump    DUMP   VSS    30f                                                                                                  ; wire estimate
+cwpacpo   PA_CPO VSS    15f                                                                                                  ; wire estimate, across eight units
+cwpacpob  PA_CPOB VSS    15f                                                                                                  ; wire estimate, across eight units
+cwpadump  PA_DUMP VSS    15f                                                                                                  ; wire estimate, across eight units
+cwnacpo   NA_CPO VSS    15f                                                                                                  ; wire estimate, across eight units
+cwnacpob  NA_CPOB VSS    15f                                                                                                  ; wire estimate, across eight units
+cwnadump  NA_DUMP VSS    15f                                                                                                  ; wire estimate, across eight units
+cwpbcpo   PB_CPO VSS    15f                                                                                                  ; wire estimate, across eight units
+cwpbcpob  PB_CPOB VSS    15f                                                                                                  ; wire estimate, across eight units
+cwpbdump  PB_DUMP VSS    15f                                                                                                  ; wire estimate, across eight units
+cwnbcpo   NB_CPO VSS    15f                                                                                                  ; wire estimate, across eight units
+cwnbcpob  NB_CPOB VSS    15f                                                                                                  ; wire estimate, across eight units
+cwnbdump  NB_DUMP VSS    15f                                                                                                  ; wire estimate, across eight units
+
+.ends todlc_cp

@@ -1,0 +1,62 @@
+* ------------------------------------------------------------------------------------------------
+* todlc_lf.spice   Floating differential loop filter with preset
+* ------------------------------------------------------------------------------------------------
+* Junction rule: nf fingers of width wf = w/nf have ceil(nf/2) drain strips and floor(nf/2)+1
+* source strips, each 0.29 um long (area 0.29*wf, perimeter 2*(0.29+wf)).
+* MIM terminal c1 is the metal-3 bottom plate. Its parasitic to substrate is estimated at 2% of the
+* plate capacitance and placed as an explicit capacitor.
+
+.subckt todlc_lf VSS CPO CPOB VCM PRESET
+
+* ------------------------------------------------------------------------------------------------
+* Zero resistor, 5 kOhm a side
+* ------------------------------------------------------------------------------------------------
+xrzp      CPO    ZP     VSS  sky130_fd_pr__res_high_po w=1 l=14.2           ; 5.0 kOhm with its head, half of Rz
+xrzn      CPOB   ZN     VSS  sky130_fd_pr__res_high_po w=1 l=14.2           ; matched to xrzp
+
+* ------------------------------------------------------------------------------------------------
+* C1, 48 pF
+* ------------------------------------------------------------------------------------------------
+* The four 12 pF units alternate their bottom plates so that ZP and ZN carry equal parasitics.
+xc1a      ZP     ZN     sky130_fd_pr__cap_mim_m3_1 w=77.31 l=77.31          ; 12 pF unit
+xc1b      ZN     ZP     sky130_fd_pr__cap_mim_m3_1 w=77.31 l=77.31          ; 12 pF unit, flipped
+xc1c      ZP     ZN     sky130_fd_pr__cap_mim_m3_1 w=77.31 l=77.31          ; 12 pF unit
+xc1d      ZN     ZP     sky130_fd_pr__cap_mim_m3_1 w=77.31 l=77.31          ; 12 pF unit, flipped
+cc1botp   ZP     VSS    0.48p                                               ; bottom plates of xc1b and xc1d
+cc1botn   ZN     VSS    0.48p                                               ; bottom plates of xc1a and xc1c
+
+* ------------------------------------------------------------------------------------------------
+* C2, 2.5 pF
+* ------------------------------------------------------------------------------------------------
+xc2a      CPO    CPOB   sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85          ; 1.25 pF unit
+xc2b      CPOB   CPO    sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85          ; 1.25 pF unit, flipped
+cc2botp   CPO    VSS    25f                                                 ; bottom plate of xc2b
+cc2botn   CPOB   VSS    25f                                                 ; bottom plate of xc2a
+
+* ------------------------------------------------------------------------------------------------
+* Common-mode capacitors
+* ------------------------------------------------------------------------------------------------
+xcmp      CPO    VSS    sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85          ; 5 pF, bottom plate grounded
+xcmn      CPOB   VSS    sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85          ; 5 pF, bottom plate grounded
+
+* ------------------------------------------------------------------------------------------------
+* Preset switches
+* ------------------------------------------------------------------------------------------------
+* Low-Vt NMOS alone, because the block has no VDD. With PRESET low the gate sits 0.7 V or more
+* below both terminals, so the off-state leakage is only that of the junctions.
+xspo      CPO    PRESET VCM  VSS  sky130_fd_pr__nfet_01v8_lvt w=48 l=0.5 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9 ; 260 ohm at ss, settles 96 pF per side in 0.5 us
+xspn      CPOB   PRESET VCM  VSS  sky130_fd_pr__nfet_01v8_lvt w=48 l=0.5 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9 ; matched to xspo
+xszp      ZP     PRESET VCM  VSS  sky130_fd_pr__nfet_01v8_lvt w=48 l=0.5 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9 ; clears C1 without going through Rz
+xszn      ZN     PRESET VCM  VSS  sky130_fd_pr__nfet_01v8_lvt w=48 l=0.5 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9 ; matched to xszp
+
+* ------------------------------------------------------------------------------------------------
+* Wire estimates
+* ------------------------------------------------------------------------------------------------
+cwcpo     CPO    VSS    60f                                                 ; wire estimate, pump and oscillator route
+cwcpob    CPOB   VSS    60f                                                 ; wire estimate, pump and oscillator route
+cwzp      ZP     VSS    30f                                                 ; wire estimate, across the C1 array
+cwzn      ZN     VSS    30f                                                 ; wire estimate, across the C1 array
+cwvcm     VCM    VSS    40f                                                 ; wire estimate, switch bus
+cwpreset  PRESET VSS    20f                                                 ; wire estimate, from the logic
+
+.ends todlc_lf

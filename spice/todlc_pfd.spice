@@ -1,0 +1,186 @@
+* ------------------------------------------------------------------------------------------------
+* todlc_pfd.spice   Chopped TSPC phase-frequency detector with toggle flop
+* ------------------------------------------------------------------------------------------------
+* Junction rule: nf fingers of width wf = w/nf have ceil(nf/2) drain strips and floor(nf/2)+1
+* source strips, each 0.29 um long (area 0.29*wf, perimeter 2*(0.29+wf)).
+
+.subckt todlc_pfd VDD VSS REF DIV CHEN UP UPB DN DNB CH CHB
+
+* ------------------------------------------------------------------------------------------------
+* Input chopper
+* ------------------------------------------------------------------------------------------------
+
+* Path A takes REF while CH is low
+xchran    A_IN   CHB    REF    VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  ; about 1 kohm into one gate
+xchrap    A_IN   CH     REF    VDD  sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1   ps=3.1   ; matched to the nfet for a flat on-resistance
+xchdan    A_IN   CH     DIV    VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  ; matched to xchra
+xchdap    A_IN   CHB    DIV    VDD  sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1   ps=3.1   ; matched to the nfet for a flat on-resistance
+xchdbn    B_IN   CHB    DIV    VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  ; matched to xchra
+xchdbp    B_IN   CH     DIV    VDD  sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1   ps=3.1   ; matched to the nfet for a flat on-resistance
+xchrbn    B_IN   CH     REF    VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  ; matched to xchra
+xchrbp    B_IN   CHB    REF    VDD  sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1   ps=3.1   ; matched to the nfet for a flat on-resistance
+cref      REF    VSS    10f                                                                                                   ; wire estimate
+cdiv      DIV    VSS    10f                                                                                                   ; wire estimate
+cain      A_IN   VSS    3f                                                                                                    ; wire estimate
+cbin      B_IN   VSS    3f                                                                                                    ; wire estimate
+
+* Input buffers
+xbufa1n   A_INN  A_IN   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88  ps=1.88  ; light load on the gate
+xbufa1p   A_INN  A_IN   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1.3  l=0.15 nf=1 ad=0.377  as=0.377  pd=3.18  ps=3.18  ; balanced with the nfet
+xbufa2n   A_CK   A_INN  VSS    VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58  ; drives five gates
+xbufa2p   A_CK   A_INN  VDD    VDD  sky130_fd_pr__pfet_01v8 w=2    l=0.15 nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58  ; balanced with the nfet
+xbufb1n   B_INN  B_IN   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88  ps=1.88  ; matched to path A
+xbufb1p   B_INN  B_IN   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1.3  l=0.15 nf=1 ad=0.377  as=0.377  pd=3.18  ps=3.18  ; balanced with the nfet
+xbufb2n   B_CK   B_INN  VSS    VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58  ; matched to path A
+xbufb2p   B_CK   B_INN  VDD    VDD  sky130_fd_pr__pfet_01v8 w=2    l=0.15 nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58  ; balanced with the nfet
+cack      A_CK   VSS    4f                                                                                                    ; wire estimate
+cbck      B_CK   VSS    4f                                                                                                    ; wire estimate
+
+* ------------------------------------------------------------------------------------------------
+* TSPC detector
+* ------------------------------------------------------------------------------------------------
+
+* Path A
+xprea1    A_PC   A_CK   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58  ; precharges X while the input is low
+xprea2    A_X    RST    A_PC   VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58  ; series with xpre1, held off in reset
+xclra     A_X    RST    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  ; clears X against the keeper
+xkeepa    A_X    A_Y    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; weak keeper holds X while armed
+xrela     A_Y    A_X    VDD    VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58  ; pulls Y up on reset past the keeper
+xevna1    A_Y    A_CK   A_EV   VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58  ; evaluates on the rising input
+xevna2    A_EV   A_X    VSS    VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58  ; series with xevn1
+xoutan    UPI    A_Y    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88  ps=1.88  ; drives the reset gate and two drivers
+xoutap    UPI    A_Y    VDD    VDD  sky130_fd_pr__pfet_01v8 w=1.3  l=0.15 nf=1 ad=0.377  as=0.377  pd=3.18  ps=3.18  ; balanced with the nfet
+xholdan   A_Y    UPI    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; weak keeper holds Y between edges
+xholdap   A_Y    UPI    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; weak keeper holds Y between edges
+cax       A_X    VSS    1f                                                                                                    ; wire estimate
+cay       A_Y    VSS    1f                                                                                                    ; wire estimate
+cupi      UPI    VSS    3f                                                                                                    ; wire estimate
+
+* Path B
+xpreb1    B_PC   B_CK   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58  ; precharges X while the input is low
+xpreb2    B_X    RST    B_PC   VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58  ; series with xpre1, held off in reset
+xclrb     B_X    RST    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  ; clears X against the keeper
+xkeepb    B_X    B_Y    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; weak keeper holds X while armed
+xrelb     B_Y    B_X    VDD    VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58  ; pulls Y up on reset past the keeper
+xevnb1    B_Y    B_CK   B_EV   VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58  ; evaluates on the rising input
+xevnb2    B_EV   B_X    VSS    VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58  ; series with xevn1
+xoutbn    DNI    B_Y    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88  ps=1.88  ; drives the reset gate and two drivers
+xoutbp    DNI    B_Y    VDD    VDD  sky130_fd_pr__pfet_01v8 w=1.3  l=0.15 nf=1 ad=0.377  as=0.377  pd=3.18  ps=3.18  ; balanced with the nfet
+xholdbn   B_Y    DNI    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; weak keeper holds Y between edges
+xholdbp   B_Y    DNI    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; weak keeper holds Y between edges
+cbx       B_X    VSS    1f                                                                                                    ; wire estimate
+cby       B_Y    VSS    1f                                                                                                    ; wire estimate
+cdni      DNI    VSS    3f                                                                                                    ; wire estimate
+
+* ------------------------------------------------------------------------------------------------
+* Reset C-element
+* ------------------------------------------------------------------------------------------------
+xrstp1    RST_S  A_Y    VDD    VDD  sky130_fd_pr__pfet_01v8 w=2    l=0.15 nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58  ; series pair, wide to reach RST quickly
+xrstp2    RST    B_Y    RST_S  VDD  sky130_fd_pr__pfet_01v8 w=2    l=0.15 nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58  ; series pair
+xrstn1    RST    A_Y    RST_N  VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  ; series pair, ends the reset once both Y are high
+xrstn2    RST_N  B_Y    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  ; series pair
+xrstkn    RSTK   RST    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; minimum
+xrstkp    RSTK   RST    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; balanced with the nfet
+xrsthn    RST    RSTK   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; weak keeper holds RST between the stacks
+xrsthp    RST    RSTK   VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; weak keeper
+crst      RST    VSS    4f                                                                                                    ; wire estimate
+
+* ------------------------------------------------------------------------------------------------
+* Output drivers
+* ------------------------------------------------------------------------------------------------
+
+* UP and UPB from UPI with one stage each way
+xuppren   UPD    UPI    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88  ps=1.88  ; fan-out of four into the driver
+xupprep   UPD    UPI    VDD    VDD  sky130_fd_pr__pfet_01v8 w=1.3  l=0.15 nf=1 ad=0.377  as=0.377  pd=3.18  ps=3.18  ; balanced with the nfet
+xuppassn  UPBD   VDD    UPI    VSS  sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88  ps=1.88  ; always on, matches the inverter delay
+xuppassp  UPBD   VSS    UPI    VDD  sky130_fd_pr__pfet_01v8 w=1.3  l=0.15 nf=1 ad=0.377  as=0.377  pd=3.18  ps=3.18  ; always on
+xupdrvn   UP     UPD    VSS    VSS  sky130_fd_pr__nfet_01v8 w=1.3  l=0.15 nf=1 ad=0.377  as=0.377  pd=3.18  ps=3.18  ; 40 fF pump load in about 60 ps
+xupdrvp   UP     UPD    VDD    VDD  sky130_fd_pr__pfet_01v8 w=2.6  l=0.15 nf=1 ad=0.754  as=0.754  pd=5.78  ps=5.78  ; balanced with the nfet
+xupbdrvn  UPB    UPBD   VSS    VSS  sky130_fd_pr__nfet_01v8 w=1.3  l=0.15 nf=1 ad=0.377  as=0.377  pd=3.18  ps=3.18  ; matched to the complementary driver
+xupbdrvp  UPB    UPBD   VDD    VDD  sky130_fd_pr__pfet_01v8 w=2.6  l=0.15 nf=1 ad=0.754  as=0.754  pd=5.78  ps=5.78  ; balanced with the nfet
+xdnpren   DND    DNI    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88  ps=1.88  ; fan-out of four into the driver
+xdnprep   DND    DNI    VDD    VDD  sky130_fd_pr__pfet_01v8 w=1.3  l=0.15 nf=1 ad=0.377  as=0.377  pd=3.18  ps=3.18  ; balanced with the nfet
+xdnpassn  DNBD   VDD    DNI    VSS  sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88  ps=1.88  ; always on, matches the inverter delay
+xdnpassp  DNBD   VSS    DNI    VDD  sky130_fd_pr__pfet_01v8 w=1.3  l=0.15 nf=1 ad=0.377  as=0.377  pd=3.18  ps=3.18  ; always on
+xdndrvn   DN     DND    VSS    VSS  sky130_fd_pr__nfet_01v8 w=1.3  l=0.15 nf=1 ad=0.377  as=0.377  pd=3.18  ps=3.18  ; 40 fF pump load in about 60 ps
+xdndrvp   DN     DND    VDD    VDD  sky130_fd_pr__pfet_01v8 w=2.6  l=0.15 nf=1 ad=0.754  as=0.754  pd=5.78  ps=5.78  ; balanced with the nfet
+xdnbdrvn  DNB    DNBD   VSS    VSS  sky130_fd_pr__nfet_01v8 w=1.3  l=0.15 nf=1 ad=0.377  as=0.377  pd=3.18  ps=3.18  ; matched to the complementary driver
+xdnbdrvp  DNB    DNBD   VDD    VDD  sky130_fd_pr__pfet_01v8 w=2.6  l=0.15 nf=1 ad=0.754  as=0.754  pd=5.78  ps=5.78  ; balanced with the nfet
+cup       UP     VSS    5f                                                                                                    ; wire estimate
+cupb      UPB    VSS    5f                                                                                                    ; wire estimate
+cdn       DN     VSS    5f                                                                                                    ; wire estimate
+cdnb      DNB    VSS    5f                                                                                                    ; wire estimate
+
+* ------------------------------------------------------------------------------------------------
+* Toggle clock
+* ------------------------------------------------------------------------------------------------
+xbothn1   BOTHN  A_CK   BOTH_S VSS  sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88  ps=1.88  ; series pair
+xbothn2   BOTH_S B_CK   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88  ps=1.88  ; series pair
+xbothp1   BOTHN  A_CK   VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88  ps=1.88  ; light load
+xbothp2   BOTHN  B_CK   VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88  ps=1.88  ; light load
+
+* RC delay, slow rise and fast fall
+xchg      CHG    BOTHN  VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88  ps=1.88  ; small against the resistors
+xdump     DLY    BOTHN  VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88  ps=1.88  ; empties the capacitor within 100 ps
+xrdly     CHG    DLY    VSS    sky130_fd_pr__res_high_po w=0.35 l=48.0                                                        ; about 50 kohm, sets the delay with xcdly
+xcdly     DLY    VSS    sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2                                                                ; about 22 fF
+xdly1n    DLYN   DLY    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; minimum, slow ramp at its input
+xdly1p    DLYN   DLY    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  ; balanced with the nfet
+xdly2n    DLYD   DLYN   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; minimum
+xdly2p    DLYD   DLYN   VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  ; balanced with the nfet
+
+* Clock while both inputs are high after the delay
+xtckn1    TCKN   A_CK   TCK_S1 VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  ; series triple
+xtckn2    TCK_S1 B_CK   TCK_S2 VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  ; series triple
+xtckn3    TCK_S2 DLYD   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  ; series triple
+xtckp1    TCKN   A_CK   VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88  ps=1.88  ; light load
+xtckp2    TCKN   B_CK   VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88  ps=1.88  ; light load
+xtckp3    TCKN   DLYD   VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88  ps=1.88  ; light load
+xtckn     TCK    TCKN   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88  ps=1.88  ; drives four transmission gates
+xtckp     TCK    TCKN   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1.3  l=0.15 nf=1 ad=0.377  as=0.377  pd=3.18  ps=3.18  ; balanced with the nfet
+cdly      DLY    VSS    1f                                                                                                    ; wire estimate
+ctck      TCK    VSS    2f                                                                                                    ; wire estimate
+ctckn     TCKN   VSS    2f                                                                                                    ; wire estimate
+
+* ------------------------------------------------------------------------------------------------
+* Toggle flop
+* ------------------------------------------------------------------------------------------------
+
+* Next state is CHEN and not CH
+xnextn1   NEXTN  CHEN   NEXT_S VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; minimum, static timing
+xnextn2   NEXT_S SN     VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; minimum
+xnextp1   NEXTN  CHEN   VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; minimum
+xnextp2   NEXTN  SN     VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; minimum
+cchen     CHEN   VSS    5f                                                                                                    ; wire estimate
+
+* Master, open while TCK is low
+xminn     M      TCKN   NEXTN  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; minimum
+xminp     M      TCK    NEXTN  VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; minimum
+xmfwdn    MN     M      VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88  ps=1.88  ; drives the slave gate
+xmfwdp    MN     M      VDD    VDD  sky130_fd_pr__pfet_01v8 w=1.3  l=0.15 nf=1 ad=0.377  as=0.377  pd=3.18  ps=3.18  ; balanced with the nfet
+xmbackn   MF     MN     VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; minimum, feedback gated
+xmbackp   MF     MN     VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  ; balanced with the nfet
+xmholdn   M      TCK    MF     VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; minimum
+xmholdp   M      TCKN   MF     VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; minimum
+
+* Slave, open while TCK is high
+xsinn     S      TCK    MN     VSS  sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88  ps=1.88  ; writes S within 50 ps
+xsinp     S      TCKN   MN     VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58  ; matched to the nfet
+xsfwdn1   SN     S      SFWD_S VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  ; series pair, drives the CH driver
+xsfwdn2   SFWD_S CHEN   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  ; series pair
+xsfwdp1   SN     S      VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  ; balanced with the series nfets
+xsfwdp2   SN     CHEN   VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  ; balanced with the series nfets
+xsbackn   SF     SN     VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88  ps=1.88  ; feedback and the CHB driver
+xsbackp   SF     SN     VDD    VDD  sky130_fd_pr__pfet_01v8 w=1.3  l=0.15 nf=1 ad=0.377  as=0.377  pd=3.18  ps=3.18  ; balanced with the nfet
+xsholdn   S      TCKN   SF     VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; minimum
+xsholdp   S      TCK    SF     VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; minimum
+
+* Chop phase outputs
+xchdrvn   CH     SN     VSS    VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58  ; 40 fF pump load and eight chopper gates
+xchdrvp   CH     SN     VDD    VDD  sky130_fd_pr__pfet_01v8 w=2    l=0.15 nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58  ; balanced with the nfet
+xchbdrvn  CHB    SF     VSS    VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58  ; matched to xchdrv
+xchbdrvp  CHB    SF     VDD    VDD  sky130_fd_pr__pfet_01v8 w=2    l=0.15 nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58  ; balanced with the nfet
+cch       CH     VSS    5f                                                                                                    ; wire estimate
+cchb      CHB    VSS    5f                                                                                                    ; wire estimate
+
+.ends todlc_pfd

@@ -1,0 +1,140 @@
+* ------------------------------------------------------------------------------------------------
+* todlc_vco.spice   Top-fed NMOS LC oscillator with band bank and CML buffer
+* ------------------------------------------------------------------------------------------------
+* Junction rule for every MOS device: each diffusion strip is 0.29 um by the finger width, with
+* ceil(nf/2) drain strips and floor(nf/2)+1 source strips. Perimeters leave out the gate edges,
+* so an inner strip counts 0.58 um and an outer strip adds its finger width.
+
+.subckt todlc_vco VDD VSS EN B0 B1 B2 B3 CPO CPOB VCM IBVCO OUTP OUTN
+
+* ------------------------------------------------------------------------------------------------
+* Tail and enable
+* ------------------------------------------------------------------------------------------------
+* 4 fingers of 5 um take the 100 uA reference at about 0.3 V overdrive
+xpref   IBVCO IBVCO VDD   VDD  sky130_fd_pr__pfet_01v8 w=20  l=0.5 nf=4   ad=2.9  as=4.35 pd=1.16 ps=11.7
+* 150 fingers, 37.5 times the reference for 3.75 mA
+xptail  tap   IBVCO VDD   VDD  sky130_fd_pr__pfet_01v8 w=750 l=0.5 nf=150 ad=109  as=110  pd=43.5 ps=54.1
+* pulls the mirror gate to VDD when EN is low
+xpen    IBVCO EN    VDD   VDD  sky130_fd_pr__pfet_01v8 w=2   l=0.15 nf=1  ad=0.58 as=0.58 pd=2.58 ps=2.58
+
+* ------------------------------------------------------------------------------------------------
+* Tank
+* ------------------------------------------------------------------------------------------------
+xcoil   tankp tankn tap VSS todlc_coil
+
+* 10 fingers of 3 um, tank common mode near 0.8 V at 1.9 mA a side
+xmcorep tankp tankn VSS   VSS  sky130_fd_pr__nfet_01v8 w=30  l=0.15 nf=10  ad=4.35 as=5.22 pd=2.9  ps=9.48
+xmcoren tankn tankp VSS   VSS  sky130_fd_pr__nfet_01v8 w=30  l=0.15 nf=10  ad=4.35 as=5.22 pd=2.9  ps=9.48
+
+* fixed tank capacitance, 0.37 pF across, places band 15
+xcfix   tankp tankn sky130_fd_pr__cap_mim_m3_1 w=13.45 l=13.45
+
+* ------------------------------------------------------------------------------------------------
+* Band bank
+* ------------------------------------------------------------------------------------------------
+* A band bit high opens its switches, so band 15 has the least capacitance. Unit MIM is 3.4 um
+* square (25 fF) and the unit switch 12 um wide (about 35 ohm, Q near 35 at 5 GHz).
+
+* bit inverters, 1 um / 0.5 um, static
+xpinv0  sw0   B0    VDD   VDD  sky130_fd_pr__pfet_01v8 w=1   l=0.5 nf=1   ad=0.29 as=0.29 pd=1.58 ps=1.58
+xninv0  sw0   B0    VSS   VSS  sky130_fd_pr__nfet_01v8 w=1   l=0.5 nf=1   ad=0.29 as=0.29 pd=1.58 ps=1.58
+xpinv1  sw1   B1    VDD   VDD  sky130_fd_pr__pfet_01v8 w=1   l=0.5 nf=1   ad=0.29 as=0.29 pd=1.58 ps=1.58
+xninv1  sw1   B1    VSS   VSS  sky130_fd_pr__nfet_01v8 w=1   l=0.5 nf=1   ad=0.29 as=0.29 pd=1.58 ps=1.58
+xpinv2  sw2   B2    VDD   VDD  sky130_fd_pr__pfet_01v8 w=1   l=0.5 nf=1   ad=0.29 as=0.29 pd=1.58 ps=1.58
+xninv2  sw2   B2    VSS   VSS  sky130_fd_pr__nfet_01v8 w=1   l=0.5 nf=1   ad=0.29 as=0.29 pd=1.58 ps=1.58
+xpinv3  sw3   B3    VDD   VDD  sky130_fd_pr__pfet_01v8 w=1   l=0.5 nf=1   ad=0.29 as=0.29 pd=1.58 ps=1.58
+xninv3  sw3   B3    VSS   VSS  sky130_fd_pr__nfet_01v8 w=1   l=0.5 nf=1   ad=0.29 as=0.29 pd=1.58 ps=1.58
+
+* bit 0, one unit
+xcb0p   tankp bank0p sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+xcb0n   tankn bank0n sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+xsb0p   bank0p sw0 VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=1.16 ps=7.74
+xsb0n   bank0n sw0 VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=1.16 ps=7.74
+
+* bit 1, two units
+xcb1p   tankp bank1p sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
+xcb1n   tankn bank1n sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
+xsb1p   bank1p sw1 VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=8 ad=3.48 as=4.35 pd=2.32 ps=8.61
+xsb1n   bank1n sw1 VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=8 ad=3.48 as=4.35 pd=2.32 ps=8.61
+
+* bit 2, four units
+xcb2p   tankp bank2p sky130_fd_pr__cap_mim_m3_1 w=6.95 l=6.95
+xcb2n   tankn bank2n sky130_fd_pr__cap_mim_m3_1 w=6.95 l=6.95
+xsb2p   bank2p sw2 VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=16 ad=6.96 as=7.83 pd=4.64 ps=10.9
+xsb2n   bank2n sw2 VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=16 ad=6.96 as=7.83 pd=4.64 ps=10.9
+
+* bit 3, eight units
+xcb3p   tankp bank3p sky130_fd_pr__cap_mim_m3_1 w=9.9 l=9.9
+xcb3n   tankn bank3n sky130_fd_pr__cap_mim_m3_1 w=9.9 l=9.9
+xsb3p   bank3p sw3 VSS VSS sky130_fd_pr__nfet_01v8 w=96 l=0.15 nf=32 ad=13.9 as=14.8 pd=9.28 ps=15.3
+xsb3n   bank3n sw3 VSS VSS sky130_fd_pr__nfet_01v8 w=96 l=0.15 nf=32 ad=13.9 as=14.8 pd=9.28 ps=15.3
+
+* ------------------------------------------------------------------------------------------------
+* Varactors
+* ------------------------------------------------------------------------------------------------
+* Group A sits at +0.2 V and group B at +0.45 V gate to well when CPO = CPOB = VCM. The tank
+* swing spreads the C-V knee, and the steepest large-signal point lies near +0.35 V at tt, so
+* placing the groups either side of it flattens Kvco over the lock window. Each half of the
+* string is 24k, so VCM carries no net current and the bias nodes settle within a few ns.
+xrbiasa VDD    biasa  VSS sky130_fd_pr__res_high_po w=0.35 l=17.76
+xrbiasb biasa  VCM    VSS sky130_fd_pr__res_high_po w=0.35 l=4.38
+xrbiasc VCM    biasb  VSS sky130_fd_pr__res_high_po w=0.35 l=11.07
+xrbiasd biasb  VSS    VSS sky130_fd_pr__res_high_po w=0.35 l=11.07
+* 100 fF, the bias taps see only second-harmonic ripple
+xcdeca  biasa  VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcdecb  biasb  VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+
+* group A, gate coupled to the tank, well on CPO
+* 400 fF coupling, about three times the varactor, passes most of the swing
+xcvap   tankp  gatep  sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xcvan   tankn  gaten  sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+* 10k feeds, far above the 300 ohm tank
+xrvap   gatep  biasa  VSS sky130_fd_pr__res_high_po w=0.35 l=9
+xrvan   gaten  biasa  VSS sky130_fd_pr__res_high_po w=0.35 l=9
+* 32 fingers of 2 um by 0.25 um, short for a usable Q at 5 GHz
+xvap    gatep  CPO    VSS sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=32
+xvan    gaten  CPO    VSS sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=32
+
+* group B, gate on CPOB, well coupled to the tank
+xcvbp   tankp  wellp  sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xcvbn   tankn  welln  sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xrvbp   wellp  biasb  VSS sky130_fd_pr__res_high_po w=0.35 l=9
+xrvbn   welln  biasb  VSS sky130_fd_pr__res_high_po w=0.35 l=9
+xvbp    CPOB   wellp  VSS sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=32
+xvbn    CPOB   welln  VSS sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=32
+
+* ------------------------------------------------------------------------------------------------
+* CML output buffer
+* ------------------------------------------------------------------------------------------------
+* same fingers as the reference, 100 uA into the NMOS diode
+xpbuf   bufbias IBVCO VDD VDD  sky130_fd_pr__pfet_01v8 w=20  l=0.5 nf=4   ad=2.9  as=4.35 pd=1.16 ps=11.7
+xnbufd  bufbias bufbias VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2    ad=0.58 as=1.16 pd=0.58 ps=5.16
+* 15 times the diode for 1.5 mA
+xnbuft  buftail bufbias VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=30  ad=8.7  as=9.28 pd=8.7  ps=13.3
+* low-threshold pair, switched fully by the tank swing
+xnbufp  OUTN  tankp buftail VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=4 ad=1.45 as=2.17 pd=1.16 ps=6.74
+xnbufn  OUTP  tankn buftail VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=4 ad=1.45 as=2.17 pd=1.16 ps=6.74
+* 300 ohm loads, 0.45 V swing at 1.5 mA before the output pole
+xrloadp VDD   OUTP  VSS sky130_fd_pr__res_high_po w=2.85 l=1.4
+xrloadn VDD   OUTN  VSS sky130_fd_pr__res_high_po w=2.85 l=1.4
+
+* ------------------------------------------------------------------------------------------------
+* Wire estimates
+* ------------------------------------------------------------------------------------------------
+cwtankp tankp   VSS 15f
+cwtankn tankn   VSS 15f
+cwtap   tap     VSS 10f
+cwbuft  buftail VSS 3f
+cwoutp  OUTP    VSS 5f
+cwoutn  OUTN    VSS 5f
+cwcpo   CPO     VSS 10f
+cwcpob  CPOB    VSS 10f
+cwvcm   VCM     VSS 5f
+cwib    IBVCO   VSS 5f
+cwen    EN      VSS 2f
+cwb0    B0      VSS 2f
+cwb1    B1      VSS 2f
+cwb2    B2      VSS 2f
+cwb3    B3      VSS 2f
+
+.ends todlc_vco

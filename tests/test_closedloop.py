@@ -1,0 +1,159 @@
+# ------------------------------------------------------------------------------------------------
+# test_closedloop.py   Loop measurements against known answers
+# ------------------------------------------------------------------------------------------------
+import numpy as np
+import pytest
+
+import closedloop as cl
+from todlc_sim import BenchError
+
+STEP = 1e-12
+
+
+def square(t, period, delay, vdd=1.8, edge=40e-12):
+    """Trapezoid clock with linear edges, rising at delay + k * period."""
+    phase = np.mod(t - delay, period)
+    up = np.clip(phase / edge, 0, 1)
+    down = np.clip((phase - period / 2) / edge, 0, 1)
+    return vdd * (up - down)
+
+
+def clocks(div_delay, cycles=20):
+    t = np.arange(0, cycles * cl.TREF, STEP)
+    return t, square(t, cl.TREF, 1e-9), square(t, cl.TREF, 1e-9 + div_delay)
+
+
+# ------------------------------------------------------------------------------------------------
+# Phase error
+# ------------------------------------------------------------------------------------------------
+def test_late_divider_is_positive():
+    t, ref, div = clocks(200e-12)
+    _, err = cl.phase_errors(t, ref, div, 0.9)
+    assert np.allclose(err, 200e-12, atol=1e-13)
+
+
+def test_early_divider_is_negative():
+    t, ref, div = clocks(-150e-12)
+    _, err = cl.phase_errors(t, ref, div, 0.9)
+    assert np.allclose(err, -150e-12, atol=1e-13)
+
+
+def test_missing_divider_edges_fail():
+    t, ref, div = clocks(0.0)
+    div[t > 8 * cl.TREF] = 0.0
+    with pytest.raises(BenchError):
+        cl.phase_errors(t, ref, div, 0.9)
+
+
+def test_flat_input_fails():
+    t = np.arange(0, 1e-8, STEP)
+    with pytest.raises(BenchError):
+        cl.phase_errors(t, np.zeros_like(t), np.zeros_like(t), 0.9)
+
+
+# ------------------------------------------------------------------------------------------------
+# Settling
+# ------------------------------------------------------------------------------------------------
+def decay(tau=0.2e-6, start=200e-12, cycles=600, offset=3e-12):
+    times = np.arange(cycles) * cl.TREF
+    return times, offset + start * np.exp(-times / tau)
+
+
+def test_settle_time_of_an_exponential():
+    times, err = decay()
+    settle, held = cl.settle_time(times, err, 10e-12, 1e-6)
+    expected = 0.2e-6 * np.log(20)
+    assert expected <= settle <= expected + cl.TREF
+    assert held == pytest.approx(times[-1] - settle)
+
+
+def test_settle_time_scales_with_the_time_constant():
+    times, err = decay(tau=0.1e-6)
+    settle, _ = cl.settle_time(times, err, 10e-12, 1e-6)
+    assert settle == pytest.approx(0.1e-6 * np.log(20), abs=cl.TREF)
+
+
+def test_late_excursion_restarts_the_hold():
+    times, err = decay()
+    err[-100] += 50e-12
+    settle, held = cl.settle_time(times, err, 10e-12, 1e-6)
+    assert settle == 99.0
+    assert held == pytest.approx(98 * cl.TREF)
+
+
+def test_short_hold_reports_99():
+    times, err = decay(cycles=200)
+    settle, _ = cl.settle_time(times, err, 10e-12, 1e-6)
+    assert settle == 99.0
+
+
+def test_odd_final_window_fails():
+    times, err = decay()
+    with pytest.raises(BenchError):
+        cl.settle_time(times, err, 10e-12, 1e-6, final_cycles=31)
+
+
+# ------------------------------------------------------------------------------------------------
+# Static phase error and spurs
+# ------------------------------------------------------------------------------------------------
+def test_static_error_averages_the_chop_phases():
+    err = np.tile([5e-12, -3e-12], 50)
+    assert cl.static_phase_error(err, 64) == pytest.approx(1e-12)
+    assert cl.static_phase_error(-err, 64) == pytest.approx(1e-12)
+
+
+def test_static_error_needs_whole_chop_periods():
+    with pytest.raises(BenchError):
+        cl.static_phase_error(np.zeros(100), 33)
+
+
+def test_tone_amplitudes_in_both_orders():
+    t = np.arange(0, 64 * cl.TREF, 5e-12)
+    v = 2e-3 * np.sin(2 * np.pi * cl.FREF / 2 * t) + 1e-3 * np.cos(2 * np.pi * cl.FREF * t)
+    assert cl.tone_amplitude(t, v, cl.FREF / 2, 16) == pytest.approx(2e-3, rel=0.01)
+    assert cl.tone_amplitude(t, v, cl.FREF, 32) == pytest.approx(1e-3, rel=0.01)
+    w = 1e-3 * np.sin(2 * np.pi * cl.FREF / 2 * t) + 2e-3 * np.cos(2 * np.pi * cl.FREF * t)
+    assert cl.tone_amplitude(t, w, cl.FREF / 2, 16) == pytest.approx(1e-3, rel=0.01)
+    assert cl.tone_amplitude(t, w, cl.FREF, 32) == pytest.approx(2e-3, rel=0.01)
+
+
+def test_spur_of_a_known_ripple():
+    assert cl.spur_dbc(1e-3, 150e6, cl.FREF) == pytest.approx(-66.37, abs=0.05)
+    assert cl.spur_dbc(2e-3, 150e6, cl.FREF) == pytest.approx(-60.35, abs=0.05)
+
+
+def test_short_waveform_fails():
+    t = np.arange(0, 2 * cl.TREF, 5e-12)
+    with pytest.raises(BenchError):
+        cl.tone_amplitude(t, np.zeros_like(t), cl.FREF / 2, 16)
+
+
+# ------------------------------------------------------------------------------------------------
+# Raw files
+# ------------------------------------------------------------------------------------------------
+def raw_bytes(rows, names=("time", "v(a)")):
+    head = ["Title: test", "Plotname: Transient Analysis", "Flags: real",
+            f"No. Variables: {len(names)}", f"No. Points: {len(rows)}", "Variables:"]
+    head += [f"\t{i}\t{n}\tvoltage" for i, n in enumerate(names)]
+    head.append("Binary:")
+    return ("\n".join(head) + "\n").encode() + np.asarray(rows, "<f8").tobytes()
+
+
+def test_binary_raw_reads_back(tmp_path):
+    path = tmp_path / "ok.raw"
+    path.write_bytes(raw_bytes([[0.0, 1.0], [1e-9, 2.0], [2e-9, 3.0]]))
+    data = cl.read_raw(path)
+    assert np.allclose(data["time"], [0, 1e-9, 2e-9])
+    assert np.allclose(data["a"], [1, 2, 3])
+
+
+def test_truncated_raw_fails(tmp_path):
+    path = tmp_path / "cut.raw"
+    path.write_bytes(raw_bytes([[0.0, 1.0], [1e-9, 2.0], [2e-9, 3.0]])[:-12])
+    with pytest.raises(BenchError):
+        cl.read_raw(path)
+
+
+def test_missing_raw_fails(tmp_path):
+    with pytest.raises(BenchError):
+        cl.read_raw(tmp_path / "none.raw")

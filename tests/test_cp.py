@@ -1,0 +1,136 @@
+# ------------------------------------------------------------------------------------------------
+# test_cp.py   Charge pump measurements against known answers
+# ------------------------------------------------------------------------------------------------
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import cp
+from todlc_sim import BenchError
+
+CASES = Path(__file__).resolve().parent / "cases"
+VCM = 0.9
+
+
+def grid(slope_o, slope_ob, current=200e-6, vcm=VCM):
+    """Static case on a 5 by 5 grid with a linear fractional change across +-0.2 V."""
+    vo, vob = np.meshgrid(np.linspace(vcm - 0.2, vcm + 0.2, 5), np.linspace(vcm - 0.2, vcm + 0.2, 5))
+    vo, vob = vo.ravel(), vob.ravel()
+    io = current * (1 + slope_o * (vo - vcm) / 0.2)
+    iob = -current * (1 + slope_ob * (vob - vcm) / 0.2)
+    return dict(vo=vo, vob=vob, io=io, iob=iob)
+
+
+# ------------------------------------------------------------------------------------------------
+# Static current
+# ------------------------------------------------------------------------------------------------
+def test_static_known_current_and_deviation():
+    icp, dev = cp.static_figures({"up_ch0": grid(0.01, -0.03)}, VCM)
+    assert icp == pytest.approx(200e-6, rel=1e-9)
+    assert dev == pytest.approx(3.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("order", [("up_ch0", "dn_ch1"), ("dn_ch1", "up_ch0")])
+def test_static_worst_in_both_orders(order):
+    cases = {"up_ch0": grid(0.005, 0.0), "dn_ch1": grid(0.0, 0.04)}
+    icp, dev = cp.static_figures({name: cases[name] for name in order}, VCM)
+    assert dev == pytest.approx(4.0, rel=1e-6)
+    assert icp == pytest.approx(200e-6, rel=1e-9)
+
+
+def test_static_swapped_sign_fails():
+    case = grid(0.0, 0.0)
+    case["io"], case["iob"] = -case["io"], -case["iob"]
+    with pytest.raises(BenchError):
+        cp.static_figures({"up_ch0": case}, VCM)
+
+
+def test_static_short_sweep_fails():
+    case = grid(0.0, 0.0)
+    keep = np.abs(case["vo"] - VCM) < 0.15
+    with pytest.raises(BenchError):
+        cp.static_figures({"up_ch0": {k: v[keep] for k, v in case.items()}}, VCM)
+
+
+def test_static_missing_case_fails():
+    with pytest.raises(BenchError):
+        cp.static_figures({"dn_ch0": grid(0.0, 0.0)}, VCM)
+
+
+def test_static_garbled_file_fails():
+    with pytest.raises(BenchError):
+        cp.load_static(CASES, prefix="cp_static_", names=("up_ch0",))
+
+
+def test_static_missing_file_fails():
+    with pytest.raises(BenchError):
+        cp.load_static(CASES, prefix="cp_absent_", names=("up_ch0",))
+
+
+# ------------------------------------------------------------------------------------------------
+# Charge and mismatch
+# ------------------------------------------------------------------------------------------------
+def test_cycle_charges_of_known_pulses():
+    t = np.arange(0, 20e-9, 1e-12)
+    i = np.where(np.mod(t, 10e-9) < 250e-12, 200e-6, 0.0)
+    q = cp.cycle_charges(t, i, np.array([0.0, 10e-9, 20e-9 - 1e-12]))
+    assert q == pytest.approx([50e-15, 50e-15], rel=1e-2)
+
+
+def test_cycle_charges_outside_waveform_fails():
+    t = np.linspace(0, 1e-9, 11)
+    with pytest.raises(BenchError):
+        cp.cycle_charges(t, np.ones_like(t), np.array([0.0, 2e-9]))
+
+
+def test_mismatch_known_phases():
+    qd = np.array([1.0, -1.0, 1.0, -1.0, 50.0, -50.0, -50.0, 50.0])
+    worst, residue = cp.mismatch(qd, range(0, 4), range(4, 6), range(6, 8))
+    assert worst == pytest.approx(2.0)
+    assert residue == pytest.approx(0.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("lock", [[3.0, -1.0], [-1.0, 3.0]])
+def test_mismatch_worst_in_both_orders(lock):
+    qd = np.array(lock + [100.0, 100.0])
+    qd[3] = -100.0
+    worst, residue = cp.mismatch(qd, range(0, 2), range(2, 3), range(3, 4))
+    assert worst == pytest.approx(3.0)
+    assert residue == pytest.approx(1.0)
+
+
+def test_mismatch_same_sign_paths_fail():
+    qd = np.array([0.0, 0.0, 50.0, 50.0])
+    with pytest.raises(BenchError):
+        cp.mismatch(qd, range(0, 2), range(2, 3), range(3, 4))
+
+
+def test_mismatch_half_chop_period_fails():
+    qd = np.array([1.0, 50.0, -50.0])
+    with pytest.raises(BenchError):
+        cp.mismatch(qd, range(0, 1), range(1, 2), range(2, 3))
+
+
+# ------------------------------------------------------------------------------------------------
+# Pulses and common mode
+# ------------------------------------------------------------------------------------------------
+def test_pulse_widths_high_and_low():
+    t = np.arange(0, 20e-9, 1e-12)
+    v = np.where(np.mod(t, 5e-9) < 400e-12, 1.8, 0.0)
+    assert cp.pulse_widths(t, v, 0.9, 1e-9) == pytest.approx(400e-12, abs=2e-12)
+    assert cp.pulse_widths(t, 1.8 - v, 0.9, 1e-9, invert=True) == pytest.approx(400e-12, abs=2e-12)
+
+
+def test_pulse_widths_without_pulse_fails():
+    t = np.linspace(0, 1e-9, 101)
+    with pytest.raises(BenchError):
+        cp.pulse_widths(t, np.zeros_like(t), 0.9, 0.0)
+
+
+def test_window_mean_known_offset():
+    t = np.linspace(0, 10e-9, 1001)
+    v = 0.02 + 0.01 * np.sin(2 * np.pi * t / 5e-9)
+    assert cp.window_mean(t, v, 0.0, 10e-9) == pytest.approx(0.02, abs=1e-5)
+    with pytest.raises(BenchError):
+        cp.window_mean(t, v, 20e-9, 30e-9)

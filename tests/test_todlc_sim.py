@@ -1,0 +1,95 @@
+# ------------------------------------------------------------------------------------------------
+# test_todlc_sim.py   Shared waveform measurements against known answers
+# ------------------------------------------------------------------------------------------------
+import numpy as np
+import pytest
+
+import todlc_sim as ts
+from todlc_sim import BenchError
+
+
+def clock(freq, duty, cycles=10, step=1e-12, edge=20e-12):
+    t = np.arange(0, cycles / freq, step)
+    phase = np.mod(t * freq, 1.0) / freq
+    up = np.clip(phase / edge, 0, 1)
+    down = np.clip((phase - duty / freq) / edge, 0, 1)
+    return t, 1.8 * (up - down)
+
+
+# ------------------------------------------------------------------------------------------------
+# Edges, frequency and duty
+# ------------------------------------------------------------------------------------------------
+def test_rising_and_falling_edges_are_told_apart():
+    t, v = clock(1e9, 0.3)
+    rise = ts.crossings(t, v, 0.9, "rise")
+    fall = ts.crossings(t, v, 0.9, "fall")
+    assert np.allclose(np.mod(rise, 1e-9), 10e-12, atol=1e-13)
+    assert np.allclose(np.mod(fall, 1e-9), 310e-12, atol=1e-13)
+
+
+def test_frequency_of_a_known_clock():
+    t, v = clock(5e9, 0.5, cycles=40, step=0.2e-12, edge=10e-12)
+    assert ts.frequency(t, v, 0.9) == pytest.approx(5e9, rel=1e-6)
+    t, v = clock(2.5e9, 0.5, cycles=40, step=0.2e-12, edge=10e-12)
+    assert ts.frequency(t, v, 0.9) == pytest.approx(2.5e9, rel=1e-6)
+
+
+def test_duty_cycle_and_its_complement():
+    t, v = clock(1e9, 0.3)
+    assert ts.duty_cycle(t, v, 0.9) == pytest.approx(0.3, abs=1e-3)
+    assert ts.duty_cycle(t, 1.8 - v, 0.9) == pytest.approx(0.7, abs=1e-3)
+
+
+def test_flat_signal_has_no_frequency():
+    t = np.linspace(0, 1e-8, 1000)
+    with pytest.raises(BenchError):
+        ts.frequency(t, np.zeros_like(t), 0.9)
+
+
+def test_unequal_lengths_fail():
+    with pytest.raises(BenchError):
+        ts.crossings(np.arange(10.0), np.arange(9.0), 0.5)
+
+
+# ------------------------------------------------------------------------------------------------
+# Files and logs
+# ------------------------------------------------------------------------------------------------
+def test_wrdata_table_reads_back(tmp_path):
+    path = tmp_path / "w.txt"
+    path.write_text("0 1 0 5\n1e-9 2 1e-9 6\n2e-9 3 2e-9 7\n")
+    data = ts.read_table(path, ["a", "b"])
+    assert np.allclose(data["a"], [1, 2, 3])
+    assert np.allclose(data["b"], [5, 6, 7])
+
+
+def test_wrong_column_count_fails(tmp_path):
+    path = tmp_path / "w.txt"
+    path.write_text("0 1 0 5\n1e-9 2 1e-9 6\n")
+    with pytest.raises(BenchError):
+        ts.read_table(path, ["a"])
+
+
+def test_garbled_table_fails(tmp_path):
+    path = tmp_path / "w.txt"
+    path.write_text("0 1\n1e-9 x\n")
+    with pytest.raises(BenchError):
+        ts.read_table(path, ["a"])
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(BenchError):
+        ts.read_table(tmp_path / "none.txt", ["a"])
+
+
+def test_log_value_and_missing_value():
+    text = "tdelay = 1.25e-10\nother = 3\n"
+    assert ts.log_value(text, "tdelay") == pytest.approx(1.25e-10)
+    with pytest.raises(BenchError):
+        ts.log_value(text, "absent")
+
+
+def test_figure_refuses_a_missing_value(capsys):
+    ts.figure("x.y", 2.5)
+    assert capsys.readouterr().out.strip() == "x.y = 2.5"
+    with pytest.raises(BenchError):
+        ts.figure("x.y", float("nan"))

@@ -1,0 +1,174 @@
+# ------------------------------------------------------------------------------------------------
+# test_vco.py   Measurement checks of the oscillator bench
+# ------------------------------------------------------------------------------------------------
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import vco
+from todlc_sim import BenchError
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+# ------------------------------------------------------------------------------------------------
+# Synthetic tables
+# ------------------------------------------------------------------------------------------------
+def linear_curve(bands=4, centre=4.8e9, step=40e6, kvco=150e6):
+    """Straight tuning lines, band b centred at centre + b * step."""
+    return {(b, vd): centre + b * step + kvco * vd for b in range(bands) for vd in vco.VDS}
+
+
+def run_table(freq, amplitude=0.5, stop=6e-9, step=2e-12, level=0.8):
+    t = np.arange(0.0, stop, step)
+    phase = 2 * np.pi * freq * t
+    table = {"time": t,
+             "tankp": level + amplitude * np.sin(phase),
+             "tankn": level - amplitude * np.sin(phase),
+             "idd": np.full_like(t, 5e-3),
+             "0": np.zeros_like(t)}
+    for node in vco.NODES:
+        table[node] = np.full_like(t, 0.9)
+    table["vdd"] = np.full_like(t, 1.8)
+    table["xvco.tankp"] = table["tankp"]
+    table["xvco.tankn"] = table["tankn"]
+    return table
+
+
+# ------------------------------------------------------------------------------------------------
+# One run
+# ------------------------------------------------------------------------------------------------
+def test_frequency_swing_and_power_of_a_known_sine():
+    result = vco.measure_run(run_table(4.9e9), 1.8)
+    assert result["freq"] == pytest.approx(4.9e9, rel=1e-4)
+    assert result["swing"] == pytest.approx(1.0, rel=1e-3)
+    assert result["power"] == pytest.approx(9e-3, rel=1e-6)
+    assert result["stress"]["core pair"] == pytest.approx(1.3, abs=2e-3)
+
+
+def test_a_dead_oscillator_fails():
+    with pytest.raises(BenchError):
+        vco.measure_run(run_table(4.9e9, amplitude=0.01), 1.8)
+
+
+def test_a_run_shorter_than_the_window_fails():
+    with pytest.raises(BenchError):
+        vco.measure_run(run_table(4.9e9, stop=3e-9), 1.8)
+
+
+# ------------------------------------------------------------------------------------------------
+# Band figures
+# ------------------------------------------------------------------------------------------------
+def test_band_figures_of_straight_lines():
+    figures = vco.band_figures(linear_curve())
+    assert figures["fmin"] == pytest.approx(4.8e9 - 60e6)
+    assert figures["fmax"] == pytest.approx(4.8e9 + 120e6 + 60e6)
+    assert figures["width_min"] == pytest.approx(120e6)
+    assert figures["step_max"] == pytest.approx(40e6)
+    assert figures["overlap_min"] == pytest.approx((120e6 - 40e6) / 120e6)
+    assert figures["kvco_min"] == pytest.approx(150e6, rel=1e-6)
+    assert figures["kvco_max"] == pytest.approx(150e6, rel=1e-6)
+
+
+@pytest.mark.parametrize("wide", [0, 1])
+def test_overlap_uses_the_narrower_band_in_either_order(wide):
+    curve = linear_curve(bands=2)
+    narrow = 1 - wide
+    for vd in vco.VDS:
+        curve[(wide, vd)] = 4.8e9 + wide * 40e6 + 200e6 * vd
+    figures = vco.band_figures(curve)
+    assert figures["width_min"] == pytest.approx(120e6)
+    expected = (curve[(0, 0.4)] - curve[(1, -0.4)]) / 120e6
+    assert figures["overlap_min"] == pytest.approx(expected)
+    assert figures["kvco_max"] == pytest.approx(200e6, rel=1e-6)
+    assert curve[(narrow, 0.4)] - curve[(narrow, -0.4)] == pytest.approx(120e6)
+
+
+@pytest.mark.parametrize("steep_band", [0, 3])
+def test_kvco_extremes_found_in_either_order(steep_band):
+    curve = linear_curve()
+    for vd in vco.VDS:
+        curve[(steep_band, vd)] += 30e6 * vd
+    figures = vco.band_figures(curve)
+    assert figures["kvco_max"] == pytest.approx(180e6, rel=1e-6)
+    assert figures["kvco_min"] == pytest.approx(150e6, rel=1e-6)
+
+
+@pytest.mark.parametrize("wide_gap", [0, 2])
+def test_largest_step_found_in_either_order(wide_gap):
+    curve = linear_curve()
+    for b in range(wide_gap + 1, 4):
+        for vd in vco.VDS:
+            curve[(b, vd)] += 15e6
+    assert vco.band_figures(curve)["step_max"] == pytest.approx(55e6)
+
+
+def test_local_slope_is_not_the_secant():
+    curve = linear_curve(bands=2)
+    for b in range(2):
+        for vd in vco.VDS:
+            curve[(b, vd)] += 400e6 * vd ** 3
+    figures = vco.band_figures(curve)
+    assert figures["kvco_min"] == pytest.approx(150e6 + 400e6 * 0.05 ** 2, rel=1e-3)
+    edge = (0.4 ** 3 - 0.35 ** 3) / 0.05
+    assert figures["kvco_max"] == pytest.approx(150e6 + 400e6 * edge, rel=1e-6)
+
+
+def test_falling_tuning_fails():
+    curve = {key: 2 * 4.8e9 - value for key, value in linear_curve().items()}
+    with pytest.raises(BenchError):
+        vco.band_figures(curve)
+
+
+def test_missing_point_fails():
+    curve = linear_curve()
+    del curve[(2, 0.35)]
+    with pytest.raises(BenchError):
+        vco.band_figures(curve)
+
+
+# ------------------------------------------------------------------------------------------------
+# Tuning table files
+# ------------------------------------------------------------------------------------------------
+def test_table_round_trip(tmp_path):
+    curve = linear_curve()
+    vco.write_table(curve, tmp_path / "tuning.csv")
+    back = vco.read_tuning_table(tmp_path / "tuning.csv")
+    assert back.keys() == curve.keys()
+    for key in curve:
+        assert back[key] == pytest.approx(curve[key], abs=1e3)
+
+
+def test_case_table_figures():
+    figures = vco.band_figures(vco.read_tuning_table(CASES / "vco_tuning.csv"))
+    assert figures["fmin"] == pytest.approx(4.74e9)
+    assert figures["fmax"] == pytest.approx(4.92e9)
+    assert figures["overlap_min"] == pytest.approx(0.5)
+
+
+def test_garbled_table_fails():
+    with pytest.raises(BenchError):
+        vco.read_tuning_table(CASES / "vco_garbled.csv")
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(BenchError):
+        vco.read_tuning_table(tmp_path / "none.csv")
+
+
+# ------------------------------------------------------------------------------------------------
+# Deck
+# ------------------------------------------------------------------------------------------------
+def test_band_code_drives_the_right_bits():
+    text = vco.deck([5], [0.2], 1.8)
+    assert "alter vb0 dc = 1.8" in text
+    assert "alter vb1 dc = 0" in text
+    assert "alter vb2 dc = 1.8" in text
+    assert "alter vb3 dc = 0" in text
+
+
+def test_control_polarity():
+    text = vco.deck([0], [0.2], 1.8)
+    assert "alter vcpo dc = 1" in text
+    assert "alter vcpob dc = 0.8" in text

@@ -1,0 +1,64 @@
+# todlc_lf  Loop filter
+
+## 1 Design
+
+The loop filter is a floating differential network between CPO and CPOB. The zero resistor Rz of
+10 kOhm is split into two res_high_po halves of 5 kOhm, one on each side of C1 (48 pF), and C2
+(2.5 pF) is placed directly across CPO and CPOB. A 5 pF MIM capacitor from each output to VSS
+sets the common-mode impedance that the pump's common-mode loop works against. C1 and C2 are made
+of equal cap_mim_m3_1 units whose bottom plates alternate between the two sides, so the bottom-plate
+parasitic, estimated at 2 % of the plate capacitance, loads both sides equally. The common-mode
+capacitors have their bottom plates on VSS.
+
+When PRESET is high, four low-threshold NMOS switches connect CPO, CPOB and both plates of C1 (ZP
+and ZN) to VCM. The block has no VDD, so the switches are NMOS only, driven by the full CMOS level
+of PRESET. With PRESET low the gates sit at least 0.7 V below both terminals, so the off-state
+current is only junction leakage.
+
+## 2 Ports
+
+The ports are listed below in subcircuit order.
+
+| Port   | Direction | Level  | Function |
+|--------|-----------|--------|----------|
+| VSS    | supply    | 0 V    | ground, MIM bottom plates of the common-mode capacitors |
+| CPO    | inout     | analog | positive pump output and control voltage |
+| CPOB   | inout     | analog | negative pump output and control voltage |
+| VCM    | input     | VDD/2  | preset level from todlc_bias |
+| PRESET | input     | CMOS   | high connects CPO, CPOB, ZP and ZN to VCM |
+
+## 3 Key sizes
+
+The devices that set the performance are listed below.
+
+| Device | Size | Reason |
+|--------|------|--------|
+| Rz halves        | res_high_po 1 x 14.2 um | 5.0 kOhm each with the head resistance |
+| C1               | 4 x cap_mim_m3_1 77.31 um square | 48 pF in 12 pF units |
+| C2               | 2 x cap_mim_m3_1 24.85 um square | 2.5 pF in 1.25 pF units |
+| Common mode      | 2 x cap_mim_m3_1 49.85 um square | 5 pF from each output to VSS |
+| Preset switches  | nfet_01v8_lvt 48 / 0.5 um, 8 fingers | about 260 ohm at ss, 96 pF per side settled well inside 0.5 us |
+
+The MIM area is about 0.035 mm2.
+
+## 4 Results
+
+The preset figure below is from the schematic, printed by bench bias, with the filter preset by the
+transistor todlc_bias. Each run starts with the four filter nodes 0.2 V from VDD/2 (two cases of a
+differential offset and of common-mode offsets up and down), and the figure is the worst time for
+every node to stay within 1 mV of VCM after PRESET rises. The limit is 0.5 us.
+
+| Corner  | lf_preset_us |
+|---------|--------------|
+| tt      | 0.083 |
+| ss      | 0.142 |
+| ff      | 0.047 |
+| sscold  | 0.125 |
+| ffhot   | 0.087 |
+| ssrlow  | 0.108 |
+| ffrhigh | 0.058 |
+
+A separate operating point at ff and 125 C, with ideal sources holding CPO at VCM + 0.2 V and CPOB
+at VCM - 0.2 V and PRESET low, gave 0.316 nA and 0.315 nA into the two sides. The difference of
+about 1 pA adds well under 0.1 ps of static phase error at 200 uA. This check was a single run
+outside the bench and is not repeated at other corners.
