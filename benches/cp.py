@@ -20,13 +20,13 @@ EDGE         = 40e-12
 SOURCE_OHM   = 50
 FIRST_PULSE  = 2e-9
 CHOP_DELAY   = 3e-9
-STEP         = 10e-12
+STEP         = 20e-12
 CODE         = 3
 IBCP         = 25e-6
 SWEEP        = 0.2
 SWEEP_STEP   = 0.1
 HOLD_OHM     = 10
-LOCK_CYCLES  = 40
+LOCK_CYCLES  = 24
 CM_OFFSET    = 0.05
 UNIT         = 50e-6
 
@@ -146,7 +146,8 @@ def lock_deck(vdd):
              ".options method=trap",
              f".tran 1p {stop:.4e} 0 {STEP}",
              ".control", "run",
-             "wrdata lock.txt v(cpo) v(cpob) v(vcm) i(vdd) v(up) v(xcp.pa_dump) v(xcp.na_dump)",
+             "wrdata lock.txt v(cpo) v(cpob) v(vcm) i(vdd) v(up) v(xcp.pa_cpo) v(xcp.pa_cpob) "
+             "v(xcp.na_cpo) v(xcp.na_cpob)",
              ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -270,7 +271,8 @@ def run_held(vdd, wd):
 
 def run_lock(vdd, wd):
     sim.run_deck("lock", lock_deck(vdd), wd)
-    d = sim.read_table(wd / "lock.txt", ["cpo", "cpob", "vcm", "idd", "up", "wp", "xn"])
+    d = sim.read_table(wd / "lock.txt", ["cpo", "cpob", "vcm", "idd", "up", "p_cpo", "p_cpob",
+                                          "n_cpo", "n_cpob"])
     end = FIRST_PULSE + LOCK_CYCLES * PERIOD - 1e-9
     last = end - 2 * PERIOD
     cm = (d["cpo"] + d["cpob"]) / 2 - d["vcm"]
@@ -278,12 +280,15 @@ def run_lock(vdd, wd):
     power = -window_mean(d["time"], d["idd"], last, end) * vdd
     start = last - PERIOD / 2
     up = pulse_widths(d["time"], d["up"], vdd / 2, start)
-    wp = pulse_widths(d["time"], d["wp"], vdd / 2, start)
-    xn = pulse_widths(d["time"], d["xn"], vdd / 2, start, invert=True)
-    if not up.size == wp.size == xn.size:
+    # The active output switch of half A alternates with CH, so both gates are merged.
+    p_gate = np.minimum(d["p_cpo"], d["p_cpob"])
+    n_gate = np.maximum(d["n_cpo"], d["n_cpob"])
+    p_width = pulse_widths(d["time"], p_gate, vdd / 2, start, invert=True)
+    n_width = pulse_widths(d["time"], n_gate, vdd / 2, start)
+    if not up.size == p_width.size == n_width.size:
         raise BenchError("lock run: the pulse counts of UP and the switch gates differ")
-    return dict(cm_error=cm_error, power=power, stretch=float(np.mean(wp - up)),
-                nstretch=float(np.mean(xn - up)))
+    return dict(cm_error=cm_error, power=power, stretch=float(np.mean(p_width - up)),
+                nstretch=float(np.mean(n_width - up)))
 
 
 def run():

@@ -21,9 +21,19 @@ SWING        = 0.4
 SOURCE_OHM   = 500
 LOAD_FF      = 50
 SKEW_DUTY    = 0.52
-SETTLE       = 6e-9
-STOP         = 12e-9
+SETTLE       = 10e-9
+STOP         = 16e-9
 STEP         = 2e-12
+
+# IBOUT at each corner, as printed by the bias bench. The constant-gm current follows the
+# resistor corner and temperature, and the select stage's swing follows it.
+IBOUT_UA = {"tt":      50.4,
+            "ss":      51.6,
+            "ff":      51.9,
+            "sscold":  34.3,
+            "ffhot":   77.6,
+            "ssrlow":  85.4,
+            "ffrhigh": 33.2}
 
 # Three copies share one deck: HALF = 0, HALF = 1, and HALF = 0 with the duty error on IN5.
 CASES = {"full": dict(half=0, duty5=0.5),
@@ -56,15 +66,23 @@ def clock_pwl(vdd, inverted, period, duty):
     return "PWL(" + " ".join(f"{t:.4e} {v:.4f}" for t, v in points) + ")"
 
 
-def deck(vdd):
-    lines = ["outbuf bench", ".option method=trap", "vbias bias 0 {vdd}"]
+def ibout_amps(name):
+    if name not in IBOUT_UA:
+        raise BenchError(f"no IBOUT value for corner {name}")
+    return IBOUT_UA[name] * 1e-6
+
+
+def deck(vdd, ibout):
+    # A relative tolerance of 1e-4 is set because at ff the default let the first gmin stepping
+    # meet a singular matrix at the duty-loop filter, which the run reports as an error.
+    lines = ["outbuf bench", ".option method=trap reltol=1e-4", "vbias bias 0 {vdd}"]
     for case, spec in CASES.items():
         lines += [
             "",
             f"* {case}",
             f"vdd_{case} vdd_{case} 0 {{vdd}}",
             f"vhalf_{case} half_{case} 0 {{{spec['half']}*vdd}}",
-            f"ibout_{case} bias ibout_{case} 50u",
+            f"ibout_{case} bias ibout_{case} {ibout:.4g}",
             f"v5p_{case} s5p_{case} 0 {clock_pwl(vdd, False, PERIOD_FULL, spec['duty5'])}",
             f"v5n_{case} s5n_{case} 0 {clock_pwl(vdd, True, PERIOD_FULL, spec['duty5'])}",
             f"v2p_{case} s2p_{case} 0 {clock_pwl(vdd, False, PERIOD_HALF, 0.5)}",
@@ -167,7 +185,7 @@ def measure(t, cko, ckob, idd, vdd, period, start):
 def run():
     c = sim.corner()
     wd = sim.workdir(BENCH)
-    sim.run_deck("outbuf", deck(c["vdd"]), wd)
+    sim.run_deck("outbuf", deck(c["vdd"], ibout_amps(c["name"])), wd)
     data = sim.read_table(wd / "outbuf.txt", VECTORS)
     results = {}
     for case, spec in CASES.items():

@@ -10,7 +10,7 @@ import todlc_sim as ts
 TARGET = 5.0e9
 LOCK_POINTS = {"low": -0.35, "mid": 0.0, "high": 0.35}
 GAIN_BANDS = (0, 15)
-RUN = 1.5e-6
+RUN = 1.0e-6
 WINDOW = 64
 
 

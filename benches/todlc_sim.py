@@ -107,8 +107,10 @@ def workdir(bench):
 # ------------------------------------------------------------------------------------------------
 # ngspice
 # ------------------------------------------------------------------------------------------------
+# A singular-matrix warning during gmin stepping is not listed: the run either converges after it
+# or ends in one of these.
 ERROR_PATTERNS = [r"^Error", r"\berror:", r"could not find a valid modelname", r"Timestep too small",
-                  r"singular matrix", r"simulation\(s\) aborted", r"no such vector", r"unknown subckt",
+                  r"simulation\(s\) aborted", r"no such vector", r"unknown subckt",
                   r"doAnalyses: TRAN:", r"measure .* failed"]
 
 

@@ -146,7 +146,7 @@ def measure_run(table, vdd, start=MEASURE_FROM):
             vb = table[b] if b != "0" else 0.0
             worst = max(worst, float(np.max(np.abs(va - vb))))
         stress[group] = worst
-    return dict(freq=freq, swing=swing, power=power, stress=stress)
+    return dict(freq=float(freq), swing=float(swing), power=power, stress=stress)
 
 
 def load_run(path):
@@ -164,6 +164,7 @@ def simulate(bands, vds, wd):
         raise BenchError("simulate: no band or no control voltage given")
     vdd = sim.corner()["vdd"]
     wd = Path(wd)
+    wd.mkdir(parents=True, exist_ok=True)
     for old in wd.glob("b[0-9][0-9]_vd*.txt"):
         old.unlink()
     sim.run_deck("vco", deck(bands, vds, vdd), wd)

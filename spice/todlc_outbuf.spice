@@ -17,7 +17,7 @@ xhalfdp   HALFD  HALFB  VDD  VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1 ad=
 * ------------------------------------------------------------------------------------------------
 * Tail bias
 * ------------------------------------------------------------------------------------------------
-xbias     IBOUT  IBOUT  VSS  VSS  sky130_fd_pr__nfet_01v8 w=2    l=0.5  nf=1 ad=0.58  as=0.58  pd=4.58 ps=4.58 ; unit of the 24:1 tail mirror, long for matching
+xbias     IBOUT  IBOUT  VSS  VSS  sky130_fd_pr__nfet_01v8 w=2    l=0.5  nf=1 ad=0.58  as=0.58  pd=4.58 ps=4.58 ; unit of the 18:1 tail mirror, long for matching
 cbias     IBOUT  VSS    20f                                                                                   ; wire estimate, bias route from todlc_bias
 
 * Each tail gate is passed from IBOUT or grounded, so the idle pair carries no current.
@@ -30,14 +30,14 @@ xgnd2     TAIL2G HALFB  VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=
 * ------------------------------------------------------------------------------------------------
 * CML select
 * ------------------------------------------------------------------------------------------------
-xtail5    TAIL5  TAIL5G VSS  VSS  sky130_fd_pr__nfet_01v8 w=48   l=0.5  nf=24 ad=6.96 as=7.54 pd=55   ps=59.5 ; 24 units, 1.2 mA for 0.7 V swing
+xtail5    TAIL5  TAIL5G VSS  VSS  sky130_fd_pr__nfet_01v8 w=36   l=0.5  nf=18 ad=5.22 as=5.8  pd=41.2 ps=45.8 ; 18 units, 0.9 mA into 880 ohm
 xin5p     MUXN   IN5P   TAIL5 VSS sky130_fd_pr__nfet_01v8 w=8    l=0.15 nf=4  ad=1.16 as=1.74 pd=9.16 ps=13.7 ; switches fully on 0.4 V single-ended
 xin5n     MUXP   IN5N   TAIL5 VSS sky130_fd_pr__nfet_01v8 w=8    l=0.15 nf=4  ad=1.16 as=1.74 pd=9.16 ps=13.7 ; matched to xin5p
-xtail2    TAIL2  TAIL2G VSS  VSS  sky130_fd_pr__nfet_01v8 w=48   l=0.5  nf=24 ad=6.96 as=7.54 pd=55   ps=59.5 ; 24 units, 1.2 mA for 0.7 V swing
+xtail2    TAIL2  TAIL2G VSS  VSS  sky130_fd_pr__nfet_01v8 w=36   l=0.5  nf=18 ad=5.22 as=5.8  pd=41.2 ps=45.8 ; 18 units, 0.9 mA into 880 ohm
 xin2p     MUXN   IN2P   TAIL2 VSS sky130_fd_pr__nfet_01v8 w=8    l=0.15 nf=4  ad=1.16 as=1.74 pd=9.16 ps=13.7 ; same pair as IN5, equal input load
 xin2n     MUXP   IN2N   TAIL2 VSS sky130_fd_pr__nfet_01v8 w=8    l=0.15 nf=4  ad=1.16 as=1.74 pd=9.16 ps=13.7 ; matched to xin2p
-xloadp    VDD    MUXP   VSS       sky130_fd_pr__res_high_po w=2.85 l=4.0                                        ; about 600 ohm with its heads
-xloadn    VDD    MUXN   VSS       sky130_fd_pr__res_high_po w=2.85 l=4.0                                        ; matched to xloadp
+xloadp    VDD    MUXP   VSS       sky130_fd_pr__res_high_po w=2.85 l=6.5                                        ; 880 ohm with its heads, 0.8 V swing at DC
+xloadn    VDD    MUXN   VSS       sky130_fd_pr__res_high_po w=2.85 l=6.5                                        ; matched to xloadp
 cin5p     IN5P   VSS    10f                                                                                   ; wire estimate
 cin5n     IN5N   VSS    10f                                                                                   ; wire estimate
 cin2p     IN2P   VSS    10f                                                                                   ; wire estimate
@@ -67,13 +67,7 @@ xinv2pp   A2P    A1P    VDD  VDD  sky130_fd_pr__pfet_01v8 w=7    l=0.15 nf=2 ad=
 xinv2nn   A2N    A1N    VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=3    l=0.15 nf=1 ad=0.87  as=0.87  pd=6.58 ps=6.58 ; matched to xinv2pn
 xinv2np   A2N    A1N    VDD  VDD  sky130_fd_pr__pfet_01v8 w=7    l=0.15 nf=2 ad=1.01  as=2.03  pd=7.58 ps=15.2 ; matched to xinv2pp
 
-* Weak cross-coupled pair keeps the two chains complementary.
-xlatchpn  A2N    A2P    VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=0.5  l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; a sixth of the driving stage
-xlatchpp  A2N    A2P    VDD  VDD  sky130_fd_pr__pfet_01v8 w=1.2  l=0.15 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 ; a sixth of the driving stage
-xlatchnn  A2P    A2N    VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=0.5  l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; matched to xlatchpn
-xlatchnp  A2P    A2N    VDD  VDD  sky130_fd_pr__pfet_01v8 w=1.2  l=0.15 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 ; matched to xlatchpp
-
-xinv3pn   A3P    A2P    VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=4.5  l=0.15 nf=1 ad=1.3   as=1.3   pd=9.58 ps=9.58 ; fanout about 2, low threshold as in the first stages
+xinv3pn   A3P    A2P    VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=4.5  l=0.15 nf=1 ad=1.3   as=1.3   pd=9.58 ps=9.58 ; fanout 2, low threshold as in the first stages
 xinv3pp   A3P    A2P    VDD  VDD  sky130_fd_pr__pfet_01v8 w=14   l=0.15 nf=4 ad=2.03  as=3.04  pd=15.2 ps=22.7 ; p/n of 3 evens the rise and fall
 xinv3nn   A3N    A2N    VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=4.5  l=0.15 nf=1 ad=1.3   as=1.3   pd=9.58 ps=9.58 ; matched to xinv3pn
 xinv3np   A3N    A2N    VDD  VDD  sky130_fd_pr__pfet_01v8 w=14   l=0.15 nf=4 ad=2.03  as=3.04  pd=15.2 ps=22.7 ; matched to xinv3pp
@@ -93,13 +87,13 @@ xavgcp    AVGP   VSS              sky130_fd_pr__cap_mim_m3_1 w=11 l=11          
 xavgrn    CKOB   AVGN   VSS       sky130_fd_pr__res_xhigh_po w=0.35 l=13.6                                      ; matched to xavgrp
 xavgcn    AVGN   VSS              sky130_fd_pr__cap_mim_m3_1 w=11 l=11                                          ; matched to xavgcp
 
-xdcctailp DCCP   IBOUT  VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; about 10 uA, keeps the loop below 100 MHz
+xdcctailp DCCP   IBOUT  VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2.5  nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; about 2 uA, loop gain low enough not to hunt
 xdccsensp ACP    AVGP   DCCP VSS  sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16  pd=8.58 ps=8.58 ; low threshold for gates at VDD/2
 xdccrefp  DCCMP  HALFVDD DCCP VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16  pd=8.58 ps=8.58 ; matched to xdccsensp
 xdccmirp  DCCMP  DCCMP  VDD  VDD  sky130_fd_pr__pfet_01v8 w=2    l=0.5  nf=1 ad=0.58  as=0.58  pd=4.58 ps=4.58 ; long for a matched mirror
 xdccoutp  ACP    DCCMP  VDD  VDD  sky130_fd_pr__pfet_01v8 w=2    l=0.5  nf=1 ad=0.58  as=0.58  pd=4.58 ps=4.58 ; matched to xdccmirp
 
-xdcctailn DCCN   IBOUT  VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; about 10 uA, keeps the loop below 100 MHz
+xdcctailn DCCN   IBOUT  VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2.5  nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; matched to xdcctailp
 xdccsensn ACN    AVGN   DCCN VSS  sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16  pd=8.58 ps=8.58 ; low threshold for gates at VDD/2
 xdccrefn  DCCMN  HALFVDD DCCN VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16  pd=8.58 ps=8.58 ; matched to xdccsensn
 xdccmirn  DCCMN  DCCMN  VDD  VDD  sky130_fd_pr__pfet_01v8 w=2    l=0.5  nf=1 ad=0.58  as=0.58  pd=4.58 ps=4.58 ; long for a matched mirror

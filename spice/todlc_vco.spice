@@ -10,7 +10,7 @@
 * ------------------------------------------------------------------------------------------------
 * Tail and enable
 * ------------------------------------------------------------------------------------------------
-* 4 fingers of 5 um take the 100 uA reference at about 0.3 V overdrive
+* 4 fingers of 5 um, long channel for matching, carry the 100 uA reference
 xpref   IBVCO IBVCO VDD   VDD  sky130_fd_pr__pfet_01v8 w=20  l=0.5 nf=4   ad=2.9  as=4.35 pd=1.16 ps=11.7
 * 150 fingers, 37.5 times the reference for 3.75 mA
 xptail  tap   IBVCO VDD   VDD  sky130_fd_pr__pfet_01v8 w=750 l=0.5 nf=150 ad=109  as=110  pd=43.5 ps=54.1
@@ -26,14 +26,14 @@ xcoil   tankp tankn tap VSS todlc_coil
 xmcorep tankp tankn VSS   VSS  sky130_fd_pr__nfet_01v8 w=30  l=0.15 nf=10  ad=4.35 as=5.22 pd=2.9  ps=9.48
 xmcoren tankn tankp VSS   VSS  sky130_fd_pr__nfet_01v8 w=30  l=0.15 nf=10  ad=4.35 as=5.22 pd=2.9  ps=9.48
 
-* fixed tank capacitance, 0.37 pF across, places band 15
-xcfix   tankp tankn sky130_fd_pr__cap_mim_m3_1 w=13.45 l=13.45
+* fixed tank capacitance, 0.35 pF across, places band 15
+xcfix   tankp tankn sky130_fd_pr__cap_mim_m3_1 w=13.15 l=13.15
 
 * ------------------------------------------------------------------------------------------------
 * Band bank
 * ------------------------------------------------------------------------------------------------
-* A band bit high opens its switches, so band 15 has the least capacitance. Unit MIM is 3.4 um
-* square (25 fF) and the unit switch 12 um wide (about 35 ohm, Q near 35 at 5 GHz).
+* A band bit high opens its switches, so band 15 has the least capacitance. Unit MIM is 3.8 um
+* square (31 fF) and the unit switch 15 um wide (about 30 ohm).
 
 * bit inverters, 1 um / 0.5 um, static
 xpinv0  sw0   B0    VDD   VDD  sky130_fd_pr__pfet_01v8 w=1   l=0.5 nf=1   ad=0.29 as=0.29 pd=1.58 ps=1.58
@@ -45,29 +45,42 @@ xninv2  sw2   B2    VSS   VSS  sky130_fd_pr__nfet_01v8 w=1   l=0.5 nf=1   ad=0.2
 xpinv3  sw3   B3    VDD   VDD  sky130_fd_pr__pfet_01v8 w=1   l=0.5 nf=1   ad=0.29 as=0.29 pd=1.58 ps=1.58
 xninv3  sw3   B3    VSS   VSS  sky130_fd_pr__nfet_01v8 w=1   l=0.5 nf=1   ad=0.29 as=0.29 pd=1.58 ps=1.58
 
+* An open switch leaves its node floating, and the tank swing would then pull the drain 0.5 V
+* below ground every cycle, forward-biasing the junction and turning the switch partly on. A
+* 50k feed from the centre tap holds each node near 0.8 V instead. A closed switch draws 16 uA
+* through its feed from the tail.
+xrf0p   tap   bank0p VSS sky130_fd_pr__res_high_po w=0.35 l=49.2
+xrf0n   tap   bank0n VSS sky130_fd_pr__res_high_po w=0.35 l=49.2
+xrf1p   tap   bank1p VSS sky130_fd_pr__res_high_po w=0.35 l=49.2
+xrf1n   tap   bank1n VSS sky130_fd_pr__res_high_po w=0.35 l=49.2
+xrf2p   tap   bank2p VSS sky130_fd_pr__res_high_po w=0.35 l=49.2
+xrf2n   tap   bank2n VSS sky130_fd_pr__res_high_po w=0.35 l=49.2
+xrf3p   tap   bank3p VSS sky130_fd_pr__res_high_po w=0.35 l=49.2
+xrf3n   tap   bank3n VSS sky130_fd_pr__res_high_po w=0.35 l=49.2
+
 * bit 0, one unit
-xcb0p   tankp bank0p sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
-xcb0n   tankn bank0n sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
-xsb0p   bank0p sw0 VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=1.16 ps=7.74
-xsb0n   bank0n sw0 VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=1.16 ps=7.74
+xcb0p   tankp bank0p sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
+xcb0n   tankn bank0n sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
+xsb0p   bank0p sw0 VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=4 ad=2.18 as=3.26 pd=1.16 ps=9.24
+xsb0n   bank0n sw0 VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=4 ad=2.18 as=3.26 pd=1.16 ps=9.24
 
 * bit 1, two units
-xcb1p   tankp bank1p sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
-xcb1n   tankn bank1n sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
-xsb1p   bank1p sw1 VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=8 ad=3.48 as=4.35 pd=2.32 ps=8.61
-xsb1n   bank1n sw1 VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=8 ad=3.48 as=4.35 pd=2.32 ps=8.61
+xcb1p   tankp bank1p sky130_fd_pr__cap_mim_m3_1 w=5.43 l=5.43
+xcb1n   tankn bank1n sky130_fd_pr__cap_mim_m3_1 w=5.43 l=5.43
+xsb1p   bank1p sw1 VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=8 ad=4.35 as=5.44 pd=2.32 ps=10.4
+xsb1n   bank1n sw1 VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=8 ad=4.35 as=5.44 pd=2.32 ps=10.4
 
 * bit 2, four units
-xcb2p   tankp bank2p sky130_fd_pr__cap_mim_m3_1 w=6.95 l=6.95
-xcb2n   tankn bank2n sky130_fd_pr__cap_mim_m3_1 w=6.95 l=6.95
-xsb2p   bank2p sw2 VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=16 ad=6.96 as=7.83 pd=4.64 ps=10.9
-xsb2n   bank2n sw2 VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=16 ad=6.96 as=7.83 pd=4.64 ps=10.9
+xcb2p   tankp bank2p sky130_fd_pr__cap_mim_m3_1 w=7.74 l=7.74
+xcb2n   tankn bank2n sky130_fd_pr__cap_mim_m3_1 w=7.74 l=7.74
+xsb2p   bank2p sw2 VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=16 ad=8.7 as=9.79 pd=4.64 ps=12.7
+xsb2n   bank2n sw2 VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=16 ad=8.7 as=9.79 pd=4.64 ps=12.7
 
 * bit 3, eight units
-xcb3p   tankp bank3p sky130_fd_pr__cap_mim_m3_1 w=9.9 l=9.9
-xcb3n   tankn bank3n sky130_fd_pr__cap_mim_m3_1 w=9.9 l=9.9
-xsb3p   bank3p sw3 VSS VSS sky130_fd_pr__nfet_01v8 w=96 l=0.15 nf=32 ad=13.9 as=14.8 pd=9.28 ps=15.3
-xsb3n   bank3n sw3 VSS VSS sky130_fd_pr__nfet_01v8 w=96 l=0.15 nf=32 ad=13.9 as=14.8 pd=9.28 ps=15.3
+xcb3p   tankp bank3p sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xcb3n   tankn bank3n sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xsb3p   bank3p sw3 VSS VSS sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=32 ad=17.4 as=18.5 pd=9.28 ps=17.4
+xsb3n   bank3n sw3 VSS VSS sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=32 ad=17.4 as=18.5 pd=9.28 ps=17.4
 
 * ------------------------------------------------------------------------------------------------
 * Varactors

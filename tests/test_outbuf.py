@@ -69,6 +69,18 @@ def test_inverted_stimulus_is_complement():
     assert np.allclose(high + low, 2 * VDD - ob.SWING)
 
 
+def test_corner_bias_reaches_the_deck():
+    text = ob.deck(VDD, ob.ibout_amps("ssrlow"))
+    sources = [line for line in text.splitlines() if line.startswith("ibout_")]
+    assert len(sources) == len(ob.CASES)
+    assert all(float(line.split()[-1]) == pytest.approx(85.4e-6) for line in sources)
+
+
+@pytest.mark.parametrize("low, high", [("sscold", "ssrlow"), ("ffrhigh", "ffhot")])
+def test_corner_bias_in_order(low, high):
+    assert ob.ibout_amps(low) < ob.ibout_amps("tt") < ob.ibout_amps(high)
+
+
 # ------------------------------------------------------------------------------------------------
 # Faults that must fail
 # ------------------------------------------------------------------------------------------------
@@ -107,6 +119,11 @@ def test_garbled_table_fails():
 def test_missing_table_fails():
     with pytest.raises(BenchError):
         sim.read_table(CASES / "outbuf_absent.txt", ob.VECTORS)
+
+
+def test_unknown_corner_bias_fails():
+    with pytest.raises(BenchError):
+        ob.ibout_amps("fs")
 
 
 def test_window_after_end_fails():

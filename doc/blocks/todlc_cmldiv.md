@@ -56,12 +56,25 @@ sources with 20 fF on each IB node. Ratios are counted over six DIV cycles after
 and 6.2 GHz. Swing is the least single-ended peak-to-peak of either divider over all three
 frequencies, and power is the chain's supply power at 5.0 GHz including both bias currents.
 
-RESULTS_TABLE
+The command was `TODLC_CORNER=CORNER python3 benches/div.py` for each corner below.
+
+| Corner  | ratio_min | ratio_max | fmax_ok | duty_pct | power_mw | swing_min_v | cpu_min |
+|---------|-----------|-----------|---------|----------|----------|-------------|---------|
+| tt      | 32 | 32 | 1 | 49.38 | 5.42 | 0.364 | 2.19 |
+| ss      | 32 | 32 | 1 | 49.27 | 4.85 | 0.314 | 1.92 |
+| ff      | 32 | 32 | 1 | 49.42 | 5.77 | 0.326 | 1.87 |
+| sscold  | 32 | 32 | 1 | 48.89 | 4.91 | 0.386 | 1.75 |
+| ffhot   | 32 | 32 | 1 | 49.57 | 5.19 | 0.259 | 1.95 |
+| ssrlow  | 32 | 32 | 1 | 49.27 | 4.89 | 0.176 | 2.08 |
+| ffrhigh | 32 | 32 | 1 | 49.42 | 5.73 | 0.429 | 2.07 |
+
+The tt row was printed while the swing was still judged from 20 ns rather than from the first
+counted DIV edge. The same waveforms give 0.365 V by the later rule.
 
 ## 5 Limitations
 
-The first divider's high level is 0.1 to 0.15 V below VDD at 5 GHz, not within 50 mV, because the
-clock pairs do not steer the whole tail with a 0.4 V input. Its swing reaches 0.53 V at 4 GHz at
-tt, above the 0.5 V of the CML interface. The second divider's swing falls below 0.3 V at the
-slow corners at 6.2 GHz, and the chain takes up to about 23 ns to leave its balanced start-up
+The first divider's high level is 0.1 to 0.22 V below VDD at 5.0 and 6.2 GHz, not within 50 mV,
+because the clock pairs do not steer the whole tail with a 0.4 V input. Its swing reaches 0.53 V at 4 GHz at
+tt, above the 0.5 V of the CML interface. The second divider's swing falls below 0.3 V at 6.2 GHz at
+ssrlow (0.18 V) and ffhot (0.26 V), and the chain takes up to about 23 ns to leave its balanced start-up
 point. The cell has not been simulated with its mismatch models.

@@ -1,3 +1,7 @@
-# Varactor bias at the small-signal knee was off centre
+# Varactor bias left the tuning curve off centre
 
-Biasing both varactor groups at the small-signal knee of +0.3 V left the steepest point of the large-signal tuning curve away from Vd = 0, because the tank swing spreads the C-V curve unevenly. Kvco at the two ends of the lock window then differed by a quarter. The groups are now biased at +0.2 V (group A) and +0.45 V (group B) gate to well, which centres the curve at tt and flattens it by spreading the two knees.
+The varactor groups were first biased at +0.275 V and +0.475 V gate to well, either side of the
+small-signal knee. At tt the steepest point of the large-signal tuning curve then lay at Vd = +0.05 V,
+and in band 0 Kvco was 101 MHz/V at Vd = -0.35 V against 141 MHz/V at +0.35 V, because the tank
+swing spreads the C-V curve unevenly. The offsets were lowered to +0.2 V (group A) and +0.45 V
+(group B), which centres the curve at tt.
