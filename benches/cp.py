@@ -60,7 +60,9 @@ def pulse_train(vdd, active, inverted=False):
 
 def chop_wave(vdd, cycles, inverted=False):
     """CH low in even cycles and high in odd ones, switching 3 ns after each pulse."""
-    level = lambda k: vdd * ((k % 2 == 1) != inverted)
+    def level(k):
+        return vdd * ((k % 2 == 1) != inverted)
+
     points = [(0.0, level(0))]
     for k in range(1, cycles + 1):
         t = FIRST_PULSE + (k - 1) * PERIOD + CHOP_DELAY
@@ -277,6 +279,8 @@ def run_lock(vdd, wd):
     last = end - 2 * PERIOD
     cm = (d["cpo"] + d["cpob"]) / 2 - d["vcm"]
     cm_error = abs(window_mean(d["time"], cm, last, end))
+    cm_drift = abs(window_mean(d["time"], cm, last, end)
+                   - window_mean(d["time"], cm, last - 2 * PERIOD, last))
     power = -window_mean(d["time"], d["idd"], last, end) * vdd
     start = last - PERIOD / 2
     up = pulse_widths(d["time"], d["up"], vdd / 2, start)
@@ -287,8 +291,8 @@ def run_lock(vdd, wd):
     n_width = pulse_widths(d["time"], n_gate, vdd / 2, start)
     if not up.size == p_width.size == n_width.size:
         raise BenchError("lock run: the pulse counts of UP and the switch gates differ")
-    return dict(cm_error=cm_error, power=power, stretch=float(np.mean(p_width - up)),
-                nstretch=float(np.mean(n_width - up)))
+    return dict(cm_error=cm_error, cm_drift=cm_drift, power=power,
+                stretch=float(np.mean(p_width - up)), nstretch=float(np.mean(n_width - up)))
 
 
 def run():
@@ -303,6 +307,7 @@ def run():
     sim.figure("cp.icp_dev_pct", dev)
     sim.figure("cp.mismatch_pct", worst)
     sim.figure("cp.cm_error_mv", lock["cm_error"] * 1e3)
+    sim.figure("cp.cm_drift_mv", lock["cm_drift"] * 1e3)
     sim.figure("cp.stretch_ps", lock["stretch"] * 1e12)
     sim.figure("cp.power_mw", lock["power"] * 1e3)
     sim.figure("cp.cpu_min", (usage.ru_utime + usage.ru_stime) / 60)

@@ -9,6 +9,10 @@ import closedloop as cl
 import todlc_sim as ts
 
 KICK = 0.05
+RAMP = 50e-12
+# About 50 steps a carrier cycle. The odd value keeps steps from landing 1e-23 s short of a
+# breakpoint, which ngspice reports as a time step too small.
+MAX_STEP = 3.91e-12
 FREE_RUN = 30e-9
 SETTLED_AFTER = 15e-9
 
@@ -35,7 +39,7 @@ vicp2  icp2   0 0
 * ------------------------------------------------------------------------------------------------
 * Reference through its input buffer
 * ------------------------------------------------------------------------------------------------
-vref   refsrc 0 pulse(0 {{vdd}} {ref_delay} 50p 50p {half_period} {period})
+vref   refsrc 0 pulse(0 {{vdd}} {ref_delay} {ramp} {ramp} {half_period} {period})
 rref   refsrc refin 50
 xrefbuf refin ref vdd 0 bench_buffer
 
@@ -46,9 +50,11 @@ xpll vdd 0 ref en cpen chen preset half b0 b1 b2 b3 icp0 icp1 icp2 cko ckob ckl 
 ccko   cko  0 50f
 cckob  ckob 0 50f
 cckl   ckl  0 20f
+* The detector starts in its reset state, so that its first pair of edges is REF and DIV.
 .ic v(xpll.cpo)={cpo0} v(xpll.cpob)={cpob0} v(xpll.xvco.tankp)={tankp0} v(xpll.xvco.tankn)={tankn0}
++ v(xpll.xpfd.a_y)={{vdd}} v(xpll.xpfd.b_y)={{vdd}}
 
-.options method=trap
+.options method=trap klu bypass=1
 .tran 2p {stop} 0 {max_step}
 .save v(ref) v(xpll.div) v(xpll.cpo) v(xpll.cpob) v(xpll.v5p) v(xpll.v5n) v(xpll.ch) i(vdd)
 .control
@@ -73,9 +79,9 @@ def run_top(name, wd, band, vd0, stop, ref_delay, enable):
     vcm = c["vdd"] / 2
     deck = TOP_DECK.format(
         title=f"{name} whole PLL on transistors", enable=enable, enable_end=enable + 100e-12,
-        ref_delay=ref_delay, half_period=cl.TREF / 2 - 50e-12, period=cl.TREF,
+        ref_delay=ref_delay, ramp=RAMP, half_period=cl.TREF / 2 - RAMP, period=cl.TREF,
         cpo0=vcm + vd0 / 2, cpob0=vcm - vd0 / 2, tankp0=0.7 + KICK, tankn0=0.7 - KICK,
-        stop=stop, max_step=4e-12, raw=f"{name}.raw", **band_bits(band, c["vdd"]))
+        stop=stop, max_step=MAX_STEP, raw=f"{name}.raw", **band_bits(band, c["vdd"]))
     ts.run_deck(name, deck, wd)
     data = cl.read_raw(Path(wd) / f"{name}.raw")
     for key in ("xpll.div", "xpll.cpo", "xpll.cpob", "xpll.v5p", "xpll.v5n", "xpll.ch"):
@@ -84,19 +90,28 @@ def run_top(name, wd, band, vd0, stop, ref_delay, enable):
 
 
 def divider_edges(wd, band, vd0):
-    """Free run with the reference held low and the pump off: the DIV rising edges."""
+    """Free run with the pump off: the DIV rising edges and the delay of the reference buffer.
+
+    The reference runs at an arbitrary phase here. The delay is taken from the middle of the
+    source's ramp to the crossing at the detector's REF pin.
+    """
     c = ts.corner()
-    data = run_top("freerun", wd, band, vd0, FREE_RUN, ref_delay=1.0, enable=1.0)
-    edges = ts.crossings(data["time"], data["div"], c["vdd"] / 2, "rise")
+    level = c["vdd"] / 2
+    probe = 1.0e-9
+    data = run_top("freerun", wd, band, vd0, FREE_RUN, ref_delay=probe, enable=1.0)
+    edges = ts.crossings(data["time"], data["div"], level, "rise")
     edges = edges[edges > SETTLED_AFTER]
     if edges.size < 1:
         raise ts.BenchError("DIV has no rising edge after the oscillator start-up")
-    return edges
+    ref = ts.crossings(data["time"], data["ref"], level, "rise")
+    if ref.size < 1:
+        raise ts.BenchError("the reference buffer gives no rising edge")
+    return edges, float(ref[0] - (probe + RAMP / 2))
 
 
-def reference_delay(div_edge, div_late, buffer_offset=25e-12):
+def reference_delay(div_edge, div_late, buffer_delay):
     """Delay of the reference source so that DIV follows its buffered edge by div_late."""
-    return div_edge - div_late - buffer_offset
+    return div_edge - div_late - buffer_delay - RAMP / 2
 
 
 def cycle_counts(t, osc_p, osc_n, div, level):

@@ -18,9 +18,9 @@ def run():
     band = lock.search_band(lock.centre_frequency(wd))
     vd0 = lock.lock_point(lock.fit_band(lock.tuning_curve([band], list(lock.FIT_POINTS), wd), band))
 
-    edges = fl.divider_edges(wd, band, vd0)
+    edges, buffer_delay = fl.divider_edges(wd, band, vd0)
     first = edges[0]
-    delay = fl.reference_delay(first, lock.START_ERROR)
+    delay = fl.reference_delay(first, lock.START_ERROR, buffer_delay)
     delay -= np.floor(delay / cl.TREF) * cl.TREF
     enable = first - 1e-9
     data = fl.run_top("loop", wd, band, vd0, enable + RUN, delay, enable)

@@ -55,7 +55,7 @@ xprcas    IBCP   VBPC   PR2    VDD  sky130_fd_pr__pfet_01v8_lvt w=8     l=0.5  n
 xpstart   NS     IBCP   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=12    l=1    nf=3  ad=2.32   as=2.32   pd=17.16  ps=17.16  ; plain 25 uA leg for the cascode bias
 xnstart   NS     NS     VSS    VSS  sky130_fd_pr__nfet_01v8     w=4     l=1    nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58   ; diode for the VBPC sink
 xnpc      VBPC   NS     VSS    VSS  sky130_fd_pr__nfet_01v8     w=4     l=1    nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58   ; 25 uA into the VBPC diode
-xpc       VBPC   VBPC   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=2     l=1    nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58   ; sets 0.3 V across the PMOS sources
+xpc       VBPC   VBPC   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=2     l=1    nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58   ; leaves about 0.35 V across the PMOS sources
 
 xpnref    PN1    IBCP   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=12    l=1    nf=3  ad=2.32   as=2.32   pd=17.16  ps=17.16  ; cascoded 25 uA leg, feeds the NMOS reference
 xpnsw     PN2    VSS    PN1    VDD  sky130_fd_pr__pfet_01v8     w=3     l=0.15 nf=1  ad=0.87   as=0.87   pd=6.58   ps=6.58   ; switch replica
@@ -80,19 +80,19 @@ xdbnc     VBNC   VSS                sky130_fd_pr__cap_mim_m3_1  w=16 l=16       
 * Each source steers into CPO, CPOB or DUMP. Every branch has its own cascode, so the source
 * drain sits at the same voltage whichever switch is on.
 .subckt todlc_cp_half VDD VSS GP GN SWP_CPO SWP_CPOB SWP_DUMP SWN_CPO SWN_CPOB SWN_DUMP VBPC VBNC CPO CPOB DUMP
-xps       SP     GP     VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=24    l=1    nf=6  ad=3.48   as=4.64   pd=25.74  ps=34.32  ; 50 uA at 0.25 V overdrive, long for matching
+xps       SP     GP     VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=24    l=1    nf=6  ad=3.48   as=4.64   pd=25.74  ps=34.32  ; 50 uA, wide for a low saturation voltage, long for matching
 xpswo     PO     SWP_CPO SP     VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.15 nf=2  ad=0.87   as=1.74   pd=6.58   ps=13.16  ; 50 mV drop at 50 uA with the body effect
 xpswob    POB    SWP_CPOB SP     VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.15 nf=2  ad=0.87   as=1.74   pd=6.58   ps=13.16  ; same as xpswo
 xpswd     PD     SWP_DUMP SP     VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.15 nf=2  ad=0.87   as=1.74   pd=6.58   ps=13.16  ; same as xpswo
-xpco      CPO    VBPC   PO     VDD  sky130_fd_pr__pfet_01v8_lvt w=16    l=0.5  nf=4  ad=2.32   as=3.48   pd=17.16  ps=25.74  ; cascode, 0.2 V overdrive at 50 uA
+xpco      CPO    VBPC   PO     VDD  sky130_fd_pr__pfet_01v8_lvt w=16    l=0.5  nf=4  ad=2.32   as=3.48   pd=17.16  ps=25.74  ; cascode, wide for a low saturation voltage
 xpcob     CPOB   VBPC   POB    VDD  sky130_fd_pr__pfet_01v8_lvt w=16    l=0.5  nf=4  ad=2.32   as=3.48   pd=17.16  ps=25.74  ; same as xpco
 xpcd      DUMP   VBPC   PD     VDD  sky130_fd_pr__pfet_01v8_lvt w=16    l=0.5  nf=4  ad=2.32   as=3.48   pd=17.16  ps=25.74  ; same as xpco
 
 xns       SN     GN     VSS    VSS  sky130_fd_pr__nfet_01v8     w=8     l=1    nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16  ; 50 uA, long for matching and output resistance
-xnswo     NO     SWN_CPO SN     VSS  sky130_fd_pr__nfet_01v8     w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58   ; 30 mV drop at 50 uA
+xnswo     NO     SWN_CPO SN     VSS  sky130_fd_pr__nfet_01v8     w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58   ; small drop at 50 uA with the gate at VDD
 xnswob    NOB    SWN_CPOB SN     VSS  sky130_fd_pr__nfet_01v8     w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58   ; same as xnswo
 xnswd     ND     SWN_DUMP SN     VSS  sky130_fd_pr__nfet_01v8     w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58   ; same as xnswo
-xnco      CPO    VBNC   NO     VSS  sky130_fd_pr__nfet_01v8_lvt w=4     l=0.5  nf=2  ad=0.58   as=1.16   pd=4.58   ps=9.16   ; cascode, 0.2 V saturation at 50 uA
+xnco      CPO    VBNC   NO     VSS  sky130_fd_pr__nfet_01v8_lvt w=4     l=0.5  nf=2  ad=0.58   as=1.16   pd=4.58   ps=9.16   ; cascode, low Vt for headroom at ss
 xncob     CPOB   VBNC   NOB    VSS  sky130_fd_pr__nfet_01v8_lvt w=4     l=0.5  nf=2  ad=0.58   as=1.16   pd=4.58   ps=9.16   ; same as xnco
 xncd      DUMP   VBNC   ND     VSS  sky130_fd_pr__nfet_01v8_lvt w=4     l=0.5  nf=2  ad=0.58   as=1.16   pd=4.58   ps=9.16   ; same as xnco
 .ends todlc_cp_half
@@ -128,7 +128,7 @@ cwgn      GN     VSS    5f                                                      
 + SWP_CPO SWP_CPOB SWP_DUMP SWN_CPO SWN_CPOB SWN_DUMP
 xwpu      SWP_DUMP PULSEB VDD    VDD  sky130_fd_pr__pfet_01v8     w=12    l=0.15 nf=4  ad=1.74   as=2.61   pd=13.16  ps=19.74  ; fast rise into 100 fF
 xwpd      SWP_DUMP PULSEB WS     VSS  sky130_fd_pr__nfet_01v8     w=8     l=0.15 nf=4  ad=1.16   as=1.74   pd=9.16   ps=13.74  ; input of the starved pull-down
-xwps      WS     VSP    VSS    VSS  sky130_fd_pr__nfet_01v8     w=30    l=0.5  nf=6  ad=4.35   as=5.8    pd=31.74  ps=42.32  ; starved pull-down, ratio to the CMFB diode
+xwps      WS     VSP    VSS    VSS  sky130_fd_pr__nfet_01v8     w=30    l=0.5  nf=6  ad=4.35   as=5.8    pd=31.74  ps=42.32  ; starved pull-down, 60 times the CMFB diode
 xwpm      WS     VMIN   VSS    VSS  sky130_fd_pr__nfet_01v8     w=36    l=1    nf=1  ad=10.44  as=10.44  pd=72.58  ps=72.58  ; fixed floor, bounds the longest stretch
 xpo       SWP_DUMP SWAPB SWP_CPO VDD VSS todlc_cp_nand2
 xpob      SWP_DUMP SWAP SWP_CPOB VDD VSS todlc_cp_nand2
@@ -145,18 +145,18 @@ xnob      SWN_DUMP SWAP SWN_CPOB VDD VSS todlc_cp_nor2
 * ------------------------------------------------------------------------------------------------
 
 * CPO and CPOB reach only gates here. The CPO-CPOB side current grows with the common mode,
-* and its mirror raises VSP, which shortens the PMOS pulses. The fixed leg on VSP bounds the
-* longest stretch.
+* and its mirror raises VSP, which shortens the PMOS pulses. xsink takes most of the mirrored
+* current, so the few microamperes left in xdsp change by a large fraction with the common mode.
 .subckt todlc_cp_cmfb VDD VSS CPO CPOB VCM VBN VSP
 xtail     TAIL   VBN    VSS    VSS  sky130_fd_pr__nfet_01v8     w=8     l=1    nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16  ; 50 uA, a unit sink
-xcpo      SENSE  CPO    TAIL   VSS  sky130_fd_pr__nfet_01v8_lvt w=2     l=0.5  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58   ; low Vt keeps the tail in saturation at ss
-xcpob     SENSE  CPOB   TAIL   VSS  sky130_fd_pr__nfet_01v8_lvt w=2     l=0.5  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58   ; same as xcpo
-xrefa     REF    VCM    TAIL   VSS  sky130_fd_pr__nfet_01v8_lvt w=2     l=0.5  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58   ; same as xcpo
-xrefb     REF    VCM    TAIL   VSS  sky130_fd_pr__nfet_01v8_lvt w=2     l=0.5  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58   ; same as xcpo
+xcpo      SENSE  CPO    TAIL   VSS  sky130_fd_pr__nfet_01v8_lvt w=8     l=0.5  nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16  ; wide for weak inversion, low Vt for tail headroom at ss
+xcpob     SENSE  CPOB   TAIL   VSS  sky130_fd_pr__nfet_01v8_lvt w=8     l=0.5  nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16  ; same as xcpo
+xrefa     REF    VCM    TAIL   VSS  sky130_fd_pr__nfet_01v8_lvt w=8     l=0.5  nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16  ; same as xcpo
+xrefb     REF    VCM    TAIL   VSS  sky130_fd_pr__nfet_01v8_lvt w=8     l=0.5  nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16  ; same as xcpo
 xlsense   SENSE  SENSE  VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=2     l=0.5  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58   ; diode load
 xlref     REF    REF    VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=2     l=0.5  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58   ; same as xlsense
-xmir      VSP    SENSE  VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=4     l=0.5  nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58   ; twice the sense current
-xsink     VSP    VBN    VSS    VSS  sky130_fd_pr__nfet_01v8     w=7.2   l=1    nf=1  ad=2.088  as=2.088  pd=14.98  ps=14.98  ; takes most of the mirrored current
+xmir      VSP    SENSE  VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=8     l=0.5  nf=4  ad=1.16   as=1.74   pd=9.16   ps=13.74  ; four times the sense current
+xsink     VSP    VBN    VSS    VSS  sky130_fd_pr__nfet_01v8     w=14.4  l=1    nf=2  ad=2.088  as=4.176  pd=14.98  ps=29.96  ; takes all but about 5 uA of the mirror at VCM
 xdsp      VSP    VSP    VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.5   l=0.5  nf=1  ad=0.145  as=0.145  pd=1.58   ps=1.58   ; diode of the starved pull-downs
 xcsp      VSP    VSS                sky130_fd_pr__cap_mim_m3_1  w=10 l=10                                                       ; 0.2 pF, smooths the control
 .ends todlc_cp_cmfb

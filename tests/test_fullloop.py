@@ -34,8 +34,13 @@ def test_band_outside_the_bank_fails():
 
 
 def test_reference_leads_a_late_divider():
-    assert fl.reference_delay(20e-9, 200e-12, 0.0) == pytest.approx(19.8e-9)
-    assert fl.reference_delay(20e-9, -200e-12, 0.0) == pytest.approx(20.2e-9)
+    ramp = fl.RAMP / 2
+    assert fl.reference_delay(20e-9, 200e-12, 0.0) == pytest.approx(19.8e-9 - ramp)
+    assert fl.reference_delay(20e-9, -200e-12, 0.0) == pytest.approx(20.2e-9 - ramp)
+
+
+def test_reference_buffer_delay_is_taken_off():
+    assert fl.reference_delay(20e-9, 100e-12, 130e-12) == pytest.approx(19.77e-9 - fl.RAMP / 2)
 
 
 # ------------------------------------------------------------------------------------------------

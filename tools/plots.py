@@ -1,0 +1,59 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------------------------
+# plots.py   Datasheet figures from the last bench runs
+# ------------------------------------------------------------------------------------------------
+# The PNG files in doc/img are written by this script (make plots) from the runs under build/bench.
+import csv
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import closedloop as cl  # noqa: E402
+
+OUT = ROOT / "doc" / "img"
+
+
+def tuning(corners=("ss", "tt", "ff")):
+    fig, axes = plt.subplots(1, len(corners), figsize=(10, 3.4), sharey=True)
+    for ax, corner in zip(axes, corners):
+        path = ROOT / "build" / "bench" / "vco" / corner / "tuning.csv"
+        rows = list(csv.DictReader(path.open()))
+        for band in sorted({int(r["band"]) for r in rows}):
+            pts = sorted((float(r["vd"]), float(r["f_ghz"])) for r in rows if int(r["band"]) == band)
+            ax.plot(*zip(*pts), lw=1)
+        ax.axhspan(4.90, 5.10, color="0.85", zorder=0)
+        ax.set_title(f"{corner}, schematic")
+        ax.set_xlabel("Vd (V)")
+    axes[0].set_ylabel("frequency (GHz)")
+    fig.suptitle("Tuning curves of the 16 bands, VCO bench")
+    fig.tight_layout()
+    fig.savefig(OUT / "tuning.png", dpi=90)
+
+
+def settling(bench, corner, title):
+    wd = ROOT / "build" / "bench" / bench / corner
+    data = cl.read_raw(wd / f"{bench}.raw")
+    times, errors = cl.phase_errors(data["time"], data["ref"], data["div"], data["ref"].max() / 2)
+    fig, (top, bottom) = plt.subplots(2, 1, figsize=(7, 4.6), sharex=True)
+    top.plot(times * 1e6, errors * 1e12, ".", ms=2)
+    top.axhspan(errors[-32:].mean() * 1e12 - 10, errors[-32:].mean() * 1e12 + 10, color="0.85")
+    top.set_ylabel("DIV - REF (ps)")
+    top.set_title(title)
+    bottom.plot(data["time"] * 1e6, (data["cpo"] - data["cpob"]) * 1e3, lw=0.6)
+    bottom.set_ylabel("Vd (mV)")
+    bottom.set_xlabel("time (us)")
+    fig.tight_layout()
+    fig.savefig(OUT / f"{bench}_{corner}.png", dpi=90)
+
+
+if __name__ == "__main__":
+    OUT.mkdir(parents=True, exist_ok=True)
+    tuning()
+    settling("lock", "tt", "Settling run at tt: PFD, pump, filter, bias on transistors, fitted oscillator")
