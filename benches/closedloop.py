@@ -90,8 +90,12 @@ def run_loop(name, wd, coef, vd0, lead, stop, vcm):
 # ------------------------------------------------------------------------------------------------
 # ngspice binary raw files
 # ------------------------------------------------------------------------------------------------
-def read_raw(path):
-    """Read a real transient ngspice raw file (binary or ASCII) into a dict of arrays."""
+def read_raw(path, partial=False):
+    """Read a real transient ngspice raw file (binary or ASCII) into a dict of arrays.
+
+    With partial, a binary file that ngspice streamed and never finished is read up to its last
+    whole point; its header then gives no point count.
+    """
     path = Path(path)
     if not path.exists():
         raise BenchError(f"missing raw file {path}")
@@ -125,6 +129,10 @@ def read_raw(path):
             break
     if not names or npoints is None:
         raise BenchError(f"{path}: no variables or no point count")
+    if partial and binary:
+        npoints = (len(blob) - pos) // (8 * nvars)
+    if npoints < 2:
+        raise BenchError(f"{path}: fewer than two whole points")
     if binary:
         if len(blob) - pos < 8 * npoints * nvars:
             raise BenchError(f"{path}: binary values cut short")

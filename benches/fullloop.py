@@ -54,14 +54,9 @@ cckl   ckl  0 20f
 .ic v(xpll.cpo)={cpo0} v(xpll.cpob)={cpob0} v(xpll.xvco.tankp)={tankp0} v(xpll.xvco.tankn)={tankn0}
 + v(xpll.xpfd.a_y)={{vdd}} v(xpll.xpfd.b_y)={{vdd}}
 
-.options method=trap klu bypass=1
+.options method=trap klu bypass=1 filetype=binary
 .tran 2p {stop} 0 {max_step}
 .save v(ref) v(xpll.div) v(xpll.cpo) v(xpll.cpob) v(xpll.v5p) v(xpll.v5n) v(xpll.ch) i(vdd)
-.control
-set filetype=binary
-run
-write {raw} v(ref) v(xpll.div) v(xpll.cpo) v(xpll.cpob) v(xpll.v5p) v(xpll.v5n) v(xpll.ch) i(vdd)
-.endc
 .end
 """
 
@@ -81,9 +76,16 @@ def run_top(name, wd, band, vd0, stop, ref_delay, enable):
         title=f"{name} whole PLL on transistors", enable=enable, enable_end=enable + 100e-12,
         ref_delay=ref_delay, ramp=RAMP, half_period=cl.TREF / 2 - RAMP, period=cl.TREF,
         cpo0=vcm + vd0 / 2, cpob0=vcm - vd0 / 2, tankp0=0.7 + KICK, tankn0=0.7 - KICK,
-        stop=stop, max_step=MAX_STEP, raw=f"{name}.raw", **band_bits(band, c["vdd"]))
-    ts.run_deck(name, deck, wd)
-    data = cl.read_raw(Path(wd) / f"{name}.raw")
+        stop=stop, max_step=MAX_STEP, **band_bits(band, c["vdd"]))
+    ts.run_deck(name, deck, wd, raw=f"{name}.raw")
+    return waveforms(Path(wd) / f"{name}.raw")
+
+
+def waveforms(path, partial=False):
+    """The saved vectors of a run, under the names of the top's nets."""
+    data = cl.read_raw(path, partial)
+    if "vdd#branch" in data:
+        data["i(vdd)"] = data["vdd#branch"]
     for key in ("xpll.div", "xpll.cpo", "xpll.cpob", "xpll.v5p", "xpll.v5n", "xpll.ch"):
         data[key.split(".", 1)[1]] = data[key]
     return data

@@ -24,7 +24,8 @@ OFFSET      = 200e-12
 OFFSET_WIDE = 2.5e-9
 SETTLE      = FIRST_EDGE + 2 * PERIOD - 1e-9
 STOP_SHORT  = FIRST_EDGE + 10 * PERIOD + 2e-9
-STOP_FREQ   = FIRST_EDGE + 25 * PERIOD + 2e-9
+STOP_FREQ   = FIRST_EDGE + 16 * PERIOD + 2e-9
+OFFSET_FREQ = 1e-9
 STEP        = 2e-12
 MAX_STEP    = 50e-12
 EDGE_WINDOW = 0.6e-9
@@ -39,12 +40,17 @@ CASES = {
     "late0":  dict(chen=0, offset=OFFSET,       div_period=PERIOD),
     "early0": dict(chen=0, offset=-OFFSET,      div_period=PERIOD),
     "wide0":  dict(chen=0, offset=OFFSET_WIDE,  div_period=PERIOD),
-    "freq1":  dict(chen=1, offset=0.0,          div_period=PERIOD_SLOW),
-    "freq0":  dict(chen=0, offset=0.0,          div_period=PERIOD_SLOW),
+    "freqlow1":   dict(chen=1, offset=OFFSET_FREQ,  div_period=PERIOD_SLOW, chop=0),
+    "freqhigh1":  dict(chen=1, offset=OFFSET_FREQ,  div_period=PERIOD_SLOW, chop=1),
+    "freqsweep1": dict(chen=1, offset=-OFFSET_FREQ, div_period=PERIOD_SLOW, chop=0),
+    "freq0":      dict(chen=0, offset=OFFSET_FREQ,  div_period=PERIOD_SLOW),
 }
+# The default trtol of 7 let the time step grow across the later input's edge and placed the pulse
+# ends 5 to 10 ps apart, which read as a gain error. The short deck, which measures pulse widths,
+# uses trtol=1 to hold edges to about 1 ps. The frequency deck keeps the default to save CPU time.
 DECKS = {"short": (["lock1", "late1", "early1", "wide1", "lock0", "late0", "early0", "wide0"],
-                   STOP_SHORT),
-         "freq":  (["freq1", "freq0"], STOP_FREQ)}
+                   STOP_SHORT, " trtol=1"),
+         "freq":  (["freqlow1", "freqhigh1", "freqsweep1", "freq0"], STOP_FREQ, "")}
 
 SIGNALS = ["ref", "div", "up", "dn", "ch", "ack", "bck", "idd"]
 
@@ -77,8 +83,8 @@ def vectors(case):
             f"v(ch_{case})", f"v(x{case}.a_ck)", f"v(x{case}.b_ck)", f"i(vdd_{case})"]
 
 
-def deck(name, cases, stop):
-    lines = ["pfd bench", ".option method=trap", "vdrv vdrv 0 {vdd}"]
+def deck(name, cases, stop, options=""):
+    lines = ["pfd bench", f".option method=trap{options}", "vdrv vdrv 0 {vdd}"]
     for case in cases:
         spec = CASES[case]
         lines += [
@@ -98,6 +104,13 @@ def deck(name, cases, stop):
             lines.append(f"cload_{port}_{case} {port}_{case} 0 {LOAD_FF}f")
     # Both outputs start low, as after a reset, so that the wide offset settles on the UP side.
     lines.append(".ic " + " ".join(f"v(x{case}.a_y)={{vdd}} v(x{case}.b_y)={{vdd}}" for case in cases))
+    # The frequency cases start the toggle flop in a stated chop phase, since DIV then stays too far
+    # from REF to toggle for most of the run.
+    for case in cases:
+        if "chop" in CASES[case]:
+            high = CASES[case]["chop"]
+            lines.append(f".ic v(x{case}.s)={{{high}*vdd}} v(x{case}.sn)={{{1 - high}*vdd}} "
+                         f"v(x{case}.m)={{{high}*vdd}} v(x{case}.mn)={{{1 - high}*vdd}}")
     probes = " ".join(v for case in cases for v in vectors(case))
     lines += ["", f".tran {STEP:g} {stop:g} 0 {MAX_STEP:g}", ".control", "run",
               f"wrdata {name}.txt {probes}", ".endc", ".end"]
@@ -197,6 +210,41 @@ def path_high_time(t, up, dn, ch, level, start):
     return float(np.trapezoid(ref_path - div_path, t))
 
 
+def path_high_by_phase(t, up, dn, ch, level, start):
+    """REF path minus DIV path high time, and the time spent, while CH is low and while it is high."""
+    keep = t >= start
+    t, up, dn, ch = t[keep], up[keep], dn[keep], ch[keep]
+    if t.size < 10:
+        raise BenchError("too few points after the settling time")
+    ch_high = ch > level
+    a = (up > level).astype(float)
+    b = (dn > level).astype(float)
+    sums, times = [], []
+    for phase in (False, True):
+        inside = (ch_high == phase).astype(float)
+        ref_path = b if phase else a
+        div_path = a if phase else b
+        sums.append(float(np.trapezoid((ref_path - div_path) * inside, t)))
+        times.append(float(np.trapezoid(inside, t)))
+    return sums, times
+
+
+def worst_phase_sum(runs, least_time):
+    """Smaller of the two chop phases' REF-minus-DIV sums over several runs.
+
+    Each run is a (sums, times) pair from path_high_by_phase. A phase with less than least_time
+    in all runs together has not been tested, and fails.
+    """
+    sums, times = np.zeros(2), np.zeros(2)
+    for run_sums, run_times in runs:
+        sums += run_sums
+        times += run_times
+    for phase in (0, 1):
+        if times[phase] < least_time:
+            raise BenchError(f"chop phase CH = {phase} held for only {times[phase] * 1e9:.1f} ns")
+    return float(np.min(sums))
+
+
 def chop_timing(t, ref, div, ch, level, start):
     """Delay from the later rising input edge to each CH change, and margin to the next fall.
 
@@ -282,8 +330,8 @@ def run():
     level = vdd / 2
     wd = sim.workdir(BENCH)
     waves = {}
-    for name, (cases, stop) in DECKS.items():
-        sim.run_deck(name, deck(name, cases, stop), wd)
+    for name, (cases, stop, options) in DECKS.items():
+        sim.run_deck(name, deck(name, cases, stop, options), wd)
         waves.update(load(wd, name, cases))
 
     # Reset pulse in lock
@@ -312,13 +360,17 @@ def run():
             gains.append(gain_error_pct(diff, phase, offset))
     w = waves["freq0"]
     signs.append(path_high_time(w["time"], w["up"], w["dn"], w["ch"], level, SETTLE) > 0)
-    w = waves["freq1"]
-    freq_chopped = path_high_time(w["time"], w["up"], w["dn"], w["ch"], level, SETTLE)
+    phase_runs = []
+    for case in ("freqlow1", "freqhigh1"):
+        w = waves[case]
+        phase_runs.append(path_high_by_phase(w["time"], w["up"], w["dn"], w["ch"], level, SETTLE))
+    freq_worst = worst_phase_sum(phase_runs, 4 * PERIOD)
     worst_gain = max(gains, key=abs)
 
     # Chop timing, over the offsets met in lock and then with the frequency step
     timing = {}
-    for group, cases in (("lock", ("lock1", "late1", "early1", "wide1")), ("freq", ("freq1",))):
+    for group, cases in (("lock", ("lock1", "late1", "early1", "wide1")),
+                         ("freq", ("freqlow1", "freqhigh1", "freqsweep1"))):
         delays, margins, extra = [], [], 0
         for case in cases:
             w = waves[case]
@@ -352,7 +404,7 @@ def run():
     sim.figure("pfd.extra_edges", timing["lock"][3])
     sim.figure("pfd.freq_ch_margin_min_ns", timing["freq"][2] * 1e9)
     sim.figure("pfd.freq_extra_edges", timing["freq"][3])
-    sim.figure("pfd.freq_sign_chopped", int(freq_chopped > 0))
+    sim.figure("pfd.freq_sign_chopped", int(freq_worst > 0))
     sim.figure("pfd.power_mw", power * 1e3)
     sim.figure("pfd.cpu_min", (usage.ru_utime + usage.ru_stime) / 60)
 

@@ -114,12 +114,13 @@ ERROR_PATTERNS = [r"^Error", r"\berror:", r"could not find a valid modelname", r
                   r"doAnalyses: TRAN:", r"measure .* failed"]
 
 
-def run_deck(name, body, wd):
+def run_deck(name, body, wd, raw=None):
     """Run one deck in folder wd with the corner's models and the block netlists.
 
     body is a deck without models or blocks; its first line is the title. Returns the log text.
     Raises BenchError on any ngspice error or a non-zero exit. A run is bounded by its own
-    simulated time, so no wall-clock limit is set here.
+    simulated time, so no wall-clock limit is set here. With raw, ngspice streams every saved
+    vector to that file as it goes, so a run that is cut short still leaves its data.
     """
     wd = Path(wd)
     c = corner()
@@ -130,7 +131,8 @@ def run_deck(name, body, wd):
     (wd / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
                                    f"setcs sourcepath = ( $sourcepath {ROOT} )\n")
     log = wd / f"{name}.log"
-    proc = subprocess.run(["ngspice", "-b", deck.name], cwd=wd, capture_output=True, text=True)
+    command = ["ngspice", "-b"] + (["-r", str(raw)] if raw else []) + [deck.name]
+    proc = subprocess.run(command, cwd=wd, capture_output=True, text=True)
     text = proc.stdout + proc.stderr
     log.write_text(text)
     if proc.returncode != 0:

@@ -157,3 +157,13 @@ def test_truncated_raw_fails(tmp_path):
 def test_missing_raw_fails(tmp_path):
     with pytest.raises(BenchError):
         cl.read_raw(tmp_path / "none.raw")
+
+
+def test_streamed_raw_reads_whole_points(tmp_path):
+    path = tmp_path / "stream.raw"
+    blob = raw_bytes([[0.0, 1.0], [1e-9, 2.0], [2e-9, 3.0]]).replace(b"No. Points: 3", b"No. Points: 0")
+    path.write_bytes(blob[:-4])
+    data = cl.read_raw(path, partial=True)
+    assert np.allclose(data["a"], [1, 2])
+    with pytest.raises(BenchError):
+        cl.read_raw(path)

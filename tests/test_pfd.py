@@ -130,6 +130,31 @@ def test_path_high_time():
     assert pfd.path_high_time(t, dn, up, ch, LEVEL, 0) == pytest.approx(-6 * 500e-12, rel=0.02)
 
 
+def test_path_high_by_phase():
+    t, ref, div, up, dn, ch = chopped(500e-12)
+    (low, high), (low_time, high_time) = pfd.path_high_by_phase(t, up, dn, ch, LEVEL, 0)
+    assert low == pytest.approx(4 * 500e-12, rel=0.03)
+    assert high == pytest.approx(2 * 500e-12, rel=0.03)
+    assert high_time == pytest.approx(2 * T, rel=0.01)
+    assert low_time + high_time == pytest.approx(t[-1], rel=1e-3)
+    (low, high), _ = pfd.path_high_by_phase(t, dn, up, ch, LEVEL, 0)
+    assert low == pytest.approx(-4 * 500e-12, rel=0.03)
+    assert high == pytest.approx(-2 * 500e-12, rel=0.03)
+
+
+def test_worst_phase_sum_picks_the_smaller():
+    assert pfd.worst_phase_sum([([3e-9, 1e-9], [50e-9, 50e-9])], 20e-9) == pytest.approx(1e-9)
+    assert pfd.worst_phase_sum([([1e-9, 3e-9], [50e-9, 50e-9])], 20e-9) == pytest.approx(1e-9)
+    runs = [([2e-9, 0.0], [60e-9, 0.0]), ([0.0, -1e-9], [0.0, 60e-9])]
+    assert pfd.worst_phase_sum(runs, 20e-9) == pytest.approx(-1e-9)
+
+
+def test_worst_phase_sum_needs_both_phases():
+    t, ref, div, up, dn, ch = pfd_run(500e-12, 300e-12, [])
+    with pytest.raises(BenchError):
+        pfd.worst_phase_sum([pfd.path_high_by_phase(t, up, dn, ch, LEVEL, 0)], 2 * T)
+
+
 # ------------------------------------------------------------------------------------------------
 # Chop timing
 # ------------------------------------------------------------------------------------------------
