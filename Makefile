@@ -10,12 +10,12 @@ PYTHON  := $(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 # block name to the bench that exercises it
-bench_of = $(or $(filter $(1),vco pump lock inlock outbuf bias pfd cp div loop), \
+bench_of = $(or $(filter $(1),vco pump lock inlock outbuf bias pfd cp div drift loop), \
              $(if $(filter $(1),lf refdiv4),bias), \
              $(if $(filter $(1),cmldiv tspcdiv8),div), \
              $(error no bench for block $(1)))
 
-.PHONY: all setup loop bench corners crossings test unit signoff pending \
+.PHONY: all setup loop bench corners crossings plots test unit signoff pending \
         model budget layout flow datasheet clean
 
 all: test
@@ -42,15 +42,19 @@ bench: setup
 
 corners: setup
 	@mkdir -p build/corners
-	@for c in $(CORNERS); do for b in vco pump lock inlock outbuf bias pfd cp div loop; do \
+	@for c in $(CORNERS); do for b in vco pump lock inlock outbuf bias pfd cp div drift loop; do \
 	  echo "== $$b $$c"; TODLC_CORNER=$$c $(PYTHON) benches/$$b.py > build/corners/$$b.$$c.log 2>&1; \
 	  echo "exit $$?" >> build/corners/$$b.$$c.log; cat build/corners/$$b.$$c.log; done; done
 
 crossings: setup
 	@mkdir -p build/crossings
-	@for c in $(CROSSINGS); do for b in vco outbuf bias pfd cp div; do \
+	@for c in $(CROSSINGS); do for b in vco outbuf bias pfd cp div drift; do \
 	  echo "== $$b $$c"; TODLC_CORNER=$$c $(PYTHON) benches/$$b.py > build/crossings/$$b.$$c.log 2>&1; \
 	  echo "exit $$?" >> build/crossings/$$b.$$c.log; cat build/crossings/$$b.$$c.log; done; done
+
+plots: setup
+	$(PYTHON) -m pip install --no-cache-dir --quiet matplotlib
+	$(PYTHON) tools/plots.py
 
 # ----------------------------------------------------------------------------------------------
 # Tests and sign-off

@@ -157,24 +157,30 @@ def load_run(path):
     return table
 
 
-def simulate(bands, vds, wd):
-    """Run every band and control voltage; return {(band, vd): measure_run result}."""
+def simulate(bands, vds, wd, temp=None, vdd=None):
+    """Run every band and control voltage; return {(band, vd): measure_run result}.
+
+    temp and vdd, where given, replace the corner's temperature and supply.
+    """
     bands, vds = list(bands), list(vds)
     if not bands or not vds:
         raise BenchError("simulate: no band or no control voltage given")
-    vdd = sim.corner()["vdd"]
+    vdd = vdd if vdd is not None else sim.corner()["vdd"]
     wd = Path(wd)
     wd.mkdir(parents=True, exist_ok=True)
     for old in wd.glob("b[0-9][0-9]_vd*.txt"):
         old.unlink()
-    sim.run_deck("vco", deck(bands, vds, vdd), wd)
+    text = deck(bands, vds, vdd)
+    title, _, rest = text.partition("\n")
+    override = f".param vdd={vdd:g}\n" + (f".temp {temp:g}\n" if temp is not None else "")
+    sim.run_deck("vco", f"{title}\n{override}{rest}", wd)
     return {(band, vd): measure_run(load_run(wd / f"{run_name(band, vd)}.txt"), vdd)
             for band in bands for vd in vds}
 
 
-def tuning_curve(bands, vds, wd):
+def tuning_curve(bands, vds, wd, temp=None, vdd=None):
     """Frequency in Hz of each (band, vd) from the transistor oscillator."""
-    return {key: value["freq"] for key, value in simulate(bands, vds, wd).items()}
+    return {key: value["freq"] for key, value in simulate(bands, vds, wd, temp, vdd).items()}
 
 
 # ------------------------------------------------------------------------------------------------
