@@ -27,7 +27,7 @@ cbin      B_IN   VSS    3f                                                      
 * Input buffers
 xbufa1n   A_INN  A_IN   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88  ps=1.88  ; light load on the gate
 xbufa1p   A_INN  A_IN   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1.3  l=0.15 nf=1 ad=0.377  as=0.377  pd=3.18  ps=3.18  ; balanced with the nfet
-xbufa2n   A_CK   A_INN  VSS    VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58  ; drives five gates
+xbufa2n   A_CK   A_INN  VSS    VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58  ; sharp edge into the stage
 xbufa2p   A_CK   A_INN  VDD    VDD  sky130_fd_pr__pfet_01v8 w=2    l=0.15 nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58  ; balanced with the nfet
 xbufb1n   B_INN  B_IN   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88  ps=1.88  ; matched to path A
 xbufb1p   B_INN  B_IN   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1.3  l=0.15 nf=1 ad=0.377  as=0.377  pd=3.18  ps=3.18  ; balanced with the nfet
@@ -43,15 +43,15 @@ cbck      B_CK   VSS    4f                                                      
 * Path A
 xprea1    A_PC   A_CK   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58  ; precharges X while the input is low
 xprea2    A_X    RST    A_PC   VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58  ; series with xpre1, held off in reset
-xclra     A_X    RST    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  ; clears X against the keeper
+xclra     A_X    RST    VSS    VSS  sky130_fd_pr__nfet_01v8 w=1.3  l=0.15 nf=1 ad=0.377  as=0.377  pd=3.18  ps=3.18  ; clears X against the keeper
 xkeepa    A_X    A_Y    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; weak keeper holds X while armed
-xrela     A_Y    A_X    VDD    VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58  ; pulls Y up on reset past the keeper
-xevna1    A_Y    A_CK   A_EV   VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58  ; evaluates on the rising input
-xevna2    A_EV   A_X    VSS    VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58  ; series with xevn1
-xoutan    UPI    A_Y    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88  ps=1.88  ; drives the reset gate and two drivers
-xoutap    UPI    A_Y    VDD    VDD  sky130_fd_pr__pfet_01v8 w=1.3  l=0.15 nf=1 ad=0.377  as=0.377  pd=3.18  ps=3.18  ; balanced with the nfet
-xholdan   A_Y    UPI    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; weak keeper holds Y between edges
-xholdap   A_Y    UPI    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; weak keeper holds Y between edges
+xrela     A_Y    A_X    VDD    VDD  sky130_fd_pr__pfet_01v8 w=2    l=0.15 nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58  ; pulls Y up on reset past the keeper
+xevna1    A_Y    A_X    A_EV   VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58  ; on top, so a clear cuts Y off from the stack
+xevna2    A_EV   A_CK   VSS    VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58  ; evaluates on the rising input
+xoutan    UPI    A_Y    VSS    VSS  sky130_fd_pr__nfet_01v8 w=2    l=0.15 nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58  ; drives the keeper and both drivers
+xoutap    UPI    A_Y    VDD    VDD  sky130_fd_pr__pfet_01v8 w=4    l=0.15 nf=1 ad=1.16   as=1.16   pd=8.58  ps=8.58  ; balanced with the nfet
+xholdan   A_Y    UPI    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=1    nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; weak keeper holds Y between edges
+xholdap   A_Y    UPI    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=1    nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; weak keeper holds Y between edges
 cax       A_X    VSS    1f                                                                                                    ; wire estimate
 cay       A_Y    VSS    1f                                                                                                    ; wire estimate
 cupi      UPI    VSS    3f                                                                                                    ; wire estimate
@@ -59,15 +59,15 @@ cupi      UPI    VSS    3f                                                      
 * Path B
 xpreb1    B_PC   B_CK   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58  ; precharges X while the input is low
 xpreb2    B_X    RST    B_PC   VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58  ; series with xpre1, held off in reset
-xclrb     B_X    RST    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  ; clears X against the keeper
+xclrb     B_X    RST    VSS    VSS  sky130_fd_pr__nfet_01v8 w=1.3  l=0.15 nf=1 ad=0.377  as=0.377  pd=3.18  ps=3.18  ; clears X against the keeper
 xkeepb    B_X    B_Y    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; weak keeper holds X while armed
-xrelb     B_Y    B_X    VDD    VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58  ; pulls Y up on reset past the keeper
-xevnb1    B_Y    B_CK   B_EV   VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58  ; evaluates on the rising input
-xevnb2    B_EV   B_X    VSS    VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58  ; series with xevn1
-xoutbn    DNI    B_Y    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88  ps=1.88  ; drives the reset gate and two drivers
-xoutbp    DNI    B_Y    VDD    VDD  sky130_fd_pr__pfet_01v8 w=1.3  l=0.15 nf=1 ad=0.377  as=0.377  pd=3.18  ps=3.18  ; balanced with the nfet
-xholdbn   B_Y    DNI    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; weak keeper holds Y between edges
-xholdbp   B_Y    DNI    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; weak keeper holds Y between edges
+xrelb     B_Y    B_X    VDD    VDD  sky130_fd_pr__pfet_01v8 w=2    l=0.15 nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58  ; pulls Y up on reset past the keeper
+xevnb1    B_Y    B_X    B_EV   VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58  ; on top, so a clear cuts Y off from the stack
+xevnb2    B_EV   B_CK   VSS    VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58  ; evaluates on the rising input
+xoutbn    DNI    B_Y    VSS    VSS  sky130_fd_pr__nfet_01v8 w=2    l=0.15 nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58  ; drives the keeper and both drivers
+xoutbp    DNI    B_Y    VDD    VDD  sky130_fd_pr__pfet_01v8 w=4    l=0.15 nf=1 ad=1.16   as=1.16   pd=8.58  ps=8.58  ; balanced with the nfet
+xholdbn   B_Y    DNI    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=1    nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; weak keeper holds Y between edges
+xholdbp   B_Y    DNI    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=1    nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; weak keeper holds Y between edges
 cbx       B_X    VSS    1f                                                                                                    ; wire estimate
 cby       B_Y    VSS    1f                                                                                                    ; wire estimate
 cdni      DNI    VSS    3f                                                                                                    ; wire estimate
@@ -75,14 +75,25 @@ cdni      DNI    VSS    3f                                                      
 * ------------------------------------------------------------------------------------------------
 * Reset C-element
 * ------------------------------------------------------------------------------------------------
-xrstp1    RST_S  A_Y    VDD    VDD  sky130_fd_pr__pfet_01v8 w=2    l=0.15 nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58  ; series pair, wide to reach RST quickly
-xrstp2    RST    B_Y    RST_S  VDD  sky130_fd_pr__pfet_01v8 w=2    l=0.15 nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58  ; series pair
-xrstn1    RST    A_Y    RST_N  VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  ; series pair, ends the reset once both Y are high
-xrstn2    RST_N  B_Y    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  ; series pair
-xrstkn    RSTK   RST    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; minimum
-xrstkp    RSTK   RST    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; balanced with the nfet
-xrsthn    RST    RSTK   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; weak keeper holds RST between the stacks
-xrsthp    RST    RSTK   VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; weak keeper
+
+* Sense inverters keep the reset edge off the Y nodes
+xsensan   A_R    A_Y    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; light load on Y
+xsensap   A_R    A_Y    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  ; balanced with the nfet
+xsensbn   B_R    B_Y    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; matched to xsensa
+xsensbp   B_R    B_Y    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  ; balanced with the nfet
+car       A_R    VSS    1f                                                                                                    ; wire estimate
+cbr       B_R    VSS    1f                                                                                                    ; wire estimate
+
+* RSTN falls once both paths are asserted and rises once both have cleared
+xrstp1    RST_S  A_R    VDD    VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58  ; series pair
+xrstp2    RSTN   B_R    RST_S  VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58  ; series pair
+xrstn1    RSTN   A_R    RST_N  VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  ; series pair, sets the reset delay with xrst
+xrstn2    RST_N  B_R    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  ; series pair
+xrstn     RST    RSTN   VSS    VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58  ; drives both clear devices and precharge gates
+xrstp     RST    RSTN   VDD    VDD  sky130_fd_pr__pfet_01v8 w=2    l=0.15 nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58  ; balanced with the nfet
+xrsthn    RSTN   RST    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=1    nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; weak keeper holds RSTN between the stacks
+xrsthp    RSTN   RST    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=1    nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; weak keeper
+crstn     RSTN   VSS    2f                                                                                                    ; wire estimate
 crst      RST    VSS    4f                                                                                                    ; wire estimate
 
 * ------------------------------------------------------------------------------------------------
@@ -90,22 +101,22 @@ crst      RST    VSS    4f                                                      
 * ------------------------------------------------------------------------------------------------
 
 * UP and UPB from UPI with one stage each way
-xuppren   UPD    UPI    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88  ps=1.88  ; fan-out of four into the driver
-xupprep   UPD    UPI    VDD    VDD  sky130_fd_pr__pfet_01v8 w=1.3  l=0.15 nf=1 ad=0.377  as=0.377  pd=3.18  ps=3.18  ; balanced with the nfet
-xuppassn  UPBD   VDD    UPI    VSS  sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88  ps=1.88  ; always on, matches the inverter delay
-xuppassp  UPBD   VSS    UPI    VDD  sky130_fd_pr__pfet_01v8 w=1.3  l=0.15 nf=1 ad=0.377  as=0.377  pd=3.18  ps=3.18  ; always on
-xupdrvn   UP     UPD    VSS    VSS  sky130_fd_pr__nfet_01v8 w=1.3  l=0.15 nf=1 ad=0.377  as=0.377  pd=3.18  ps=3.18  ; 40 fF pump load in about 60 ps
-xupdrvp   UP     UPD    VDD    VDD  sky130_fd_pr__pfet_01v8 w=2.6  l=0.15 nf=1 ad=0.754  as=0.754  pd=5.78  ps=5.78  ; balanced with the nfet
-xupbdrvn  UPB    UPBD   VSS    VSS  sky130_fd_pr__nfet_01v8 w=1.3  l=0.15 nf=1 ad=0.377  as=0.377  pd=3.18  ps=3.18  ; matched to the complementary driver
-xupbdrvp  UPB    UPBD   VDD    VDD  sky130_fd_pr__pfet_01v8 w=2.6  l=0.15 nf=1 ad=0.754  as=0.754  pd=5.78  ps=5.78  ; balanced with the nfet
-xdnpren   DND    DNI    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88  ps=1.88  ; fan-out of four into the driver
-xdnprep   DND    DNI    VDD    VDD  sky130_fd_pr__pfet_01v8 w=1.3  l=0.15 nf=1 ad=0.377  as=0.377  pd=3.18  ps=3.18  ; balanced with the nfet
-xdnpassn  DNBD   VDD    DNI    VSS  sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88  ps=1.88  ; always on, matches the inverter delay
-xdnpassp  DNBD   VSS    DNI    VDD  sky130_fd_pr__pfet_01v8 w=1.3  l=0.15 nf=1 ad=0.377  as=0.377  pd=3.18  ps=3.18  ; always on
-xdndrvn   DN     DND    VSS    VSS  sky130_fd_pr__nfet_01v8 w=1.3  l=0.15 nf=1 ad=0.377  as=0.377  pd=3.18  ps=3.18  ; 40 fF pump load in about 60 ps
-xdndrvp   DN     DND    VDD    VDD  sky130_fd_pr__pfet_01v8 w=2.6  l=0.15 nf=1 ad=0.754  as=0.754  pd=5.78  ps=5.78  ; balanced with the nfet
-xdnbdrvn  DNB    DNBD   VSS    VSS  sky130_fd_pr__nfet_01v8 w=1.3  l=0.15 nf=1 ad=0.377  as=0.377  pd=3.18  ps=3.18  ; matched to the complementary driver
-xdnbdrvp  DNB    DNBD   VDD    VDD  sky130_fd_pr__pfet_01v8 w=2.6  l=0.15 nf=1 ad=0.754  as=0.754  pd=5.78  ps=5.78  ; balanced with the nfet
+xuppren   UPD    UPI    VSS    VSS  sky130_fd_pr__nfet_01v8 w=1.3  l=0.15 nf=1 ad=0.377  as=0.377  pd=3.18  ps=3.18  ; fan-out of two into the driver
+xupprep   UPD    UPI    VDD    VDD  sky130_fd_pr__pfet_01v8 w=2.6  l=0.15 nf=1 ad=0.754  as=0.754  pd=5.78  ps=5.78  ; balanced with the nfet
+xuppassn  UPBD   VDD    UPI    VSS  sky130_fd_pr__nfet_01v8 w=1.3  l=0.15 nf=1 ad=0.377  as=0.377  pd=3.18  ps=3.18  ; always on, matches the inverter delay
+xuppassp  UPBD   VSS    UPI    VDD  sky130_fd_pr__pfet_01v8 w=2.6  l=0.15 nf=1 ad=0.754  as=0.754  pd=5.78  ps=5.78  ; always on
+xupdrvn   UP     UPD    VSS    VSS  sky130_fd_pr__nfet_01v8 w=2.6  l=0.15 nf=1 ad=0.754  as=0.754  pd=5.78  ps=5.78  ; settles the 40 fF pump load well inside the shortest pulse
+xupdrvp   UP     UPD    VDD    VDD  sky130_fd_pr__pfet_01v8 w=5.2  l=0.15 nf=1 ad=1.508  as=1.508  pd=10.98 ps=10.98 ; balanced with the nfet
+xupbdrvn  UPB    UPBD   VSS    VSS  sky130_fd_pr__nfet_01v8 w=2.6  l=0.15 nf=1 ad=0.754  as=0.754  pd=5.78  ps=5.78  ; matched to the complementary driver
+xupbdrvp  UPB    UPBD   VDD    VDD  sky130_fd_pr__pfet_01v8 w=5.2  l=0.15 nf=1 ad=1.508  as=1.508  pd=10.98 ps=10.98 ; balanced with the nfet
+xdnpren   DND    DNI    VSS    VSS  sky130_fd_pr__nfet_01v8 w=1.3  l=0.15 nf=1 ad=0.377  as=0.377  pd=3.18  ps=3.18  ; fan-out of two into the driver
+xdnprep   DND    DNI    VDD    VDD  sky130_fd_pr__pfet_01v8 w=2.6  l=0.15 nf=1 ad=0.754  as=0.754  pd=5.78  ps=5.78  ; balanced with the nfet
+xdnpassn  DNBD   VDD    DNI    VSS  sky130_fd_pr__nfet_01v8 w=1.3  l=0.15 nf=1 ad=0.377  as=0.377  pd=3.18  ps=3.18  ; always on, matches the inverter delay
+xdnpassp  DNBD   VSS    DNI    VDD  sky130_fd_pr__pfet_01v8 w=2.6  l=0.15 nf=1 ad=0.754  as=0.754  pd=5.78  ps=5.78  ; always on
+xdndrvn   DN     DND    VSS    VSS  sky130_fd_pr__nfet_01v8 w=2.6  l=0.15 nf=1 ad=0.754  as=0.754  pd=5.78  ps=5.78  ; settles the 40 fF pump load well inside the shortest pulse
+xdndrvp   DN     DND    VDD    VDD  sky130_fd_pr__pfet_01v8 w=5.2  l=0.15 nf=1 ad=1.508  as=1.508  pd=10.98 ps=10.98 ; balanced with the nfet
+xdnbdrvn  DNB    DNBD   VSS    VSS  sky130_fd_pr__nfet_01v8 w=2.6  l=0.15 nf=1 ad=0.754  as=0.754  pd=5.78  ps=5.78  ; matched to the complementary driver
+xdnbdrvp  DNB    DNBD   VDD    VDD  sky130_fd_pr__pfet_01v8 w=5.2  l=0.15 nf=1 ad=1.508  as=1.508  pd=10.98 ps=10.98 ; balanced with the nfet
 cup       UP     VSS    5f                                                                                                    ; wire estimate
 cupb      UPB    VSS    5f                                                                                                    ; wire estimate
 cdn       DN     VSS    5f                                                                                                    ; wire estimate
@@ -114,31 +125,50 @@ cdnb      DNB    VSS    5f                                                      
 * ------------------------------------------------------------------------------------------------
 * Toggle clock
 * ------------------------------------------------------------------------------------------------
-xbothn1   BOTHN  A_CK   BOTH_S VSS  sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88  ps=1.88  ; series pair
-xbothn2   BOTH_S B_CK   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88  ps=1.88  ; series pair
-xbothp1   BOTHN  A_CK   VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88  ps=1.88  ; light load
-xbothp2   BOTHN  B_CK   VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88  ps=1.88  ; light load
 
-* RC delay, slow rise and fast fall
-xchg      CHG    BOTHN  VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88  ps=1.88  ; small against the resistors
-xdump     DLY    BOTHN  VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88  ps=1.88  ; empties the capacitor within 100 ps
-xrdly     CHG    DLY    VSS    sky130_fd_pr__res_high_po w=0.35 l=48.0                                                        ; about 50 kohm, sets the delay with xcdly
-xcdly     DLY    VSS    sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2                                                                ; about 22 fF
-xdly1n    DLYN   DLY    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; minimum, slow ramp at its input
-xdly1p    DLYN   DLY    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  ; balanced with the nfet
-xdly2n    DLYD   DLYN   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; minimum
-xdly2p    DLYD   DLYN   VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  ; balanced with the nfet
+* Input AND and OR
+xbothn1   BOTHN  REF    BOTH_S VSS  sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88  ps=1.88  ; series pair
+xbothn2   BOTH_S DIV    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88  ps=1.88  ; series pair
+xbothp1   BOTHN  REF    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88  ps=1.88  ; light load on the inputs
+xbothp2   BOTHN  DIV    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88  ps=1.88  ; light load on the inputs
+xorn1     ORN    REF    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; light load on the inputs
+xorn2     ORN    DIV    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; light load on the inputs
+xorp1     OR_S   REF    VDD    VDD  sky130_fd_pr__pfet_01v8 w=1.3  l=0.15 nf=1 ad=0.377  as=0.377  pd=3.18  ps=3.18  ; series pair
+xorp2     ORN    DIV    OR_S   VDD  sky130_fd_pr__pfet_01v8 w=1.3  l=0.15 nf=1 ad=0.377  as=0.377  pd=3.18  ps=3.18  ; series pair
+xbothn    BOTH   BOTHN  VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; minimum
+xbothp    BOTH   BOTHN  VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  ; balanced with the nfet
 
-* Clock while both inputs are high after the delay
-xtckn1    TCKN   A_CK   TCK_S1 VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  ; series triple
-xtckn2    TCK_S1 B_CK   TCK_S2 VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  ; series triple
-xtckn3    TCK_S2 DLYD   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  ; series triple
-xtckp1    TCKN   A_CK   VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88  ps=1.88  ; light load
-xtckp2    TCKN   B_CK   VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88  ps=1.88  ; light load
-xtckp3    TCKN   DLYD   VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88  ps=1.88  ; light load
+* Earliest toggle, timed from the later rising input
+xchg1     CHG1   BOTHN  VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88  ps=1.88  ; small against the resistor
+xdump1    DLY1   BOTHN  VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88  ps=1.88  ; empties the capacitor within 100 ps
+xrdly1    CHG1   DLY1   VSS    sky130_fd_pr__res_high_po w=0.35 l=50.0                                                        ; with xcdly1 sets the earliest toggle
+xcdly1    DLY1   VSS    sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6                                                                ; about 28 fF
+xdly1an   DLY1N  DLY1   VSS    VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58  ; trips low, which offsets the resistor drift with temperature
+xdly1ap   DLY1N  DLY1   VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; minimum
+xdly1bn   DLY1D  DLY1N  VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; minimum
+xdly1bp   DLY1D  DLY1N  VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  ; balanced with the nfet
+
+* Latest toggle, timed from the earlier rising input
+* The deadline runs from the earlier input, so the clock always ends while both inputs are
+* still high and a late flop decision settles before either input can fall.
+xchg2     CHG2   ORN    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88  ps=1.88  ; small against the resistor
+xdump2    DLY2   ORN    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88  ps=1.88  ; empties the capacitor within 100 ps
+xrdly2    CHG2   DLY2   VSS    sky130_fd_pr__res_high_po w=0.35 l=83.0                                                        ; with xcdly2 sets the toggle deadline
+xcdly2    DLY2   VSS    sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6                                                                ; matched to xcdly1
+xdly2an   OPEN   DLY2   VSS    VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58  ; matched to xdly1a
+xdly2ap   OPEN   DLY2   VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; minimum
+
+* Clock while both inputs are high inside the window
+xtckn1    TCKN   BOTH   TCK_S1 VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  ; series triple
+xtckn2    TCK_S1 DLY1D  TCK_S2 VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  ; series triple
+xtckn3    TCK_S2 OPEN   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  ; series triple
+xtckp1    TCKN   BOTH   VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88  ps=1.88  ; light load
+xtckp2    TCKN   DLY1D  VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88  ps=1.88  ; light load
+xtckp3    TCKN   OPEN   VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88  ps=1.88  ; light load
 xtckn     TCK    TCKN   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88  ps=1.88  ; drives four transmission gates
 xtckp     TCK    TCKN   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1.3  l=0.15 nf=1 ad=0.377  as=0.377  pd=3.18  ps=3.18  ; balanced with the nfet
-cdly      DLY    VSS    1f                                                                                                    ; wire estimate
+cdly1     DLY1   VSS    1f                                                                                                    ; wire estimate
+cdly2     DLY2   VSS    1f                                                                                                    ; wire estimate
 ctck      TCK    VSS    2f                                                                                                    ; wire estimate
 ctckn     TCKN   VSS    2f                                                                                                    ; wire estimate
 
