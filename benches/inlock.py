@@ -54,7 +54,8 @@ def run():
         raise ts.BenchError(f"only {counts.size} whole DIV cycles after the pump was enabled")
 
     ref_edges = ts.crossings(t, data["ref"], level, "rise")
-    ref_edges = ref_edges[(ref_edges > enable) & (ref_edges < stop - 1e-9)]
+    # the first window would hold the pump's own turn-on, so sampling starts after the enable
+    ref_edges = ref_edges[(ref_edges - 1e-9 > enable + 0.2e-9) & (ref_edges < stop - 1e-9)]
     steps, phases = correction_signs(t, data["cpo"] - data["cpob"], data["ch"], ref_edges, level)
     times, errors = cl.phase_errors(t, data["ref"], data["div"], level)
 
