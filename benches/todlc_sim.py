@@ -76,6 +76,18 @@ def subcircuits(text):
     return set(m.lower() for m in re.findall(r"^\s*\.subckt\s+(\S+)", text, re.MULTILINE | re.IGNORECASE))
 
 
+def project_includes(header):
+    """Text of the project's own files that a header includes (the coil model)."""
+    if not header:
+        return ""
+    text = []
+    for m in re.finditer(r'^\s*\.include\s+"?([^"\s]+)"?', Path(header).read_text(), re.MULTILINE):
+        path = Path(m.group(1))
+        if ROOT in path.parents and path.exists():
+            text.append(path.read_text())
+    return "\n".join(text)
+
+
 def cells_path(workdir):
     """The netlists: signoff's copy of the blocks under sign-off, else every spice/todlc_*.spice.
 
@@ -86,7 +98,7 @@ def cells_path(workdir):
     files = sorted((ROOT / "spice").glob("todlc_*.spice"))
     if os.environ.get("SIGNOFF_NETLIST"):
         given = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-        known = subcircuits(given)
+        known = subcircuits(given) | subcircuits(project_includes(os.environ.get("SIGNOFF_HEADER")))
         extra = [f for f in files if not (subcircuits(f.read_text()) & known)]
         out.write_text(given + "\n" + "\n".join(f".include {f}" for f in extra) + "\n")
     else:
@@ -223,10 +235,10 @@ def cpu_minutes():
 
 
 def figure(name, value, digits=6):
-    """Print a figure as signoff reads it."""
+    """Print a figure as signoff reads it: BENCH.NAME is printed as NAME, under its bench."""
     if value is None or not np.isfinite(value):
         raise BenchError(f"figure {name} has no finite value")
-    print(f"{name} = {value:.{digits}g}", flush=True)
+    print(f"{name.split('.', 1)[-1]} = {value:.{digits}g}", flush=True)
 
 
 def main(run):

@@ -89,7 +89,7 @@ def test_log_value_and_missing_value():
 
 
 def test_figure_refuses_a_missing_value(capsys):
-    ts.figure("x.y", 2.5)
-    assert capsys.readouterr().out.strip() == "x.y = 2.5"
+    ts.figure("bench.x_y", 2.5)
+    assert capsys.readouterr().out.strip() == "x_y = 2.5"
     with pytest.raises(BenchError):
         ts.figure("x.y", float("nan"))
