@@ -57,7 +57,8 @@ xlout  ibout  ibout  0   0   sky130_fd_pr__nfet_01v8 w=5  l=0.5 ad=1.45 as=1.45 
 xosc cpo cpob div vdd 0 bench_oscdiv a0={a0} a1={a1} a2={a2} a3={a3}
 * The detector starts in its reset state. From any other power-up state it pairs each DIV edge
 * with the next REF edge and pumps the wrong way until a cycle slips.
-.ic v(cpo)={cpo0} v(cpob)={cpob0} v(xosc.tau)={tau0} v(xpfd.a_y)={{vdd}} v(xpfd.b_y)={{vdd}}
+.ic v(cpo)={cpo0} v(cpob)={cpob0} v(xlf.zp)={cpo0} v(xlf.zn)={cpob0} v(xosc.tau)={tau0}
++ v(xpfd.a_y)={{vdd}} v(xpfd.b_y)={{vdd}}
 
 * KLU and device bypass cut the run time by about three. The step cap divides no period of the deck.
 .options method=trap klu bypass=1
@@ -77,11 +78,13 @@ def run_loop(name, wd, coef, vd0, lead, stop, vcm):
 
     coef holds the oscillator's cubic in Hz against Vd, lowest order first.
     """
+    # The first REF edge starts at t = 0 and crosses mid-supply 25 ps later. The divider is placed
+    # against that crossing, so that the detector's first pair of edges is the intended one.
     deck = LOOP_DECK.format(
         title=f"{name} loop with fitted oscillator",
-        ref_delay=TREF - 25e-12, half_period=TREF / 2 - 50e-12, period=TREF,
+        ref_delay=0.0, half_period=TREF / 2 - 50e-12, period=TREF,
         a0=coef[0], a1=coef[1], a2=coef[2], a3=coef[3],
-        cpo0=vcm + vd0 / 2, cpob0=vcm - vd0 / 2, tau0=lead * 1e9,
+        cpo0=vcm + vd0 / 2, cpob0=vcm - vd0 / 2, tau0=(lead - 25e-12) * 1e9,
         stop=stop, max_step=193e-12, raw=f"{name}.raw")
     run_deck(name, deck, wd)
     return read_raw(Path(wd) / f"{name}.raw")

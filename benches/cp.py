@@ -26,8 +26,10 @@ IBCP         = 25e-6
 SWEEP        = 0.2
 SWEEP_STEP   = 0.1
 HOLD_OHM     = 10
-LOCK_CYCLES  = 24
+HELD_VD      = 0.35
+LOCK_CYCLES  = 48
 CM_OFFSET    = 0.05
+CM_TOLERANCE = 0.02
 UNIT         = 50e-6
 
 # Held-output run: cycle schedule of (UP pulses, DN pulses). The first six settle the stretch.
@@ -121,14 +123,14 @@ def static_deck(vdd):
     return "\n".join(lines) + "\n"
 
 
-def held_deck(vdd):
+def held_deck(vdd, vd=HELD_VD):
     vcm = vdd / 2
     cycles = len(HELD)
     stop = FIRST_PULSE + cycles * PERIOD
     lines = ["cp held outputs", *common(vdd),
              *drivers(vdd, [u for u, _ in HELD], [d for _, d in HELD], cycles),
-             f"vo  ho  0 {vcm}", f"ro  ho  cpo {HOLD_OHM}",
-             f"vob hob 0 {vcm}", f"rob hob cpob {HOLD_OHM}",
+             f"vo  ho  0 {vcm + vd / 2:.4f}", f"ro  ho  cpo {HOLD_OHM}",
+             f"vob hob 0 {vcm - vd / 2:.4f}", f"rob hob cpob {HOLD_OHM}",
              ".options method=trap",
              f".tran 1p {stop:.4e} 0 {STEP}",
              ".control", "run",
@@ -239,6 +241,24 @@ def pulse_widths(t, v, level, start, invert=False):
     return np.array(widths)
 
 
+def settle_time(t, v, tol, start=0.0):
+    """Time from start after which |v| stays within tol to the end; 99 when it never does."""
+    t = np.asarray(t, float)
+    v = np.asarray(v, float)
+    if t.size < 2 or t.size != v.size or not np.all(np.isfinite(v)):
+        raise BenchError("settle_time: empty, uneven or non-finite waveform")
+    keep = t >= start
+    t, v = t[keep], v[keep]
+    if t.size < 2:
+        raise BenchError("settle_time: no samples after the start")
+    outside = np.nonzero(np.abs(v) > tol)[0]
+    if outside.size == 0:
+        return 0.0
+    if outside[-1] == t.size - 1:
+        return 99.0
+    return float(t[outside[-1] + 1] - start)
+
+
 def window_mean(t, v, start, stop):
     t = np.asarray(t, float)
     v = np.asarray(v, float)
@@ -291,7 +311,8 @@ def run_lock(vdd, wd):
     n_width = pulse_widths(d["time"], n_gate, vdd / 2, start)
     if not up.size == p_width.size == n_width.size:
         raise BenchError("lock run: the pulse counts of UP and the switch gates differ")
-    return dict(cm_error=cm_error, cm_drift=cm_drift, power=power,
+    settle = settle_time(d["time"], cm, CM_TOLERANCE, FIRST_PULSE)
+    return dict(cm_error=cm_error, cm_drift=cm_drift, power=power, settle=settle,
                 stretch=float(np.mean(p_width - up)), nstretch=float(np.mean(n_width - up)))
 
 
@@ -306,12 +327,14 @@ def run():
     sim.figure("cp.icp_ua", icp * 1e6)
     sim.figure("cp.icp_dev_pct", dev)
     sim.figure("cp.mismatch_pct", worst)
+    sim.figure("cp.residue_pct", residue)
     sim.figure("cp.cm_error_mv", lock["cm_error"] * 1e3)
     sim.figure("cp.cm_drift_mv", lock["cm_drift"] * 1e3)
+    sim.figure("cp.cm_settle_us", lock["settle"] * 1e6)
     sim.figure("cp.stretch_ps", lock["stretch"] * 1e12)
     sim.figure("cp.power_mw", lock["power"] * 1e3)
     sim.figure("cp.cpu_min", (usage.ru_utime + usage.ru_stime) / 60)
-    print(f"chopped residue {residue:.3f} %, NMOS extension {lock['nstretch'] * 1e12:.1f} ps")
+    print(f"NMOS extension {lock['nstretch'] * 1e12:.1f} ps")
 
 
 if __name__ == "__main__":

@@ -94,7 +94,8 @@ def cells_path(workdir):
     Under sign-off the files that define no listed block (the coil model, the loop top) are
     added from spice/, so that a deck sees the same set of subcircuits either way.
     """
-    out = Path(workdir) / "cells.spice"
+    # never signoff's own cells.spice, which lies in the same folder and is read on every call
+    out = Path(workdir) / "netlist.spice"
     files = sorted((ROOT / "spice").glob("todlc_*.spice"))
     if os.environ.get("SIGNOFF_NETLIST"):
         given = Path(os.environ["SIGNOFF_NETLIST"]).read_text()

@@ -134,3 +134,38 @@ def test_window_mean_known_offset():
     assert cp.window_mean(t, v, 0.0, 10e-9) == pytest.approx(0.02, abs=1e-5)
     with pytest.raises(BenchError):
         cp.window_mean(t, v, 20e-9, 30e-9)
+
+
+# ------------------------------------------------------------------------------------------------
+# Common-mode settling
+# ------------------------------------------------------------------------------------------------
+def test_settle_time_of_known_decay():
+    t = np.linspace(0, 1e-6, 10001)
+    v = 0.05 * np.exp(-t / 100e-9)
+    assert cp.settle_time(t, v, 0.02) == pytest.approx(100e-9 * np.log(2.5), rel=1e-3)
+    assert cp.settle_time(t, -v, 0.02) == pytest.approx(100e-9 * np.log(2.5), rel=1e-3)
+
+
+def test_settle_time_counts_from_start():
+    t = np.linspace(0, 1e-6, 10001)
+    v = np.where(t < 0.3e-6, 0.05, 0.0)
+    assert cp.settle_time(t, v, 0.02, start=0.1e-6) == pytest.approx(0.2e-6, abs=2e-10)
+
+
+def test_settle_time_late_excursion_counts():
+    t = np.linspace(0, 1e-6, 10001)
+    v = np.where((t > 0.6e-6) & (t < 0.7e-6), 0.03, 0.0)
+    assert cp.settle_time(t, v, 0.02) == pytest.approx(0.7e-6, abs=2e-10)
+
+
+def test_settle_time_unsettled_is_99():
+    t = np.linspace(0, 1e-6, 101)
+    assert cp.settle_time(t, 0.05 + 0 * t, 0.02) == 99.0
+
+
+def test_settle_time_garbled_fails():
+    t = np.linspace(0, 1e-6, 101)
+    with pytest.raises(BenchError):
+        cp.settle_time(t, np.full(100, 0.0), 0.02)
+    with pytest.raises(BenchError):
+        cp.settle_time(t, np.full(101, np.nan), 0.02)
