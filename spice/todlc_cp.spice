@@ -120,45 +120,73 @@ cwgn      GN     VSS    5f                                                      
 * Pulse stretch and steering gates
 * ------------------------------------------------------------------------------------------------
 
-* WP is the PMOS pulse. Its rising edge is fast and its falling edge is set by the starved
-* pull-down on VSP. XN is the inverted NMOS pulse, whose end is set by the starved pull-up on VSN.
-* The dump switches take WP and XN directly, so the dump opens about a gate delay before the
-* output switch closes.
-.subckt todlc_cp_steer VDD VSS PULSE PULSEB SWAP SWAPB VSP VSN VMIN
+* Each pulse end is delayed in a starved inverter with a light load and then buffered onto the gate
+* lines. Starving the heavy gate line itself fails, because its charge shares onto the starved
+* source node and the line crosses the switch thresholds before the starved current acts.
+* Both starved stages see a rising input at the pulse end, and both paths have three stages.
+* The dump switches take the driver output, so the dump opens a gate delay before the output
+* switch closes.
+.subckt todlc_cp_steer VDD VSS PULSE PULSEB SWAP SWAPB VSP VSN VFLOOR
 + SWP_CPO SWP_CPOB SWP_DUMP SWN_CPO SWN_CPOB SWN_DUMP
-xwpu      SWP_DUMP PULSEB VDD    VDD  sky130_fd_pr__pfet_01v8     w=12    l=0.15 nf=4  ad=1.74   as=2.61   pd=13.16  ps=19.74  ; fast rise into 100 fF
-xwpd      SWP_DUMP PULSEB WS     VSS  sky130_fd_pr__nfet_01v8     w=8     l=0.15 nf=4  ad=1.16   as=1.74   pd=9.16   ps=13.74  ; input of the starved pull-down
-xwps      WS     VSP    VSS    VSS  sky130_fd_pr__nfet_01v8     w=30    l=0.5  nf=6  ad=4.35   as=5.8    pd=31.74  ps=42.32  ; starved pull-down, 60 times the CMFB diode
-xwpm      WS     VMIN   VSS    VSS  sky130_fd_pr__nfet_01v8     w=36    l=1    nf=1  ad=10.44  as=10.44  pd=72.58  ps=72.58  ; fixed floor, bounds the longest stretch
+
+* PMOS pulse
+xpup      PD1    PULSEB VDD    VDD  sky130_fd_pr__pfet_01v8     w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58   ; fast start of the pulse
+xpsw      PS     PULSEB VSS    VSS  sky130_fd_pr__nfet_01v8     w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58   ; at the rail, so PS stays near VSS
+xpst      PD1    VSP    PS     VSS  sky130_fd_pr__nfet_01v8     w=8     l=0.5  nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16  ; four times the VSP diode
+xpfl      PD1    VFLOOR PS     VSS  sky130_fd_pr__nfet_01v8     w=3.2   l=1    nf=1  ad=0.928  as=0.928  pd=6.98   ps=6.98   ; 20 uA floor, bounds the longest stretch
+xpinv     PD1    PD2    VDD VSS todlc_cp_inv
+xpdn      SWP_DUMP PD2  VSS    VSS  sky130_fd_pr__nfet_01v8     w=4     l=0.15 nf=2  ad=0.58   as=1.16   pd=4.58   ps=9.16   ; drives eight dump gates and two NAND inputs
+xpdp      SWP_DUMP PD2  VDD    VDD  sky130_fd_pr__pfet_01v8     w=8     l=0.15 nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16  ; twice the nfet
 xpo       SWP_DUMP SWAPB SWP_CPO VDD VSS todlc_cp_nand2
 xpob      SWP_DUMP SWAP SWP_CPOB VDD VSS todlc_cp_nand2
+cwpd1     PD1    VSS    2f                                                                                                   ; wire estimate
 
-xxnd      SWN_DUMP PULSE  VSS    VSS  sky130_fd_pr__nfet_01v8     w=3     l=0.15 nf=2  ad=0.435  as=0.87   pd=3.58   ps=7.16   ; fast fall into 30 fF
-xxnu      SWN_DUMP PULSE  XS     VDD  sky130_fd_pr__pfet_01v8     w=4     l=0.15 nf=2  ad=0.58   as=1.16   pd=4.58   ps=9.16   ; input of the starved pull-up
-xxns      XS     VSN    VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=32    l=0.5  nf=8  ad=4.64   as=5.8    pd=34.32  ps=42.9   ; starved pull-up on the source bias
+* NMOS pulse
+xninv     PULSE  ND0    VDD VSS todlc_cp_inv
+xnup      ND1    ND0    VDD    VDD  sky130_fd_pr__pfet_01v8     w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58   ; same as xpup
+xnsw      NS     ND0    VSS    VSS  sky130_fd_pr__nfet_01v8     w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58   ; same as xpsw
+xnst      ND1    VSN    NS     VSS  sky130_fd_pr__nfet_01v8     w=8     l=0.5  nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16  ; same as xpst, on the fixed diode
+xnfl      ND1    VFLOOR NS     VSS  sky130_fd_pr__nfet_01v8     w=3.2   l=1    nf=1  ad=0.928  as=0.928  pd=6.98   ps=6.98   ; same as xpfl
+xninv2    ND1    ND2    VDD VSS todlc_cp_inv
+xninv3    ND2    ND3    VDD VSS todlc_cp_inv
+xndn      SWN_DUMP ND3  VSS    VSS  sky130_fd_pr__nfet_01v8     w=4     l=0.15 nf=2  ad=0.58   as=1.16   pd=4.58   ps=9.16   ; same as xpdn
+xndp      SWN_DUMP ND3  VDD    VDD  sky130_fd_pr__pfet_01v8     w=8     l=0.15 nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16  ; same as xpdp
 xno       SWN_DUMP SWAPB SWN_CPO VDD VSS todlc_cp_nor2
 xnob      SWN_DUMP SWAP SWN_CPOB VDD VSS todlc_cp_nor2
+cwnd1     ND1    VSS    2f                                                                                                   ; wire estimate
 .ends todlc_cp_steer
 
 * ------------------------------------------------------------------------------------------------
 * Common-mode sense
 * ------------------------------------------------------------------------------------------------
 
-* CPO and CPOB reach only gates here. The CPO-CPOB side current grows with the common mode,
-* and its mirror raises VSP, which shortens the PMOS pulses. xsink takes most of the mirrored
-* current, so the few microamperes left in xdsp change by a large fraction with the common mode.
-.subckt todlc_cp_cmfb VDD VSS CPO CPOB VCM VBN VSP
-xtail     TAIL   VBN    VSS    VSS  sky130_fd_pr__nfet_01v8     w=8     l=1    nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16  ; 50 uA, a unit sink
-xcpo      SENSE  CPO    TAIL   VSS  sky130_fd_pr__nfet_01v8_lvt w=8     l=0.5  nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16  ; wide for weak inversion, low Vt for tail headroom at ss
-xcpob     SENSE  CPOB   TAIL   VSS  sky130_fd_pr__nfet_01v8_lvt w=8     l=0.5  nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16  ; same as xcpo
-xrefa     REF    VCM    TAIL   VSS  sky130_fd_pr__nfet_01v8_lvt w=8     l=0.5  nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16  ; same as xcpo
-xrefb     REF    VCM    TAIL   VSS  sky130_fd_pr__nfet_01v8_lvt w=8     l=0.5  nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16  ; same as xcpo
-xlsense   SENSE  SENSE  VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=2     l=0.5  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58   ; diode load
-xlref     REF    REF    VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=2     l=0.5  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58   ; same as xlsense
-xmir      VSP    SENSE  VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=8     l=0.5  nf=4  ad=1.16   as=1.74   pd=9.16   ps=13.74  ; four times the sense current
-xsink     VSP    VBN    VSS    VSS  sky130_fd_pr__nfet_01v8     w=14.4  l=1    nf=2  ad=2.088  as=4.176  pd=14.98  ps=29.96  ; takes all but about 5 uA of the mirror at VCM
-xdsp      VSP    VSP    VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.5   l=0.5  nf=1  ad=0.145  as=0.145  pd=1.58   ps=1.58   ; diode of the starved pull-downs
+* CPO and CPOB reach only follower gates. The followers keep their current while the resistors
+* average them, so the sensed level does not lean towards the higher output as a plain pair in
+* weak inversion does at Vd = +-0.35 V.
+.subckt todlc_cp_cmfb VDD VSS CPO CPOB VCM IBCP VBN VSP VSN
+xfo       FO     CPO    VSS    FO   sky130_fd_pr__pfet_01v8_lvt w=8     l=0.5  nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16  ; follower, own well, weak inversion
+xfob      FOB    CPOB   VSS    FOB  sky130_fd_pr__pfet_01v8_lvt w=8     l=0.5  nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16  ; same as xfo
+xfr       FR     VCM    VSS    FR   sky130_fd_pr__pfet_01v8_lvt w=8     l=0.5  nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16  ; same as xfo, on VCM
+xifo      FO     IBCP   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=4     l=1    nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58   ; 8 uA from the source gate line
+xifob     FOB    IBCP   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=4     l=1    nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58   ; same as xifo
+xifr      FR     IBCP   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=4     l=1    nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58   ; same as xifo
+xro       FO     CMS    VSS    sky130_fd_pr__res_high_po w=0.35 l=108                                                            ; 100 kOhm, 1.75 uA at Vd = 0.35 V
+xrob      FOB    CMS    VSS    sky130_fd_pr__res_high_po w=0.35 l=108                                                            ; same as xro
+
+xtail     TAIL   VBN    VSS    VSS  sky130_fd_pr__nfet_01v8     w=3.2   l=1    nf=1  ad=0.928  as=0.928  pd=6.98   ps=6.98   ; 20 uA
+xins      LS     CMS    TAIL   VSS  sky130_fd_pr__nfet_01v8     w=16    l=0.5  nf=4  ad=2.32   as=3.48   pd=17.16  ps=25.74  ; pair, weak inversion for gain
+xinr      LR     FR     TAIL   VSS  sky130_fd_pr__nfet_01v8     w=16    l=0.5  nf=4  ad=2.32   as=3.48   pd=17.16  ps=25.74  ; same as xins
+xls       LS     LS     VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=2     l=0.5  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58   ; diode load
+xlr       LR     LR     VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=2     l=0.5  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58   ; same as xls
+xmir      VSP    LS     VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=8     l=0.5  nf=4  ad=1.16   as=1.74   pd=9.16   ps=13.74  ; four times the sense side
+xsink     VSP    VBN    VSS    VSS  sky130_fd_pr__nfet_01v8     w=4.8   l=1    nf=1  ad=1.392  as=1.392  pd=10.18  ps=10.18  ; takes 30 uA, leaves 10 uA at VCM
+xdsp      VSP    VSP    VSS    VSS  sky130_fd_pr__nfet_01v8     w=2     l=0.5  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58   ; diode of the PMOS pulse ends
 xcsp      VSP    VSS                sky130_fd_pr__cap_mim_m3_1  w=10 l=10                                                       ; 0.2 pF, smooths the control
+
+xisn      VSN    IBCP   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=4.8   l=1    nf=1  ad=1.392  as=1.392  pd=10.18  ps=10.18  ; 10 uA, the control at balance
+xdsn      VSN    VSN    VSS    VSS  sky130_fd_pr__nfet_01v8     w=2     l=0.5  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58   ; same as xdsp, fixed NMOS pulse ends
+xcsn      VSN    VSS                sky130_fd_pr__cap_mim_m3_1  w=10 l=10                                                       ; 0.2 pF
+cwcms     CMS    VSS    5f                                                                                                   ; wire estimate
 .ends todlc_cp_cmfb
 
 * ------------------------------------------------------------------------------------------------
@@ -184,7 +212,7 @@ xcdump    DUMP   VSS                sky130_fd_pr__cap_mim_m3_1  w=32 l=32       
 * Bias, sense and dump
 * ------------------------------------------------------------------------------------------------
 xbias     VDD VSS IBCP VBPC VBN VBNC todlc_cp_bias
-xcmfb     VDD VSS CPO CPOB VCM VBN VSP todlc_cp_cmfb
+xcmfb     VDD VSS CPO CPOB VCM IBCP VBN VSP VSN todlc_cp_cmfb
 xdump     VDD VSS VCM VBN DUMP todlc_cp_dump
 
 * ------------------------------------------------------------------------------------------------
@@ -226,8 +254,8 @@ xon7      OFF7 ON7 VDD VSS todlc_cp_inv
 * Stretch and steering
 * ------------------------------------------------------------------------------------------------
 * Half B gets CH and CHB swapped, so with CH low the DN pulse lowers V(CPO) - V(CPOB).
-xsteera   VDD VSS UP UPB CH CHB VSP IBCP VBN PA_CPO PA_CPOB PA_DUMP NA_CPO NA_CPOB NA_DUMP todlc_cp_steer
-xsteerb   VDD VSS DN DNB CHB CH VSP IBCP VBN PB_CPO PB_CPOB PB_DUMP NB_CPO NB_CPOB NB_DUMP todlc_cp_steer
+xsteera   VDD VSS UP UPB CH CHB VSP VSN VBN PA_CPO PA_CPOB PA_DUMP NA_CPO NA_CPOB NA_DUMP todlc_cp_steer
+xsteerb   VDD VSS DN DNB CHB CH VSP VSN VBN PB_CPO PB_CPOB PB_DUMP NB_CPO NB_CPOB NB_DUMP todlc_cp_steer
 
 * ------------------------------------------------------------------------------------------------
 * Unit cells

@@ -30,15 +30,20 @@ switch replica and a cascode replica. An NMOS reference of the same form is fed 
 PMOS leg. The cascode gates VBPC and VBNC come from diodes fed by plain mirrors, so the bias cannot
 rest with VBPC at VDD while IBCP is sunk.
 
-The common-mode loop lengthens the PMOS pulses against the NMOS ones, for both halves alike. Each
-steering gate pair is driven from one stage with a starved edge. The NMOS pulse ends through a
-pull-up starved from IBCP, which gives a fixed extension. The PMOS pulse ends through a pull-down
-starved from VSP, in parallel with a fixed pull-down on VBN that bounds the longest stretch. VSP is
-set by a differential pair whose one side takes CPO and CPOB on two gates and whose other side
-takes VCM. A four-fold mirror of the CPO side current, less a fixed sink on VBN, flows in the
-diode that sets VSP. A common mode above VCM raises VSP and shortens the PMOS pulses, and the error
-integrates on the filter's common-mode capacitors. CPO and CPOB reach gates only, so the loop puts
-no static leak on the outputs.
+The common-mode loop lengthens the PMOS pulses against the NMOS ones, for both halves alike. In
+each steering stage the end of a pulse is delayed in a starved inverter on a light node and then
+buffered onto the gate lines, so the delay is not lost to charge sharing on the heavy lines. Both
+paths have three stages and both starved inverters see a rising input at the pulse end. The NMOS
+path is starved from VSN, a diode that carries a fixed 10 uA. The PMOS path is starved from VSP,
+which carries the common-mode control current. Each starved stage also has a fixed pull-down on VBN,
+which bounds the longest stretch.
+
+CPO and CPOB reach only the gates of two PMOS source followers. The follower outputs are averaged by
+two 100 kOhm resistors, and a pair in weak inversion compares the average with a matched follower on
+VCM. The followers keep their current at Vd = +-0.35 V, so the sensed level does not lean towards the
+higher output. Four times the sense-side current, less a fixed 30 uA sink on VBN, flows in the VSP
+diode. A common mode above VCM raises VSP and shortens the PMOS pulses, and the error integrates on
+the filter's common-mode capacitors. The loop puts no static current on the outputs.
 
 ## 2 Ports
 
@@ -71,12 +76,16 @@ netlist, and estimated wire loads are placed on every port and on the twelve ste
 | NMOS switch | 1 / 0.15 | gate at VDD |
 | NMOS cascode | 4 / 0.5, low Vt, 2 fingers | headroom with CPO at VCM - 0.2 V |
 | VBPC diode | 2 / 1, low Vt | leaves about 0.35 V across the PMOS sources |
-| PMOS starved pull-down | 30 / 0.5, 6 fingers | 60 times the VSP diode |
-| Stretch floor | 36 / 1 on VBN | bounds the PMOS stretch |
-| NMOS starved pull-up | 32 / 0.5, low Vt, 8 fingers | fixed NMOS extension from IBCP |
-| Sense pair | four of 8 / 0.5, low Vt | weak inversion for gain, 50 uA tail |
+| Starved devices | 8 / 0.5, 2 fingers | four times the VSP and VSN diodes (2 / 0.5) |
+| Stretch floor | 3.2 / 1 on VBN | 20 uA, bounds the longest PMOS stretch |
+| Sense followers | three of 8 / 0.5, low Vt, own wells | weak inversion, 8 uA each from the IBCP line |
+| Averaging resistors | two res_high_po 0.35 / 108 | 100 kOhm, 1.75 uA at Vd = 0.35 V |
+| Sense pair | two of 16 / 0.5, 4 fingers | weak inversion for gain, 20 uA tail |
+| VSP mirror and sink | 8 / 0.5 low Vt and 4.8 / 1 on VBN | four times the sense side less 30 uA |
 
 ## 4 Results
+
+### 4.1 Block testbench
 
 The figures below are from the schematic, printed by bench cp
 (`cd /work/main && TODLC_CORNER=CORNER python3 benches/cp.py`). IBCP is a 25 uA bench sink and VCM
@@ -85,34 +94,64 @@ is a VDD / 2 source behind 200 ohm and 20 pF. Every pulse and chop input comes f
 156.25 MHz, and CH toggles 3 ns after each pulse. The code is 3.
 
 The static run holds CPO and CPOB through 10 ohm at every point of a 5 by 5 grid over VCM +- 0.2 V,
-with UP or DN held high and CH low or high. The held run pulses both paths with the outputs held at
-VCM and integrates the output currents over each cycle, then UP alone and DN alone for one chop
-period each. The lock run loads the outputs with todlc_lf (PRESET low), starts the common mode
-50 mV above VCM and runs 24 reference cycles. Common-mode error, drift, stretch and power are taken
-over the last chop period.
+with UP or DN held high and CH low or high. The held run holds the outputs at Vd = +0.35 V, pulses
+both paths for ten cycles and integrates the output currents over each cycle, then UP alone and DN
+alone for one chop period each. The residue is the differential charge left over a chop period, in
+percent of the single-path charge, and it is what the loop turns into static phase error. The lock
+run loads the outputs with todlc_lf (PRESET low), starts the common mode 50 mV above VCM and runs
+48 reference cycles. The settling time is taken from the first pulse to the last time the common
+mode lies more than 20 mV from VCM. Common-mode error, drift, stretch and power are taken over the
+last chop period.
 
-The figures from the three corners are listed below.
+The figures of the present netlist are listed below. Only tt was run.
 
-| Figure | tt | ss | ff | Meaning |
-|--------|----|----|----|---------|
-| cp.icp_ua        | 200.9 | 202.2 | 200.4 | up current at code 3, outputs at VCM |
-| cp.icp_dev_pct   | 0.60  | 1.32  | 0.45  | largest change of any output current over VCM +- 0.2 V |
-| cp.mismatch_pct  | 0.00  | 0.00  | 0.00  | up-to-down charge mismatch, worst chop phase |
-| cp.cm_error_mv   | 13.1  | 8.2   | 12.9  | common mode minus VCM, magnitude, last chop period |
-| cp.cm_drift_mv   | 0.87  | 1.99  | 0.36  | change of the common mode over the last chop period |
-| cp.stretch_ps    | 163   | 113   | 180   | PMOS switch pulse beyond the UP pulse |
-| cp.power_mw      | 1.53  | 1.45  | 1.63  | block supply power in lock |
-| cp.cpu_min       | 5.0   | 4.7   | 8.3   | ngspice CPU time of the three runs |
+| Figure | tt | Meaning |
+|--------|----|---------|
+| cp.icp_ua        | 200.9 | up current at code 3, outputs at VCM |
+| cp.icp_dev_pct   | 0.60  | largest change of any output current over VCM +- 0.2 V |
+| cp.mismatch_pct  | 3.72  | up-to-down charge difference at Vd = +0.35 V, worst chop phase |
+| cp.residue_pct   | 3.59  | the same difference averaged over a chop period |
+| cp.cm_error_mv   | 1.34  | common mode minus VCM, magnitude, last chop period |
+| cp.cm_drift_mv   | 0.01  | change of the common mode over the last chop period |
+| cp.cm_settle_us  | 0.020 | time to stay within 20 mV of VCM from a 50 mV offset |
+| cp.stretch_ps    | 39.7  | PMOS switch pulse beyond the UP pulse |
+| cp.power_mw      | 1.53  | block supply power in lock |
+| cp.cpu_min       | 10.0  | ngspice CPU time of the three runs |
 
-The NMOS switch pulse ends 167 ps (tt), 189 ps (ss) and 148 ps (ff) after the UP pulse. The up
-current holds within 2 % over the output range at ss. The common mode starts 50 mV high and is still
-moving at the end of the 24 cycles, fastest at ss, where the PMOS pulses stay at their shortest for
-the first 17 cycles. The common-mode error is therefore not a settled value.
+The NMOS switch pulse ends 31.9 ps after the UP pulse at tt.
+
+### 4.2 Closed loop
+
+Bench pump (`cd /work/main && TODLC_CORNER=CORNER python3 benches/pump.py`) locks the transistor
+detector, this pump, todlc_lf and todlc_bias with a fitted oscillator of the worst measured gain,
+for 1 us at each of the lock points Vd = -0.35, 0 and +0.35 V. Its figures, from the schematic, are
+listed below.
+
+| Figure | tt | ss | Meaning |
+|--------|----|----|---------|
+| pump.spe_low_ps  | 10.69 | 19.81   | static phase error, lock point -0.35 V |
+| pump.spe_mid_ps  | 2.92  | 0.87    | static phase error, lock point 0 V |
+| pump.spe_high_ps | 5.00  | 19.60   | static phase error, lock point +0.35 V |
+| pump.spur_ref_dbc  | -79.1 | -70.8   | reference spur from the control ripple |
+| pump.spur_half_dbc | -89.7 | -94.8   | spur at half the reference, from the chopping |
+| pump.kvco_mhz_v    | 189.9 | 166.3   | oscillator gain of the fitted model |
+| pump.cpu_min       | 20.6  | 14.9    | CPU time of the bench |
+
+The common mode (V(CPO) + V(CPOB)) / 2 of these runs stays within 14 mV of the VCM of todlc_bias
+(0.894 V at tt, 0.846 V at ss) at every lock point after the first 0.3 us, ripple included.
 
 ## 5 Limits of these results
 
-The mismatch figure is from a schematic without device mismatch. Halves A and B are identical and
-see identical drive, so it comes out at zero, and it does not show the residue that chopping has to
-remove. No mismatch samples were run. The crossings, EN low and codes other than 3 were not
-simulated. The longest stretch, with the floor alone, was seen at 306 ps at tt in a stand-alone run
-of the steering stage and was not checked at ss or ff.
+The static phase error follows the output voltages. An idle cascode node settles near the cascode
+cut-off, but a high output holds it up through the cascode while a low output lets it fall further,
+so the charge drawn at the next turn-on depends on Vd. At tt this leaves the residue of 3.6 % at
+Vd = +0.35 V, and at ss a held run of the same netlist gave 9.3 %. This is why bench pump reports
+about 20 ps at the outer lock points at ss, which is above the specification's limit. The cure is
+a cascode cut-off above the whole output range, which needs a new bias of the sources and cascodes.
+
+The loop runs of bench pump start with a long DN pulse, because the first divider edge comes almost
+a reference period before the first reference edge. The loop takes about 0.3 us to recover, and the
+rest of this transient is part of the static phase error that the bench reports. The mismatch
+figures are from a schematic without device mismatch, and no mismatch samples were run. The
+crossings, EN low and codes other than 3 were not simulated. Bench cp was run at tt only and bench
+pump at tt and ss only with this netlist.
