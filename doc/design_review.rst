@@ -43,8 +43,10 @@ The first review found the cases below.
      - Both varactor groups are AC-coupled to the tank and biased at the knee. The model reads
        each band's whole tuning curve.
      - VCO bench at tt, ss and ff: ``vco.kvco_min_mhz_v`` and ``vco.kvco_max_mhz_v`` from the
-       slopes at Vd = -0.35, 0 and +0.35 V over all bands. Model bandwidth at the window's edges
-       waits for the model.
+       slopes at Vd = -0.35, 0 and +0.35 V over all bands. It shows 113 to 192 MHz/V at tt and 62
+       to 234 MHz/V over the corners and crossings, wider than the plan's +-20 %, because the
+       varactor bias does not follow the knee's shift over process. Model bandwidth at the
+       window's edges waits for the model.
      - partly
    * - DR3
      - serious
@@ -66,8 +68,9 @@ The first review found the cases below.
      - The whole transistor loop runs 25 to 90 minutes a corner, which pushes CI past its aim.
      - CI uses the settling run with a fitted oscillator and dividers (bench lock) and ten
        cycles on transistors (bench inlock). The whole loop is ``make loop`` and is recorded.
-     - Each bench prints its CPU minutes, and CI lists them. The whole loop at tt is recorded in
-       ``doc/runs.rst``.
+     - Each bench prints its CPU minutes, and CI lists them. The whole loop at tt runs at about
+       7.6 CPU seconds per simulated nanosecond, about 6.3 CPU hours for 3 us, far above the
+       estimate; it is recorded in ``doc/runs.rst``.
      - yes
    * - DR6
      - serious
@@ -77,7 +80,9 @@ The first review found the cases below.
        VCM +-0.2 V at ss.
      - Pump bench with lock points at Vd = -0.35, 0 and +0.35 V (``pump.spe_ps`` and the three
        ``pump.spe_*_ps``). The cp bench prints the current against each output
-       (``cp.icp_dev_pct``).
+       (``cp.icp_dev_pct``). The case holds in part: the static current stays within 0.6 % at tt,
+       but at ss the static phase error at the window's ends is 18 to 21 ps, because the idle
+       cascode nodes rest at levels that follow the outputs. Listed as unmet.
      - yes
    * - DR7
      - minor
@@ -115,9 +120,11 @@ with what the design does about it today.
        control range, while each corner run searches again at its own temperature and passes.
      - The lock window must keep room for the drift of one band over temperature and supply,
        through band spacing, control range or compensation.
-     - A VCO run that keeps one band while temperature and supply move end to end, with the Vd
-       that holds 5.0 GHz at each end.
-     - no
+     - Drift bench (``drift.vd_max_v``, row drift_range): the band is chosen at -40 C and at
+       125 C, and held while temperature and supply move end to end. The largest Vd needed is
+       140 mV at tt, 84 mV at ss and 148 mV at ff. The coil model has no temperature
+       coefficient, so coil drift is not covered.
+     - yes
    * - R2
      - serious
      - The divider runs free during the search, so the detector may see up to 6.4 ns of error at
@@ -134,7 +141,8 @@ with what the design does about it today.
        10 us, at slow and cold passes every run that begins in lock or from preset.
      - The bias has a start-up circuit, and its start is simulated from a supply ramp and from an
        EN off-on cycle.
-     - Bias bench ``bias.start_us`` against the sequencer's 2 us, at every corner and crossing.
+     - Bias bench ``bias.start_us`` against the sequencer's 2 us, at every corner and crossing
+       (row bias_start). It measures 0.28 to 0.43 us.
      - yes
    * - R4
      - serious
@@ -152,5 +160,6 @@ with what the design does about it today.
      - The first CML divider is designed to divide from 4.0 to 6.2 GHz at every corner and
        crossing.
      - Divider bench at 4.0, 5.0 and 6.2 GHz, which must count exactly 32 input cycles a DIV
-       cycle (``div.ratio_min``, ``div.ratio_max``, ``div.fmax_ok``).
+       cycle (rows divider_count_min and divider_count_max). It counts 32 at every corner and
+       crossing.
      - yes

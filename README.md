@@ -31,28 +31,47 @@ The whole PLL is `spice/todlc_top.spice`. Its control inputs are ports until the
 
 ## 2 Results
 
-The table gives each row of the specification with its value, the corner, the source (model,
-schematic or extracted layout) and the run that made it. Rows of the design review follow. A row
-marked pending is listed with its reason in `signoff/pending`.
+The table gives each row of the specification with its value at tt, ss and ff, the source and the
+bench that made it. Every value is from the schematic (no block is drawn yet) and from the
+sign-off run of `make test` on a clean clone, recorded in `doc/runs.rst`. A row marked pending is
+listed with its reason in `signoff/pending`.
 
-| Row | Limit | Value | Corner | Source | Run |
-|-----|-------|-------|--------|--------|-----|
-| lock_typical | settled within 10 ps, held 1 us, by 5 us | see section 3 | tt | schematic | bench lock |
-| lock (every corner) | as above | see section 3 | tt, ss, ff | schematic | bench lock |
-| range_low, range_high | 4.90 to 5.10 GHz covered | see section 3 | every corner | schematic | bench vco |
-| band_overlap | at least 1/3 band | see section 3 | every corner | schematic | bench vco |
-| static_phase_error | at most 15 ps | see section 3 | every corner | schematic | bench pump |
-| spur_ref, spur_half | at most -45 dBc | see section 3 | ss | schematic | bench pump |
-| inlock counts, correction sign, power | 32 cycles, sign 1, 36 mW | see section 3 | every corner | schematic | bench inlock |
-| duty_full, duty_half | 45 to 55 % | see section 3 | every corner | schematic | bench outbuf |
-| jitter, bandwidth, phase margin, settling, start-up, model agreement | | pending | | model | not built yet |
-| logic cases, failures, reset, flow slack and violations | | pending | | | not built yet |
+| Row | Limit | tt | ss | ff | Source | Bench |
+|-----|-------|----|----|----|--------|-------|
+| lock_typical, lock: settled after release | 5 us | 0.53 us | 0.44 us | 0.34 us | schematic, fitted oscillator | lock |
+| range_low: lowest frequency | at most 4.90 GHz | 4.562 | 4.374 | 4.770 | schematic | vco |
+| range_high: highest frequency | at least 5.10 GHz | 5.409 | 5.226 | 5.587 | schematic | vco |
+| band_overlap | at least 1/3 band | 0.61 | 0.48 | 0.60 | schematic | vco |
+| static_phase_error (pending) | 15 ps | 6.4 ps | 20.6 ps | 2.4 ps | schematic | pump |
+| static_phase_error_mismatch, 8 samples | 15 ps | 5.5 to 12.1 ps | | | schematic | pump |
+| spur_ref | -45 dBc | | -71.2 dBc | | schematic | pump |
+| spur_half | -45 dBc | | -96.6 dBc | | schematic | pump |
+| inlock_count_min, inlock_count_max (pending) | 32 | 32, 32 | 32, 32 | no operating point | schematic | inlock |
+| correction_sign (pending) | 1 | 1 | 1 | no operating point | schematic | inlock |
+| power | 36 mW | 23.8 mW | | | schematic | inlock |
+| duty_full | 45 to 55 % | 50.3 | 49.9 | 50.7 | schematic | outbuf |
+| duty_half | 45 to 55 % | 51.9 | 51.5 | 51.9 | schematic | outbuf |
+| jitter, bandwidth, phase margin, settling, start-up, model agreement | | pending | | | model | not built yet |
+| logic cases, failures, reset, flow slack and violations | | pending | | | | not built yet |
 
-## 3 Figures of the last runs
+The rows of the design review are listed below.
 
-See `doc/runs.rst`, which names each run, its corner and its CPU time.
+| Row | Limit | tt | ss | ff | Bench |
+|-----|-------|----|----|----|-------|
+| bias_start: bias settled after a supply ramp or EN | 2 us | 0.39 us | 0.39 us | 0.34 us | bias |
+| refdiv_count | 4 | 4 | 4 | 4 | bias |
+| divider_count_min, divider_count_max at 4.0, 5.0 and 6.2 GHz | 32 | 32 | 32 | 32 | div |
+| drift_range: Vd holding one band over temperature and supply | 0.4 V | 0.140 V | 0.084 V | 0.148 V | drift |
+| device_voltage: oscillator devices | 1.98 V | 1.84 V | 1.77 V | 1.91 V | vco |
+| pump_range: Icp over VCM +-0.2 V (pending) | 2 % | 0.60 % | bench stops | 0.45 % | cp |
+| reset_pulse_min, reset_pulse_max | 150 to 400 ps | 266 ps | 353 ps | 215 ps | pfd |
+| chop_delay: later edge to CH change | at least 1.2 ns | 1.72 ns | 2.38 ns | 1.24 ns | pfd |
+| chop_margin: CH change to the next falling edge | at least 0.5 ns | 1.26 ns | 0.58 ns | 1.76 ns | pfd |
 
-## 4 Use
+Kvco over the lock window is 113 to 192 MHz/V at tt and 81 to 210 MHz/V over the three corners,
+wider than the plan's 150 MHz/V +-20 %.
+
+## 3 Use
 
 Two commands do all the set-up on a fresh machine and run the design:
 
@@ -71,7 +90,7 @@ Other targets are listed below.
 | `make plots` | the figures in `doc/img` from the last runs |
 | `make model`, `make budget`, `make layout`, `make flow`, `make datasheet` | not built yet; each stops with an error |
 
-## 5 Tools
+## 4 Tools
 
 The project needs the tools below on the machine. `make` installs its Python packages (pytest,
 and numpy where the system has none) in `build/venv`.
@@ -87,7 +106,7 @@ and numpy where the system has none) in `build/venv`.
 Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN`
 has every failing item on the pending list and is not signed off.
 
-## 6 Files
+## 5 Files
 
 The repository is laid out as follows.
 
