@@ -165,4 +165,6 @@ after the pump was enabled, in 2.0 CPU hours. The phase error fell from 200 ps t
 0.39 us without overshoot, then rose to about 26 ps and has stayed within 10 ps of that for
 0.68 us, short of the 1 us hold, so no settling time is given yet. Supply power is 24.2 mW. The
 drift to 26 ps follows the common mode of that pump version, which fell from 0.90 V to 0.85 V;
-the pump's common-mode fix came after the run had started, so this run does not show it.
+the pump's common-mode fix came after the run had started, so this run does not show it. The run
+is plotted in ``doc/img/loop_tt.png`` (``python3 tools/plots.py build/loopwt``, where the run's
+checkout lay).

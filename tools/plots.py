@@ -37,9 +37,12 @@ def tuning(corners=("ss", "tt", "ff")):
     fig.savefig(OUT / "tuning.png", dpi=90)
 
 
-def settling(bench, corner, title):
-    wd = ROOT / "build" / "bench" / bench / corner
-    data = cl.read_raw(wd / f"{bench}.raw")
+def settling(bench, corner, title, root=ROOT, partial=False):
+    wd = root / "build" / "bench" / bench / corner
+    data = cl.read_raw(wd / f"{bench}.raw", partial)
+    for key in ("xpll.div", "xpll.cpo", "xpll.cpob"):
+        if key in data:
+            data[key.split(".", 1)[1]] = data[key]
     times, errors = cl.phase_errors(data["time"], data["ref"], data["div"], data["ref"].max() / 2)
     fig, (top, bottom) = plt.subplots(2, 1, figsize=(7, 4.6), sharex=True)
     top.plot(times * 1e6, errors * 1e12, ".", ms=2)
@@ -57,3 +60,7 @@ if __name__ == "__main__":
     OUT.mkdir(parents=True, exist_ok=True)
     tuning()
     settling("lock", "tt", "Settling run at tt: PFD, pump, filter, bias on transistors, fitted oscillator")
+    # the whole-loop run may still be streaming; an optional folder holds the checkout it ran in
+    loop_root = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT
+    if (loop_root / "build" / "bench" / "loop" / "tt" / "loop.raw").exists():
+        settling("loop", "tt", "Whole PLL on transistors at tt (make loop)", loop_root, partial=True)
