@@ -5,10 +5,10 @@ todlc design review
 1 Scope
 =======
 
-The plan was reviewed against the specification before design work, and a second time by
-reading the plan alone. Each finding below is stated with the case that fails, its severity, the
-fix now in the design, and the test or run that shows the case. The last column says whether that
-test exists in the project today. No limit of the specification was eased by any fix.
+The tables below hold the findings of the two reviews of the plan, restated in the project's
+terms. Each finding is given with the case that fails, its severity, the fix now in the design,
+and the test or run that shows the case. The last column says whether that test exists in the
+project today. No limit of the specification was eased by any fix.
 
 2 Findings of the first review
 ==============================
@@ -100,8 +100,8 @@ The first review found the cases below.
 3 Cases of the second review
 ============================
 
-The second review worked five cases through the plan without simulation. Each is entered below
-with what the design does about it today.
+The second review's five cases came from the plan alone, without simulation. Each is entered
+below with what the design does about it today.
 
 .. list-table::
    :header-rows: 1
