@@ -94,7 +94,7 @@ def run_loop(name, wd, coef, vd0, lead, stop, vcm):
 # ngspice binary raw files
 # ------------------------------------------------------------------------------------------------
 def read_raw(path, partial=False):
-    """Read a real transient ngspice raw file (binary or ASCII) into a dict of arrays.
+    """Read a real transient binary ngspice raw file into a dict of arrays.
 
     With partial, a binary file that ngspice streamed and never finished is read up to its last
     whole point; its header then gives no point count.
@@ -132,27 +132,15 @@ def read_raw(path, partial=False):
             break
     if not names or npoints is None:
         raise BenchError(f"{path}: no variables or no point count")
-    if partial and binary:
+    if not binary:
+        raise BenchError(f"{path}: not a binary raw file")
+    if partial:
         npoints = (len(blob) - pos) // (8 * nvars)
     if npoints < 2:
         raise BenchError(f"{path}: fewer than two whole points")
-    if binary:
-        if len(blob) - pos < 8 * npoints * nvars:
-            raise BenchError(f"{path}: binary values cut short")
-        data = np.frombuffer(blob, dtype="<f8", count=npoints * nvars, offset=pos)
-        data = data.reshape(npoints, nvars)
-    else:
-        values = blob[pos:].decode("latin-1").split()
-        rows = []
-        try:
-            for k in range(npoints):
-                chunk = values[k * (nvars + 1):(k + 1) * (nvars + 1)]
-                rows.append([float(v) for v in chunk[1:]])
-            data = np.array(rows)
-        except (ValueError, IndexError):
-            raise BenchError(f"{path}: garbled ASCII values")
-        if data.shape != (npoints, nvars):
-            raise BenchError(f"{path}: ASCII values cut short")
+    if len(blob) - pos < 8 * npoints * nvars:
+        raise BenchError(f"{path}: binary values cut short")
+    data = np.frombuffer(blob, dtype="<f8", count=npoints * nvars, offset=pos).reshape(npoints, nvars)
     out = {n: data[:, i].copy() for i, n in enumerate(names)}
     for n in list(out):
         if n.startswith("v(") and n.endswith(")"):

@@ -6,6 +6,7 @@ from pathlib import Path
 import numpy as np
 
 import closedloop as cl
+import lock
 import todlc_sim as ts
 
 KICK = 0.05
@@ -135,3 +136,16 @@ def supply_power(t, current, vdd, start, stop):
     mean_current = np.trapezoid(np.asarray(current)[sel], t[sel]) / (t[sel][-1] - t[sel][0])
     # the source's branch current is positive into its + node, so power drawn is -V*I
     return float(-vdd * mean_current)
+
+
+def start_in_lock(wd, div_late):
+    """Band and Vd as the search and the tuning curve give them, with the reference placed so
+    that DIV follows its buffered edge by div_late. Returns band, Vd, the reference delay and the
+    pump's enable time, 1 ns before the first placed edge.
+    """
+    band = lock.search_band(lock.centre_frequency(wd))
+    vd0 = lock.lock_point(lock.fit_band(lock.tuning_curve([band], list(lock.FIT_POINTS), wd), band))
+    edges, buffer_delay = divider_edges(wd, band, vd0)
+    delay = reference_delay(edges[0], div_late, buffer_delay)
+    delay -= np.floor(delay / cl.TREF) * cl.TREF
+    return band, vd0, delay, edges[0] - 1e-9

@@ -6,7 +6,6 @@ import numpy as np
 
 import closedloop as cl
 import fullloop as fl
-import lock
 import todlc_sim as ts
 
 CYCLES = 10
@@ -34,15 +33,8 @@ def sign_ok(steps, phases, expected):
 def run():
     c = ts.corner()
     wd = ts.workdir("inlock")
-    band = lock.search_band(lock.centre_frequency(wd))
-    vd0 = lock.lock_point(lock.fit_band(lock.tuning_curve([band], list(lock.FIT_POINTS), wd), band))
-
-    edges, buffer_delay = fl.divider_edges(wd, band, vd0)
-    first = edges[0]
-    delay = fl.reference_delay(first, DIV_LATE, buffer_delay)
-    delay -= np.floor(delay / cl.TREF) * cl.TREF
-    enable = first - 1e-9
-    stop = first + (CYCLES + 0.5) * cl.TREF
+    band, vd0, delay, enable = fl.start_in_lock(wd, DIV_LATE)
+    stop = enable + 1e-9 + (CYCLES + 0.5) * cl.TREF
     data = fl.run_top("inlock", wd, band, vd0, stop, delay, enable)
 
     level = c["vdd"] / 2

@@ -36,14 +36,7 @@ def report(data, setup, level):
 def run():
     c = ts.corner()
     wd = ts.workdir("loop")
-    band = lock.search_band(lock.centre_frequency(wd))
-    vd0 = lock.lock_point(lock.fit_band(lock.tuning_curve([band], list(lock.FIT_POINTS), wd), band))
-
-    edges, buffer_delay = fl.divider_edges(wd, band, vd0)
-    first = edges[0]
-    delay = fl.reference_delay(first, lock.START_ERROR, buffer_delay)
-    delay -= np.floor(delay / cl.TREF) * cl.TREF
-    enable = first - 1e-9
+    band, vd0, delay, enable = fl.start_in_lock(wd, lock.START_ERROR)
     setup = dict(band=band, vd0=vd0, enable=enable, vdd=c["vdd"])
     (wd / "setup.json").write_text(json.dumps(setup))
     data = fl.run_top("loop", wd, band, vd0, enable + RUN, delay, enable)

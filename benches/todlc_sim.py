@@ -76,30 +76,18 @@ def subcircuits(text):
     return set(m.lower() for m in re.findall(r"^\s*\.subckt\s+(\S+)", text, re.MULTILINE | re.IGNORECASE))
 
 
-def project_includes(header):
-    """Text of the project's own files that a header includes (the coil model)."""
-    if not header:
-        return ""
-    text = []
-    for m in re.finditer(r'^\s*\.include\s+"?([^"\s]+)"?', Path(header).read_text(), re.MULTILINE):
-        path = Path(m.group(1))
-        if ROOT in path.parents and path.exists():
-            text.append(path.read_text())
-    return "\n".join(text)
-
-
 def cells_path(workdir):
     """The netlists: signoff's copy of the blocks under sign-off, else every spice/todlc_*.spice.
 
-    Under sign-off the files that define no listed block (the coil model, the loop top) are
-    added from spice/, so that a deck sees the same set of subcircuits either way.
+    Under sign-off the files that define no listed block (the loop top) are added from spice/,
+    so that a deck sees the same set of subcircuits either way.
     """
     # never signoff's own cells.spice, which lies in the same folder and is read on every call
     out = Path(workdir) / "netlist.spice"
     files = sorted((ROOT / "spice").glob("todlc_*.spice"))
     if os.environ.get("SIGNOFF_NETLIST"):
         given = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-        known = subcircuits(given) | subcircuits(project_includes(os.environ.get("SIGNOFF_HEADER")))
+        known = subcircuits(given)
         extra = [f for f in files if not (subcircuits(f.read_text()) & known)]
         out.write_text(given + "\n" + "\n".join(f".include {f}" for f in extra) + "\n")
     else:

@@ -43,7 +43,7 @@ port and on the clock lines between the flops.
 
 ## 4 Results
 
-The block is simulated only inside the divider chain by bench div, whose figures are listed with
+The block is simulated only inside the divider chain by bench div on the schematic, whose figures are listed with
 todlc_cmldiv. DIV duty at 5.0 GHz input is between 48.9 % and 49.6 % at every corner and crossing that
 was run, and the chain divides by exactly 32 from 4.0 to 6.2 GHz there, which runs this block from
 1.0 to 1.55 GHz. Its own power was not separated from the chain's.
