@@ -84,3 +84,20 @@ model budget layout flow datasheet:
 
 clean:
 	rm -rf build
+
+# ----------------------------------------------------------------------------------------------
+# Logic
+# ----------------------------------------------------------------------------------------------
+LOGIC_LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+
+.PHONY: logic-reset synth
+
+logic-reset:
+	@mkdir -p build/logic
+	iverilog -g2012 -o build/logic/reset.vvp -f rtl/files.f tb/todlc_reset_tb.sv
+	vvp -n build/logic/reset.vvp
+
+synth:
+	@mkdir -p build/synth
+	TMPDIR=/tmp yosys -q -l build/synth/yosys.log -c tools/logic_synth.tcl
+	@grep -E 'cells$$|Chip area' build/synth/stat.txt

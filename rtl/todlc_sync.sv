@@ -1,0 +1,27 @@
+// ------------------------------------------------------------------------------------------------
+// todlc_sync.sv   Two-flop synchroniser of one level
+// ------------------------------------------------------------------------------------------------
+`timescale 1ns / 1ps
+
+module todlc_sync #(
+  parameter logic RESET_VALUE = 1'b0
+) (
+  input  logic clock,
+  input  logic reset_n,
+  input  logic data,
+  output logic synced
+);
+
+  logic first;
+
+  always_ff @(posedge clock or negedge reset_n) begin
+    if (!reset_n) begin
+      first  <= RESET_VALUE;
+      synced <= RESET_VALUE;
+    end else begin
+      first  <= data;
+      synced <= first;
+    end
+  end
+
+endmodule
