@@ -1,0 +1,198 @@
+# todlc_logic  Start-up, calibration and lock logic
+
+## 1 Design
+
+The logic is synthesisable SystemVerilog for sky130_fd_sc_hd in `rtl/`, one module a file, with
+`rtl/files.f` listing the files in compile order. It runs on CKL, the reference divided by 4
+(39.0625 MHz, 25.6 ns), apart from a few flops on REF, on REF delayed by delta and on DIV. The
+top is `todlc_logic`.
+
+The sequencer (`todlc_sequencer`) steps the loop through bias start, common-mode settle, preset,
+band search and release, and then hands it to the lock detector. Its outputs to the analog blocks
+are flops loaded from the next state, so no decoding glitch reaches the bias, the filter switches
+or the pump.
+
+A free-running 10-bit counter of DIV rising edges (`todlc_div_counter`) is kept in Gray code in the
+DIV domain and brought into CKL through two flops. One CKL cycle is exactly four reference cycles,
+so the band search and the lock detector both compare this count with a count of CKL cycles and no
+REF counter exists.
+
+The band search (`todlc_band_search`) sets the four band bits from the top. Band code 15 is the
+highest frequency, so a trial bit is kept when its count over 128 CKL cycles (512 reference cycles)
+is below 512. The last binary trial is one band of the pair that straddles the target, and the other
+band of that pair is then counted. The band whose count is nearer 512 is kept, and the search fails
+when that count is more than 4 from 512. A search takes five counts, or four when every band is
+slow, about 19 us in all.
+
+The phase window (`todlc_phase_window`) samples DIV on REF delayed by delta, where it must be high,
+and samples DIV delayed by delta on REF, where it must be low. Both decisions lie delta away from
+the lock point, so in lock no flop decides inside its aperture. Each sample sets a sticky flag on
+REF (late or early), and the CKL domain reads both flags through synchronisers and clears them
+through a request and acknowledge handshake.
+
+The lock detector (`todlc_lock_detector`) clears the flags, takes the difference between the DIV
+count and four times the CKL count as its reference, and then checks every CKL cycle that no flag
+is set and that the difference has not moved by two counts or more. Three clean windows of 64 CKL
+cycles (256 reference cycles each) declare lock, and the difference at that moment becomes the
+reference for loss of lock. A flag or a move of two counts while locked is a loss of lock.
+
+## 2 Ports
+
+The ports are listed below. Every output comes from a flop except reg_rdata, which is a
+multiplexer of register flops.
+
+| Port         | Direction | Width | Function |
+|--------------|-----------|-------|----------|
+| ckl          | input     | 1     | logic clock, REF/4 from todlc_refdiv4 |
+| ref_clk      | input     | 1     | REF as the detector sees it, 156.25 MHz |
+| div          | input     | 1     | DIV from todlc_tspcdiv8 |
+| rst_n        | input     | 1     | power-on reset, asserted low asynchronously, released on each clock inside |
+| reg_addr     | input     | 2     | register address, CKL domain |
+| reg_write    | input     | 1     | write strobe, one CKL cycle |
+| reg_wdata    | input     | 8     | write data |
+| reg_rdata    | output    | 8     | read data of reg_addr |
+| bias_en      | output    | 1     | EN of todlc_bias and todlc_vco |
+| preset       | output    | 1     | PRESET of todlc_lf, high holds CPO, CPOB and C1 at VCM |
+| band         | output    | 4     | B3..B0 of todlc_vco, reset 8 |
+| icp          | output    | 3     | ICP2..ICP0 of todlc_cp, 50 uA x (code + 1), reset 3 |
+| cp_en        | output    | 1     | EN of todlc_cp |
+| ch_en        | output    | 1     | CHEN of todlc_pfd |
+| half_rate    | output    | 1     | HALF of todlc_outbuf |
+| div_hold     | output    | 1     | HOLD of todlc_tspcdiv8, changes on a REF rising edge |
+| locked       | output    | 1     | STATUS bit 0 |
+| cal_done     | output    | 1     | STATUS bit 1 |
+| cal_fail     | output    | 1     | STATUS bit 2 |
+| loss_of_lock | output    | 1     | STATUS bit 3 |
+
+## 3 Registers
+
+The registers are written and read on CKL. They are listed below. Unused bits read as 0, and
+writes to them are ignored.
+
+| Addr | Name   | Bits | Field         | Access | Reset | Function |
+|------|--------|------|---------------|--------|-------|----------|
+| 0    | CTRL   | 0    | enable        | RW     | 0     | starts the sequence, low returns to idle |
+|      |        | 1    | chop_en       | RW     | 1     | allows ch_en |
+|      |        | 2    | half_rate     | RW     | 0     | drives half_rate |
+|      |        | 3    | band_override | RW     | 0     | skips the search and uses BAND |
+|      |        | 4    | auto_recal    | RW     | 0     | a loss of lock starts a new search |
+| 1    | BAND   | 3:0  | band          | RW     | 8     | written value used under band_override, reads the band in use |
+| 2    | ICP    | 2:0  | icp           | RW     | 3     | pump current code |
+| 3    | STATUS | 0    | locked        | RO     | 0     | lock declared |
+|      |        | 1    | cal_done      | RO     | 0     | band chosen, by search or by override |
+|      |        | 2    | cal_fail      | RO     | 0     | no band within 4 counts of 512 |
+|      |        | 3    | loss_of_lock  | W1C    | 0     | a lock was lost since the last clear |
+|      |        | 7:4  | state         | RO     | 0     | sequencer state, see section 4 |
+
+A loss of lock in the same cycle as a write that clears loss_of_lock leaves the bit set, so a second
+loss is never missed.
+
+## 4 Sequence
+
+Setting CTRL.enable starts the sequence below. Each state is read in STATUS[7:4], and the outputs
+that it holds high are given beside it.
+
+| Code | State   | Outputs high               | Leaves when |
+|------|---------|----------------------------|-------------|
+| 0    | idle    | none                       | enable is set |
+| 1    | bias    | bias_en                    | 2 us have passed |
+| 2    | settle  | bias_en                    | 1 us of common-mode settling has passed |
+| 3    | preset  | bias_en, preset            | 0.5 us have passed |
+| 4    | search  | bias_en, preset            | the search ends |
+| 5    | hold    | bias_en, preset, div_hold  | 4 CKL cycles have passed |
+| 6    | release | bias_en, div_hold          | 4 CKL cycles have passed |
+| 7    | align   | bias_en                    | the DIV count moves |
+| 8    | pull-in | bias_en, cp_en, ch_en once the window has held | lock is declared |
+| 9    | locked  | bias_en, cp_en, ch_en      | lock is lost |
+| 10   | failed  | bias_en, preset            | enable is cleared |
+
+The divider runs during the search with div_hold low. At the release div_hold is raised, the preset
+is let go, and div_hold falls on a REF rising edge through two REF flops, so the first DIV edge
+falls within a fraction of a reference period of REF. The pump is enabled once the synchronised DIV
+count has moved after the release, two to three CKL cycles after the first DIV edge, because the
+detector has been armed by every REF edge during the hold. Chopping (when CTRL.chop_en is set) is
+enabled once the window and the count have held for one window of 256 reference cycles, and it is
+withdrawn at any window miss or count move before lock, so that the chop toggle never works through
+pull-in errors. Lock is declared after three such windows in a row.
+
+Special cases are handled as follows:
+
+- With CTRL.band_override set, the preset state leads straight to the hold state, BAND is used and
+  cal_done is set.
+- A failed search sets cal_fail, leaves the loop preset with the nearer band of the pair on the bus,
+  and holds until CTRL.enable is cleared.
+- A loss of lock clears locked and sets loss_of_lock. With CTRL.auto_recal set, the sequencer returns
+  to the preset state and searches again, otherwise it returns to pull-in and lock is qualified again.
+- Clearing CTRL.enable returns every output to its reset value from any state and clears cal_done
+  and cal_fail, without setting loss_of_lock. Both status bits are also cleared at the start of each
+  search.
+- If no DIV edge follows the release, the sequencer waits in the align state with the pump off.
+
+## 5 Timing constants
+
+The intervals are named localparams in `todlc_logic_pkg`, in CKL cycles rounded up. They are listed
+below.
+
+| Constant           | CKL cycles | Time     | Use |
+|--------------------|------------|----------|-----|
+| BIAS_CYCLES        | 79         | 2.02 us  | bias start |
+| SETTLE_CYCLES      | 40         | 1.02 us  | common-mode settle |
+| PRESET_CYCLES      | 20         | 0.51 us  | preset before the search |
+| BAND_SETTLE_CYCLES | 20         | 0.51 us  | settling of each band before its count |
+| COUNT_CYCLES       | 128        | 3.28 us  | count of 512 reference cycles |
+| WINDOW_CYCLES      | 64         | 1.64 us  | lock window of 256 reference cycles |
+| HOLD_CYCLES        | 4          | 102 ns   | each of the hold and release states |
+
+From enable to the release the sequence takes about 23 us, and lock is declared at least 4.9 us
+after the pump is enabled.
+
+## 6 Clock domains
+
+The clock domains and every crossing between them are listed below. Each domain has its own reset
+synchroniser, asserted at once by rst_n and released on two flops of its clock.
+
+| From        | To          | Signal                   | Crossing |
+|-------------|-------------|--------------------------|----------|
+| DIV         | CKL         | DIV count, 10 bits       | Gray code, two flops |
+| CKL         | REF         | hold request             | two flops, the second drives div_hold |
+| CKL         | REF         | flag clear request       | two flops |
+| REF         | CKL         | clear acknowledge        | two flops |
+| REF         | CKL         | early and late flags     | two flops each, sticky levels |
+| REF delayed | REF         | late sample              | same source, delta apart, timed |
+| DIV         | REF, REF delayed | DIV and DIV delayed | phase samples, false paths, resolved in the sticky flags |
+
+## 7 Delta
+
+Delta is set by two sky130_fd_sc_hd__dlygate4sd1_1 cells in `todlc_delay` under SYNTHESIS, and by a
+behavioural delay of 0.35 ns otherwise, which Icarus and Verilator with --timing both run. The
+rising-edge delay of the pair from the Liberty tables at 23 ps input slew and light load is given
+below.
+
+| Liberty          | Delta    |
+|------------------|----------|
+| tt, 25 C, 1.80 V | 0.34 ns  |
+| ss, 100 C, 1.60 V | 0.67 ns |
+| ff, -40 C, 1.95 V | 0.23 ns |
+
+The window must hold the static phase error, the jitter and the skew of the REF clock tree against
+DIV at ff, and must stay under about 0.7 ns at ss, where the chop toggle stops working. A loop
+slipping by 400 ppm (2.6 ps a reference cycle) crosses a window of +-0.35 ns in about 270 reference
+cycles, so it can never hold three windows.
+
+## 8 Results
+
+The figures below are from the RTL. `make logic-reset` runs `tb/todlc_reset_tb.sv` in Icarus 13.0,
+holding rst_n low with the clocks running, releasing it, and reading every output bit at every
+register address at six times up to 33 us after enable (DIV aligned with REF). `make synth` maps
+the design with Yosys 0.69 and read_slang to the typical Liberty and stops on any latch.
+
+| Run                | Figure            | Value |
+|--------------------|-------------------|-------|
+| make logic-reset   | unknown_outputs   | 0 |
+| make synth         | cells             | 866 |
+| make synth         | flops             | 190 (177 with reset, 13 with set) |
+| make synth         | delay cells       | 4 dlygate4sd1_1 |
+| make synth         | latches           | 0 |
+| make synth         | area              | 8954 um2 |
+
+The self-checking bench around the model and the stock OpenROAD flow are not part of this section.
