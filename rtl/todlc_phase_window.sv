@@ -55,7 +55,7 @@ module todlc_phase_window (
   logic late_sticky;
   logic early_sticky;
 
-  // Clear request from CKL
+  // Clear request from CKL, two flops
   todlc_sync clear_sync (.clock(ref_clk), .reset_n(ref_reset_n), .data(clear_request),
                          .synced(clear_ref));
 
@@ -70,6 +70,7 @@ module todlc_phase_window (
         late_sticky  <= 1'b0;
         early_sticky <= 1'b0;
       end else begin
+        // late sample crosses from REF delayed, delta ahead
         late_sticky  <= late_sticky  | ~div_at_delayed_ref;
         early_sticky <= early_sticky |  delayed_div_at_ref;
       end
