@@ -15,7 +15,10 @@ package todlc_logic_pkg;
   localparam int unsigned COUNT_CYCLES       = 128;   // 512 reference cycles
   localparam int unsigned WINDOW_CYCLES      = 64;    // 256 reference cycles
   localparam int unsigned HOLD_CYCLES        = 4;     // 102 ns
-  localparam int unsigned TIMER_WIDTH        = 7;
+
+  // Wide enough for the longest interval
+  localparam int unsigned TIMER_WIDTH = $clog2(COUNT_CYCLES > BIAS_CYCLES ? COUNT_CYCLES
+                                                                          : BIAS_CYCLES);
 
   // ----------------------------------------------------------------------------------------------
   // Counts
