@@ -99,3 +99,24 @@ synth:
 	@mkdir -p build/synth
 	TMPDIR=/tmp yosys -q -l build/synth/yosys.log -c tools/logic_synth.tcl
 	@grep -E 'cells$$|Chip area' build/synth/stat.txt
+
+# ----------------------------------------------------------------------------------------------
+# Real-number model and logic bench
+# ----------------------------------------------------------------------------------------------
+.PHONY: model-sim logic
+
+MODEL_SOURCES := model/todlc_model_pkg.sv $(filter-out model/todlc_model_pkg.sv,$(wildcard model/*.sv))
+RTL_SOURCES   := $(shell cat rtl/files.f)
+VERILATOR     := verilator --binary --timing --assert -O2 -CFLAGS -O2 -j 2 \
+                 -Wno-fatal -Wno-lint -Wno-style -Wno-ZERODLY
+
+model-sim: build/model/obj/Vtodlc_model
+
+build/model/obj/Vtodlc_model: $(MODEL_SOURCES) $(RTL_SOURCES) tb/todlc_model.sv
+	@mkdir -p build/model
+	$(VERILATOR) -Mdir build/model/obj --top-module todlc_model -o Vtodlc_model \
+	  $(MODEL_SOURCES) -f rtl/files.f tb/todlc_model.sv > build/model/build.log 2>&1 \
+	  || { cat build/model/build.log; exit 1; }
+
+logic: setup
+	$(PYTHON) benches/logic.py
