@@ -6,8 +6,8 @@ import math
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-VD_POINTS = (-1.8, -1.2, -0.8, -0.6, -0.4, -0.3, -0.2, -0.1, 0.0,
-             0.1, 0.2, 0.3, 0.4, 0.6, 0.8, 1.2, 1.8)
+# inner tuning points in V; the table ends at -VDD and +VDD of the corner
+VD_POINTS = (-1.2, -0.8, -0.6, -0.4, -0.3, -0.2, -0.1, 0.0, 0.1, 0.2, 0.3, 0.4, 0.6, 0.8, 1.2)
 
 # ------------------------------------------------------------------------------------------------
 # Recorded figures
@@ -119,7 +119,7 @@ def write(corner):
         "",
     ]
     for b, (fc, kvco, knee, width) in enumerate(band_curves(corner)):
-        for vd in VD_POINTS:
+        for vd in (-vdd,) + VD_POINTS + (vdd,):
             hz = fc + kvco * width * math.tanh((vd - knee) / width)
             lines.append(f"tune          {b:2d}  {vd:+.2f}  {hz:.6e}")
     path = ROOT / "tests" / "cases" / f"model_params_{corner}.txt"
