@@ -45,12 +45,18 @@ module todlc_cp_model
   // ----------------------------------------------------------------------------------------------
   // Steering
   // ----------------------------------------------------------------------------------------------
-  // Path A raises Vd with CH low and lowers it with CH high; path B does the opposite.
+  // Path A raises Vd with CH low and lowers it with CH high; path B does the opposite. The
+  // differential current is held to the weaker of the source and the sink, because the common-mode
+  // loop cannot keep an output that has reached its rail.
+  function automatic real weaker(real a, real b);
+    return a < b ? a : b;
+  endfunction
+
   function automatic real path_current(real nominal, bit raise, real vd);
     real v_pos = vcm + 0.5 * vd;
     real v_neg = vcm - 0.5 * vd;
-    if (raise) return  nominal * 0.5 * (source_fraction(v_pos) + sink_fraction(v_neg));
-    else       return -nominal * 0.5 * (source_fraction(v_neg) + sink_fraction(v_pos));
+    if (raise) return  nominal * weaker(source_fraction(v_pos), sink_fraction(v_neg));
+    else       return -nominal * weaker(source_fraction(v_neg), sink_fraction(v_pos));
   endfunction
 
   task automatic update();

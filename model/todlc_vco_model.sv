@@ -113,10 +113,12 @@ module todlc_vco_model
     drift_used   = drift_ppm;
     hold_used    = control_hold;
     goal         = phase_goal;
-    vd           = control_at(now_s());
     frequency_hz = frequency_at(now_s());
-    assert (vd >= tune_vd[band_used][0] && vd <= tune_vd[band_used][tune_n[band_used] - 1])
-      else violation($sformatf("Vd = %0.4f V lies outside the tuning table of band %0d", vd, band_used));
+    if (running) begin
+      vd = control_at(now_s());
+      assert (vd >= tune_vd[band_used][0] && vd <= tune_vd[band_used][tune_n[band_used] - 1])
+        else violation($sformatf("Vd = %0.4f V lies outside the tuning table of band %0d", vd, band_used));
+    end
   endfunction
 
   task automatic predict();
