@@ -25,7 +25,7 @@ module todlc_vco_model
 );
 
   // Simpson panel of the phase integral and the Newton tolerance of a crossing (0.2 fs at 5 GHz)
-  localparam real PANEL_S        = 250e-12;
+  localparam real PANEL_S         = 250e-12;
   localparam real PHASE_TOLERANCE = 1e-6;
   localparam int  NEWTON_LIMIT    = 30;
   localparam real NO_GOAL         = 1e15;

@@ -117,7 +117,7 @@ module todlc_model;
   // The error is taken against the nearest REF rising edge, which the ideal reference places
   // exactly at origin + k T.
   bit  recording = 1'b0;
-  real time_origin_s;
+  real time_origin_s = 0.0;
   int  trace_fd = 0;
   int  samples = 0;
   real sample_s [MAX_SAMPLES];
@@ -205,7 +205,8 @@ module todlc_model;
       if (!preset && cal_done && !cal_fail) release_at_s = now_s();
     end
     if (release_at_s >= 0.0) begin
-      recording = 1'b1;
+      time_origin_s = release_at_s;
+      recording     = 1'b1;
 
       // lock
       while (now_s() < enable_s + stop_s && !locked) @(posedge ckl);
