@@ -154,8 +154,8 @@ The runner's start-up run at the nominal target is given below.
 
 With the target moved from 4.97 to 5.03 GHz in 10 MHz steps at each corner, start-up stayed
 between 27.8 and 28.5 us and settle_us between 0.66 and 2.48 us (largest at ss, 5.01 GHz, band
-13 at Vd = -0.137 V). With the release phase moved over 0 to 6.3 ns at tt, settle_us ran from
-1.38 to 2.29 us. The step run (200 ps) at the lock points above undershoots to -52, -71 and -49 ps
+13 at Vd = -0.137 V). With the release phase (`+release_phase_ps`) moved over 0 to 6.3 ns in nine
+steps at tt, settle_us ran from 1.38 to 2.38 us and start-up from 27.97 to 28.86 us. The step run (200 ps) at the lock points above undershoots to -52, -71 and -49 ps
 at tt, ss and ff and ends at -6.7, -20.1 and -2.2 ps, the static error that the typed residue
 gives.
 
@@ -166,7 +166,7 @@ The logic bench's figures from `signoff sim signoff/todlc.toml logic --corner tt
 | logic.cases | 19 |
 | logic.failures | 0 |
 | logic.unknown_outputs | 0 |
-| logic.cpu_min (both builds included) | 1.16 |
+| logic.cpu_min (both builds included) | 1.41 |
 
 The planted fault `tests/faults/lock_no_window.patch`, applied to a copy, makes
 r4_override_short miss (lock declared with the band 400 ppm short) and gives failures = 1. Every
