@@ -66,8 +66,10 @@ def run():
     run_tool(VERILATOR + ["-Mdir", str(wd / "obj"), "--top-module", "todlc_tb", "-o", "Vtodlc_tb"]
              + MODEL + ["-f", "rtl/files.f", "tb/todlc_tb.sv"], wd / "verilator.log")
     text = run_tool([str(wd / "obj" / "Vtodlc_tb")], wd / "bench.log")
-    print(text, end="", flush=True)
     cases, failures = parse_bench(text)
+    for line in text.splitlines():
+        if line.startswith("case "):
+            print(line, flush=True)
 
     # Icarus reset test
     run_tool(["iverilog", "-g2012", "-o", str(wd / "reset.vvp"), "-f", "rtl/files.f",
