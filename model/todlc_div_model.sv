@@ -17,7 +17,7 @@ module todlc_div_model
   output logic div
 );
 
-  // DIV changes every ndiv / 2 oscillator cycles (2 x 2 x 8 / 2)
+  // no oscillator edge awaited while held
   localparam real NO_GOAL = 1e15;
 
   logic            level;
@@ -37,6 +37,7 @@ module todlc_div_model
   // ----------------------------------------------------------------------------------------------
   // Counting
   // ----------------------------------------------------------------------------------------------
+  // DIV changes every ndiv / 2 oscillator cycles, 2 x 2 x 8 / 2.
   function automatic void count_from_zero();
     zero_events++;
     phase_goal = 0.5 * ndiv;

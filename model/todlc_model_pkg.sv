@@ -270,24 +270,24 @@ package todlc_model_pkg;
                                     input real current, input bit preset, input real t_s,
                                     output real vd, output real vc1);
     real dt = t_s - t0_s;
-    real c_total;
+    real total_capacitance;
     real tau;
     real charge;
-    real across;
-    real across_final;
+    real across_rz;
+    real across_rz_final;
 
     if (preset) begin
       vd  = vd0  * $exp(-dt / preset_s);
       vc1 = vc10 * $exp(-dt / preset_s);
       return;
     end
-    c_total      = c1_f + c2_f;
-    tau          = rz_ohm * c1_f * c2_f / c_total;
-    charge       = c1_f * vc10 + c2_f * vd0 + current * dt;
-    across_final = current * rz_ohm * c1_f / c_total;
-    across       = across_final + (vd0 - vc10 - across_final) * $exp(-dt / tau);
-    vd           = (charge + c1_f * across) / c_total;
-    vc1          = (charge - c2_f * across) / c_total;
+    total_capacitance = c1_f + c2_f;
+    tau               = rz_ohm * c1_f * c2_f / total_capacitance;
+    charge            = c1_f * vc10 + c2_f * vd0 + current * dt;
+    across_rz_final   = current * rz_ohm * c1_f / total_capacitance;
+    across_rz         = across_rz_final + (vd0 - vc10 - across_rz_final) * $exp(-dt / tau);
+    vd                = (charge + c1_f * across_rz) / total_capacitance;
+    vc1               = (charge - c2_f * across_rz) / total_capacitance;
   endfunction
 
   function automatic real filter_vd(real t0_s, real vd0, real vc10, real current, bit preset,

@@ -15,8 +15,8 @@ module todlc_pfd_model
   output logic ch
 );
 
-  // Toggle delay after the later rising input and the margin it must keep ahead of the earlier
-  // input's fall, from the detector bench at tt.
+  // The toggle delay after the later rising input is the detector bench's figure at tt. A toggle
+  // that would come less than the margin ahead of the earlier input's fall is skipped.
   localparam real TOGGLE_DELAY_S  = 1.7e-9;
   localparam real TOGGLE_MARGIN_S = 0.5e-9;
 

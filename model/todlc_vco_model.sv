@@ -39,11 +39,11 @@ module todlc_vco_model
   // inputs in force since start_s
   bit   running;
   int   band_used;
-  real  traj_s;
-  real  traj_vd;
-  real  traj_vc1;
-  real  traj_current;
-  bit   traj_preset;
+  real  trajectory_s;
+  real  trajectory_vd;
+  real  trajectory_vc1;
+  real  trajectory_current;
+  bit   trajectory_preset;
   real  drift_used;
   bit   hold_used;
   real  vd_held;
@@ -67,7 +67,8 @@ module todlc_vco_model
   // ----------------------------------------------------------------------------------------------
   function automatic real control_at(real t_s);
     if (hold_used) return vd_held;
-    return filter_vd(traj_s, traj_vd, traj_vc1, traj_current, traj_preset, t_s);
+    return filter_vd(trajectory_s, trajectory_vd, trajectory_vc1, trajectory_current,
+                     trajectory_preset, t_s);
   endfunction
 
   function automatic real frequency_at(real t_s);
@@ -103,21 +104,22 @@ module todlc_vco_model
   function automatic void adopt();
     real vd;
     if (control_hold && !hold_used) vd_held = control_at(now_s());
-    running      = power && enable;
-    band_used    = band;
-    traj_s       = anchor_s;
-    traj_vd      = anchor_vd;
-    traj_vc1     = anchor_vc1;
-    traj_current = anchor_current;
-    traj_preset  = anchor_preset;
-    drift_used   = drift_ppm;
-    hold_used    = control_hold;
-    goal         = phase_goal;
-    frequency_hz = frequency_at(now_s());
+    running            = power && enable;
+    band_used          = band;
+    trajectory_s       = anchor_s;
+    trajectory_vd      = anchor_vd;
+    trajectory_vc1     = anchor_vc1;
+    trajectory_current = anchor_current;
+    trajectory_preset  = anchor_preset;
+    drift_used         = drift_ppm;
+    hold_used          = control_hold;
+    goal               = phase_goal;
+    frequency_hz       = frequency_at(now_s());
     if (running) begin
       vd = control_at(now_s());
       assert (vd >= tune_vd[band_used][0] && vd <= tune_vd[band_used][tune_n[band_used] - 1])
-        else violation($sformatf("Vd = %0.4f V lies outside the tuning table of band %0d", vd, band_used));
+        else violation($sformatf("Vd = %0.4f V lies outside the tuning table of band %0d", vd,
+                                 band_used));
     end
   endfunction
 
