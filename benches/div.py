@@ -26,11 +26,30 @@ EDGE_S           = 40e-12
 SOURCE_SWING_V   = 0.4
 VECTORS          = ["inp", "inn", "o1p", "o1n", "o2p", "o2n", "div", "idd"]
 
+# Each hold lasts HOLD_S and the next one starts HOLD_EVERY_S after it. The step of 0.2 ns over
+# five reference periods moves each release by a quarter of the 1.25 GHz clock, so the four
+# releases cover every phase of HOLD against the clock that samples it.
+HOLD_FIRST_S     = 22e-9
+HOLD_S           = 10e-9
+HOLD_EVERY_S     = 40.2e-9
+HOLD_COUNT       = 4
+HOLD_EDGE_S      = 100e-12
+HOLD_ENTRY_S     = 2e-9
+HOLD_TAIL_S      = 28e-9
+HELD_LOW         = 0.1
+HOLD_VECTORS     = VECTORS + ["hold"]
+
 DECK = """\
 div chain at {ghz} GHz
+.include benches/bench_cells.spice
+
 * chain supply, measured
 vchain   vddc 0 {{vdd}}
 vbench   vdd  0 {{vdd}}
+
+* HOLD from a logic-sized driver, with its route
+{hold}
+chold    hold 0 10f
 
 * CML source, 500 ohm like a CML load, with the outbuf IN5 pair as 30 fF per side
 vsrcp    srcp 0 pulse({{vdd-{swing}}} {{vdd}} 0 {edge} {edge} {width} {period})
@@ -49,7 +68,7 @@ cib2     ib2  0 20f
 * chain as in the loop
 xdiv1    vddc 0 inp inn ib1 o1p o1n todlc_cmldiv
 xdiv2    vddc 0 o1p o1n ib2 o2p o2n todlc_cmldiv
-xdiv8    vddc 0 o2p o2n div todlc_tspcdiv8
+xdiv8    vddc 0 o2p o2n hold div todlc_tspcdiv8
 
 * outbuf IN2 pair and the PFD DIV input with its wire
 cin2p    o1p  0 30f
@@ -60,7 +79,7 @@ cpfd     div  0 35f
 .control
 run
 let idd = -i(vchain)
-wrdata {table} v(inp) v(inn) v(o1p) v(o1n) v(o2p) v(o2n) v(div) idd
+wrdata {table} v(inp) v(inn) v(o1p) v(o1n) v(o2p) v(o2n) v(div) idd{probes}
 .endc
 .end
 """
@@ -108,10 +127,55 @@ def mean_power(t, current, vdd, start, end):
     return vdd * charge / (t[keep][-1] - t[keep][0])
 
 
-def judge(runs, vdd):
-    """Figures from the waveforms of every frequency; runs maps GHz to a table."""
+def hold_release(t, clock, div, hold, vdd):
+    """Release delays and input cycles per DIV cycle after every fall of HOLD.
+
+    DIV must stay low from HOLD_ENTRY_S after each rise of HOLD until its fall. The delay runs from
+    the fall of HOLD to the next rising edge of DIV, and the cycles are counted over the whole DIV
+    periods that follow, up to the next rise of HOLD.
+    """
+    level = vdd / 2
+    rises = sim.crossings(t, hold, level, "rise")
+    falls = sim.crossings(t, hold, level, "fall")
+    if falls.size == 0:
+        raise BenchError("HOLD never falls")
+    inputs = sim.crossings(t, clock, 0.0, "rise")
+    marks = sim.crossings(t, div, level, "rise")
+    delays, counts = [], []
+    for fall in falls:
+        start = rises[rises < fall]
+        if start.size == 0:
+            raise BenchError(f"HOLD falls at {fall * 1e9:.2f} ns without a rise before it")
+        held = (t >= start[-1] + HOLD_ENTRY_S) & (t <= fall)
+        if np.count_nonzero(held) < 2:
+            raise BenchError(f"the hold ending at {fall * 1e9:.2f} ns is too short to judge")
+        if div[held].max() > HELD_LOW * vdd:
+            raise BenchError(f"DIV reaches {div[held].max():.2f} V while held, "
+                             f"before {fall * 1e9:.2f} ns")
+
+        after = rises[rises > fall]
+        stop = after[0] if after.size else t[-1]
+        edges = marks[(marks > fall) & (marks < stop)]
+        if edges.size < 3:
+            raise BenchError(f"only {edges.size} DIV rising edges after the release at "
+                             f"{fall * 1e9:.2f} ns")
+        if inputs.size == 0 or inputs[-1] < edges[-1]:
+            raise BenchError("the input clock stops before the last DIV edge")
+        delays.append(edges[0] - fall)
+        counts += [np.count_nonzero((inputs >= a) & (inputs < b))
+                   for a, b in zip(edges[:-1], edges[1:])]
+    return np.array(delays), np.array(counts)
+
+
+def judge(runs, vdd, hold=None):
+    """Figures from the waveforms of every frequency; runs maps GHz to a table.
+
+    hold is the table of the hold-and-release run, whose counts join the ratios.
+    """
     if NOMINAL_GHZ not in runs or FASTEST_GHZ not in runs:
         raise BenchError("the 5.0 and 6.2 GHz runs are both needed")
+    if hold is None:
+        raise BenchError("the hold-and-release run is needed")
     counts, swings = {}, []
     for ghz, w in runs.items():
         counts[ghz] = cycles_per_div(w["time"], w["inp"] - w["inn"], w["div"], vdd / 2, SETTLE_S)
@@ -122,6 +186,10 @@ def judge(runs, vdd):
         start = marks[marks >= SETTLE_S][0]
         swings.append(least_swing(w["time"], w["o1p"], w["o1n"], start))
         swings.append(least_swing(w["time"], w["o2p"], w["o2n"], start))
+
+    delays, held_counts = hold_release(hold["time"], hold["inp"] - hold["inn"], hold["div"],
+                                       hold["hold"], vdd)
+    counts["hold"] = held_counts
     every = np.concatenate(list(counts.values()))
 
     w = runs[NOMINAL_GHZ]
@@ -139,18 +207,38 @@ def judge(runs, vdd):
         "duty_pct": 100.0 * duty,
         "power_mw": 1e3 * power,
         "swing_min_v": min(swings),
+        "release_ns": 1e9 * float(delays.max()),
+        "release_min_ns": 1e9 * float(delays.min()),
     }, counts
 
 
 # ------------------------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------------------------
-def deck_text(ghz, table):
+def hold_pwl():
+    """HOLD source: HOLD_COUNT pulses of HOLD_S, one every HOLD_EVERY_S from HOLD_FIRST_S."""
+    points = ["0 0"]
+    for k in range(HOLD_COUNT):
+        rise = HOLD_FIRST_S + k * HOLD_EVERY_S
+        fall = rise + HOLD_S
+        points += [f"{rise:.4e} 0", f"{rise + HOLD_EDGE_S:.4e} {{vdd}}",
+                   f"{fall:.4e} {{vdd}}", f"{fall + HOLD_EDGE_S:.4e} 0"]
+    return "pwl(" + " ".join(points) + ")"
+
+
+def deck_text(ghz, table, hold=False):
     period = 1e-9 / ghz
-    stop = SETTLE_S + (DIV_CYCLES + 1.5) * RATIO * period
+    if hold:
+        stop = HOLD_FIRST_S + (HOLD_COUNT - 1) * HOLD_EVERY_S + HOLD_S + HOLD_TAIL_S
+        source = (f"vholdsrc holdsrc 0 {hold_pwl()}\n"
+                  "xholdbuf holdsrc hold vdd 0 bench_buffer")
+    else:
+        stop = SETTLE_S + (DIV_CYCLES + 1.5) * RATIO * period
+        source = "vhold    hold 0 0"
     return DECK.format(ghz=ghz, swing=SOURCE_SWING_V, edge=f"{EDGE_S:.3g}",
                        width=f"{period / 2 - EDGE_S:.4g}", period=f"{period:.4g}",
-                       step=f"{period / STEPS_PER_CYCLE:.3g}", stop=f"{stop:.4g}", table=table)
+                       step=f"{period / STEPS_PER_CYCLE:.3g}", stop=f"{stop:.4g}", table=table,
+                       hold=source, probes=" v(hold)" if hold else "")
 
 
 def run():
@@ -164,12 +252,18 @@ def run():
         table.unlink(missing_ok=True)
         sim.run_deck(name, deck_text(ghz, table.name), wd)
         runs[ghz] = sim.read_table(table, VECTORS)
+
+    table = wd / "div_hold.txt"
+    table.unlink(missing_ok=True)
+    sim.run_deck("div_hold", deck_text(NOMINAL_GHZ, table.name, hold=True), wd)
+    hold = sim.read_table(table, HOLD_VECTORS)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
 
-    figures, counts = judge(runs, corner["vdd"])
-    for ghz, c in counts.items():
-        print(f"{corner['name']} {ghz:.1f} GHz input cycles per DIV cycle: {c.tolist()}",
+    figures, counts = judge(runs, corner["vdd"], hold)
+    for key, c in counts.items():
+        run_name = "after each release" if key == "hold" else f"{key:.1f} GHz"
+        print(f"{corner['name']} {run_name} input cycles per DIV cycle: {c.tolist()}",
               file=sys.stderr)
     for name, value in figures.items():
         sim.figure(f"div.{name}", value)

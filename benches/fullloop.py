@@ -28,6 +28,7 @@ ven    en     0 {{vdd}}
 vcpen  cpen   0 pwl(0 0 {enable} 0 {enable_end} {{vdd}})
 vchen  chen   0 {{vdd}}
 vpre   preset 0 0
+vhold  hold   0 0
 vhalf  half   0 0
 vb0    b0     0 {b0}
 vb1    b1     0 {b1}
@@ -47,7 +48,7 @@ xrefbuf refin ref vdd 0 bench_buffer
 * ------------------------------------------------------------------------------------------------
 * PLL and its loads
 * ------------------------------------------------------------------------------------------------
-xpll vdd 0 ref en cpen chen preset half b0 b1 b2 b3 icp0 icp1 icp2 cko ckob ckl todlc_top
+xpll vdd 0 ref en cpen chen preset hold half b0 b1 b2 b3 icp0 icp1 icp2 cko ckob ckl todlc_top
 ccko   cko  0 50f
 cckob  ckob 0 50f
 cckl   ckl  0 20f

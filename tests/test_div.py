@@ -43,6 +43,34 @@ def table(ghz, ratio=32, swing1=0.4, swing2=0.3):
             "div": divided, "idd": np.full(t.size, 3e-3)}
 
 
+def held_chain(delays, ratio=32, input_period=0.2e-9, hold_s=10e-9, every=40e-9, first=22e-9,
+               steps=20):
+    """A chain held low from each rise of HOLD, whose DIV rises delays[k] after the k-th fall."""
+    falls = [first + k * every + hold_s for k in range(len(delays))]
+    stop = falls[-1] + 28e-9
+    t = np.arange(0.0, stop, input_period / steps)
+    clock = square(t, input_period, delay=input_period / 4)
+    divided = square(t, ratio * input_period, delay=input_period / 2, high=VDD, low=0.0)
+    hold = np.zeros_like(t)
+    for k, (fall, delay) in enumerate(zip(falls, delays)):
+        rise = fall - hold_s
+        hold[(t >= rise) & (t < fall)] = VDD
+        end = falls[k + 1] - hold_s if k + 1 < len(falls) else stop
+        later = t >= rise
+        held = later & (t < fall)
+        free = (t >= fall) & (t < end)
+        divided[held] = 0.0
+        divided[free] = square(t[free], ratio * input_period, delay=fall + delay, high=VDD, low=0.0)
+    return t, clock, divided, hold
+
+
+def hold_table(delays, ratio=32):
+    t, clock, divided, hold = held_chain(delays, ratio=ratio)
+    flat = np.full(t.size, 1.6)
+    return {"time": t, "inp": 1.6 + clock / 10, "inn": 1.6 - clock / 10, "o1p": flat, "o1n": flat,
+            "o2p": flat, "o2n": flat, "div": divided, "idd": np.full(t.size, 3e-3), "hold": hold}
+
+
 # ------------------------------------------------------------------------------------------------
 # Cycle count
 # ------------------------------------------------------------------------------------------------
@@ -84,7 +112,7 @@ def test_worst_ratio_and_swing_in_both_orders(order):
     given = {5.0: table(5.0, swing1=0.45, swing2=0.31), 6.2: table(6.2, ratio=33, swing2=0.22),
              4.0: table(4.0, ratio=31, swing1=0.5)}
     runs = {ghz: given[ghz] for ghz in order}
-    figures, _ = div.judge(runs, VDD)
+    figures, _ = div.judge(runs, VDD, hold_table([1.0e-9]))
     assert figures["ratio_min"] == 31
     assert figures["ratio_max"] == 33
     assert figures["fmax_ok"] == 0
@@ -93,7 +121,7 @@ def test_worst_ratio_and_swing_in_both_orders(order):
 
 def test_clean_chain_figures():
     runs = {ghz: table(ghz) for ghz in div.FREQUENCIES_GHZ}
-    figures, _ = div.judge(runs, VDD)
+    figures, _ = div.judge(runs, VDD, hold_table([1.0e-9]))
     assert figures["fmax_ok"] == 1
     assert figures["duty_pct"] == pytest.approx(50.0, abs=0.5)
     assert figures["power_mw"] == pytest.approx(5.4, rel=1e-3)
@@ -104,13 +132,66 @@ def test_uneven_duty_is_read_the_right_way_round():
     runs = {ghz: table(ghz) for ghz in div.FREQUENCIES_GHZ}
     w = runs[5.0]
     w["div"] = square(w["time"], 6.4e-9, delay=0.1e-9, high=VDD, low=0.0, duty=0.3)
-    figures, _ = div.judge(runs, VDD)
+    figures, _ = div.judge(runs, VDD, hold_table([1.0e-9]))
     assert figures["duty_pct"] == pytest.approx(30.0, abs=0.5)
 
 
 def test_missing_fast_run_fails():
     with pytest.raises(sim.BenchError):
-        div.judge({5.0: table(5.0), 4.0: table(4.0)}, VDD)
+        div.judge({5.0: table(5.0), 4.0: table(4.0)}, VDD, hold_table([1.0e-9]))
+
+
+def test_missing_hold_run_fails():
+    with pytest.raises(sim.BenchError):
+        div.judge({ghz: table(ghz) for ghz in div.FREQUENCIES_GHZ}, VDD)
+
+
+# ------------------------------------------------------------------------------------------------
+# Hold and release
+# ------------------------------------------------------------------------------------------------
+@pytest.mark.parametrize("delays", [[1.2e-9, 1.5e-9, 2.4e-9, 1.3e-9], [2.4e-9, 1.3e-9, 1.5e-9, 1.2e-9]])
+def test_release_delays_in_both_orders(delays):
+    t, clock, divided, hold = held_chain(delays)
+    found, counts = div.hold_release(t, clock, divided, hold, VDD)
+    assert found.max() == pytest.approx(2.4e-9, abs=20e-12)
+    assert found.min() == pytest.approx(1.2e-9, abs=20e-12)
+    assert counts.size >= 12
+    assert np.all(counts == 32)
+
+
+def test_release_delay_is_not_read_from_the_rise():
+    t, clock, divided, hold = held_chain([0.5e-9, 0.5e-9])
+    found, _ = div.hold_release(t, clock, divided, hold, VDD)
+    assert np.all(found < 1e-9)
+
+
+def test_wrong_count_after_release_reaches_the_ratio():
+    runs = {ghz: table(ghz) for ghz in div.FREQUENCIES_GHZ}
+    figures, counts = div.judge(runs, VDD, hold_table([1.0e-9, 1.4e-9], ratio=31))
+    assert figures["ratio_min"] == 31
+    assert figures["ratio_max"] == 32
+    assert figures["release_ns"] == pytest.approx(1.4, abs=0.02)
+    assert np.all(counts["hold"] == 31)
+
+
+def test_div_pulse_while_held_fails():
+    t, clock, divided, hold = held_chain([1.0e-9, 1.0e-9])
+    glitch = (t > 30e-9) & (t < 30.3e-9)
+    divided = np.where(glitch, VDD, divided)
+    with pytest.raises(sim.BenchError):
+        div.hold_release(t, clock, divided, hold, VDD)
+
+
+def test_hold_that_never_falls_fails():
+    t, clock, divided, hold = held_chain([1.0e-9])
+    with pytest.raises(sim.BenchError):
+        div.hold_release(t, clock, divided, np.where(t > 22e-9, VDD, 0.0), VDD)
+
+
+def test_no_div_after_release_fails():
+    t, clock, divided, hold = held_chain([1.0e-9])
+    with pytest.raises(sim.BenchError):
+        div.hold_release(t, clock, np.where(t > 30e-9, 0.0, divided), hold, VDD)
 
 
 # ------------------------------------------------------------------------------------------------

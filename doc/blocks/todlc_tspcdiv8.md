@@ -22,6 +22,7 @@ The ports are listed below in subcircuit order.
 | VDD      | supply    | 1.8 V | supply |
 | VSS      | supply    | 0 V   | ground |
 | INP, INN | input     | CML   | 1.0 to 1.55 GHz from the second todlc_cmldiv |
+| HOLD     | input     | CMOS  | high holds the count at zero with DIV low, from the logic, synchronous to REF |
 | DIV      | output    | CMOS  | input divided by 8, to the PFD's DIV input |
 
 ## 3 Key sizes
