@@ -52,8 +52,8 @@ vbench   vdd  0 {{vdd}}
 chold    hold 0 10f
 
 * CML source, 500 ohm like a CML load, with the outbuf IN5 pair as 30 fF per side
-vsrcp    srcp 0 pulse({{vdd-{swing}}} {{vdd}} 0 {edge} {edge} {width} {period})
-vsrcn    srcn 0 pulse({{vdd}} {{vdd-{swing}}} 0 {edge} {edge} {width} {period})
+vsrcp    srcp 0 {source_p}
+vsrcn    srcn 0 {source_n}
 rsrcp    srcp inp 500
 rsrcn    srcn inn 500
 cin5p    inp  0 30f
@@ -215,6 +215,26 @@ def judge(runs, vdd, hold=None):
 # ------------------------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------------------------
+def clock_pwl(vdd, period, stop, inverted):
+    """A CML trapezoid clock as a PWL list, starting at its mid level.
+
+    Both sides start at the mid level, as the oscillator does, so the coupling capacitors of the
+    first divider begin at their running charge. A start at the two levels of a pulse source left
+    the chain's delay drifting by a few picoseconds a DIV cycle after 20 ns at ss.
+    """
+    high, low = vdd, vdd - SOURCE_SWING_V
+    if inverted:
+        high, low = low, high
+    points = [(0.0, (high + low) / 2), (EDGE_S / 2, high)]
+    start = 0.0
+    while start < stop:
+        fall, rise = start + period / 2, start + period
+        points += [(fall - EDGE_S / 2, high), (fall + EDGE_S / 2, low),
+                   (rise - EDGE_S / 2, low), (rise + EDGE_S / 2, high)]
+        start += period
+    return "pwl(" + " ".join(f"{t:.5e} {v:.4f}" for t, v in points) + ")"
+
+
 def hold_pwl():
     """HOLD source: HOLD_COUNT pulses of HOLD_S, one every HOLD_EVERY_S from HOLD_FIRST_S."""
     points = ["0 0"]
@@ -226,7 +246,7 @@ def hold_pwl():
     return "pwl(" + " ".join(points) + ")"
 
 
-def deck_text(ghz, table, hold=False):
+def deck_text(ghz, table, vdd, hold=False):
     period = 1e-9 / ghz
     if hold:
         stop = HOLD_FIRST_S + (HOLD_COUNT - 1) * HOLD_EVERY_S + HOLD_S + HOLD_TAIL_S
@@ -235,8 +255,8 @@ def deck_text(ghz, table, hold=False):
     else:
         stop = SETTLE_S + (DIV_CYCLES + 1.5) * RATIO * period
         source = "vhold    hold 0 0"
-    return DECK.format(ghz=ghz, swing=SOURCE_SWING_V, edge=f"{EDGE_S:.3g}",
-                       width=f"{period / 2 - EDGE_S:.4g}", period=f"{period:.4g}",
+    return DECK.format(ghz=ghz, source_p=clock_pwl(vdd, period, stop, False),
+                       source_n=clock_pwl(vdd, period, stop, True),
                        step=f"{period / STEPS_PER_CYCLE:.3g}", stop=f"{stop:.4g}", table=table,
                        hold=source, probes=" v(hold)" if hold else "")
 
@@ -250,12 +270,12 @@ def run():
         name = f"div_{ghz:.1f}".replace(".", "p")
         table = wd / f"{name}.txt"
         table.unlink(missing_ok=True)
-        sim.run_deck(name, deck_text(ghz, table.name), wd)
+        sim.run_deck(name, deck_text(ghz, table.name, corner["vdd"]), wd)
         runs[ghz] = sim.read_table(table, VECTORS)
 
     table = wd / "div_hold.txt"
     table.unlink(missing_ok=True)
-    sim.run_deck("div_hold", deck_text(NOMINAL_GHZ, table.name, hold=True), wd)
+    sim.run_deck("div_hold", deck_text(NOMINAL_GHZ, table.name, corner["vdd"], hold=True), wd)
     hold = sim.read_table(table, HOLD_VECTORS)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)

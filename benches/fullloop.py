@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------------------------------------
 # fullloop.py   Whole PLL on transistors, reference placed against DIV
 # ------------------------------------------------------------------------------------------------
+import re
 from pathlib import Path
 
 import numpy as np
@@ -16,6 +17,14 @@ RAMP = 50e-12
 MAX_STEP = 3.91e-12
 FREE_RUN = 30e-9
 SETTLED_AFTER = 15e-9
+
+# The operating point is first solved without device bypass, and its node voltages are held as
+# initial conditions in the run itself. With bypass=1 the whole deck at ff lands on a false
+# solution that draws about 1 A with every node near mid-supply.
+OP_STOP = 4e-12
+OP_RAIL_MARGIN = 0.05
+# ten times the supply current of the whole PLL in lock
+OP_CURRENT_MAX = 0.2
 
 TOP_DECK = """{title}
 .include benches/bench_cells.spice
@@ -55,8 +64,8 @@ cckl   ckl  0 20f
 * The detector starts in its reset state, so that its first pair of edges is REF and DIV.
 .ic v(xpll.cpo)={cpo0} v(xpll.cpob)={cpob0} v(xpll.xvco.tankp)={tankp0} v(xpll.xvco.tankn)={tankn0}
 + v(xpll.xpfd.a_y)={{vdd}} v(xpll.xpfd.b_y)={{vdd}}
-
-.options method=trap klu bypass=1 filetype=binary
+{held}
+.options method=trap klu {bypass}filetype=binary
 .tran 2p {stop} 0 {max_step}
 .save v(ref) v(xpll.div) v(xpll.cpo) v(xpll.cpob) v(xpll.v5p) v(xpll.v5n) v(xpll.ch) i(vdd)
 .end
@@ -70,16 +79,79 @@ def band_bits(band, vdd):
     return {f"b{i}": (vdd if band >> i & 1 else 0.0) for i in range(4)}
 
 
+def initial_solution(log):
+    """Node voltages of the 'Initial Transient Solution' table in an ngspice log."""
+    head = log.find("Initial Transient Solution")
+    if head < 0:
+        raise ts.BenchError("the log holds no initial transient solution")
+    nodes = {}
+    started = False
+    for line in log[head:].splitlines()[1:]:
+        words = line.split()
+        if line.startswith("----"):
+            started = True
+            continue
+        if not started or not words or words[0] in ("Node", "Voltage"):
+            continue
+        if len(words) != 2:
+            break
+        try:
+            nodes[words[0]] = float(words[1])
+        except ValueError:
+            break
+    if not nodes:
+        raise ts.BenchError("the initial transient solution is empty")
+    return nodes
+
+
+def check_operating_point(nodes, vdd):
+    """Every node within the rails and the supply current within reason."""
+    supply = nodes.get("vdd#branch")
+    if supply is None:
+        raise ts.BenchError("the operating point has no supply current")
+    if abs(supply) > OP_CURRENT_MAX:
+        raise ts.BenchError(f"the operating point draws {abs(supply):.3g} A from VDD")
+    outside = {n: v for n, v in nodes.items() if "#" not in n
+               and not -OP_RAIL_MARGIN <= v <= vdd + OP_RAIL_MARGIN}
+    if outside:
+        worst = max(outside, key=lambda n: abs(outside[n] - vdd / 2))
+        raise ts.BenchError(f"{len(outside)} nodes of the operating point lie outside the rails, "
+                            f"{worst} at {outside[worst]:.3g} V")
+
+
+def held_nodes(nodes, given):
+    """Initial conditions for every node inside the PLL that the deck does not set itself.
+
+    Internal nodes that ngspice adds to charge-based capacitors (named *_int*) have no diagonal
+    entry, and KLU refuses an initial condition on them.
+    """
+    lines = [f".ic v({n})={v:.9g}" for n, v in sorted(nodes.items())
+             if n.startswith("xpll.") and "#" not in n and "_int" not in n and n not in given]
+    return "\n".join(lines)
+
+
 def run_top(name, wd, band, vd0, stop, ref_delay, enable):
     """Run the whole PLL from Vd = vd0 with the pump enabled at `enable`; return the waveforms."""
     c = ts.corner()
     vcm = c["vdd"] / 2
-    deck = TOP_DECK.format(
+    values = dict(
         title=f"{name} whole PLL on transistors", enable=enable, enable_end=enable + 100e-12,
         ref_delay=ref_delay, ramp=RAMP, half_period=cl.TREF / 2 - RAMP, period=cl.TREF,
         cpo0=vcm + vd0 / 2, cpob0=vcm - vd0 / 2, tankp0=0.7 + KICK, tankn0=0.7 - KICK,
-        stop=stop, max_step=MAX_STEP, **band_bits(band, c["vdd"]))
-    ts.run_deck(name, deck, wd, raw=f"{name}.raw")
+        max_step=MAX_STEP, **band_bits(band, c["vdd"]))
+
+    # operating point without bypass
+    log = ts.run_deck(f"{name}_op", TOP_DECK.format(held="", bypass="", stop=OP_STOP, **values),
+                      wd, raw=f"{name}_op.raw")
+    nodes = initial_solution(log)
+    check_operating_point(nodes, c["vdd"])
+
+    given = set(re.findall(r"v\((xpll\.[^)]+)\)=", TOP_DECK))
+    deck = TOP_DECK.format(held=held_nodes(nodes, given), bypass="bypass=1 ", stop=stop, **values)
+    log = ts.run_deck(name, deck, wd, raw=f"{name}.raw")
+    if "cannot create a new element" in log:
+        raise ts.BenchError(f"{name}: KLU refused an initial condition, see its log")
+    check_operating_point(initial_solution(log), c["vdd"])
     return waveforms(Path(wd) / f"{name}.raw")
 
 

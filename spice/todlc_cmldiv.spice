@@ -23,10 +23,10 @@ xstail   STAIL IB VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=0.5  nf=40 ad=11.6 as=1
 * of triode at 1.71 V.
 xccp     INP   CLKP sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xccn     INN   CLKN sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xrbp     CLKP  VBIAS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=3
-xrbn     CLKN  VBIAS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=3
-xrtop    VDD   VBIAS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=3.8
-xrbot    VBIAS VSS   VSS sky130_fd_pr__res_xhigh_po w=0.35 l=6.2
+xrbp     CLKP  VBIAS VSS sky130_fd_pr__res_high_po w=0.35 l=21
+xrbn     CLKN  VBIAS VSS sky130_fd_pr__res_high_po w=0.35 l=21
+xrtop    VDD   VBIAS VSS sky130_fd_pr__res_high_po w=0.35 l=26.9
+xrbot    VBIAS VSS   VSS sky130_fd_pr__res_high_po w=0.35 l=44.7
 xcbias   VBIAS VSS  sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
 * ----------------------------------------------------------------------------------------------

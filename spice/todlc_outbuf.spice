@@ -52,8 +52,8 @@ xcoupp    MUXP   ACP              sky130_fd_pr__cap_mim_m3_1 w=10 l=10          
 xcoupn    MUXN   ACN              sky130_fd_pr__cap_mim_m3_1 w=10 l=10                                        ; matched to xcoupp
 cplatep   MUXP   VSS    10f                                                                                   ; bottom plate estimate
 cplaten   MUXN   VSS    10f                                                                                   ; bottom plate estimate
-xfeedp    ACP    A1P    VSS       sky130_fd_pr__res_xhigh_po w=0.35 l=5.5                                       ; about 40 kohm, corner near 100 MHz
-xfeedn    ACN    A1N    VSS       sky130_fd_pr__res_xhigh_po w=0.35 l=5.5                                       ; matched to xfeedp
+xfeedp    ACP    A1P    VSS       sky130_fd_pr__res_high_po w=0.35 l=39.5                                       ; about 40 kohm, corner near 100 MHz
+xfeedn    ACN    A1N    VSS       sky130_fd_pr__res_high_po w=0.35 l=39.5                                       ; matched to xfeedp
 xinv1pn   A1P    ACP    VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 nf=1 ad=0.58  as=0.58  pd=4.58 ps=4.58 ; low threshold for gain at 5 GHz
 xinv1pp   A1P    ACP    VDD  VDD  sky130_fd_pr__pfet_01v8 w=4.8  l=0.15 nf=2 ad=0.696 as=1.39  pd=5.38 ps=10.8 ; trip point near mid-supply
 xinv1nn   A1N    ACN    VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 nf=1 ad=0.58  as=0.58  pd=4.58 ps=4.58 ; matched to xinv1pn
@@ -78,13 +78,13 @@ xinv3np   A3N    A2N    VDD  VDD  sky130_fd_pr__pfet_01v8 w=14   l=0.15 nf=4 ad=
 * Each output is averaged and compared with VDD/2, and the difference current shifts the bias of
 * its AC-coupled input. At 5 GHz no stage swings rail to rail before the drivers, so a few percent
 * of rise and fall imbalance would otherwise reach the outputs as duty error.
-xrefhi    VDD    HALFVDD VSS      sky130_fd_pr__res_xhigh_po w=0.35 l=13.6                                      ; about 100 kohm, 9 uA divider
-xreflo    HALFVDD VSS   VSS       sky130_fd_pr__res_xhigh_po w=0.35 l=13.6                                      ; matched to xrefhi
+xrefhi    VDD    HALFVDD VSS      sky130_fd_pr__res_high_po w=0.35 l=99.5                                       ; about 100 kohm, 9 uA divider
+xreflo    HALFVDD VSS   VSS       sky130_fd_pr__res_high_po w=0.35 l=99.5                                       ; matched to xrefhi
 xrefcap   HALFVDD VSS             sky130_fd_pr__cap_mim_m3_1 w=7 l=7                                            ; holds the reference against kickback
 
-xavgrp    CKO    AVGP   VSS       sky130_fd_pr__res_xhigh_po w=0.35 l=13.6                                      ; 100 kohm and 240 fF, 24 ns average
+xavgrp    CKO    AVGP   VSS       sky130_fd_pr__res_high_po w=0.35 l=99.5                                       ; 100 kohm and 240 fF, 24 ns average
 xavgcp    AVGP   VSS              sky130_fd_pr__cap_mim_m3_1 w=11 l=11                                          ; 240 fF
-xavgrn    CKOB   AVGN   VSS       sky130_fd_pr__res_xhigh_po w=0.35 l=13.6                                      ; matched to xavgrp
+xavgrn    CKOB   AVGN   VSS       sky130_fd_pr__res_high_po w=0.35 l=99.5                                       ; matched to xavgrp
 xavgcn    AVGN   VSS              sky130_fd_pr__cap_mim_m3_1 w=11 l=11                                          ; matched to xavgcp
 
 xdcctailp DCCP   IBOUT  VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2.5  nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; about 2 uA, loop gain low enough not to hunt

@@ -15,8 +15,8 @@
 xccp     INP   AIN  sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 xccn     INN   BIN  sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 * 110 kOhm feedback, coupling corner near 100 MHz
-xrfa     AOUT  AIN  VSS sky130_fd_pr__res_xhigh_po w=0.35 l=15
-xrfb     BOUT  BIN  VSS sky130_fd_pr__res_xhigh_po w=0.35 l=15
+xrfa     AOUT  AIN  VSS sky130_fd_pr__res_high_po w=0.35 l=110
+xrfb     BOUT  BIN  VSS sky130_fd_pr__res_high_po w=0.35 l=110
 * self-biased gain stage, small for low crowbar current
 xpa      AOUT  AIN  VDD VDD sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xna      AOUT  AIN  VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
