@@ -46,31 +46,67 @@ cmuxp     MUXP   VSS    8f                                                      
 cmuxn     MUXN   VSS    8f                                                                                    ; wire estimate
 
 * ------------------------------------------------------------------------------------------------
-* AC coupling and self-biased inverters
+* PMOS gate reference
 * ------------------------------------------------------------------------------------------------
-xcoupp    MUXP   ACP              sky130_fd_pr__cap_mim_m3_1 w=10 l=10                                        ; 200 fF, 20x the inverter gate
-xcoupn    MUXN   ACN              sky130_fd_pr__cap_mim_m3_1 w=10 l=10                                        ; matched to xcoupp
-cplatep   MUXP   VSS    10f                                                                                   ; bottom plate estimate
-cplaten   MUXN   VSS    10f                                                                                   ; bottom plate estimate
+* At ss and -40 C the two thresholds add up to nearly the 1.71 V supply, so an inverter held at its
+* own trip point runs both devices near subthreshold and has no gain at 5 GHz. The PMOS gates of
+* the first two stages are therefore AC-coupled apart and biased from this replica, at IBOUT for
+* each micron of width, whatever the corner.
+xpref     PBIAS  PBIAS  VDD  VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58 ; unit of the PMOS gate bias
+xnref     PBIAS  IBOUT  VSS  VSS  sky130_fd_pr__nfet_01v8 w=2    l=0.5  nf=1 ad=0.58  as=0.58  pd=4.58 ps=4.58 ; IBOUT into the unit, 1:1 with the diode
+xpbiascap PBIAS  VSS              sky130_fd_pr__cap_mim_m3_1 w=7 l=7                                          ; 100 fF, holds PBIAS against coupled ripple
+
+* ------------------------------------------------------------------------------------------------
+* First stage
+* ------------------------------------------------------------------------------------------------
+* The NMOS gate is held by the feedback resistor at the level that sinks the PMOS current.
+xcoupp    MUXP   ACP              sky130_fd_pr__cap_mim_m3_1 w=7 l=7                                          ; 100 fF, 25x the NMOS gate
+xcoupn    MUXN   ACN              sky130_fd_pr__cap_mim_m3_1 w=7 l=7                                          ; matched to xcoupp
+xcouppp   MUXP   PGP              sky130_fd_pr__cap_mim_m3_1 w=5 l=5                                          ; 50 fF, 7x the PMOS gate
+xcouppn   MUXN   PGN              sky130_fd_pr__cap_mim_m3_1 w=5 l=5                                          ; matched to xcouppp
+cplatep   MUXP   VSS    8f                                                                                    ; bottom plate estimate
+cplaten   MUXN   VSS    8f                                                                                    ; bottom plate estimate
 xfeedp    ACP    A1P    VSS       sky130_fd_pr__res_high_po w=0.35 l=39.5                                       ; about 40 kohm, corner near 100 MHz
 xfeedn    ACN    A1N    VSS       sky130_fd_pr__res_high_po w=0.35 l=39.5                                       ; matched to xfeedp
+xpgatep   PGP    PBIAS  VSS       sky130_fd_pr__res_high_po w=0.35 l=39.5                                       ; about 40 kohm, corner near 80 MHz
+xpgaten   PGN    PBIAS  VSS       sky130_fd_pr__res_high_po w=0.35 l=39.5                                       ; matched to xpgatep
 xinv1pn   A1P    ACP    VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 nf=1 ad=0.58  as=0.58  pd=4.58 ps=4.58 ; low threshold for gain at 5 GHz
-xinv1pp   A1P    ACP    VDD  VDD  sky130_fd_pr__pfet_01v8 w=4.8  l=0.15 nf=2 ad=0.696 as=1.39  pd=5.38 ps=10.8 ; trip point near mid-supply
+xinv1pp   A1P    PGP    VDD  VDD  sky130_fd_pr__pfet_01v8 w=4.8  l=0.15 nf=2 ad=0.696 as=1.39  pd=5.38 ps=10.8 ; 240 uA at the reference density
 xinv1nn   A1N    ACN    VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 nf=1 ad=0.58  as=0.58  pd=4.58 ps=4.58 ; matched to xinv1pn
-xinv1np   A1N    ACN    VDD  VDD  sky130_fd_pr__pfet_01v8 w=4.8  l=0.15 nf=2 ad=0.696 as=1.39  pd=5.38 ps=10.8 ; matched to xinv1pp
+xinv1np   A1N    PGN    VDD  VDD  sky130_fd_pr__pfet_01v8 w=4.8  l=0.15 nf=2 ad=0.696 as=1.39  pd=5.38 ps=10.8 ; matched to xinv1pp
 
 * ------------------------------------------------------------------------------------------------
-* Inverter chains
+* Second stage
 * ------------------------------------------------------------------------------------------------
-xinv2pn   A2P    A1P    VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=3    l=0.15 nf=1 ad=0.87  as=0.87  pd=6.58 ps=6.58 ; fanout 1.5 from the first stage
-xinv2pp   A2P    A1P    VDD  VDD  sky130_fd_pr__pfet_01v8 w=7    l=0.15 nf=2 ad=1.01  as=2.03  pd=7.58 ps=15.2 ; same p/n ratio as the first stage
-xinv2nn   A2N    A1N    VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=3    l=0.15 nf=1 ad=0.87  as=0.87  pd=6.58 ps=6.58 ; matched to xinv2pn
-xinv2np   A2N    A1N    VDD  VDD  sky130_fd_pr__pfet_01v8 w=7    l=0.15 nf=2 ad=1.01  as=2.03  pd=7.58 ps=15.2 ; matched to xinv2pp
+xcoup2p   A1P    NG2P             sky130_fd_pr__cap_mim_m3_1 w=5 l=5                                          ; 50 fF, 10x the NMOS gate
+xcoup2n   A1N    NG2N             sky130_fd_pr__cap_mim_m3_1 w=5 l=5                                          ; matched to xcoup2p
+xcoup2pp  A1P    PG2P             sky130_fd_pr__cap_mim_m3_1 w=6 l=6                                          ; 72 fF, 7x the PMOS gate
+xcoup2pn  A1N    PG2N             sky130_fd_pr__cap_mim_m3_1 w=6 l=6                                          ; matched to xcoup2pp
+cplate2p  A1P    VSS    6f                                                                                    ; bottom plate estimate
+cplate2n  A1N    VSS    6f                                                                                    ; bottom plate estimate
+xfeed2p   NG2P   A2P    VSS       sky130_fd_pr__res_high_po w=0.35 l=39.5                                       ; as in the first stage
+xfeed2n   NG2N   A2N    VSS       sky130_fd_pr__res_high_po w=0.35 l=39.5                                       ; matched to xfeed2p
+xpgate2p  PG2P   PBIAS  VSS       sky130_fd_pr__res_high_po w=0.35 l=39.5                                       ; as in the first stage
+xpgate2n  PG2N   PBIAS  VSS       sky130_fd_pr__res_high_po w=0.35 l=39.5                                       ; matched to xpgate2p
+xinv2pn   A2P    NG2P   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=3    l=0.15 nf=1 ad=0.87  as=0.87  pd=6.58 ps=6.58 ; fanout 1.5 from the first stage
+xinv2pp   A2P    PG2P   VDD  VDD  sky130_fd_pr__pfet_01v8 w=7    l=0.15 nf=2 ad=1.01  as=2.03  pd=7.58 ps=15.2 ; 350 uA at the reference density
+xinv2nn   A2N    NG2N   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=3    l=0.15 nf=1 ad=0.87  as=0.87  pd=6.58 ps=6.58 ; matched to xinv2pn
+xinv2np   A2N    PG2N   VDD  VDD  sky130_fd_pr__pfet_01v8 w=7    l=0.15 nf=2 ad=1.01  as=2.03  pd=7.58 ps=15.2 ; matched to xinv2pp
 
-xinv3pn   A3P    A2P    VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=4.5  l=0.15 nf=1 ad=1.3   as=1.3   pd=9.58 ps=9.58 ; fanout 2, low threshold as in the first stages
-xinv3pp   A3P    A2P    VDD  VDD  sky130_fd_pr__pfet_01v8 w=14   l=0.15 nf=4 ad=2.03  as=3.04  pd=15.2 ps=22.7 ; p/n of 3 evens the rise and fall
-xinv3nn   A3N    A2N    VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=4.5  l=0.15 nf=1 ad=1.3   as=1.3   pd=9.58 ps=9.58 ; matched to xinv3pn
-xinv3np   A3N    A2N    VDD  VDD  sky130_fd_pr__pfet_01v8 w=14   l=0.15 nf=4 ad=2.03  as=3.04  pd=15.2 ps=22.7 ; matched to xinv3pp
+* ------------------------------------------------------------------------------------------------
+* Third stage
+* ------------------------------------------------------------------------------------------------
+* Self-biased at its own trip point, which lies well below mid-supply at ss and -40 C.
+xcoup3p   A2P    NG3P             sky130_fd_pr__cap_mim_m3_1 w=10 l=10                                        ; 200 fF, 8x the stage input
+xcoup3n   A2N    NG3N             sky130_fd_pr__cap_mim_m3_1 w=10 l=10                                        ; matched to xcoup3p
+cplate3p  A2P    VSS    10f                                                                                   ; bottom plate estimate
+cplate3n  A2N    VSS    10f                                                                                   ; bottom plate estimate
+xfeed3p   NG3P   A3P    VSS       sky130_fd_pr__res_high_po w=0.35 l=39.5                                       ; as in the first stage
+xfeed3n   NG3N   A3N    VSS       sky130_fd_pr__res_high_po w=0.35 l=39.5                                       ; matched to xfeed3p
+xinv3pn   A3P    NG3P   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=3.5  l=0.15 nf=1 ad=1.02  as=1.02  pd=7.58 ps=7.58 ; fanout 2, low threshold as in the first stages
+xinv3pp   A3P    NG3P   VDD  VDD  sky130_fd_pr__pfet_01v8 w=11   l=0.15 nf=4 ad=1.6   as=2.39  pd=12.2 ps=18.2 ; p/n of 3 evens the rise and fall
+xinv3nn   A3N    NG3N   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=3.5  l=0.15 nf=1 ad=1.02  as=1.02  pd=7.58 ps=7.58 ; matched to xinv3pn
+xinv3np   A3N    NG3N   VDD  VDD  sky130_fd_pr__pfet_01v8 w=11   l=0.15 nf=4 ad=1.6   as=2.39  pd=12.2 ps=18.2 ; matched to xinv3pp
 
 * ------------------------------------------------------------------------------------------------
 * Duty-cycle correction
@@ -102,10 +138,10 @@ xdccoutn  ACN    DCCMN  VDD  VDD  sky130_fd_pr__pfet_01v8 w=2    l=0.5  nf=1 ad=
 * ------------------------------------------------------------------------------------------------
 * Output drivers
 * ------------------------------------------------------------------------------------------------
-xdrvpn    CKO    A3P    VSS  VSS  sky130_fd_pr__nfet_01v8 w=9    l=0.15 nf=3 ad=1.74  as=1.74  pd=13.2 ps=13.2 ; 40 ps edges into 60 fF
-xdrvpp    CKO    A3P    VDD  VDD  sky130_fd_pr__pfet_01v8 w=28   l=0.15 nf=8 ad=4.06  as=5.08  pd=30.3 ps=37.9 ; p/n of 3 evens the rise and fall
-xdrvnn    CKOB   A3N    VSS  VSS  sky130_fd_pr__nfet_01v8 w=9    l=0.15 nf=3 ad=1.74  as=1.74  pd=13.2 ps=13.2 ; matched to xdrvpn
-xdrvnp    CKOB   A3N    VDD  VDD  sky130_fd_pr__pfet_01v8 w=28   l=0.15 nf=8 ad=4.06  as=5.08  pd=30.3 ps=37.9 ; matched to xdrvpp
+xdrvpn    CKO    A3P    VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 nf=3 ad=1.35  as=1.35  pd=10.5 ps=10.5 ; low threshold, full swing at ss and -40 C
+xdrvpp    CKO    A3P    VDD  VDD  sky130_fd_pr__pfet_01v8 w=21   l=0.15 nf=8 ad=3.05  as=3.81  pd=23.3 ps=29.2 ; 50 ps edges into 60 fF at tt
+xdrvnn    CKOB   A3N    VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 nf=3 ad=1.35  as=1.35  pd=10.5 ps=10.5 ; matched to xdrvpn
+xdrvnp    CKOB   A3N    VDD  VDD  sky130_fd_pr__pfet_01v8 w=21   l=0.15 nf=8 ad=3.05  as=3.81  pd=23.3 ps=29.2 ; matched to xdrvpp
 ca3p      A3P    VSS    3f                                                                                    ; wire estimate
 ca3n      A3N    VSS    3f                                                                                    ; wire estimate
 ccko      CKO    VSS    10f                                                                                   ; wire estimate, output port
