@@ -227,7 +227,7 @@ def clock_pwl(vdd, period, stop, inverted):
         high, low = low, high
     points = [(0.0, (high + low) / 2), (EDGE_S / 2, high)]
     start = 0.0
-    while start < stop:
+    while start < stop + 2 * period:
         fall, rise = start + period / 2, start + period
         points += [(fall - EDGE_S / 2, high), (fall + EDGE_S / 2, low),
                    (rise - EDGE_S / 2, low), (rise + EDGE_S / 2, high)]

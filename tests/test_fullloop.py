@@ -1,6 +1,8 @@
 # ------------------------------------------------------------------------------------------------
 # test_fullloop.py   Counts, signs and power of the transistor loop runs
 # ------------------------------------------------------------------------------------------------
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -132,3 +134,63 @@ def test_one_chop_phase_alone_is_not_enough():
 def test_no_cycle_fails():
     with pytest.raises(BenchError):
         inlock.sign_ok(np.array([]), np.array([], bool), +1)
+
+
+# ------------------------------------------------------------------------------------------------
+# Operating point
+# ------------------------------------------------------------------------------------------------
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def operating_point():
+    return fl.initial_solution((CASES / "top_op.log").read_text())
+
+
+def test_initial_solution_is_read_in_full():
+    nodes = operating_point()
+    assert len(nodes) == 10
+    assert nodes["xpll.cpob"] == pytest.approx(0.98922)
+    assert nodes["xpll.div"] == pytest.approx(1.2345e-5)
+    assert nodes["vdd#branch"] == pytest.approx(-0.0116763)
+
+
+def test_log_without_a_solution_fails():
+    with pytest.raises(BenchError):
+        fl.initial_solution("Circuit: nothing\n\nNo. of Data Rows : 16\n")
+
+
+def test_empty_solution_fails():
+    with pytest.raises(BenchError):
+        fl.initial_solution("Initial Transient Solution\n----\n\n Reference value :  0.0\n")
+
+
+def test_sound_operating_point_passes():
+    fl.check_operating_point(operating_point(), 1.89)
+
+
+def test_supply_current_of_a_false_solution_fails():
+    nodes = operating_point()
+    nodes["vdd#branch"] = -1.057
+    with pytest.raises(BenchError):
+        fl.check_operating_point(nodes, 1.89)
+
+
+@pytest.mark.parametrize("value", [150.0, -0.4, 1.89 + 0.2])
+def test_node_outside_the_rails_fails(value):
+    nodes = operating_point()
+    nodes["xpll.xvco.welln"] = value
+    with pytest.raises(BenchError):
+        fl.check_operating_point(nodes, 1.89)
+
+
+def test_missing_supply_current_fails():
+    nodes = operating_point()
+    del nodes["vdd#branch"]
+    with pytest.raises(BenchError):
+        fl.check_operating_point(nodes, 1.89)
+
+
+def test_held_nodes_are_inside_the_pll_and_not_set_twice():
+    lines = fl.held_nodes(operating_point(), {"xpll.cpo"}).splitlines()
+    assert lines == [".ic v(xpll.cpob)=0.98922", ".ic v(xpll.div)=1.2345e-05",
+                     ".ic v(xpll.xvco.tankp)=0.75", ".ic v(xpll.xvco.welln)=0.612345"]
