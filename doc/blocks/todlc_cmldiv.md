@@ -10,7 +10,7 @@ instance's outputs with IB = 25 uA (0.5 mA a tail).
 
 Both inputs arrive near VDD - 0.2 V, which leaves no room for a clock pair under the track pair at
 1.71 V. The clock is therefore AC-coupled through 200 fF MIM capacitors and re-biased through
-22 kohm res_xhigh_po resistors at about 0.62 VDD, taken from a resistor divider inside the cell.
+22 kohm res_high_po resistors at about 0.62 VDD, taken from a resistor divider inside the cell.
 The high-pass corner is near 35 MHz. The clock, track and hold pairs are low-threshold devices,
 because the kit's 0.15 um regular NMOS needs about 0.9 V of gate drive at these currents.
 
@@ -41,7 +41,7 @@ The devices that set the performance are listed below.
 | Track and hold pairs | 10 / 0.15 um low threshold, 5 fingers | latch gain above 1 at half current |
 | Loads           | res_high_po 2.85 x 5.5 um | about 770 ohm with the heads |
 | Clock coupling  | cap_mim_m3_1 10 x 10 um | 200 fF, about five times the clock gates |
-| Clock bias      | res_xhigh_po 0.35 x 3 um, divider of 3.8 and 6.2 um | about 22 kohm, 0.62 VDD |
+| Clock bias      | res_high_po 0.35 x 21 um, divider of 26.9 and 44.7 um | about 22 kohm, 0.62 VDD |
 
 Junction areas follow one rule, stated in the netlist. Estimated wire loads are placed on every
 port, on the master outputs, the clock nodes and the tails.
@@ -50,31 +50,30 @@ port, on the master outputs, the clock nodes and the tails.
 
 The figures below are from the schematic, printed by bench div for the whole chain (two dividers
 and todlc_tspcdiv8). The source is a 0.4 V single-ended CML trapezoid with 40 ps edges behind
-500 ohm, loaded with 30 fF a side for the outbuf IN5 pair. The first divider's outputs carry 30 fF a
-side for the outbuf IN2 pair, and DIV carries 35 fF. The bias currents come from ideal bench current
-sources with 20 fF on each IB node. Ratios are counted over six DIV cycles after 20 ns at 4.0, 5.0
-and 6.2 GHz. Swing is the least single-ended peak-to-peak of either divider over all three
-frequencies, and power is the chain's supply power at 5.0 GHz including both bias currents.
+500 ohm, loaded with 30 fF a side for the outbuf IN5 pair, and both of its sides start at the mid
+level. The first divider's outputs carry 30 fF a side for the outbuf IN2 pair, and DIV carries
+35 fF. The bias currents come from ideal bench current sources with 20 fF on each IB node. Ratios
+are counted over six DIV cycles after 20 ns at 4.0, 5.0 and 6.2 GHz, and over the DIV cycles after
+each of the four releases of the hold run. Swing is the least single-ended peak-to-peak of either
+divider over the three frequencies, and power is the chain's supply power at 5.0 GHz including both
+bias currents. CPU minutes include the hold run.
 
 The command was `TODLC_CORNER=CORNER python3 benches/div.py` for each corner below.
 
 | Corner  | ratio_min | ratio_max | fmax_ok | duty_pct | power_mw | swing_min_v | cpu_min |
 |---------|-----------|-----------|---------|----------|----------|-------------|---------|
-| tt      | 32 | 32 | 1 | 49.38 | 5.42 | 0.364 | 2.19 |
-| ss      | 32 | 32 | 1 | 49.27 | 4.85 | 0.314 | 1.92 |
-| ff      | 32 | 32 | 1 | 49.42 | 5.77 | 0.326 | 1.87 |
-| sscold  | 32 | 32 | 1 | 48.89 | 4.91 | 0.386 | 1.75 |
-| ffhot   | 32 | 32 | 1 | 49.57 | 5.19 | 0.259 | 1.95 |
-| ssrlow  | 32 | 32 | 1 | 49.27 | 4.89 | 0.176 | 2.08 |
-| ffrhigh | 32 | 32 | 1 | 49.42 | 5.73 | 0.429 | 2.07 |
-
-The tt row was printed while the swing was still judged from 20 ns rather than from the first
-counted DIV edge. The same waveforms give 0.365 V by the later rule.
+| tt      | 32 | 32 | 1 | 49.40 | 5.53 | 0.366 | 1.16 |
+| ss      | 32 | 32 | 1 | 49.33 | 4.95 | 0.324 | 1.24 |
+| ff      | 32 | 32 | 1 | 49.43 | 5.88 | 0.327 | 1.28 |
+| sscold  | 32 | 32 | 1 | 48.91 | 4.99 | 0.388 | 1.21 |
+| ffhot   | 32 | 32 | 1 | 49.59 | 5.28 | 0.262 | 1.26 |
+| ssrlow  | 32 | 32 | 1 | 49.33 | 4.98 | 0.250 | 1.17 |
+| ffrhigh | 32 | 32 | 1 | 49.43 | 5.85 | 0.429 | 1.35 |
 
 ## 5 Limitations
 
 The first divider's high level is 0.1 to 0.22 V below VDD at 5.0 and 6.2 GHz, not within 50 mV,
 because the clock pairs do not steer the whole tail with a 0.4 V input. Its swing reaches 0.53 V at 4 GHz at
 tt, above the 0.5 V of the CML interface. The second divider's swing falls below 0.3 V at 6.2 GHz at
-ssrlow (0.18 V) and ffhot (0.26 V), and the chain takes up to about 23 ns to leave its balanced start-up
-point. The cell has not been simulated with its mismatch models.
+ssrlow (0.25 V) and ffhot (0.26 V). The chain took up to about 23 ns to leave its balanced start-up
+point with the earlier bench source, and this was not timed again with the mid-level start. The cell has not been simulated with its mismatch models.

@@ -9,19 +9,23 @@ mirrored 18:1 from IBOUT, and HALF passes the mirror voltage to one tail gate wh
 grounded. HALF = 0 selects IN5 and HALF = 1 selects IN2. CKO is in phase with the selected positive
 input.
 
-The select output is AC-coupled through 200 fF MIM capacitors into two inverter chains, one for
-CKO and one for CKOB. The first inverter of each chain is biased at its own trip point by a 40 kohm
-res_xhigh_po feedback resistor, and the third stage drives the output inverter. The two chains are
-not cross-coupled, because a latch between them held the outputs for several periods at ss. The first three stages use
-low-threshold NMOS, which gives the first stage enough gain at 5 GHz and keeps the trip points of
-the three stages together.
+The select output drives two inverter chains, one for CKO and one for CKOB, of three stages and an
+output inverter. At ss and -40 C the thresholds of the regular PMOS and the low-threshold NMOS add
+up to nearly the 1.71 V supply, so an inverter held at its own trip point runs both devices near
+subthreshold and has no gain at 5 GHz. The first two stages therefore take their NMOS and PMOS gates
+through separate MIM capacitors. Each PMOS gate is biased from a diode-connected PMOS replica fed
+with IBOUT, so that the PMOS carries IBOUT for each micron of width at every corner. Each NMOS gate
+is held by a 40 kohm res_high_po feedback resistor from the stage output, at the level that sinks
+the PMOS current. The third stage is AC-coupled and biased at its own trip point by the same
+feedback resistor, so that no stage inherits the offset of the one before. The stages and the
+output NMOS are low-threshold devices. The two chains are not cross-coupled, because a latch
+between them held the outputs for several periods at ss.
 
-No stage before the drivers swings rail to rail at 5 GHz, so a small imbalance of rise and fall
-would reach the outputs as a large duty error. Each output is therefore averaged by a 100 kohm and
-240 fF filter and compared with a VDD/2 divider by a low-threshold NMOS pair with a PMOS mirror
-load. The difference current, at most about 2 uA, shifts the bias of the AC-coupled input of the
-same chain by up to about 80 mV through the self-bias resistor. A larger current made the loop hunt
-at ss. The testbench allows 10 ns for the loop to settle.
+Each output is averaged by a 100 kohm and 240 fF filter and compared with a VDD/2 divider by a
+low-threshold NMOS pair with a PMOS mirror load. The difference current, at most about 2 uA, shifts
+the bias of the first stage's NMOS gate by up to about 80 mV through its feedback resistor. A larger
+current made the loop hunt at ss. The testbench allows 10 ns for the loop to settle. Every resistor
+of the block is res_high_po.
 
 ## 2 Ports
 
@@ -51,44 +55,46 @@ The devices that set the performance are listed below.
 | Select pairs  | 8 / 0.15 um, 4 fingers | switch fully with 0.4 V single-ended input |
 | Tails         | 36 / 0.5 um, 18 fingers | 0.9 mA from the 50 uA unit, about 0.5 V swing at 5 GHz |
 | Loads         | res_high_po 2.85 x 6.5 um | 880 ohm with the heads at tt |
-| Coupling      | cap_mim_m3_1 10 x 10 um | 200 fF, ten times the first inverter's gate |
-| Self-bias     | res_xhigh_po 0.35 x 5.5 um | about 40 kohm, high-pass corner near 100 MHz |
-| First inverter | 2 / 4.8 um (NMOS low threshold) | gain at 5 GHz |
-| Drivers       | 9 / 28 um | about 40 ps edges into 60 fF |
+| PMOS gate reference | 1 / 0.15 um PMOS diode, 2 / 0.5 um NMOS mirror | IBOUT into one micron of PMOS |
+| First stage   | 2 um low-threshold NMOS, 4.8 um PMOS | 240 uA at tt |
+| Second stage  | 3 um low-threshold NMOS, 7 um PMOS | 350 uA at tt, fanout 1.5 |
+| Third stage   | 3.5 um low-threshold NMOS, 11 um PMOS | self-biased, fanout 2 |
+| Coupling      | cap_mim_m3_1, 50 to 200 fF | 7 to 25 times the gate they drive |
+| Feedback and gate bias | res_high_po 0.35 x 39.5 um | about 40 kohm, high-pass corners below 100 MHz |
+| Drivers       | 7 um low-threshold NMOS, 21 um PMOS | about 50 ps edges into 60 fF at tt |
 | Duty loop pair | 4 / 0.5 um low threshold, tail 0.42 / 2.5 um | gates at VDD/2, about 2 uA so that the loop does not hunt |
 
 Junction areas follow one rule, stated in the netlist. Estimated wire loads are placed on every port
-and on the select and driver nodes.
+and on the select and driver nodes, and the bottom plate of each coupling capacitor is estimated at
+5 % of its value.
 
 ## 4 Results
 
 The figures below are from the schematic, printed by bench outbuf
-(`cd /work/main && TODLC_CORNER=CORNER python3 benches/outbuf.py`). The inputs are 0.4 V
-single-ended CML trapezoids with 40 ps edges behind 500 ohm, and each output carries 50 fF. IBOUT is
-fed at the value that the bias bench prints for the same corner, from 33.2 uA at ffrhigh to 85.4 uA
-at ssrlow. The skewed case drives IN5 with 52 % duty. Power is the full-rate supply power of the
-block, and the figures are taken over the last 6 ns of a 16 ns run.
+(`TODLC_CORNER=CORNER python3 benches/outbuf.py` in the worktree of this change). The inputs are
+0.4 V single-ended CML trapezoids with 40 ps edges behind 500 ohm, and each output carries 50 fF.
+IBOUT is fed at the value that the bias bench prints for the same corner, from 33.2 uA at ffrhigh to
+85.4 uA at ssrlow. The skewed case drives IN5 with 52 % duty. Power is the full-rate supply power
+of the block, and the figures are taken over the last 6 ns of a 16 ns run.
 
-| Corner  | duty_full_pct | duty_half_pct | duty_skewed_pct | freq_full_ghz | freq_half_ghz | power_mw | rise_ps |
-|---------|---------------|---------------|-----------------|---------------|---------------|----------|---------|
-| tt      | 50.31 | 51.91 | 49.70 | 5.002 | 2.500 | 7.34 | 38.9 |
-| ss      | 49.91 | 51.49 | 51.62 | 4.995 | 2.500 | 6.22 | 51.2 |
-| ff      | 50.74 | 51.87 | 50.53 | 5.002 | 2.500 | 8.34 | 32.2 |
-| sscold  | fails | fails | fails | fails | fails | fails | fails |
-| ffhot   | 50.90 | 51.16 | 50.61 | 5.001 | 2.500 | 7.90 | 40.6 |
-| ssrlow  | 48.95 | 51.18 | 48.89 | 4.997 | 2.500 | 6.98 | 51.2 |
-| ffrhigh | 50.15 | 51.75 | 49.72 | 5.003 | 2.500 | 7.70 | 32.3 |
-
-At sscold the bench exits with a failure because the full-rate output does not toggle, so it prints
-no figures there. A single-copy run of the same netlist in half-rate mode at sscold gave 51.7 % duty
-at 2.499 GHz. The run at ff and the repeat at tt used the present deck options. The runs at ss,
-sscold, ffhot, ssrlow and ffrhigh were made with the default relative tolerance and were not
-repeated.
+| Corner  | duty_full_pct | duty_half_pct | duty_skewed_pct | freq_full_ghz | freq_half_ghz | power_mw | rise_ps | cpu_min |
+|---------|---------------|---------------|-----------------|---------------|---------------|----------|---------|---------|
+| tt      | 49.62 | 49.89 | 49.61 | 5.003 | 2.500 | 7.41 | 49.3 | 0.19 |
+| ss      | 49.53 | 50.07 | 49.80 | 4.997 | 2.500 | 6.32 | 71.6 | 0.21 |
+| ff      | 49.20 | 49.76 | 49.12 | 5.002 | 2.500 | 8.37 | 41.8 | 0.24 |
+| sscold  | 46.16 | 49.34 | 46.35 | 4.994 | 2.500 | 5.31 | 159.7 | 0.24 |
+| ffhot   | 50.63 | 50.33 | 50.56 | 5.002 | 2.500 | 8.27 | 52.5 | 0.24 |
+| ssrlow  | 50.16 | 50.97 | 50.12 | 5.004 | 2.500 | 7.50 | 74.1 | 0.24 |
+| ffrhigh | 49.12 | 49.27 | 49.14 | 5.004 | 2.500 | 7.26 | 42.5 | 0.24 |
 
 ## 5 Limitations
 
-At sscold the full-rate chain has a gain near one a stage at 5 GHz and does not toggle, so the duty
-limit is not met there in full-rate mode. Power at tt is 7.34 mW in full-rate mode, within the
-7.5 mW budget, but it is 8.34 mW at ff. The IBOUT diode sits at 0.93 to 0.99 V, above the 0.6 to
-0.8 V that the bias block expects. The duty alternation from the idle 2.5 GHz pair was not
-measured again after these changes.
+At sscold the full-rate duty cycle is 46.2 %, 1.2 points inside the limit, and the 10-90 % rise
+time is 160 ps of the 200 ps period, so the output only just reaches the rails there. Power at tt
+is 7.41 mW in full-rate mode, within the 7.5 mW budget, but it is 8.37 mW at ff. The PMOS gate
+reference sets a fixed current density, so the first two stages are biased for about 1.2 mA at tt,
+which they need only at sscold. The duty loop still acts on the first stage's NMOS gate, whose
+output now reaches the second stage through a capacitor. How much it corrects there was not
+measured.
+The IBOUT diode sits at 0.93 to 0.99 V, above the 0.6 to 0.8 V that the bias block expects. The
+duty alternation from the idle 2.5 GHz pair was not measured again after these changes.
