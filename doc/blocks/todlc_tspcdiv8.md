@@ -86,3 +86,11 @@ The design review bounds the longest at half a reference period, 3.2 ns.
 
 The spread of 0.6 ns at each corner is the sampling of HOLD by the 1.25 GHz clock. HOLD entry was
 judged only as DIV being low 2 ns after the rise, and the hold was not run longer than 10 ns.
+
+## 5 Limitations
+
+The sampling flop's output is dynamic while its clock is low, and charge sharing with its output
+stack pulls it from VDD to about 1.2 V at sscold and 1.28 V at tt once a cycle while HOLD is low.
+This was seen in a 40 ns run of the chain at 5.0 GHz with the flop's nodes probed, where the
+sampled hold stayed within 25 mV of ground. The margin to the next inverter's trip point was not
+run at the other crossings.
