@@ -26,9 +26,9 @@ EDGE_S           = 40e-12
 SOURCE_SWING_V   = 0.4
 VECTORS          = ["inp", "inn", "o1p", "o1n", "o2p", "o2n", "div", "idd"]
 
-# Each hold lasts HOLD_S and the next one starts HOLD_EVERY_S after it. The step of 0.2 ns over
-# five reference periods moves each release by a quarter of the 1.25 GHz clock, so the four
-# releases cover every phase of HOLD against the clock that samples it.
+# Each hold starts 40.2 ns after the one before, 0.2 ns more than 50 periods of the 1.25 GHz clock,
+# so each release falls a quarter period later and the four releases cover every phase of HOLD
+# against the clock that samples it.
 HOLD_FIRST_S     = 22e-9
 HOLD_S           = 10e-9
 HOLD_EVERY_S     = 40.2e-9
