@@ -1,15 +1,17 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------------------------
-# drift.py   One band held over temperature and supply
+# drift.py   One band held over temperature, supply and placement
 # ------------------------------------------------------------------------------------------------
 import numpy as np
 
 import lock
 import todlc_sim as ts
 
-START_TEMPS = (-40.0, 125.0)
-ENDS = ((-40.0, 1.71), (-40.0, 1.89), (125.0, 1.71), (125.0, 1.89))
+START_TEMPS   = (-40.0, 125.0)
+ENDS          = ((-40.0, 1.71), (-40.0, 1.89), (125.0, 1.71), (125.0, 1.89))
 CONTROL_RANGE = 0.4
+COUNT         = 9.8e6
+PLACEMENTS    = 9
 
 
 def required_vd(coef, target=lock.TARGET, limit=CONTROL_RANGE):
@@ -28,6 +30,29 @@ def required_vd(coef, target=lock.TARGET, limit=CONTROL_RANGE):
     return float(end + (target - f_end) / slope)
 
 
+def placements(middle, below=None, above=None, count=COUNT, points=PLACEMENTS):
+    """Targets spread over one band step around the kept band's middle, in Hz.
+
+    The search keeps the band whose middle is nearest the target, so the target may lie up to
+    half the step to either neighbour, plus one final count, from that middle. below and above
+    are the neighbours' middles; an end band takes its one neighbour's step on both sides.
+    """
+    if below is None and above is None:
+        raise ts.BenchError("placements: the band has no neighbour")
+    down = middle - below if below is not None else above - middle
+    up = above - middle if above is not None else middle - below
+    if down <= 0 or up <= 0 or points < 2:
+        raise ts.BenchError("placements: neighbour middles do not bracket the band")
+    return list(np.linspace(middle - down / 2 - count, middle + up / 2 + count, points))
+
+
+def worst_vd(coef, targets):
+    """Largest |Vd| that the fitted band needs over the targets."""
+    if not len(targets):
+        raise ts.BenchError("worst_vd: no target given")
+    return max(abs(required_vd(coef, target)) for target in targets)
+
+
 def run():
     import vco
 
@@ -42,13 +67,19 @@ def run():
             return seen[band]
 
         band = lock.search_band(freq)
+        below = freq(band - 1) if band > 0 else None
+        above = freq(band + 1) if band < 15 else None
+        targets = placements(freq(band), below, above)
+        label = "cold" if start < 0 else "hot"
+
         for temp, vdd in ENDS:
             curve = vco.tuning_curve([band], list(lock.FIT_POINTS), wd, temp=temp, vdd=vdd)
-            vd = required_vd(lock.fit_band(curve, band))
-            worst = max(worst, abs(vd))
-            name = f"from{'cold' if start < 0 else 'hot'}_{'cold' if temp < 0 else 'hot'}_{round(vdd * 100)}"
-            ts.figure(f"drift.vd_{name}_mv", abs(vd) * 1e3)
-        ts.figure(f"drift.band_{'cold' if start < 0 else 'hot'}", band)
+            vd = worst_vd(lock.fit_band(curve, band), targets)
+            worst = max(worst, vd)
+            name = f"from{label}_{'cold' if temp < 0 else 'hot'}_{round(vdd * 100)}"
+            ts.figure(f"drift.vd_{name}_mv", vd * 1e3)
+        ts.figure(f"drift.band_{label}", band)
+        ts.figure(f"drift.placement_{label}_mhz", (targets[-1] - targets[0]) / 1e6)
 
     ts.figure("drift.vd_max_v", worst)
     ts.figure("drift.cpu_min", ts.cpu_minutes())

@@ -36,19 +36,32 @@ IBVCO_OHM      = 1e3
 LOAD_FF        = 80
 MIN_SWING      = 0.2
 
+# ------------------------------------------------------------------------------------------------
+# Lock points
+# ------------------------------------------------------------------------------------------------
+# The search keeps the band whose middle is nearest the target, so the target may lie half a
+# step plus one final count from the middle on any part, and the band must then hold the drift
+# over temperature and supply. Bands that reach the target get a finer grid for the slope.
+TARGET         = 5.0e9
+COUNT          = 9.8e6
+DRIFT          = 18e6
+KVCO_CENTRE    = 200e6
+LOCK_VDS       = (-0.3, -0.2, -0.1, 0.1, 0.2, 0.3)
+
 # Node voltages saved for the stress check, and the terminal pairs of every device class that
 # sees them. Internal nodes are read through the instance name xvco.
 NODES = ["vdd", "cpo", "cpob", "vcm", "ibvco", "outp", "outn", "xvco.tankp", "xvco.tankn",
-         "xvco.tap", "xvco.gatep", "xvco.gaten", "xvco.wellp", "xvco.welln", "xvco.biasa",
-         "xvco.biasb", "xvco.buftail", "xvco.bank0p", "xvco.bank1p", "xvco.bank2p", "xvco.bank3p",
+         "xvco.tap", "xvco.gate1p", "xvco.gate1n", "xvco.gate2p", "xvco.gate2n", "xvco.well1p",
+         "xvco.well1n", "xvco.well2p", "xvco.well2n", "xvco.biasa", "xvco.biasb", "xvco.biasc",
+         "xvco.biasd", "xvco.buftail", "xvco.bank0p", "xvco.bank1p", "xvco.bank2p", "xvco.bank3p",
          "xvco.sw0", "xvco.sw1", "xvco.sw2", "xvco.sw3"]
 PAIRS = {
     "core pair":     [("xvco.tankp", "xvco.tankn"), ("xvco.tankp", "0"), ("xvco.tankn", "0")],
     "tail":          [("vdd", "xvco.tap"), ("vdd", "ibvco"), ("ibvco", "xvco.tap")],
-    "varactor A":    [("xvco.gatep", "cpo"), ("xvco.gaten", "cpo"), ("xvco.gatep", "0"),
-                      ("xvco.gaten", "0"), ("cpo", "0")],
-    "varactor B":    [("cpob", "xvco.wellp"), ("cpob", "xvco.welln"), ("xvco.wellp", "0"),
-                      ("xvco.welln", "0"), ("cpob", "0")],
+    "varactor A":    [(f"xvco.gate{k}{side}", other) for k in (1, 2) for side in "pn"
+                      for other in ("cpo", "0")] + [("cpo", "0")],
+    "varactor B":    [(f"xvco.well{k}{side}", other) for k in (1, 2) for side in "pn"
+                      for other in ("cpob", "0")] + [("cpob", "0")],
     "bank switch":   [(f"xvco.bank{k}p", "0") for k in range(4)]
                      + [(f"xvco.bank{k}p", f"xvco.sw{k}") for k in range(4)],
     "buffer":        [("xvco.tankp", "xvco.buftail"), ("outp", "xvco.buftail"),
@@ -217,6 +230,83 @@ def band_figures(curve):
                 width_min=min(widths.values()), kvco_min=min(slopes), kvco_max=max(slopes))
 
 
+def band_points(curve, band):
+    """The (vd, Hz) points of one band, in rising Vd."""
+    points = sorted((vd, freq) for (b, vd), freq in curve.items() if b == band)
+    if len(points) < 3:
+        raise BenchError(f"band_points: band {band} has {len(points)} points")
+    return points
+
+
+def half_width_min(curve):
+    """Least of f(+0.4) - f(0) and f(0) - f(-0.4) over every band."""
+    bands = sorted({band for band, _ in curve})
+    need = [(band, vd) for band in bands for vd in (-VD_EDGE, 0.0, VD_EDGE)]
+    missing = [key for key in need if key not in curve]
+    if missing or not bands:
+        raise BenchError(f"half_width_min: table lacks {missing[:3]} or holds no band")
+    return min(min(curve[(b, VD_EDGE)] - curve[(b, 0.0)], curve[(b, 0.0)] - curve[(b, -VD_EDGE)])
+               for b in bands)
+
+
+def lock_bands(curve, target=TARGET):
+    """Bands whose range over the control range holds the target."""
+    bands = sorted({band for band, _ in curve})
+    return [b for b in bands
+            if (b, -VD_EDGE) in curve and (b, VD_EDGE) in curve
+            and curve[(b, -VD_EDGE)] <= target <= curve[(b, VD_EDGE)]]
+
+
+def lock_window(curve, band):
+    """Lowest and highest frequency at which a band may have to lock, in Hz.
+
+    Below the middle the margin is half the step to the band beneath, above it half the step to
+    the band above. An end band takes its one neighbour's step on both sides.
+    """
+    middles = {b: curve[(b, 0.0)] for b, vd in curve if vd == 0.0}
+    if band not in middles:
+        raise BenchError(f"lock_window: band {band} has no point at Vd = 0")
+    below = middles[band] - middles[band - 1] if band - 1 in middles else None
+    above = middles[band + 1] - middles[band] if band + 1 in middles else None
+    if below is None and above is None:
+        raise BenchError(f"lock_window: band {band} has no neighbour")
+    below = above if below is None else below
+    above = below if above is None else above
+    if below <= 0 or above <= 0:
+        raise BenchError(f"lock_window: band middles around {band} do not rise with the code")
+    return (middles[band] - below / 2 - COUNT - DRIFT, middles[band] + above / 2 + COUNT + DRIFT)
+
+
+def kvco_over_window(points, low, high):
+    """Least and largest slope, in Hz/V, of the chords whose frequency span meets [low, high]."""
+    vds = np.array([vd for vd, _ in points])
+    freqs = np.array([freq for _, freq in points])
+    if np.any(np.diff(vds) <= 0) or high <= low:
+        raise BenchError("kvco_over_window: points out of order or an empty window")
+    slopes = np.diff(freqs) / np.diff(vds)
+    if np.any(slopes <= 0):
+        raise BenchError("kvco_over_window: frequency falls as Vd rises, so the tuning sign is wrong")
+    meets = (np.maximum(freqs[:-1], freqs[1:]) >= low) & (np.minimum(freqs[:-1], freqs[1:]) <= high)
+    if not np.any(meets):
+        raise BenchError("kvco_over_window: no chord meets the window")
+    return float(slopes[meets].min()), float(slopes[meets].max())
+
+
+def lock_figures(curve, target=TARGET, centre=KVCO_CENTRE):
+    """Kvco at the lock points of every band that holds the target, and its deviation in %."""
+    bands = lock_bands(curve, target)
+    if not bands:
+        raise BenchError(f"lock_figures: no band holds {target / 1e9:.3f} GHz")
+    lows, highs = [], []
+    for band in bands:
+        low, high = kvco_over_window(band_points(curve, band), *lock_window(curve, band))
+        lows.append(low)
+        highs.append(high)
+    kvco_min, kvco_max = min(lows), max(highs)
+    deviation = max(abs(kvco_max - centre), abs(kvco_min - centre)) / centre * 100
+    return dict(bands=bands, kvco_min=kvco_min, kvco_max=kvco_max, deviation=deviation)
+
+
 def write_table(curve, path):
     with open(path, "w", newline="") as handle:
         out = csv.writer(handle)
@@ -258,8 +348,15 @@ def run():
     wd = sim.workdir(BENCH)
     results = simulate(BANDS, VDS, wd)
     curve = {key: value["freq"] for key, value in results.items()}
-    write_table(curve, wd / "tuning.csv")
     bands = band_figures(curve)
+
+    # finer grid on the bands that hold the target
+    held = lock_bands(curve)
+    if held:
+        results.update(simulate(held, LOCK_VDS, wd / "lock"))
+        curve = {key: value["freq"] for key, value in results.items()}
+    write_table(curve, wd / "tuning.csv")
+    lock = lock_figures(curve)
 
     sim.figure("vco.fmin_ghz", bands["fmin"] / 1e9)
     sim.figure("vco.fmax_ghz", bands["fmax"] / 1e9)
@@ -268,6 +365,12 @@ def run():
     sim.figure("vco.kvco_max_mhz_v", bands["kvco_max"] / 1e6)
     sim.figure("vco.step_max_mhz", bands["step_max"] / 1e6)
     sim.figure("vco.width_min_mhz", bands["width_min"] / 1e6)
+    sim.figure("vco.half_width_min_mhz", half_width_min(curve) / 1e6)
+    sim.figure("vco.kvco_lock_min_mhz_v", lock["kvco_min"] / 1e6)
+    sim.figure("vco.kvco_lock_max_mhz_v", lock["kvco_max"] / 1e6)
+    sim.figure("vco.kvco_lock_dev_pct", lock["deviation"])
+    sim.figure("vco.lock_band_low", min(lock["bands"]))
+    sim.figure("vco.lock_band_high", max(lock["bands"]))
     sim.figure("vco.swing_min_v", min(r["swing"] for r in results.values()))
     sim.figure("vco.vmax_v", max(max(r["stress"].values()) for r in results.values()))
     sim.figure("vco.power_mw", max(r["power"] for r in results.values()) * 1e3)

@@ -26,8 +26,8 @@ xcoil   tankp tankn tap VSS todlc_coil
 xmcorep tankp tankn VSS   VSS  sky130_fd_pr__nfet_01v8 w=30  l=0.15 nf=10  ad=4.35 as=5.22 pd=2.9  ps=9.48
 xmcoren tankn tankp VSS   VSS  sky130_fd_pr__nfet_01v8 w=30  l=0.15 nf=10  ad=4.35 as=5.22 pd=2.9  ps=9.48
 
-* fixed tank capacitance, 0.35 pF across, places band 15
-xcfix   tankp tankn sky130_fd_pr__cap_mim_m3_1 w=13.15 l=13.15
+* fixed tank capacitance, 0.3 pF across, places band 15
+xcfix   tankp tankn sky130_fd_pr__cap_mim_m3_1 w=12.15 l=12.15
 
 * ------------------------------------------------------------------------------------------------
 * Band bank
@@ -85,36 +85,58 @@ xsb3n   bank3n sw3 VSS VSS sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=32 ad=17.4 as
 * ------------------------------------------------------------------------------------------------
 * Varactors
 * ------------------------------------------------------------------------------------------------
-* Group A sits at +0.2 V and group B at +0.45 V gate to well when CPO = CPOB = VCM. The tank
-* swing spreads the C-V knee, and the steepest large-signal point lies near +0.35 V at tt, so
-* placing the groups either side of it flattens Kvco over the lock window. Each half of the
-* string is 24k, so VCM carries no net current and the bias nodes settle within a few ns.
-xrbiasa VDD    biasa  VSS sky130_fd_pr__res_high_po w=0.35 l=17.76
-xrbiasb biasa  VCM    VSS sky130_fd_pr__res_high_po w=0.35 l=4.38
-xrbiasc VCM    biasb  VSS sky130_fd_pr__res_high_po w=0.35 l=11.07
-xrbiasd biasb  VSS    VSS sky130_fd_pr__res_high_po w=0.35 l=11.07
+* Four groups sit at -0.15, +0.15, +0.45 and +0.7 V gate to well when CPO = CPOB = VCM. The
+* kit moves the C-V knee by +-0.112 V at ss and ff, and the tank swing spreads each group's
+* large-signal slope over about 0.8 V, so staggering the groups widens the flat part of the sum
+* beyond the lock window at every corner. The two low groups take their bias on the gate (group
+* A), the two high ones on the well (group B), which keeps every gate node under 1.98 V at ff.
+* Each half of the string is 24k, so VCM carries no net current.
+xrbias1 VDD    biasa  VSS sky130_fd_pr__res_high_po w=0.35 l=19.1
+xrbias2 biasa  VCM    VSS sky130_fd_pr__res_high_po w=0.35 l=3.04
+xrbias3 VCM    biasb  VSS sky130_fd_pr__res_high_po w=0.35 l=3.37
+xrbias4 biasb  biasc  VSS sky130_fd_pr__res_high_po w=0.35 l=7.7
+xrbias5 biasc  biasd  VSS sky130_fd_pr__res_high_po w=0.35 l=6.26
+xrbias6 biasd  VSS    VSS sky130_fd_pr__res_high_po w=0.35 l=4.81
 * 100 fF, the bias taps see only second-harmonic ripple
 xcdeca  biasa  VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xcdecb  biasb  VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcdecc  biasc  VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcdecd  biasd  VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
-* group A, gate coupled to the tank, well on CPO
+* group A1, -0.15 V, gate coupled to the tank, well on CPO
 * 400 fF coupling, about three times the varactor, passes most of the swing
-xcvap   tankp  gatep  sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xcvan   tankn  gaten  sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xcva1p  tankp  gate1p sky130_fd_pr__cap_mim_m3_1 w=13.23 l=13.23
+xcva1n  tankn  gate1n sky130_fd_pr__cap_mim_m3_1 w=13.23 l=13.23
 * 10k feeds, far above the 300 ohm tank
-xrvap   gatep  biasa  VSS sky130_fd_pr__res_high_po w=0.35 l=9
-xrvan   gaten  biasa  VSS sky130_fd_pr__res_high_po w=0.35 l=9
-* 32 fingers of 2 um by 0.25 um, short for a usable Q at 5 GHz
-xvap    gatep  CPO    VSS sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=32
-xvan    gaten  CPO    VSS sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=32
+xrva1p  gate1p biasb  VSS sky130_fd_pr__res_high_po w=0.35 l=9
+xrva1n  gate1n biasb  VSS sky130_fd_pr__res_high_po w=0.35 l=9
+* 32 fingers of 2 um by 0.25 um; narrower fingers lost swing at ss
+xva1p   gate1p CPO    VSS sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=28
+xva1n   gate1n CPO    VSS sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=28
 
-* group B, gate on CPOB, well coupled to the tank
-xcvbp   tankp  wellp  sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xcvbn   tankn  welln  sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xrvbp   wellp  biasb  VSS sky130_fd_pr__res_high_po w=0.35 l=9
-xrvbn   welln  biasb  VSS sky130_fd_pr__res_high_po w=0.35 l=9
-xvbp    CPOB   wellp  VSS sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=32
-xvbn    CPOB   welln  VSS sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=32
+* group A2, +0.15 V, 24 fingers with 300 fF coupling
+xcva2p  tankp  gate2p sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xcva2n  tankn  gate2n sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xrva2p  gate2p biasa  VSS sky130_fd_pr__res_high_po w=0.35 l=9
+xrva2n  gate2n biasa  VSS sky130_fd_pr__res_high_po w=0.35 l=9
+xva2p   gate2p CPO    VSS sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=32
+xva2n   gate2n CPO    VSS sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=32
+
+* group B1, +0.45 V, gate on CPOB, well coupled to the tank
+xcvb1p  tankp  well1p sky130_fd_pr__cap_mim_m3_1 w=8.66 l=8.66
+xcvb1n  tankn  well1n sky130_fd_pr__cap_mim_m3_1 w=8.66 l=8.66
+xrvb1p  well1p biasc  VSS sky130_fd_pr__res_high_po w=0.35 l=9
+xrvb1n  well1n biasc  VSS sky130_fd_pr__res_high_po w=0.35 l=9
+xvb1p   CPOB   well1p VSS sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=12
+xvb1n   CPOB   well1n VSS sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=12
+
+* group B2, +0.7 V, 32 fingers with 400 fF coupling
+xcvb2p  tankp  well2p sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+xcvb2n  tankn  well2n sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+xrvb2p  well2p biasd  VSS sky130_fd_pr__res_high_po w=0.35 l=9
+xrvb2n  well2n biasd  VSS sky130_fd_pr__res_high_po w=0.35 l=9
+xvb2p   CPOB   well2p VSS sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=36
+xvb2n   CPOB   well2n VSS sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=36
 
 * ------------------------------------------------------------------------------------------------
 * CML output buffer

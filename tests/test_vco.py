@@ -172,3 +172,117 @@ def test_control_polarity():
     text = vco.deck([0], [0.2], 1.8)
     assert "alter vcpo dc = 1" in text
     assert "alter vcpob dc = 0.8" in text
+
+
+# ------------------------------------------------------------------------------------------------
+# Half width
+# ------------------------------------------------------------------------------------------------
+def test_half_width_of_straight_lines():
+    assert vco.half_width_min(linear_curve(kvco=160e6)) == pytest.approx(64e6)
+
+
+@pytest.mark.parametrize("narrow_band", [0, 3])
+def test_half_width_takes_the_narrower_side_of_any_band(narrow_band):
+    curve = linear_curve(kvco=160e6)
+    curve[(narrow_band, vco.VD_EDGE)] = curve[(narrow_band, 0.0)] + 50e6
+    assert vco.half_width_min(curve) == pytest.approx(50e6)
+
+
+def test_half_width_below_the_middle():
+    curve = linear_curve(kvco=160e6)
+    curve[(2, -vco.VD_EDGE)] = curve[(2, 0.0)] - 45e6
+    assert vco.half_width_min(curve) == pytest.approx(45e6)
+
+
+def test_half_width_missing_edge_fails():
+    curve = linear_curve()
+    del curve[(1, -vco.VD_EDGE)]
+    with pytest.raises(BenchError):
+        vco.half_width_min(curve)
+
+
+# ------------------------------------------------------------------------------------------------
+# Lock points
+# ------------------------------------------------------------------------------------------------
+def lock_curve(kvco=200e6, middles=(4.88e9, 4.94e9, 5.01e9, 5.07e9), vds=vco.VDS + vco.LOCK_VDS):
+    """Straight bands with the given middles."""
+    return {(b, vd): middle + kvco * vd for b, middle in enumerate(middles) for vd in vds}
+
+
+def test_bands_that_hold_the_target():
+    # reaches 4.96, 5.02, 5.09 and 5.15 GHz at +0.4 V, starts at 4.80, 4.86, 4.93, 4.99
+    assert vco.lock_bands(lock_curve()) == [1, 2, 3]
+
+
+def test_lock_window_uses_each_neighbour_step():
+    low, high = vco.lock_window(lock_curve(), 1)
+    assert low == pytest.approx(4.94e9 - 30e6 - vco.COUNT - vco.DRIFT)
+    assert high == pytest.approx(4.94e9 + 35e6 + vco.COUNT + vco.DRIFT)
+
+
+@pytest.mark.parametrize("band, step", [(0, 60e6), (3, 60e6)])
+def test_end_band_takes_its_one_neighbour_step(band, step):
+    middle = (4.88e9, 4.94e9, 5.01e9, 5.07e9)[band]
+    low, high = vco.lock_window(lock_curve(), band)
+    assert middle - low == pytest.approx(step / 2 + vco.COUNT + vco.DRIFT)
+    assert high - middle == pytest.approx(step / 2 + vco.COUNT + vco.DRIFT)
+
+
+def test_lock_window_of_falling_middles_fails():
+    with pytest.raises(BenchError):
+        vco.lock_window(lock_curve(middles=(5.0e9, 4.95e9)), 0)
+
+
+def test_chords_inside_the_window():
+    points = [(-0.4, 4.90e9), (-0.2, 4.92e9), (0.0, 4.96e9), (0.2, 4.99e9), (0.4, 5.00e9)]
+    # chords 100, 200, 150 and 50 MHz/V; the window meets the middle two only
+    assert vco.kvco_over_window(points, 4.93e9, 4.97e9) == pytest.approx((150e6, 200e6))
+    assert vco.kvco_over_window(points, 4.85e9, 5.05e9) == pytest.approx((50e6, 200e6))
+
+
+def test_chords_that_fall_fail():
+    points = [(-0.4, 4.90e9), (0.0, 4.95e9), (0.4, 4.94e9)]
+    with pytest.raises(BenchError):
+        vco.kvco_over_window(points, 4.90e9, 4.95e9)
+
+
+def test_window_beside_the_band_fails():
+    points = [(-0.4, 4.90e9), (0.0, 4.95e9), (0.4, 5.00e9)]
+    with pytest.raises(BenchError):
+        vco.kvco_over_window(points, 5.10e9, 5.20e9)
+
+
+def test_lock_figures_of_straight_bands():
+    figures = vco.lock_figures(lock_curve(kvco=220e6), centre=200e6)
+    assert figures["kvco_min"] == pytest.approx(220e6, rel=1e-6)
+    assert figures["kvco_max"] == pytest.approx(220e6, rel=1e-6)
+    assert figures["deviation"] == pytest.approx(10.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("steep_band", [1, 3])
+def test_lock_figures_find_the_steeper_band_in_either_order(steep_band):
+    curve = lock_curve(kvco=200e6)
+    for (b, vd) in list(curve):
+        if b == steep_band:
+            curve[(b, vd)] += 40e6 * vd
+    figures = vco.lock_figures(curve, centre=200e6)
+    assert figures["kvco_max"] == pytest.approx(240e6, rel=1e-6)
+    assert figures["kvco_min"] == pytest.approx(200e6, rel=1e-6)
+    assert figures["deviation"] == pytest.approx(20.0, rel=1e-6)
+
+
+def test_lock_deviation_below_the_centre():
+    figures = vco.lock_figures(lock_curve(kvco=170e6), centre=200e6)
+    assert figures["deviation"] == pytest.approx(15.0, rel=1e-6)
+
+
+def test_lock_slope_leaves_out_a_band_that_misses_the_target():
+    curve = lock_curve(kvco=200e6)
+    for vd in vco.VDS + vco.LOCK_VDS:
+        curve[(0, vd)] = 4.88e9 + 100e6 * vd
+    assert vco.lock_figures(curve, centre=200e6)["kvco_min"] == pytest.approx(200e6, rel=1e-6)
+
+
+def test_no_band_at_the_target_fails():
+    with pytest.raises(BenchError):
+        vco.lock_figures(lock_curve(middles=(4.60e9, 4.66e9)))
