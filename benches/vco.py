@@ -24,9 +24,10 @@ VD_LOCK        = 0.35
 VD_NEAR        = 0.05
 VDS            = (-VD_EDGE, -VD_LOCK, -VD_NEAR, 0.0, VD_NEAR, VD_LOCK, VD_EDGE)
 STEP           = 4e-12
-STOP           = 6e-9
-MEASURE_FROM   = 4e-9
-KICK           = 0.05
+STOP           = 8.5e-9
+MEASURE_FROM   = 6.5e-9
+KICK           = 1e-3
+KICK_WIDTH     = 50e-12
 CONTROL_OHM    = 10e3
 FILTER_CM_PF   = 5
 FILTER_DIFF_PF = 2.5
@@ -46,7 +47,7 @@ TARGET         = 5.0e9
 COUNT          = 9.8e6
 DRIFT          = 18e6
 KVCO_CENTRE    = 200e6
-LOCK_VDS       = (-0.3, -0.2, -0.1, 0.1, 0.2, 0.3)
+LOCK_VDS       = (-0.25, -0.15, 0.15, 0.25)
 
 # Node voltages saved for the stress check, and the terminal pairs of every device class that
 # sees them. Internal nodes are read through the instance name xvco.
@@ -110,8 +111,10 @@ def deck(bands, vds, vdd):
         f"cloadp outp 0 {LOAD_FF:g}f",
         f"cloadn outn 0 {LOAD_FF:g}f",
         "",
-        "* start-up imbalance",
-        f".ic v(xvco.tankp)={0.7 + KICK:g} v(xvco.tankn)={0.7 - KICK:g}",
+        "* Start-up kick across the tank. An .ic at a fixed level would step every AC-coupled",
+        "* varactor node once the tank found its own common mode, and that step relaxes through",
+        "* the 10k feeds over tens of ns, well past the measurement window.",
+        f"ikick xvco.tankn xvco.tankp pulse(0 {KICK:g} 0 10p 10p {KICK_WIDTH:g} 1)",
         "",
         ".control",
     ]

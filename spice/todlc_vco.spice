@@ -27,7 +27,7 @@ xmcorep tankp tankn VSS   VSS  sky130_fd_pr__nfet_01v8 w=30  l=0.15 nf=10  ad=4.
 xmcoren tankn tankp VSS   VSS  sky130_fd_pr__nfet_01v8 w=30  l=0.15 nf=10  ad=4.35 as=5.22 pd=2.9  ps=9.48
 
 * fixed tank capacitance, 0.3 pF across, places band 15
-xcfix   tankp tankn sky130_fd_pr__cap_mim_m3_1 w=12.15 l=12.15
+xcfix   tankp tankn sky130_fd_pr__cap_mim_m3_1 w=11.18 l=11.18
 
 * ------------------------------------------------------------------------------------------------
 * Band bank
@@ -98,45 +98,45 @@ xrbias4 biasb  biasc  VSS sky130_fd_pr__res_high_po w=0.35 l=7.7
 xrbias5 biasc  biasd  VSS sky130_fd_pr__res_high_po w=0.35 l=6.26
 xrbias6 biasd  VSS    VSS sky130_fd_pr__res_high_po w=0.35 l=4.81
 * 100 fF, the bias taps see only second-harmonic ripple
-xcdeca  biasa  VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xcdecb  biasb  VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xcdecc  biasc  VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xcdecd  biasd  VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcdeca  biasa  VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcdecb  biasb  VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcdecc  biasc  VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcdecd  biasd  VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * group A1, -0.15 V, gate coupled to the tank, well on CPO
 * 400 fF coupling, about three times the varactor, passes most of the swing
-xcva1p  tankp  gate1p sky130_fd_pr__cap_mim_m3_1 w=13.23 l=13.23
-xcva1n  tankn  gate1n sky130_fd_pr__cap_mim_m3_1 w=13.23 l=13.23
+xcva1p  tankp  gate1p sky130_fd_pr__cap_mim_m3_1 w=15.41 l=15.41
+xcva1n  tankn  gate1n sky130_fd_pr__cap_mim_m3_1 w=15.41 l=15.41
 * 10k feeds, far above the 300 ohm tank
-xrva1p  gate1p biasb  VSS sky130_fd_pr__res_high_po w=0.35 l=9
-xrva1n  gate1n biasb  VSS sky130_fd_pr__res_high_po w=0.35 l=9
+xrva1p  gate1p biasb  VSS sky130_fd_pr__res_high_po w=0.35 l=4.76
+xrva1n  gate1n biasb  VSS sky130_fd_pr__res_high_po w=0.35 l=4.76
 * 32 fingers of 2 um by 0.25 um; narrower fingers lost swing at ss
-xva1p   gate1p CPO    VSS sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=28
-xva1n   gate1n CPO    VSS sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=28
+xva1p   gate1p CPO    VSS sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=38
+xva1n   gate1n CPO    VSS sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=38
 
 * group A2, +0.15 V, 24 fingers with 300 fF coupling
-xcva2p  tankp  gate2p sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xcva2n  tankn  gate2n sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xrva2p  gate2p biasa  VSS sky130_fd_pr__res_high_po w=0.35 l=9
-xrva2n  gate2n biasa  VSS sky130_fd_pr__res_high_po w=0.35 l=9
-xva2p   gate2p CPO    VSS sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=32
-xva2n   gate2n CPO    VSS sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=32
+xcva2p  tankp  gate2p sky130_fd_pr__cap_mim_m3_1 w=16.20 l=16.20
+xcva2n  tankn  gate2n sky130_fd_pr__cap_mim_m3_1 w=16.20 l=16.20
+xrva2p  gate2p biasa  VSS sky130_fd_pr__res_high_po w=0.35 l=4.76
+xrva2n  gate2n biasa  VSS sky130_fd_pr__res_high_po w=0.35 l=4.76
+xva2p   gate2p CPO    VSS sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=42
+xva2n   gate2n CPO    VSS sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=42
 
 * group B1, +0.45 V, gate on CPOB, well coupled to the tank
-xcvb1p  tankp  well1p sky130_fd_pr__cap_mim_m3_1 w=8.66 l=8.66
-xcvb1n  tankn  well1n sky130_fd_pr__cap_mim_m3_1 w=8.66 l=8.66
-xrvb1p  well1p biasc  VSS sky130_fd_pr__res_high_po w=0.35 l=9
-xrvb1n  well1n biasc  VSS sky130_fd_pr__res_high_po w=0.35 l=9
-xvb1p   CPOB   well1p VSS sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=12
-xvb1n   CPOB   well1n VSS sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=12
+xcvb1p  tankp  well1p sky130_fd_pr__cap_mim_m3_1 w=10.00 l=10.00
+xcvb1n  tankn  well1n sky130_fd_pr__cap_mim_m3_1 w=10.00 l=10.00
+xrvb1p  well1p biasc  VSS sky130_fd_pr__res_high_po w=0.35 l=4.76
+xrvb1n  well1n biasc  VSS sky130_fd_pr__res_high_po w=0.35 l=4.76
+xvb1p   CPOB   well1p VSS sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=16
+xvb1n   CPOB   well1n VSS sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=16
 
 * group B2, +0.7 V, 32 fingers with 400 fF coupling
-xcvb2p  tankp  well2p sky130_fd_pr__cap_mim_m3_1 w=15 l=15
-xcvb2n  tankn  well2n sky130_fd_pr__cap_mim_m3_1 w=15 l=15
-xrvb2p  well2p biasd  VSS sky130_fd_pr__res_high_po w=0.35 l=9
-xrvb2n  well2n biasd  VSS sky130_fd_pr__res_high_po w=0.35 l=9
-xvb2p   CPOB   well2p VSS sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=36
-xvb2n   CPOB   well2n VSS sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=36
+xcvb2p  tankp  well2p sky130_fd_pr__cap_mim_m3_1 w=16.96 l=16.96
+xcvb2n  tankn  well2n sky130_fd_pr__cap_mim_m3_1 w=16.96 l=16.96
+xrvb2p  well2p biasd  VSS sky130_fd_pr__res_high_po w=0.35 l=4.76
+xrvb2n  well2n biasd  VSS sky130_fd_pr__res_high_po w=0.35 l=4.76
+xvb2p   CPOB   well2p VSS sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=46
+xvb2n   CPOB   well2n VSS sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=46
 
 * ------------------------------------------------------------------------------------------------
 * CML output buffer

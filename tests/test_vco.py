@@ -20,7 +20,7 @@ def linear_curve(bands=4, centre=4.8e9, step=40e6, kvco=150e6):
     return {(b, vd): centre + b * step + kvco * vd for b in range(bands) for vd in vco.VDS}
 
 
-def run_table(freq, amplitude=0.5, stop=6e-9, step=2e-12, level=0.8):
+def run_table(freq, amplitude=0.5, stop=vco.STOP, step=2e-12, level=0.8):
     t = np.arange(0.0, stop, step)
     phase = 2 * np.pi * freq * t
     table = {"time": t,
