@@ -26,7 +26,7 @@ xcoil   tankp tankn tap VSS todlc_coil
 xmcorep tankp tankn VSS   VSS  sky130_fd_pr__nfet_01v8 w=30  l=0.15 nf=10  ad=4.35 as=5.22 pd=2.9  ps=9.48
 xmcoren tankn tankp VSS   VSS  sky130_fd_pr__nfet_01v8 w=30  l=0.15 nf=10  ad=4.35 as=5.22 pd=2.9  ps=9.48
 
-* fixed tank capacitance, 0.3 pF across, places band 15
+* fixed tank capacitance, 0.25 pF across, places band 15
 xcfix   tankp tankn sky130_fd_pr__cap_mim_m3_1 w=11.18 l=11.18
 
 * ------------------------------------------------------------------------------------------------
@@ -87,50 +87,54 @@ xsb3n   bank3n sw3 VSS VSS sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=32 ad=17.4 as
 * ------------------------------------------------------------------------------------------------
 * Four groups sit at -0.15, +0.15, +0.45 and +0.7 V gate to well when CPO = CPOB = VCM. The
 * kit moves the C-V knee by +-0.112 V at ss and ff, and the tank swing spreads each group's
-* large-signal slope over about 0.8 V, so staggering the groups widens the flat part of the sum
-* beyond the lock window at every corner. The two low groups take their bias on the gate (group
-* A), the two high ones on the well (group B), which keeps every gate node under 1.98 V at ff.
-* Each half of the string is 24k, so VCM carries no net current.
+* large-signal slope over about 0.8 V, so the staggered sum stays flat over the lock window at
+* every corner. The outer groups are the largest because the sum falls first at its edges. The
+* low groups take their bias on the gate (A), the high ones on the well (B), which keeps every
+* gate node under 1.98 V at ff. Each half of the string is 24k, so VCM carries no net current.
 xrbias1 VDD    biasa  VSS sky130_fd_pr__res_high_po w=0.35 l=19.1
 xrbias2 biasa  VCM    VSS sky130_fd_pr__res_high_po w=0.35 l=3.04
 xrbias3 VCM    biasb  VSS sky130_fd_pr__res_high_po w=0.35 l=3.37
 xrbias4 biasb  biasc  VSS sky130_fd_pr__res_high_po w=0.35 l=7.7
 xrbias5 biasc  biasd  VSS sky130_fd_pr__res_high_po w=0.35 l=6.26
 xrbias6 biasd  VSS    VSS sky130_fd_pr__res_high_po w=0.35 l=4.81
-* 100 fF, the bias taps see only second-harmonic ripple
+* 5 pF on each tap. The varactors rectify part of the swing into the taps, and a small
+* capacitor let the bias move by tens of mV for over 20 ns after start-up.
 xcdeca  biasa  VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xcdecb  biasb  VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xcdecc  biasc  VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xcdecd  biasd  VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * group A1, -0.15 V, gate coupled to the tank, well on CPO
-* 400 fF coupling, about three times the varactor, passes most of the swing
+* coupling of 12.5 fF a finger, about three times the varactor, passes most of the swing
 xcva1p  tankp  gate1p sky130_fd_pr__cap_mim_m3_1 w=15.41 l=15.41
 xcva1n  tankn  gate1n sky130_fd_pr__cap_mim_m3_1 w=15.41 l=15.41
-* 10k feeds, far above the 300 ohm tank
+* 5k feeds settle the rectified charge in about 3 ns and cost about 5 % of the swing at ss
 xrva1p  gate1p biasb  VSS sky130_fd_pr__res_high_po w=0.35 l=4.76
 xrva1n  gate1n biasb  VSS sky130_fd_pr__res_high_po w=0.35 l=4.76
-* 32 fingers of 2 um by 0.25 um; narrower fingers lost swing at ss
+* fingers of 2 um by 0.25 um, short for a usable Q at 5 GHz
 xva1p   gate1p CPO    VSS sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=38
 xva1n   gate1n CPO    VSS sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=38
 
-* group A2, +0.15 V, 24 fingers with 300 fF coupling
-xcva2p  tankp  gate2p sky130_fd_pr__cap_mim_m3_1 w=16.20 l=16.20
-xcva2n  tankn  gate2n sky130_fd_pr__cap_mim_m3_1 w=16.20 l=16.20
+* group A2, +0.15 V, 42 fingers
+xcva2p  tankp  gate2p sky130_fd_pr__cap_mim_m3_1 w=16.2 l=16.2
+xcva2n  tankn  gate2n sky130_fd_pr__cap_mim_m3_1 w=16.2 l=16.2
 xrva2p  gate2p biasa  VSS sky130_fd_pr__res_high_po w=0.35 l=4.76
 xrva2n  gate2n biasa  VSS sky130_fd_pr__res_high_po w=0.35 l=4.76
 xva2p   gate2p CPO    VSS sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=42
 xva2n   gate2n CPO    VSS sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=42
 
 * group B1, +0.45 V, gate on CPOB, well coupled to the tank
-xcvb1p  tankp  well1p sky130_fd_pr__cap_mim_m3_1 w=10.00 l=10.00
-xcvb1n  tankn  well1n sky130_fd_pr__cap_mim_m3_1 w=10.00 l=10.00
+* 16 fingers only, it sits near the knee at tt and would peak the sum there
+xcvb1p  tankp  well1p sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcvb1n  tankn  well1n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xrvb1p  well1p biasc  VSS sky130_fd_pr__res_high_po w=0.35 l=4.76
 xrvb1n  well1n biasc  VSS sky130_fd_pr__res_high_po w=0.35 l=4.76
 xvb1p   CPOB   well1p VSS sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=16
 xvb1n   CPOB   well1n VSS sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=16
 
-* group B2, +0.7 V, 32 fingers with 400 fF coupling
+* group B2, +0.7 V, 46 fingers
+* The well swings down to -0.27 V. The kit's varactor model has no well junction, so the
+* forward bias of the n-well diode on each negative peak is not simulated.
 xcvb2p  tankp  well2p sky130_fd_pr__cap_mim_m3_1 w=16.96 l=16.96
 xcvb2n  tankn  well2n sky130_fd_pr__cap_mim_m3_1 w=16.96 l=16.96
 xrvb2p  well2p biasd  VSS sky130_fd_pr__res_high_po w=0.35 l=4.76
