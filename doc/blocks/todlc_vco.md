@@ -16,14 +16,18 @@ lowest frequency and 15 the highest. Each bank node has a 50 kOhm feed from the 
 holds an open node near 0.8 V so that its drain junction never conducts on the tank's negative
 peaks.
 
-Two varactor groups (cap_var_lvt) are AC-coupled to the tank through 400 fF MIM capacitors and
-biased through 10 kOhm res_high_po resistors. Group A takes CPO on its well and its gate is
-biased at VCM + 0.2 V. Group B takes CPOB on its gate and its well is biased at VCM - 0.45 V. Both
-groups lose capacitance as Vd = V(CPO) - V(CPOB) rises, so the frequency rises with Vd. The two
-bias voltages come from one res_high_po string from VDD to VSS that is tapped at VCM, and the
-string draws no net current from VCM. The two offsets lie either side of the steepest point of
-the large-signal C-V curve at tt, which is near +0.35 V gate to well because the tank swing
-spreads the small-signal knee (+0.28 V).
+Four varactor groups (cap_var_lvt) are AC-coupled to the tank through MIM capacitors of 12.5 fF
+a finger and biased through 5 kOhm res_high_po feeds. Groups A1 and A2 take CPO on their wells,
+and their gates are biased at VCM - 0.15 V and VCM + 0.15 V. Groups B1 and B2 take CPOB on their
+gates, and their wells are biased at VCM - 0.45 V and VCM - 0.7 V. With CPO = CPOB = VCM the four
+groups therefore sit at about -0.15, +0.15, +0.45 and +0.7 V gate to well. Every group loses
+capacitance as Vd = V(CPO) - V(CPOB) rises, so the frequency rises with Vd. The tank swing spreads
+the slope of each group over about 0.8 V of bias, and the kit moves the C-V knee by +0.112 V at ss
+and -0.112 V at ff. The staggered sum stays flat over the lock window at every corner, and the
+outer groups (38 and 46 fingers) are larger than the inner ones (42 and 16) because the sum falls
+first at its edges. The bias taps come from one res_high_po string from VDD to VSS that is tapped
+at VCM and draws no net current from VCM. Each tap carries 5 pF, which holds it within a few millivolts
+while the varactors rectify part of the swing after start-up.
 
 A CML buffer with a low-threshold NMOS pair, 300 ohm res_high_po loads and a 1.5 mA tail drives
 OUTP and OUTN. Its gates are DC-coupled to the tank, whose swing switches the pair fully. OUTP is
@@ -54,100 +58,146 @@ The main devices and the reasons for their sizes are listed below.
 |---------------------|---------------------------------------|---------------------------------------------------------|
 | Core pair           | nfet_01v8, 30/0.15 um, 10 fingers     | tank common mode near 0.8 V at 1.9 mA a side            |
 | Tail                | pfet_01v8, 750/0.5 um, 150 fingers    | 37.5 times the 4-finger reference, 3.75 mA              |
-| Fixed capacitor     | MIM 13.15 um square, 0.35 pF across   | places band 15                                          |
+| Fixed capacitor     | MIM 11.18 um square, 0.25 pF across   | places band 15                                          |
 | Bank unit           | MIM 3.8 um square, 31 fF per side     | covers 4.90 to 5.10 GHz at the passive crossings        |
 | Bank switch unit    | nfet_01v8, 15/0.15 um, 4 fingers      | about 30 ohm against the 31 fF unit                     |
 | Bank node feeds     | res_high_po 0.35/49.2 um, 50 kOhm     | 16 uA from the tail through each closed switch          |
-| Varactor group      | cap_var_lvt, 2/0.25 um, vm = 32, per side | short fingers keep the Q near 5 at 5 GHz            |
-| Varactor coupling   | MIM 14 um square, 400 fF              | passes most of the tank swing to the varactor           |
-| Varactor bias feeds | res_high_po 0.35/9 um, 10 kOhm        | far above the tank's parallel resistance                |
+| Varactor groups     | cap_var_lvt, 2/0.25 um, vm = 38, 42, 16, 46 | flat slope over the lock window at tt, ss and ff  |
+| Varactor coupling   | MIM, 12.5 fF a finger, 200 to 575 fF  | passes most of the tank swing to the varactor           |
+| Varactor bias feeds | res_high_po 0.35/4.76 um, 5 kOhm      | rectified charge settles in about 3 ns                  |
+| Bias tap capacitors | MIM 50 um square, 5 pF                | holds the taps against the rectified charge             |
 | Buffer pair         | nfet_01v8_lvt, 10/0.15 um, 4 fingers  | switched fully by the tank swing                        |
 | Buffer loads        | res_high_po 2.85/1.4 um, 300 ohm      | 0.45 V swing at 1.5 mA before the output pole           |
 
 ## 4 Measured performance
 
-The figures below were printed by the testbench vco (benches/vco.py) from the schematic, with
-estimated wire loads and junction areas. Each corner was run once, with the command
-`TODLC_CORNER=<corner> python3 benches/vco.py`.
+The figures below are from the schematic, with estimated wire loads and junction areas, printed by
+the testbench vco (benches/vco.py). Each corner was run once with
+`signoff sim signoff/todlc.toml vco --corner <corner>`.
 
 | Figure                          | tt    | ss    | ff    | Unit  |
 |---------------------------------|-------|-------|-------|-------|
-| vco.fmin_ghz (band 0, Vd -0.4)  | 4.562 | 4.374 | 4.770 | GHz   |
-| vco.fmax_ghz (band 15, Vd +0.4) | 5.409 | 5.226 | 5.587 | GHz   |
-| vco.overlap_min                 | 0.61  | 0.48  | 0.60  | band  |
-| vco.kvco_min_mhz_v              | 113   | 81    | 82    | MHz/V |
-| vco.kvco_max_mhz_v              | 192   | 177   | 210   | MHz/V |
-| vco.step_max_mhz                | 57.5  | 60.9  | 54.3  | MHz   |
-| vco.width_min_mhz               | 114   | 104   | 108   | MHz   |
-| vco.swing_min_v                 | 0.98  | 0.69  | 1.17  | V     |
-| vco.vmax_v                      | 1.84  | 1.77  | 1.91  | V     |
-| vco.power_mw                    | 9.26  | 8.53  | 9.90  | mW    |
-| vco.cpu_min                     | 2.1   | 2.1   | 2.2   | min   |
+| vco.fmin_ghz (band 0, Vd -0.4)  | 4.549 | 4.432 | 4.671 | GHz   |
+| vco.fmax_ghz (band 15, Vd +0.4) | 5.455 | 5.385 | 5.517 | GHz   |
+| vco.overlap_min                 | 0.72  | 0.67  | 0.74  | band  |
+| vco.half_width_min_mhz          | 68.5  | 62.2  | 75.8  | MHz   |
+| vco.kvco_lock_min_mhz_v         | 204   | 199   | 210   | MHz/V |
+| vco.kvco_lock_max_mhz_v         | 232   | 222   | 238   | MHz/V |
+| vco.kvco_lock_dev_pct           | 15.8  | 11.2  | 19.0  | %     |
+| vco.lock_band_low, high         | 7, 10 | 9, 11 | 5, 8  |       |
+| vco.kvco_min_mhz_v              | 170   | 150   | 183   | MHz/V |
+| vco.kvco_max_mhz_v              | 283   | 253   | 287   | MHz/V |
+| vco.step_max_mhz                | 57.8  | 66.9  | 51.8  | MHz   |
+| vco.width_min_mhz               | 141   | 126   | 156   | MHz   |
+| vco.swing_min_v                 | 0.86  | 0.58  | 1.04  | V     |
+| vco.vmax_v                      | 1.83  | 1.76  | 1.91  | V     |
+| vco.power_mw                    | 9.22  | 8.50  | 9.93  | mW    |
+| vco.cpu_min                     | 2.79  | 2.58  | 2.75  | min   |
 
-The swing is the single-ended peak-to-peak voltage of each tank node, the least over every band,
-control voltage and side. Kvco is the local slope of frequency against Vd near Vd = -0.35, 0 and
-+0.35 V (from the points at -0.4 and -0.35, at -0.05 and +0.05, and at +0.35 and +0.4 V), given
-as a magnitude. The testbench fails if any slope is negative, so a reversed tuning sense cannot
-pass as a magnitude. The power includes the buffer, the bias string and the 100 uA reference.
-The buffer's output swings 0.32 to 0.45 V peak-to-peak over every run, from a high level within
-11 mV of VDD.
+The half width is the lesser of f(+0.4) - f(0) and f(0) - f(-0.4), the least over every band. It
+is smallest in band 0 at every corner, because the gain of a fixed varactor scales with the cube
+of the frequency. The swing is the single-ended peak-to-peak voltage of each tank node, the least
+over every band, control voltage and side. The power includes the buffer, the bias string and the
+100 uA reference. vco.kvco_min_mhz_v and vco.kvco_max_mhz_v are local slopes near Vd = -0.35, 0
+and +0.35 V over the whole grid of bands, and they include bands far from 5.0 GHz that the loop
+never uses. The loop is set by the gain at the lock points, given in section 5.
 
-The same testbench was run once at the four crossings, with the results below.
+## 5 Kvco at the lock points
 
-| Figure                          | sscold | ffhot | ssrlow | ffrhigh | Unit  |
-|---------------------------------|--------|-------|--------|---------|-------|
-| vco.fmin_ghz (band 0, Vd -0.4)  | 4.386  | 4.763 | 4.877  | 4.290   | GHz   |
-| vco.fmax_ghz (band 15, Vd +0.4) | 5.231  | 5.599 | 5.711  | 5.126   | GHz   |
-| vco.overlap_min                 | 0.45   | 0.64  | 0.57   | 0.57    | band  |
-| vco.kvco_min_mhz_v              | 85     | 85    | 106    | 62      | MHz/V |
-| vco.kvco_max_mhz_v              | 156    | 234   | 193    | 186     | MHz/V |
-| vco.step_max_mhz                | 61.4   | 54.7  | 56.2   | 60.1    | MHz   |
-| vco.width_min_mhz               | 92     | 124   | 116    | 94      | MHz   |
-| vco.swing_min_v                 | 0.96   | 0.97  | 0.96   | 0.96    | V     |
-| vco.vmax_v                      | 1.75   | 1.75  | 1.76   | 1.92    | V     |
-| vco.power_mw                    | 8.61   | 8.82  | 8.64   | 9.82    | mW    |
-| vco.cpu_min                     | 1.9    | 1.4   | 1.7    | 2.0     | min   |
+At 5.0 GHz the tank capacitance is fixed, so the gain that sets the loop is the slope of the bands
+that hold 5.0 GHz where they reach it. The band search keeps the band whose middle (its frequency
+at Vd = 0) is nearest the target. On any part the target can therefore lie half a band step plus
+one final count (9.8 MHz) from that middle, and the band must then hold about 18 MHz of drift over
+temperature and supply. For every band whose range over Vd = -0.4 to +0.4 V holds 5.0 GHz, the
+testbench takes the window from its middle less half the step to the band beneath, one count and
+the drift, to its middle plus half the step to the band above, one count and the drift. Kvco is
+the slope of each chord of the band's tuning points whose frequency span meets that window. These
+bands get the extra points Vd = -0.25, -0.15, +0.15 and +0.25 V, so the chords are 0.05 to 0.1 V
+long. The windows reach Vd = -0.27 to +0.27 V.
 
-The crossings set the range. The lowest frequency is closest to 4.90 GHz at ssrlow and the
-highest closest to 5.10 GHz at ffrhigh, where the MIM corner runs against the transistors.
+The loop is centred at 200 MHz/V, and the figure vco.kvco_lock_dev_pct is the largest deviation
+of any lock-point slope from that centre. The centre was 150 MHz/V in the plan, but with that
+centre no band at ss can tune 60 MHz either side of its middle (doc/failures/vco-gain-centre.md).
+The pump's ICP code 2 (150 uA) in place of code 3 (200 uA) keeps Icp x Kvco at 30 mA MHz/V, so
+the loop bandwidth and phase margin stay where the plan puts them. The lock-point slopes are
+listed below.
 
-## 5 Testbench
+| Corner | Bands holding 5.0 GHz | Kvco at the lock points | Deviation from 200 MHz/V |
+|--------|-----------------------|-------------------------|--------------------------|
+| tt     | 7 to 10               | 204 to 232 MHz/V        | 15.8 %                   |
+| ss     | 9 to 11               | 199 to 222 MHz/V        | 11.2 %                   |
+| ff     | 5 to 8                | 210 to 238 MHz/V        | 19.0 %                   |
 
-Each band and control voltage is a separate transient of 6 ns with a 4 ps step (about 50 steps
-a cycle), started from a small imbalance of the tank nodes. The frequency is measured from the
-rising zero crossings of the tank's differential voltage between 4 and 6 ns. CPO and CPOB are
-driven at VCM +- Vd/2 through 10 kOhm, with the loop filter's C2 (2.5 pF across) and its 5 pF
-common-mode capacitors on the control nodes. VCM is VDD/2 from a source. IBVCO is a bench
-current of 100 uA through 1 kOhm. Each output carries 80 fF (one todlc_cmldiv input, the IN5 pair
-of todlc_outbuf and 20 fF of wiring). The control points are Vd = -0.4, -0.35, -0.05, 0, +0.05,
-+0.35 and +0.4 V, and the table of frequencies is written to tuning.csv in the run folder.
+## 6 Drift over temperature and supply
+
+The testbench drift (benches/drift.py) picks the band by the search at -40 C and at 125 C, at the
+corner's supply. The target is then swept over the band step in nine points, from half the step to
+the band beneath plus one count below the band's middle to half the step to the band above plus
+one count above it. For each placement the Vd that holds it is found from a cubic through five
+tuning points at each end of the range (-40 and 125 C, 1.71 and 1.89 V). Each corner was run once
+with `signoff sim signoff/todlc.toml drift --corner <corner>`, with the results below.
+
+| Figure                              | tt    | ss    | ff    | Unit |
+|-------------------------------------|-------|-------|-------|------|
+| drift.band_cold, drift.band_hot     | 9, 9  | 10, 10 | 6, 7 |      |
+| drift.placement_cold_mhz            | 69.0  | 76.5  | 60.2  | MHz  |
+| drift.placement_hot_mhz             | 69.2  | 76.5  | 64.8  | MHz  |
+| drift.vd_max_v                      | 0.215 | 0.309 | 0.167 | V    |
+| drift.cpu_min                       | 1.28  | 1.23  | 1.17  | min  |
+
+The placement span is the sweep of the target, one band step plus two counts. The largest Vd at
+ss (0.309 V) is needed by the band kept at -40 C when it is held at 125 C and 1.89 V.
+
+## 7 Testbench
+
+Each band and control voltage is a separate transient of 8 ns with a 4 ps step (about 50 steps a
+cycle). The tank is started by a 1 mA, 50 ps current pulse between its nodes, so every node starts
+from the circuit's own operating point. The frequency is measured from the rising zero crossings
+of the tank's differential voltage between 6 and 8 ns. CPO and CPOB are driven at VCM +- Vd/2
+through 10 kOhm, with the loop filter's C2 (2.5 pF across) and its 5 pF common-mode capacitors on
+the control nodes. VCM is VDD/2 from a source. IBVCO is a bench current of 100 uA through 1 kOhm.
+Each output carries 80 fF (one todlc_cmldiv input, the IN5 pair of todlc_outbuf and 20 fF of
+wiring). The grid is Vd = -0.4, -0.35, -0.05, 0, +0.05, +0.35 and +0.4 V for every band, with the
+extra points of section 5 on the bands that hold 5.0 GHz. The table of frequencies is written to
+tuning.csv in the run folder.
 
 Other testbenches obtain the same transistor tuning curves through `tuning_curve(bands, vds, wd)`
 in benches/vco.py, which returns the frequency in Hz of each (band, vd) pair.
 
-## 6 Limitations
+## 8 Limitations
 
-Kvco does not meet the plan's 150 MHz/V within +-20 % (120 to 180 MHz/V). It spans 113 to
-192 MHz/V at tt and 62 to 234 MHz/V over every corner run. Three effects add up. Within one band
-Kvco falls by about 15 to 25 % from the middle of the lock window to its ends. It rises by about
-1.3 times from band 0 to band 15, because the frequency step per unit of capacitance grows with
-the cube of frequency. The kit's varactor knee moves by +0.112 V at ss and -0.112 V at ff, while
-the resistor-derived bias does not move, so the curve shifts by about 0.22 V of Vd and the
-steepest point leaves the lock window. A bias that follows the knee is not part of this design.
+The varactors rectify part of the swing after start-up, and their nodes settle through the 5 kOhm
+feeds with a time constant of about 4 ns (5 kOhm against about 0.8 pF), so the testbench reads each band before it has fully
+settled. Runs of 30 ns of one lock band at each corner (band 9 at tt, 10 at ss and 6 at ff, at
+Vd = -0.27, 0 and +0.27 V, scratch runs of the testbench's deck) give the slopes below.
 
-The narrowest band is 104 MHz at ss, 92 MHz at sscold and 94 MHz at ffrhigh, below the plan's
-110 MHz. The largest spacing of adjacent band centres is 57.5 MHz at tt and up to 61.4 MHz at
-sscold, above the plan's 56 MHz, and it falls between bands 14 and 15. With equal bank units the
-step grows with the cube of frequency, and the bank was sized for range at the crossings first.
-The overlap of adjacent bands stays at 0.45 band or more at every corner run, against the
-specification's limit of a third.
+| Corner | Slope over +-0.27 V, 6 to 8 ns | Slope over +-0.27 V, 28 to 30 ns | Change |
+|--------|--------------------------------|----------------------------------|--------|
+| tt     | 221 MHz/V                      | 234 MHz/V                        | +6.3 % |
+| ss     | 210 MHz/V                      | 223 MHz/V                        | +6.1 % |
+| ff     | 223 MHz/V                      | 230 MHz/V                        | +3.3 % |
 
-The kit's varactor model has no n-well junction. The well of group B swings down to -0.09 V at
-worst (sscold), so no forward bias of consequence is expected. An open bank node goes no lower
-than -0.05 V. The largest device voltage (1.92 V at ffrhigh) is across a closed bank switch, from
-its gate at VDD to its drain.
+The testbench therefore reads Kvco about 3 to 6 % low. Scaled by these changes, the lock-point
+slopes would reach about 246 MHz/V at tt and 246 to 250 MHz/V at ff (deviations of 23 and 23 to
+25 %), and the half width at ss about 66 MHz. The deviation at ff is then at its limit, and only a
+longer run (about 25 ns, five times the CPU time) or faster feeds can settle the question. Feeds
+of 2.5 kOhm settle within the run but cost about 10 % of the swing at ss, where the swing has
+0.08 V of margin. Every frequency of a band also drifts by 1 to 9 MHz over the first 30 ns, which
+moves the band but hardly its slope. The cause of that drift was not traced.
+Larger tap capacitors (10 pF) did not change the error, which comes from the feeds.
 
-EN low was checked once, in a scratch run at tt in band 8 with the reference still sunk. The tank
-swing was 31 mV peak-to-peak between 4 and 6 ns, against about 1 V when enabled, the buffer outputs
-sat at VDD, and the supply current was 145 uA, mostly the 100 uA reference and the 37.5 uA varactor
-bias string. Mismatch, phase noise, start-up from rest and layout were not run.
+The crossings (sscold, ffhot, ssrlow, ffrhigh) were not run on this netlist. With the earlier
+netlist the range was closest to its limits there (4.877 GHz lowest frequency at ssrlow and
+5.126 GHz highest at ffrhigh), and the present bands reach 4.9 GHz about as far down at ss and
+about 60 MHz less far up at ff, so the range at ffrhigh must be checked before the corners count
+as closed.
+
+The kit's varactor model has no n-well junction. The well of group B2 swings down to -0.27 V, so
+the n-well diode is forward-biased by that much on each negative peak, which the runs do not show.
+An open bank node goes no lower than -0.04 V. The largest device voltage (1.91 V at ff) is across
+a closed bank switch, from its gate at VDD to its drain.
+
+The band half width has 2.2 MHz of margin at ss, in band 0, and the lock-point slope 6 % at ff.
+Adding varactor to widen band 0 at ss raises the lock-point slope at ss and ff by more than it
+gains, in a trial with group B2 at 54 fingers (half width 64.3 MHz and deviation 24.0 % at ss).
+EN low, mismatch, phase noise, start-up from rest and layout were not run on this netlist.

@@ -11,6 +11,7 @@ and at +0.3 V by 11 MHz the other way after 4 ns, and the settled curve was flat
 
 The bench now starts the tank with a 1 mA, 50 ps differential current kick, so the operating point
 is the circuit's own. The varactor feeds were lowered to 5 kOhm and each bias tap got 5 pF, which
-brings the settling of the rectified charge within the run, and the frequency is read between 6.5
-and 8.5 ns. A 30 ns check of band 11 at ss puts the remaining error near 3 MHz at Vd = -0.3 V and
-1.4 MHz at +0.3 V, so the bench reads Kvco about 4 % low.
+brings most of the settling of the rectified charge within the run, and the frequency is read
+between 6 and 8 ns. Runs of 30 ns of one lock band at each corner
+still show the slope 3 to 6 % higher after 28 ns than between 6 and 8 ns, because the 5 kOhm
+feeds settle with a time constant of about 4 ns, so the bench reads Kvco that much low.
