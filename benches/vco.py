@@ -46,8 +46,11 @@ MIN_SWING      = 0.2
 TARGET         = 5.0e9
 COUNT          = 9.8e6
 DRIFT          = 18e6
-KVCO_CENTRE    = 200e6
 LOCK_VDS       = (-0.25, -0.15, 0.15, 0.25)
+
+# The loop is centred at 200 MHz/V with ICP code 2 (150 uA), the same Icp x Kvco as 150 MHz/V
+# at code 3. At 150 MHz/V the lowest band at ss cannot tune 60 MHz either side of its middle.
+KVCO_CENTRE    = 200e6
 
 # Node voltages saved for the stress check, and the terminal pairs of every device class that
 # sees them. Internal nodes are read through the instance name xvco.
@@ -113,7 +116,7 @@ def deck(bands, vds, vdd):
         "",
         "* Start-up kick across the tank. An .ic at a fixed level would step every AC-coupled",
         "* varactor node once the tank found its own common mode, and that step relaxes through",
-        "* the 10k feeds over tens of ns, well past the measurement window.",
+        "* the varactor feeds for tens of ns, well past the measurement window.",
         f"ikick xvco.tankn xvco.tankp pulse(0 {KICK:g} 0 10p 10p {KICK_WIDTH:g} 1)",
         "",
         ".control",
