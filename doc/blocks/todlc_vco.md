@@ -128,6 +128,33 @@ listed below.
 | ss     | 9 to 11               | 199 to 222 MHz/V        | 11.2 %                   |
 | ff     | 5 to 8                | 210 to 238 MHz/V        | 19.0 %                   |
 
+### 5.1 Crossings
+
+The same testbench was run once at each crossing with `TODLC_CORNER=<corner> python3
+benches/vco.py`, with the results below.
+
+| Figure                          | sscold | ffhot | ssrlow | ffrhigh | Unit  |
+|---------------------------------|--------|-------|--------|---------|-------|
+| vco.fmin_ghz (band 0, Vd -0.4)  | 4.437  | 4.661 | 4.872  | 4.259   | GHz   |
+| vco.fmax_ghz (band 15, Vd +0.4) | 5.387  | 5.537 | 5.794  | 5.149   | GHz   |
+| vco.overlap_min                 | 0.66   | 0.77  | 0.72   | 0.71    | band  |
+| vco.half_width_min_mhz          | 60.1   | 84.6  | 76.6   | 62.4    | MHz   |
+| vco.kvco_lock_min_mhz_v         | 194    | 234   | 190    | 225     | MHz/V |
+| vco.kvco_lock_max_mhz_v         | 216    | 274   | 220    | 259     | MHz/V |
+| vco.kvco_lock_dev_pct           | 8.2    | 36.9  | 10.2   | 29.6    | %     |
+| vco.lock_band_low, high         | 9, 11  | 5, 8  | 0, 3   | 13, 15  |       |
+| vco.swing_min_v                 | 0.88   | 0.81  | 0.84   | 0.84    | V     |
+| vco.vmax_v                      | 1.74   | 1.74  | 1.75   | 1.91    | V     |
+| vco.power_mw                    | 8.61   | 8.80  | 8.61   | 9.84    | mW    |
+| vco.cpu_min                     | 2.73   | 2.82  | 2.79   | 2.78    | min   |
+
+The range holds at every crossing, closest at ssrlow (4.872 GHz) and ffrhigh (5.149 GHz). The
+lock-point slope does not. At ffhot it reaches 274 MHz/V and at ffrhigh 259 MHz/V, 36.9 % and
+29.6 % above the centre. The slope of a staggered group rises as the tank swing falls, because
+less of the swing spreads its C-V knee, and at ffhot the fast varactor knee meets the swing of a
+hot part at 1.71 V. At ffrhigh the high MIM corner enlarges the coupling capacitors, which pass
+more of the varactor's change to the tank (doc/failures/vco-crossing-gain.md).
+
 ## 6 Drift over temperature and supply
 
 The testbench drift (benches/drift.py) picks the band by the search at -40 C and at 125 C, at the
@@ -185,12 +212,6 @@ of 2.5 kOhm settle within the run but cost about 10 % of the swing at ss, where 
 0.08 V of margin. Every frequency of a band also drifts by 1 to 9 MHz over the first 30 ns, which
 moves the band but hardly its slope. The cause of that drift was not traced.
 Larger tap capacitors (10 pF) did not change the error, which comes from the feeds.
-
-The crossings (sscold, ffhot, ssrlow, ffrhigh) were not run on this netlist. With the earlier
-netlist the range was closest to its limits there (4.877 GHz lowest frequency at ssrlow and
-5.126 GHz highest at ffrhigh), and the present bands reach 4.9 GHz about as far down at ss and
-about 60 MHz less far up at ff, so the range at ffrhigh must be checked before the corners count
-as closed.
 
 The kit's varactor model has no n-well junction. The well of group B2 swings down to -0.27 V, so
 the n-well diode is forward-biased by that much on each negative peak, which the runs do not show.
