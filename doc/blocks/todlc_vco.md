@@ -113,7 +113,7 @@ testbench takes the window from its middle less half the step to the band beneat
 the drift, to its middle plus half the step to the band above, one count and the drift. Kvco is
 the slope of each chord of the band's tuning points whose frequency span meets that window. These
 bands get the extra points Vd = -0.25, -0.15, +0.15 and +0.25 V, so the chords are 0.05 to 0.1 V
-long. The windows reach Vd = -0.27 to +0.27 V.
+long. The windows reach Vd = -0.28 to +0.27 V.
 
 The loop is centred at 200 MHz/V, and the figure vco.kvco_lock_dev_pct is the largest deviation
 of any lock-point slope from that centre. The centre was 150 MHz/V in the plan, but with that
@@ -149,11 +149,11 @@ benches/vco.py`, with the results below.
 | vco.cpu_min                     | 2.73   | 2.82  | 2.79   | 2.78    | min   |
 
 The range holds at every crossing, closest at ssrlow (4.872 GHz) and ffrhigh (5.149 GHz). The
-lock-point slope does not. At ffhot it reaches 274 MHz/V and at ffrhigh 259 MHz/V, 36.9 % and
-29.6 % above the centre. The slope of a staggered group rises as the tank swing falls, because
-less of the swing spreads its C-V knee, and at ffhot the fast varactor knee meets the swing of a
-hot part at 1.71 V. At ffrhigh the high MIM corner enlarges the coupling capacitors, which pass
-more of the varactor's change to the tank (doc/failures/vco-crossing-gain.md).
+lock-point slope does not. At ffhot it reaches 274 MHz/V and at ffrhigh 259 MHz/V, 36.9 % and 29.6 %
+above the centre. ffhot differs from ff in its temperature and supply, which lower the swing, and
+the slope of a group rises as less swing spreads its C-V knee. At ffrhigh the high MIM corner
+enlarges the coupling capacitors, which pass more of the varactor's change to the tank
+(doc/failures/vco-crossing-gain.md).
 
 ## 6 Drift over temperature and supply
 
@@ -194,9 +194,10 @@ in benches/vco.py, which returns the frequency in Hz of each (band, vd) pair.
 ## 8 Limitations
 
 The varactors rectify part of the swing after start-up, and their nodes settle through the 5 kOhm
-feeds with a time constant of about 4 ns (5 kOhm against about 0.8 pF), so the testbench reads each band before it has fully
-settled. Runs of 30 ns of one lock band at each corner (band 9 at tt, 10 at ss and 6 at ff, at
-Vd = -0.27, 0 and +0.27 V, scratch runs of the testbench's deck) give the slopes below.
+feeds with a time constant of about 4 ns (5 kOhm against about 0.8 pF), so the testbench reads each
+band before it has fully settled. Runs of 30 ns of one lock band at each corner (band 9 at tt, 10 at
+ss and 6 at ff, at Vd = -0.27, 0 and +0.27 V, scratch runs of the testbench's deck) give the slopes
+below.
 
 | Corner | Slope over +-0.27 V, 6 to 8 ns | Slope over +-0.27 V, 28 to 30 ns | Change |
 |--------|--------------------------------|----------------------------------|--------|
@@ -208,7 +209,7 @@ The testbench therefore reads Kvco about 3 to 6 % low. Scaled by these changes, 
 slopes would reach about 246 MHz/V at tt and 246 to 250 MHz/V at ff (deviations of 23 and 23 to
 25 %), and the half width at ss about 66 MHz. The deviation at ff is then at its limit, and only a
 longer run (about 25 ns, five times the CPU time) or faster feeds can settle the question. Feeds
-of 2.5 kOhm settle within the run but cost about 10 % of the swing at ss, where the swing has
+of 2.5 kOhm settle mostly within the run but cost about 10 % of the swing at ss, where the swing has
 0.08 V of margin. Every frequency of a band also drifts by 1 to 9 MHz over the first 30 ns, which
 moves the band but hardly its slope. The cause of that drift was not traced.
 Larger tap capacitors (10 pF) did not change the error, which comes from the feeds.
@@ -218,7 +219,8 @@ the n-well diode is forward-biased by that much on each negative peak, which the
 An open bank node goes no lower than -0.04 V. The largest device voltage (1.91 V at ff) is across
 a closed bank switch, from its gate at VDD to its drain.
 
-The band half width has 2.2 MHz of margin at ss, in band 0, and the lock-point slope 6 % at ff.
-Adding varactor to widen band 0 at ss raises the lock-point slope at ss and ff by more than it
-gains, in a trial with group B2 at 54 fingers (half width 64.3 MHz and deviation 24.0 % at ss).
-EN low, mismatch, phase noise, start-up from rest and layout were not run on this netlist.
+The band half width has 2.2 MHz of margin at ss and 0.1 MHz at sscold, in band 0, and the lock-point
+deviation is 6 % under its limit at ff. Adding varactor to widen band 0 at ss raises the lock-point
+slope at ss and ff by more than it gains, in a trial with group B2 at 54 fingers (half width 64.3
+MHz and deviation 24.0 % at ss). EN low, mismatch, phase noise, start-up from rest and layout were
+not run on this netlist.
