@@ -16,18 +16,18 @@ lowest frequency and 15 the highest. Each bank node has a 50 kOhm feed from the 
 holds an open node near 0.8 V so that its drain junction never conducts on the tank's negative
 peaks.
 
-Four varactor groups (cap_var_lvt) are AC-coupled to the tank through MIM capacitors of 12.5 fF
-a finger and biased through 5 kOhm res_high_po feeds. Groups A1 and A2 take CPO on their wells,
-and their gates are biased at VCM - 0.15 V and VCM + 0.15 V. Groups B1 and B2 take CPOB on their
-gates, and their wells are biased at VCM - 0.45 V and VCM - 0.7 V. With CPO = CPOB = VCM the four
-groups therefore sit at about -0.15, +0.15, +0.45 and +0.7 V gate to well. Every group loses
-capacitance as Vd = V(CPO) - V(CPOB) rises, so the frequency rises with Vd. The tank swing spreads
-the slope of each group over about 0.8 V of bias, and the kit moves the C-V knee by +0.112 V at ss
-and -0.112 V at ff. The staggered sum stays flat over the lock window at every corner, and the
-outer groups (38 and 46 fingers) are larger than the inner ones (42 and 16) because the sum falls
-first at its edges. The bias taps come from one res_high_po string from VDD to VSS that is tapped
-at VCM and draws no net current from VCM. Each tap carries 5 pF, which holds it within a few millivolts
-while the varactors rectify part of the swing after start-up.
+Four varactor groups (cap_var_lvt) are AC-coupled to the tank through MIM capacitors of 12.5 fF a
+finger and biased through 5 kOhm res_high_po feeds. Groups A1 and A2 take CPO on their wells, and
+their gates are biased at VCM - 0.15 V and VCM + 0.15 V. Groups B1 and B2 take CPOB on their gates,
+and their wells are biased at VCM - 0.45 V and VCM - 0.7 V. With CPO = CPOB = VCM the four groups
+therefore sit at about -0.15, +0.15, +0.45 and +0.7 V gate to well. Every group loses capacitance as
+Vd = V(CPO) - V(CPOB) rises, so the frequency rises with Vd. The tank swing spreads the slope of
+each group over about 0.8 V of bias, and the kit moves the C-V knee by +0.112 V at ss and -0.112 V
+at ff. The staggered sum stays flat over the lock window at every corner, and the outer groups (38
+and 46 fingers) are larger than the inner ones (42 and 16) because the sum falls first at its edges.
+The bias taps come from one res_high_po string from VDD to VSS that is tapped at VCM and draws no
+net current from VCM. Each tap carries 5 pF, which holds it within about 10 mV while the varactors
+rectify part of the swing after start-up.
 
 A CML buffer with a low-threshold NMOS pair, 300 ohm res_high_po loads and a 1.5 mA tail drives
 OUTP and OUTN. Its gates are DC-coupled to the tank, whose swing switches the pair fully. OUTP is
