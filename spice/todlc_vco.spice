@@ -88,9 +88,9 @@ xsb3n   bank3n sw3 VSS VSS sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=32 ad=17.4 as
 * Four groups sit at -0.15, +0.15, +0.45 and +0.7 V gate to well when CPO = CPOB = VCM. The
 * kit moves the C-V knee by +-0.112 V at ss and ff, and the tank swing spreads each group's
 * large-signal slope over about 0.8 V, so the staggered sum stays flat over the lock window at
-* every corner. The outer groups are the largest because the sum falls first at its edges. The
-* low groups take their bias on the gate (A), the high ones on the well (B), which keeps every
-* gate node under 1.98 V at ff. Each half of the string is 24k, so VCM carries no net current.
+* tt, ss and ff. The low groups take their bias on the gate (A), the high ones on the well (B),
+* which keeps every gate node under 1.98 V at ff. Each half of the string is 24k, so VCM
+* carries no net current.
 xrbias1 VDD    biasa  VSS sky130_fd_pr__res_high_po w=0.35 l=19.1
 xrbias2 biasa  VCM    VSS sky130_fd_pr__res_high_po w=0.35 l=3.04
 xrbias3 VCM    biasb  VSS sky130_fd_pr__res_high_po w=0.35 l=3.37

@@ -23,8 +23,8 @@ and their wells are biased at VCM - 0.45 V and VCM - 0.7 V. With CPO = CPOB = VC
 therefore sit at about -0.15, +0.15, +0.45 and +0.7 V gate to well. Every group loses capacitance as
 Vd = V(CPO) - V(CPOB) rises, so the frequency rises with Vd. The tank swing spreads the slope of
 each group over about 0.8 V of bias, and the kit moves the C-V knee by +0.112 V at ss and -0.112 V
-at ff. The staggered sum stays flat over the lock window at every corner, and the outer groups (38
-and 46 fingers) are larger than the inner ones (42 and 16) because the sum falls first at its edges.
+at ff. The staggered sum stays flat over the lock window at tt, ss and ff. Group B1, which sits near
+the knee at tt, has 16 fingers against 38 to 46 in the others, so that the sum does not peak there.
 The bias taps come from one res_high_po string from VDD to VSS that is tapped at VCM and draws no
 net current from VCM. Each tap carries 5 pF, which holds it within about 10 mV while the varactors
 rectify part of the swing after start-up.
