@@ -205,17 +205,17 @@ below.
 | ss     | 210 MHz/V                      | 223 MHz/V                        | +6.1 % |
 | ff     | 223 MHz/V                      | 230 MHz/V                        | +3.3 % |
 
-The testbench therefore reads Kvco about 3 to 6 % low. The figures of section 4 were taken again
-from settled runs, with each run 30 ns long and the frequency read between 28 and 30 ns, on every
+The testbench therefore reads Kvco about 3 to 6 % low. The half width and the lock-point figures
+were taken again from settled runs, with each run 30 ns long and the frequency read between 28 and 30 ns, on every
 band at Vd = -0.4, 0 and +0.4 V and on the bands that hold 5.0 GHz at all the points of section 5
 (scratch runs with the testbench's own functions, 5.6 to 6.4 CPU minutes a corner). The results
 are listed below.
 
-| Figure                   | tt    | ss    | ff    | Unit  |
-|--------------------------|-------|-------|-------|-------|
-| half width, least        | 72.2  | 64.2  | 78.6  | MHz   |
+| Figure                   | tt         | ss         | ff         | Unit  |
+|--------------------------|------------|------------|------------|-------|
+| half width, least        | 72.2       | 64.2       | 78.6       | MHz   |
 | Kvco at the lock points  | 215 to 240 | 208 to 232 | 220 to 241 | MHz/V |
-| deviation from 200 MHz/V | 20.1  | 16.1  | 20.3  | %     |
+| deviation from 200 MHz/V | 20.1       | 16.1       | 20.3       | %     |
 
 The settled figures meet both rows at every corner. The testbench keeps the 8 ns runs to stay
 within 3 CPU minutes. Feeds of 2.5 kOhm settle mostly within the run but cost about 10 % of the
