@@ -206,10 +206,10 @@ below.
 | ff     | 223 MHz/V                      | 230 MHz/V                        | +3.3 % |
 
 The testbench therefore reads Kvco about 3 to 6 % low. The half width and the lock-point figures
-were taken again from settled runs, with each run 30 ns long and the frequency read between 28 and 30 ns, on every
-band at Vd = -0.4, 0 and +0.4 V and on the bands that hold 5.0 GHz at all the points of section 5
-(scratch runs with the testbench's own functions, 5.6 to 6.4 CPU minutes a corner). The results
-are listed below.
+were taken again from settled runs, with each run 30 ns long and the frequency read between 28 and
+30 ns, on every band at Vd = -0.4, 0 and +0.4 V and on the bands that hold 5.0 GHz at all the points
+of section 5 (scratch runs with the testbench's own functions, 5.6 to 6.4 CPU minutes a corner). The
+results are listed below.
 
 | Figure                   | tt         | ss         | ff         | Unit  |
 |--------------------------|------------|------------|------------|-------|
