@@ -26,8 +26,8 @@ xcoil   tankp tankn tap VSS todlc_coil
 xmcorep tankp tankn VSS   VSS  sky130_fd_pr__nfet_01v8 w=30  l=0.15 nf=10  ad=4.35 as=5.22 pd=2.9  ps=9.48
 xmcoren tankn tankp VSS   VSS  sky130_fd_pr__nfet_01v8 w=30  l=0.15 nf=10  ad=4.35 as=5.22 pd=2.9  ps=9.48
 
-* fixed tank capacitance, 0.35 pF across, places band 15
-xcfix   tankp tankn sky130_fd_pr__cap_mim_m3_1 w=13.15 l=13.15
+* fixed tank capacitance, 0.25 pF across, places band 15
+xcfix   tankp tankn sky130_fd_pr__cap_mim_m3_1 w=11.18 l=11.18
 
 * ------------------------------------------------------------------------------------------------
 * Band bank
@@ -85,36 +85,62 @@ xsb3n   bank3n sw3 VSS VSS sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=32 ad=17.4 as
 * ------------------------------------------------------------------------------------------------
 * Varactors
 * ------------------------------------------------------------------------------------------------
-* Group A sits at +0.2 V and group B at +0.45 V gate to well when CPO = CPOB = VCM. The tank
-* swing spreads the C-V knee, and the steepest large-signal point lies near +0.35 V at tt, so
-* placing the groups either side of it flattens Kvco over the lock window. Each half of the
-* string is 24k, so VCM carries no net current and the bias nodes settle within a few ns.
-xrbiasa VDD    biasa  VSS sky130_fd_pr__res_high_po w=0.35 l=17.76
-xrbiasb biasa  VCM    VSS sky130_fd_pr__res_high_po w=0.35 l=4.38
-xrbiasc VCM    biasb  VSS sky130_fd_pr__res_high_po w=0.35 l=11.07
-xrbiasd biasb  VSS    VSS sky130_fd_pr__res_high_po w=0.35 l=11.07
-* 100 fF, the bias taps see only second-harmonic ripple
-xcdeca  biasa  VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xcdecb  biasb  VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+* Four groups sit at -0.15, +0.15, +0.45 and +0.7 V gate to well when CPO = CPOB = VCM. The
+* kit moves the C-V knee by +-0.112 V at ss and ff, and the tank swing spreads each group's
+* large-signal slope over about 0.8 V, so the staggered sum stays flat over the lock window at
+* tt, ss and ff. The low groups take their bias on the gate (A), the high ones on the well (B),
+* which keeps every gate node under 1.98 V at ff. Each half of the string is 24k, so VCM
+* carries no net current.
+xrbias1 VDD    biasa  VSS sky130_fd_pr__res_high_po w=0.35 l=19.1
+xrbias2 biasa  VCM    VSS sky130_fd_pr__res_high_po w=0.35 l=3.04
+xrbias3 VCM    biasb  VSS sky130_fd_pr__res_high_po w=0.35 l=3.37
+xrbias4 biasb  biasc  VSS sky130_fd_pr__res_high_po w=0.35 l=7.7
+xrbias5 biasc  biasd  VSS sky130_fd_pr__res_high_po w=0.35 l=6.26
+xrbias6 biasd  VSS    VSS sky130_fd_pr__res_high_po w=0.35 l=4.81
+* 5 pF on each tap. The varactors rectify part of the swing into the taps, and a small
+* capacitor let the bias move by tens of mV for over 20 ns after start-up.
+xcdeca  biasa  VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcdecb  biasb  VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcdecc  biasc  VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcdecd  biasd  VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
-* group A, gate coupled to the tank, well on CPO
-* 400 fF coupling, about three times the varactor, passes most of the swing
-xcvap   tankp  gatep  sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xcvan   tankn  gaten  sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-* 10k feeds, far above the 300 ohm tank
-xrvap   gatep  biasa  VSS sky130_fd_pr__res_high_po w=0.35 l=9
-xrvan   gaten  biasa  VSS sky130_fd_pr__res_high_po w=0.35 l=9
-* 32 fingers of 2 um by 0.25 um, short for a usable Q at 5 GHz
-xvap    gatep  CPO    VSS sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=32
-xvan    gaten  CPO    VSS sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=32
+* group A1, -0.15 V, gate coupled to the tank, well on CPO
+* coupling of 12.5 fF a finger, about three times the varactor, passes most of the swing
+xcva1p  tankp  gate1p sky130_fd_pr__cap_mim_m3_1 w=15.41 l=15.41
+xcva1n  tankn  gate1n sky130_fd_pr__cap_mim_m3_1 w=15.41 l=15.41
+* 5k feeds settle the rectified charge in about 3 ns and cost about 5 % of the swing at ss
+xrva1p  gate1p biasb  VSS sky130_fd_pr__res_high_po w=0.35 l=4.76
+xrva1n  gate1n biasb  VSS sky130_fd_pr__res_high_po w=0.35 l=4.76
+* fingers of 2 um by 0.25 um, short for a usable Q at 5 GHz
+xva1p   gate1p CPO    VSS sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=38
+xva1n   gate1n CPO    VSS sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=38
 
-* group B, gate on CPOB, well coupled to the tank
-xcvbp   tankp  wellp  sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xcvbn   tankn  welln  sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xrvbp   wellp  biasb  VSS sky130_fd_pr__res_high_po w=0.35 l=9
-xrvbn   welln  biasb  VSS sky130_fd_pr__res_high_po w=0.35 l=9
-xvbp    CPOB   wellp  VSS sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=32
-xvbn    CPOB   welln  VSS sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=32
+* group A2, +0.15 V, 42 fingers
+xcva2p  tankp  gate2p sky130_fd_pr__cap_mim_m3_1 w=16.2 l=16.2
+xcva2n  tankn  gate2n sky130_fd_pr__cap_mim_m3_1 w=16.2 l=16.2
+xrva2p  gate2p biasa  VSS sky130_fd_pr__res_high_po w=0.35 l=4.76
+xrva2n  gate2n biasa  VSS sky130_fd_pr__res_high_po w=0.35 l=4.76
+xva2p   gate2p CPO    VSS sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=42
+xva2n   gate2n CPO    VSS sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=42
+
+* group B1, +0.45 V, gate on CPOB, well coupled to the tank
+* 16 fingers only, it sits near the knee at tt and would peak the sum there
+xcvb1p  tankp  well1p sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcvb1n  tankn  well1n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xrvb1p  well1p biasc  VSS sky130_fd_pr__res_high_po w=0.35 l=4.76
+xrvb1n  well1n biasc  VSS sky130_fd_pr__res_high_po w=0.35 l=4.76
+xvb1p   CPOB   well1p VSS sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=16
+xvb1n   CPOB   well1n VSS sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=16
+
+* group B2, +0.7 V, 46 fingers
+* The well swings down to -0.27 V. The kit's varactor model has no well junction, so the
+* forward bias of the n-well diode on each negative peak is not simulated.
+xcvb2p  tankp  well2p sky130_fd_pr__cap_mim_m3_1 w=16.96 l=16.96
+xcvb2n  tankn  well2n sky130_fd_pr__cap_mim_m3_1 w=16.96 l=16.96
+xrvb2p  well2p biasd  VSS sky130_fd_pr__res_high_po w=0.35 l=4.76
+xrvb2n  well2n biasd  VSS sky130_fd_pr__res_high_po w=0.35 l=4.76
+xvb2p   CPOB   well2p VSS sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=46
+xvb2n   CPOB   well2n VSS sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=46
 
 * ------------------------------------------------------------------------------------------------
 * CML output buffer
