@@ -139,32 +139,45 @@ xbothn    BOTH   BOTHN  VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 a
 xbothp    BOTH   BOTHN  VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  ; balanced with the nfet
 
 * Earliest toggle, timed from the later rising input
+* The capacitor is a pfet's gate held in inversion, so the delay follows the resistor's corner alone
+* and not the MIM's as well.
 xchg1     CHG1   BOTHN  VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88  ps=1.88  ; small against the resistor
 xdump1    DLY1   BOTHN  VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88  ps=1.88  ; empties the capacitor within 100 ps
-xrdly1    CHG1   DLY1   VSS    sky130_fd_pr__res_high_po w=0.35 l=50.0                                                        ; with xcdly1 sets the earliest toggle
-xcdly1    DLY1   VSS    sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6                                                                ; about 28 fF
-xdly1an   DLY1N  DLY1   VSS    VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58  ; trips low, which offsets the resistor drift with temperature
+xrdly1    CHG1   DLY1   VSS    sky130_fd_pr__res_high_po w=0.35 l=53.0                                                        ; with xcdly1 sets the earliest toggle
+xcdly1    VDD    DLY1   VDD    VDD  sky130_fd_pr__pfet_01v8 w=2    l=1.7  nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58  ; about 28 fF while DLY1 is below the trip
+xdly1an   DLY1N  DLY1   VSS    VSS  sky130_fd_pr__nfet_01v8 w=2    l=0.15 nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58  ; trips low, which offsets the resistor drift with temperature
 xdly1ap   DLY1N  DLY1   VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; minimum
 xdly1bn   DLY1D  DLY1N  VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; minimum
 xdly1bp   DLY1D  DLY1N  VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  ; balanced with the nfet
 
-* Latest toggle, timed from the earlier rising input
-* The deadline runs from the earlier input, so the clock always ends while both inputs are
-* still high and a late flop decision settles before either input can fall.
+* Near window, timed from the earlier rising input
 xchg2     CHG2   ORN    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88  ps=1.88  ; small against the resistor
 xdump2    DLY2   ORN    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88  ps=1.88  ; empties the capacitor within 100 ps
-xrdly2    CHG2   DLY2   VSS    sky130_fd_pr__res_high_po w=0.35 l=83.0                                                        ; with xcdly2 sets the toggle deadline
-xcdly2    DLY2   VSS    sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6                                                                ; matched to xcdly1
-xdly2an   OPEN   DLY2   VSS    VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58  ; matched to xdly1a
+xrdly2    CHG2   DLY2   VSS    sky130_fd_pr__res_high_po w=0.35 l=20.0                                                        ; with xcdly2 sets the widest input offset that toggles
+xcdly2    VDD    DLY2   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1    l=1.7  nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58  ; half of xcdly1
+xdly2an   OPEN   DLY2   VSS    VSS  sky130_fd_pr__nfet_01v8 w=2    l=0.15 nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58  ; matched to xdly1a
 xdly2ap   OPEN   DLY2   VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; minimum
 
-* Clock while both inputs are high inside the window
+* Near flag, caught as the later input rises
+* The flag is held for as long as both inputs stay high, so the toggle clock runs in full or not at
+* all. An offset close to the window's edge then leaves no runt clock and no late toggle.
+xnearinn  NEAR   BOTHN  OPEN   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; minimum, open while either input is low
+xnearinp  NEAR   BOTH   OPEN   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; minimum
+xnearfn   NEARN  NEAR   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; minimum
+xnearfp   NEARN  NEAR   VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  ; balanced with the nfet
+xnearbn   NEARF  NEARN  VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; minimum, feedback and clock gate
+xnearbp   NEARF  NEARN  VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  ; balanced with the nfet
+xnearhn   NEAR   BOTH   NEARF  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; minimum
+xnearhp   NEAR   BOTHN  NEARF  VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; minimum
+cnear     NEAR   VSS    1f                                                                                                    ; wire estimate
+
+* Clock while both inputs are high after a near rise
 xtckn1    TCKN   BOTH   TCK_S1 VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  ; series triple
 xtckn2    TCK_S1 DLY1D  TCK_S2 VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  ; series triple
-xtckn3    TCK_S2 OPEN   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  ; series triple
+xtckn3    TCK_S2 NEARF  VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  ; series triple
 xtckp1    TCKN   BOTH   VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88  ps=1.88  ; light load
 xtckp2    TCKN   DLY1D  VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88  ps=1.88  ; light load
-xtckp3    TCKN   OPEN   VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88  ps=1.88  ; light load
+xtckp3    TCKN   NEARF  VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88  ps=1.88  ; light load
 xtckn     TCK    TCKN   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88  ps=1.88  ; drives four transmission gates
 xtckp     TCK    TCKN   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1.3  l=0.15 nf=1 ad=0.377  as=0.377  pd=3.18  ps=3.18  ; balanced with the nfet
 cdly1     DLY1   VSS    1f                                                                                                    ; wire estimate
