@@ -2,8 +2,6 @@
 # ------------------------------------------------------------------------------------------------
 # pfd.py   Chopped PFD reset pulse, gain, chop timing and power
 # ------------------------------------------------------------------------------------------------
-import resource
-
 import numpy as np
 
 import todlc_sim as sim
@@ -14,43 +12,47 @@ BENCH = "pfd"
 # ------------------------------------------------------------------------------------------------
 # Stimulus and timing
 # ------------------------------------------------------------------------------------------------
-PERIOD      = 6.4e-9
-PERIOD_SLOW = 1 / 150e6
-FIRST_EDGE  = 2e-9
-EDGE        = 50e-12
-SOURCE_OHM  = 200
-LOAD_FF     = 40
-OFFSET      = 200e-12
-OFFSET_WIDE = 2.5e-9
-SETTLE      = FIRST_EDGE + 2 * PERIOD - 1e-9
-STOP_SHORT  = FIRST_EDGE + 10 * PERIOD + 2e-9
-STOP_FREQ   = FIRST_EDGE + 16 * PERIOD + 2e-9
-OFFSET_FREQ = 1e-9
-STEP        = 2e-12
-MAX_STEP    = 50e-12
-EDGE_WINDOW = 0.6e-9
+PERIOD       = 6.4e-9
+PERIOD_SLOW  = 1 / 150e6
+SLIP         = PERIOD_SLOW - PERIOD
+FIRST_EDGE   = 2e-9
+EDGE         = 50e-12
+SOURCE_OHM   = 200
+LOAD_FF      = 40
+OFFSET       = 200e-12
+OFFSET_WIDE  = 2.5e-9
+OFFSET_FREQ  = 1e-9
+OFFSET_SWEEP = -1.5e-9
+OFFSET_MID   = OFFSET_SWEEP + SLIP / 2
+SETTLE       = FIRST_EDGE + 2 * PERIOD - 1e-9
+TAIL         = 2e-9
+STEP         = 2e-12
+MAX_STEP     = 50e-12
+EDGE_WINDOW  = 0.6e-9
 
-# DIV delay is against REF, so a positive offset has REF leading.
-CASES = {
-    "lock1":  dict(chen=1, offset=0.0,          div_period=PERIOD),
-    "late1":  dict(chen=1, offset=OFFSET,       div_period=PERIOD),
-    "early1": dict(chen=1, offset=-OFFSET,      div_period=PERIOD),
-    "wide1":  dict(chen=1, offset=OFFSET_WIDE,  div_period=PERIOD),
-    "lock0":  dict(chen=0, offset=0.0,          div_period=PERIOD),
-    "late0":  dict(chen=0, offset=OFFSET,       div_period=PERIOD),
-    "early0": dict(chen=0, offset=-OFFSET,      div_period=PERIOD),
-    "wide0":  dict(chen=0, offset=OFFSET_WIDE,  div_period=PERIOD),
-    "freqlow1":   dict(chen=1, offset=OFFSET_FREQ,  div_period=PERIOD_SLOW, chop=0),
-    "freqhigh1":  dict(chen=1, offset=OFFSET_FREQ,  div_period=PERIOD_SLOW, chop=1),
-    "freqsweep1": dict(chen=1, offset=-OFFSET_FREQ, div_period=PERIOD_SLOW, chop=0),
-    "freq0":      dict(chen=0, offset=OFFSET_FREQ,  div_period=PERIOD_SLOW),
-}
 # The default trtol of 7 let the time step grow across the later input's edge and placed the pulse
-# ends 5 to 10 ps apart, which read as a gain error. The short deck, which measures pulse widths,
-# uses trtol=1 to hold edges to about 1 ps. The frequency deck keeps the default to save CPU time.
-DECKS = {"short": (["lock1", "late1", "early1", "wide1", "lock0", "late0", "early0", "wide0"],
-                   STOP_SHORT, " trtol=1"),
-         "freq":  (["freqlow1", "freqhigh1", "freqsweep1", "freq0"], STOP_FREQ, "")}
+# ends 5 to 10 ps apart, which read as a gain error. The in-lock cases, which measure pulse widths,
+# use trtol=1 to hold edges to about 1 ps. The frequency cases keep the default to save CPU time.
+PRECISE = " trtol=1"
+
+# DIV delay is against REF, so a positive offset has REF leading. Each case is a deck of its own,
+# run for its number of reference cycles. The two sweeps start half a slip apart, so that together
+# they pass through alignment in steps of about 130 ps.
+CASES = {
+    "lock1":         dict(chen=1, offset=0.0,          div_period=PERIOD,      cycles=10),
+    "late1":         dict(chen=1, offset=OFFSET,       div_period=PERIOD,      cycles=6),
+    "early1":        dict(chen=1, offset=-OFFSET,      div_period=PERIOD,      cycles=6),
+    "wide1":         dict(chen=1, offset=OFFSET_WIDE,  div_period=PERIOD,      cycles=6),
+    "lock0":         dict(chen=0, offset=0.0,          div_period=PERIOD,      cycles=6),
+    "late0":         dict(chen=0, offset=OFFSET,       div_period=PERIOD,      cycles=6),
+    "early0":        dict(chen=0, offset=-OFFSET,      div_period=PERIOD,      cycles=6),
+    "wide0":         dict(chen=0, offset=OFFSET_WIDE,  div_period=PERIOD,      cycles=6),
+    "freqlow1":      dict(chen=1, offset=OFFSET_FREQ,  div_period=PERIOD_SLOW, cycles=10, chop=0),
+    "freqhigh1":     dict(chen=1, offset=OFFSET_FREQ,  div_period=PERIOD_SLOW, cycles=10, chop=1),
+    "freqsweep1":    dict(chen=1, offset=OFFSET_SWEEP, div_period=PERIOD_SLOW, cycles=10, chop=0),
+    "freqsweepmid1": dict(chen=1, offset=OFFSET_MID,   div_period=PERIOD_SLOW, cycles=10, chop=0),
+    "freq0":         dict(chen=0, offset=OFFSET_FREQ,  div_period=PERIOD_SLOW, cycles=10),
+}
 
 SIGNALS = ["ref", "div", "up", "dn", "ch", "ack", "bck", "idd"]
 
@@ -83,37 +85,40 @@ def vectors(case):
             f"v(ch_{case})", f"v(x{case}.a_ck)", f"v(x{case}.b_ck)", f"i(vdd_{case})"]
 
 
-def deck(name, cases, stop, options=""):
-    lines = ["pfd bench", f".option method=trap{options}", "vdrv vdrv 0 {vdd}"]
-    for case in cases:
-        spec = CASES[case]
-        lines += [
-            "",
-            f"* {case}",
-            f"vdd_{case} vdd_{case} 0 {{vdd}}",
-            f"vchen_{case} chen_{case} 0 {{{spec['chen']}*vdd}}",
-            f"vref_{case} sref_{case} 0 {pulse(FIRST_EDGE, PERIOD)}",
-            f"vdiv_{case} sdiv_{case} 0 {pulse(FIRST_EDGE + spec['offset'], spec['div_period'])}",
-        ]
-        lines += driver(f"dref_{case}", f"sref_{case}", f"ref_{case}")
-        lines += driver(f"ddiv_{case}", f"sdiv_{case}", f"div_{case}")
-        ports = " ".join(f"{p}_{case}" for p in ("ref", "div", "chen", "up", "upb", "dn", "dnb",
-                                                 "ch", "chb"))
-        lines.append(f"x{case} vdd_{case} 0 {ports} todlc_pfd")
-        for port in ("up", "upb", "dn", "dnb", "ch", "chb"):
-            lines.append(f"cload_{port}_{case} {port}_{case} 0 {LOAD_FF}f")
+def stop_time(case):
+    return FIRST_EDGE + CASES[case]["cycles"] * PERIOD + TAIL
+
+
+def deck(case):
+    spec = CASES[case]
+    options = PRECISE if spec["div_period"] == PERIOD else ""
+    lines = ["pfd bench", f".option method=trap{options}", "vdrv vdrv 0 {vdd}",
+             "",
+             f"* {case}",
+             f"vdd_{case} vdd_{case} 0 {{vdd}}",
+             f"vchen_{case} chen_{case} 0 {{{spec['chen']}*vdd}}",
+             f"vref_{case} sref_{case} 0 {pulse(FIRST_EDGE, PERIOD)}",
+             f"vdiv_{case} sdiv_{case} 0 {pulse(FIRST_EDGE + spec['offset'], spec['div_period'])}"]
+    lines += driver(f"dref_{case}", f"sref_{case}", f"ref_{case}")
+    lines += driver(f"ddiv_{case}", f"sdiv_{case}", f"div_{case}")
+    ports = " ".join(f"{p}_{case}" for p in ("ref", "div", "chen", "up", "upb", "dn", "dnb",
+                                             "ch", "chb"))
+    lines.append(f"x{case} vdd_{case} 0 {ports} todlc_pfd")
+    for port in ("up", "upb", "dn", "dnb", "ch", "chb"):
+        lines.append(f"cload_{port}_{case} {port}_{case} 0 {LOAD_FF}f")
+
     # Both outputs start low, as after a reset, so that the wide offset settles on the UP side.
-    lines.append(".ic " + " ".join(f"v(x{case}.a_y)={{vdd}} v(x{case}.b_y)={{vdd}}" for case in cases))
+    lines.append(f".ic v(x{case}.a_y)={{vdd}} v(x{case}.b_y)={{vdd}}")
+
     # The frequency cases start the toggle flop in a stated chop phase, since DIV then stays too far
     # from REF to toggle for most of the run.
-    for case in cases:
-        if "chop" in CASES[case]:
-            high = CASES[case]["chop"]
-            lines.append(f".ic v(x{case}.s)={{{high}*vdd}} v(x{case}.sn)={{{1 - high}*vdd}} "
-                         f"v(x{case}.m)={{{high}*vdd}} v(x{case}.mn)={{{1 - high}*vdd}}")
-    probes = " ".join(v for case in cases for v in vectors(case))
-    lines += ["", f".tran {STEP:g} {stop:g} 0 {MAX_STEP:g}", ".control", "run",
-              f"wrdata {name}.txt {probes}", ".endc", ".end"]
+    if "chop" in spec:
+        high = spec["chop"]
+        lines.append(f".ic v(x{case}.s)={{{high}*vdd}} v(x{case}.sn)={{{1 - high}*vdd}} "
+                     f"v(x{case}.m)={{{high}*vdd}} v(x{case}.mn)={{{1 - high}*vdd}}")
+
+    lines += ["", f".tran {STEP:g} {stop_time(case):g} 0 {MAX_STEP:g}", ".control", "run",
+              f"wrdata {case}.txt {' '.join(vectors(case))}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -272,6 +277,19 @@ def chop_timing(t, ref, div, ch, level, start):
     return np.array(delays), np.array(margins)
 
 
+def chop_extremes(runs):
+    """Least delay, largest delay and least margin over the CH changes of several runs.
+
+    Each run is a (delays, margins) pair from chop_timing. A run without a change adds nothing,
+    but runs with no change at all have not tested the toggle, and fail.
+    """
+    delays = np.concatenate([np.asarray(d, float) for d, _ in runs]) if runs else np.array([])
+    margins = np.concatenate([np.asarray(m, float) for _, m in runs]) if runs else np.array([])
+    if delays.size == 0 or delays.size != margins.size:
+        raise BenchError("CH never changed in the runs with CHEN = 1")
+    return float(np.min(delays)), float(np.max(delays)), float(np.min(margins))
+
+
 def toggles_per_two(t, ch, level, start, period, cycles):
     """CH changes per two reference cycles over an even number of cycles from start."""
     if cycles < 2 or cycles % 2:
@@ -314,14 +332,9 @@ def mean_power(t, idd, vdd, start, period):
 # ------------------------------------------------------------------------------------------------
 # Run
 # ------------------------------------------------------------------------------------------------
-def load(wd, name, cases):
-    names = [f"{s}_{case}" for case in cases for s in SIGNALS]
-    data = sim.read_table(wd / f"{name}.txt", names)
-    out = {}
-    for case in cases:
-        out[case] = {s: data[f"{s}_{case}"] for s in SIGNALS}
-        out[case]["time"] = data["time"]
-    return out
+def load(wd, case):
+    data = sim.read_table(wd / f"{case}.txt", SIGNALS)
+    return {s: data[s] for s in ["time"] + SIGNALS}
 
 
 def run():
@@ -330,9 +343,9 @@ def run():
     level = vdd / 2
     wd = sim.workdir(BENCH)
     waves = {}
-    for name, (cases, stop, options) in DECKS.items():
-        sim.run_deck(name, deck(name, cases, stop, options), wd)
-        waves.update(load(wd, name, cases))
+    for case in CASES:
+        sim.run_deck(case, deck(case), wd)
+        waves[case] = load(wd, case)
 
     # Reset pulse in lock
     widths = []
@@ -368,27 +381,23 @@ def run():
     worst_gain = max(gains, key=abs)
 
     # Chop timing, over the offsets met in lock and then with the frequency step
-    timing = {}
+    timing, extra = {}, {}
     for group, cases in (("lock", ("lock1", "late1", "early1", "wide1")),
-                         ("freq", ("freqlow1", "freqhigh1", "freqsweep1"))):
-        delays, margins, extra = [], [], 0
+                         ("freq", ("freqlow1", "freqhigh1", "freqsweep1", "freqsweepmid1"))):
+        timing[group], extra[group] = [], 0
         for case in cases:
             w = waves[case]
             t = w["time"]
-            d, m = chop_timing(t, w["ref"], w["div"], w["ch"], level, SETTLE)
-            delays.extend(d)
-            margins.extend(m)
-            extra += extra_edges(t, w["ref"], w["div"], w["ack"], w["bck"], level, SETTLE)
-        if not delays:
-            raise BenchError(f"CH never changed in the {group} cases with CHEN = 1")
-        timing[group] = (min(delays), max(delays), min(margins), extra)
+            timing[group].append(chop_timing(t, w["ref"], w["div"], w["ch"], level, SETTLE))
+            extra[group] += extra_edges(t, w["ref"], w["div"], w["ack"], w["bck"], level, SETTLE)
+    delay_min, delay_max, margin_min = chop_extremes(timing["lock"] + timing["freq"])
+    freq_delay_min, _, freq_margin_min = chop_extremes(timing["freq"])
     w = waves["lock1"]
     toggles = toggles_per_two(w["time"], w["ch"], level, SETTLE, PERIOD, 8)
     held = all(np.max(waves[case]["ch"][waves[case]["time"] >= SETTLE]) < level
                for case in ("lock0", "late0", "early0", "wide0", "freq0"))
 
     power = mean_power(w["time"], w["idd"], vdd, SETTLE, PERIOD)
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     sim.figure("pfd.reset_ps", reset_min * 1e12)
     sim.figure("pfd.reset_max_ps", reset_max * 1e12)
@@ -396,17 +405,18 @@ def run():
     sim.figure("pfd.sign_ok", int(all(signs)))
     sim.figure("pfd.offset_chopped_ps", abs(residues["lock1"]) * 1e12)
     sim.figure("pfd.offset_fixed_ps", abs(residues["lock0"]) * 1e12)
-    sim.figure("pfd.ch_delay_min_ns", timing["lock"][0] * 1e9)
-    sim.figure("pfd.ch_delay_max_ns", timing["lock"][1] * 1e9)
-    sim.figure("pfd.ch_margin_min_ns", timing["lock"][2] * 1e9)
+    sim.figure("pfd.ch_delay_min_ns", delay_min * 1e9)
+    sim.figure("pfd.ch_delay_max_ns", delay_max * 1e9)
+    sim.figure("pfd.ch_margin_min_ns", margin_min * 1e9)
     sim.figure("pfd.ch_toggles", toggles)
     sim.figure("pfd.ch_held", int(held))
-    sim.figure("pfd.extra_edges", timing["lock"][3])
-    sim.figure("pfd.freq_ch_margin_min_ns", timing["freq"][2] * 1e9)
-    sim.figure("pfd.freq_extra_edges", timing["freq"][3])
+    sim.figure("pfd.extra_edges", extra["lock"])
+    sim.figure("pfd.freq_ch_delay_min_ns", freq_delay_min * 1e9)
+    sim.figure("pfd.freq_ch_margin_min_ns", freq_margin_min * 1e9)
+    sim.figure("pfd.freq_extra_edges", extra["freq"])
     sim.figure("pfd.freq_sign_chopped", int(freq_worst > 0))
     sim.figure("pfd.power_mw", power * 1e3)
-    sim.figure("pfd.cpu_min", (usage.ru_utime + usage.ru_stime) / 60)
+    sim.figure("pfd.cpu_min", sim.cpu_minutes())
 
 
 if __name__ == "__main__":

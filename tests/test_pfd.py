@@ -178,6 +178,22 @@ def test_chop_after_fall_is_negative():
     assert delays[0] == pytest.approx(T / 2 - 0.2e-9, abs=2e-12)
 
 
+def test_chop_extremes_known():
+    lock = (np.array([1.5e-9, 1.6e-9]), np.array([1.1e-9, 1.0e-9]))
+    freq = (np.array([1.3e-9]), np.array([0.6e-9]))
+    idle = (np.array([]), np.array([]))
+    assert pfd.chop_extremes([lock, freq, idle]) == pytest.approx((1.3e-9, 1.6e-9, 0.6e-9))
+    assert pfd.chop_extremes([idle, freq, lock]) == pytest.approx((1.3e-9, 1.6e-9, 0.6e-9))
+
+
+def test_chop_extremes_without_change():
+    idle = (np.array([]), np.array([]))
+    with pytest.raises(BenchError):
+        pfd.chop_extremes([idle, idle])
+    with pytest.raises(BenchError):
+        pfd.chop_extremes([])
+
+
 def test_toggles_per_two():
     t = time_axis(60e-9)
     edges = [(1e-9 + k * 2 * T, 1e-9 + (2 * k + 1) * T) for k in range(5)]
@@ -206,11 +222,30 @@ def test_mean_power():
 
 
 # ------------------------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------------------------
+def test_deck_holds_one_case():
+    text = pfd.deck("late1")
+    assert text.count("todlc_pfd") == 1
+    assert "trtol=1" in text
+    assert f".tran {pfd.STEP:g} {pfd.FIRST_EDGE + 6 * T + pfd.TAIL:g} " in text
+    text = pfd.deck("freqsweep1")
+    assert "trtol" not in text
+    assert "v(xfreqsweep1.s)=" in text
+
+
+def test_sweeps_half_a_slip_apart():
+    slip = pfd.CASES["freqsweepmid1"]["offset"] - pfd.CASES["freqsweep1"]["offset"]
+    assert slip == pytest.approx(133.3e-12, abs=0.1e-12)
+    assert pfd.CASES["freqsweep1"]["offset"] < 0
+
+
+# ------------------------------------------------------------------------------------------------
 # Missing and garbled input
 # ------------------------------------------------------------------------------------------------
 def test_missing_waveform_file(tmp_path):
     with pytest.raises(BenchError):
-        pfd.load(tmp_path, "short", ["lock1"])
+        pfd.load(tmp_path, "lock1")
 
 
 def test_garbled_waveform_file():
