@@ -46,11 +46,32 @@ corners: setup
 	  echo "== $$b $$c"; TODLC_CORNER=$$c $(PYTHON) benches/$$b.py > build/corners/$$b.$$c.log 2>&1; \
 	  echo "exit $$?" >> build/corners/$$b.$$c.log; cat build/corners/$$b.$$c.log; done; done
 
+# Each bench runs at each crossing as a job of its own, at most JOBS at a time, with its output
+# and exit code in build/crossings/BENCH.CORNER.log. Only a bench that could not run fails the
+# target; a figure that misses its limit is printed in the log and left to be judged there.
+CROSSING_BENCHES := cp vco div pfd outbuf bias drift
+JOBS             ?= 6
+
 crossings: setup
 	@mkdir -p build/crossings
-	@for c in $(CROSSINGS); do for b in vco outbuf bias pfd cp div drift; do \
-	  echo "== $$b $$c"; TODLC_CORNER=$$c $(PYTHON) benches/$$b.py > build/crossings/$$b.$$c.log 2>&1; \
-	  echo "exit $$?" >> build/crossings/$$b.$$c.log; cat build/crossings/$$b.$$c.log; done; done
+	@rm -f build/crossings/*.log
+	@for c in $(CROSSINGS); do for b in $(CROSSING_BENCHES); do echo "$$b $$c"; done; done \
+	  | xargs -P $(JOBS) -L 1 sh -c 'log=build/crossings/$$0.$$1.log; echo "== start $$0 $$1"; \
+	      TODLC_CORNER=$$1 $(PYTHON) benches/$$0.py > $$log 2>&1; echo "exit $$?" >> $$log'
+	@status=0; echo "== crossings: bench, crossing, exit code, figures, CPU minutes"; \
+	for c in $(CROSSINGS); do for b in $(CROSSING_BENCHES); do \
+	  log=build/crossings/$$b.$$c.log; \
+	  code=$$(sed -n 's/^exit //p' $$log 2>/dev/null | tail -n 1); \
+	  figures=$$(grep -c '^[A-Za-z0-9_]* = ' $$log 2>/dev/null); \
+	  cpu=$$(sed -n 's/^cpu_min = //p' $$log 2>/dev/null | tail -n 1); \
+	  if [ "$$code" = "0" ]; then \
+	    printf '%-8s %-8s exit %-4s %3s figures  %s CPU min\n' $$b $$c $$code $$figures "$${cpu:-no}"; \
+	  else \
+	    status=1; \
+	    why=$$(grep -h 'bench failed' $$log 2>/dev/null | tail -n 1); \
+	    printf '%-8s %-8s exit %-4s %s\n' $$b $$c "$${code:-none}" "$${why:-no log or no exit code}"; \
+	  fi; \
+	done; done; exit $$status
 
 plots: setup
 	$(PYTHON) -m pip install --no-cache-dir --quiet matplotlib
