@@ -138,12 +138,12 @@ xorp2     ORN    DIV    OR_S   VDD  sky130_fd_pr__pfet_01v8 w=1.3  l=0.15 nf=1 a
 xbothn    BOTH   BOTHN  VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; minimum
 xbothp    BOTH   BOTHN  VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  ; balanced with the nfet
 
-* Earliest toggle, timed from the later rising input
+* Toggle delay, timed from the later rising input
 * The capacitor is a pfet's gate held in inversion, so the delay follows the resistor's corner alone
 * and not the MIM's as well.
 xchg1     CHG1   BOTHN  VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88  ps=1.88  ; small against the resistor
 xdump1    DLY1   BOTHN  VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88  ps=1.88  ; empties the capacitor within 100 ps
-xrdly1    CHG1   DLY1   VSS    sky130_fd_pr__res_high_po w=0.35 l=53.0                                                        ; with xcdly1 sets the earliest toggle
+xrdly1    CHG1   DLY1   VSS    sky130_fd_pr__res_high_po w=0.35 l=53.0                                                        ; with xcdly1 sets the toggle delay
 xcdly1    VDD    DLY1   VDD    VDD  sky130_fd_pr__pfet_01v8 w=2    l=1.7  nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58  ; about 28 fF while DLY1 is below the trip
 xdly1an   DLY1N  DLY1   VSS    VSS  sky130_fd_pr__nfet_01v8 w=2    l=0.15 nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58  ; trips low, which offsets the resistor drift with temperature
 xdly1ap   DLY1N  DLY1   VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; minimum

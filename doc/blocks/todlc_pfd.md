@@ -6,7 +6,9 @@ REF and DIV enter a transmission-gate chopper. Path A takes REF while CH is low 
 
 Each Y node drives its own sense inverter, and the two sense outputs feed a C-element. RST rises once both paths are asserted and falls only after both have cleared, which sets the overlap pulse and keeps the two pulse ends together. The sense inverters keep the C-element's switching off the Y nodes, where it delayed the later path. Each internal output drives UP (or DN) through two inverters and UPB (or DNB) through an always-on transmission gate and one inverter. The output inverter and the drivers are sized so that the 40 fF pump load settles well inside the shortest pulse, because an output that has not settled clears early and makes the leading pulse look longer than the input offset.
 
-The chop phase comes from a static master-slave toggle flop. Its clock TCK is high only while three conditions hold: both inputs are high, a first delay after the later rising input has passed, and a second, longer delay after the earlier rising input has not yet passed. Each delay is a res_high_po resistor charging a MIM capacitor, emptied at once when its gate input falls, and sensed by an inverter that trips below mid-supply. The first delay sets the earliest toggle. The second sets a deadline ahead of the inputs' falling edges, so TCK always ends while both inputs are still high, and a decision taken on a short clock settles before the chopper can see an input fall. When the inputs are far apart, as during a frequency difference, the window is empty and the toggle is skipped. CHEN low forces CH low and CHB high at once, through the slave's output gate, and toggling resumes at the first clock after CHEN rises.
+The chop phase comes from a static master-slave toggle flop. Its clock TCK is high only while three conditions hold: both inputs are high, the toggle delay after the later rising input has passed, and the near flag is set. The toggle delay is a res_high_po resistor charging the gate of a pfet held in inversion, emptied at once when either input falls, and sensed by an inverter that trips below mid-supply. A gate capacitor is used rather than MIM because the delay then follows the resistor's corner alone.
+
+The near window is a shorter delay of the same kind, timed from the earlier rising input and emptied while both inputs are low. A latch, open while either input is low, catches the window's state as the later input rises and holds it as the near flag while both inputs stay high. The flag is set only when the two inputs rose within 0.32 to 0.55 ns of each other, depending on the corner. TCK then runs in full, from the toggle delay to the first falling input, or not at all, so no runt clock can move a toggle towards a falling edge. During a frequency difference the inputs are mostly further apart than the window, and the toggle is skipped. CHEN low forces CH low and CHB high at once, through the slave's output gate, and toggling resumes at the first clock after CHEN rises.
 
 ## 2 Ports
 
@@ -37,40 +39,46 @@ The key sizes are listed below with their reasons. Every other device carries it
 | xrstn1, xrstn2 | nfet 0.84/0.15 | with xrst sets the overlap pulse near 250 ps at tt |
 | xclr* | nfet 1.3/0.15 | clears X against its keeper |
 | xupdrv, xupbdrv and the DN pair | nfet 2.6/0.15, pfet 5.2/0.15 | 40 fF pump load |
-| xrdly1 | res_high_po 0.35 x 50 um | with xcdly1 sets the earliest toggle |
-| xrdly2 | res_high_po 0.35 x 83 um | with xcdly2 sets the toggle deadline |
-| xcdly1, xcdly2 | cap_mim_m3_1 3.6 x 3.6 um | about 28 fF each |
-| xdly1a, xdly2a | nfet 1.0/0.15, pfet 0.42/0.15 | trip below mid-supply, which offsets the resistor's temperature drift |
+| xrdly1 | res_high_po 0.35 x 53 um | with xcdly1 sets the toggle delay |
+| xcdly1 | pfet 2.0/1.7, gate in inversion | about 28 fF, with no capacitor corner |
+| xrdly2 | res_high_po 0.35 x 20 um | with xcdly2 sets the near window |
+| xcdly2 | pfet 1.0/1.7, gate in inversion | half of xcdly1 |
+| xdly1an, xdly2an | nfet 2.0/0.15 against a pfet 0.42/0.15 | trip below mid-supply, which offsets the resistor's temperature drift |
+| xnear*, near latch | minimum | holds the near flag while both inputs are high |
 
 Wire loads are explicit capacitors of 1 to 10 fF on every port and internal net.
 
 ## 4 Results
 
-The testbench benches/pfd.py drives REF and DIV from 50 ps PULSE sources through 200 Ohm and two kit inverters, and loads each of the six outputs with 40 fF. It runs zero offset, DIV 200 ps late, DIV 200 ps early and DIV 2.5 ns late, each with CHEN high and with CHEN low. It then runs DIV at 150 MHz with chopping held in each phase from a 1 ns offset, with chopping free from a -1 ns offset (which sweeps the inputs through alignment) and with CHEN low. The short deck is run with trtol=1. All figures are from the schematic with junction areas and estimated wire loads, printed by benches/pfd.py.
+The testbench benches/pfd.py drives REF and DIV from 50 ps PULSE sources through 200 Ohm and two kit inverters, and loads each of the six outputs with 40 fF. Each case is a deck of its own. The bench runs zero offset, DIV 200 ps late, DIV 200 ps early and DIV 2.5 ns late, each with CHEN high and with CHEN low, for six reference cycles, or ten for zero offset with CHEN high, where the toggles are counted. It then runs DIV at 150 MHz for ten reference cycles, with chopping held in each phase from a 1 ns offset, with chopping free from offsets of -1.5 ns and -1.37 ns, and with CHEN low. The two free cases sweep the inputs through alignment, and between them they place an edge pair every 133 ps. The in-lock decks are run with trtol=1.
 
-The figures of the netlist as it stands are listed below. The tt and ss columns come from a run in which the frequency deck still held a single 25-cycle case, so their frequency figures are not listed. The crossing ssrlow was not run with this netlist.
+The chop delay and margin figures are the worst over every CH change of the lock and the frequency cases, and the freq figures repeat them for the frequency cases alone. All figures are from the schematic with junction areas and estimated wire loads, printed by benches/pfd.py. The tt, ss and ff columns come from `signoff sim signoff/todlc.toml pfd --corner X`, and the crossings from `TODLC_CORNER=X python3 benches/pfd.py`, all on the netlist as it stands. The CPU minutes are those the bench prints for ngspice and its script, on the shared machine.
 
-| Figure | tt | ss | ff | sscold | ffhot | ffrhigh | Requirement |
-|--------|----|----|----|--------|-------|---------|-------------|
-| pfd.reset_ps | 266 | 353 | 215 | 340 | 270 | 215 | 150 to 400 |
-| pfd.gain_error_pct | 2.8 | 2.8 | 2.1 | 2.7 | 2.3 | 2.2 | |
-| pfd.sign_ok | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
-| pfd.ch_delay_min_ns | 1.72 | 2.38 | 1.24 | 2.42 | 1.48 | 1.82 | at least 1.2 |
-| pfd.ch_delay_max_ns | 1.74 | 2.43 | 1.25 | 2.43 | 1.50 | 1.83 | at most 2.7 |
-| pfd.ch_margin_min_ns | 1.26 | 0.58 | 1.76 | 0.58 | 1.51 | 1.18 | at least 0.5 |
-| pfd.ch_toggles | 2 | 2 | 2 | 2 | 2 | 2 | 2 per two reference cycles |
-| pfd.ch_held | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
-| pfd.extra_edges | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| pfd.freq_ch_margin_min_ns | | | 1.89 | -0.002 | 1.37 | 0.75 | above 0 |
-| pfd.freq_extra_edges | | | 0 | 0 | 0 | 0 | 0 |
-| pfd.freq_sign_chopped | | | 1 | 1 | 1 | 1 | 1 |
-| pfd.power_mw | 0.30 | 0.28 | 0.33 | 0.29 | 0.29 | 0.33 | about 0.5 |
-| pfd.cpu_min | 4.7 | 3.7 | 7.6 | 6.4 | 6.3 | 9.4 | |
+The figures are listed below.
 
-At sscold one toggle of the sweeping frequency case landed 2 ps after an input fell, with no extra edge. A deadline resistor of 72 um was also run. It moves that toggle 0.68 ns ahead of the fall at sscold (0.45 ns at ss), and passes every figure at tt. It narrows the window at the fast corners so far that the 200 ps offsets no longer toggle, and the bench then fails at ssrlow because the chopped offset cases hold one chop phase only.
+| Figure | tt | ss | ff | sscold | ffhot | ssrlow | ffrhigh | Requirement |
+|--------|----|----|----|--------|-------|--------|---------|-------------|
+| pfd.reset_ps | 267 | 354 | 215 | 339 | 270 | 354 | 216 | 150 to 400 |
+| pfd.reset_max_ps | 267 | 354 | 216 | 340 | 270 | 354 | 216 | 150 to 400 |
+| pfd.gain_error_pct | 2.3 | 2.9 | 2.4 | 2.8 | 2.1 | 3.0 | 2.4 | |
+| pfd.sign_ok | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| pfd.ch_delay_min_ns | 1.59 | 1.97 | 1.28 | 1.88 | 1.47 | 1.68 | 1.55 | at least 1.2 |
+| pfd.ch_delay_max_ns | 1.61 | 2.02 | 1.30 | 1.90 | 1.49 | 1.73 | 1.57 | at most 2.7 |
+| pfd.ch_margin_min_ns | 1.24 | 0.69 | 1.68 | 0.81 | 1.37 | 1.12 | 1.27 | at least 0.5 |
+| pfd.ch_toggles | 2 | 2 | 2 | 2 | 2 | 2 | 2 | 2 per two reference cycles |
+| pfd.ch_held | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| pfd.extra_edges | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| pfd.freq_ch_delay_min_ns | 1.59 | 1.97 | 1.29 | 1.89 | 1.47 | 1.68 | 1.56 | at least 1.2 |
+| pfd.freq_ch_margin_min_ns | 1.24 | 0.69 | 1.68 | 0.81 | 1.37 | 1.12 | 1.27 | at least 0.5 |
+| pfd.freq_extra_edges | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| pfd.freq_sign_chopped | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| pfd.power_mw | 0.30 | 0.27 | 0.33 | 0.28 | 0.28 | 0.27 | 0.33 | about 0.5 |
+| pfd.cpu_min | 0.68 | 0.54 | 0.76 | 0.82 | 0.69 | 0.60 | 0.83 | |
 
 ## 5 Limits
 
-The toggle delay spreads about 2:1 between ff and sscold, because the resistor and the MIM capacitor both move with the process corner and the gates add their own spread. The window between 1.2 ns and 0.5 ns ahead of the earlier falling input is about 2.1:1 wide with the 200 ps offsets of the bench, so ff sits 0.04 ns above its limit and ss and sscold 0.08 ns inside theirs. A delay that tracks the reference high time would be needed for more room.
+The toggle delay spreads 1.58:1, from 1.28 ns at ff to 2.02 ns at ss. The resistor's own corner, about 14 % either way, sets most of it, and no kit capacitor moves the other way. The near window spreads with it, so the widest offset that still toggles lies between 0.32 and 0.36 ns at ff and between 0.54 and 0.56 ns at ss, in scratch runs of the detector alone with offsets 20 to 40 ps apart. At that offset the margin at ss is 0.66 ns, a little below the 0.69 ns that the bench's sweep samples. At ff the 200 ps offsets toggle with about 0.12 ns of the window to spare, and the delay keeps 0.08 ns above its limit.
+
+During pull-in most input pairs lie outside the near window, so the chop phase changes only on the few cycles whose edges pass close together. The logic enables chopping once the phase window has held, and in use the toggle sees offsets of tens of picoseconds.
 
 The leading pulse is still 4 to 5 ps longer than the input offset at tt for offsets of 100 to 200 ps, because the lagging path's outputs have not fully settled at reset. The error has the same sign in both chop phases, so it leaves no offset, and it vanishes at zero offset.
