@@ -46,9 +46,8 @@ corners: setup
 	  echo "== $$b $$c"; TODLC_CORNER=$$c $(PYTHON) benches/$$b.py > build/corners/$$b.$$c.log 2>&1; \
 	  echo "exit $$?" >> build/corners/$$b.$$c.log; cat build/corners/$$b.$$c.log; done; done
 
-# Each bench runs at each crossing as a job of its own, at most JOBS at a time, with its output
-# and exit code in build/crossings/BENCH.CORNER.log. Only a bench that could not run fails the
-# target; a figure that misses its limit is printed in the log and left to be judged there.
+# Only a bench that could not run fails the target. A figure that misses its limit is printed
+# with the bench's log and in no way hidden, but the target does not judge it.
 CROSSING_BENCHES := cp vco div pfd outbuf bias drift
 JOBS             ?= 6
 
@@ -58,6 +57,8 @@ crossings: setup
 	@for c in $(CROSSINGS); do for b in $(CROSSING_BENCHES); do echo "$$b $$c"; done; done \
 	  | xargs -P $(JOBS) -L 1 sh -c 'log=build/crossings/$$0.$$1.log; echo "== start $$0 $$1"; \
 	      TODLC_CORNER=$$1 $(PYTHON) benches/$$0.py > $$log 2>&1; echo "exit $$?" >> $$log'
+	@for c in $(CROSSINGS); do for b in $(CROSSING_BENCHES); do \
+	  echo "== $$b $$c"; cat build/crossings/$$b.$$c.log 2>/dev/null || echo "no log"; done; done
 	@status=0; echo "== crossings: bench, crossing, exit code, figures, CPU minutes"; \
 	for c in $(CROSSINGS); do for b in $(CROSSING_BENCHES); do \
 	  log=build/crossings/$$b.$$c.log; \
@@ -69,7 +70,8 @@ crossings: setup
 	  else \
 	    status=1; \
 	    why=$$(grep -h 'bench failed' $$log 2>/dev/null | tail -n 1); \
-	    printf '%-8s %-8s exit %-4s %s\n' $$b $$c "$${code:-none}" "$${why:-no log or no exit code}"; \
+	    [ -n "$$why" ] || why=$$(grep -v '^exit ' $$log 2>/dev/null | tail -n 1); \
+	    printf '%-8s %-8s exit %-4s %s\n' $$b $$c "$${code:-none}" "$${why:-no log}"; \
 	  fi; \
 	done; done; exit $$status
 
