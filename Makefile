@@ -46,8 +46,8 @@ corners: setup
 	  echo "== $$b $$c"; TODLC_CORNER=$$c $(PYTHON) benches/$$b.py > build/corners/$$b.$$c.log 2>&1; \
 	  echo "exit $$?" >> build/corners/$$b.$$c.log; cat build/corners/$$b.$$c.log; done; done
 
-# Only a bench that could not run fails the target. A figure that misses its limit is printed
-# with the bench's log and in no way hidden, but the target does not judge it.
+# Only a bench that could not run fails the target. A figure that misses its limit is not judged
+# here, but it is printed with the bench's whole log.
 CROSSING_BENCHES := cp vco div pfd outbuf bias drift
 JOBS             ?= 6
 
