@@ -46,11 +46,34 @@ corners: setup
 	  echo "== $$b $$c"; TODLC_CORNER=$$c $(PYTHON) benches/$$b.py > build/corners/$$b.$$c.log 2>&1; \
 	  echo "exit $$?" >> build/corners/$$b.$$c.log; cat build/corners/$$b.$$c.log; done; done
 
+# Only a bench that could not run fails the target. A figure that misses its limit is not judged
+# here, but it is printed with the bench's whole log.
+CROSSING_BENCHES := cp vco div pfd outbuf bias drift
+JOBS             ?= 6
+
 crossings: setup
 	@mkdir -p build/crossings
-	@for c in $(CROSSINGS); do for b in vco outbuf bias pfd cp div drift; do \
-	  echo "== $$b $$c"; TODLC_CORNER=$$c $(PYTHON) benches/$$b.py > build/crossings/$$b.$$c.log 2>&1; \
-	  echo "exit $$?" >> build/crossings/$$b.$$c.log; cat build/crossings/$$b.$$c.log; done; done
+	@rm -f build/crossings/*.log
+	@for c in $(CROSSINGS); do for b in $(CROSSING_BENCHES); do echo "$$b $$c"; done; done \
+	  | xargs -P $(JOBS) -L 1 sh -c 'log=build/crossings/$$0.$$1.log; echo "== start $$0 $$1"; \
+	      TODLC_CORNER=$$1 $(PYTHON) benches/$$0.py > $$log 2>&1; echo "exit $$?" >> $$log'
+	@for c in $(CROSSINGS); do for b in $(CROSSING_BENCHES); do \
+	  echo "== $$b $$c"; cat build/crossings/$$b.$$c.log 2>/dev/null || echo "no log"; done; done
+	@status=0; echo "== crossings: bench, crossing, exit code, figures, CPU minutes"; \
+	for c in $(CROSSINGS); do for b in $(CROSSING_BENCHES); do \
+	  log=build/crossings/$$b.$$c.log; \
+	  code=$$(sed -n 's/^exit //p' $$log 2>/dev/null | tail -n 1); \
+	  figures=$$(grep -c '^[A-Za-z0-9_]* = ' $$log 2>/dev/null); \
+	  cpu=$$(sed -n 's/^cpu_min = //p' $$log 2>/dev/null | tail -n 1); \
+	  if [ "$$code" = "0" ]; then \
+	    printf '%-8s %-8s exit %-4s %3s figures  %s CPU min\n' $$b $$c $$code $$figures "$${cpu:-no}"; \
+	  else \
+	    status=1; \
+	    why=$$(grep -h 'bench failed' $$log 2>/dev/null | tail -n 1); \
+	    [ -n "$$why" ] || why=$$(grep -v '^exit ' $$log 2>/dev/null | tail -n 1); \
+	    printf '%-8s %-8s exit %-4s %s\n' $$b $$c "$${code:-none}" "$${why:-no log}"; \
+	  fi; \
+	done; done; exit $$status
 
 plots: setup
 	$(PYTHON) -m pip install --no-cache-dir --quiet matplotlib
