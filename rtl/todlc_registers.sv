@@ -49,8 +49,7 @@ module todlc_registers
       band_override <= 1'b0;
       auto_recal    <= 1'b0;
       band_written  <= 4'd8;
-      // 150 uA, because the oscillator's lock-point Kvco is centred at 200 MHz/V
-      icp           <= 3'd2;
+      icp           <= 3'd3;
     end else if (reg_write) begin
       case (reg_addr)
         ADDR_CTRL: begin

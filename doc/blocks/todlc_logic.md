@@ -54,7 +54,7 @@ multiplexer of register flops.
 | bias_en      | output    | 1     | EN of todlc_bias and todlc_vco |
 | preset       | output    | 1     | PRESET of todlc_lf, high holds CPO, CPOB and C1 at VCM |
 | band         | output    | 4     | B3..B0 of todlc_vco, reset 8 |
-| icp          | output    | 3     | ICP2..ICP0 of todlc_cp, 50 uA x (code + 1), reset 2 |
+| icp          | output    | 3     | ICP2..ICP0 of todlc_cp, 50 uA x (code + 1), reset 3 |
 | cp_en        | output    | 1     | EN of todlc_cp |
 | ch_en        | output    | 1     | CHEN of todlc_pfd |
 | half_rate    | output    | 1     | HALF of todlc_outbuf |
@@ -77,7 +77,7 @@ writes to them are ignored.
 |      |        | 3    | band_override | RW     | 0     | skips the search and uses BAND |
 |      |        | 4    | auto_recal    | RW     | 0     | a loss of lock starts a new search |
 | 1    | BAND   | 3:0  | band          | RW     | 8     | written value used under band_override, reads the band in use |
-| 2    | ICP    | 2:0  | icp           | RW     | 2     | pump current code, 150 uA at reset |
+| 2    | ICP    | 2:0  | icp           | RW     | 3     | pump current code |
 | 3    | STATUS | 0    | locked        | RO     | 0     | lock declared |
 |      |        | 1    | cal_done      | RO     | 0     | band chosen, by search or by override |
 |      |        | 2    | cal_fail      | RO     | 0     | no band within 4 counts of 512 |
