@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from todlc_sim import BenchError, crossings, run_deck
+from todlc_sim import BenchError, crossings, read_table, run_deck
 
 FREF = 156.25e6
 TREF = 1.0 / FREF
@@ -54,10 +54,10 @@ xlout  ibout  ibout  0   0   sky130_fd_pr__nfet_01v8 w=5  l=0.5 ad=1.45 as=1.45 
 * ------------------------------------------------------------------------------------------------
 * Oscillator and dividers fitted to the tuning curve
 * ------------------------------------------------------------------------------------------------
-xosc cpo cpob div vdd 0 bench_oscdiv a0={a0} a1={a1} a2={a2} a3={a3}
+xosc cpo cpob div vdd 0 bench_oscdiv a0={a0} a1={a1} a2={a2} a3={a3} phase={lead}
 * The detector starts in its reset state. From any other power-up state it pairs each DIV edge
 * with the next REF edge and pumps the wrong way until a cycle slips.
-.ic v(cpo)={cpo0} v(cpob)={cpob0} v(xlf.zp)={cpo0} v(xlf.zn)={cpob0} v(xosc.tau)={tau0}
+.ic v(cpo)={cpo0} v(cpob)={cpob0} v(xlf.zp)={cpo0} v(xlf.zn)={cpob0}
 + v(xpfd.a_y)={{vdd}} v(xpfd.b_y)={{vdd}}
 
 * KLU and device bypass cut the run time by about three. The step cap divides no period of the deck.
@@ -84,10 +84,50 @@ def run_loop(name, wd, coef, vd0, lead, stop, vcm):
         title=f"{name} loop with fitted oscillator",
         ref_delay=0.0, half_period=TREF / 2 - 50e-12, period=TREF,
         a0=coef[0], a1=coef[1], a2=coef[2], a3=coef[3],
-        cpo0=vcm + vd0 / 2, cpob0=vcm - vd0 / 2, tau0=(lead - 25e-12) * 1e9,
+        cpo0=vcm + vd0 / 2, cpob0=vcm - vd0 / 2, lead=lead,
         stop=stop, max_step=193e-12, raw=f"{name}.raw")
     run_deck(name, deck, wd)
     return read_raw(Path(wd) / f"{name}.raw")
+
+
+# ------------------------------------------------------------------------------------------------
+# Free run of the fitted oscillator
+# ------------------------------------------------------------------------------------------------
+FREE_RUN_DECK = """{title}
+.include benches/bench_cells.spice
+vdd   vdd  0 {{vdd}}
+vcpo  cpo  0 {cpo}
+vcpob cpob 0 {cpob}
+xosc cpo cpob div vdd 0 bench_oscdiv a0={a0} a1={a1} a2={a2} a3={a3}
+.options method=trap klu bypass=1
+.tran 10p {stop} 0 {max_step}
+.control
+run
+wrdata {name}.txt v(div)
+.endc
+.end
+"""
+
+
+def free_run(name, wd, coef, vd, cycles, vcm):
+    """DIV of the fitted oscillator held at vd, under the loop run's step cap; returns t, div."""
+    deck = FREE_RUN_DECK.format(
+        title=f"{name} free run of the fitted oscillator", cpo=vcm + vd / 2, cpob=vcm - vd / 2,
+        a0=coef[0], a1=coef[1], a2=coef[2], a3=coef[3], stop=cycles * TREF, max_step=193e-12,
+        name=name)
+    run_deck(name, deck, wd)
+    data = read_table(Path(wd) / f"{name}.txt", ["div"])
+    return data["time"], data["div"]
+
+
+def period_deviation(t, div, level, period):
+    """Largest departure of a DIV period from the given period, in seconds."""
+    edges = crossings(t, div, level, "rise")
+    if edges.size < 3:
+        raise BenchError("period_deviation: fewer than three DIV edges")
+    if not np.isfinite(period) or period <= 0:
+        raise BenchError("period_deviation: no expected period")
+    return float(np.max(np.abs(np.diff(edges) - period)))
 
 
 # ------------------------------------------------------------------------------------------------

@@ -13,6 +13,7 @@ START_ERROR = 200e-12
 RUN = 3.0e-6
 TOLERANCE = 10e-12
 HOLD = 1.0e-6
+FREE_CYCLES = 40
 
 
 def fit_band(curve, band):
@@ -75,6 +76,10 @@ def run():
     vd0 = lock_point(coef)
     vcm = c["vdd"] / 2
 
+    t, div = cl.free_run("freerun", wd, coef, vd0, FREE_CYCLES, vcm)
+    period = cl.NDIV / np.polyval(coef[::-1], vd0)
+    deviation = cl.period_deviation(t, div, c["vdd"] / 2, period)
+
     data = cl.run_loop("lock", wd, coef, vd0, -START_ERROR, RUN, vcm)
 
     times, errors = cl.phase_errors(data["time"], data["ref"], data["div"], c["vdd"] / 2)
@@ -84,6 +89,7 @@ def run():
     ts.figure("lock.final_error_ps", cl.static_phase_error(errors, 32) * 1e12)
     ts.figure("lock.band", band)
     ts.figure("lock.vd0_v", vd0)
+    ts.figure("lock.div_period_dev_ps", deviation * 1e12)
     ts.figure("lock.cpu_min", ts.cpu_minutes())
 
 

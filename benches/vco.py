@@ -276,3 +276,38 @@ def run():
 
 if __name__ == "__main__":
     sim.main(run)
+
+
+# ------------------------------------------------------------------------------------------------
+# Port gains
+# ------------------------------------------------------------------------------------------------
+def port_gains(band, vds, wd, step=0.05, vdd=None):
+    """Tuning gain of each control port, in Hz per volt, at each Vd of the band.
+
+    Group A tunes on V(CPO) and group B on V(CPOB). Each port is moved alone by step from the
+    point VCM +- Vd / 2, so common-mode ripple reaches the tank through the two gains' sum.
+    Returns {vd: (gain on CPO, gain on CPOB)}.
+    """
+    vds = list(vds)
+    if not vds or step <= 0:
+        raise BenchError("port_gains: no control voltage or no step")
+    vdd = vdd if vdd is not None else sim.corner()["vdd"]
+    vcm = vdd / 2
+    wd = Path(wd)
+    wd.mkdir(parents=True, exist_ok=True)
+    saved = " ".join(["v(xvco.tankp)", "v(xvco.tankn)", "i(vdd)"] + [f"v({n})" for n in NODES])
+    cases = {}
+    for vd in vds:
+        for port, (dp, dn) in (("base", (0.0, 0.0)), ("cpo", (step, 0.0)), ("cpob", (0.0, step))):
+            cases[(vd, port)] = (f"port_{run_name(band, vd)}_{port}", vcm + vd / 2 + dp, vcm - vd / 2 + dn)
+    runs = []
+    for name, cpo, cpob in cases.values():
+        runs += [f"alter vcpo dc = {cpo:.6g}", f"alter vcpob dc = {cpob:.6g}",
+                 f"tran {STEP:g} {STOP:g} 0 {STEP:g}", f"wrdata {name}.txt {saved}", "destroy all"]
+    text = deck([band], [], vdd).replace("quit\n", "\n".join(runs) + "\nquit\n")
+    title, _, rest = text.partition("\n")
+    sim.run_deck("ports", f"{title}\n.param vdd={vdd:g}\n{rest}", wd)
+    freq = {key: measure_run(load_run(wd / f"{name}.txt"), vdd)["freq"]
+            for key, (name, _, _) in cases.items()}
+    return {vd: ((freq[(vd, "cpo")] - freq[(vd, "base")]) / step,
+                 (freq[(vd, "cpob")] - freq[(vd, "base")]) / step) for vd in vds}

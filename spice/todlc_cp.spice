@@ -130,7 +130,7 @@ cwgn      GN     VSS    5f                                                      
 + SWP_CPO SWP_CPOB SWP_DUMP SWN_CPO SWN_CPOB SWN_DUMP
 
 * PMOS pulse
-xpup      PD1    PULSEB VDD    VDD  sky130_fd_pr__pfet_01v8     w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58   ; fast start of the pulse
+xpup      PD1    PULSEB VDD    VDD  sky130_fd_pr__pfet_01v8     w=4     l=0.15 nf=2  ad=0.58   as=1.16   pd=4.58   ps=9.16   ; fast start, PD1 past the trip point in 60 ps at ss
 xpsw      PS     PULSEB VSS    VSS  sky130_fd_pr__nfet_01v8     w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58   ; at the rail, so PS stays near VSS
 xpst      PD1    VSP    PS     VSS  sky130_fd_pr__nfet_01v8     w=8     l=0.5  nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16  ; four times the VSP diode
 xpfl      PD1    VFLOOR PS     VSS  sky130_fd_pr__nfet_01v8     w=3.2   l=1    nf=1  ad=0.928  as=0.928  pd=6.98   ps=6.98   ; 20 uA floor, bounds the longest stretch
@@ -143,7 +143,7 @@ cwpd1     PD1    VSS    2f                                                      
 
 * NMOS pulse
 xninv     PULSE  ND0    VDD VSS todlc_cp_inv
-xnup      ND1    ND0    VDD    VDD  sky130_fd_pr__pfet_01v8     w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58   ; same as xpup
+xnup      ND1    ND0    VDD    VDD  sky130_fd_pr__pfet_01v8     w=4     l=0.15 nf=2  ad=0.58   as=1.16   pd=4.58   ps=9.16   ; same as xpup
 xnsw      NS     ND0    VSS    VSS  sky130_fd_pr__nfet_01v8     w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58   ; same as xpsw
 xnst      ND1    VSN    NS     VSS  sky130_fd_pr__nfet_01v8     w=8     l=0.5  nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16  ; same as xpst, on the fixed diode
 xnfl      ND1    VFLOOR NS     VSS  sky130_fd_pr__nfet_01v8     w=3.2   l=1    nf=1  ad=0.928  as=0.928  pd=6.98   ps=6.98   ; same as xpfl

@@ -1,38 +1,183 @@
 # ------------------------------------------------------------------------------------------------
-# test_pump.py   Oscillator gain of the pump bench
+# test_pump.py   Charge balance, secant and spur measurements
 # ------------------------------------------------------------------------------------------------
 import numpy as np
 import pytest
 
+import closedloop as cl
 import pump
 from todlc_sim import BenchError
 
-
-def curve(gains):
-    out = {}
-    for band, gain in gains.items():
-        for v in (-0.35, 0.0, 0.35):
-            out[(band, v)] = 5e9 + gain * v
-    return out
+STEP = 1e-12
+ICP = 200e-6
 
 
-def test_worst_gain_in_both_orders():
-    assert pump.worst_gain(curve({0: 120e6, 15: 180e6})) == pytest.approx(180e6)
-    assert pump.worst_gain(curve({0: 180e6, 15: 120e6})) == pytest.approx(180e6)
+def square(t, delay, vdd=1.8, edge=40e-12):
+    phase = np.mod(t - delay, cl.TREF)
+    return vdd * (np.clip(phase / edge, 0, 1) - np.clip((phase - cl.TREF / 2) / edge, 0, 1))
 
 
-def test_worst_gain_sees_a_steep_segment():
-    c = curve({0: 150e6})
-    c[(0, 0.35)] += 0.35 * 100e6
-    assert pump.worst_gain(c) == pytest.approx(250e6)
+def pulses(t, delay, width):
+    return (np.mod(t - delay, cl.TREF) < width).astype(float)
 
 
-def test_falling_band_fails():
+def balance_run(div_late, up_width, down_width, cycles=10):
+    """REF, DIV and the output currents of a pump that adds ICP over up_width, less down_width."""
+    t = np.arange(0, cycles * cl.TREF, STEP)
+    ref = square(t, 1e-9)
+    div = square(t, 1e-9 + div_late)
+    io = ICP * (pulses(t, 1e-9, up_width) - pulses(t, 1e-9, down_width))
+    return t, ref, div, io, -io
+
+
+# ------------------------------------------------------------------------------------------------
+# Net charge
+# ------------------------------------------------------------------------------------------------
+def test_net_charge_of_a_longer_up_pulse():
+    offset, charge = pump.net_charge(*balance_run(30e-12, 300e-12, 250e-12), 0.9)
+    assert offset == pytest.approx(30e-12, abs=1e-13)
+    assert charge == pytest.approx(2 * ICP * 50e-12, rel=0.02)
+
+
+def test_net_charge_of_a_longer_down_pulse():
+    offset, charge = pump.net_charge(*balance_run(-20e-12, 250e-12, 300e-12), 0.9)
+    assert offset == pytest.approx(-20e-12, abs=1e-13)
+    assert charge == pytest.approx(-2 * ICP * 50e-12, rel=0.02)
+
+
+def test_net_charge_counts_only_the_differential_current():
+    t, ref, div, io, _ = balance_run(0.0, 300e-12, 250e-12)
+    _, charge = pump.net_charge(t, ref, div, io, io, 0.9)
+    assert charge == pytest.approx(0.0, abs=1e-18)
+
+
+def test_net_charge_of_a_short_run_fails():
     with pytest.raises(BenchError):
-        pump.worst_gain(curve({0: -150e6}))
+        pump.net_charge(*balance_run(0.0, 300e-12, 250e-12, cycles=4), 0.9)
 
 
-def test_linear_oscillator_reaches_the_target_at_the_lock_point():
-    coef = pump.linear_oscillator(150e6, 0.35)
-    assert np.polyval(coef[::-1], 0.35) == pytest.approx(5e9)
-    assert np.polyval(coef[::-1], 0.0) == pytest.approx(5e9 - 52.5e6)
+def test_net_charge_without_div_edges_fails():
+    t, ref, div, io, iob = balance_run(0.0, 300e-12, 250e-12)
+    with pytest.raises(BenchError):
+        pump.net_charge(t, ref, np.zeros_like(div), io, iob, 0.9)
+
+
+# ------------------------------------------------------------------------------------------------
+# Secant
+# ------------------------------------------------------------------------------------------------
+def test_secant_finds_the_zero_of_a_line():
+    line = [(x, 1.5 * ICP * (x - 12e-12)) for x in (0.0, 10e-12)]
+    assert pump.secant(line) == pytest.approx(12e-12)
+    assert pump.secant(line[::-1]) == pytest.approx(12e-12)
+
+
+def test_secant_uses_the_last_two_points():
+    points = [(0.0, 5.0), (0.0, ICP * -8e-12), (10e-12, ICP * 2e-12)]
+    assert pump.secant(points) == pytest.approx(8e-12)
+
+
+def test_secant_refuses_a_falling_charge():
+    with pytest.raises(BenchError):
+        pump.secant([(0.0, 1e-15), (10e-12, -1e-15)])
+
+
+def test_secant_refuses_a_flat_charge_or_one_point():
+    with pytest.raises(BenchError):
+        pump.secant([(0.0, 1e-15), (10e-12, 1e-15)])
+    with pytest.raises(BenchError):
+        pump.secant([(0.0, 1e-15)])
+
+
+# ------------------------------------------------------------------------------------------------
+# Ripple and spurs
+# ------------------------------------------------------------------------------------------------
+def ripple(amplitude, phase, freq, ramp=0.0, periods=8):
+    t = np.arange(0, periods / freq, STEP)
+    return t, amplitude * np.cos(2 * np.pi * freq * t + phase) + ramp * t
+
+
+def test_tone_phasor_gives_amplitude_and_phase():
+    t, v = ripple(2e-3, 0.7, cl.FREF)
+    phasor = pump.tone_phasor(t, v, cl.FREF, 4)
+    assert abs(phasor) == pytest.approx(2e-3, rel=1e-3)
+    assert np.angle(phasor) == pytest.approx(0.7, abs=1e-2)
+
+
+def test_tone_phasor_removes_a_drift():
+    t, v = ripple(1e-3, 0.0, cl.FREF, ramp=1e4)
+    assert abs(pump.tone_phasor(t, v, cl.FREF, 4)) == pytest.approx(1e-3, rel=0.02)
+
+
+def test_tone_phasor_separates_the_two_tones():
+    t, v = ripple(1e-3, 0.0, cl.FREF)
+    _, half = ripple(3e-3, 0.0, cl.FREF / 2, periods=4)
+    v = v + half
+    assert abs(pump.tone_phasor(t, v, cl.FREF, 4)) == pytest.approx(1e-3, rel=0.01)
+    assert abs(pump.tone_phasor(t, v, cl.FREF / 2, 2)) == pytest.approx(3e-3, rel=0.01)
+
+
+def test_tone_phasor_of_a_short_or_broken_run_fails():
+    t, v = ripple(1e-3, 0.0, cl.FREF, periods=2)
+    with pytest.raises(BenchError):
+        pump.tone_phasor(t, v, cl.FREF, 4)
+    v[10] = np.nan
+    with pytest.raises(BenchError):
+        pump.tone_phasor(t, v, cl.FREF, 1)
+
+
+def test_port_spur_of_differential_ripple():
+    spur = pump.port_spur_dbc(1e-3, -1e-3, 150e6, -150e6, cl.FREF)
+    assert spur == pytest.approx(20 * np.log10(300e6 * 1e-3 / cl.FREF / 2))
+
+
+def test_port_spur_of_common_mode_ripple_follows_the_gain_difference():
+    matched = pump.port_spur_dbc(1e-3, 1e-3, 150e6, -150e6, cl.FREF)
+    unequal = pump.port_spur_dbc(1e-3, 1e-3, 150e6, -120e6, cl.FREF)
+    swapped = pump.port_spur_dbc(1e-3, 1e-3, 120e6, -150e6, cl.FREF)
+    assert matched == -300.0
+    assert unequal == pytest.approx(20 * np.log10(30e6 * 1e-3 / cl.FREF / 2))
+    assert swapped == pytest.approx(unequal)
+
+
+# ------------------------------------------------------------------------------------------------
+# Search for zero charge
+# ------------------------------------------------------------------------------------------------
+def search(charge, steps=pump.ITERATIONS):
+    points = [(x, charge(x)) for x in pump.FIRST_OFFSETS]
+    for _ in range(steps):
+        if abs(points[-1][1]) <= pump.TOLERANCE * ICP:
+            break
+        offset = pump.next_offset(points)
+        points.append((offset, charge(offset)))
+    return points
+
+
+def test_next_offset_steps_along_a_line():
+    points = [(0.0, ICP * -30e-12), (10e-12, ICP * -20e-12)]
+    assert pump.next_offset(points) == pytest.approx(30e-12)
+
+
+def test_next_offset_bounds_a_long_secant_step():
+    points = [(0.0, ICP * -300e-12), (10e-12, ICP * -290e-12)]
+    assert pump.next_offset(points) == pytest.approx(50e-12)
+
+
+def test_next_offset_stays_inside_a_bracket():
+    points = [(0.0, -1e-15), (10e-12, 9e-15)]
+    assert pump.next_offset(points) == pytest.approx(1e-12 + 0.0)
+    assert pump.next_offset(points[::-1]) == pytest.approx(1e-12)
+
+
+def test_next_offset_finds_the_zero_of_a_bent_curve():
+    def charge(x):
+        return ICP * (2.7 * x - 65e-12 if x < 10e-12 else 0.8 * (x - 10e-12) - 38e-12)
+
+    points = search(charge)
+    assert points[-1][0] == pytest.approx(57.5e-12, abs=0.2e-12)
+
+
+def test_next_offset_refuses_a_falling_charge():
+    with pytest.raises(BenchError):
+        pump.next_offset([(0.0, 1e-15), (10e-12, -1e-15)])
+    with pytest.raises(BenchError):
+        pump.next_offset([(0.0, -1e-15), (10e-12, -2e-15)])
