@@ -54,7 +54,7 @@ xlout  ibout  ibout  0   0   sky130_fd_pr__nfet_01v8 w=5  l=0.5 ad=1.45 as=1.45 
 * ------------------------------------------------------------------------------------------------
 * Oscillator and dividers fitted to the tuning curve
 * ------------------------------------------------------------------------------------------------
-xosc cpo cpob div vdd 0 bench_oscdiv a0={a0} a1={a1} a2={a2} a3={a3} phase={lead}
+xosc cpo cpob div vdd 0 bench_oscdiv a0={a0} a1={a1} a2={a2} a3={a3} phase={lead} start={start}
 * The detector starts in its reset state. From any other power-up state it pairs each DIV edge
 * with the next REF edge and pumps the wrong way until a cycle slips.
 .ic v(cpo)={cpo0} v(cpob)={cpob0} v(xlf.zp)={cpo0} v(xlf.zn)={cpob0}
@@ -76,18 +76,23 @@ write {raw} v(ref) v(div) v(cpo) v(cpob)
 def run_loop(name, wd, coef, vd0, lead, stop, vcm):
     """Run the loop from Vd = vd0 with the divider leading by lead seconds; return the waveforms.
 
-    coef holds the oscillator's cubic in Hz against Vd, lowest order first.
+    coef holds the oscillator's cubic in Hz against Vd, lowest order first. The returned time
+    starts at the first REF edge.
     """
-    # The first REF edge starts at t = 0 and crosses mid-supply 25 ps later. The divider is placed
-    # against that crossing, so that the detector's first pair of edges is the intended one.
+    # The deck's first REF edge comes one period in, after the oscillator's first events, and
+    # crosses mid-supply 25 ps after it starts. The divider is placed against that crossing, so
+    # that the detector's first pair of edges is the intended one. DIV is let through in the
+    # middle of a low half period, so the gate makes no edge of its own.
     deck = LOOP_DECK.format(
         title=f"{name} loop with fitted oscillator",
-        ref_delay=0.0, half_period=TREF / 2 - 50e-12, period=TREF,
-        a0=coef[0], a1=coef[1], a2=coef[2], a3=coef[3],
+        ref_delay=TREF, half_period=TREF / 2 - 50e-12, period=TREF,
+        a0=coef[0], a1=coef[1], a2=coef[2], a3=coef[3], start=0.75 * TREF - lead,
         cpo0=vcm + vd0 / 2, cpob0=vcm - vd0 / 2, lead=lead,
-        stop=stop, max_step=193e-12, raw=f"{name}.raw")
+        stop=stop + TREF, max_step=193e-12, raw=f"{name}.raw")
     run_deck(name, deck, wd)
-    return read_raw(Path(wd) / f"{name}.raw")
+    data = read_raw(Path(wd) / f"{name}.raw")
+    data["time"] = data["time"] - TREF
+    return data
 
 
 # ------------------------------------------------------------------------------------------------

@@ -21,6 +21,7 @@ SOURCE_OHM   = 50
 FIRST_PULSE  = 2e-9
 CHOP_DELAY   = 3e-9
 STEP         = 20e-12
+LOCK_STEP    = 50e-12
 CODE         = 3
 IBCP         = 25e-6
 SWEEP        = 0.2
@@ -131,7 +132,7 @@ def held_deck(vdd, vd=HELD_VD):
              *drivers(vdd, [u for u, _ in HELD], [d for _, d in HELD], cycles),
              f"vo  ho  0 {vcm + vd / 2:.4f}", f"ro  ho  cpo {HOLD_OHM}",
              f"vob hob 0 {vcm - vd / 2:.4f}", f"rob hob cpob {HOLD_OHM}",
-             ".options method=trap",
+             ".options method=trap klu",
              f".tran 1p {stop:.4e} 0 {STEP}",
              ".control", "run",
              "wrdata held.txt i(vo) i(vob)",
@@ -147,8 +148,10 @@ def lock_deck(vdd):
              "vpre  preset 0 0",
              "xlf   0 cpo cpob vcm preset todlc_lf",
              f".ic v(cpo)={vcm + CM_OFFSET} v(cpob)={vcm + CM_OFFSET}",
-             ".options method=trap",
-             f".tran 1p {stop:.4e} 0 {STEP}",
+             # KLU, device bypass and the longer step cap cut this run by about four; it judges
+             # only the common mode, the stretch and the power.
+             ".options method=trap klu bypass=1",
+             f".tran 1p {stop:.4e} 0 {LOCK_STEP}",
              ".control", "run",
              "wrdata lock.txt v(cpo) v(cpob) v(vcm) i(vdd) v(up) v(xcp.pa_cpo) v(xcp.pa_cpob) "
              "v(xcp.na_cpo) v(xcp.na_cpob)",

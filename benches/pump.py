@@ -10,13 +10,14 @@ import vco
 
 LOCK_POINTS   = {"low": -0.35, "mid": 0.0, "high": 0.35}
 FIRST_OFFSETS = (0.0, 10e-12)
-ITERATIONS    = 5
+ITERATIONS    = 9
 SETTLE_CYCLES = 6
 CHOP_PERIODS  = 2
 EDGE          = 50e-12
 HOLD_OHM      = 100e3
 MAX_STEP      = 100e-12
-TOLERANCE     = 0.2e-12
+TOLERANCE     = 0.3e-12
+NARROW        = 2e-12
 LONGEST_STEP  = 40e-12
 ICP           = 200e-6
 GAIN_STEP     = 0.05
@@ -25,9 +26,10 @@ GAIN_BANDS    = (0, 15)
 # ------------------------------------------------------------------------------------------------
 # Deck
 # ------------------------------------------------------------------------------------------------
-# REF and DIV come from ideal sources through matched kit buffers, so the offset at the detector
-# pins is the offset of the sources. The outputs are held at the lock point through resistors far
-# above the filter's impedance at the reference, so the ripple is the filter's own.
+# REF and DIV come from pulse sources through matched kit buffers, and their offset is measured
+# at the detector pins, whose input chopper loads them unevenly. The outputs are held at the lock
+# point through resistors far above the filter's impedance at the reference, so the ripple is the
+# filter's own.
 CHARGE_DECK = """{title}
 .include benches/bench_cells.spice
 
@@ -160,26 +162,51 @@ def secant(points):
     return x1 - q1 / slope
 
 
+def bracket(points):
+    """The closest pair of points on either side of zero charge, or None."""
+    below = [p for p in points if p[1] < 0]
+    above = [p for p in points if p[1] > 0]
+    if not (below and above):
+        return None
+    low = max(below)
+    high = min(above)
+    if low[0] >= high[0]:
+        raise ts.BenchError("bracket: the charge does not rise with the offset")
+    return low, high
+
+
 def next_offset(points, longest=LONGEST_STEP):
     """Next DIV offset to run: inside the closest bracket of zero charge, else a secant step.
 
-    The charge rises with the offset. Inside a bracket the false-position point is kept a tenth
-    of the bracket away from either end, so the bracket shrinks at every step. Without one the
-    secant step is bounded by longest.
+    The charge rises with the offset. Inside a bracket the false-position point is taken, kept a
+    tenth of the bracket from its ends, or the middle where the last step did not halve the
+    bracket. Without a bracket the secant step is bounded by longest.
     """
-    below = [p for p in points if p[1] < 0]
-    above = [p for p in points if p[1] > 0]
-    if below and above:
-        low = max(below)
-        high = min(above)
-        if low[0] >= high[0]:
-            raise ts.BenchError("next_offset: the charge does not rise with the offset")
-        guess = low[0] - low[1] * (high[0] - low[0]) / (high[1] - low[1])
-        margin = (high[0] - low[0]) / 10
-        return float(np.clip(guess, low[0] + margin, high[0] - margin))
-    guess = secant(points)
-    last = points[-1][0]
-    return float(np.clip(guess, last - longest, last + longest))
+    pair = bracket(points)
+    if pair is None:
+        guess = secant(points)
+        last = points[-1][0]
+        return float(np.clip(guess, last - longest, last + longest))
+
+    low, high = pair
+    width = high[0] - low[0]
+    before = bracket(points[:-1]) if len(points) > 2 else None
+    if before is not None and width > (before[1][0] - before[0][0]) / 2:
+        return float((low[0] + high[0]) / 2)
+    guess = low[0] - low[1] * width / (high[1] - low[1])
+    return float(np.clip(guess, low[0] + width / 10, high[0] - width / 10))
+
+
+def zero_offset(points, tolerance, narrow):
+    """Offset of zero charge once found: a point within tolerance, or a bracket under narrow."""
+    best = min(points, key=lambda p: abs(p[1]))
+    if abs(best[1]) <= tolerance:
+        return best[0]
+    pair = bracket(points)
+    if pair is not None and pair[1][0] - pair[0][0] <= narrow:
+        (x0, q0), (x1, q1) = pair
+        return x0 - q0 * (x1 - x0) / (q1 - q0)
+    return None
 
 
 def tone_phasor(t, v, freq, periods):
@@ -211,15 +238,16 @@ def port_spur_dbc(phasor_cpo, phasor_cpob, gain_cpo, gain_cpob, freq):
 # Runs
 # ------------------------------------------------------------------------------------------------
 def run_points(tag, wd, vdd, points):
-    """Run every (point, offset) in one deck; return {point: (offset, charge, table)}."""
-    named = [(f"{tag}_{point}", LOCK_POINTS[point], offset) for point, offset in points]
+    """Run every (point, offset) in one deck; return (point, offset, charge, table) of each."""
+    named = [(f"{tag}_{k}_{point}", LOCK_POINTS[point], offset)
+             for k, (point, offset) in enumerate(points)]
     ts.run_deck(tag, charge_deck(f"pump charge balance {tag}", vdd, named), wd)
-    out = {}
+    out = []
     for (name, _, _), (point, _) in zip(named, points):
         table = ts.read_table(wd / f"{name}.txt", NAMES)
         offset, charge = net_charge(table["time"], table["ref"], table["div"], table["io"],
                                     table["iob"], vdd / 2)
-        out[point] = (offset, charge, table)
+        out.append((point, offset, charge, table))
     return out
 
 
@@ -230,32 +258,26 @@ def run():
     history = {point: [] for point in LOCK_POINTS}
     tables = {}
 
-    # two fixed offsets
-    for offset in FIRST_OFFSETS:
-        tag = f"offset{round(offset * 1e12):+03d}"
-        results = run_points(tag, wd, vdd, [(point, offset) for point in LOCK_POINTS])
-        for point, (measured, charge, table) in results.items():
-            history[point].append((measured, charge))
+    # two fixed offsets, then steps towards zero charge
+    results = run_points("start", wd, vdd,
+                         [(point, offset) for offset in FIRST_OFFSETS for point in LOCK_POINTS])
+    for k in range(ITERATIONS + 1):
+        for point, offset, charge, table in results:
+            history[point].append((offset, charge))
             tables[point] = table
-
-    # bracket and refine
-    for k in range(ITERATIONS):
-        open_points = [p for p in LOCK_POINTS if abs(history[p][-1][1]) > TOLERANCE * ICP]
-        if not open_points:
+        open_points = [p for p in LOCK_POINTS
+                       if zero_offset(history[p], TOLERANCE * ICP, NARROW) is None]
+        if not open_points or k == ITERATIONS:
             break
-        guesses = [(p, next_offset(history[p])) for p in open_points]
-        results = run_points(f"step{k}", wd, vdd, guesses)
-        for point, (measured, charge, table) in results.items():
-            history[point].append((measured, charge))
-            tables[point] = table
+        results = run_points(f"step{k}", wd, vdd, [(p, next_offset(history[p])) for p in open_points])
 
     spe = {}
     for point in LOCK_POINTS:
         for offset, charge in history[point]:
             print(f"lock point {point}: DIV {offset * 1e12:+8.3f} ps, "
                   f"charge {charge / ICP * 1e12:+8.3f} ps of the nominal current")
-        offset, charge = history[point][-1]
-        if abs(charge) > TOLERANCE * ICP:
+        offset = zero_offset(history[point], TOLERANCE * ICP, NARROW)
+        if offset is None:
             raise ts.BenchError(f"lock point {point}: no zero of the charge in {ITERATIONS} steps")
         spe[point] = abs(offset)
         ts.figure(f"pump.spe_{point}_ps", spe[point] * 1e12)

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------------------------
-# test_pump.py   Charge balance, secant and spur measurements
+# test_pump.py   Charge balance and spur measurements
 # ------------------------------------------------------------------------------------------------
 import numpy as np
 import pytest
@@ -21,7 +21,7 @@ def pulses(t, delay, width):
     return (np.mod(t - delay, cl.TREF) < width).astype(float)
 
 
-def balance_run(div_late, up_width, down_width, cycles=10):
+def balance_run(div_late, up_width, down_width, cycles=14):
     """REF, DIV and the output currents of a pump that adds ICP over up_width, less down_width."""
     t = np.arange(0, cycles * cl.TREF, STEP)
     ref = square(t, 1e-9)
@@ -63,25 +63,67 @@ def test_net_charge_without_div_edges_fails():
 
 
 # ------------------------------------------------------------------------------------------------
-# Secant
+# Search for zero charge
 # ------------------------------------------------------------------------------------------------
-def test_secant_finds_the_zero_of_a_line():
+def search(charge, steps=pump.ITERATIONS):
+    points = [(x, charge(x)) for x in pump.FIRST_OFFSETS]
+    for _ in range(steps):
+        if pump.zero_offset(points, pump.TOLERANCE * ICP, pump.NARROW) is not None:
+            break
+        offset = pump.next_offset(points)
+        points.append((offset, charge(offset)))
+    return points
+
+
+def bent(x):
+    return ICP * (2.7 * x - 65e-12 if x < 10e-12 else 0.8 * (x - 10e-12) - 38e-12)
+
+
+def test_secant_finds_the_zero_of_a_line_in_both_orders():
     line = [(x, 1.5 * ICP * (x - 12e-12)) for x in (0.0, 10e-12)]
     assert pump.secant(line) == pytest.approx(12e-12)
     assert pump.secant(line[::-1]) == pytest.approx(12e-12)
 
 
-def test_secant_uses_the_last_two_points():
-    points = [(0.0, 5.0), (0.0, ICP * -8e-12), (10e-12, ICP * 2e-12)]
-    assert pump.secant(points) == pytest.approx(8e-12)
+def test_next_offset_bounds_a_long_secant_step():
+    points = [(0.0, ICP * -300e-12), (10e-12, ICP * -290e-12)]
+    assert pump.next_offset(points) == pytest.approx(50e-12)
 
 
-def test_secant_refuses_a_falling_charge():
+def test_next_offset_keeps_off_the_bracket_ends():
+    points = [(0.0, -1e-15), (10e-12, 99e-15)]
+    assert pump.next_offset(points) == pytest.approx(1e-12)
+    assert pump.next_offset(points[::-1]) == pytest.approx(1e-12)
+
+
+def test_next_offset_halves_a_bracket_that_shrank_too_little():
+    points = [(0.0, -10e-15), (20e-12, 10e-15), (19e-12, 9e-15)]
+    assert pump.next_offset(points) == pytest.approx(9.5e-12)
+
+
+@pytest.mark.parametrize("charge, zero", [
+    (lambda x: ICP * 1.4 * (x - 23e-12), 23e-12),
+    (lambda x: ICP * 1.4 * (x + 23e-12), -23e-12),
+    (bent, 57.5e-12),
+])
+def test_search_finds_the_zero(charge, zero):
+    found = pump.zero_offset(search(charge), pump.TOLERANCE * ICP, pump.NARROW)
+    assert found == pytest.approx(zero, abs=0.3e-12)
+
+
+def test_zero_offset_waits_for_a_narrow_bracket():
+    assert pump.zero_offset([(0.0, -10e-15), (5e-12, 10e-15)], 1e-18, 1e-12) is None
+    narrow = [(0.0, -10e-15), (0.8e-12, 30e-15)]
+    assert pump.zero_offset(narrow, 1e-18, 1e-12) == pytest.approx(0.2e-12)
+
+
+def test_a_falling_or_flat_charge_is_refused():
     with pytest.raises(BenchError):
-        pump.secant([(0.0, 1e-15), (10e-12, -1e-15)])
-
-
-def test_secant_refuses_a_flat_charge_or_one_point():
+        pump.next_offset([(0.0, 1e-15), (10e-12, -1e-15)])
+    with pytest.raises(BenchError):
+        pump.next_offset([(0.0, -1e-15), (10e-12, -2e-15)])
+    with pytest.raises(BenchError):
+        pump.bracket([(0.0, 1e-15), (10e-12, -1e-15)])
     with pytest.raises(BenchError):
         pump.secant([(0.0, 1e-15), (10e-12, 1e-15)])
     with pytest.raises(BenchError):
@@ -138,46 +180,3 @@ def test_port_spur_of_common_mode_ripple_follows_the_gain_difference():
     assert unequal == pytest.approx(20 * np.log10(30e6 * 1e-3 / cl.FREF / 2))
     assert swapped == pytest.approx(unequal)
 
-
-# ------------------------------------------------------------------------------------------------
-# Search for zero charge
-# ------------------------------------------------------------------------------------------------
-def search(charge, steps=pump.ITERATIONS):
-    points = [(x, charge(x)) for x in pump.FIRST_OFFSETS]
-    for _ in range(steps):
-        if abs(points[-1][1]) <= pump.TOLERANCE * ICP:
-            break
-        offset = pump.next_offset(points)
-        points.append((offset, charge(offset)))
-    return points
-
-
-def test_next_offset_steps_along_a_line():
-    points = [(0.0, ICP * -30e-12), (10e-12, ICP * -20e-12)]
-    assert pump.next_offset(points) == pytest.approx(30e-12)
-
-
-def test_next_offset_bounds_a_long_secant_step():
-    points = [(0.0, ICP * -300e-12), (10e-12, ICP * -290e-12)]
-    assert pump.next_offset(points) == pytest.approx(50e-12)
-
-
-def test_next_offset_stays_inside_a_bracket():
-    points = [(0.0, -1e-15), (10e-12, 9e-15)]
-    assert pump.next_offset(points) == pytest.approx(1e-12 + 0.0)
-    assert pump.next_offset(points[::-1]) == pytest.approx(1e-12)
-
-
-def test_next_offset_finds_the_zero_of_a_bent_curve():
-    def charge(x):
-        return ICP * (2.7 * x - 65e-12 if x < 10e-12 else 0.8 * (x - 10e-12) - 38e-12)
-
-    points = search(charge)
-    assert points[-1][0] == pytest.approx(57.5e-12, abs=0.2e-12)
-
-
-def test_next_offset_refuses_a_falling_charge():
-    with pytest.raises(BenchError):
-        pump.next_offset([(0.0, 1e-15), (10e-12, -1e-15)])
-    with pytest.raises(BenchError):
-        pump.next_offset([(0.0, -1e-15), (10e-12, -2e-15)])

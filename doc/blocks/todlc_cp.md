@@ -33,7 +33,9 @@ rest with VBPC at VDD while IBCP is sunk.
 The common-mode loop lengthens the PMOS pulses against the NMOS ones, for both halves alike. In
 each steering stage the end of a pulse is delayed in a starved inverter on a light node and then
 buffered onto the gate lines, so the delay is not lost to charge sharing on the heavy lines. Both
-paths have three stages and both starved inverters see a rising input at the pulse end. The NMOS
+paths have three stages and both starved inverters see a rising input at the pulse end. Each pulse
+starts through a 4 um pull-up on the light node, which passes the inverter's trip point within about
+60 ps at ss. The NMOS
 path is starved from VSN, a diode that carries a fixed 10 uA. The PMOS path is starved from VSP,
 which carries the common-mode control current. Each starved stage also has a fixed pull-down on VBN,
 which bounds the longest stretch.
@@ -77,6 +79,7 @@ netlist, and estimated wire loads are placed on every port and on the twelve ste
 | NMOS cascode | 4 / 0.5, low Vt, 2 fingers | headroom with CPO at VCM - 0.2 V |
 | VBPC diode | 2 / 1, low Vt | leaves about 0.35 V across the PMOS sources |
 | Starved devices | 8 / 0.5, 2 fingers | four times the VSP and VSN diodes (2 / 0.5) |
+| Pulse-start pull-ups | 4 / 0.15, 2 fingers | a 1 um pull-up lost the whole 250 ps pulse at ss |
 | Stretch floor | 3.2 / 1 on VBN | 20 uA, bounds the longest PMOS stretch |
 | Sense followers | three of 8 / 0.5, low Vt, own wells | weak inversion, 8 uA each from the IBCP line |
 | Averaging resistors | two res_high_po 0.35 / 108 | 100 kOhm, 1.75 uA at Vd = 0.35 V |
@@ -88,8 +91,8 @@ netlist, and estimated wire loads are placed on every port and on the twelve ste
 ### 4.1 Block testbench
 
 The figures below are from the schematic, printed by bench cp
-(`cd /work/main && TODLC_CORNER=CORNER python3 benches/cp.py`). IBCP is a 25 uA bench sink and VCM
-is a VDD / 2 source behind 200 ohm and 20 pF. Every pulse and chop input comes from a PWL source with
+(`signoff sim signoff/todlc.toml cp --corner CORNER`). IBCP is a 25 uA bench sink and VCM is a
+VDD / 2 source behind 200 ohm and 20 pF. Every pulse and chop input comes from a PWL source with
 40 ps edges behind 50 ohm and two kit inverters. In lock both paths pulse for 250 ps at
 156.25 MHz, and CH toggles 3 ns after each pulse. The code is 3.
 
@@ -97,28 +100,30 @@ The static run holds CPO and CPOB through 10 ohm at every point of a 5 by 5 grid
 with UP or DN held high and CH low or high. The held run holds the outputs at Vd = +0.35 V, pulses
 both paths for ten cycles and integrates the output currents over each cycle, then UP alone and DN
 alone for one chop period each. The residue is the differential charge left over a chop period, in
-percent of the single-path charge, and it is what the loop turns into static phase error. The lock
-run loads the outputs with todlc_lf (PRESET low), starts the common mode 50 mV above VCM and runs
-48 reference cycles. The settling time is taken from the first pulse to the last time the common
-mode lies more than 20 mV from VCM. Common-mode error, drift, stretch and power are taken over the
-last chop period.
+percent of the single-path charge. The lock run loads the outputs with todlc_lf (PRESET low),
+starts the common mode 50 mV above VCM and runs 48 reference cycles with KLU, device bypass and a
+50 ps step cap. The settling time is taken from the first pulse to the last time the common mode
+lies more than 20 mV from VCM. Common-mode error, drift, stretch and power are taken over the last
+chop period.
 
-The figures of the present netlist are listed below. Only tt was run.
+The figures of the present netlist are listed below.
 
-| Figure | tt | Meaning |
-|--------|----|---------|
-| cp.icp_ua        | 200.9 | up current at code 3, outputs at VCM |
-| cp.icp_dev_pct   | 0.60  | largest change of any output current over VCM +- 0.2 V |
-| cp.mismatch_pct  | 3.72  | up-to-down charge difference at Vd = +0.35 V, worst chop phase |
-| cp.residue_pct   | 3.59  | the same difference averaged over a chop period |
-| cp.cm_error_mv   | 1.34  | common mode minus VCM, magnitude, last chop period |
-| cp.cm_drift_mv   | 0.01  | change of the common mode over the last chop period |
-| cp.cm_settle_us  | 0.020 | time to stay within 20 mV of VCM from a 50 mV offset |
-| cp.stretch_ps    | 39.7  | PMOS switch pulse beyond the UP pulse |
-| cp.power_mw      | 1.53  | block supply power in lock |
-| cp.cpu_min       | 10.0  | ngspice CPU time of the three runs |
+| Figure | tt | ss | Meaning |
+|--------|----|----|---------|
+| cp.icp_ua        | 200.9 | 202.2 | up current at code 3, outputs at VCM |
+| cp.icp_dev_pct   | 0.60  | 1.32  | largest change of any output current over VCM +- 0.2 V |
+| cp.mismatch_pct  | 2.82  | 9.89  | up-to-down charge difference at Vd = +0.35 V, worst chop phase |
+| cp.residue_pct   | 2.82  | 9.88  | the same difference averaged over a chop period |
+| cp.cm_error_mv   | 8.4   | 18.6  | common mode minus VCM, magnitude, last chop period |
+| cp.cm_drift_mv   | 0.06  | 0.19  | change of the common mode over the last chop period |
+| cp.cm_settle_us  | 0.10  | 0.29  | time to stay within 20 mV of VCM from a 50 mV offset |
+| cp.stretch_ps    | 262   | 249   | PMOS switch pulse beyond the UP pulse |
+| cp.power_mw      | 1.55  | 1.47  | block supply power in lock |
+| cp.cpu_min       | 1.66  | 1.73  | CPU time of the bench |
 
-The NMOS switch pulse ends 31.9 ps after the UP pulse at tt.
+The NMOS switch pulse ends 233 ps after the UP pulse at tt and 268 ps after it at ss. Both pulse
+ends are now measured from a prompt start. Before the pull-ups were widened the start was late by
+a similar delay, so the stretch read 40 ps at tt.
 
 ### 4.2 Closed loop
 
