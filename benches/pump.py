@@ -9,7 +9,7 @@ import todlc_sim as ts
 import vco
 
 LOCK_POINTS   = {"low": -0.35, "mid": 0.0, "high": 0.35}
-FIRST_OFFSETS = (0.0, 10e-12)
+FIRST_OFFSETS = (-20e-12, 20e-12)
 ITERATIONS    = 9
 SETTLE_CYCLES = 6
 CHOP_PERIODS  = 2
@@ -18,7 +18,7 @@ HOLD_OHM      = 100e3
 MAX_STEP      = 100e-12
 TOLERANCE     = 0.3e-12
 NARROW        = 2e-12
-LONGEST_STEP  = 40e-12
+LONGEST_STEP  = 20e-12
 ICP           = 200e-6
 GAIN_STEP     = 0.05
 GAIN_BANDS    = (0, 15)
@@ -150,16 +150,23 @@ def net_charge(t, ref, div, io, iob, level, chop_periods=CHOP_PERIODS):
 
 
 def secant(points):
-    """Offset of zero charge from the last two (offset, charge) pairs."""
+    """Offset of zero charge on the line through the two points of least charge.
+
+    Where noise gives those two a falling line, the line fitted to every point is taken.
+    """
     if len(points) < 2:
         raise ts.BenchError("secant: two points are needed")
-    (x0, q0), (x1, q1) = points[-2], points[-1]
-    if q1 == q0 or x1 == x0:
+    (x0, q0), (x1, q1) = sorted(points, key=lambda p: abs(p[1]))[:2]
+    if x1 != x0 and (q1 - q0) / (x1 - x0) > 0:
+        return float(x1 - q1 * (x1 - x0) / (q1 - q0))
+    offsets = np.array([p[0] for p in points])
+    charges = np.array([p[1] for p in points])
+    if np.ptp(offsets) == 0 or np.ptp(charges) == 0:
         raise ts.BenchError("secant: the charge does not change with the offset")
-    slope = (q1 - q0) / (x1 - x0)
+    slope, intercept = np.polyfit(offsets, charges, 1)
     if slope <= 0:
         raise ts.BenchError("secant: a later DIV does not raise the charge, so the sign is wrong")
-    return x1 - q1 / slope
+    return float(-intercept / slope)
 
 
 def bracket(points):
@@ -180,13 +187,14 @@ def next_offset(points, longest=LONGEST_STEP):
 
     The charge rises with the offset. Inside a bracket the false-position point is taken, kept a
     tenth of the bracket from its ends, or the middle where the last step did not halve the
-    bracket. Without a bracket the secant step is bounded by longest.
+    bracket. Without a bracket the secant step is bounded by longest from the point of least
+    charge.
     """
     pair = bracket(points)
     if pair is None:
         guess = secant(points)
-        last = points[-1][0]
-        return float(np.clip(guess, last - longest, last + longest))
+        nearest = min(points, key=lambda p: abs(p[1]))[0]
+        return float(np.clip(guess, nearest - longest, nearest + longest))
 
     low, high = pair
     width = high[0] - low[0]
@@ -238,16 +246,19 @@ def port_spur_dbc(phasor_cpo, phasor_cpob, gain_cpo, gain_cpob, freq):
 # Runs
 # ------------------------------------------------------------------------------------------------
 def run_points(tag, wd, vdd, points):
-    """Run every (point, offset) in one deck; return (point, offset, charge, table) of each."""
+    """Run every (point, offset) in one deck; return (point, offset, pins, charge, table) of each.
+
+    The offset is that of the sources, pins the one measured at the detector.
+    """
     named = [(f"{tag}_{k}_{point}", LOCK_POINTS[point], offset)
              for k, (point, offset) in enumerate(points)]
     ts.run_deck(tag, charge_deck(f"pump charge balance {tag}", vdd, named), wd)
     out = []
-    for (name, _, _), (point, _) in zip(named, points):
+    for (name, _, _), (point, offset) in zip(named, points):
         table = ts.read_table(wd / f"{name}.txt", NAMES)
-        offset, charge = net_charge(table["time"], table["ref"], table["div"], table["io"],
-                                    table["iob"], vdd / 2)
-        out.append((point, offset, charge, table))
+        pins, charge = net_charge(table["time"], table["ref"], table["div"], table["io"],
+                                  table["iob"], vdd / 2)
+        out.append((point, offset, pins, charge, table))
     return out
 
 
@@ -259,11 +270,15 @@ def run():
     tables = {}
 
     # two fixed offsets, then steps towards zero charge
+    # The search steps the sources' offset, which the detector's input chopper shifts by up to
+    # about 2 ps at the pins, so a step asked for inside a bracket can land outside it.
+    pins = {point: {} for point in LOCK_POINTS}
     results = run_points("start", wd, vdd,
                          [(point, offset) for offset in FIRST_OFFSETS for point in LOCK_POINTS])
     for k in range(ITERATIONS + 1):
-        for point, offset, charge, table in results:
+        for point, offset, at_pins, charge, table in results:
             history[point].append((offset, charge))
+            pins[point][offset] = at_pins
             tables[point] = table
         open_points = [p for p in LOCK_POINTS
                        if zero_offset(history[p], TOLERANCE * ICP, NARROW) is None]
@@ -274,12 +289,14 @@ def run():
     spe = {}
     for point in LOCK_POINTS:
         for offset, charge in history[point]:
-            print(f"lock point {point}: DIV {offset * 1e12:+8.3f} ps, "
-                  f"charge {charge / ICP * 1e12:+8.3f} ps of the nominal current")
+            print(f"lock point {point}: sources {offset * 1e12:+8.3f} ps, pins "
+                  f"{pins[point][offset] * 1e12:+8.3f} ps, charge {charge / ICP * 1e12:+8.3f} ps "
+                  f"of the nominal current")
         offset = zero_offset(history[point], TOLERANCE * ICP, NARROW)
         if offset is None:
             raise ts.BenchError(f"lock point {point}: no zero of the charge in {ITERATIONS} steps")
-        spe[point] = abs(offset)
+        known = sorted(pins[point].items())
+        spe[point] = abs(float(np.interp(offset, [x for x, _ in known], [y for _, y in known])))
         ts.figure(f"pump.spe_{point}_ps", spe[point] * 1e12)
     ts.figure("pump.spe_ps", max(spe.values()) * 1e12)
 

@@ -87,7 +87,14 @@ def test_secant_finds_the_zero_of_a_line_in_both_orders():
 
 def test_next_offset_bounds_a_long_secant_step():
     points = [(0.0, ICP * -300e-12), (10e-12, ICP * -290e-12)]
-    assert pump.next_offset(points) == pytest.approx(50e-12)
+    assert pump.next_offset(points) == pytest.approx(10e-12 + pump.LONGEST_STEP)
+    assert pump.next_offset(points[::-1]) == pytest.approx(10e-12 + pump.LONGEST_STEP)
+
+
+def test_secant_fits_a_line_through_noisy_points():
+    points = [(-20e-12, ICP * -120e-12), (20e-12, ICP * -25e-12), (33e-12, ICP * -4e-12),
+              (37e-12, ICP * -12e-12)]
+    assert 30e-12 < pump.secant(points) < 50e-12
 
 
 def test_next_offset_keeps_off_the_bracket_ends():

@@ -125,38 +125,73 @@ The NMOS switch pulse ends 233 ps after the UP pulse at tt and 268 ps after it a
 ends are now measured from a prompt start. Before the pull-ups were widened the start was late by
 a similar delay, so the stretch read 40 ps at tt.
 
-### 4.2 Closed loop
+### 4.2 Static phase error and spurs
 
-Bench pump (`cd /work/main && TODLC_CORNER=CORNER python3 benches/pump.py`) locks the transistor
-detector, this pump, todlc_lf and todlc_bias with a fitted oscillator of the worst measured gain,
-for 1 us at each of the lock points Vd = -0.35, 0 and +0.35 V. Its figures, from the schematic, are
-listed below.
+Bench pump (`signoff sim signoff/todlc.toml pump --corner CORNER`) finds, at each lock point
+Vd = -0.35, 0 and +0.35 V, the DIV offset at which this pump leaves no net charge. The transistor
+detector, this pump, todlc_lf and todlc_bias are in place. REF and DIV come from pulse sources
+behind 50 ohm and two kit inverters each, with DIV a set time behind REF, and the outputs are held
+at the lock point through 100 kOhm. Each run lasts ten reference cycles, and the differential
+charge out of the pump is taken over the last two chop periods. The offset is measured at the
+detector's pins.
 
-| Figure | tt | ss | Meaning |
-|--------|----|----|---------|
-| pump.spe_low_ps  | 10.69 | 19.81   | static phase error, lock point -0.35 V |
-| pump.spe_mid_ps  | 2.92  | 0.87    | static phase error, lock point 0 V |
-| pump.spe_high_ps | 5.00  | 19.60   | static phase error, lock point +0.35 V |
-| pump.spur_ref_dbc  | -79.1 | -70.8   | reference spur from the control ripple |
-| pump.spur_half_dbc | -89.7 | -94.8   | spur at half the reference, from the chopping |
-| pump.kvco_mhz_v    | 189.9 | 166.3   | oscillator gain of the fitted model |
-| pump.cpu_min       | 20.6  | 14.9    | CPU time of the bench |
+The search runs every lock point at offsets of -20 and +20 ps, then takes secant steps of at most
+20 ps until the charge changes sign. It then closes the bracket by false position, or halves it
+when the last step did not, for at most nine steps in all. A lock point is done when a run leaves
+less than 0.3 ps of the nominal 200 uA over a chop period, or when the bracket is narrower than
+2 ps, whose false-position point is then taken. The static phase error is the magnitude of that
+offset, with no trim.
 
-The common mode (V(CPO) + V(CPOB)) / 2 of these runs stays within 14 mV of the VCM of todlc_bias
-(0.894 V at tt, 0.846 V at ss) at every lock point after the first 0.3 us, ripple included.
+The spurs are taken from the last run of each lock point. The ripple of V(CPO) and of V(CPOB) at
+the reference and at half of it is fitted over the last whole periods, and each is passed through
+its own port's tuning gain. The gains come from the transistor oscillator in bands 0 and 15 at
+each lock point, with CPO and then CPOB moved alone by 50 mV. The sideband is that of narrow-band
+FM, and the worst of both bands and three lock points is printed.
+
+The figures are listed below, from the schematic.
+
+| Figure | tt | ss | ff | Meaning |
+|--------|----|----|----|---------|
+| pump.spe_low_ps      | TTLOW | SSLOW | FFLOW | static phase error, lock point -0.35 V |
+| pump.spe_mid_ps      | TTMID | SSMID | FFMID | static phase error, lock point 0 V |
+| pump.spe_high_ps     | TTHIGH | SSHIGH | FFHIGH | static phase error, lock point +0.35 V |
+| pump.spur_ref_dbc    | TTREF | SSREF | FFREF | reference spur, both ports |
+| pump.spur_half_dbc   | TTHALF | SSHALF | FFHALF | spur at half the reference, both ports |
+| pump.port_gain_mhz_v | TTGAIN | SSGAIN | FFGAIN | largest port gain, bands 0 and 15 |
+| pump.cpu_min         | TTCPU | SSCPU | FFCPU | CPU time of the bench |
+
+Near its zero the charge does not follow the offset smoothly. At ss it jumps by about 10 ps of the
+nominal current within 1 ps of offset near both outer zeros, so the figures there hold to about
+1 ps.
+
+### 4.3 Divider edges of the loop benches
+
+The fitted oscillator of the loop benches (bench_oscdiv) places each DIV edge on an event of an
+XSPICE oscillator that integrates the fitted frequency, so no edge waits for the solver's step.
+Bench lock prints the largest departure of a DIV period from the fitted period in a free run of
+40 cycles held at the lock point, under the loop run's step cap of 193 ps. At tt it is 0.77 ps
+(`signoff sim signoff/todlc.toml lock --corner tt`), from the buffer's edge, since the edges of
+the bridge before it are exact to 1 fs. In the same run the loop settled in 0.74 us with a final
+error of 1.6 ps, in 11.9 CPU minutes.
 
 ## 5 Limits of these results
 
-The static phase error follows the output voltages. An idle cascode node settles near the cascode
-cut-off, but a high output holds it up through the cascode while a low output lets it fall further,
-so the charge drawn at the next turn-on depends on Vd. At tt this leaves the residue of 3.6 % at
-Vd = +0.35 V, and at ss a held run of the same netlist gave 9.3 %. This is why bench pump reports
-about 20 ps at the outer lock points at ss, which is above the specification's limit. The cure is
-a cascode cut-off above the whole output range, which needs a new bias of the sources and cascodes.
+The static phase error at ss is above the specification's limit at both outer lock points. The
+per-cycle charges of the held run of bench cp at ss show where it comes from. With the outputs
+held at Vd = +0.35 V, the
+four PMOS sources of one path put 117 fC into the lower output and 101 fC into the higher one in
+a cycle, and the NMOS sinks draw 101 fC from the higher output and 93 fC from the lower one. The
+static currents differ by less than 2 % over the same range, so most of this is the charge of the
+idle node between each switch and its cascode, which rests at its output's level and is carried
+by the pulse to the cascode's working level. Attempts on it are recorded in doc/failures:
+cp-cascode-rest (delayed dump lines and a higher VBPC) and cp-output-switches (switches at the
+outputs with following dumps). A cascode cut-off above the whole output range, the cure named
+before, was not tried. By estimate it leaves about 0.2 V across each source at 1.71 V, and the idle
+node would then swing further at each turn-on.
 
-The loop runs of bench pump start with a long DN pulse, because the first divider edge comes almost
-a reference period before the first reference edge. The loop takes about 0.3 us to recover, and the
-rest of this transient is part of the static phase error that the bench reports. The mismatch
-figures are from a schematic without device mismatch, and no mismatch samples were run. The
-crossings, EN low and codes other than 3 were not simulated. Bench cp was run at tt only and bench
-pump at tt and ss only with this netlist.
+The earlier closed-loop bench gave about 20 ps at the outer lock points at ss. Its runs had not
+settled in 1 us, and at ss the PMOS switches then closed late or not at all, because the
+pulse-start pull-ups were too weak (doc/failures/cp-pulse-start.md).
+
+The mismatch samples were not run with this netlist. The crossings, EN low and codes other than 3
+were not simulated.
