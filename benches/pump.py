@@ -11,17 +11,17 @@ import vco
 LOCK_POINTS   = {"low": -0.35, "mid": 0.0, "high": 0.35}
 FIRST_OFFSETS = (-20e-12, 20e-12)
 ITERATIONS    = 9
-SETTLE_CYCLES = 6
+SETTLE_CYCLES = 5
 CHOP_PERIODS  = 2
 EDGE          = 50e-12
 HOLD_OHM      = 100e3
-MAX_STEP      = 100e-12
+MAX_STEP      = 150e-12
 TOLERANCE     = 0.3e-12
 NARROW        = 2e-12
 LONGEST_STEP  = 20e-12
 ICP           = 200e-6
 GAIN_STEP     = 0.05
-GAIN_BANDS    = (0, 15)
+GAIN_BAND     = 15
 
 # ------------------------------------------------------------------------------------------------
 # Deck
@@ -301,22 +301,20 @@ def run():
     ts.figure("pump.spe_ps", max(spe.values()) * 1e12)
 
     # spurs through each port's gain
-    gains = {band: vco.port_gains(band, list(LOCK_POINTS.values()), wd / f"ports{band:02d}",
-                                  GAIN_STEP, vdd) for band in GAIN_BANDS}
+    # The top band has the least fixed capacitance and so the largest gains of both ports.
+    gains = vco.port_gains(GAIN_BAND, list(LOCK_POINTS.values()), wd / "ports", GAIN_STEP, vdd)
     spur_ref, spur_half = [], []
     for point, vd in LOCK_POINTS.items():
         table = tables[point]
         ripple = {freq: [tone_phasor(table["time"], table[node], freq, periods)
                          for node in ("cpo", "cpob")]
                   for freq, periods in ((cl.FREF, 2 * CHOP_PERIODS), (cl.FREF / 2, CHOP_PERIODS))}
-        for band in GAIN_BANDS:
-            gain_cpo, gain_cpob = gains[band][vd]
-            spur_ref.append(port_spur_dbc(*ripple[cl.FREF], gain_cpo, gain_cpob, cl.FREF))
-            spur_half.append(port_spur_dbc(*ripple[cl.FREF / 2], gain_cpo, gain_cpob, cl.FREF / 2))
-    worst = max((abs(g) for band in GAIN_BANDS for pair in gains[band].values() for g in pair))
+        gain_cpo, gain_cpob = gains[vd]
+        spur_ref.append(port_spur_dbc(*ripple[cl.FREF], gain_cpo, gain_cpob, cl.FREF))
+        spur_half.append(port_spur_dbc(*ripple[cl.FREF / 2], gain_cpo, gain_cpob, cl.FREF / 2))
     ts.figure("pump.spur_ref_dbc", max(spur_ref))
     ts.figure("pump.spur_half_dbc", max(spur_half))
-    ts.figure("pump.port_gain_mhz_v", worst / 1e6)
+    ts.figure("pump.port_gain_mhz_v", max(abs(g) for pair in gains.values() for g in pair) / 1e6)
     ts.figure("pump.cpu_min", ts.cpu_minutes())
 
 
