@@ -128,8 +128,8 @@ def net_charge(t, ref, div, io, iob, level, chop_periods=CHOP_PERIODS):
     """Offset of DIV behind REF and the differential charge per chop period, last periods.
 
     The charge is half of the charge into CPO less that into CPOB, from the currents out of the
-    pump's output pins. Windows start half a
-    period before a REF edge so that every pulse lies inside one. Returns (offset, charge).
+    pump's output pins. Windows start half a period before a REF edge so that every pulse lies
+    inside one. Returns (offset, charge).
     """
     t = np.asarray(t, float)
     edges = ts.crossings(t, ref, level, "rise")

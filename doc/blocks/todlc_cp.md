@@ -131,38 +131,42 @@ Bench pump (`signoff sim signoff/todlc.toml pump --corner CORNER`) finds, at eac
 Vd = -0.35, 0 and +0.35 V, the DIV offset at which this pump leaves no net charge. The transistor
 detector, this pump, todlc_lf and todlc_bias are in place. REF and DIV come from pulse sources
 behind 50 ohm and two kit inverters each, with DIV a set time behind REF, and the outputs are held
-at the lock point through 100 kOhm. Each run lasts ten reference cycles, and the differential
-charge out of the pump is taken over the last two chop periods. The offset is measured at the
-detector's pins.
+at the lock point through 100 kOhm. Each run lasts nine reference cycles, and the differential
+charge out of the pump is taken over the last two chop periods.
 
 The search runs every lock point at offsets of -20 and +20 ps, then takes secant steps of at most
 20 ps until the charge changes sign. It then closes the bracket by false position, or halves it
 when the last step did not, for at most nine steps in all. A lock point is done when a run leaves
 less than 0.3 ps of the nominal 200 uA over a chop period, or when the bracket is narrower than
-2 ps, whose false-position point is then taken. The static phase error is the magnitude of that
-offset, with no trim.
+2 ps, whose false-position point is then taken. The search steps the offset of the sources. The
+detector's input chopper loads REF and DIV unevenly and moves the offset at its pins by up to
+about 2 ps, so the static phase error is the offset at the pins, interpolated between the runs at
+that point, in magnitude and with no trim.
 
 The spurs are taken from the last run of each lock point. The ripple of V(CPO) and of V(CPOB) at
 the reference and at half of it is fitted over the last whole periods, and each is passed through
-its own port's tuning gain. The gains come from the transistor oscillator in bands 0 and 15 at
-each lock point, with CPO and then CPOB moved alone by 50 mV. The sideband is that of narrow-band
-FM, and the worst of both bands and three lock points is printed.
+its own port's tuning gain. The gains come from the transistor oscillator in band 15 at each
+lock point, with CPO and then CPOB moved alone by 50 mV. The sideband is that of narrow-band
+FM, and the worst of the three lock points is printed. Band 15 has the least fixed capacitance, and
+in the ss and ff runs its gains were the larger of bands 0 and 15 at every lock point.
 
 The figures are listed below, from the schematic.
 
 | Figure | tt | ss | ff | Meaning |
 |--------|----|----|----|---------|
-| pump.spe_low_ps      | TTLOW | SSLOW | FFLOW | static phase error, lock point -0.35 V |
-| pump.spe_mid_ps      | TTMID | SSMID | FFMID | static phase error, lock point 0 V |
-| pump.spe_high_ps     | TTHIGH | SSHIGH | FFHIGH | static phase error, lock point +0.35 V |
-| pump.spur_ref_dbc    | TTREF | SSREF | FFREF | reference spur, both ports |
-| pump.spur_half_dbc   | TTHALF | SSHALF | FFHALF | spur at half the reference, both ports |
-| pump.port_gain_mhz_v | TTGAIN | SSGAIN | FFGAIN | largest port gain, bands 0 and 15 |
-| pump.cpu_min         | TTCPU | SSCPU | FFCPU | CPU time of the bench |
+| pump.spe_low_ps      | TTLOW | 29.8 | 5.7 | static phase error, lock point -0.35 V |
+| pump.spe_mid_ps      | TTMID | 0.42 | 0.02 | static phase error, lock point 0 V |
+| pump.spe_high_ps     | TTHIGH | 32.0 | 6.2 | static phase error, lock point +0.35 V |
+| pump.spur_ref_dbc    | TTREF | -71.9 | -77.8 | reference spur, both ports |
+| pump.spur_half_dbc   | TTHALF | -93.2 | -93.0 | spur at half the reference, both ports |
+| pump.port_gain_mhz_v | TTGAIN | 181 | 228 | largest port gain, band 15 |
+| pump.cpu_min         | TTCPU | 2.75 | 3.06 | CPU time of the bench |
 
-Near its zero the charge does not follow the offset smoothly. At ss it jumps by about 10 ps of the
-nominal current within 1 ps of offset near both outer zeros, so the figures there hold to about
-1 ps.
+Near its zero the charge does not follow the offset smoothly. At ss it jumps by 10 to 30 ps of the
+nominal current within 1 ps of offset near both outer zeros, and at the -0.35 V lock point it
+crosses zero more than once. An earlier version of the search, which started at 0 and 10 ps and
+stepped the offset measured at the pins, found the zeros at ss at -41.9 ps and +36.8 ps, so the ss
+figures hold only to within about 10 ps.
 
 ### 4.3 Divider edges of the loop benches
 
