@@ -11,11 +11,11 @@ import vco
 LOCK_POINTS   = {"low": -0.35, "mid": 0.0, "high": 0.35}
 FIRST_OFFSETS = (-20e-12, 20e-12)
 ITERATIONS    = 9
-SETTLE_CYCLES = 5
+SETTLE_CYCLES = 4
 CHOP_PERIODS  = 2
 EDGE          = 50e-12
 HOLD_OHM      = 100e3
-MAX_STEP      = 150e-12
+MAX_STEP      = 200e-12
 TOLERANCE     = 0.3e-12
 NARROW        = 2e-12
 LONGEST_STEP  = 20e-12
