@@ -131,7 +131,7 @@ Bench pump (`signoff sim signoff/todlc.toml pump --corner CORNER`) finds, at eac
 Vd = -0.35, 0 and +0.35 V, the DIV offset at which this pump leaves no net charge. The transistor
 detector, this pump, todlc_lf and todlc_bias are in place. REF and DIV come from pulse sources
 behind 50 ohm and two kit inverters each, with DIV a set time behind REF, and the outputs are held
-at the lock point through 100 kOhm. Each run lasts nine reference cycles, and the differential
+at the lock point through 100 kOhm. Each run lasts eight reference cycles, and the differential
 charge out of the pump is taken over the last two chop periods.
 
 The search runs every lock point at offsets of -20 and +20 ps, then takes secant steps of at most
@@ -154,19 +154,24 @@ The figures are listed below, from the schematic.
 
 | Figure | tt | ss | ff | Meaning |
 |--------|----|----|----|---------|
-| pump.spe_low_ps      | TTLOW | 29.8 | 5.7 | static phase error, lock point -0.35 V |
-| pump.spe_mid_ps      | TTMID | 0.42 | 0.02 | static phase error, lock point 0 V |
-| pump.spe_high_ps     | TTHIGH | 32.0 | 6.2 | static phase error, lock point +0.35 V |
-| pump.spur_ref_dbc    | TTREF | -71.9 | -77.8 | reference spur, both ports |
-| pump.spur_half_dbc   | TTHALF | -93.2 | -93.0 | spur at half the reference, both ports |
-| pump.port_gain_mhz_v | TTGAIN | 181 | 228 | largest port gain, band 15 |
-| pump.cpu_min         | TTCPU | 2.75 | 3.06 | CPU time of the bench |
+| pump.spe_low_ps      | 6.5    | 36.6  | 4.2   | static phase error, lock point -0.35 V |
+| pump.spe_mid_ps      | 0.04   | 0.20  | 0.36  | static phase error, lock point 0 V |
+| pump.spe_high_ps     | 10.6   | 32.0  | 6.1   | static phase error, lock point +0.35 V |
+| pump.spur_ref_dbc    | -88.8  | -69.7 | -79.4 | reference spur, both ports |
+| pump.spur_half_dbc   | -93.0  | -88.7 | -92.2 | spur at half the reference, both ports |
+| pump.port_gain_mhz_v | 202    | 181   | 228   | largest port gain, band 15 |
+| pump.cpu_min         | 1.78   | 1.98  | 2.10  | CPU time of the bench |
+
+The eight mismatch samples at tt (`signoff sim signoff/todlc.toml pump --corner tt -j 2`) gave
+static phase errors of 10.1 to 13.1 ps, spurs of -74.3 dBc or less at the reference and -61.8 dBc
+or less at half of it, and 1.62 to 2.47 CPU minutes a run.
 
 Near its zero the charge does not follow the offset smoothly. At ss it jumps by 10 to 30 ps of the
 nominal current within 1 ps of offset near both outer zeros, and at the -0.35 V lock point it
-crosses zero more than once. An earlier version of the search, which started at 0 and 10 ps and
-stepped the offset measured at the pins, found the zeros at ss at -41.9 ps and +36.8 ps, so the ss
-figures hold only to within about 10 ps.
+crosses zero more than once. Earlier versions of the search, with other starting offsets, run
+lengths and step caps, found the outer zeros at ss between 29.8 and 41.9 ps and at tt between 6.5
+and 11.7 ps, so the figures hold only to within several picoseconds. One such version gave 9.8 to
+16.2 ps over the same eight samples.
 
 ### 4.3 Divider edges of the loop benches
 
@@ -182,14 +187,14 @@ error of 1.6 ps, in 11.9 CPU minutes.
 
 The static phase error at ss is above the specification's limit at both outer lock points. The
 per-cycle charges of the held run of bench cp at ss show where it comes from. With the outputs
-held at Vd = +0.35 V, the
-four PMOS sources of one path put 117 fC into the lower output and 101 fC into the higher one in
-a cycle, and the NMOS sinks draw 101 fC from the higher output and 93 fC from the lower one. The
+held at Vd = +0.35 V, the four PMOS sources of one path put 117 fC into the lower output and
+101 fC into the higher one in a cycle, and the NMOS sinks draw 101 fC from the higher output and
+93 fC from the lower one. The
 static currents differ by less than 2 % over the same range, so most of this is the charge of the
 idle node between each switch and its cascode, which rests at its output's level and is carried
-by the pulse to the cascode's working level. Attempts on it are recorded in doc/failures:
-cp-cascode-rest (delayed dump lines and a higher VBPC) and cp-output-switches (switches at the
-outputs with following dumps). A cascode cut-off above the whole output range, the cure named
+by the pulse to the cascode's working level. Three attempts on it are recorded in doc/failures:
+cp-cmfb-gain, cp-cascode-rest (delayed dump lines and a higher VBPC) and cp-output-switches
+(switches at the outputs with following dumps). A cascode cut-off above the whole output range, the cure named
 before, was not tried. By estimate it leaves about 0.2 V across each source at 1.71 V, and the idle
 node would then swing further at each turn-on.
 
@@ -197,5 +202,5 @@ The earlier closed-loop bench gave about 20 ps at the outer lock points at ss. I
 settled in 1 us, and at ss the PMOS switches then closed late or not at all, because the
 pulse-start pull-ups were too weak (doc/failures/cp-pulse-start.md).
 
-The mismatch samples were not run with this netlist. The crossings, EN low and codes other than 3
-were not simulated.
+Bench cp was run at tt and ss and bench pump at tt, ss and ff with this netlist. The crossings,
+EN low and codes other than 3 were not simulated.
