@@ -309,5 +309,18 @@ def port_gains(band, vds, wd, step=0.05, vdd=None):
     sim.run_deck("ports", f"{title}\n.param vdd={vdd:g}\n{rest}", wd)
     freq = {key: measure_run(load_run(wd / f"{name}.txt"), vdd)["freq"]
             for key, (name, _, _) in cases.items()}
-    return {vd: ((freq[(vd, "cpo")] - freq[(vd, "base")]) / step,
-                 (freq[(vd, "cpob")] - freq[(vd, "base")]) / step) for vd in vds}
+    return gain_table(freq, vds, step)
+
+
+def gain_table(freq, vds, step):
+    """Port gains from {(vd, "base" | "cpo" | "cpob"): Hz}, each port moved alone by step."""
+    gains = {}
+    for vd in vds:
+        try:
+            base, up, down = (freq[(vd, port)] for port in ("base", "cpo", "cpob"))
+        except KeyError:
+            raise BenchError(f"gain_table: a run at Vd = {vd} is missing")
+        if not all(np.isfinite(f) and f > 0 for f in (base, up, down)):
+            raise BenchError(f"gain_table: no frequency at Vd = {vd}")
+        gains[vd] = ((up - base) / step, (down - base) / step)
+    return gains

@@ -167,3 +167,28 @@ def test_streamed_raw_reads_whole_points(tmp_path):
     assert np.allclose(data["a"], [1, 2])
     with pytest.raises(BenchError):
         cl.read_raw(path)
+
+
+# ------------------------------------------------------------------------------------------------
+# Free-running divider
+# ------------------------------------------------------------------------------------------------
+def test_period_deviation_finds_one_long_period():
+    t = np.arange(0, 12 * cl.TREF, STEP)
+    div = square(t, cl.TREF, 1e-9)
+    late = t > 1e-9 + 6.5 * cl.TREF
+    div[late] = square(t[late], cl.TREF, 1e-9 + 2e-12)
+    assert cl.period_deviation(t, div, 0.9, cl.TREF) == pytest.approx(2e-12, abs=0.05e-12)
+
+
+def test_period_deviation_against_a_wrong_period():
+    t, _, div = clocks(0.0)
+    assert cl.period_deviation(t, div, 0.9, cl.TREF + 3e-12) == pytest.approx(3e-12, abs=0.05e-12)
+    assert cl.period_deviation(t, div, 0.9, cl.TREF - 3e-12) == pytest.approx(3e-12, abs=0.05e-12)
+
+
+def test_period_deviation_without_edges_or_period_fails():
+    t, _, div = clocks(0.0)
+    with pytest.raises(BenchError):
+        cl.period_deviation(t, np.zeros_like(div), 0.9, cl.TREF)
+    with pytest.raises(BenchError):
+        cl.period_deviation(t, div, 0.9, 0.0)
