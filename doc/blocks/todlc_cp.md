@@ -33,7 +33,9 @@ rest with VBPC at VDD while IBCP is sunk.
 The common-mode loop lengthens the PMOS pulses against the NMOS ones, for both halves alike. In
 each steering stage the end of a pulse is delayed in a starved inverter on a light node and then
 buffered onto the gate lines, so the delay is not lost to charge sharing on the heavy lines. Both
-paths have three stages and both starved inverters see a rising input at the pulse end. The NMOS
+paths have three stages and both starved inverters see a rising input at the pulse end. Each pulse
+starts through a 4 um pull-up on the light node, which passes the inverter's trip point within about
+60 ps at ss. The NMOS
 path is starved from VSN, a diode that carries a fixed 10 uA. The PMOS path is starved from VSP,
 which carries the common-mode control current. Each starved stage also has a fixed pull-down on VBN,
 which bounds the longest stretch.
@@ -77,6 +79,7 @@ netlist, and estimated wire loads are placed on every port and on the twelve ste
 | NMOS cascode | 4 / 0.5, low Vt, 2 fingers | headroom with CPO at VCM - 0.2 V |
 | VBPC diode | 2 / 1, low Vt | leaves about 0.35 V across the PMOS sources |
 | Starved devices | 8 / 0.5, 2 fingers | four times the VSP and VSN diodes (2 / 0.5) |
+| Pulse-start pull-ups | 4 / 0.15, 2 fingers | a 1 um pull-up lost the whole 250 ps pulse at ss |
 | Stretch floor | 3.2 / 1 on VBN | 20 uA, bounds the longest PMOS stretch |
 | Sense followers | three of 8 / 0.5, low Vt, own wells | weak inversion, 8 uA each from the IBCP line |
 | Averaging resistors | two res_high_po 0.35 / 108 | 100 kOhm, 1.75 uA at Vd = 0.35 V |
@@ -88,8 +91,8 @@ netlist, and estimated wire loads are placed on every port and on the twelve ste
 ### 4.1 Block testbench
 
 The figures below are from the schematic, printed by bench cp
-(`cd /work/main && TODLC_CORNER=CORNER python3 benches/cp.py`). IBCP is a 25 uA bench sink and VCM
-is a VDD / 2 source behind 200 ohm and 20 pF. Every pulse and chop input comes from a PWL source with
+(`signoff sim signoff/todlc.toml cp --corner CORNER`). IBCP is a 25 uA bench sink and VCM is a
+VDD / 2 source behind 200 ohm and 20 pF. Every pulse and chop input comes from a PWL source with
 40 ps edges behind 50 ohm and two kit inverters. In lock both paths pulse for 250 ps at
 156.25 MHz, and CH toggles 3 ns after each pulse. The code is 3.
 
@@ -97,61 +100,107 @@ The static run holds CPO and CPOB through 10 ohm at every point of a 5 by 5 grid
 with UP or DN held high and CH low or high. The held run holds the outputs at Vd = +0.35 V, pulses
 both paths for ten cycles and integrates the output currents over each cycle, then UP alone and DN
 alone for one chop period each. The residue is the differential charge left over a chop period, in
-percent of the single-path charge, and it is what the loop turns into static phase error. The lock
-run loads the outputs with todlc_lf (PRESET low), starts the common mode 50 mV above VCM and runs
-48 reference cycles. The settling time is taken from the first pulse to the last time the common
-mode lies more than 20 mV from VCM. Common-mode error, drift, stretch and power are taken over the
-last chop period.
+percent of the single-path charge. The lock run loads the outputs with todlc_lf (PRESET low),
+starts the common mode 50 mV above VCM and runs 48 reference cycles with KLU, device bypass and a
+50 ps step cap. The settling time is taken from the first pulse to the last time the common mode
+lies more than 20 mV from VCM. Common-mode error, drift, stretch and power are taken over the last
+chop period.
 
-The figures of the present netlist are listed below. Only tt was run.
-
-| Figure | tt | Meaning |
-|--------|----|---------|
-| cp.icp_ua        | 200.9 | up current at code 3, outputs at VCM |
-| cp.icp_dev_pct   | 0.60  | largest change of any output current over VCM +- 0.2 V |
-| cp.mismatch_pct  | 3.72  | up-to-down charge difference at Vd = +0.35 V, worst chop phase |
-| cp.residue_pct   | 3.59  | the same difference averaged over a chop period |
-| cp.cm_error_mv   | 1.34  | common mode minus VCM, magnitude, last chop period |
-| cp.cm_drift_mv   | 0.01  | change of the common mode over the last chop period |
-| cp.cm_settle_us  | 0.020 | time to stay within 20 mV of VCM from a 50 mV offset |
-| cp.stretch_ps    | 39.7  | PMOS switch pulse beyond the UP pulse |
-| cp.power_mw      | 1.53  | block supply power in lock |
-| cp.cpu_min       | 10.0  | ngspice CPU time of the three runs |
-
-The NMOS switch pulse ends 31.9 ps after the UP pulse at tt.
-
-### 4.2 Closed loop
-
-Bench pump (`cd /work/main && TODLC_CORNER=CORNER python3 benches/pump.py`) locks the transistor
-detector, this pump, todlc_lf and todlc_bias with a fitted oscillator of the worst measured gain,
-for 1 us at each of the lock points Vd = -0.35, 0 and +0.35 V. Its figures, from the schematic, are
-listed below.
+The figures of the present netlist are listed below.
 
 | Figure | tt | ss | Meaning |
 |--------|----|----|---------|
-| pump.spe_low_ps  | 10.69 | 19.81   | static phase error, lock point -0.35 V |
-| pump.spe_mid_ps  | 2.92  | 0.87    | static phase error, lock point 0 V |
-| pump.spe_high_ps | 5.00  | 19.60   | static phase error, lock point +0.35 V |
-| pump.spur_ref_dbc  | -79.1 | -70.8   | reference spur from the control ripple |
-| pump.spur_half_dbc | -89.7 | -94.8   | spur at half the reference, from the chopping |
-| pump.kvco_mhz_v    | 189.9 | 166.3   | oscillator gain of the fitted model |
-| pump.cpu_min       | 20.6  | 14.9    | CPU time of the bench |
+| cp.icp_ua        | 200.9 | 202.2 | up current at code 3, outputs at VCM |
+| cp.icp_dev_pct   | 0.60  | 1.32  | largest change of any output current over VCM +- 0.2 V |
+| cp.mismatch_pct  | 2.82  | 9.89  | up-to-down charge difference at Vd = +0.35 V, worst chop phase |
+| cp.residue_pct   | 2.82  | 9.88  | the same difference averaged over a chop period |
+| cp.cm_error_mv   | 8.4   | 18.6  | common mode minus VCM, magnitude, last chop period |
+| cp.cm_drift_mv   | 0.06  | 0.19  | change of the common mode over the last chop period |
+| cp.cm_settle_us  | 0.10  | 0.29  | time to stay within 20 mV of VCM from a 50 mV offset |
+| cp.stretch_ps    | 262   | 249   | PMOS switch pulse beyond the UP pulse |
+| cp.power_mw      | 1.55  | 1.47  | block supply power in lock |
+| cp.cpu_min       | 1.66  | 1.73  | CPU time of the bench |
 
-The common mode (V(CPO) + V(CPOB)) / 2 of these runs stays within 14 mV of the VCM of todlc_bias
-(0.894 V at tt, 0.846 V at ss) at every lock point after the first 0.3 us, ripple included.
+The NMOS switch pulse ends 233 ps after the UP pulse at tt and 268 ps after it at ss. Both pulse
+ends are now measured from a prompt start. Before the pull-ups were widened the start was late by
+a similar delay, so the stretch read 40 ps at tt.
+
+### 4.2 Static phase error and spurs
+
+Bench pump (`signoff sim signoff/todlc.toml pump --corner CORNER`) finds, at each lock point
+Vd = -0.35, 0 and +0.35 V, the DIV offset at which this pump leaves no net charge. The transistor
+detector, this pump, todlc_lf and todlc_bias are in place. REF and DIV come from pulse sources
+behind 50 ohm and two kit inverters each, with DIV a set time behind REF, and the outputs are held
+at the lock point through 100 kOhm. Each run lasts eight reference cycles, and the differential
+charge out of the pump is taken over the last two chop periods.
+
+The search runs every lock point at offsets of -20 and +20 ps, then takes secant steps of at most
+20 ps until the charge changes sign. It then closes the bracket by false position, or halves it
+when the last step did not, for at most nine steps in all. A lock point is done when a run leaves
+less than 0.3 ps of the nominal 200 uA over a chop period, or when the bracket is narrower than
+2 ps, whose false-position point is then taken. The search steps the offset of the sources. The
+detector's input chopper loads REF and DIV unevenly and moves the offset at its pins by up to
+about 2 ps, so the static phase error is the offset at the pins, interpolated between the runs at
+that point, in magnitude and with no trim.
+
+The spurs are taken from the last run of each lock point. The ripple of V(CPO) and of V(CPOB) at
+the reference and at half of it is fitted over the last whole periods, and each is passed through
+its own port's tuning gain. The gains come from the transistor oscillator in band 15 at each
+lock point, with CPO and then CPOB moved alone by 50 mV. The sideband is that of narrow-band
+FM, and the worst of the three lock points is printed. Band 15 has the least fixed capacitance, and
+in the ss and ff runs its gains were the larger of bands 0 and 15 at every lock point.
+
+The figures are listed below, from the schematic.
+
+| Figure | tt | ss | ff | Meaning |
+|--------|----|----|----|---------|
+| pump.spe_low_ps      | 6.5    | 36.6  | 4.2   | static phase error, lock point -0.35 V |
+| pump.spe_mid_ps      | 0.04   | 0.20  | 0.36  | static phase error, lock point 0 V |
+| pump.spe_high_ps     | 10.6   | 32.0  | 6.1   | static phase error, lock point +0.35 V |
+| pump.spur_ref_dbc    | -88.8  | -69.7 | -79.4 | reference spur, both ports |
+| pump.spur_half_dbc   | -93.0  | -88.7 | -92.2 | spur at half the reference, both ports |
+| pump.port_gain_mhz_v | 202    | 181   | 228   | largest port gain, band 15 |
+| pump.cpu_min         | 1.78   | 1.98  | 2.10  | CPU time of the bench |
+
+The eight mismatch samples at tt (`signoff sim signoff/todlc.toml pump --corner tt -j 2`) gave
+static phase errors of 10.1 to 13.1 ps, spurs of -74.3 dBc or less at the reference and -61.8 dBc
+or less at half of it, and 1.62 to 2.47 CPU minutes a run.
+
+Near its zero the charge does not follow the offset smoothly. At ss it jumps by 10 to 30 ps of the
+nominal current within 1 ps of offset near both outer zeros, and at the -0.35 V lock point it
+crosses zero more than once. Earlier versions of the search, with other starting offsets, run
+lengths and step caps, found the outer zeros at ss between 29.8 and 41.9 ps and at tt between 6.5
+and 11.7 ps, so the figures hold only to within several picoseconds. One such version gave 9.8 to
+16.2 ps over the same eight samples.
+
+### 4.3 Divider edges of the loop benches
+
+The fitted oscillator of the loop benches (bench_oscdiv) places each DIV edge on an event of an
+XSPICE oscillator that integrates the fitted frequency, so no edge waits for the solver's step.
+Bench lock prints the largest departure of a DIV period from the fitted period in a free run of
+40 cycles held at the lock point, under the loop run's step cap of 193 ps. At tt it is 0.77 ps
+(`signoff sim signoff/todlc.toml lock --corner tt`), from the buffer's edge, since the edges of
+the bridge before it are exact to 1 fs. In the same run the loop settled in 0.74 us with a final
+error of 1.6 ps, in 11.9 CPU minutes.
 
 ## 5 Limits of these results
 
-The static phase error follows the output voltages. An idle cascode node settles near the cascode
-cut-off, but a high output holds it up through the cascode while a low output lets it fall further,
-so the charge drawn at the next turn-on depends on Vd. At tt this leaves the residue of 3.6 % at
-Vd = +0.35 V, and at ss a held run of the same netlist gave 9.3 %. This is why bench pump reports
-about 20 ps at the outer lock points at ss, which is above the specification's limit. The cure is
-a cascode cut-off above the whole output range, which needs a new bias of the sources and cascodes.
+The static phase error at ss is above the specification's limit at both outer lock points. The
+per-cycle charges of the held run of bench cp at ss show where it comes from. With the outputs
+held at Vd = +0.35 V, the four PMOS sources of one path put 117 fC into the lower output and
+101 fC into the higher one in a cycle, and the NMOS sinks draw 101 fC from the higher output and
+93 fC from the lower one. The
+static currents differ by less than 2 % over the same range, so most of this is the charge of the
+idle node between each switch and its cascode, which rests at its output's level and is carried
+by the pulse to the cascode's working level. Three attempts on it are recorded in doc/failures:
+cp-cmfb-gain, cp-cascode-rest (delayed dump lines and a higher VBPC) and cp-output-switches
+(switches at the outputs with following dumps). A cascode cut-off above the whole output range, the cure named
+before, was not tried. By estimate it leaves about 0.2 V across each source at 1.71 V, and the idle
+node would then swing further at each turn-on.
 
-The loop runs of bench pump start with a long DN pulse, because the first divider edge comes almost
-a reference period before the first reference edge. The loop takes about 0.3 us to recover, and the
-rest of this transient is part of the static phase error that the bench reports. The mismatch
-figures are from a schematic without device mismatch, and no mismatch samples were run. The
-crossings, EN low and codes other than 3 were not simulated. Bench cp was run at tt only and bench
-pump at tt and ss only with this netlist.
+The earlier closed-loop bench gave about 20 ps at the outer lock points at ss. Its runs had not
+settled in 1 us, and at ss the PMOS switches then closed late or not at all, because the
+pulse-start pull-ups were too weak (doc/failures/cp-pulse-start.md).
+
+Bench cp was run at tt and ss and bench pump at tt, ss and ff with this netlist. The crossings,
+EN low and codes other than 3 were not simulated.
