@@ -79,8 +79,16 @@ pending:
 # ----------------------------------------------------------------------------------------------
 # Parts not built yet
 # ----------------------------------------------------------------------------------------------
-model budget layout flow datasheet:
+budget layout flow datasheet:
 	@echo "make $@: not built yet, see signoff/pending"; exit 1
 
 clean:
 	rm -rf build
+
+# ----------------------------------------------------------------------------------------------
+# Loop model
+# ----------------------------------------------------------------------------------------------
+# Block figures at the corner, the linear loop and the model runs (the runner is built by
+# make model-sim from within the bench).
+model: setup
+	TODLC_CORNER=$(CORNER) $(PYTHON) benches/model.py

@@ -10,9 +10,13 @@ import todlc_sim as ts
 TARGET = 5.0e9
 FIT_POINTS = (-0.4, -0.2, 0.0, 0.2, 0.4)
 START_ERROR = 200e-12
-RUN = 3.0e-6
 TOLERANCE = 10e-12
 HOLD = 1.0e-6
+FINAL_PAIRS = 16
+
+# The first run is long enough for a settle of 0.6 us and its hold. Only a run that has not held
+# by then is repeated at the longer stop, since ngspice cannot carry on from where a run ended.
+RUNS = (1.6e-6, 3.0e-6)
 
 
 def fit_band(curve, band):
@@ -66,7 +70,35 @@ def tuning_curve(bands, vds, wd):
     return vco.tuning_curve(bands, vds, wd)
 
 
+def pair_means(errors):
+    """Means over chop pairs (two reference cycles), from the first cycle."""
+    errors = np.asarray(errors, float)
+    pairs = errors.size // 2
+    if pairs < 2:
+        raise ts.BenchError("pair_means: fewer than two chop pairs")
+    return errors[:2 * pairs].reshape(pairs, 2).mean(axis=1)
+
+
+def model_error(loop_errors, model_errors, step, final_pairs=FINAL_PAIRS):
+    """Largest gap between the two responses to the same step, in percent of the step.
+
+    Both are averaged over chop pairs and lose their own final offset, the mean of their last
+    final_pairs pairs, and are compared pair by pair over the shorter of the two.
+    """
+    if step <= 0:
+        raise ts.BenchError("model_error: the step must be positive")
+    loop_pairs, model_pairs = pair_means(loop_errors), pair_means(model_errors)
+    if min(loop_pairs.size, model_pairs.size) < 2 * final_pairs:
+        raise ts.BenchError("model_error: a response is too short for its final offset")
+    loop_pairs = loop_pairs - loop_pairs[-final_pairs:].mean()
+    model_pairs = model_pairs - model_pairs[-final_pairs:].mean()
+    count = min(loop_pairs.size, model_pairs.size)
+    return float(np.max(np.abs(loop_pairs[:count] - model_pairs[:count])) / step * 100)
+
+
 def run():
+    import model
+
     c = ts.corner()
     wd = ts.workdir("lock")
     band = search_band(centre_frequency(wd))
@@ -75,15 +107,29 @@ def run():
     vd0 = lock_point(coef)
     vcm = c["vdd"] / 2
 
-    data = cl.run_loop("lock", wd, coef, vd0, -START_ERROR, RUN, vcm)
+    # settling run on transistors
+    for stop in RUNS:
+        data = cl.run_loop("lock", wd, coef, vd0, -START_ERROR, stop, vcm)
+        times, errors = cl.phase_errors(data["time"], data["ref"], data["div"], c["vdd"] / 2)
+        settle, held = cl.settle_time(times, errors, TOLERANCE, HOLD)
+        if settle != 99.0:
+            break
 
-    times, errors = cl.phase_errors(data["time"], data["ref"], data["div"], c["vdd"] / 2)
-    settle, held = cl.settle_time(times, errors, TOLERANCE, HOLD)
+    # the model on the same step, from the blocks measured here
+    params = wd / "model_params.txt"
+    model.write_parameters(model.measure(wd / "model"), params,
+                           f"model parameters at corner {c['name']}, written by benches/lock.py")
+    trace = wd / "model_step.txt"
+    _, model_errors = model.step_run(model.build_runner(), params, band, vd0, START_ERROR * 1e12,
+                                     stop * 1e6, trace)
+
     ts.figure("lock.settle_us", settle if settle == 99.0 else settle * 1e6)
     ts.figure("lock.hold_us", held * 1e6)
     ts.figure("lock.final_error_ps", cl.static_phase_error(errors, 32) * 1e12)
+    ts.figure("lock.model_error_pct", model_error(errors, model_errors, START_ERROR))
     ts.figure("lock.band", band)
     ts.figure("lock.vd0_v", vd0)
+    ts.figure("lock.run_us", stop * 1e6)
     ts.figure("lock.cpu_min", ts.cpu_minutes())
 
 

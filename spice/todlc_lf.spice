@@ -26,18 +26,13 @@ cc1botp   ZP     VSS    0.48p                                               ; bo
 cc1botn   ZN     VSS    0.48p                                               ; bottom plates of xc1a and xc1c
 
 * ------------------------------------------------------------------------------------------------
-* C2, 2.5 pF
+* C2, 2.0 pF differential, from each output to ground
 * ------------------------------------------------------------------------------------------------
-xc2a      CPO    CPOB   sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85          ; 1.25 pF unit
-xc2b      CPOB   CPO    sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85          ; 1.25 pF unit, flipped
-cc2botp   CPO    VSS    25f                                                 ; bottom plate of xc2b
-cc2botn   CPOB   VSS    25f                                                 ; bottom plate of xc2a
-
-* ------------------------------------------------------------------------------------------------
-* Common-mode capacitors
-* ------------------------------------------------------------------------------------------------
-xcmp      CPO    VSS    sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85          ; 5 pF, bottom plate grounded
-xcmn      CPOB   VSS    sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85          ; 5 pF, bottom plate grounded
+* C2 is the two grounded capacitors alone, so that the pump's common-mode loop keeps all the
+* capacitance that the differential budget allows. With the wiring and the pump and oscillator
+* ports (about 0.4 pF a side) the differential C2 is about 2.0 pF.
+xc2p      CPO    VSS    sky130_fd_pr__cap_mim_m3_1 w=41.68 l=41.68          ; 3.5 pF, bottom plate grounded
+xc2n      CPOB   VSS    sky130_fd_pr__cap_mim_m3_1 w=41.68 l=41.68          ; matched to xc2p
 
 * ------------------------------------------------------------------------------------------------
 * Preset switches
