@@ -86,6 +86,42 @@ clean:
 	rm -rf build
 
 # ----------------------------------------------------------------------------------------------
+# Logic
+# ----------------------------------------------------------------------------------------------
+.PHONY: logic-reset synth
+
+logic-reset:
+	@mkdir -p build/logic
+	iverilog -g2012 -o build/logic/reset.vvp -f rtl/files.f tb/todlc_reset_tb.sv
+	vvp -n build/logic/reset.vvp
+
+synth:
+	@mkdir -p build/synth
+	TMPDIR=/tmp yosys -q -l build/synth/yosys.log -c tools/logic_synth.tcl
+	@grep -E 'cells$$|Chip area' build/synth/stat.txt
+
+# ----------------------------------------------------------------------------------------------
+# Real-number model and logic bench
+# ----------------------------------------------------------------------------------------------
+.PHONY: model-sim logic
+
+MODEL_SOURCES := model/todlc_model_pkg.sv $(filter-out model/todlc_model_pkg.sv,$(wildcard model/*.sv))
+RTL_SOURCES   := $(shell cat rtl/files.f)
+VERILATOR     := verilator --binary --timing --assert -O2 -CFLAGS -O2 -j 2 \
+                 -Wno-fatal -Wno-lint -Wno-style -Wno-ZERODLY
+
+model-sim: build/model/obj/Vtodlc_model
+
+build/model/obj/Vtodlc_model: $(MODEL_SOURCES) $(RTL_SOURCES) tb/todlc_model.sv
+	@mkdir -p build/model
+	$(VERILATOR) -Mdir build/model/obj --top-module todlc_model -o Vtodlc_model \
+	  $(MODEL_SOURCES) -f rtl/files.f tb/todlc_model.sv > build/model/build.log 2>&1 \
+	  || { cat build/model/build.log; exit 1; }
+
+logic: setup
+	$(PYTHON) benches/logic.py
+
+# ----------------------------------------------------------------------------------------------
 # Loop model
 # ----------------------------------------------------------------------------------------------
 # Block figures at the corner, the linear loop and the model runs (the runner is built by
