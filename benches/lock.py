@@ -115,9 +115,9 @@ def run():
         if settle != 99.0:
             break
 
-    # the model on the same step, from the blocks measured here
+    # the model on the same step, from the blocks measured here; only this band's tuning is detailed
     params = wd / "model_params.txt"
-    model.write_parameters(model.measure(wd / "model"), params,
+    model.write_parameters(model.measure(wd / "model", detail=[band]), params,
                            f"model parameters at corner {c['name']}, written by benches/lock.py")
     trace = wd / "model_step.txt"
     _, model_errors = model.step_run(model.build_runner(), params, band, vd0, START_ERROR * 1e12,

@@ -68,7 +68,7 @@ FIT_ERROR     = 0.05
 # ------------------------------------------------------------------------------------------------
 RUNNER        = sim.ROOT / "build" / "model" / "obj" / "Vtodlc_model"
 RELEASE_PS    = (0, 1600, 3200, 4800)
-STEP_PS       = (-2400, -800, 800, 2400)
+STEP_PS       = (400, 1200, 2000, 2800)
 STEP_STOP_US  = 4
 RUNNER_KEYS   = ("startup_us", "settle_us", "band", "vd_lock_v", "locked_us")
 
@@ -353,12 +353,21 @@ def release_delay(t, hold, div, level):
 # ------------------------------------------------------------------------------------------------
 # Tuning table
 # ------------------------------------------------------------------------------------------------
-def tuning_table(wd, vdd):
-    """Every band from rail to rail, with the bands that hold the target filled in over the window."""
+def tuning_table(wd, vdd, detail=None):
+    """Every band from rail to rail, filled in over the window where it matters.
+
+    By default the bands that hold the target get the fine points. With detail, only the bands
+    listed there get the coarse and fine points, and every other band its rails and Vd = 0.
+    """
     wide = sorted(set(VD_COARSE) | {-vdd, vdd})
-    table = vco.tuning_curve(BANDS, wide, Path(wd) / "tuning")
-    held = held_bands(table)
-    table.update(vco.tuning_curve(held, VD_FINE, Path(wd) / "tuning"))
+    folder = Path(wd) / "tuning"
+    if detail is None:
+        table = vco.tuning_curve(BANDS, wide, folder)
+        detail = held_bands(table)
+    else:
+        table = vco.tuning_curve(BANDS, [-vdd, 0.0, vdd], folder)
+        table.update(vco.tuning_curve(detail, wide, folder))
+    table.update(vco.tuning_curve(detail, VD_FINE, folder))
     return table
 
 
@@ -588,8 +597,8 @@ def run_model(runner, params_path, *options):
     command = [str(runner), f"+params={params_path}", *options]
     proc = subprocess.run(command, capture_output=True, text=True)
     if proc.returncode != 0:
-        raise BenchError(f"model run {' '.join(options)} exited {proc.returncode}: "
-                         f"{proc.stderr.strip()[-300:]}")
+        text = (proc.stdout + proc.stderr).strip()
+        raise BenchError(f"model run {' '.join(options)} exited {proc.returncode}: {text[-300:]}")
     return proc.stdout
 
 
@@ -709,13 +718,17 @@ def measure_release(wd, vdd):
     return dict(div_release_s=release_delay(waves["time"], waves["hold"], waves["div"], vdd / 2))
 
 
-def measure(wd):
-    """Every block figure that the model takes, simulated at the corner; returns the parameters."""
+def measure(wd, detail=None):
+    """Every block figure that the model takes, simulated at the corner; returns the parameters.
+
+    detail lists the bands whose tuning is filled in (see tuning_table).
+    """
     vdd = sim.corner()["vdd"]
+    Path(wd).mkdir(parents=True, exist_ok=True)
     params = dict(fref_hz=FREF, ndiv=NDIV, vdd=vdd, vcm=vdd / 2)
     for part in (measure_release, measure_pump, measure_lock, measure_filter, measure_bias):
         params.update(part(wd, vdd))
-    params["tune"] = tuning_table(wd, vdd)
+    params["tune"] = tuning_table(wd, vdd, detail)
     return params
 
 

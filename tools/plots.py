@@ -56,10 +56,38 @@ def settling(bench, corner, title, root=ROOT, partial=False):
     fig.savefig(OUT / f"{bench}_{corner}.png", dpi=90)
 
 
+def alternation(corner):
+    """Settling run and model split by chop phase, with the pair means that the agreement uses."""
+    wd = ROOT / "build" / "bench" / "lock" / corner
+    data = cl.read_raw(wd / "lock.raw")
+    times, errors = cl.phase_errors(data["time"], data["ref"], data["div"], data["ref"].max() / 2)
+    model = np.loadtxt(wd / "model_step.txt", ndmin=2)
+    pairs = min(errors.size, model.shape[0]) // 2
+    loop_pairs = errors[:2 * pairs].reshape(pairs, 2)
+    model_pairs = model[:2 * pairs, 1].reshape(pairs, 2)
+    pair_times = times[:2 * pairs:2] * 1e6
+
+    fig, (top, bottom) = plt.subplots(2, 1, figsize=(7, 4.6), sharex=True)
+    top.plot(pair_times, loop_pairs[:, 0] * 1e12, ".", ms=2, label="transistors, even cycles")
+    top.plot(pair_times, loop_pairs[:, 1] * 1e12, ".", ms=2, label="transistors, odd cycles")
+    top.plot(pair_times, model_pairs.mean(axis=1) * 1e12, lw=0.8, color="k", label="model, pair mean")
+    top.set_ylabel("DIV - REF (ps)")
+    top.set_title(f"Chop phases of the settling run at {corner} and the model on the same step")
+    top.legend(fontsize=7)
+    bottom.plot(pair_times, (loop_pairs[:, 1] - loop_pairs[:, 0]) * 1e12, lw=0.6, label="transistors")
+    bottom.plot(pair_times, (model_pairs[:, 1] - model_pairs[:, 0]) * 1e12, lw=0.6, label="model")
+    bottom.set_ylabel("odd - even (ps)")
+    bottom.set_xlabel("time (us)")
+    bottom.legend(fontsize=7)
+    fig.tight_layout()
+    fig.savefig(OUT / f"lock_phases_{corner}.png", dpi=90)
+
+
 if __name__ == "__main__":
     OUT.mkdir(parents=True, exist_ok=True)
     tuning()
     settling("lock", "tt", "Settling run at tt: PFD, pump, filter, bias on transistors, fitted oscillator")
+    alternation("tt")
     # the whole-loop run may still be streaming; an optional folder holds the checkout it ran in
     loop_root = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT
     if (loop_root / "build" / "bench" / "loop" / "tt" / "loop.raw").exists():

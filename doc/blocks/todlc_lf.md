@@ -3,12 +3,14 @@
 ## 1 Design
 
 The loop filter is a floating differential network between CPO and CPOB. The zero resistor Rz of
-10 kOhm is split into two res_high_po halves of 5 kOhm, one on each side of C1 (48 pF), and C2
-(2.5 pF) is placed directly across CPO and CPOB. A 5 pF MIM capacitor from each output to VSS
-sets the common-mode impedance that the pump's common-mode loop works against. C1 and C2 are made
-of equal cap_mim_m3_1 units whose bottom plates alternate between the two sides, so the bottom-plate
-parasitic, estimated at 2 % of the plate capacitance, loads both sides equally. The common-mode
-capacitors have their bottom plates on VSS.
+10 kOhm is split into two res_high_po halves of 5 kOhm, one on each side of C1 (48 pF). C2 is a
+3.5 pF MIM capacitor from each output to VSS. Each adds half its value across CPO and CPOB, and with
+the wiring and the ports of the pump and the oscillator (about 0.4 pF a side) the differential C2
+is about 2.0 pF. The same capacitors set the common-mode impedance that the pump's common-mode loop
+works against, so no capacitor is placed across the outputs, where it would add to C2 without
+helping that loop. C1 is made of equal cap_mim_m3_1 units whose bottom plates alternate between
+the two sides, so the bottom-plate parasitic, estimated at 2 % of the plate capacitance, loads both
+sides equally. The C2 capacitors have their bottom plates on VSS.
 
 When PRESET is high, four low-threshold NMOS switches connect CPO, CPOB and both plates of C1 (ZP
 and ZN) to VCM. The block has no VDD, so the switches are NMOS only, driven by the full CMOS level
@@ -35,11 +37,10 @@ The devices that set the performance are listed below.
 |--------|------|--------|
 | Rz halves        | res_high_po 1 x 14.2 um | 5.0 kOhm each with the head resistance |
 | C1               | 4 x cap_mim_m3_1 77.31 um square | 48 pF in 12 pF units |
-| C2               | 2 x cap_mim_m3_1 24.85 um square | 2.5 pF in 1.25 pF units |
-| Common mode      | 2 x cap_mim_m3_1 49.85 um square | 5 pF from each output to VSS |
+| C2               | 2 x cap_mim_m3_1 41.68 um square | 3.5 pF from each output to VSS, about 2.0 pF differential with the port loads |
 | Preset switches  | nfet_01v8_lvt 48 / 0.5 um, 8 fingers | about 260 ohm at ss, 96 pF per side settled well inside 0.5 us |
 
-The MIM area is about 0.035 mm2.
+The MIM area is about 0.027 mm2.
 
 ## 4 Results
 
