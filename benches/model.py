@@ -35,8 +35,8 @@ PLACEMENTS    = 21
 TOLERANCE     = 10e-12
 HOLD          = 1.0e-6
 
-# Drift of the lock point over temperature and supply within one band: 0.140 V of Vd in the drift
-# bench at tt (make bench BLOCK=drift CORNER=tt, schematic) at about 130 MHz/V.
+# Drift of the lock point over temperature and supply within one band: the 0.140 V of Vd that the
+# drift bench needs at tt (make bench BLOCK=drift CORNER=tt, schematic) at the lock points' gain.
 DRIFT_HZ      = 18e6
 
 # ------------------------------------------------------------------------------------------------
@@ -306,6 +306,7 @@ def release_deck(vdd):
     edge = 40e-12
     swing = 0.4
     return f"""model divider release
+.include benches/bench_cells.spice
 vdd vdd 0 {{vdd}}
 ven en 0 {{vdd}}
 xbias vdd 0 en vcm ibcp ibvco ibdiv1 ibdiv2 ibout todlc_bias
@@ -319,7 +320,8 @@ rsrcn srcn inn 500
 cin5p inp 0 30f
 cin5n inn 0 30f
 vhold sh 0 pwl(0 {{vdd}} {DIV_RELEASE:g} {{vdd}} {DIV_RELEASE + 50e-12:g} 0)
-rhold sh hold 1k
+rhold sh holdin 50
+xhold holdin hold vdd 0 bench_buffer
 xdiv1 vdd 0 inp inn ibdiv1 o1p o1n todlc_cmldiv
 xdiv2 vdd 0 o1p o1n ibdiv2 o2p o2n todlc_cmldiv
 xdiv8 vdd 0 o2p o2n hold div todlc_tspcdiv8
