@@ -50,7 +50,7 @@ VD_FINE       = (-0.3, -0.2, -0.1, 0.1, 0.2, 0.3)
 # Pump, detector, divider and filter runs
 # ------------------------------------------------------------------------------------------------
 HOLD_OHM      = cp.HOLD_OHM
-COMPLIANCE_DV = 0.1
+SWEEP_STEPS   = 18
 LOCK_CYCLES   = 12
 SKIP_CYCLES   = 4
 DIV_GHZ       = 5.0
@@ -116,6 +116,7 @@ CASES = ("up_ch0", "up_ch1", "dn_ch0", "dn_ch1")
 
 def pump_deck(vdd):
     vcm = vdd / 2
+    step = vdd / SWEEP_STEPS
     case = "(floor(v(sel)) - 4*floor(v(sel)/4))"
     code = "floor(v(sel)/4)"
     levels = {"up": f"(1 - floor({case}/2))", "dn": f"floor({case}/2)",
@@ -133,8 +134,8 @@ def pump_deck(vdd):
               ".control",
               "dc vsel 0.5 31.5 1", "wrdata pump_codes.txt i(vo) i(vob)",
               f"alter vsel dc = {4 * ICP_CODE + 0.5}",
-              f"dc vo 0 {vdd + 1e-6:.6f} {COMPLIANCE_DV}", "wrdata compliance_cpo.txt i(vo)",
-              f"dc vob 0 {vdd + 1e-6:.6f} {COMPLIANCE_DV}", "wrdata compliance_cpob.txt i(vob)",
+              f"dc vo 0 {vdd + step / 100:.6f} {step:.6f}", "wrdata compliance_cpo.txt i(vo)",
+              f"dc vob 0 {vdd + step / 100:.6f} {step:.6f}", "wrdata compliance_cpob.txt i(vob)",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -661,6 +662,8 @@ def measure_pump(wd, vdd):
     sink = sim.read_table(wd / "compliance_cpob.txt", ["i"])
     if not np.array_equal(source["time"], sink["time"]):
         raise BenchError("the compliance sweeps differ")
+    if source["time"].size != SWEEP_STEPS + 1 or abs(source["time"][-1] - vdd) > 1e-6:
+        raise BenchError("the compliance sweep does not end at VDD")
     fraction = compliance(source["time"], source["i"], sink["i"], vdd / 2)
     return dict(icp_up=up, icp_dn=dn, compliance=list(zip(source["time"].tolist(), fraction.tolist())))
 
