@@ -13,7 +13,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import bias  # noqa: E402
 import closedloop as cl  # noqa: E402
 import cp  # noqa: E402
-import lock  # noqa: E402
 import pfd  # noqa: E402
 import todlc_sim as sim  # noqa: E402
 import vco  # noqa: E402
@@ -44,7 +43,7 @@ DRIFT_HZ      = 18e6
 # ------------------------------------------------------------------------------------------------
 BANDS         = tuple(range(16))
 VD_COARSE     = (-0.9, -0.4, 0.0, 0.4, 0.9)
-VD_FINE       = (-0.3, -0.2, -0.1, 0.1, 0.2, 0.3)
+VD_FINE       = (-0.6, -0.5, -0.3, -0.2, -0.1, 0.1, 0.2, 0.3, 0.5, 0.6)
 
 # ------------------------------------------------------------------------------------------------
 # Pump, detector, divider and filter runs
@@ -397,23 +396,26 @@ def held_bands(table, target=TARGET):
 def lock_gain(table, band, freq):
     """Vd at which a band reaches freq, and the local slope of its table there.
 
-    Inside the control range a cubic through the band's points there gives both; beyond it the
-    table is followed segment by segment towards the rails.
+    A cubic through the four table points nearest the lock point gives both, so the slope
+    follows the table wherever the point lies, inside the control range or beyond it.
     """
     vds, freqs = band_points(table, band)
     if np.any(np.diff(freqs) <= 0):
         raise BenchError(f"band {band}: frequency does not rise with Vd")
-    inside = np.abs(vds) <= VD_EDGE + 1e-9
-    coef = lock.fit_band({(band, v): f for v, f in zip(vds[inside], freqs[inside])}, band)
-    f_low, f_high = np.polyval(coef[::-1], [-VD_EDGE, VD_EDGE])
-    if f_low <= freq <= f_high:
-        vd = lock.lock_point(coef, freq, -VD_EDGE, VD_EDGE)
-        return vd, float(np.polyval(np.polyder(coef[::-1]), vd))
     if not freqs[0] <= freq <= freqs[-1]:
         raise BenchError(f"band {band} does not reach {freq / 1e9:.4f} GHz between the rails")
-    k = int(np.clip(np.searchsorted(freqs, freq), 1, freqs.size - 1))
-    slope = (freqs[k] - freqs[k - 1]) / (vds[k] - vds[k - 1])
-    return float(vds[k - 1] + (freq - freqs[k - 1]) / slope), float(slope)
+    guess = float(np.interp(freq, freqs, vds))
+    nearest = np.sort(np.argsort(np.abs(vds - guess), kind="stable")[:4])
+    local = np.polyfit(vds[nearest], freqs[nearest] - freq, 3)
+    low, high = vds[nearest[0]], vds[nearest[-1]]
+    roots = [r.real for r in np.roots(local) if abs(r.imag) < 1e-9 and low <= r.real <= high]
+    if not roots:
+        raise BenchError(f"band {band}: no lock point near {guess:+.3f} V")
+    vd = min(roots, key=lambda r: abs(r - guess))
+    slope = float(np.polyval(np.polyder(local), vd))
+    if slope <= 0:
+        raise BenchError(f"band {band}: the local gain at {vd:+.3f} V is not positive")
+    return float(vd), slope
 
 
 def placements(table, band, count=PLACEMENTS):
@@ -754,10 +756,11 @@ def run():
     # model runs
     runner = build_runner()
     settles, startups = [], []
-    for phase in RELEASE_PS:
-        text = run_model(runner, params_path, "+run=startup", f"+target_hz={TARGET:g}",
-                         f"+release_phase_ps={phase}")
-        figures = runner_figures(text)
+    # the measured release first, then release phases over a whole reference period
+    phases = [[]] + [[f"+release_phase_ps={phase}"] for phase in RELEASE_PS]
+    for phase in phases:
+        figures = runner_figures(run_model(runner, params_path, "+run=startup",
+                                           f"+target_hz={TARGET:g}", *phase))
         settles.append(figures["settle_us"])
         startups.append(figures["startup_us"])
     band = int(figures["band"])

@@ -87,7 +87,8 @@ def test_worst_of_nothing_fails():
 # ------------------------------------------------------------------------------------------------
 # Tuning table, bands and placements
 # ------------------------------------------------------------------------------------------------
-VDS = (-1.8, -0.9, -0.4, -0.3, -0.2, -0.1, 0.0, 0.1, 0.2, 0.3, 0.4, 0.9, 1.8)
+VDS = (-1.8, -1.5, -1.2, -0.9, -0.6, -0.5, -0.4, -0.3, -0.2, -0.1, 0.0, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6,
+       0.9, 1.2, 1.5, 1.8)
 
 
 def linear_table(start=4.6e9, step=60e6, kvco=150e6, steps=None):
@@ -119,9 +120,18 @@ def test_lock_gain_inside_the_range():
 
 
 def test_lock_gain_beyond_the_range_follows_the_table():
-    vd, gain = model.lock_gain(linear_table(), 7, 4.6e9 + 7 * 60e6 - 60e6 - 15e6)
-    assert vd == pytest.approx(-0.8, abs=1e-6)
+    vd, gain = model.lock_gain(linear_table(), 7, 4.6e9 + 7 * 60e6 - 60e6 - 22.5e6)
+    assert vd == pytest.approx(-1.0, abs=1e-6)
     assert gain == pytest.approx(37.5e6, rel=1e-6)
+
+
+def test_lock_gain_follows_a_curved_band():
+    table = {(7, vd): 5.0e9 + 150e6 * vd - 20e6 * vd ** 2 for vd in VDS}
+    for band in range(16):
+        table.setdefault((band, 0.0), 5.0e9)
+    vd, gain = model.lock_gain(table, 7, 5.0e9 + 150e6 * 0.25 - 20e6 * 0.25 ** 2)
+    assert vd == pytest.approx(0.25, abs=1e-6)
+    assert gain == pytest.approx(140e6, rel=1e-6)
 
 
 def test_lock_gain_past_the_rails_fails():
@@ -158,10 +168,11 @@ def test_sweep_reaches_every_placement():
     table = linear_table(kvco=100e6)
     points = model.sweep_loop(params, table, [7], ICP)
     assert len(points) == model.PLACEMENTS
-    inside = [p for p in points if abs(p["vd"]) <= 0.4]
+    inside = [p for p in points if abs(p["vd"]) <= 0.25]
     assert all(p["kvco"] == pytest.approx(100e6, rel=1e-3) for p in inside)
     assert min(p["kvco"] for p in points) == pytest.approx(25e6, rel=1e-3)
     assert max(abs(p["vd"]) for p in points) == pytest.approx(0.4 + 4 * (57.765625e6 - 40e6) / 100e6)
+    assert len(inside) > 5
 
 
 # ------------------------------------------------------------------------------------------------
