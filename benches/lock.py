@@ -14,9 +14,9 @@ TOLERANCE = 10e-12
 HOLD = 1.0e-6
 FINAL_PAIRS = 16
 
-# The first run is long enough for a settle of 0.8 us and its hold. Only a run that has not held
+# The first run is long enough for a settle of 1.0 us and its hold. Only a run that has not held
 # by then is repeated at the longer stop, since ngspice cannot carry on from where a run ended.
-RUNS = (1.8e-6, 3.0e-6)
+RUNS = (2.0e-6, 3.0e-6)
 
 
 def fit_band(curve, band):

@@ -696,11 +696,12 @@ def measure_filter(wd, vdd):
 
 
 def measure_bias(wd, vdd):
-    """Bias settled after EN, and the worst filter preset time, with the bias bench's decks."""
+    """Bias settled after EN, its VCM, and the worst filter preset time, with the bias bench's decks."""
     wd = Path(wd)
     sim.run_deck("start_enable", bias.start_deck("enable", vdd), wd)
     waves = sim.read_table(wd / "start_enable.txt", bias.SIGNALS)
     start = bias.start_time(waves["time"], waves, bias.ENABLE_AT + bias.EDGE / 2, vdd)[0]
+    vcm = float(np.mean(waves["vcm"][waves["time"] >= waves["time"][-1] - bias.FINAL_WINDOW]))
     presets = []
     for case in ("diff", "high", "low"):
         sim.run_deck(f"preset_{case}", bias.preset_deck(case, vdd), wd)
@@ -712,7 +713,7 @@ def measure_bias(wd, vdd):
         presets.append(bias.preset_time(waves["time"], nodes, waves["vcm"], rise[0]))
     if max(start, *presets) >= bias.NEVER:
         raise BenchError("the bias or the filter preset never settles")
-    return dict(bias_start_s=start, preset_s=max(presets))
+    return dict(bias_start_s=start, preset_s=max(presets), vcm=vcm)
 
 
 def measure_release(wd, vdd):

@@ -44,22 +44,28 @@ The MIM area is about 0.027 mm2.
 
 ## 4 Results
 
-The preset figure below is from the schematic, printed by bench bias, with the filter preset by the
-transistor todlc_bias. Each run starts with the four filter nodes 0.2 V from VDD/2 (two cases of a
-differential offset and of common-mode offsets up and down), and the figure is the worst time for
-every node to stay within 1 mV of VCM after PRESET rises. The limit is 0.5 us.
+The differential filter is fitted by the model bench (`make model CORNER=tt`, schematic) to an AC
+run of todlc_lf with the transistor pump and oscillator on its ports. The admittance between CPO
+and CPOB from 10 kHz to 100 MHz is fitted to sC2 + 1/(Rz + 1/sC1), and the bench stops if the fit
+misses any point by more than 5 %. The preset time is
+the worst time for every node to stay within 1 mV of VCM after PRESET rises, from starts 0.2 V away
+(the bias bench's decks, run by the model bench). The figures are listed below.
 
-| Corner  | lf_preset_us |
-|---------|--------------|
-| tt      | 0.083 |
-| ss      | 0.142 |
-| ff      | 0.047 |
-| sscold  | 0.125 |
-| ffhot   | 0.087 |
-| ssrlow  | 0.108 |
-| ffrhigh | 0.058 |
+| Corner | Rz (kOhm) | C1 (pF) | C2 (pF) | Preset (us) |
+|--------|-----------|---------|---------|-------------|
+| tt     | 9.95      | 48.3    | 1.98    | 0.082       |
+| ss     | 11.80     | 53.9    | 2.23    | 0.142       |
+| ff     | 8.34      | 42.9    | 1.78    | 0.047       |
+
+With these values the linear loop of the model bench has at least 65.6 degrees of phase margin at
+tt, 65.1 at ss and 59.0 at ff over every band that holds 5.0 GHz and every lock point, and at least
+61.3 degrees wherever the lock point lies inside Vd = -0.35 to +0.35 V. The lowest figures come from
+lock points beyond that window, where the oscillator's gain falls to 87 MHz/V.
+
+The preset times at the crossings were measured by the bias bench before C2 was changed (0.058 to
+0.125 us) and have not been rerun.
 
 A separate operating point at ff and 125 C, with ideal sources holding CPO at VCM + 0.2 V and CPOB
 at VCM - 0.2 V and PRESET low, gave 0.316 nA and 0.315 nA into the two sides. The difference of
 about 1 pA adds well under 0.1 ps of static phase error at 200 uA. This check was a single run
-outside the bench and is not repeated at other corners.
+outside the bench, made before C2 was changed, and is not repeated at other corners.
