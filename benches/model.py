@@ -294,6 +294,13 @@ def fit_filter(freq, admittance, low=FIT_LOW, high=FIT_HIGH):
 # ------------------------------------------------------------------------------------------------
 # Divider release
 # ------------------------------------------------------------------------------------------------
+def netlist_text(wd):
+    """The block netlists of a run, with the files that it includes read in."""
+    text = sim.cells_path(wd).read_text()
+    included = re.findall(r"^\s*\.include\s+(\S+)", text, re.MULTILINE | re.IGNORECASE)
+    return "\n".join([text] + [Path(f).read_text() for f in included if Path(f).is_file()])
+
+
 def subcircuit_ports(text, name):
     m = re.search(rf"^\s*\.subckt\s+{name}\s+(.*)$", text, re.MULTILINE | re.IGNORECASE)
     if not m:
@@ -718,8 +725,7 @@ def measure_bias(wd, vdd):
 
 def measure_release(wd, vdd):
     """HOLD falling to the first DIV rising edge, with the CML chain running at 5 GHz."""
-    netlist = sim.cells_path(wd).read_text()
-    if "HOLD" not in subcircuit_ports(netlist, "todlc_tspcdiv8"):
+    if "HOLD" not in subcircuit_ports(netlist_text(wd), "todlc_tspcdiv8"):
         raise BenchError("todlc_tspcdiv8 has no HOLD input, so its release cannot be measured")
     sim.run_deck("release", release_deck(vdd), wd)
     waves = sim.read_table(Path(wd) / "release.txt", ["hold", "div"])

@@ -303,6 +303,15 @@ def test_ports_of_a_subcircuit():
         model.subcircuit_ports(text, "todlc_cp")
 
 
+def test_ports_found_in_an_included_file(tmp_path, monkeypatch):
+    block = tmp_path / "todlc_tspcdiv8.spice"
+    block.write_text(".subckt todlc_tspcdiv8 VDD VSS INP INN HOLD DIV\n.ends\n")
+    netlist = tmp_path / "netlist.spice"
+    netlist.write_text(f"* blocks\n.include {block}\n")
+    monkeypatch.setattr(model.sim, "cells_path", lambda wd: netlist)
+    assert "HOLD" in model.subcircuit_ports(model.netlist_text(tmp_path), "todlc_tspcdiv8")
+
+
 # ------------------------------------------------------------------------------------------------
 # Parameter file
 # ------------------------------------------------------------------------------------------------
@@ -441,3 +450,4 @@ def test_model_error_is_the_same_either_way(swap):
 def test_short_response_fails():
     with pytest.raises(BenchError):
         lock.model_error(response(cycles=20), response(), 200e-12)
+
