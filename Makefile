@@ -102,7 +102,7 @@ pending:
 # ----------------------------------------------------------------------------------------------
 # Parts not built yet
 # ----------------------------------------------------------------------------------------------
-model budget layout flow datasheet:
+budget layout flow datasheet:
 	@echo "make $@: not built yet, see signoff/pending"; exit 1
 
 clean:
@@ -143,3 +143,11 @@ build/model/obj/Vtodlc_model: $(MODEL_SOURCES) $(RTL_SOURCES) tb/todlc_model.sv
 
 logic: setup
 	$(PYTHON) benches/logic.py
+
+# ----------------------------------------------------------------------------------------------
+# Loop model
+# ----------------------------------------------------------------------------------------------
+# Block figures at the corner, the linear loop and the model runs (the runner is built by
+# make model-sim from within the bench).
+model: setup
+	TODLC_CORNER=$(CORNER) $(PYTHON) benches/model.py
