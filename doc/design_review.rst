@@ -5,7 +5,7 @@ todlc design review
 1 Scope
 =======
 
-The tables below hold the findings of the two reviews of the plan, restated in the project's
+The tables below hold the findings of the reviews of the plan and of the first landing, restated in the project's
 terms. Each finding is given with the case that fails, its severity, the fix now in the design,
 and the test or run that shows the case. The last column says whether that test exists in the
 project today. No limit of the specification was eased by any fix.
@@ -34,8 +34,9 @@ The first review found the cases below.
        is kept, and it must lie within 4 counts of 512.
      - The settling, pump and inlock benches choose the band with this rule on the transistor
        oscillator (``lock.search_band``, tested in ``tests/test_lock.py`` with the 1 MHz case).
-       The logic bench case waits for the logic.
-     - partly
+       The logic bench case ``dr1_placement`` puts band b+1 1 MHz below the target at Kvco
+       -20 % and expects that band kept and lock.
+     - yes
    * - DR2
      - serious
      - Varactors centred at 0 V gate to well sit on the shoulder of the kit's C-V curve, so Kvco
@@ -45,24 +46,28 @@ The first review found the cases below.
      - VCO bench at tt, ss and ff: ``vco.kvco_min_mhz_v`` and ``vco.kvco_max_mhz_v`` from the
        slopes at Vd = -0.35, 0 and +0.35 V over all bands. It shows 113 to 192 MHz/V at tt and 62
        to 234 MHz/V over the corners and crossings, wider than the plan's +-20 %, because the
-       varactor bias does not follow the knee's shift over process. Model bandwidth at the
-       window's edges waits for the model.
-     - partly
+       varactor bias does not follow the knee's shift over process. The oscillator now has four
+       varactor groups at staggered knees and the VCO bench prints Kvco at the lock points
+       (see L10 and RV2). The model bench sweeps the lock point over a band step, drift added,
+       for ``model.bw_min_mhz`` and ``model.bw_max_mhz``.
+     - yes
    * - DR3
      - serious
      - The first loop values gave 3.13 MHz closed-loop bandwidth at tt and 1.52 MHz at ss.
      - The loop is centred at Kvco 150 MHz/V, Icp 200 uA, Rz 10 kOhm, C1 48 pF, C2 2.5 pF, and
        bandwidth is the -3 dB point of the jitter transfer.
      - Model figures ``bw_min_mhz``, ``bw_max_mhz`` and ``pm_min_deg`` at every corner.
-     - no
+     - yes
    * - DR4
      - serious
      - A detector that compares each 256-cycle count with 256 +-1 misses a slip slower than one
        count a window, so a loop pinned 2000 ppm off still reports lock.
      - Free-running DIV and REF counters are compared, and a move of two counts from the value at
        lock clears ``locked``.
-     - Logic bench with the model's control clamped, and a 1 ms clean lock.
-     - no
+     - Logic bench cases ``dr4_slow_slip`` (control clamped, 2000 ppm left over, loss within
+       10 us and a new search with auto_recal) and ``rv1_long_lock`` (1 ms with DIV jitter, no
+       false loss).
+     - yes
    * - DR5
      - serious
      - The whole transistor loop runs 25 to 90 minutes a corner, which pushes CI past its aim.
@@ -94,8 +99,8 @@ The first review found the cases below.
      - minor
      - A sticky loss-of-lock bit that cannot be cleared hides a second loss.
      - ``loss_of_lock`` is write 1 to clear.
-     - Logic bench case with two losses.
-     - no
+     - Logic bench case ``dr8_two_losses``.
+     - yes
 
 3 Cases of the second review
 ============================
@@ -133,8 +138,10 @@ below with what the design does about it today.
      - The logic aligns the divide-by-8 to REF when the preset is released. The model's settling
        row is judged over a full period of start phases at both ends of the lock window, with
        the pump's compliance and the tuning curve to the rails.
-     - Model settling over start phases.
-     - no
+     - The divide-by-8 has a HOLD input, released on a REF edge by the sequencer (divider bench
+       ``div.release_ns``, row divider_release). The model bench judges ``model.settle_us`` over
+       release phases at both ends of the lock window.
+     - yes
    * - R3
      - serious
      - A constant-gm core has a stable zero-current state. A start-up that fails, or takes
@@ -150,8 +157,9 @@ below with what the design does about it today.
        so lock is declared, lost after 32 us and declared again 4.9 us later.
      - The lock detector also requires the DIV edge to stay within a small window around the
        REF edge for the three windows, and clears ``locked`` when it leaves.
-     - Logic bench case with that band forced by ``band_override``.
-     - no
+     - Logic bench case ``r4_override_short``. The fault ``lock_no_window`` removes the
+       window from the detector, and the same case catches it.
+     - yes
    * - R5
      - serious
      - The band search tries bands up to the fastest, near 5.3 GHz at the fast end of the tank's
