@@ -171,3 +171,183 @@ below with what the design does about it today.
        cycle (rows divider_count_min and divider_count_max). It counts 32 at every corner and
        crossing.
      - yes
+
+4 Findings on the first landing
+===============================
+
+The first landing (every block on transistors, lock at tt in CI) was reviewed by running its
+sign-off on a clean clone, reading every netlist and bench, and recomputing the loop from the
+measured tuning tables. Its findings are listed below with what the design does about each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 20 8
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+     - Exists
+   * - L1
+     - serious
+     - With 5 pF from each output to ground besides the floating 2.5 pF, the differential C2 is
+       about 5.2 pF and the phase margin falls to 54 degrees at every corner.
+     - C2 is now one MIM from each output to ground and nothing across, so the common-mode loop
+       keeps that capacitance and the differential C2 is about 2.8 pF with the port loads. Rz,
+       C1 and C2 are scaled by 3/4, 4/3 and 4/3 for the oscillator's 200 MHz/V (see RV2).
+     - Model bench: the filter is fitted to an AC run of todlc_lf with the pump and oscillator on
+       its ports, and ``model.pm_min_deg`` is judged at every corner and lock point (row
+       phase_margin). The fault ``filter_unit_count`` (three C2 units a side) must fail it.
+     - yes
+   * - L2
+     - serious
+     - At ss the static phase error is 20.6 ps at Vd = +0.35 V, because idle cascode nodes rest at
+       levels that follow the output.
+     - Three attempts are recorded (``cp-cmfb-gain``, ``cp-cascode-rest``,
+       ``cp-output-switches``). None met the limit, and the row stays pending. The cp bench's
+       stop at ss was a separate fault of the pulse-start pull-ups, now mended
+       (``cp-pulse-start``), so pump_range is judged at ss.
+     - Pump bench at the three lock points; cp bench ``cp.icp_dev_pct`` at ss.
+     - yes
+   * - L3
+     - serious
+     - The behavioural DIV edge had no breakpoint, so the solver placed it by its step and the
+       DIV period jumped by up to 115 ps from cycle to cycle.
+     - Each DIV edge is an event of an XSPICE oscillator, gated by an AND, in
+       ``bench_cells.spice``.
+     - Lock bench prints ``lock.div_period_dev_ps`` from a free run (0.77 ps at tt).
+     - yes
+   * - L4
+     - serious
+     - The main job had never run to its end on the current blocks.
+     - ``make loop CORNER=tt`` starts from preset with the logic released through d_cosim,
+       prints its progress every 50 ns and stops once settled and held.
+     - The run and its CPU time are recorded in ``doc/runs.rst``. It has not yet run to its end
+       (listed).
+     - partly
+   * - L5
+     - serious
+     - The sign-off took 48 minutes, half of it the pump bench's eleven 1 us closed-loop runs.
+     - The pump bench finds each lock point's charge balance in short runs with set offsets and a
+       bounded secant search, at about 2 CPU minutes a run.
+     - CPU minutes of every bench in the CI log, recorded in ``doc/runs.rst``.
+     - yes
+   * - L6
+     - serious
+     - At ff the whole PLL landed on a false operating point, so every inlock row failed there.
+     - Every ``res_xhigh_po`` is replaced by ``res_high_po``, and the whole-PLL decks take their
+       operating point from a short run without device bypass, check it against the rails, and
+       hold it by ``.ic``.
+     - Inlock bench at ff (counts 32). The correction sign at ff is listed.
+     - yes
+   * - L7
+     - serious
+     - At sscold the output buffer did not toggle in full-rate mode.
+     - The PMOS gates of the first two stages are biased from a replica, later stages are
+       AC-coupled and self-biased, and the driver NMOS is low-threshold.
+     - Output-buffer bench at every corner and crossing (duty 46.2 % at sscold in full rate).
+     - yes
+   * - L8
+     - minor
+     - At sscold the chop phase toggled 2 ps after an input fell during a frequency difference.
+     - The delay capacitors are PMOS gates in inversion, and the toggle deadline is a short
+       window whose state a latch catches as the later input rises, so the toggle runs in full or
+       not at all.
+     - Detector bench at sscold with its frequency-difference cases (least margin 0.81 ns).
+     - yes
+   * - L9
+     - minor
+     - The spur figure took the ripple of Vd alone, although each varactor group tunes on its own
+       output.
+     - The spurs are the ripple of each output through its own tuning gain, measured on the
+       oscillator with CPO and CPOB moved apart.
+     - Pump bench ``pump.spur_ref_dbc`` and ``pump.spur_half_dbc``.
+     - yes
+   * - L10
+     - minor
+     - Kvco was reported over the whole grid of bands, which reads as a loop spread of four times.
+     - Kvco is reported at the lock points.
+     - VCO bench ``vco.kvco_lock_min_mhz_v``, ``vco.kvco_lock_max_mhz_v`` and
+       ``vco.kvco_lock_dev_pct``, the README and ``doc/blocks/todlc_vco.md``.
+     - yes
+
+5 Findings on the revised plan
+==============================
+
+The plan as revised after the first landing was reviewed again by reading and hand calculation.
+Its findings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 20 8
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+     - Exists
+   * - RV1
+     - serious
+     - A phase window sampled on REF and REF delayed by delta puts one flop's decision on the lock
+       point, so misreads fail many lock attempts.
+     - DIV is sampled by REF delayed by delta (high expected) and DIV delayed by delta by REF (low
+       expected), so both decisions lie delta away from the lock point. Delta is two
+       dlygate4sd1_1 cells.
+     - Logic bench case ``rv1_long_lock`` (1 ms with 3 ps rms of DIV jitter, no false loss).
+       Timing of the REF domain in the flow is not built yet (listed).
+     - partly
+   * - RV2
+     - serious
+     - The worst placement of the lock point plus the drift needed more than 0.4 V of Vd at ss and
+       ff, and the bandwidth fell under 1.5 MHz at the window's ends.
+     - Four varactor groups at staggered knees give every band at least 60 MHz either side of its
+       middle with Kvco within 25 % of 200 MHz/V at the lock points. The filter is scaled to keep
+       the loop's crossover at that gain.
+     - VCO bench rows band_half_width and kvco_lock_spread, drift bench over one band step, and
+       the model's bandwidth rows with the lock point swept over one band step and the drift.
+       Kvco at the lock points misses at the crossings ffhot and ffrhigh (listed).
+     - yes
+   * - RV3
+     - serious
+     - A model-agreement figure taken edge by edge counts the chop-phase alternation and each run's
+       static offset.
+     - Both trajectories are averaged over chop pairs and lose their own final offset before the
+       gap is taken. The alternation is plotted apart.
+     - Lock bench ``lock.model_error_pct`` (row model_agreement) and ``doc/img/lock_phases_tt.png``.
+     - yes
+   * - RV4
+     - serious
+     - The CPU table left out several benches, the mismatch samples and the faults.
+     - Every bench prints its CPU minutes and keeps to the plan's table. Lock declaration is judged
+       in the logic bench around the model.
+     - CPU minutes of each bench in the CI log, recorded in ``doc/runs.rst``.
+     - yes
+   * - RV5
+     - serious
+     - Enabling the pump before the first DIV edge after the release drives the filter with a
+       pulse of several nanoseconds, past the control range.
+     - The sequencer enables the pump only once the DIV count has moved after the release.
+     - The model's release from preset through the real logic (``model.settle_us``,
+       ``model.startup_us``) and the main job from preset through d_cosim.
+     - yes
+   * - RV6
+     - minor
+     - A REF counter sampled into CKL duplicates the CKL count and adds an untimed crossing.
+     - CKL cycles are counted, and the free-running DIV count crosses into CKL in Gray code.
+     - Logic bench (every case counts through this path).
+     - yes
+   * - RV7
+     - minor
+     - Chopping switched on at release lets the toggle window see the large errors of pull-in.
+     - ch_en rises once the phase window has held for one window of 256 reference cycles.
+     - Logic bench (``chop_off`` and every start case); detector bench at sscold.
+     - yes
+   * - RV8
+     - minor
+     - The plan gave bands wider and closer than the landing measured.
+     - The plan states the measured figures. The new bands are 126 to 156 MHz wide with steps of
+       up to 67 MHz at ss.
+     - VCO bench (band_overlap, band_half_width).
+     - yes
