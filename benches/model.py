@@ -2,6 +2,7 @@
 # ------------------------------------------------------------------------------------------------
 # model.py   Block figures at the corner and the loop model
 # ------------------------------------------------------------------------------------------------
+import fcntl
 import re
 import subprocess
 import sys
@@ -597,8 +598,14 @@ def read_parameters(path):
 # Model runner
 # ------------------------------------------------------------------------------------------------
 def build_runner():
-    proc = subprocess.run(["make", "-s", "-C", str(sim.ROOT), "model-sim"],
-                          capture_output=True, text=True)
+    # Benches at several corners run at once and share the runner. The lock lets the first one
+    # build it, and the others then find it current instead of writing the same objects.
+    lock_path = RUNNER.parent.parent / "runner.lock"
+    lock_path.parent.mkdir(parents=True, exist_ok=True)
+    with open(lock_path, "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        proc = subprocess.run(["make", "-s", "-C", str(sim.ROOT), "model-sim"],
+                              capture_output=True, text=True)
     if proc.returncode != 0 or not RUNNER.exists():
         raise BenchError(f"make model-sim failed: {(proc.stdout + proc.stderr)[-400:]}")
     return RUNNER
