@@ -84,3 +84,14 @@ model budget layout flow datasheet:
 
 clean:
 	rm -rf build
+
+# ----------------------------------------------------------------------------------------------
+# Whole-loop run with the logic
+# ----------------------------------------------------------------------------------------------
+.PHONY: loop-smoke loop-partial
+
+loop-smoke: setup
+	TODLC_CORNER=$(CORNER) $(PYTHON) benches/loop.py --smoke
+
+loop-partial: setup
+	TODLC_CORNER=$(CORNER) $(PYTHON) benches/loop.py --partial

@@ -4,6 +4,7 @@
 # ------------------------------------------------------------------------------------------------
 # The PNG files in doc/img are written by this script (make plots) from the runs under build/bench.
 import csv
+import json
 import sys
 from pathlib import Path
 
@@ -16,6 +17,7 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import closedloop as cl  # noqa: E402
+import loop  # noqa: E402
 
 OUT = ROOT / "doc" / "img"
 
@@ -56,11 +58,42 @@ def settling(bench, corner, title, root=ROOT, partial=False):
     fig.savefig(OUT / f"{bench}_{corner}.png", dpi=90)
 
 
+def whole_loop(corner, title, root=ROOT):
+    wd = root / "build" / "bench" / "loop" / corner
+    setup = json.loads((wd / "setup.json").read_text())
+    trace = loop.Trace()
+    trace.add(loop.RawFollower(wd / f"{setup['run']}.raw").read())
+    data = trace.data()
+    level = setup["vdd"] / 2
+    times, errors = loop.phase_error(data, level)
+    events = loop.release_events(data, level)
+
+    fig, (top, bottom) = plt.subplots(2, 1, figsize=(7, 4.6), sharex=True)
+    top.plot(times * 1e6, errors * 1e12, ".", ms=2)
+    if errors.size >= loop.FINAL_CYCLES:
+        final = errors[-loop.FINAL_CYCLES:].mean() * 1e12
+        top.axhspan(final - 10, final + 10, color="0.85")
+    top.set_ylabel("DIV - REF (ps)")
+    top.set_title(title)
+
+    # every point of a long run is more than the figure can show
+    keep = slice(None, None, max(1, data["time"].size // 20000))
+    bottom.plot(data["time"][keep] * 1e6, (data["cpo"] - data["cpob"])[keep] * 1e3, lw=0.6)
+    for name, style in (("preset", ":"), ("hold", "--"), ("cp_en", "-."), ("ch_en", "-")):
+        if events[name] is not None:
+            for ax in (top, bottom):
+                ax.axvline(events[name] * 1e6, color="0.5", ls=style, lw=0.8)
+    bottom.set_ylabel("Vd (mV)")
+    bottom.set_xlabel("time (us); lines at preset, hold, pump and chop release")
+    fig.tight_layout()
+    fig.savefig(OUT / f"loop_{corner}.png", dpi=90)
+
+
 if __name__ == "__main__":
     OUT.mkdir(parents=True, exist_ok=True)
     tuning()
     settling("lock", "tt", "Settling run at tt: PFD, pump, filter, bias on transistors, fitted oscillator")
     # the whole-loop run may still be streaming; an optional folder holds the checkout it ran in
     loop_root = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT
-    if (loop_root / "build" / "bench" / "loop" / "tt" / "loop.raw").exists():
-        settling("loop", "tt", "Whole PLL on transistors at tt (make loop)", loop_root, partial=True)
+    if (loop_root / "build" / "bench" / "loop" / "tt" / "setup.json").exists():
+        whole_loop("tt", "Whole PLL on transistors with the logic at tt (make loop)", loop_root)
