@@ -399,12 +399,12 @@ def order_problems(events, data, level):
 def operating_point(text):
     """Node voltages of the initial transient solution printed in the log, by node name.
 
-    None while the table has not been printed to its end.
+    None while the table has not been printed to its end, which is the blank line after it.
     """
     start = text.find("Initial Transient Solution")
     if start < 0:
         return None
-    lines = text[start:].splitlines()
+    lines = text[start:].split("\n")
     rule = next((i for i, line in enumerate(lines) if re.match(r"-{4}\s+-{7}\s*$", line)), None)
     if rule is None:
         return None
@@ -453,24 +453,32 @@ def follow(proc, raw, vdd, smoke):
     """Print progress as the run goes, check its operating point, and stop it once settled.
 
     Progress follows ngspice's own reference-value lines, so it comes only as fast as the run.
+    Returns the log text, the trace, whether the run was stopped once settled, and the reason
+    for which the operating point was refused (None when it passed).
     """
     level = vdd / 2
     follower, trace = RawFollower(raw), Trace()
-    text, pending, mark, checked, stopped = [], b"", PROGRESS, False, False
+    text, pending, mark = [], b"", PROGRESS
+    checked, stopped, refused = False, False, "the log holds no initial transient solution"
     for chunk in iter(lambda: os.read(proc.stdout.fileno(), 1 << 16), b""):
         pending += chunk
         *lines, pending = re.split(rb"[\r\n]", pending)
         text.extend(line.decode("latin-1") for line in lines if b"Reference value" not in line)
         if not checked:
             nodes = operating_point("\n".join(text))
-            if nodes is not None:
-                checked = True
-                bad = rail_problems(nodes, vdd)
-                print(f"operating point: {len(nodes)} nodes, {len(bad)} outside the rails", flush=True)
-                if bad:
-                    proc.terminate()
-                    proc.wait()
-                    raise ts.BenchError("operating point outside the rails: " + ", ".join(bad[:5]))
+            if nodes is None:
+                continue
+            checked = True
+            bad = rail_problems(nodes, vdd)
+            print(f"operating point: {len(nodes)} nodes, {len(bad)} outside the rails", flush=True)
+            if bad:
+                refused = "operating point outside the rails: " + ", ".join(bad[:5])
+                proc.terminate()
+                continue
+            refused = None
+        if refused or stopped:
+            continue
+
         trace.add(follower.read())
         if not trace.chunks:
             continue
@@ -478,8 +486,9 @@ def follow(proc, raw, vdd, smoke):
         shown, mark = progress_lines(data, level, mark)
         for line in shown:
             print(line, flush=True)
-        if smoke or stopped:
+        if smoke:
             continue
+
         times, errors = phase_error(data, level)
         events = release_events(data, level)
         if events["preset"] is not None and settled(times, errors, events["preset"])[0] != 99.0:
@@ -488,7 +497,7 @@ def follow(proc, raw, vdd, smoke):
             stopped = True
     proc.wait()
     trace.add(follower.read())
-    return "\n".join(text) + pending.decode("latin-1"), trace, stopped
+    return "\n".join(text) + pending.decode("latin-1"), trace, stopped, refused
 
 
 def run_logged(name, body, wd, vdd, smoke):
@@ -508,8 +517,11 @@ def run_logged(name, body, wd, vdd, smoke):
     setup = json.loads(setup_path.read_text())
     setup["pid"] = proc.pid
     setup_path.write_text(json.dumps(setup))
-    text, trace, stopped = follow(proc, raw, vdd, smoke)
+
+    text, trace, stopped, refused = follow(proc, raw, vdd, smoke)
     (wd / f"{name}.log").write_text(text)
+    if refused:
+        raise ts.BenchError(f"{name}: {refused}, see {wd / name}.log")
     if proc.returncode != 0 and not stopped:
         raise ts.BenchError(f"{name}: ngspice exited {proc.returncode}, see {wd / name}.log")
     problem = log_error(text)

@@ -3,6 +3,8 @@
 # ------------------------------------------------------------------------------------------------
 import os
 import re
+import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -220,7 +222,7 @@ def test_operating_point_outside_the_rails_is_found():
 
 def test_unfinished_operating_point_is_not_judged():
     text = (CASES / "loop_op.txt").read_text()
-    assert loop.operating_point(text[:text.find("xpll.cpob")]) is None
+    assert loop.operating_point(text[:text.find("xpll.cpob") - 1]) is None
     assert loop.operating_point("no table here") is None
 
 
@@ -242,6 +244,50 @@ def test_errors_after_the_initial_solution_are_caught():
     assert loop.log_error(text + late).startswith("Error: -1.01351e+08")
     assert "Timestep too small" in loop.log_error(text + "doAnalyses: TRAN:  Timestep too small\n")
     assert loop.log_error("Error: unknown subckt: x1 a b nothere\n" + text) is not None
+
+
+# ------------------------------------------------------------------------------------------------
+# Following a run
+# ------------------------------------------------------------------------------------------------
+def fake_run(tmp_path, stop, wait, good=True):
+    op = (CASES / "loop_op.txt").read_text()
+    if good:
+        op = "\n".join(line for line in op.splitlines() if "41.3" not in line) + "\n"
+    case = tmp_path / "op.txt"
+    case.write_text(op)
+    raw = tmp_path / "run.raw"
+    proc = subprocess.Popen([sys.executable, str(CASES / "loop_fake_ngspice.py"), str(raw),
+                             str(case), str(stop), "1" if wait else "0"],
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+    return proc, raw
+
+
+def test_follow_prints_progress_of_a_short_run(tmp_path, capsys):
+    proc, raw = fake_run(tmp_path, 0.3e-6, wait=False)
+    text, trace, stopped, refused = loop.follow(proc, raw, VDD, smoke=True)
+    out = capsys.readouterr().out
+    assert refused is None and not stopped
+    assert out.splitlines()[0].startswith("operating point: 6 nodes, 0 outside")
+    assert len(re.findall(r"^progress", out, re.MULTILINE)) == 5
+    assert trace.data()["time"][-1] == pytest.approx(0.3e-6, abs=1e-10)
+    assert "Reference value" not in text
+
+
+def test_follow_stops_a_settled_run(tmp_path, capsys):
+    proc, raw = fake_run(tmp_path, 1.8e-6, wait=True)
+    _, trace, stopped, refused = loop.follow(proc, raw, VDD, smoke=False)
+    assert stopped and refused is None
+    assert proc.returncode != 0
+    data = trace.data()
+    times, errors = loop.phase_error(data, VDD / 2)
+    settle, held = loop.settled(times, errors, loop.release_events(data, VDD / 2)["preset"])
+    assert 0.3e-6 < settle < 0.5e-6 and held >= 1e-6
+
+
+def test_follow_refuses_an_operating_point_outside_the_rails(tmp_path, capsys):
+    proc, raw = fake_run(tmp_path, 0.3e-6, wait=True, good=False)
+    _, _, _, refused = loop.follow(proc, raw, VDD, smoke=True)
+    assert "xpll.xdiv1.xrl.n1 = 41.300 V" in refused
 
 
 # ------------------------------------------------------------------------------------------------

@@ -1,0 +1,61 @@
+# ------------------------------------------------------------------------------------------------
+# loop_fake_ngspice.py   Stand-in for a streaming ngspice run
+# ------------------------------------------------------------------------------------------------
+# Writes the operating point table of loop_op.txt, then a binary raw file of a loop that is released
+# at 50 ns, enabled at 77 ns and settles to a 4 ps error, in chunks, with a reference-value line
+# after each. With a fourth argument of 1 it then waits to be stopped, for at most 60 s.
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+VDD = 1.8
+TREF = 6.4e-9
+STEP = 20e-12
+CHUNK = 2000
+NAMES = ["time", "v(ref)", "v(xpll.div)", "v(xpll.cpo)", "v(xpll.cpob)", "v(preset)", "v(hold)",
+         "v(cpen)", "v(chen)", "v(locked)", "i(vdd)"]
+
+
+def square(t, delay, edge=40e-12):
+    phase = np.mod(t - delay, TREF)
+    return VDD * (np.clip(phase / edge, 0, 1) - np.clip((phase - TREF / 2) / edge, 0, 1))
+
+
+def falling(t, at):
+    return VDD * (1 - np.clip((t - at) / 30e-12, 0, 1))
+
+
+def waveforms(stop):
+    t = np.arange(0, stop, STEP)
+    ref = square(t, 1e-9)
+    late = 4e-12 + 150e-12 * np.exp(-np.clip(t - 77e-9, 0, None) / 0.1e-6)
+    div = np.where(t > 70e-9, square(t, 1e-9 + late), 0.0)
+    return np.column_stack([t, ref, div, np.full_like(t, 0.91), np.full_like(t, 0.89),
+                            falling(t, 50e-9), falling(t, 65.3e-9), VDD - falling(t, 77e-9),
+                            np.zeros_like(t), np.zeros_like(t), np.full_like(t, -12e-3)])
+
+
+def main():
+    raw, op_case, stop = Path(sys.argv[1]), Path(sys.argv[2]), float(sys.argv[3])
+    sys.stdout.write(op_case.read_text())
+    sys.stdout.flush()
+    header = ["Title: fake", "Plotname: Transient Analysis", "Flags: real",
+              f"No. Variables: {len(NAMES)}", "No. Points: 0", "Variables:"]
+    header += [f"\t{i}\t{name}\tvoltage" for i, name in enumerate(NAMES)]
+    rows = waveforms(stop)
+    with raw.open("wb") as handle:
+        handle.write(("\n".join(header) + "\nBinary:\n").encode("latin-1"))
+        for start in range(0, len(rows), CHUNK):
+            handle.write(rows[start:start + CHUNK].astype("<f8").tobytes())
+            handle.flush()
+            sys.stdout.write(f" Reference value :  {rows[min(start + CHUNK, len(rows)) - 1, 0]:.5e}\r")
+            sys.stdout.flush()
+    if sys.argv[4] == "1":
+        for _ in range(600):
+            time.sleep(0.1)
+
+
+if __name__ == "__main__":
+    main()
