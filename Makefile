@@ -86,6 +86,21 @@ clean:
 	rm -rf build
 
 # ----------------------------------------------------------------------------------------------
+# Logic
+# ----------------------------------------------------------------------------------------------
+.PHONY: logic-reset synth
+
+logic-reset:
+	@mkdir -p build/logic
+	iverilog -g2012 -o build/logic/reset.vvp -f rtl/files.f tb/todlc_reset_tb.sv
+	vvp -n build/logic/reset.vvp
+
+synth:
+	@mkdir -p build/synth
+	TMPDIR=/tmp yosys -q -l build/synth/yosys.log -c tools/logic_synth.tcl
+	@grep -E 'cells$$|Chip area' build/synth/stat.txt
+
+# ----------------------------------------------------------------------------------------------
 # Whole-loop run with the logic
 # ----------------------------------------------------------------------------------------------
 .PHONY: loop-smoke loop-partial
