@@ -320,6 +320,21 @@ def settled(times, errors, release):
     return settle, held
 
 
+def finished(data, level):
+    """True once the error has settled and held, and the last hold has run with chopping on.
+
+    Chopping starts one phase window after the pump, often after the error has first settled, and
+    moves the final value, so the run goes on for a whole hold after the chopper's enable.
+    """
+    events = release_events(data, level)
+    if events["preset"] is None or events["ch_en"] is None:
+        return False
+    if data["time"][-1] - events["ch_en"] < lock.HOLD:
+        return False
+    times, errors = phase_error(data, level)
+    return settled(times, errors, events["preset"])[0] != 99.0
+
+
 def vd_at(data, times):
     """Differential control voltage at the given times."""
     return np.interp(times, data["time"], data["cpo"] - data["cpob"])
@@ -353,6 +368,9 @@ def report(data, setup, level):
     stop = data["time"][-1]
     ts.figure("loop.simulated_us", stop * 1e6)
     ts.figure("loop.release_us", release * 1e6)
+    for name in ("cp_en", "ch_en"):
+        if events[name] is not None:
+            ts.figure(f"loop.{name}_us", events[name] * 1e6)
     ts.figure("loop.settle_us", settle if settle == 99.0 else settle * 1e6)
     ts.figure("loop.hold_us", held * 1e6)
     if times.size >= FINAL_CYCLES:
@@ -489,10 +507,8 @@ def follow(proc, raw, vdd, smoke):
         if smoke:
             continue
 
-        times, errors = phase_error(data, level)
-        events = release_events(data, level)
-        if events["preset"] is not None and settled(times, errors, events["preset"])[0] != 99.0:
-            print("settled and held: the run is stopped here", flush=True)
+        if finished(data, level):
+            print("settled and held with chopping on: the run is stopped here", flush=True)
             proc.terminate()
             stopped = True
     proc.wait()

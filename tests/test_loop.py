@@ -157,6 +157,16 @@ def test_short_hold_is_not_settled():
     assert settle == 99.0 and held < 1e-6
 
 
+def test_run_goes_on_until_chopping_has_held():
+    data, _ = release_run(cycles=200)
+    t = data["time"]
+    assert not loop.finished(data, VDD / 2)
+    data["chen"] = step(t, 0.2e-6)
+    assert loop.finished(data, VDD / 2)
+    data["chen"] = step(t, 0.4e-6)
+    assert not loop.finished(data, VDD / 2)
+
+
 # ------------------------------------------------------------------------------------------------
 # Release sequence
 # ------------------------------------------------------------------------------------------------

@@ -1,9 +1,6 @@
 # ------------------------------------------------------------------------------------------------
 # loop_fake_ngspice.py   Stand-in for a streaming ngspice run
 # ------------------------------------------------------------------------------------------------
-# Writes the operating point table of loop_op.txt, then a binary raw file of a loop that is released
-# at 50 ns, enabled at 77 ns and settles to a 4 ps error, in chunks, with a reference-value line
-# after each. With a fourth argument of 1 it then waits to be stopped, for at most 60 s.
 import sys
 import time
 from pathlib import Path
@@ -28,16 +25,21 @@ def falling(t, at):
 
 
 def waveforms(stop):
+    """A loop released at 50 ns, pumped from 77 ns and chopped from 0.2 us, settling to 4 ps."""
     t = np.arange(0, stop, STEP)
     ref = square(t, 1e-9)
     late = 4e-12 + 150e-12 * np.exp(-np.clip(t - 77e-9, 0, None) / 0.1e-6)
     div = np.where(t > 70e-9, square(t, 1e-9 + late), 0.0)
     return np.column_stack([t, ref, div, np.full_like(t, 0.91), np.full_like(t, 0.89),
                             falling(t, 50e-9), falling(t, 65.3e-9), VDD - falling(t, 77e-9),
-                            np.zeros_like(t), np.zeros_like(t), np.full_like(t, -12e-3)])
+                            VDD - falling(t, 0.2e-6), np.zeros_like(t), np.full_like(t, -12e-3)])
 
 
 def main():
+    """Operating point table, then the raw file in chunks with a reference value after each.
+
+    With a last argument of 1 the stand-in then waits to be stopped, for at most 60 s.
+    """
     raw, op_case, stop = Path(sys.argv[1]), Path(sys.argv[2]), float(sys.argv[3])
     sys.stdout.write(op_case.read_text())
     sys.stdout.flush()
