@@ -72,6 +72,8 @@ xrefbuf refin ref vdd 0 bench_buffer
 * ------------------------------------------------------------------------------------------------
 * Logic in co-simulation
 * ------------------------------------------------------------------------------------------------
+* The logic starts in the last cycle of its preset state, with the band override set to the band
+* that the search picks on the oscillator bench, because the search itself would take about 20 us.
 * Threshold bridges take REF, CKL and DIV at mid-supply. DIV is tapped inside the top, which has
 * no DIV port yet.
 asense [rstn xpll.div ref ckl] [d_rstn d_div d_ref d_ckl] sense
