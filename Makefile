@@ -151,3 +151,14 @@ logic: setup
 # make model-sim from within the bench).
 model: setup
 	TODLC_CORNER=$(CORNER) $(PYTHON) benches/model.py
+
+# ----------------------------------------------------------------------------------------------
+# Whole-loop run with the logic
+# ----------------------------------------------------------------------------------------------
+.PHONY: loop-smoke loop-partial
+
+loop-smoke: setup
+	TODLC_CORNER=$(CORNER) $(PYTHON) benches/loop.py --smoke
+
+loop-partial: setup
+	TODLC_CORNER=$(CORNER) $(PYTHON) benches/loop.py --partial
