@@ -142,7 +142,7 @@ def run_top(name, wd, band, vd0, stop, ref_delay, enable):
 
     # operating point without bypass
     log = ts.run_deck(f"{name}_op", TOP_DECK.format(held="", bypass="", stop=OP_STOP, **values),
-                      wd, raw=f"{name}_op.raw")
+                      wd, raw=f"{name}_op.raw", solution_checked=True)
     nodes = initial_solution(log)
     check_operating_point(nodes, c["vdd"])
 

@@ -449,24 +449,8 @@ def rail_problems(nodes, vdd):
 
 
 def log_error(text):
-    """The first error line of a run's log, or None.
-
-    A varactor's behavioural source can overflow in a Newton step of the operating point search.
-    Such a range error before the initial solution is passed over, because gmin stepping goes on
-    from it and the solution found is checked against the rails on its own.
-    """
-    start = text.find("Initial Transient Solution")
-    solved = text[start:] if start >= 0 else ""
-    search = text[:start] if start >= 0 else text
-    search = "\n".join(line for line in search.splitlines()
-                       if not re.match(r"Error: \S+ out of range for \w+", line.strip())
-                       and not re.match(r"in line b\.", line.strip()))
-    for pattern in ts.ERROR_PATTERNS:
-        for part in (search, solved):
-            found = re.search(pattern, part, re.MULTILINE | re.IGNORECASE)
-            if found:
-                return part[found.start():].splitlines()[0].strip()
-    return None
+    """The first error line of a run's log, or None; the operating point is checked on its own."""
+    return ts.first_error(text, solution_checked=True)
 
 
 def follow(proc, raw, vdd, smoke):

@@ -115,11 +115,33 @@ ERROR_PATTERNS = [r"^Error", r"\berror:", r"could not find a valid modelname", r
                   r"doAnalyses: TRAN:", r"measure .* failed"]
 
 
-def run_deck(name, body, wd, raw=None):
+def first_error(text, solution_checked=False):
+    """The first error line of an ngspice log, or None.
+
+    With solution_checked, a range error that a varactor's behavioural source prints in a Newton
+    step of the operating point search, before the initial transient solution, is passed over:
+    gmin stepping goes on from it, and the caller judges the solution found on its own. The same
+    error after the initial solution is still an error.
+    """
+    start = text.find("Initial Transient Solution")
+    search, solved = (text[:start], text[start:]) if start >= 0 else (text, "")
+    if solution_checked:
+        search = "\n".join(line for line in search.splitlines()
+                           if not re.match(r"Error: \S+ out of range for \w+", line.strip())
+                           and not re.match(r"in line b\.", line.strip()))
+    for pattern in ERROR_PATTERNS:
+        for part in (search, solved):
+            found = re.search(pattern, part, re.MULTILINE | re.IGNORECASE)
+            if found:
+                return part[found.start():].splitlines()[0].strip()
+    return None
+
+
+def run_deck(name, body, wd, raw=None, solution_checked=False):
     """Run one deck in folder wd with the corner's models and the block netlists.
 
     body is a deck without models or blocks; its first line is the title. Returns the log text.
-    Raises BenchError on any ngspice error or a non-zero exit. A run is bounded by its own
+    Raises BenchError on any ngspice error (see first_error) or a non-zero exit. A run is bounded by its own
     simulated time, so no wall-clock limit is set here. With raw, ngspice streams every saved
     vector to that file as it goes, so a run that is cut short still leaves its data.
     """
@@ -138,11 +160,9 @@ def run_deck(name, body, wd, raw=None):
     log.write_text(text)
     if proc.returncode != 0:
         raise BenchError(f"{name}: ngspice exited {proc.returncode}, see {log}")
-    for pat in ERROR_PATTERNS:
-        m = re.search(pat, text, re.MULTILINE | re.IGNORECASE)
-        if m:
-            line = text[max(0, m.start() - 80):m.end() + 80].replace("\n", " | ")
-            raise BenchError(f"{name}: ngspice reported '{line}', see {log}")
+    problem = first_error(text, solution_checked)
+    if problem:
+        raise BenchError(f"{name}: ngspice reported '{problem}', see {log}")
     return text
 
 

@@ -93,3 +93,27 @@ def test_figure_refuses_a_missing_value(capsys):
     assert capsys.readouterr().out.strip() == "x_y = 2.5"
     with pytest.raises(BenchError):
         ts.figure("x.y", float("nan"))
+
+
+# ------------------------------------------------------------------------------------------------
+# Log errors
+# ------------------------------------------------------------------------------------------------
+SOLVED = "Initial Transient Solution\n--------------\nNode  Voltage\n----  -------\nvdd  1.8\n"
+RANGE = "Error: -1.01351e+08 out of range for cosh\n    in line b.xpll.xvco.xvbn.bcg\n"
+
+
+def test_range_error_before_the_solution_passes_only_when_the_solution_is_checked():
+    assert ts.first_error(RANGE + SOLVED, solution_checked=True) is None
+    assert ts.first_error(RANGE + SOLVED).startswith("Error: -1.01351e+08")
+
+
+def test_errors_after_the_solution_always_count():
+    assert ts.first_error(SOLVED + RANGE, solution_checked=True).startswith("Error: -1.01351e+08")
+    late = SOLVED + "doAnalyses: TRAN:  Timestep too small\n"
+    assert "Timestep too small" in ts.first_error(late, solution_checked=True)
+
+
+def test_other_errors_before_the_solution_count():
+    text = "Error: unknown subckt: x1 a b nothere\n" + SOLVED
+    assert ts.first_error(text, solution_checked=True).startswith("Error: unknown subckt")
+    assert ts.first_error(SOLVED) is None
