@@ -119,21 +119,27 @@ def first_error(text, solution_checked=False):
     """The first error line of an ngspice log, or None.
 
     With solution_checked, a range error that a varactor's behavioural source prints in a Newton
-    step of the operating point search, before the initial transient solution, is passed over:
-    gmin stepping goes on from it, and the caller judges the solution found on its own. The same
-    error after the initial solution is still an error.
+    step of the operating point search is passed over: gmin stepping goes on from it, and the
+    caller judges the solution found on its own. The log holds stdout before stderr, so a range
+    error is taken as part of that search when the initial solution or the end of a stepping
+    follows it. The same error later in the run is still an error.
     """
-    start = text.find("Initial Transient Solution")
-    search, solved = (text[:start], text[start:]) if start >= 0 else (text, "")
-    if solution_checked:
-        search = "\n".join(line for line in search.splitlines()
-                           if not re.match(r"Error: \S+ out of range for \w+", line.strip())
-                           and not re.match(r"in line b\.", line.strip()))
+    lines = text.splitlines()
+    ends = [k for k, line in enumerate(lines)
+            if "Initial Transient Solution" in line or re.search(r"stepping completed", line)]
+    last_end = ends[-1] if ends else -1
+    kept = []
+    for k, line in enumerate(lines):
+        in_search = k < last_end
+        if solution_checked and in_search and (re.match(r"Error: \S+ out of range for \w+", line.strip())
+                                               or re.match(r"in line b\.", line.strip())):
+            continue
+        kept.append(line)
+    kept = "\n".join(kept)
     for pattern in ERROR_PATTERNS:
-        for part in (search, solved):
-            found = re.search(pattern, part, re.MULTILINE | re.IGNORECASE)
-            if found:
-                return part[found.start():].splitlines()[0].strip()
+        found = re.search(pattern, kept, re.MULTILINE | re.IGNORECASE)
+        if found:
+            return kept[found.start():].splitlines()[0].strip()
     return None
 
 

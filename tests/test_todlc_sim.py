@@ -117,3 +117,10 @@ def test_other_errors_before_the_solution_count():
     text = "Error: unknown subckt: x1 a b nothere\n" + SOLVED
     assert ts.first_error(text, solution_checked=True).startswith("Error: unknown subckt")
     assert ts.first_error(SOLVED) is None
+
+
+def test_range_error_in_stderr_before_gmin_stepping_ends_passes():
+    # stdout (with the solution) comes first in the log, stderr after it
+    text = SOLVED + RANGE + "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
+    assert ts.first_error(text, solution_checked=True) is None
+    assert ts.first_error(text) is not None
