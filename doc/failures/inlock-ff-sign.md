@@ -12,3 +12,9 @@ sign with a least step of +808 uV, so the margin there is a fraction of a milliv
 A run with reltol=1e-4 to tell a numerical drift from the circuit's own aborted at 26.7 ns on an
 overflow in the varactor model's charge equation. This is open. The common-mode step at the chop
 toggles and the 37 mV offset belong to the pump's common-mode loop.
+
+The sign-off run after the pump, filter, detector and oscillator changes met the row at tt and ff
+(least steps +851 uV and +1225 uV) and missed it at ss, where one cycle after the enable moved Vd
+by -74 uV while every later cycle was right. The case is the same turn-on transient of the pump's
+common mode, now at ss, and it stays listed until the common-mode loop's response to the enable is
+mended.
