@@ -333,7 +333,8 @@ def run():
     sim.figure("cp.residue_pct", residue)
     sim.figure("cp.cm_error_mv", lock["cm_error"] * 1e3)
     sim.figure("cp.cm_drift_mv", lock["cm_drift"] * 1e3)
-    sim.figure("cp.cm_settle_us", lock["settle"] * 1e6)
+    # 99 marks a common mode that never settles, and is printed as it is
+    sim.figure("cp.cm_settle_us", 99.0 if lock["settle"] == 99.0 else lock["settle"] * 1e6)
     sim.figure("cp.stretch_ps", lock["stretch"] * 1e12)
     sim.figure("cp.power_mw", lock["power"] * 1e3)
     sim.figure("cp.cpu_min", (usage.ru_utime + usage.ru_stime) / 60)

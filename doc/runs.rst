@@ -5,19 +5,22 @@ todlc runs
 1 Recorded runs
 ===============
 
-Every figure below comes from a simulation of the schematic (hand-written SPICE with junction
-areas and estimated wire loads). Nothing is drawn yet, so no figure comes from an extracted layout,
-and the model is not built, so none comes from the model. Each run names its command and corner.
-CPU times are those printed by the bench itself (ngspice and its script, one thread).
+Every transistor figure below comes from a simulation of the schematic (hand-written SPICE with
+junction areas and estimated wire loads). Nothing is drawn yet, so no figure comes from an
+extracted layout. Model figures come from the real-number SystemVerilog model in ``model/``, fed
+by block figures that the same bench measured on the schematic at that corner. Each run names its
+command and corner. CPU times are those printed by the bench itself (ngspice, Verilator and the
+script, one thread).
 
 2 Sign-off run
 ==============
 
 ``make test`` runs the unit tests, then ``signoff run signoff/todlc.toml`` at tt, ss and ff with
-eight mismatch samples of the pump bench, and prints each bench's CPU minutes and the pending list.
-On a clean clone of main with an empty HOME it took 48 minutes on 8 cores and 297 CPU minutes, and
-ended ``SIGNOFF OPEN``: 21 of 41 rows met and every other row on the pending list. Its figures are
-the README's table of results. The CPU minutes of one run of each bench are listed below.
+eight mismatch samples of the pump bench and the two faults, and prints each bench's CPU minutes
+and the pending list. On a clean clone of main with an empty HOME (``CI=true bash .ci/run``) it
+took {ci_wall} minutes on 8 cores and about 120 CPU minutes, and ended ``{ci_verdict}``. Its
+figures are the README's table of results. The CPU minutes of one run of each bench are listed
+below.
 
 .. list-table::
    :header-rows: 1
@@ -26,145 +29,159 @@ the README's table of results. The CPU minutes of one run of each bench are list
      - tt
      - ss
      - ff
-   * - pump (each of the 8 samples at tt took 15.1 to 15.6)
-     - 15.4
-     - 13.4
-     - 16.7
    * - lock
-     - 15.5
-     - 13.7
-     - 16.8
+     - 9.5
+     - 8.7
+     - 9.7
    * - inlock
-     - 11.7
-     - 12.0
-     - stops at the operating point
-   * - cp
-     - 8.8
-     - stops
-     - 11.8
-   * - pfd
-     - 5.7
      - 4.4
-     - 7.3
+     - 4.5
+     - 4.8
+   * - model
+     - 4.3
+     - 3.9
+     - 4.6
    * - vco
+     - 2.6
+     - 2.5
+     - 2.8
+   * - pump (the 8 samples at tt took 1.8 to 2.8)
+     - 2.4
      - 2.0
-     - 2.0
-     - 2.1
+     - 2.4
+   * - cp
+     - 1.6
+     - 1.4
+     - 2.5
+   * - logic (no corner)
+     - 1.4
+     -
+     -
    * - div
-     - 1.7
-     - 1.7
-     - 1.8
+     - 1.3
+     - 1.3
+     - 1.2
    * - drift
-     - 0.9
-     - 0.9
      - 1.0
-   * - outbuf
+     - 1.0
+     - 1.0
+   * - pfd
      - 0.6
+     - 0.5
      - 0.6
-     - 0.6
-   * - bias
-     - 0.2
-     - 0.1
-     - 0.2
+   * - outbuf, bias
+     - 0.3
+     - 0.3
+     - 0.3
 
-The run is longer than the 30 minutes aimed at. The pump bench's eleven runs take half of the CPU
-time.
+The two faults took 14 CPU minutes: ``filter_unit_count`` reruns the model bench at the three
+corners, and ``lock_no_window`` reruns the logic bench. Both were caught. The longest single run is
+the lock bench at under 10 CPU minutes.
 
-3 Settling run at tt
-====================
+3 Logic and model
+=================
 
-The settling run (``make bench BLOCK=lock CORNER=tt``) has the detector, pump, filter and bias on
-transistors and an oscillator and divider fitted to the tuning curve of the band that the band
-search keeps. It starts at the lock point's Vd with the divider 200 ps late. Its result is listed
-below.
+The logic bench (``make logic``) runs the Verilator bench of ``tb/todlc_tb.sv`` with the RTL of
+``rtl/`` around the model, using the typed tt, ss and ff figures of ``tests/cases``, and the Icarus
+reset test. In the sign-off run it gave 19 cases, 0 failures and 0 unknown outputs. With
+``tests/faults/lock_no_window.patch`` applied to a copy, the case ``r4_override_short`` misses and
+the failure count is 1. ``make synth`` maps the logic to sky130_fd_sc_hd with Yosys: 866 cells, 190
+flops, no latch, 8954 um2 on the tt Liberty.
+
+The model bench (``make model CORNER=x``) measures the blocks at its corner, writes the model's
+parameter file, computes the linear loop over every band that holds 5.0 GHz with the lock point
+swept over one band step and the drift added, and runs the model's start-up through the real
+logic. The sign-off figures are listed below.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Value
-   * - band kept by the search, Vd at lock
-     - 9, -79 mV
-   * - settled within 10 ps of the final error
-     - 0.53 us (limit 5 us)
-   * - held after settling
-     - 2.46 us (at least 1 us needed)
-   * - final phase error
-     - 2.1 ps
-   * - CPU time
-     - 15.4 min
+     - tt
+     - ss
+     - ff
+   * - pump current at ICP code 3 (uA)
+     - 201
+     - 162
+     - 250
+   * - Rz, C1, C2 fitted (kOhm, pF, pF)
+     - 7.48, 64.4, 2.78
+     - 8.87, 71.9, 3.11
+     - 6.28, 57.2, 2.53
+   * - Kvco at the lock points (MHz/V)
+     - 204 to 233
+     - 199 to 224
+     - 209 to 239
+   * - largest Vd at a lock point (V)
+     - 0.256
+     - 0.276
+     - 0.235
+   * - bandwidth (MHz)
+     - 2.20 to 2.53
+     - 2.04 to 2.31
+     - 2.38 to 2.72
+   * - least phase margin (degrees)
+     - 65.1
+     - 64.8
+     - 64.0
+   * - settling after band search (us)
+     - 2.23
+     - 2.59
+     - 1.66
+   * - start-up from enable (us)
+     - 28.7
+     - 28.6
+     - 28.7
 
-The phase error undershoots to about -150 ps for a few cycles near 0.23 us before it settles, which
-is more than a linear loop with these values would give (about -40 ps). The model, when it is
-built, must be compared against this response. The run is plotted in ``doc/img/lock_tt.png``
-(``make plots``).
+4 Settling run and the model's agreement
+========================================
 
-4 Whole loop on transistors
+The settling run (bench lock) has the detector, pump, filter and bias on transistors and an
+oscillator and divider fitted to the tuning curve of the band that the search keeps. Each DIV edge
+is an event of an XSPICE oscillator, so its period deviates by about 1 ps from the loop's own
+motion (``lock.div_period_dev_ps``: 1.06, 2.21 and 1.19 ps at tt, ss and ff). It starts at the
+lock point's Vd with the divider 200 ps late and ends once settled and held. In the sign-off run it
+settled in 0.775, 0.807 and 0.698 us at tt, ss and ff. The model ran the same step with the
+parameters that the lock bench measured at the same corner, and the largest gap of the pair-averaged
+trajectories, each without its own final offset, was 2.4, 5.6 and 7.5 % of the step.
+
+``doc/img/lock_phases_tt.png`` splits the settling run at tt by chop phase and sets the model's run
+beside it. During pull-in the even and odd cycles differ by up to about 20 ps, and the model's
+difference follows the same course. Each pair holds two successive samples of an error falling by
+up to 10 ps a cycle, so most of that difference is the loop's own motion. After 0.5 us the
+difference is well under a picosecond on average. Averaging over chop pairs removes both parts
+before the agreement is taken.
+
+5 Whole loop on transistors
 ===========================
 
 ``make loop CORNER=tt`` runs the whole PLL of ``spice/todlc_top.spice`` on transistors, with the
-output buffer loaded by 50 fF on each output. It chooses the band as the search does, finds the
-DIV edges in a free run with the pump off, places the reference so that DIV is 200 ps late, and
-enables the pump. The run recorded here was made from the blocks as they stood at commit 75fd5e2
-(the pump before its common-mode fix, the detector before its reset fix), because it had to start
-early. It runs at about 7.6 CPU seconds per simulated nanosecond, so the 3 us run needs about
-6.3 CPU hours. It was still running when this record was written. The figures it had reached are
-given in section 7.
+logic of ``rtl/`` in ngspice's d_cosim through Icarus. The logic starts in the last cycle of its
+preset state with the band override set to the searched band (9 at tt), from an operating point
+with the bias on and the filter preset, because the search itself would take about 20 us. It then
+releases the preset, releases the divide-by-8 on a REF edge, enables the pump after the first DIV
+edge and enables chopping after one phase window. The run prints its progress every 50 ns and stops
+once the error has settled and held 1 us with chopping on, or at 8 us. It costs about 3.2 CPU
+seconds per simulated nanosecond.
 
-The design review had put this run at 25 to 90 minutes a corner. The measured cost is four to
-fifteen times that, so ``make corners`` (the whole loop at tt, ss and ff with every block bench)
-was not run.
+A first run was made on the blocks as they stood before the oscillator, filter, pump and detector
+changes of this landing (logic 7209028, divider fe0f295). Its process was ended by mistake at
+2.03 us, after about 112 CPU minutes, while other runs were being stopped. Preset was released at
+0.168 us, the divider at 0.283 us and the pump enabled at 0.347 us with a 1.28 ns error, because the
+divided clock starts 1.3 to 1.4 ns after the REF edge. The error overshot to -448 ps and then stayed
+within 10 ps of -3.0 ps from 1.58 us on, a hold of 0.44 us, with chopping not yet on. Power was
+24.3 mW (``doc/img/loop_tt.png``).
 
-5 Block benches at the corners and crossings
-============================================
+A second run on the current blocks was started from commit 087e6eb. {loop_status}
 
-Each block's bench was run at tt, ss and ff, and most were run once at the crossings sscold, ffhot,
-ssrlow and ffrhigh (``make crossings``). The per-corner tables are in the block sections under
-``doc/blocks``. The outcome at the crossings is summarized below.
+``make corners`` (the whole loop at tt, ss and ff) has not been run. Both are listed in
+``signoff/pending``.
 
-.. list-table::
-   :header-rows: 1
+6 Block benches at the crossings
+================================
 
-   * - Bench
-     - Crossings run
-     - Outcome
-   * - vco
-     - all four
-     - range and overlap met at every crossing (lowest 4.877 GHz at ssrlow, highest 5.126 GHz at
-       ffrhigh)
-   * - bias
-     - all four
-     - start-up 0.28 to 0.43 us, filter preset at most 0.14 us, reference divider counts 4
-   * - div
-     - all four
-     - exactly 32 input cycles per DIV cycle at 4.0, 5.0 and 6.2 GHz
-   * - outbuf
-     - all four
-     - met except sscold in full-rate mode, where the 5 GHz path does not toggle (listed miss,
-       ``doc/failures/outbuf-cold-gain.md``)
-   * - pfd
-     - sscold, ffhot, ffrhigh
-     - met, except one chop toggle 2 ps after an input falls at sscold during a frequency
-       difference (listed miss); ssrlow not run
-   * - cp
-     - none
-     - not run at the crossings
+``make crossings`` ran every block bench once at the crossings sscold, ffhot, ssrlow and ffrhigh on
+the blocks of this landing ({crossings_commit}), seven benches at a time. The outcome is summarized
+below.
 
-6 Sign-off figures
-==================
-
-The figures of the last sign-off run are listed with the README's table of results. The settling
-run at ss and ff gave 0.44 us and 0.34 us, with final errors of 0.1 ps and 0.6 ps.
-
-7 Whole loop progress
-=====================
-
-The partial figures of the whole-loop run are read from its streamed raw file by
-``python3 benches/loop.py --partial``. When this record was written the run had reached 1.14 us
-after the pump was enabled, in 2.0 CPU hours. The phase error fell from 200 ps to 11 ps by
-0.39 us without overshoot, then rose to about 26 ps and has stayed within 10 ps of that for
-0.68 us, short of the 1 us hold, so no settling time is given yet. Supply power is 24.2 mW. The
-drift to 26 ps follows the common mode of that pump version, which fell from 0.90 V to 0.85 V;
-the pump's common-mode fix came after the run had started, so this run does not show it. The run
-is plotted in ``doc/img/loop_tt.png`` (``python3 tools/plots.py build/loopwt``, where the run's
-checkout lay).
+{crossings_table}
