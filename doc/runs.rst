@@ -181,7 +181,34 @@ A second run on the current blocks was started from commit 087e6eb. {loop_status
 ================================
 
 ``make crossings`` ran every block bench once at the crossings sscold, ffhot, ssrlow and ffrhigh on
-the blocks of this landing ({crossings_commit}), seven benches at a time. The outcome is summarized
+the blocks of this landing (commit 087e6eb and the later bench fixes, which change no netlist), seven benches at a time. The outcome is summarized
 below.
 
-{crossings_table}
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Outcome at sscold, ffhot, ssrlow and ffrhigh
+   * - vco
+     - range held at every crossing (lowest 4.872 GHz at ssrlow, highest 5.150 GHz at ffrhigh),
+       overlap at least 0.66 band, half width at least 60.1 MHz (sscold). Kvco at the lock points
+       misses its 25 % at ffhot (234 to 274 MHz/V, 36.9 %) and ffrhigh (225 to 260 MHz/V, 29.8 %),
+       listed as crossing_kvco_lock.
+   * - drift
+     - largest Vd 0.176 to 0.311 V, within the 0.4 V control range.
+   * - div
+     - exactly 32 input cycles per DIV cycle at 4.0, 5.0 and 6.2 GHz and after each release.
+   * - pfd
+     - reset pulse 216 to 354 ps, chop delay at least 1.47 ns (ffhot), chop margin at least
+       0.81 ns (sscold) with the frequency cases counted.
+   * - outbuf
+     - duty cycle 46.2 to 50.6 % in full rate and 49.3 to 51.0 % in half rate, least at sscold.
+   * - bias
+     - start 0.28 to 0.43 us, filter preset at most 0.16 us, reference divider counts 4.
+   * - cp
+     - current within 1.7 % over VCM +-0.2 V at every crossing. The common mode of CPO and CPOB
+       stays 42 mV (sscold) and 21 mV (ssrlow) off VCM and does not settle within the bench's
+       20 mV, so the bench gives no settling time. It is listed as crossing_cp_common_mode, beside
+       the open correction sign at ss, which comes from the same common-mode loop.
+
+The whole set took about 40 CPU minutes.

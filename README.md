@@ -9,9 +9,11 @@ averages out. A common-mode loop holds the pump outputs at mid-supply by stretch
 switch pulses against the NMOS ones. The technique follows *A 10 us Fast Switching PLL
 Synthesizer for a GSM/EDGE Base-Station* (ISSCC paper 10.6, Figures 10.6.1 to 10.6.3).
 
-Every analog block is a hand-written SPICE subcircuit of kit devices in `spice/`. The logic
-(start-up sequencer, band search, lock detector and registers), the real-number model, the jitter
-budget and the pump layout are not built yet; they are listed in `signoff/pending`.
+Every analog block is a hand-written SPICE subcircuit of kit devices in `spice/`. The logic that
+starts the loop, searches its band and watches lock is synthesisable SystemVerilog in `rtl/`, and a
+real-number SystemVerilog model of the blocks in `model/` runs around it in Verilator. The jitter
+budget, the pump layout, the logic's OpenROAD flow and the datasheet target are not built yet; they
+are listed in `signoff/pending`.
 
 ## 1 Block diagram
 
@@ -22,61 +24,94 @@ REF --> todlc_pfd --UP,DN,CH--> todlc_cp --CPO,CPOB--> todlc_lf --> todlc_vco --
           ^  (TG chopper, TSPC      (pump, chop gating,     (MIM, res_high_po,     |          |2.5G
           |   PFD, toggle flop)      CMFB stretcher)         preset switches)      |          +--> todlc_cmldiv (/2)
           |                                                                        v          v          |1.25G
-          +------------------------------------------------DIV-- todlc_tspcdiv8 (/8) <-------------------+
+          +------------------------------------------------DIV-- todlc_tspcdiv8 (/8, HOLD) <-------------+
 todlc_bias --> every block                  todlc_outbuf (5G or 2.5G) --> CKO, CKOB
-todlc_refdiv4 --REF/4--> logic (not built yet)
+todlc_refdiv4 --REF/4--> todlc_logic --> band, icp, cp_en, ch_en, preset, div_hold, half_rate, enables
 ```
 
-The whole PLL is `spice/todlc_top.spice`. Its control inputs are ports until the logic is placed.
+The analog top is `spice/todlc_top.spice`. Its control inputs are ports, driven by `todlc_logic`
+(`rtl/todlc_logic.sv`, ports and registers in `doc/blocks/todlc_logic.md`).
 
-## 2 Results
+## 2 Loop
 
-The table gives each row of the specification with its value at tt, ss and ff, the source and the
-bench that made it. Every value is from the schematic (no block is drawn yet) and from the
-sign-off run of `make test` on a clean clone, recorded in `doc/runs.rst`. A row marked pending is
-listed with its reason in `signoff/pending`.
+The loop values at the typical corner are listed below. Kvco is per volt of Vd = V(CPO) - V(CPOB)
+and is taken at the lock points of the bands that hold 5.0 GHz.
+
+| Quantity                    | Value                                    |
+|-----------------------------|------------------------------------------|
+| Reference, divider          | 156.25 MHz, N = 32 = 2 x 2 x 8           |
+| Kvco at the lock points     | 204 to 232 MHz/V at tt, 199 to 238 MHz/V over tt, ss and ff |
+| Pump current                | 200 uA (ICP code 3, reset value)         |
+| Rz, C1, C2 (differential)   | 7.5 kOhm, 64 pF, 2.8 pF                  |
+| Bandwidth, phase margin     | 2.20 to 2.53 MHz, at least 65 degrees at tt (model) |
+| Control range, lock window  | Vd = -0.4 to +0.4 V, -0.35 to +0.35 V    |
+
+The filter is the plan's 10 kOhm, 48 pF and 2.1 pF scaled by 3/4, 4/3 and 4/3, because the wider
+oscillator bands have a lock-point gain of about 200 MHz/V instead of 150 MHz/V.
+
+## 3 Results
+
+The table gives each row of the specification with its value at tt, ss and ff, its source and the
+bench that made it. Every value comes from the sign-off run of `make test` on a clean clone of
+commit 7020481, recorded in `doc/runs.rst`. No block is drawn yet, so no figure comes from an
+extracted layout. Model figures come from the real-number model fed by the corner's own transistor
+benches. A row marked pending is listed with its reason in `signoff/pending`.
 
 | Row | Limit | tt | ss | ff | Source | Bench |
 |-----|-------|----|----|----|--------|-------|
-| lock_typical, lock: settled after release | 5 us | 0.53 us | 0.44 us | 0.34 us | schematic, fitted oscillator | lock |
-| range_low: lowest frequency | at most 4.90 GHz | 4.562 | 4.374 | 4.770 | schematic | vco |
-| range_high: highest frequency | at least 5.10 GHz | 5.409 | 5.226 | 5.587 | schematic | vco |
-| band_overlap | at least 1/3 band | 0.61 | 0.48 | 0.60 | schematic | vco |
-| static_phase_error (pending) | 15 ps | 6.4 ps | 20.6 ps | 2.4 ps | schematic | pump |
-| static_phase_error_mismatch, 8 samples | 15 ps | 5.5 to 12.1 ps | | | schematic | pump |
-| spur_ref | -45 dBc | | -71.2 dBc | | schematic | pump |
-| spur_half | -45 dBc | | -96.6 dBc | | schematic | pump |
-| inlock_count_min, inlock_count_max (pending) | 32 | 32, 32 | 32, 32 | no operating point | schematic | inlock |
-| correction_sign (pending) | 1 | 1 | 1 | no operating point | schematic | inlock |
-| power | 36 mW | 23.8 mW | | | schematic | inlock |
-| duty_full | 45 to 55 % | 50.3 | 49.9 | 50.7 | schematic | outbuf |
-| duty_half | 45 to 55 % | 51.9 | 51.5 | 51.9 | schematic | outbuf |
-| jitter, bandwidth, phase margin, settling, start-up, model agreement | | pending | | | model | not built yet |
-| logic cases, failures, reset, flow slack and violations | | pending | | | | not built yet |
+| range_low: lowest frequency | at most 4.90 GHz | 4.549 | 4.432 | 4.671 | schematic | vco |
+| range_high: highest frequency | at least 5.10 GHz | 5.455 | 5.385 | 5.517 | schematic | vco |
+| band_overlap | at least 1/3 band | 0.72 | 0.67 | 0.74 | schematic | vco |
+| jitter (pending) | 1.5 ps | | | | model estimate | not built yet |
+| spur_ref | -45 dBc | | -60.5 dBc | | schematic | pump |
+| spur_half | -45 dBc | | -79.9 dBc | | schematic | pump |
+| static_phase_error (pending) | 15 ps | 12.5 ps | 42.9 ps | 0.5 ps | schematic | pump |
+| static_phase_error_mismatch, 8 samples (pending) | 15 ps | 9.5 to 20.3 ps | | | schematic | pump |
+| bandwidth_low, bandwidth_high | 1.5 to 3 MHz | 2.20 to 2.53 | 2.04 to 2.31 | 2.38 to 2.72 | model | model |
+| phase_margin | at least 55 deg | 65.1 | 64.8 | 64.0 | model | model |
+| settling: after band search | 5 us | 2.23 us | 2.59 us | 1.66 us | model | model |
+| startup: enable to settled lock | 40 us | 28.7 us | 28.6 us | 28.7 us | model | model |
+| lock_typical, lock: settling run from preset | 5 us | 0.775 us | 0.807 us | 0.698 us | schematic, fitted oscillator | lock |
+| model_agreement | 20 % | 2.4 % | 5.6 % | 7.5 % | model against schematic | lock |
+| inlock_count_min, inlock_count_max | 32 | 32, 32 | 32, 32 | 32, 32 | schematic | inlock |
+| correction_sign (pending) | 1 | 1 | 0 | 1 | schematic | inlock |
+| power | 36 mW | 23.9 mW | | | schematic | inlock |
+| duty_full | 45 to 55 % | 49.6 | 49.5 | 49.2 | schematic | outbuf |
+| duty_half | 45 to 55 % | 49.9 | 50.1 | 49.8 | schematic | outbuf |
+| logic_cases, logic_failures, logic_reset | at least 5, 0, 0 | 19, 0, 0 | | | RTL around the model | logic |
+| route_violations, slack at slow and fast (pending) | 0, at least 0 ns | | | | | not built yet |
 
-The rows of the design review are listed below.
+The rows of the design review are listed below. All are from the schematic.
 
 | Row | Limit | tt | ss | ff | Bench |
 |-----|-------|----|----|----|-------|
 | bias_start: bias settled after a supply ramp or EN | 2 us | 0.39 us | 0.39 us | 0.34 us | bias |
 | refdiv_count | 4 | 4 | 4 | 4 | bias |
-| divider_count_min, divider_count_max at 4.0, 5.0 and 6.2 GHz | 32 | 32 | 32 | 32 | div |
-| drift_range: Vd holding one band over temperature and supply | 0.4 V | 0.140 V | 0.084 V | 0.148 V | drift |
-| device_voltage: oscillator devices | 1.98 V | 1.84 V | 1.77 V | 1.91 V | vco |
-| pump_range: Icp over VCM +-0.2 V (pending) | 2 % | 0.60 % | bench stops | 0.45 % | cp |
-| reset_pulse_min, reset_pulse_max | 150 to 400 ps | 266 ps | 353 ps | 215 ps | pfd |
-| chop_delay: later edge to CH change | at least 1.2 ns | 1.72 ns | 2.38 ns | 1.24 ns | pfd |
-| chop_margin: CH change to the next falling edge | at least 0.5 ns | 1.26 ns | 0.58 ns | 1.76 ns | pfd |
+| divider_count_min, divider_count_max at 4.0, 5.0 and 6.2 GHz and after HOLD | 32 | 32 | 32 | 32 | div |
+| divider_release: HOLD fall to the first DIV edge | 3.2 ns | 1.68 ns | 1.94 ns | 1.49 ns | div |
+| drift_range: Vd holding one band over temperature, supply and placement | 0.4 V | 0.217 V | 0.311 V | 0.168 V | drift |
+| device_voltage: oscillator devices | 1.98 V | 1.83 V | 1.76 V | 1.91 V | vco |
+| band_half_width: least tuning either side of a band's middle | at least 60 MHz | 68.6 | 62.2 | 75.7 | vco |
+| kvco_lock_spread: Kvco at the lock points from 200 MHz/V | at most 25 % | 15.8 % | 11.3 % | 19.2 % | vco |
+| pump_range: Icp over VCM +-0.2 V | 2 % | 0.60 % | 1.32 % | 0.45 % | cp |
+| reset_pulse_min, reset_pulse_max | 150 to 400 ps | 267 ps | 354 ps | 215 ps | pfd |
+| chop_delay: later edge to CH change, lock and frequency cases | at least 1.2 ns | 1.59 ns | 1.97 ns | 1.28 ns | pfd |
+| chop_margin: CH change to the next falling edge, lock and frequency cases | at least 0.5 ns | 1.24 ns | 0.69 ns | 1.68 ns | pfd |
 
-Kvco over the lock window is 113 to 192 MHz/V at tt and 81 to 210 MHz/V over the three corners,
-wider than the plan's 150 MHz/V +-20 %.
+The static phase error misses its limit at ss after three recorded attempts, and three of the
+eight mismatch samples at tt miss it too, because the pump's idle cascode nodes give a charge that
+follows Vd at the ends of the lock window. The correction sign at ss misses in one cycle after the
+pump's enable, while the pump's common mode settles. Kvco at the lock points misses its 25 % at the
+crossings ffhot and ffrhigh. Each of these is listed with its cause in `signoff/pending`. The whole
+transistor loop from preset (`make loop`) has not yet run to its end on the current blocks; its
+progress is recorded in `doc/runs.rst`.
 
-## 3 Use
+## 4 Use
 
 Two commands do all the set-up on a fresh machine and run the design:
 
 ```
-make loop CORNER=tt     # whole PLL on transistors, settling from preset
+make loop CORNER=tt     # whole PLL on transistors from preset, released by the logic
 make test               # unit tests, sign-off of every configuration, and the pending list
 ```
 
@@ -85,12 +120,18 @@ Other targets are listed below.
 | Target | What it does |
 |--------|--------------|
 | `make bench BLOCK=cp CORNER=ss` | one block's bench at one corner (blocks: vco, cp, pfd, bias, lf, refdiv4, cmldiv, tspcdiv8, outbuf; benches: pump, lock, inlock, div, drift) |
+| `make model CORNER=tt` | block figures at the corner, the linear loop and the model runs |
+| `make logic` | the self-checking logic bench around the model (Verilator) and the reset test (Icarus) |
+| `make logic-reset` | the Icarus reset test alone, prints unknown_outputs |
+| `make synth` | maps the logic to sky130_fd_sc_hd with Yosys, no latches, prints the cell count |
+| `make model-sim` | builds the model runner `build/model/obj/Vtodlc_model` |
+| `make loop-smoke`, `make loop-partial` | the whole loop's first 0.4 us with the release checks; figures of a run still going |
 | `make corners` | every bench and the whole loop at tt, ss and ff, logs in `build/corners` |
-| `make crossings` | each block bench at the crossings sscold, ffhot, ssrlow and ffrhigh |
+| `make crossings` | each block bench at the crossings sscold, ffhot, ssrlow and ffrhigh, in parallel |
 | `make plots` | the figures in `doc/img` from the last runs |
-| `make model`, `make budget`, `make layout`, `make flow`, `make datasheet` | not built yet; each stops with an error |
+| `make budget`, `make layout`, `make flow`, `make datasheet` | not built yet; each stops with an error |
 
-## 4 Tools
+## 5 Tools
 
 The project needs the tools below on the machine. `make` installs its Python packages (pytest,
 and numpy where the system has none) in `build/venv`.
@@ -98,23 +139,29 @@ and numpy where the system has none) in `build/venv`.
 | Tool | Use |
 |------|-----|
 | `signoff` | the project's sign-off; `make test` runs `signoff run` on every configuration in `signoff/` |
-| ngspice 45 | every simulation |
-| SKY130 PDK under `$PDK_ROOT` | device models (`libs.tech/combined`) |
+| ngspice 45 | every simulation, with d_cosim for the whole-loop run |
+| SKY130 PDK under `$PDK_ROOT` | device models (`libs.tech/combined`), sky130_fd_sc_hd for synthesis |
+| Verilator 5 | the model runner and the logic bench |
+| Icarus Verilog 13 | the reset test and the logic inside the whole-loop run |
+| Yosys | `make synth` only |
 | Python 3 with numpy | bench scripts and measurements |
 | matplotlib | `make plots` only |
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN`
 has every failing item on the pending list and is not signed off.
 
-## 5 Files
+## 6 Files
 
 The repository is laid out as follows.
 
 | Folder | Contents |
 |--------|----------|
 | `spice/` | one subcircuit a block, the coil model and the top |
+| `rtl/` | the logic, one module a file, with its file list `files.f` |
+| `model/` | the real-number models of the blocks |
+| `tb/` | the model runner, the logic bench and the reset test |
 | `benches/` | bench scripts, their decks and the shared measurement code |
-| `tests/` | unit tests of the measurement code; `tests/cases` holds test inputs written here |
+| `tests/` | unit tests of the measurement code; `tests/cases` holds test inputs written here, `tests/faults` the planted faults |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | datasheet sections of each block, runs, design review, and notes on design failures |
-| `tools/` | the plot script |
+| `tools/` | the plot script, the synthesis script and the generator of the typed model figures |

@@ -150,7 +150,10 @@ lock point, with CPO and then CPOB moved alone by 50 mV. The sideband is that of
 FM, and the worst of the three lock points is printed. Band 15 has the least fixed capacitance, and
 in the ss and ff runs its gains were the larger of bands 0 and 15 at every lock point.
 
-The figures are listed below, from the schematic.
+The figures are listed below, from the schematic. They were taken before the filter was scaled and
+the detector's toggle window was changed. The sign-off run on the merged blocks (`doc/runs.rst`)
+gave 12.5, 42.9 and 0.5 ps at tt, ss and ff, spurs of -60.5 and -79.9 dBc at ss, and 9.5 to 20.3 ps
+over the eight mismatch samples at tt.
 
 | Figure | tt | ss | ff | Meaning |
 |--------|----|----|----|---------|
