@@ -18,8 +18,9 @@ script, one thread).
 ``make test`` runs the unit tests, then ``signoff run signoff/todlc.toml`` at tt, ss and ff with
 eight mismatch samples of the pump bench and the two faults, and prints each bench's CPU minutes
 and the pending list. On a clean clone of main with an empty HOME (``CI=true bash .ci/run``) it
-took {ci_wall} minutes on 8 cores and about 120 CPU minutes, and ended ``{ci_verdict}``. Its
-figures are the README's table of results. The CPU minutes of one run of each bench are listed
+took 29 minutes on 8 cores and about 120 CPU minutes, and ended ``SIGNOFF OPEN``: 35 of the 44 row items met and every other one on the
+pending list, the two faults caught. It ran on commit 7020481, with other simulations sharing the
+machine. Its figures are the README's table of results. The CPU minutes of one run of each bench are listed
 below.
 
 .. list-table::
@@ -172,7 +173,14 @@ divided clock starts 1.3 to 1.4 ns after the REF edge. The error overshot to -44
 within 10 ps of -3.0 ps from 1.58 us on, a hold of 0.44 us, with chopping not yet on. Power was
 24.3 mW (``doc/img/loop_tt.png``).
 
-A second run on the current blocks was started from commit 087e6eb. {loop_status}
+A second run on the current blocks was started from commit 087e6eb. It had reached 1.38 us after 59 CPU minutes (about 2.6 CPU seconds per
+simulated nanosecond) when this record was written, with the same release events as the first
+run: preset released at 0.168 us, divider at 0.283 us (first DIV edge at 0.284 us) and the pump
+enabled at 0.347 us with an error of about 1.2 ns. The error fell through zero near 0.5 us,
+reached about -290 ps near 0.65 us and was -50 ps at 1.35 us, with Vd near -60 mV and 24.1 mW of
+supply power. Chopping was not yet on, so no settling time is given. ``doc/img/loop_tt.png``
+shows this run up to 1.08 us. The run goes on in the session's checkout and ends with the
+session, so its end is not recorded.
 
 ``make corners`` (the whole loop at tt, ss and ff) has not been run. Both are listed in
 ``signoff/pending``.
