@@ -208,7 +208,8 @@ measured tuning tables. Its findings are listed below with what the design does 
        ``cp-output-switches``). None met the limit, and the row stays pending. The cp bench's
        stop at ss was a separate fault of the pulse-start pull-ups, now mended
        (``cp-pulse-start``), so pump_range is judged at ss.
-     - Pump bench at the three lock points; cp bench ``cp.icp_dev_pct`` at ss.
+     - Pump bench at the three lock points (42.9 ps at ss, listed); cp bench ``cp.icp_dev_pct`` at
+       ss (1.32 %, met).
      - yes
    * - L3
      - serious
@@ -239,7 +240,8 @@ measured tuning tables. Its findings are listed below with what the design does 
      - Every ``res_xhigh_po`` is replaced by ``res_high_po``, and the whole-PLL decks take their
        operating point from a short run without device bypass, check it against the rails, and
        hold it by ``.ic``.
-     - Inlock bench at ff (counts 32). The correction sign at ff is listed.
+     - Inlock bench at ff (counts 32, right correction sign). The correction sign at ss misses in
+       one cycle after the pump's enable and is listed.
      - yes
    * - L7
      - serious
