@@ -147,8 +147,8 @@ def run_deck(name, body, wd, raw=None, solution_checked=False):
     """Run one deck in folder wd with the corner's models and the block netlists.
 
     body is a deck without models or blocks; its first line is the title. Returns the log text.
-    Raises BenchError on any ngspice error (see first_error) or a non-zero exit. A run is bounded by its own
-    simulated time, so no wall-clock limit is set here. With raw, ngspice streams every saved
+    Raises BenchError on any ngspice error (see first_error) or a non-zero exit. A run is bounded
+    by its own simulated time, so no wall-clock limit is set here. With raw, ngspice streams every saved
     vector to that file as it goes, so a run that is cut short still leaves its data.
     """
     wd = Path(wd)

@@ -7,3 +7,10 @@ Newton step of the operating point search, before dynamic gmin stepping took ove
 The loop run now passes over range errors printed before the initial transient solution, and
 judges that solution by its own check that every node lies within the rails. The same error after
 the initial solution still stops the run.
+
+The in-lock bench's operating-point run met the same error at tt once the oscillator had its
+staggered varactor groups, and stopped. Its log holds ngspice's stdout before its stderr, so the
+range error stood after the printed initial solution although it came from the search. The check
+now lives in one place (`todlc_sim.first_error`, used by the loop, in-lock and settling decks) and
+passes over such an error only when the end of a gmin or source stepping, or the initial solution,
+follows it in the log and the caller checks the solution against the rails.
