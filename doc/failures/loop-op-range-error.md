@@ -11,6 +11,6 @@ the initial solution still stops the run.
 The in-lock bench's operating-point run met the same error at tt once the oscillator had its
 staggered varactor groups, and stopped. Its log holds ngspice's stdout before its stderr, so the
 range error stood after the printed initial solution although it came from the search. The check
-now lives in one place (`todlc_sim.first_error`, used by the loop, in-lock and settling decks) and
-passes over such an error only when the end of a gmin or source stepping, or the initial solution,
+now lives in one place (`todlc_sim.first_error`, which every deck uses) and
+passes over such an error, for the whole-PLL decks of the loop and in-lock benches, only when the end of a gmin or source stepping, or the initial solution,
 follows it in the log and the caller checks the solution against the rails.
