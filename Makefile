@@ -40,11 +40,32 @@ loop: setup
 bench: setup
 	TODLC_CORNER=$(CORNER) $(PYTHON) benches/$(strip $(call bench_of,$(BLOCK))).py
 
+# The block benches at tt, ss and ff run in `make test` through signoff. This target runs the whole
+# transistor loop at each corner, the corners side by side, one ngspice thread each.
 corners: setup
 	@mkdir -p build/corners
-	@for c in $(CORNERS); do for b in vco pump lock inlock outbuf bias pfd cp div drift loop; do \
-	  echo "== $$b $$c"; TODLC_CORNER=$$c $(PYTHON) benches/$$b.py > build/corners/$$b.$$c.log 2>&1; \
-	  echo "exit $$?" >> build/corners/$$b.$$c.log; cat build/corners/$$b.$$c.log; done; done
+	@rm -f build/corners/*.log
+	@for c in $(CORNERS); do echo $$c; done \
+	  | xargs -P $(JOBS) -L 1 sh -c 'log=build/corners/loop.$$0.log; echo "== start loop $$0"; \
+	      TODLC_CORNER=$$0 $(PYTHON) benches/loop.py > $$log 2>&1; echo "exit $$?" >> $$log'
+	@status=0; echo "== corners: corner, exit code, settling, final error, hold, CPU minutes"; \
+	for c in $(CORNERS); do \
+	  log=build/corners/loop.$$c.log; \
+	  code=$$(sed -n 's/^exit //p' $$log 2>/dev/null | tail -n 1); \
+	  settle=$$(sed -n 's/^settle_us = //p' $$log 2>/dev/null | tail -n 1); \
+	  final=$$(sed -n 's/^final_error_ps = //p' $$log 2>/dev/null | tail -n 1); \
+	  hold=$$(sed -n 's/^hold_us = //p' $$log 2>/dev/null | tail -n 1); \
+	  cpu=$$(sed -n 's/^cpu_min = //p' $$log 2>/dev/null | tail -n 1); \
+	  if [ "$$code" = "0" ]; then \
+	    printf '%-4s exit 0  settle %s us  final %s ps  hold %s us  %s CPU min\n' $$c \
+	      "$${settle:-none}" "$${final:-none}" "$${hold:-none}" "$${cpu:-no}"; \
+	  else \
+	    status=1; \
+	    why=$$(grep -h 'bench failed' $$log 2>/dev/null | tail -n 1); \
+	    [ -n "$$why" ] || why=$$(grep -v '^exit ' $$log 2>/dev/null | tail -n 1); \
+	    printf '%-4s exit %-4s %s\n' $$c "$${code:-none}" "$${why:-no log}"; \
+	  fi; \
+	done; exit $$status
 
 # Only a bench that could not run fails the target. A figure that misses its limit is not judged
 # here, but it is printed with the bench's whole log.

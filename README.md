@@ -126,7 +126,7 @@ Other targets are listed below.
 | `make synth` | maps the logic to sky130_fd_sc_hd with Yosys, no latches, prints the cell count |
 | `make model-sim` | builds the model runner `build/model/obj/Vtodlc_model` |
 | `make loop-smoke`, `make loop-partial` | the whole loop's first 0.4 us with the release checks; figures of a run still going |
-| `make corners` | every bench and the whole loop at tt, ss and ff, logs in `build/corners` |
+| `make corners` | the whole transistor loop at tt, ss and ff side by side, logs in `build/corners` |
 | `make crossings` | each block bench at the crossings sscold, ffhot, ssrlow and ffrhigh, in parallel |
 | `make plots` | the figures in `doc/img` from the last runs |
 | `make budget`, `make layout`, `make flow`, `make datasheet` | not built yet; each stops with an error |
