@@ -41,6 +41,15 @@ xna       Y      A      VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 n
 xnb       Y      B      VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; static decode
 .ends todlc_cp_nor2s
 
+* The gate that follows each starved node. EN low holds its output high, which parks the
+* steering on the dump.
+.subckt todlc_cp_nand2e A EN Y VDD VSS
+xna       Y      A      MID    VSS  sky130_fd_pr__nfet_01v8     w=1.3   l=0.15 nf=1  ad=0.377  as=0.377  pd=3.18   ps=3.18   ; series pair of twice the inverter's nfet, same trip point
+xnb       MID    EN     VSS    VSS  sky130_fd_pr__nfet_01v8     w=1.3   l=0.15 nf=1  ad=0.377  as=0.377  pd=3.18   ps=3.18   ; static enable, next to the rail
+xpa       Y      A      VDD    VDD  sky130_fd_pr__pfet_01v8     w=1.3   l=0.15 nf=1  ad=0.377  as=0.377  pd=3.18   ps=3.18   ; same as the inverter's pfet
+xpb       Y      EN     VDD    VDD  sky130_fd_pr__pfet_01v8     w=0.42  l=0.15 nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; static enable
+.ends todlc_cp_nand2e
+
 * ------------------------------------------------------------------------------------------------
 * Mirror bias
 * ------------------------------------------------------------------------------------------------
@@ -126,7 +135,7 @@ cwgn      GN     VSS    5f                                                      
 * Both starved stages see a rising input at the pulse end, and both paths have three stages.
 * The dump switches take the driver output, so the dump opens a gate delay before the output
 * switch closes.
-.subckt todlc_cp_steer VDD VSS PULSE PULSEB SWAP SWAPB VSP VSN VFLOOR
+.subckt todlc_cp_steer VDD VSS EN PULSE PULSEB SWAP SWAPB VSP VSN VFLOOR
 + SWP_CPO SWP_CPOB SWP_DUMP SWN_CPO SWN_CPOB SWN_DUMP
 
 * PMOS pulse
@@ -134,7 +143,7 @@ xpup      PD1    PULSEB VDD    VDD  sky130_fd_pr__pfet_01v8     w=4     l=0.15 n
 xpsw      PS     PULSEB VSS    VSS  sky130_fd_pr__nfet_01v8     w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58   ; at the rail, so PS stays near VSS
 xpst      PD1    VSP    PS     VSS  sky130_fd_pr__nfet_01v8     w=8     l=0.5  nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16  ; four times the VSP diode
 xpfl      PD1    VFLOOR PS     VSS  sky130_fd_pr__nfet_01v8     w=3.2   l=1    nf=1  ad=0.928  as=0.928  pd=6.98   ps=6.98   ; 20 uA floor, bounds the longest stretch
-xpinv     PD1    PD2    VDD VSS todlc_cp_inv
+xpinv     PD1    EN     PD2    VDD VSS todlc_cp_nand2e
 xpdn      SWP_DUMP PD2  VSS    VSS  sky130_fd_pr__nfet_01v8     w=4     l=0.15 nf=2  ad=0.58   as=1.16   pd=4.58   ps=9.16   ; drives eight dump gates and two NAND inputs
 xpdp      SWP_DUMP PD2  VDD    VDD  sky130_fd_pr__pfet_01v8     w=8     l=0.15 nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16  ; twice the nfet
 xpo       SWP_DUMP SWAPB SWP_CPO VDD VSS todlc_cp_nand2
@@ -147,7 +156,7 @@ xnup      ND1    ND0    VDD    VDD  sky130_fd_pr__pfet_01v8     w=4     l=0.15 n
 xnsw      NS     ND0    VSS    VSS  sky130_fd_pr__nfet_01v8     w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58   ; same as xpsw
 xnst      ND1    VSN    NS     VSS  sky130_fd_pr__nfet_01v8     w=8     l=0.5  nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16  ; same as xpst, on the fixed diode
 xnfl      ND1    VFLOOR NS     VSS  sky130_fd_pr__nfet_01v8     w=3.2   l=1    nf=1  ad=0.928  as=0.928  pd=6.98   ps=6.98   ; same as xpfl
-xninv2    ND1    ND2    VDD VSS todlc_cp_inv
+xninv2    ND1    EN     ND2    VDD VSS todlc_cp_nand2e
 xninv3    ND2    ND3    VDD VSS todlc_cp_inv
 xndn      SWN_DUMP ND3  VSS    VSS  sky130_fd_pr__nfet_01v8     w=4     l=0.15 nf=2  ad=0.58   as=1.16   pd=4.58   ps=9.16   ; same as xpdn
 xndp      SWN_DUMP ND3  VDD    VDD  sky130_fd_pr__pfet_01v8     w=8     l=0.15 nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16  ; same as xpdp
@@ -218,30 +227,25 @@ xdump     VDD VSS VCM VBN DUMP todlc_cp_dump
 * ------------------------------------------------------------------------------------------------
 * Unit enables
 * ------------------------------------------------------------------------------------------------
-* Unit k is on when EN is high and the code is at least k.
+* Unit k is on when the code is at least k, and unit 0 always. EN acts in the steering alone: the
+* sources of the enabled units keep running into the dump while EN is low, so the enable steps
+* neither the bias lines nor the common mode.
 xi0b      ICP0 C0B VDD VSS todlc_cp_inv
 xi1b      ICP1 C1B VDD VSS todlc_cp_inv
-xi2b      ICP2 C2B VDD VSS todlc_cp_inv
 xor01b    ICP0 ICP1 OR01B VDD VSS todlc_cp_nor2s
 xor01     OR01B OR01 VDD VSS todlc_cp_inv
 xand01b   ICP0 ICP1 AND01B VDD VSS todlc_cp_nand2s
-xge1      C2B OR01B GE1 VDD VSS todlc_cp_nand2s
-xge2      C2B C1B GE2 VDD VSS todlc_cp_nand2s
-xge3      C2B AND01B GE3 VDD VSS todlc_cp_nand2s
-xge5b     ICP2 OR01 GE5B VDD VSS todlc_cp_nand2s
-xge5      GE5B GE5 VDD VSS todlc_cp_inv
-xge6b     ICP2 ICP1 GE6B VDD VSS todlc_cp_nand2s
-xge6      GE6B GE6 VDD VSS todlc_cp_inv
-xge7      GE6B C0B GE7 VDD VSS todlc_cp_nor2s
-xoff0     EN OFF0 VDD VSS todlc_cp_inv
-xoff1     EN GE1 OFF1 VDD VSS todlc_cp_nand2s
-xoff2     EN GE2 OFF2 VDD VSS todlc_cp_nand2s
-xoff3     EN GE3 OFF3 VDD VSS todlc_cp_nand2s
-xoff4     EN ICP2 OFF4 VDD VSS todlc_cp_nand2s
-xoff5     EN GE5 OFF5 VDD VSS todlc_cp_nand2s
-xoff6     EN GE6 OFF6 VDD VSS todlc_cp_nand2s
-xoff7     EN GE7 OFF7 VDD VSS todlc_cp_nand2s
-xon0      OFF0 ON0 VDD VSS todlc_cp_inv
+xoff4     ICP2 OFF4 VDD VSS todlc_cp_inv
+xge1      OFF4 OR01B GE1 VDD VSS todlc_cp_nand2s
+xge2      OFF4 C1B GE2 VDD VSS todlc_cp_nand2s
+xge3      OFF4 AND01B GE3 VDD VSS todlc_cp_nand2s
+xoff5     ICP2 OR01 OFF5 VDD VSS todlc_cp_nand2s
+xoff6     ICP2 ICP1 OFF6 VDD VSS todlc_cp_nand2s
+xge7      OFF6 C0B GE7 VDD VSS todlc_cp_nor2s
+xoff1     GE1 OFF1 VDD VSS todlc_cp_inv
+xoff2     GE2 OFF2 VDD VSS todlc_cp_inv
+xoff3     GE3 OFF3 VDD VSS todlc_cp_inv
+xoff7     GE7 OFF7 VDD VSS todlc_cp_inv
 xon1      OFF1 ON1 VDD VSS todlc_cp_inv
 xon2      OFF2 ON2 VDD VSS todlc_cp_inv
 xon3      OFF3 ON3 VDD VSS todlc_cp_inv
@@ -254,14 +258,14 @@ xon7      OFF7 ON7 VDD VSS todlc_cp_inv
 * Stretch and steering
 * ------------------------------------------------------------------------------------------------
 * Half B gets CH and CHB swapped, so with CH low the DN pulse lowers V(CPO) - V(CPOB).
-xsteera   VDD VSS UP UPB CH CHB VSP VSN VBN PA_CPO PA_CPOB PA_DUMP NA_CPO NA_CPOB NA_DUMP todlc_cp_steer
-xsteerb   VDD VSS DN DNB CHB CH VSP VSN VBN PB_CPO PB_CPOB PB_DUMP NB_CPO NB_CPOB NB_DUMP todlc_cp_steer
+xsteera   VDD VSS EN UP UPB CH CHB VSP VSN VBN PA_CPO PA_CPOB PA_DUMP NA_CPO NA_CPOB NA_DUMP todlc_cp_steer
+xsteerb   VDD VSS EN DN DNB CHB CH VSP VSN VBN PB_CPO PB_CPOB PB_DUMP NB_CPO NB_CPOB NB_DUMP todlc_cp_steer
 
 * ------------------------------------------------------------------------------------------------
 * Unit cells
 * ------------------------------------------------------------------------------------------------
 * Eight instances, never m=, because ngspice can drop m= on a subcircuit.
-xunit0    VDD VSS ON0 OFF0 IBCP VBN VBPC VBNC PA_CPO PA_CPOB PA_DUMP NA_CPO NA_CPOB NA_DUMP
+xunit0    VDD VSS VDD VSS IBCP VBN VBPC VBNC PA_CPO PA_CPOB PA_DUMP NA_CPO NA_CPOB NA_DUMP
 + PB_CPO PB_CPOB PB_DUMP NB_CPO NB_CPOB NB_DUMP CPO CPOB DUMP todlc_cp_unit
 xunit1    VDD VSS ON1 OFF1 IBCP VBN VBPC VBNC PA_CPO PA_CPOB PA_DUMP NA_CPO NA_CPOB NA_DUMP
 + PB_CPO PB_CPOB PB_DUMP NB_CPO NB_CPOB NB_DUMP CPO CPOB DUMP todlc_cp_unit
