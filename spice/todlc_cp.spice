@@ -187,8 +187,10 @@ xins      LS     CMS    TAIL   VSS  sky130_fd_pr__nfet_01v8     w=16    l=0.5  n
 xinr      LR     FR     TAIL   VSS  sky130_fd_pr__nfet_01v8     w=16    l=0.5  nf=4  ad=2.32   as=3.48   pd=17.16  ps=25.74  ; same as xins
 xls       LS     LS     VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=2     l=0.5  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58   ; diode load
 xlr       LR     LR     VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=2     l=0.5  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58   ; same as xls
-xmir      VSP    LS     VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=8     l=0.5  nf=4  ad=1.16   as=1.74   pd=9.16   ps=13.74  ; four times the sense side
-xsink     VSP    VBN    VSS    VSS  sky130_fd_pr__nfet_01v8     w=4.8   l=1    nf=1  ad=1.392  as=1.392  pd=10.18  ps=10.18  ; takes 30 uA, leaves 10 uA at VCM
+xmir      VSP    LS     VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=12    l=0.5  nf=6  ad=1.74   as=2.32   pd=13.74  ps=18.32  ; six times the sense side
+xmr       CR     LR     VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=2     l=0.5  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58   ; copy of the reference side
+xdr       CR     CR     VSS    VSS  sky130_fd_pr__nfet_01v8     w=2     l=1    nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58   ; diode of the copy
+xsink     VSP    CR     VSS    VSS  sky130_fd_pr__nfet_01v8     w=10    l=1    nf=5  ad=1.74   as=1.74   pd=13.74  ps=13.74  ; five times the reference side, leaves 10 uA at VCM
 xdsp      VSP    VSP    VSS    VSS  sky130_fd_pr__nfet_01v8     w=2     l=0.5  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58   ; diode of the PMOS pulse ends
 xcsp      VSP    VSS                sky130_fd_pr__cap_mim_m3_1  w=10 l=10                                                       ; 0.2 pF, smooths the control
 
