@@ -32,6 +32,9 @@ LOCK_CYCLES  = 48
 CM_OFFSET    = 0.05
 CM_TOLERANCE = 0.02
 UNIT         = 50e-6
+ENABLE_CYCLE = 2
+ENABLE_SPAN  = 10
+ENABLE_LEAD  = 1e-9
 
 # Held-output run: cycle schedule of (UP pulses, DN pulses). The first six settle the stretch.
 HELD = [(1, 1)] * 10 + [(1, 0)] * 2 + [(0, 1)] * 2
@@ -86,12 +89,12 @@ def drivers(vdd, up, dn, cycles):
     return lines
 
 
-def common(vdd):
+def common(vdd, enable="{vdd}"):
     bits = [(CODE >> i) & 1 for i in range(3)]
     return [".include benches/bench_cells.spice",
             "vdd   vdd  0 {vdd}",
             "vdrv  vdrv 0 {vdd}",
-            "ven   en   0 {vdd}",
+            f"ven   en   0 {enable}",
             *[f"vicp{i} icp{i} 0 {b * vdd}" for i, b in enumerate(bits)],
             f"ibcp  ibcp 0 {IBCP}",
             "vvcm  vcms 0 {vdd/2}",
@@ -155,6 +158,29 @@ def lock_deck(vdd):
              ".control", "run",
              "wrdata lock.txt v(cpo) v(cpob) v(vcm) i(vdd) v(up) v(xcp.pa_cpo) v(xcp.pa_cpob) "
              "v(xcp.na_cpo) v(xcp.na_cpob)",
+             ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def enable_time():
+    return FIRST_PULSE + ENABLE_CYCLE * PERIOD - ENABLE_LEAD
+
+
+def enable_deck(vdd):
+    vcm = vdd / 2
+    cycles = ENABLE_CYCLE + ENABLE_SPAN
+    stop = FIRST_PULSE + cycles * PERIOD
+    rise = enable_time()
+    on = [1] * cycles
+    lines = ["cp enable in lock", *common(vdd, pwl([(0.0, 0.0), (rise, 0.0), (rise + EDGE, vdd)])),
+             *drivers(vdd, on, on, cycles),
+             "vpre  preset 0 0",
+             "xlf   0 cpo cpob vcm preset todlc_lf",
+             f".ic v(cpo)={vcm} v(cpob)={vcm}",
+             ".options method=trap klu",
+             f".tran 1p {stop:.4e} 0 {STEP}",
+             ".control", "run",
+             "wrdata enable.txt v(cpo) v(cpob) v(vcm)",
              ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -262,6 +288,18 @@ def settle_time(t, v, tol, start=0.0):
     return float(t[outside[-1] + 1] - start)
 
 
+def largest_departure(t, v, start):
+    """Largest magnitude of v from start to the end of the waveform."""
+    t = np.asarray(t, float)
+    v = np.asarray(v, float)
+    if t.size < 2 or t.size != v.size or not np.all(np.isfinite(v)):
+        raise BenchError("largest_departure: empty, uneven or non-finite waveform")
+    keep = t >= start
+    if keep.sum() < 2:
+        raise BenchError("largest_departure: no samples after the start")
+    return float(np.max(np.abs(v[keep])))
+
+
 def window_mean(t, v, start, stop):
     t = np.asarray(t, float)
     v = np.asarray(v, float)
@@ -319,6 +357,13 @@ def run_lock(vdd, wd):
                 stretch=float(np.mean(p_width - up)), nstretch=float(np.mean(n_width - up)))
 
 
+def run_enable(vdd, wd):
+    sim.run_deck("enable", enable_deck(vdd), wd)
+    d = sim.read_table(wd / "enable.txt", ["cpo", "cpob", "vcm"])
+    cm = (d["cpo"] + d["cpob"]) / 2 - d["vcm"]
+    return largest_departure(d["time"], cm, enable_time())
+
+
 def run():
     c = sim.corner()
     wd = sim.workdir(BENCH)
@@ -326,6 +371,7 @@ def run():
     icp, dev = run_static(vdd, wd)
     worst, residue = run_held(vdd, wd)
     lock = run_lock(vdd, wd)
+    enable_cm = run_enable(vdd, wd)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     sim.figure("cp.icp_ua", icp * 1e6)
     sim.figure("cp.icp_dev_pct", dev)
@@ -337,6 +383,7 @@ def run():
     sim.figure("cp.cm_settle_us", 99.0 if lock["settle"] == 99.0 else lock["settle"] * 1e6)
     sim.figure("cp.stretch_ps", lock["stretch"] * 1e12)
     sim.figure("cp.power_mw", lock["power"] * 1e3)
+    sim.figure("cp.enable_cm_mv", enable_cm * 1e3)
     sim.figure("cp.cpu_min", (usage.ru_utime + usage.ru_stime) / 60)
     print(f"NMOS extension {lock['nstretch'] * 1e12:.1f} ps")
 

@@ -169,3 +169,42 @@ def test_settle_time_garbled_fails():
         cp.settle_time(t, np.full(100, 0.0), 0.02)
     with pytest.raises(BenchError):
         cp.settle_time(t, np.full(101, np.nan), 0.02)
+
+
+# ------------------------------------------------------------------------------------------------
+# Common mode after the enable
+# ------------------------------------------------------------------------------------------------
+def test_largest_departure_known_bump():
+    t = np.linspace(0, 100e-9, 1001)
+    v = 0.004 * np.exp(-((t - 60e-9) / 5e-9) ** 2)
+    assert cp.largest_departure(t, v, 20e-9) == pytest.approx(0.004, rel=1e-3)
+
+
+@pytest.mark.parametrize("first, second", [(0.003, -0.005), (-0.005, 0.003)])
+def test_largest_departure_worst_in_both_orders(first, second):
+    t = np.linspace(0, 100e-9, 1001)
+    v = np.where((t > 30e-9) & (t < 40e-9), first, 0.0) + np.where((t > 60e-9) & (t < 70e-9), second, 0.0)
+    assert cp.largest_departure(t, v, 20e-9) == pytest.approx(0.005)
+
+
+def test_largest_departure_ignores_time_before_start():
+    t = np.linspace(0, 100e-9, 1001)
+    v = np.where(t < 10e-9, 0.05, 0.002)
+    assert cp.largest_departure(t, v, 20e-9) == pytest.approx(0.002)
+
+
+def test_largest_departure_garbled_fails():
+    t = np.linspace(0, 100e-9, 101)
+    with pytest.raises(BenchError):
+        cp.largest_departure(t, np.zeros(100), 0.0)
+    with pytest.raises(BenchError):
+        cp.largest_departure(t, np.full(101, np.nan), 0.0)
+    with pytest.raises(BenchError):
+        cp.largest_departure(t, np.zeros(101), 200e-9)
+
+
+def test_enable_deck_holds_enable_low_until_its_cycle():
+    deck = cp.enable_deck(1.8)
+    line = next(l for l in deck.splitlines() if l.startswith("ven"))
+    rise = cp.FIRST_PULSE + cp.ENABLE_CYCLE * cp.PERIOD - cp.ENABLE_LEAD
+    assert f"{rise:.5e} 0.0000" in line and f"{rise + cp.EDGE:.5e} 1.8000" in line
