@@ -22,8 +22,11 @@ The steering follows the chop phase as given in the table below. Vd is V(CPO) - 
 
 Outside its pulse each source and sink steers into the dump node. A five-transistor buffer holds the
 dump at VCM, and a 2 pF MIM capacitor takes the steps while the pulses of the two polarities differ
-in length. A disabled unit, and every unit while EN is low, has its source and sink gates tied to
-the rails, so it puts no current into either output.
+in length. A unit outside the code has its source and sink gates tied to the rails, so it puts no
+current into either output. EN acts in the steering alone. The gate after each starved node is a
+NAND with EN, so with EN low both paths stay on the dump while the enabled units keep running into
+it. The enable therefore moves no source or sink gate, and neither the bias lines nor the common
+mode step when the pump starts.
 
 The bias mirrors IBCP, which the bias block sinks from a composite diode of one source finger, a
 switch replica and a cascode replica. An NMOS reference of the same form is fed from a cascoded
@@ -43,9 +46,10 @@ which bounds the longest stretch.
 CPO and CPOB reach only the gates of two PMOS source followers. The follower outputs are averaged by
 two 100 kOhm resistors, and a pair in weak inversion compares the average with a matched follower on
 VCM. The followers keep their current at Vd = +-0.35 V, so the sensed level does not lean towards the
-higher output. Four times the sense-side current, less a fixed 30 uA sink on VBN, flows in the VSP
-diode. A common mode above VCM raises VSP and shortens the PMOS pulses, and the error integrates on
-the filter's common-mode capacitors. The loop puts no static current on the outputs.
+higher output. Six times the sense-side current, less five times the reference-side current, flows
+in the VSP diode, which leaves 10 uA at balance as in the VSN diode. A common mode above VCM raises
+VSP and shortens the PMOS pulses, and the error integrates on the filter's common-mode capacitors.
+The loop puts no static current on the outputs.
 
 ## 2 Ports
 
@@ -55,7 +59,7 @@ The ports are listed below in subcircuit order.
 |------|-----------|-------|----------|
 | VDD  | supply | 1.8 V | supply |
 | VSS  | supply | 0 V   | ground |
-| EN   | input  | CMOS  | low turns every unit off |
+| EN   | input  | CMOS  | low holds both paths on the dump, the sources keep running |
 | UP, UPB | input | CMOS | path A pulse and its complement |
 | DN, DNB | input | CMOS | path B pulse and its complement |
 | CH, CHB | input | CMOS | chop phase and its complement, steady during every pulse |
@@ -84,7 +88,9 @@ netlist, and estimated wire loads are placed on every port and on the twelve ste
 | Sense followers | three of 8 / 0.5, low Vt, own wells | weak inversion, 8 uA each from the IBCP line |
 | Averaging resistors | two res_high_po 0.35 / 108 | 100 kOhm, 1.75 uA at Vd = 0.35 V |
 | Sense pair | two of 16 / 0.5, 4 fingers | weak inversion for gain, 20 uA tail |
-| VSP mirror and sink | 8 / 0.5 low Vt and 4.8 / 1 on VBN | four times the sense side less 30 uA |
+| VSP mirror | 12 / 0.5, low Vt, 6 fingers | six times the sense side |
+| VSP sink | 10 / 1, 5 fingers, on a 2 / 1 diode fed by a 2 / 0.5 copy of the reference side | five times the reference side, gain 2.75 times that of a fixed sink |
+| Enable gates | NAND, two nfets of 1.3 / 0.15 in series | mid-supply trip, as the 0.65 / 1.3 inverter |
 
 ## 4 Results
 
@@ -104,26 +110,41 @@ percent of the single-path charge. The lock run loads the outputs with todlc_lf 
 starts the common mode 50 mV above VCM and runs 48 reference cycles with KLU, device bypass and a
 50 ps step cap. The settling time is taken from the first pulse to the last time the common mode
 lies more than 20 mV from VCM. Common-mode error, drift, stretch and power are taken over the last
-chop period.
+chop period. The enable run starts from the outputs at VCM on todlc_lf with EN low and both paths
+pulsing in every cycle, raises EN 1 ns before the third pulse and takes the largest departure of
+the common mode from VCM over the ten cycles that follow.
 
 The figures of the present netlist are listed below.
 
-| Figure | tt | ss | Meaning |
-|--------|----|----|---------|
-| cp.icp_ua        | 200.9 | 202.2 | up current at code 3, outputs at VCM |
-| cp.icp_dev_pct   | 0.60  | 1.32  | largest change of any output current over VCM +- 0.2 V |
-| cp.mismatch_pct  | 2.82  | 9.89  | up-to-down charge difference at Vd = +0.35 V, worst chop phase |
-| cp.residue_pct   | 2.82  | 9.88  | the same difference averaged over a chop period |
-| cp.cm_error_mv   | 8.4   | 18.6  | common mode minus VCM, magnitude, last chop period |
-| cp.cm_drift_mv   | 0.06  | 0.19  | change of the common mode over the last chop period |
-| cp.cm_settle_us  | 0.10  | 0.29  | time to stay within 20 mV of VCM from a 50 mV offset |
-| cp.stretch_ps    | 262   | 249   | PMOS switch pulse beyond the UP pulse |
-| cp.power_mw      | 1.55  | 1.47  | block supply power in lock |
-| cp.cpu_min       | 1.66  | 1.73  | CPU time of the bench |
+| Figure | tt | ss | ff | Meaning |
+|--------|----|----|----|---------|
+| cp.icp_ua        | 200.9 | 202.2 | 200.4 | up current at code 3, outputs at VCM |
+| cp.icp_dev_pct   | 0.60  | 1.32  | 0.45  | largest change of any output current over VCM +- 0.2 V |
+| cp.mismatch_pct  | 2.59  | 9.30  | 1.23  | up-to-down charge difference at Vd = +0.35 V, worst chop phase |
+| cp.residue_pct   | 2.59  | 9.30  | 1.23  | the same difference averaged over a chop period |
+| cp.cm_error_mv   | 3.3   | 7.3   | 0.03  | common mode minus VCM, magnitude, last chop period |
+| cp.cm_drift_mv   | 0.04  | 0.04  | 0.11  | change of the common mode over the last chop period |
+| cp.cm_settle_us  | 0.039 | 0.065 | 0.026 | time to stay within 20 mV of VCM from a 50 mV offset |
+| cp.stretch_ps    | 306   | 284   | 330   | PMOS switch pulse beyond the UP pulse |
+| cp.power_mw      | 1.61  | 1.53  | 1.72  | block supply power in lock |
+| cp.enable_cm_mv  | 5.7   | 8.9   | 2.1   | largest common-mode departure in ten cycles after the enable |
+| cp.cpu_min       | 2.00  | 2.01  | 4.62  | CPU time of the bench, on a loaded machine |
 
-The NMOS switch pulse ends 233 ps after the UP pulse at tt and 268 ps after it at ss. Both pulse
-ends are now measured from a prompt start. Before the pull-ups were widened the start was late by
-a similar delay, so the stretch read 40 ps at tt.
+The NMOS switch pulse ends 269 ps after the UP pulse at tt, 303 ps after it at ss and 247 ps after
+it at ff. The enable gates after the starved nodes lengthened both pulse ends by about 35 to 45 ps.
+On the earlier netlist, whose EN switched the unit sources, the enable run at ss gave 45.3 mV.
+
+The same bench at two crossings (`TODLC_CORNER=sscold python3 benches/cp.py`, and ssrlow) gives the
+figures below. The figures not listed are no worse than at ss.
+
+| Figure | sscold | ssrlow |
+|--------|--------|--------|
+| cp.cm_error_mv   | 12.5  | 8.0   |
+| cp.cm_settle_us  | 0.135 | 0.058 |
+| cp.enable_cm_mv  | 17.1  | 9.8   |
+| cp.icp_dev_pct   | 0.60  | 1.32  |
+| cp.power_mw      | 1.50  | 1.53  |
+| cp.cpu_min       | 3.30  | 1.85  |
 
 ### 4.2 Static phase error and spurs
 
@@ -186,6 +207,24 @@ Bench lock prints the largest departure of a DIV period from the fitted period i
 the bridge before it are exact to 1 fs. In the same run the loop settled in 0.74 us with a final
 error of 1.6 ps, in 11.9 CPU minutes.
 
+### 4.4 Enable in the whole loop
+
+Bench inlock (`signoff sim signoff/todlc.toml inlock --corner CORNER`) runs the whole PLL on
+transistors from the lock point with DIV 100 ps late and enables the pump 1 ns before the first
+placed edge. With this netlist IBCP and VBN move by less than 1 mV over the enable at ss, and the
+common mode of CPO and CPOB stays within 1.4 mV of VCM, where the earlier netlist let it rise to
+48 mV. The differential voltage of C1 was read from a rerun of the same deck with the filter nodes
+saved. The figures are listed below.
+
+| Figure | tt | ss | ff |
+|--------|----|----|----|
+| inlock.count_min and count_max | 32 | 32 | 32 |
+| inlock.sign_ok | 1 | 0 | 0 |
+| inlock.step_min_uv, least change of Vd in a judged cycle | +762 | -1959 | -811 |
+| change of V(ZP) - V(ZN) in a judged cycle, uV | not saved | +46 to +99 | +128 to +605 |
+| phase error over the ten cycles, ps | 103 to 168 | 103 to 25 | 102 to 184 |
+| inlock.cpu_min | 6.8 | 6.0 | 6.7 |
+
 ## 5 Limits of these results
 
 The static phase error at ss is above the specification's limit at both outer lock points. The
@@ -205,5 +244,17 @@ The earlier closed-loop bench gave about 20 ps at the outer lock points at ss. I
 settled in 1 us, and at ss the PMOS switches then closed late or not at all, because the
 pulse-start pull-ups were too weak (doc/failures/cp-pulse-start.md).
 
-Bench cp was run at tt and ss and bench pump at tt, ss and ff with this netlist. The crossings,
-EN low and codes other than 3 were not simulated.
+The correction sign of the whole loop is met at tt and missed at ss and ff, although the charge of
+every judged cycle has the right sign at all three corners. The first pulse at full current puts
+5 to 11 mV on C2, which drains into C1 through Rz in about three reference cycles, and the sampled
+Vd falls whenever the charge of a cycle drops faster than the drained charge is replaced. At ss the
+phase error itself falls by 7 to 9 ps a cycle, as it did before the enable, and at ff Vd moves by up
+to 3.5 mV a cycle before the enable while the oscillator settles. The cause is set out in
+doc/failures/inlock-sampled-vd.md.
+
+Bench cp was run with this netlist at tt, ss and ff and at the crossings sscold and ssrlow, bench
+pump at tt, ss and ff without the mismatch samples, and bench inlock at tt, ss and ff. The
+crossings ffhot and ffrhigh were not rerun. Codes other than 3 were checked only in the DC sweep of
+the model bench's pump deck (`measure_pump` of benches/model.py run alone at each corner), which
+gives 50.3, 40.4 and 62.6 uA a unit at tt, ss and ff with todlc_bias in place, the same for UP and
+DN and for every code from 0 to 7.
