@@ -249,7 +249,7 @@ every judged cycle has the right sign at all three corners. The first pulse at f
 5 to 11 mV on C2, which drains into C1 through Rz in about three reference cycles, and the sampled
 Vd falls whenever the charge of a cycle drops faster than the drained charge is replaced. At ss the
 phase error itself falls by 7 to 9 ps a cycle, as it did before the enable, and at ff Vd moves by up
-to 3.5 mV a cycle before the enable while the oscillator settles. The cause is set out in
+to 3.5 mV a cycle before the enable, with the pump parked. The cause is set out in
 doc/failures/inlock-sampled-vd.md.
 
 Bench cp was run with this netlist at tt, ss and ff and at the crossings sscold and ssrlow, bench

@@ -16,7 +16,8 @@ At ss the phase error does drop. The oscillator at the lock point found from the
 curve runs about 0.13 % fast in this deck, and the error falls from 103 ps to 25 ps over the ten
 cycles, by 7 to 9 ps a cycle, as it already did before the enable. At ff the error grows from
 102 ps to 184 ps, but Vd moves by -1.9 to +3.5 mV a cycle before the enable, with the pump parked
-on its dump, while the oscillator settles from its start, and the dip of Vd in the fifth and sixth
-judged cycles is of that size. With the earlier pump, whose current was cut at the enable by the
+on its dump and its output switches held open, and the dip of Vd in the fifth and sixth judged
+cycles is of that size. That disturbance comes from the rest of the loop, most likely from the
+oscillator settling from its start. With the earlier pump, whose current was cut at the enable by the
 step on its bias lines, the C2 charge built up slowly and the samples stayed rising at tt and ff.
 No change of the pump was made for this miss.
