@@ -134,17 +134,19 @@ The NMOS switch pulse ends 269 ps after the UP pulse at tt, 303 ps after it at s
 it at ff. The enable gates after the starved nodes lengthened both pulse ends by about 35 to 45 ps.
 On the earlier netlist, whose EN switched the unit sources, the enable run at ss gave 45.3 mV.
 
-The same bench at two crossings (`TODLC_CORNER=sscold python3 benches/cp.py`, and ssrlow) gives the
-figures below. The figures not listed are no worse than at ss.
+The same bench at the four crossings (`TODLC_CORNER=sscold python3 benches/cp.py`, and so on)
+gives the figures below.
 
-| Figure | sscold | ssrlow |
-|--------|--------|--------|
-| cp.cm_error_mv   | 12.5  | 8.0   |
-| cp.cm_settle_us  | 0.135 | 0.058 |
-| cp.enable_cm_mv  | 17.1  | 9.8   |
-| cp.icp_dev_pct   | 0.60  | 1.32  |
-| cp.power_mw      | 1.50  | 1.53  |
-| cp.cpu_min       | 3.30  | 1.85  |
+| Figure | sscold | ssrlow | ffhot | ffrhigh |
+|--------|--------|--------|-------|---------|
+| cp.icp_dev_pct   | 0.60  | 1.32  | 1.68  | 0.45  |
+| cp.mismatch_pct  | 1.16  | 9.30  | 12.14 | 1.23  |
+| cp.cm_error_mv   | 12.5  | 8.0   | 5.9   | 0.09  |
+| cp.cm_settle_us  | 0.135 | 0.058 | 0.052 | 0.008 |
+| cp.enable_cm_mv  | 17.1  | 9.8   | 5.2   | 2.0   |
+| cp.stretch_ps    | 265   | 275   | 258   | 330   |
+| cp.power_mw      | 1.50  | 1.53  | 1.59  | 1.72  |
+| cp.cpu_min       | 3.30  | 1.85  | 2.94  | 3.99  |
 
 ### 4.2 Static phase error and spurs
 
@@ -252,9 +254,9 @@ phase error itself falls by 7 to 9 ps a cycle, as it did before the enable, and 
 to 3.5 mV a cycle before the enable, with the pump parked. The cause is set out in
 doc/failures/inlock-sampled-vd.md.
 
-Bench cp was run with this netlist at tt, ss and ff and at the crossings sscold and ssrlow, bench
-pump at tt, ss and ff without the mismatch samples, and bench inlock at tt, ss and ff. The
-crossings ffhot and ffrhigh were not rerun. Codes other than 3 were checked only in the DC sweep of
+Bench cp was run with this netlist at tt, ss, ff and the four crossings, bench pump at tt, ss and
+ff without the mismatch samples, and bench inlock at tt, ss and ff. Codes other than 3 were checked
+only in the DC sweep of
 the model bench's pump deck (`measure_pump` of benches/model.py run alone at each corner), which
 gives 50.3, 40.4 and 62.6 uA a unit at tt, ss and ff with todlc_bias in place, the same for UP and
 DN and for every code from 0 to 7.
