@@ -256,7 +256,6 @@ doc/failures/inlock-sampled-vd.md.
 
 Bench cp was run with this netlist at tt, ss, ff and the four crossings, bench pump at tt, ss and
 ff without the mismatch samples, and bench inlock at tt, ss and ff. Codes other than 3 were checked
-only in the DC sweep of
-the model bench's pump deck (`measure_pump` of benches/model.py run alone at each corner), which
-gives 50.3, 40.4 and 62.6 uA a unit at tt, ss and ff with todlc_bias in place, the same for UP and
-DN and for every code from 0 to 7.
+only in the DC sweep of the model bench's pump deck (`measure_pump` of benches/model.py run alone at
+each corner), which gives 50.3, 40.4 and 62.6 uA a unit at tt, ss and ff with todlc_bias in place,
+the same for UP and DN and for every code from 0 to 7.
