@@ -215,8 +215,8 @@ Bench inlock (`signoff sim signoff/todlc.toml inlock --corner CORNER`) runs the 
 transistors from the lock point with DIV 100 ps late and enables the pump 1 ns before the first
 placed edge. With this netlist IBCP and VBN move by less than 1 mV over the enable at ss, and the
 common mode of CPO and CPOB stays within 1.4 mV of VCM, where the earlier netlist let it rise to
-48 mV. The differential voltage of C1 was read from a rerun of the same deck with the filter nodes
-saved. The figures are listed below.
+48 mV. The differential voltage of C1 was read from a rerun of the bench's own deck with V(ZP) and
+V(ZN) added to its .save line. The figures are listed below.
 
 | Figure | tt | ss | ff |
 |--------|----|----|----|
