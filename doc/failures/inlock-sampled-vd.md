@@ -21,3 +21,10 @@ cycles is of that size. That disturbance comes from the rest of the loop, most l
 oscillator settling from its start. With the earlier pump, whose current was cut at the enable by the
 step on its bias lines, the C2 charge built up slowly and the samples stayed rising at tt and ff.
 No change of the pump was made for this miss.
+
+The new common-mode sense was also run with EN switching the unit sources as before (the same
+bench at ss and ff). The bias lines then still step at the enable, the common mode still rises to
+38 mV above VCM, and the least change of Vd is -103 uV at ss, so the row is missed there, while ff
+is met with +1315 uV. The gain of the sense does not act on the miss at ss, and the enable in the
+steering is kept, because a pump whose bias collapses for several cycles at each enable is not
+accepted for the sake of the sampled Vd.
