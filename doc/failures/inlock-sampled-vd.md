@@ -25,6 +25,6 @@ No change of the pump was made for this miss.
 The new common-mode sense was also run with EN switching the unit sources as before (the same
 bench at ss and ff). The bias lines then still step at the enable, the common mode still rises to
 38 mV above VCM, and the least change of Vd is -103 uV at ss, so the row is missed there, while ff
-is met with +1315 uV. The gain of the sense does not act on the miss at ss, and the enable in the
-steering is kept, because a pump whose bias collapses for several cycles at each enable is not
-accepted for the sake of the sampled Vd.
+is met with +1315 uV. The gain of the sense does not act on the miss at ss. The enable in the
+steering is kept, since it removes the cut in current and the common-mode step that the earlier
+enable gives at every corner.
