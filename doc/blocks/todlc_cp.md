@@ -223,7 +223,7 @@ V(ZN) added to its .save line. The figures are listed below.
 | inlock.count_min and count_max | 32 | 32 | 32 |
 | inlock.sign_ok | 1 | 0 | 0 |
 | inlock.step_min_uv, least change of Vd in a judged cycle | +762 | -1959 | -811 |
-| change of V(ZP) - V(ZN) in a judged cycle, uV | not saved | +46 to +99 | +128 to +605 |
+| change of V(ZP) - V(ZN) in a judged cycle, uV | +67 to +392 | +46 to +99 | +128 to +605 |
 | phase error over the ten cycles, ps | 103 to 168 | 103 to 25 | 102 to 184 |
 | inlock.cpu_min | 6.8 | 6.0 | 6.7 |
 

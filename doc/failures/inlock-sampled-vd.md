@@ -6,8 +6,8 @@ correction from the first cycle. The least change of Vd over a judged cycle is +
 -1959 uV at ss and -811 uV at ff, so the row is met at tt and missed at ss and ff.
 
 The charge has the right sign in every judged cycle at all three corners. The differential voltage
-of C1, V(ZP) - V(ZN), rises by +46 to +99 uV a cycle at ss and by +128 to +605 uV a cycle at ff
-(the same runs with the nodes of the filter saved). The first pulse puts about 5 mV (ss) and
+of C1, V(ZP) - V(ZN), rises by +67 to +392 uV a cycle at tt, +46 to +99 uV at ss and +128 to
++605 uV at ff (the same decks rerun with V(ZP) and V(ZN) added to their .save line). The first pulse puts about 5 mV (ss) and
 11 mV (ff) on C2, which drains into C1 through Rz with a time constant of about 20 ns, three
 reference cycles. Vd is sampled 1 ns before each REF edge and so carries that charge, and it falls
 whenever the charge of a cycle drops faster than the drained charge is replaced.
