@@ -214,9 +214,11 @@ below.
    * - bias
      - start 0.28 to 0.43 us, filter preset at most 0.16 us, reference divider counts 4.
    * - cp
-     - current within 1.7 % over VCM +-0.2 V at every crossing. The common mode of CPO and CPOB
-       stays 42 mV (sscold) and 21 mV (ssrlow) off VCM and does not settle within the bench's
-       20 mV, so the bench gives no settling time. It is listed as crossing_cp_common_mode, beside
-       the open correction sign at ss, which comes from the same common-mode loop.
+     - current within 1.7 % over VCM +-0.2 V at every crossing. On the pump of this landing
+       (enable in the steering, sense gain 2.75 times the earlier one, commit e37fdc2) the common
+       mode settles 12.5 mV (sscold), 8.0 mV (ssrlow), 5.9 mV (ffhot) and 0.09 mV (ffrhigh) from
+       VCM, within the bench's 20 mV in 0.135 us or less, and moves at most 17.1 mV in the ten
+       cycles after the enable (``TODLC_CORNER=X python3 benches/cp.py``, schematic). With the
+       earlier pump it stayed 42 mV (sscold) and 21 mV (ssrlow) off VCM.
 
 The whole set took about 40 CPU minutes.
