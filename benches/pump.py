@@ -9,15 +9,16 @@ import todlc_sim as ts
 import vco
 
 LOCK_POINTS   = {"low": -0.35, "mid": 0.0, "high": 0.35}
-FIRST_OFFSETS = (-20e-12, 20e-12)
-ITERATIONS    = 9
+COARSE        = (-40e-12, 0.0, 40e-12)
+COARSE_HOLD   = 2
+FINE_SPAN     = 2e-12
+FINE_HOLD     = 4
 SETTLE_CYCLES = 4
-CHOP_PERIODS  = 2
+ITERATIONS    = 4
 EDGE          = 50e-12
 HOLD_OHM      = 100e3
 MAX_STEP      = 200e-12
-TOLERANCE     = 0.3e-12
-NARROW        = 2e-12
+RELTOL        = 1e-4
 LONGEST_STEP  = 20e-12
 ICP           = 200e-6
 GAIN_STEP     = 0.05
@@ -26,8 +27,9 @@ GAIN_BAND     = 15
 # ------------------------------------------------------------------------------------------------
 # Deck
 # ------------------------------------------------------------------------------------------------
-# REF and DIV come from pulse sources through matched kit buffers, and their offset is measured
-# at the detector pins, whose input chopper loads them unevenly. The outputs are held at the lock
+# REF comes from a pulse source and DIV from a PWL staircase of offsets, each through a kit
+# buffer, and their offset is measured at the detector pins, whose input chopper loads them
+# unevenly. The outputs are held at the lock
 # point through resistors far above the filter's impedance at the reference, so the ripple is the
 # filter's own.
 CHARGE_DECK = """{title}
@@ -51,7 +53,7 @@ vicp2  icp2   0 0
 vref   refsrc 0 pulse(0 {vdd} {ref_delay} {edge} {edge} {half_period} {period})
 rref   refsrc refin 50
 xrefbuf refin ref vdd 0 bench_buffer
-vdiv   divsrc 0 pulse(0 {vdd} {ref_delay} {edge} {edge} {half_period} {period})
+vdiv   divsrc 0 pwl(0 0 1 0)
 rdiv   divsrc divin 50
 xdivbuf divin div vdd 0 bench_buffer
 
@@ -82,7 +84,7 @@ rhob   hob cpob {hold}
 * The detector starts in its reset state
 .ic v(xpfd.a_y)={{vdd}} v(xpfd.b_y)={{vdd}}
 
-.options method=trap klu bypass=1
+.options method=trap klu bypass=1 reltol={reltol}
 .control
 {runs}
 .endc
@@ -91,7 +93,7 @@ rhob   hob cpob {hold}
 
 RUN_LINES = """alter vho dc = {cpo0:.6f}
 alter vhob dc = {cpob0:.6f}
-alter @vdiv[pulse] = [ 0 {vdd} {div_delay:.6e} {edge} {edge} {half_period:.6e} {period:.6e} ]
+alter @vdiv[pwl] = [ {pwl} ]
 tran 10p {stop:.6e} 0 {max_step:.3e}
 wrdata {name}.txt v(ref) v(div) i(vmo) i(vmob) v(cpo) v(cpob)
 destroy all"""
@@ -104,49 +106,77 @@ def ref_delay():
     return cl.TREF / 4
 
 
-def stop_time():
-    return ref_delay() + (SETTLE_CYCLES + 2 * CHOP_PERIODS) * cl.TREF
+def schedule(offsets, hold, settle=SETTLE_CYCLES):
+    """DIV offset of every reference cycle: the first offset also settles, then each is held."""
+    if not offsets or hold < 2 or hold % 2:
+        raise ts.BenchError("schedule: no offset, or a hold that is not whole chop periods")
+    return [offsets[0]] * settle + [x for x in offsets for _ in range(hold)]
 
 
-def charge_deck(title, vdd, points):
-    """One deck that runs each (name, vd, offset) in turn, DIV late by offset."""
-    runs = []
-    for name, vd, offset in points:
-        runs.append(RUN_LINES.format(
-            cpo0=vdd / 2 + vd / 2, cpob0=vdd / 2 - vd / 2, vdd=vdd, div_delay=ref_delay() + offset,
-            edge=EDGE, half_period=cl.TREF / 2 - EDGE, period=cl.TREF, stop=stop_time(),
-            max_step=MAX_STEP, name=name))
+def div_points(cycles, vdd, delay, edge=EDGE, period=None):
+    """PWL corners of DIV, each rising edge late on REF's by its cycle's offset.
+
+    Each cycle starts its rise at delay + k periods + offset and falls half a period later, with
+    the edges of REF's pulse source, so a zero offset gives DIV the same waveform as REF.
+    """
+    period = cl.TREF if period is None else period
+    points = [(0.0, 0.0)]
+    for k, offset in enumerate(cycles):
+        rise = delay + k * period + offset
+        points += [(rise, 0.0), (rise + edge, vdd), (rise + period / 2, vdd),
+                   (rise + period / 2 + edge, 0.0)]
+    times = [p[0] for p in points]
+    if np.any(np.diff(times) <= 0):
+        raise ts.BenchError("div_points: an offset so large that two DIV edges overlap")
+    return points
+
+
+def charge_deck(title, vdd, runs):
+    """One deck that runs each (name, vd, cycles) in turn, DIV late on REF by each cycle's offset."""
+    lines = []
+    for name, vd, cycles in runs:
+        pwl = " ".join(f"{t:.6e} {v:.4f}" for t, v in div_points(cycles, vdd, ref_delay()))
+        lines.append(RUN_LINES.format(
+            cpo0=vdd / 2 + vd / 2, cpob0=vdd / 2 - vd / 2, pwl=pwl,
+            stop=ref_delay() + len(cycles) * cl.TREF, max_step=MAX_STEP, name=name))
     return CHARGE_DECK.format(
         title=title, vdd=vdd, ref_delay=ref_delay(), edge=EDGE, half_period=cl.TREF / 2 - EDGE,
-        period=cl.TREF, cpo0=vdd / 2, cpob0=vdd / 2, hold=HOLD_OHM, runs="\n".join(runs))
+        period=cl.TREF, cpo0=vdd / 2, cpob0=vdd / 2, hold=HOLD_OHM, reltol=RELTOL,
+        runs="\n".join(lines))
 
 
 # ------------------------------------------------------------------------------------------------
 # Measurement
 # ------------------------------------------------------------------------------------------------
-def net_charge(t, ref, div, io, iob, level, chop_periods=CHOP_PERIODS):
-    """Offset of DIV behind REF and the differential charge per chop period, last periods.
+def held_charges(t, ref, div, io, iob, level, cycles, hold, settle=SETTLE_CYCLES):
+    """Offset at the pins and differential charge per chop period of each held offset.
 
+    cycles is the run's schedule. Each offset is measured over the last chop period of its hold,
+    in windows that start half a period before a REF edge so that every pulse lies inside one.
     The charge is half of the charge into CPO less that into CPOB, from the currents out of the
-    pump's output pins. Windows start half a period before a REF edge so that every pulse lies
-    inside one. Returns (offset, charge).
+    pump's output pins. Returns a list of (offset at the pins, charge).
     """
     t = np.asarray(t, float)
+    if t.size < 2 or np.any(np.diff(t) <= 0):
+        raise ts.BenchError("held_charges: time does not rise")
+    count = (len(cycles) - settle) // hold
+    if count < 1 or settle + count * hold != len(cycles):
+        raise ts.BenchError("held_charges: the schedule is not the settling cycles and whole holds")
     edges = ts.crossings(t, ref, level, "rise")
-    cycles = 2 * chop_periods
-    if edges.size < cycles + 2:
-        raise ts.BenchError("net_charge: fewer REF edges than the window needs")
-    starts = edges[-cycles - 1:] - cl.TREF / 2
-    if starts[-1] > t[-1]:
-        starts = edges[-cycles - 2:-1] - cl.TREF / 2
-    if starts[0] < t[0]:
-        raise ts.BenchError("net_charge: the window starts before the run")
+    if edges.size != len(cycles):
+        raise ts.BenchError(f"held_charges: {edges.size} REF edges for {len(cycles)} cycles")
+    bounds = np.append(edges - cl.TREF / 2, edges[-1] + cl.TREF / 2)
+    lasts = [settle + (k + 1) * hold for k in range(count)]
+    if bounds[lasts[0] - 2] < t[0] or bounds[-1] > t[-1]:
+        raise ts.BenchError("held_charges: a window lies outside the run")
     _, errors = cl.phase_errors(t, ref, div, level)
-    offset = float(np.mean(errors[-cycles:]))
     current = (np.asarray(io, float) - np.asarray(iob, float)) / 2
     charge = np.concatenate([[0.0], np.cumsum(np.diff(t) * (current[1:] + current[:-1]) / 2)])
-    total = np.interp(starts[-1], t, charge) - np.interp(starts[0], t, charge)
-    return offset, float(total / chop_periods)
+    out = []
+    for last in lasts:
+        total = np.interp(bounds[last], t, charge) - np.interp(bounds[last - 2], t, charge)
+        out.append((float(np.mean(errors[last - 2:last])), float(total)))
+    return out
 
 
 def secant(points):
@@ -182,39 +212,27 @@ def bracket(points):
     return low, high
 
 
-def next_offset(points, longest=LONGEST_STEP):
-    """Next DIV offset to run: inside the closest bracket of zero charge, else a secant step.
+def estimate(points, longest=LONGEST_STEP):
+    """Offset of zero charge from the points so far: inside the closest bracket, else a secant.
 
-    The charge rises with the offset. Inside a bracket the false-position point is taken, kept a
-    tenth of the bracket from its ends, or the middle where the last step did not halve the
-    bracket. Without a bracket the secant step is bounded by longest from the point of least
-    charge.
+    The charge rises with the offset. Inside a bracket the line through its ends is taken.
+    Without one the secant step is bounded by longest from the point of least charge.
     """
     pair = bracket(points)
     if pair is None:
         guess = secant(points)
         nearest = min(points, key=lambda p: abs(p[1]))[0]
         return float(np.clip(guess, nearest - longest, nearest + longest))
-
-    low, high = pair
-    width = high[0] - low[0]
-    before = bracket(points[:-1]) if len(points) > 2 else None
-    if before is not None and width > (before[1][0] - before[0][0]) / 2:
-        return float((low[0] + high[0]) / 2)
-    guess = low[0] - low[1] * width / (high[1] - low[1])
-    return float(np.clip(guess, low[0] + width / 10, high[0] - width / 10))
+    (x0, q0), (x1, q1) = pair
+    return float(x0 - q0 * (x1 - x0) / (q1 - q0))
 
 
-def zero_offset(points, tolerance, narrow):
-    """Offset of zero charge once found: a point within tolerance, or a bracket under narrow."""
-    best = min(points, key=lambda p: abs(p[1]))
-    if abs(best[1]) <= tolerance:
-        return best[0]
+def fine_zero(points, span=FINE_SPAN):
+    """Offset of zero charge once a bracket of fine points no wider than two spans holds it."""
     pair = bracket(points)
-    if pair is not None and pair[1][0] - pair[0][0] <= narrow:
-        (x0, q0), (x1, q1) = pair
-        return x0 - q0 * (x1 - x0) / (q1 - q0)
-    return None
+    if pair is None or pair[1][0] - pair[0][0] > 2 * span * (1 + 1e-9):
+        return None
+    return estimate(points)
 
 
 def tone_phasor(t, v, freq, periods):
@@ -245,20 +263,25 @@ def port_spur_dbc(phasor_cpo, phasor_cpob, gain_cpo, gain_cpob, freq):
 # ------------------------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------------------------
-def run_points(tag, wd, vdd, points):
-    """Run every (point, offset) in one deck; return (point, offset, pins, charge, table) of each.
+# A coarse staircase at each lock point finds the offset roughly, then pairs of offsets a span
+# either side of the estimate close on it. Every run starts with settling cycles, because the first
+# pulses after the operating point carry the pump's start-up, and each fine offset is held for two
+# chop periods, because the first period after a step still carries the step.
+def run_points(tag, wd, vdd, plans):
+    """Run every (point, offsets, hold) in one deck; return (point, points, pins, table) of each.
 
-    The offset is that of the sources, pins the one measured at the detector.
+    points pairs each source offset with its charge, pins pairs it with the offset at the pins.
     """
-    named = [(f"{tag}_{k}_{point}", LOCK_POINTS[point], offset)
-             for k, (point, offset) in enumerate(points)]
+    named = [(f"{tag}_{point}", LOCK_POINTS[point], schedule(offsets, hold))
+             for point, offsets, hold in plans]
     ts.run_deck(tag, charge_deck(f"pump charge balance {tag}", vdd, named), wd)
     out = []
-    for (name, _, _), (point, offset) in zip(named, points):
+    for (name, _, cycles), (point, offsets, hold) in zip(named, plans):
         table = ts.read_table(wd / f"{name}.txt", NAMES)
-        pins, charge = net_charge(table["time"], table["ref"], table["div"], table["io"],
-                                  table["iob"], vdd / 2)
-        out.append((point, offset, pins, charge, table))
+        held = held_charges(table["time"], table["ref"], table["div"], table["io"], table["iob"],
+                            vdd / 2, cycles, hold)
+        out.append((point, [(x, q) for x, (_, q) in zip(offsets, held)],
+                    {x: p for x, (p, _) in zip(offsets, held)}, table))
     return out
 
 
@@ -266,49 +289,55 @@ def run():
     c = ts.corner()
     vdd = c["vdd"]
     wd = ts.workdir("pump")
-    history = {point: [] for point in LOCK_POINTS}
+    coarse = {point: [] for point in LOCK_POINTS}
+    fine = {point: [] for point in LOCK_POINTS}
+    pins = {point: {} for point in LOCK_POINTS}
     tables = {}
 
-    # two fixed offsets, then steps towards zero charge
-    # The search steps the sources' offset, which the detector's input chopper shifts by up to
-    # about 2 ps at the pins, so a step asked for inside a bracket can land outside it.
-    pins = {point: {} for point in LOCK_POINTS}
-    results = run_points("start", wd, vdd,
-                         [(point, offset) for offset in FIRST_OFFSETS for point in LOCK_POINTS])
+    # coarse staircase, then fine ones around the estimate
+    plans = [(point, list(COARSE), COARSE_HOLD) for point in LOCK_POINTS]
     for k in range(ITERATIONS + 1):
-        for point, offset, at_pins, charge, table in results:
-            history[point].append((offset, charge))
-            pins[point][offset] = at_pins
+        for point, points, at_pins, table in run_points(f"step{k}", wd, vdd, plans):
+            (coarse if k == 0 else fine)[point] += points
+            pins[point].update(at_pins)
             tables[point] = table
-        open_points = [p for p in LOCK_POINTS
-                       if zero_offset(history[p], TOLERANCE * ICP, NARROW) is None]
+        open_points = [p for p in LOCK_POINTS if fine_zero(fine[p]) is None]
         if not open_points or k == ITERATIONS:
             break
-        results = run_points(f"step{k}", wd, vdd, [(p, next_offset(history[p])) for p in open_points])
+        plans = []
+        for point in open_points:
+            centre = estimate(coarse[point] + fine[point])
+            plans.append((point, [centre - FINE_SPAN, centre + FINE_SPAN], FINE_HOLD))
 
     spe = {}
     for point in LOCK_POINTS:
-        for offset, charge in history[point]:
-            print(f"lock point {point}: sources {offset * 1e12:+8.3f} ps, pins "
-                  f"{pins[point][offset] * 1e12:+8.3f} ps, charge {charge / ICP * 1e12:+8.3f} ps "
-                  f"of the nominal current")
-        offset = zero_offset(history[point], TOLERANCE * ICP, NARROW)
+        for stage, points in (("coarse", coarse[point]), ("fine", fine[point])):
+            for offset, charge in points:
+                print(f"lock point {point}, {stage}: sources {offset * 1e12:+8.3f} ps, pins "
+                      f"{pins[point][offset] * 1e12:+8.3f} ps, charge {charge / ICP * 1e12:+8.3f} ps "
+                      f"of the nominal current a chop period")
+        offset = fine_zero(fine[point])
         if offset is None:
             raise ts.BenchError(f"lock point {point}: no zero of the charge in {ITERATIONS} steps")
-        known = sorted(pins[point].items())
-        spe[point] = abs(float(np.interp(offset, [x for x, _ in known], [y for _, y in known])))
+        low, high = bracket(fine[point])
+        spe[point] = abs(float(np.interp(offset, [low[0], high[0]],
+                                         [pins[point][low[0]], pins[point][high[0]]])))
         ts.figure(f"pump.spe_{point}_ps", spe[point] * 1e12)
     ts.figure("pump.spe_ps", max(spe.values()) * 1e12)
 
     # spurs through each port's gain
+    # The ripple is fitted over the first fine offset of each lock point's last run, which has been
+    # held since the start, so that no step of the offset lies in the window.
     # The top band has the least fixed capacitance and so the largest gains of both ports.
     gains = vco.port_gains(GAIN_BAND, list(LOCK_POINTS.values()), wd / "ports", GAIN_STEP, vdd)
+    held = ref_delay() + (SETTLE_CYCLES + FINE_HOLD) * cl.TREF
     spur_ref, spur_half = [], []
     for point, vd in LOCK_POINTS.items():
         table = tables[point]
-        ripple = {freq: [tone_phasor(table["time"], table[node], freq, periods)
+        first = table["time"] <= held
+        ripple = {freq: [tone_phasor(table["time"][first], table[node][first], freq, periods)
                          for node in ("cpo", "cpob")]
-                  for freq, periods in ((cl.FREF, 2 * CHOP_PERIODS), (cl.FREF / 2, CHOP_PERIODS))}
+                  for freq, periods in ((cl.FREF, FINE_HOLD), (cl.FREF / 2, FINE_HOLD // 2))}
         gain_cpo, gain_cpob = gains[vd]
         spur_ref.append(port_spur_dbc(*ripple[cl.FREF], gain_cpo, gain_cpob, cl.FREF))
         spur_half.append(port_spur_dbc(*ripple[cl.FREF / 2], gain_cpo, gain_cpob, cl.FREF / 2))

@@ -21,58 +21,109 @@ def pulses(t, delay, width):
     return (np.mod(t - delay, cl.TREF) < width).astype(float)
 
 
-def balance_run(div_late, up_width, down_width, cycles=14):
-    """REF, DIV and the output currents of a pump that adds ICP over up_width, less down_width."""
-    t = np.arange(0, cycles * cl.TREF, STEP)
-    ref = square(t, 1e-9)
-    div = square(t, 1e-9 + div_late)
-    io = ICP * (pulses(t, 1e-9, up_width) - pulses(t, 1e-9, down_width))
+def ramp(t, start, rise=10e-12):
+    return np.clip((t - start) / rise, 0, 1)
+
+
+def staircase_run(cycles, kick=0.0, bias=0.0):
+    """REF, DIV and the output currents of a pump that adds ICP over each cycle's DIV delay.
+
+    The first cycle of every new offset adds kick seconds of ICP more, and every cycle bias.
+    """
+    delay = pump.ref_delay()
+    t = np.arange(0, delay + len(cycles) * cl.TREF, STEP)
+    ref = square(t, delay)
+    div = np.zeros_like(t)
+    io = np.zeros_like(t)
+    for k, offset in enumerate(cycles):
+        start = delay + k * cl.TREF
+        cycle = (t >= start - cl.TREF / 2) & (t < start + cl.TREF / 2)
+        div[cycle] = square(t[cycle], start + offset)
+        extra = kick if k > 0 and offset != cycles[k - 1] else 0.0
+        width = 250e-12 + offset + bias + extra
+        io += ICP * (ramp(t, start + 250e-12) - ramp(t, start + width))
     return t, ref, div, io, -io
 
 
 # ------------------------------------------------------------------------------------------------
-# Net charge
+# Staircase of offsets
 # ------------------------------------------------------------------------------------------------
-def test_net_charge_of_a_longer_up_pulse():
-    offset, charge = pump.net_charge(*balance_run(30e-12, 300e-12, 250e-12), 0.9)
-    assert offset == pytest.approx(30e-12, abs=1e-13)
-    assert charge == pytest.approx(2 * ICP * 50e-12, rel=0.02)
+def test_schedule_settles_on_the_first_offset_then_holds_each():
+    assert pump.schedule([1.0, 2.0], 2, settle=3) == [1.0, 1.0, 1.0, 1.0, 1.0, 2.0, 2.0]
+    assert pump.schedule([2.0, 1.0], 2, settle=1) == [2.0, 2.0, 2.0, 1.0, 1.0]
 
 
-def test_net_charge_of_a_longer_down_pulse():
-    offset, charge = pump.net_charge(*balance_run(-20e-12, 250e-12, 300e-12), 0.9)
-    assert offset == pytest.approx(-20e-12, abs=1e-13)
-    assert charge == pytest.approx(-2 * ICP * 50e-12, rel=0.02)
-
-
-def test_net_charge_counts_only_the_differential_current():
-    t, ref, div, io, _ = balance_run(0.0, 300e-12, 250e-12)
-    _, charge = pump.net_charge(t, ref, div, io, io, 0.9)
-    assert charge == pytest.approx(0.0, abs=1e-18)
-
-
-def test_net_charge_of_a_short_run_fails():
+def test_schedule_refuses_an_odd_hold_or_no_offset():
     with pytest.raises(BenchError):
-        pump.net_charge(*balance_run(0.0, 300e-12, 250e-12, cycles=4), 0.9)
-
-
-def test_net_charge_without_div_edges_fails():
-    t, ref, div, io, iob = balance_run(0.0, 300e-12, 250e-12)
+        pump.schedule([0.0], 3)
     with pytest.raises(BenchError):
-        pump.net_charge(t, ref, np.zeros_like(div), io, iob, 0.9)
+        pump.schedule([], 2)
+
+
+def test_div_points_delay_each_rise_by_its_offset():
+    points = pump.div_points([0.0, 10e-12, -10e-12], 1.8, 1e-9, edge=50e-12)
+    rises = [t for (t, v), (_, before) in zip(points[1:], points[:-1]) if v == 1.8 and before == 0.0]
+    assert rises == pytest.approx([1.05e-9, 1.06e-9 + cl.TREF, 1.04e-9 + 2 * cl.TREF], abs=1e-15)
+    assert points[2][0] - points[1][0] == pytest.approx(50e-12)
+    assert points[3][0] - points[1][0] == pytest.approx(cl.TREF / 2)
+
+
+def test_div_points_refuse_overlapping_edges():
+    with pytest.raises(BenchError):
+        pump.div_points([0.0, -cl.TREF], 1.8, 1e-9)
+
+
+# ------------------------------------------------------------------------------------------------
+# Charge of each held offset
+# ------------------------------------------------------------------------------------------------
+@pytest.mark.parametrize("offsets", [(-5e-12, 7e-12), (7e-12, -5e-12)])
+def test_held_charges_give_each_offset_its_own_charge(offsets):
+    cycles = pump.schedule(list(offsets), 4, settle=2)
+    held = pump.held_charges(*staircase_run(cycles), 0.9, cycles, 4, settle=2)
+    assert len(held) == 2
+    for (pins, charge), offset in zip(held, offsets):
+        assert pins == pytest.approx(offset, abs=0.1e-12)
+        assert charge == pytest.approx(2 * ICP * offset, abs=2 * ICP * 0.1e-12)
+
+
+def test_held_charges_skip_the_first_chop_period_of_a_hold():
+    cycles = pump.schedule([0.0, 10e-12], 4, settle=2)
+    held = pump.held_charges(*staircase_run(cycles, kick=30e-12), 0.9, cycles, 4, settle=2)
+    assert held[1][1] == pytest.approx(2 * ICP * 10e-12, abs=2 * ICP * 0.1e-12)
+
+
+def test_held_charges_count_only_the_differential_current():
+    cycles = pump.schedule([3e-12], 2, settle=2)
+    t, ref, div, io, _ = staircase_run(cycles, bias=20e-12)
+    held = pump.held_charges(t, ref, div, io, io, 0.9, cycles, 2, settle=2)
+    assert held[0][1] == pytest.approx(0.0, abs=1e-18)
+
+
+def test_held_charges_of_a_garbled_run_fail():
+    cycles = pump.schedule([0.0, 5e-12], 2, settle=2)
+    t, ref, div, io, iob = staircase_run(cycles)
+    with pytest.raises(BenchError):
+        pump.held_charges(t, ref, div, io, iob, 0.9, cycles + [5e-12], 2, settle=2)
+    with pytest.raises(BenchError):
+        pump.held_charges(t, ref, div, io, iob, 0.9, cycles[:-1], 2, settle=2)
+    with pytest.raises(BenchError):
+        pump.held_charges(t, ref, np.zeros_like(div), io, iob, 0.9, cycles, 2, settle=2)
+    with pytest.raises(BenchError):
+        pump.held_charges(t[::-1], ref, div, io, iob, 0.9, cycles, 2, settle=2)
 
 
 # ------------------------------------------------------------------------------------------------
 # Search for zero charge
 # ------------------------------------------------------------------------------------------------
 def search(charge, steps=pump.ITERATIONS):
-    points = [(x, charge(x)) for x in pump.FIRST_OFFSETS]
+    coarse = [(x, charge(x)) for x in pump.COARSE]
+    fine = []
     for _ in range(steps):
-        if pump.zero_offset(points, pump.TOLERANCE * ICP, pump.NARROW) is not None:
+        centre = pump.estimate(coarse + fine)
+        fine += [(x, charge(x)) for x in (centre - pump.FINE_SPAN, centre + pump.FINE_SPAN)]
+        if pump.fine_zero(fine) is not None:
             break
-        offset = pump.next_offset(points)
-        points.append((offset, charge(offset)))
-    return points
+    return fine
 
 
 def bent(x):
@@ -85,10 +136,10 @@ def test_secant_finds_the_zero_of_a_line_in_both_orders():
     assert pump.secant(line[::-1]) == pytest.approx(12e-12)
 
 
-def test_next_offset_bounds_a_long_secant_step():
+def test_estimate_bounds_a_long_secant_step():
     points = [(0.0, ICP * -300e-12), (10e-12, ICP * -290e-12)]
-    assert pump.next_offset(points) == pytest.approx(10e-12 + pump.LONGEST_STEP)
-    assert pump.next_offset(points[::-1]) == pytest.approx(10e-12 + pump.LONGEST_STEP)
+    assert pump.estimate(points) == pytest.approx(10e-12 + pump.LONGEST_STEP)
+    assert pump.estimate(points[::-1]) == pytest.approx(10e-12 + pump.LONGEST_STEP)
 
 
 def test_secant_fits_a_line_through_noisy_points():
@@ -97,38 +148,36 @@ def test_secant_fits_a_line_through_noisy_points():
     assert 30e-12 < pump.secant(points) < 50e-12
 
 
-def test_next_offset_keeps_off_the_bracket_ends():
-    points = [(0.0, -1e-15), (10e-12, 99e-15)]
-    assert pump.next_offset(points) == pytest.approx(1e-12)
-    assert pump.next_offset(points[::-1]) == pytest.approx(1e-12)
-
-
-def test_next_offset_halves_a_bracket_that_shrank_too_little():
-    points = [(0.0, -10e-15), (20e-12, 10e-15), (19e-12, 9e-15)]
-    assert pump.next_offset(points) == pytest.approx(9.5e-12)
+def test_estimate_interpolates_inside_the_closest_bracket_in_both_orders():
+    points = [(-40e-12, -ICP * 80e-12), (0.0, -ICP * 10e-12), (40e-12, ICP * 30e-12)]
+    assert pump.estimate(points) == pytest.approx(10e-12)
+    assert pump.estimate(points[::-1]) == pytest.approx(10e-12)
 
 
 @pytest.mark.parametrize("charge, zero", [
     (lambda x: ICP * 1.4 * (x - 23e-12), 23e-12),
     (lambda x: ICP * 1.4 * (x + 23e-12), -23e-12),
+    (lambda x: ICP * 1.4 * (x - 57e-12), 57e-12),
     (bent, 57.5e-12),
 ])
 def test_search_finds_the_zero(charge, zero):
-    found = pump.zero_offset(search(charge), pump.TOLERANCE * ICP, pump.NARROW)
+    found = pump.fine_zero(search(charge))
     assert found == pytest.approx(zero, abs=0.3e-12)
 
 
-def test_zero_offset_waits_for_a_narrow_bracket():
-    assert pump.zero_offset([(0.0, -10e-15), (5e-12, 10e-15)], 1e-18, 1e-12) is None
-    narrow = [(0.0, -10e-15), (0.8e-12, 30e-15)]
-    assert pump.zero_offset(narrow, 1e-18, 1e-12) == pytest.approx(0.2e-12)
+def test_fine_zero_waits_for_a_narrow_bracket():
+    wide = [(0.0, -10e-15), (7e-12, 10e-15)]
+    assert pump.fine_zero(wide, span=3e-12) is None
+    assert pump.fine_zero([(0.0, -10e-15), (2e-12, -5e-15)], span=3e-12) is None
+    narrow = [(6e-12, 30e-15), (0.0, -10e-15)]
+    assert pump.fine_zero(narrow, span=3e-12) == pytest.approx(1.5e-12)
 
 
 def test_a_falling_or_flat_charge_is_refused():
     with pytest.raises(BenchError):
-        pump.next_offset([(0.0, 1e-15), (10e-12, -1e-15)])
+        pump.estimate([(0.0, 1e-15), (10e-12, -1e-15)])
     with pytest.raises(BenchError):
-        pump.next_offset([(0.0, -1e-15), (10e-12, -2e-15)])
+        pump.estimate([(0.0, -1e-15), (10e-12, -2e-15)])
     with pytest.raises(BenchError):
         pump.bracket([(0.0, 1e-15), (10e-12, -1e-15)])
     with pytest.raises(BenchError):
