@@ -9,11 +9,12 @@ import todlc_sim as ts
 import vco
 
 LOCK_POINTS   = {"low": -0.35, "mid": 0.0, "high": 0.35}
-COARSE        = (-40e-12, 0.0, 40e-12)
+COARSE        = (-40e-12, 40e-12)
+COARSE_SETTLE = 2
 COARSE_HOLD   = 2
 FINE_SPAN     = 2e-12
+FINE_SETTLE   = 6
 FINE_HOLD     = 4
-SETTLE_CYCLES = 4
 ITERATIONS    = 4
 EDGE          = 50e-12
 HOLD_OHM      = 100e3
@@ -106,7 +107,7 @@ def ref_delay():
     return cl.TREF / 4
 
 
-def schedule(offsets, hold, settle=SETTLE_CYCLES):
+def schedule(offsets, hold, settle):
     """DIV offset of every reference cycle: the first offset also settles, then each is held."""
     if not offsets or hold < 2 or hold % 2:
         raise ts.BenchError("schedule: no offset, or a hold that is not whole chop periods")
@@ -148,7 +149,7 @@ def charge_deck(title, vdd, runs):
 # ------------------------------------------------------------------------------------------------
 # Measurement
 # ------------------------------------------------------------------------------------------------
-def held_charges(t, ref, div, io, iob, level, cycles, hold, settle=SETTLE_CYCLES):
+def held_charges(t, ref, div, io, iob, level, cycles, hold, settle):
     """Offset at the pins and differential charge per chop period of each held offset.
 
     cycles is the run's schedule. Each offset is measured over the last chop period of its hold,
@@ -268,18 +269,18 @@ def port_spur_dbc(phasor_cpo, phasor_cpob, gain_cpo, gain_cpob, freq):
 # pulses after the operating point carry the pump's start-up, and each fine offset is held for two
 # chop periods, because the first period after a step still carries the step.
 def run_points(tag, wd, vdd, plans):
-    """Run every (point, offsets, hold) in one deck; return (point, points, pins, table) of each.
+    """Run every (point, offsets, hold, settle) in one deck; return (point, points, pins, table).
 
     points pairs each source offset with its charge, pins pairs it with the offset at the pins.
     """
-    named = [(f"{tag}_{point}", LOCK_POINTS[point], schedule(offsets, hold))
-             for point, offsets, hold in plans]
+    named = [(f"{tag}_{point}", LOCK_POINTS[point], schedule(offsets, hold, settle))
+             for point, offsets, hold, settle in plans]
     ts.run_deck(tag, charge_deck(f"pump charge balance {tag}", vdd, named), wd)
     out = []
-    for (name, _, cycles), (point, offsets, hold) in zip(named, plans):
+    for (name, _, cycles), (point, offsets, hold, settle) in zip(named, plans):
         table = ts.read_table(wd / f"{name}.txt", NAMES)
         held = held_charges(table["time"], table["ref"], table["div"], table["io"], table["iob"],
-                            vdd / 2, cycles, hold)
+                            vdd / 2, cycles, hold, settle)
         out.append((point, [(x, q) for x, (_, q) in zip(offsets, held)],
                     {x: p for x, (p, _) in zip(offsets, held)}, table))
     return out
@@ -295,7 +296,7 @@ def run():
     tables = {}
 
     # coarse staircase, then fine ones around the estimate
-    plans = [(point, list(COARSE), COARSE_HOLD) for point in LOCK_POINTS]
+    plans = [(point, list(COARSE), COARSE_HOLD, COARSE_SETTLE) for point in LOCK_POINTS]
     for k in range(ITERATIONS + 1):
         for point, points, at_pins, table in run_points(f"step{k}", wd, vdd, plans):
             (coarse if k == 0 else fine)[point] += points
@@ -307,7 +308,7 @@ def run():
         plans = []
         for point in open_points:
             centre = estimate(coarse[point] + fine[point])
-            plans.append((point, [centre - FINE_SPAN, centre + FINE_SPAN], FINE_HOLD))
+            plans.append((point, [centre - FINE_SPAN, centre + FINE_SPAN], FINE_HOLD, FINE_SETTLE))
 
     spe = {}
     for point in LOCK_POINTS:
@@ -330,7 +331,7 @@ def run():
     # held since the start, so that no step of the offset lies in the window.
     # The top band has the least fixed capacitance and so the largest gains of both ports.
     gains = vco.port_gains(GAIN_BAND, list(LOCK_POINTS.values()), wd / "ports", GAIN_STEP, vdd)
-    held = ref_delay() + (SETTLE_CYCLES + FINE_HOLD) * cl.TREF
+    held = ref_delay() + (FINE_SETTLE + FINE_HOLD) * cl.TREF
     spur_ref, spur_half = [], []
     for point, vd in LOCK_POINTS.items():
         table = tables[point]

@@ -55,9 +55,9 @@ def test_schedule_settles_on_the_first_offset_then_holds_each():
 
 def test_schedule_refuses_an_odd_hold_or_no_offset():
     with pytest.raises(BenchError):
-        pump.schedule([0.0], 3)
+        pump.schedule([0.0], 3, settle=2)
     with pytest.raises(BenchError):
-        pump.schedule([], 2)
+        pump.schedule([], 2, settle=2)
 
 
 def test_div_points_delay_each_rise_by_its_offset():
