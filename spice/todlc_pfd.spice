@@ -11,14 +11,16 @@
 * ------------------------------------------------------------------------------------------------
 
 * Path A takes REF while CH is low
-xchran    A_IN   CHB    REF    VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  ; about 1 kohm into one gate
-xchrap    A_IN   CH     REF    VDD  sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1   ps=3.1   ; matched to the nfet for a flat on-resistance
-xchdan    A_IN   CH     DIV    VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  ; matched to xchra
-xchdap    A_IN   CHB    DIV    VDD  sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1   ps=3.1   ; matched to the nfet for a flat on-resistance
-xchdbn    B_IN   CHB    DIV    VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  ; matched to xchra
-xchdbp    B_IN   CH     DIV    VDD  sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1   ps=3.1   ; matched to the nfet for a flat on-resistance
-xchrbn    B_IN   CH     REF    VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  ; matched to xchra
-xchrbp    B_IN   CHB    REF    VDD  sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1   ps=3.1   ; matched to the nfet for a flat on-resistance
+* Each gate carries only REF or only DIV, so its delay is not chopped, and a mismatch between the
+* REF and DIV gates stays as an offset. The gates are four times the width a 1 kohm gate needs.
+xchran    A_IN   CHB    REF    VSS  sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 nf=1 ad=0.9744 as=0.9744 pd=7.3   ps=7.3   ; wide for a short, well-matched delay into one gate
+xchrap    A_IN   CH     REF    VDD  sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 nf=1 ad=1.4616 as=1.4616 pd=10.66 ps=10.66 ; matched to the nfet for a flat on-resistance
+xchdan    A_IN   CH     DIV    VSS  sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 nf=1 ad=0.9744 as=0.9744 pd=7.3   ps=7.3   ; matched to xchra
+xchdap    A_IN   CHB    DIV    VDD  sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 nf=1 ad=1.4616 as=1.4616 pd=10.66 ps=10.66 ; matched to the nfet for a flat on-resistance
+xchdbn    B_IN   CHB    DIV    VSS  sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 nf=1 ad=0.9744 as=0.9744 pd=7.3   ps=7.3   ; matched to xchra
+xchdbp    B_IN   CH     DIV    VDD  sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 nf=1 ad=1.4616 as=1.4616 pd=10.66 ps=10.66 ; matched to the nfet for a flat on-resistance
+xchrbn    B_IN   CH     REF    VSS  sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 nf=1 ad=0.9744 as=0.9744 pd=7.3   ps=7.3   ; matched to xchra
+xchrbp    B_IN   CHB    REF    VDD  sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 nf=1 ad=1.4616 as=1.4616 pd=10.66 ps=10.66 ; matched to the nfet for a flat on-resistance
 cref      REF    VSS    10f                                                                                                   ; wire estimate
 cdiv      DIV    VSS    10f                                                                                                   ; wire estimate
 cain      A_IN   VSS    3f                                                                                                    ; wire estimate
