@@ -30,9 +30,10 @@ GAIN_BAND     = 15
 # ------------------------------------------------------------------------------------------------
 # REF comes from a pulse source and DIV from a PWL staircase of offsets, each through a kit
 # buffer, and their offset is measured at the detector pins, whose input chopper loads them
-# unevenly. The outputs are held at the lock
-# point through resistors far above the filter's impedance at the reference, so the ripple is the
-# filter's own.
+# unevenly. The outputs are held at the lock point through resistors far above the filter's
+# impedance at the reference, so the ripple is the filter's own.
+# The decks are solved at a relative tolerance of 1e-4. At the default of 1e-3 the charge near its
+# zero jumped by several picoseconds of the nominal current between offsets 1 ps apart.
 CHARGE_DECK = """{title}
 .include benches/bench_cells.spice
 

@@ -129,21 +129,31 @@ a similar delay, so the stretch read 40 ps at tt.
 
 Bench pump (`signoff sim signoff/todlc.toml pump --corner CORNER`) finds, at each lock point
 Vd = -0.35, 0 and +0.35 V, the DIV offset at which this pump leaves no net charge. The transistor
-detector, this pump, todlc_lf and todlc_bias are in place. REF and DIV come from pulse sources
-behind 50 ohm and two kit inverters each, with DIV a set time behind REF, and the outputs are held
-at the lock point through 100 kOhm. Each run lasts eight reference cycles, and the differential
-charge out of the pump is taken over the last two chop periods.
+detector, this pump, todlc_lf and todlc_bias are in place. REF comes from a pulse source and DIV
+from a PWL source, each behind 50 ohm and two kit inverters, and the outputs are held at the lock
+point through 100 kOhm. Within one run DIV steps through a staircase of offsets, so the pump's
+nodes do not restart between them. Every run begins with settling cycles at its first offset,
+because the first pulses after the operating point carry the pump's start-up. The charge of an
+offset is the differential charge out of the pump over the last chop period of its hold.
 
-The search runs every lock point at offsets of -20 and +20 ps, then takes secant steps of at most
-20 ps until the charge changes sign. It then closes the bracket by false position, or halves it
-when the last step did not, for at most nine steps in all. A lock point is done when a run leaves
-less than 0.3 ps of the nominal 200 uA over a chop period, or when the bracket is narrower than
-2 ps, whose false-position point is then taken. The search steps the offset of the sources. The
-detector's input chopper loads REF and DIV unevenly and moves the offset at its pins by up to
-about 2 ps, so the static phase error is the offset at the pins, interpolated between the runs at
-that point, in magnitude and with no trim.
+Each lock point is run twice or more. The coarse run settles for two cycles and holds -40 and
++40 ps for one chop period each. The estimate of zero charge is the line through the two, or
+through the closest bracket once there is one. A fine run then settles for six cycles and holds
+the estimate less 3 ps and plus 3 ps for two chop periods each, since the first period after a
+step still carries the step. A lock point is done once a fine pair brackets zero, and at most four
+fine runs are made. The search steps the offset of the sources. The detector's input chopper
+loads REF and DIV unevenly, so the static phase error is the offset at the pins, interpolated
+within the fine bracket, in magnitude and with no trim.
 
-The spurs are taken from the last run of each lock point. The ripple of V(CPO) and of V(CPOB) at
+Every deck is solved with a relative tolerance of 1e-4 and a 200 ps step cap. At the default of
+1e-3 the charge near its zero jumped by 5 to 9 ps of the nominal current between offsets 1 ps
+apart, from the solver's steps around the edges, while each offset repeated its own error from
+cycle to cycle (doc/failures/pump-bench-tolerance.md). The run with a 400 ps step cap gave the
+same figures within 0.14 ps at tt.
+
+The spurs are taken from the last fine run of each lock point, over the first fine offset, which
+has been held since the start of the run, so that no step lies in the window. The ripple of
+V(CPO) and of V(CPOB) at
 the reference and at half of it is fitted over the last whole periods, and each is passed through
 its own port's tuning gain. The gains come from the transistor oscillator in band 15 at each
 lock point, with CPO and then CPOB moved alone by 50 mV. The sideband is that of narrow-band

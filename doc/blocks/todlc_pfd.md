@@ -31,7 +31,7 @@ The key sizes are listed below with their reasons. Every other device carries it
 
 | Device | Size | Reason |
 |--------|------|--------|
-| xch*, chopper gates | nfet 0.84/0.15, pfet 1.26/0.15 | about 1 kOhm into one inverter gate |
+| xch*, chopper gates | nfet 3.36/0.15, pfet 5.04/0.15 | a short delay into one inverter gate, matched between the REF and DIV gates, whose difference is not chopped |
 | xevn*1, top of the evaluation stack | nfet 1.0/0.15, gate X | a clear isolates Y from the stack |
 | xrel*, Y pull-up | pfet 2.0/0.15 | clears Y quickly, whatever its keeper state |
 | xhold*, Y keeper | 0.42/1.0 both | holds Y for a whole period with little fight on reset |

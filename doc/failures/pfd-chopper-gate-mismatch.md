@@ -1,0 +1,20 @@
+# Mismatch offset from the detector's input chopper
+
+With the mended pump bench (pump-bench-tolerance), the eight mismatch samples at tt gave 12.5 to 16.4 ps against the limit of 15 ps, three of them over it, and the nominal run 12.8 ps. In samples 4, 7 and 8 the whole curve moved, by 2.4 to 3.5 ps at Vd = 0, so one outer lock point rose by as much as the other fell.
+
+The mismatch of each sample is drawn device by device in netlist order, so a detector with more or fewer devices also changes the pump's draws. The earlier comparison of two detector netlists (pfd-window-mismatch-spe) therefore compared different pumps as well, on the bench that still had the tolerance error. To keep the pump's draws fixed, scratch decks of sample 4 placed the detector after the pump and the filter, and the detector's own draws were moved by inserting 40 unconnected kit nfets at chosen places.
+
+The results at Vd = -0.35, 0 and +0.35 V are listed below.
+
+| Change to sample 4, pump draws fixed | Static phase error (ps) |
+|--------------------------------------|-------------------------|
+| present detector                     | 11.73, 0.02, 11.71      |
+| earlier detector, no near window     | 11.85, 0.07, 11.79      |
+| new draws from the TSPC stages on    | 11.57, 0.11, 11.78      |
+| new draws from the toggle clock on   | 11.76, 0.10, 11.85      |
+| new draws for the whole detector     | 14.16, 2.07, 9.63       |
+| the same, chopper gates 4 times wider | 12.93, 0.97, 10.78     |
+
+The toggle window and everything after the input buffers leave the offset unchanged. It comes from the input chopper. Each of its transmission gates carries only REF or only DIV, and near mid-supply both of its devices conduct weakly, so its delay into the buffer follows its threshold voltages. A difference between the REF gates and the DIV gates is not chopped and stays as an offset.
+
+The gates were widened four times, to 3.36 / 0.15 um nfets and 5.04 / 0.15 um pfets, which halved the offset of the scratch case. The change was kept. The detector bench then gave chop delays of 1.63, 2.03, 1.30 and 1.92 ns and chop margins of 1.20, 0.65, 1.64 and 0.76 ns at tt, ss, ff and sscold, with reset pulses of 215 to 354 ps.
