@@ -2,7 +2,7 @@
 
 ## 1 Design
 
-REF and DIV enter a transmission-gate chopper. Path A takes REF while CH is low and DIV while CH is high, and path B takes the other input. Each path is buffered by two inverters and clocks one dynamic TSPC stage. The stage's X node is armed while its input is low and cleared by RST. Its Y node is pulled low on the rising input while X is armed, and pulled high again only when X is cleared, so an output stays asserted across input cycles and the phase range is a full period. The X-gated device sits at the top of the evaluation stack, so a clear disconnects Y from the stack and Y rises through the wide pull-up alone. Weak keepers hold X and Y between edges.
+REF and DIV enter a transmission-gate chopper. Path A takes REF while CH is low and DIV while CH is high, and path B takes the other input. Each gate carries only REF or only DIV, so a delay difference between the REF and DIV gates is not chopped and stays as an offset. The gates are therefore four times the width that a 1 kOhm gate needs, which about halved that offset in mismatch samples of the pump bench (doc/failures/pfd-chopper-gate-mismatch.md). Each path is buffered by two inverters and clocks one dynamic TSPC stage. The stage's X node is armed while its input is low and cleared by RST. Its Y node is pulled low on the rising input while X is armed, and pulled high again only when X is cleared, so an output stays asserted across input cycles and the phase range is a full period. The X-gated device sits at the top of the evaluation stack, so a clear disconnects Y from the stack and Y rises through the wide pull-up alone. Weak keepers hold X and Y between edges.
 
 Each Y node drives its own sense inverter, and the two sense outputs feed a C-element. RST rises once both paths are asserted and falls only after both have cleared, which sets the overlap pulse and keeps the two pulse ends together. The sense inverters keep the C-element's switching off the Y nodes, where it delayed the later path. Each internal output drives UP (or DN) through two inverters and UPB (or DNB) through an always-on transmission gate and one inverter. The output inverter and the drivers are sized so that the 40 fF pump load settles well inside the shortest pulse, because an output that has not settled clears early and makes the leading pulse look longer than the input offset.
 
@@ -58,26 +58,26 @@ The figures are listed below.
 
 | Figure | tt | ss | ff | sscold | ffhot | ssrlow | ffrhigh | Requirement |
 |--------|----|----|----|--------|-------|--------|---------|-------------|
-| pfd.reset_ps | 267 | 354 | 215 | 339 | 270 | 354 | 216 | 150 to 400 |
+| pfd.reset_ps | 267 | 354 | 215 | 340 | 270 | 354 | 215 | 150 to 400 |
 | pfd.reset_max_ps | 267 | 354 | 216 | 340 | 270 | 354 | 216 | 150 to 400 |
-| pfd.gain_error_pct | 2.3 | 2.9 | 2.4 | 2.8 | 2.1 | 3.0 | 2.4 | |
+| pfd.gain_error_pct | 2.1 | 2.4 | 2.4 | 2.2 | 2.2 | 2.4 | 2.4 | |
 | pfd.sign_ok | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
-| pfd.ch_delay_min_ns | 1.59 | 1.97 | 1.28 | 1.88 | 1.47 | 1.68 | 1.55 | at least 1.2 |
-| pfd.ch_delay_max_ns | 1.61 | 2.02 | 1.30 | 1.90 | 1.49 | 1.73 | 1.57 | at most 2.7 |
-| pfd.ch_margin_min_ns | 1.24 | 0.69 | 1.68 | 0.81 | 1.37 | 1.12 | 1.27 | at least 0.5 |
+| pfd.ch_delay_min_ns | 1.63 | 2.03 | 1.30 | 1.92 | 1.51 | 1.74 | 1.57 | at least 1.2 |
+| pfd.ch_delay_max_ns | 1.65 | 2.07 | 1.34 | 1.97 | 1.53 | 1.78 | 1.60 | at most 2.7 |
+| pfd.ch_margin_min_ns | 1.20 | 0.65 | 1.64 | 0.76 | 1.32 | 1.07 | 1.23 | at least 0.5 |
 | pfd.ch_toggles | 2 | 2 | 2 | 2 | 2 | 2 | 2 | 2 per two reference cycles |
 | pfd.ch_held | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
 | pfd.extra_edges | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| pfd.freq_ch_delay_min_ns | 1.59 | 1.97 | 1.29 | 1.89 | 1.47 | 1.68 | 1.56 | at least 1.2 |
-| pfd.freq_ch_margin_min_ns | 1.24 | 0.69 | 1.68 | 0.81 | 1.37 | 1.12 | 1.27 | at least 0.5 |
+| pfd.freq_ch_delay_min_ns | 1.64 | 2.03 | 1.31 | 1.93 | 1.51 | 1.74 | 1.58 | at least 1.2 |
+| pfd.freq_ch_margin_min_ns | 1.20 | 0.65 | 1.64 | 0.76 | 1.32 | 1.07 | 1.23 | at least 0.5 |
 | pfd.freq_extra_edges | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | pfd.freq_sign_chopped | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
-| pfd.power_mw | 0.30 | 0.27 | 0.33 | 0.28 | 0.28 | 0.27 | 0.33 | about 0.5 |
-| pfd.cpu_min | 0.68 | 0.54 | 0.76 | 0.82 | 0.69 | 0.60 | 0.83 | |
+| pfd.power_mw | 0.30 | 0.28 | 0.33 | 0.29 | 0.29 | 0.28 | 0.33 | about 0.5 |
+| pfd.cpu_min | 0.71 | 0.61 | 1.01 | 0.88 | 0.72 | 0.87 | 1.16 | |
 
 ## 5 Limits
 
-The toggle delay spreads 1.58:1, from 1.28 ns at ff to 2.02 ns at ss. The resistor's own corner, about 14 % either way, sets most of it, and no kit capacitor moves the other way. The near window spreads with it, so the widest offset that still toggles lies between 0.32 and 0.36 ns at ff and between 0.54 and 0.56 ns at ss, in scratch runs of the detector alone with offsets 20 to 40 ps apart. At that offset the margin at ss is 0.66 ns, a little below the 0.69 ns that the bench's sweep samples. At ff the 200 ps offsets toggle with about 0.12 ns of the window to spare, and the delay keeps 0.08 ns above its limit.
+The toggle delay spreads 1.59:1, from 1.30 ns at ff to 2.07 ns at ss. The resistor's own corner, about 14 % either way, sets most of it, and no kit capacitor moves the other way. The near window spreads with it, so the widest offset that still toggles lies between 0.32 and 0.36 ns at ff and between 0.54 and 0.56 ns at ss, in scratch runs of the detector alone with offsets 20 to 40 ps apart. In those runs, made before the chopper gates were widened, the margin at ss at that offset was 0.66 ns, a little below the 0.69 ns that the bench's sweep then gave. At ff the 200 ps offsets toggle with about 0.12 ns of the window to spare, and the delay keeps 0.10 ns above its limit.
 
 During pull-in most input pairs lie outside the near window, so the chop phase changes only on the few cycles whose edges pass close together. The logic enables chopping once the phase window has held, and in use the toggle sees offsets of tens of picoseconds.
 

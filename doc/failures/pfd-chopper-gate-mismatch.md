@@ -18,3 +18,18 @@ The results at Vd = -0.35, 0 and +0.35 V are listed below.
 The toggle window and everything after the input buffers leave the offset unchanged. It comes from the input chopper. Each of its transmission gates carries only REF or only DIV, and near mid-supply both of its devices conduct weakly, so its delay into the buffer follows its threshold voltages. A difference between the REF gates and the DIV gates is not chopped and stays as an offset.
 
 The gates were widened four times, to 3.36 / 0.15 um nfets and 5.04 / 0.15 um pfets, which halved the offset of the scratch case. The change was kept. The detector bench then gave chop delays of 1.63, 2.03, 1.30 and 1.92 ns and chop margins of 1.20, 0.65, 1.64 and 0.76 ns at tt, ss, ff and sscold, with reset pulses of 215 to 354 ps.
+
+The eight samples of `signoff sim signoff/todlc.toml pump --corner tt -j 2` draw the same values before and after the change, because the detector keeps its devices and their order. Their worst static phase error, with the error at Vd = 0 in brackets, is listed below.
+
+| Sample | Before (ps)   | After (ps)    |
+|--------|---------------|---------------|
+| 1      | 13.30 (0.74)  | 13.27 (0.96)  |
+| 2      | 14.21 (0.66)  | 13.82 (0.23)  |
+| 3      | 14.41 (0.93)  | 13.64 (0.40)  |
+| 4      | 15.88 (2.73)  | 14.35 (1.39)  |
+| 5      | 15.09 (0.30)  | 15.29 (0.37)  |
+| 6      | 12.54 (0.31)  | 12.40 (0.02)  |
+| 7      | 14.02 (2.37)  | 13.95 (2.21)  |
+| 8      | 16.44 (3.48)  | 14.80 (1.73)  |
+
+Sample 5 stays over the limit. Its error at Vd = 0 is small and both outer lock points rise, by 2.6 and 1.8 ps over the nominal run, so it is the pump's output-dependent charge and not an offset. No detector change moves both outer points the same way, so no further detector attempt was made. The nominal pump leaves 12.8 ps at the outer points and only about 2 ps for mismatch.
