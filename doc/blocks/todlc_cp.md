@@ -148,43 +148,48 @@ within the fine bracket, in magnitude and with no trim.
 Every deck is solved with a relative tolerance of 1e-4 and a 200 ps step cap. At the default of
 1e-3 the charge near its zero jumped by 5 to 9 ps of the nominal current between offsets 1 ps
 apart, from the solver's steps around the edges, while each offset repeated its own error from
-cycle to cycle (doc/failures/pump-bench-tolerance.md). The run with a 400 ps step cap gave the
-same figures within 0.14 ps at tt.
+cycle to cycle (doc/failures/pump-bench-tolerance.md).
 
 The spurs are taken from the last fine run of each lock point, over the first fine offset, which
 has been held since the start of the run, so that no step lies in the window. The ripple of
-V(CPO) and of V(CPOB) at
-the reference and at half of it is fitted over the last whole periods, and each is passed through
-its own port's tuning gain. The gains come from the transistor oscillator in band 15 at each
-lock point, with CPO and then CPOB moved alone by 50 mV. The sideband is that of narrow-band
-FM, and the worst of the three lock points is printed. Band 15 has the least fixed capacitance, and
-in the ss and ff runs its gains were the larger of bands 0 and 15 at every lock point.
+V(CPO) and of V(CPOB) at the reference and at half of it is fitted over that hold, and each is
+passed through its own port's tuning gain. The gains come from the transistor oscillator in
+band 15 at each lock point, with CPO and then CPOB moved alone by 50 mV. The sideband is that of
+narrow-band FM, and the worst of the three lock points is printed. Band 15 has the least fixed
+capacitance, and in the ss and ff runs its gains were the larger of bands 0 and 15 at every lock
+point.
 
-The figures are listed below, from the schematic. They were taken before the filter was scaled and
-the detector's toggle window was changed. The sign-off run on the merged blocks (`doc/runs.rst`)
-gave 12.5, 42.9 and 0.5 ps at tt, ss and ff, spurs of -60.5 and -79.9 dBc at ss, and 9.5 to 20.3 ps
-over the eight mismatch samples at tt.
+The figures of the present blocks are listed below, from the schematic, each from
+`signoff sim signoff/todlc.toml pump --corner X --samples 0`. The CPU minutes were taken on the
+shared machine under the load of other runs. The same tt run took 1.8 CPU minutes with fewer runs
+beside it and up to 3.1 with more.
 
 | Figure | tt | ss | ff | Meaning |
 |--------|----|----|----|---------|
-| pump.spe_low_ps      | 6.5    | 36.6  | 4.2   | static phase error, lock point -0.35 V |
-| pump.spe_mid_ps      | 0.04   | 0.20  | 0.36  | static phase error, lock point 0 V |
-| pump.spe_high_ps     | 10.6   | 32.0  | 6.1   | static phase error, lock point +0.35 V |
-| pump.spur_ref_dbc    | -88.8  | -69.7 | -79.4 | reference spur, both ports |
-| pump.spur_half_dbc   | -93.0  | -88.7 | -92.2 | spur at half the reference, both ports |
-| pump.port_gain_mhz_v | 202    | 181   | 228   | largest port gain, band 15 |
-| pump.cpu_min         | 1.78   | 1.98  | 2.10  | CPU time of the bench |
+| pump.spe_low_ps      | 12.80  | 37.71 | 5.36  | static phase error, lock point -0.35 V |
+| pump.spe_mid_ps      | 0.07   | 0.16  | 0.00  | static phase error, lock point 0 V |
+| pump.spe_high_ps     | 12.68  | 36.91 | 5.33  | static phase error, lock point +0.35 V |
+| pump.spur_ref_dbc    | -68.4  | -59.4 | -73.2 | reference spur, both ports |
+| pump.spur_half_dbc   | -88.4  | -83.2 | -89.7 | spur at half the reference, both ports |
+| pump.port_gain_mhz_v | 440    | 371   | 506   | largest port gain, band 15 |
+| pump.cpu_min         | 2.56   | 2.20  | 2.41  | CPU time of the bench |
+
+At ss the earlier bench gave 42.9 ps, and the mended bench 38.4 ps on the detector before its
+chopper gates were widened. At ff the outer lock points gave 0.22 ps before that change
+(doc/failures/pfd-chopper-gate-mismatch.md).
 
 The eight mismatch samples at tt (`signoff sim signoff/todlc.toml pump --corner tt -j 2`) gave
-static phase errors of 10.1 to 13.1 ps, spurs of -74.3 dBc or less at the reference and -61.8 dBc
-or less at half of it, and 1.62 to 2.47 CPU minutes a run.
+static phase errors of 12.40 to 15.29 ps, one of them over the limit, spurs of -61.3 dBc or less at
+the reference and -50.8 dBc or less at half of it, and 1.99 to 2.56 CPU minutes a run. Sample 5
+misses, with both outer lock points raised, which is the pump's output-dependent charge rather
+than an offset (doc/failures/pfd-chopper-gate-mismatch.md).
 
-Near its zero the charge does not follow the offset smoothly. At ss it jumps by 10 to 30 ps of the
-nominal current within 1 ps of offset near both outer zeros, and at the -0.35 V lock point it
-crosses zero more than once. Earlier versions of the search, with other starting offsets, run
-lengths and step caps, found the outer zeros at ss between 29.8 and 41.9 ps and at tt between 6.5
-and 11.7 ps, so the figures hold only to within several picoseconds. One such version gave 9.8 to
-16.2 ps over the same eight samples.
+The bench repeats itself. With a 100 ps step cap in place of 200 ps, the tt run
+(`TODLC_CORNER=tt`, the bench's run() with MAX_STEP set to 100 ps) gave 12.83, 0.10 and 12.59 ps
+against 12.80, 0.07 and 12.68 ps. A scratch run at the -0.35 V point that settled for 48 cycles
+and stepped the offset by 1 ps every two chop periods, on the detector before its chopper gates
+were widened, put the zero at 12.50 ps at the pins, where the bench then gave 12.83 ps. Six
+settling cycles therefore leave the figure about 0.3 ps high.
 
 ### 4.3 Divider edges of the loop benches
 
