@@ -34,4 +34,4 @@ The eight samples of `signoff sim signoff/todlc.toml pump --corner tt -j 2` draw
 
 Sample 5 stays over the limit. Its error at Vd = 0 is small and both outer lock points rise, by 2.6 and 1.8 ps over the nominal run, so it is the pump's output-dependent charge and not an offset. No detector change moves both outer points the same way, so no further detector attempt was made. The nominal pump leaves 12.8 ps at the outer points and only about 2 ps for mismatch.
 
-The wider gates cost something at ff. The pump bench at ff gave 0.22 ps at both outer lock points with the narrow gates and 5.36 and 5.33 ps with the wide ones, on the same bench and pump. At tt the figures moved by less than 0.2 ps and at ss they fell by 0.7 ps. The error at ff keeps the sign of the output-dependent error at tt and ss. The wide gates add about 20 fF to CH and CHB, which slows the chop swap in the pump, but the mechanism was not isolated. The change was kept because ff stays well inside the limit of 15 ps.
+The wider gates cost something at ff. The pump bench at ff gave 0.22 ps at both outer lock points with the narrow gates and 5.36 and 5.33 ps with the wide ones, on the same bench and pump. At tt the figures moved by less than 0.2 ps and at ss they fell by 0.7 ps. The error at ff keeps the sign of the output-dependent error at tt and ss. The wide gates add about 20 fF to CH and CHB. As a second attempt the CH and CHB drivers were doubled to 2 / 4 um, which left ff at 5.38 and 5.18 ps and cut the least chop delay at ff to 1.25 ns, so the slower chop edge is not the cause and the drivers were not changed. The mechanism was not isolated. The change was kept because ff stays well inside the limit of 15 ps.
