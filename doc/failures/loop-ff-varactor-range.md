@@ -5,7 +5,7 @@ preset at 0.168 us, the divider at 0.283 us and the pump at 0.347 us, and its ph
 to about 12 ps (Vd 129 mV) by 1.35 us, with chopping not yet on. At 1.486 us ngspice printed
 `Error: 1714.91 out of range for cosh` for the behavioural source of one of the kit's varactors
 (`b.xpll.xvco.xva1p.bcg`), cut its step to 5e-24 s at node `xpll.xvco.tankp` and stopped with
-"Timestep too small". The run had taken 97 CPU minutes. A rejected Newton step put a voltage far
+"Timestep too small". The run had taken 97 CPU minutes. Most likely a Newton iteration put a voltage far
 outside the rails on the varactor, and the model's cosh overflowed instead of letting the step be
 retried. The same deck is deterministic and would stop at the same point, so it was not rerun.
 No fix is in the benches yet. A bound on the Newton step of the tank nodes, or a smaller maximum
