@@ -3,6 +3,7 @@
 # vco.py   LC oscillator tuning curves over every band
 # ------------------------------------------------------------------------------------------------
 import csv
+import itertools
 import resource
 import sys
 from pathlib import Path
@@ -48,8 +49,8 @@ COUNT          = 9.8e6
 DRIFT          = 18e6
 LOCK_VDS       = (-0.25, -0.15, 0.15, 0.25)
 
-# The loop is centred at 200 MHz/V with ICP code 2 (150 uA), the same Icp x Kvco as 150 MHz/V
-# at code 3. At 150 MHz/V the lowest band at ss cannot tune 60 MHz either side of its middle.
+# The loop is centred at 200 MHz/V, with ICP code 3 and the filter scaled to it. At 150 MHz/V the
+# lowest band at ss cannot tune 60 MHz either side of its middle.
 KVCO_CENTRE    = 200e6
 
 # Node voltages saved for the stress check, and the terminal pairs of every device class that
@@ -58,16 +59,21 @@ NODES = ["vdd", "cpo", "cpob", "vcm", "ibvco", "outp", "outn", "xvco.tankp", "xv
          "xvco.tap", "xvco.gate1p", "xvco.gate1n", "xvco.gate2p", "xvco.gate2n", "xvco.well1p",
          "xvco.well1n", "xvco.well2p", "xvco.well2n", "xvco.biasa", "xvco.biasb", "xvco.biasc",
          "xvco.biasd", "xvco.buftail", "xvco.bank0p", "xvco.bank1p", "xvco.bank2p", "xvco.bank3p",
-         "xvco.sw0", "xvco.sw1", "xvco.sw2", "xvco.sw3"]
+         "xvco.sw0", "xvco.sw1", "xvco.sw2", "xvco.sw3", "xvco.gatelp", "xvco.gateln",
+         "xvco.gatemp", "xvco.gatemn", "xvco.biase", "xvco.biasl", "xvco.biasm", "xvco.lowoff",
+         "xvco.midoff"]
 PAIRS = {
     "core pair":     [("xvco.tankp", "xvco.tankn"), ("xvco.tankp", "0"), ("xvco.tankn", "0")],
     "tail":          [("vdd", "xvco.tap"), ("vdd", "ibvco"), ("ibvco", "xvco.tap")],
-    "varactor A":    [(f"xvco.gate{k}{side}", other) for k in (1, 2) for side in "pn"
+    "varactor A":    [(f"xvco.gate{k}{side}", other) for k in ("1", "2", "l", "m") for side in "pn"
                       for other in ("cpo", "0")] + [("cpo", "0")],
     "varactor B":    [(f"xvco.well{k}{side}", other) for k in (1, 2) for side in "pn"
                       for other in ("cpob", "0")] + [("cpob", "0")],
     "bank switch":   [(f"xvco.bank{k}p", "0") for k in range(4)]
                      + [(f"xvco.bank{k}p", f"xvco.sw{k}") for k in range(4)],
+    "group switch":  [pair for nodes in (("xvco.biase", "xvco.biasl", "xvco.lowoff"),
+                                         ("xvco.biasa", "xvco.biasm", "xvco.midoff"))
+                      for pair in itertools.combinations(nodes + ("vdd", "0"), 2)],
     "buffer":        [("xvco.tankp", "xvco.buftail"), ("outp", "xvco.buftail"),
                       ("outn", "xvco.buftail"), ("outp", "xvco.tankn"), ("outn", "xvco.tankp")],
 }

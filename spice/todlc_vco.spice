@@ -26,8 +26,8 @@ xcoil   tankp tankn tap VSS todlc_coil
 xmcorep tankp tankn VSS   VSS  sky130_fd_pr__nfet_01v8 w=30  l=0.15 nf=10  ad=4.35 as=5.22 pd=2.9  ps=9.48
 xmcoren tankn tankp VSS   VSS  sky130_fd_pr__nfet_01v8 w=30  l=0.15 nf=10  ad=4.35 as=5.22 pd=2.9  ps=9.48
 
-* fixed tank capacitance, 0.25 pF across, places band 15
-xcfix   tankp tankn sky130_fd_pr__cap_mim_m3_1 w=11.18 l=11.18
+* fixed tank capacitance, 0.24 pF across, places band 15
+xcfix   tankp tankn sky130_fd_pr__cap_mim_m3_1 w=10.92 l=10.92
 
 * ------------------------------------------------------------------------------------------------
 * Band bank
@@ -91,7 +91,8 @@ xsb3n   bank3n sw3 VSS VSS sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=32 ad=17.4 as
 * tt, ss and ff. The low groups take their bias on the gate (A), the high ones on the well (B),
 * which keeps every gate node under 1.98 V at ff. Each half of the string is 24k, so VCM
 * carries no net current.
-xrbias1 VDD    biasa  VSS sky130_fd_pr__res_high_po w=0.35 l=19.1
+xrbias1 VDD    biase  VSS sky130_fd_pr__res_high_po w=0.35 l=11.8
+xrbias0 biase  biasa  VSS sky130_fd_pr__res_high_po w=0.35 l=7.3
 xrbias2 biasa  VCM    VSS sky130_fd_pr__res_high_po w=0.35 l=3.04
 xrbias3 VCM    biasb  VSS sky130_fd_pr__res_high_po w=0.35 l=3.37
 xrbias4 biasb  biasc  VSS sky130_fd_pr__res_high_po w=0.35 l=7.7
@@ -105,42 +106,87 @@ xcdecc  biasc  VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xcdecd  biasd  VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * group A1, -0.15 V, gate coupled to the tank, well on CPO
-* coupling of 12.5 fF a finger, about three times the varactor, passes most of the swing
-xcva1p  tankp  gate1p sky130_fd_pr__cap_mim_m3_1 w=15.41 l=15.41
-xcva1n  tankn  gate1n sky130_fd_pr__cap_mim_m3_1 w=15.41 l=15.41
-* 5k feeds settle the rectified charge in about 3 ns and cost about 5 % of the swing at ss
+* Coupling of 6 fF a finger, under twice the varactor's mean, so that the MIM corner weighs as
+* much as the varactor's own. At ffhot the fast varactor then meets a low MIM and the two cancel.
+xcva1p  tankp  gate1p sky130_fd_pr__cap_mim_m3_1 w=11.75 l=11.75
+xcva1n  tankn  gate1n sky130_fd_pr__cap_mim_m3_1 w=11.75 l=11.75
+* 5k feeds settle the rectified charge in about 2 ns and cost about 5 % of the swing at ss
 xrva1p  gate1p biasb  VSS sky130_fd_pr__res_high_po w=0.35 l=4.76
 xrva1n  gate1n biasb  VSS sky130_fd_pr__res_high_po w=0.35 l=4.76
 * fingers of 2 um by 0.25 um, short for a usable Q at 5 GHz
-xva1p   gate1p CPO    VSS sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=38
-xva1n   gate1n CPO    VSS sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=38
+xva1p   gate1p CPO    VSS sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=46
+xva1n   gate1n CPO    VSS sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=46
 
 * group A2, +0.15 V, 42 fingers
-xcva2p  tankp  gate2p sky130_fd_pr__cap_mim_m3_1 w=16.2 l=16.2
-xcva2n  tankn  gate2n sky130_fd_pr__cap_mim_m3_1 w=16.2 l=16.2
+xcva2p  tankp  gate2p sky130_fd_pr__cap_mim_m3_1 w=11.22 l=11.22
+xcva2n  tankn  gate2n sky130_fd_pr__cap_mim_m3_1 w=11.22 l=11.22
 xrva2p  gate2p biasa  VSS sky130_fd_pr__res_high_po w=0.35 l=4.76
 xrva2n  gate2n biasa  VSS sky130_fd_pr__res_high_po w=0.35 l=4.76
 xva2p   gate2p CPO    VSS sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=42
 xva2n   gate2n CPO    VSS sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=42
 
 * group B1, +0.45 V, gate on CPOB, well coupled to the tank
-* 16 fingers only, it sits near the knee at tt and would peak the sum there
-xcvb1p  tankp  well1p sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcvb1n  tankn  well1n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* 20 fingers only, it sits near the knee at tt and would peak the sum there
+xcvb1p  tankp  well1p sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75
+xcvb1n  tankn  well1n sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75
 xrvb1p  well1p biasc  VSS sky130_fd_pr__res_high_po w=0.35 l=4.76
 xrvb1n  well1n biasc  VSS sky130_fd_pr__res_high_po w=0.35 l=4.76
-xvb1p   CPOB   well1p VSS sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=16
-xvb1n   CPOB   well1n VSS sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=16
+xvb1p   CPOB   well1p VSS sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=20
+xvb1n   CPOB   well1n VSS sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=20
 
-* group B2, +0.7 V, 46 fingers
-* The well swings down to -0.27 V. The kit's varactor model has no well junction, so the
-* forward bias of the n-well diode on each negative peak is not simulated.
-xcvb2p  tankp  well2p sky130_fd_pr__cap_mim_m3_1 w=16.96 l=16.96
-xcvb2n  tankn  well2n sky130_fd_pr__cap_mim_m3_1 w=16.96 l=16.96
+* group B2, +0.7 V, 57 fingers
+* The well swings below ground on each negative peak. The kit's varactor model has no well
+* junction, so the forward bias of the n-well diode there is not simulated.
+xcvb2p  tankp  well2p sky130_fd_pr__cap_mim_m3_1 w=13.08 l=13.08
+xcvb2n  tankn  well2n sky130_fd_pr__cap_mim_m3_1 w=13.08 l=13.08
 xrvb2p  well2p biasd  VSS sky130_fd_pr__res_high_po w=0.35 l=4.76
 xrvb2n  well2n biasd  VSS sky130_fd_pr__res_high_po w=0.35 l=4.76
-xvb2p   CPOB   well2p VSS sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=46
-xvb2n   CPOB   well2n VSS sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=46
+xvb2p   CPOB   well2p VSS sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=57
+xvb2n   CPOB   well2n VSS sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=57
+
+* ------------------------------------------------------------------------------------------------
+* Band-switched varactors
+* ------------------------------------------------------------------------------------------------
+* A fixed varactor tunes with the cube of the frequency, so the lowest bands tune least, and at
+* the high MIM corner 5.0 GHz falls in bands 13 to 15, where the gain is largest. Group L tunes
+* in bands 0 to 3 only and group M in bands 0 to 11. A parked group has its gates pulled to VSS,
+* about -0.9 V to the well, where the C-V curve is flat over the whole swing.
+
+* band decode from the bank's inverted bits, static
+* lowoff = B2 or B3, midoff = B2 and B3
+xplo2   lowoff sw2   VDD   VDD sky130_fd_pr__pfet_01v8 w=1   l=0.15 nf=1   ad=0.29 as=0.29 pd=1.58 ps=1.58
+xplo3   lowoff sw3   VDD   VDD sky130_fd_pr__pfet_01v8 w=1   l=0.15 nf=1   ad=0.29 as=0.29 pd=1.58 ps=1.58
+xnlo2   lowoff sw2   lowmid VSS sky130_fd_pr__nfet_01v8 w=1  l=0.15 nf=1   ad=0.29 as=0.29 pd=1.58 ps=1.58
+xnlo3   lowmid sw3   VSS   VSS sky130_fd_pr__nfet_01v8 w=1   l=0.15 nf=1   ad=0.29 as=0.29 pd=1.58 ps=1.58
+xpmi2   midoff sw2   midmid VDD sky130_fd_pr__pfet_01v8 w=1  l=0.15 nf=1   ad=0.29 as=0.29 pd=1.58 ps=1.58
+xpmi3   midmid sw3   VDD   VDD sky130_fd_pr__pfet_01v8 w=1   l=0.15 nf=1   ad=0.29 as=0.29 pd=1.58 ps=1.58
+xnmi2   midoff sw2   VSS   VSS sky130_fd_pr__nfet_01v8 w=1   l=0.15 nf=1   ad=0.29 as=0.29 pd=1.58 ps=1.58
+xnmi3   midoff sw3   VSS   VSS sky130_fd_pr__nfet_01v8 w=1   l=0.15 nf=1   ad=0.29 as=0.29 pd=1.58 ps=1.58
+
+* group bias switches, PMOS from the tap, NMOS to VSS
+xpswl   biasl lowoff biase VDD sky130_fd_pr__pfet_01v8 w=1   l=0.15 nf=1   ad=0.29 as=0.29 pd=1.58 ps=1.58
+xnswl   biasl lowoff VSS   VSS sky130_fd_pr__nfet_01v8 w=1   l=0.15 nf=1   ad=0.29 as=0.29 pd=1.58 ps=1.58
+xpswm   biasm midoff biasa VDD sky130_fd_pr__pfet_01v8 w=1   l=0.15 nf=1   ad=0.29 as=0.29 pd=1.58 ps=1.58
+xnswm   biasm midoff VSS   VSS sky130_fd_pr__nfet_01v8 w=1   l=0.15 nf=1   ad=0.29 as=0.29 pd=1.58 ps=1.58
+* 5 pF behind each switch, for the rectified charge as on the taps
+xcdecl  biasl  VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcdecm  biasm  VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+
+* group L, +0.45 V gate to well in bands 0 to 3, 14 fingers
+xcvlp   tankp  gatelp sky130_fd_pr__cap_mim_m3_1 w=6.48 l=6.48
+xcvln   tankn  gateln sky130_fd_pr__cap_mim_m3_1 w=6.48 l=6.48
+xrvlp   gatelp biasl  VSS sky130_fd_pr__res_high_po w=0.35 l=4.76
+xrvln   gateln biasl  VSS sky130_fd_pr__res_high_po w=0.35 l=4.76
+xvlp    gatelp CPO    VSS sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=14
+xvln    gateln CPO    VSS sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=14
+
+* group M, +0.15 V gate to well in bands 0 to 11, 12 fingers
+xcvmp   tankp  gatemp sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xcvmn   tankn  gatemn sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xrvmp   gatemp biasm  VSS sky130_fd_pr__res_high_po w=0.35 l=4.76
+xrvmn   gatemn biasm  VSS sky130_fd_pr__res_high_po w=0.35 l=4.76
+xvmp    gatemp CPO    VSS sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=12
+xvmn    gatemn CPO    VSS sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=12
 
 * ------------------------------------------------------------------------------------------------
 * CML output buffer
@@ -175,5 +221,9 @@ cwb0    B0      VSS 2f
 cwb1    B1      VSS 2f
 cwb2    B2      VSS 2f
 cwb3    B3      VSS 2f
+cwbiasl biasl   VSS 3f
+cwbiasm biasm   VSS 3f
+cwlow   lowoff  VSS 2f
+cwmid   midoff  VSS 2f
 
 .ends todlc_vco
