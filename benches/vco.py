@@ -37,6 +37,7 @@ IBVCO          = 100e-6
 IBVCO_OHM      = 1e3
 LOAD_FF        = 80
 MIN_SWING      = 0.2
+RAIL_MARGIN    = 0.1
 
 # ------------------------------------------------------------------------------------------------
 # Lock points
@@ -151,8 +152,17 @@ def window_mean(t, v):
     return float(np.trapezoid(v, t) / (t[-1] - t[0]))
 
 
+def check_operating_point(table, vdd):
+    """Refuse a run whose starting point has a saved node outside the rails."""
+    bad = [f"{name} = {table[name][0]:.3f} V" for name in NODES
+           if not -RAIL_MARGIN <= table[name][0] <= vdd + RAIL_MARGIN]
+    if bad:
+        raise BenchError("operating point outside the rails: " + ", ".join(bad[:5]))
+
+
 def measure_run(table, vdd, start=MEASURE_FROM):
     """Frequency, swing, supply power and device stress of one transient run."""
+    check_operating_point(table, vdd)
     t = table["time"]
     keep = t >= start
     if np.count_nonzero(keep) < 10:
@@ -198,7 +208,11 @@ def simulate(bands, vds, wd, temp=None, vdd=None):
     text = deck(bands, vds, vdd)
     title, _, rest = text.partition("\n")
     override = f".param vdd={vdd:g}\n" + (f".temp {temp:g}\n" if temp is not None else "")
-    sim.run_deck("vco", f"{title}\n{override}{rest}", wd)
+    # A parked group's feed node is held only through its switches, and in the first Newton
+    # steps of the operating point search a varactor's source can overflow before gmin stepping
+    # takes over. Such an error is passed over and the starting point is checked against the
+    # rails in measure_run instead.
+    sim.run_deck("vco", f"{title}\n{override}{rest}", wd, solution_checked=True)
     return {(band, vd): measure_run(load_run(wd / f"{run_name(band, vd)}.txt"), vdd)
             for band in bands for vd in vds}
 
@@ -421,7 +435,7 @@ def port_gains(band, vds, wd, step=0.05, vdd=None):
                  f"tran {STEP:g} {STOP:g} 0 {STEP:g}", f"wrdata {name}.txt {saved}", "destroy all"]
     text = deck([band], [], vdd).replace("quit\n", "\n".join(runs) + "\nquit\n")
     title, _, rest = text.partition("\n")
-    sim.run_deck("ports", f"{title}\n.param vdd={vdd:g}\n{rest}", wd)
+    sim.run_deck("ports", f"{title}\n.param vdd={vdd:g}\n{rest}", wd, solution_checked=True)
     freq = {key: measure_run(load_run(wd / f"{name}.txt"), vdd)["freq"]
             for key, (name, _, _) in cases.items()}
     return gain_table(freq, vds, step)

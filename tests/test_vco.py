@@ -57,11 +57,20 @@ def test_a_run_shorter_than_the_window_fails():
         vco.measure_run(run_table(4.9e9, stop=3e-9), 1.8)
 
 
+@pytest.mark.parametrize("level", [-0.5, 2.5])
+def test_a_starting_point_outside_the_rails_fails(level):
+    table = run_table(4.9e9)
+    table["xvco.gatemn"] = table["xvco.gatemn"].copy()
+    table["xvco.gatemn"][0] = level
+    with pytest.raises(BenchError):
+        vco.measure_run(table, 1.8)
+
+
 @pytest.mark.parametrize("node, group", [("xvco.gatelp", "varactor A"), ("xvco.gatemn", "varactor A"),
                                          ("xvco.biasl", "group switch"), ("xvco.midoff", "group switch")])
 def test_band_switched_groups_are_in_the_stress_check(node, group):
     table = run_table(4.9e9)
-    table[node] = np.full_like(table["time"], 3.0)
+    table[node] = np.where(table["time"] > 1e-9, 3.0, 0.9)
     stress = vco.measure_run(table, 1.8)["stress"]
     assert stress[group] == pytest.approx(3.0)
     assert stress["core pair"] == pytest.approx(1.3, abs=2e-3)
