@@ -107,10 +107,11 @@ xcdecd  biasd  VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * group A1, -0.15 V, gate coupled to the tank, well on CPO
 * Coupling of 6 fF a finger, under twice the varactor's mean, so that the MIM corner weighs as
-* much as the varactor's own. At ffhot the fast varactor then meets a low MIM and the two cancel.
+* much as the varactor's own. At ffhot the fast varactor then meets a low MIM, and the two
+* partly offset.
 xcva1p  tankp  gate1p sky130_fd_pr__cap_mim_m3_1 w=11.75 l=11.75
 xcva1n  tankn  gate1n sky130_fd_pr__cap_mim_m3_1 w=11.75 l=11.75
-* 5k feeds settle the rectified charge in about 2 ns and cost about 5 % of the swing at ss
+* 5k feeds settle the rectified charge in about 2 ns
 xrva1p  gate1p biasb  VSS sky130_fd_pr__res_high_po w=0.35 l=4.76
 xrva1n  gate1n biasb  VSS sky130_fd_pr__res_high_po w=0.35 l=4.76
 * fingers of 2 um by 0.25 um, short for a usable Q at 5 GHz
@@ -154,20 +155,20 @@ xvb2n   CPOB   well2n VSS sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=57
 
 * band decode from the bank's inverted bits, static
 * lowoff = B2 or B3, midoff = B2 and B3
-xplo2   lowoff sw2   VDD   VDD sky130_fd_pr__pfet_01v8 w=1   l=0.15 nf=1   ad=0.29 as=0.29 pd=1.58 ps=1.58
-xplo3   lowoff sw3   VDD   VDD sky130_fd_pr__pfet_01v8 w=1   l=0.15 nf=1   ad=0.29 as=0.29 pd=1.58 ps=1.58
-xnlo2   lowoff sw2   lowmid VSS sky130_fd_pr__nfet_01v8 w=1  l=0.15 nf=1   ad=0.29 as=0.29 pd=1.58 ps=1.58
-xnlo3   lowmid sw3   VSS   VSS sky130_fd_pr__nfet_01v8 w=1   l=0.15 nf=1   ad=0.29 as=0.29 pd=1.58 ps=1.58
-xpmi2   midoff sw2   midmid VDD sky130_fd_pr__pfet_01v8 w=1  l=0.15 nf=1   ad=0.29 as=0.29 pd=1.58 ps=1.58
-xpmi3   midmid sw3   VDD   VDD sky130_fd_pr__pfet_01v8 w=1   l=0.15 nf=1   ad=0.29 as=0.29 pd=1.58 ps=1.58
-xnmi2   midoff sw2   VSS   VSS sky130_fd_pr__nfet_01v8 w=1   l=0.15 nf=1   ad=0.29 as=0.29 pd=1.58 ps=1.58
-xnmi3   midoff sw3   VSS   VSS sky130_fd_pr__nfet_01v8 w=1   l=0.15 nf=1   ad=0.29 as=0.29 pd=1.58 ps=1.58
+xplo2   lowoff sw2    VDD    VDD  sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
+xplo3   lowoff sw3    VDD    VDD  sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
+xnlo2   lowoff sw2    lowmid VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
+xnlo3   lowmid sw3    VSS    VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
+xpmi2   midoff sw2    midmid VDD  sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
+xpmi3   midmid sw3    VDD    VDD  sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
+xnmi2   midoff sw2    VSS    VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
+xnmi3   midoff sw3    VSS    VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
 
 * group bias switches, PMOS from the tap, NMOS to VSS
-xpswl   biasl lowoff biase VDD sky130_fd_pr__pfet_01v8 w=1   l=0.15 nf=1   ad=0.29 as=0.29 pd=1.58 ps=1.58
-xnswl   biasl lowoff VSS   VSS sky130_fd_pr__nfet_01v8 w=1   l=0.15 nf=1   ad=0.29 as=0.29 pd=1.58 ps=1.58
-xpswm   biasm midoff biasa VDD sky130_fd_pr__pfet_01v8 w=1   l=0.15 nf=1   ad=0.29 as=0.29 pd=1.58 ps=1.58
-xnswm   biasm midoff VSS   VSS sky130_fd_pr__nfet_01v8 w=1   l=0.15 nf=1   ad=0.29 as=0.29 pd=1.58 ps=1.58
+xpswl   biasl  lowoff biase  VDD  sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
+xnswl   biasl  lowoff VSS    VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
+xpswm   biasm  midoff biasa  VDD  sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
+xnswm   biasm  midoff VSS    VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
 * 5 pF behind each switch, for the rectified charge as on the taps
 xcdecl  biasl  VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xcdecm  biasm  VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
