@@ -90,8 +90,10 @@ The main devices and the reasons for their sizes are listed below.
 ## 4 Measured performance
 
 The figures below are from the schematic, with estimated wire loads and junction areas, printed by
-the testbench vco (benches/vco.py). Each corner was run once with
-`signoff sim signoff/todlc.toml vco --corner <corner>`.
+the testbench vco (benches/vco.py), run at each corner with
+`signoff sim signoff/todlc.toml vco --corner <corner>`. A second run after the testbench's
+operating-point check (doc/failures/vco-switch-op-range.md) gave the same figures, and the CPU
+minutes below are from the first.
 
 | Figure                          | tt    | ss    | ff    | Unit  |
 |---------------------------------|-------|-------|-------|-------|
@@ -150,8 +152,8 @@ lock-point slopes are listed below.
 
 ### 5.1 Crossings
 
-The same testbench was run once at each crossing with `TODLC_CORNER=<corner> python3
-benches/vco.py`, with the results below.
+The same testbench was run at each crossing with `TODLC_CORNER=<corner> python3
+benches/vco.py`, twice as at tt, ss and ff and with the same figures, with the results below.
 
 | Figure                          | sscold | ffhot | ssrlow | ffrhigh | Unit  |
 |---------------------------------|--------|-------|--------|---------|-------|
