@@ -3,6 +3,7 @@
 # vco.py   LC oscillator tuning curves over every band
 # ------------------------------------------------------------------------------------------------
 import csv
+import itertools
 import resource
 import sys
 from pathlib import Path
@@ -36,6 +37,7 @@ IBVCO          = 100e-6
 IBVCO_OHM      = 1e3
 LOAD_FF        = 80
 MIN_SWING      = 0.2
+RAIL_MARGIN    = 0.1
 
 # ------------------------------------------------------------------------------------------------
 # Lock points
@@ -48,8 +50,8 @@ COUNT          = 9.8e6
 DRIFT          = 18e6
 LOCK_VDS       = (-0.25, -0.15, 0.15, 0.25)
 
-# The loop is centred at 200 MHz/V with ICP code 2 (150 uA), the same Icp x Kvco as 150 MHz/V
-# at code 3. At 150 MHz/V the lowest band at ss cannot tune 60 MHz either side of its middle.
+# The loop is centred at 200 MHz/V, with ICP code 3 and the filter scaled to it. At 150 MHz/V the
+# lowest band at ss cannot tune 60 MHz either side of its middle.
 KVCO_CENTRE    = 200e6
 
 # Node voltages saved for the stress check, and the terminal pairs of every device class that
@@ -58,16 +60,21 @@ NODES = ["vdd", "cpo", "cpob", "vcm", "ibvco", "outp", "outn", "xvco.tankp", "xv
          "xvco.tap", "xvco.gate1p", "xvco.gate1n", "xvco.gate2p", "xvco.gate2n", "xvco.well1p",
          "xvco.well1n", "xvco.well2p", "xvco.well2n", "xvco.biasa", "xvco.biasb", "xvco.biasc",
          "xvco.biasd", "xvco.buftail", "xvco.bank0p", "xvco.bank1p", "xvco.bank2p", "xvco.bank3p",
-         "xvco.sw0", "xvco.sw1", "xvco.sw2", "xvco.sw3"]
+         "xvco.sw0", "xvco.sw1", "xvco.sw2", "xvco.sw3", "xvco.gatelp", "xvco.gateln",
+         "xvco.gatemp", "xvco.gatemn", "xvco.biase", "xvco.biasl", "xvco.biasm", "xvco.lowoff",
+         "xvco.midoff"]
 PAIRS = {
     "core pair":     [("xvco.tankp", "xvco.tankn"), ("xvco.tankp", "0"), ("xvco.tankn", "0")],
     "tail":          [("vdd", "xvco.tap"), ("vdd", "ibvco"), ("ibvco", "xvco.tap")],
-    "varactor A":    [(f"xvco.gate{k}{side}", other) for k in (1, 2) for side in "pn"
+    "varactor A":    [(f"xvco.gate{k}{side}", other) for k in ("1", "2", "l", "m") for side in "pn"
                       for other in ("cpo", "0")] + [("cpo", "0")],
     "varactor B":    [(f"xvco.well{k}{side}", other) for k in (1, 2) for side in "pn"
                       for other in ("cpob", "0")] + [("cpob", "0")],
     "bank switch":   [(f"xvco.bank{k}p", "0") for k in range(4)]
                      + [(f"xvco.bank{k}p", f"xvco.sw{k}") for k in range(4)],
+    "group switch":  [pair for nodes in (("xvco.biase", "xvco.biasl", "xvco.lowoff"),
+                                         ("xvco.biasa", "xvco.biasm", "xvco.midoff"))
+                      for pair in itertools.combinations(nodes + ("vdd", "0"), 2)],
     "buffer":        [("xvco.tankp", "xvco.buftail"), ("outp", "xvco.buftail"),
                       ("outn", "xvco.buftail"), ("outp", "xvco.tankn"), ("outn", "xvco.tankp")],
 }
@@ -145,8 +152,17 @@ def window_mean(t, v):
     return float(np.trapezoid(v, t) / (t[-1] - t[0]))
 
 
+def check_operating_point(table, vdd):
+    """Refuse a run whose starting point has a saved node outside the rails."""
+    bad = [f"{name} = {table[name][0]:.3f} V" for name in NODES
+           if not -RAIL_MARGIN <= table[name][0] <= vdd + RAIL_MARGIN]
+    if bad:
+        raise BenchError("operating point outside the rails: " + ", ".join(bad[:5]))
+
+
 def measure_run(table, vdd, start=MEASURE_FROM):
     """Frequency, swing, supply power and device stress of one transient run."""
+    check_operating_point(table, vdd)
     t = table["time"]
     keep = t >= start
     if np.count_nonzero(keep) < 10:
@@ -192,7 +208,11 @@ def simulate(bands, vds, wd, temp=None, vdd=None):
     text = deck(bands, vds, vdd)
     title, _, rest = text.partition("\n")
     override = f".param vdd={vdd:g}\n" + (f".temp {temp:g}\n" if temp is not None else "")
-    sim.run_deck("vco", f"{title}\n{override}{rest}", wd)
+    # A parked group's feed node is held only through its switches, and in the first Newton
+    # steps of the operating point search a varactor's source can overflow before gmin stepping
+    # takes over. Such an error is passed over and the starting point is checked against the
+    # rails in measure_run instead.
+    sim.run_deck("vco", f"{title}\n{override}{rest}", wd, solution_checked=True)
     return {(band, vd): measure_run(load_run(wd / f"{run_name(band, vd)}.txt"), vdd)
             for band in bands for vd in vds}
 
@@ -415,7 +435,7 @@ def port_gains(band, vds, wd, step=0.05, vdd=None):
                  f"tran {STEP:g} {STOP:g} 0 {STEP:g}", f"wrdata {name}.txt {saved}", "destroy all"]
     text = deck([band], [], vdd).replace("quit\n", "\n".join(runs) + "\nquit\n")
     title, _, rest = text.partition("\n")
-    sim.run_deck("ports", f"{title}\n.param vdd={vdd:g}\n{rest}", wd)
+    sim.run_deck("ports", f"{title}\n.param vdd={vdd:g}\n{rest}", wd, solution_checked=True)
     freq = {key: measure_run(load_run(wd / f"{name}.txt"), vdd)["freq"]
             for key, (name, _, _) in cases.items()}
     return gain_table(freq, vds, step)
