@@ -49,7 +49,11 @@ The first review found the cases below.
        varactor bias does not follow the knee's shift over process. The oscillator now has four
        varactor groups at staggered knees and the VCO bench prints Kvco at the lock points
        (see L10 and RV2). The model bench sweeps the lock point over a band step, drift added,
-       for ``model.bw_min_mhz`` and ``model.bw_max_mhz``.
+       for ``model.bw_min_mhz`` and ``model.bw_max_mhz``. At the crossings the spread came from
+       the varactor's process corner and the MIM corner of the coupling capacitors. A coupling of
+       6 fF a finger and the band-switched groups L (bands 0 to 3) and M (parked in bands 12 to
+       15) hold Kvco at the lock points within 14.1 % of 200 MHz/V at tt, ss, ff and the four
+       crossings (``vco-crossing-gain`` in ``doc/failures``).
      - yes
    * - DR3
      - serious

@@ -198,10 +198,12 @@ below.
    * - Bench
      - Outcome at sscold, ffhot, ssrlow and ffrhigh
    * - vco
-     - range held at every crossing (lowest 4.872 GHz at ssrlow, highest 5.150 GHz at ffrhigh),
-       overlap at least 0.66 band, half width at least 60.1 MHz (sscold). Kvco at the lock points
-       misses its 25 % at ffhot (234 to 274 MHz/V, 36.9 %) and ffrhigh (225 to 260 MHz/V, 29.8 %),
-       listed as crossing_kvco_lock.
+     - On the oscillator of commit 29d2dac (6 fF coupling a finger, band-switched groups L and
+       M), run with ``TODLC_CORNER=X python3 benches/vco.py``, the range holds at every crossing
+       (lowest 4.847 GHz at ssrlow, highest 5.148 GHz at ffrhigh), the overlap is at least 0.50
+       band and the half width at least 63.6 MHz. Kvco at the lock points stays within 25 % of
+       200 MHz/V at all four: 5.6 % (sscold), 14.1 % (ffhot), 9.9 % (ssrlow) and 10.8 %
+       (ffrhigh). The earlier oscillator missed it at ffhot (36.9 %) and ffrhigh (29.8 %).
    * - drift
      - largest Vd 0.176 to 0.311 V, within the 0.4 V control range.
    * - div
