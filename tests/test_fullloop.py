@@ -131,6 +131,30 @@ def test_one_chop_phase_alone_is_not_enough():
     assert inlock.sign_ok(steps, phases, +1) == 0
 
 
+def rippled(vd, t):
+    return vd + 5e-3 * np.sin(2 * np.pi * 5e9 * t + 0.7)
+
+
+def test_means_see_the_steps_through_the_ripple():
+    t, vd, ch, edges = stepped_control(+4e-4, +3e-4)
+    steps, phases = inlock.correction_means(t, rippled(vd, t), ch, edges, 0.9)
+    assert np.allclose(steps, np.where(phases, 3e-4, 4e-4), atol=2e-5)
+    assert inlock.sign_ok(steps, phases, +1) == 1
+
+
+def test_means_catch_a_wrong_sign_in_either_phase():
+    for low, high in ((+4e-4, -1e-4), (-1e-4, +4e-4)):
+        t, vd, ch, edges = stepped_control(low, high)
+        steps, phases = inlock.correction_means(t, rippled(vd, t), ch, edges, 0.9)
+        assert inlock.sign_ok(steps, phases, +1) == 0
+
+
+def test_means_past_the_run_fail():
+    t, vd, ch, edges = stepped_control(+4e-4, +3e-4)
+    with pytest.raises(BenchError):
+        inlock.correction_means(t, vd, ch, np.append(edges, t[-1] + 1e-9), 0.9)
+
+
 def test_no_cycle_fails():
     with pytest.raises(BenchError):
         inlock.sign_ok(np.array([]), np.array([], bool), +1)
@@ -194,3 +218,168 @@ def test_held_nodes_are_inside_the_pll_and_not_set_twice():
     lines = fl.held_nodes(operating_point(), {"xpll.cpo"}).splitlines()
     assert lines == [".ic v(xpll.cpob)=0.98922", ".ic v(xpll.div)=1.2345e-05",
                      ".ic v(xpll.xvco.tankp)=0.75", ".ic v(xpll.xvco.welln)=0.612345"]
+
+
+# ------------------------------------------------------------------------------------------------
+# Lock point on the whole deck
+# ------------------------------------------------------------------------------------------------
+def tank(freq, stop=45e-9, chirp=0.0):
+    """Differential tank of frequency freq, moving by chirp Hz/s."""
+    t = np.arange(0, stop, 3.91e-12)
+    p = 0.3 * np.sin(2 * np.pi * (freq * t + chirp * t ** 2 / 2) + 0.4)
+    return t, p, -p
+
+
+def test_window_frequency_is_read_over_the_window():
+    t, p, n = tank(5.0065e9)
+    assert fl.window_frequency(t, p, n, 25e-9, 40e-9) == pytest.approx(5.0065e9, rel=2e-6)
+    t, p, n = tank(2.5e9)
+    assert fl.window_frequency(t, p, n, 5e-9, 40e-9) == pytest.approx(2.5e9, rel=2e-6)
+
+
+def test_too_few_cycles_in_the_window_fail():
+    t, p, n = tank(5e9)
+    with pytest.raises(BenchError):
+        fl.window_frequency(t, p, n, 39e-9, 40e-9)
+    with pytest.raises(BenchError):
+        fl.window_frequency(t, np.zeros_like(t), np.zeros_like(t), 25e-9, 40e-9)
+
+
+def test_settling_shows_as_a_spread_with_its_sign():
+    t, p, n = tank(5e9)
+    freq, spread = fl.settled_frequency(t, p, n)
+    assert freq == pytest.approx(5e9, rel=2e-6)
+    assert abs(spread) < 2
+    # the halves' middles lie half the window apart
+    middle = (fl.MEASURE_FROM + fl.MEASURE_TO) / 2
+    apart = (fl.MEASURE_TO - fl.MEASURE_FROM) / 2
+    for chirp in (1e15, -1e15):
+        t, p, n = tank(5e9, chirp=chirp)
+        expected = chirp * apart / (5e9 + chirp * middle) * 1e6
+        assert fl.settled_frequency(t, p, n)[1] == pytest.approx(expected, rel=0.02)
+
+
+def test_frequency_error_and_drift_signs():
+    assert fl.frequency_error_ppm(5.0065e9) == pytest.approx(1300)
+    assert fl.frequency_error_ppm(4.9935e9) == pytest.approx(-1300)
+    # a fast oscillator brings DIV earlier each cycle
+    assert fl.drift_per_cycle(5.0065e9) == pytest.approx(-8.31e-12, rel=1e-3)
+    assert fl.drift_per_cycle(4.9935e9) == pytest.approx(+8.33e-12, rel=1e-3)
+    with pytest.raises(BenchError):
+        fl.drift_per_cycle(float("nan"))
+
+
+CURVE = np.array([5.0e9, 200e6, 50e6, 20e6])
+
+
+def test_fitted_gain_is_the_slope_of_the_cubic():
+    assert fl.fitted_gain(CURVE, 0.0) == pytest.approx(200e6)
+    assert fl.fitted_gain(CURVE, 0.2) == pytest.approx(200e6 + 2 * 50e6 * 0.2 + 3 * 20e6 * 0.04)
+
+
+def test_secant_gain_in_both_orders():
+    assert fl.secant_gain(0.10, 5.0040e9, 0.08, 4.9992e9) == pytest.approx(240e6)
+    assert fl.secant_gain(0.08, 4.9992e9, 0.10, 5.0040e9) == pytest.approx(240e6)
+
+
+@pytest.mark.parametrize("vd_b, freq_b", [(0.102, 5.0045e9), (0.08, 5.0050e9), (0.08, float("nan"))])
+def test_close_falling_or_missing_secant_fails(vd_b, freq_b):
+    with pytest.raises(BenchError):
+        fl.secant_gain(0.10, 5.0040e9, vd_b, freq_b)
+
+
+def test_vd_moves_against_the_frequency_error():
+    assert fl.corrected_vd(0.1, 5.0065e9, 250e6) == pytest.approx(0.1 - 0.026)
+    assert fl.corrected_vd(0.1, 4.9935e9, 250e6) == pytest.approx(0.1 + 0.026)
+    assert fl.corrected_vd(0.1, 4.9935e9, 125e6) == pytest.approx(0.1 + 0.052)
+
+
+@pytest.mark.parametrize("freq", [5.1e9, 4.9e9, float("nan")])
+def test_correction_beyond_its_bound_fails(freq):
+    with pytest.raises(BenchError):
+        fl.corrected_vd(0.0, freq, 200e6)
+
+
+def test_correction_outside_the_control_range_fails():
+    with pytest.raises(BenchError):
+        fl.corrected_vd(0.38, 4.99e9, 250e6)
+
+
+@pytest.mark.parametrize("gain", [-200e6, 0.0, float("nan")])
+def test_falling_or_missing_gain_gives_no_correction(gain):
+    with pytest.raises(BenchError):
+        fl.corrected_vd(0.0, 5.001e9, gain)
+
+
+def test_probe_is_the_correction_or_a_least_step():
+    assert fl.probe_vd(0.1, 4.9935e9, 250e6) == pytest.approx(0.126)
+    assert fl.probe_vd(0.1, 5.0001e9, 250e6) == pytest.approx(0.1 - fl.VD_PROBE_MIN)
+    assert fl.probe_vd(0.1, 4.9999e9, 250e6) == pytest.approx(0.1 + fl.VD_PROBE_MIN)
+
+
+def test_first_edge_inside_the_window():
+    edges = np.array([21e-9, 27.4e-9, 33.8e-9, 40.2e-9])
+    assert fl.first_edge_after(edges, 26e-9, 40e-9) == pytest.approx(27.4e-9)
+    assert fl.first_edge_after(edges[::-1], 26e-9, 40e-9) == pytest.approx(27.4e-9)
+    with pytest.raises(BenchError):
+        fl.first_edge_after(edges, 34e-9, 40e-9)
+
+
+def test_edge_moves_earlier_for_a_faster_oscillator():
+    assert fl.moved_edge(40e-9, 4.999e9, 5.0e9) == pytest.approx(40e-9 - 8e-12, rel=1e-6)
+    assert fl.moved_edge(40e-9, 5.001e9, 5.0e9) == pytest.approx(40e-9 + 8e-12, rel=1e-6)
+    with pytest.raises(BenchError):
+        fl.moved_edge(40e-9, 0.0, 5.0e9)
+
+
+def test_window_mean_removes_the_carrier_ripple():
+    t = np.arange(0, 20e-9, 3.91e-12)
+    vd = 0.1 + 5e-3 * np.sin(2 * np.pi * 5e9 * t + 0.7)
+    assert fl.window_mean(t, vd, 10.03e-9, 11.03e-9) == pytest.approx(0.1, abs=5e-6)
+    assert fl.window_mean(t, 2 * vd, 10.03e-9, 11.03e-9) == pytest.approx(0.2, abs=1e-5)
+
+
+def test_window_mean_of_a_ramp_in_both_directions():
+    t = np.linspace(0, 10e-9, 1001)
+    assert fl.window_mean(t, t * 1e6, 2e-9, 4e-9) == pytest.approx(3e-3)
+    assert fl.window_mean(t, -t * 1e6, 2e-9, 4e-9) == pytest.approx(-3e-3)
+
+
+@pytest.mark.parametrize("start, stop", [(9.5e-9, 10.5e-9), (4e-9, 3e-9), (-1e-9, 1e-9)])
+def test_window_outside_the_run_fails(start, stop):
+    t = np.linspace(0, 10e-9, 1001)
+    with pytest.raises(BenchError):
+        fl.window_mean(t, t, start, stop)
+
+
+def test_window_mean_of_unequal_lengths_fails():
+    t = np.linspace(0, 10e-9, 1001)
+    with pytest.raises(BenchError):
+        fl.window_mean(t, t[:-1], 2e-9, 4e-9)
+
+
+def test_parked_step_over_one_period():
+    t = np.linspace(0, 50e-9, 5001)
+    vd = 0.1 + 10.0 * t
+    assert fl.parked_step(t, vd, 37e-9) == pytest.approx(10.0 * cl.TREF)
+    assert fl.parked_step(t, vd[::-1], 37e-9) == pytest.approx(-10.0 * cl.TREF)
+    with pytest.raises(BenchError):
+        fl.parked_step(t, vd, 45e-9)
+
+
+def test_drift_before_the_enable():
+    times = 30e-9 + np.arange(6) * cl.TREF
+    errors = 100e-12 + np.arange(6) * 0.3e-12
+    assert inlock.drift_before(times, errors, 25e-9, 60e-9) == pytest.approx(0.3e-12)
+    assert inlock.drift_before(times, errors[::-1], 25e-9, 60e-9) == pytest.approx(-0.3e-12)
+    # edges outside the window are left out
+    errors[-1] = 1e-9
+    assert inlock.drift_before(times, errors, 25e-9, 55e-9) == pytest.approx(0.3e-12)
+
+
+def test_drift_needs_two_edges_and_matching_lengths():
+    times = 30e-9 + np.arange(3) * cl.TREF
+    with pytest.raises(BenchError):
+        inlock.drift_before(times, np.zeros(3), 35e-9, 40e-9)
+    with pytest.raises(BenchError):
+        inlock.drift_before(times, np.zeros(2), 25e-9, 60e-9)
