@@ -99,6 +99,7 @@ cckl   ckl  0 20f
 .options method=trap klu {bypass}filetype=binary
 .tran 2p {stop} 0 {max_step}
 .save v(ref) v(xpll.div) v(xpll.cpo) v(xpll.cpob) v(xpll.v5p) v(xpll.v5n) v(xpll.ch) i(vdd)
++ v(xpll.xlf.zp) v(xpll.xlf.zn)
 .end
 """
 
@@ -206,6 +207,9 @@ def waveforms(path, partial=False):
         data["i(vdd)"] = data["vdd#branch"]
     for key in ("xpll.div", "xpll.cpo", "xpll.cpob", "xpll.v5p", "xpll.v5n", "xpll.ch"):
         data[key.split(".", 1)[1]] = data[key]
+    for key in ("xpll.xlf.zp", "xpll.xlf.zn"):
+        if key in data:
+            data[key.rsplit(".", 1)[1]] = data[key]
     return data
 
 

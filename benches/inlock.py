@@ -75,6 +75,7 @@ def run():
     ref_edges = ref_edges[(ref_edges - 1e-9 > enable + 0.2e-9) & (ref_edges < stop - 1e-9)]
     steps, phases = correction_signs(t, data["cpo"] - data["cpob"], data["ch"], ref_edges, level)
     mean_steps, mean_phases = correction_means(t, data["cpo"] - data["cpob"], data["ch"], ref_edges, level)
+    c1_steps, c1_phases = correction_means(t, data["zp"] - data["zn"], data["ch"], ref_edges, level)
     times, errors = cl.phase_errors(t, data["ref"], data["div"], level)
     drift = drift_before(times, errors, fl.MEASURE_FROM, enable)
     after = errors[(times > enable) & (times < stop)]
@@ -87,6 +88,8 @@ def run():
     ts.figure("inlock.step_min_uv", steps.min() * 1e6)
     ts.figure("inlock.sign_mean_ok", sign_ok(mean_steps, mean_phases, +1))
     ts.figure("inlock.step_mean_min_uv", mean_steps.min() * 1e6)
+    ts.figure("inlock.c1_sign_ok", sign_ok(c1_steps, c1_phases, +1))
+    ts.figure("inlock.c1_step_min_uv", c1_steps.min() * 1e6)
     ts.figure("inlock.error_ps", np.mean(after) * 1e12)
     ts.figure("inlock.error_first_ps", after[0] * 1e12)
     ts.figure("inlock.error_last_ps", after[-1] * 1e12)
