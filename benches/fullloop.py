@@ -30,7 +30,10 @@ VD_PROBE_MIN = 0.01
 VD_RANGE = (-0.4, 0.4)
 # 50 ppm is 0.32 ps of drift in a reference cycle, 3 % of a 100 ps set error over ten cycles.
 FREQ_TOLERANCE_PPM = 50.0
-PROBE = 1.0e-9
+# REF starts only once the dividers have settled into their count, because its first edges can
+# tip the CML dividers' start by whole carrier cycles at ss.
+REF_START = 12e-9
+PROBE = REF_START
 NEVER = 1.0
 # Vd carries the carrier's ripple, about 10 mV peak to peak, so a level is read as its mean over
 # five carrier periods rather than at one instant.
@@ -412,5 +415,5 @@ def start_in_lock(wd, div_late, figures=None):
     edges, buffer_delay = divider_edges(wd, band, probe, data, settled_after=MEASURE_FROM)
     edge = moved_edge(first_edge_after(edges, first_edge, first_edge + cl.TREF), freq_probe, lock.TARGET)
     delay = reference_delay(edge, div_late, buffer_delay)
-    delay -= np.floor(delay / cl.TREF) * cl.TREF
+    delay -= np.floor((delay - REF_START) / cl.TREF) * cl.TREF
     return band, vd, delay, edge - 1e-9, solution
