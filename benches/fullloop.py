@@ -373,6 +373,13 @@ def parked_step(t, vd, start, period=cl.TREF, width=MEAN_WIDTH):
     return window_mean(t, vd, start + period, start + period + width) - window_mean(t, vd, start, start + width)
 
 
+def first_reference(delay, start=REF_START):
+    """The delay moved by whole reference periods into the first period from start."""
+    if not np.isfinite(delay):
+        raise ts.BenchError("the reference delay is not a number")
+    return float(delay - np.floor((delay - start) / cl.TREF) * cl.TREF)
+
+
 def start_in_lock(wd, div_late, figures=None):
     """Band and Vd of lock on this deck, with the reference placed so that DIV follows its
     buffered edge by div_late. Returns band, Vd, the reference delay and the pump's enable time,
@@ -414,6 +421,5 @@ def start_in_lock(wd, div_late, figures=None):
     # reference placement, the probe's DIV edge moved to the target frequency
     edges, buffer_delay = divider_edges(wd, band, probe, data, settled_after=MEASURE_FROM)
     edge = moved_edge(first_edge_after(edges, first_edge, first_edge + cl.TREF), freq_probe, lock.TARGET)
-    delay = reference_delay(edge, div_late, buffer_delay)
-    delay -= np.floor((delay - REF_START) / cl.TREF) * cl.TREF
+    delay = first_reference(reference_delay(edge, div_late, buffer_delay))
     return band, vd, delay, edge - 1e-9, solution

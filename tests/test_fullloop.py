@@ -358,6 +358,14 @@ def test_window_mean_of_unequal_lengths_fails():
         fl.window_mean(t, t[:-1], 2e-9, 4e-9)
 
 
+def test_reference_moves_into_its_first_period():
+    assert fl.first_reference(40e-9, 12e-9) == pytest.approx(40e-9 - 4 * cl.TREF)
+    assert fl.first_reference(3e-9, 12e-9) == pytest.approx(3e-9 + 2 * cl.TREF)
+    assert fl.first_reference(12.1e-9, 12e-9) == pytest.approx(12.1e-9)
+    with pytest.raises(BenchError):
+        fl.first_reference(float("nan"))
+
+
 def test_parked_step_over_one_period():
     t = np.linspace(0, 50e-9, 5001)
     vd = 0.1 + 10.0 * t
