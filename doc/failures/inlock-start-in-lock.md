@@ -10,27 +10,26 @@ frequency of the judged run is read with the filter still held, from 22 to 36 ns
 within 50 ppm.
 
 The runs below are `signoff sim signoff/todlc.toml inlock --corner CORNER --samples 0 -j 1`, on
-the schematic, at ss and ff with the final bench and at tt with the bench before REF was delayed
-to 12 ns. The table gives the start and the judged cycles.
+the schematic, with the final bench at every corner. The table gives the start and the judged cycles.
 
 | Figure                                        | tt       | ss       | ff       |
 |-----------------------------------------------|----------|----------|----------|
-| Fitted lock point off, ppm                    | -2215    | +880     | -2469    |
+| Fitted lock point off, ppm                    | -2187    | +880     | -2469    |
 | Fitted gain, MHz/V                            | 218.6    | 211.3    | 221.5    |
-| Deck gain, MHz/V                              | 247.9    | 243.0    | 235.0    |
-| Frequency before the enable, ppm              | +25.0    | +16.5    | +42.2    |
-| Drift of DIV - REF before the enable, ps      | -0.12    | -0.27    | -0.16    |
-| Vd a cycle after the hold opens, parked, uV   | -269     | -143     | -405     |
-| Phase error, first and last cycle, ps         | 102, 51  | 500, 320 | 100, 57  |
-| Least step of Vd sampled 1 ns before REF, uV  | -155     | -3699    | -346     |
-| Least step of the 1 ns mean of Vd, uV         | -722     | -935     | -639     |
-| Least step of the C1 voltage, uV              | +106     | +369     | +189     |
-| CPU minutes                                   | 9.8      | 11.7     | 12.2     |
+| Deck gain, MHz/V                              | 247.1    | 243.0    | 235.0    |
+| Frequency before the enable, ppm              | -9.0     | +16.5    | +42.2    |
+| Drift of DIV - REF before the enable, ps      | +0.12    | -0.27    | -0.16    |
+| Vd a cycle after the hold opens, parked, uV   | -265     | -143     | -405     |
+| Phase error, first and last cycle, ps         | 102, 52  | 500, 320 | 100, 57  |
+| Least step of Vd sampled 1 ns before REF, uV  | -152     | -3699    | -346     |
+| Least step of the 1 ns mean of Vd, uV         | -803     | -935     | -639     |
+| Least step of the C1 voltage, uV              | +103     | +369     | +189     |
+| CPU minutes                                   | 11.3     | 11.7     | 12.2     |
 
 The start is in lock at tt and ff. The frequency before the enable is within 43 ppm, and DIV - REF
 drifts by less than 0.3 ps a cycle, against 7 to 9 ps a cycle with the earlier start at ss. The
 row is still missed there, and the cause is the loop's own response. The first pulse puts 5 to
-7 mV on C2. The loop then brings the phase error from 100 ps down to 51 ps (tt) and 57 ps (ff)
+7 mV on C2. The loop then brings the phase error from 102 ps down to 52 ps (tt) and 57 ps (ff)
 over the ten cycles, so each cycle's charge falls while C2's charge drains into C1 in about 20 ns,
 and Vd at the filter's outputs falls from the seventh cycle on. The voltage of C1 rises in every
 judged cycle and both chop phases at all three corners.
@@ -42,7 +41,7 @@ differ only by 2.6 mV of Vd before then. A run at the final Vd ahead of the judg
 the placement but does not fit in 12 CPU minutes at ss.
 
 The fitted gain is 6 to 13 % below the deck's, so one correction by the fitted gain left 132 to
-297 ppm. The oscillator's frequency still moves by +74 ppm (tt) and -33 ppm (ss) between the
+285 ppm. The oscillator's frequency still moves by +74 ppm (tt) and -33 ppm (ss) between the
 halves of the measuring window, and 0.14 to 0.41 mV a cycle reaches the filter once the hold
 opens with the pump parked. Both follow the varactor bias taps, which carry 5 pF each and settle
 over many tens of nanoseconds after the oscillator starts.
