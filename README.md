@@ -98,13 +98,12 @@ The rows of the design review are listed below. All are from the schematic.
 | chop_delay: later edge to CH change, lock and frequency cases | at least 1.2 ns | 1.59 ns | 1.97 ns | 1.28 ns | pfd |
 | chop_margin: CH change to the next falling edge, lock and frequency cases | at least 0.5 ns | 1.24 ns | 0.69 ns | 1.68 ns | pfd |
 
-The static phase error misses its limit at ss after three recorded attempts, and three of the
+The static phase error misses its limit at ss after three recorded attempts, and two of the
 eight mismatch samples at tt miss it too, because the pump's idle cascode nodes give a charge that
-follows Vd at the ends of the lock window. The correction sign at ss misses in one cycle after the
-pump's enable, while the pump's common mode settles. Kvco at the lock points misses its 25 % at the
-crossings ffhot and ffrhigh. Each of these is listed with its cause in `signoff/pending`. The whole
-transistor loop from preset (`make loop`) has not yet run to its end on the current blocks; its
-progress is recorded in `doc/runs.rst`.
+follows Vd at the ends of the lock window. The correction sign misses at tt, ss and ff in the
+in-lock bench, whose sampled Vd falls in late cycles while the loop reduces the set error and the
+C1 voltage rises in every cycle. Each of these is listed with its cause in `signoff/pending`. The
+whole transistor loop from preset (`make loop`, `make corners`) is recorded in `doc/runs.rst`.
 
 ## 4 Use
 
