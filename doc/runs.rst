@@ -162,28 +162,64 @@ preset state with the band override set to the searched band (9 at tt), from an 
 with the bias on and the filter preset, because the search itself would take about 20 us. It then
 releases the preset, releases the divide-by-8 on a REF edge, enables the pump after the first DIV
 edge and enables chopping after one phase window. The run prints its progress every 50 ns and stops
-once the error has settled and held 1 us with chopping on, or at 8 us. It costs about 3.2 CPU
-seconds per simulated nanosecond.
+once the error has settled and held 1 us with chopping on, or at 8 us. It cost about 3.5 CPU
+seconds per simulated nanosecond on the shared machine.
 
-A first run was made on the blocks as they stood before the oscillator, filter, pump and detector
-changes of this landing (logic 7209028, divider fe0f295). Its process was ended by mistake at
-2.03 us, after about 112 CPU minutes, while other runs were being stopped. Preset was released at
-0.168 us, the divider at 0.283 us and the pump enabled at 0.347 us with a 1.28 ns error, because the
-divided clock starts 1.3 to 1.4 ns after the REF edge. The error overshot to -448 ps and then stayed
-within 10 ps of -3.0 ps from 1.58 us on, a hold of 0.44 us, with chopping not yet on. Power was
-24.3 mW (``doc/img/loop_tt.png``).
+``make corners`` runs the same bench at tt, ss and ff side by side. The runs below were made with
+``make loop CORNER=X``, one checkout of commit bc5c243 a corner, the three started together and
+sharing the machine with the design runs. They are on the blocks of that commit. The pump's enable,
+its common-mode sense, the detector's input chopper and the oscillator's varactor groups were
+changed after they started, so none of these runs is on the blocks of this landing.
 
-A second run on the current blocks was started from commit 087e6eb. It had reached 1.38 us after 59 CPU minutes (about 2.6 CPU seconds per
-simulated nanosecond) when this record was written, with the same release events as the first
-run: preset released at 0.168 us, divider at 0.283 us (first DIV edge at 0.284 us) and the pump
-enabled at 0.347 us with an error of about 1.2 ns. The error fell through zero near 0.5 us,
-reached about -290 ps near 0.65 us and was -50 ps at 1.35 us, with Vd near -60 mV and 24.1 mW of
-supply power. Chopping was not yet on, so no settling time is given. ``doc/img/loop_tt.png``
-shows this run up to 1.08 us. The run goes on in the session's checkout and ends with the
-session, so its end is not recorded.
+The release went the same way at every corner. The preset was released at 0.168 us, the
+divide-by-8 at 0.283 us, the first DIV edge followed 1.0 to 1.9 ns later and the pump was enabled
+at 0.347 us with an error of about 1.2 ns. The phase window restarts its count at each miss, so
+chopping came about one window after the error last left +-0.35 ns. The figures are listed below.
 
-``make corners`` (the whole loop at tt, ss and ff) has not been run. Both are listed in
-``signoff/pending``.
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt (band 9)
+     - ss (band 10)
+     - ff (band 6)
+   * - Chopping enabled
+     - 2.190 us
+     - 2.370 us
+     - not reached
+   * - Settled from the preset's release, within 10 ps
+     - 1.96 us
+     - 2.09 us
+     - not settled with chopping on
+   * - Hold with chopping on
+     - 1.06 us
+     - 1.11 us
+     - none
+   * - Final error, last 32 cycles
+     - 11.0 ps
+     - 28.8 ps
+     - 11.9 ps at 1.49 us, before chopping
+   * - Supply power
+     - 24.1 mW
+     - 21.9 mW
+     - 27.2 mW
+   * - Simulated time, end
+     - 3.19 us, settled and held
+     - 3.37 us, settled and held
+     - 1.49 us, stopped by ngspice
+   * - CPU minutes
+     - 187
+     - 183
+     - 97
+
+At tt the error overshot to about -290 ps near 0.65 us and came within 10 ps of its final value
+by 2.1 us (``doc/img/loop_tt.png``). After chopping started it rose slowly from 4 ps to 11 ps.
+At ss the error lay between 15 and 19 ps before chopping and near 29 ps after it
+(``doc/img/loop_ss.png``), over the specification's 15 ps, as the pump bench's static phase error
+at ss is (section 2). The run at ff stopped at 1.486 us on a range error of the kit's varactor
+model, recorded in ``doc/failures/loop-ff-varactor-range.md``. The logic did not declare lock in
+any run, because lock takes three further windows (4.9 us), which the logic bench judges around
+the model. All three runs are on the schematic, with the logic from ``rtl/`` through Icarus.
 
 6 Block benches at the crossings
 ================================
