@@ -244,10 +244,9 @@ measured tuning tables. Its findings are listed below with what the design does 
      - Every ``res_xhigh_po`` is replaced by ``res_high_po``, and the whole-PLL decks take their
        operating point from a short run without device bypass, check it against the rails, and
        hold it by ``.ic``.
-     - Inlock bench at ff counts 32. The bench now starts in lock with the filter held until the
-       pump's enable. The correction sign judged on the sampled Vd misses at tt, ss and ff, where
-       Vd falls in late cycles as the loop reduces the set error, while the C1 voltage rises in
-       every cycle. It is listed.
+     - Inlock bench at ff counts 32. The bench now starts in lock, with the filter held until the
+       pump's enable and the lock point found on the whole deck, and the correction sign is met
+       at tt, ss and ff.
      - yes
    * - L7
      - serious

@@ -40,10 +40,10 @@ and is taken at the lock points of the bands that hold 5.0 GHz.
 | Quantity                    | Value                                    |
 |-----------------------------|------------------------------------------|
 | Reference, divider          | 156.25 MHz, N = 32 = 2 x 2 x 8           |
-| Kvco at the lock points     | 204 to 232 MHz/V at tt, 199 to 238 MHz/V over tt, ss and ff |
+| Kvco at the lock points     | 185 to 215 MHz/V at tt, 172 to 215 MHz/V over tt, ss and ff |
 | Pump current                | 200 uA (ICP code 3, reset value)         |
 | Rz, C1, C2 (differential)   | 7.5 kOhm, 64 pF, 2.8 pF                  |
-| Bandwidth, phase margin     | 2.20 to 2.53 MHz, at least 65 degrees at tt (model) |
+| Bandwidth, phase margin     | 1.98 to 2.29 MHz, at least 64.9 degrees at tt (model) |
 | Control range, lock window  | Vd = -0.4 to +0.4 V, -0.35 to +0.35 V    |
 
 The filter is the plan's 10 kOhm, 48 pF and 2.1 pF scaled by 3/4, 4/3 and 4/3, because the wider
@@ -53,29 +53,29 @@ oscillator bands have a lock-point gain of about 200 MHz/V instead of 150 MHz/V.
 
 The table gives each row of the specification with its value at tt, ss and ff, its source and the
 bench that made it. Every value comes from the sign-off run of `make test` on a clean clone of
-commit 7020481, recorded in `doc/runs.rst`. No block is drawn yet, so no figure comes from an
+commit 52d84f1, recorded in `doc/runs.rst`. No block is drawn yet, so no figure comes from an
 extracted layout. Model figures come from the real-number model fed by the corner's own transistor
 benches. A row marked pending is listed with its reason in `signoff/pending`.
 
 | Row | Limit | tt | ss | ff | Source | Bench |
 |-----|-------|----|----|----|--------|-------|
-| range_low: lowest frequency | at most 4.90 GHz | 4.549 | 4.432 | 4.671 | schematic | vco |
-| range_high: highest frequency | at least 5.10 GHz | 5.455 | 5.385 | 5.517 | schematic | vco |
-| band_overlap | at least 1/3 band | 0.72 | 0.67 | 0.74 | schematic | vco |
+| range_low: lowest frequency | at most 4.90 GHz | 4.524 | 4.395 | 4.676 | schematic | vco |
+| range_high: highest frequency | at least 5.10 GHz | 5.442 | 5.354 | 5.548 | schematic | vco |
+| band_overlap | at least 1/3 band | 0.54 | 0.58 | 0.51 | schematic | vco |
 | jitter (pending) | 1.5 ps | | | | model estimate | not built yet |
-| spur_ref | -45 dBc | | -60.5 dBc | | schematic | pump |
-| spur_half | -45 dBc | | -79.9 dBc | | schematic | pump |
-| static_phase_error (pending) | 15 ps | 12.5 ps | 42.9 ps | 0.5 ps | schematic | pump |
-| static_phase_error_mismatch, 8 samples (pending) | 15 ps | 9.5 to 20.3 ps | | | schematic | pump |
-| bandwidth_low, bandwidth_high | 1.5 to 3 MHz | 2.20 to 2.53 | 2.04 to 2.31 | 2.38 to 2.72 | model | model |
-| phase_margin | at least 55 deg | 65.1 | 64.8 | 64.0 | model | model |
-| settling: after band search | 5 us | 2.23 us | 2.59 us | 1.66 us | model | model |
-| startup: enable to settled lock | 40 us | 28.7 us | 28.6 us | 28.7 us | model | model |
-| lock_typical, lock: settling run from preset | 5 us | 0.775 us | 0.807 us | 0.698 us | schematic, fitted oscillator | lock |
-| model_agreement | 20 % | 2.4 % | 5.6 % | 7.5 % | model against schematic | lock |
+| spur_ref | -45 dBc | | -59.7 dBc | | schematic | pump |
+| spur_half | -45 dBc | | -84.4 dBc | | schematic | pump |
+| static_phase_error (pending) | 15 ps | 13.3 ps | 38.3 ps | 0.2 ps | schematic | pump |
+| static_phase_error_mismatch, 8 samples (pending) | 15 ps | 12.2 to 17.3 ps | | | schematic | pump |
+| bandwidth_low, bandwidth_high | 1.5 to 3 MHz | 1.98 to 2.29 | 1.93 to 2.17 | 1.99 to 2.32 | model | model |
+| phase_margin | at least 55 deg | 64.9 | 65.0 | 62.8 | model | model |
+| settling: after band search | 5 us | 2.20 us | 2.87 us | 1.59 us | model | model |
+| startup: enable to settled lock | 40 us | 28.9 us | 28.9 us | 28.7 us | model | model |
+| lock_typical, lock: settling run from preset | 5 us | 0.832 us | 0.832 us | 0.762 us | schematic, fitted oscillator | lock |
+| model_agreement | 20 % | 2.9 % | 4.8 % | 6.7 % | model against schematic | lock |
 | inlock_count_min, inlock_count_max | 32 | 32, 32 | 32, 32 | 32, 32 | schematic | inlock |
-| correction_sign (pending) | 1 | 1 | 0 | 1 | schematic | inlock |
-| power | 36 mW | 23.9 mW | | | schematic | inlock |
+| correction_sign | 1 | 1 | 1 | 1 | schematic | inlock |
+| power | 36 mW | 24.4 mW | | | schematic | inlock |
 | duty_full | 45 to 55 % | 49.6 | 49.5 | 49.2 | schematic | outbuf |
 | duty_half | 45 to 55 % | 49.9 | 50.1 | 49.8 | schematic | outbuf |
 | logic_cases, logic_failures, logic_reset | at least 5, 0, 0 | 19, 0, 0 | | | RTL around the model | logic |
@@ -89,21 +89,19 @@ The rows of the design review are listed below. All are from the schematic.
 | refdiv_count | 4 | 4 | 4 | 4 | bias |
 | divider_count_min, divider_count_max at 4.0, 5.0 and 6.2 GHz and after HOLD | 32 | 32 | 32 | 32 | div |
 | divider_release: HOLD fall to the first DIV edge | 3.2 ns | 1.68 ns | 1.94 ns | 1.49 ns | div |
-| drift_range: Vd holding one band over temperature, supply and placement | 0.4 V | 0.217 V | 0.311 V | 0.168 V | drift |
-| device_voltage: oscillator devices | 1.98 V | 1.83 V | 1.76 V | 1.91 V | vco |
-| band_half_width: least tuning either side of a band's middle | at least 60 MHz | 68.6 | 62.2 | 75.7 | vco |
-| kvco_lock_spread: Kvco at the lock points from 200 MHz/V | at most 25 % | 15.8 % | 11.3 % | 19.2 % | vco |
+| drift_range: Vd holding one band over temperature, supply and placement | 0.4 V | 0.244 V | 0.340 V | 0.198 V | drift |
+| device_voltage: oscillator devices | 1.98 V | 1.83 V | 1.75 V | 1.91 V | vco |
+| band_half_width: least tuning either side of a band's middle | at least 60 MHz | 66.6 | 63.8 | 70.3 | vco |
+| kvco_lock_spread: Kvco at the lock points from 200 MHz/V | at most 25 % | 7.5 % | 5.6 % | 13.8 % | vco |
 | pump_range: Icp over VCM +-0.2 V | 2 % | 0.60 % | 1.32 % | 0.45 % | cp |
 | reset_pulse_min, reset_pulse_max | 150 to 400 ps | 267 ps | 354 ps | 215 ps | pfd |
-| chop_delay: later edge to CH change, lock and frequency cases | at least 1.2 ns | 1.59 ns | 1.97 ns | 1.28 ns | pfd |
-| chop_margin: CH change to the next falling edge, lock and frequency cases | at least 0.5 ns | 1.24 ns | 0.69 ns | 1.68 ns | pfd |
+| chop_delay: later edge to CH change, lock and frequency cases | at least 1.2 ns | 1.63 ns | 2.03 ns | 1.30 ns | pfd |
+| chop_margin: CH change to the next falling edge, lock and frequency cases | at least 0.5 ns | 1.20 ns | 0.65 ns | 1.64 ns | pfd |
 
 The static phase error misses its limit at ss after three recorded attempts, and two of the
 eight mismatch samples at tt miss it too, because the pump's idle cascode nodes give a charge that
-follows Vd at the ends of the lock window. The correction sign misses at tt, ss and ff in the
-in-lock bench, whose sampled Vd falls in late cycles while the loop reduces the set error and the
-C1 voltage rises in every cycle. Each of these is listed with its cause in `signoff/pending`. The
-whole transistor loop from preset (`make loop`, `make corners`) is recorded in `doc/runs.rst`.
+follows Vd at the ends of the lock window. Both are listed with their cause in `signoff/pending`.
+The whole transistor loop from preset (`make loop`, `make corners`) is recorded in `doc/runs.rst`.
 
 ## 4 Use
 

@@ -49,3 +49,10 @@ over many tens of nanoseconds after the oscillator starts.
 Vd also carries the carrier's ripple, about 9.5 mV peak to peak at tt. A single sample 1 ns before
 each REF edge differs from the 1 ns mean by up to 6 mV at ff, and that difference moves with the
 phase error.
+
+The sign-off run of commit 52d84f1, with the oscillator's smaller coupling and band-switched
+varactor groups merged, met the row at all three corners. The least change of the sampled Vd was
++300 uV at tt, +307 uV at ss and +217 uV at ff, the frequency before the enable lay within 7 ppm,
+and the first judged error was 102.4 to 102.9 ps, so the two-cycle divider start at ss did not
+recur. The mean-of-Vd figure still fell in late cycles at tt and ff (least -252 and -439 uV), and
+the C1 voltage rose in every cycle. The bench took 11.0 to 11.9 CPU minutes a run.
