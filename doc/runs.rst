@@ -17,11 +17,12 @@ script, one thread).
 
 ``make test`` runs the unit tests, then ``signoff run signoff/todlc.toml`` at tt, ss and ff with
 eight mismatch samples of the pump bench and the two faults, and prints each bench's CPU minutes
-and the pending list. On a clean clone of main with an empty HOME (``CI=true bash .ci/run``) it
-took 29 minutes on 8 cores and about 120 CPU minutes, and ended ``SIGNOFF OPEN``: 35 of the 44 row items met and every other one on the
-pending list, the two faults caught. It ran on commit 7020481, with other simulations sharing the
-machine. Its figures are the README's table of results. The CPU minutes of one run of each bench are listed
-below.
+and the pending list. On a clean clone of main at commit 46dc6d9 with an empty HOME
+(``CI=true bash .ci/run``) it exited 0 after about 38 minutes on 8 cores, with nothing else
+running: 404 unit tests passed, and ``signoff run`` ended ``SIGNOFF OPEN`` with 36 of the 44 row
+items met, every other one on the pending list, and the two faults caught. Its figures are the
+README's table of results. The CPU minutes of one run of each bench are listed below with the
+plan's limit for one run.
 
 .. list-table::
    :header-rows: 1
@@ -30,54 +31,74 @@ below.
      - tt
      - ss
      - ff
+     - Limit
    * - lock
-     - 9.5
-     - 8.7
-     - 9.7
+     - 14.4
+     - 12.5
+     - 14.5
+     - 10
    * - inlock
-     - 4.4
-     - 4.5
-     - 4.8
+     - 11.2
+     - 11.4
+     - 11.8
+     - 12
    * - model
-     - 4.3
-     - 3.9
-     - 4.6
+     - 6.9
+     - 6.4
+     - 7.8
+     - 5
    * - vco
-     - 2.6
-     - 2.5
-     - 2.8
-   * - pump (the 8 samples at tt took 1.8 to 2.8)
-     - 2.4
-     - 2.0
-     - 2.4
+     - 4.5
+     - 4.4
+     - 4.8
+     - 3
+   * - pump (the 8 samples at tt took 2.2 to 3.0)
+     - 2.2
+     - 2.2
+     - 3.3
+     - 3
    * - cp
-     - 1.6
-     - 1.4
-     - 2.5
+     - 3.1
+     - 2.6
+     - 4.4
+     - 4
    * - logic (no corner)
-     - 1.4
+     - 1.6
      -
      -
+     - 2
    * - div
-     - 1.3
-     - 1.3
-     - 1.2
+     - 1.8
+     - 1.9
+     - 1.9
+     - 5
    * - drift
-     - 1.0
-     - 1.0
-     - 1.0
+     - 2.1
+     - 2.1
+     - 2.2
+     - 5
    * - pfd
-     - 0.6
-     - 0.5
-     - 0.6
-   * - outbuf, bias
-     - 0.3
-     - 0.3
-     - 0.3
+     - 0.9
+     - 0.8
+     - 1.0
+     - 4
+   * - bias
+     - 0.1
+     - 0.1
+     - 0.1
+     - 5
+   * - outbuf
+     - 0.2
+     - 0.2
+     - 0.2
+     - 5
 
-The two faults took 14 CPU minutes: ``filter_unit_count`` reruns the model bench at the three
-corners, and ``lock_no_window`` reruns the logic bench. Both were caught. The longest single run is
-the lock bench at under 10 CPU minutes.
+The oscillator, model and lock benches run over their limit at every corner, and the pump and cp
+benches at ff by up to 10 %. The oscillator bench grew from 2.6 to 4.5 CPU minutes at tt with the
+band-switched varactor groups and their switches, and the model and lock benches measure the
+oscillator first. The lock bench also runs the pump with its new enable gates, and how much of its
+growth comes from each part was not measured. The sign-off therefore took about 38 minutes against
+the aim of 30. This is listed in ``signoff/pending``.
 
 3 Logic and model
 =================
