@@ -182,27 +182,34 @@ narrow-band FM, and the worst of the three lock points is printed. Band 15 has t
 capacitance, and in the ss and ff runs its gains were the larger of bands 0 and 15 at every lock
 point.
 
-The figures of the present blocks are listed below, from the schematic, each from
-`signoff sim signoff/todlc.toml pump --corner X --samples 0`. The CPU minutes were taken on the
-shared machine under the load of other runs. The same tt run took 1.8 CPU minutes with fewer runs
-beside it and up to 3.1 with more.
+The figures below are from the sign-off run of commit 46dc6d9 (`make test`, schematic), with the
+pump's enable in the steering, the detector's wide chopper gates and the oscillator's
+band-switched groups. The CPU minutes were taken with eight benches running at once.
 
 | Figure | tt | ss | ff | Meaning |
 |--------|----|----|----|---------|
-| pump.spe_low_ps      | 12.80  | 37.71 | 5.36  | static phase error, lock point -0.35 V |
-| pump.spe_mid_ps      | 0.07   | 0.16  | 0.00  | static phase error, lock point 0 V |
-| pump.spe_high_ps     | 12.68  | 36.91 | 5.33  | static phase error, lock point +0.35 V |
-| pump.spur_ref_dbc    | -68.4  | -59.4 | -73.2 | reference spur, both ports |
-| pump.spur_half_dbc   | -88.4  | -83.2 | -89.7 | spur at half the reference, both ports |
-| pump.port_gain_mhz_v | 440    | 371   | 506   | largest port gain, band 15 |
-| pump.cpu_min         | 2.56   | 2.20  | 2.41  | CPU time of the bench |
+| pump.spe_low_ps      | 13.28  | 38.27 | 0.23  | static phase error, lock point -0.35 V |
+| pump.spe_mid_ps      | 0.09   | 0.12  | 0.00  | static phase error, lock point 0 V |
+| pump.spe_high_ps     | 12.93  | 37.45 | 0.21  | static phase error, lock point +0.35 V |
+| pump.spur_ref_dbc    | -70.2  | -59.7 | -71.2 | reference spur, both ports |
+| pump.spur_half_dbc   | -90.1  | -84.4 | -69.9 | spur at half the reference, both ports |
+| pump.port_gain_mhz_v | 362    | 370   | 407   | largest port gain, band 15 |
+| pump.cpu_min         | 2.22   | 2.17  | 3.29  | CPU time of the bench |
+
+Before the pump's enable and the oscillator were changed (commit e57a21d,
+`signoff sim signoff/todlc.toml pump --corner X --samples 0`, schematic) the same bench gave
+12.80, 37.71 and 5.36 ps at the -0.35 V point at tt, ss and ff. That tt run took 1.8 CPU minutes
+with fewer runs beside it and up to 3.1 with more.
 
 At ss the earlier bench gave 42.9 ps, and the mended bench 38.4 ps on the detector before its
 chopper gates were widened. At ff the outer lock points gave 0.22 ps before that change
 (doc/failures/pfd-chopper-gate-mismatch.md).
 
-The eight mismatch samples at tt (`signoff sim signoff/todlc.toml pump --corner tt -j 2`) gave
-static phase errors of 12.40 to 15.29 ps, one of them over the limit, spurs of -61.3 dBc or less at
+In the sign-off run of commit 46dc6d9 the eight mismatch samples at tt gave static phase errors
+of 12.2 to 17.3 ps, two of them over the limit. The pump's new gates change the order in which
+the samples are drawn, so these are new samples. Before that change (commit e57a21d,
+`signoff sim signoff/todlc.toml pump --corner tt -j 2`) they gave 12.40 to 15.29 ps, one of them
+over the limit, spurs of -61.3 dBc or less at
 the reference and -50.8 dBc or less at half of it, and 1.99 to 2.56 CPU minutes a run. Sample 5
 misses, with both outer lock points raised, which is the pump's output-dependent charge rather
 than an offset (doc/failures/pfd-chopper-gate-mismatch.md).
