@@ -100,6 +100,10 @@ oscillator first. The lock bench also runs the pump with its new enable gates, a
 growth comes from each part was not measured. The sign-off therefore took about 38 minutes against
 the aim of 30. This is listed in ``signoff/pending``.
 
+``doc/img/tuning.png``, ``doc/img/lock_tt.png`` and ``doc/img/lock_phases_tt.png`` are drawn by
+``tools/plots.py`` from the tuning tables and the tt settling run of this sign-off run (schematic,
+with the model's run beside it in the last).
+
 3 Logic and model
 =================
 
@@ -113,7 +117,8 @@ flops, no latch, 8954 um2 on the tt Liberty.
 The model bench (``make model CORNER=x``) measures the blocks at its corner, writes the model's
 parameter file, computes the linear loop over every band that holds 5.0 GHz with the lock point
 swept over one band step and the drift added, and runs the model's start-up through the real
-logic. The sign-off figures are listed below.
+logic. The figures of the sign-off run of commit 46dc6d9 (schematic blocks, then the model) are
+listed below.
 
 .. list-table::
    :header-rows: 1
@@ -127,32 +132,32 @@ logic. The sign-off figures are listed below.
      - 162
      - 250
    * - Rz, C1, C2 fitted (kOhm, pF, pF)
-     - 7.48, 64.4, 2.78
-     - 8.87, 71.9, 3.11
-     - 6.28, 57.2, 2.53
+     - 7.46, 64.4, 2.84
+     - 8.86, 71.9, 3.16
+     - 6.26, 57.2, 2.59
    * - Kvco at the lock points (MHz/V)
-     - 204 to 233
-     - 199 to 224
-     - 209 to 239
+     - 184 to 213
+     - 188 to 210
+     - 174 to 204
    * - largest Vd at a lock point (V)
-     - 0.256
-     - 0.276
-     - 0.235
+     - 0.279
+     - 0.290
+     - 0.350
    * - bandwidth (MHz)
-     - 2.20 to 2.53
-     - 2.04 to 2.31
-     - 2.38 to 2.72
+     - 1.98 to 2.29
+     - 1.93 to 2.17
+     - 1.99 to 2.32
    * - least phase margin (degrees)
-     - 65.1
-     - 64.8
-     - 64.0
+     - 64.9
+     - 65.0
+     - 62.8
    * - settling after band search (us)
-     - 2.23
-     - 2.59
-     - 1.66
+     - 2.20
+     - 2.87
+     - 1.59
    * - start-up from enable (us)
-     - 28.7
-     - 28.6
+     - 28.9
+     - 28.9
      - 28.7
 
 4 Settling run and the model's agreement
@@ -161,11 +166,12 @@ logic. The sign-off figures are listed below.
 The settling run (bench lock) has the detector, pump, filter and bias on transistors and an
 oscillator and divider fitted to the tuning curve of the band that the search keeps. Each DIV edge
 is an event of an XSPICE oscillator, so its period deviates by about 1 ps from the loop's own
-motion (``lock.div_period_dev_ps``: 1.06, 2.21 and 1.19 ps at tt, ss and ff). It starts at the
-lock point's Vd with the divider 200 ps late and ends once settled and held. In the sign-off run it
-settled in 0.775, 0.807 and 0.698 us at tt, ss and ff. The model ran the same step with the
+motion (``lock.div_period_dev_ps``: 0.95, 2.08 and 1.19 ps at tt, ss and ff in the sign-off run of
+commit 46dc6d9). It starts at the
+lock point's Vd with the divider 200 ps late and ends once settled and held. In that run it
+settled in 0.832, 0.832 and 0.762 us at tt, ss and ff. The model ran the same step with the
 parameters that the lock bench measured at the same corner, and the largest gap of the pair-averaged
-trajectories, each without its own final offset, was 2.4, 5.6 and 7.5 % of the step.
+trajectories, each without its own final offset, was 2.9, 4.8 and 6.7 % of the step.
 
 ``doc/img/lock_phases_tt.png`` splits the settling run at tt by chop phase and sets the model's run
 beside it. During pull-in the even and odd cycles differ by up to about 20 ps, and the model's
