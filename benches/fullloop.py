@@ -15,8 +15,6 @@ RAMP = 50e-12
 # About 50 steps a carrier cycle. The odd value keeps steps from landing 1e-23 s short of a
 # breakpoint, which ngspice reports as a time step too small.
 MAX_STEP = 3.91e-12
-FREE_RUN = 30e-9
-SETTLED_AFTER = 15e-9
 
 # The filter's outputs are held at the lock point until the pump is enabled, and the oscillator's
 # frequency is read once its amplitude has settled. The switch's gate falls over HOLD_RAMP so that
@@ -216,7 +214,7 @@ def waveforms(path, partial=False):
     return data
 
 
-def parked_run(name, wd, band, vd, stop=FREE_RUN, release=None, solution=None):
+def parked_run(name, wd, band, vd, stop, release=None, solution=None):
     """Whole PLL with the pump parked and the filter held at vd until release (all run by default).
 
     The reference runs at an arbitrary phase here.
@@ -226,16 +224,14 @@ def parked_run(name, wd, band, vd, stop=FREE_RUN, release=None, solution=None):
                    solution=solution)
 
 
-def divider_edges(wd, band, vd0, data=None, settled_after=SETTLED_AFTER):
-    """DIV rising edges of a parked run and the delay of the reference buffer.
+def divider_edges(data, settled_after):
+    """DIV rising edges of a parked run after settled_after, and the delay of the reference buffer.
 
     The delay is taken from the middle of the source's ramp to the crossing at the detector's REF
-    pin. Without data, a parked run of FREE_RUN is simulated.
+    pin.
     """
     c = ts.corner()
     level = c["vdd"] / 2
-    if data is None:
-        data = parked_run("freerun", wd, band, vd0)
     edges = ts.crossings(data["time"], data["div"], level, "rise")
     edges = edges[edges > settled_after]
     if edges.size < 1:
@@ -419,7 +415,7 @@ def start_in_lock(wd, div_late, figures=None):
     figures["vd_correction_mv"] = (vd - fitted) * 1e3
 
     # reference placement, the probe's DIV edge moved to the target frequency
-    edges, buffer_delay = divider_edges(wd, band, probe, data, settled_after=MEASURE_FROM)
+    edges, buffer_delay = divider_edges(data, MEASURE_FROM)
     edge = moved_edge(first_edge_after(edges, first_edge, first_edge + cl.TREF), freq_probe, lock.TARGET)
     delay = first_reference(reference_delay(edge, div_late, buffer_delay))
     return band, vd, delay, edge - 1e-9, solution
