@@ -8,7 +8,7 @@ package todlc_model_pkg;
   localparam int BANDS      = 16;
   localparam int CODES      = 8;
   localparam int MAX_POINTS = 64;
-  localparam int SCALARS    = 11;
+  localparam int EVERY_BAND = -1;
 
   // ----------------------------------------------------------------------------------------------
   // Block figures
@@ -58,6 +58,9 @@ package todlc_model_pkg;
   // ----------------------------------------------------------------------------------------------
   // Parameter file
   // ----------------------------------------------------------------------------------------------
+  string loop_keys[$]    = '{"fref_hz", "ndiv", "vdd", "vcm", "reset_s", "rz_ohm", "c1_f", "c2_f"};
+  string startup_keys[$] = '{"bias_start_s", "preset_s", "div_release_s"};
+
   function automatic string strip_comment(string line);
     for (int i = 0; i < line.len(); i++)
       if (line[i] == "#") return line.substr(0, i - 1);
@@ -95,7 +98,10 @@ package todlc_model_pkg;
     return $sscanf(text, "%d", value) == 1;
   endfunction
 
-  function automatic void load_params(string path);
+  // A step run reads its file with step_band set. The start-up keys and the other bands' tuning
+  // may then be left out, since the run starts in lock on one band, and whatever the file does
+  // hold is checked as for a start-up run.
+  function automatic void load_params(string path, int step_band = EVERY_BAND);
     int    fd;
     int    line_number;
     int    index;
@@ -207,7 +213,13 @@ package todlc_model_pkg;
     $fclose(fd);
 
     // completeness
-    if (scalar_seen.num() != SCALARS) file_error(path, line_number, "a scalar key is missing");
+    foreach (loop_keys[i])
+      if (!scalar_seen.exists(loop_keys[i]))
+        file_error(path, line_number, {"scalar key is missing: ", loop_keys[i]});
+    if (step_band == EVERY_BAND)
+      foreach (startup_keys[i])
+        if (!scalar_seen.exists(startup_keys[i]))
+          file_error(path, line_number, {"scalar key is missing: ", startup_keys[i]});
     for (int c = 0; c < CODES; c++)
       if (up_seen[c] == 0 || dn_seen[c] == 0) file_error(path, line_number, "an icp_up or icp_dn code is missing");
     if (residue_seen[0] == 0 || residue_seen[1] == 0) file_error(path, line_number, "a residue chop phase is missing");
@@ -216,7 +228,10 @@ package todlc_model_pkg;
       file_error(path, line_number, "compliance points do not reach both rails");
     if (ndiv != 32.0) file_error(path, line_number, "ndiv must be 32, the divider chain's ratio");
     if (vcm >= vdd) file_error(path, line_number, "vcm must lie below vdd");
+    if (step_band != EVERY_BAND && (step_band < 0 || step_band >= BANDS))
+      file_error(path, line_number, $sformatf("step band %0d is not 0 to 15", step_band));
     for (int b = 0; b < BANDS; b++) begin
+      if (step_band != EVERY_BAND && b != step_band && tune_n[b] == 0) continue;
       if (tune_n[b] < 2) file_error(path, line_number, $sformatf("band %0d has fewer than 2 tuning points", b));
       if (tune_vd[b][0] > -vdd + 1e-9 || tune_vd[b][tune_n[b] - 1] < vdd - 1e-9)
         file_error(path, line_number, $sformatf("band %0d does not span the rails", b));

@@ -279,9 +279,13 @@ module todlc_model;
       $fdisplay(32'h8000_0002, "missing +params=FILE");
       $fatal(1, "no parameter file");
     end
-    load_params(params_path);
-    #1000;
     if (!$value$plusargs("run=%s", run_mode)) run_mode = "";
+    if (run_mode == "step") begin
+      if (!$value$plusargs("band=%d", band_value) || band_value < 0 || band_value >= BANDS)
+        $fatal(1, "step run needs +band=0..15");
+      load_params(params_path, band_value);
+    end else load_params(params_path);
+    #1000;
     if ($value$plusargs("trace=%s", trace_path)) begin
       trace_fd = $fopen(trace_path, "w");
       if (trace_fd == 0) $fatal(1, "cannot write %s", trace_path);
@@ -296,8 +300,6 @@ module todlc_model;
         run_startup(stop_us * 1e-6);
       end
       "step": begin
-        if (!$value$plusargs("band=%d", band_value) || band_value < 0 || band_value >= BANDS)
-          $fatal(1, "step run needs +band=0..15");
         if (!$value$plusargs("vd0=%g", vd_value)) $fatal(1, "step run needs +vd0=V");
         if (trace_fd == 0) $fatal(1, "step run needs +trace=FILE");
         if (!$value$plusargs("step_ps=%g", step_ps)) step_ps = 200.0;

@@ -90,3 +90,55 @@ def test_unknown_key_stops(runner, tmp_path):
 def test_missing_params_stops(runner):
     done = subprocess.run([str(runner), "+run=startup"], capture_output=True, text=True)
     assert done.returncode != 0 and "missing +params" in done.stderr
+
+
+# ------------------------------------------------------------------------------------------------
+# Step run file
+# ------------------------------------------------------------------------------------------------
+START_UP_KEYS = ("bias_start_s", "preset_s", "div_release_s")
+
+
+def step_only(band=9, drop=()):
+    """Keep the loop keys and one band's tuning, and leave out the keys in drop."""
+    def edit(line):
+        fields = line.split()
+        if fields and (fields[0] in START_UP_KEYS + tuple(drop)
+                       or fields[0] == "tune" and fields[1] != str(band)):
+            return None
+        return line
+    return edit
+
+
+def test_step_file_gives_the_whole_file_answer(runner, tmp_path):
+    whole = step(runner, TYPED, tmp_path)
+    alone = step(runner, variant(tmp_path, "alone.txt", step_only()), tmp_path)
+    # the bias start left out moves the absolute time, so the two differ by rounding alone
+    assert alone.shape == whole.shape
+    assert np.allclose(alone, whole, rtol=0, atol=0.01e-12)
+
+
+def test_step_file_is_refused_for_a_startup_run(runner, tmp_path):
+    done = run_startup(runner, variant(tmp_path, "alone.txt", step_only()))
+    assert done.returncode != 0 and "scalar key is missing: bias_start_s" in done.stderr
+
+
+def test_step_file_without_the_band_stops(runner, tmp_path):
+    done = subprocess.run([str(runner), f"+params={variant(tmp_path, 'alone.txt', step_only(band=8))}",
+                           "+run=step", "+band=9", "+vd0=-0.05", f"+trace={tmp_path / 'x.txt'}"],
+                          capture_output=True, text=True)
+    assert done.returncode != 0 and "band 9 has fewer than 2 tuning points" in done.stderr
+
+
+def test_step_file_without_a_loop_key_stops(runner, tmp_path):
+    params = variant(tmp_path, "alone.txt", step_only(drop=("reset_s",)))
+    done = subprocess.run([str(runner), f"+params={params}", "+run=step", "+band=9", "+vd0=-0.05",
+                           f"+trace={tmp_path / 'x.txt'}"], capture_output=True, text=True)
+    assert done.returncode != 0 and "scalar key is missing: reset_s" in done.stderr
+
+
+def test_garbled_start_up_key_in_a_step_file_stops(runner, tmp_path):
+    params = variant(tmp_path, "alone.txt", lambda line: "preset_s -1e-7"
+                     if line.startswith("preset_s") else step_only()(line))
+    done = subprocess.run([str(runner), f"+params={params}", "+run=step", "+band=9", "+vd0=-0.05",
+                           f"+trace={tmp_path / 'x.txt'}"], capture_output=True, text=True)
+    assert done.returncode != 0 and "preset_s must be positive" in done.stderr

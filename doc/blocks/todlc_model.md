@@ -82,6 +82,11 @@ message and a non-zero exit. The keys are listed below.
 | preset_s      | value           | time constant of the preset |
 | div_release_s | value           | HOLD falling to the first DIV rising edge |
 
+A step run reads its file under a narrower rule. The start-up keys bias_start_s, preset_s and
+div_release_s may be left out, and so may the tuning of every band but the one given by `+band`,
+because the run starts in lock on that band with the bias settled. Whatever the file does hold is
+checked as above, and a start-up run still needs every key. The lock bench writes such a file.
+
 The logic bench reads `tests/cases/model_params_{tt,ss,ff}.txt`. They are written by
 `tools/typed_params.py` from the recorded schematic figures (bias, pump, filter, detector and
 oscillator sections and the README's results). Their tuning tables are a fit of one curve shape
