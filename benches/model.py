@@ -74,6 +74,7 @@ RUNNER_KEYS   = ("startup_us", "settle_us", "band", "vd_lock_v", "locked_us")
 
 SCALARS       = ("fref_hz", "ndiv", "vdd", "vcm", "reset_s", "rz_ohm", "c1_f", "c2_f",
                  "bias_start_s", "preset_s", "div_release_s")
+STEP_SCALARS  = SCALARS[:8]
 
 
 # ------------------------------------------------------------------------------------------------
@@ -523,9 +524,9 @@ def worst(points):
 # ------------------------------------------------------------------------------------------------
 # Parameter file
 # ------------------------------------------------------------------------------------------------
-def write_parameters(params, path, title):
+def write_parameters(params, path, title, scalars=SCALARS):
     lines = [f"# {title}"]
-    for key in SCALARS:
+    for key in scalars:
         lines.append(f"{key:<14}{params[key]:.9g}")
     for key in ("icp_up", "icp_dn"):
         for code in range(8):
@@ -750,6 +751,29 @@ def measure(wd, detail=None):
     for part in (measure_release, measure_pump, measure_lock, measure_filter, measure_bias):
         params.update(part(wd, vdd))
     params["tune"] = tuning_table(wd, vdd, detail)
+    return params
+
+
+def measure_step(wd, band, known=None):
+    """The parameters of a step run on one band: the loop's blocks and that band's tuning.
+
+    The band gets the points that tuning_table gives a detailed band. Points in known, taken on
+    this corner's oscillator by the caller, are not simulated again.
+    """
+    vdd = sim.corner()["vdd"]
+    Path(wd).mkdir(parents=True, exist_ok=True)
+    params = dict(fref_hz=FREF, ndiv=NDIV, vdd=vdd, vcm=vdd / 2)
+    for part in (measure_pump, measure_lock, measure_filter):
+        params.update(part(wd, vdd))
+
+    # band tuning
+    wanted = sorted(set(VD_COARSE) | set(VD_FINE) | {-vdd, vdd})
+    known = known or {}
+    table = {(band, vd): known[(band, vd)] for vd in wanted if (band, vd) in known}
+    missing = [vd for vd in wanted if (band, vd) not in table]
+    if missing:
+        table.update(vco.tuning_curve([band], missing, Path(wd) / "tuning"))
+    params["tune"] = table
     return params
 
 

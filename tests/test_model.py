@@ -363,6 +363,41 @@ def test_missing_parameter_file_fails(tmp_path):
         model.read_parameters(tmp_path / "none.txt")
 
 
+def test_step_file_leaves_out_the_start_up_keys(tmp_path):
+    path = tmp_path / "step.txt"
+    model.write_parameters(parameters(), path, "test", scalars=model.STEP_SCALARS)
+    keys = {line.split()[0] for line in path.read_text().splitlines() if not line.startswith("#")}
+    assert keys == set(model.STEP_SCALARS) | {"icp_up", "icp_dn", "compliance", "residue", "tune"}
+    with pytest.raises(BenchError, match="missing bias_start_s"):
+        model.read_parameters(path)
+
+
+# ------------------------------------------------------------------------------------------------
+# Step run parameters
+# ------------------------------------------------------------------------------------------------
+def test_step_parameters_simulate_only_the_missing_points(tmp_path, monkeypatch):
+    runs = []
+
+    def curve(bands, vds, wd):
+        runs.append((tuple(bands), tuple(vds)))
+        return {(b, v): 5.0e9 + 200e6 * v for b in bands for v in vds}
+
+    for part in ("measure_pump", "measure_lock", "measure_filter"):
+        monkeypatch.setattr(model, part, lambda wd, vdd, part=part: {part: 1.0})
+    monkeypatch.setattr(model.vco, "tuning_curve", curve)
+    known = {(6, v): 4.9e9 + 150e6 * v for v in (-0.4, -0.2, 0.0, 0.2, 0.4)}
+    known[(5, 0.1)] = 1.0
+    params = model.measure_step(tmp_path, 6, known)
+
+    detailed = sorted(set(model.VD_COARSE) | set(model.VD_FINE) | {-1.8, 1.8})
+    assert sorted(v for _, v in params["tune"]) == detailed
+    assert {b for b, _ in params["tune"]} == {6}
+    assert params["tune"][(6, 0.2)] == known[(6, 0.2)]
+    assert params["tune"][(6, 0.1)] == pytest.approx(5.02e9)
+    assert runs == [((6,), tuple(v for v in detailed if (6, v) not in known))]
+    assert {"measure_pump", "measure_lock", "measure_filter"} <= set(params)
+
+
 # ------------------------------------------------------------------------------------------------
 # Model runner output
 # ------------------------------------------------------------------------------------------------
