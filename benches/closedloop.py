@@ -1,15 +1,20 @@
 # ------------------------------------------------------------------------------------------------
 # closedloop.py   Phase error, settling and spurs of the loop
 # ------------------------------------------------------------------------------------------------
+import os
+import re
+import subprocess
 from pathlib import Path
 
 import numpy as np
 
-from todlc_sim import BenchError, crossings, read_table, run_deck
+from todlc_sim import (ROOT, BenchError, cells_path, corner, crossings, first_error, header_text,
+                       read_table, run_deck)
 
 FREF = 156.25e6
 TREF = 1.0 / FREF
 NDIV = 32
+CHECK_CYCLES = 2
 
 
 # ------------------------------------------------------------------------------------------------
@@ -61,23 +66,19 @@ xosc cpo cpob div vdd 0 bench_oscdiv a0={a0} a1={a1} a2={a2} a3={a3} phase={lead
 + v(xpfd.a_y)={{vdd}} v(xpfd.b_y)={{vdd}}
 
 * KLU and device bypass cut the run time by about three. The step cap divides no period of the deck.
-.options method=trap klu bypass=1
+.options method=trap klu bypass=1 filetype=binary
 .tran 10p {stop} 0 {max_step}
 .save v(ref) v(div) v(cpo) v(cpob)
-.control
-set filetype=binary
-run
-write {raw} v(ref) v(div) v(cpo) v(cpob)
-.endc
 .end
 """
 
 
-def run_loop(name, wd, coef, vd0, lead, stop, vcm):
+def run_loop(name, wd, coef, vd0, lead, stop, vcm, until=None):
     """Run the loop from Vd = vd0 with the divider leading by lead seconds; return the waveforms.
 
     coef holds the oscillator's cubic in Hz against Vd, lowest order first. The returned time
-    starts at the first REF edge.
+    starts at the first REF edge. With until, the run is judged in the middle of every
+    CHECK_CYCLES-th reference cycle, and stopped and cut there once until(waveforms) is true.
     """
     # The deck's first REF edge comes one period in, after the oscillator's first events, and
     # crosses mid-supply 25 ps after it starts. The divider is placed against that crossing, so
@@ -88,11 +89,103 @@ def run_loop(name, wd, coef, vd0, lead, stop, vcm):
         ref_delay=TREF, half_period=TREF / 2 - 50e-12, period=TREF,
         a0=coef[0], a1=coef[1], a2=coef[2], a3=coef[3], start=0.75 * TREF - lead,
         cpo0=vcm + vd0 / 2, cpob0=vcm - vd0 / 2, lead=lead,
-        stop=stop + TREF, max_step=193e-12, raw=f"{name}.raw")
-    run_deck(name, deck, wd)
-    data = read_raw(Path(wd) / f"{name}.raw")
+        stop=stop + TREF, max_step=193e-12)
+    proc, raw = start_deck(name, deck, wd, f"{name}_stream.raw")
+    checks = TREF + np.arange(CHECK_CYCLES - 0.5, stop / TREF, CHECK_CYCLES) * TREF
+
+    def judge(data):
+        return until is not None and until(dict(data, time=data["time"] - TREF))
+
+    text, data, stopped = follow(proc, raw, judge, checks if until is not None else [])
+    log = Path(wd) / f"{name}.log"
+    log.write_text(text)
+    if proc.returncode != 0 and stopped is None:
+        raise BenchError(f"{name}: ngspice exited {proc.returncode}, see {log}")
+    problem = first_error(text)
+    if problem:
+        raise BenchError(f"{name}: ngspice reported '{problem}', see {log}")
+    if data is None:
+        raise BenchError(f"{name}: the run wrote no point, see {log}")
+    write_raw(Path(wd) / f"{name}.raw", data, f"{name} loop with fitted oscillator")
     data["time"] = data["time"] - TREF
     return data
+
+
+# ------------------------------------------------------------------------------------------------
+# Streamed run
+# ------------------------------------------------------------------------------------------------
+def start_deck(name, body, wd, raw_name):
+    """Start ngspice on a deck in the background with its saved vectors streamed to raw_name."""
+    wd = Path(wd)
+    c = corner()
+    title, _, rest = body.partition("\n")
+    (wd / f"{name}.sp").write_text(f"{title}\n{header_text(c)}.param vdd={c['vdd']}\n"
+                                   f".include {cells_path(wd)}\n{rest}")
+    (wd / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
+                                   f"setcs sourcepath = ( $sourcepath {ROOT} )\n")
+    raw = wd / raw_name
+    raw.unlink(missing_ok=True)
+    proc = subprocess.Popen(["ngspice", "-b", "-r", raw.name, f"{name}.sp"], cwd=wd,
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+    return proc, raw
+
+
+def joined(chunks):
+    """One dict of arrays from the raw chunks."""
+    chunks = [c for c in chunks if c]
+    if not chunks:
+        raise BenchError("the run has written no point")
+    return {n: np.concatenate([c[n] for c in chunks]) for n in chunks[0]}
+
+
+def short_names(data, until_time=None):
+    """The waveforms up to a time, with v(x) also under x."""
+    end = data["time"].size if until_time is None else \
+        int(np.searchsorted(data["time"], until_time, side="right"))
+    out = {n: v[:end] for n, v in data.items()}
+    for n in list(out):
+        if n.startswith("v(") and n.endswith(")"):
+            out[n[2:-1]] = out[n]
+    return out
+
+
+def follow(proc, raw, judge, checks):
+    """Read a streamed run as it goes, and stop it at the first check time that judge accepts.
+
+    checks are simulated times in rising order, and judge sees the waveforms up to one of them.
+    Returns the log text, the waveforms, cut at the accepted check (None when the run wrote no
+    point), and that check (None when the run went to its end).
+    """
+    import loop
+
+    follower = loop.RawFollower(raw)
+    checks = list(checks)
+    chunks, text, pending, k, stopped = [], [], b"", 0, None
+    try:
+        for chunk in iter(lambda: os.read(proc.stdout.fileno(), 1 << 16), b""):
+            pending += chunk
+            *lines, pending = re.split(rb"[\r\n]", pending)
+            text.extend(line.decode("latin-1") for line in lines if b"Reference value" not in line)
+            if stopped is not None:
+                continue
+            chunks.append(follower.read())
+            if k == len(checks) or not chunks[-1] or chunks[-1]["time"][-1] < checks[k]:
+                continue
+            chunks = [joined(chunks)]
+            while k < len(checks) and checks[k] <= chunks[0]["time"][-1]:
+                if judge(short_names(chunks[0], checks[k])):
+                    stopped = checks[k]
+                    proc.terminate()
+                    break
+                k += 1
+        proc.wait()
+        chunks.append(follower.read())
+    except BaseException:
+        proc.kill()
+        proc.wait()
+        raise
+    data = short_names(joined(chunks), stopped) if any(chunks) else None
+    return "\n".join(text) + pending.decode("latin-1"), data, stopped
 
 
 # ------------------------------------------------------------------------------------------------
@@ -191,6 +284,18 @@ def read_raw(path, partial=False):
         if n.startswith("v(") and n.endswith(")"):
             out[n[2:-1]] = out[n]
     return out
+
+
+def write_raw(path, data, title):
+    """Write the waveforms as a whole binary raw file, leaving out the short names."""
+    names = [n for n in data if f"v({n})" not in data]
+    if names[0] != "time":
+        raise BenchError("write_raw: time must come first")
+    lines = [f"Title: {title}", "Plotname: Transient Analysis", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {data['time'].size}", "Variables:"]
+    lines += [f"\t{i}\t{n}\t{'time' if i == 0 else 'voltage'}" for i, n in enumerate(names)]
+    values = np.column_stack([data[n] for n in names]).astype("<f8")
+    Path(path).write_bytes(("\n".join(lines) + "\nBinary:\n").encode("latin-1") + values.tobytes())
 
 
 # ------------------------------------------------------------------------------------------------

@@ -15,9 +15,8 @@ HOLD = 1.0e-6
 FREE_CYCLES = 40
 FINAL_PAIRS = 16
 
-# The first run is long enough for a settle of 1.0 us and its hold. Only a run that has not held
-# by then is repeated at the longer stop, since ngspice cannot carry on from where a run ended.
-RUNS = (2.0e-6, 3.0e-6)
+# The run is stopped once it has settled and held, so its stop only bounds a run that never does.
+STOP = 3.0e-6
 
 
 def fit_band(curve, band):
@@ -53,14 +52,17 @@ def search_band(freq, target=TARGET):
     return min(candidates, key=lambda b: abs(freq(b) - target))
 
 
-def centre_frequency(wd):
-    """Frequency of a band at Vd = 0 on the transistor oscillator, each band simulated once."""
-    seen = {}
+def centre_frequency(wd, table=None):
+    """Frequency of a band at Vd = 0 on the transistor oscillator, each band simulated once.
+
+    Each point simulated is also entered in table, where one is given.
+    """
+    table = {} if table is None else table
 
     def freq(band):
-        if band not in seen:
-            seen[band] = tuning_curve([band], [0.0], wd)[(band, 0.0)]
-        return seen[band]
+        if (band, 0.0) not in table:
+            table.update(tuning_curve([band], [0.0], wd))
+        return table[(band, 0.0)]
     return freq
 
 
@@ -97,45 +99,59 @@ def model_error(loop_errors, model_errors, step, final_pairs=FINAL_PAIRS):
     return float(np.max(np.abs(loop_pairs[:count] - model_pairs[:count])) / step * 100)
 
 
+def settling(data, level):
+    """Settle time and hold of a settling run's waveforms, as settle_time gives them."""
+    times, errors = cl.phase_errors(data["time"], data["ref"], data["div"], level)
+    return (*cl.settle_time(times, errors, TOLERANCE, HOLD), errors)
+
+
+def held(data, level):
+    """True once the run has settled and held for HOLD."""
+    if data["time"][-1] < HOLD:
+        return False
+    return settling(data, level)[0] != 99.0
+
+
 def run():
     import model
 
     c = ts.corner()
+    level = c["vdd"] / 2
     wd = ts.workdir("lock")
-    band = search_band(centre_frequency(wd))
-    curve = tuning_curve([band], list(FIT_POINTS), wd)
-    coef = fit_band(curve, band)
+    measured = {}
+    band = search_band(centre_frequency(wd, measured))
+    measured.update(tuning_curve([band], [v for v in FIT_POINTS if (band, v) not in measured], wd))
+    coef = fit_band(measured, band)
     vd0 = lock_point(coef)
     vcm = c["vdd"] / 2
 
     t, div = cl.free_run("freerun", wd, coef, vd0, FREE_CYCLES, vcm)
     period = cl.NDIV / np.polyval(coef[::-1], vd0)
-    deviation = cl.period_deviation(t, div, c["vdd"] / 2, period)
+    deviation = cl.period_deviation(t, div, level, period)
 
     # settling run on transistors
-    for stop in RUNS:
-        data = cl.run_loop("lock", wd, coef, vd0, -START_ERROR, stop, vcm)
-        times, errors = cl.phase_errors(data["time"], data["ref"], data["div"], c["vdd"] / 2)
-        settle, held = cl.settle_time(times, errors, TOLERANCE, HOLD)
-        if settle != 99.0:
-            break
+    data = cl.run_loop("lock", wd, coef, vd0, -START_ERROR, STOP, vcm,
+                       until=lambda waves: held(waves, level))
+    settle, hold, errors = settling(data, level)
+    span = data["time"][-1]
 
-    # the model on the same step, from the blocks measured here; only this band's tuning is detailed
+    # the model on the same step, from the loop's blocks and this band's tuning measured here
     params = wd / "model_params.txt"
-    model.write_parameters(model.measure(wd / "model", detail=[band]), params,
-                           f"model parameters at corner {c['name']}, written by benches/lock.py")
+    model.write_parameters(model.measure_step(wd / "model", band, measured), params,
+                           f"step run parameters at corner {c['name']}, written by benches/lock.py",
+                           scalars=model.STEP_SCALARS)
     trace = wd / "model_step.txt"
     _, model_errors = model.step_run(model.build_runner(), params, band, vd0, START_ERROR * 1e12,
-                                     stop * 1e6, trace)
+                                     span * 1e6, trace)
 
     ts.figure("lock.settle_us", settle if settle == 99.0 else settle * 1e6)
-    ts.figure("lock.hold_us", held * 1e6)
+    ts.figure("lock.hold_us", hold * 1e6)
     ts.figure("lock.final_error_ps", cl.static_phase_error(errors, 32) * 1e12)
     ts.figure("lock.model_error_pct", model_error(errors, model_errors, START_ERROR))
     ts.figure("lock.band", band)
     ts.figure("lock.vd0_v", vd0)
     ts.figure("lock.div_period_dev_ps", deviation * 1e12)
-    ts.figure("lock.run_us", stop * 1e6)
+    ts.figure("lock.run_us", span * 1e6)
     ts.figure("lock.cpu_min", ts.cpu_minutes())
 
 

@@ -1,10 +1,15 @@
 # ------------------------------------------------------------------------------------------------
 # test_closedloop.py   Loop measurements against known answers
 # ------------------------------------------------------------------------------------------------
+import subprocess
+import sys
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 import closedloop as cl
+import lock
 from todlc_sim import BenchError
 
 STEP = 1e-12
@@ -192,3 +197,65 @@ def test_period_deviation_without_edges_or_period_fails():
         cl.period_deviation(t, np.zeros_like(div), 0.9, cl.TREF)
     with pytest.raises(BenchError):
         cl.period_deviation(t, div, 0.9, 0.0)
+
+
+# ------------------------------------------------------------------------------------------------
+# Streamed settling run
+# ------------------------------------------------------------------------------------------------
+FAKE = Path(__file__).resolve().parent / "cases" / "lock_fake_ngspice.py"
+COEF = (5.0e9, 200e6, 0.0, 0.0)
+
+
+def fake_run(tmp_path, mode, stop, wait):
+    raw = tmp_path / "lock_stream.raw"
+    proc = subprocess.Popen([sys.executable, str(FAKE), str(raw), mode, str(stop),
+                             "1" if wait else "0"],
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+    return proc, raw
+
+
+def settled(waves):
+    return lock.held(waves, 0.9)
+
+
+def test_settling_run_stops_at_the_first_check_that_holds(tmp_path, monkeypatch):
+    run = fake_run(tmp_path, "settle", 3e-6, wait=True)
+    monkeypatch.setattr(cl, "start_deck", lambda name, deck, wd, raw_name: run)
+    data = cl.run_loop("lock", tmp_path, COEF, 0.0, -200e-12, 3e-6, 0.9, until=settled)
+    assert run[0].returncode != 0
+    settle, hold, _ = lock.settling(data, 0.9)
+    expected = 0.1e-6 * np.log(200 / 10) - cl.TREF
+    assert expected <= settle <= expected + cl.TREF
+    assert lock.HOLD <= hold < lock.HOLD + (cl.CHECK_CYCLES + 1) * cl.TREF
+    checks = (np.arange(cl.CHECK_CYCLES - 0.5, 400, cl.CHECK_CYCLES) + 1) * cl.TREF - cl.TREF
+    end = data["time"][-1]
+    assert np.min(np.abs(checks - end)) < 20e-12
+    assert not settled({k: v[:-cl.CHECK_CYCLES * 320] for k, v in data.items()})
+    kept = cl.read_raw(tmp_path / "lock.raw")
+    assert np.array_equal(kept["time"] - cl.TREF, data["time"])
+    assert np.array_equal(kept["div"], data["div"])
+
+
+def test_settling_run_that_never_holds_goes_to_its_end(tmp_path, monkeypatch):
+    run = fake_run(tmp_path, "wander", 1.6e-6, wait=False)
+    monkeypatch.setattr(cl, "start_deck", lambda name, deck, wd, raw_name: run)
+    data = cl.run_loop("lock", tmp_path, COEF, 0.0, -200e-12, 1.6e-6, 0.9, until=settled)
+    assert run[0].returncode == 0
+    assert data["time"][-1] == pytest.approx(1.6e-6 - cl.TREF, abs=30e-12)
+    assert lock.settling(data, 0.9)[0] == 99.0
+
+
+def test_garbled_stream_fails_and_ends_the_run(tmp_path, monkeypatch):
+    run = fake_run(tmp_path, "ascii", 0.5e-6, wait=True)
+    monkeypatch.setattr(cl, "start_deck", lambda name, deck, wd, raw_name: run)
+    with pytest.raises(BenchError):
+        cl.run_loop("lock", tmp_path, COEF, 0.0, -200e-12, 0.5e-6, 0.9, until=settled)
+    assert run[0].poll() is not None
+
+
+def test_run_without_a_point_fails(tmp_path, monkeypatch):
+    proc = subprocess.Popen([sys.executable, "-c", "print('no raw file')"],
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+    monkeypatch.setattr(cl, "start_deck", lambda name, deck, wd, raw_name: (proc, tmp_path / "none.raw"))
+    with pytest.raises(BenchError, match="no point"):
+        cl.run_loop("lock", tmp_path, COEF, 0.0, -200e-12, 0.5e-6, 0.9, until=settled)

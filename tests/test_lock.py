@@ -67,3 +67,23 @@ def test_too_few_points_fail():
     few = {(5, v): 5e9 for v in (-0.4, 0.0, 0.4)}
     with pytest.raises(BenchError):
         lock.fit_band(few, 5)
+
+
+# ------------------------------------------------------------------------------------------------
+# Oscillator points kept for the model
+# ------------------------------------------------------------------------------------------------
+def test_search_enters_each_band_once(monkeypatch):
+    runs = []
+
+    def curve(bands, vds, wd):
+        runs.append((tuple(bands), tuple(vds)))
+        return {(b, v): 4.60e9 + 56e6 * b + 150e6 * v for b in bands for v in vds}
+
+    monkeypatch.setattr(lock, "tuning_curve", curve)
+    table = {}
+    freq = lock.centre_frequency("unused", table)
+    assert lock.search_band(freq) == 7
+    assert freq(7) == pytest.approx(4.60e9 + 7 * 56e6)
+    assert len(runs) == len(set(runs)) == len(table)
+    assert all(vds == (0.0,) for _, vds in runs)
+    assert set(table) == {(bands[0], 0.0) for bands, _ in runs}
