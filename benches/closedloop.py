@@ -15,6 +15,7 @@ FREF = 156.25e6
 TREF = 1.0 / FREF
 NDIV = 32
 CHECK_CYCLES = 2
+MAX_STEP = 193e-12
 
 
 # ------------------------------------------------------------------------------------------------
@@ -89,7 +90,7 @@ def run_loop(name, wd, coef, vd0, lead, stop, vcm, until=None):
         ref_delay=TREF, half_period=TREF / 2 - 50e-12, period=TREF,
         a0=coef[0], a1=coef[1], a2=coef[2], a3=coef[3], start=0.75 * TREF - lead,
         cpo0=vcm + vd0 / 2, cpob0=vcm - vd0 / 2, lead=lead,
-        stop=stop + TREF, max_step=193e-12)
+        stop=stop + TREF, max_step=MAX_STEP)
     proc, raw = start_deck(name, deck, wd, f"{name}_stream.raw")
     checks = TREF + np.arange(CHECK_CYCLES - 0.5, stop / TREF, CHECK_CYCLES) * TREF
 
@@ -211,7 +212,7 @@ def free_run(name, wd, coef, vd, cycles, vcm):
     """DIV of the fitted oscillator held at vd, under the loop run's step cap; returns t, div."""
     deck = FREE_RUN_DECK.format(
         title=f"{name} free run of the fitted oscillator", cpo=vcm + vd / 2, cpob=vcm - vd / 2,
-        a0=coef[0], a1=coef[1], a2=coef[2], a3=coef[3], stop=cycles * TREF, max_step=193e-12,
+        a0=coef[0], a1=coef[1], a2=coef[2], a3=coef[3], stop=cycles * TREF, max_step=MAX_STEP,
         name=name)
     run_deck(name, deck, wd)
     data = read_table(Path(wd) / f"{name}.txt", ["div"])

@@ -757,8 +757,9 @@ def measure(wd, detail=None):
 def measure_step(wd, band, known=None):
     """The parameters of a step run on one band: the loop's blocks and that band's tuning.
 
-    The band gets the points that tuning_table gives a detailed band. Points in known, taken on
-    this corner's oscillator by the caller, are not simulated again.
+    The band gets the points that tuning_table gives a detailed band inside the control range,
+    where a step from a lock point stays, and one at each rail. Points in known, taken on this
+    corner's oscillator by the caller, are not simulated again.
     """
     vdd = sim.corner()["vdd"]
     Path(wd).mkdir(parents=True, exist_ok=True)
@@ -767,7 +768,8 @@ def measure_step(wd, band, known=None):
         params.update(part(wd, vdd))
 
     # band tuning
-    wanted = sorted(set(VD_COARSE) | set(VD_FINE) | {-vdd, vdd})
+    inside = {vd for vd in set(VD_COARSE) | set(VD_FINE) if abs(vd) <= VD_EDGE + 1e-9}
+    wanted = sorted(inside | {-vdd, vdd})
     known = known or {}
     table = {(band, vd): known[(band, vd)] for vd in wanted if (band, vd) in known}
     missing = [vd for vd in wanted if (band, vd) not in table]

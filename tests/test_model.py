@@ -389,7 +389,9 @@ def test_step_parameters_simulate_only_the_missing_points(tmp_path, monkeypatch)
     known[(5, 0.1)] = 1.0
     params = model.measure_step(tmp_path, 6, known)
 
-    detailed = sorted(set(model.VD_COARSE) | set(model.VD_FINE) | {-1.8, 1.8})
+    detailed = sorted({v for v in set(model.VD_COARSE) | set(model.VD_FINE) if abs(v) <= 0.4}
+                      | {-1.8, 1.8})
+    assert detailed == [-1.8, -0.4, -0.3, -0.2, -0.1, 0.0, 0.1, 0.2, 0.3, 0.4, 1.8]
     assert sorted(v for _, v in params["tune"]) == detailed
     assert {b for b, _ in params["tune"]} == {6}
     assert params["tune"][(6, 0.2)] == known[(6, 0.2)]
