@@ -366,18 +366,46 @@ def release_delay(t, hold, div, level):
 def tuning_table(wd, vdd, detail=None):
     """Every band from rail to rail, filled in over the window where it matters.
 
-    By default the bands that hold the target get the fine points. With detail, only the bands
-    listed there get the coarse and fine points, and every other band its rails and Vd = 0.
+    Every band gets its rails and Vd = 0, which is all that the band search reads. By default the
+    bands that may hold the target are found from these, and the bands that do hold it get the
+    coarse and fine points. With detail, the bands listed there get them instead.
     """
-    wide = sorted(set(VD_COARSE) | {-vdd, vdd})
     folder = Path(wd) / "tuning"
+    table = vco.tuning_curve(BANDS, [-vdd, 0.0, vdd], folder)
     if detail is None:
-        table = vco.tuning_curve(BANDS, wide, folder)
-        detail = held_bands(table)
-    else:
-        table = vco.tuning_curve(BANDS, [-vdd, 0.0, vdd], folder)
-        table.update(vco.tuning_curve(detail, wide, folder))
-    table.update(vco.tuning_curve(detail, VD_FINE, folder))
+        detail = held_bands(fill(table, edge_points(table, vdd), folder))
+    wanted = sorted(set(VD_COARSE) | set(VD_FINE))
+    return fill(table, {band: wanted for band in detail}, folder)
+
+
+def edge_points(table, vdd, target=TARGET):
+    """The edge of the control range on the target's side, for each band that may hold it.
+
+    The frequency rises with Vd, so a band whose rails do not bracket the target cannot hold it
+    inside the control range, and the edge on the far side of the target cannot decide it.
+    """
+    points = {}
+    for band in sorted({b for b, _ in table}):
+        try:
+            low, middle, high = (table[(band, vd)] for vd in (-vdd, 0.0, vdd))
+        except KeyError:
+            raise BenchError(f"band {band} lacks a rail or Vd = 0")
+        if not low < middle < high:
+            raise BenchError(f"band {band}: frequency does not rise with Vd")
+        if low <= target <= high:
+            points[band] = [VD_EDGE if middle < target else -VD_EDGE]
+    return points
+
+
+def fill(table, points, folder):
+    """Add the points {band: [vd]} that the table lacks, one run for each set of gaps."""
+    gaps = {}
+    for band, vds in points.items():
+        missing = tuple(sorted(vd for vd in vds if (band, vd) not in table))
+        if missing:
+            gaps.setdefault(missing, []).append(band)
+    for missing, bands in gaps.items():
+        table.update(vco.tuning_curve(bands, missing, folder))
     return table
 
 
@@ -392,9 +420,8 @@ def held_bands(table, target=TARGET):
     """Bands that reach the target inside the control range."""
     bands = []
     for band in sorted({b for b, _ in table}):
-        vds, freqs = band_points(table, band)
-        inside = np.abs(vds) <= VD_EDGE + 1e-9
-        if freqs[inside].min() <= target <= freqs[inside].max():
+        inside = {vd: freq for (b, vd), freq in table.items() if b == band and abs(vd) <= VD_EDGE + 1e-9}
+        if inside and min(inside.values()) <= target <= max(inside.values()):
             bands.append(band)
     if not bands:
         raise BenchError(f"no band reaches {target / 1e9:.3f} GHz inside the control range")

@@ -113,6 +113,83 @@ def test_no_band_at_the_target_fails():
         model.held_bands(linear_table(start=3.0e9))
 
 
+def test_held_bands_read_a_table_with_one_edge():
+    table = {key: freq for key, freq in linear_table().items() if key[1] in (-1.8, 0.0, 1.8)}
+    table[(6, 0.4)] = linear_table()[(6, 0.4)]
+    table[(7, -0.4)] = linear_table()[(7, -0.4)]
+    assert model.held_bands(table) == [6, 7]
+
+
+def rails_table(middles, kvco=150e6, vdd=1.8):
+    return {(band, vd): middle + kvco * vd for band, middle in enumerate(middles)
+            for vd in (-vdd, 0.0, vdd)}
+
+
+def test_edge_points_take_the_target_side_of_bracketing_bands():
+    # 5.0 GHz lies within 270 MHz of the middles of bands 1 to 3 only
+    table = rails_table([4.6e9, 4.8e9, 4.95e9, 5.2e9, 5.4e9])
+    assert model.edge_points(table, 1.8) == {1: [0.4], 2: [0.4], 3: [-0.4]}
+
+
+def test_edge_points_of_falling_band_fail():
+    table = rails_table([4.8e9, 4.9e9])
+    table[(1, 1.8)] = 4.7e9
+    with pytest.raises(BenchError):
+        model.edge_points(table, 1.8)
+
+
+def test_edge_points_without_a_rail_fail():
+    table = rails_table([4.8e9, 4.9e9])
+    del table[(0, -1.8)]
+    with pytest.raises(BenchError):
+        model.edge_points(table, 1.8)
+
+
+class FakeCurve:
+    """Stands in for the oscillator runs: straight bands, and a log of what was asked."""
+
+    def __init__(self, middles, kvco=150e6):
+        self.middles, self.kvco, self.calls = middles, kvco, []
+
+    def __call__(self, bands, vds, folder):
+        self.calls.append((list(bands), list(vds)))
+        return {(b, vd): self.middles[b] + self.kvco * vd for b in bands for vd in vds}
+
+
+def test_fill_runs_only_the_gaps_grouped_by_gap(monkeypatch):
+    curve = FakeCurve([4.8e9, 4.9e9, 5.0e9])
+    monkeypatch.setattr(model.vco, "tuning_curve", curve)
+    table = {(0, 0.0): 4.8e9, (1, 0.0): 4.9e9}
+    model.fill(table, {0: [0.0, 0.1, 0.2], 1: [0.0, 0.1, 0.2], 2: [0.0, 0.1, 0.2]}, "unused")
+    assert sorted(curve.calls) == [([0, 1], [0.1, 0.2]), ([2], [0.0, 0.1, 0.2])]
+    assert table[(2, 0.2)] == pytest.approx(5.03e9)
+
+
+def test_tuning_table_fills_only_the_held_bands(monkeypatch):
+    middles = [4.6e9 + 60e6 * band for band in range(16)]
+    curve = FakeCurve(middles)
+    monkeypatch.setattr(model.vco, "tuning_curve", curve)
+    table = model.tuning_table("unused", 1.8)
+    full = sorted(set(model.VD_COARSE) | set(model.VD_FINE) | {-1.8, 1.8})
+    assert model.held_bands(table) == [6, 7]
+    for band in range(16):
+        vds = sorted(vd for b, vd in table if b == band)
+        if band in (6, 7):
+            assert vds == full
+        elif middles[band] - 270e6 <= 5.0e9 <= middles[band] + 270e6:
+            assert len(vds) == 4 and (0.4 in vds) == (middles[band] < 5.0e9)
+        else:
+            assert vds == [-1.8, 0.0, 1.8]
+
+
+def test_tuning_table_with_detail_fills_those_bands(monkeypatch):
+    curve = FakeCurve([4.6e9 + 60e6 * band for band in range(16)])
+    monkeypatch.setattr(model.vco, "tuning_curve", curve)
+    table = model.tuning_table("unused", 1.8, detail=[3])
+    assert len([1 for b, _ in table if b == 3]) == len(set(model.VD_COARSE) | set(model.VD_FINE)) + 2
+    assert all(len([1 for b, _ in table if b == band]) == 3 for band in range(16) if band != 3)
+
+
 def test_lock_gain_inside_the_range():
     vd, gain = model.lock_gain(linear_table(), 7, 4.6e9 + 7 * 60e6 + 30e6)
     assert vd == pytest.approx(0.2, abs=1e-4)

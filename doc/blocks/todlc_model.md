@@ -82,6 +82,12 @@ message and a non-zero exit. The keys are listed below.
 | preset_s      | value           | time constant of the preset |
 | div_release_s | value           | HOLD falling to the first DIV rising edge |
 
+benches/model.py measures every band at both rails and at Vd = 0, which is all that the band
+search reads, since the preset holds Vd at zero through it. A band whose rail frequencies bracket
+the target also gets the edge of the control range on the target's side, which tells whether it
+holds the target. The bands that hold it get Vd = -0.9 V, -0.6 to +0.6 V in 0.1 V steps and
++0.9 V, where the lock points and their gain are read.
+
 The logic bench reads `tests/cases/model_params_{tt,ss,ff}.txt`. They are written by
 `tools/typed_params.py` from the recorded schematic figures (bias, pump, filter, detector and
 oscillator sections and the README's results). Their tuning tables are a fit of one curve shape
