@@ -27,8 +27,6 @@ VDS            = (-VD_EDGE, -VD_LOCK, -VD_NEAR, 0.0, VD_NEAR, VD_LOCK, VD_EDGE)
 STEP           = 4e-12
 STOP           = 8e-9
 MEASURE_FROM   = 6e-9
-BUILD_UP       = 1.5e-9
-TRTOL          = 5
 KICK           = 1e-3
 KICK_WIDTH     = 50e-12
 CONTROL_OHM    = 10e3
@@ -40,12 +38,6 @@ IBVCO_OHM      = 1e3
 LOAD_FF        = 80
 MIN_SWING      = 0.2
 RAIL_MARGIN    = 0.1
-
-# Between the build-up and the window the step is left to the truncation-error control, with
-# TRTOL tighter than ngspice's 7 so that the slow feed and bias nodes charge as in an all-fine
-# run. The build-up keeps the fine step because the growth of the swing sets when those nodes
-# start to charge, and the window keeps it because the trapezoidal rule's phase error, about
-# 0.13 % of the frequency at 4 ps, depends on the step.
 
 # ------------------------------------------------------------------------------------------------
 # Lock points
@@ -103,26 +95,6 @@ def saved_vectors():
     return " ".join(["v(xvco.tankp)", "v(xvco.tankn)", "i(vdd)"] + [f"v({n})" for n in NODES])
 
 
-def run_lines():
-    """One transient at the fine step, with the stretch between build-up and window coarse.
-
-    ngspice takes its step limit afresh on each resume: tstep while nostepsizelimit is unset,
-    else a fiftieth of the run, which hands the step to the truncation-error control. From the
-    second run on, each stop prints a warning that its breakpoint lies in the past; the stop is
-    still applied when the next transient starts.
-    """
-    return [f"option trtol={TRTOL:g}",
-            f"stop when time > {BUILD_UP:g}",
-            f"tran {STEP:g} {STOP:g}",
-            "delete all",
-            "set nostepsizelimit",
-            f"stop when time > {MEASURE_FROM:g}",
-            "resume",
-            "delete all",
-            "unset nostepsizelimit",
-            "resume"]
-
-
 def deck(bands, vds, vdd):
     vcm = vdd / 2
     lines = ["vco tuning curves", ".option method=trap",
@@ -162,14 +134,15 @@ def deck(bands, vds, vdd):
         "",
         ".control",
     ]
+    saved = saved_vectors()
     for band in bands:
         for k, bit in enumerate(bits(band)):
             lines.append(f"alter vb{k} dc = {bit * vdd:g}")
         for vd in vds:
             lines += [f"alter vcpo dc = {vcm + vd / 2:.6g}",
-                      f"alter vcpob dc = {vcm - vd / 2:.6g}"]
-            lines += run_lines()
-            lines += [f"wrdata {run_name(band, vd)}.txt {saved_vectors()}",
+                      f"alter vcpob dc = {vcm - vd / 2:.6g}",
+                      f"tran {STEP:g} {STOP:g} 0 {STEP:g}",
+                      f"wrdata {run_name(band, vd)}.txt {saved}",
                       "destroy all"]
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -200,8 +173,6 @@ def measure_run(table, vdd, start=MEASURE_FROM):
     keep = t >= start
     if np.count_nonzero(keep) < 10:
         raise BenchError("measure_run: the run ends before the measurement window")
-    if np.max(np.diff(t[keep])) > STEP * (1 + 1e-6):
-        raise BenchError(f"measure_run: a step over {STEP * 1e12:g} ps in the measurement window")
     tankp, tankn = table["tankp"][keep], table["tankn"][keep]
     swing = min(np.ptp(tankp), np.ptp(tankn))
     if swing < MIN_SWING:

@@ -57,22 +57,6 @@ def test_a_run_shorter_than_the_window_fails():
         vco.measure_run(run_table(4.9e9, stop=3e-9), 1.8)
 
 
-def test_a_coarse_step_before_the_window_is_accepted():
-    table = run_table(4.9e9, step=4e-12)
-    coarse = (table["time"] < vco.MEASURE_FROM) & (np.arange(table["time"].size) % 5 != 0)
-    coarse[0] = False
-    short = {name: values[~coarse] for name, values in table.items()}
-    assert vco.measure_run(short, 1.8)["freq"] == pytest.approx(4.9e9, rel=1e-4)
-
-
-def test_a_coarse_step_inside_the_window_fails():
-    table = run_table(4.9e9, step=4e-12)
-    gap = np.nonzero(table["time"] > vco.MEASURE_FROM + 1e-9)[0][:2]
-    short = {name: np.delete(values, gap) for name, values in table.items()}
-    with pytest.raises(BenchError):
-        vco.measure_run(short, 1.8)
-
-
 @pytest.mark.parametrize("level", [-0.5, 2.5])
 def test_a_starting_point_outside_the_rails_fails(level):
     table = run_table(4.9e9)
@@ -203,15 +187,13 @@ def test_band_code_drives_the_right_bits():
     assert "alter vb3 dc = 0" in text
 
 
-def test_each_run_is_fine_coarse_fine():
+def test_only_the_written_vectors_are_saved():
     text = vco.deck([5], [0.2], 1.8)
-    steps = [line for line in text.splitlines()
-             if line.startswith(("stop", "tran", "set nostep", "unset nostep", "resume", "wrdata"))]
-    assert steps == [f"stop when time > {vco.BUILD_UP:g}", f"tran {vco.STEP:g} {vco.STOP:g}",
-                     "set nostepsizelimit", f"stop when time > {vco.MEASURE_FROM:g}", "resume",
-                     "unset nostepsizelimit", "resume", steps[-1]]
-    assert steps[-1].startswith("wrdata b05_vd+200.txt")
-    assert vco.BUILD_UP < vco.MEASURE_FROM < vco.STOP
+    saved = [line for line in text.splitlines() if line.startswith(".save")]
+    written = [line for line in text.splitlines() if line.startswith("wrdata")]
+    assert len(saved) == 1 and len(written) == 1
+    assert saved[0].split()[1:] == written[0].split()[2:]
+    assert "v(xvco.gatelp)" in saved[0] and "i(vdd)" in saved[0]
 
 
 def test_control_polarity():

@@ -200,24 +200,15 @@ than with the earlier netlist (0.309 V), because the lock-point gain at ss is lo
 
 ## 7 Testbench
 
-Each band and control voltage is a separate transient of 8 ns. The tank is started by a 1 mA,
-50 ps current pulse between its nodes, so every node starts from the circuit's own operating
-point. The frequency is measured from the rising zero crossings of the tank's differential voltage
-between 6 and 8 ns. The build-up to 1.5 ns and the window from 6 ns run with a 4 ps step (about 50
-steps a cycle). Between them the run is stopped and resumed with ngspice's step limit lifted, so
-that its truncation-error control, with trtol = 5, sets the step, which is 12 to 20 ps there. The
-bench refuses a run with a step over 4 ps in the window. CPO and CPOB are driven at VCM +- Vd/2
+Each band and control voltage is a separate transient of 8 ns with a 4 ps step (about 50 steps a
+cycle). The tank is started by a 1 mA, 50 ps current pulse between its nodes, so every node starts
+from the circuit's own operating point. The frequency is measured from the rising zero crossings
+of the tank's differential voltage between 6 and 8 ns. CPO and CPOB are driven at VCM +- Vd/2
 through 10 kOhm, with the loop filter's grounded C2, 4.9 pF from each control node to VSS. VCM is VDD/2 from a source. IBVCO is a bench current of 100 uA through 1 kOhm.
 Each output carries 80 fF (one todlc_cmldiv input, the IN5 pair of todlc_outbuf and 20 fF of
 wiring). The grid is Vd = -0.4, -0.35, -0.05, 0, +0.05, +0.35 and +0.4 V for every band, with the
 extra points of section 5 on the bands that hold 5.0 GHz. The table of frequencies is written to
 tuning.csv in the run folder.
-
-Against the same bench with the 4 ps step throughout, no frequency of the 124 points moved by more
-than 0.17 MHz at tt (0.06 MHz rms), and the run took 2.6 CPU minutes instead of 4.5, both measured
-side by side under the same machine load (`signoff sim signoff/todlc.toml vco --corner tt`,
-schematic). The figures of section 6 are those of the all-fine bench. The comparison at ss and ff
-is given in doc/runs.rst.
 
 Other testbenches obtain the same transistor tuning curves through `tuning_curve(bands, vds, wd)`
 in benches/vco.py, which returns the frequency in Hz of each (band, vd) pair.
