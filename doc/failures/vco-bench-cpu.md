@@ -27,6 +27,9 @@ The attempts below were compared with the unchanged bench at tt.
    feeds start to charge.
 
 Only the `.save` is kept in the bench, since a coarse step that can diverge at one corner would
-fail the sign-off and the lock and drift benches that share `tuning_curve`. The model bench now
-measures only the rails and Vd = 0 on the bands that cannot hold the target, which removes 45 of
-its 142 oscillator runs with the same figures. Both benches remain over their budget.
+fail the sign-off and the lock and drift benches that share `tuning_curve`. Its gain is within the
+spread of whole runs on the shared machine, where the unchanged vco bench took 4.5 and 4.6 CPU
+minutes at tt and the bench with the `.save` 5.2. The model bench now measures only the rails and
+Vd = 0 on the bands that cannot hold the target, which removes 45 of its 142 oscillator runs and
+leaves every table point and figure as it was. It took 5.0 CPU minutes at tt against 6.8 for the
+unchanged bench run next to it. Both benches remain over their budget.
