@@ -91,6 +91,10 @@ def run_name(band, vd):
     return f"b{band:02d}_vd{round(vd * 1000):+04d}"
 
 
+def saved_vectors():
+    return " ".join(["v(xvco.tankp)", "v(xvco.tankn)", "i(vdd)"] + [f"v({n})" for n in NODES])
+
+
 def deck(bands, vds, vdd):
     vcm = vdd / 2
     lines = ["vco tuning curves", ".option method=trap",
@@ -126,9 +130,11 @@ def deck(bands, vds, vdd):
         "* the varactor feeds for tens of ns, well past the measurement window.",
         f"ikick xvco.tankn xvco.tankp pulse(0 {KICK:g} 0 10p 10p {KICK_WIDTH:g} 1)",
         "",
+        f".save {saved_vectors()}",
+        "",
         ".control",
     ]
-    saved = " ".join(["v(xvco.tankp)", "v(xvco.tankn)", "i(vdd)"] + [f"v({n})" for n in NODES])
+    saved = saved_vectors()
     for band in bands:
         for k, bit in enumerate(bits(band)):
             lines.append(f"alter vb{k} dc = {bit * vdd:g}")
@@ -424,7 +430,7 @@ def port_gains(band, vds, wd, step=0.05, vdd=None):
     vcm = vdd / 2
     wd = Path(wd)
     wd.mkdir(parents=True, exist_ok=True)
-    saved = " ".join(["v(xvco.tankp)", "v(xvco.tankn)", "i(vdd)"] + [f"v({n})" for n in NODES])
+    saved = saved_vectors()
     cases = {}
     for vd in vds:
         for port, (dp, dn) in (("base", (0.0, 0.0)), ("cpo", (step, 0.0)), ("cpob", (0.0, step))):

@@ -187,6 +187,15 @@ def test_band_code_drives_the_right_bits():
     assert "alter vb3 dc = 0" in text
 
 
+def test_only_the_written_vectors_are_saved():
+    text = vco.deck([5], [0.2], 1.8)
+    saved = [line for line in text.splitlines() if line.startswith(".save")]
+    written = [line for line in text.splitlines() if line.startswith("wrdata")]
+    assert len(saved) == 1 and len(written) == 1
+    assert saved[0].split()[1:] == written[0].split()[2:]
+    assert "v(xvco.gatelp)" in saved[0] and "i(vdd)" in saved[0]
+
+
 def test_control_polarity():
     text = vco.deck([0], [0.2], 1.8)
     assert "alter vcpo dc = 1" in text
