@@ -21,9 +21,7 @@ BENCH = "vco"
 # ------------------------------------------------------------------------------------------------
 BANDS          = tuple(range(16))
 VD_EDGE        = 0.40
-VD_LOCK        = 0.35
-VD_NEAR        = 0.05
-VDS            = (-VD_EDGE, -VD_LOCK, -VD_NEAR, 0.0, VD_NEAR, VD_LOCK, VD_EDGE)
+VDS            = (-VD_EDGE, 0.0, VD_EDGE)
 STEP           = 4e-12
 STOP           = 8e-9
 MEASURE_FROM   = 6e-9
@@ -48,7 +46,7 @@ RAIL_MARGIN    = 0.1
 TARGET         = 5.0e9
 COUNT          = 9.8e6
 DRIFT          = 18e6
-LOCK_VDS       = (-0.25, -0.15, 0.15, 0.25)
+LOCK_VDS       = (-0.35, -0.25, -0.15, -0.05, 0.05, 0.15, 0.25, 0.35)
 
 # The loop is centred at 200 MHz/V, with ICP code 3 and the filter scaled to it. At 150 MHz/V the
 # lowest band at ss cannot tune 60 MHz either side of its middle.
@@ -232,7 +230,7 @@ def tuning_curve(bands, vds, wd, temp=None, vdd=None):
 # Band figures
 # ------------------------------------------------------------------------------------------------
 def band_figures(curve):
-    """Range, overlap, spacing, width and gain of a table {(band, vd): Hz} in the VCO grid."""
+    """Range, overlap, spacing, width and half-range chord gain of a table {(band, vd): Hz}."""
     bands = sorted({band for band, _ in curve})
     need = [(band, vd) for band in bands for vd in VDS]
     missing = [key for key in need if key not in curve]
@@ -252,9 +250,7 @@ def band_figures(curve):
     steps = [abs(f(high, 0.0) - f(low, 0.0)) for low, high in neighbours]
     slopes = []
     for b in bands:
-        slopes += [(f(b, -VD_LOCK) - f(b, -VD_EDGE)) / (VD_EDGE - VD_LOCK),
-                   (f(b, VD_NEAR) - f(b, -VD_NEAR)) / (2 * VD_NEAR),
-                   (f(b, VD_EDGE) - f(b, VD_LOCK)) / (VD_EDGE - VD_LOCK)]
+        slopes += [(f(b, 0.0) - f(b, -VD_EDGE)) / VD_EDGE, (f(b, VD_EDGE) - f(b, 0.0)) / VD_EDGE]
     if min(slopes) <= 0 or min(widths.values()) <= 0:
         raise BenchError("band_figures: frequency falls as Vd rises, so the tuning sign is wrong")
     return dict(fmin=f(bands[0], -VD_EDGE), fmax=f(bands[-1], VD_EDGE),

@@ -43,8 +43,9 @@ The first review found the cases below.
        over the lock window spans 20 to 127 MHz/V at ss and the bandwidth falls to 0.47 MHz.
      - Both varactor groups are AC-coupled to the tank and biased at the knee. The model reads
        each band's whole tuning curve.
-     - VCO bench at tt, ss and ff: ``vco.kvco_min_mhz_v`` and ``vco.kvco_max_mhz_v`` from the
-       slopes at Vd = -0.35, 0 and +0.35 V over all bands. It shows 113 to 192 MHz/V at tt and 62
+     - VCO bench at tt, ss and ff: ``vco.kvco_min_mhz_v`` and ``vco.kvco_max_mhz_v``, then from
+       the slopes at Vd = -0.35, 0 and +0.35 V over all bands, now from the chords over each half
+       of the control range. It showed 113 to 192 MHz/V at tt and 62
        to 234 MHz/V over the corners and crossings, wider than the plan's +-20 %, because the
        varactor bias does not follow the knee's shift over process. The oscillator now has four
        varactor groups at staggered knees and the VCO bench prints Kvco at the lock points

@@ -123,15 +123,14 @@ def test_largest_step_found_in_either_order(wide_gap):
     assert vco.band_figures(curve)["step_max"] == pytest.approx(55e6)
 
 
-def test_local_slope_is_not_the_secant():
+def test_gain_from_each_half_of_the_control_range():
     curve = linear_curve(bands=2)
     for b in range(2):
         for vd in vco.VDS:
-            curve[(b, vd)] += 400e6 * vd ** 3
+            curve[(b, vd)] += 200e6 * vd ** 2
     figures = vco.band_figures(curve)
-    assert figures["kvco_min"] == pytest.approx(150e6 + 400e6 * 0.05 ** 2, rel=1e-3)
-    edge = (0.4 ** 3 - 0.35 ** 3) / 0.05
-    assert figures["kvco_max"] == pytest.approx(150e6 + 400e6 * edge, rel=1e-6)
+    assert figures["kvco_min"] == pytest.approx(150e6 - 200e6 * 0.4, rel=1e-6)
+    assert figures["kvco_max"] == pytest.approx(150e6 + 200e6 * 0.4, rel=1e-6)
 
 
 def test_falling_tuning_fails():
@@ -142,7 +141,7 @@ def test_falling_tuning_fails():
 
 def test_missing_point_fails():
     curve = linear_curve()
-    del curve[(2, 0.35)]
+    del curve[(2, 0.4)]
     with pytest.raises(BenchError):
         vco.band_figures(curve)
 

@@ -120,8 +120,10 @@ cube of the frequency, and band 4 is the lowest band without group L. The larges
 3 to 4 at tt and ff, where group L is parked, and from band 14 to 15 at ss. The swing is the
 single-ended peak-to-peak voltage of each tank node, the least over every band, control voltage and
 side. The power includes the buffer, the bias string and the 100 uA reference.
-vco.kvco_min_mhz_v and vco.kvco_max_mhz_v are local slopes near Vd = -0.35, 0 and +0.35 V over the
-whole grid of bands, and they include bands far from 5.0 GHz that the loop never uses. The loop is
+vco.kvco_min_mhz_v and vco.kvco_max_mhz_v are the slopes of the chords from Vd = -0.4 to 0 V and
+from 0 to +0.4 V over every band, and they include bands far from 5.0 GHz that the loop never uses.
+The table above gives the earlier local slopes near Vd = -0.35, 0 and +0.35 V, from the grid of
+seven points a band that the testbench used before it was cut to three. The loop is
 set by the gain at the lock points, given in section 5.
 
 ## 5 Kvco at the lock points
@@ -134,8 +136,8 @@ temperature and supply. For every band whose range over Vd = -0.4 to +0.4 V hold
 testbench takes the window from its middle less half the step to the band beneath, one count and
 the drift, to its middle plus half the step to the band above, one count and the drift. Kvco is
 the slope of each chord of the band's tuning points whose frequency span meets that window. These
-bands get the extra points Vd = -0.25, -0.15, +0.15 and +0.25 V, so the chords are 0.05 to 0.1 V
-long. The windows reach Vd = -0.35 to +0.31 V, the lower end in band 4 at ff, whose step from
+bands get the extra points Vd = -0.35, -0.25, -0.15, -0.05, +0.05, +0.15, +0.25 and +0.35 V, so
+the chords are 0.05 to 0.1 V long. The windows reach Vd = -0.35 to +0.31 V, the lower end in band 4 at ff, whose step from
 band 3 is the largest.
 
 The loop is centred at 200 MHz/V, and the figure vco.kvco_lock_dev_pct is the largest deviation
@@ -206,8 +208,8 @@ from the circuit's own operating point. The frequency is measured from the risin
 of the tank's differential voltage between 6 and 8 ns. CPO and CPOB are driven at VCM +- Vd/2
 through 10 kOhm, with the loop filter's grounded C2, 4.9 pF from each control node to VSS. VCM is VDD/2 from a source. IBVCO is a bench current of 100 uA through 1 kOhm.
 Each output carries 80 fF (one todlc_cmldiv input, the IN5 pair of todlc_outbuf and 20 fF of
-wiring). The grid is Vd = -0.4, -0.35, -0.05, 0, +0.05, +0.35 and +0.4 V for every band, with the
-extra points of section 5 on the bands that hold 5.0 GHz. The table of frequencies is written to
+wiring). The grid is Vd = -0.4, 0 and +0.4 V for every band, with the extra points of section 5
+on the bands that hold 5.0 GHz. The table of frequencies is written to
 tuning.csv in the run folder.
 
 Other testbenches obtain the same transistor tuning curves through `tuning_curve(bands, vds, wd)`
