@@ -64,7 +64,7 @@ xprcas    IBCP   VBPC   PR2    VDD  sky130_fd_pr__pfet_01v8_lvt w=8     l=0.5  n
 xpstart   NS     IBCP   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=12    l=1    nf=3  ad=2.32   as=2.32   pd=17.16  ps=17.16  ; plain 25 uA leg for the cascode bias
 xnstart   NS     NS     VSS    VSS  sky130_fd_pr__nfet_01v8     w=4     l=1    nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58   ; diode for the VBPC sink
 xnpc      VBPC   NS     VSS    VSS  sky130_fd_pr__nfet_01v8     w=4     l=1    nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58   ; 25 uA into the VBPC diode
-xpc       VBPC   VBPC   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=2     l=1    nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58   ; leaves about 0.35 V across the PMOS sources
+xpc       VBPC   VBPC   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=4     l=1    nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58   ; idle cascode nodes above the outputs at tt, 0.27 V across the sources at ss
 
 xpnref    PN1    IBCP   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=12    l=1    nf=3  ad=2.32   as=2.32   pd=17.16  ps=17.16  ; cascoded 25 uA leg, feeds the NMOS reference
 xpnsw     PN2    VSS    PN1    VDD  sky130_fd_pr__pfet_01v8     w=3     l=0.15 nf=1  ad=0.87   as=0.87   pd=6.58   ps=6.58   ; switch replica
