@@ -110,7 +110,9 @@ xncd      DUMP   VBNC   ND     VSS  sky130_fd_pr__nfet_01v8_lvt w=4     l=0.5  n
 * Unit cell
 * ------------------------------------------------------------------------------------------------
 
-* A disabled unit has its source gates tied to the rails, so it draws no current at all.
+* A disabled unit has its source and cascode gates tied to the rails. Its switches still follow the
+* shared steering lines, and with live cascodes their floating nodes would carry charge from the
+* higher output to the dump and from the dump to the lower output at every steering edge.
 .subckt todlc_cp_unit VDD VSS ON OFF IBCP VBN VBPC VBNC
 + PA_CPO PA_CPOB PA_DUMP NA_CPO NA_CPOB NA_DUMP PB_CPO PB_CPOB PB_DUMP NB_CPO NB_CPOB NB_DUMP CPO CPOB DUMP
 xgpn      GP     ON     IBCP   VSS  sky130_fd_pr__nfet_01v8     w=0.5   l=0.15 nf=1  ad=0.145  as=0.145  pd=1.58   ps=1.58   ; static pass gate
@@ -119,9 +121,11 @@ xgpoff    GP     ON     VDD    VDD  sky130_fd_pr__pfet_01v8     w=0.5   l=0.15 n
 xgnn      GN     ON     VBN    VSS  sky130_fd_pr__nfet_01v8     w=0.5   l=0.15 nf=1  ad=0.145  as=0.145  pd=1.58   ps=1.58   ; static pass gate
 xgnp      GN     OFF    VBN    VDD  sky130_fd_pr__pfet_01v8     w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58   ; static pass gate
 xgnoff    GN     OFF    VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.5   l=0.15 nf=1  ad=0.145  as=0.145  pd=1.58   ps=1.58   ; holds the sinks off
-xcpn      GPC    ON     VBPC   VSS  sky130_fd_pr__nfet_01v8     w=0.5   l=0.15 nf=1  ad=0.145  as=0.145  pd=1.58   ps=1.58   ; nfet alone, VBPC lies below 1 V
+xcpn      GPC    ON     VBPC   VSS  sky130_fd_pr__nfet_01v8     w=0.5   l=0.15 nf=1  ad=0.145  as=0.145  pd=1.58   ps=1.58   ; static pass gate
+xcpp      GPC    OFF    VBPC   VDD  sky130_fd_pr__pfet_01v8     w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58   ; static pass gate
 xcpoff    GPC    ON     VDD    VDD  sky130_fd_pr__pfet_01v8     w=0.5   l=0.15 nf=1  ad=0.145  as=0.145  pd=1.58   ps=1.58   ; cuts the cascodes from the outputs
-xcnp      GNC    OFF    VBNC   VDD  sky130_fd_pr__pfet_01v8     w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58   ; pfet alone, VBNC lies above 1 V
+xcnn      GNC    ON     VBNC   VSS  sky130_fd_pr__nfet_01v8     w=0.5   l=0.15 nf=1  ad=0.145  as=0.145  pd=1.58   ps=1.58   ; static pass gate
+xcnp      GNC    OFF    VBNC   VDD  sky130_fd_pr__pfet_01v8     w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58   ; static pass gate
 xcnoff    GNC    OFF    VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.5   l=0.15 nf=1  ad=0.145  as=0.145  pd=1.58   ps=1.58   ; same as xcpoff
 xhalfa    VDD VSS GP GN PA_CPO PA_CPOB PA_DUMP NA_CPO NA_CPOB NA_DUMP GPC GNC CPO CPOB DUMP todlc_cp_half
 xhalfb    VDD VSS GP GN PB_CPO PB_CPOB PB_DUMP NB_CPO NB_CPOB NB_DUMP GPC GNC CPO CPOB DUMP todlc_cp_half

@@ -23,7 +23,9 @@ The steering follows the chop phase as given in the table below. Vd is V(CPO) - 
 Outside its pulse each source and sink steers into the dump node. A five-transistor buffer holds the
 dump at VCM, and a 2 pF MIM capacitor takes the steps while the pulses of the two polarities differ
 in length. A unit outside the code has its source and sink gates tied to the rails, so it puts no
-current into either output. EN acts in the steering alone. The gate after each starved node is a
+current into either output. Its cascode gates are tied to the rails as well. Its switches still
+follow the steering lines that all units share, and with live cascodes their floating nodes would
+carry charge from the higher output to the dump and from the dump to the lower one at every edge. EN acts in the steering alone. The gate after each starved node is a
 NAND with EN, so with EN low both paths stay on the dump while the enabled units keep running into
 it. The enable therefore moves no source or sink gate, and neither the bias lines nor the common
 mode step when the pump starts.
@@ -31,7 +33,8 @@ mode step when the pump starts.
 The bias mirrors IBCP, which the bias block sinks from a composite diode of one source finger, a
 switch replica and a cascode replica. An NMOS reference of the same form is fed from a cascoded
 PMOS leg. The cascode gates VBPC and VBNC come from diodes fed by plain mirrors, so the bias cannot
-rest with VBPC at VDD while IBCP is sunk.
+rest with VBPC at VDD while IBCP is sunk. VBPC is set high enough that an idle PMOS switch node
+rests above both outputs at tt, so its level at the next pulse does not follow Vd.
 
 The common-mode loop lengthens the PMOS pulses against the NMOS ones, for both halves alike. In
 each steering stage the end of a pulse is delayed in a starved inverter on a light node and then
@@ -81,7 +84,7 @@ netlist, and estimated wire loads are placed on every port and on the twelve ste
 | NMOS sink | 8 / 1, 2 fingers | 50 uA, long for matching |
 | NMOS switch | 1 / 0.15 | gate at VDD |
 | NMOS cascode | 4 / 0.5, low Vt, 2 fingers | headroom with CPO at VCM - 0.2 V |
-| VBPC diode | 2 / 1, low Vt | leaves about 0.35 V across the PMOS sources |
+| VBPC diode | 4 / 1, low Vt | idle switch nodes above the outputs at tt, about 0.27 V across the PMOS sources at ss |
 | Starved devices | 8 / 0.5, 2 fingers | four times the VSP and VSN diodes (2 / 0.5) |
 | Pulse-start pull-ups | 4 / 0.15, 2 fingers | a 1 um pull-up lost the whole 250 ps pulse at ss |
 | Stretch floor | 3.2 / 1 on VBN | 20 uA, bounds the longest PMOS stretch |
@@ -91,6 +94,7 @@ netlist, and estimated wire loads are placed on every port and on the twelve ste
 | VSP mirror | 12 / 0.5, low Vt, 6 fingers | six times the sense side |
 | VSP sink | 10 / 1, 5 fingers, on a 2 / 1 diode fed by a 2 / 0.5 copy of the reference side | five times the reference side, gain 2.75 times that of a fixed sink |
 | Enable gates | NAND, two nfets of 1.3 / 0.15 in series | mid-supply trip, as the 0.65 / 1.3 inverter |
+| Cascode gate pass gates | nfet 0.5 / 0.15 with pfet 1 / 0.15, pull-offs 0.5 / 0.15 | as the source gate pass gates, static |
 
 ## 4 Results
 
