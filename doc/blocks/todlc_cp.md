@@ -118,25 +118,29 @@ chop period. The enable run starts from the outputs at VCM on todlc_lf with EN l
 pulsing in every cycle, raises EN 1 ns before the third pulse and takes the largest departure of
 the common mode from VCM over the ten cycles that follow.
 
-The figures of the present netlist are listed below.
+The figures of the present netlist are listed below. The CPU minutes were taken with other runs
+beside the bench.
 
 | Figure | tt | ss | ff | Meaning |
 |--------|----|----|----|---------|
-| cp.icp_ua        | 200.9 | 202.2 | 200.4 | up current at code 3, outputs at VCM |
-| cp.icp_dev_pct   | 0.60  | 1.32  | 0.45  | largest change of any output current over VCM +- 0.2 V |
-| cp.mismatch_pct  | 2.59  | 9.30  | 1.23  | up-to-down charge difference at Vd = +0.35 V, worst chop phase |
-| cp.residue_pct   | 2.59  | 9.30  | 1.23  | the same difference averaged over a chop period |
-| cp.cm_error_mv   | 3.3   | 7.3   | 0.03  | common mode minus VCM, magnitude, last chop period |
-| cp.cm_drift_mv   | 0.04  | 0.04  | 0.11  | change of the common mode over the last chop period |
-| cp.cm_settle_us  | 0.039 | 0.065 | 0.026 | time to stay within 20 mV of VCM from a 50 mV offset |
-| cp.stretch_ps    | 306   | 284   | 330   | PMOS switch pulse beyond the UP pulse |
-| cp.power_mw      | 1.61  | 1.53  | 1.72  | block supply power in lock |
-| cp.enable_cm_mv  | 5.7   | 8.9   | 2.1   | largest common-mode departure in ten cycles after the enable |
-| cp.cpu_min       | 2.00  | 2.01  | 4.62  | CPU time of the bench, on a loaded machine |
+| cp.icp_ua        | 201.5 | 202.4 | 201.3 | up current at code 3, outputs at VCM |
+| cp.icp_dev_pct   | 1.14  | 1.61  | 0.99  | largest change of any output current over VCM +- 0.2 V |
+| cp.mismatch_pct  | 1.60  | 2.51  | 1.48  | up-to-down charge difference at Vd = +0.35 V, worst chop phase |
+| cp.residue_pct   | 1.60  | 2.50  | 1.48  | the same difference averaged over a chop period |
+| cp.cm_error_mv   | 2.5   | 5.5   | 0.66  | common mode minus VCM, magnitude, last chop period |
+| cp.cm_drift_mv   | 0.05  | 0.03  | 0.002 | change of the common mode over the last chop period |
+| cp.cm_settle_us  | 0.039 | 0.052 | 0.026 | time to stay within 20 mV of VCM from a 50 mV offset |
+| cp.stretch_ps    | 322   | 310   | 335   | PMOS switch pulse beyond the UP pulse |
+| cp.power_mw      | 1.66  | 1.57  | 1.77  | block supply power in lock |
+| cp.enable_cm_mv  | 4.4   | 6.8   | 2.4   | largest common-mode departure in ten cycles after the enable |
+| cp.cpu_min       | 2.64  | 2.88  | 4.34  | CPU time of the bench, on a loaded machine |
 
-The NMOS switch pulse ends 269 ps after the UP pulse at tt, 303 ps after it at ss and 247 ps after
+The NMOS switch pulse ends 254 ps after the UP pulse at tt, 289 ps after it at ss and 231 ps after
 it at ff. The enable gates after the starved nodes lengthened both pulse ends by about 35 to 45 ps.
-On the earlier netlist, whose EN switched the unit sources, the enable run at ss gave 45.3 mV.
+On the netlist whose EN switched the unit sources, the enable run at ss gave 45.3 mV.
+
+With live cascodes in the disabled units and a 2 / 1 um VBPC diode the same bench gave a current
+change of 0.60, 1.32 and 0.45 % and a charge difference of 2.59, 9.30 and 1.23 % at tt, ss and ff.
 
 The same bench at the four crossings (`TODLC_CORNER=sscold python3 benches/cp.py`, and so on)
 gives the figures below.
@@ -186,37 +190,50 @@ narrow-band FM, and the worst of the three lock points is printed. Band 15 has t
 capacitance, and in the ss and ff runs its gains were the larger of bands 0 and 15 at every lock
 point.
 
-The figures below are from the sign-off run of commit 46dc6d9 (`make test`, schematic), with the
-pump's enable in the steering, the detector's wide chopper gates and the oscillator's
-band-switched groups. The CPU minutes were taken with eight benches running at once.
+The figures of the present netlist are listed below, from
+`signoff sim signoff/todlc.toml pump --corner CORNER --samples 0 -j 1` (schematic). The CPU minutes
+were taken with other runs beside the bench.
 
 | Figure | tt | ss | ff | Meaning |
 |--------|----|----|----|---------|
-| pump.spe_low_ps      | 13.28  | 38.27 | 0.23  | static phase error, lock point -0.35 V |
-| pump.spe_mid_ps      | 0.09   | 0.12  | 0.00  | static phase error, lock point 0 V |
-| pump.spe_high_ps     | 12.93  | 37.45 | 0.21  | static phase error, lock point +0.35 V |
-| pump.spur_ref_dbc    | -70.2  | -59.7 | -71.2 | reference spur, both ports |
-| pump.spur_half_dbc   | -90.1  | -84.4 | -69.9 | spur at half the reference, both ports |
+| pump.spe_low_ps      | 7.32   | 11.83 | 0.23  | static phase error, lock point -0.35 V |
+| pump.spe_mid_ps      | 0.09   | 0.21  | 0.05  | static phase error, lock point 0 V |
+| pump.spe_high_ps     | 7.07   | 11.40 | 0.24  | static phase error, lock point +0.35 V |
+| pump.spur_ref_dbc    | -67.9  | -60.5 | -66.2 | reference spur, both ports |
+| pump.spur_half_dbc   | -85.9  | -81.0 | -73.8 | spur at half the reference, both ports |
 | pump.port_gain_mhz_v | 362    | 370   | 407   | largest port gain, band 15 |
-| pump.cpu_min         | 2.22   | 2.17  | 3.29  | CPU time of the bench |
+| pump.cpu_min         | 2.18   | 2.26  | 3.31  | CPU time of the bench |
 
-Before the pump's enable and the oscillator were changed (commit e57a21d,
-`signoff sim signoff/todlc.toml pump --corner X --samples 0`, schematic) the same bench gave
-12.80, 37.71 and 5.36 ps at the -0.35 V point at tt, ss and ff. That tt run took 1.8 CPU minutes
-with fewer runs beside it and up to 3.1 with more.
+The CPU time moves by about 20 % with the load. Run beside the earlier netlist at the same time,
+the tt run took 2.66 CPU minutes against its 2.18, for the same number of time points within
+0.3 %. At ff the earlier netlist took 3.46 CPU minutes, with one fine run more.
 
-At ss the earlier bench gave 42.9 ps, and the mended bench 38.4 ps on the detector before its
-chopper gates were widened. At ff the outer lock points gave 0.22 ps before that change
+The eight mismatch samples at tt (`signoff sim signoff/todlc.toml pump --corner tt --samples 8
+-j 2`) gave the static phase errors below. Each sample took 2.6 to 3.7 CPU minutes with two runs at
+once. The draws follow the netlist's device order, so the pass gates added to the unit cells give
+new samples.
+
+| Sample | -0.35 V (ps) | 0 V (ps) | +0.35 V (ps) | Reference spur (dBc) | Half spur (dBc) |
+|--------|--------------|----------|--------------|----------------------|-----------------|
+| 1      | 6.88         | 0.55     | 7.93         | -69.6                | -62.0           |
+| 2      | 6.99         | 0.24     | 7.53         | -66.9                | -61.2           |
+| 3      | 8.07         | 1.06     | 6.12         | -66.9                | -78.4           |
+| 4      | 6.39         | 0.75     | 7.67         | -68.8                | -73.6           |
+| 5      | 5.94         | 1.64     | 9.28         | -68.3                | -58.0           |
+| 6      | 8.72         | 1.52     | 5.53         | -64.2                | -69.3           |
+| 7      | 7.27         | 0.05     | 7.21         | -63.7                | -64.3           |
+| 8      | 9.62         | 2.41     | 4.76         | -68.7                | -67.2           |
+
+The earlier netlist, whose disabled units kept live cascodes and whose VBPC diode was 2 / 1 um, gave
+13.28, 38.27 and 0.23 ps at the -0.35 V point at tt, ss and ff in the sign-off run of commit
+46dc6d9, and 12.2 to 17.3 ps over its eight samples. The change is set out in
+doc/failures/cp-disabled-unit-charge.md.
+
+The figure at ff is sensitive to changes that leave the pump's charge alone. A netlist that passed
+the cascode gate lines through single devices in place of the pass gates gave 0.23, 0.02 and
+5.38 ps at ff, although its held charges at ff agreed with those of the present netlist within
+0.2 %. The wider chopper gates of the detector once moved the ff figure by the same 5 ps
 (doc/failures/pfd-chopper-gate-mismatch.md).
-
-In the sign-off run of commit 46dc6d9 the eight mismatch samples at tt gave static phase errors
-of 12.2 to 17.3 ps, two of them over the limit. The pump's new gates change the order in which
-the samples are drawn, so these are new samples. Before that change (commit e57a21d,
-`signoff sim signoff/todlc.toml pump --corner tt -j 2`) they gave 12.40 to 15.29 ps, one of them
-over the limit, spurs of -61.3 dBc or less at
-the reference and -50.8 dBc or less at half of it, and 1.99 to 2.56 CPU minutes a run. Sample 5
-misses, with both outer lock points raised, which is the pump's output-dependent charge rather
-than an offset (doc/failures/pfd-chopper-gate-mismatch.md).
 
 The bench repeats itself. With a 100 ps step cap in place of 200 ps, the tt run
 (`TODLC_CORNER=tt`, the bench's run() with MAX_STEP set to 100 ps) gave 12.83, 0.10 and 12.59 ps
@@ -239,49 +256,52 @@ error of 1.6 ps, in 11.9 CPU minutes.
 
 Bench inlock (`signoff sim signoff/todlc.toml inlock --corner CORNER`) runs the whole PLL on
 transistors from the lock point with DIV 100 ps late and enables the pump 1 ns before the first
-placed edge. With this netlist IBCP and VBN move by less than 1 mV over the enable at ss, and the
-common mode of CPO and CPOB stays within 1.4 mV of VCM, where the earlier netlist let it rise to
-48 mV. The differential voltage of C1 was read from a rerun of the bench's own deck with V(ZP) and
-V(ZN) added to its .save line. The figures are listed below.
+placed edge. On the netlist before the disabled units' cascodes were cut, IBCP and VBN moved by
+less than 1 mV over the enable at ss, and the common mode of CPO and CPOB stayed within 1.4 mV of
+VCM, where the netlist whose EN switched the unit sources let it rise to 48 mV.
+
+The figures of the present netlist are listed below
+(`signoff sim signoff/todlc.toml inlock --corner CORNER`, schematic).
 
 | Figure | tt | ss | ff |
 |--------|----|----|----|
 | inlock.count_min and count_max | 32 | 32 | 32 |
-| inlock.sign_ok | 1 | 0 | 0 |
-| inlock.step_min_uv, least change of Vd in a judged cycle | +762 | -1959 | -811 |
-| change of V(ZP) - V(ZN) in a judged cycle, uV | +67 to +392 | +46 to +99 | +128 to +605 |
-| phase error over the ten cycles, ps | 103 to 168 | 103 to 25 | 102 to 184 |
-| inlock.cpu_min | 6.8 | 6.0 | 6.7 |
+| inlock.sign_ok | 1 | 1 | 1 |
+| inlock.step_min_uv, least change of Vd in a judged cycle | +416 | +411 | +274 |
+| inlock.c1_step_min_uv, least change of C1's voltage in a judged cycle | +113 | +60 | +181 |
+| inlock.error_first_ps and error_last_ps | 103.5, 70.1 | 103.0, 71.9 | 102.0, 68.7 |
+| inlock.power_mw | 24.4 | 21.9 | 27.4 |
+| inlock.cpu_min, on a loaded machine | 11.8 | 10.9 | 12.8 |
 
 ## 5 Limits of these results
 
-The static phase error at ss is above the specification's limit at both outer lock points. The
-per-cycle charges of the held run of bench cp at ss show where it comes from. With the outputs
-held at Vd = +0.35 V, the four PMOS sources of one path put 117 fC into the lower output and
-101 fC into the higher one in a cycle, and the NMOS sinks draw 101 fC from the higher output and
-93 fC from the lower one. The
-static currents differ by less than 2 % over the same range, so most of this is the charge of the
-idle node between each switch and its cascode, which rests at its output's level and is carried
-by the pulse to the cascode's working level. Three attempts on it are recorded in doc/failures:
-cp-cmfb-gain, cp-cascode-rest (delayed dump lines and a higher VBPC) and cp-output-switches
-(switches at the outputs with following dumps). A cascode cut-off above the whole output range, the cure named
-before, was not tried. By estimate it leaves about 0.2 V across each source at 1.71 V, and the idle
-node would then swing further at each turn-on.
+The static phase error meets the specification's limit at tt, ss and ff and over the eight
+mismatch samples, but it still follows Vd, by about 7 ps at tt and 12 ps at ss at the outer lock
+points. A metered copy of the held run of bench cp at tt shows what is left. An idle switch node
+now rests above both outputs, so its level at the next pulse no longer follows Vd. The on-state
+level of the switch drain still moves by about 12 mV over the lock window, through the cascode's
+finite gain. It raises the source current into the lower output by about 0.8 % and shifts the
+share of the current between the output switch and the dump switch while both conduct at the end
+of a pulse. At ss the idle node of the higher output still rests at that output's level, 10 mV
+below it. The attempts on this error are recorded in doc/failures: cp-cmfb-gain, cp-cascode-rest,
+cp-output-switches and cp-disabled-unit-charge, the last of which found and removed the charge
+carried by the disabled units.
+
+The higher VBPC leaves less headroom across the PMOS sources. The largest change of an output
+current over VCM +- 0.2 V is 1.61 % at ss and 1.83 % at the ffhot crossing, against 2 %.
 
 The earlier closed-loop bench gave about 20 ps at the outer lock points at ss. Its runs had not
 settled in 1 us, and at ss the PMOS switches then closed late or not at all, because the
 pulse-start pull-ups were too weak (doc/failures/cp-pulse-start.md).
 
-The correction sign of the whole loop is met at tt and missed at ss and ff, although the charge of
-every judged cycle has the right sign at all three corners. The first pulse at full current puts
-5 to 11 mV on C2, which drains into C1 through Rz in about three reference cycles, and the sampled
-Vd falls whenever the charge of a cycle drops faster than the drained charge is replaced. At ss the
-phase error itself falls by 7 to 9 ps a cycle, as it did before the enable, and at ff Vd moves by up
-to 3.5 mV a cycle before the enable, with the pump parked. The cause is set out in
-doc/failures/inlock-sampled-vd.md.
+With the present netlist the correction sign of the whole loop is met at tt, ss and ff
+(section 4.4). The earlier misses at ss and ff are set out in doc/failures/inlock-sampled-vd.md.
 
 Bench cp was run with this netlist at tt, ss, ff and the four crossings, bench pump at tt, ss and
-ff without the mismatch samples, and bench inlock at tt, ss and ff. Codes other than 3 were checked
-only in the DC sweep of the model bench's pump deck (`measure_pump` of benches/model.py run alone at
-each corner), which gives 50.3, 40.4 and 62.6 uA a unit at tt, ss and ff with todlc_bias in place,
-the same for UP and DN and for every code from 0 to 7.
+ff and with the eight mismatch samples at tt, bench inlock at tt, ss and ff, and bench model at ss.
+Bench model at tt and bench lock were not run on it. Bench model at tt ran on the netlist with
+single pass devices on the cascode gate lines, which differs only in those static devices. Codes
+other than 3 were checked only in the DC sweep of the model bench's pump deck (`measure_pump` of
+benches/model.py run alone at each corner), which gave 50.3, 40.4 and 62.6 uA a unit at tt, ss and
+ff with todlc_bias in place on the earlier netlist, the same for UP and DN and for every code from
+0 to 7.
