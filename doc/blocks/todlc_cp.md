@@ -143,18 +143,21 @@ With live cascodes in the disabled units and a 2 / 1 um VBPC diode the same benc
 change of 0.60, 1.32 and 0.45 % and a charge difference of 2.59, 9.30 and 1.23 % at tt, ss and ff.
 
 The same bench at the four crossings (`TODLC_CORNER=sscold python3 benches/cp.py`, and so on)
-gives the figures below.
+gives the figures below with the present netlist.
 
 | Figure | sscold | ssrlow | ffhot | ffrhigh |
 |--------|--------|--------|-------|---------|
-| cp.icp_dev_pct   | 0.60  | 1.32  | 1.68  | 0.45  |
-| cp.mismatch_pct  | 1.16  | 9.30  | 12.14 | 1.23  |
-| cp.cm_error_mv   | 12.5  | 8.0   | 5.9   | 0.09  |
-| cp.cm_settle_us  | 0.135 | 0.058 | 0.052 | 0.008 |
-| cp.enable_cm_mv  | 17.1  | 9.8   | 5.2   | 2.0   |
-| cp.stretch_ps    | 265   | 275   | 258   | 330   |
-| cp.power_mw      | 1.50  | 1.53  | 1.59  | 1.72  |
-| cp.cpu_min       | 3.30  | 1.85  | 2.94  | 3.99  |
+| cp.icp_dev_pct   | 1.29  | 1.61  | 1.83  | 0.99  |
+| cp.mismatch_pct  | 1.80  | 2.51  | 2.97  | 1.48  |
+| cp.cm_error_mv   | 11.3  | 5.8   | 2.4   | 0.83  |
+| cp.cm_settle_us  | 0.103 | 0.046 | 0.045 | 0.033 |
+| cp.enable_cm_mv  | 15.5  | 7.4   | 5.8   | 1.9   |
+| cp.stretch_ps    | 293   | 304   | 288   | 336   |
+| cp.power_mw      | 1.55  | 1.57  | 1.62  | 1.77  |
+| cp.cpu_min       | 2.50  | 3.22  | 1.90  | 4.76  |
+
+On the earlier netlist the current change was 0.60, 1.32, 1.68 and 0.45 % and the charge
+difference 1.16, 9.30, 12.14 and 1.23 % at the same crossings.
 
 ### 4.2 Static phase error and spurs
 
