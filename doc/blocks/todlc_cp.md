@@ -208,8 +208,10 @@ were taken with other runs beside the bench.
 | pump.cpu_min         | 2.18   | 2.26  | 3.31  | CPU time of the bench |
 
 The CPU time moves by about 20 % with the load. Run beside the earlier netlist at the same time,
-the tt run took 2.66 CPU minutes against its 2.18, for the same number of time points within
-0.3 %. At ff the earlier netlist took 3.46 CPU minutes, with one fine run more.
+the tt run took 2.66 and 2.78 CPU minutes in two trials, against 2.18 and 2.30 for the earlier
+netlist, for the same number of time points within 0.3 %. The present netlist therefore costs about
+21 % more a time point. At ff the earlier netlist took 3.46 CPU minutes, with one fine run more,
+and in the sign-off run of commit 46dc6d9 it took 3.29.
 
 The eight mismatch samples at tt (`signoff sim signoff/todlc.toml pump --corner tt --samples 8
 -j 2`) gave the static phase errors below. Each sample took 2.6 to 3.7 CPU minutes with two runs at

@@ -60,9 +60,13 @@ The higher VBPC costs headroom across the PMOS sources. The largest change of an
 over VCM +- 0.2 V (bench cp) rose from 0.60 to 1.14 % at tt, from 1.32 to 1.61 % at ss and from
 1.68 to 1.83 % at the ffhot crossing, against 2 %.
 
+The pass gates add 48 transistors. In two runs at tt made beside the earlier netlist, the pump
+bench took 2.66 and 2.78 CPU minutes against 2.18 and 2.30, for the same number of time points.
+
 Single pass devices on the cascode gate lines, an nfet for VBPC and a pfet for VBNC, were tried to
 save devices. They gave the same held charges and the same static phase error at tt and ss, but
-5.38 ps at the +0.35 V point at ff, so the full pass gates were kept.
+5.38 ps at the +0.35 V point at ff, and in a run at tt beside the present netlist they saved only
+4 % of the CPU time (2.94 against 3.07 minutes), so the full pass gates were kept.
 
 ## 4 What is left
 
