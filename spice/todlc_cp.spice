@@ -64,7 +64,7 @@ xprcas    IBCP   VBPC   PR2    VDD  sky130_fd_pr__pfet_01v8_lvt w=8     l=0.5  n
 xpstart   NS     IBCP   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=12    l=1    nf=3  ad=2.32   as=2.32   pd=17.16  ps=17.16  ; plain 25 uA leg for the cascode bias
 xnstart   NS     NS     VSS    VSS  sky130_fd_pr__nfet_01v8     w=4     l=1    nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58   ; diode for the VBPC sink
 xnpc      VBPC   NS     VSS    VSS  sky130_fd_pr__nfet_01v8     w=4     l=1    nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58   ; 25 uA into the VBPC diode
-xpc       VBPC   VBPC   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=2     l=1    nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58   ; leaves about 0.35 V across the PMOS sources
+xpc       VBPC   VBPC   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=4     l=1    nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58   ; idle cascode nodes above the outputs at tt, 0.27 V across the sources at ss
 
 xpnref    PN1    IBCP   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=12    l=1    nf=3  ad=2.32   as=2.32   pd=17.16  ps=17.16  ; cascoded 25 uA leg, feeds the NMOS reference
 xpnsw     PN2    VSS    PN1    VDD  sky130_fd_pr__pfet_01v8     w=3     l=0.15 nf=1  ad=0.87   as=0.87   pd=6.58   ps=6.58   ; switch replica
@@ -110,7 +110,9 @@ xncd      DUMP   VBNC   ND     VSS  sky130_fd_pr__nfet_01v8_lvt w=4     l=0.5  n
 * Unit cell
 * ------------------------------------------------------------------------------------------------
 
-* A disabled unit has its source gates tied to the rails, so it draws no current at all.
+* A disabled unit has its source and cascode gates tied to the rails. Its switches still follow the
+* shared steering lines, and with live cascodes their floating nodes would carry charge from the
+* higher output to the dump and from the dump to the lower output at every steering edge.
 .subckt todlc_cp_unit VDD VSS ON OFF IBCP VBN VBPC VBNC
 + PA_CPO PA_CPOB PA_DUMP NA_CPO NA_CPOB NA_DUMP PB_CPO PB_CPOB PB_DUMP NB_CPO NB_CPOB NB_DUMP CPO CPOB DUMP
 xgpn      GP     ON     IBCP   VSS  sky130_fd_pr__nfet_01v8     w=0.5   l=0.15 nf=1  ad=0.145  as=0.145  pd=1.58   ps=1.58   ; static pass gate
@@ -119,10 +121,18 @@ xgpoff    GP     ON     VDD    VDD  sky130_fd_pr__pfet_01v8     w=0.5   l=0.15 n
 xgnn      GN     ON     VBN    VSS  sky130_fd_pr__nfet_01v8     w=0.5   l=0.15 nf=1  ad=0.145  as=0.145  pd=1.58   ps=1.58   ; static pass gate
 xgnp      GN     OFF    VBN    VDD  sky130_fd_pr__pfet_01v8     w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58   ; static pass gate
 xgnoff    GN     OFF    VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.5   l=0.15 nf=1  ad=0.145  as=0.145  pd=1.58   ps=1.58   ; holds the sinks off
-xhalfa    VDD VSS GP GN PA_CPO PA_CPOB PA_DUMP NA_CPO NA_CPOB NA_DUMP VBPC VBNC CPO CPOB DUMP todlc_cp_half
-xhalfb    VDD VSS GP GN PB_CPO PB_CPOB PB_DUMP NB_CPO NB_CPOB NB_DUMP VBPC VBNC CPO CPOB DUMP todlc_cp_half
+xcpn      GPC    ON     VBPC   VSS  sky130_fd_pr__nfet_01v8     w=0.5   l=0.15 nf=1  ad=0.145  as=0.145  pd=1.58   ps=1.58   ; static pass gate
+xcpp      GPC    OFF    VBPC   VDD  sky130_fd_pr__pfet_01v8     w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58   ; static pass gate
+xcpoff    GPC    ON     VDD    VDD  sky130_fd_pr__pfet_01v8     w=0.5   l=0.15 nf=1  ad=0.145  as=0.145  pd=1.58   ps=1.58   ; cuts the cascodes from the outputs
+xcnn      GNC    ON     VBNC   VSS  sky130_fd_pr__nfet_01v8     w=0.5   l=0.15 nf=1  ad=0.145  as=0.145  pd=1.58   ps=1.58   ; static pass gate
+xcnp      GNC    OFF    VBNC   VDD  sky130_fd_pr__pfet_01v8     w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58   ; static pass gate
+xcnoff    GNC    OFF    VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.5   l=0.15 nf=1  ad=0.145  as=0.145  pd=1.58   ps=1.58   ; same as xcpoff
+xhalfa    VDD VSS GP GN PA_CPO PA_CPOB PA_DUMP NA_CPO NA_CPOB NA_DUMP GPC GNC CPO CPOB DUMP todlc_cp_half
+xhalfb    VDD VSS GP GN PB_CPO PB_CPOB PB_DUMP NB_CPO NB_CPOB NB_DUMP GPC GNC CPO CPOB DUMP todlc_cp_half
 cwgp      GP     VSS    5f                                                                                                   ; wire estimate
 cwgn      GN     VSS    5f                                                                                                   ; wire estimate
+cwgpc     GPC    VSS    5f                                                                                                   ; wire estimate
+cwgnc     GNC    VSS    5f                                                                                                   ; wire estimate
 .ends todlc_cp_unit
 
 * ------------------------------------------------------------------------------------------------
