@@ -44,6 +44,10 @@ HELD_DN = range(12, 14)
 
 STATIC_CASES = {"up_ch0": (1, 0, 0), "up_ch1": (1, 0, 1), "dn_ch0": (0, 1, 0), "dn_ch1": (0, 1, 1)}
 
+# Static sweeps: CPOB follows CPO about VCM with this gain. The two diagonals of the square of
+# held outputs hold its four corners and every level of each output.
+STATIC_SWEEPS = {"diagonal": 1, "cross": -1}
+
 
 # ------------------------------------------------------------------------------------------------
 # Stimulus
@@ -111,18 +115,21 @@ def static_deck(vdd):
     lines = ["cp static current", *common(vdd),
              "vup  up  0 0", "vupb upb 0 {vdd}", "vdn  dn  0 0", "vdnb dnb 0 {vdd}",
              "vch  ch  0 0", "vchb chb 0 {vdd}",
-             f"vo  ho  0 {vcm}", f"ro  ho  cpo {HOLD_OHM}",
-             f"vob hob 0 {vcm}", f"rob hob cpob {HOLD_OHM}",
-             # Without the higher limit every sweep point falls back to gmin stepping.
-             ".options itl2=300",
+             f"vo   ho   0   {vcm}", f"ro   ho   cpo {HOLD_OHM}",
+             f"vmid mid  0   {vcm}",
+             "eob  hob  mid ho mid 1", f"rob  hob  cpob {HOLD_OHM}",
+             # Every point of a sweep falls back to gmin stepping on the idle switch nodes, so the
+             # points are few and KLU solves them.
+             ".options klu",
              ".control"]
     for name, (up, dn, ch) in STATIC_CASES.items():
         lines += [f"alter vup dc = {up * vdd}", f"alter vupb dc = {(1 - up) * vdd}",
                   f"alter vdn dc = {dn * vdd}", f"alter vdnb dc = {(1 - dn) * vdd}",
-                  f"alter vch dc = {ch * vdd}", f"alter vchb dc = {(1 - ch) * vdd}",
-                  f"dc vo {vcm - SWEEP:.4f} {vcm + SWEEP + 1e-6:.4f} {SWEEP_STEP} "
-                  f"vob {vcm - SWEEP:.4f} {vcm + SWEEP + 1e-6:.4f} {SWEEP_STEP}",
-                  f"wrdata static_{name}.txt v(cpo) v(cpob) i(vo) i(vob)"]
+                  f"alter vch dc = {ch * vdd}", f"alter vchb dc = {(1 - ch) * vdd}"]
+        for sweep, gain in STATIC_SWEEPS.items():
+            lines += [f"alter eob gain = {gain}",
+                      f"dc vo {vcm - SWEEP:.4f} {vcm + SWEEP + 1e-6:.4f} {SWEEP_STEP}",
+                      f"wrdata static_{name}_{sweep}.txt v(cpo) v(cpob) i(vo) i(eob)"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -313,8 +320,12 @@ def window_mean(t, v, start, stop):
 # Runs
 # ------------------------------------------------------------------------------------------------
 def load_static(folder, prefix="static_", names=tuple(STATIC_CASES)):
-    return {name: sim.read_table(folder / f"{prefix}{name}.txt", ["vo", "vob", "io", "iob"])
-            for name in names}
+    cases = {}
+    for name in names:
+        sweeps = [sim.read_table(folder / f"{prefix}{name}_{sweep}.txt", ["vo", "vob", "io", "iob"])
+                  for sweep in STATIC_SWEEPS]
+        cases[name] = {key: np.concatenate([d[key] for d in sweeps]) for key in ("vo", "vob", "io", "iob")}
+    return cases
 
 
 def run_static(vdd, wd):

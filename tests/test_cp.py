@@ -58,6 +58,46 @@ def test_static_missing_case_fails():
         cp.static_figures({"dn_ch0": grid(0.0, 0.0)}, VCM)
 
 
+def write_sweep(path, vo, vob, io, iob):
+    """A static sweep as ngspice's wrdata writes it: each vector after the swept value."""
+    rows = [[x, a, x, b, x, c, x, d] for x, a, b, c, d in zip(vo, vo, vob, io, iob)]
+    np.savetxt(path, rows)
+
+
+def test_static_diagonals_give_the_grid_corners(tmp_path):
+    level = np.linspace(VCM - 0.2, VCM + 0.2, 5)
+
+    def current(vo, vob):
+        return 200e-6 * (1 + 0.01 * (vo - VCM) / 0.2 - 0.03 * (vob - VCM) / 0.2)
+
+    for sweep, vob in (("diagonal", level), ("cross", 2 * VCM - level)):
+        write_sweep(tmp_path / f"static_up_ch0_{sweep}.txt", level, vob, current(level, vob),
+                    -200e-6 * np.ones(5))
+    cases = cp.load_static(tmp_path, names=("up_ch0",))
+    assert cases["up_ch0"]["vo"].size == 10
+    icp, dev = cp.static_figures(cases, VCM)
+    assert icp == pytest.approx(200e-6, rel=1e-9)
+    assert dev == pytest.approx(4.0, rel=1e-6)
+
+
+def test_static_missing_cross_sweep_fails(tmp_path):
+    level = np.linspace(VCM - 0.2, VCM + 0.2, 5)
+    write_sweep(tmp_path / "static_up_ch0_diagonal.txt", level, level, 200e-6 * np.ones(5),
+                -200e-6 * np.ones(5))
+    with pytest.raises(BenchError):
+        cp.load_static(tmp_path, names=("up_ch0",))
+
+
+def test_static_deck_sweeps_both_diagonals_of_every_case():
+    deck = cp.static_deck(1.8)
+    assert deck.count("alter eob gain = 1\n") == 4
+    assert deck.count("alter eob gain = -1\n") == 4
+    assert deck.count("dc vo 0.7000 1.1000 0.1") == 8
+    for name in cp.STATIC_CASES:
+        for sweep in cp.STATIC_SWEEPS:
+            assert f"wrdata static_{name}_{sweep}.txt" in deck
+
+
 def test_static_garbled_file_fails():
     with pytest.raises(BenchError):
         cp.load_static(CASES, prefix="cp_static_", names=("up_ch0",))
