@@ -9,12 +9,13 @@ import todlc_sim as ts
 import vco
 
 LOCK_POINTS   = {"low": -0.35, "mid": 0.0, "high": 0.35}
-COARSE        = (-40e-12, 40e-12)
+COARSE        = (-40e-12, 0.0, 40e-12)
 COARSE_SETTLE = 2
 COARSE_HOLD   = 2
 FINE_SPAN     = 3e-12
-FINE_SETTLE   = 6
-FINE_HOLD     = 4
+FINE_SETTLE   = 8
+FINE_HOLD     = 2
+SPUR_CYCLES   = 4
 ITERATIONS    = 4
 EDGE          = 50e-12
 HOLD_OHM      = 100e3
@@ -267,8 +268,9 @@ def port_spur_dbc(phasor_cpo, phasor_cpob, gain_cpo, gain_cpob, freq):
 # ------------------------------------------------------------------------------------------------
 # A coarse staircase at each lock point finds the offset roughly, then pairs of offsets a span
 # either side of the estimate close on it. Every run starts with settling cycles, because the first
-# pulses after the operating point carry the pump's start-up, and each fine offset is held for two
-# chop periods, because the first period after a step still carries the step.
+# pulses after the operating point carry the pump's start-up. The coarse staircase also holds zero,
+# so that the bend of the charge between -40 and +40 ps does not carry the estimate a span away
+# from the zero. The second fine offset is measured over the first chop period after its step.
 def run_points(tag, wd, vdd, plans):
     """Run every (point, offsets, hold, settle) in one deck; return (point, points, pins, table).
 
@@ -333,13 +335,14 @@ def run():
     # The top band has the least fixed capacitance and so the largest gains of both ports.
     gains = vco.port_gains(GAIN_BAND, list(LOCK_POINTS.values()), wd / "ports", GAIN_STEP, vdd)
     held = ref_delay() + (FINE_SETTLE + FINE_HOLD) * cl.TREF
+    periods = {cl.FREF: SPUR_CYCLES, cl.FREF / 2: SPUR_CYCLES // 2}
     spur_ref, spur_half = [], []
     for point, vd in LOCK_POINTS.items():
         table = tables[point]
         first = table["time"] <= held
-        ripple = {freq: [tone_phasor(table["time"][first], table[node][first], freq, periods)
+        ripple = {freq: [tone_phasor(table["time"][first], table[node][first], freq, periods[freq])
                          for node in ("cpo", "cpob")]
-                  for freq, periods in ((cl.FREF, FINE_HOLD), (cl.FREF / 2, FINE_HOLD // 2))}
+                  for freq in periods}
         gain_cpo, gain_cpob = gains[vd]
         spur_ref.append(port_spur_dbc(*ripple[cl.FREF], gain_cpo, gain_cpob, cl.FREF))
         spur_half.append(port_spur_dbc(*ripple[cl.FREF / 2], gain_cpo, gain_cpob, cl.FREF / 2))

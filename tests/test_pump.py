@@ -165,6 +165,17 @@ def test_search_finds_the_zero(charge, zero):
     assert found == pytest.approx(zero, abs=0.3e-12)
 
 
+def fast_bend(zero):
+    """Charge bent as at the fast corner: -126 and +110 ps of charge at -40 and +40 ps."""
+    return lambda x: ICP * (2.95 * (x - zero) - 0.0049e12 * (x - zero) ** 2)
+
+
+@pytest.mark.parametrize("zero", [-30e-12, -3e-12, 3e-12, 30e-12])
+def test_coarse_zero_point_keeps_a_bent_charge_to_one_fine_run(zero):
+    found = pump.fine_zero(search(fast_bend(zero), steps=1))
+    assert found == pytest.approx(zero, abs=0.05e-12)
+
+
 def test_fine_zero_waits_for_a_narrow_bracket():
     wide = [(0.0, -10e-15), (7e-12, 10e-15)]
     assert pump.fine_zero(wide, span=3e-12) is None
