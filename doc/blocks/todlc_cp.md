@@ -102,17 +102,20 @@ VDD / 2 source behind 200 ohm and 20 pF. Every pulse and chop input comes from a
 40 ps edges behind 50 ohm and two kit inverters. In lock both paths pulse for 250 ps at
 156.25 MHz, and CH toggles 3 ns after each pulse. The code is 3.
 
-The static run holds CPO and CPOB through 10 ohm at every point of a 5 by 5 grid over VCM +- 0.2 V,
-with UP or DN held high and CH low or high. The held run holds the outputs at Vd = +0.35 V, pulses
-both paths for ten cycles and integrates the output currents over each cycle, then UP alone and DN
-alone for one chop period each. The residue is the differential charge left over a chop period, in
-percent of the single-path charge. The lock run loads the outputs with todlc_lf (PRESET low),
-starts the common mode 50 mV above VCM and runs 48 reference cycles with KLU, device bypass and a
-50 ps step cap. The settling time is taken from the first pulse to the last time the common mode
-lies more than 20 mV from VCM. Common-mode error, drift, stretch and power are taken over the last
-chop period. The enable run starts from the outputs at VCM on todlc_lf with EN low and both paths
-pulsing in every cycle, raises EN 1 ns before the third pulse and takes the largest departure of
-the common mode from VCM over the ten cycles that follow.
+The static run holds CPO and CPOB through 10 ohm over VCM +- 0.2 V in 0.1 V steps, with UP or DN
+held high and CH low or high. It sweeps the two diagonals of that square, CPOB moving with CPO and
+then against it, which covers the four corners and every level of each output in 9 of the 25 points.
+Every DC point falls back to gmin stepping on the idle switch nodes, so the points are kept few. The
+held run holds the outputs at Vd = +0.35 V, pulses both paths for ten cycles and integrates the
+output currents over each cycle, then UP alone and DN alone for one chop period each. The residue is
+the differential charge left over a chop period, in percent of the single-path charge. The lock run
+loads the outputs with todlc_lf (PRESET low), starts the common mode 50 mV above VCM and runs 48
+reference cycles with KLU, device bypass and a 50 ps step cap. The settling time is taken from the
+first pulse to the last time the common mode lies more than 20 mV from VCM. Common-mode error,
+drift, stretch and power are taken over the last chop period. The enable run starts from the outputs
+at VCM on todlc_lf with EN low and both paths pulsing in every cycle, raises EN 1 ns before the
+third pulse and takes the largest departure of the common mode from VCM over the ten cycles that
+follow.
 
 The figures of the present netlist are listed below.
 
@@ -159,14 +162,14 @@ nodes do not restart between them. Every run begins with settling cycles at its 
 because the first pulses after the operating point carry the pump's start-up. The charge of an
 offset is the differential charge out of the pump over the last chop period of its hold.
 
-Each lock point is run twice or more. The coarse run settles for two cycles and holds -40 and
-+40 ps for one chop period each. The estimate of zero charge is the line through the two, or
-through the closest bracket once there is one. A fine run then settles for six cycles and holds
-the estimate less 3 ps and plus 3 ps for two chop periods each, since the first period after a
-step still carries the step. A lock point is done once a fine pair brackets zero, and at most four
-fine runs are made. The search steps the offset of the sources. The detector's input chopper
-loads REF and DIV unevenly, so the static phase error is the offset at the pins, interpolated
-within the fine bracket, in magnitude and with no trim.
+Each lock point is run twice or more. The coarse run settles for two cycles and holds -40, 0 and +40
+ps for one chop period each. The estimate of zero charge is the line through the closest bracket, so
+that the bend of the charge between -40 and +40 ps does not carry it past the fine pair. A fine run
+then holds the estimate less 3 ps for ten cycles, measured over the last chop period, and the
+estimate plus 3 ps for one chop period, measured right after the step. A lock point is done once a
+fine pair brackets zero, and at most four fine runs are made. The search steps the offset of the
+sources. The detector's input chopper loads REF and DIV unevenly, so the static phase error is the
+offset at the pins, interpolated within the fine bracket, in magnitude and with no trim.
 
 Every deck is solved with a relative tolerance of 1e-4 and a 200 ps step cap. At the default of
 1e-3 the charge near its zero jumped by 5 to 9 ps of the nominal current between offsets 1 ps
