@@ -10,4 +10,4 @@ Three attempts were made before the present bench.
 2. The coarse staircase at a relative tolerance of 3e-4. At ss its charges lay up to 3 ps below those at 1e-4, but at ff they lay up to 28 ps off, and both outer points needed a second fine run.
 3. Coarse points at -40 and +40 ps only, with fine pairs 4 ps either side. It cut 28 % of the time points at ff, but at ss the charge bends within the wider bracket and the static phase error moved by 0.44 ps at the low point.
 
-The coarse staircase now holds -40, 0 and +40 ps, so the estimate comes from the closest bracket of three points and lay within 1 ps of the zero in every run. A fine run holds its first offset for 10 cycles, measured over cycles 8 and 9 as before, and its second offset for one chop period, measured right after the step. At ff one fine run a lock point suffices, and the bench simulates 60 cycles and 14 300 time points instead of 74 cycles and 18 100. At tt and ss the count is unchanged within 2 %. The figures moved by at most 0.23 ps of static phase error and 1.8 dB of spur at ff, and by at most 0.16 ps and 0.7 dB at tt and ss.
+The coarse staircase now holds -40, 0 and +40 ps, so the estimate comes from the closest bracket of three points and lay within 1 ps of the zero in every run. A fine run holds its first offset for 10 cycles, measured over cycles 8 and 9 as before, and its second offset for one chop period, measured right after the step. The lock point at Vd = 0 is symmetric, and its zero lay within 0.3 ps of zero offset at every corner, so it starts on the fine pair at -3 and +3 ps without a coarse run. One fine run a lock point sufficed at tt, ss and ff. The bench now simulates 52 reference cycles at each corner, against 74 at ff and 60 at tt and ss, and 31 % fewer time points at ff and 14 % fewer at tt and ss. The figures moved by at most 0.23 ps of static phase error and 1.8 dB of spur at ff, and by at most 0.17 ps and 0.7 dB at tt and ss.
