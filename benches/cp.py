@@ -324,7 +324,8 @@ def load_static(folder, prefix="static_", names=tuple(STATIC_CASES)):
     for name in names:
         sweeps = [sim.read_table(folder / f"{prefix}{name}_{sweep}.txt", ["vo", "vob", "io", "iob"])
                   for sweep in STATIC_SWEEPS]
-        cases[name] = {key: np.concatenate([d[key] for d in sweeps]) for key in ("vo", "vob", "io", "iob")}
+        cases[name] = {key: np.concatenate([d[key] for d in sweeps])
+                       for key in ("vo", "vob", "io", "iob")}
     return cases
 
 
