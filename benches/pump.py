@@ -9,7 +9,6 @@ import todlc_sim as ts
 import vco
 
 LOCK_POINTS   = {"low": -0.35, "mid": 0.0, "high": 0.35}
-CENTRED       = ("mid",)
 COARSE        = (-40e-12, 0.0, 40e-12)
 COARSE_SETTLE = 2
 COARSE_HOLD   = 2
@@ -267,21 +266,11 @@ def port_spur_dbc(phasor_cpo, phasor_cpob, gain_cpo, gain_cpob, freq):
 # ------------------------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------------------------
-# A coarse staircase at each outer lock point finds the offset roughly, then pairs of offsets a span
+# A coarse staircase at each lock point finds the offset roughly, then pairs of offsets a span
 # either side of the estimate close on it. Every run starts with settling cycles, because the first
 # pulses after the operating point carry the pump's start-up. The coarse staircase also holds zero,
 # so that the bend of the charge between -40 and +40 ps does not carry the estimate a span away
 # from the zero. The second fine offset is measured over the first chop period after its step.
-def first_plans():
-    """The first run of each lock point: a fine pair about zero offset where centred, else coarse.
-
-    The lock point at Vd = 0 is symmetric, and its zero lay within 0.3 ps of zero offset at tt, ss
-    and ff, so it skips the coarse staircase. A sample that moves it further gets a second fine run.
-    """
-    return [(point, [-FINE_SPAN, FINE_SPAN], FINE_HOLD, FINE_SETTLE) if point in CENTRED
-            else (point, list(COARSE), COARSE_HOLD, COARSE_SETTLE) for point in LOCK_POINTS]
-
-
 def run_points(tag, wd, vdd, plans):
     """Run every (point, offsets, hold, settle) in one deck; return (point, points, pins, table).
 
@@ -310,10 +299,10 @@ def run():
     tables = {}
 
     # coarse staircase, then fine ones around the estimate
-    plans = first_plans()
+    plans = [(point, list(COARSE), COARSE_HOLD, COARSE_SETTLE) for point in LOCK_POINTS]
     for k in range(ITERATIONS + 1):
         for point, points, at_pins, table in run_points(f"step{k}", wd, vdd, plans):
-            (coarse if k == 0 and point not in CENTRED else fine)[point] += points
+            (coarse if k == 0 else fine)[point] += points
             pins[point].update(at_pins)
             tables[point] = table
         open_points = [p for p in LOCK_POINTS if fine_zero(fine[p]) is None]

@@ -176,24 +176,6 @@ def test_coarse_zero_point_keeps_a_bent_charge_to_one_fine_run(zero):
     assert found == pytest.approx(zero, abs=0.05e-12)
 
 
-def test_first_plans_centre_the_symmetric_point_and_coarse_the_others():
-    plans = {point: rest for point, *rest in pump.first_plans()}
-    assert set(plans) == set(pump.LOCK_POINTS)
-    assert plans["mid"] == [[-pump.FINE_SPAN, pump.FINE_SPAN], pump.FINE_HOLD, pump.FINE_SETTLE]
-    for point in ("low", "high"):
-        assert plans[point] == [list(pump.COARSE), pump.COARSE_HOLD, pump.COARSE_SETTLE]
-
-
-@pytest.mark.parametrize("zero", [-9e-12, 8e-12])
-def test_a_centred_pair_that_misses_moves_to_the_zero(zero):
-    charge = fast_bend(zero)
-    fine = [(x, charge(x)) for x in (-pump.FINE_SPAN, pump.FINE_SPAN)]
-    assert pump.fine_zero(fine) is None
-    centre = pump.estimate(fine)
-    fine += [(x, charge(x)) for x in (centre - pump.FINE_SPAN, centre + pump.FINE_SPAN)]
-    assert pump.fine_zero(fine) == pytest.approx(zero, abs=0.05e-12)
-
-
 def test_fine_zero_waits_for_a_narrow_bracket():
     wide = [(0.0, -10e-15), (7e-12, 10e-15)]
     assert pump.fine_zero(wide, span=3e-12) is None

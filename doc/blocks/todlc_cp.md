@@ -162,15 +162,14 @@ nodes do not restart between them. Every run begins with settling cycles at its 
 because the first pulses after the operating point carry the pump's start-up. The charge of an
 offset is the differential charge out of the pump over the last chop period of its hold.
 
-The outer lock points are run twice or more. The coarse run settles for two cycles and holds -40, 0
-and +40 ps for one chop period each. The estimate of zero charge is the line through the closest
-bracket, so that the bend of the charge between -40 and +40 ps does not carry it past the fine pair.
-A fine run then holds the estimate less 3 ps for ten cycles, measured over the last chop period, and
-the estimate plus 3 ps for one chop period, measured right after the step. The lock point at Vd = 0
-is symmetric and starts on the fine pair at -3 and +3 ps without a coarse run. A lock point is done
-once a fine pair brackets zero, and at most four fine runs are made. The search steps the offset of
-the sources. The detector's input chopper loads REF and DIV unevenly, so the static phase error is
-the offset at the pins, interpolated within the fine bracket, in magnitude and with no trim.
+Each lock point is run twice or more. The coarse run settles for two cycles and holds -40, 0 and +40
+ps for one chop period each. The estimate of zero charge is the line through the closest bracket, so
+that the bend of the charge between -40 and +40 ps does not carry it past the fine pair. A fine run
+then holds the estimate less 3 ps for ten cycles, measured over the last chop period, and the
+estimate plus 3 ps for one chop period, measured right after the step. A lock point is done once a
+fine pair brackets zero, and at most four fine runs are made. The search steps the offset of the
+sources. The detector's input chopper loads REF and DIV unevenly, so the static phase error is the
+offset at the pins, interpolated within the fine bracket, in magnitude and with no trim.
 
 Every deck is solved with a relative tolerance of 1e-4 and a 200 ps step cap. At the default of
 1e-3 the charge near its zero jumped by 5 to 9 ps of the nominal current between offsets 1 ps

@@ -4,10 +4,11 @@ At ff the pump bench took 3.5 CPU minutes against the plan's 3 (`signoff sim sig
 
 The spur figures fix the first 10 cycles of the last fine run. The ripple fit over cycles 6 to 9 still holds the pump's start-up: on one long run at the low lock point at ff it gave -57.7 dBc for the window ending at cycle 6, -71.2 dBc at cycle 10 and -81.6 dBc at cycle 16. The first fine offset therefore keeps 10 cycles from the operating point.
 
-Three attempts were made before the present bench.
+Four attempts were made besides the present bench.
 
 1. No settling cycles before the coarse staircase. At ss the first chop period at -40 ps gave -98 ps of charge against -5.5 ps after two settling cycles, and the search ran out of fine runs at the low point. With one settling cycle it still gave -42 ps. Two settling cycles were kept.
 2. The coarse staircase at a relative tolerance of 3e-4. At ss its charges lay up to 3 ps below those at 1e-4, but at ff they lay up to 28 ps off, and both outer points needed a second fine run.
 3. Coarse points at -40 and +40 ps only, with fine pairs 4 ps either side. It cut 28 % of the time points at ff, but at ss the charge bends within the wider bracket and the static phase error moved by 0.44 ps at the low point.
+4. The lock point at Vd = 0 started on a fine pair at -3 and +3 ps without a coarse run, since its zero lay within 0.3 ps of zero offset at tt, ss and ff. That cut 31 % of the time points at ff and 14 % at tt and ss, but in two mismatch samples at tt the detector's input offset put the pins 2.4 and 4.1 ps from the sources, the pair missed, and each sample took 64 cycles against 60. It was dropped.
 
-The coarse staircase now holds -40, 0 and +40 ps, so the estimate comes from the closest bracket of three points and lay within 1 ps of the zero in every run. A fine run holds its first offset for 10 cycles, measured over cycles 8 and 9 as before, and its second offset for one chop period, measured right after the step. The lock point at Vd = 0 is symmetric, and its zero lay within 0.3 ps of zero offset at every corner, so it starts on the fine pair at -3 and +3 ps without a coarse run. One fine run a lock point sufficed at tt, ss and ff. The bench now simulates 52 reference cycles at each corner, against 74 at ff and 60 at tt and ss, and 31 % fewer time points at ff and 14 % fewer at tt and ss. The figures moved by at most 0.23 ps of static phase error and 1.8 dB of spur at ff, and by at most 0.17 ps and 0.7 dB at tt and ss.
+The coarse staircase now holds -40, 0 and +40 ps, so the estimate comes from the closest bracket of three points and lay within 1 ps of the zero in every run. A fine run holds its first offset for 10 cycles, measured over cycles 8 and 9 as before, and its second offset for one chop period, measured right after the step. At ff one fine run a lock point suffices, and the bench simulates 60 cycles and 14 300 time points instead of 74 cycles and 18 100. At tt and ss the count is unchanged within 2 %. The figures moved by at most 0.23 ps of static phase error and 1.8 dB of spur at ff, and by at most 0.16 ps and 0.7 dB at tt and ss.
