@@ -112,7 +112,10 @@ def code_bits(code):
 # One DC sweep steps through every code and case, point k being code k // 4 and case k % 4 in the
 # order of CASES. The iteration limits are low on purpose: a point that does not converge directly
 # goes to gmin stepping, which finds it sooner than the default 100 iterations. KLU cuts the sweep
-# by about a quarter and moves no current by more than 1 fA.
+# by about a quarter. The idle nodes of the disabled units float at DC, and without a shunt every
+# point took gmin stepping and some landed on a different state of them (UP and DN of code 0 apart
+# by 1.6 % at ff). A 100 GOhm shunt on every node fixes them, at 10 pA a volt, and takes a
+# quarter of the time.
 CASES = ("up_ch0", "up_ch1", "dn_ch0", "dn_ch1")
 
 
@@ -132,7 +135,7 @@ def pump_deck(vdd):
         if not name.startswith("icp"):
             lines.append(f"b{name}b {name}b 0 v = {vdd:g} * (1 - {level})")
     lines += [*held_outputs(vcm), pump_line(),
-              ".options itl1=30 itl2=30 klu",
+              ".options itl1=30 itl2=30 klu rshunt=1e11",
               ".control",
               "dc vsel 0.5 31.5 1", "wrdata pump_codes.txt i(vo) i(vob)",
               f"alter vsel dc = {4 * ICP_CODE + 0.5}",
