@@ -90,9 +90,9 @@ The first review found the cases below.
        VCM +-0.2 V at ss.
      - Pump bench with lock points at Vd = -0.35, 0 and +0.35 V (``pump.spe_ps`` and the three
        ``pump.spe_*_ps``). The cp bench prints the current against each output
-       (``cp.icp_dev_pct``). The case holds in part: the static current stays within 0.6 % at tt,
-       but at ss the static phase error at the window's ends is 18 to 21 ps, because the idle
-       cascode nodes rest at levels that follow the outputs. Listed as unmet.
+       (``cp.icp_dev_pct``). The static current stays within 1.14 % at tt and 1.61 % at ss. The
+       static phase error at the window's ends is 7.3 ps at tt and 11.8 ps at ss, since the
+       disabled units no longer carry charge between the outputs (``cp-disabled-unit-charge``).
      - yes
    * - DR7
      - minor
@@ -210,11 +210,13 @@ measured tuning tables. Its findings are listed below with what the design does 
      - At ss the static phase error is 20.6 ps at Vd = +0.35 V, because idle cascode nodes rest at
        levels that follow the output.
      - Three attempts are recorded (``cp-cmfb-gain``, ``cp-cascode-rest``,
-       ``cp-output-switches``). None met the limit, and the row stays pending. The cp bench's
-       stop at ss was a separate fault of the pulse-start pull-ups, now mended
-       (``cp-pulse-start``), so pump_range is judged at ss.
-     - Pump bench at the three lock points (42.9 ps at ss, listed); cp bench ``cp.icp_dev_pct`` at
-       ss (1.32 %, met).
+       ``cp-output-switches``), and none met the limit. A fourth (``cp-disabled-unit-charge``)
+       found that most of the charge passed through the units that the code leaves off. Their
+       cascode gates now go through the unit's pass gates, so a disabled unit is cut from the
+       outputs, and the VBPC diode is doubled. The cp bench's stop at ss was a separate fault of
+       the pulse-start pull-ups, now mended (``cp-pulse-start``), so pump_range is judged at ss.
+     - Pump bench at the three lock points (``pump.spe_ps``, 11.8 ps at ss, met) and with eight
+       mismatch samples at tt; cp bench ``cp.icp_dev_pct`` at ss (1.61 %, met).
      - yes
    * - L3
      - serious
@@ -229,8 +231,8 @@ measured tuning tables. Its findings are listed below with what the design does 
      - The main job had never run to its end on the current blocks.
      - ``make loop CORNER=tt`` starts from preset with the logic released through d_cosim,
        prints its progress every 50 ns and stops once settled and held.
-     - The run and its CPU time are recorded in ``doc/runs.rst``. It has not yet run to its end
-       (listed).
+     - The run and its CPU time are recorded in ``doc/runs.rst``. It ran to its end at tt and ff
+       on the blocks of commit 2908e8b, whose pump changed after it started (listed).
      - partly
    * - L5
      - serious
@@ -330,7 +332,9 @@ Its findings are listed below.
      - The CPU table left out several benches, the mismatch samples and the faults.
      - Every bench prints its CPU minutes and keeps to the plan's table. Lock declaration is judged
        in the logic bench around the model.
-     - CPU minutes of each bench in the CI log, recorded in ``doc/runs.rst``.
+     - CPU minutes of each bench in the CI log, recorded in ``doc/runs.rst``. ``make test`` took
+       26.4 minutes at commit 0ad6bc8, with the lock, model and pump benches up to 20 % over their
+       limits at some corners (listed).
      - yes
    * - RV5
      - serious

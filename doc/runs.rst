@@ -17,10 +17,11 @@ script, one thread).
 
 ``make test`` runs the unit tests, then ``signoff run signoff/todlc.toml`` at tt, ss and ff with
 eight mismatch samples of the pump bench and the two faults, and prints each bench's CPU minutes
-and the pending list. On a clean clone of main at commit 46dc6d9 with an empty HOME
-(``CI=true bash .ci/run``) it exited 0 after about 38 minutes on 8 cores, with nothing else
-running: 404 unit tests passed, and ``signoff run`` ended ``SIGNOFF OPEN`` with 36 of the 44 row
-items met, every other one on the pending list, and the two faults caught. Its figures are the
+and the pending list. On a clean clone of main at commit 0ad6bc8 with an empty HOME
+(``CI=true bash .ci/run``) it exited 0 after 26.4 minutes on 8 cores. The whole-loop run at ff
+shared the machine with it for its first 20 minutes. 431 unit tests passed, and ``signoff run``
+ended ``SIGNOFF OPEN`` with 38 of the 44 row items met, every other one on the pending list, and
+the two faults caught. The spec rows took 1217 s and the faults 334 s. Its figures are the
 README's table of results. The CPU minutes of one run of each bench are listed below with the
 plan's limit for one run.
 
@@ -33,54 +34,54 @@ plan's limit for one run.
      - ff
      - Limit
    * - lock
-     - 14.4
-     - 12.5
-     - 14.5
+     - 10.5
+     - 9.5
+     - 10.4
      - 10
    * - inlock
-     - 11.2
-     - 11.4
-     - 11.8
+     - 11.3
+     - 10.8
+     - 11.3
      - 12
    * - model
-     - 6.9
-     - 6.4
-     - 7.8
+     - 5.1
+     - 4.2
+     - 6.0
      - 5
    * - vco
-     - 4.5
-     - 4.4
-     - 4.8
+     - 2.5
+     - 2.1
+     - 2.8
      - 3
-   * - pump (the 8 samples at tt took 2.2 to 3.0)
-     - 2.2
-     - 2.2
-     - 3.3
+   * - pump (the 8 samples at tt took 2.6 to 2.8)
+     - 2.8
+     - 2.5
+     - 3.2
      - 3
    * - cp
-     - 3.1
-     - 2.6
-     - 4.4
+     - 1.7
+     - 1.6
+     - 1.8
      - 4
    * - logic (no corner)
-     - 1.6
+     - 1.7
      -
      -
      - 2
    * - div
-     - 1.8
-     - 1.9
-     - 1.9
+     - 1.7
+     - 1.5
+     - 1.4
      - 5
    * - drift
-     - 2.1
-     - 2.1
-     - 2.2
+     - 1.6
+     - 1.6
+     - 1.6
      - 5
    * - pfd
-     - 0.9
+     - 0.7
+     - 0.7
      - 0.8
-     - 1.0
      - 4
    * - bias
      - 0.1
@@ -93,16 +94,25 @@ plan's limit for one run.
      - 0.2
      - 5
 
-The oscillator, model and lock benches run over their limit at every corner, and the pump and cp
-benches at ff by up to 10 %. The oscillator bench grew from 2.6 to 4.5 CPU minutes at tt with the
-band-switched varactor groups and their switches, and the model and lock benches measure the
-oscillator first. The lock bench also runs the pump with its new enable gates, and how much of its
-growth comes from each part was not measured. The sign-off therefore took about 38 minutes against
-the aim of 30. This is listed in ``signoff/pending``.
+The model bench in the filter fault took 5.0, 4.3 and 5.5 CPU minutes at tt, ss and ff. Against
+the sign-off run of commit 46dc6d9 (38 minutes), the lock bench now stops its settling run once the
+error has settled and held 1 us and measures for its model run only what the step run reads (the
+pump, the detector and pump in lock, the filter and the searched band's tuning). The model bench
+measures the bands that cannot hold 5.0 GHz only at the rails and at Vd = 0. The oscillator bench
+measures every band at Vd = -0.4, 0 and +0.4 V and only the bands that hold 5.0 GHz at the fine
+points. The cp bench sweeps the diagonals of its held-output square, and the pump bench searches
+from a coarse staircase at -40, 0 and +40 ps. The pump's cascode pass gates left the DC sweeps of
+the pump with floating idle nodes, and the model bench's pump sweep now carries a 100 GOhm shunt on
+every node (``doc/failures/cp-static-sweep.md``). The lock bench at tt and ff, the model bench at
+tt and ff and the pump bench at ff still run over their limits, by up to 20 %, and this is listed
+in ``signoff/pending``. The attempts on the oscillator's run time are in
+``doc/failures/vco-bench-cpu.md``, those on the lock bench in ``lock-cpu-trtol.md`` and
+``lock-cpu-step-cap.md`` and those on the pump bench in ``pump-bench-cpu.md``.
 
-``doc/img/tuning.png``, ``doc/img/lock_tt.png`` and ``doc/img/lock_phases_tt.png`` are drawn by
-``tools/plots.py`` from the tuning tables and the tt settling run of this sign-off run (schematic,
-with the model's run beside it in the last).
+``doc/img/lock_tt.png`` and ``doc/img/lock_phases_tt.png`` are drawn by ``tools/plots.py`` from
+the tt settling run of this sign-off run (schematic, with the model's run beside it in the last).
+``doc/img/tuning.png`` is drawn from the tuning tables of the sign-off run of commit 46dc6d9, whose
+oscillator is the same and whose bench still measured seven points on every band.
 
 3 Logic and model
 =================
@@ -189,64 +199,69 @@ preset state with the band override set to the searched band (9 at tt), from an 
 with the bias on and the filter preset, because the search itself would take about 20 us. It then
 releases the preset, releases the divide-by-8 on a REF edge, enables the pump after the first DIV
 edge and enables chopping after one phase window. The run prints its progress every 50 ns and stops
-once the error has settled and held 1 us with chopping on, or at 8 us. It cost about 3.5 CPU
-seconds per simulated nanosecond on the shared machine.
+once the error has settled and held 1 us with chopping on, or at 8 us. It cost 3.7 to 4.0 CPU
+seconds per simulated nanosecond on the shared machine in the runs below.
 
 ``make corners`` runs the same bench at tt, ss and ff side by side. The runs below were made with
-``make loop CORNER=X``, one checkout of commit bc5c243 a corner, the three started together and
-sharing the machine with the design runs. They are on the blocks of that commit. The pump's enable,
-its common-mode sense, the detector's input chopper and the oscillator's varactor groups were
-changed after they started, so none of these runs is on the blocks of this landing.
+``make loop CORNER=X``, one checkout of commit 2908e8b a corner, the three started together and
+sharing the machine with the design runs. Their oscillator, detector, filter, dividers, bias and
+logic are those of this landing. Their pump is the one before the cascode pass gates and the
+doubled VBPC diode (``doc/failures/cp-disabled-unit-charge.md``), which came in while they ran, so
+none of them is on the pump of this landing.
 
-The release went the same way at every corner. The preset was released at 0.168 us, the
-divide-by-8 at 0.283 us, the first DIV edge followed 1.0 to 1.9 ns later and the pump was enabled
-at 0.347 us with an error of about 1.2 ns. The phase window restarts its count at each miss, so
-chopping came about one window after the error last left +-0.35 ns. The figures are listed below.
+The release went the same way at every corner. The preset was released at 0.169 us, the
+divide-by-8 at 0.283 us, the first DIV edge followed about 1 ns later and the pump was enabled at
+0.347 us. The phase window restarts its count at each miss, so chopping came about one window
+after the error last left +-0.35 ns. The figures are listed below.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - tt (band 9)
-     - ss (band 10)
+     - ss (band 11)
      - ff (band 6)
    * - Chopping enabled
      - 2.190 us
-     - 2.370 us
-     - not reached
+     - not reached by 2.52 us
+     - 2.190 us
    * - Settled from the preset's release, within 10 ps
-     - 1.96 us
-     - 2.09 us
-     - not settled with chopping on
+     - 2.04 us
+     - not judged
+     - 1.55 us
    * - Hold with chopping on
-     - 1.06 us
-     - 1.11 us
+     - 1.00 us
      - none
+     - 1.00 us (1.47 us settled)
    * - Final error, last 32 cycles
-     - 11.0 ps
-     - 28.8 ps
-     - 11.9 ps at 1.49 us, before chopping
+     - 15.2 ps
+     - -6.3 ps at 2.52 us, before chopping
+     - 13.3 ps
    * - Supply power
-     - 24.1 mW
-     - 21.9 mW
-     - 27.2 mW
+     - 24.4 mW
+     - not printed
+     - 27.4 mW
    * - Simulated time, end
+     - 3.21 us, settled and held
+     - 2.52 us, stopped by ngspice
      - 3.19 us, settled and held
-     - 3.37 us, settled and held
-     - 1.49 us, stopped by ngspice
    * - CPU minutes
-     - 187
-     - 183
-     - 97
+     - 201
+     - 142 (analysis time)
+     - 212
 
-At tt the error overshot to about -290 ps near 0.65 us and came within 10 ps of its final value
-by 2.1 us (``doc/img/loop_tt.png``). After chopping started it rose slowly from 4 ps to 11 ps.
-At ss the error lay between 15 and 19 ps before chopping and near 29 ps after it
-(``doc/img/loop_ss.png``), over the specification's 15 ps, as the pump bench's static phase error
-at ss is (section 2). The run at ff stopped at 1.486 us on a range error of the kit's varactor
-model, recorded in ``doc/failures/loop-ff-varactor-range.md``. The logic did not declare lock in
-any run, because lock takes three further windows (4.9 us), which the logic bench judges around
-the model. All three runs are on the schematic, with the logic from ``rtl/`` through Icarus.
+At tt the error overshot to about -315 ps near 0.6 us and came within 10 ps of its final value
+by 2.2 us (``doc/img/loop_tt.png``). After chopping started it rose slowly from about 7 ps to
+15 ps, as in the run on the blocks of commit bc5c243 (11.0 ps then). The pump bench gave 13.3 ps
+of static phase error at tt for this pump. The run at ss stopped at 2.523 us on the kit varactor's
+range error (``doc/failures/loop-ss-varactor-range.md``), the error that stopped the ff run of
+commit bc5c243 at 1.486 us (``doc/failures/loop-ff-varactor-range.md``). Its error had come to
+about -4 ps by then (``doc/img/loop_ss.png``). At ff the error overshot to about -306 ps near
+0.67 us, settled from 1.72 us and held between 10 and 13 ps with chopping on
+(``doc/img/loop_ff.png``). It passed the point at which the earlier ff run stopped without the
+varactor's range error. The logic did not declare lock in any run,
+because lock takes three further windows (4.9 us), which the logic bench judges around the model.
+All three runs are on the schematic, with the logic from ``rtl/`` through Icarus.
 
 6 Block benches at the crossings
 ================================
@@ -284,6 +299,10 @@ below.
        mode settles 12.5 mV (sscold), 8.0 mV (ssrlow), 5.9 mV (ffhot) and 0.09 mV (ffrhigh) from
        VCM, within the bench's 20 mV in 0.135 us or less, and moves at most 17.1 mV in the ten
        cycles after the enable (``TODLC_CORNER=X python3 benches/cp.py``, schematic). With the
-       earlier pump it stayed 42 mV (sscold) and 21 mV (ssrlow) off VCM.
+       earlier pump it stayed 42 mV (sscold) and 21 mV (ssrlow) off VCM. On the pump with the
+       cascode pass gates and the doubled VBPC diode (commit 24e38ef, same command) the current
+       holds within 1.29 % (sscold), 1.61 % (ssrlow), 1.83 % (ffhot) and 0.99 % (ffrhigh), and the
+       common mode settles 11.3, 5.8, 2.4 and 0.83 mV from VCM and moves at most 15.5 mV after the
+       enable. The margin to 2 % at ffhot is small.
 
 The whole set took about 40 CPU minutes.

@@ -43,7 +43,7 @@ and is taken at the lock points of the bands that hold 5.0 GHz.
 | Kvco at the lock points     | 185 to 215 MHz/V at tt, 172 to 215 MHz/V over tt, ss and ff |
 | Pump current                | 200 uA (ICP code 3, reset value)         |
 | Rz, C1, C2 (differential)   | 7.5 kOhm, 64 pF, 2.8 pF                  |
-| Bandwidth, phase margin     | 1.98 to 2.29 MHz, at least 64.9 degrees at tt (model) |
+| Bandwidth, phase margin     | 1.99 to 2.30 MHz, at least 64.9 degrees at tt (model) |
 | Control range, lock window  | Vd = -0.4 to +0.4 V, -0.35 to +0.35 V    |
 
 The filter is the plan's 10 kOhm, 48 pF and 2.1 pF scaled by 3/4, 4/3 and 4/3, because the wider
@@ -53,7 +53,7 @@ oscillator bands have a lock-point gain of about 200 MHz/V instead of 150 MHz/V.
 
 The table gives each row of the specification with its value at tt, ss and ff, its source and the
 bench that made it. Every value comes from the sign-off run of `make test` on a clean clone of
-commit 46dc6d9, recorded in `doc/runs.rst`. No block is drawn yet, so no figure comes from an
+commit 0ad6bc8, recorded in `doc/runs.rst`. No block is drawn yet, so no figure comes from an
 extracted layout. Model figures come from the real-number model fed by the corner's own transistor
 benches. A row marked pending is listed with its reason in `signoff/pending`.
 
@@ -63,16 +63,16 @@ benches. A row marked pending is listed with its reason in `signoff/pending`.
 | range_high: highest frequency | at least 5.10 GHz | 5.442 | 5.354 | 5.548 | schematic | vco |
 | band_overlap | at least 1/3 band | 0.54 | 0.58 | 0.51 | schematic | vco |
 | jitter (pending) | 1.5 ps | | | | model estimate | not built yet |
-| spur_ref | -45 dBc | | -59.7 dBc | | schematic | pump |
-| spur_half | -45 dBc | | -84.4 dBc | | schematic | pump |
-| static_phase_error (pending) | 15 ps | 13.3 ps | 38.3 ps | 0.2 ps | schematic | pump |
-| static_phase_error_mismatch, 8 samples (pending) | 15 ps | 12.2 to 17.3 ps | | | schematic | pump |
-| bandwidth_low, bandwidth_high | 1.5 to 3 MHz | 1.98 to 2.29 | 1.93 to 2.17 | 1.99 to 2.32 | model | model |
-| phase_margin | at least 55 deg | 64.9 | 65.0 | 62.8 | model | model |
+| spur_ref | -45 dBc | | -60.5 dBc | | schematic | pump |
+| spur_half | -45 dBc | | -81.0 dBc | | schematic | pump |
+| static_phase_error | 15 ps | 7.2 ps | 11.8 ps | 0.4 ps | schematic | pump |
+| static_phase_error_mismatch, 8 samples | 15 ps | 7.3 to 9.6 ps | | | schematic | pump |
+| bandwidth_low, bandwidth_high | 1.5 to 3 MHz | 1.99 to 2.30 | 1.94 to 2.18 | 2.00 to 2.33 | model | model |
+| phase_margin | at least 55 deg | 64.9 | 65.1 | 62.8 | model | model |
 | settling: after band search | 5 us | 2.20 us | 2.87 us | 1.59 us | model | model |
 | startup: enable to settled lock | 40 us | 28.9 us | 28.9 us | 28.7 us | model | model |
-| lock_typical, lock: settling run from preset | 5 us | 0.832 us | 0.832 us | 0.762 us | schematic, fitted oscillator | lock |
-| model_agreement | 20 % | 2.9 % | 4.8 % | 6.7 % | model against schematic | lock |
+| lock_typical, lock: settling run from preset | 5 us | 0.807 us | 0.762 us | 0.755 us | schematic, fitted oscillator | lock |
+| model_agreement | 20 % | 3.4 % | 5.6 % | 6.3 % | model against schematic | lock |
 | inlock_count_min, inlock_count_max | 32 | 32, 32 | 32, 32 | 32, 32 | schematic | inlock |
 | correction_sign | 1 | 1 | 1 | 1 | schematic | inlock |
 | power | 36 mW | 24.4 mW | | | schematic | inlock |
@@ -89,18 +89,18 @@ The rows of the design review are listed below. All are from the schematic.
 | refdiv_count | 4 | 4 | 4 | 4 | bias |
 | divider_count_min, divider_count_max at 4.0, 5.0 and 6.2 GHz and after HOLD | 32 | 32 | 32 | 32 | div |
 | divider_release: HOLD fall to the first DIV edge | 3.2 ns | 1.68 ns | 1.94 ns | 1.49 ns | div |
-| drift_range: Vd holding one band over temperature, supply and placement | 0.4 V | 0.244 V | 0.340 V | 0.198 V | drift |
+| drift_range: Vd holding one band over temperature, supply and placement | 0.4 V | 0.244 V | 0.339 V | 0.198 V | drift |
 | device_voltage: oscillator devices | 1.98 V | 1.83 V | 1.75 V | 1.91 V | vco |
 | band_half_width: least tuning either side of a band's middle | at least 60 MHz | 66.6 | 63.8 | 70.3 | vco |
 | kvco_lock_spread: Kvco at the lock points from 200 MHz/V | at most 25 % | 7.5 % | 5.6 % | 13.8 % | vco |
-| pump_range: Icp over VCM +-0.2 V | 2 % | 0.60 % | 1.32 % | 0.45 % | cp |
+| pump_range: Icp over VCM +-0.2 V | 2 % | 1.14 % | 1.61 % | 0.99 % | cp |
 | reset_pulse_min, reset_pulse_max | 150 to 400 ps | 267 ps | 354 ps | 215 ps | pfd |
 | chop_delay: later edge to CH change, lock and frequency cases | at least 1.2 ns | 1.63 ns | 2.03 ns | 1.30 ns | pfd |
 | chop_margin: CH change to the next falling edge, lock and frequency cases | at least 0.5 ns | 1.20 ns | 0.65 ns | 1.64 ns | pfd |
 
-The static phase error misses its limit at ss after three recorded attempts, and two of the
-eight mismatch samples at tt miss it too, because the pump's idle cascode nodes give a charge that
-follows Vd at the ends of the lock window. Both are listed with their cause in `signoff/pending`.
+The static phase error meets its limit at tt, ss and ff and over the eight mismatch samples at tt.
+The pump's disabled units are cut from the outputs through their cascode gates, and VBPC was raised
+(`doc/failures/cp-disabled-unit-charge.md`).
 The whole transistor loop from preset (`make loop`, `make corners`) is recorded in `doc/runs.rst`.
 
 ## 4 Use
