@@ -2,22 +2,15 @@
 # loop_fake_ngspice.py   Stand-in for a streaming ngspice run
 # ------------------------------------------------------------------------------------------------
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
 
-VDD = 1.8
-TREF = 6.4e-9
-STEP = 20e-12
+from fake_raw import STEP, VDD, square, stream, wait_to_be_stopped
+
 CHUNK = 2000
 NAMES = ["time", "v(ref)", "v(xpll.div)", "v(xpll.cpo)", "v(xpll.cpob)", "v(preset)", "v(hold)",
          "v(cpen)", "v(chen)", "v(locked)", "i(vdd)"]
-
-
-def square(t, delay, edge=40e-12):
-    phase = np.mod(t - delay, TREF)
-    return VDD * (np.clip(phase / edge, 0, 1) - np.clip((phase - TREF / 2) / edge, 0, 1))
 
 
 def falling(t, at):
@@ -43,20 +36,9 @@ def main():
     raw, op_case, stop = Path(sys.argv[1]), Path(sys.argv[2]), float(sys.argv[3])
     sys.stdout.write(op_case.read_text())
     sys.stdout.flush()
-    header = ["Title: fake", "Plotname: Transient Analysis", "Flags: real",
-              f"No. Variables: {len(NAMES)}", "No. Points: 0", "Variables:"]
-    header += [f"\t{i}\t{name}\tvoltage" for i, name in enumerate(NAMES)]
-    rows = waveforms(stop)
-    with raw.open("wb") as handle:
-        handle.write(("\n".join(header) + "\nBinary:\n").encode("latin-1"))
-        for start in range(0, len(rows), CHUNK):
-            handle.write(rows[start:start + CHUNK].astype("<f8").tobytes())
-            handle.flush()
-            sys.stdout.write(f" Reference value :  {rows[min(start + CHUNK, len(rows)) - 1, 0]:.5e}\r")
-            sys.stdout.flush()
+    stream(raw, NAMES, waveforms(stop), CHUNK)
     if sys.argv[4] == "1":
-        for _ in range(600):
-            time.sleep(0.1)
+        wait_to_be_stopped()
 
 
 if __name__ == "__main__":
