@@ -333,8 +333,8 @@ Its findings are listed below.
      - Every bench prints its CPU minutes and keeps to the plan's table. Lock declaration is judged
        in the logic bench around the model.
      - CPU minutes of each bench in the CI log, recorded in ``doc/runs.rst``. ``make test`` took
-       26.4 minutes at commit 0ad6bc8, with the lock, model and pump benches up to 20 % over their
-       limits at some corners (listed).
+       26.4 and 29.9 minutes in two runs of the same design (commits 0ad6bc8 and 5afc314), with
+       the lock, inlock, model and pump benches over their limits at some corners (listed).
      - yes
    * - RV5
      - serious

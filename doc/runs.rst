@@ -17,13 +17,15 @@ script, one thread).
 
 ``make test`` runs the unit tests, then ``signoff run signoff/todlc.toml`` at tt, ss and ff with
 eight mismatch samples of the pump bench and the two faults, and prints each bench's CPU minutes
-and the pending list. On a clean clone of main at commit 0ad6bc8 with an empty HOME
-(``CI=true bash .ci/run``) it exited 0 after 26.4 minutes on 8 cores. The whole-loop run at ff
-shared the machine with it for its first 20 minutes. 431 unit tests passed, and ``signoff run``
-ended ``SIGNOFF OPEN`` with 38 of the 44 row items met, every other one on the pending list, and
-the two faults caught. The spec rows took 1217 s and the faults 334 s. Its figures are the
-README's table of results. The CPU minutes of one run of each bench are listed below with the
-plan's limit for one run.
+and the pending list. It was run twice on a clean clone of main with an empty HOME
+(``CI=true bash .ci/run``). At commit 0ad6bc8 it exited 0 after 26.4 minutes on 8 cores, while
+the whole-loop run at ff shared the machine for its first 20 minutes. At commit 5afc314, which
+changes only documents and two test stand-ins, it exited 0 after 29.9 minutes with nothing else
+running. Both runs passed the 431 unit tests, and ``signoff run`` ended ``SIGNOFF OPEN`` with 38 of
+the 44 row items met, every other one on the pending list, and the two faults caught. Every row
+figure was the same in both, and these figures are the README's table of results. The spec rows
+took 1217 and 1379 s and the faults 334 and 386 s. The CPU minutes of one run of each bench are
+listed below, from the first run and then the second, with the plan's limit for one run.
 
 .. list-table::
    :header-rows: 1
@@ -34,68 +36,72 @@ plan's limit for one run.
      - ff
      - Limit
    * - lock
-     - 10.5
-     - 9.5
-     - 10.4
+     - 10.5, 13.2
+     - 9.5, 12.1
+     - 10.4, 13.6
      - 10
    * - inlock
-     - 11.3
-     - 10.8
-     - 11.3
+     - 11.3, 14.0
+     - 10.8, 14.1
+     - 11.3, 14.7
      - 12
    * - model
-     - 5.1
-     - 4.2
-     - 6.0
+     - 5.1, 5.7
+     - 4.2, 4.9
+     - 6.0, 6.8
      - 5
    * - vco
-     - 2.5
-     - 2.1
-     - 2.8
+     - 2.5, 2.3
+     - 2.1, 2.0
+     - 2.8, 2.6
      - 3
-   * - pump (the 8 samples at tt took 2.6 to 2.8)
-     - 2.8
-     - 2.5
-     - 3.2
+   * - pump (the 8 samples at tt took 2.6 to 2.8, then 2.5 to 3.3)
+     - 2.8, 2.6
+     - 2.5, 2.4
+     - 3.2, 3.0
      - 3
    * - cp
-     - 1.7
-     - 1.6
-     - 1.8
+     - 1.7, 2.5
+     - 1.6, 2.4
+     - 1.8, 2.4
      - 4
    * - logic (no corner)
-     - 1.7
+     - 1.7, 2.0
      -
      -
      - 2
    * - div
-     - 1.7
-     - 1.5
-     - 1.4
+     - 1.7, 2.1
+     - 1.5, 1.9
+     - 1.4, 1.9
      - 5
    * - drift
-     - 1.6
-     - 1.6
-     - 1.6
+     - 1.6, 2.0
+     - 1.6, 2.0
+     - 1.6, 2.1
      - 5
    * - pfd
-     - 0.7
-     - 0.7
-     - 0.8
+     - 0.7, 0.8
+     - 0.7, 0.7
+     - 0.8, 1.0
      - 4
    * - bias
-     - 0.1
-     - 0.1
-     - 0.1
+     - 0.1, 0.1
+     - 0.1, 0.1
+     - 0.1, 0.1
      - 5
    * - outbuf
-     - 0.2
-     - 0.2
-     - 0.2
+     - 0.2, 0.3
+     - 0.2, 0.2
+     - 0.2, 0.2
      - 5
 
-The model bench in the filter fault took 5.0, 4.3 and 5.5 CPU minutes at tt, ss and ff. Against
-the sign-off run of commit 46dc6d9 (38 minutes), the lock bench now stops its settling run once the
+The same benches on the same design took up to half as long again in the second run, most of
+them 10 to 30 % more, so a single run gives a bench's CPU minutes only roughly. The model bench
+in the filter fault took 5.0, 4.3 and 5.5 CPU minutes at tt, ss and ff in the first run, and 5.6,
+4.9 and 6.4 in the second.
+
+Against the sign-off run of commit 46dc6d9 (38 minutes), the lock bench now stops its settling run once the
 error has settled and held 1 us and measures for its model run only what the step run reads (the
 pump, the detector and pump in lock, the filter and the searched band's tuning). The model bench
 measures the bands that cannot hold 5.0 GHz only at the rails and at Vd = 0. The oscillator bench
@@ -103,9 +109,9 @@ measures every band at Vd = -0.4, 0 and +0.4 V and only the bands that hold 5.0 
 points. The cp bench sweeps the diagonals of its held-output square, and the pump bench searches
 from a coarse staircase at -40, 0 and +40 ps. The pump's cascode pass gates left the DC sweeps of
 the pump with floating idle nodes, and the model bench's pump sweep now carries a 100 GOhm shunt on
-every node (``doc/failures/cp-static-sweep.md``). The lock bench at tt and ff, the model bench at
-tt and ff and the pump bench at ff still run over their limits, by up to 20 %, and this is listed
-in ``signoff/pending``. The attempts on the oscillator's run time are in
+every node (``doc/failures/cp-static-sweep.md``). The lock and inlock benches, the model bench at
+tt and ff and the pump bench at ff still run over their limits in one or both runs, by up to 36 %,
+and this is listed in ``signoff/pending``. The attempts on the oscillator's run time are in
 ``doc/failures/vco-bench-cpu.md``, those on the lock bench in ``lock-cpu-trtol.md`` and
 ``lock-cpu-step-cap.md`` and those on the pump bench in ``pump-bench-cpu.md``.
 

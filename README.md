@@ -53,7 +53,7 @@ oscillator bands have a lock-point gain of about 200 MHz/V instead of 150 MHz/V.
 
 The table gives each row of the specification with its value at tt, ss and ff, its source and the
 bench that made it. Every value comes from the sign-off run of `make test` on a clean clone of
-commit 0ad6bc8, recorded in `doc/runs.rst`. No block is drawn yet, so no figure comes from an
+commit 5afc314 (the same figures as that of commit 0ad6bc8), recorded in `doc/runs.rst`. No block is drawn yet, so no figure comes from an
 extracted layout. Model figures come from the real-number model fed by the corner's own transistor
 benches. A row marked pending is listed with its reason in `signoff/pending`.
 
