@@ -116,7 +116,7 @@ and this is listed in ``signoff/pending``. The attempts on the oscillator's run 
 ``lock-cpu-step-cap.md`` and those on the pump bench in ``pump-bench-cpu.md``.
 
 ``doc/img/lock_tt.png`` and ``doc/img/lock_phases_tt.png`` are drawn by ``tools/plots.py`` from
-the tt settling run of this sign-off run (schematic, with the model's run beside it in the last).
+the tt settling run of the first of these runs (schematic, with the model's run beside it in the last).
 ``doc/img/tuning.png`` is drawn from the tuning tables of the sign-off run of commit 46dc6d9, whose
 oscillator is the same and whose bench still measured seven points on every band.
 
