@@ -3,13 +3,11 @@
 # ------------------------------------------------------------------------------------------------
 import os
 import re
-import subprocess
 from pathlib import Path
 
 import numpy as np
 
-from todlc_sim import (ROOT, BenchError, cells_path, corner, crossings, first_error, header_text,
-                       read_table, run_deck)
+from todlc_sim import BenchError, crossings, first_error, read_table, run_deck, start_deck
 
 FREF = 156.25e6
 TREF = 1.0 / FREF
@@ -115,22 +113,6 @@ def run_loop(name, wd, coef, vd0, lead, stop, vcm, until=None):
 # ------------------------------------------------------------------------------------------------
 # Streamed run
 # ------------------------------------------------------------------------------------------------
-def start_deck(name, body, wd, raw_name):
-    """Start ngspice on a deck in the background with its saved vectors streamed to raw_name."""
-    wd = Path(wd)
-    c = corner()
-    title, _, rest = body.partition("\n")
-    (wd / f"{name}.sp").write_text(f"{title}\n{header_text(c)}.param vdd={c['vdd']}\n"
-                                   f".include {cells_path(wd)}\n{rest}")
-    (wd / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
-                                   f"setcs sourcepath = ( $sourcepath {ROOT} )\n")
-    raw = wd / raw_name
-    raw.unlink(missing_ok=True)
-    proc = subprocess.Popen(["ngspice", "-b", "-r", raw.name, f"{name}.sp"], cwd=wd,
-                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
-    return proc, raw
-
-
 def joined(chunks):
     """One dict of arrays from the raw chunks."""
     chunks = [c for c in chunks if c]

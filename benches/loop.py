@@ -505,16 +505,7 @@ def follow(proc, raw, vdd, smoke):
 def run_logged(name, body, wd, vdd, smoke):
     """Start ngspice on the deck in the background, follow it, and return the trace."""
     wd = Path(wd)
-    c = ts.corner()
-    title, _, rest = body.partition("\n")
-    (wd / f"{name}.sp").write_text(f"{title}\n{ts.header_text(c)}.param vdd={c['vdd']}\n"
-                                   f".include {ts.cells_path(wd)}\n{rest}")
-    (wd / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
-                                   f"setcs sourcepath = ( $sourcepath {ts.ROOT} )\n")
-    raw = wd / f"{name}.raw"
-    raw.unlink(missing_ok=True)
-    proc = subprocess.Popen(["ngspice", "-b", "-r", raw.name, f"{name}.sp"], cwd=wd,
-                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+    proc, raw = ts.start_deck(name, body, wd, f"{name}.raw")
     setup_path = wd / "setup.json"
     setup = json.loads(setup_path.read_text())
     setup["pid"] = proc.pid

@@ -368,19 +368,18 @@ def release_delay(t, hold, div, level):
 # ------------------------------------------------------------------------------------------------
 # Tuning table
 # ------------------------------------------------------------------------------------------------
-def tuning_table(wd, vdd, detail=None):
+def tuning_table(wd, vdd):
     """Every band from rail to rail, filled in over the window where it matters.
 
-    Every band gets its rails and Vd = 0, which is all that the band search reads. By default the
-    bands that may hold the target are found from these, and the bands that do hold it get the
-    coarse and fine points. With detail, the bands listed there get them instead.
+    Every band gets its rails and Vd = 0, which is all that the band search reads. The bands that
+    may hold the target are found from these, and the bands that do hold it get the coarse and
+    fine points.
     """
     folder = Path(wd) / "tuning"
     table = vco.tuning_curve(BANDS, [-vdd, 0.0, vdd], folder)
-    if detail is None:
-        detail = held_bands(fill(table, edge_points(table, vdd), folder))
+    held = held_bands(fill(table, edge_points(table, vdd), folder))
     wanted = sorted(set(VD_COARSE) | set(VD_FINE))
-    return fill(table, {band: wanted for band in detail}, folder)
+    return fill(table, {band: wanted for band in held}, folder)
 
 
 def edge_points(table, vdd, target=TARGET):
@@ -771,17 +770,14 @@ def measure_release(wd, vdd):
     return dict(div_release_s=release_delay(waves["time"], waves["hold"], waves["div"], vdd / 2))
 
 
-def measure(wd, detail=None):
-    """Every block figure that the model takes, simulated at the corner; returns the parameters.
-
-    detail lists the bands whose tuning is filled in (see tuning_table).
-    """
+def measure(wd):
+    """Every block figure that the model takes, simulated at the corner; returns the parameters."""
     vdd = sim.corner()["vdd"]
     Path(wd).mkdir(parents=True, exist_ok=True)
     params = dict(fref_hz=FREF, ndiv=NDIV, vdd=vdd, vcm=vdd / 2)
     for part in (measure_release, measure_pump, measure_lock, measure_filter, measure_bias):
         params.update(part(wd, vdd))
-    params["tune"] = tuning_table(wd, vdd, detail)
+    params["tune"] = tuning_table(wd, vdd)
     return params
 
 
@@ -801,12 +797,8 @@ def measure_step(wd, band, known=None):
     # band tuning
     inside = {vd for vd in set(VD_COARSE) | set(VD_FINE) if abs(vd) <= VD_EDGE + 1e-9}
     wanted = sorted(inside | {-vdd, vdd})
-    known = known or {}
-    table = {(band, vd): known[(band, vd)] for vd in wanted if (band, vd) in known}
-    missing = [vd for vd in wanted if (band, vd) not in table]
-    if missing:
-        table.update(vco.tuning_curve([band], missing, Path(wd) / "tuning"))
-    params["tune"] = table
+    table = {(b, vd): freq for (b, vd), freq in (known or {}).items() if b == band and vd in wanted}
+    params["tune"] = fill(table, {band: wanted}, Path(wd) / "tuning")
     return params
 
 

@@ -143,6 +143,32 @@ def first_error(text, solution_checked=False):
     return None
 
 
+def write_deck(name, body, wd):
+    """Write NAME.sp with the corner's models and the block netlists, and the .spiceinit beside it."""
+    wd = Path(wd)
+    c = corner()
+    title, _, rest = body.partition("\n")
+    deck = wd / f"{name}.sp"
+    deck.write_text(f"{title}\n{header_text(c)}.param vdd={c['vdd']}\n"
+                    f".include {cells_path(wd)}\n{rest}")
+    (wd / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
+                                   f"setcs sourcepath = ( $sourcepath {ROOT} )\n")
+    return deck
+
+
+def start_deck(name, body, wd, raw_name):
+    """Start ngspice on a deck in the background, its saved vectors streamed to raw_name.
+
+    Returns the process, with its log on stdout, and the raw file's path.
+    """
+    deck = write_deck(name, body, wd)
+    raw = Path(wd) / raw_name
+    raw.unlink(missing_ok=True)
+    proc = subprocess.Popen(["ngspice", "-b", "-r", raw.name, deck.name], cwd=wd,
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+    return proc, raw
+
+
 def run_deck(name, body, wd, raw=None, solution_checked=False):
     """Run one deck in folder wd with the corner's models and the block netlists.
 
@@ -152,13 +178,7 @@ def run_deck(name, body, wd, raw=None, solution_checked=False):
     vector to that file as it goes, so a run that is cut short still leaves its data.
     """
     wd = Path(wd)
-    c = corner()
-    title, _, rest = body.partition("\n")
-    deck = wd / f"{name}.sp"
-    deck.write_text(f"{title}\n{header_text(c)}.param vdd={c['vdd']}\n"
-                    f".include {cells_path(wd)}\n{rest}")
-    (wd / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
-                                   f"setcs sourcepath = ( $sourcepath {ROOT} )\n")
+    deck = write_deck(name, body, wd)
     log = wd / f"{name}.log"
     command = ["ngspice", "-b"] + (["-r", str(raw)] if raw else []) + [deck.name]
     proc = subprocess.run(command, cwd=wd, capture_output=True, text=True)

@@ -123,10 +123,10 @@ xgnp      GN     OFF    VBN    VDD  sky130_fd_pr__pfet_01v8     w=1     l=0.15 n
 xgnoff    GN     OFF    VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.5   l=0.15 nf=1  ad=0.145  as=0.145  pd=1.58   ps=1.58   ; holds the sinks off
 xcpn      GPC    ON     VBPC   VSS  sky130_fd_pr__nfet_01v8     w=0.5   l=0.15 nf=1  ad=0.145  as=0.145  pd=1.58   ps=1.58   ; static pass gate
 xcpp      GPC    OFF    VBPC   VDD  sky130_fd_pr__pfet_01v8     w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58   ; static pass gate
-xcpoff    GPC    ON     VDD    VDD  sky130_fd_pr__pfet_01v8     w=0.5   l=0.15 nf=1  ad=0.145  as=0.145  pd=1.58   ps=1.58   ; cuts the cascodes from the outputs
+xcpoff    GPC    ON     VDD    VDD  sky130_fd_pr__pfet_01v8     w=0.5   l=0.15 nf=1  ad=0.145  as=0.145  pd=1.58   ps=1.58   ; cuts the PMOS cascodes from the outputs
 xcnn      GNC    ON     VBNC   VSS  sky130_fd_pr__nfet_01v8     w=0.5   l=0.15 nf=1  ad=0.145  as=0.145  pd=1.58   ps=1.58   ; static pass gate
 xcnp      GNC    OFF    VBNC   VDD  sky130_fd_pr__pfet_01v8     w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58   ; static pass gate
-xcnoff    GNC    OFF    VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.5   l=0.15 nf=1  ad=0.145  as=0.145  pd=1.58   ps=1.58   ; same as xcpoff
+xcnoff    GNC    OFF    VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.5   l=0.15 nf=1  ad=0.145  as=0.145  pd=1.58   ps=1.58   ; cuts the NMOS cascodes from the outputs
 xhalfa    VDD VSS GP GN PA_CPO PA_CPOB PA_DUMP NA_CPO NA_CPOB NA_DUMP GPC GNC CPO CPOB DUMP todlc_cp_half
 xhalfb    VDD VSS GP GN PB_CPO PB_CPOB PB_DUMP NB_CPO NB_CPOB NB_DUMP GPC GNC CPO CPOB DUMP todlc_cp_half
 cwgp      GP     VSS    5f                                                                                                   ; wire estimate

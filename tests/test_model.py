@@ -182,14 +182,6 @@ def test_tuning_table_fills_only_the_held_bands(monkeypatch):
             assert vds == [-1.8, 0.0, 1.8]
 
 
-def test_tuning_table_with_detail_fills_those_bands(monkeypatch):
-    curve = FakeCurve([4.6e9 + 60e6 * band for band in range(16)])
-    monkeypatch.setattr(model.vco, "tuning_curve", curve)
-    table = model.tuning_table("unused", 1.8, detail=[3])
-    assert len([1 for b, _ in table if b == 3]) == len(set(model.VD_COARSE) | set(model.VD_FINE)) + 2
-    assert all(len([1 for b, _ in table if b == band]) == 3 for band in range(16) if band != 3)
-
-
 def test_lock_gain_inside_the_range():
     vd, gain = model.lock_gain(linear_table(), 7, 4.6e9 + 7 * 60e6 + 30e6)
     assert vd == pytest.approx(0.2, abs=1e-4)
