@@ -4,7 +4,7 @@
 CORNER  ?= tt
 BLOCK   ?= vco
 CORNERS := tt ss ff
-CROSSINGS := sscold ffhot ssrlow ffrhigh
+CROSSINGS := sscold ffhot ssrlow ffrhigh sfhot sfcold fshot fscold
 VENV    := build/venv
 PYTHON  := $(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
@@ -69,7 +69,7 @@ corners: setup
 
 # Only a bench that could not run fails the target. A figure that misses its limit is not judged
 # here, but it is printed with the bench's whole log.
-CROSSING_BENCHES := cp vco div pfd outbuf bias drift
+CROSSING_BENCHES := cp vco div pfd outbuf bias drift model
 JOBS             ?= 6
 
 crossings: setup

@@ -16,7 +16,8 @@ COMBINED = Path(os.environ.get("PDK_ROOT", "")) / "sky130A" / "libs.tech" / "com
 # ------------------------------------------------------------------------------------------------
 # Corners
 # ------------------------------------------------------------------------------------------------
-# The first three match the locked limits file. The rest are the crossings that the ranges allow.
+# The first three match the locked limits file. The rest are the crossings that the ranges allow,
+# the kit's skew corners sf (fast NMOS, slow PMOS) and fs among them.
 CORNERS = {
     "tt":     dict(process="tt", vdd=1.80, temp=27,  res="typical", cap="typical"),
     "ss":     dict(process="ss", vdd=1.71, temp=125, res="high",    cap="high"),
@@ -25,8 +26,12 @@ CORNERS = {
     "ffhot":  dict(process="ff", vdd=1.71, temp=125, res="low",     cap="low"),
     "ssrlow": dict(process="ss", vdd=1.71, temp=125, res="low",     cap="low"),
     "ffrhigh": dict(process="ff", vdd=1.89, temp=-40, res="high",   cap="high"),
+    "sfhot":  dict(process="sf", vdd=1.71, temp=125, res="high",    cap="high"),
+    "sfcold": dict(process="sf", vdd=1.89, temp=-40, res="low",     cap="low"),
+    "fshot":  dict(process="fs", vdd=1.71, temp=125, res="high",    cap="high"),
+    "fscold": dict(process="fs", vdd=1.89, temp=-40, res="low",     cap="low"),
 }
-CROSSINGS = ["sscold", "ffhot", "ssrlow", "ffrhigh"]
+CROSSINGS = ["sscold", "ffhot", "ssrlow", "ffrhigh", "sfhot", "sfcold", "fshot", "fscold"]
 
 
 class BenchError(RuntimeError):
