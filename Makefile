@@ -165,6 +165,13 @@ build/model/obj/Vtodlc_model: $(MODEL_SOURCES) $(RTL_SOURCES) tb/todlc_model.sv
 logic: setup
 	$(PYTHON) benches/logic.py
 
+# The logic bench's parameter files, copied from the model bench at tt, ss and ff in turn (about
+# 6 CPU minutes each). Run again whenever a block netlist or the model bench changes.
+.PHONY: logic-params
+
+logic-params: setup
+	$(PYTHON) tools/logic_params.py
+
 # ----------------------------------------------------------------------------------------------
 # Loop model
 # ----------------------------------------------------------------------------------------------

@@ -802,6 +802,51 @@ def measure_step(wd, band, known=None):
     return params
 
 
+# ------------------------------------------------------------------------------------------------
+# Logic bench's figures
+# ------------------------------------------------------------------------------------------------
+# The logic bench runs its cases on tests/cases/model_params_CORNER.txt, which make logic-params
+# copies from this bench. A loop figure there may differ from this run's by LOGIC_SHARE of its
+# own value. 10 % is below the corner-to-corner spread of Kvco, the MIM and the pump current, so
+# files within it still describe their own corner. The static phase error is near zero at ff, so
+# its share is taken of the specification's 15 ps instead.
+LOGIC_CASES   = sim.ROOT / "tests" / "cases"
+LOGIC_CORNERS = ("tt", "ss", "ff")
+LOGIC_SHARE   = 0.10
+SPE_LIMIT     = 15e-12
+
+
+def logic_figures(params):
+    """Icp at the reset code, Kvco at the held bands' lock points, the filter and the static error."""
+    icp = (params["icp_up"][ICP_CODE] + params["icp_dn"][ICP_CODE]) / 2
+    gains = [lock_gain(params["tune"], band, TARGET)[1] for band in held_bands(params["tune"])]
+    return dict(icp_a=icp, kvco_min_hz_v=min(gains), kvco_max_hz_v=max(gains),
+                rz_ohm=params["rz_ohm"], c1_f=params["c1_f"], c2_f=params["c2_f"],
+                spe_s=abs(params["residue"][0] + params["residue"][1]) / 2 / icp)
+
+
+def compare_logic_figures(params, corner, cases=LOGIC_CASES):
+    """Fail when the logic bench's file at this corner leaves this run by more than LOGIC_SHARE."""
+    if corner not in LOGIC_CORNERS:
+        print(f"logic bench figures not compared: the logic bench has no file for {corner}")
+        return None
+    path = Path(cases) / f"model_params_{corner}.txt"
+    try:
+        theirs = logic_figures(read_parameters(path))
+        ours = logic_figures(params)
+    except (BenchError, KeyError) as exc:
+        raise BenchError(f"logic bench figures: {exc}")
+    misses = []
+    for key, value in ours.items():
+        base = SPE_LIMIT if key == "spe_s" else abs(theirs[key])
+        if not abs(value - theirs[key]) <= LOGIC_SHARE * base:
+            misses.append(f"{key} {value:.4g} against {theirs[key]:.4g}")
+    if misses:
+        raise BenchError(f"logic bench figures in {path.name} differ by more than "
+                         f"{LOGIC_SHARE:.0%}: {', '.join(misses)} (make logic-params)")
+    return ours
+
+
 def run():
     wd = sim.workdir(BENCH)
     params_path = wd / "model_params.txt"
@@ -850,6 +895,7 @@ def run():
     sim.figure("model.settle_us", max(settles))
     sim.figure("model.startup_us", max(startups))
     sim.figure("model.cpu_min", sim.cpu_minutes())
+    compare_logic_figures(params, c["name"])
 
 
 if __name__ == "__main__":
