@@ -12,7 +12,8 @@ import todlc_sim as ts
 ROOT = ts.ROOT
 MODEL = ["model/todlc_model_pkg.sv"] + sorted(
     str(p.relative_to(ROOT)) for p in (ROOT / "model").glob("*.sv") if p.name != "todlc_model_pkg.sv")
-VERILATOR = ["verilator", "--binary", "--timing", "--assert", "-O2", "-CFLAGS", "-O2", "-j", "2",
+# The C++ is built at -O1, which halves the build's CPU time against -O2 for the same run time
+VERILATOR = ["verilator", "--binary", "--timing", "--assert", "-O2", "-CFLAGS", "-O1", "-j", "2",
              "-Wno-fatal", "-Wno-lint", "-Wno-style", "-Wno-ZERODLY"]
 CASE_LINE = re.compile(r"^case (\S+) (pass|miss: .+)$")
 
@@ -44,18 +45,26 @@ def parse_bench(text):
     return cases, failures
 
 
-def parse_reset(text):
-    """Unknown outputs of the Icarus reset test."""
-    return count_line(text, "unknown_outputs")
+def parse_reset(text, exit_code=0):
+    """Unknown output bits and wrong values of the Icarus reset test.
+
+    The test stops with an error when it finds either, so a failed run must still print both
+    counts, and at least one of them must be above zero.
+    """
+    unknown = count_line(text, "unknown_outputs")
+    wrong = count_line(text, "value_errors")
+    if exit_code != 0 and unknown + wrong == 0:
+        raise ts.BenchError(f"the reset test exited with {exit_code} and counted nothing wrong")
+    return unknown, wrong
 
 
-def run_tool(command, log):
+def run_tool(command, log, allowed=(0,)):
     """Run one build or simulation step, keep its log, and stop the bench on an error."""
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     log.write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
+    if done.returncode not in allowed:
         raise ts.BenchError(f"{command[0]} exited with {done.returncode}, see {log}")
-    return done.stdout
+    return done
 
 
 def run():
@@ -65,7 +74,7 @@ def run():
     # Verilator bench
     run_tool(VERILATOR + ["-Mdir", str(wd / "obj"), "--top-module", "todlc_tb", "-o", "Vtodlc_tb"]
              + MODEL + ["-f", "rtl/files.f", "tb/todlc_tb.sv"], wd / "verilator.log")
-    text = run_tool([str(wd / "obj" / "Vtodlc_tb")], wd / "bench.log")
+    text = run_tool([str(wd / "obj" / "Vtodlc_tb")], wd / "bench.log").stdout
     cases, failures = parse_bench(text)
     for line in text.splitlines():
         if line.startswith("case "):
@@ -74,10 +83,14 @@ def run():
     # Icarus reset test
     run_tool(["iverilog", "-g2012", "-o", str(wd / "reset.vvp"), "-f", "rtl/files.f",
               "tb/todlc_reset_tb.sv"], wd / "iverilog.log")
-    unknown = parse_reset(run_tool(["vvp", "-n", str(wd / "reset.vvp")], wd / "reset.log"))
+    done = run_tool(["vvp", "-n", str(wd / "reset.vvp")], wd / "reset.log", allowed=(0, 1))
+    unknown, wrong = parse_reset(done.stdout, done.returncode)
+    for line in done.stdout.splitlines():
+        if line.startswith(("unknown ", "wrong ")):
+            print(f"reset test: {line}", flush=True)
 
     ts.figure("logic.cases", cases)
-    ts.figure("logic.failures", failures)
+    ts.figure("logic.failures", failures + wrong)
     ts.figure("logic.unknown_outputs", unknown)
     ts.figure("logic.cpu_min", ts.cpu_minutes())
 

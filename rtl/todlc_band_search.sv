@@ -8,6 +8,7 @@ module todlc_band_search
 (
   input  logic                   ckl,
   input  logic                   ckl_reset_n,
+  input  logic                   clear,
   input  logic                   run,
   input  logic [COUNT_WIDTH-1:0] div_count,
   output logic [3:0]             band,
@@ -76,7 +77,7 @@ module todlc_band_search
       band        <= 4'd8;
       done        <= 1'b0;
       fail        <= 1'b0;
-    end else if (!run) begin
+    end else if (clear || !run) begin
       phase     <= PHASE_SETTLE;
       timer     <= '0;
       trial     <= 4'd8;
@@ -84,6 +85,9 @@ module todlc_band_search
       neighbour <= 1'b0;
       done      <= 1'b0;
       fail      <= 1'b0;
+
+      // the result is kept between searches, but not while the logic is disabled
+      if (clear) band <= 4'd8;
     end else begin
       timer <= timer + 1'b1;
 

@@ -133,6 +133,7 @@ module todlc_logic
   todlc_band_search band_search (
     .ckl         (ckl),
     .ckl_reset_n (ckl_reset_n),
+    .clear       (!enable),
     .run         (search_run),
     .div_count   (div_count),
     .band        (band_searched),
@@ -140,9 +141,12 @@ module todlc_logic
     .fail        (search_fail)
   );
 
+  // Back to the reset value in the same cycle as the sequencer's idle state
   always_ff @(posedge ckl or negedge ckl_reset_n) begin
-    if (!ckl_reset_n) band <= 4'd8;
-    else              band <= band_override ? band_written : band_searched;
+    if (!ckl_reset_n)       band <= 4'd8;
+    else if (!enable)       band <= 4'd8;
+    else if (band_override) band <= band_written;
+    else                    band <= band_searched;
   end
 
   // ----------------------------------------------------------------------------------------------

@@ -15,10 +15,14 @@ package todlc_logic_pkg;
   localparam int unsigned COUNT_CYCLES       = 128;   // 512 reference cycles
   localparam int unsigned WINDOW_CYCLES      = 64;    // 256 reference cycles
   localparam int unsigned HOLD_CYCLES        = 4;     // 102 ns
+  localparam int unsigned PULL_IN_CYCLES     = 1024;  // 26.2 us
 
-  // Wide enough for the longest interval
+  // Wide enough for the longest interval of the search and the lock detector
   localparam int unsigned TIMER_WIDTH = $clog2(COUNT_CYCLES > BIAS_CYCLES ? COUNT_CYCLES
                                                                           : BIAS_CYCLES);
+
+  // The sequencer alone times the pull-in
+  localparam int unsigned SEQUENCE_TIMER_WIDTH = $clog2(PULL_IN_CYCLES);
 
   // ----------------------------------------------------------------------------------------------
   // Counts
@@ -43,7 +47,8 @@ package todlc_logic_pkg;
     STATE_ALIGN   = 4'd7,
     STATE_PULL_IN = 4'd8,
     STATE_LOCKED  = 4'd9,
-    STATE_FAILED  = 4'd10
+    STATE_FAILED  = 4'd10,
+    STATE_STALLED = 4'd11
   } state_t;
 
 endpackage

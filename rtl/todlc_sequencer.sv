@@ -36,9 +36,9 @@ module todlc_sequencer
   output logic                   cal_fail
 );
 
-  logic [TIMER_WIDTH-1:0] timer;
-  logic [COUNT_WIDTH-1:0] held_count;
-  logic                   hold_request;
+  logic [SEQUENCE_TIMER_WIDTH-1:0] timer;
+  logic [COUNT_WIDTH-1:0]          held_count;
+  logic                            hold_request;
 
   // ----------------------------------------------------------------------------------------------
   // Next state
@@ -48,11 +48,12 @@ module todlc_sequencer
 
   always_comb begin
     case (state)
-      STATE_BIAS:    elapsed = timer == TIMER_WIDTH'(BIAS_CYCLES - 1);
-      STATE_SETTLE:  elapsed = timer == TIMER_WIDTH'(SETTLE_CYCLES - 1);
-      STATE_PRESET:  elapsed = timer == TIMER_WIDTH'(PRESET_CYCLES - 1);
+      STATE_BIAS:    elapsed = timer == SEQUENCE_TIMER_WIDTH'(BIAS_CYCLES - 1);
+      STATE_SETTLE:  elapsed = timer == SEQUENCE_TIMER_WIDTH'(SETTLE_CYCLES - 1);
+      STATE_PRESET:  elapsed = timer == SEQUENCE_TIMER_WIDTH'(PRESET_CYCLES - 1);
       STATE_HOLD,
-      STATE_RELEASE: elapsed = timer == TIMER_WIDTH'(HOLD_CYCLES - 1);
+      STATE_RELEASE: elapsed = timer == SEQUENCE_TIMER_WIDTH'(HOLD_CYCLES - 1);
+      STATE_PULL_IN: elapsed = timer == SEQUENCE_TIMER_WIDTH'(PULL_IN_CYCLES - 1);
       default:       elapsed = 1'b0;
     endcase
   end
@@ -73,7 +74,11 @@ module todlc_sequencer
         STATE_HOLD:    if (elapsed) next = STATE_RELEASE;
         STATE_RELEASE: if (elapsed) next = STATE_ALIGN;
         STATE_ALIGN:   if (div_count != held_count) next = STATE_PULL_IN;
-        STATE_PULL_IN: if (locked) next = STATE_LOCKED;
+        STATE_PULL_IN: if (locked)                     next = STATE_LOCKED;
+                       else if (elapsed && auto_recal) next = STATE_PRESET;
+                       else if (elapsed)               next = STATE_STALLED;
+        STATE_STALLED: if (locked)          next = STATE_LOCKED;
+                       else if (auto_recal) next = STATE_PRESET;
         STATE_LOCKED:  if (lock_lost && auto_recal) next = STATE_PRESET;
                        else if (lock_lost)         next = STATE_PULL_IN;
         STATE_FAILED:  next = STATE_FAILED;
@@ -87,7 +92,11 @@ module todlc_sequencer
 
   assign next_preset  = next == STATE_PRESET || next == STATE_SEARCH || next == STATE_HOLD
                      || next == STATE_FAILED;
-  assign next_pumping = next == STATE_PULL_IN || next == STATE_LOCKED;
+  assign next_pumping = next == STATE_PULL_IN || next == STATE_LOCKED || next == STATE_STALLED;
+
+  // The lock detector runs from the next state, so that locked falls in the same cycle as the
+  // state and the other outputs when enable is cleared.
+  assign lock_run = next_pumping;
 
   // ----------------------------------------------------------------------------------------------
   // State, timer and outputs
@@ -105,7 +114,6 @@ module todlc_sequencer
       cp_en        <= 1'b0;
       ch_en        <= 1'b0;
       search_run   <= 1'b0;
-      lock_run     <= 1'b0;
       cal_done     <= 1'b0;
       cal_fail     <= 1'b0;
     end else begin
@@ -119,7 +127,6 @@ module todlc_sequencer
       preset       <= next_preset;
       hold_request <= next == STATE_HOLD || next == STATE_RELEASE;
       search_run   <= next == STATE_SEARCH;
-      lock_run     <= next_pumping;
       cp_en        <= next_pumping;
       ch_en        <= next_pumping && chop_enable && phase_held;
 

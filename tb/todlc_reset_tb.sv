@@ -8,7 +8,7 @@ module todlc_reset_tb;
   localparam real REF_HALF_NS   = 3.2;
   localparam real DIV_OFFSET_NS = 0.05;
   localparam int  OUTPUT_BITS   = 25;
-  localparam int  TIME_LIMIT_NS = 60000;
+  localparam int  TIME_LIMIT_NS = 80000;
 
   // ----------------------------------------------------------------------------------------------
   // Design
@@ -113,6 +113,59 @@ module todlc_reset_tb;
   endtask
 
   // ----------------------------------------------------------------------------------------------
+  // Outputs with enable cleared
+  // ----------------------------------------------------------------------------------------------
+  // CTRL.enable is cleared with the other CTRL bits kept. Every sequencer output must be back at
+  // its reset value on the CKL edge that takes the state to idle, the first edge after the write,
+  // and div_hold one CKL cycle later. icp, half_rate and loss_of_lock keep their values.
+  int value_errors = 0;
+
+  task automatic expect_bits(input string name, input logic [7:0] value, input logic [7:0] wanted,
+                             input string label);
+    if (value !== wanted) begin
+      $display("wrong %s = %0h at %s, %0h expected", name, value, label, wanted);
+      value_errors++;
+    end
+  endtask
+
+  task automatic expect_disabled(input string label);
+    logic [2:0] icp_before;
+    logic       half_before;
+    logic       loss_before;
+
+    icp_before  = icp;
+    half_before = half_rate;
+    loss_before = loss_of_lock;
+    write(2'd0, 8'h12);
+
+    @(posedge ckl);
+    #1;
+    reg_addr = 2'd3;
+    #1;
+    expect_bits("state",        reg_rdata[7:4], 4'd0,        label);
+    expect_bits("bias_en",      bias_en,        1'b0,        label);
+    expect_bits("preset",       preset,         1'b0,        label);
+    expect_bits("band",         band,           4'd8,        label);
+    expect_bits("cp_en",        cp_en,          1'b0,        label);
+    expect_bits("ch_en",        ch_en,          1'b0,        label);
+    expect_bits("locked",       locked,         1'b0,        label);
+    expect_bits("cal_done",     cal_done,       1'b0,        label);
+    expect_bits("cal_fail",     cal_fail,       1'b0,        label);
+    expect_bits("icp",          icp,            icp_before,  label);
+    expect_bits("half_rate",    half_rate,      half_before, label);
+    expect_bits("loss_of_lock", loss_of_lock,   loss_before, label);
+    reg_addr = 2'd1;
+    #1;
+    expect_bits("BAND",         reg_rdata,      8'h08,       label);
+    reg_addr = 2'd0;
+
+    @(posedge ckl);
+    #1;
+    expect_bits("div_hold",     div_hold,       1'b0,        {label, " + 1 cycle"});
+    check({label, " + 1 cycle"});
+  endtask
+
+  // ----------------------------------------------------------------------------------------------
   // Sequence
   // ----------------------------------------------------------------------------------------------
   initial begin
@@ -145,11 +198,30 @@ module todlc_reset_tb;
     check("enabled + 13 us");
     #20000;
     check("enabled + 33 us");
-    if (!cal_done) $fatal(1, "calibration did not finish with DIV at the target");
+    if (!cal_done || !locked) $fatal(1, "no lock with DIV at the target");
+    $display("locked on band %0d", band);
+
+    // enable cleared in lock
+    expect_disabled("cleared in lock");
+
+    // enable cleared again in the search
+    write(2'd0, 8'h13);
+    #1000;
+    check("enabled again + 1 us");
+    expect_bits("band", band, 4'd8, "enabled again + 1 us");
+    #11000;
+    check("enabled again + 12 us");
+    reg_addr = 2'd3;
+    #1;
+    if (reg_rdata[7:4] !== 4'd4) $fatal(1, "the search is not running 12 us after enable");
+    reg_addr = 2'd0;
+    expect_disabled("cleared in the search");
 
     count = 0;
     for (int i = 0; i < OUTPUT_BITS; i++) count += unknown[i];
     $display("unknown_outputs = %0d", count);
+    $display("value_errors = %0d", value_errors);
+    if (count != 0 || value_errors != 0) $fatal(1, "unknown or wrong outputs");
     $finish;
   end
 

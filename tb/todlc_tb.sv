@@ -188,6 +188,21 @@ module todlc_tb;
     value = reg_rdata;
   endtask
 
+  task automatic read_state(output logic [3:0] value);
+    logic [7:0] status;
+    read_register(2'd3, status);
+    value = status[7:4];
+  endtask
+
+  // Polls STATUS once a CKL cycle, for at most limit_s
+  task automatic wait_state(logic [3:0] wanted, real limit_s, output bit reached);
+    real        stop_s = now_s() + limit_s;
+    logic [3:0] value;
+    read_state(value);
+    while (value != wanted && now_s() < stop_s) read_state(value);
+    reached = value == wanted;
+  endtask
+
   task automatic enable(logic [7:0] control);
     write_register(2'd0, control);
     enable_s = now_s();
@@ -428,6 +443,113 @@ module todlc_tb;
     end_case($sformatf("icp_code_%0d", code));
   endtask
 
+  // A slip of 2500 ppm with the control held starts after lock and lasts through the search that
+  // the loss starts and through the pull-in after it, which cannot lock. The pull-in must give
+  // up within its time-out and search again. The slip ends as that search starts, and the loop
+  // must then lock on the band nearest the target.
+  localparam real         SLIP_PPM      = -2500.0;
+  localparam logic [3:0]  STATE_SEARCH  = 4'd4;
+  localparam logic [3:0]  STATE_PULL_IN = 4'd8;
+  localparam logic [3:0]  STATE_LOCKED  = 4'd9;
+  localparam logic [3:0]  STATE_STALLED = 4'd11;
+  localparam real         PULL_IN_S     = 1024 * 25.6e-9;
+
+  task automatic start_slip();
+    pulse_check  = 1'b0;
+    control_hold = 1'b1;
+    drift_ppm    = SLIP_PPM;
+  endtask
+
+  task automatic end_slip();
+    control_hold = 1'b0;
+    drift_ppm    = 0.0;
+  endtask
+
+  task automatic case_recal_slip();
+    bit reached;
+    int expected;
+    begin_case("tt");
+    expected = nearest_band(target_hz);
+    enable(8'h13);
+    wait_locked(STARTUP_S, reached);
+    check(reached, "no lock before the slip");
+    run_for(2e-6);
+
+    start_slip();
+    wait_unlocked(10e-6, reached);
+    check(reached, "lock held through a 2500 ppm slip");
+    wait_state(STATE_SEARCH, 5e-6, reached);
+    check(reached, "no new search after the loss");
+    wait_state(STATE_PULL_IN, 30e-6, reached);
+    check(reached, "no pull-in after the search in the slip");
+    wait_state(STATE_SEARCH, PULL_IN_S + 2e-6, reached);
+    check(reached, "pull-in not left for a new search within its time-out");
+    check(lock_rises == 1, "lock declared during the slip");
+    end_slip();
+
+    wait_locked(STARTUP_S, reached);
+    check(reached, "no lock again after the slip ended");
+    run_for(5e-6);
+    check(locked && band == expected, $sformatf("band %0d in use, %0d nearest the target", band,
+                                                expected));
+    check(cal_done && !cal_fail, "cal_done low or cal_fail high after the new search");
+    end_case("recal_slip");
+  endtask
+
+  // Without auto_recal the loss leads back to pull-in, which reports its time-out in STATUS and
+  // keeps pumping, so lock is regained once the slip ends.
+  task automatic case_stall_reported();
+    bit reached;
+    begin_case("tt");
+    enable(8'h03);
+    wait_locked(STARTUP_S, reached);
+    check(reached, "no lock before the slip");
+    run_for(2e-6);
+
+    start_slip();
+    wait_unlocked(10e-6, reached);
+    check(reached, "lock held through a 2500 ppm slip");
+    wait_state(STATE_STALLED, PULL_IN_S + 2e-6, reached);
+    check(reached, "pull-in time-out not reported in STATUS");
+    check(cp_en && !preset, "pump off or preset in the stalled state");
+    end_slip();
+
+    wait_locked(STARTUP_S, reached);
+    check(reached, "no lock after the slip ended");
+    wait_state(STATE_LOCKED, 1e-6, reached);
+    check(reached, "state not locked after lock");
+    end_case("stall_reported");
+  endtask
+
+  // Every sequencer output is at its reset value on the CKL edge that makes the state idle, and
+  // a new enable locks again.
+  task automatic case_enable_cleared();
+    bit         reached;
+    logic [3:0] state;
+    begin_case("tt");
+    enable(8'h03);
+    wait_locked(STARTUP_S, reached);
+    check(reached, "no first lock");
+    run_for(2e-6);
+
+    write_register(2'd0, 8'h02);
+    @(posedge ckl);
+    #(units(1e-9));
+    check(!bias_en && !preset && !cp_en && !ch_en && !locked && !cal_done && !cal_fail,
+          "an output was not at its reset value with the idle state");
+    check(band == 4'd8, $sformatf("band %0d with enable cleared", band));
+    check(!loss_of_lock, "loss_of_lock set by clearing enable");
+    read_state(state);
+    check(state == 4'd0, $sformatf("state %0d after enable was cleared", state));
+    run_for(1e-6);
+    check(!div_hold, "div_hold high with enable cleared");
+
+    enable(8'h03);
+    wait_locked(STARTUP_S, reached);
+    check(reached, "no lock after enable was set again");
+    end_case("enable_cleared");
+  endtask
+
   // ----------------------------------------------------------------------------------------------
   // Run
   // ----------------------------------------------------------------------------------------------
@@ -447,6 +569,9 @@ module todlc_tb;
     case_chop_off();
     case_half_rate();
     for (int code = 0; code < 8; code++) case_icp(code);
+    case_recal_slip();
+    case_stall_reported();
+    case_enable_cleared();
 
     $display("cases = %0d", cases);
     $display("failures = %0d", failures);

@@ -1,9 +1,10 @@
 # ------------------------------------------------------------------------------------------------
-# test_logic.py   Reading the logic bench and reset test logs
+# test_logic.py   Logic bench logs and the model bench's comparison
 # ------------------------------------------------------------------------------------------------
 import pytest
 
 import logic
+import model
 from todlc_sim import BenchError
 
 GOOD = """case start_tt pass
@@ -23,8 +24,24 @@ def test_all_passed():
     assert logic.parse_bench(text) == (2, 0)
 
 
-def test_reset_count():
-    assert logic.parse_reset("check enabled + 3 us  unknown bits 0\nunknown_outputs = 7\n") == 7
+RESET = "check enabled + 3 us  unknown bits 0\nunknown_outputs = 7\nvalue_errors = 2\n"
+
+
+def test_reset_counts():
+    assert logic.parse_reset(RESET) == (7, 2)
+    assert logic.parse_reset(RESET, exit_code=1) == (7, 2)
+
+
+def test_reset_failed_with_nothing_counted():
+    clean = RESET.replace("= 7", "= 0").replace("= 2", "= 0")
+    assert logic.parse_reset(clean) == (0, 0)
+    with pytest.raises(BenchError):
+        logic.parse_reset(clean, exit_code=1)
+
+
+def test_missing_value_errors_line():
+    with pytest.raises(BenchError):
+        logic.parse_reset(RESET.replace("value_errors = 2\n", ""))
 
 
 def test_missing_failures_line():
@@ -34,7 +51,7 @@ def test_missing_failures_line():
 
 def test_missing_reset_line():
     with pytest.raises(BenchError):
-        logic.parse_reset("check enabled + 3 us  unknown bits 0\n")
+        logic.parse_reset("check enabled + 3 us  unknown bits 0\nvalue_errors = 0\n")
 
 
 def test_garbled_count():
@@ -60,3 +77,98 @@ def test_miss_without_failure():
 def test_repeated_total():
     with pytest.raises(BenchError):
         logic.parse_bench(GOOD + "failures = 0\n")
+
+
+# ------------------------------------------------------------------------------------------------
+# Model bench against the logic bench's parameter file
+# ------------------------------------------------------------------------------------------------
+KVCO = 200e6
+SHARE_KEYS = ("icp", "kvco", "rz_ohm", "c1_f", "c2_f")
+
+
+def parameters(icp=200e-6, kvco_scale=1.0, residue=(3e-15, 1e-15), **scalars):
+    """Sixteen straight bands 50 MHz apart, 200 MHz/V, so that bands 7 to 9 hold 5.0 GHz."""
+    tune = {}
+    for band in range(16):
+        for vd in (-1.8, -0.4, 0.0, 0.4, 1.8):
+            freq = 4.6e9 + 50e6 * band + KVCO * vd
+            tune[(band, vd)] = model.TARGET + kvco_scale * (freq - model.TARGET)
+    params = dict(fref_hz=156.25e6, ndiv=32, vdd=1.8, vcm=0.9, reset_s=270e-12, rz_ohm=7.5e3,
+                  c1_f=64e-12, c2_f=2.8e-12, bias_start_s=0.39e-6, preset_s=0.1e-6,
+                  div_release_s=1.7e-9, icp_up={c: icp / 4 * (c + 1) for c in range(8)},
+                  icp_dn={c: icp / 4 * (c + 1) for c in range(8)},
+                  compliance=[(0.0, 0.0), (0.9, 1.0), (1.8, 0.0)],
+                  residue={0: residue[0], 1: residue[1]}, tune=tune)
+    params.update(scalars)
+    return params
+
+
+@pytest.fixture
+def cases(tmp_path):
+    model.write_parameters(parameters(), tmp_path / "model_params_ss.txt", "test")
+    return tmp_path
+
+
+def test_logic_figures_known_answer():
+    figures = model.logic_figures(parameters())
+    assert figures["icp_a"] == pytest.approx(200e-6)
+    assert figures["kvco_min_hz_v"] == pytest.approx(KVCO, rel=1e-6)
+    assert figures["kvco_max_hz_v"] == pytest.approx(KVCO, rel=1e-6)
+    assert figures["spe_s"] == pytest.approx(10e-12)
+    assert figures["c1_f"] == 64e-12 and figures["c2_f"] == 2.8e-12
+
+
+def test_same_figures_pass(cases):
+    assert model.compare_logic_figures(parameters(), "ss", cases)["rz_ohm"] == pytest.approx(7.5e3)
+
+
+def varied(key, factor):
+    if key == "icp":
+        return parameters(icp=200e-6 * factor)
+    if key == "kvco":
+        return parameters(kvco_scale=factor)
+    return parameters(**{key: parameters()[key] * factor})
+
+
+@pytest.mark.parametrize("key", SHARE_KEYS)
+@pytest.mark.parametrize("factor", [0.91, 1.09])
+def test_figure_inside_the_share_passes(cases, key, factor):
+    model.compare_logic_figures(varied(key, factor), "ss", cases)
+
+
+@pytest.mark.parametrize("key", SHARE_KEYS)
+@pytest.mark.parametrize("factor", [0.89, 1.11])
+def test_figure_outside_the_share_fails(cases, key, factor):
+    with pytest.raises(BenchError, match="differ by more than 10%"):
+        model.compare_logic_figures(varied(key, factor), "ss", cases)
+
+
+# The static phase error of 10 ps may move by 10 % of the specification's 15 ps
+@pytest.mark.parametrize("error_ps, inside", [(8.6, True), (11.4, True), (8.4, False),
+                                              (11.6, False)])
+def test_static_phase_error_share(cases, error_ps, inside):
+    charge = error_ps * 1e-12 * 200e-6
+    params = parameters(residue=(charge, charge))
+    if inside:
+        model.compare_logic_figures(params, "ss", cases)
+    else:
+        with pytest.raises(BenchError, match="spe_s"):
+            model.compare_logic_figures(params, "ss", cases)
+
+
+def test_missing_logic_file_fails(tmp_path):
+    with pytest.raises(BenchError, match="logic bench figures"):
+        model.compare_logic_figures(parameters(), "ss", tmp_path)
+
+
+def test_logic_file_without_a_figure_fails(cases):
+    path = cases / "model_params_ss.txt"
+    path.write_text("".join(line + "\n" for line in path.read_text().splitlines()
+                            if not line.startswith("c2_f")))
+    with pytest.raises(BenchError, match="missing c2_f"):
+        model.compare_logic_figures(parameters(), "ss", cases)
+
+
+def test_crossing_is_not_compared_and_says_so(cases, capsys):
+    assert model.compare_logic_figures(parameters(), "sscold", cases) is None
+    assert "not compared" in capsys.readouterr().out
