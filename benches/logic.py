@@ -12,8 +12,8 @@ import todlc_sim as ts
 ROOT = ts.ROOT
 MODEL = ["model/todlc_model_pkg.sv"] + sorted(
     str(p.relative_to(ROOT)) for p in (ROOT / "model").glob("*.sv") if p.name != "todlc_model_pkg.sv")
-# The C++ is built at -O1, which halves the build's CPU time against -O2 for the same run time
-VERILATOR = ["verilator", "--binary", "--timing", "--assert", "-O2", "-CFLAGS", "-O1", "-j", "2",
+# The C++ is built at -Og, because the build and not the run takes most of the bench's CPU time
+VERILATOR = ["verilator", "--binary", "--timing", "--assert", "-O2", "-CFLAGS", "-Og", "-j", "2",
              "-Wno-fatal", "-Wno-lint", "-Wno-style", "-Wno-ZERODLY"]
 CASE_LINE = re.compile(r"^case (\S+) (pass|miss: .+)$")
 

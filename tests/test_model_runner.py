@@ -9,8 +9,18 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 RUNNER = ROOT / "build" / "model" / "obj" / "Vtodlc_model"
-TYPED = ROOT / "tests" / "cases" / "model_params_tt.txt"
-ICP3 = 200.9e-6
+TT = ROOT / "tests" / "cases" / "model_params_tt.txt"
+
+
+def pump_code_3(path):
+    """Mean of the UP and DN currents at code 3 in a parameter file."""
+    found = [float(line.split()[2]) for line in path.read_text().splitlines()
+             if line.split()[:2] in (["icp_up", "3"], ["icp_dn", "3"])]
+    assert len(found) == 2
+    return sum(found) / 2
+
+
+ICP3 = pump_code_3(TT)
 
 
 @pytest.fixture(scope="module")
@@ -22,8 +32,8 @@ def runner():
 
 
 def variant(tmp_path, name, edit):
-    """The typed tt file with some lines changed, written under tmp_path."""
-    lines = [edit(line) for line in TYPED.read_text().splitlines()]
+    """The tt file with some lines changed, written under tmp_path."""
+    lines = [edit(line) for line in TT.read_text().splitlines()]
     path = tmp_path / name
     path.write_text("\n".join(line for line in lines if line is not None) + "\n")
     return path
@@ -110,7 +120,7 @@ def step_only(band=9, drop=()):
 
 
 def test_step_file_gives_the_whole_file_answer(runner, tmp_path):
-    whole = step(runner, TYPED, tmp_path)
+    whole = step(runner, TT, tmp_path)
     alone = step(runner, variant(tmp_path, "alone.txt", step_only()), tmp_path)
     # the bias start left out moves the absolute time, so the two differ by rounding alone
     assert alone.shape == whole.shape
