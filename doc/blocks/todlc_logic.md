@@ -10,7 +10,9 @@ top is `todlc_logic`.
 The sequencer (`todlc_sequencer`) steps the loop through bias start, common-mode settle, preset,
 band search and release, and then hands it to the lock detector. Its outputs to the analog blocks
 are flops loaded from the next state, so no decoding glitch reaches the bias, the filter switches
-or the pump.
+or the pump. The lock detector also runs from the next state, so locked changes on the same CKL
+edge as the state. The pull-in is bounded in time, so that a loop which cannot lock on the band
+kept by the search is searched again (with CTRL.auto_recal) or reported in STATUS.
 
 A free-running 10-bit counter of DIV rising edges (`todlc_div_counter`) is kept in Gray code in the
 DIV domain and brought into CKL through two flops. One CKL cycle is exactly four reference cycles,
@@ -75,7 +77,7 @@ writes to them are ignored.
 |      |        | 1    | chop_en       | RW     | 1     | allows ch_en |
 |      |        | 2    | half_rate     | RW     | 0     | drives half_rate |
 |      |        | 3    | band_override | RW     | 0     | skips the search and uses BAND |
-|      |        | 4    | auto_recal    | RW     | 0     | a loss of lock starts a new search |
+|      |        | 4    | auto_recal    | RW     | 0     | a loss of lock or a pull-in time-out starts a new search |
 | 1    | BAND   | 3:0  | band          | RW     | 8     | written value used under band_override, reads the band in use |
 | 2    | ICP    | 2:0  | icp           | RW     | 3     | pump current code |
 | 3    | STATUS | 0    | locked        | RO     | 0     | lock declared |
@@ -102,9 +104,10 @@ that it holds high are given beside it.
 | 5    | hold    | bias_en, preset, div_hold  | 4 CKL cycles have passed |
 | 6    | release | bias_en, div_hold          | 4 CKL cycles have passed |
 | 7    | align   | bias_en                    | the DIV count moves |
-| 8    | pull-in | bias_en, cp_en, ch_en once the window has held | lock is declared |
+| 8    | pull-in | bias_en, cp_en, ch_en once the window has held | lock is declared, or 26.2 us have passed |
 | 9    | locked  | bias_en, cp_en, ch_en      | lock is lost |
 | 10   | failed  | bias_en, preset            | enable is cleared |
+| 11   | stalled | bias_en, cp_en, ch_en once the window has held | lock is declared, or auto_recal is set |
 
 The divider runs during the search with div_hold low. At the release div_hold is raised, the preset
 is let go, and div_hold falls on a REF rising edge through two REF flops, so the first DIV edge
@@ -115,6 +118,15 @@ enabled once the window and the count have held for one window of 256 reference 
 withdrawn at any window miss or count move before lock, so that the chop toggle never works through
 pull-in errors. Lock is declared after three such windows in a row.
 
+A pull-in that has not declared lock 1024 CKL cycles (26.2 us) after it began is left. With
+CTRL.auto_recal set the sequencer returns to the preset state and searches again, as after a loss
+of lock. Otherwise it enters the stalled state, which keeps the pump and the lock detector running
+and differs from pull-in only in its STATUS code, so lock can still be declared there. Setting
+CTRL.auto_recal while stalled starts a new search. In the logic bench a pull-in declared lock 5.1
+to 6.6 us after it began, over pump codes 0 to 7 at tt and the start cases at ss and ff (model,
+`make logic` at commit 02d4add with a state monitor added to a copy of the bench), of which 4.9 us
+is the qualification itself. The bound is four times the slowest of these, at pump code 0.
+
 Special cases are handled as follows:
 
 - With CTRL.band_override set, the preset state leads straight to the hold state, BAND is used and
@@ -123,9 +135,12 @@ Special cases are handled as follows:
   and holds until CTRL.enable is cleared.
 - A loss of lock clears locked and sets loss_of_lock. With CTRL.auto_recal set, the sequencer returns
   to the preset state and searches again, otherwise it returns to pull-in and lock is qualified again.
-- Clearing CTRL.enable returns every output to its reset value from any state and clears cal_done
-  and cal_fail, without setting loss_of_lock. Both status bits are also cleared at the start of each
-  search.
+- Clearing CTRL.enable takes the state to idle on the next CKL edge from any state. On that same
+  edge bias_en, preset, cp_en, ch_en, locked, cal_done and cal_fail fall and band returns to 8, the
+  reset value of each, and div_hold falls on one of the next two REF edges. icp and half_rate
+  follow their registers, and loss_of_lock keeps its value until it is cleared, so neither is
+  changed by enable and no loss of lock is reported. cal_done and cal_fail are also cleared at the
+  start of each search.
 - If no DIV edge follows the release, the sequencer waits in the align state with the pump off.
 
 ## 5 Timing constants
@@ -142,6 +157,7 @@ below.
 | COUNT_CYCLES       | 128        | 3.28 us  | count of 512 reference cycles |
 | WINDOW_CYCLES      | 64         | 1.64 us  | lock window of 256 reference cycles |
 | HOLD_CYCLES        | 4          | 102 ns   | each of the hold and release states |
+| PULL_IN_CYCLES     | 1024       | 26.2 us  | longest pull-in before a new search or the stalled state |
 
 From enable to the release the sequence takes about 23 us, and lock is declared at least 4.9 us
 after the pump is enabled.
@@ -181,18 +197,47 @@ cycles, so it can never hold three windows.
 
 ## 8 Results
 
-The figures below are from the RTL. `make logic-reset` runs `tb/todlc_reset_tb.sv` in Icarus 13.0,
-holding rst_n low with the clocks running, releasing it, and reading every output bit at every
-register address at six times up to 33 us after enable (DIV aligned with REF). `make synth` maps
-the design with Yosys 0.69 and read_slang to the typical Liberty and stops on any latch.
+The figures below are from the RTL at commit 02d4add. `make logic-reset` runs
+`tb/todlc_reset_tb.sv` in Icarus 13.0. It holds rst_n low with the clocks running, releases it,
+and reads every output bit at every register address at ten times up to 46.5 us into the run,
+with DIV aligned with REF. It also clears CTRL.enable once in lock and once in the search
+and checks every output on the CKL edge that makes the state idle, as section 4 gives them. It stops
+with an error on any unknown bit or wrong value. `make synth` maps the design with Yosys 0.69 and
+read_slang to the typical Liberty and stops on any latch.
 
 | Run                | Figure            | Value |
 |--------------------|-------------------|-------|
 | make logic-reset   | unknown_outputs   | 0 |
-| make synth         | cells             | 866 |
-| make synth         | flops             | 190 (177 with reset, 13 with set) |
+| make logic-reset   | value_errors      | 0 |
+| make synth         | cells             | 936 |
+| make synth         | flops             | 193 (180 with reset, 13 with set) |
 | make synth         | delay cells       | 4 dlygate4sd1_1 |
 | make synth         | latches           | 0 |
-| make synth         | area              | 8954 um2 |
+| make synth         | area              | 9318 um2 |
 
-The self-checking bench around the model and the stock OpenROAD flow are not part of this section.
+The logic bench (`make logic`, or `signoff sim signoff/todlc.toml logic`) runs its self-checking
+cases in Verilator around the real-number model, which reads
+`tests/cases/model_params_{tt,ss,ff}.txt`. `make logic-params` copies these from the model bench's
+own parameter files at each corner (schematic block figures, commit 62c7511), and the model bench
+fails when its figures leave them by more than 10 %, so the cases run on the loop that the blocks
+measure. The bench and its first 19 cases are described in `doc/blocks/todlc_model.md`. The three
+cases below check the pull-in bound and the outputs with enable cleared, all at tt.
+
+| Case           | Set-up | Expected |
+|----------------|--------|----------|
+| recal_slip     | CTRL = 0x13, after lock Vd frozen and the oscillator 2500 ppm low through the new search and its pull-in, released as the next search starts | new search within 26.2 us of the pull-in, no lock in the slip, lock again on the band nearest the target with cal_done |
+| stall_reported | CTRL = 0x03, the same slip after lock, released once stalled | STATUS state 11 once the pull-in has run 26.2 us, with the pump on, lock and state 9 after the release |
+| enable_cleared | CTRL = 0x03, CTRL = 0x02 in lock, then 0x03 again | every sequencer output at reset and state 0 on the first CKL edge after the write, loss_of_lock low, lock after the new enable |
+
+The run at commit 02d4add gave the figures below.
+
+| Run                                   | Figure          | Value |
+|---------------------------------------|-----------------|-------|
+| signoff sim signoff/todlc.toml logic  | cases           | 22 |
+| signoff sim signoff/todlc.toml logic  | failures        | 0 |
+| signoff sim signoff/todlc.toml logic  | unknown_outputs | 0 |
+| signoff sim signoff/todlc.toml logic  | CPU time        | 1.46 min, most of it the Verilator build |
+
+With the logic at this commit the model runner's start-up from enable to settled lock is 27.9 to
+28.8 us at tt, ss and ff over the release phases that the model bench runs (`Vtodlc_model
++run=startup` on each of the three files). The stock OpenROAD flow is not part of this section.
