@@ -40,6 +40,12 @@ def bench_environment(corner):
     return env
 
 
+def finished(exit_code, errors):
+    """Whether a model bench run may give its file: a pass, or a failure at the comparison alone."""
+    failures = [line for line in errors.splitlines() if line.startswith("bench failed")]
+    return exit_code == 0 or (len(failures) == 1 and failures[0].startswith(COMPARISON))
+
+
 def run_bench(corner):
     """Run the model bench at one corner; return the parameter file it wrote."""
     written = ROOT / "build" / "bench" / "model" / corner / "model_params.txt"
@@ -48,8 +54,7 @@ def run_bench(corner):
     done = subprocess.run([sys.executable, str(ROOT / "benches" / "model.py")], cwd=ROOT,
                           env=bench_environment(corner), capture_output=True, text=True)
     log.write_text(done.stdout + done.stderr)
-    failures = [line for line in done.stderr.splitlines() if line.startswith("bench failed")]
-    if done.returncode != 0 and not (len(failures) == 1 and failures[0].startswith(COMPARISON)):
+    if not finished(done.returncode, done.stderr):
         sys.exit(f"logic_params: the model bench at {corner} exited {done.returncode}, see {log}")
     if not written.exists():
         sys.exit(f"logic_params: the model bench at {corner} wrote no {written}")
