@@ -42,18 +42,24 @@ cbck      B_CK   VSS    4f                                                      
 * TSPC detector
 * ------------------------------------------------------------------------------------------------
 
+* Every keeper is cut off while the device it would fight is on, so no skew of the NMOS against
+* the PMOS can leave a node held. X's keeper feeds through xpre*2, which RST holds off. Y's low
+* keeper runs through an nfet on X, and its high keeper through a pfet on the input.
+
 * Path A
 xprea1    A_PC   A_CK   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58  ; precharges X while the input is low
 xprea2    A_X    RST    A_PC   VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58  ; series with xpre1, held off in reset
-xclra     A_X    RST    VSS    VSS  sky130_fd_pr__nfet_01v8 w=1.3  l=0.15 nf=1 ad=0.377  as=0.377  pd=3.18  ps=3.18  ; clears X against the keeper
-xkeepa    A_X    A_Y    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; weak keeper holds X while armed
-xrela     A_Y    A_X    VDD    VDD  sky130_fd_pr__pfet_01v8 w=2    l=0.15 nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58  ; pulls Y up on reset past the keeper
+xclra     A_X    RST    VSS    VSS  sky130_fd_pr__nfet_01v8 w=1.3  l=0.15 nf=1 ad=0.377  as=0.377  pd=3.18  ps=3.18  ; clears X, its keeper cut off by xpre2
+xkeepa    A_PC   A_Y    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; holds X while asserted, through xprea2
+xrela     A_Y    A_X    VDD    VDD  sky130_fd_pr__pfet_01v8 w=2    l=0.15 nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58  ; pulls Y up quickly on reset
 xevna1    A_Y    A_X    A_EV   VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58  ; on top, so a clear cuts Y off from the stack
 xevna2    A_EV   A_CK   VSS    VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58  ; evaluates on the rising input
 xoutan    UPI    A_Y    VSS    VSS  sky130_fd_pr__nfet_01v8 w=2    l=0.15 nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58  ; drives the keeper and both drivers
 xoutap    UPI    A_Y    VDD    VDD  sky130_fd_pr__pfet_01v8 w=4    l=0.15 nf=1 ad=1.16   as=1.16   pd=8.58  ps=8.58  ; balanced with the nfet
-xholdan   A_Y    UPI    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=1    nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; weak keeper holds Y between edges
-xholdap   A_Y    UPI    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=1    nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; weak keeper holds Y between edges
+xholdan   A_Y    UPI    A_HN   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=1    nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; holds Y low while X is high
+xgatean   A_HN   A_X    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; off once X clears, at the rail so Y sees no charge
+xholdap   A_Y    UPI    A_HP   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=1    nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; holds Y high while the input is low
+xgateap   A_HP   A_CK   VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; off while the stack evaluates, at the rail
 cax       A_X    VSS    1f                                                                                                    ; wire estimate
 cay       A_Y    VSS    1f                                                                                                    ; wire estimate
 cupi      UPI    VSS    3f                                                                                                    ; wire estimate
@@ -61,15 +67,17 @@ cupi      UPI    VSS    3f                                                      
 * Path B
 xpreb1    B_PC   B_CK   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58  ; precharges X while the input is low
 xpreb2    B_X    RST    B_PC   VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58  ; series with xpre1, held off in reset
-xclrb     B_X    RST    VSS    VSS  sky130_fd_pr__nfet_01v8 w=1.3  l=0.15 nf=1 ad=0.377  as=0.377  pd=3.18  ps=3.18  ; clears X against the keeper
-xkeepb    B_X    B_Y    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; weak keeper holds X while armed
-xrelb     B_Y    B_X    VDD    VDD  sky130_fd_pr__pfet_01v8 w=2    l=0.15 nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58  ; pulls Y up on reset past the keeper
+xclrb     B_X    RST    VSS    VSS  sky130_fd_pr__nfet_01v8 w=1.3  l=0.15 nf=1 ad=0.377  as=0.377  pd=3.18  ps=3.18  ; clears X, its keeper cut off by xpre2
+xkeepb    B_PC   B_Y    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; holds X while asserted, through xpreb2
+xrelb     B_Y    B_X    VDD    VDD  sky130_fd_pr__pfet_01v8 w=2    l=0.15 nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58  ; pulls Y up quickly on reset
 xevnb1    B_Y    B_X    B_EV   VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58  ; on top, so a clear cuts Y off from the stack
 xevnb2    B_EV   B_CK   VSS    VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58  ; evaluates on the rising input
 xoutbn    DNI    B_Y    VSS    VSS  sky130_fd_pr__nfet_01v8 w=2    l=0.15 nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58  ; drives the keeper and both drivers
 xoutbp    DNI    B_Y    VDD    VDD  sky130_fd_pr__pfet_01v8 w=4    l=0.15 nf=1 ad=1.16   as=1.16   pd=8.58  ps=8.58  ; balanced with the nfet
-xholdbn   B_Y    DNI    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=1    nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; weak keeper holds Y between edges
-xholdbp   B_Y    DNI    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=1    nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; weak keeper holds Y between edges
+xholdbn   B_Y    DNI    B_HN   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=1    nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; holds Y low while X is high
+xgatebn   B_HN   B_X    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; off once X clears, at the rail so Y sees no charge
+xholdbp   B_Y    DNI    B_HP   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=1    nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; holds Y high while the input is low
+xgatebp   B_HP   B_CK   VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; off while the stack evaluates, at the rail
 cbx       B_X    VSS    1f                                                                                                    ; wire estimate
 cby       B_Y    VSS    1f                                                                                                    ; wire estimate
 cdni      DNI    VSS    3f                                                                                                    ; wire estimate
@@ -86,15 +94,20 @@ xsensbp   B_R    B_Y    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 a
 car       A_R    VSS    1f                                                                                                    ; wire estimate
 cbr       B_R    VSS    1f                                                                                                    ; wire estimate
 
-* RSTN falls once both paths are asserted and rises once both have cleared
+* RSTN falls once both paths are asserted and rises once both have cleared. The gate is the
+* static majority of A_R, B_R and RST, so its hold branches are never driven against the stacks.
 xrstp1    RST_S  A_R    VDD    VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58  ; series pair
 xrstp2    RSTN   B_R    RST_S  VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58  ; series pair
 xrstn1    RSTN   A_R    RST_N  VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  ; series pair, sets the reset delay with xrst
 xrstn2    RST_N  B_R    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  ; series pair
 xrstn     RST    RSTN   VSS    VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58  ; drives both clear devices and precharge gates
 xrstp     RST    RSTN   VDD    VDD  sky130_fd_pr__pfet_01v8 w=2    l=0.15 nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58  ; balanced with the nfet
-xrsthn    RSTN   RST    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=1    nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; weak keeper holds RSTN between the stacks
-xrsthp    RSTN   RST    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=1    nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; weak keeper
+xrsthn    RSTN   RST    RST_HN VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; holds RSTN low until both paths clear
+xrsthan   RST_HN A_R    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; minimum
+xrsthbn   RST_HN B_R    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; minimum
+xrsthp    RSTN   RST    RST_HP VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; holds RSTN high until both paths assert
+xrsthap   RST_HP A_R    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; minimum
+xrsthbp   RST_HP B_R    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; minimum
 crstn     RSTN   VSS    2f                                                                                                    ; wire estimate
 crst      RST    VSS    4f                                                                                                    ; wire estimate
 
