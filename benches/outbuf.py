@@ -33,7 +33,11 @@ IBOUT_UA = {"tt":      50.4,
             "sscold":  34.3,
             "ffhot":   77.6,
             "ssrlow":  85.4,
-            "ffrhigh": 33.2}
+            "ffrhigh": 33.2,
+            "sfhot":   49.6,
+            "sfcold":  53.6,
+            "fshot":   49.6,
+            "fscold":  54.0}
 
 # Three copies share one deck: HALF = 0, HALF = 1, and HALF = 0 with the duty error on IN5.
 CASES = {"full": dict(half=0, duty5=0.5),

@@ -81,6 +81,10 @@ def test_corner_bias_in_order(low, high):
     assert ob.ibout_amps(low) < ob.ibout_amps("tt") < ob.ibout_amps(high)
 
 
+def test_every_corner_has_a_bias():
+    assert set(ob.IBOUT_UA) == set(sim.CORNERS)
+
+
 # ------------------------------------------------------------------------------------------------
 # Faults that must fail
 # ------------------------------------------------------------------------------------------------
