@@ -58,7 +58,9 @@ each of the four releases of the hold run. Swing is the least single-ended peak-
 divider over the three frequencies, and power is the chain's supply power at 5.0 GHz including both
 bias currents. CPU minutes include the hold run.
 
-The command was `TODLC_CORNER=CORNER python3 benches/div.py` for each corner below.
+The command was `TODLC_CORNER=CORNER python3 benches/div.py` for each corner below. The four skew
+crossings (kit corners sf and fs at both temperature ends) were run on commit 7fd4fc8, whose
+divider netlists are those of the other rows.
 
 | Corner  | ratio_min | ratio_max | fmax_ok | duty_pct | power_mw | swing_min_v | cpu_min |
 |---------|-----------|-----------|---------|----------|----------|-------------|---------|
@@ -69,6 +71,14 @@ The command was `TODLC_CORNER=CORNER python3 benches/div.py` for each corner bel
 | ffhot   | 32 | 32 | 1 | 49.59 | 5.28 | 0.262 | 1.26 |
 | ssrlow  | 32 | 32 | 1 | 49.33 | 4.98 | 0.250 | 1.17 |
 | ffrhigh | 32 | 32 | 1 | 49.43 | 5.85 | 0.429 | 1.35 |
+| sfhot   | 32 | 32 | 1 | 49.50 | 5.15 | 0.349 | 1.88 |
+| sfcold  | 32 | 32 | 1 | 49.28 | 5.79 | 0.321 | 1.87 |
+| fshot   | 32 | 32 | 1 | 49.53 | 5.04 | 0.332 | 2.06 |
+| fscold  | 32 | 32 | 1 | 49.40 | 5.93 | 0.338 | 1.69 |
+
+The latches steer their tail current and hold with a cross-coupled NMOS pair under resistor
+loads. The cell has no PMOS, so a skew corner acts on it as its NMOS corner alone, and no keeper or
+ratioed gate is present.
 
 ## 5 Limitations
 

@@ -27,6 +27,11 @@ the bias of the first stage's NMOS gate by up to about 80 mV through its feedbac
 current made the loop hunt at ss. The testbench allows 10 ns for the loop to settle. Every resistor
 of the block is res_high_po.
 
+No stage holds a state against another. The select pairs steer their tails, the tail gates are
+passed or grounded by complementary switches, and each inverter stage is biased at its own level
+through its coupling capacitors, so a skew of NMOS against PMOS moves the stages' bias and the duty
+error, which the loop corrects, but decides no state.
+
 ## 2 Ports
 
 The ports are listed below in subcircuit order.
@@ -74,7 +79,9 @@ The figures below are from the schematic, printed by bench outbuf
 (`TODLC_CORNER=CORNER python3 benches/outbuf.py` in the worktree of this change). The inputs are
 0.4 V single-ended CML trapezoids with 40 ps edges behind 500 ohm, and each output carries 50 fF.
 IBOUT is fed at the value that the bias bench prints for the same corner, from 33.2 uA at ffrhigh to
-85.4 uA at ssrlow. The skewed case drives IN5 with 52 % duty. Power is the full-rate supply power
+85.4 uA at ssrlow. The skewed case drives IN5 with 52 % duty. The four skew crossings (kit corners sf and fs at both
+temperature ends) were run on commit 7fd4fc8, on the netlist of the other rows, with IBOUT from the
+bias bench at the same commit (49.6 uA hot, 53.6 uA at sfcold and 54.0 uA at fscold). Power is the full-rate supply power
 of the block, and the figures are taken over the last 6 ns of a 16 ns run.
 
 | Corner  | duty_full_pct | duty_half_pct | duty_skewed_pct | freq_full_ghz | freq_half_ghz | power_mw | rise_ps | cpu_min |
@@ -86,6 +93,10 @@ of the block, and the figures are taken over the last 6 ns of a 16 ns run.
 | ffhot   | 50.63 | 50.33 | 50.56 | 5.002 | 2.500 | 8.27 | 52.5 | 0.24 |
 | ssrlow  | 50.16 | 50.97 | 50.12 | 5.004 | 2.500 | 7.50 | 74.1 | 0.24 |
 | ffrhigh | 49.12 | 49.27 | 49.14 | 5.004 | 2.500 | 7.26 | 42.5 | 0.24 |
+| sfhot   | 49.24 | 50.02 | 49.42 | 5.004 | 2.500 | 6.68 | 59.1 | 0.22 |
+| sfcold  | 48.75 | 49.86 | 48.66 | 5.002 | 2.500 | 8.19 | 48.8 | 0.23 |
+| fshot   | 51.13 | 50.25 | 51.35 | 5.004 | 2.500 | 6.63 | 57.7 | 0.20 |
+| fscold  | 50.13 | 49.83 | 50.05 | 5.002 | 2.500 | 8.32 | 42.1 | 0.24 |
 
 ## 5 Limitations
 

@@ -7,6 +7,8 @@ to the logic. REF passes through two inverters and clocks a rising-edge TSPC flo
 output feeds its own data input, so it toggles on every reference edge. An inverter isolates that
 dynamic output and clocks a second identical toggle stage. Two inverters drive CKL. The divider has
 no reset, because the logic uses only the frequency of CKL and any starting state divides by 4.
+No node has a keeper, and in each TSPC stage the pull-up and the pull-down are never on together,
+so no ratio of NMOS to PMOS decides a state at the skew corners.
 
 ## 2 Ports
 
@@ -34,7 +36,8 @@ The devices that set the performance are listed below.
 The figures below are from the schematic, printed by bench bias. REF is a 156.25 MHz pulse with
 40 ps edges behind 50 ohm, and CKL carries 20 fF. The ratio counts reference rising edges in every
 whole CKL period after the first two reference cycles. Power is that of the divider's own supply,
-against a budget of 0.2 mW.
+against a budget of 0.2 mW. The four skew crossings were run with
+`TODLC_CORNER=CORNER python3 benches/bias.py` on commit 7fd4fc8, on the netlist of the other rows.
 
 | Corner  | refdiv_ratio | refdiv_mw |
 |---------|--------------|-----------|
@@ -45,3 +48,7 @@ against a budget of 0.2 mW.
 | ffhot   | 4 | 0.019 |
 | ssrlow  | 4 | 0.018 |
 | ffrhigh | 4 | 0.021 |
+| sfhot   | 4 | 0.018 |
+| sfcold  | 4 | 0.021 |
+| fshot   | 4 | 0.021 |
+| fscold  | 4 | 0.021 |

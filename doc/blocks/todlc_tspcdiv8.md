@@ -27,6 +27,10 @@ clock releases the clear and the following rising edge of CK1 takes the count fr
 DIV rises between half a period and one and a half periods of the 1.25 GHz clock after the fall,
 plus the delay of the hold flop and the ripple through the three flops.
 
+No node of the block has a keeper. In every gate the pull-up and the pull-down are switched by
+complementary conditions, and each clear acts on an output whose pull-up the held clock has turned
+off, so no ratio of NMOS to PMOS decides a state at the skew corners.
+
 ## 2 Ports
 
 The ports are listed below in subcircuit order.
@@ -83,6 +87,12 @@ The design review bounds the longest at half a reference period, 3.2 ns.
 | ffhot   | 1.57 | 0.97 |
 | ssrlow  | 1.91 | 1.31 |
 | ffrhigh | 1.52 | 0.92 |
+| sfhot   | 1.70 | 1.10 |
+| sfcold  | 1.62 | 1.02 |
+| fshot   | 1.77 | 1.17 |
+| fscold  | 1.63 | 1.03 |
+
+The four skew crossings were run on commit 7fd4fc8, on the netlist of the other rows.
 
 The spread of 0.6 ns at each corner is the sampling of HOLD by the 1.25 GHz clock. HOLD entry was
 judged only as DIV being low 2 ns after the rise, and the hold was not run longer than 10 ns.
