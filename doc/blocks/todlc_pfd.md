@@ -33,7 +33,7 @@ The key sizes are listed below with their reasons. Every other device carries it
 |--------|------|--------|
 | xch*, chopper gates | nfet 3.36/0.15, pfet 5.04/0.15 | a short delay into one inverter gate, matched between the REF and DIV gates, whose difference is not chopped |
 | xevn*1, top of the evaluation stack | nfet 1.0/0.15, gate X | a clear isolates Y from the stack |
-| xrel*, Y pull-up | pfet 2.0/0.15 | clears Y quickly, whatever its keeper state |
+| xrel*, Y pull-up | pfet 2.0/0.15 | clears Y quickly |
 | xhold*, Y keeper | 0.42/1.0 both | holds Y for a whole period, light load on UPI and DNI |
 | xgate*n, xgate*p, keeper cut-off | nfet 0.42/0.15 on X, pfet 0.42/0.15 on the input clock | at the rail side, so Y sees no shared charge when they turn on |
 | xkeep*, X keeper | pfet 0.42/0.5, into the precharge node | cut off by RST through xpre*2 |
@@ -84,7 +84,7 @@ The model bench's lock run holds the detector and the pump with aligned inputs. 
 
 ## 5 Limits
 
-The toggle delay spreads 1.59:1, from 1.30 ns at ff to 2.07 ns at ss. The resistor's own corner, about 14 % either way, sets most of it, and no kit capacitor moves the other way. The near window spreads with it, so the widest offset that still toggles lies between 0.32 and 0.36 ns at ff and between 0.54 and 0.56 ns at ss, in scratch runs of the detector alone with offsets 20 to 40 ps apart. In those runs, made before the chopper gates were widened, the margin at ss at that offset was 0.66 ns, a little below the 0.69 ns that the bench's sweep then gave. At ff the 200 ps offsets toggle with about 0.12 ns of the window to spare, and the delay keeps 0.10 ns above its limit.
+The toggle delay spreads 1.60:1, from 1.30 ns at ff to 2.07 ns at ss and 2.08 ns at fshot. The resistor's own corner, about 14 % either way, sets most of it, and no kit capacitor moves the other way. The near window spreads with it, so the widest offset that still toggles lies between 0.32 and 0.36 ns at ff and between 0.54 and 0.56 ns at ss, in scratch runs of the detector alone with offsets 20 to 40 ps apart. In those runs, made before the chopper gates were widened, the margin at ss at that offset was 0.66 ns, a little below the 0.69 ns that the bench's sweep then gave. At ff the 200 ps offsets toggle with about 0.12 ns of the window to spare, and the delay keeps 0.10 ns above its limit.
 
 During pull-in most input pairs lie outside the near window, so the chop phase changes only on the few cycles whose edges pass close together. The logic enables chopping once the phase window has held, and in use the toggle sees offsets of tens of picoseconds.
 
