@@ -84,7 +84,7 @@ The model bench's lock run holds the detector and the pump with aligned inputs. 
 
 ## 5 Limits
 
-The toggle delay spreads 1.60:1, from 1.30 ns at ff to 2.07 ns at ss and 2.08 ns at fshot. The resistor's own corner, about 14 % either way, sets most of it, and no kit capacitor moves the other way. The near window spreads with it, so the widest offset that still toggles lies between 0.32 and 0.36 ns at ff and between 0.54 and 0.56 ns at ss, in scratch runs of the detector alone with offsets 20 to 40 ps apart. In those runs, made before the chopper gates were widened, the margin at ss at that offset was 0.66 ns, a little below the 0.69 ns that the bench's sweep then gave. At ff the 200 ps offsets toggle with about 0.12 ns of the window to spare, and the delay keeps 0.10 ns above its limit.
+The toggle delay spreads 1.59:1, from 1.30 ns at ff to 2.07 ns at ss and 2.08 ns at fshot. The resistor's own corner, about 14 % either way, sets most of it, and no kit capacitor moves the other way. The near window spreads with it, so the widest offset that still toggles lies between 0.32 and 0.36 ns at ff and between 0.54 and 0.56 ns at ss, in scratch runs of the detector alone with offsets 20 to 40 ps apart. In those runs, made before the chopper gates were widened, the margin at ss at that offset was 0.66 ns, a little below the 0.69 ns that the bench's sweep then gave. At ff the 200 ps offsets toggle with about 0.12 ns of the window to spare, and the delay keeps 0.10 ns above its limit.
 
 During pull-in most input pairs lie outside the near window, so the chop phase changes only on the few cycles whose edges pass close together. The logic enables chopping once the phase window has held, and in use the toggle sees offsets of tens of picoseconds.
 
