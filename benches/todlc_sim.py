@@ -4,6 +4,7 @@
 import os
 import re
 import resource
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -11,7 +12,6 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
-COMBINED = Path(os.environ.get("PDK_ROOT", "")) / "sky130A" / "libs.tech" / "combined"
 
 # ------------------------------------------------------------------------------------------------
 # Corners
@@ -42,38 +42,73 @@ def corner():
     """The corner of this run: signoff's environment, else TODLC_CORNER, else tt."""
     name = os.environ.get("SIGNOFF_CORNER") or os.environ.get("TODLC_CORNER", "tt")
     if os.environ.get("SIGNOFF_HEADER"):
+        missing = [v for v in ("SIGNOFF_PROCESS", "SIGNOFF_VDD", "SIGNOFF_TEMP") if v not in os.environ]
+        if missing:
+            raise BenchError(f"signoff's header is given without {', '.join(missing)}")
         return dict(name=name, process=os.environ["SIGNOFF_PROCESS"],
                     vdd=float(os.environ["SIGNOFF_VDD"]), temp=float(os.environ["SIGNOFF_TEMP"]),
                     res=os.environ.get("SIGNOFF_RES", "typical"),
                     cap=os.environ.get("SIGNOFF_CAP", "typical"))
     if name not in CORNERS:
-        raise BenchError(f"unknown corner {name}")
+        raise BenchError(f"unknown corner {name}, the corners are {', '.join(CORNERS)}")
     return dict(name=name, **CORNERS[name])
+
+
+def kit_path():
+    """The kit's combined models under PDK_ROOT."""
+    root = os.environ.get("PDK_ROOT")
+    combined = Path(root or "") / "sky130A" / "libs.tech" / "combined"
+    if not root or not combined.is_dir():
+        raise BenchError(f"PDK_ROOT ({root or 'unset'}) does not hold the SKY130 PDK")
+    return combined
+
+
+def model_files(c):
+    """The kit files that a corner's decks include, in order."""
+    combined = kit_path()
+    res = {"typical": "nom"}.get(c["res"], c["res"])
+    cap = {"typical": "nom"}.get(c["cap"], c["cap"])
+    p = c["process"]
+    rc = f"res_{c['res']}__cap_{c['cap']}"
+    files = [combined / "continuous" / f"{f}.spice"
+             for f in (f"parameters_fet_{p}", f"parameters_res_{res}", f"parameters_cap_{cap}",
+                       "models_global", "models_fet", "models_bjt", "models_diodes",
+                       "models_resistors", "models_capacitors")]
+    files += [combined / "corners" / f"{p}.spice", combined / "corners" / p / "specialized_cells.spice",
+              combined / "rescap" / f"{rc}.spice", combined / "rescap" / f"{rc}__lin.spice"]
+    return files
 
 
 def header_text(c):
     """Model includes for a corner, as signoff lays them out for kind models."""
     if os.environ.get("SIGNOFF_HEADER"):
         return f".include {os.environ['SIGNOFF_HEADER']}\n"
-    if not os.environ.get("PDK_ROOT") or not COMBINED.is_dir():
-        raise BenchError("PDK_ROOT does not hold the SKY130 PDK")
-    res = {"typical": "nom"}.get(c["res"], c["res"])
-    cap = {"typical": "nom"}.get(c["cap"], c["cap"])
-    p = c["process"]
     lines = [".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
              ".param process_mc_factor=1", ".param mismatch_factor=1"]
-    cont = COMBINED / "continuous"
-    for f in [f"parameters_fet_{p}", f"parameters_res_{res}", f"parameters_cap_{cap}",
-              "models_global", "models_fet", "models_bjt", "models_diodes", "models_resistors",
-              "models_capacitors"]:
-        lines.append(f".include {cont / (f + '.spice')}")
-    lines.append(f".include {COMBINED / 'corners' / (p + '.spice')}")
-    lines.append(f".include {COMBINED / 'corners' / p / 'specialized_cells.spice'}")
-    rc = f"res_{c['res']}__cap_{c['cap']}"
-    lines.append(f".include {COMBINED / 'rescap' / (rc + '.spice')}")
-    lines.append(f".include {COMBINED / 'rescap' / (rc + '__lin.spice')}")
+    lines += [f".include {f}" for f in model_files(c)]
     lines.append(f".temp {c['temp']}")
     return "\n".join(lines) + "\n"
+
+
+def check_inputs():
+    """Corner, kit, netlists and ngspice, all checked before a bench touches its folder."""
+    c = corner()
+    needed = []
+    if os.environ.get("SIGNOFF_HEADER"):
+        needed.append(Path(os.environ["SIGNOFF_HEADER"]))
+    else:
+        needed += model_files(c)
+    if os.environ.get("SIGNOFF_NETLIST"):
+        needed.append(Path(os.environ["SIGNOFF_NETLIST"]))
+    netlists = sorted((ROOT / "spice").glob("todlc_*.spice"))
+    if not netlists:
+        raise BenchError(f"no block netlists in {ROOT / 'spice'}")
+    missing = [str(f) for f in needed if not f.is_file()]
+    if missing:
+        raise BenchError(f"{len(missing)} input files are missing, the first {missing[0]}")
+    if shutil.which("ngspice") is None:
+        raise BenchError("ngspice is not on the PATH")
+    return c
 
 
 def subcircuits(text):
@@ -101,11 +136,15 @@ def cells_path(workdir):
 
 
 def workdir(bench):
-    """One folder a run: signoff's, else build/bench/BENCH/CORNER."""
+    """One folder a run: signoff's, else build/bench/BENCH/CORNER.
+
+    The inputs are checked first, because the benches clear their earlier results in this folder.
+    """
+    c = check_inputs()
     if os.environ.get("SIGNOFF_DIR"):
         d = Path(os.environ["SIGNOFF_DIR"])
     else:
-        d = ROOT / "build" / "bench" / bench / corner()["name"]
+        d = ROOT / "build" / "bench" / bench / c["name"]
     d.mkdir(parents=True, exist_ok=True)
     return d
 

@@ -124,3 +124,77 @@ def test_range_error_in_stderr_before_gmin_stepping_ends_passes():
     text = SOLVED + RANGE + "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
     assert ts.first_error(text, solution_checked=True) is None
     assert ts.first_error(text) is not None
+
+
+# ------------------------------------------------------------------------------------------------
+# Inputs checked before the folder is touched
+# ------------------------------------------------------------------------------------------------
+@pytest.fixture
+def direct_run(tmp_path, monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_PROCESS",
+                 "SIGNOFF_VDD", "SIGNOFF_TEMP"):
+        monkeypatch.delenv(name, raising=False)
+    folder = tmp_path / "run"
+    folder.mkdir()
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    kept = folder / "lock.raw"
+    kept.write_text("earlier run")
+    return folder, kept
+
+
+def test_unknown_corner_lists_every_corner(direct_run, monkeypatch):
+    monkeypatch.setenv("TODLC_CORNER", "typical")
+    with pytest.raises(BenchError) as caught:
+        ts.workdir("lock")
+    message = str(caught.value)
+    assert "typical" in message
+    for name in ["tt", "ss", "ff"] + ts.CROSSINGS:
+        assert name in message
+    assert direct_run[1].read_text() == "earlier run"
+
+
+def test_missing_kit_fails_before_the_folder_is_touched(direct_run, monkeypatch, tmp_path):
+    monkeypatch.setenv("TODLC_CORNER", "ss")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(BenchError, match="PDK_ROOT"):
+        ts.workdir("lock")
+    monkeypatch.delenv("PDK_ROOT")
+    with pytest.raises(BenchError, match="PDK_ROOT"):
+        ts.workdir("lock")
+    assert direct_run[1].read_text() == "earlier run"
+
+
+def test_kit_without_the_corner_files_fails(direct_run, monkeypatch, tmp_path):
+    combined = tmp_path / "nokit" / "sky130A" / "libs.tech" / "combined"
+    combined.mkdir(parents=True)
+    monkeypatch.setenv("TODLC_CORNER", "ff")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(BenchError, match="parameters_fet_ff"):
+        ts.workdir("lock")
+    assert direct_run[1].read_text() == "earlier run"
+
+
+def test_missing_signoff_netlist_fails(direct_run, monkeypatch, tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* models\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    with pytest.raises(BenchError, match="SIGNOFF_PROCESS"):
+        ts.workdir("lock")
+    for name, value in (("SIGNOFF_PROCESS", "tt"), ("SIGNOFF_VDD", "1.8"), ("SIGNOFF_TEMP", "27")):
+        monkeypatch.setenv(name, value)
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "absent.spice"))
+    with pytest.raises(BenchError, match="absent.spice"):
+        ts.workdir("lock")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(header))
+    assert ts.workdir("lock") == direct_run[0]
+    assert direct_run[1].read_text() == "earlier run"
+
+
+def test_every_corner_names_its_own_kit_files(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    (tmp_path / "sky130A" / "libs.tech" / "combined").mkdir(parents=True)
+    ss = [f.name for f in ts.model_files(dict(ts.CORNERS["ss"]))]
+    ff = [f.name for f in ts.model_files(dict(ts.CORNERS["ff"]))]
+    assert "parameters_fet_ss.spice" in ss and "parameters_res_high.spice" in ss
+    assert "parameters_fet_ff.spice" in ff and "res_low__cap_low.spice" in ff
+    assert "parameters_res_nom.spice" in [f.name for f in ts.model_files(dict(ts.CORNERS["tt"]))]

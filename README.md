@@ -112,6 +112,26 @@ make loop CORNER=tt     # whole PLL on transistors from preset, released by the 
 make test               # unit tests, sign-off of every configuration, and the pending list
 ```
 
+`CORNER` (or `TODLC_CORNER` for a bench run directly) takes one of the corner names below. A bench
+checks its corner, the kit under `$PDK_ROOT`, the netlists and ngspice before it clears the results
+of an earlier run, and an unknown name stops it with the list of valid ones.
+
+| Corner | Process | Supply | Temperature | Resistors and capacitors |
+|--------|---------|--------|-------------|--------------------------|
+| tt      | tt | 1.80 V | 27 C   | typical |
+| ss      | ss | 1.71 V | 125 C  | high    |
+| ff      | ff | 1.89 V | -40 C  | low     |
+| sscold  | ss | 1.71 V | -40 C  | high    |
+| ffhot   | ff | 1.71 V | 125 C  | low     |
+| ssrlow  | ss | 1.71 V | 125 C  | low     |
+| ffrhigh | ff | 1.89 V | -40 C  | high    |
+| sfhot   | sf | 1.71 V | 125 C  | high    |
+| sfcold  | sf | 1.89 V | -40 C  | low     |
+| fshot   | fs | 1.71 V | 125 C  | high    |
+| fscold  | fs | 1.89 V | -40 C  | low     |
+
+Only tt, ss and ff carry the sign-off rows. The rest are the crossings of `make crossings`.
+
 Other targets are listed below.
 
 | Target | What it does |
