@@ -108,11 +108,15 @@ test: unit signoff pending
 unit: setup
 	$(PYTHON) -m pytest -q tests
 
+# The fixed reference deck runs first, so that the CPU minutes of each bench can be read against
+# the speed of the machine that ran them.
 signoff: setup
-	@status=0; for cfg in signoff/*.toml; do \
+	@status=0; echo "== reference deck"; $(PYTHON) benches/reference.py || status=1; \
+	for cfg in signoff/*.toml; do \
 	  case $$cfg in *.limits.toml) continue;; esac; \
 	  name=$$(basename $$cfg .toml); echo "== signoff run $$cfg"; signoff run $$cfg || status=1; \
 	  echo "== CPU minutes of each bench run ($$name)"; \
+	  grep -h 'reference_cpu_s' build/reference/reference.txt 2>/dev/null || echo "no reference deck figure"; \
 	  grep -rH --include=command.log 'cpu_min = ' build/signoff/$$name \
 	    | sed -e "s|build/signoff/$$name/||" -e 's|/command.log:| |' || echo "no bench printed its CPU time"; \
 	done; exit $$status
