@@ -2,6 +2,7 @@
 # fullloop.py   Whole PLL on transistors, reference placed against DIV
 # ------------------------------------------------------------------------------------------------
 import re
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -16,26 +17,46 @@ RAMP = 50e-12
 # breakpoint, which ngspice reports as a time step too small.
 MAX_STEP = 3.91e-12
 
-# The filter's outputs are held at the lock point until the pump is enabled, and the oscillator's
-# frequency is read once its amplitude has settled. The switch's gate falls over HOLD_RAMP so that
-# its channel charge leaves mostly through the held source.
+# The filter's outputs are held at the lock point until the pump is enabled, and the switch's gate
+# falls over HOLD_RAMP so that its channel charge leaves mostly through the held source.
 HOLD_RAMP = 1.0e-9
-MEASURE_FROM = 22e-9
-MEASURE_TO = 36e-9
-MEASURE_CYCLES_MIN = 50
 VD_STEP_MAX = 0.1
-VD_PROBE_MIN = 0.01
 VD_RANGE = (-0.4, 0.4)
 # 50 ppm is 0.32 ps of drift in a reference cycle, 3 % of a 100 ps set error over ten cycles.
 FREQ_TOLERANCE_PPM = 50.0
 # REF starts only once the dividers have settled into their count, because its first edges can
 # tip the CML dividers' start by whole carrier cycles at ss.
 REF_START = 12e-9
-PROBE = REF_START
 NEVER = 1.0
 # Vd carries the carrier's ripple, about 10 mV peak to peak, so a level is read as its mean over
 # five carrier periods rather than at one instant.
 MEAN_WIDTH = 1.0e-9
+
+# The start is one run, stopped by the bench after each frequency window. The held level moves
+# at a stop, CPO and CPOB follow it within SETTLE, and the next window follows. The first window
+# ends once the oscillator's swing has grown, and a window of 27 cycles reads the frequency to
+# a few ppm.
+FIRST_STOP = 14e-9
+FIRST_WINDOW = 5.4e-9
+WINDOW = 5.4e-9
+SETTLE = 2e-9
+WINDOW_CYCLES_MIN = 25
+CONVERGED_PPM = 20.0
+CORRECTIONS_MAX = 5
+SECANT_SPAN_MIN = 0.5e-3
+# The pump is enabled ENABLE_LEAD before the first judged DIV edge, and the hold's gate starts to
+# fall HOLD_RAMP before that, at least 0.5 ns after the last stop.
+ENABLE_LEAD = 1e-9
+ENABLE_RAMP = 100e-12
+HOLD_LEAD = ENABLE_LEAD + HOLD_RAMP + 0.5e-9
+REF_CYCLES_BEFORE = 2
+# REF is moved only in the middle of its low half, so a shift of up to a quarter period less
+# the ramp never cuts into a pulse.
+SHIFT_MAX = cl.TREF / 4 - RAMP
+BUFFER_DELAY_GUESS = 60e-12
+BUFFER_DELAY_MAX = 1e-9
+TRAN_BOUND = 300e-9
+SESSION_MARK = "@@todlc-session@@"
 
 # The operating point is first solved without device bypass, and its node voltages are held as
 # initial conditions in the run itself. With bypass=1 the whole deck at ff lands on a false
@@ -45,6 +66,9 @@ OP_RAIL_MARGIN = 0.05
 # ten times the supply current of the whole PLL in lock
 OP_CURRENT_MAX = 0.2
 
+SAVED = ["v(ref)", "v(xpll.div)", "v(xpll.cpo)", "v(xpll.cpob)", "v(xpll.v5p)", "v(xpll.v5n)",
+         "v(xpll.ch)", "i(vdd)", "v(xpll.xlf.zp)", "v(xpll.xlf.zn)", "v(refsrc)"]
+
 TOP_DECK = """{title}
 .include benches/bench_cells.spice
 
@@ -53,7 +77,7 @@ TOP_DECK = """{title}
 * ------------------------------------------------------------------------------------------------
 vdd    vdd    0 {{vdd}}
 ven    en     0 {{vdd}}
-vcpen  cpen   0 pwl(0 0 {enable} 0 {enable_end} {{vdd}})
+vcpen  cpen   0 pulse(0 {{vdd}} {enable} {enable_ramp} {enable_ramp} {never} {never2})
 vchen  chen   0 {{vdd}}
 vpre   preset 0 0
 vhold  hold   0 0
@@ -71,7 +95,7 @@ vicp2  icp2   0 0
 * ------------------------------------------------------------------------------------------------
 vholdp holdp  0 {holdp}
 vholdn holdn  0 {holdn}
-vholdg holdg  0 pwl(0 {{vdd}} {release_start} {{vdd}} {release} 0)
+vholdg holdg  0 pulse({{vdd}} 0 {release_start} {hold_ramp} {hold_ramp} {never} {never2})
 * C1 is held on its own plates, since through Rz alone its start-up charge would leave in 0.5 us.
 xholdp  xpll.cpo     holdg holdp 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 0.3 kOhm on, fills C2 within 2 ns
 xholdn  xpll.cpob    holdg holdn 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; matched to xholdp
@@ -99,8 +123,7 @@ cckl   ckl  0 20f
 {held}
 .options method=trap klu {bypass}filetype=binary
 .tran 2p {stop} 0 {max_step}
-.save v(ref) v(xpll.div) v(xpll.cpo) v(xpll.cpob) v(xpll.v5p) v(xpll.v5n) v(xpll.ch) i(vdd)
-+ v(xpll.xlf.zp) v(xpll.xlf.zn)
+.save {saved}
 .end
 """
 
@@ -163,42 +186,27 @@ def held_nodes(nodes, given):
     return "\n".join(lines)
 
 
-def run_top(name, wd, band, vd0, stop, ref_delay, enable, release=None, start=None, solution=None):
-    """Run the whole PLL from Vd = vd0 with the pump enabled at `enable`; return the waveforms.
-
-    The filter's outputs are held at vd0 until `release`, which is the enable unless given. With
-    start, the node voltages of an earlier operating point are used in place of a new one, and
-    solution, where given, receives the operating point that was used.
-    """
+def deck_values(name, band, vd0):
+    """Values of TOP_DECK for a run from Vd = vd0, with REF, the hold's release and the pump's
+    enable all put off until the bench places them."""
     c = ts.corner()
     vcm = c["vdd"] / 2
-    release = enable if release is None else release
-    values = dict(
-        title=f"{name} whole PLL on transistors", enable=enable, enable_end=enable + 100e-12,
-        release_start=max(release - HOLD_RAMP, 1e-12), release=max(release, 2e-12),
+    return dict(
+        title=f"{name} whole PLL on transistors", enable=NEVER, enable_ramp=ENABLE_RAMP,
+        release_start=NEVER, hold_ramp=HOLD_RAMP, never=NEVER, never2=2 * NEVER,
         holdp=vcm + vd0 / 2, holdn=vcm - vd0 / 2,
-        ref_delay=ref_delay, ramp=RAMP, half_period=cl.TREF / 2 - RAMP, period=cl.TREF,
+        ref_delay=NEVER, ramp=RAMP, half_period=cl.TREF / 2 - RAMP, period=cl.TREF,
         cpo0=vcm + vd0 / 2, cpob0=vcm - vd0 / 2, tankp0=0.7 + KICK, tankn0=0.7 - KICK,
-        max_step=MAX_STEP, **band_bits(band, c["vdd"]))
+        max_step=MAX_STEP, saved=" ".join(SAVED), **band_bits(band, c["vdd"]))
 
-    # operating point without bypass
-    if start is None:
-        log = ts.run_deck(f"{name}_op", TOP_DECK.format(held="", bypass="", stop=OP_STOP, **values),
-                          wd, raw=f"{name}_op.raw", solution_checked=True)
-        nodes = initial_solution(log)
-    else:
-        nodes = dict(start)
-    check_operating_point(nodes, c["vdd"])
-    if solution is not None:
-        solution.update(nodes)
 
-    given = set(re.findall(r"v\((xpll\.[^)]+)\)=", TOP_DECK))
-    deck = TOP_DECK.format(held=held_nodes(nodes, given), bypass="bypass=1 ", stop=stop, **values)
-    log = ts.run_deck(name, deck, wd, raw=f"{name}.raw")
-    if "cannot create a new element" in log:
-        raise ts.BenchError(f"{name}: KLU refused an initial condition, see its log")
-    check_operating_point(initial_solution(log), c["vdd"])
-    return waveforms(Path(wd) / f"{name}.raw")
+def operating_point(name, wd, values):
+    """Node voltages of the deck's operating point, solved without device bypass and checked."""
+    log = ts.run_deck(f"{name}_op", TOP_DECK.format(held="", bypass="", stop=OP_STOP, **values),
+                      wd, raw=f"{name}_op.raw", solution_checked=True)
+    nodes = initial_solution(log)
+    check_operating_point(nodes, ts.corner()["vdd"])
+    return nodes
 
 
 def waveforms(path, partial=False):
@@ -212,34 +220,6 @@ def waveforms(path, partial=False):
         if key in data:
             data[key.rsplit(".", 1)[1]] = data[key]
     return data
-
-
-def parked_run(name, wd, band, vd, stop, release=None, solution=None):
-    """Whole PLL with the pump parked and the filter held at vd until release (all run by default).
-
-    The reference runs at an arbitrary phase here.
-    """
-    release = NEVER if release is None else release
-    return run_top(name, wd, band, vd, stop, ref_delay=PROBE, enable=NEVER, release=release,
-                   solution=solution)
-
-
-def divider_edges(data, settled_after):
-    """DIV rising edges of a parked run after settled_after, and the delay of the reference buffer.
-
-    The delay is taken from the middle of the source's ramp to the crossing at the detector's REF
-    pin.
-    """
-    c = ts.corner()
-    level = c["vdd"] / 2
-    edges = ts.crossings(data["time"], data["div"], level, "rise")
-    edges = edges[edges > settled_after]
-    if edges.size < 1:
-        raise ts.BenchError("DIV has no rising edge after the oscillator start-up")
-    ref = ts.crossings(data["time"], data["ref"], level, "rise")
-    if ref.size < 1:
-        raise ts.BenchError("the reference buffer gives no rising edge")
-    return edges, float(ref[0] - (PROBE + RAMP / 2))
 
 
 def reference_delay(div_edge, div_late, buffer_delay):
@@ -269,9 +249,9 @@ def supply_power(t, current, vdd, start, stop):
 
 
 # ------------------------------------------------------------------------------------------------
-# Lock point on the whole deck
+# Frequency and lock point
 # ------------------------------------------------------------------------------------------------
-def window_frequency(t, osc_p, osc_n, start, stop, cycles_min=MEASURE_CYCLES_MIN):
+def window_frequency(t, osc_p, osc_n, start, stop, cycles_min=WINDOW_CYCLES_MIN):
     """Oscillator frequency from its rising zero crossings between start and stop."""
     osc = ts.crossings(t, np.asarray(osc_p) - np.asarray(osc_n), 0.0, "rise")
     osc = osc[(osc >= start) & (osc <= stop)]
@@ -281,12 +261,12 @@ def window_frequency(t, osc_p, osc_n, start, stop, cycles_min=MEASURE_CYCLES_MIN
     return float((osc.size - 1) / (osc[-1] - osc[0]))
 
 
-def settled_frequency(t, osc_p, osc_n, start=MEASURE_FROM, stop=MEASURE_TO):
+def settled_frequency(t, osc_p, osc_n, start, stop):
     """Frequency over the window, and the later half's frequency less the earlier half's in ppm."""
     whole = window_frequency(t, osc_p, osc_n, start, stop)
     middle = (start + stop) / 2
-    early = window_frequency(t, osc_p, osc_n, start, middle, MEASURE_CYCLES_MIN // 2)
-    late = window_frequency(t, osc_p, osc_n, middle, stop, MEASURE_CYCLES_MIN // 2)
+    early = window_frequency(t, osc_p, osc_n, start, middle, WINDOW_CYCLES_MIN // 2)
+    late = window_frequency(t, osc_p, osc_n, middle, stop, WINDOW_CYCLES_MIN // 2)
     return whole, (late - early) / whole * 1e6
 
 
@@ -306,13 +286,13 @@ def fitted_gain(coef, vd):
     return float(sum(k * a * vd ** (k - 1) for k, a in enumerate(coef) if k > 0))
 
 
-def secant_gain(vd_a, freq_a, vd_b, freq_b, span_min=VD_PROBE_MIN / 2):
-    """Gain in Hz/V between two runs of the deck."""
+def secant_gain(vd_a, freq_a, vd_b, freq_b, span_min=SECANT_SPAN_MIN):
+    """Gain in Hz/V between two held levels of the deck."""
     if not abs(vd_b - vd_a) >= span_min:
-        raise ts.BenchError(f"the two runs are {abs(vd_b - vd_a) * 1e3:.2f} mV apart, too close for a gain")
+        raise ts.BenchError(f"the two levels are {abs(vd_b - vd_a) * 1e3:.2f} mV apart, too close for a gain")
     gain = (freq_b - freq_a) / (vd_b - vd_a)
     if not gain > 0:
-        raise ts.BenchError(f"the deck's gain between the runs is {gain:.3g} Hz/V, not rising")
+        raise ts.BenchError(f"the deck's gain between the levels is {gain:.3g} Hz/V, not rising")
     return float(gain)
 
 
@@ -329,28 +309,11 @@ def corrected_vd(vd, freq, gain, target=lock.TARGET, step_max=VD_STEP_MAX, limit
     return float(moved)
 
 
-def probe_vd(vd, freq, gain, target=lock.TARGET, span_min=VD_PROBE_MIN):
-    """Second point for the deck's gain: the correction by the given gain, at least span_min away."""
-    moved = corrected_vd(vd, freq, gain, target)
-    if abs(moved - vd) < span_min:
-        moved = vd + (span_min if target >= freq else -span_min)
-    return float(moved)
-
-
-def first_edge_after(edges, start, stop):
-    """The earliest edge inside [start, stop]."""
-    edges = np.asarray(edges, float)
-    inside = edges[(edges >= start) & (edges <= stop)]
-    if inside.size == 0:
-        raise ts.BenchError(f"no DIV edge between {start * 1e9:.1f} and {stop * 1e9:.1f} ns")
-    return float(inside.min())
-
-
-def moved_edge(edge, freq, new_freq):
-    """A DIV edge of a run at freq, moved to where it falls with the oscillator at new_freq."""
-    if not freq > 0 or not new_freq > 0:
-        raise ts.BenchError("an edge can only be moved between two positive frequencies")
-    return edge * freq / new_freq
+def next_gain(points, gain):
+    """Secant gain through the last two (Vd, frequency) points, or gain where they lie too close."""
+    if len(points) < 2 or abs(points[-1][0] - points[-2][0]) < SECANT_SPAN_MIN:
+        return gain
+    return secant_gain(*points[-2], *points[-1])
 
 
 def window_mean(t, v, start, stop):
@@ -364,11 +327,18 @@ def window_mean(t, v, start, stop):
     return float(np.trapezoid(values, times) / (stop - start))
 
 
-def parked_step(t, vd, start, period=cl.TREF, width=MEAN_WIDTH):
-    """Change of the mean Vd over one period from start, with the pump parked."""
-    return window_mean(t, vd, start + period, start + period + width) - window_mean(t, vd, start, start + width)
+def divider_period(edges, start, stop):
+    """Mean DIV period from the rising edges inside [start, stop]."""
+    edges = np.sort(np.asarray(edges, float))
+    inside = edges[(edges >= start) & (edges <= stop)]
+    if inside.size < 2:
+        raise ts.BenchError(f"fewer than two DIV edges between {start * 1e9:.1f} and {stop * 1e9:.1f} ns")
+    return float((inside[-1] - inside[0]) / (inside.size - 1))
 
 
+# ------------------------------------------------------------------------------------------------
+# Reference placement
+# ------------------------------------------------------------------------------------------------
 def first_reference(delay, start=REF_START):
     """The delay moved by whole reference periods into the first period from start."""
     if not np.isfinite(delay):
@@ -376,46 +346,260 @@ def first_reference(delay, start=REF_START):
     return float(delay - np.floor((delay - start) / cl.TREF) * cl.TREF)
 
 
-def start_in_lock(wd, div_late, figures=None):
-    """Band and Vd of lock on this deck, with the reference placed so that DIV follows its
-    buffered edge by div_late. Returns band, Vd, the reference delay and the pump's enable time,
-    1 ns before the placed DIV edge, and the operating point to start from; the filter is held at
-    Vd until that enable.
+def shifted_reference(delay, old, shift_max=SHIFT_MAX):
+    """The delay moved by whole reference periods next to old, for a running REF.
 
-    Two runs with the filter held give the deck's gain, at the fitted lock point and at its
-    correction by the fitted gain, and Vd is set from the second by that measured gain. The run
-    at that Vd must start from the second run's operating point, since a new one may leave the
-    dividers in another state and move DIV by whole carrier cycles. figures, where given,
-    receives the start's figures.
+    A larger shift would move an edge that the source is already in, so it fails.
     """
-    figures = {} if figures is None else figures
-    band = lock.search_band(lock.centre_frequency(wd))
-    coef = lock.fit_band(lock.tuning_curve([band], list(lock.FIT_POINTS), wd), band)
-    fitted = lock.lock_point(coef)
+    if not np.isfinite(delay):
+        raise ts.BenchError("the reference delay is not a number")
+    moved = float(delay - np.round((delay - old) / cl.TREF) * cl.TREF)
+    if abs(moved - old) > shift_max:
+        raise ts.BenchError(f"REF would move by {(moved - old) * 1e12:.0f} ps while it runs")
+    return moved
 
-    # fitted lock point, then one cycle parked
-    parked_from = MEASURE_TO + 1e-9
-    data = parked_run("fitted", wd, band, fitted, stop=parked_from + cl.TREF + MEAN_WIDTH + 0.2e-9,
-                      release=MEASURE_TO)
-    freq_fitted, _ = settled_frequency(data["time"], data["v5p"], data["v5n"])
-    figures["parked_step_uv"] = parked_step(data["time"], data["cpo"] - data["cpob"], parked_from) * 1e6
-    figures["fitted_error_ppm"] = frequency_error_ppm(freq_fitted)
 
-    # second point at the fitted correction
-    probe = probe_vd(fitted, freq_fitted, fitted_gain(coef, fitted))
-    first_edge = MEASURE_TO + HOLD_RAMP + 1e-9
-    solution = {}
-    data = parked_run("probe", wd, band, probe, stop=first_edge + cl.TREF + 0.2e-9, solution=solution)
-    freq_probe, _ = settled_frequency(data["time"], data["v5p"], data["v5n"])
-    gain = secant_gain(fitted, freq_fitted, probe, freq_probe)
-    vd = corrected_vd(probe, freq_probe, gain)
-    figures["probe_error_ppm"] = frequency_error_ppm(freq_probe)
-    figures["fitted_gain_mhz_per_v"] = fitted_gain(coef, fitted) / 1e6
-    figures["deck_gain_mhz_per_v"] = gain / 1e6
-    figures["vd_correction_mv"] = (vd - fitted) * 1e3
+def quiet_time(after, delay):
+    """The first moment from `after` at which REF's source is in the middle of its low half.
 
-    # reference placement, the probe's DIV edge moved to the target frequency
-    edges, buffer_delay = divider_edges(data, MEASURE_FROM)
-    edge = moved_edge(first_edge_after(edges, first_edge, first_edge + cl.TREF), freq_probe, lock.TARGET)
-    delay = first_reference(reference_delay(edge, div_late, buffer_delay))
-    return band, vd, delay, edge - 1e-9, solution
+    A source that starts only after `after` is quiet then already.
+    """
+    if delay > after:
+        return float(after)
+    cycles = np.ceil((after - delay - 0.75 * cl.TREF) / cl.TREF)
+    return float(delay + (cycles + 0.75) * cl.TREF)
+
+
+def predicted_edges(last_edge, freq, next_freq, count=4):
+    """DIV edges after last_edge: the next at freq, the later ones at next_freq."""
+    if not freq > 0 or not next_freq > 0:
+        raise ts.BenchError("DIV edges can only be predicted from positive frequencies")
+    first = last_edge + cl.NDIV / freq
+    return first + np.arange(count) * cl.NDIV / next_freq
+
+
+def buffer_delay(t, ref, source, level, after):
+    """Mean delay from the reference source's mid-ramp to REF at the detector, edges after `after`."""
+    pins = ts.crossings(t, ref, level, "rise")
+    sources = ts.crossings(t, source, level, "rise")
+    pins, sources = pins[pins > after], sources[sources > after]
+    delays = []
+    for pin in pins:
+        before = sources[sources < pin]
+        if before.size:
+            delays.append(pin - before[-1])
+    if not delays:
+        raise ts.BenchError(f"no REF edge after {after * 1e9:.1f} ns to read the buffer's delay from")
+    delay = float(np.mean(delays))
+    if not 0 < delay < BUFFER_DELAY_MAX:
+        raise ts.BenchError(f"the reference buffer's delay of {delay * 1e12:.0f} ps is not plausible")
+    return delay
+
+
+# ------------------------------------------------------------------------------------------------
+# ngspice driven through its stops
+# ------------------------------------------------------------------------------------------------
+class Session:
+    """One transient of a deck in ngspice's pipe mode, stopped and resumed by the bench.
+
+    The run is bounded by its own simulated time, so no wall-clock limit is set.
+    """
+
+    def __init__(self, name, deck, wd, tran):
+        self.name, self.wd, self.tran = name, Path(wd), tran
+        self.log = []
+        self.log_path().write_text("")
+        self.started = False
+        self.stop_number = None
+        self.proc = subprocess.Popen(["ngspice", "-p"], cwd=self.wd, stdin=subprocess.PIPE,
+                                     stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        self.send("set noaskquit", f"source {Path(deck).name}")
+
+    def send(self, *commands):
+        """Give ngspice the commands and return what it printed; an error line fails the run."""
+        try:
+            self.proc.stdin.write("\n".join(commands) + f"\necho {SESSION_MARK}\n")
+            self.proc.stdin.flush()
+        except BrokenPipeError:
+            self.close()
+            raise ts.BenchError(f"{self.name}: ngspice has ended, see {self.log_path()}")
+        lines = []
+        while True:
+            line = self.proc.stdout.readline()
+            if not line:
+                self.record("".join(lines))
+                self.close()
+                raise ts.BenchError(f"{self.name}: ngspice ended before its commands were done, "
+                                    f"see {self.log_path()}")
+            if line.strip() == SESSION_MARK:
+                break
+            lines.append(line)
+        text = "".join(lines)
+        self.record(text)
+        problem = ts.first_error(text)
+        if problem:
+            self.close()
+            raise ts.BenchError(f"{self.name}: ngspice reported '{problem}', see {self.log_path()}")
+        return text
+
+    def run_to(self, stop):
+        """Run on to the first time point past stop and return every saved vector so far."""
+        # The saves share ngspice's list of breakpoints, so only the last stop is deleted.
+        if self.stop_number is not None:
+            self.send(f"delete {self.stop_number}")
+        status = self.send(f"stop when time > {stop:.9e}", "status")
+        numbers = re.findall(r"^\s*(\d+)\s+stop\b", status, re.MULTILINE)
+        if len(numbers) != 1:
+            raise ts.BenchError(f"{self.name}: ngspice lists {len(numbers)} stops, one is expected")
+        self.stop_number = numbers[0]
+        self.send("resume" if self.started else self.tran)
+        self.started = True
+        raw = self.wd / f"{self.name}.raw"
+        raw.unlink(missing_ok=True)
+        self.send(f"write {raw.name}")
+        data = waveforms(raw)
+        if data["time"][-1] < stop:
+            raise ts.BenchError(f"{self.name}: the run ended at {data['time'][-1] * 1e9:.2f} ns, "
+                                f"short of {stop * 1e9:.2f} ns")
+        return data
+
+    def log_path(self):
+        return self.wd / f"{self.name}.log"
+
+    def record(self, text):
+        """Keep ngspice's output, and write it out as it comes so that a long run can be followed."""
+        self.log.append(text)
+        with open(self.log_path(), "a") as log:
+            log.write(text)
+
+    def close(self):
+        if self.proc.poll() is None:
+            try:
+                rest, _ = self.proc.communicate("quit\n")
+                self.record(rest or "")
+            except (BrokenPipeError, ValueError):
+                self.proc.kill()
+                self.proc.wait()
+
+
+# ------------------------------------------------------------------------------------------------
+# Start in lock
+# ------------------------------------------------------------------------------------------------
+def place_reference(edge, div_late, buffer, running, now):
+    """Source delay that puts REF's buffered edge div_late ahead of the DIV edge.
+
+    A REF that is not running yet starts in the first period after REF_START and after now,
+    and a running one moves by less than SHIFT_MAX.
+    """
+    delay = reference_delay(edge, div_late, buffer)
+    if running is None:
+        return first_reference(delay, max(REF_START, now + 0.2e-9))
+    return shifted_reference(delay, running)
+
+
+def source_commands(vd, vdd):
+    vcm = vdd / 2
+    return [f"alter vholdp dc = {vcm + vd / 2:.9g}", f"alter vholdn dc = {vcm - vd / 2:.9g}"]
+
+
+def reference_command(delay, vdd):
+    return (f"alter @vref[pulse] = [ 0 {vdd:g} {delay:.12g} {RAMP:g} {RAMP:g} "
+            f"{cl.TREF / 2 - RAMP:.12g} {cl.TREF:.12g} ]")
+
+
+def release_commands(enable, vdd):
+    return [f"alter @vholdg[pulse] = [ {vdd:g} 0 {enable - HOLD_RAMP:.12g} {HOLD_RAMP:g} {HOLD_RAMP:g} "
+            f"{NEVER:g} {2 * NEVER:g} ]",
+            f"alter @vcpen[pulse] = [ 0 {vdd:g} {enable:.12g} {ENABLE_RAMP:g} {ENABLE_RAMP:g} "
+            f"{NEVER:g} {2 * NEVER:g} ]"]
+
+
+def run_in_lock(name, wd, band, vd, gain, div_late, after, figures):
+    """Whole PLL started in lock, and its waveforms to `after` past the first placed DIV edge.
+
+    The filter is held at vd from the start. At each stop the oscillator's frequency over the
+    last window gives a new held level, first by the fitted gain and then by the deck's own gain
+    between the last two levels, until it lies within CONVERGED_PPM of the target. REF is placed
+    at every stop so that DIV follows its buffered edge by div_late, and once the frequency is in,
+    the hold is released and the pump enabled ENABLE_LEAD before a DIV edge at least HOLD_LEAD
+    after that stop. Returns the waveforms and the start: Vd, the enable, the placed DIV edge and
+    the stretch of the final level before the release. figures receives the start's figures.
+    """
+    vdd = ts.corner()["vdd"]
+    level = vdd / 2
+    values = deck_values(name, band, vd)
+    nodes = operating_point(name, wd, values)
+    given = set(re.findall(r"v\((xpll\.[^)]+)\)=", TOP_DECK))
+    deck = ts.write_deck(name, TOP_DECK.format(held=held_nodes(nodes, given), bypass="bypass=1 ",
+                                               stop=TRAN_BOUND, **values), wd)
+    session = Session(name, deck, wd, f"tran 2p {TRAN_BOUND:g} 0 {MAX_STEP:g}")
+    fitted_vd = vd
+    points = []
+    ref_delay = None
+    buffer = BUFFER_DELAY_GUESS
+    window_start, stop = FIRST_STOP - FIRST_WINDOW, FIRST_STOP
+    level_from = 0.0
+    try:
+        for corrections in range(CORRECTIONS_MAX + 1):
+            data = session.run_to(stop)
+            if corrections == 0:
+                log = "".join(session.log)
+                if "cannot create a new element" in log:
+                    raise ts.BenchError(f"{name}: KLU refused an initial condition, see its log")
+                check_operating_point(initial_solution(log), vdd)
+            t = data["time"]
+            freq = window_frequency(t, data["v5p"], data["v5n"], window_start, stop)
+            error = frequency_error_ppm(freq)
+            points.append((vd, freq))
+            figures.setdefault("fitted_error_ppm", error)
+            if ref_delay is not None:
+                buffer = buffer_delay(t, data["ref"], data["refsrc"], level, ref_changed)
+            div = ts.crossings(t, data["div"], level, "rise")
+            if div.size < 1:
+                raise ts.BenchError(f"{name}: DIV has no rising edge by {stop * 1e9:.1f} ns")
+
+            commands = []
+            converged = abs(error) <= CONVERGED_PPM
+            if converged:
+                next_freq = freq
+            elif corrections == CORRECTIONS_MAX:
+                raise ts.BenchError(f"the oscillator is still {error:.1f} ppm off after "
+                                    f"{CORRECTIONS_MAX} corrections of the held Vd")
+            else:
+                gain = next_gain(points, gain)
+                vd = corrected_vd(vd, freq, gain)
+                commands += source_commands(vd, vdd)
+                level_from = stop
+                next_freq = lock.TARGET
+
+            # REF placed on the DIV edges to come
+            edges = predicted_edges(div[-1], freq, next_freq, count=int(HOLD_LEAD / cl.TREF) + 8)
+            edges = edges[edges >= stop + (HOLD_LEAD if converged else 0.2e-9)]
+            delay = place_reference(edges[0], div_late, buffer, ref_delay, stop)
+            if converged:
+                # the edge judged first has REF_CYCLES_BEFORE reference edges ahead of it
+                first_pin = delay + RAMP / 2 + buffer
+                edges = edges[edges >= first_pin + div_late + (REF_CYCLES_BEFORE - 0.5) * cl.TREF]
+                delay = place_reference(edges[0], div_late, buffer, ref_delay, stop)
+            commands.append(reference_command(delay, vdd))
+            ref_delay, ref_changed = delay, stop
+
+            if converged:
+                edge = float(edges[0])
+                enable = edge - ENABLE_LEAD
+                commands += release_commands(enable, vdd)
+                session.send(*commands)
+                data = session.run_to(edge + after)
+                figures["corrections"] = corrections
+                figures["deck_gain_mhz_per_v"] = gain / 1e6
+                figures["vd_correction_mv"] = (vd - fitted_vd) * 1e3
+                figures["buffer_delay_ps"] = buffer * 1e12
+                return data, dict(vd=vd, enable=enable, edge=edge,
+                                  held_from=level_from + SETTLE if corrections else window_start,
+                                  held_to=enable - HOLD_RAMP)
+
+            session.send(*commands)
+            window_start = stop + SETTLE
+            stop = quiet_time(window_start + WINDOW, ref_delay)
+    finally:
+        session.close()

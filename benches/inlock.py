@@ -6,6 +6,7 @@ import numpy as np
 
 import closedloop as cl
 import fullloop as fl
+import lock
 import todlc_sim as ts
 
 CYCLES = 10
@@ -38,29 +39,21 @@ def sign_ok(steps, phases, expected):
     return int(both and np.all(np.sign(steps) == np.sign(expected)))
 
 
-def drift_before(times, errors, start, stop):
-    """Mean change of DIV minus REF over a reference cycle, from the edges inside [start, stop]."""
-    times, errors = np.asarray(times, float), np.asarray(errors, float)
-    if times.size != errors.size:
-        raise ts.BenchError("edge times and phase errors differ in length")
-    inside = (times >= start) & (times <= stop)
-    if np.count_nonzero(inside) < 2:
-        raise ts.BenchError("fewer than two reference edges to read the drift from")
-    cycles = np.round((times[inside] - times[inside][0]) / cl.TREF)
-    return float(np.polyfit(cycles, errors[inside], 1)[0])
-
-
 def run():
     c = ts.corner()
     wd = ts.workdir("inlock")
-    start = {}
+    band = lock.search_band(lock.centre_frequency(wd))
+    coef = lock.fit_band(lock.tuning_curve([band], list(lock.FIT_POINTS), wd), band)
+    fitted = lock.lock_point(coef)
+
+    start = {"fitted_gain_mhz_per_v": fl.fitted_gain(coef, fitted) / 1e6}
     try:
-        band, vd0, delay, enable, solution = fl.start_in_lock(wd, DIV_LATE, start)
+        data, placed = fl.run_in_lock("inlock", wd, band, fitted, fl.fitted_gain(coef, fitted),
+                                      DIV_LATE, (CYCLES + 0.5) * cl.TREF, start)
     finally:
         for name, value in start.items():
             ts.figure(f"inlock.{name}", value)
-    stop = enable + 1e-9 + (CYCLES + 0.5) * cl.TREF
-    data = fl.run_top("inlock", wd, band, vd0, stop, delay, enable, start=solution)
+    enable, stop = placed["enable"], data["time"][-1]
 
     level = c["vdd"] / 2
     t = data["time"]
@@ -77,10 +70,10 @@ def run():
     mean_steps, mean_phases = correction_means(t, data["cpo"] - data["cpob"], data["ch"], ref_edges, level)
     c1_steps, c1_phases = correction_means(t, data["zp"] - data["zn"], data["ch"], ref_edges, level)
     times, errors = cl.phase_errors(t, data["ref"], data["div"], level)
-    drift = drift_before(times, errors, fl.MEASURE_FROM, enable)
     after = errors[(times > enable) & (times < stop)]
-    freq, spread = fl.settled_frequency(t, data["v5p"], data["v5n"])
+    freq, spread = fl.settled_frequency(t, data["v5p"], data["v5n"], placed["held_from"], placed["held_to"])
     freq_error = fl.frequency_error_ppm(freq)
+    drift = fl.divider_period(div_edges, placed["held_from"], placed["edge"]) - cl.TREF
 
     ts.figure("inlock.count_min", counts.min())
     ts.figure("inlock.count_max", counts.max())
@@ -97,13 +90,15 @@ def run():
     ts.figure("inlock.settle_ppm", spread)
     ts.figure("inlock.freq_drift_ps", fl.drift_per_cycle(freq) * 1e12)
     ts.figure("inlock.drift_ps_per_cycle", drift * 1e12)
-    ts.figure("inlock.vd_mv", vd0 * 1e3)
+    ts.figure("inlock.held_ns", (placed["held_to"] - placed["held_from"]) * 1e9)
+    ts.figure("inlock.enable_ns", enable * 1e9)
+    ts.figure("inlock.vd_mv", placed["vd"] * 1e3)
     ts.figure("inlock.power_mw", fl.supply_power(t, data["i(vdd)"], c["vdd"], enable, stop) * 1e3)
     ts.figure("inlock.band", band)
     ts.figure("inlock.cpu_min", ts.cpu_minutes())
 
-    # The frequency is read on this run with the filter still held, so a start out of lock is
-    # caught on the very cycles that were judged.
+    # The frequency is read on this run with the filter still held, over the whole stretch at the
+    # final level, so a start out of lock is caught on the very cycles that were judged.
     if abs(freq_error) > fl.FREQ_TOLERANCE_PPM:
         raise ts.BenchError(f"the oscillator is {freq_error:.1f} ppm off before the enable, "
                             f"beyond {fl.FREQ_TOLERANCE_PPM:g} ppm")

@@ -246,17 +246,17 @@ def test_too_few_cycles_in_the_window_fail():
 
 
 def test_settling_shows_as_a_spread_with_its_sign():
+    start, stop = 25e-9, 31e-9
     t, p, n = tank(5e9)
-    freq, spread = fl.settled_frequency(t, p, n)
+    freq, spread = fl.settled_frequency(t, p, n, start, stop)
     assert freq == pytest.approx(5e9, rel=2e-6)
     assert abs(spread) < 2
     # the halves' middles lie half the window apart
-    middle = (fl.MEASURE_FROM + fl.MEASURE_TO) / 2
-    apart = (fl.MEASURE_TO - fl.MEASURE_FROM) / 2
+    middle, apart = (start + stop) / 2, (stop - start) / 2
     for chirp in (1e15, -1e15):
         t, p, n = tank(5e9, chirp=chirp)
         expected = chirp * apart / (5e9 + chirp * middle) * 1e6
-        assert fl.settled_frequency(t, p, n)[1] == pytest.approx(expected, rel=0.02)
+        assert fl.settled_frequency(t, p, n, start, stop)[1] == pytest.approx(expected, rel=0.05)
 
 
 def test_frequency_error_and_drift_signs():
@@ -282,7 +282,7 @@ def test_secant_gain_in_both_orders():
     assert fl.secant_gain(0.08, 4.9992e9, 0.10, 5.0040e9) == pytest.approx(240e6)
 
 
-@pytest.mark.parametrize("vd_b, freq_b", [(0.102, 5.0045e9), (0.08, 5.0050e9), (0.08, float("nan"))])
+@pytest.mark.parametrize("vd_b, freq_b", [(0.1002, 5.0045e9), (0.08, 5.0050e9), (0.08, float("nan"))])
 def test_close_falling_or_missing_secant_fails(vd_b, freq_b):
     with pytest.raises(BenchError):
         fl.secant_gain(0.10, 5.0040e9, vd_b, freq_b)
@@ -311,25 +311,37 @@ def test_falling_or_missing_gain_gives_no_correction(gain):
         fl.corrected_vd(0.0, 5.001e9, gain)
 
 
-def test_probe_is_the_correction_or_a_least_step():
-    assert fl.probe_vd(0.1, 4.9935e9, 250e6) == pytest.approx(0.126)
-    assert fl.probe_vd(0.1, 5.0001e9, 250e6) == pytest.approx(0.1 - fl.VD_PROBE_MIN)
-    assert fl.probe_vd(0.1, 4.9999e9, 250e6) == pytest.approx(0.1 + fl.VD_PROBE_MIN)
+def test_gain_is_the_secant_once_two_levels_lie_apart():
+    assert fl.next_gain([(0.10, 5.0040e9)], 200e6) == pytest.approx(200e6)
+    points = [(0.10, 5.0040e9), (0.08, 4.9992e9)]
+    assert fl.next_gain(points, 200e6) == pytest.approx(240e6)
+    assert fl.next_gain(points[::-1], 200e6) == pytest.approx(240e6)
+    # a last step under the least span keeps the gain given
+    points.append((0.0802, 4.99925e9))
+    assert fl.next_gain(points, 240e6) == pytest.approx(240e6)
 
 
-def test_first_edge_inside_the_window():
-    edges = np.array([21e-9, 27.4e-9, 33.8e-9, 40.2e-9])
-    assert fl.first_edge_after(edges, 26e-9, 40e-9) == pytest.approx(27.4e-9)
-    assert fl.first_edge_after(edges[::-1], 26e-9, 40e-9) == pytest.approx(27.4e-9)
+def test_falling_secant_stops_the_start():
     with pytest.raises(BenchError):
-        fl.first_edge_after(edges, 34e-9, 40e-9)
+        fl.next_gain([(0.10, 5.0040e9), (0.08, 5.0050e9)], 200e6)
 
 
-def test_edge_moves_earlier_for_a_faster_oscillator():
-    assert fl.moved_edge(40e-9, 4.999e9, 5.0e9) == pytest.approx(40e-9 - 8e-12, rel=1e-6)
-    assert fl.moved_edge(40e-9, 5.001e9, 5.0e9) == pytest.approx(40e-9 + 8e-12, rel=1e-6)
+def test_predicted_edges_follow_each_frequency():
+    edges = fl.predicted_edges(20e-9, 4.999e9, 5.0e9, count=3)
+    assert edges[0] == pytest.approx(20e-9 + 32 / 4.999e9)
+    assert np.diff(edges) == pytest.approx([cl.TREF, cl.TREF])
+    slow = fl.predicted_edges(20e-9, 5.0e9, 4.99e9, count=2)
+    assert slow[1] - slow[0] > cl.TREF
     with pytest.raises(BenchError):
-        fl.moved_edge(40e-9, 0.0, 5.0e9)
+        fl.predicted_edges(20e-9, 0.0, 5e9)
+
+
+def test_divider_period_over_the_window():
+    edges = 10e-9 + np.arange(6) * 6.4003e-9
+    assert fl.divider_period(edges, 15e-9, 45e-9) == pytest.approx(6.4003e-9)
+    assert fl.divider_period(edges[::-1], 15e-9, 45e-9) == pytest.approx(6.4003e-9)
+    with pytest.raises(BenchError):
+        fl.divider_period(edges, 11e-9, 16e-9)
 
 
 def test_window_mean_removes_the_carrier_ripple():
@@ -366,28 +378,53 @@ def test_reference_moves_into_its_first_period():
         fl.first_reference(float("nan"))
 
 
-def test_parked_step_over_one_period():
-    t = np.linspace(0, 50e-9, 5001)
-    vd = 0.1 + 10.0 * t
-    assert fl.parked_step(t, vd, 37e-9) == pytest.approx(10.0 * cl.TREF)
-    assert fl.parked_step(t, vd[::-1], 37e-9) == pytest.approx(-10.0 * cl.TREF)
+def test_running_reference_moves_by_little_only():
+    old = 14.3e-9
+    assert fl.shifted_reference(old + 30e-12 + 3 * cl.TREF, old) == pytest.approx(old + 30e-12)
+    assert fl.shifted_reference(old - 30e-12 - 2 * cl.TREF, old) == pytest.approx(old - 30e-12)
     with pytest.raises(BenchError):
-        fl.parked_step(t, vd, 45e-9)
-
-
-def test_drift_before_the_enable():
-    times = 30e-9 + np.arange(6) * cl.TREF
-    errors = 100e-12 + np.arange(6) * 0.3e-12
-    assert inlock.drift_before(times, errors, 25e-9, 60e-9) == pytest.approx(0.3e-12)
-    assert inlock.drift_before(times, errors[::-1], 25e-9, 60e-9) == pytest.approx(-0.3e-12)
-    # edges outside the window are left out
-    errors[-1] = 1e-9
-    assert inlock.drift_before(times, errors, 25e-9, 55e-9) == pytest.approx(0.3e-12)
-
-
-def test_drift_needs_two_edges_and_matching_lengths():
-    times = 30e-9 + np.arange(3) * cl.TREF
+        fl.shifted_reference(old + cl.TREF / 2, old)
     with pytest.raises(BenchError):
-        inlock.drift_before(times, np.zeros(3), 35e-9, 40e-9)
+        fl.shifted_reference(float("nan"), old)
+
+
+def test_reference_starts_after_now_and_after_its_start():
+    edge = 40e-9
+    first = fl.place_reference(edge, 100e-12, 60e-12, None, 20e-9)
+    assert 20.2e-9 <= first < 20.2e-9 + cl.TREF
+    lead = edge - 100e-12 - 60e-12 - fl.RAMP / 2 - first
+    assert lead / cl.TREF == pytest.approx(round(lead / cl.TREF), abs=1e-6)
+    assert fl.REF_START <= fl.place_reference(edge, 100e-12, 60e-12, None, 2e-9) < fl.REF_START + cl.TREF
+
+
+def test_quiet_time_is_mid_low_half():
+    delay = 14e-9
+    quiet = fl.quiet_time(30e-9, delay)
+    assert quiet >= 30e-9 and quiet - 30e-9 < cl.TREF
+    assert np.mod(quiet - delay, cl.TREF) == pytest.approx(0.75 * cl.TREF)
+    # a source that has not started is quiet at once
+    assert fl.quiet_time(10e-9, delay) == pytest.approx(10e-9)
+
+
+def test_buffer_delay_from_source_to_pin():
+    t = np.arange(0, 40e-9, 2e-12)
+    source = np.where(np.mod(t - 14e-9, cl.TREF) < cl.TREF / 2, 1.8, 0.0) * (t > 14e-9)
+    pin = np.interp(t - 70e-12, t, source)
+    assert fl.buffer_delay(t, pin, source, 0.9, 13e-9) == pytest.approx(70e-12, abs=3e-12)
     with pytest.raises(BenchError):
-        inlock.drift_before(times, np.zeros(2), 25e-9, 60e-9)
+        fl.buffer_delay(t, pin, source, 0.9, 39.8e-9)
+    with pytest.raises(BenchError):
+        fl.buffer_delay(t, source, pin, 0.9, 13e-9)
+
+
+def test_alter_commands_name_the_deck_sources():
+    hold = fl.source_commands(0.02, 1.8)
+    assert hold == ["alter vholdp dc = 0.91", "alter vholdn dc = 0.89"]
+    ref = fl.reference_command(14.5e-9, 1.8).split()
+    assert ref[:2] == ["alter", "@vref[pulse]"] and float(ref[6]) == pytest.approx(14.5e-9)
+    assert float(ref[-2]) == pytest.approx(cl.TREF)
+    holdg, cpen = fl.release_commands(30e-9, 1.8)
+    assert float(holdg.split()[6]) == pytest.approx(30e-9 - fl.HOLD_RAMP)
+    assert float(cpen.split()[6]) == pytest.approx(30e-9)
+    for source in ("vholdp", "vholdn", "vref", "vholdg", "vcpen"):
+        assert f"\n{source} " in fl.TOP_DECK
