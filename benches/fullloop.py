@@ -33,26 +33,33 @@ NEVER = 1.0
 MEAN_WIDTH = 1.0e-9
 
 # The start is one run, stopped by the bench after each frequency window. The held level moves
-# at a stop, CPO and CPOB follow it within SETTLE, and the next window follows. The first window
-# ends once the oscillator's swing has grown, and a window of 27 cycles reads the frequency to
-# a few ppm.
-FIRST_STOP = 14e-9
-FIRST_WINDOW = 5.4e-9
-WINDOW = 5.4e-9
+# at a stop, CPO and CPOB follow it within SETTLE, and the next window runs to the next stop one
+# reference period later, since REF is moved only where it is quiet. The first window ends once
+# the oscillator's swing has grown. A window of 20 cycles reads the frequency to a few ppm.
+FIRST_STOP = 11e-9
+FIRST_WINDOW = 4e-9
 SETTLE = 2e-9
-WINDOW_CYCLES_MIN = 25
+WINDOW_CYCLES_MIN = 18
 CONVERGED_PPM = 20.0
+# After a large step of the held level the frequency goes on rising or falling by up to 15 ppm/ns
+# for about 10 ns while the varactor taps settle, so each correction aims at the frequency one
+# period on, extrapolated from the window's two halves.
+PREDICTION_MAX = 150.0
 CORRECTIONS_MAX = 5
-SECANT_SPAN_MIN = 0.5e-3
+# The frequency still drifts by a few ppm a nanosecond after a large step of the held level, as
+# the varactor taps settle, so a gain is taken only between levels at least this far apart.
+SECANT_SPAN_MIN = 10e-3
 # The pump is enabled ENABLE_LEAD before the first judged DIV edge, and the hold's gate starts to
 # fall HOLD_RAMP before that, at least 0.5 ns after the last stop.
 ENABLE_LEAD = 1e-9
 ENABLE_RAMP = 100e-12
 HOLD_LEAD = ENABLE_LEAD + HOLD_RAMP + 0.5e-9
 REF_CYCLES_BEFORE = 2
-# REF is moved only in the middle of its low half, so a shift of up to a quarter period less
-# the ramp never cuts into a pulse.
-SHIFT_MAX = cl.TREF / 4 - RAMP
+# REF is moved only QUIET_PHASE after its source starts to rise, 0.4 ns into its low half, so a
+# shift of up to SHIFT_MAX never cuts into a pulse. The next DIV edge then falls about 2.9 ns
+# after the stop, late enough for the hold's ramp.
+QUIET_PHASE = cl.TREF / 2 + RAMP + 0.4e-9
+SHIFT_MAX = 0.35e-9
 BUFFER_DELAY_GUESS = 60e-12
 BUFFER_DELAY_MAX = 1e-9
 TRAN_BOUND = 300e-9
@@ -97,10 +104,10 @@ vholdp holdp  0 {holdp}
 vholdn holdn  0 {holdn}
 vholdg holdg  0 pulse({{vdd}} 0 {release_start} {hold_ramp} {hold_ramp} {never} {never2})
 * C1 is held on its own plates, since through Rz alone its start-up charge would leave in 0.5 us.
-xholdp  xpll.cpo     holdg holdp 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 0.3 kOhm on, fills C2 within 2 ns
-xholdn  xpll.cpob    holdg holdn 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; matched to xholdp
-xholdzp xpll.xlf.zp  holdg holdp 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 20 ns on C1, against 0.5 us through Rz
-xholdzn xpll.xlf.zn  holdg holdn 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; matched to xholdzp
+xholdp  xpll.cpo     holdg holdp 0 sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.6 ps=40.6 ; CPO follows a new held level within SETTLE, 1 ns with the varactors
+xholdn  xpll.cpob    holdg holdn 0 sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.6 ps=40.6 ; matched to xholdp
+xholdzp xpll.xlf.zp  holdg holdp 0 sky130_fd_pr__nfet_01v8_lvt w=200 l=0.15 ad=58 as=58 pd=400.6 ps=400.6 ; about 25 ohm, 1.5 ns on C1, so C1 follows a new held level within a window
+xholdzn xpll.xlf.zn  holdg holdn 0 sky130_fd_pr__nfet_01v8_lvt w=200 l=0.15 ad=58 as=58 pd=400.6 ps=400.6 ; matched to xholdzp
 
 * ------------------------------------------------------------------------------------------------
 * Reference through its input buffer
@@ -309,6 +316,13 @@ def corrected_vd(vd, freq, gain, target=lock.TARGET, step_max=VD_STEP_MAX, limit
     return float(moved)
 
 
+def predicted_error(error, spread, window, ahead=cl.TREF, change_max=PREDICTION_MAX):
+    """Frequency error one period after the window's middle, from the window's mean and the
+    spread of its halves, whose middles lie half a window apart. The change is bounded."""
+    change = spread / (window / 2) * ahead
+    return float(error + np.clip(change, -change_max, change_max))
+
+
 def next_gain(points, gain):
     """Secant gain through the last two (Vd, frequency) points, or gain where they lie too close."""
     if len(points) < 2 or abs(points[-1][0] - points[-2][0]) < SECANT_SPAN_MIN:
@@ -325,15 +339,6 @@ def window_mean(t, v, start, stop):
     times = np.concatenate(([start], t[inside], [stop]))
     values = np.interp(times, t, v)
     return float(np.trapezoid(values, times) / (stop - start))
-
-
-def divider_period(edges, start, stop):
-    """Mean DIV period from the rising edges inside [start, stop]."""
-    edges = np.sort(np.asarray(edges, float))
-    inside = edges[(edges >= start) & (edges <= stop)]
-    if inside.size < 2:
-        raise ts.BenchError(f"fewer than two DIV edges between {start * 1e9:.1f} and {stop * 1e9:.1f} ns")
-    return float((inside[-1] - inside[0]) / (inside.size - 1))
 
 
 # ------------------------------------------------------------------------------------------------
@@ -360,14 +365,15 @@ def shifted_reference(delay, old, shift_max=SHIFT_MAX):
 
 
 def quiet_time(after, delay):
-    """The first moment from `after` at which REF's source is in the middle of its low half.
+    """The first moment from `after` at which REF's source lies QUIET_PHASE into its period.
 
     A source that starts only after `after` is quiet then already.
     """
     if delay > after:
         return float(after)
-    cycles = np.ceil((after - delay - 0.75 * cl.TREF) / cl.TREF)
-    return float(delay + (cycles + 0.75) * cl.TREF)
+    # a moment that is quiet to within rounding is taken as it is
+    cycles = np.ceil((after - delay - QUIET_PHASE) / cl.TREF - 1e-6)
+    return float(delay + cycles * cl.TREF + QUIET_PHASE)
 
 
 def predicted_edges(last_edge, freq, next_freq, count=4):
@@ -548,10 +554,12 @@ def run_in_lock(name, wd, band, vd, gain, div_late, after, figures):
                     raise ts.BenchError(f"{name}: KLU refused an initial condition, see its log")
                 check_operating_point(initial_solution(log), vdd)
             t = data["time"]
-            freq = window_frequency(t, data["v5p"], data["v5n"], window_start, stop)
+            freq, spread = settled_frequency(t, data["v5p"], data["v5n"], window_start, stop)
             error = frequency_error_ppm(freq)
             points.append((vd, freq))
             figures.setdefault("fitted_error_ppm", error)
+            # the frequency one period on, once the first window has passed the swing's growth
+            ahead = error if corrections == 0 else predicted_error(error, spread, stop - window_start)
             if ref_delay is not None:
                 buffer = buffer_delay(t, data["ref"], data["refsrc"], level, ref_changed)
             div = ts.crossings(t, data["div"], level, "rise")
@@ -559,7 +567,7 @@ def run_in_lock(name, wd, band, vd, gain, div_late, after, figures):
                 raise ts.BenchError(f"{name}: DIV has no rising edge by {stop * 1e9:.1f} ns")
 
             commands = []
-            converged = abs(error) <= CONVERGED_PPM
+            converged = abs(error) <= CONVERGED_PPM and abs(ahead) <= CONVERGED_PPM
             if converged:
                 next_freq = freq
             elif corrections == CORRECTIONS_MAX:
@@ -567,7 +575,7 @@ def run_in_lock(name, wd, band, vd, gain, div_late, after, figures):
                                     f"{CORRECTIONS_MAX} corrections of the held Vd")
             else:
                 gain = next_gain(points, gain)
-                vd = corrected_vd(vd, freq, gain)
+                vd = corrected_vd(vd, lock.TARGET * (1 + ahead * 1e-6), gain)
                 commands += source_commands(vd, vdd)
                 level_from = stop
                 next_freq = lock.TARGET
@@ -590,6 +598,7 @@ def run_in_lock(name, wd, band, vd, gain, div_late, after, figures):
                 commands += release_commands(enable, vdd)
                 session.send(*commands)
                 data = session.run_to(edge + after)
+                session.send("rusage all")
                 figures["corrections"] = corrections
                 figures["deck_gain_mhz_per_v"] = gain / 1e6
                 figures["vd_correction_mv"] = (vd - fitted_vd) * 1e3
@@ -600,6 +609,6 @@ def run_in_lock(name, wd, band, vd, gain, div_late, after, figures):
 
             session.send(*commands)
             window_start = stop + SETTLE
-            stop = quiet_time(window_start + WINDOW, ref_delay)
+            stop = quiet_time(stop + cl.TREF - SHIFT_MAX, ref_delay)
     finally:
         session.close()

@@ -53,9 +53,32 @@ def run():
     finally:
         for name, value in start.items():
             ts.figure(f"inlock.{name}", value)
-    enable, stop = placed["enable"], data["time"][-1]
+    measure(data, placed, c["vdd"])
+    ts.figure("inlock.band", band)
+    ts.figure("inlock.cpu_min", ts.cpu_minutes())
+    check_start(data, placed)
 
-    level = c["vdd"] / 2
+
+def judged_frequency(data, placed):
+    """Frequency error in ppm and the spread of its halves over the held stretch at the final level."""
+    freq, spread = fl.settled_frequency(data["time"], data["v5p"], data["v5n"], placed["held_from"],
+                                        placed["held_to"])
+    return freq, fl.frequency_error_ppm(freq), spread
+
+
+def check_start(data, placed):
+    """The frequency is read on the judged run with the filter still held, over the whole stretch
+    at the final level, so a start out of lock is caught on the very cycles that were judged."""
+    _, freq_error, _ = judged_frequency(data, placed)
+    if abs(freq_error) > fl.FREQ_TOLERANCE_PPM:
+        raise ts.BenchError(f"the oscillator is {freq_error:.1f} ppm off before the enable, "
+                            f"beyond {fl.FREQ_TOLERANCE_PPM:g} ppm")
+
+
+def measure(data, placed, vdd):
+    """Print the figures of the judged cycles."""
+    enable, stop = placed["enable"], data["time"][-1]
+    level = vdd / 2
     t = data["time"]
     _, counts = fl.cycle_counts(t, data["v5p"], data["v5n"], data["div"], level)
     div_edges = ts.crossings(t, data["div"], level, "rise")
@@ -71,9 +94,7 @@ def run():
     c1_steps, c1_phases = correction_means(t, data["zp"] - data["zn"], data["ch"], ref_edges, level)
     times, errors = cl.phase_errors(t, data["ref"], data["div"], level)
     after = errors[(times > enable) & (times < stop)]
-    freq, spread = fl.settled_frequency(t, data["v5p"], data["v5n"], placed["held_from"], placed["held_to"])
-    freq_error = fl.frequency_error_ppm(freq)
-    drift = fl.divider_period(div_edges, placed["held_from"], placed["edge"]) - cl.TREF
+    freq, freq_error, spread = judged_frequency(data, placed)
 
     ts.figure("inlock.count_min", counts.min())
     ts.figure("inlock.count_max", counts.max())
@@ -89,19 +110,10 @@ def run():
     ts.figure("inlock.freq_error_ppm", freq_error)
     ts.figure("inlock.settle_ppm", spread)
     ts.figure("inlock.freq_drift_ps", fl.drift_per_cycle(freq) * 1e12)
-    ts.figure("inlock.drift_ps_per_cycle", drift * 1e12)
     ts.figure("inlock.held_ns", (placed["held_to"] - placed["held_from"]) * 1e9)
     ts.figure("inlock.enable_ns", enable * 1e9)
     ts.figure("inlock.vd_mv", placed["vd"] * 1e3)
-    ts.figure("inlock.power_mw", fl.supply_power(t, data["i(vdd)"], c["vdd"], enable, stop) * 1e3)
-    ts.figure("inlock.band", band)
-    ts.figure("inlock.cpu_min", ts.cpu_minutes())
-
-    # The frequency is read on this run with the filter still held, over the whole stretch at the
-    # final level, so a start out of lock is caught on the very cycles that were judged.
-    if abs(freq_error) > fl.FREQ_TOLERANCE_PPM:
-        raise ts.BenchError(f"the oscillator is {freq_error:.1f} ppm off before the enable, "
-                            f"beyond {fl.FREQ_TOLERANCE_PPM:g} ppm")
+    ts.figure("inlock.power_mw", fl.supply_power(t, data["i(vdd)"], vdd, enable, stop) * 1e3)
 
 
 if __name__ == "__main__":

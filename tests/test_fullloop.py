@@ -282,7 +282,7 @@ def test_secant_gain_in_both_orders():
     assert fl.secant_gain(0.08, 4.9992e9, 0.10, 5.0040e9) == pytest.approx(240e6)
 
 
-@pytest.mark.parametrize("vd_b, freq_b", [(0.1002, 5.0045e9), (0.08, 5.0050e9), (0.08, float("nan"))])
+@pytest.mark.parametrize("vd_b, freq_b", [(0.095, 5.0045e9), (0.08, 5.0050e9), (0.08, float("nan"))])
 def test_close_falling_or_missing_secant_fails(vd_b, freq_b):
     with pytest.raises(BenchError):
         fl.secant_gain(0.10, 5.0040e9, vd_b, freq_b)
@@ -316,8 +316,10 @@ def test_gain_is_the_secant_once_two_levels_lie_apart():
     points = [(0.10, 5.0040e9), (0.08, 4.9992e9)]
     assert fl.next_gain(points, 200e6) == pytest.approx(240e6)
     assert fl.next_gain(points[::-1], 200e6) == pytest.approx(240e6)
-    # a last step under the least span keeps the gain given
+    # a last step under the least span keeps the gain given, even where the frequency drifted
     points.append((0.0802, 4.99925e9))
+    assert fl.next_gain(points, 240e6) == pytest.approx(240e6)
+    points.append((0.0800 - fl.SECANT_SPAN_MIN / 2, 4.99935e9))
     assert fl.next_gain(points, 240e6) == pytest.approx(240e6)
 
 
@@ -334,14 +336,6 @@ def test_predicted_edges_follow_each_frequency():
     assert slow[1] - slow[0] > cl.TREF
     with pytest.raises(BenchError):
         fl.predicted_edges(20e-9, 0.0, 5e9)
-
-
-def test_divider_period_over_the_window():
-    edges = 10e-9 + np.arange(6) * 6.4003e-9
-    assert fl.divider_period(edges, 15e-9, 45e-9) == pytest.approx(6.4003e-9)
-    assert fl.divider_period(edges[::-1], 15e-9, 45e-9) == pytest.approx(6.4003e-9)
-    with pytest.raises(BenchError):
-        fl.divider_period(edges, 11e-9, 16e-9)
 
 
 def test_window_mean_removes_the_carrier_ripple():
@@ -397,11 +391,15 @@ def test_reference_starts_after_now_and_after_its_start():
     assert fl.REF_START <= fl.place_reference(edge, 100e-12, 60e-12, None, 2e-9) < fl.REF_START + cl.TREF
 
 
-def test_quiet_time_is_mid_low_half():
+def test_quiet_time_lies_in_the_low_half_clear_of_any_shift():
     delay = 14e-9
     quiet = fl.quiet_time(30e-9, delay)
     assert quiet >= 30e-9 and quiet - 30e-9 < cl.TREF
-    assert np.mod(quiet - delay, cl.TREF) == pytest.approx(0.75 * cl.TREF)
+    phase = np.mod(quiet - delay, cl.TREF)
+    assert phase == pytest.approx(fl.QUIET_PHASE)
+    # low in the source's schedule moved either way by the largest shift
+    for shift in (fl.SHIFT_MAX, -fl.SHIFT_MAX):
+        assert cl.TREF / 2 + fl.RAMP < phase - shift < cl.TREF
     # a source that has not started is quiet at once
     assert fl.quiet_time(10e-9, delay) == pytest.approx(10e-9)
 
@@ -428,3 +426,37 @@ def test_alter_commands_name_the_deck_sources():
     assert float(cpen.split()[6]) == pytest.approx(30e-9)
     for source in ("vholdp", "vholdn", "vref", "vholdg", "vcpen"):
         assert f"\n{source} " in fl.TOP_DECK
+
+
+def test_quiet_moments_follow_one_period_apart():
+    delay = 14.2e-9
+    quiet = fl.quiet_time(20e-9, delay)
+    assert fl.quiet_time(quiet + cl.TREF, delay) == pytest.approx(quiet + cl.TREF)
+    assert fl.quiet_time(quiet + cl.TREF * (1 + 1e-9), delay) == pytest.approx(quiet + cl.TREF)
+
+
+def test_prediction_follows_the_drift_in_both_directions():
+    # halves 2.5 ns apart, 20 ppm apart: 8 ppm/ns, 51.2 ppm over one period
+    assert fl.predicted_error(30.0, 20.0, 5e-9) == pytest.approx(30.0 + 8 * 6.4)
+    assert fl.predicted_error(30.0, -20.0, 5e-9) == pytest.approx(30.0 - 8 * 6.4)
+    assert fl.predicted_error(30.0, 0.0, 5e-9) == pytest.approx(30.0)
+    assert fl.predicted_error(0.0, 200.0, 5e-9) == pytest.approx(fl.PREDICTION_MAX)
+    assert fl.predicted_error(0.0, -200.0, 5e-9) == pytest.approx(-fl.PREDICTION_MAX)
+
+
+@pytest.mark.parametrize("ppm, fails", [(10.0, False), (-10.0, False), (60.0, True), (-60.0, True)])
+def test_start_is_judged_over_the_held_stretch(ppm, fails):
+    t, p, n = tank(5e9 * (1 + ppm * 1e-6))
+    placed = dict(held_from=30e-9, held_to=37e-9)
+    assert inlock.judged_frequency(dict(time=t, v5p=p, v5n=n), placed)[1] == pytest.approx(ppm, abs=1)
+    if fails:
+        with pytest.raises(BenchError):
+            inlock.check_start(dict(time=t, v5p=p, v5n=n), placed)
+    else:
+        inlock.check_start(dict(time=t, v5p=p, v5n=n), placed)
+
+
+def test_start_outside_the_run_fails():
+    t, p, n = tank(5e9)
+    with pytest.raises(BenchError):
+        inlock.check_start(dict(time=t, v5p=p, v5n=n), dict(held_from=40e-9, held_to=44e-9))

@@ -112,6 +112,11 @@ make loop CORNER=tt     # whole PLL on transistors from preset, released by the 
 make test               # unit tests, sign-off of every configuration, and the pending list
 ```
 
+The sign-off part of `make test` first runs a fixed reference deck (`benches/reference.py`, a
+ring oscillator of kit inverters at tt) and prints its ngspice CPU time as `reference_cpu_s`,
+again beside the CPU minutes of the bench runs, so that those minutes can be compared between
+machines. A reference run that fails fails `make test`.
+
 `CORNER` (or `TODLC_CORNER` for a bench run directly) takes one of the corner names below. A bench
 checks its corner, the kit under `$PDK_ROOT`, the netlists and ngspice before it clears the results
 of an earlier run, and an unknown name stops it with the list of valid ones.

@@ -1,0 +1,45 @@
+# In-lock bench over its CPU time
+
+The in-lock bench chained three runs of the whole PLL on transistors: a run with the filter held at
+the lock point of the fitted tuning curve, a second run at its correction by the fitted gain, and
+the judged run at the correction by the secant gain of the first two. On a clean-clone sign-off of
+a slower machine it ran past its 20-minute time-out at tt, and run alone there its start failed
+its own check, with the oscillator 69.3 ppm off before the enable after one secant step.
+
+The figures below are from `signoff sim signoff/todlc.toml inlock --corner tt` on the schematic,
+run one at a time on this machine while other jobs kept its load at 4 to 8. The whole deck at its
+step of 3.91 ps took 4.7 to 5.0 CPU seconds a simulated nanosecond.
+
+| Part of the bench at commit 7119bb2, tt            | Simulated | CPU      |
+|----------------------------------------------------|-----------|----------|
+| Band search and the five fit points of the oscillator bench | 8 ns each | 20 s |
+| Operating point of each whole-deck run, without bypass | 4 ps  | 8 s      |
+| Run at the fitted lock point, held                 | 44.6 ns   | 224 s    |
+| Run at the fitted correction, held                 | 44.6 ns   | 209 s    |
+| Judged run, from the start to ten cycles after the enable | about 110 ns | about 520 s |
+
+The fitted lock point was 860 ppm slow in the deck, and the second run 50 ppm fast (at Vd =
+-63.0 mV), which puts the deck's gain at 207 MHz/V against the fitted 196 MHz/V. The oscillator's
+frequency settles about 24 ns after the start, so the judged run cannot enable the pump much before
+30 ns whatever the start, and its ten judged cycles alone take 67 ns.
+
+The bench now makes one whole-deck run. ngspice runs in pipe mode and is stopped after each
+frequency window; between windows the held level, REF's phase and finally the hold's release and
+the pump's enable are moved with `alter`. The attempts on that run are listed below.
+
+1. `delete all`, used to clear a stop before the next, also deletes the deck's saves, so the run
+   kept all 3274 vectors and wrote 94 MB at each stop. Only the last stop is deleted now.
+2. A shift of REF moved its next quiet moment a few tens of picoseconds earlier, and the next stop
+   then fell two reference periods later instead of one. The next stop is now the first quiet
+   moment from one period less the largest shift.
+3. With the hold switches of the earlier bench (w = 4 um on CPO, CPOB and both plates of C1), C1
+   followed a new held level with a time constant of about 80 ns and CPO of about 4.5 ns. After
+   the first correction at 14 ns (-85.0 to -60.4 mV) the window from 15.5 to 24.3 ns read -303 ppm
+   where the new level settles near +50 ppm, and the second correction went on to -49.2 mV.
+   Switches of w = 200 um on C1 alone brought C1 within 2 ns, but CPO still lay 2.5 mV short
+   9 ns after the step and the second correction went to -52.2 mV. With w = 20 um on CPO and
+   CPOB as well, CPO settles within 2 ns.
+4. The secant between the last two levels then failed: after the first step the frequency rose by
+   about 15 ppm/ns for 10 ns as the varactor taps settled, while a correction of -0.73 mV moved it
+   by -30 ppm, so the secant was -528 MHz/V. The deck's gain is now taken only between levels at
+   least 10 mV apart, and the last gain is kept otherwise.
