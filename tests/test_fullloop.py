@@ -459,4 +459,4 @@ def test_start_is_judged_over_the_held_stretch(ppm, fails):
 def test_start_outside_the_run_fails():
     t, p, n = tank(5e9)
     with pytest.raises(BenchError):
-        inlock.check_start(dict(time=t, v5p=p, v5n=n), dict(held_from=40e-9, held_to=44e-9))
+        inlock.check_start(dict(time=t, v5p=p, v5n=n), dict(held_from=43e-9, held_to=48e-9))
