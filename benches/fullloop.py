@@ -41,14 +41,15 @@ FIRST_WINDOW = 4e-9
 SETTLE = 2e-9
 WINDOW_CYCLES_MIN = 18
 CONVERGED_PPM = 20.0
-# After a large step of the held level the frequency goes on rising or falling by up to 15 ppm/ns
-# for about 10 ns while the varactor taps settle, so each correction aims at the frequency one
-# period on, extrapolated from the window's two halves.
-PREDICTION_MAX = 150.0
-CORRECTIONS_MAX = 5
-# The frequency still drifts by a few ppm a nanosecond after a large step of the held level, as
-# the varactor taps settle, so a gain is taken only between levels at least this far apart.
+HELD_PPM = 30.0
+CORRECTIONS_MAX = 6
+# After a large step of the held level the frequency goes on moving by up to 15 ppm/ns, slowing
+# over some tens of nanoseconds, while the varactor taps settle. The window after such a step is
+# put off by half a period, a gain is taken only between levels at least this far apart, and each
+# later correction aims at the frequency one period on, from the drift between the last two
+# windows. The start is in once a window and its drift over half a period lie within limits.
 SECANT_SPAN_MIN = 10e-3
+DRIFT_MAX = 100.0
 # The pump is enabled ENABLE_LEAD before the first judged DIV edge, and the hold's gate starts to
 # fall HOLD_RAMP before that, at least 0.5 ns after the last stop.
 ENABLE_LEAD = 1e-9
@@ -316,11 +317,17 @@ def corrected_vd(vd, freq, gain, target=lock.TARGET, step_max=VD_STEP_MAX, limit
     return float(moved)
 
 
-def predicted_error(error, spread, window, ahead=cl.TREF, change_max=PREDICTION_MAX):
-    """Frequency error one period after the window's middle, from the window's mean and the
-    spread of its halves, whose middles lie half a window apart. The change is bounded."""
-    change = spread / (window / 2) * ahead
-    return float(error + np.clip(change, -change_max, change_max))
+def drift_per_period(points, middles, gain, drift_max=DRIFT_MAX):
+    """Change of the frequency error in ppm over a reference period that the last held level did
+    not make: the change between the last two windows less the gain's share of the step between
+    them, scaled from the windows' distance to one period and bounded."""
+    (vd_a, freq_a), (vd_b, freq_b) = points[-2], points[-1]
+    apart = middles[-1] - middles[-2]
+    if not apart > 0 or not gain > 0:
+        raise ts.BenchError("no drift from windows that do not follow each other")
+    made = gain * (vd_b - vd_a)
+    drift = (freq_b - freq_a - made) / lock.TARGET * 1e6 * cl.TREF / apart
+    return float(np.clip(drift, -drift_max, drift_max))
 
 
 def next_gain(points, gain):
@@ -540,11 +547,10 @@ def run_in_lock(name, wd, band, vd, gain, div_late, after, figures):
                                                stop=TRAN_BOUND, **values), wd)
     session = Session(name, deck, wd, f"tran 2p {TRAN_BOUND:g} 0 {MAX_STEP:g}")
     fitted_vd = vd
-    points = []
+    points, middles = [], []
     ref_delay = None
     buffer = BUFFER_DELAY_GUESS
     window_start, stop = FIRST_STOP - FIRST_WINDOW, FIRST_STOP
-    level_from = 0.0
     try:
         for corrections in range(CORRECTIONS_MAX + 1):
             data = session.run_to(stop)
@@ -554,12 +560,12 @@ def run_in_lock(name, wd, band, vd, gain, div_late, after, figures):
                     raise ts.BenchError(f"{name}: KLU refused an initial condition, see its log")
                 check_operating_point(initial_solution(log), vdd)
             t = data["time"]
-            freq, spread = settled_frequency(t, data["v5p"], data["v5n"], window_start, stop)
+            freq = window_frequency(t, data["v5p"], data["v5n"], window_start, stop)
             error = frequency_error_ppm(freq)
             points.append((vd, freq))
+            middles.append((window_start + stop) / 2)
             figures.setdefault("fitted_error_ppm", error)
-            # the frequency one period on, once the first window has passed the swing's growth
-            ahead = error if corrections == 0 else predicted_error(error, spread, stop - window_start)
+            drift = drift_per_period(points, middles, gain) if corrections >= 2 else 0.0
             if ref_delay is not None:
                 buffer = buffer_delay(t, data["ref"], data["refsrc"], level, ref_changed)
             div = ts.crossings(t, data["div"], level, "rise")
@@ -567,7 +573,7 @@ def run_in_lock(name, wd, band, vd, gain, div_late, after, figures):
                 raise ts.BenchError(f"{name}: DIV has no rising edge by {stop * 1e9:.1f} ns")
 
             commands = []
-            converged = abs(error) <= CONVERGED_PPM and abs(ahead) <= CONVERGED_PPM
+            converged = abs(error) <= CONVERGED_PPM and abs(error + drift / 2) <= HELD_PPM
             if converged:
                 next_freq = freq
             elif corrections == CORRECTIONS_MAX:
@@ -575,9 +581,9 @@ def run_in_lock(name, wd, band, vd, gain, div_late, after, figures):
                                     f"{CORRECTIONS_MAX} corrections of the held Vd")
             else:
                 gain = next_gain(points, gain)
-                vd = corrected_vd(vd, lock.TARGET * (1 + ahead * 1e-6), gain)
+                step = corrected_vd(vd, freq * (1 + drift * 1e-6), gain) - vd
+                vd += step
                 commands += source_commands(vd, vdd)
-                level_from = stop
                 next_freq = lock.TARGET
 
             # REF placed on the DIV edges to come
@@ -603,12 +609,14 @@ def run_in_lock(name, wd, band, vd, gain, div_late, after, figures):
                 figures["deck_gain_mhz_per_v"] = gain / 1e6
                 figures["vd_correction_mv"] = (vd - fitted_vd) * 1e3
                 figures["buffer_delay_ps"] = buffer * 1e12
-                return data, dict(vd=vd, enable=enable, edge=edge,
-                                  held_from=level_from + SETTLE if corrections else window_start,
+                return data, dict(vd=vd, enable=enable, edge=edge, held_from=window_start,
                                   held_to=enable - HOLD_RAMP)
 
+            # a large step is left half a period more for its tail before the window
             session.send(*commands)
-            window_start = stop + SETTLE
-            stop = quiet_time(stop + cl.TREF - SHIFT_MAX, ref_delay)
+            periods = 1.5 if abs(step) >= SECANT_SPAN_MIN else 1
+            next_stop = quiet_time(stop + periods * cl.TREF - SHIFT_MAX, ref_delay)
+            window_start = max(stop + SETTLE, next_stop - (cl.TREF - SHIFT_MAX - SETTLE))
+            stop = next_stop
     finally:
         session.close()

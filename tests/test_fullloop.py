@@ -435,15 +435,6 @@ def test_quiet_moments_follow_one_period_apart():
     assert fl.quiet_time(quiet + cl.TREF * (1 + 1e-9), delay) == pytest.approx(quiet + cl.TREF)
 
 
-def test_prediction_follows_the_drift_in_both_directions():
-    # halves 2.5 ns apart, 20 ppm apart: 8 ppm/ns, 51.2 ppm over one period
-    assert fl.predicted_error(30.0, 20.0, 5e-9) == pytest.approx(30.0 + 8 * 6.4)
-    assert fl.predicted_error(30.0, -20.0, 5e-9) == pytest.approx(30.0 - 8 * 6.4)
-    assert fl.predicted_error(30.0, 0.0, 5e-9) == pytest.approx(30.0)
-    assert fl.predicted_error(0.0, 200.0, 5e-9) == pytest.approx(fl.PREDICTION_MAX)
-    assert fl.predicted_error(0.0, -200.0, 5e-9) == pytest.approx(-fl.PREDICTION_MAX)
-
-
 @pytest.mark.parametrize("ppm, fails", [(10.0, False), (-10.0, False), (60.0, True), (-60.0, True)])
 def test_start_is_judged_over_the_held_stretch(ppm, fails):
     t, p, n = tank(5e9 * (1 + ppm * 1e-6))
@@ -460,3 +451,17 @@ def test_start_outside_the_run_fails():
     t, p, n = tank(5e9)
     with pytest.raises(BenchError):
         inlock.check_start(dict(time=t, v5p=p, v5n=n), dict(held_from=43e-9, held_to=48e-9))
+
+
+def test_drift_is_what_the_step_did_not_make():
+    gain = 200e6
+    # a step of -1 mV makes -40 ppm; the windows one period apart read +60 and +50 ppm
+    points = [(-0.060, 5.0e9 * (1 + 60e-6)), (-0.061, 5.0e9 * (1 + 50e-6))]
+    assert fl.drift_per_period(points, [20e-9, 20e-9 + cl.TREF], gain) == pytest.approx(30.0)
+    # half a period apart, twice the drift
+    assert fl.drift_per_period(points, [20e-9, 20e-9 + cl.TREF / 2], gain) == pytest.approx(60.0)
+    falling = [(-0.060, 5.0e9 * (1 + 60e-6)), (-0.059, 5.0e9 * (1 + 70e-6))]
+    assert fl.drift_per_period(falling, [20e-9, 20e-9 + cl.TREF], gain) == pytest.approx(-30.0)
+    assert fl.drift_per_period(points, [20e-9, 20e-9 + cl.TREF / 100], gain) == pytest.approx(fl.DRIFT_MAX)
+    with pytest.raises(BenchError):
+        fl.drift_per_period(points, [20e-9, 20e-9], gain)
