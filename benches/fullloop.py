@@ -37,6 +37,8 @@ MEAN_WIDTH = 1.0e-9
 # reference period later, since REF is moved only where it is quiet. The first window ends once
 # the oscillator's swing has grown. A window of 20 cycles reads the frequency to a few ppm.
 FIRST_STOP = 11e-9
+# the start-up itself moves the frequency by about 100 ppm until then
+SETTLED_FROM = 16e-9
 FIRST_WINDOW = 4e-9
 SETTLE = 2e-9
 WINDOW_CYCLES_MIN = 18
@@ -573,7 +575,8 @@ def run_in_lock(name, wd, band, vd, gain, div_late, after, figures):
                 raise ts.BenchError(f"{name}: DIV has no rising edge by {stop * 1e9:.1f} ns")
 
             commands = []
-            converged = abs(error) <= CONVERGED_PPM and abs(error + drift / 2) <= HELD_PPM
+            converged = (window_start >= SETTLED_FROM and abs(error) <= CONVERGED_PPM
+                         and abs(error + drift / 2) <= HELD_PPM)
             if converged:
                 next_freq = freq
             elif corrections == CORRECTIONS_MAX:

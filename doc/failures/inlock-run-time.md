@@ -43,3 +43,22 @@ the pump's enable are moved with `alter`. The attempts on that run are listed be
    about 15 ppm/ns for 10 ns as the varactor taps settled, while a correction of -0.73 mV moved it
    by -30 ppm, so the secant was -528 MHz/V. The deck's gain is now taken only between levels at
    least 10 mV apart, and the last gain is kept otherwise.
+5. With CPO and C1 settling within 2 ns, the start at tt converged after four corrections
+   (-85.0, -59.6, -60.4, -63.0 and -64.1 mV, windows at -997, +30, +107, +45 and +20 ppm). After
+   the first step the frequency went on rising by about 90 ppm over 10 ns, and each small
+   correction chased it. The pump was enabled at 45.4 ns, the run ended at 113.6 ns and the bench
+   took 11.0 CPU minutes at a load of about 7. The judged cycles met every row (32 and 32 cycles,
+   sign 1 with a least step of +466 uV, 24.4 mV of power), with the first error at 100.3 ps and
+   the held stretch at +20.8 ppm. A drift figure taken from DIV edges inside the held stretch found
+   only one edge there and stopped the bench, so it was dropped (the frequency's drift per cycle
+   is still printed).
+6. Each correction was aimed at the frequency one period on, extrapolated from the two halves of
+   its window. The window right after the first step held CPO's own settling, its extrapolation
+   (+221 ppm, bounded at 150) overcorrected, and the held level swung between -63.1 and -61.7 mV.
+   It was dropped.
+7. With the window after a large step put off by half a period and every correction aimed at the
+   window's own mean, the start at tt converged only after five corrections, at 49.8 ns. At a
+   constant level the frequency still rose by about 6 ppm/ns at 32 to 36 ns, because the varactor
+   taps settle over some tens of nanoseconds, and corrections of about 1.3 mV were undone within a
+   period. Later corrections now aim past the drift found between the last two windows, less the
+   share of the step between them.
