@@ -62,3 +62,9 @@ the pump's enable are moved with `alter`. The attempts on that run are listed be
    taps settle over some tens of nanoseconds, and corrections of about 1.3 mV were undone within a
    period. Later corrections now aim past the drift found between the last two windows, less the
    share of the step between them.
+8. At ss the fitted lock point lay within 18 ppm, so the start stopped after its first window at
+   11 ns. REF had then been placed with the reference buffer's assumed delay of 60 ps, and the
+   judged run's first DIV edge came 7.5 ps before REF instead of 100 ps after it. The pump then
+   corrected the other way (least step -871 uV) and the sign row was missed. The start now stops
+   no earlier than the first window from 16 ns, by which REF has run and its buffer's delay has
+   been measured, and by which the start-up no longer moves the frequency by tens of ppm.
