@@ -37,9 +37,9 @@ MEAN_WIDTH = 1.0e-9
 # reference period later, since REF is moved only where it is quiet. The first window ends once
 # the oscillator's swing has grown. A window of 20 cycles reads the frequency to a few ppm.
 FIRST_STOP = 11e-9
+FIRST_WINDOW = 4e-9
 # the start-up itself moves the frequency by about 100 ppm until then
 SETTLED_FROM = 16e-9
-FIRST_WINDOW = 4e-9
 SETTLE = 2e-9
 WINDOW_CYCLES_MIN = 18
 CONVERGED_PPM = 20.0
@@ -63,6 +63,7 @@ REF_CYCLES_BEFORE = 2
 # after the stop, late enough for the hold's ramp.
 QUIET_PHASE = cl.TREF / 2 + RAMP + 0.4e-9
 SHIFT_MAX = 0.35e-9
+# REF's first placement, before its buffer has been seen
 BUFFER_DELAY_GUESS = 60e-12
 BUFFER_DELAY_MAX = 1e-9
 TRAN_BOUND = 300e-9
@@ -533,11 +534,12 @@ def run_in_lock(name, wd, band, vd, gain, div_late, after, figures):
     """Whole PLL started in lock, and its waveforms to `after` past the first placed DIV edge.
 
     The filter is held at vd from the start. At each stop the oscillator's frequency over the
-    last window gives a new held level, first by the fitted gain and then by the deck's own gain
-    between the last two levels, until it lies within CONVERGED_PPM of the target. REF is placed
-    at every stop so that DIV follows its buffered edge by div_late, and once the frequency is in,
-    the hold is released and the pump enabled ENABLE_LEAD before a DIV edge at least HOLD_LEAD
-    after that stop. Returns the waveforms and the start: Vd, the enable, the placed DIV edge and
+    last window, moved on by the drift between the last two windows, gives a new held level by
+    the fitted gain, or by the deck's own gain once two levels lie SECANT_SPAN_MIN apart. This
+    ends at the first window from SETTLED_FROM that lies within CONVERGED_PPM of the target.
+    REF is placed at every stop so that DIV follows its buffered edge by div_late, and at the
+    last one the hold is released and the pump enabled ENABLE_LEAD before a DIV edge at least
+    HOLD_LEAD later. Returns the waveforms and the start: Vd, the enable, the placed DIV edge and
     the stretch of the final level before the release. figures receives the start's figures.
     """
     vdd = ts.corner()["vdd"]

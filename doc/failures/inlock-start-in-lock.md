@@ -56,3 +56,7 @@ varactor groups merged, met the row at all three corners. The least change of th
 and the first judged error was 102.4 to 102.9 ps, so the two-cycle divider start at ss did not
 recur. The mean-of-Vd figure still fell in late cycles at tt and ff (least -252 and -439 uV), and
 the C1 voltage rose in every cycle. The bench took 11.0 to 11.9 CPU minutes a run.
+
+The three whole-deck runs of this start took the bench over its time-out on a slower machine, and
+one secant step left the oscillator 69.3 ppm off there. The start is now made within the judged
+run itself, as told in `inlock-run-time.md`.
