@@ -68,3 +68,29 @@ the pump's enable are moved with `alter`. The attempts on that run are listed be
    corrected the other way (least step -871 uV) and the sign row was missed. The start now stops
    no earlier than the first window from 16 ns, by which REF has run and its buffer's delay has
    been measured, and by which the start-up no longer moves the frequency by tens of ppm.
+
+The bench at commit 15aba9e (ss at 85eaa1b, whose code is the same) gave the figures below, each
+from `signoff sim signoff/todlc.toml inlock --corner CORNER` on the schematic, one at a time. The
+fixed reference deck (`benches/reference.py`) took 10.6, 12.0 and 13.0 CPU seconds in three runs
+right after them, and 15.2 s in one run at a load of about 7 during the attempts.
+
+| Figure                                        | tt      | ss      | ff      |
+|-----------------------------------------------|---------|---------|---------|
+| Fitted lock point off in the deck, ppm        | -988    | +18     | -1312   |
+| Corrections of the held level                 | 3       | 2       | 1       |
+| Held Vd, mV                                   | -64.6   | -60.3   | -27.8   |
+| Pump enabled at, ns                           | 39.0    | 26.8    | 26.0    |
+| Frequency over the held stretch, ppm          | +3.8    | +14.6   | +20.4   |
+| Phase error, first and last cycle, ps         | 99.9, 70.1 | 99.9, 65.5 | 100.7, 69.0 |
+| Cycles in each DIV cycle, least and most      | 32, 32  | 32, 32  | 32, 32  |
+| Least step of Vd sampled 1 ns before REF, uV  | +400    | +352    | +209    |
+| Least step of the C1 voltage, uV              | +98     | +56     | +179    |
+| Power, mW                                     | 24.4    | 21.9    | 27.4    |
+| CPU minutes                                   | 8.4     | 7.8     | 7.1     |
+
+Every row of the bench is met at all three corners, and the start converges within its bounded
+count, but the bench still takes 7.1 to 8.4 CPU minutes against the aim of 4 and the limit of 5.
+Its ten judged cycles and the half cycle after them take 67 ns, which alone cost about 5.6 CPU
+minutes at this machine's present rate, and the start adds 26 to 39 ns before the enable. The
+mean-of-Vd figure (sign_mean_ok) is missed at all three corners, as it was before. It is not a
+row. This stays open.
