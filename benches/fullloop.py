@@ -67,7 +67,7 @@ SHIFT_MAX = 0.35e-9
 BUFFER_DELAY_GUESS = 60e-12
 BUFFER_DELAY_MAX = 1e-9
 TRAN_BOUND = 300e-9
-SESSION_MARK = "@@todlc-session@@"
+PIPE_MARK = "@@todlc-pipe@@"
 
 # The operating point is first solved without device bypass, and its node voltages are held as
 # initial conditions in the run itself. With bypass=1 the whole deck at ff lands on a false
@@ -415,7 +415,7 @@ def buffer_delay(t, ref, source, level, after):
 # ------------------------------------------------------------------------------------------------
 # ngspice driven through its stops
 # ------------------------------------------------------------------------------------------------
-class Session:
+class PipeRun:
     """One transient of a deck in ngspice's pipe mode, stopped and resumed by the bench.
 
     The run is bounded by its own simulated time, so no wall-clock limit is set.
@@ -434,7 +434,7 @@ class Session:
     def send(self, *commands):
         """Give ngspice the commands and return what it printed; an error line fails the run."""
         try:
-            self.proc.stdin.write("\n".join(commands) + f"\necho {SESSION_MARK}\n")
+            self.proc.stdin.write("\n".join(commands) + f"\necho {PIPE_MARK}\n")
             self.proc.stdin.flush()
         except BrokenPipeError:
             self.close()
@@ -447,7 +447,7 @@ class Session:
                 self.close()
                 raise ts.BenchError(f"{self.name}: ngspice ended before its commands were done, "
                                     f"see {self.log_path()}")
-            if line.strip() == SESSION_MARK:
+            if line.strip() == PIPE_MARK:
                 break
             lines.append(line)
         text = "".join(lines)
@@ -549,7 +549,7 @@ def run_in_lock(name, wd, band, vd, gain, div_late, after, figures):
     given = set(re.findall(r"v\((xpll\.[^)]+)\)=", TOP_DECK))
     deck = ts.write_deck(name, TOP_DECK.format(held=held_nodes(nodes, given), bypass="bypass=1 ",
                                                stop=TRAN_BOUND, **values), wd)
-    session = Session(name, deck, wd, f"tran 2p {TRAN_BOUND:g} 0 {MAX_STEP:g}")
+    pipe = PipeRun(name, deck, wd, f"tran 2p {TRAN_BOUND:g} 0 {MAX_STEP:g}")
     fitted_vd = vd
     points, middles = [], []
     ref_delay = None
@@ -557,9 +557,9 @@ def run_in_lock(name, wd, band, vd, gain, div_late, after, figures):
     window_start, stop = FIRST_STOP - FIRST_WINDOW, FIRST_STOP
     try:
         for corrections in range(CORRECTIONS_MAX + 1):
-            data = session.run_to(stop)
+            data = pipe.run_to(stop)
             if corrections == 0:
-                log = "".join(session.log)
+                log = "".join(pipe.log)
                 if "cannot create a new element" in log:
                     raise ts.BenchError(f"{name}: KLU refused an initial condition, see its log")
                 check_operating_point(initial_solution(log), vdd)
@@ -607,9 +607,9 @@ def run_in_lock(name, wd, band, vd, gain, div_late, after, figures):
                 edge = float(edges[0])
                 enable = edge - ENABLE_LEAD
                 commands += release_commands(enable, vdd)
-                session.send(*commands)
-                data = session.run_to(edge + after)
-                session.send("rusage all")
+                pipe.send(*commands)
+                data = pipe.run_to(edge + after)
+                pipe.send("rusage all")
                 figures["corrections"] = corrections
                 figures["deck_gain_mhz_per_v"] = gain / 1e6
                 figures["vd_correction_mv"] = (vd - fitted_vd) * 1e3
@@ -618,10 +618,10 @@ def run_in_lock(name, wd, band, vd, gain, div_late, after, figures):
                                   held_to=enable - HOLD_RAMP)
 
             # a large step is left half a period more for its tail before the window
-            session.send(*commands)
+            pipe.send(*commands)
             periods = 1.5 if abs(step) >= SECANT_SPAN_MIN else 1
             next_stop = quiet_time(stop + periods * cl.TREF - SHIFT_MAX, ref_delay)
             window_start = max(stop + SETTLE, next_stop - (cl.TREF - SHIFT_MAX - SETTLE))
             stop = next_stop
     finally:
-        session.close()
+        pipe.close()
