@@ -48,6 +48,11 @@ STATIC_CASES = {"up_ch0": (1, 0, 0), "up_ch1": (1, 0, 1), "dn_ch0": (0, 1, 0), "
 # held outputs hold its four corners and every level of each output.
 STATIC_SWEEPS = {"diagonal": 1, "cross": -1}
 
+# Saturation check: the outputs at each lock point, UP and DN held high in both chop phases, so
+# every source and sink of the enabled units drives CPO in one phase and CPOB in the other.
+LOCK_POINTS = {"low": -0.35, "mid": 0.0, "high": 0.35}
+SAT_DEVICES = {"xps": "sky130_fd_pr__pfet_01v8_lvt", "xns": "sky130_fd_pr__nfet_01v8"}
+
 
 # ------------------------------------------------------------------------------------------------
 # Stimulus
@@ -130,6 +135,31 @@ def static_deck(vdd):
             lines += [f"alter eob gain = {gain}",
                       f"dc vo {vcm - SWEEP:.4f} {vcm + SWEEP + 1e-6:.4f} {SWEEP_STEP}",
                       f"wrdata static_{name}_{sweep}.txt v(cpo) v(cpob) i(vo) i(eob)"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def sat_devices(code=CODE):
+    """Each source and sink of the enabled units as (name, operating-point path)."""
+    return [(f"xunit{unit}.xhalf{half}.{device}",
+             f"@m.xcp.xunit{unit}.xhalf{half}.{device}.m{model}")
+            for unit in range(code + 1) for half in "ab" for device, model in SAT_DEVICES.items()]
+
+
+def sat_deck(vdd):
+    vcm = vdd / 2
+    lines = ["cp source saturation", *common(vdd),
+             "vup  up  0 {vdd}", "vupb upb 0 0", "vdn  dn  0 {vdd}", "vdnb dnb 0 0",
+             "vch  ch  0 0", "vchb chb 0 {vdd}",
+             f"vo   cpo  0 {vcm}", f"vob  cpob 0 {vcm}",
+             ".options klu",
+             ".control"]
+    for point, vd in LOCK_POINTS.items():
+        for ch in (0, 1):
+            lines += [f"alter vo dc = {vcm + vd / 2:.4f}", f"alter vob dc = {vcm - vd / 2:.4f}",
+                      f"alter vch dc = {ch * vdd}", f"alter vchb dc = {(1 - ch) * vdd}", "op"]
+            lines += [f"echo sat {point} ch{ch} {name} $&{path}[vds] $&{path}[vdsat]"
+                      for name, path in sat_devices()]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -224,6 +254,54 @@ def static_figures(cases, vcm, sweep=SWEEP):
     if icp <= 0:
         raise BenchError("static run: the up current does not flow into CPO")
     return icp, worst
+
+
+def parse_saturation(text, points, devices):
+    """VDS and VDsat of every device at every point and chop phase, from the echo lines of a log.
+
+    Returns {(point, phase, device): (vds, vdsat)}. Every pair must be there, once, with two
+    finite numbers.
+    """
+    values = {}
+    for line in text.splitlines():
+        if not line.startswith("sat "):
+            continue
+        fields = line.split()
+        if len(fields) != 6:
+            raise BenchError(f"saturation: garbled line '{line.strip()}'")
+        try:
+            vds, vdsat = float(fields[4]), float(fields[5])
+        except ValueError:
+            raise BenchError(f"saturation: garbled line '{line.strip()}'")
+        if not (np.isfinite(vds) and np.isfinite(vdsat)):
+            raise BenchError(f"saturation: non-finite value in '{line.strip()}'")
+        key = tuple(fields[1:4])
+        if key in values:
+            raise BenchError(f"saturation: {' '.join(key)} is printed twice")
+        values[key] = (vds, vdsat)
+    for point in points:
+        for phase in ("ch0", "ch1"):
+            for device in devices:
+                if (point, phase, device) not in values:
+                    raise BenchError(f"saturation: no value for {device} at {point} {phase}")
+    return values
+
+
+def sat_margins(values, points):
+    """Least |VDS| - |VDsat| at each point over both chop phases, as {point: (margin, device)}.
+
+    The kit's models give a PMOS its voltages with the type's sign folded in, and the magnitudes
+    are compared so that either sign convention gives the same margin.
+    """
+    worst = {}
+    for (point, phase, device), (vds, vdsat) in values.items():
+        margin = abs(vds) - abs(vdsat)
+        if point not in worst or margin < worst[point][0]:
+            worst[point] = (margin, f"{device} {phase}")
+    missing = [p for p in points if p not in worst]
+    if missing:
+        raise BenchError(f"saturation: no device at {', '.join(missing)}")
+    return {point: worst[point] for point in points}
 
 
 def cycle_charges(t, i, starts):
@@ -334,6 +412,12 @@ def run_static(vdd, wd):
     return static_figures(load_static(wd), vdd / 2)
 
 
+def run_saturation(vdd, wd):
+    text = sim.run_deck("saturation", sat_deck(vdd), wd)
+    values = parse_saturation(text, LOCK_POINTS, [name for name, _ in sat_devices()])
+    return sat_margins(values, LOCK_POINTS)
+
+
 def run_held(vdd, wd):
     sim.run_deck("held", held_deck(vdd), wd)
     d = sim.read_table(wd / "held.txt", ["io", "iob"])
@@ -381,6 +465,7 @@ def run():
     wd = sim.workdir(BENCH)
     vdd = c["vdd"]
     icp, dev = run_static(vdd, wd)
+    margins = run_saturation(vdd, wd)
     worst, residue = run_held(vdd, wd)
     lock = run_lock(vdd, wd)
     enable_cm = run_enable(vdd, wd)
@@ -396,6 +481,10 @@ def run():
     sim.figure("cp.stretch_ps", lock["stretch"] * 1e12)
     sim.figure("cp.power_mw", lock["power"] * 1e3)
     sim.figure("cp.enable_cm_mv", enable_cm * 1e3)
+    for point, (margin, device) in margins.items():
+        sim.figure(f"cp.sat_margin_{point}_mv", margin * 1e3)
+        print(f"least saturation margin at lock point {point}: {device}")
+    sim.figure("cp.sat_margin_mv", min(m for m, _ in margins.values()) * 1e3)
     sim.figure("cp.cpu_min", (usage.ru_utime + usage.ru_stime) / 60)
     print(f"NMOS extension {lock['nstretch'] * 1e12:.1f} ps")
 

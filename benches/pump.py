@@ -309,8 +309,11 @@ def run():
         if not open_points or k == ITERATIONS:
             break
         plans = []
+        # Once a lock point has fine points, its coarse points are left out of the estimate,
+        # because each coarse hold is read right after a 40 ps step and keeps some of the
+        # charge of the offset before it.
         for point in open_points:
-            centre = estimate(coarse[point] + fine[point])
+            centre = estimate(fine[point] or coarse[point])
             plans.append((point, [centre - FINE_SPAN, centre + FINE_SPAN], FINE_HOLD, FINE_SETTLE))
 
     spe = {}

@@ -248,3 +248,68 @@ def test_enable_deck_holds_enable_low_until_its_cycle():
     line = next(l for l in deck.splitlines() if l.startswith("ven"))
     rise = cp.FIRST_PULSE + cp.ENABLE_CYCLE * cp.PERIOD - cp.ENABLE_LEAD
     assert f"{rise:.5e} 0.0000" in line and f"{rise + cp.EDGE:.5e} 1.8000" in line
+
+
+# ------------------------------------------------------------------------------------------------
+# Source and sink saturation
+# ------------------------------------------------------------------------------------------------
+SAT_POINTS = ("low", "high")
+SAT_DEVICES = ("xunit0.xhalfa.xps", "xunit0.xhalfa.xns")
+
+
+def test_saturation_known_margins():
+    text = (CASES / "cp_saturation.log").read_text()
+    margins = cp.sat_margins(cp.parse_saturation(text, SAT_POINTS, SAT_DEVICES), SAT_POINTS)
+    assert margins["low"][0] == pytest.approx(0.114, abs=1e-9)
+    assert margins["low"][1] == "xunit0.xhalfa.xps ch1"
+    # a sink in triode at the high point, below a PMOS printed with negative voltages
+    assert margins["high"][0] == pytest.approx(-0.021, abs=1e-9)
+    assert margins["high"][1] == "xunit0.xhalfa.xns ch0"
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_saturation_worst_in_both_orders(reverse):
+    values = {("low", "ch0", "a"): (0.30, 0.20), ("low", "ch1", "b"): (0.25, 0.20)}
+    if reverse:
+        values = dict(reversed(list(values.items())))
+    margin, device = cp.sat_margins(values, ("low",))["low"]
+    assert margin == pytest.approx(0.05, abs=1e-12)
+    assert device == "b ch1"
+
+
+def test_saturation_missing_device_fails():
+    text = (CASES / "cp_saturation.log").read_text()
+    with pytest.raises(BenchError):
+        cp.parse_saturation(text, SAT_POINTS, SAT_DEVICES + ("xunit1.xhalfa.xps",))
+
+
+def test_saturation_missing_point_fails():
+    text = (CASES / "cp_saturation.log").read_text()
+    with pytest.raises(BenchError):
+        cp.parse_saturation(text, SAT_POINTS + ("mid",), SAT_DEVICES)
+
+
+@pytest.mark.parametrize("bad", ["sat low ch0 xunit0.xhalfa.xps 0.320",
+                                 "sat low ch0 xunit0.xhalfa.xps 0.320 nan",
+                                 "sat low ch0 xunit0.xhalfa.xps Error:"])
+def test_saturation_garbled_line_fails(bad):
+    text = (CASES / "cp_saturation.log").read_text()
+    text = text.replace("sat low ch0 xunit0.xhalfa.xps 0.320 0.190", bad)
+    with pytest.raises(BenchError):
+        cp.parse_saturation(text, SAT_POINTS, SAT_DEVICES)
+
+
+def test_saturation_repeated_line_fails():
+    text = (CASES / "cp_saturation.log").read_text()
+    text += "sat low ch0 xunit0.xhalfa.xps 0.320 0.190\n"
+    with pytest.raises(BenchError):
+        cp.parse_saturation(text, SAT_POINTS, SAT_DEVICES)
+
+
+def test_saturation_deck_names_every_enabled_source_and_sink():
+    names = [name for name, _ in cp.sat_devices(3)]
+    assert len(names) == 16
+    assert "xunit3.xhalfb.xns" in names and not any(n.startswith("xunit4") for n in names)
+    deck = cp.sat_deck(1.8)
+    assert deck.count("\nop\n") == 6
+    assert "@m.xcp.xunit0.xhalfa.xps.msky130_fd_pr__pfet_01v8_lvt[vdsat]" in deck
