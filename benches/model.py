@@ -244,7 +244,7 @@ def filter_deck(vdd):
              "xvco vdd 0 en b0 b1 b2 b3 cpo cpob vcm ibvco outp outn todlc_vco",
              f"cloadp outp 0 {vco.LOAD_FF:g}f", f"cloadn outn 0 {vco.LOAD_FF:g}f",
              ".options itl1=300",
-             ".control", f"ac dec 20 {AC_START:g} {AC_STOP:g}",
+             ".control", *sim.op_lines(), f"ac dec 20 {AC_START:g} {AC_STOP:g}",
              "let yd = (i(vpob) - i(vpo)) / 2", "wrdata filter_ac.txt yd",
              ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -726,7 +726,7 @@ def measure_lock(wd, vdd):
 
 def measure_filter(wd, vdd):
     """Rz, C1 and C2 fitted to the filter's AC run with the pump and oscillator on its ports."""
-    sim.run_deck("filter", filter_deck(vdd), wd)
+    sim.run_deck("filter", filter_deck(vdd), wd, rails=vdd)
     path = Path(wd) / "filter_ac.txt"
     try:
         ac = np.loadtxt(path, ndmin=2)

@@ -120,23 +120,33 @@ ERROR_PATTERNS = [r"^Error", r"\berror:", r"could not find a valid modelname", r
                   r"doAnalyses: TRAN:", r"measure .* failed"]
 
 
+# A Newton iterate of the operating point search can put some 100 V across a kit varactor, whose
+# behavioural charge source then prints a range error and goes on. Such an error is passed over
+# only where the solution found is checked, within the rails by OP_RAIL_MARGIN and with no more
+# than OP_CURRENT_MAX drawn from VDD.
+RANGE_ERROR = r"Error: \S+ out of range for \w+"
+SEARCH_END = r"Initial Transient Solution|stepping completed"
+OP_HEADING = "Operating point for the check"
+OP_RAIL_MARGIN = 0.05
+OP_CURRENT_MAX = 0.2
+
+
 def first_error(text, solution_checked=False):
     """The first error line of an ngspice log, or None.
 
-    With solution_checked, a range error that a varactor's behavioural source prints in a Newton
-    step of the operating point search is passed over: gmin stepping goes on from it, and the
-    caller judges the solution found on its own. The log holds stdout before stderr, so a range
-    error is taken as part of that search when the initial solution or the end of a stepping
-    follows it. The same error later in the run is still an error.
+    With solution_checked, a range error is passed over when it belongs to an operating point
+    search, that is when the initial solution or the end of a gmin or source stepping follows
+    it in the log. The log holds stdout before stderr, and ngspice writes its notes and errors
+    to stderr, so their order there is kept. The same error after the last search still counts,
+    and so does every error without the check.
     """
     lines = text.splitlines()
-    ends = [k for k, line in enumerate(lines)
-            if "Initial Transient Solution" in line or re.search(r"stepping completed", line)]
+    ends = [k for k, line in enumerate(lines) if re.search(SEARCH_END, line)]
     last_end = ends[-1] if ends else -1
     kept = []
     for k, line in enumerate(lines):
         in_search = k < last_end
-        if solution_checked and in_search and (re.match(r"Error: \S+ out of range for \w+", line.strip())
+        if solution_checked and in_search and (re.match(RANGE_ERROR, line.strip())
                                                or re.match(r"in line b\.", line.strip())):
             continue
         kept.append(line)
@@ -146,6 +156,59 @@ def first_error(text, solution_checked=False):
         if found:
             return kept[found.start():].splitlines()[0].strip()
     return None
+
+
+def solutions(text):
+    """Every operating point that a log prints, as a list of {node: value}.
+
+    Two layouts are read: the 'Initial Transient Solution' table of a transient, and the
+    'name = value' lines that op_lines() prints under its heading before an AC run.
+    """
+    lines = text.splitlines()
+    found = []
+    for k, line in enumerate(lines):
+        table = "Initial Transient Solution" in line
+        if not table and line.strip() != OP_HEADING:
+            continue
+        nodes = {}
+        for row in lines[k + 1:]:
+            words = row.replace("=", " ").split()
+            if table and (not words or row.startswith("----") or words[0] == "Node"):
+                if nodes and not words:
+                    break
+                continue
+            if not table and not words:
+                continue
+            if len(words) != 2:
+                break
+            try:
+                nodes[words[0].lower()] = float(words[1])
+            except ValueError:
+                break
+        if not nodes:
+            raise BenchError("an operating point in the log is empty")
+        found.append(nodes)
+    return found
+
+
+def check_solution(nodes, vdd):
+    """Every node within the rails and the supply current within reason."""
+    supply = nodes.get("vdd#branch")
+    if supply is None:
+        raise BenchError("the operating point has no supply current")
+    if abs(supply) > OP_CURRENT_MAX:
+        raise BenchError(f"the operating point draws {abs(supply):.3g} A from VDD")
+    outside = {n: v for n, v in nodes.items()
+               if "#" not in n and not -OP_RAIL_MARGIN <= v <= vdd + OP_RAIL_MARGIN}
+    if outside:
+        worst = max(outside, key=lambda n: abs(outside[n] - vdd / 2))
+        raise BenchError(f"{len(outside)} nodes of the operating point lie outside the rails, "
+                         f"{worst} at {outside[worst]:.3g} V")
+
+
+def op_lines():
+    """Control lines that print the operating point for the check, ahead of an AC run."""
+    return ["op", f"echo {OP_HEADING}", "print all"]
 
 
 def write_deck(name, body, wd):
@@ -174,13 +237,17 @@ def start_deck(name, body, wd, raw_name):
     return proc, raw
 
 
-def run_deck(name, body, wd, raw=None, solution_checked=False):
+def run_deck(name, body, wd, raw=None, solution_checked=False, rails=None):
     """Run one deck in folder wd with the corner's models and the block netlists.
 
     body is a deck without models or blocks; its first line is the title. Returns the log text.
     Raises BenchError on any ngspice error (see first_error) or a non-zero exit. A run is bounded
     by its own simulated time, so no wall-clock limit is set here. With raw, ngspice streams every saved
     vector to that file as it goes, so a run that is cut short still leaves its data.
+
+    A deck that holds a kit varactor gives rails (its VDD): every operating point that the log
+    prints is then checked against them, and a range error in a search is passed over. The log
+    must print one at least. A caller that checks its solutions itself gives solution_checked.
     """
     wd = Path(wd)
     deck = write_deck(name, body, wd)
@@ -191,9 +258,18 @@ def run_deck(name, body, wd, raw=None, solution_checked=False):
     log.write_text(text)
     if proc.returncode != 0:
         raise BenchError(f"{name}: ngspice exited {proc.returncode}, see {log}")
-    problem = first_error(text, solution_checked)
+    problem = first_error(text, solution_checked or rails is not None)
     if problem:
         raise BenchError(f"{name}: ngspice reported '{problem}', see {log}")
+    if rails is not None:
+        found = solutions(text)
+        if not found:
+            raise BenchError(f"{name}: the log prints no operating point to check, see {log}")
+        for nodes in found:
+            try:
+                check_solution(nodes, rails)
+            except BenchError as exc:
+                raise BenchError(f"{name}: {exc}, see {log}")
     return text
 
 

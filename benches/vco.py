@@ -214,9 +214,8 @@ def simulate(bands, vds, wd, temp=None, vdd=None):
     override = f".param vdd={vdd:g}\n" + (f".temp {temp:g}\n" if temp is not None else "")
     # A parked group's feed node is held only through its switches, and in the first Newton
     # steps of the operating point search a varactor's source can overflow before gmin stepping
-    # takes over. Such an error is passed over and the starting point is checked against the
-    # rails in measure_run instead.
-    sim.run_deck("vco", f"{title}\n{override}{rest}", wd, solution_checked=True)
+    # takes over. run_deck passes over such an error and checks every starting point instead.
+    sim.run_deck("vco", f"{title}\n{override}{rest}", wd, rails=vdd)
     return {(band, vd): measure_run(load_run(wd / f"{run_name(band, vd)}.txt"), vdd)
             for band in bands for vd in vds}
 
@@ -437,7 +436,7 @@ def port_gains(band, vds, wd, step=0.05, vdd=None):
                  f"tran {STEP:g} {STOP:g} 0 {STEP:g}", f"wrdata {name}.txt {saved}", "destroy all"]
     text = deck([band], [], vdd).replace("quit\n", "\n".join(runs) + "\nquit\n")
     title, _, rest = text.partition("\n")
-    sim.run_deck("ports", f"{title}\n.param vdd={vdd:g}\n{rest}", wd, solution_checked=True)
+    sim.run_deck("ports", f"{title}\n.param vdd={vdd:g}\n{rest}", wd, rails=vdd)
     freq = {key: measure_run(load_run(wd / f"{name}.txt"), vdd)["freq"]
             for key, (name, _, _) in cases.items()}
     return gain_table(freq, vds, step)

@@ -557,3 +557,9 @@ def test_short_response_fails():
     with pytest.raises(BenchError):
         lock.model_error(response(cycles=20), response(), 200e-12)
 
+
+
+def test_filter_run_prints_its_operating_point_before_the_ac_run():
+    lines = model.filter_deck(1.8).splitlines()
+    assert lines.index("op") < lines.index(f"echo {model.sim.OP_HEADING}") < lines.index("print all")
+    assert lines.index("print all") < next(k for k, line in enumerate(lines) if line.startswith("ac "))

@@ -124,3 +124,78 @@ def test_range_error_in_stderr_before_gmin_stepping_ends_passes():
     text = SOLVED + RANGE + "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
     assert ts.first_error(text, solution_checked=True) is None
     assert ts.first_error(text) is not None
+
+
+# ------------------------------------------------------------------------------------------------
+# Operating points behind a range error
+# ------------------------------------------------------------------------------------------------
+SEARCH = ("Note: Starting dynamic gmin stepping\n" + RANGE
+          + "Note: Dynamic gmin stepping completed\n")
+TABLE = ("Initial Transient Solution\n--------------------------\n\n"
+         "Node                                   Voltage\n----                                   -------\n"
+         "vdd                                        1.8\nxvco.tankp                  {tank}\n"
+         "vdd#branch                         {supply}\n\n")
+PRINTED = ("Operating point for the check\nvdd = 1.800000e+00\nxvco.tankp = {tank}\n"
+           "vdd#branch = {supply}\n\nNo. of Data Rows : 1\n")
+
+
+def test_range_error_in_a_search_passes_only_with_the_check():
+    assert ts.first_error(SEARCH, solution_checked=True) is None
+    assert ts.first_error(SEARCH).startswith("Error: -1.01351e+08")
+
+
+def test_range_error_after_the_search_is_refused():
+    text = SEARCH + RANGE
+    assert ts.first_error(text, solution_checked=True).startswith("Error: -1.01351e+08")
+    assert ts.first_error(RANGE, solution_checked=True).startswith("Error: -1.01351e+08")
+
+
+def test_both_layouts_of_an_operating_point_are_read():
+    text = TABLE.format(tank=0.93, supply=-4.9e-3) + PRINTED.format(tank=1.25, supply=-2e-3)
+    found = ts.solutions(text)
+    assert [nodes["xvco.tankp"] for nodes in found] == [0.93, 1.25]
+    assert [nodes["vdd#branch"] for nodes in found] == [-4.9e-3, -2e-3]
+    assert ts.solutions("no solution here\n") == []
+
+
+def test_empty_operating_point_fails():
+    with pytest.raises(BenchError):
+        ts.solutions("Initial Transient Solution\n----\n\nNode Voltage\n----  ----\n\n")
+
+
+@pytest.mark.parametrize("tank, supply", [(2.3, -5e-3), (-0.6, -5e-3), (0.9, -0.5), (0.9, 0.5)])
+def test_solution_outside_the_rails_or_drawing_too_much_fails(tank, supply):
+    nodes = {"vdd": 1.8, "xvco.tankp": tank, "vdd#branch": supply}
+    with pytest.raises(BenchError):
+        ts.check_solution(nodes, 1.8)
+
+
+def test_solution_inside_the_rails_passes_and_one_without_supply_fails():
+    ts.check_solution({"vdd": 1.8, "xvco.tankp": 1.84, "vdd#branch": -5e-3}, 1.8)
+    with pytest.raises(BenchError, match="supply"):
+        ts.check_solution({"vdd": 1.8, "xvco.tankp": 0.9}, 1.8)
+
+
+def fake_ngspice(monkeypatch, tmp_path, stdout, stderr):
+    monkeypatch.setattr(ts, "write_deck", lambda name, body, wd: tmp_path / f"{name}.sp")
+    monkeypatch.setattr(ts.subprocess, "run", lambda *args, **kwargs: ts.subprocess.CompletedProcess(
+        args, 0, stdout=stdout, stderr=stderr))
+
+
+def test_run_with_rails_passes_a_search_error_and_checks_the_solution(tmp_path, monkeypatch):
+    fake_ngspice(monkeypatch, tmp_path, TABLE.format(tank=0.93, supply=-4.9e-3), SEARCH)
+    ts.run_deck("vco", "title", tmp_path, rails=1.8)
+    with pytest.raises(BenchError, match="out of range"):
+        ts.run_deck("vco", "title", tmp_path)
+
+
+def test_run_with_rails_refuses_a_false_solution(tmp_path, monkeypatch):
+    fake_ngspice(monkeypatch, tmp_path, TABLE.format(tank=97.0, supply=-4.9e-3), SEARCH)
+    with pytest.raises(BenchError, match="outside the rails"):
+        ts.run_deck("vco", "title", tmp_path, rails=1.8)
+
+
+def test_run_with_rails_and_no_solution_fails(tmp_path, monkeypatch):
+    fake_ngspice(monkeypatch, tmp_path, "No. of Data Rows : 1\n", SEARCH)
+    with pytest.raises(BenchError, match="no operating point"):
+        ts.run_deck("filter", "title", tmp_path, rails=1.8)

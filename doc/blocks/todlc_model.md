@@ -88,6 +88,13 @@ the target also gets the edge of the control range on the target's side, which t
 holds the target. The bands that hold it get Vd = -0.9 V, -0.6 to +0.6 V in 0.1 V steps and
 +0.9 V, where the lock points and their gain are read.
 
+The filter's AC run has the oscillator on its ports, and a Newton step of its operating point
+search can put about 100 V across a kit varactor, whose behavioural source then prints a range
+error. The run prints its operating point before the AC analysis. Such an error is passed over
+only when gmin or source stepping ends the search after it and the printed solution has every
+node within the rails by 50 mV and at most 0.2 A drawn from VDD. The oscillator runs that give
+the tuning table follow the same rule, with the initial solution of each transient.
+
 A step run reads its file under a narrower rule. The start-up keys bias_start_s, preset_s and
 div_release_s may be left out, and so may the tuning of every band but the one given by `+band`,
 because the run starts in lock on that band with the bias settled. Whatever the file does hold is
