@@ -26,4 +26,12 @@ XSPICE oscillator placed its DIV edges up to 16 ps away from the fitted period. 
 | 7     | 100 ps   | 2.5 ps        | 0.05 ps                              |
 
 The error does not fall steadily with the cap, and the first period, which sets the step that
-the model is given, is worst. The forced trtol of 1 and the cap of 193 ps were kept.
+the model is given, is worst. The settling run was then repeated at trtol 7 with the cap of
+127 ps, whose free run holds the period to 0.003 ps after the first. It took about 17 000 time
+points a microsecond against 30 000. The error fell from 204 ps to -32.8 ps at 0.36 us and then
+stood at -24.7 ps for 40 reference cycles before it jumped to -17.4 ps, so the transistor
+detector and pump also lose the small charge of a 20 ps error at trtol 7. The run had not
+settled at 1.14 us and was stopped there. The forced trtol of 1 and the cap of 193 ps were kept.
+
+A trtol of 2 (`set xtrtol=2`, cap 193 ps) took 31950 iterations on the 0.25 us copy against
+38812, 18 % fewer, which agrees with the earlier attempt in lock-cpu-trtol.md.
