@@ -806,13 +806,13 @@ def measure_step(wd, band, known=None):
 # Logic bench's figures
 # ------------------------------------------------------------------------------------------------
 # The logic bench runs its cases on tests/cases/model_params_CORNER.txt, which make logic-params
-# copies from this bench. A loop figure there may differ from this run's by LOGIC_SHARE of its
-# own value. 10 % is below the corner-to-corner spread of Kvco, the MIM and the pump current, so
-# files within it still describe their own corner. The static phase error is near zero at ff, so
-# its share is taken of the specification's 15 ps instead.
+# copies from this bench. The sign-off row logic_figures holds the largest gap between a loop
+# figure there and this run's at 10 % of the file's figure, below the corner-to-corner spread of
+# Kvco, the MIM and the pump current, so that each file still describes its own corner. The
+# static phase error is near zero at ff, so its gap is taken as a share of the specification's
+# 15 ps instead.
 LOGIC_CASES   = sim.ROOT / "tests" / "cases"
 LOGIC_CORNERS = ("tt", "ss", "ff")
-LOGIC_SHARE   = 0.10
 SPE_LIMIT     = 15e-12
 
 
@@ -826,7 +826,8 @@ def logic_figures(params):
 
 
 def compare_logic_figures(params, corner, cases=LOGIC_CASES):
-    """Fail when the logic bench's file at this corner leaves this run by more than LOGIC_SHARE."""
+    """Largest gap, in percent, between this run's loop figures and the logic bench's file at this
+    corner; each gap is a share of the file's own figure, the static phase error's of SPE_LIMIT."""
     if corner not in LOGIC_CORNERS:
         print(f"logic bench figures not compared: the logic bench has no file for {corner}")
         return None
@@ -836,15 +837,16 @@ def compare_logic_figures(params, corner, cases=LOGIC_CASES):
         ours = logic_figures(params)
     except (BenchError, KeyError) as exc:
         raise BenchError(f"logic bench figures: {exc}")
-    misses = []
+    gaps = {}
     for key, value in ours.items():
         base = SPE_LIMIT if key == "spe_s" else abs(theirs[key])
-        if not abs(value - theirs[key]) <= LOGIC_SHARE * base:
-            misses.append(f"{key} {value:.4g} against {theirs[key]:.4g}")
-    if misses:
-        raise BenchError(f"logic bench figures in {path.name} differ by more than "
-                         f"{LOGIC_SHARE:.0%}: {', '.join(misses)} (make logic-params)")
-    return ours
+        if not base > 0:
+            raise BenchError(f"logic bench figures: {key} is zero in {path.name}")
+        gaps[key] = 100.0 * abs(value - theirs[key]) / base
+    worst = max(gaps, key=gaps.get)
+    print(f"logic bench figures in {path.name}: largest gap {gaps[worst]:.3g} % in {worst} "
+          f"(make logic-params makes the files again)")
+    return gaps[worst]
 
 
 def run():
@@ -895,7 +897,9 @@ def run():
     sim.figure("model.settle_us", max(settles))
     sim.figure("model.startup_us", max(startups))
     sim.figure("model.cpu_min", sim.cpu_minutes())
-    compare_logic_figures(params, c["name"])
+    gap = compare_logic_figures(params, c["name"])
+    if gap is not None:
+        sim.figure("model.logic_gap_pct", gap)
 
 
 if __name__ == "__main__":

@@ -121,8 +121,13 @@ def test_logic_figures_known_answer():
     assert figures["c1_f"] == 64e-12 and figures["c2_f"] == 2.8e-12
 
 
-def test_same_figures_pass(cases):
-    assert model.compare_logic_figures(parameters(), "ss", cases)["rz_ohm"] == pytest.approx(7.5e3)
+def test_same_figures_have_no_gap(cases):
+    assert model.compare_logic_figures(parameters(), "ss", cases) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_gap_known_answer(cases):
+    assert model.compare_logic_figures(varied("c2_f", 1.2), "ss", cases) == pytest.approx(20.0)
+    assert model.compare_logic_figures(varied("rz_ohm", 0.5), "ss", cases) == pytest.approx(50.0)
 
 
 def varied(key, factor):
@@ -133,17 +138,23 @@ def varied(key, factor):
     return parameters(**{key: parameters()[key] * factor})
 
 
+@pytest.mark.parametrize("c2_factor, rz_factor", [(1.2, 0.7), (1.3, 0.8)])
+def test_gap_is_the_larger_of_two(cases, c2_factor, rz_factor):
+    params = varied("c2_f", c2_factor)
+    params["rz_ohm"] *= rz_factor
+    assert model.compare_logic_figures(params, "ss", cases) == pytest.approx(30.0)
+
+
 @pytest.mark.parametrize("key", SHARE_KEYS)
 @pytest.mark.parametrize("factor", [0.91, 1.09])
 def test_figure_inside_the_share_passes(cases, key, factor):
-    model.compare_logic_figures(varied(key, factor), "ss", cases)
+    assert model.compare_logic_figures(varied(key, factor), "ss", cases) <= 10.0
 
 
 @pytest.mark.parametrize("key", SHARE_KEYS)
 @pytest.mark.parametrize("factor", [0.89, 1.11])
 def test_figure_outside_the_share_fails(cases, key, factor):
-    with pytest.raises(BenchError, match="differ by more than 10%"):
-        model.compare_logic_figures(varied(key, factor), "ss", cases)
+    assert model.compare_logic_figures(varied(key, factor), "ss", cases) > 10.0
 
 
 # The static phase error of 10 ps may move by 10 % of the specification's 15 ps
@@ -152,11 +163,8 @@ def test_figure_outside_the_share_fails(cases, key, factor):
 def test_static_phase_error_share(cases, error_ps, inside):
     charge = error_ps * 1e-12 * 200e-6
     params = parameters(residue=(charge, charge))
-    if inside:
-        model.compare_logic_figures(params, "ss", cases)
-    else:
-        with pytest.raises(BenchError, match="spe_s"):
-            model.compare_logic_figures(params, "ss", cases)
+    gap = model.compare_logic_figures(params, "ss", cases)
+    assert (gap <= 10.0) is inside
 
 
 def test_missing_logic_file_fails(tmp_path):
@@ -190,7 +198,6 @@ def generator():
 
 @pytest.mark.parametrize("exit_code, errors, accepted", [
     (0, "", True),
-    (1, "bench failed: logic bench figures in model_params_tt.txt differ by more than 10%: c1_f\n", True),
     (1, "bench failed: logic bench figures: missing parameter file\n", True),
     (1, "bench failed: pump: ngspice exited 1\n", False),
     (1, "", False),

@@ -14,8 +14,8 @@ LOGS = ROOT / "build" / "logic-params"
 SOURCES = ("spice", "benches", "model")
 COMMAND = "make logic-params"
 
-# A first run after a netlist change fails at the bench's last step, the comparison with the files
-# that this tool is about to replace. That failure, and only that one, is accepted here.
+# A run with a file missing or short of a figure fails at the bench's last step, the comparison
+# with the files that this tool is about to replace. That failure, and only that one, is accepted.
 COMPARISON = "bench failed: logic bench figures"
 
 
