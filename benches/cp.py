@@ -214,8 +214,9 @@ def enable_deck(vdd):
              "vpre  preset 0 0",
              "xlf   0 cpo cpob vcm preset todlc_lf",
              f".ic v(cpo)={vcm} v(cpob)={vcm}",
-             ".options method=trap klu",
-             f".tran 1p {stop:.4e} 0 {STEP}",
+             # judged on the common mode alone, as the lock run, with its solver settings
+             ".options method=trap klu bypass=1",
+             f".tran 1p {stop:.4e} 0 {LOCK_STEP}",
              ".control", "run",
              "wrdata enable.txt v(cpo) v(cpob) v(vcm)",
              ".endc", ".end"]

@@ -12,3 +12,14 @@ Four attempts were made besides the present bench.
 4. The lock point at Vd = 0 started on a fine pair at -3 and +3 ps without a coarse run, since its zero lay within 0.3 ps of zero offset at tt, ss and ff. That cut 31 % of the time points at ff and 14 % at tt and ss, but in two mismatch samples at tt the detector's input offset put the pins 2.4 and 4.1 ps from the sources, the pair missed, and each sample took 64 cycles against 60. It was dropped.
 
 The coarse staircase now holds -40, 0 and +40 ps, so the estimate comes from the closest bracket of three points and lay within 1 ps of the zero in every run. A fine run holds its first offset for 10 cycles, measured over cycles 8 and 9 as before, and its second offset for one chop period, measured right after the step. At ff one fine run a lock point suffices, and the bench simulates 60 cycles and 14 300 time points instead of 74 cycles and 18 100. At tt and ss the count is unchanged within 2 %. The figures moved by at most 0.23 ps of static phase error and 1.8 dB of spur at ff, and by at most 0.16 ps and 0.7 dB at tt and ss.
+
+On the netlist with saturated sources (commit 6b0adf9) the bench took 3.9 CPU minutes at tt,
+4.1 at ss and 6.1 at ff (`TODLC_CORNER=CORNER python3 benches/pump.py`, schematic), against the
+2.5 minutes it should stay within. The machine ran at a load of 9 to 10 on its 8 cores, and the
+lock run of bench cp took 0.92 CPU minutes on the earlier netlist and 1.16 on this one when run
+back to back, so the netlist costs about a quarter more a time point. At tt and ss each lock point
+needed the coarse run and one fine run (60 cycles), and at ff the outer points needed a second fine
+run (84 cycles). The port gains took 19 s of it. No change to the bench's cycles was kept, because
+the spur window needs ten settled cycles at each lock point and the fine pair needs two more, so
+36 cycles and the port gains, about 2.6 CPU minutes, is the least this search can take. The bench
+stays over its time.
