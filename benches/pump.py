@@ -230,6 +230,15 @@ def estimate(points, longest=LONGEST_STEP):
     return float(x0 - q0 * (x1 - x0) / (q1 - q0))
 
 
+def next_centre(coarse, fine):
+    """Centre of the next fine pair: from the fine points once there are any, else the coarse.
+
+    Each coarse hold is read right after a 40 ps step and keeps some of the charge of the offset
+    before it, so it is left out once fine points exist.
+    """
+    return estimate(fine or coarse)
+
+
 def fine_zero(points, span=FINE_SPAN):
     """Offset of zero charge once a bracket of fine points no wider than two spans holds it."""
     pair = bracket(points)
@@ -309,11 +318,8 @@ def run():
         if not open_points or k == ITERATIONS:
             break
         plans = []
-        # Once a lock point has fine points, its coarse points are left out of the estimate,
-        # because each coarse hold is read right after a 40 ps step and keeps some of the
-        # charge of the offset before it.
         for point in open_points:
-            centre = estimate(fine[point] or coarse[point])
+            centre = next_centre(coarse[point], fine[point])
             plans.append((point, [centre - FINE_SPAN, centre + FINE_SPAN], FINE_HOLD, FINE_SETTLE))
 
     spe = {}

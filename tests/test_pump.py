@@ -119,7 +119,7 @@ def search(charge, steps=pump.ITERATIONS):
     coarse = [(x, charge(x)) for x in pump.COARSE]
     fine = []
     for _ in range(steps):
-        centre = pump.estimate(coarse + fine)
+        centre = pump.next_centre(coarse, fine)
         fine += [(x, charge(x)) for x in (centre - pump.FINE_SPAN, centre + pump.FINE_SPAN)]
         if pump.fine_zero(fine) is not None:
             break
@@ -247,3 +247,14 @@ def test_port_spur_of_common_mode_ripple_follows_the_gain_difference():
     assert unequal == pytest.approx(20 * np.log10(30e6 * 1e-3 / cl.FREF / 2))
     assert swapped == pytest.approx(unequal)
 
+
+
+def test_next_centre_leaves_out_coarse_points_once_fine_points_exist():
+    ps = 1e-12
+    # the coarse hold at 0 ps still holds charge of the hold at -40 ps before it
+    coarse = [(-40 * ps, -250 * ICP * ps), (0.0, -9.4 * ICP * ps), (40 * ps, 129 * ICP * ps)]
+    fine = [(-3 * ps, 0.43 * ICP * ps), (3 * ps, 17.6 * ICP * ps)]
+    with pytest.raises(BenchError):
+        pump.estimate(coarse + fine)
+    assert pump.next_centre(coarse, fine) == pytest.approx((-3 - 0.43 * 6 / 17.17) * ps, rel=1e-9)
+    assert pump.next_centre(coarse, []) == pytest.approx(9.4 * 40 / 138.4 * ps, rel=1e-9)
