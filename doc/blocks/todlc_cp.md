@@ -274,7 +274,27 @@ within 0.5 %, and a netlist between the two (4 um pull-ups, 10 uA in VSN) gave 6
 the low figure at tt does not follow from the charge that the held run sees. That netlist was not
 kept, because its common-mode loop ran out of range at sscold.
 
-MISMATCH_TEXT
+The eight mismatch samples at tt (`signoff sim signoff/todlc.toml pump --corner tt --samples 8
+-j 1`, schematic, netlist of commit 6b0adf9) gave the figures below. The nominal run in the same
+call gave 7.01, 0.08 and 7.18 ps. Each sample took 3.1 to 4.4 CPU minutes at a load of about 9.
+
+| Sample | -0.35 V (ps) | 0 V (ps) | +0.35 V (ps) | Reference spur (dBc) | Half spur (dBc) |
+|--------|--------------|----------|--------------|----------------------|-----------------|
+| 1      | 0.73         | 1.46     | 2.08         | -58.5                | -58.6           |
+| 2      | 0.92         | 0.40     | 0.25         | -58.9                | -60.0           |
+| 3      | 1.51         | 0.69     | 5.87         | -57.4                | -66.6           |
+| 4      | 6.05         | 0.64     | 7.48         | -59.2                | -67.5           |
+| 5      | 0.11         | 0.56     | 8.31         | -58.9                | -59.0           |
+| 6      | 8.17         | 1.47     | 5.23         | -59.9                | -69.6           |
+| 7      | 5.88         | 0.55     | 7.29         | -59.9                | -62.5           |
+| 8      | 9.74         | 2.56     | 2.09         | -58.8                | -66.9           |
+
+The worst sample gives 9.74 ps against the specification's 15 ps, where the previous netlist's
+samples gave 4.76 to 9.62 ps. Several samples lie far below the nominal figure at one or both outer
+points. In sample 1 the charge at zero offset was +2.3 and -2.3 ps of the nominal current at the
+two outer points, against +11.6 and -17.4 ps in the nominal run, so the output-dependent charge
+itself changes from sample to sample, as the low figure of the netlist with the earlier NMOS pulse
+end suggests.
 
 The earlier netlist, whose disabled units kept live cascodes and whose VBPC diode was 2 / 1 um, gave
 13.28, 38.27 and 0.23 ps at the -0.35 V point at tt, ss and ff in the sign-off run of commit

@@ -8,8 +8,8 @@ cascode's channel charge and junctions back before the output sees the current. 
 cascode on that node made the PMOS path deliver more charge for the same switch pulse than the
 NMOS path, so the PMOS pulses had to end 80 to 100 ps before the NMOS ones.
 
-The lock run of bench cp at ss (`build/scratch` copy of `run_lock`, schematic) gave the figures
-below, with the NMOS pulse end fixed near 140 ps past UP.
+The lock run of bench cp at ss (a copy of `run_lock` alone, schematic) gave the figures
+below. The first row was run with 20 uA in the VSN diode and the others with 14 uA.
 
 | PMOS cascode | NMOS cascode | PMOS stretch (ps) | NMOS extension (ps) | Common mode (mV) |
 |--------------|--------------|-------------------|---------------------|------------------|

@@ -5,8 +5,8 @@ to 1 / 0.5 um, so that the starved devices carry eight times the diode current, 
 20 uA. The NMOS pulse end came 82 ps after UP at ss, against 289 ps before. With VSP at its top
 the PMOS pulse still ended 58 to 80 ps after UP, because the gates after the starved node keep
 their own delays, and that was not short enough. In the lock run of bench cp the common mode sat
-36 mV above VCM at tt and 35 mV above it at ss, still falling by about 0.05 mV a cycle after
-48 cycles. VSN then took 12.5 uA, which put the NMOS end 140 to 150 ps after UP at tt and ss.
+36 mV above VCM at tt after 48 cycles, still falling by about 0.3 mV a cycle, and 70 mV above it
+at ss. VSN then took 12.5 uA, which put the NMOS end 140 to 150 ps after UP at tt and ss.
 
 That netlist failed at the skew and cold crossings (lock run of bench cp, schematic). At fshot
 the PMOS pulse stayed at its shortest, 66 ps, and the common mode settled 18.4 mV above VCM. At
