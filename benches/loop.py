@@ -30,6 +30,15 @@ FINAL_CYCLES = 32
 RAIL_MARGIN  = 0.1
 WORKDIRS     = {"loop": "loop", "smoke": "loop_smoke"}
 
+# ------------------------------------------------------------------------------------------------
+# Solver
+# ------------------------------------------------------------------------------------------------
+# A breakpoint less than 1 ps ahead of the last time point is dropped. Otherwise the step that
+# reaches it can be a few femtoseconds long, and at such a step a Newton iterate can take the kit
+# varactor's cosh out of range, which no retry of ngspice clears (loop-varactor-retry.md).
+OPTIONS  = "method=trap klu bypass=1 minbreak=1e-12"
+MAX_STEP = fl.MAX_STEP
+
 # Saved vectors under their short names
 VECTORS = {
     "ref":     "v(ref)",
@@ -105,7 +114,7 @@ cckob  ckob 0 50f
 + v(xpll.xvco.tankp)={tankp} v(xpll.xvco.tankn)={tankn}
 + v(xpll.xpfd.a_y)={{vdd}} v(xpll.xpfd.b_y)={{vdd}}
 
-.options method=trap klu bypass=1 filetype=binary
+.options {options} filetype=binary
 .tran 2p {stop} 0 {max_step}
 .save {saves}
 .end
@@ -133,8 +142,8 @@ def deck_text(title, band, vdd, vvp, stop):
         digital=" ".join(f"d_{name}" for name in DRIVES),
         levels=" ".join(name if name in STATUS else f"{name}_l" for name in DRIVES),
         vvp=vvp, buffers=buffers, control_ic=control_ic,
-        tankp=f"{0.7 + fl.KICK:.4g}", tankn=f"{0.7 - fl.KICK:.4g}", stop=stop, max_step=fl.MAX_STEP,
-        saves=" ".join(VECTORS.values()))
+        tankp=f"{0.7 + fl.KICK:.4g}", tankn=f"{0.7 - fl.KICK:.4g}", stop=stop, options=OPTIONS,
+        max_step=MAX_STEP, saves=" ".join(VECTORS.values()))
 
 
 # ------------------------------------------------------------------------------------------------

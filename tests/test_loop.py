@@ -320,6 +320,38 @@ def test_deck_sets_the_band_and_the_preset_state():
     assert "[loss calfail caldone locked hold_l" in deck
 
 
+def deck_settings(deck, card):
+    """The key=value settings and the bare words of one dot card of a deck."""
+    lines = [line.split()[1:] for line in deck.splitlines() if line.split()[:1] == [card]]
+    assert len(lines) == 1
+    return dict(word.split("=") for word in lines[0] if "=" in word), lines[0]
+
+
+def test_deck_drops_breakpoints_that_would_force_femtosecond_steps():
+    deck = loop.deck_text("title", 9, VDD, "logic.vvp", 1e-6)
+    options, _ = deck_settings(deck, ".options")
+    assert options["method"] == "trap" and options["bypass"] == "1"
+    minbreak = float(options["minbreak"])
+
+    # a breakpoint just past minbreak gives a first step of a tenth of the gap, and the short
+    # copies lost the run at forced steps of 3 to 10 fs but kept it at 30 fs and more
+    assert 0.1 * minbreak >= 30e-15
+    assert minbreak <= loop.RAMP / 10
+    assert minbreak < loop.MAX_STEP
+
+
+def test_deck_keeps_the_step_cap():
+    deck = loop.deck_text("title", 9, VDD, "logic.vvp", 1e-6)
+    _, words = deck_settings(deck, ".tran")
+    assert float(words[3]) == pytest.approx(3.91e-12)
+    assert float(words[1]) == pytest.approx(1e-6)
+
+
+def test_deck_settings_need_their_card():
+    with pytest.raises(AssertionError):
+        deck_settings("title\n.tran 2p 1u\n.end\n", ".options")
+
+
 def test_cpu_time_of_a_process():
     assert loop.process_cpu_minutes(os.getpid()) >= 0
     assert loop.process_cpu_minutes(2 ** 30) is None
