@@ -363,3 +363,125 @@ Its findings are listed below.
        up to 67 MHz at ss.
      - VCO bench (band_overlap, band_half_width).
      - yes
+
+6 Findings on the second landing
+================================
+
+The landing of the logic, the model and the corners was reviewed by a clean-clone sign-off on a
+slower machine of the same kind, by block benches at corners and crossings, by a pump run with a
+forced source mismatch, and by reading the netlists, the logic and the model. Its findings are
+listed below. S4, S7 and S8 are taken up with the oscillator's temperature drift and stand open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 20 8
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+     - Exists
+   * - S1
+     - serious
+     - On a machine 1.6 to 2.2 times slower, ``make test`` took 270 CPU minutes and bench inlock
+       ran past its 20-minute time-out at tt, so its rows gave no value.
+     - Bench inlock makes one whole-deck run. ngspice runs in pipe mode and the held Vd and
+       REF's phase are moved between frequency windows, so the fitted and probe runs are gone.
+       Each bench's time-out is at least twice its slowest run on such a machine, and
+       ``make signoff`` runs a fixed reference deck (``benches/reference.py``) whose CPU
+       seconds are printed beside the benches' CPU minutes. The lock, model and pump benches
+       are still over their CPU budgets, so the sum over a sign-off is not yet within 240 CPU
+       minutes on the slowest machine (``signoff/pending``, cpu_table).
+     - CPU minutes of every bench and the reference deck in the CI log (``doc/runs.rst``
+       section 2).
+     - partly
+   * - S2
+     - serious
+     - At sfcold the detector's reset gate rested at 0.63 V, a weak keeper against two series
+       PMOS, so UP and DN never rose.
+     - Every keeper in the detector is cut off while the device it would oppose is on, and the
+       reset gate is a static majority gate. The dividers and the output buffer hold no such
+       ratio, and neither does the pump's steering.
+     - Detector bench at tt, ss, ff and the eight crossings, model bench at sfhot, sfcold, fshot
+       and fscold (``make crossings``).
+     - yes
+   * - S3
+     - serious
+     - The PMOS source sat at VSD 0.246 V against VDsat 0.272 V at tt, so the pump current
+       followed the output, and the on-time was about 0.5 ns.
+     - Sources, sinks and cascodes were resized and rebiased for saturation at ss, and the
+       pulse ends were shortened (on-time 322 to 196 ps at tt). The static phase error at the
+       ends of the lock window stays 7.2 ps at tt and falls to 10.3 ps at ss; the remaining
+       part comes from the PMOS switching charge (``doc/failures/pump-output-charge.md``).
+     - cp bench ``cp.sat_margin_mv`` at each lock point; pump bench at tt, ss, ff and the eight
+       mismatch samples.
+     - yes
+   * - S4
+     - serious
+     - The coil's resistors have no temperature coefficient and the oscillator benches feed a
+       fixed 100 uA, so the drift bench reads 0.339 V at ss where 0.445 V is expected.
+     - Open: taken up with the oscillator's temperature drift.
+     - Drift bench at every corner and crossing with the kit's top-metal resistor and the bias
+       block's current.
+     - no
+   * - S5
+     - serious
+     - The kit varactor's charge source overflows (``out of range for cosh``) when a Newton
+       iterate puts about 100 V across it. An operating-point search was accepted in one bench
+       and refused in another, and the whole loop at ss stopped at 2.523 us.
+     - One rule in ``benches/todlc_sim.py``: the message is passed over only inside an
+       operating-point search that stepping completes, and only where every printed solution is
+       then checked against the rails and the supply current. The whole-loop deck drops every
+       breakpoint less than 1 ps ahead (``minbreak=1e-12``), so that no step of a few
+       femtoseconds is forced before a REF edge, the step at which the varactor's iterate was
+       lost; this was found on a short copy of the ff run that stopped at 1.486 us
+       (``doc/failures/loop-varactor-retry.md``). The whole loop has not yet run to its end
+       with it.
+     - Unit tests of ``first_error`` and ``run_deck``; model bench at fshot; ``make corners``.
+     - partly
+   * - S6
+     - serious
+     - The logic bench ran on typed figures (48 pF, 5.2 pF, 150 MHz/V) that were not the
+       design's.
+     - ``make logic-params`` copies the model bench's parameter files at tt, ss and ff into
+       ``tests/cases`` (generated, saying so), and the model bench prints the largest gap to
+       them, held at 10 % by the row logic_figures.
+     - Model bench at tt, ss and ff; logic bench.
+     - yes
+   * - S7
+     - minor
+     - The pump code register reaches loops outside the rows (0.53 to 0.81 MHz at code 0).
+     - Open: the loop at every code is taken up with the oscillator's temperature drift.
+     - Model bench figures at every code.
+     - no
+   * - S8
+     - minor
+     - The search's four-count tolerance leaves 0.36 MHz over half the widest band step at ff.
+     - Open: taken up with the oscillator's temperature drift.
+     - Oscillator bench margin against the tolerance.
+     - no
+   * - S9
+     - minor
+     - A bench run with a bad PDK_ROOT deleted the earlier run's waveforms before it stopped,
+       and an unknown corner's message did not list the names.
+     - ``ts.workdir`` checks the corner, the kit files, the netlists and ngspice before a bench
+       touches its folder, and lists the valid corners.
+     - Unit tests in ``tests/test_todlc_sim.py``.
+     - yes
+   * - S10
+     - serious
+     - With auto_recal set, a slip that lasted through the new search left the sequencer in
+       pull-in for good.
+     - A pull-in that has not locked within 1024 CKL cycles (26.2 us) returns to the search
+       with auto_recal set, and enters the stalled state (STATUS state 11) otherwise.
+     - Logic bench cases ``recal_slip`` and ``stall_reported``.
+     - yes
+   * - S11
+     - minor
+     - With enable cleared the band output kept its last value, against the logic's datasheet.
+     - Band, locked and the sequencer's outputs return to reset on the same CKL edge as the idle
+       state; icp, half_rate and loss_of_lock keep their values, as the datasheet now says.
+     - Icarus reset test (enable cleared in lock and in the search); logic bench case
+       ``enable_cleared``.
+     - yes
