@@ -11,3 +11,9 @@ retried. The same deck is deterministic and would stop at the same point, so it 
 No fix is in the benches yet. A bound on the Newton step of the tank nodes, or a smaller maximum
 step near such an event, has to be tried on a copy that starts close to 1.486 us before the run is
 repeated.
+
+A repeat of the same deck in a checkout of bc5c243, saving every node from 1.44 us on, stopped at
+the same point with the same message, seven times. Its last accepted point lay 1.06 fs before a
+rising edge of the reference source, which is a breakpoint, so the next step was forced to about a
+femtosecond, and the Newton iteration failed there. The cause, the short copy and the fix
+(`.options minbreak=1e-12`) are in `loop-varactor-retry.md`.

@@ -16,3 +16,9 @@ operating-point search of every whole-loop deck, where gmin stepping recovers fr
 in the benches yet. A clamp cannot be put into the kit's model, so a fix has to come from the
 solver's settings, such as device bypass off or a smaller step limit, and each costs run time over
 the whole 3 us.
+
+A repeat of the same deck in a checkout of 2908e8b, saving every node from 2.47 us on, stopped at
+the same point with the same message, nine times. Just before, the logic had changed an output at
+a CKL edge, and the output event fell 6.0 fs after the last accepted point, so the next step was
+forced to that length and the Newton iteration failed there. The cause, the short copies and the
+fix (`.options minbreak=1e-12`) are in `loop-varactor-retry.md`.
