@@ -437,7 +437,8 @@ listed below. S4, S7 and S8 are taken up with the oscillator's temperature drift
        femtoseconds is forced before a REF edge, the step at which the varactor's iterate was
        lost; this was found on a short copy of the ff run that stopped at 1.486 us
        (``doc/failures/loop-varactor-retry.md``). The whole loop has not yet run to its end
-       with it.
+       with it, and the in-lock deck, a run of about 100 ns with the same varactors, does not
+       set it yet.
      - Unit tests of ``first_error`` and ``run_deck``; model bench at fshot; ``make corners``.
      - partly
    * - S6

@@ -272,43 +272,62 @@ All three runs are on the schematic, with the logic from ``rtl/`` through Icarus
 6 Block benches at the crossings
 ================================
 
-``make crossings`` ran every block bench once at the crossings sscold, ffhot, ssrlow and ffrhigh on
-the blocks of this landing (commit 087e6eb and the later bench fixes, which change no netlist), seven benches at a time. The outcome is summarized
-below.
+``make crossings`` runs every block bench and the model bench once at the eight crossings of
+``benches/todlc_sim.py``: sscold, ffhot, ssrlow and ffrhigh, and the kit's skew corners sfhot,
+sfcold, fshot and fscold. The benches were run as the target runs them
+(``TODLC_CORNER=X python3 benches/B.py``, one thread each), the oscillator, drift, divider,
+output buffer, bias and detector benches on commit bbec3ce and the cp and model benches on commit
+ac2cfb0, whose pump is the saturated one. Every run is on the schematic and every one of the 64
+runs exited 0. The figures are listed below, in the order sscold, ffhot, ssrlow, ffrhigh, sfhot,
+sfcold, fshot and fscold.
 
 .. list-table::
    :header-rows: 1
 
-   * - Bench
-     - Outcome at sscold, ffhot, ssrlow and ffrhigh
-   * - vco
-     - On the oscillator of commit 29d2dac (6 fF coupling a finger, band-switched groups L and
-       M), run with ``TODLC_CORNER=X python3 benches/vco.py``, the range holds at every crossing
-       (lowest 4.847 GHz at ssrlow, highest 5.148 GHz at ffrhigh), the overlap is at least 0.50
-       band and the half width at least 63.6 MHz. Kvco at the lock points stays within 25 % of
-       200 MHz/V at all four: 5.6 % (sscold), 14.1 % (ffhot), 9.9 % (ssrlow) and 10.8 %
-       (ffrhigh). The earlier oscillator missed it at ffhot (36.9 %) and ffrhigh (29.8 %).
-   * - drift
-     - largest Vd 0.176 to 0.311 V, within the 0.4 V control range.
-   * - div
-     - exactly 32 input cycles per DIV cycle at 4.0, 5.0 and 6.2 GHz and after each release.
-   * - pfd
-     - reset pulse 216 to 354 ps, chop delay at least 1.47 ns (ffhot), chop margin at least
-       0.81 ns (sscold) with the frequency cases counted.
-   * - outbuf
-     - duty cycle 46.2 to 50.6 % in full rate and 49.3 to 51.0 % in half rate, least at sscold.
-   * - bias
-     - start 0.28 to 0.43 us, filter preset at most 0.16 us, reference divider counts 4.
-   * - cp
-     - current within 1.7 % over VCM +-0.2 V at every crossing. On the pump of this landing
-       (enable in the steering, sense gain 2.75 times the earlier one, commit e37fdc2) the common
-       mode settles 12.5 mV (sscold), 8.0 mV (ssrlow), 5.9 mV (ffhot) and 0.09 mV (ffrhigh) from
-       VCM, within the bench's 20 mV in 0.135 us or less, and moves at most 17.1 mV in the ten
-       cycles after the enable (``TODLC_CORNER=X python3 benches/cp.py``, schematic). With the
-       earlier pump it stayed 42 mV (sscold) and 21 mV (ssrlow) off VCM. On the pump with the
-       cascode pass gates and the doubled VBPC diode (commit 24e38ef, same command) the current
-       holds within 1.29 % (sscold), 1.61 % (ssrlow), 1.83 % (ffhot) and 0.99 % (ffrhigh), and the
-       common mode settles 11.3, 5.8, 2.4 and 0.83 mV from VCM and moves at most 15.5 mV after the
-       enable. The margin to 2 % at ffhot is small.
+   * - Bench and figure
+     - Values at the eight crossings
+   * - vco: lowest, highest frequency (GHz)
+     - 4.399, 4.667, 4.847, 4.237, 4.398, 4.850, 4.227, 4.673; 5.361, 5.557, 5.772, 5.148,
+       5.393, 5.798, 5.127, 5.515
+   * - vco: least band overlap (band), least half width (MHz)
+     - 0.56, 0.57, 0.60, 0.50, 0.56, 0.53, 0.57, 0.52; 63.6, 77.7, 73.4, 63.6, 64.0, 67.0, 70.1,
+       70.4
+   * - vco: Kvco at the lock points from 200 MHz/V (%), widest band step (MHz)
+     - 5.6, 14.1, 9.9, 10.8, 5.1, 13.8, 16.9, 12.2; 66.0, 76.9, 68.7, 73.0, 69.3, 72.5, 71.1, 75.7
+   * - vco: largest device voltage (V)
+     - 1.743, 1.740, 1.750, 1.913, 1.750, 1.913, 1.745, 1.914
+   * - drift: largest Vd (V)
+     - 0.340, 0.210, 0.279, 0.217, 0.325, 0.261, 0.257, 0.203
+   * - div: input cycles per DIV cycle, release (ns)
+     - 32 at every crossing; 1.87, 1.57, 1.91, 1.52, 1.70, 1.62, 1.77, 1.63
+   * - outbuf: duty full rate, half rate (%)
+     - 46.2, 50.6, 50.2, 49.1, 49.2, 48.8, 51.1, 50.1; 49.3, 50.3, 51.0, 49.3, 50.0, 49.9, 50.2,
+       49.8
+   * - bias: start (us), reference divider ratio
+     - 0.43, 0.28, 0.30, 0.41, 0.41, 0.35, 0.41, 0.35; 4 at every crossing
+   * - pfd: reset pulse (ps)
+     - 324, 262, 343, 207, 291, 234, 302, 228
+   * - pfd: chop delay, chop margin with the frequency cases (ns)
+     - 1.92, 1.51, 1.74, 1.57, 1.78, 1.33, 2.02, 1.46; 0.76, 1.32, 1.07, 1.23, 1.05, 1.45, 0.65,
+       1.37
+   * - cp: current over VCM +-0.2 V (%), least saturation margin (mV)
+     - 0.62, 0.53, 0.53, 0.40, 0.52, 0.51, 0.60, 0.38; 60.8, 100.6, 78.4, 100.2, 82.7, 80.5,
+       95.5, 99.8
+   * - cp: common mode from VCM (mV), settling (us)
+     - 14.2, 0.6, 3.0, 4.2, 0.4, 3.4, 9.7, 0.9; 0.27, 0.14, 0.11, 0.03, 0.14, 0.10, 0.21, 0.01
+   * - model: bandwidth (MHz)
+     - 1.93 to 2.15, 2.05 to 2.45, 1.93 to 2.27, 2.02 to 2.43, 1.95 to 2.17, 2.00 to 2.32, 2.20
+       to 2.66, 2.05 to 2.34
+   * - model: least phase margin (degrees), settling (us), start-up (us)
+     - 64.9, 63.1, 62.9, 64.1, 64.7, 62.6, 63.0, 62.4; 2.71, 1.78, 1.64, 2.71, 2.59, 1.50,
+       2.57, 1.56; 28.8, 28.7, 28.7, 28.8, 28.5, 28.7, 28.4, 28.7
 
-The whole set took about 40 CPU minutes.
+Every row that these benches judge holds at every crossing. The pump, lock and in-lock benches
+were not run at the crossings. The detector
+reaches every skew corner since its keepers were cut off (``doc/failures/pfd-skew-reset-keeper.md``);
+before, at sfcold it stayed in reset and the model bench stopped with it. At fshot the model
+bench's filter run prints the varactor's range error in its operating-point search, and the rule
+of finding S5 of the design review lets the checked solution through. The smallest margins are the
+highest frequency at fshot (5.127 GHz against 5.10) and ffrhigh (5.148 GHz), the chop margin at
+fshot (0.65 ns against 0.5), and the pump's common mode at sscold, 14.2 mV from VCM. The 64 runs
+took 123 CPU minutes by their own count.

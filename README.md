@@ -145,6 +145,7 @@ Other targets are listed below.
 | `make model CORNER=tt` | block figures at the corner, the linear loop and the model runs |
 | `make logic` | the self-checking logic bench around the model (Verilator) and the reset test (Icarus) |
 | `make logic-reset` | the Icarus reset test alone, prints unknown_outputs |
+| `make logic-params` | runs the model bench at tt, ss and ff and copies its parameter files into `tests/cases` for the logic bench |
 | `make synth` | maps the logic to sky130_fd_sc_hd with Yosys, no latches, prints the cell count |
 | `make model-sim` | builds the model runner `build/model/obj/Vtodlc_model` |
 | `make loop-smoke`, `make loop-partial` | the whole loop's first 0.4 us with the release checks; figures of a run still going |
@@ -186,4 +187,4 @@ The repository is laid out as follows.
 | `tests/` | unit tests of the measurement code; `tests/cases` holds test inputs written here, `tests/faults` the planted faults |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | datasheet sections of each block, runs, design review, and notes on design failures |
-| `tools/` | the plot script, the synthesis script and the generator of the typed model figures |
+| `tools/` | the plot script, the synthesis script and the generator of the logic bench's parameter files |

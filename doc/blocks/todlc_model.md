@@ -100,11 +100,12 @@ div_release_s may be left out, and so may the tuning of every band but the one g
 because the run starts in lock on that band with the bias settled. Whatever the file does hold is
 checked as above, and a start-up run still needs every key. The lock bench writes such a file.
 
-The logic bench reads `tests/cases/model_params_{tt,ss,ff}.txt`. They are written by
-`tools/typed_params.py` from the recorded schematic figures (bias, pump, filter, detector and
-oscillator sections and the README's results). Their tuning tables are a fit of one curve shape
-to the recorded range ends, band step and Kvco, not recorded tables, and their compliance outside
-VCM +-0.2 V and div_release_s (0.9 ns) are estimates, because neither was recorded.
+The logic bench reads `tests/cases/model_params_{tt,ss,ff}.txt`. They are the parameter files
+that the model bench writes at tt, ss and ff, copied by `make logic-params`
+(`tools/logic_params.py`), whose first line names the command and the commit. The model bench
+prints the largest gap between its own loop figures and the file of its corner
+(`model.logic_gap_pct`, row logic_figures, at most 10 %), so the files are made again whenever a
+block moves them.
 
 ## 4 Assertions
 
@@ -145,7 +146,7 @@ with the Icarus reset test `tb/todlc_reset_tb.sv`. The cases are listed below.
 
 | Case | Set-up | Expected |
 |------|--------|----------|
-| start_tt, start_ss, start_ff | corner's typed figures, CTRL = 0x03 | lock within 40 us, band nearest the target, cal_done, no loss, pump and chopping on, Vd within +-0.4 V |
+| start_tt, start_ss, start_ff | corner's parameter file, CTRL = 0x03 | lock within 40 us, band nearest the target, cal_done, no loss, pump and chopping on, Vd within +-0.4 V |
 | cal_fail | target 5.6 GHz, above every band | cal_fail, loop left preset, pump never enabled, no lock |
 | dr1_placement | ss, every slope 20 % lower, band below the target 1 MHz under it (count 511), next band one step above | that band kept, lock |
 | r4_override_short | BAND = 9 under band_override, band 9 at most 400 ppm short from Vd = +0.4 V up | locked never rises |
@@ -155,20 +156,26 @@ with the Icarus reset test `tb/todlc_reset_tb.sv`. The cases are listed below.
 | chop_off | CTRL = 0x01 | ch_en never high, lock |
 | half_rate | CTRL = 0x07, then 0x03 in lock | half_rate follows CTRL, lock kept |
 | icp_code_0 to icp_code_7 | ICP written before enable | icp output and ICP read back equal the code, lock |
+| recal_slip | auto_recal, a 2500 ppm slip held through the search after a loss and through the pull-in, then ended | pull-in bounded, a new search, lock again |
+| stall_reported | as recal_slip without auto_recal | STATUS state stalled, no new search |
+| enable_cleared | enable cleared in lock and in the search | band 8, locked low and the sequencer's outputs at reset on the same CKL edge |
 
 The pulse-length assertion is switched off in r4_override_short, dr4_slow_slip and dr8_two_losses,
 because a loop that slips holds one path up for more than a reference period by design.
 
 ## 7 Results
 
-The figures below are from the model, with the typed parameter files, run from this branch.
-The runner's start-up run at the nominal target is given below.
+The runner's start-up run at the nominal target is given below, on the parameter files that
+`make logic-params` made at commit a26054e (model bench on the schematic).
 
 | Command | Corner | startup_us | settle_us | band | vd_lock_v | locked_us |
 |---------|--------|------------|-----------|------|-----------|-----------|
-| `Vtodlc_model +params=tests/cases/model_params_tt.txt +run=startup` | tt | 28.28 | 1.73 | 9  | -0.067 | 28.28 |
-| same with model_params_ss.txt | ss | 28.15 | 1.99 | 12 | +0.133 | 28.15 |
-| same with model_params_ff.txt | ff | 28.15 | 1.23 | 4  | +0.068 | 28.15 |
+| `Vtodlc_model +params=tests/cases/model_params_tt.txt +run=startup` | tt | 28.48 | 1.95 | 9  | -0.085 | 28.48 |
+| same with model_params_ss.txt | ss | 28.48 | 2.45 | 11 | -0.061 | 28.48 |
+| same with model_params_ff.txt | ff | 28.28 | 1.39 | 6  | -0.062 | 28.28 |
+
+The paragraph below is from the earlier typed parameter files, which are no longer in the
+project, and was not run again.
 
 With the target moved from 4.97 to 5.03 GHz in 10 MHz steps at each corner, start-up stayed
 between 27.8 and 28.5 us and settle_us between 0.66 and 2.48 us (largest at ss, 5.01 GHz, band
@@ -177,23 +184,21 @@ steps at tt, settle_us ran from 1.38 to 2.38 us and start-up from 27.97 to 28.86
 at tt, ss and ff and ends at -6.7, -20.1 and -2.2 ps, the static error that the typed residue
 gives.
 
-The logic bench's figures from `signoff sim signoff/todlc.toml logic --corner tt` are listed below.
+The logic bench's figures from `make logic` at commit d023b71 are listed below.
 
 | Figure | Value |
 |--------|-------|
-| logic.cases | 19 |
+| logic.cases | 22 |
 | logic.failures | 0 |
 | logic.unknown_outputs | 0 |
-| logic.cpu_min (both builds included) | 1.41 |
+| logic.cpu_min (both builds included) | 1.06 |
 
 The planted fault `tests/faults/lock_no_window.patch`, applied to a copy, makes
-r4_override_short miss (lock declared with the band 400 ppm short) and gives failures = 1. Every
-other case passes with it.
+r4_override_short miss (lock declared with the band 400 ppm short), and recal_slip and
+stall_reported with it, and gives failures = 3.
 
 ## 8 Limitations
 
 The reference is ideal and the output buffer is not modelled, so half_rate is checked as a logic
 output only. The chop toggle window uses the tt detector figures at every corner. The residue is
-taken at one lock point, so the model has no static phase error that follows Vd. The typed
-parameter files stand in for the per-corner files that the model bench writes from simulations,
-and their tuning tables and release delay are estimates, as given in section 3.
+taken at one lock point, so the model has no static phase error that follows Vd.
