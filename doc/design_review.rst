@@ -410,13 +410,14 @@ listed below. S4, S7 and S8 are taken up with the oscillator's temperature drift
      - serious
      - The PMOS source sat at VSD 0.246 V against VDsat 0.272 V at tt, so the pump current
        followed the output, and the on-time was about 0.5 ns.
-     - Sources, sinks and cascodes were resized and rebiased for saturation at ss, and the
-       pulse ends were shortened (on-time 322 to 196 ps at tt). The static phase error at the
-       ends of the lock window stays 7.2 ps at tt and falls to 10.3 ps at ss; the remaining
-       part comes from the PMOS switching charge (``doc/failures/pump-output-charge.md``).
+     - Open. A pump with its sources, sinks and cascodes resized for saturation at ss (least
+       margin 78 mV) and an on-time of 196 ps at tt held every pump row, but its common-mode loop
+       departs by about 10 mV after the enable, which failed the in-lock correction sign at ff,
+       so the design keeps the earlier pump (``doc/failures/cp-saturated-pump-inlock.md``). The
+       cp bench prints the least saturation margin of the sources and sinks at each lock point.
      - cp bench ``cp.sat_margin_mv`` at each lock point; pump bench at tt, ss, ff and the eight
-       mismatch samples.
-     - yes
+       mismatch samples; in-lock bench at ff.
+     - partly
    * - S4
      - serious
      - The coil's resistors have no temperature coefficient and the oscillator benches feed a

@@ -269,6 +269,49 @@ varactor's range error. The logic did not declare lock in any run,
 because lock takes three further windows (4.9 us), which the logic bench judges around the model.
 All three runs are on the schematic, with the logic from ``rtl/`` through Icarus.
 
+``make corners JOBS=3`` was started again on commit 7d53def, whose detector is that of the
+design and whose pump is the saturated one that did not stay in it
+(``doc/failures/cp-saturated-pump-inlock.md``), without the whole-loop deck's least breakpoint
+distance, which came later (``doc/failures/loop-varactor-retry.md``). It shared the machine with
+the design runs, was paused for a sign-off run, and was stopped unsettled once the pump was set
+aside. ``make loop-partial`` gave the figures below from the three runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt (band 9)
+     - ss (band 11)
+     - ff (band 6)
+   * - Preset released, divide-by-8 released, pump enabled (us)
+     - 0.169, 0.283, 0.347
+     - 0.169, 0.283, 0.347
+     - 0.168, 0.283, 0.347
+   * - Simulated time when stopped (us)
+     - 1.03
+     - 1.06
+     - 0.91
+   * - Phase error at 0.6, 0.8 and 1.0 us (ps)
+     - -240, -202, -101
+     - -296, -343, -237
+     - -127, -137, -80 (0.9 us)
+   * - Chopping enabled, settled
+     - not reached
+     - not reached
+     - not reached
+   * - Supply power (mW)
+     - 24.7
+     - 22.2
+     - 27.7
+   * - CPU minutes
+     - 82.0
+     - 82.0
+     - 81.9
+
+The error overshot to -251, -373 and -182 ps near 0.7 us and was coming back, as in the earlier
+runs, and no range error of the varactor was printed. None of the three has run to its end,
+and the whole loop has not run on the blocks of the design since the detector changed.
+
 6 Block benches at the crossings
 ================================
 
@@ -276,9 +319,10 @@ All three runs are on the schematic, with the logic from ``rtl/`` through Icarus
 ``benches/todlc_sim.py``: sscold, ffhot, ssrlow and ffrhigh, and the kit's skew corners sfhot,
 sfcold, fshot and fscold. The benches were run as the target runs them
 (``TODLC_CORNER=X python3 benches/B.py``, one thread each), the oscillator, drift, divider,
-output buffer, bias and detector benches on commit bbec3ce and the cp and model benches on commit
-ac2cfb0, whose pump is the saturated one. Every run is on the schematic and every one of the 64
-runs exited 0. The figures are listed below, in the order sscold, ffhot, ssrlow, ffrhigh, sfhot,
+output buffer, bias and detector benches on commit bbec3ce, whose blocks are those of the design.
+The cp and model benches were run on commit ac2cfb0, whose saturated pump did not stay in the
+design (``doc/failures/cp-saturated-pump-inlock.md``), so their rows below describe that pump.
+Every run is on the schematic and every one of the 64 runs exited 0. The figures are listed below, in the order sscold, ffhot, ssrlow, ffrhigh, sfhot,
 sfcold, fshot and fscold.
 
 .. list-table::
@@ -329,5 +373,14 @@ before, at sfcold it stayed in reset and the model bench stopped with it. At fsh
 bench's filter run prints the varactor's range error in its operating-point search, and the rule
 of finding S5 of the design review lets the checked solution through. The smallest margins are the
 highest frequency at fshot (5.127 GHz against 5.10) and ffrhigh (5.148 GHz), the chop margin at
-fshot (0.65 ns against 0.5), and the pump's common mode at sscold, 14.2 mV from VCM. The 64 runs
-took 123 CPU minutes by their own count.
+fshot (0.65 ns against 0.5), and the saturated pump's common mode at sscold, 14.2 mV from VCM.
+The 64 runs took 123 CPU minutes by their own count.
+
+The pump of the design, with the detector of the design, was run at the skew crossings by the
+model bench (commit 7fd4fc8, ``TODLC_CORNER=X python3 benches/model.py``): least phase margin
+65.1, 62.9 and 62.9 degrees and start-up 28.3, 28.7 and 28.7 us at sfhot, sfcold and fscold. At
+fshot that run stopped on the varactor's range error in the filter's operating point, before the
+rule of finding S5; with the rule (commit d360546, earlier detector) it gave 63.7 degrees and
+2.58 us of settling. The same pump at the crossings sscold, ssrlow, ffhot and ffrhigh (commit
+24e38ef, cp bench) held its current within 1.29, 1.61, 1.83 and 0.99 % over VCM +-0.2 V and
+settled its common mode 11.3, 5.8, 2.4 and 0.83 mV from VCM.

@@ -166,12 +166,13 @@ because a loop that slips holds one path up for more than a reference period by 
 ## 7 Results
 
 The runner's start-up run at the nominal target is given below, on the parameter files that
-`make logic-params` made at commit a26054e (model bench on the schematic).
+`make logic-params` made at commit 62c7511 (model bench on the schematic), run by the runner of
+commit de5a75b.
 
 | Command | Corner | startup_us | settle_us | band | vd_lock_v | locked_us |
 |---------|--------|------------|-----------|------|-----------|-----------|
 | `Vtodlc_model +params=tests/cases/model_params_tt.txt +run=startup` | tt | 28.48 | 1.95 | 9  | -0.085 | 28.48 |
-| same with model_params_ss.txt | ss | 28.48 | 2.45 | 11 | -0.061 | 28.48 |
+| same with model_params_ss.txt | ss | 28.33 | 2.45 | 11 | -0.061 | 28.33 |
 | same with model_params_ff.txt | ff | 28.28 | 1.39 | 6  | -0.062 | 28.28 |
 
 The paragraph below is from the earlier typed parameter files, which are no longer in the
