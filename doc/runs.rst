@@ -15,17 +15,22 @@ script, one thread).
 2 Sign-off run
 ==============
 
-``make test`` runs the unit tests, then ``signoff run signoff/todlc.toml`` at tt, ss and ff with
-eight mismatch samples of the pump bench and the two faults, and prints each bench's CPU minutes
-and the pending list. It was run twice on a clean clone of main with an empty HOME
-(``CI=true bash .ci/run``). At commit 0ad6bc8 it exited 0 after 26.4 minutes on 8 cores, while
-the whole-loop run at ff shared the machine for its first 20 minutes. At commit 5afc314, which
-changes only documents and two test stand-ins, it exited 0 after 29.9 minutes with nothing else
-running. Both runs passed the 431 unit tests, and ``signoff run`` ended ``SIGNOFF OPEN`` with 38 of
-the 44 row items met, every other one on the pending list, and the two faults caught. Every row
-figure was the same in both, and these figures are the README's table of results. The spec rows
-took 1217 and 1379 s and the faults 334 and 386 s. The CPU minutes of one run of each bench are
-listed below, from the first run and then the second, with the plan's limit for one run.
+``make test`` runs the unit tests, then the fixed reference deck (``benches/reference.py``, a
+15-stage ring oscillator of kit inverters at tt), then ``signoff run signoff/todlc.toml`` at tt,
+ss and ff with eight mismatch samples of the pump bench and the two faults, and prints each
+bench's CPU minutes beside the reference deck's CPU seconds and the pending list. It was run on a
+clean clone of commit e8d1f89 with an empty HOME (``CI=true bash .ci/run``, 8 cores, nothing else
+simulating). It exited 0 after 1420 s: 521 unit tests passed, the reference deck took 15.0 CPU
+seconds, and ``signoff run`` ended ``SIGNOFF OPEN`` with 39 of 45 row items met, every other one
+on the pending list, and both faults caught (273 s). Its row figures are the README's table of
+results. The commits after it change documents, the pending list and the wording of the logic bench's
+no-corner reason in ``signoff/todlc.toml``. An earlier run of commit de5a75b, whose pump was the saturated one, exited 2 after
+1591 s on the in-lock correction sign at ff (``doc/failures/cp-saturated-pump-inlock.md``); its
+reference deck took 10.3 CPU seconds.
+
+The CPU minutes of each bench run are listed below with the bench's time-out. The time-outs are at
+least twice the slowest run recorded for each bench on the slower machine of the earlier review
+(1.6 to 2.2 times these figures), and each bench's run here is under a fifth of its time-out.
 
 .. list-table::
    :header-rows: 1
@@ -34,89 +39,86 @@ listed below, from the first run and then the second, with the plan's limit for 
      - tt
      - ss
      - ff
-     - Limit
+     - Runs and total
+     - Time-out
    * - lock
-     - 10.5, 13.2
-     - 9.5, 12.1
-     - 10.4, 13.6
-     - 10
+     - 9.9
+     - 9.3
+     - 11.2
+     - 3, 30.4
+     - 80
+   * - pump (8 mismatch samples at tt: 3.4 to 4.2)
+     - 3.9
+     - 3.5
+     - 4.4
+     - 11, 41.3
+     - 30
    * - inlock
-     - 11.3, 14.0
-     - 10.8, 14.1
-     - 11.3, 14.7
-     - 12
-   * - model
-     - 5.1, 5.7
-     - 4.2, 4.9
-     - 6.0, 6.8
-     - 5
+     - 7.6
+     - 6.2
+     - 6.4
+     - 3, 20.2
+     - 55
+   * - model (filter fault: 3.9, 3.5, 4.5)
+     - 5.4
+     - 4.4
+     - 5.6
+     - 6, 27.2
+     - 35
    * - vco
-     - 2.5, 2.3
-     - 2.1, 2.0
-     - 2.8, 2.6
-     - 3
-   * - pump (the 8 samples at tt took 2.6 to 2.8, then 2.5 to 3.3)
-     - 2.8, 2.6
-     - 2.5, 2.4
-     - 3.2, 3.0
-     - 3
+     - 2.7
+     - 2.4
+     - 3.2
+     - 3, 8.3
+     - 20
    * - cp
-     - 1.7, 2.5
-     - 1.6, 2.4
-     - 1.8, 2.4
-     - 4
-   * - logic (no corner)
-     - 1.7, 2.0
-     -
-     -
-     - 2
-   * - div
-     - 1.7, 2.1
-     - 1.5, 1.9
-     - 1.4, 1.9
-     - 5
+     - 1.6
+     - 1.5
+     - 1.6
+     - 3, 4.7
+     - 20
    * - drift
-     - 1.6, 2.0
-     - 1.6, 2.0
-     - 1.6, 2.1
-     - 5
+     - 1.5
+     - 1.6
+     - 1.6
+     - 3, 4.6
+     - 15
+   * - div
+     - 1.4
+     - 1.3
+     - 1.4
+     - 3, 4.1
+     - 15
    * - pfd
-     - 0.7, 0.8
-     - 0.7, 0.7
-     - 0.8, 1.0
-     - 4
-   * - bias
-     - 0.1, 0.1
-     - 0.1, 0.1
-     - 0.1, 0.1
-     - 5
-   * - outbuf
-     - 0.2, 0.3
-     - 0.2, 0.2
-     - 0.2, 0.2
-     - 5
+     - 0.7
+     - 0.7
+     - 0.8
+     - 3, 2.2
+     - 15
+   * - logic (no corner; logic fault 0.75)
+     - 1.0
+     -
+     -
+     - 2, 1.7
+     - 15
+   * - outbuf, bias
+     - 0.2, 0.1
+     - 0.2, 0.1
+     - 0.2, 0.1
+     - 6, 0.9
+     - 10
 
-The same benches on the same design took up to half as long again in the second run, most of
-them 10 to 30 % more, so a single run gives a bench's CPU minutes only roughly. The model bench
-in the filter fault took 5.0, 4.3 and 5.5 CPU minutes at tt, ss and ff in the first run, and 5.6,
-4.9 and 6.4 in the second.
-
-Against the sign-off run of commit 46dc6d9 (38 minutes), the lock bench now stops its settling run once the
-error has settled and held 1 us and measures for its model run only what the step run reads (the
-pump, the detector and pump in lock, the filter and the searched band's tuning). The model bench
-measures the bands that cannot hold 5.0 GHz only at the rails and at Vd = 0. The oscillator bench
-measures every band at Vd = -0.4, 0 and +0.4 V and only the bands that hold 5.0 GHz at the fine
-points. The cp bench sweeps the diagonals of its held-output square, and the pump bench searches
-from a coarse staircase at -40, 0 and +40 ps. The pump's cascode pass gates left the DC sweeps of
-the pump with floating idle nodes, and the model bench's pump sweep now carries a 100 GOhm shunt on
-every node (``doc/failures/cp-static-sweep.md``). The lock and inlock benches, the model bench at
-tt and ff and the pump bench at ff still run over their limits in one or both runs, by up to 36 %,
-and this is listed in ``signoff/pending``. The attempts on the oscillator's run time are in
-``doc/failures/vco-bench-cpu.md``, those on the lock bench in ``lock-cpu-trtol.md`` and
-``lock-cpu-step-cap.md`` and those on the pump bench in ``pump-bench-cpu.md``.
+The bench runs add up to 146 CPU minutes. On a machine 2.2 times slower that is about 320 CPU
+minutes, over the 240 that the plan allows, and the lock bench alone would take about 25 minutes,
+so this stays on the pending list (cpu_table). The in-lock bench now makes one whole-deck run
+instead of three (7.1 to 14.7 CPU minutes before, ``doc/failures/inlock-run-time.md``). The
+attempts on the lock and model benches (``lock-cpu-xspice-trtol.md``, ``model-lock-run-bypass.md``,
+``model-pump-sweep-gmin.md``, ``model-tuning-points.md``) kept their figures but not their time,
+and the pump bench needs at least 36 reference cycles a lock point (``pump-bench-cpu.md``).
 
 ``doc/img/lock_tt.png`` and ``doc/img/lock_phases_tt.png`` are drawn by ``tools/plots.py`` from
-the tt settling run of the first of these runs (schematic, with the model's run beside it in the last).
+the tt settling run of the sign-off run of commit 0ad6bc8 (schematic, with the model's run beside
+it in the last), whose lock bench and blocks other than the detector are those of the design.
 ``doc/img/tuning.png`` is drawn from the tuning tables of the sign-off run of commit 46dc6d9, whose
 oscillator is the same and whose bench still measured seven points on every band.
 
