@@ -126,11 +126,14 @@ oscillator is the same and whose bench still measured seven points on every band
 =================
 
 The logic bench (``make logic``) runs the Verilator bench of ``tb/todlc_tb.sv`` with the RTL of
-``rtl/`` around the model, using the typed tt, ss and ff figures of ``tests/cases``, and the Icarus
-reset test. In the sign-off run it gave 19 cases, 0 failures and 0 unknown outputs. With
-``tests/faults/lock_no_window.patch`` applied to a copy, the case ``r4_override_short`` misses and
-the failure count is 1. ``make synth`` maps the logic to sky130_fd_sc_hd with Yosys: 866 cells, 190
-flops, no latch, 8954 um2 on the tt Liberty.
+``rtl/`` around the model, using the tt, ss and ff parameter files that ``make logic-params``
+copied from the model bench (``tests/cases``, made at commit 62c7511), and the Icarus reset test.
+In the sign-off run of commit e8d1f89 it gave 22 cases, 0 failures and 0 unknown outputs, and the
+model bench's largest gap to those files was 0.01 to 0.14 % (row logic_figures). With
+``tests/faults/lock_no_window.patch`` applied to a copy, the cases ``r4_override_short``,
+``recal_slip`` and ``stall_reported`` miss, and the fault was caught in that run. ``make synth``
+maps the logic to sky130_fd_sc_hd with Yosys: 936 cells, 193 flops, no latch, 9318 um2 on the tt
+Liberty (commit 02d4add).
 
 The model bench (``make model CORNER=x``) measures the blocks at its corner, writes the model's
 parameter file, computes the linear loop over every band that holds 5.0 GHz with the lock point
