@@ -28,6 +28,6 @@ the stretch over which that check reads the frequency. That copy was not kept, a
 still opens every hold switch together.
 
 The design therefore keeps the earlier pump, and review finding S3 stays open. The saturated
-netlist and its benches, datasheet and figures are kept on the branch wt/pump (commit ba482e4)
-for the next attempt, which must make the common-mode loop settle within a few reference cycles
-of the enable as well as hold the sources in saturation.
+netlist and its datasheet stand in the history at commit ba482e4 (spice/todlc_cp.spice and
+doc/blocks/todlc_cp.md there) for the next attempt, which must make the common-mode loop settle
+within a few reference cycles of the enable as well as hold the sources in saturation.
