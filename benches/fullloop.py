@@ -73,9 +73,6 @@ PIPE_MARK = "@@todlc-pipe@@"
 # initial conditions in the run itself. With bypass=1 the whole deck at ff lands on a false
 # solution that draws about 1 A with every node near mid-supply.
 OP_STOP = 4e-12
-OP_RAIL_MARGIN = 0.05
-# ten times the supply current of the whole PLL in lock
-OP_CURRENT_MAX = 0.2
 
 SAVED = ["v(ref)", "v(xpll.div)", "v(xpll.cpo)", "v(xpll.cpob)", "v(xpll.v5p)", "v(xpll.v5n)",
          "v(xpll.ch)", "i(vdd)", "v(xpll.xlf.zp)", "v(xpll.xlf.zn)", "v(refsrc)"]
@@ -171,21 +168,6 @@ def initial_solution(log):
     return nodes
 
 
-def check_operating_point(nodes, vdd):
-    """Every node within the rails and the supply current within reason."""
-    supply = nodes.get("vdd#branch")
-    if supply is None:
-        raise ts.BenchError("the operating point has no supply current")
-    if abs(supply) > OP_CURRENT_MAX:
-        raise ts.BenchError(f"the operating point draws {abs(supply):.3g} A from VDD")
-    outside = {n: v for n, v in nodes.items() if "#" not in n
-               and not -OP_RAIL_MARGIN <= v <= vdd + OP_RAIL_MARGIN}
-    if outside:
-        worst = max(outside, key=lambda n: abs(outside[n] - vdd / 2))
-        raise ts.BenchError(f"{len(outside)} nodes of the operating point lie outside the rails, "
-                            f"{worst} at {outside[worst]:.3g} V")
-
-
 def held_nodes(nodes, given):
     """Initial conditions for every node inside the PLL that the deck does not set itself.
 
@@ -216,7 +198,7 @@ def operating_point(name, wd, values):
     log = ts.run_deck(f"{name}_op", TOP_DECK.format(held="", bypass="", stop=OP_STOP, **values),
                       wd, raw=f"{name}_op.raw", solution_checked=True)
     nodes = initial_solution(log)
-    check_operating_point(nodes, ts.corner()["vdd"])
+    ts.check_solution(nodes, ts.corner()["vdd"])
     return nodes
 
 
@@ -562,7 +544,7 @@ def run_in_lock(name, wd, band, vd, gain, div_late, after, figures):
                 log = "".join(pipe.log)
                 if "cannot create a new element" in log:
                     raise ts.BenchError(f"{name}: KLU refused an initial condition, see its log")
-                check_operating_point(initial_solution(log), vdd)
+                ts.check_solution(initial_solution(log), vdd)
             t = data["time"]
             freq = window_frequency(t, data["v5p"], data["v5n"], window_start, stop)
             error = frequency_error_ppm(freq)

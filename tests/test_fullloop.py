@@ -9,6 +9,7 @@ import pytest
 import closedloop as cl
 import fullloop as fl
 import inlock
+import todlc_sim as ts
 from todlc_sim import BenchError
 
 STEP = 2e-12
@@ -189,14 +190,14 @@ def test_empty_solution_fails():
 
 
 def test_sound_operating_point_passes():
-    fl.check_operating_point(operating_point(), 1.89)
+    ts.check_solution(operating_point(), 1.89)
 
 
 def test_supply_current_of_a_false_solution_fails():
     nodes = operating_point()
     nodes["vdd#branch"] = -1.057
     with pytest.raises(BenchError):
-        fl.check_operating_point(nodes, 1.89)
+        ts.check_solution(nodes, 1.89)
 
 
 @pytest.mark.parametrize("value", [150.0, -0.4, 1.89 + 0.2])
@@ -204,14 +205,14 @@ def test_node_outside_the_rails_fails(value):
     nodes = operating_point()
     nodes["xpll.xvco.welln"] = value
     with pytest.raises(BenchError):
-        fl.check_operating_point(nodes, 1.89)
+        ts.check_solution(nodes, 1.89)
 
 
 def test_missing_supply_current_fails():
     nodes = operating_point()
     del nodes["vdd#branch"]
     with pytest.raises(BenchError):
-        fl.check_operating_point(nodes, 1.89)
+        ts.check_solution(nodes, 1.89)
 
 
 def test_held_nodes_are_inside_the_pll_and_not_set_twice():
