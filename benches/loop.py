@@ -27,7 +27,6 @@ REF_DELAY    = 1e-9
 RAMP         = 50e-12
 POWER_WINDOW = 0.2e-6
 FINAL_CYCLES = 32
-RAIL_MARGIN  = 0.1
 WORKDIRS     = {"loop": "loop", "smoke": "loop_smoke"}
 
 # ------------------------------------------------------------------------------------------------
@@ -451,12 +450,6 @@ def operating_point(text):
     return None
 
 
-def rail_problems(nodes, vdd):
-    """Nodes of the operating point outside the rails by more than RAIL_MARGIN."""
-    return [f"{name} = {value:.3f} V" for name, value in nodes.items()
-            if "#branch" not in name and not -RAIL_MARGIN <= value <= vdd + RAIL_MARGIN]
-
-
 def log_error(text):
     """The first error line of a run's log, or None; the operating point is checked on its own."""
     return ts.first_error(text, solution_checked=True)
@@ -482,12 +475,15 @@ def follow(proc, raw, vdd, smoke):
             if nodes is None:
                 continue
             checked = True
-            bad = rail_problems(nodes, vdd)
-            print(f"operating point: {len(nodes)} nodes, {len(bad)} outside the rails", flush=True)
-            if bad:
-                refused = "operating point outside the rails: " + ", ".join(bad[:5])
+            try:
+                ts.check_solution(nodes, vdd)
+            except ts.BenchError as error:
+                refused = f"operating point refused: {error}"
+                print(refused, flush=True)
                 proc.terminate()
                 continue
+            print(f"operating point: {len(nodes)} nodes within the rails and the supply current",
+                  flush=True)
             refused = None
         if refused or stopped:
             continue

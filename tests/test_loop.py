@@ -11,6 +11,7 @@ import numpy as np
 import pytest
 
 import closedloop as cl
+import todlc_sim as ts
 import loop
 from todlc_sim import BenchError
 
@@ -227,7 +228,13 @@ def test_report_needs_a_release():
 def test_operating_point_outside_the_rails_is_found():
     nodes = loop.operating_point((CASES / "loop_op.txt").read_text())
     assert nodes["xpll.cpo"] == pytest.approx(0.9)
-    assert loop.rail_problems(nodes, VDD) == ["xpll.xdiv1.xrl.n1 = 41.300 V"]
+    with pytest.raises(BenchError, match="xpll.xdiv1.xrl.n1 at 41.3 V"):
+        ts.check_solution(nodes, VDD)
+    nodes["xpll.xdiv1.xrl.n1"] = 0.9
+    ts.check_solution(nodes, VDD)
+    nodes["vdd#branch"] = -1.05
+    with pytest.raises(BenchError, match="draws"):
+        ts.check_solution(nodes, VDD)
 
 
 def test_unfinished_operating_point_is_not_judged():
@@ -277,7 +284,7 @@ def test_follow_prints_progress_of_a_short_run(tmp_path, capsys):
     text, trace, stopped, refused = loop.follow(proc, raw, VDD, smoke=True)
     out = capsys.readouterr().out
     assert refused is None and not stopped
-    assert out.splitlines()[0].startswith("operating point: 6 nodes, 0 outside")
+    assert out.splitlines()[0].startswith("operating point: 6 nodes within the rails")
     assert len(re.findall(r"^progress", out, re.MULTILINE)) == 5
     assert trace.data()["time"][-1] == pytest.approx(0.3e-6, abs=1e-10)
     assert "Reference value" not in text
@@ -297,7 +304,7 @@ def test_follow_stops_a_settled_run(tmp_path, capsys):
 def test_follow_refuses_an_operating_point_outside_the_rails(tmp_path, capsys):
     proc, raw = fake_run(tmp_path, 0.3e-6, wait=True, good=False)
     _, _, _, refused = loop.follow(proc, raw, VDD, smoke=True)
-    assert "xpll.xdiv1.xrl.n1 = 41.300 V" in refused
+    assert "xpll.xdiv1.xrl.n1 at 41.3 V" in refused
 
 
 # ------------------------------------------------------------------------------------------------
