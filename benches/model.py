@@ -45,17 +45,19 @@ DRIFT_HZ      = 18e6
 BANDS         = tuple(range(16))
 VD_COARSE     = (-0.9, -0.4, 0.0, 0.4, 0.9)
 VD_FINE       = (-0.6, -0.5, -0.3, -0.2, -0.1, 0.1, 0.2, 0.3, 0.5, 0.6)
+VD_GRID       = tuple(sorted(set(VD_COARSE) | set(VD_FINE)))
+VD_INSIDE     = tuple(vd for vd in VD_GRID if abs(vd) <= VD_EDGE + 1e-9)
 
 # ------------------------------------------------------------------------------------------------
 # Pump, detector, divider and filter runs
 # ------------------------------------------------------------------------------------------------
 HOLD_OHM      = cp.HOLD_OHM
 SWEEP_STEPS   = 18
-LOCK_CYCLES   = 12
-SKIP_CYCLES   = 4
+LOCK_CYCLES   = 8
+SKIP_CYCLES   = 2
 DIV_GHZ       = 5.0
 DIV_RELEASE   = 10e-9
-DIV_STOP      = 25e-9
+DIV_STOP      = 18e-9
 AC_START      = 10e3
 AC_STOP       = 1e9
 FIT_LOW       = 10e3
@@ -115,7 +117,9 @@ def code_bits(code):
 # by about a quarter. The idle nodes of the disabled units float at DC, and without a shunt every
 # point took gmin stepping and some landed on a different state of them (UP and DN of code 0 apart
 # by 1.6 % at ff). A 100 GOhm shunt on every node fixes them, at 10 pA a volt, and takes a
-# quarter of the time.
+# quarter of the time. Every point still takes gmin stepping, and a gmin of 10 pS in place of the
+# default 1 pS ends it with a third fewer iterations (27987 to 19158 at tt) and moves no current
+# by more than 2 nA.
 CASES = ("up_ch0", "up_ch1", "dn_ch0", "dn_ch1")
 
 
@@ -135,7 +139,7 @@ def pump_deck(vdd):
         if not name.startswith("icp"):
             lines.append(f"b{name}b {name}b 0 v = {vdd:g} * (1 - {level})")
     lines += [*held_outputs(vcm), pump_line(),
-              ".options itl1=30 itl2=30 klu rshunt=1e11",
+              ".options itl1=30 itl2=30 klu rshunt=1e11 gmin=1e-11",
               ".control",
               "dc vsel 0.5 31.5 1", "wrdata pump_codes.txt i(vo) i(vob)",
               f"alter vsel dc = {4 * ICP_CODE + 0.5}",
@@ -369,26 +373,34 @@ def release_delay(t, hold, div, level):
 # Tuning table
 # ------------------------------------------------------------------------------------------------
 def tuning_table(wd, vdd):
-    """Every band from rail to rail, filled in over the window where it matters.
+    """Every band from rail to rail, filled in where a loop figure reads it.
 
     Every band gets its rails and Vd = 0, which is all that the band search reads. The bands that
-    may hold the target are found from these, and the bands that do hold it get the coarse and
-    fine points.
+    hold the target get the points inside the control range, and then the outer points that the
+    fit of a lock point reads. The bands that the model's search picks get the whole grid later,
+    in measure().
     """
     folder = Path(wd) / "tuning"
     table = vco.tuning_curve(BANDS, [-vdd, 0.0, vdd], folder)
-    held = held_bands(fill(table, edge_points(table, vdd), folder))
-    wanted = sorted(set(VD_COARSE) | set(VD_FINE))
-    return fill(table, {band: wanted for band in held}, folder)
+    add_edge_points(table, vdd, folder)
+    held = held_bands(table)
+    fill(table, {band: VD_INSIDE for band in held}, folder)
+    for _ in VD_GRID:
+        wanted = fit_points(table, held, vdd)
+        if all((band, vd) in table for band, vds in wanted.items() for vd in vds):
+            return table
+        fill(table, wanted, folder)
+    raise BenchError("the tuning table still lacks points that a lock point's fit reads")
 
 
-def edge_points(table, vdd, target=TARGET):
-    """The edge of the control range on the target's side, for each band that may hold it.
+def add_edge_points(table, vdd, folder, target=TARGET):
+    """Simulate the edge of the control range on the target's side of the bands that may hold it.
 
-    The frequency rises with Vd, so a band whose rails do not bracket the target cannot hold it
-    inside the control range, and the edge on the far side of the target cannot decide it.
+    Each side of the target is taken band by band outward from it, and ends at the first band
+    whose rails or edge miss the target. The bands differ only in bank capacitance, so at any Vd
+    a band further out lies further from the target, and the edges found must keep that order.
     """
-    points = {}
+    middles = {}
     for band in sorted({b for b, _ in table}):
         try:
             low, middle, high = (table[(band, vd)] for vd in (-vdd, 0.0, vdd))
@@ -396,9 +408,50 @@ def edge_points(table, vdd, target=TARGET):
             raise BenchError(f"band {band} lacks a rail or Vd = 0")
         if not low < middle < high:
             raise BenchError(f"band {band}: frequency does not rise with Vd")
-        if low <= target <= high:
-            points[band] = [VD_EDGE if middle < target else -VD_EDGE]
-    return points
+        middles[band] = middle
+
+    below = sorted((b for b in middles if middles[b] < target), key=middles.get, reverse=True)
+    above = sorted((b for b in middles if middles[b] >= target), key=middles.get)
+    for side, edge in ((below, VD_EDGE), (above, -VD_EDGE)):
+        previous = None
+        for band in side:
+            if not table[(band, -vdd)] <= target <= table[(band, vdd)]:
+                break
+            fill(table, {band: [edge]}, folder)
+            freq = table[(band, edge)]
+            if previous is not None and (previous - freq) * edge < 0:
+                raise BenchError(f"band {band}: its edge at {edge:+.2f} V is out of band order")
+            previous = freq
+            if (freq - target) * edge < 0:
+                break
+    return table
+
+
+def fit_points(table, bands, vdd, target=TARGET):
+    """Grid points {band: [vd]} that lock_gain reads at every placement and at the target.
+
+    A fit reads the four grid points nearest its first guess, which interpolates between the two
+    points that bracket the frequency. Where the table's bracket still spans grid points, the one
+    nearest Vd = 0 is asked for instead, so that a guess on a long chord to the rail does not ask
+    for points that the fit will not read. The caller asks again until the table holds them all.
+    """
+    grid = np.array(sorted(set(VD_GRID) | {-vdd, vdd}))
+    wanted = {}
+    for band in bands:
+        vds, freqs = band_points(table, band)
+        if np.any(np.diff(freqs) <= 0):
+            raise BenchError(f"band {band}: frequency does not rise with Vd")
+        chosen = set()
+        for freq in [*placements(table, band), target]:
+            above = int(np.clip(np.searchsorted(freqs, freq), 1, freqs.size - 1))
+            between = grid[(grid > vds[above - 1] + 1e-9) & (grid < vds[above] - 1e-9)]
+            if between.size:
+                chosen.add(float(between[np.argmin(np.abs(between))]))
+            else:
+                guess = float(np.interp(freq, freqs, vds))
+                chosen.update(grid[np.argsort(np.abs(grid - guess), kind="stable")[:4]].tolist())
+        wanted[band] = sorted(chosen)
+    return wanted
 
 
 def fill(table, points, folder):
@@ -682,6 +735,28 @@ def read_trace(path):
     return data[:, 0], data[:, 1]
 
 
+def startup_runs():
+    """Options of each start-up run: the measured release, then release phases over a period."""
+    return [[]] + [[f"+release_phase_ps={phase}"] for phase in RELEASE_PS]
+
+
+def startup_run(runner, params_path, options):
+    return runner_figures(run_model(runner, params_path, "+run=startup", f"+target_hz={TARGET:g}",
+                                    *options))
+
+
+def searched_bands(params, wd):
+    """Bands that the model's start-up runs lock in, on the tuning table measured so far.
+
+    The search reads each band at Vd = 0 alone, which the table already holds, so the final runs
+    pick the same bands once the table is complete.
+    """
+    path = Path(wd) / "search_params.txt"
+    write_parameters(params, path, "model parameters for the band search, written by benches/model.py")
+    runner = build_runner()
+    return sorted({int(startup_run(runner, path, options)["band"]) for options in startup_runs()})
+
+
 def step_run(runner, params_path, band, vd0, step_ps, stop_us, trace):
     run_model(runner, params_path, "+run=step", f"+band={band}", f"+vd0={vd0:.4f}",
               f"+step_ps={step_ps:g}", f"+stop_us={stop_us:g}", f"+trace={trace}")
@@ -778,6 +853,10 @@ def measure(wd):
     for part in (measure_release, measure_pump, measure_lock, measure_filter, measure_bias):
         params.update(part(wd, vdd))
     params["tune"] = tuning_table(wd, vdd)
+
+    # whole grid for the bands that the start-up runs lock in
+    searched = {band: VD_GRID for band in searched_bands(params, wd)}
+    fill(params["tune"], searched, Path(wd) / "tuning")
     return params
 
 
@@ -866,14 +945,13 @@ def run():
     # model runs
     runner = build_runner()
     settles, startups = [], []
-    # the measured release first, then release phases over a whole reference period
-    phases = [[]] + [[f"+release_phase_ps={phase}"] for phase in RELEASE_PS]
-    for phase in phases:
-        figures = runner_figures(run_model(runner, params_path, "+run=startup",
-                                           f"+target_hz={TARGET:g}", *phase))
+    for options in startup_runs():
+        figures = startup_run(runner, params_path, options)
+        band = int(figures["band"])
+        if any((band, vd) not in params["tune"] for vd in VD_GRID):
+            raise BenchError(f"the model locked in band {band}, which its search runs did not pick")
         settles.append(figures["settle_us"])
         startups.append(figures["startup_us"])
-    band = int(figures["band"])
     for vd0 in (-VD_WINDOW, VD_WINDOW):
         for step in STEP_PS:
             trace = wd / f"step_{round(vd0 * 100):+d}_{step:+d}.txt"

@@ -125,35 +125,53 @@ def rails_table(middles, kvco=150e6, vdd=1.8):
             for vd in (-vdd, 0.0, vdd)}
 
 
-def test_edge_points_take_the_target_side_of_bracketing_bands():
-    # 5.0 GHz lies within 270 MHz of the middles of bands 1 to 3 only
-    table = rails_table([4.6e9, 4.8e9, 4.95e9, 5.2e9, 5.4e9])
-    assert model.edge_points(table, 1.8) == {1: [0.4], 2: [0.4], 3: [-0.4]}
-
-
-def test_edge_points_of_falling_band_fail():
-    table = rails_table([4.8e9, 4.9e9])
-    table[(1, 1.8)] = 4.7e9
-    with pytest.raises(BenchError):
-        model.edge_points(table, 1.8)
-
-
-def test_edge_points_without_a_rail_fail():
-    table = rails_table([4.8e9, 4.9e9])
-    del table[(0, -1.8)]
-    with pytest.raises(BenchError):
-        model.edge_points(table, 1.8)
-
-
 class FakeCurve:
-    """Stands in for the oscillator runs: straight bands, and a log of what was asked."""
+    """Stands in for the oscillator runs: bands from a function or straight, and a log of the asks."""
 
-    def __init__(self, middles, kvco=150e6):
+    def __init__(self, middles, kvco=150e6, shape=None):
         self.middles, self.kvco, self.calls = middles, kvco, []
+        self.shape = shape or (lambda band, vd: self.middles[band] + self.kvco * vd)
 
     def __call__(self, bands, vds, folder):
         self.calls.append((list(bands), list(vds)))
-        return {(b, vd): self.middles[b] + self.kvco * vd for b in bands for vd in vds}
+        return {(b, vd): self.shape(b, vd) for b in bands for vd in vds}
+
+
+def test_edge_points_walk_out_from_the_target(monkeypatch):
+    # bands 1 and 2 lie below 5.0 GHz and band 3 above it; band 1 misses at +0.4 V, so band 0
+    # is never run although its rails reach the target
+    middles = [4.75e9, 4.85e9, 4.95e9, 5.2e9, 5.4e9]
+    curve = FakeCurve(middles)
+    monkeypatch.setattr(model.vco, "tuning_curve", curve)
+    table = model.add_edge_points(rails_table(middles), 1.8, "unused")
+    assert curve.calls == [([2], [0.4]), ([1], [0.4]), ([3], [-0.4])]
+    assert table[(2, 0.4)] == pytest.approx(5.01e9)
+    assert model.held_bands(table) == [2]
+
+
+def test_edge_points_out_of_band_order_fail(monkeypatch):
+    middles = [4.85e9, 4.95e9, 5.2e9]
+    # band 0 lies below band 1 at Vd = 0 but above it at the edge
+    edges = {(1, 0.4): 5.01e9, (0, 0.4): 5.02e9, (2, -0.4): 5.1e9}
+    monkeypatch.setattr(model.vco, "tuning_curve", FakeCurve(middles, shape=lambda b, vd: edges[(b, vd)]))
+    with pytest.raises(BenchError, match="band order"):
+        model.add_edge_points(rails_table(middles), 1.8, "unused")
+
+
+def test_edge_points_of_falling_band_fail(monkeypatch):
+    monkeypatch.setattr(model.vco, "tuning_curve", FakeCurve([4.8e9, 4.9e9]))
+    table = rails_table([4.8e9, 4.9e9])
+    table[(1, 1.8)] = 4.7e9
+    with pytest.raises(BenchError):
+        model.add_edge_points(table, 1.8, "unused")
+
+
+def test_edge_points_without_a_rail_fail(monkeypatch):
+    monkeypatch.setattr(model.vco, "tuning_curve", FakeCurve([4.8e9, 4.9e9]))
+    table = rails_table([4.8e9, 4.9e9])
+    del table[(0, -1.8)]
+    with pytest.raises(BenchError):
+        model.add_edge_points(table, 1.8, "unused")
 
 
 def test_fill_runs_only_the_gaps_grouped_by_gap(monkeypatch):
@@ -165,21 +183,53 @@ def test_fill_runs_only_the_gaps_grouped_by_gap(monkeypatch):
     assert table[(2, 0.2)] == pytest.approx(5.03e9)
 
 
-def test_tuning_table_fills_only_the_held_bands(monkeypatch):
+def saturating(middles, kvco):
+    """Bands whose gain falls away from Vd = 0, as the oscillator's does."""
+    return lambda band, vd: middles[band] + kvco * 0.6 * np.tanh(vd / 0.6)
+
+
+@pytest.mark.parametrize("kvco", [250e6, 110e6])
+def test_tuning_table_gives_the_fits_of_the_full_grid(monkeypatch, kvco):
+    # at 110 MHz/V the outer placements lock near 0.8 V and read the outer points
     middles = [4.6e9 + 60e6 * band for band in range(16)]
-    curve = FakeCurve(middles)
+    shape = saturating(middles, kvco)
+    curve = FakeCurve(middles, shape=shape)
     monkeypatch.setattr(model.vco, "tuning_curve", curve)
     table = model.tuning_table("unused", 1.8)
-    full = sorted(set(model.VD_COARSE) | set(model.VD_FINE) | {-1.8, 1.8})
-    assert model.held_bands(table) == [6, 7]
-    for band in range(16):
-        vds = sorted(vd for b, vd in table if b == band)
-        if band in (6, 7):
-            assert vds == full
-        elif middles[band] - 270e6 <= 5.0e9 <= middles[band] + 270e6:
-            assert len(vds) == 4 and (0.4 in vds) == (middles[band] < 5.0e9)
-        else:
-            assert vds == [-1.8, 0.0, 1.8]
+    grid = sorted(set(model.VD_GRID) | {-1.8, 1.8})
+    full = {(band, vd): shape(band, vd) for band in range(16) for vd in grid}
+
+    held = model.held_bands(table)
+    assert held == model.held_bands(full)
+    read = set()
+    for band in held:
+        assert set(model.VD_INSIDE) <= {vd for b, vd in table if b == band}
+        for freq in [*model.placements(table, band), model.TARGET]:
+            assert model.lock_gain(table, band, freq) == model.lock_gain(full, band, freq)
+            guess = np.interp(freq, [full[(band, vd)] for vd in grid], grid)
+            read |= {(band, grid[k]) for k in np.argsort(np.abs(np.array(grid) - guess))[:4]}
+    outer = {(b, vd) for b, vd in table if b in held and 0.45 < abs(vd) < 1.8}
+    assert outer <= read
+    if kvco < 200e6:
+        assert {vd for _, vd in outer} == {-0.9, -0.6, -0.5, 0.5, 0.6, 0.9}
+    else:
+        assert len(outer) < 2 * len(held)
+    walked = {b for b, vd in table if vd in (-0.4, 0.4)} - set(held)
+    assert walked <= {held[0] - 1, held[-1] + 1}
+    for band in set(range(16)) - set(held) - walked:
+        assert sorted(vd for b, vd in table if b == band) == [-1.8, 0.0, 1.8]
+
+
+def test_fit_points_walk_out_past_the_edge():
+    # only the rails beyond 0.4 V, and the target 3 MHz past band 7's edge: the chord to the rail
+    # puts the guess near 0.6 V, but only the next point out, 0.5 V, is asked for
+    table = {(band, vd): 4.6e9 + 60e6 * band + 150e6 * np.clip(vd, -0.4, 0.4) + 20e6 * vd
+             for band in range(16) for vd in (-1.8, *model.VD_INSIDE, 1.8)}
+    wanted = model.fit_points(table, [7], 1.8, target=table[(7, 0.4)] + 3e6)
+    assert 0.5 in wanted[7]
+    assert not {0.6, 0.9} & set(wanted[7])
+    table.update({(7, vd): table[(7, 0.4)] + 25e6 * (vd - 0.4) for vd in (0.5, 0.6, 0.9)})
+    assert {0.5, 0.6} <= set(model.fit_points(table, [7], 1.8, target=table[(7, 0.4)] + 3e6)[7])
 
 
 def test_lock_gain_inside_the_range():
@@ -524,6 +574,30 @@ def test_runner_exit_fails(tmp_path):
     runner.chmod(0o755)
     with pytest.raises(BenchError):
         model.run_model(runner, tmp_path / "params.txt", "+run=startup")
+
+
+def test_searched_bands_are_those_of_every_start_up_run(tmp_path, monkeypatch):
+    bands = iter([9, 9, 10, 9, 10])
+    asked = []
+
+    def runner(path, params_path, *options):
+        asked.append(options)
+        assert model.read_parameters(params_path)["tune"][(15, 1.8)] > 0
+        return (f"startup_us = 28.4, settle_us = 1.31, band = {next(bands)}, vd_lock_v = -0.079, "
+                "locked_us = 33.0\n")
+
+    monkeypatch.setattr(model, "build_runner", lambda: "runner")
+    monkeypatch.setattr(model, "run_model", runner)
+    assert model.searched_bands(parameters(), tmp_path) == [9, 10]
+    assert len(asked) == len(model.RELEASE_PS) + 1
+    assert all("+run=startup" in options for options in asked)
+
+
+def test_searched_bands_with_a_garbled_run_fail(tmp_path, monkeypatch):
+    monkeypatch.setattr(model, "build_runner", lambda: "runner")
+    monkeypatch.setattr(model, "run_model", lambda *args: "startup_us = 28.4, band = 9\n")
+    with pytest.raises(BenchError):
+        model.searched_bands(parameters(), tmp_path)
 
 
 # ------------------------------------------------------------------------------------------------
