@@ -64,9 +64,13 @@ The following table gives the runs on a8f1184 next to those on 7f5d267.
 | cpu_min            | 3.95      | 3.04     | 3.24      | 3.11     | 4.42      | 3.67     |
 
 The ss run after the change lost about 10 s of its saving to the load, since its 48-point
-oscillator run took 82 s against 72 s before. With the fault applied (a8f1184,
-`git apply tests/faults/filter_unit_count.patch` in a copy) the bench at tt gave
-pm_min_deg = 51.07, under the 55 degree limit, c2_pf = 7.73 and cpu_min = 2.89.
+oscillator run took 82 s against 72 s before. Run back to back at tt on a busier machine (load
+average 6.8), without the wrapper, 7f5d267 took 3.61 and f39aac1 took 3.12 CPU minutes with the
+same figures as above.
+
+With the fault applied (`git apply tests/faults/filter_unit_count.patch` in a copy) the bench at
+tt gave pm_min_deg = 51.07, under the 55 degree limit, and c2_pf = 7.73 both on 7f5d267 and on
+a8f1184. It took 3.73 CPU minutes before and 2.89 after.
 
 ## Attempts not kept
 
