@@ -752,7 +752,8 @@ def searched_bands(params, wd):
     pick the same bands once the table is complete.
     """
     path = Path(wd) / "search_params.txt"
-    write_parameters(params, path, "model parameters for the band search, written by benches/model.py")
+    write_parameters(params, path,
+                     "model parameters for the band search, written by benches/model.py")
     runner = build_runner()
     return sorted({int(startup_run(runner, path, options)["band"]) for options in startup_runs()})
 

@@ -126,7 +126,7 @@ def rails_table(middles, kvco=150e6, vdd=1.8):
 
 
 class FakeCurve:
-    """Stands in for the oscillator runs: bands from a function or straight, and a log of the asks."""
+    """Stands in for the oscillator runs: straight or shaped bands, and a log of the asks."""
 
     def __init__(self, middles, kvco=150e6, shape=None):
         self.middles, self.kvco, self.calls = middles, kvco, []
@@ -153,7 +153,8 @@ def test_edge_points_out_of_band_order_fail(monkeypatch):
     middles = [4.85e9, 4.95e9, 5.2e9]
     # band 0 lies below band 1 at Vd = 0 but above it at the edge
     edges = {(1, 0.4): 5.01e9, (0, 0.4): 5.02e9, (2, -0.4): 5.1e9}
-    monkeypatch.setattr(model.vco, "tuning_curve", FakeCurve(middles, shape=lambda b, vd: edges[(b, vd)]))
+    curve = FakeCurve(middles, shape=lambda band, vd: edges[(band, vd)])
+    monkeypatch.setattr(model.vco, "tuning_curve", curve)
     with pytest.raises(BenchError, match="band order"):
         model.add_edge_points(rails_table(middles), 1.8, "unused")
 
