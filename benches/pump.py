@@ -2,6 +2,8 @@
 # ------------------------------------------------------------------------------------------------
 # pump.py   Static phase error and spurs from the pump's charge balance
 # ------------------------------------------------------------------------------------------------
+import os
+
 import numpy as np
 
 import closedloop as cl
@@ -13,9 +15,12 @@ COARSE        = (-40e-12, 0.0, 40e-12)
 COARSE_SETTLE = 2
 COARSE_HOLD   = 2
 FINE_SPAN     = 3e-12
-FINE_SETTLE   = 8
+FINE_SETTLE   = 2
 FINE_HOLD     = 2
+SPUR_SETTLE   = 8
 SPUR_CYCLES   = 4
+SPUR_CORNER   = "ss"
+SPUR_OPTION   = "TODLC_PUMP_SPURS"
 ITERATIONS    = 4
 EDGE          = 50e-12
 HOLD_OHM      = 100e3
@@ -280,6 +285,22 @@ def port_spur_dbc(phasor_cpo, phasor_cpob, gain_cpo, gain_cpob, freq):
 # pulses after the operating point carry the pump's start-up. The coarse staircase also holds zero,
 # so that the bend of the charge between -40 and +40 ps does not carry the estimate a span away
 # from the zero. The second fine offset is measured over the first chop period after its step.
+# The spur rows hold at the slow corner alone. Only there, or where the option asks for them, do
+# the fine runs settle long enough for the ripple window and the oscillator's port gains run.
+def spur_run(corner_name, option=None):
+    """Whether this run measures the spurs: at the spur corner, or anywhere with the option at 1."""
+    option = os.environ.get(SPUR_OPTION, "") if option is None else option
+    if option not in ("", "1"):
+        raise ts.BenchError(f"{SPUR_OPTION} is {option!r}, where only 1 asks for the spurs")
+    return option == "1" or corner_name == SPUR_CORNER
+
+
+def fine_plan(point, centre, spurs):
+    """Fine pair a span either side of centre, held from the start for the spur window if asked."""
+    settle = SPUR_SETTLE if spurs else FINE_SETTLE
+    return point, [centre - FINE_SPAN, centre + FINE_SPAN], FINE_HOLD, settle
+
+
 def run_points(tag, wd, vdd, plans):
     """Run every (point, offsets, hold, settle) in one deck; return (point, points, pins, table).
 
@@ -301,6 +322,7 @@ def run_points(tag, wd, vdd, plans):
 def run():
     c = ts.corner()
     vdd = c["vdd"]
+    spurs = spur_run(c["name"])
     wd = ts.workdir("pump")
     coarse = {point: [] for point in LOCK_POINTS}
     fine = {point: [] for point in LOCK_POINTS}
@@ -317,10 +339,8 @@ def run():
         open_points = [p for p in LOCK_POINTS if fine_zero(fine[p]) is None]
         if not open_points or k == ITERATIONS:
             break
-        plans = []
-        for point in open_points:
-            centre = next_centre(coarse[point], fine[point])
-            plans.append((point, [centre - FINE_SPAN, centre + FINE_SPAN], FINE_HOLD, FINE_SETTLE))
+        plans = [fine_plan(point, next_centre(coarse[point], fine[point]), spurs)
+                 for point in open_points]
 
     spe = {}
     for point in LOCK_POINTS:
@@ -337,13 +357,20 @@ def run():
                                          [pins[point][low[0]], pins[point][high[0]]])))
         ts.figure(f"pump.spe_{point}_ps", spe[point] * 1e12)
     ts.figure("pump.spe_ps", max(spe.values()) * 1e12)
+    if spurs:
+        spur_figures(tables, wd, vdd)
+    else:
+        print(f"spurs: measured at {SPUR_CORNER} only, or here with {SPUR_OPTION}=1")
+    ts.figure("pump.cpu_min", ts.cpu_minutes())
 
-    # spurs through each port's gain
+
+def spur_figures(tables, wd, vdd):
+    """Spurs at the reference and at half of it, through each port's gain, over every lock point."""
     # The ripple is fitted over the first fine offset of each lock point's last run, which has been
     # held since the start, so that no step of the offset lies in the window.
     # The top band has the least fixed capacitance and so the largest gains of both ports.
     gains = vco.port_gains(GAIN_BAND, list(LOCK_POINTS.values()), wd / "ports", GAIN_STEP, vdd)
-    held = ref_delay() + (FINE_SETTLE + FINE_HOLD) * cl.TREF
+    held = ref_delay() + (SPUR_SETTLE + FINE_HOLD) * cl.TREF
     periods = {cl.FREF: SPUR_CYCLES, cl.FREF / 2: SPUR_CYCLES // 2}
     spur_ref, spur_half = [], []
     for point, vd in LOCK_POINTS.items():
@@ -358,7 +385,6 @@ def run():
     ts.figure("pump.spur_ref_dbc", max(spur_ref))
     ts.figure("pump.spur_half_dbc", max(spur_half))
     ts.figure("pump.port_gain_mhz_v", max(abs(g) for pair in gains.values() for g in pair) / 1e6)
-    ts.figure("pump.cpu_min", ts.cpu_minutes())
 
 
 if __name__ == "__main__":

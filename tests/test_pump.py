@@ -248,7 +248,6 @@ def test_port_spur_of_common_mode_ripple_follows_the_gain_difference():
     assert swapped == pytest.approx(unequal)
 
 
-
 def test_next_centre_leaves_out_coarse_points_once_fine_points_exist():
     ps = 1e-12
     # the coarse hold at 0 ps still holds charge of the hold at -40 ps before it
@@ -258,3 +257,78 @@ def test_next_centre_leaves_out_coarse_points_once_fine_points_exist():
         pump.estimate(coarse + fine)
     assert pump.next_centre(coarse, fine) == pytest.approx((-3 - 0.43 * 6 / 17.17) * ps, rel=1e-9)
     assert pump.next_centre(coarse, []) == pytest.approx(9.4 * 40 / 138.4 * ps, rel=1e-9)
+
+
+# ------------------------------------------------------------------------------------------------
+# Spur runs
+# ------------------------------------------------------------------------------------------------
+@pytest.mark.parametrize("corner, option, spurs", [
+    ("ss", "", True),
+    ("tt", "", False),
+    ("ff", "", False),
+    ("sscold", "", False),
+    ("tt", "1", True),
+    ("ss", "1", True),
+])
+def test_spur_run_at_the_slow_corner_or_on_request(corner, option, spurs):
+    assert pump.spur_run(corner, option) is spurs
+
+
+def test_spur_run_reads_the_option_from_the_environment(monkeypatch):
+    monkeypatch.delenv(pump.SPUR_OPTION, raising=False)
+    assert pump.spur_run("ff") is False
+    monkeypatch.setenv(pump.SPUR_OPTION, "1")
+    assert pump.spur_run("ff") is True
+
+
+@pytest.mark.parametrize("option", ["0", "yes", " 1", "true"])
+def test_spur_run_with_a_garbled_option_fails(option):
+    with pytest.raises(BenchError):
+        pump.spur_run("ss", option)
+
+
+def test_fine_plan_settles_for_the_spur_window_only_when_asked():
+    ps = 1e-12
+    point, offsets, hold, settle = pump.fine_plan("low", -7 * ps, spurs=False)
+    assert (point, hold, settle) == ("low", 2, 2)
+    assert offsets == pytest.approx([-10 * ps, -4 * ps])
+    assert pump.fine_plan("low", -7 * ps, spurs=True)[3] == 8
+    assert len(pump.schedule(*pump.fine_plan("low", 0.0, True)[1:])) == 12
+    assert len(pump.schedule(*pump.fine_plan("low", 0.0, False)[1:])) == 6
+
+
+def test_short_fine_run_reads_the_first_offset_after_two_settling_cycles():
+    cycles = pump.schedule(*pump.fine_plan("mid", 4e-12, spurs=False)[1:])
+    held = pump.held_charges(*staircase_run(cycles), 0.9, cycles, 2, settle=2)
+    assert [pins for pins, _ in held] == pytest.approx([1e-12, 7e-12], abs=0.1e-12)
+    assert [charge for _, charge in held] == pytest.approx([2 * ICP * 1e-12, 2 * ICP * 7e-12],
+                                                           abs=2 * ICP * 0.1e-12)
+
+
+def fake_search(monkeypatch, corner, zero=5e-12):
+    """Run the bench on a pump of linear charge; return the plans it ran and what it printed."""
+    plans_run = []
+
+    def run_points(tag, wd, vdd, plans):
+        plans_run.append(plans)
+        return [(point, [(x, ICP * 1.4 * (x - zero)) for x in offsets], {x: x for x in offsets},
+                 None) for point, offsets, _, _ in plans]
+
+    monkeypatch.setattr(pump.ts, "corner", lambda: dict(name=corner, vdd=1.8))
+    monkeypatch.setattr(pump.ts, "workdir", lambda bench: None)
+    monkeypatch.setattr(pump, "run_points", run_points)
+    monkeypatch.setattr(pump, "spur_figures", lambda *args: print("spur_ref = -70"))
+    monkeypatch.delenv(pump.SPUR_OPTION, raising=False)
+    return plans_run
+
+
+@pytest.mark.parametrize("corner, settle, spurs", [("tt", 2, False), ("ss", 8, True)])
+def test_bench_settles_and_measures_spurs_at_the_slow_corner_only(monkeypatch, capsys, corner,
+                                                                 settle, spurs):
+    plans_run = fake_search(monkeypatch, corner)
+    pump.run()
+    printed = capsys.readouterr().out
+    assert {plan[3] for plan in plans_run[1]} == {settle}
+    assert ("spur_ref = " in printed) is spurs
+    assert "spe_ps = 5" in printed
+    assert "cpu_min = " in printed
