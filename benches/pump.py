@@ -15,9 +15,8 @@ COARSE        = (-40e-12, 0.0, 40e-12)
 COARSE_SETTLE = 2
 COARSE_HOLD   = 2
 FINE_SPAN     = 3e-12
-FINE_SETTLE   = 2
+FINE_SETTLE   = 8
 FINE_HOLD     = 2
-SPUR_SETTLE   = 8
 SPUR_CYCLES   = 4
 SPUR_CORNER   = "ss"
 SPUR_OPTION   = "TODLC_PUMP_SPURS"
@@ -285,20 +284,16 @@ def port_spur_dbc(phasor_cpo, phasor_cpob, gain_cpo, gain_cpob, freq):
 # pulses after the operating point carry the pump's start-up. The coarse staircase also holds zero,
 # so that the bend of the charge between -40 and +40 ps does not carry the estimate a span away
 # from the zero. The second fine offset is measured over the first chop period after its step.
-# The spur rows hold at the slow corner alone. Only there, or where the option asks for them, do
-# the fine runs settle long enough for the ripple window and the oscillator's port gains run.
+# The spur rows hold at the slow corner alone, so the ripple fit and the oscillator's port gains
+# run only there, or at any corner with the option set. The fine runs keep their ten cycles at
+# every corner, because the outputs' common mode still settles over the first eight, and with
+# two settling cycles a mismatch sample at tt moved by 0.6 ps.
 def spur_run(corner_name, option=None):
     """Whether this run measures the spurs: at the spur corner, or anywhere with the option at 1."""
     option = os.environ.get(SPUR_OPTION, "") if option is None else option
     if option not in ("", "1"):
         raise ts.BenchError(f"{SPUR_OPTION} is {option!r}, where only 1 asks for the spurs")
     return option == "1" or corner_name == SPUR_CORNER
-
-
-def fine_plan(point, centre, spurs):
-    """Fine pair a span either side of centre, held from the start for the spur window if asked."""
-    settle = SPUR_SETTLE if spurs else FINE_SETTLE
-    return point, [centre - FINE_SPAN, centre + FINE_SPAN], FINE_HOLD, settle
 
 
 def run_points(tag, wd, vdd, plans):
@@ -339,8 +334,10 @@ def run():
         open_points = [p for p in LOCK_POINTS if fine_zero(fine[p]) is None]
         if not open_points or k == ITERATIONS:
             break
-        plans = [fine_plan(point, next_centre(coarse[point], fine[point]), spurs)
-                 for point in open_points]
+        plans = []
+        for point in open_points:
+            centre = next_centre(coarse[point], fine[point])
+            plans.append((point, [centre - FINE_SPAN, centre + FINE_SPAN], FINE_HOLD, FINE_SETTLE))
 
     spe = {}
     for point in LOCK_POINTS:
@@ -370,7 +367,7 @@ def spur_figures(tables, wd, vdd):
     # held since the start, so that no step of the offset lies in the window.
     # The top band has the least fixed capacitance and so the largest gains of both ports.
     gains = vco.port_gains(GAIN_BAND, list(LOCK_POINTS.values()), wd / "ports", GAIN_STEP, vdd)
-    held = ref_delay() + (SPUR_SETTLE + FINE_HOLD) * cl.TREF
+    held = ref_delay() + (FINE_SETTLE + FINE_HOLD) * cl.TREF
     periods = {cl.FREF: SPUR_CYCLES, cl.FREF / 2: SPUR_CYCLES // 2}
     spur_ref, spur_half = [], []
     for point, vd in LOCK_POINTS.items():

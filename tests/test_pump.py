@@ -287,26 +287,8 @@ def test_spur_run_with_a_garbled_option_fails(option):
         pump.spur_run("ss", option)
 
 
-def test_fine_plan_settles_for_the_spur_window_only_when_asked():
-    ps = 1e-12
-    point, offsets, hold, settle = pump.fine_plan("low", -7 * ps, spurs=False)
-    assert (point, hold, settle) == ("low", 2, 2)
-    assert offsets == pytest.approx([-10 * ps, -4 * ps])
-    assert pump.fine_plan("low", -7 * ps, spurs=True)[3] == 8
-    assert len(pump.schedule(*pump.fine_plan("low", 0.0, True)[1:])) == 12
-    assert len(pump.schedule(*pump.fine_plan("low", 0.0, False)[1:])) == 6
-
-
-def test_short_fine_run_reads_the_first_offset_after_two_settling_cycles():
-    cycles = pump.schedule(*pump.fine_plan("mid", 4e-12, spurs=False)[1:])
-    held = pump.held_charges(*staircase_run(cycles), 0.9, cycles, 2, settle=2)
-    assert [pins for pins, _ in held] == pytest.approx([1e-12, 7e-12], abs=0.1e-12)
-    assert [charge for _, charge in held] == pytest.approx([2 * ICP * 1e-12, 2 * ICP * 7e-12],
-                                                           abs=2 * ICP * 0.1e-12)
-
-
 def fake_search(monkeypatch, corner, zero=5e-12):
-    """Run the bench on a pump of linear charge; return the plans it ran and what it printed."""
+    """Bench on a pump of linear charge, with no simulation; returns the plans that it runs."""
     plans_run = []
 
     def run_points(tag, wd, vdd, plans):
@@ -322,13 +304,12 @@ def fake_search(monkeypatch, corner, zero=5e-12):
     return plans_run
 
 
-@pytest.mark.parametrize("corner, settle, spurs", [("tt", 2, False), ("ss", 8, True)])
-def test_bench_settles_and_measures_spurs_at_the_slow_corner_only(monkeypatch, capsys, corner,
-                                                                 settle, spurs):
+@pytest.mark.parametrize("corner, spurs", [("tt", False), ("ff", False), ("ss", True)])
+def test_bench_measures_spurs_at_the_slow_corner_only(monkeypatch, capsys, corner, spurs):
     plans_run = fake_search(monkeypatch, corner)
     pump.run()
     printed = capsys.readouterr().out
-    assert {plan[3] for plan in plans_run[1]} == {settle}
+    assert {plan[3] for plan in plans_run[1]} == {pump.FINE_SETTLE}
     assert ("spur_ref = " in printed) is spurs
     assert "spe_ps = 5" in printed
     assert "cpu_min = " in printed
