@@ -196,6 +196,12 @@ narrow-band FM, and the worst of the three lock points is printed. Band 15 has t
 capacitance, and in the ss and ff runs its gains were the larger of bands 0 and 15 at every lock
 point.
 
+The spur rows hold at ss alone, so the port gains and the ripple fit run only in a run at ss, or
+at any corner with TODLC_PUMP_SPURS=1 set. Elsewhere, in the mismatch samples too, the bench prints
+the static phase errors and its CPU time, and saves the 0.3 CPU minutes of the port gains. The
+cycles are the same at every corner (doc/failures/pump-bench-cpu.md). The spur figures at tt and ff
+in the table below come from the bench as it was before, when it measured the spurs at every corner.
+
 The figures of the present netlist are listed below, from
 `signoff sim signoff/todlc.toml pump --corner CORNER --samples 0 -j 1` (schematic). The CPU minutes
 were taken with other runs beside the bench.

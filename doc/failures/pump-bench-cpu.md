@@ -23,3 +23,62 @@ run (84 cycles). The port gains took 19 s of it. No change to the bench's cycles
 the spur window needs ten settled cycles at each lock point and the fine pair needs two more, so
 36 cycles and the port gains, about 2.6 CPU minutes, is the least this search can take. The bench
 stays over its time.
+
+## Spurs at ss only
+
+The spur rows are judged at ss alone, and 10 of the 11 pump runs of a sign-off (tt, ff and the eight
+mismatch samples at tt) serve only static_phase_error and static_phase_error_mismatch. Two ways of
+leaving out the spur work in those runs were tried on the schematic, from main at 7f5d267. Each was
+run as `TODLC_CORNER=CORNER build/venv/bin/python3 benches/pump.py` and, for two mismatch samples,
+as `signoff sim signoff/todlc.toml pump --corner tt --samples 2 -j 1`. The CPU time moved by up to
+30 % with the machine's load (a load of 3.5 to 7.6 on 8 cores), so the comparisons that count were
+run side by side with the unchanged bench.
+
+The first attempt (commit cf36a59) left out the port gains and the ripple fit away from ss, and
+settled each fine run there for two cycles, as the coarse staircase does, instead of eight. The fine
+runs then took 18 cycles against 36, and the bench 30 % fewer time points (9 360 against 13 370 at
+tt). Run beside the unchanged bench at tt it took 1.44 CPU minutes against 2.34. The static phase
+errors it gave are listed below, against those of the unchanged bench.
+
+| Run                      | -0.35 V (ps)   | 0 V (ps)       | +0.35 V (ps)   |
+|--------------------------|----------------|----------------|----------------|
+| tt                       | 7.052 to 7.022 | 0.099 to 0.125 | 6.944 to 6.939 |
+| ff                       | 5.083 to 5.052 | 0.278 to 0.269 | 5.141 to 5.098 |
+| ss (spur run, unchanged) | 11.561         | 0.280          | 11.134         |
+| tt, sample 1             | 5.642 to 5.607 | 1.133 to 1.057 | 8.625 to 8.037 |
+| tt, sample 2             | 8.391 to 8.412 | 1.446 to 1.471 | 5.494 to 5.358 |
+
+Sample 1 moved by 0.59 ps at the +0.35 V point, twice the 0.3 ps that the bench may move, and the
+attempt was dropped. A scratch deck built with the bench's own charge_deck on the header and netlist
+of that sample held the first fine offset of the outer lock points for 24 cycles. The common-mode
+charge out of the pump fell from -73 ps of the nominal current a cycle in cycle 2 to -11 ps in cycle
+8 and about -5 ps from cycle 12, so the outputs' common mode settles with a time constant of about
+3.5 cycles. In this sample the differential charge of a chop period followed it, from -4.18 ps over
+cycles 2 and 3 to -5.70 ps over cycles 8 and 9 and -6.08 ps over cycles 12 to 15, while at nominal
+tt the first and the fourth chop period differed by at most 0.08 ps and at ff by 0.16 ps (0.62 ps at
+ss, whose spur run keeps its eight cycles). From cycle 16 the solver's steps around the edges took
+another pattern, the offset at the pins moved by 0.05 ps and the charge by 1.1 ps. A single chop
+period of this sample therefore carries about 0.3 ps of static phase error from the solver's steps
+alone.
+
+The kept change (commit 3d5e75e) leaves the cycles as they were and runs the port gains and the
+ripple fit only at ss, or at any corner with TODLC_PUMP_SPURS=1. Every static phase error, including
+both samples, is the same as that of the unchanged bench to the last printed digit, and at ss every
+figure is the same. With each row's own corners (`signoff sim signoff/todlc.toml pump --samples 0 -j
+1`, 1.69, 1.99 and 2.02 CPU minutes at tt, ss and ff) the spur rows were judged at ss and no figure
+was missing at tt or ff. With `--corner tt` the spur rows are moved to tt and are reported as not
+measured there. The CPU minutes are listed below. The signoff sim rows hold the nominal run and the
+two samples, run at different times and loads.
+
+| Run                                    | Unchanged bench  | Commit 3d5e75e   |
+|----------------------------------------|------------------|------------------|
+| tt, side by side                       | 1.81             | 1.45             |
+| ff, side by side                       | 1.91             | 1.61             |
+| ss, side by side                       | 1.77             | 1.79             |
+| tt, nominal and samples 1, 2 (sim)     | 2.22, 2.18, 2.13 | 1.63, 1.88, 1.63 |
+
+The port gains cost about 0.3 CPU minutes a run, so a sign-off saves about 3 CPU minutes on this
+machine and 7 on the slowest. A shorter first fine offset would save about 0.6 CPU minutes more a
+run, but only once the common mode starts near its settled value, for instance from an initial
+condition taken from the coarse run, and once the solver's steps no longer move the charge of a chop
+period by 1 ps.
