@@ -248,7 +248,6 @@ def test_port_spur_of_common_mode_ripple_follows_the_gain_difference():
     assert swapped == pytest.approx(unequal)
 
 
-
 def test_next_centre_leaves_out_coarse_points_once_fine_points_exist():
     ps = 1e-12
     # the coarse hold at 0 ps still holds charge of the hold at -40 ps before it
@@ -258,3 +257,59 @@ def test_next_centre_leaves_out_coarse_points_once_fine_points_exist():
         pump.estimate(coarse + fine)
     assert pump.next_centre(coarse, fine) == pytest.approx((-3 - 0.43 * 6 / 17.17) * ps, rel=1e-9)
     assert pump.next_centre(coarse, []) == pytest.approx(9.4 * 40 / 138.4 * ps, rel=1e-9)
+
+
+# ------------------------------------------------------------------------------------------------
+# Spur runs
+# ------------------------------------------------------------------------------------------------
+@pytest.mark.parametrize("corner, option, spurs", [
+    ("ss", "", True),
+    ("tt", "", False),
+    ("ff", "", False),
+    ("sscold", "", False),
+    ("tt", "1", True),
+    ("ss", "1", True),
+])
+def test_spur_run_at_the_slow_corner_or_on_request(corner, option, spurs):
+    assert pump.spur_run(corner, option) is spurs
+
+
+def test_spur_run_reads_the_option_from_the_environment(monkeypatch):
+    monkeypatch.delenv(pump.SPUR_OPTION, raising=False)
+    assert pump.spur_run("ff") is False
+    monkeypatch.setenv(pump.SPUR_OPTION, "1")
+    assert pump.spur_run("ff") is True
+
+
+@pytest.mark.parametrize("option", ["0", "yes", " 1", "true"])
+def test_spur_run_with_a_garbled_option_fails(option):
+    with pytest.raises(BenchError):
+        pump.spur_run("ss", option)
+
+
+def fake_search(monkeypatch, corner, zero=5e-12):
+    """Bench on a pump of linear charge, with no simulation; returns the plans that it runs."""
+    plans_run = []
+
+    def run_points(tag, wd, vdd, plans):
+        plans_run.append(plans)
+        return [(point, [(x, ICP * 1.4 * (x - zero)) for x in offsets], {x: x for x in offsets},
+                 None) for point, offsets, _, _ in plans]
+
+    monkeypatch.setattr(pump.ts, "corner", lambda: dict(name=corner, vdd=1.8))
+    monkeypatch.setattr(pump.ts, "workdir", lambda bench: None)
+    monkeypatch.setattr(pump, "run_points", run_points)
+    monkeypatch.setattr(pump, "spur_figures", lambda *args: print("spur_ref = -70"))
+    monkeypatch.delenv(pump.SPUR_OPTION, raising=False)
+    return plans_run
+
+
+@pytest.mark.parametrize("corner, spurs", [("tt", False), ("ff", False), ("ss", True)])
+def test_bench_measures_spurs_at_the_slow_corner_only(monkeypatch, capsys, corner, spurs):
+    plans_run = fake_search(monkeypatch, corner)
+    pump.run()
+    printed = capsys.readouterr().out
+    assert {plan[3] for plan in plans_run[1]} == {pump.FINE_SETTLE}
+    assert ("spur_ref = " in printed) is spurs
+    assert "spe_ps = 5" in printed
+    assert "cpu_min = " in printed
