@@ -35,6 +35,7 @@ UNIT         = 50e-6
 ENABLE_CYCLE = 2
 ENABLE_SPAN  = 10
 ENABLE_LEAD  = 1e-9
+ENABLE_QUIET = 1e-3
 
 # Held-output run: cycle schedule of (UP pulses, DN pulses). The first six settle the stretch.
 HELD = [(1, 1)] * 10 + [(1, 0)] * 2 + [(0, 1)] * 2
@@ -214,8 +215,10 @@ def enable_deck(vdd):
              "vpre  preset 0 0",
              "xlf   0 cpo cpob vcm preset todlc_lf",
              f".ic v(cpo)={vcm} v(cpob)={vcm}",
-             # judged on the common mode alone, as the lock run, with its solver settings
-             ".options method=trap klu bypass=1",
+             # No device bypass here. With it the start from the operating point ran away on some
+             # netlists, 0.3 V of common mode with EN still low, and that was then read as the
+             # enable's departure.
+             ".options method=trap klu",
              f".tran 1p {stop:.4e} 0 {LOCK_STEP}",
              ".control", "run",
              "wrdata enable.txt v(cpo) v(cpob) v(vcm)",
@@ -386,6 +389,22 @@ def largest_departure(t, v, start):
     return float(np.max(np.abs(v[keep])))
 
 
+def quiet_before(t, v, stop, limit):
+    """Largest magnitude of v before stop; a BenchError when it exceeds limit."""
+    t = np.asarray(t, float)
+    v = np.asarray(v, float)
+    if t.size < 2 or t.size != v.size or not np.all(np.isfinite(v)):
+        raise BenchError("quiet_before: empty, uneven or non-finite waveform")
+    keep = t < stop
+    if keep.sum() < 2:
+        raise BenchError("quiet_before: no samples before the stop")
+    worst = float(np.max(np.abs(v[keep])))
+    if worst > limit:
+        raise BenchError(f"the common mode leaves VCM by {worst * 1e3:.2f} mV before the enable, "
+                         f"beyond {limit * 1e3:g} mV")
+    return worst
+
+
 def window_mean(t, v, start, stop):
     t = np.asarray(t, float)
     v = np.asarray(v, float)
@@ -458,6 +477,7 @@ def run_enable(vdd, wd):
     sim.run_deck("enable", enable_deck(vdd), wd)
     d = sim.read_table(wd / "enable.txt", ["cpo", "cpob", "vcm"])
     cm = (d["cpo"] + d["cpob"]) / 2 - d["vcm"]
+    quiet_before(d["time"], cm, enable_time(), ENABLE_QUIET)
     return largest_departure(d["time"], cm, enable_time())
 
 

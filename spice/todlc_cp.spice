@@ -21,8 +21,8 @@ xpb       Y      B      VDD    VDD  sky130_fd_pr__pfet_01v8     w=4     l=0.15 n
 .ends todlc_cp_nand2
 
 .subckt todlc_cp_nor2 A B Y VDD VSS
-xpa       MID    A      VDD    VDD  sky130_fd_pr__pfet_01v8     w=4     l=0.15 nf=2  ad=0.58   as=1.16   pd=4.58   ps=9.16   ; series pair, drives eight switch gates
-xpb       Y      B      MID    VDD  sky130_fd_pr__pfet_01v8     w=4     l=0.15 nf=2  ad=0.58   as=1.16   pd=4.58   ps=9.16   ; same as xpa
+xpa       MID    A      VDD    VDD  sky130_fd_pr__pfet_01v8     w=8     l=0.15 nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16  ; series pair, lifts eight 3 um switch gates early in the pulse at ss and fs
+xpb       Y      B      MID    VDD  sky130_fd_pr__pfet_01v8     w=8     l=0.15 nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16  ; same as xpa
 xna       Y      A      VSS    VSS  sky130_fd_pr__nfet_01v8     w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58   ; parallel pull-down
 xnb       Y      B      VSS    VSS  sky130_fd_pr__nfet_01v8     w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58   ; same as xna
 .ends todlc_cp_nor2
@@ -57,24 +57,24 @@ xpb       Y      EN     VDD    VDD  sky130_fd_pr__pfet_01v8     w=0.42  l=0.15 n
 * IBCP is the gate line of every PMOS source. The cascode gates come from diodes fed by plain
 * mirrors, so the bias cannot rest with VBPC at VDD while the bias block sinks IBCP.
 .subckt todlc_cp_bias VDD VSS IBCP VBPC VBN VBNC
-xpref     PR1    IBCP   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=12    l=1    nf=3  ad=2.32   as=2.32   pd=17.16  ps=17.16  ; half a unit source, 25 uA
+xpref     PR1    IBCP   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=36    l=1    nf=4  ad=5.22   as=7.83   pd=37.16  ps=55.74  ; half a unit source, 25 uA
 xprsw     PR2    VSS    PR1    VDD  sky130_fd_pr__pfet_01v8     w=3     l=0.15 nf=1  ad=0.87   as=0.87   pd=6.58   ps=6.58   ; switch replica at the unit current density
-xprcas    IBCP   VBPC   PR2    VDD  sky130_fd_pr__pfet_01v8_lvt w=8     l=0.5  nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16  ; one finger of a unit cascode
+xprcas    IBCP   VBPC   PR2    VDD  sky130_fd_pr__pfet_01v8_lvt w=16    l=0.5  nf=4  ad=2.32   as=3.48   pd=17.16  ps=25.74  ; half a unit cascode
 
-xpstart   NS     IBCP   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=12    l=1    nf=3  ad=2.32   as=2.32   pd=17.16  ps=17.16  ; plain 25 uA leg for the cascode bias
+xpstart   NS     IBCP   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=36    l=1    nf=4  ad=5.22   as=7.83   pd=37.16  ps=55.74  ; plain 25 uA leg for the cascode bias
 xnstart   NS     NS     VSS    VSS  sky130_fd_pr__nfet_01v8     w=4     l=1    nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58   ; diode for the VBPC sink
 xnpc      VBPC   NS     VSS    VSS  sky130_fd_pr__nfet_01v8     w=4     l=1    nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58   ; 25 uA into the VBPC diode
-xpc       VBPC   VBPC   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=4     l=1    nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58   ; idle cascode nodes above the outputs at tt, 0.27 V across the sources at ss
+xpc       VBPC   VBPC   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=5     l=1    nf=1  ad=1.45   as=1.45   pd=10.58  ps=10.58  ; sets VBPC, about 0.27 V across the sources at ss
 
-xpnref    PN1    IBCP   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=12    l=1    nf=3  ad=2.32   as=2.32   pd=17.16  ps=17.16  ; cascoded 25 uA leg, feeds the NMOS reference
+xpnref    PN1    IBCP   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=36    l=1    nf=4  ad=5.22   as=7.83   pd=37.16  ps=55.74  ; cascoded 25 uA leg, feeds the NMOS reference
 xpnsw     PN2    VSS    PN1    VDD  sky130_fd_pr__pfet_01v8     w=3     l=0.15 nf=1  ad=0.87   as=0.87   pd=6.58   ps=6.58   ; switch replica
-xpncas    VBN    VBPC   PN2    VDD  sky130_fd_pr__pfet_01v8_lvt w=8     l=0.5  nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16  ; cascode replica
-xnrcas    VBN    VBNC   NR2    VSS  sky130_fd_pr__nfet_01v8_lvt w=2     l=0.5  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58   ; one finger of a unit NMOS cascode
-xnrsw     NR2    VDD    NR1    VSS  sky130_fd_pr__nfet_01v8     w=0.5   l=0.15 nf=1  ad=0.145  as=0.145  pd=1.58   ps=1.58   ; switch replica at the unit current density
-xnref     NR1    VBN    VSS    VSS  sky130_fd_pr__nfet_01v8     w=4     l=1    nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58   ; one finger of a unit NMOS sink, 25 uA
+xpncas    VBN    VBPC   PN2    VDD  sky130_fd_pr__pfet_01v8_lvt w=16    l=0.5  nf=4  ad=2.32   as=3.48   pd=17.16  ps=25.74  ; cascode replica
+xnrcas    VBN    VBNC   NR2    VSS  sky130_fd_pr__nfet_01v8_lvt w=16    l=0.5  nf=8  ad=2.32   as=2.9    pd=18.32  ps=22.9   ; half a unit NMOS cascode
+xnrsw     NR2    VDD    NR1    VSS  sky130_fd_pr__nfet_01v8     w=1.5   l=0.15 nf=1  ad=0.435  as=0.435  pd=3.58   ps=3.58   ; switch replica at the unit current density
+xnref     NR1    VBN    VSS    VSS  sky130_fd_pr__nfet_01v8     w=12    l=1    nf=3  ad=2.32   as=2.32   pd=17.16  ps=17.16  ; half a unit NMOS sink, 25 uA
 
-xpnc      VBNC   IBCP   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=12    l=1    nf=3  ad=2.32   as=2.32   pd=17.16  ps=17.16  ; plain 25 uA leg for the NMOS cascode bias
-xnc       VBNC   VBNC   VSS    VSS  sky130_fd_pr__nfet_01v8     w=1.5   l=2    nf=1  ad=0.435  as=0.435  pd=3.58   ps=3.58   ; sets 0.3 V across the NMOS sinks
+xpnc      VBNC   IBCP   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=36    l=1    nf=4  ad=5.22   as=7.83   pd=37.16  ps=55.74  ; plain 25 uA leg for the NMOS cascode bias
+xnc       VBNC   VBNC   VSS    VSS  sky130_fd_pr__nfet_01v8     w=2.5   l=2    nf=1  ad=0.725  as=0.725  pd=5.58   ps=5.58   ; sets VBNC, about 0.3 V across the NMOS sinks at ss with the narrow cascodes
 
 xdbp      IBCP   VDD                sky130_fd_pr__cap_mim_m3_1  w=16 l=16                                                       ; 0.5 pF, holds the source gates to VDD
 xdbpc     VBPC   VDD                sky130_fd_pr__cap_mim_m3_1  w=16 l=16                                                       ; 0.5 pF
@@ -89,21 +89,21 @@ xdbnc     VBNC   VSS                sky130_fd_pr__cap_mim_m3_1  w=16 l=16       
 * Each source steers into CPO, CPOB or DUMP. Every branch has its own cascode, so the source
 * drain sits at the same voltage whichever switch is on.
 .subckt todlc_cp_half VDD VSS GP GN SWP_CPO SWP_CPOB SWP_DUMP SWN_CPO SWN_CPOB SWN_DUMP VBPC VBNC CPO CPOB DUMP
-xps       SP     GP     VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=24    l=1    nf=6  ad=3.48   as=4.64   pd=25.74  ps=34.32  ; 50 uA, wide for a low saturation voltage, long for matching
+xps       SP     GP     VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=72    l=1    nf=8  ad=10.44  as=13.05  pd=74.32  ps=92.9   ; 50 uA, 0.19 V saturation voltage at ss, long for matching
 xpswo     PO     SWP_CPO SP     VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.15 nf=2  ad=0.87   as=1.74   pd=6.58   ps=13.16  ; 50 mV drop at 50 uA with the body effect
 xpswob    POB    SWP_CPOB SP     VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.15 nf=2  ad=0.87   as=1.74   pd=6.58   ps=13.16  ; same as xpswo
 xpswd     PD     SWP_DUMP SP     VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.15 nf=2  ad=0.87   as=1.74   pd=6.58   ps=13.16  ; same as xpswo
-xpco      CPO    VBPC   PO     VDD  sky130_fd_pr__pfet_01v8_lvt w=16    l=0.5  nf=4  ad=2.32   as=3.48   pd=17.16  ps=25.74  ; cascode, wide for a low saturation voltage
-xpcob     CPOB   VBPC   POB    VDD  sky130_fd_pr__pfet_01v8_lvt w=16    l=0.5  nf=4  ad=2.32   as=3.48   pd=17.16  ps=25.74  ; same as xpco
-xpcd      DUMP   VBPC   PD     VDD  sky130_fd_pr__pfet_01v8_lvt w=16    l=0.5  nf=4  ad=2.32   as=3.48   pd=17.16  ps=25.74  ; same as xpco
+xpco      CPO    VBPC   PO     VDD  sky130_fd_pr__pfet_01v8_lvt w=32    l=0.5  nf=8  ad=4.64   as=5.8    pd=34.32  ps=42.9   ; cascode, saturated at VCM + 0.2 V at ss, short to keep its channel charge low
+xpcob     CPOB   VBPC   POB    VDD  sky130_fd_pr__pfet_01v8_lvt w=32    l=0.5  nf=8  ad=4.64   as=5.8    pd=34.32  ps=42.9   ; same as xpco
+xpcd      DUMP   VBPC   PD     VDD  sky130_fd_pr__pfet_01v8_lvt w=32    l=0.5  nf=8  ad=4.64   as=5.8    pd=34.32  ps=42.9   ; same as xpco
 
-xns       SN     GN     VSS    VSS  sky130_fd_pr__nfet_01v8     w=8     l=1    nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16  ; 50 uA, long for matching and output resistance
-xnswo     NO     SWN_CPO SN     VSS  sky130_fd_pr__nfet_01v8     w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58   ; small drop at 50 uA with the gate at VDD
-xnswob    NOB    SWN_CPOB SN     VSS  sky130_fd_pr__nfet_01v8     w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58   ; same as xnswo
-xnswd     ND     SWN_DUMP SN     VSS  sky130_fd_pr__nfet_01v8     w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58   ; same as xnswo
-xnco      CPO    VBNC   NO     VSS  sky130_fd_pr__nfet_01v8_lvt w=4     l=0.5  nf=2  ad=0.58   as=1.16   pd=4.58   ps=9.16   ; cascode, low Vt for headroom at ss
-xncob     CPOB   VBNC   NOB    VSS  sky130_fd_pr__nfet_01v8_lvt w=4     l=0.5  nf=2  ad=0.58   as=1.16   pd=4.58   ps=9.16   ; same as xnco
-xncd      DUMP   VBNC   ND     VSS  sky130_fd_pr__nfet_01v8_lvt w=4     l=0.5  nf=2  ad=0.58   as=1.16   pd=4.58   ps=9.16   ; same as xnco
+xns       SN     GN     VSS    VSS  sky130_fd_pr__nfet_01v8     w=24    l=1    nf=6  ad=3.48   as=4.64   pd=25.74  ps=34.32  ; 50 uA, 0.16 V saturation voltage at ss, long for matching
+xnswo     NO     SWN_CPO SN     VSS  sky130_fd_pr__nfet_01v8     w=3     l=0.15 nf=2  ad=0.435  as=0.87   pd=3.58   ps=7.16   ; 30 mV drop at 50 uA with the gate at VDD
+xnswob    NOB    SWN_CPOB SN     VSS  sky130_fd_pr__nfet_01v8     w=3     l=0.15 nf=2  ad=0.435  as=0.87   pd=3.58   ps=7.16   ; same as xnswo
+xnswd     ND     SWN_DUMP SN     VSS  sky130_fd_pr__nfet_01v8     w=3     l=0.15 nf=2  ad=0.435  as=0.87   pd=3.58   ps=7.16   ; same as xnswo
+xnco      CPO    VBNC   NO     VSS  sky130_fd_pr__nfet_01v8_lvt w=8     l=0.5  nf=4  ad=1.16   as=1.74   pd=9.16   ps=13.74  ; cascode, low Vt, narrow so that its idle node holds little charge
+xncob     CPOB   VBNC   NOB    VSS  sky130_fd_pr__nfet_01v8_lvt w=8     l=0.5  nf=4  ad=1.16   as=1.74   pd=9.16   ps=13.74  ; same as xnco
+xncd      DUMP   VBNC   ND     VSS  sky130_fd_pr__nfet_01v8_lvt w=8     l=0.5  nf=4  ad=1.16   as=1.74   pd=9.16   ps=13.74  ; same as xnco
 .ends todlc_cp_half
 
 * ------------------------------------------------------------------------------------------------
@@ -151,8 +151,8 @@ cwgnc     GNC    VSS    5f                                                      
 * PMOS pulse
 xpup      PD1    PULSEB VDD    VDD  sky130_fd_pr__pfet_01v8     w=4     l=0.15 nf=2  ad=0.58   as=1.16   pd=4.58   ps=9.16   ; fast start, PD1 past the trip point in 60 ps at ss
 xpsw      PS     PULSEB VSS    VSS  sky130_fd_pr__nfet_01v8     w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58   ; at the rail, so PS stays near VSS
-xpst      PD1    VSP    PS     VSS  sky130_fd_pr__nfet_01v8     w=8     l=0.5  nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16  ; four times the VSP diode
-xpfl      PD1    VFLOOR PS     VSS  sky130_fd_pr__nfet_01v8     w=3.2   l=1    nf=1  ad=0.928  as=0.928  pd=6.98   ps=6.98   ; 20 uA floor, bounds the longest stretch
+xpst      PD1    VSP    PS     VSS  sky130_fd_pr__nfet_01v8     w=8     l=0.5  nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16  ; sixteen times the VSP diode
+xpfl      PD1    VFLOOR PS     VSS  sky130_fd_pr__nfet_01v8     w=9.6   l=1    nf=2  ad=1.392  as=2.784  pd=10.18  ps=20.36  ; 20 uA floor, bounds the longest stretch
 xpinv     PD1    EN     PD2    VDD VSS todlc_cp_nand2e
 xpdn      SWP_DUMP PD2  VSS    VSS  sky130_fd_pr__nfet_01v8     w=4     l=0.15 nf=2  ad=0.58   as=1.16   pd=4.58   ps=9.16   ; drives eight dump gates and two NAND inputs
 xpdp      SWP_DUMP PD2  VDD    VDD  sky130_fd_pr__pfet_01v8     w=8     l=0.15 nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16  ; twice the nfet
@@ -164,8 +164,8 @@ cwpd1     PD1    VSS    2f                                                      
 xninv     PULSE  ND0    VDD VSS todlc_cp_inv
 xnup      ND1    ND0    VDD    VDD  sky130_fd_pr__pfet_01v8     w=4     l=0.15 nf=2  ad=0.58   as=1.16   pd=4.58   ps=9.16   ; same as xpup
 xnsw      NS     ND0    VSS    VSS  sky130_fd_pr__nfet_01v8     w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58   ; same as xpsw
-xnst      ND1    VSN    NS     VSS  sky130_fd_pr__nfet_01v8     w=8     l=0.5  nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16  ; same as xpst, on the fixed diode
-xnfl      ND1    VFLOOR NS     VSS  sky130_fd_pr__nfet_01v8     w=3.2   l=1    nf=1  ad=0.928  as=0.928  pd=6.98   ps=6.98   ; same as xpfl
+xnst      ND1    VSN    NS     VSS  sky130_fd_pr__nfet_01v8     w=8     l=0.5  nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16  ; as xpst, eight times the fixed VSN diode
+xnfl      ND1    VFLOOR NS     VSS  sky130_fd_pr__nfet_01v8     w=9.6   l=1    nf=2  ad=1.392  as=2.784  pd=10.18  ps=20.36  ; same as xpfl
 xninv2    ND1    EN     ND2    VDD VSS todlc_cp_nand2e
 xninv3    ND2    ND3    VDD VSS todlc_cp_inv
 xndn      SWN_DUMP ND3  VSS    VSS  sky130_fd_pr__nfet_01v8     w=4     l=0.15 nf=2  ad=0.58   as=1.16   pd=4.58   ps=9.16   ; same as xpdn
@@ -186,26 +186,26 @@ cwnd1     ND1    VSS    2f                                                      
 xfo       FO     CPO    VSS    FO   sky130_fd_pr__pfet_01v8_lvt w=8     l=0.5  nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16  ; follower, own well, weak inversion
 xfob      FOB    CPOB   VSS    FOB  sky130_fd_pr__pfet_01v8_lvt w=8     l=0.5  nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16  ; same as xfo
 xfr       FR     VCM    VSS    FR   sky130_fd_pr__pfet_01v8_lvt w=8     l=0.5  nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16  ; same as xfo, on VCM
-xifo      FO     IBCP   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=4     l=1    nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58   ; 8 uA from the source gate line
-xifob     FOB    IBCP   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=4     l=1    nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58   ; same as xifo
-xifr      FR     IBCP   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=4     l=1    nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58   ; same as xifo
+xifo      FO     IBCP   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=12    l=1    nf=3  ad=2.32   as=2.32   pd=17.16  ps=17.16  ; 8 uA from the source gate line
+xifob     FOB    IBCP   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=12    l=1    nf=3  ad=2.32   as=2.32   pd=17.16  ps=17.16  ; same as xifo
+xifr      FR     IBCP   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=12    l=1    nf=3  ad=2.32   as=2.32   pd=17.16  ps=17.16  ; same as xifo
 xro       FO     CMS    VSS    sky130_fd_pr__res_high_po w=0.35 l=108                                                            ; 100 kOhm, 1.75 uA at Vd = 0.35 V
 xrob      FOB    CMS    VSS    sky130_fd_pr__res_high_po w=0.35 l=108                                                            ; same as xro
 
-xtail     TAIL   VBN    VSS    VSS  sky130_fd_pr__nfet_01v8     w=3.2   l=1    nf=1  ad=0.928  as=0.928  pd=6.98   ps=6.98   ; 20 uA
+xtail     TAIL   VBN    VSS    VSS  sky130_fd_pr__nfet_01v8     w=28.8  l=1    nf=6  ad=4.176  as=5.568  pd=30.54  ps=40.72  ; 60 uA
 xins      LS     CMS    TAIL   VSS  sky130_fd_pr__nfet_01v8     w=16    l=0.5  nf=4  ad=2.32   as=3.48   pd=17.16  ps=25.74  ; pair, weak inversion for gain
 xinr      LR     FR     TAIL   VSS  sky130_fd_pr__nfet_01v8     w=16    l=0.5  nf=4  ad=2.32   as=3.48   pd=17.16  ps=25.74  ; same as xins
-xls       LS     LS     VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=2     l=0.5  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58   ; diode load
-xlr       LR     LR     VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=2     l=0.5  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58   ; same as xls
-xmir      VSP    LS     VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=12    l=0.5  nf=6  ad=1.74   as=2.32   pd=13.74  ps=18.32  ; six times the sense side
-xmr       CR     LR     VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=2     l=0.5  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58   ; copy of the reference side
-xdr       CR     CR     VSS    VSS  sky130_fd_pr__nfet_01v8     w=2     l=1    nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58   ; diode of the copy
-xsink     VSP    CR     VSS    VSS  sky130_fd_pr__nfet_01v8     w=10    l=1    nf=5  ad=1.74   as=1.74   pd=13.74  ps=13.74  ; five times the reference side, leaves 10 uA at VCM
-xdsp      VSP    VSP    VSS    VSS  sky130_fd_pr__nfet_01v8     w=2     l=0.5  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58   ; diode of the PMOS pulse ends
+xls       LS     LS     VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=6     l=0.5  nf=3  ad=1.16   as=1.16   pd=9.16   ps=9.16   ; diode load, 30 uA
+xlr       LR     LR     VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=6     l=0.5  nf=3  ad=1.16   as=1.16   pd=9.16   ps=9.16   ; same as xls
+xmir      VSP    LS     VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=60    l=0.5  nf=30 ad=8.7    as=9.28   pd=68.7   ps=73.28  ; ten times the sense side
+xmr       CR     LR     VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=6     l=0.5  nf=3  ad=1.16   as=1.16   pd=9.16   ps=9.16   ; copy of the reference side
+xdr       CR     CR     VSS    VSS  sky130_fd_pr__nfet_01v8     w=6     l=1    nf=3  ad=1.16   as=1.16   pd=9.16   ps=9.16   ; diode of the copy
+xsink     VSP    CR     VSS    VSS  sky130_fd_pr__nfet_01v8     w=53.6  l=1    nf=26 ad=7.772  as=8.37   pd=61.14  ps=65.84  ; 8.93 times the reference side, leaves about 32 uA at VCM
+xdsp      VSP    VSP    VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.5   l=0.5  nf=1  ad=0.145  as=0.145  pd=1.58   ps=1.58   ; half the VSN diode, so the sense current moves the stretch twice as far
 xcsp      VSP    VSS                sky130_fd_pr__cap_mim_m3_1  w=10 l=10                                                       ; 0.2 pF, smooths the control
 
-xisn      VSN    IBCP   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=4.8   l=1    nf=1  ad=1.392  as=1.392  pd=10.18  ps=10.18  ; 10 uA, the control at balance
-xdsn      VSN    VSN    VSS    VSS  sky130_fd_pr__nfet_01v8     w=2     l=0.5  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58   ; same as xdsp, fixed NMOS pulse ends
+xisn      VSN    IBCP   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=30    l=1    nf=2  ad=4.35   as=8.7    pd=30.58  ps=61.16  ; 21 uA, NMOS pulse ends about 200 ps past the detector pulse at tt
+xdsn      VSN    VSN    VSS    VSS  sky130_fd_pr__nfet_01v8     w=1     l=0.5  nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58   ; fixed NMOS pulse ends
 xcsn      VSN    VSS                sky130_fd_pr__cap_mim_m3_1  w=10 l=10                                                       ; 0.2 pF
 cwcms     CMS    VSS    5f                                                                                                   ; wire estimate
 .ends todlc_cp_cmfb
@@ -215,7 +215,7 @@ cwcms     CMS    VSS    5f                                                      
 * ------------------------------------------------------------------------------------------------
 
 .subckt todlc_cp_dump VDD VSS VCM VBN DUMP
-xtail     TAIL   VBN    VSS    VSS  sky130_fd_pr__nfet_01v8     w=8     l=1    nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16  ; 50 uA, covers the source mismatch
+xtail     TAIL   VBN    VSS    VSS  sky130_fd_pr__nfet_01v8     w=24    l=1    nf=6  ad=3.48   as=4.64   pd=25.74  ps=34.32  ; 50 uA, covers the source mismatch
 xinp      MIR    VCM    TAIL   VSS  sky130_fd_pr__nfet_01v8_lvt w=4     l=0.5  nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58   ; input pair
 xinn      DUMP   DUMP   TAIL   VSS  sky130_fd_pr__nfet_01v8_lvt w=4     l=0.5  nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58   ; same as xinp, unity feedback
 xlmir     MIR    MIR    VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=4     l=0.5  nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58   ; mirror load

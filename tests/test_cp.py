@@ -243,6 +243,34 @@ def test_largest_departure_garbled_fails():
         cp.largest_departure(t, np.zeros(101), 200e-9)
 
 
+def test_quiet_before_known_level():
+    t = np.linspace(0, 100e-9, 1001)
+    v = np.where(t < 20e-9, -0.0004, 0.03)
+    assert cp.quiet_before(t, v, 20e-9, 1e-3) == pytest.approx(0.0004)
+
+
+@pytest.mark.parametrize("level", [0.002, -0.002])
+def test_quiet_before_disturbed_start_fails(level):
+    t = np.linspace(0, 100e-9, 1001)
+    v = np.where((t > 5e-9) & (t < 8e-9), level, 0.0)
+    with pytest.raises(BenchError):
+        cp.quiet_before(t, v, 20e-9, 1e-3)
+
+
+def test_quiet_before_garbled_fails():
+    t = np.linspace(0, 100e-9, 101)
+    with pytest.raises(BenchError):
+        cp.quiet_before(t, np.zeros(100), 50e-9, 1e-3)
+    with pytest.raises(BenchError):
+        cp.quiet_before(t, np.full(101, np.nan), 50e-9, 1e-3)
+    with pytest.raises(BenchError):
+        cp.quiet_before(t, np.zeros(101), 0.0, 1e-3)
+
+
+def test_enable_deck_runs_without_device_bypass():
+    assert "bypass" not in cp.enable_deck(1.8)
+
+
 def test_enable_deck_holds_enable_low_until_its_cycle():
     deck = cp.enable_deck(1.8)
     line = next(l for l in deck.splitlines() if l.startswith("ven"))
