@@ -25,34 +25,51 @@ dump at VCM, and a 2 pF MIM capacitor takes the steps while the pulses of the tw
 in length. A unit outside the code has its source and sink gates tied to the rails, so it puts no
 current into either output. Its cascode gates are tied to the rails as well. Its switches still
 follow the steering lines that all units share, and with live cascodes their floating nodes would
-carry charge from the higher output to the dump and from the dump to the lower one at every edge. EN acts in the steering alone. The gate after each starved node is a
-NAND with EN, so with EN low both paths stay on the dump while the enabled units keep running into
-it. The enable therefore moves no source or sink gate, and neither the bias lines nor the common
-mode step when the pump starts.
+carry charge from the higher output to the dump and from the dump to the lower one at every edge.
+EN acts in the steering alone. The gate after each starved node is a NAND with EN, so with EN low
+both paths stay on the dump while the enabled units keep running into it. The enable therefore
+moves no source or sink gate, and neither the bias lines nor the common mode step when the pump
+starts.
 
-The bias mirrors IBCP, which the bias block sinks from a composite diode of one source finger, a
+The bias mirrors IBCP, which the bias block sinks from a composite diode of half a unit source, a
 switch replica and a cascode replica. An NMOS reference of the same form is fed from a cascoded
 PMOS leg. The cascode gates VBPC and VBNC come from diodes fed by plain mirrors, so the bias cannot
-rest with VBPC at VDD while IBCP is sunk. VBPC is set high enough that an idle PMOS switch node
-rests above both outputs at tt, so its level at the next pulse does not follow Vd.
+rest with VBPC at VDD while IBCP is sunk. The sizes and the two cascode gate levels are set so that
+every source and sink stays saturated at ss (1.71 V, 125 C) with each output anywhere in
+VCM +- 0.2 V. The headroom there is 0.655 V on each side. At the lock points the PMOS source has
+0.27 V across it against a saturation voltage of 0.19 V, and the NMOS sink 0.30 V against 0.16 V.
+An idle PMOS cascode node rests above both outputs at tt, but at ss the node of the higher output
+comes down to that output's level (section 5).
 
-The common-mode loop lengthens the PMOS pulses against the NMOS ones, for both halves alike. In
-each steering stage the end of a pulse is delayed in a starved inverter on a light node and then
-buffered onto the gate lines, so the delay is not lost to charge sharing on the heavy lines. Both
-paths have three stages and both starved inverters see a rising input at the pulse end. Each pulse
-starts through a 4 um pull-up on the light node, which passes the inverter's trip point within about
-60 ps at ss. The NMOS
-path is starved from VSN, a diode that carries a fixed 10 uA. The PMOS path is starved from VSP,
-which carries the common-mode control current. Each starved stage also has a fixed pull-down on VBN,
-which bounds the longest stretch.
+The NMOS cascodes are narrow (8 / 0.5 um) so that the idle node between each switch and its
+cascode holds little charge. While EN is low the output branches do not switch, and such a node
+creeps up through its cascode in weak inversion, well past the level at which it rests between
+pulses in lock. The first pulse into each branch after the enable must pull it back down, and that
+charge comes from the node instead of the output. With 32 / 0.5 um cascodes the first two pulses
+lifted the common mode by 6.5 mV at ff (doc/failures/cp-enable-idle-charge.md).
+
+The common-mode loop lengthens the PMOS pulses against the NMOS ones, for both halves alike. In each
+steering stage the end of a pulse is delayed in a starved inverter on a light node and then buffered
+onto the gate lines, so the delay is not lost to charge sharing on the heavy lines. Both paths have
+three stages and both starved inverters see a rising input at the pulse end. Each pulse starts
+through a 4 um pull-up on the light node, which passes the inverter's trip point within about 60 ps
+at ss. The NMOS path is starved from VSN, a 1 / 0.5 um diode that carries a fixed 21 uA, and its
+starved devices carry eight times that current. The PMOS path is starved from VSP, a 0.5 / 0.5 um
+diode that carries the common-mode control current, and its starved devices carry sixteen times
+that current. Each starved stage also has a fixed 20 uA pull-down on VBN, which bounds the longest
+stretch. The PMOS path cannot end its pulse much less than 60 to 80 ps after the detector pulse,
+because the gates after the starved node keep their own delays. That sets the NMOS end, which is
+therefore as early as the common-mode loop allows (doc/failures/cp-stretch-range.md).
 
 CPO and CPOB reach only the gates of two PMOS source followers. The follower outputs are averaged by
-two 100 kOhm resistors, and a pair in weak inversion compares the average with a matched follower on
-VCM. The followers keep their current at Vd = +-0.35 V, so the sensed level does not lean towards the
-higher output. Six times the sense-side current, less five times the reference-side current, flows
-in the VSP diode, which leaves 10 uA at balance as in the VSN diode. A common mode above VCM raises
-VSP and shortens the PMOS pulses, and the error integrates on the filter's common-mode capacitors.
-The loop puts no static current on the outputs.
+two 100 kOhm resistors, and a pair in weak inversion with a 60 uA tail compares the average with a
+matched follower on VCM. The followers keep their current at Vd = +-0.35 V, so the sensed level does
+not lean towards the higher output. Ten times the sense-side current, less 8.93 times the
+reference-side current, flows in the VSP diode, which leaves about 32 uA at balance. A common mode
+above VCM raises VSP and shortens the PMOS pulses, and the error integrates on the filter's
+common-mode capacitors. The loop puts no static current on the outputs. With both outputs held off
+VCM and both paths pulsing, one cycle removes 0.31 of a common-mode error at ss and 0.49 at ff on
+11.6 pF of common-mode capacitance, so an error settles within a few reference cycles.
 
 ## 2 Ports
 
@@ -78,23 +95,33 @@ netlist, and estimated wire loads are placed on every port and on the twelve ste
 
 | Device | Size (W / L, um) | Reason |
 |--------|------------------|--------|
-| PMOS source | 24 / 1, low Vt, 6 fingers | 50 uA with about 0.35 V across it, long for matching |
-| PMOS switch | 6 / 0.15, 2 fingers | about 50 mV drop with its body effect |
-| PMOS cascode | 16 / 0.5, low Vt, 4 fingers | low saturation voltage with CPO at VCM + 0.2 V |
-| NMOS sink | 8 / 1, 2 fingers | 50 uA, long for matching |
-| NMOS switch | 1 / 0.15 | gate at VDD |
-| NMOS cascode | 4 / 0.5, low Vt, 2 fingers | headroom with CPO at VCM - 0.2 V |
-| VBPC diode | 4 / 1, low Vt | idle switch nodes above the outputs at tt, about 0.27 V across the PMOS sources at ss |
-| Starved devices | 8 / 0.5, 2 fingers | four times the VSP and VSN diodes (2 / 0.5) |
+| PMOS source | 72 / 1, low Vt, 8 fingers | 0.19 V saturation voltage at ss, about 80 mV to spare there, long for matching |
+| PMOS switch | 6 / 0.15, 2 fingers | about 45 mV drop with its body effect |
+| PMOS cascode | 32 / 0.5, low Vt, 8 fingers | 150 mV to spare at the outer lock points at ss; wider cascodes held too much charge on the idle node (doc/failures/cp-cascode-charge.md) |
+| NMOS sink | 24 / 1, 6 fingers | 0.16 V saturation voltage at ss, long for matching |
+| NMOS switch | 3 / 0.15, 2 fingers | 30 mV drop with the gate at VDD |
+| NMOS cascode | 8 / 0.5, low Vt, 4 fingers | little charge on the idle node, so the first pulses after the enable move the common mode little; 155 mV to spare at the outer lock points at ss |
+| VBPC diode | 5 / 1, low Vt | about 0.27 V across the PMOS sources at ss |
+| VBNC diode | 2.5 / 2 | about 0.3 V across the NMOS sinks at ss with the narrow cascodes |
+| Starved devices | 8 / 0.5, 2 fingers | sixteen times the VSP diode (0.5 / 0.5), eight times the VSN diode (1 / 0.5) |
+| VSN leg | 30 / 1, low Vt, on IBCP | 21 uA, the fixed NMOS pulse end |
 | Pulse-start pull-ups | 4 / 0.15, 2 fingers | a 1 um pull-up lost the whole 250 ps pulse at ss |
-| Stretch floor | 3.2 / 1 on VBN | 20 uA, bounds the longest PMOS stretch |
-| Sense followers | three of 8 / 0.5, low Vt, own wells | weak inversion, 8 uA each from the IBCP line |
+| Stretch floor | 9.6 / 1 on VBN | 20 uA, bounds the longest PMOS stretch |
+| NMOS line NOR | series PMOS of 8 / 0.15, NMOS of 1 / 0.15 | lifts the eight 3 um switch gates early where the PMOS is slow (fs, ss) |
+| Sense followers | three of 12 / 1 current legs, 8 / 0.5 low Vt followers in own wells | weak inversion, 8 uA each from the IBCP line |
 | Averaging resistors | two res_high_po 0.35 / 108 | 100 kOhm, 1.75 uA at Vd = 0.35 V |
-| Sense pair | two of 16 / 0.5, 4 fingers | weak inversion for gain, 20 uA tail |
-| VSP mirror | 12 / 0.5, low Vt, 6 fingers | six times the sense side |
-| VSP sink | 10 / 1, 5 fingers, on a 2 / 1 diode fed by a 2 / 0.5 copy of the reference side | five times the reference side, gain 2.75 times that of a fixed sink |
+| Sense pair | two of 16 / 0.5, 4 fingers, 60 uA tail (28.8 / 1) | weak inversion for gain |
+| Sense loads | 6 / 0.5, low Vt, 3 fingers, and a 6 / 0.5 copy into a 6 / 1 diode | 30 uA each |
+| VSP mirror | 60 / 0.5, low Vt, 30 fingers | ten times the sense side |
+| VSP sink | 53.6 / 1, 26 fingers | 8.93 times the reference side, about 32 uA in the VSP diode at balance |
 | Enable gates | NAND, two nfets of 1.3 / 0.15 in series | mid-supply trip, as the 0.65 / 1.3 inverter |
 | Cascode gate pass gates | nfet 0.5 / 0.15 with pfet 1 / 0.15, pull-offs 0.5 / 0.15 | as the source gate pass gates, static |
+
+Every IBCP and VBN mirror keeps its ratio to the reference, which is half a unit (36 / 1 for the
+PMOS, 12 / 1 for the NMOS). No gate in the steering or the decode holds a weak device against a
+stack. Each static gate is complementary CMOS, the enable NAND's parallel pull-up meets no
+conducting pull-down while EN is low, and each starved node is pulled up and down through devices
+that share one gate signal, so no skew corner can overturn a ratio.
 
 ## 4 Results
 
@@ -110,6 +137,11 @@ The static run holds CPO and CPOB through 10 ohm over VCM +- 0.2 V in 0.1 V step
 held high and CH low or high. It sweeps the two diagonals of that square, CPOB moving with CPO and
 then against it, which covers the four corners and every level of each output in 9 of the 25 points.
 Every DC point falls back to gmin stepping on the idle switch nodes, so the points are kept few. The
+saturation run holds the outputs at each lock point (Vd = -0.35, 0 and +0.35 V) with UP and DN high,
+once in each chop phase, so that every source and sink of the enabled units drives CPO in one phase
+and CPOB in the other. It reads VDS and VDsat of each from the operating point
+(`@m.xcp.xunit0.xhalfa.xps.msky130_fd_pr__pfet_01v8_lvt[vdsat]`, and so on for the sinks `xns`
+and the other units and halves) and prints the least |VDS| - |VDsat| at each lock point. The
 held run holds the outputs at Vd = +0.35 V, pulses both paths for ten cycles and integrates the
 output currents over each cycle, then UP alone and DN alone for one chop period each. The residue is
 the differential charge left over a chop period, in percent of the single-path charge. The lock run
@@ -119,48 +151,86 @@ first pulse to the last time the common mode lies more than 20 mV from VCM. Comm
 drift, stretch and power are taken over the last chop period. The enable run starts from the outputs
 at VCM on todlc_lf with EN low and both paths pulsing in every cycle, raises EN 1 ns before the
 third pulse and takes the largest departure of the common mode from VCM over the ten cycles that
-follow.
+follow. It is solved with KLU and a 50 ps step cap but without device bypass, and the bench stops
+when the common mode leaves VCM by more than 1 mV before the enable. Under device bypass the start
+from the operating point ran away on some netlists, by 0.3 V with EN still low
+(doc/failures/cp-bench-enable-bypass.md).
 
-The figures of the present netlist are listed below. The CPU minutes were taken with other runs
-beside the bench.
+The figures of the present netlist (commit 5b9c04d) are listed below, from
+`TODLC_CORNER=CORNER python3 benches/cp.py` (schematic). The CPU minutes were taken with other runs
+beside the bench, at a load of about 7 on the machine's 8 cores.
 
 | Figure | tt | ss | ff | Meaning |
 |--------|----|----|----|---------|
-| cp.icp_ua        | 201.5 | 202.4 | 201.3 | up current at code 3, outputs at VCM |
-| cp.icp_dev_pct   | 1.14  | 1.61  | 0.99  | largest change of any output current over VCM +- 0.2 V |
-| cp.mismatch_pct  | 1.60  | 2.51  | 1.48  | up-to-down charge difference at Vd = +0.35 V, worst chop phase |
-| cp.residue_pct   | 1.60  | 2.50  | 1.48  | the same difference averaged over a chop period |
-| cp.cm_error_mv   | 2.5   | 5.5   | 0.66  | common mode minus VCM, magnitude, last chop period |
-| cp.cm_drift_mv   | 0.05  | 0.03  | 0.002 | change of the common mode over the last chop period |
-| cp.cm_settle_us  | 0.039 | 0.052 | 0.026 | time to stay within 20 mV of VCM from a 50 mV offset |
-| cp.stretch_ps    | 322   | 310   | 335   | PMOS switch pulse beyond the UP pulse |
-| cp.power_mw      | 1.66  | 1.57  | 1.77  | block supply power in lock |
-| cp.enable_cm_mv  | 4.4   | 6.8   | 2.4   | largest common-mode departure in ten cycles after the enable |
-| cp.cpu_min       | 2.64  | 2.88  | 4.34  | CPU time of the bench, on a loaded machine |
+| cp.icp_ua          | 201.3 | 202.4 | 201.1 | up current at code 3, outputs at VCM |
+| cp.icp_dev_pct     | 0.43  | 0.53  | 0.40  | largest change of any output current over VCM +- 0.2 V |
+| cp.sat_margin_mv   | 90    | 78    | 100   | least VDS - VDsat of the sources and sinks over the three lock points |
+| cp.mismatch_pct    | 2.04  | 2.42  | 2.04  | up-to-down charge difference at Vd = +0.35 V, worst chop phase |
+| cp.residue_pct     | 2.04  | 2.40  | 2.04  | the same difference averaged over a chop period |
+| cp.cm_error_mv     | 0.03  | 2.09  | 0.34  | common mode minus VCM, magnitude, last chop period |
+| cp.cm_drift_mv     | 0.02  | 0.03  | 0.07  | change of the common mode over the last chop period |
+| cp.cm_settle_us    | 0.058 | 0.065 | 0.039 | time to stay within 20 mV of VCM from a 50 mV offset |
+| cp.stretch_ps      | 156   | 116   | 162   | PMOS switch pulse beyond the UP pulse |
+| cp.power_mw        | 2.31  | 2.19  | 2.46  | block supply power in lock |
+| cp.enable_cm_mv    | 2.83  | 3.52  | 2.18  | largest common-mode departure in ten cycles after the enable |
+| cp.cpu_min         | 1.47  | 1.24  | 1.88  | CPU time of the bench |
 
-The NMOS switch pulse ends 254 ps after the UP pulse at tt, 289 ps after it at ss and 231 ps after
-it at ff. The enable gates after the starved nodes lengthened both pulse ends by about 35 to 45 ps.
-On the netlist whose EN switched the unit sources, the enable run at ss gave 45.3 mV.
+The least saturation margin lies at the PMOS source that steers into the higher output, at each
+outer lock point and every corner. The margins at each lock point are listed below, from the same
+runs.
 
-With live cascodes in the disabled units and a 2 / 1 um VBPC diode the same bench gave a current
-change of 0.60, 1.32 and 0.45 % and a charge difference of 2.59, 9.30 and 1.23 % at tt, ss and ff.
+| Lock point | tt (mV) | ss (mV) | ff (mV) |
+|------------|---------|---------|---------|
+| Vd = -0.35 V | 90.5 | 78.4 | 100.2 |
+| Vd = 0       | 96.6 | 85.7 | 106.1 |
+| Vd = +0.35 V | 90.5 | 78.4 | 100.2 |
 
-The same bench at the four crossings (`TODLC_CORNER=sscold python3 benches/cp.py`, and so on)
-gives the figures below with the present netlist.
+In the same saturation run at ss the NMOS sinks keep 139 mV (0.30 V across them against 0.16 V).
+A scratch copy of that run which prints the output cascodes as well gives 150 mV for the conducting
+PMOS cascode at the higher output and 155 mV for the NMOS cascode at the lower output, at the outer
+lock points.
 
-| Figure | sscold | ssrlow | ffhot | ffrhigh |
-|--------|--------|--------|-------|---------|
-| cp.icp_dev_pct   | 1.29  | 1.61  | 1.83  | 0.99  |
-| cp.mismatch_pct  | 1.80  | 2.51  | 2.97  | 1.48  |
-| cp.cm_error_mv   | 11.3  | 5.8   | 2.4   | 0.83  |
-| cp.cm_settle_us  | 0.103 | 0.046 | 0.045 | 0.033 |
-| cp.enable_cm_mv  | 15.5  | 7.4   | 5.8   | 1.9   |
-| cp.stretch_ps    | 293   | 304   | 288   | 336   |
-| cp.power_mw      | 1.55  | 1.57  | 1.62  | 1.77  |
-| cp.cpu_min       | 2.50  | 3.22  | 1.90  | 4.76  |
+The pulse ends are listed below, from the same runs, beside those of the earlier netlist (commit
+7f5d267, datasheet figures). The on-time in lock, the longer of the two pulse ends past the
+detector pulse, fell from 322 to 198 ps at tt, from 310 to 222 ps at ss and from 335 to 162 ps at
+ff.
 
-On the earlier netlist the current change was 0.60, 1.32, 1.68 and 0.45 % and the charge
-difference 1.16, 9.30, 12.14 and 1.23 % at the same crossings.
+| Pulse end past UP (ps) | tt | ss | ff |
+|------------------------|----|----|----|
+| PMOS, earlier netlist  | 322 | 310 | 335 |
+| NMOS, earlier netlist  | 254 | 289 | 231 |
+| PMOS, present netlist  | 156 | 116 | 162 |
+| NMOS, present netlist  | 198 | 222 | 161 |
+
+A scratch run that holds both outputs 4 mV above and then 4 mV below VCM, with both paths pulsing,
+gives the common-mode charge per cycle against the offset. On 11.6 pF of common-mode capacitance one
+cycle removes 0.40 of an error at tt, 0.31 at ss and 0.49 at ff, against 0.50 at ff for the earlier
+netlist and 0.09 for the saturated netlist of commit ba482e4.
+
+Without device bypass and with the 50 ps step cap of the present bench, the enable run of the
+earlier netlist gives 2.29 mV at ff. The saturated netlist of commit ba482e4 gave 11.5 mV at ff
+without device bypass and with a 20 ps step cap. The earlier netlist gave a current change of 1.14,
+1.61 and 0.99 % and a charge difference of 1.60, 2.51 and 1.48 % at tt, ss and ff.
+
+The same bench at the eight crossings (`TODLC_CORNER=sscold python3 benches/cp.py`, and so on,
+commit 5b9c04d) gives the figures below.
+
+| Figure | sscold | ssrlow | ffhot | ffrhigh | sfhot | sfcold | fshot | fscold |
+|--------|--------|--------|-------|---------|-------|--------|-------|--------|
+| cp.icp_dev_pct     | 0.62  | 0.53  | 0.53  | 0.40  | 0.52  | 0.51  | 0.60  | 0.38  |
+| cp.sat_margin_mv   | 61    | 78    | 101   | 100   | 83    | 81    | 96    | 100   |
+| cp.mismatch_pct    | 1.48  | 2.41  | 3.07  | 2.05  | 2.38  | 1.43  | 3.19  | 1.96  |
+| cp.cm_error_mv     | 1.97  | 2.50  | 2.06  | 0.13  | 0.20  | 1.62  | 7.36  | 0.78  |
+| cp.cm_settle_us    | 0.020 | 0.059 | 0.077 | 0.052 | 0.077 | 0.045 | 0.141 | 0.052 |
+| cp.enable_cm_mv    | 7.35  | 4.06  | 3.10  | 1.96  | 1.04  | 2.16  | 7.15  | 4.44  |
+| cp.stretch_ps      | 122   | 113   | 121   | 161   | 134   | 163   | 87    | 160   |
+| NMOS pulse end past UP (ps) | 148 | 217 | 202 | 164 | 191 | 147 | 239 | 200 |
+| cp.power_mw        | 2.12  | 2.18  | 2.30  | 2.47  | 2.18  | 2.43  | 2.37  | 2.47  |
+| cp.cpu_min         | 1.46  | 1.19  | 1.24  | 1.59  | 1.27  | 1.69  | 1.32  | 1.39  |
+
+The earlier netlist gave an enable departure of 15.5, 7.4, 5.8 and 1.9 mV and a common-mode error of
+11.3, 5.8, 2.4 and 0.83 mV at sscold, ssrlow, ffhot and ffrhigh (datasheet of commit 7f5d267, from
+the bench with the enable run under device bypass).
 
 ### 4.2 Static phase error and spurs
 
@@ -177,10 +247,13 @@ Each lock point is run twice or more. The coarse run settles for two cycles and 
 ps for one chop period each. The estimate of zero charge is the line through the closest bracket, so
 that the bend of the charge between -40 and +40 ps does not carry it past the fine pair. A fine run
 then holds the estimate less 3 ps for ten cycles, measured over the last chop period, and the
-estimate plus 3 ps for one chop period, measured right after the step. A lock point is done once a
-fine pair brackets zero, and at most four fine runs are made. The search steps the offset of the
-sources. The detector's input chopper loads REF and DIV unevenly, so the static phase error is the
-offset at the pins, interpolated within the fine bracket, in magnitude and with no trim.
+estimate plus 3 ps for one chop period, measured right after the step. Once a lock point has fine
+points, the next estimate is taken from them alone, because each coarse hold is read right after a
+40 ps step and keeps some of the charge of the offset before it
+(doc/failures/pump-bench-coarse-memory.md). A lock point is done once a fine pair brackets zero, and
+at most four fine runs are made. The search steps the offset of the sources. The detector's input
+chopper loads REF and DIV unevenly, so the static phase error is the offset at the pins,
+interpolated within the fine bracket, in magnitude and with no trim.
 
 Every deck is solved with a relative tolerance of 1e-4 and a 200 ps step cap. At the default of
 1e-3 the charge near its zero jumped by 5 to 9 ps of the nominal current between offsets 1 ps
@@ -196,51 +269,44 @@ narrow-band FM, and the worst of the three lock points is printed. Band 15 has t
 capacitance, and in the ss and ff runs its gains were the larger of bands 0 and 15 at every lock
 point.
 
-The figures of the present netlist are listed below, from
-`signoff sim signoff/todlc.toml pump --corner CORNER --samples 0 -j 1` (schematic). The CPU minutes
-were taken with other runs beside the bench.
+The figures of the present netlist (commit 5b9c04d) are listed below, from
+`TODLC_CORNER=CORNER python3 benches/pump.py` (schematic), beside those of the earlier netlist
+(commit 7f5d267, datasheet figures). The CPU minutes were taken at a load of about 7 on the
+machine's 8 cores.
 
-| Figure | tt | ss | ff | Meaning |
-|--------|----|----|----|---------|
-| pump.spe_low_ps      | 7.32   | 11.83 | 0.23  | static phase error, lock point -0.35 V |
-| pump.spe_mid_ps      | 0.09   | 0.21  | 0.05  | static phase error, lock point 0 V |
-| pump.spe_high_ps     | 7.07   | 11.40 | 0.24  | static phase error, lock point +0.35 V |
-| pump.spur_ref_dbc    | -67.9  | -60.5 | -66.2 | reference spur, both ports |
-| pump.spur_half_dbc   | -85.9  | -81.0 | -73.8 | spur at half the reference, both ports |
-| pump.port_gain_mhz_v | 362    | 370   | 407   | largest port gain, band 15 |
-| pump.cpu_min         | 2.18   | 2.26  | 3.31  | CPU time of the bench |
+| Figure | tt | ss | ff | tt before | ss before | ff before | Meaning |
+|--------|----|----|----|-----------|-----------|-----------|---------|
+| pump.spe_low_ps      | 6.38  | 9.89  | 4.90  | 7.32  | 11.83 | 0.23  | static phase error, lock point -0.35 V |
+| pump.spe_mid_ps      | 0.10  | 0.32  | 0.01  | 0.09  | 0.21  | 0.05  | static phase error, lock point 0 V |
+| pump.spe_high_ps     | 6.27  | 9.26  | 4.81  | 7.07  | 11.40 | 0.24  | static phase error, lock point +0.35 V |
+| pump.spur_ref_dbc    | -78.2 | -72.5 | -72.1 | -67.9 | -60.5 | -66.2 | reference spur, both ports |
+| pump.spur_half_dbc   | -91.3 | -96.0 | -85.9 | -85.9 | -81.0 | -73.8 | spur at half the reference, both ports |
+| pump.port_gain_mhz_v | 362   | 370   | 407   | 362   | 370   | 407   | largest port gain, band 15 |
+| pump.cpu_min         | 2.07  | 1.90  | 2.26  | 2.18  | 2.26  | 3.31  | CPU time of the bench |
 
-The CPU time moves by about 20 % with the load. Run beside the earlier netlist at the same time,
-the tt run took 2.66 and 2.78 CPU minutes in two trials, against 2.18 and 2.30 for the earlier
-netlist, for the same number of time points within 0.3 %. The present netlist therefore costs about
-21 % more a time point. At ff the earlier netlist took 3.46 CPU minutes, with one fine run more,
-and in the sign-off run of commit 46dc6d9 it took 3.29.
+The error at the outer lock points fell by about 1 ps at tt and 2 ps at ss. At ff it rose from
+0.2 to 4.9 ps, and with it the ff figure now follows Vd as the tt and ss figures do. The saturated
+netlist of commit ba482e4 gave 7.01, 10.30 and 0.37 ps at the -0.35 V point at tt, ss and ff
+(datasheet of that commit). The reference spur is 27 dB inside the limit at ss.
 
-The eight mismatch samples at tt (`signoff sim signoff/todlc.toml pump --corner tt --samples 8
--j 2`) gave the static phase errors below. Each sample took 2.6 to 3.7 CPU minutes with two runs at
-once. The draws follow the netlist's device order, so the pass gates added to the unit cells give
-new samples.
+Two mismatch samples at tt (`signoff sim signoff/todlc.toml pump --corner tt --samples 2 -j 2`,
+schematic, commit 5b9c04d) gave the figures below. The call does not take a single sample. Its
+nominal run gave the figures of the table above, and each sample took 2.1 to 2.4 CPU minutes.
 
 | Sample | -0.35 V (ps) | 0 V (ps) | +0.35 V (ps) | Reference spur (dBc) | Half spur (dBc) |
 |--------|--------------|----------|--------------|----------------------|-----------------|
-| 1      | 6.88         | 0.55     | 7.93         | -69.6                | -62.0           |
-| 2      | 6.99         | 0.24     | 7.53         | -66.9                | -61.2           |
-| 3      | 8.07         | 1.06     | 6.12         | -66.9                | -78.4           |
-| 4      | 6.39         | 0.75     | 7.67         | -68.8                | -73.6           |
-| 5      | 5.94         | 1.64     | 9.28         | -68.3                | -58.0           |
-| 6      | 8.72         | 1.52     | 5.53         | -64.2                | -69.3           |
-| 7      | 7.27         | 0.05     | 7.21         | -63.7                | -64.3           |
-| 8      | 9.62         | 2.41     | 4.76         | -68.7                | -67.2           |
+| 1      | 0.28         | 0.58     | 7.16         | -70.8                | -67.9           |
+| 2      | 1.76         | 1.07     | 1.09         | -75.0                | -59.2           |
 
-The earlier netlist, whose disabled units kept live cascodes and whose VBPC diode was 2 / 1 um, gave
-13.28, 38.27 and 0.23 ps at the -0.35 V point at tt, ss and ff in the sign-off run of commit
-46dc6d9, and 12.2 to 17.3 ps over its eight samples. The change is set out in
-doc/failures/cp-disabled-unit-charge.md.
+The draws follow the netlist's device order, so these samples are not those of the eight-sample
+runs recorded for earlier netlists. As there, the output-dependent charge changes from sample to
+sample, and one outer lock point can fall far below the nominal figure while the other stays near
+it.
 
 The figure at ff is sensitive to changes that leave the pump's charge alone. A netlist that passed
 the cascode gate lines through single devices in place of the pass gates gave 0.23, 0.02 and
-5.38 ps at ff, although its held charges at ff agreed with those of the present netlist within
-0.2 %. The wider chopper gates of the detector once moved the ff figure by the same 5 ps
+5.38 ps at ff, although its held charges at ff agreed with those of the netlist with pass gates
+within 0.2 %. The wider chopper gates of the detector once moved the ff figure by the same 5 ps
 (doc/failures/pfd-chopper-gate-mismatch.md).
 
 The bench repeats itself. With a 100 ps step cap in place of 200 ps, the tt run
@@ -264,52 +330,53 @@ error of 1.6 ps, in 11.9 CPU minutes.
 
 Bench inlock (`signoff sim signoff/todlc.toml inlock --corner CORNER`) runs the whole PLL on
 transistors from the lock point with DIV 100 ps late and enables the pump 1 ns before the first
-placed edge. On the netlist before the disabled units' cascodes were cut, IBCP and VBN moved by
-less than 1 mV over the enable at ss, and the common mode of CPO and CPOB stayed within 1.4 mV of
-VCM, where the netlist whose EN switched the unit sources let it rise to 48 mV.
+placed edge. The filter's outputs and both plates of C1 are held at the lock point until the
+enable, and the wide switches on C1's plates put about 0.11 V of common mode on them when they open.
+The common-mode loop must remove that as well as the pump's own departure, because the two varactor
+groups tune with unequal gains on the common mode.
 
-The figures of the present netlist are listed below
-(`signoff sim signoff/todlc.toml inlock --corner CORNER`, schematic).
+The figures of the present netlist (commit 5b9c04d) are listed below, from
+`TODLC_CORNER=CORNER python3 benches/inlock.py` (schematic), beside the correction figures of the
+earlier netlist (commit 7f5d267, datasheet figures).
 
 | Figure | tt | ss | ff |
 |--------|----|----|----|
 | inlock.count_min and count_max | 32 | 32 | 32 |
 | inlock.sign_ok | 1 | 1 | 1 |
-| inlock.step_min_uv, least change of Vd in a judged cycle | +416 | +411 | +274 |
-| inlock.c1_step_min_uv, least change of C1's voltage in a judged cycle | +113 | +60 | +181 |
-| inlock.error_first_ps and error_last_ps | 103.5, 70.1 | 103.0, 71.9 | 102.0, 68.7 |
-| inlock.power_mw | 24.4 | 21.9 | 27.4 |
-| inlock.cpu_min, on a loaded machine | 11.8 | 10.9 | 12.8 |
+| inlock.step_min_uv, least change of Vd in a judged cycle | +767 | +289 | +460 |
+| inlock.step_min_uv, earlier netlist | +416 | +411 | +274 |
+| inlock.c1_step_min_uv, least change of C1's voltage in a judged cycle | +79 | +42 | +135 |
+| inlock.error_first_ps and error_last_ps | 99.9, 82.2 | 99.9, 66.8 | 100.2, 79.9 |
+| inlock.freq_error_ppm, before the enable | -12.5 | +28.0 | +23.1 |
+| inlock.power_mw | 25.1 | 22.4 | 28.3 |
+| inlock.cpu_min, on a loaded machine | 4.52 | 4.39 | 4.23 |
+
+The saturated netlist of commit ba482e4 missed the correction sign at ff in the same bench (least
+step -80.8 uV, doc/failures/cp-saturated-pump-inlock.md).
 
 ## 5 Limits of these results
 
-The static phase error meets the specification's limit at tt, ss and ff and over the eight
-mismatch samples, but it still follows Vd, by about 7 ps at tt and 12 ps at ss at the outer lock
-points. A metered copy of the held run of bench cp at tt shows what is left. An idle switch node
-now rests above both outputs, so its level at the next pulse no longer follows Vd. The on-state
-level of the switch drain still moves by about 12 mV over the lock window, through the cascode's
-finite gain. It raises the source current into the lower output by about 0.8 % and shifts the
-share of the current between the output switch and the dump switch while both conduct at the end
-of a pulse. At ss the idle node of the higher output still rests at that output's level, 10 mV
-below it. The attempts on this error are recorded in doc/failures: cp-cmfb-gain, cp-cascode-rest,
-cp-output-switches and cp-disabled-unit-charge, the last of which found and removed the charge
-carried by the disabled units.
+Every source and sink stays saturated over the control range at ss, with at least 78 mV to spare at
+the lock points (61 mV at sscold), and the largest change of an output current over
+VCM +- 0.2 V is 0.53 % there. The static phase error at the outer lock points is still about 6 ps
+at tt, 10 ps at ss and 5 ps at ff, so the stretch row of 5 ps is missed at tt. A metered copy of the held run of bench cp on the saturated netlist of commit ba482e4 showed
+that the PMOS path puts 3 to 4 % less charge into the higher output and the NMOS path draws about
+1 % more from it, at tt and at ss. Each pulse must lift its idle cascode node by about 0.3 V, which
+takes more charge than the source delivers in the pulse, so the output current lags the switch and
+shares with the source drain node in a way that follows the output. At ss the idle PMOS node of the
+higher output also rests at that output's level. The attempts on this error are recorded in
+doc/failures: cp-cmfb-gain, cp-cascode-rest, cp-output-switches, cp-disabled-unit-charge,
+cp-cascode-charge and pump-output-charge. The on-time in lock is set by the NMOS pulse end, 198 ps
+past the detector pulse at tt, on top of the detector's own reset pulse.
 
-The higher VBPC leaves less headroom across the PMOS sources. The largest change of an output
-current over VCM +- 0.2 V is 1.61 % at ss and 1.83 % at the ffhot crossing, against 2 %.
+The static common mode lies 2.1 mV above VCM at ss, where the loop's balance current is furthest
+from the one the stretch needs. The common-mode loop removes 0.31 of an error a cycle there, against
+0.49 at ff.
 
-The earlier closed-loop bench gave about 20 ps at the outer lock points at ss. Its runs had not
-settled in 1 us, and at ss the PMOS switches then closed late or not at all, because the
-pulse-start pull-ups were too weak (doc/failures/cp-pulse-start.md).
+At fshot the PMOS pulse ends 87 ps after the UP pulse, near the shortest that its gates allow, and
+the common mode settles 7.4 mV above VCM. That crossing is the nearest to the end of the stretch
+range.
 
-With the present netlist the correction sign of the whole loop is met at tt, ss and ff
-(section 4.4). The earlier misses at ss and ff are set out in doc/failures/inlock-sampled-vd.md.
-
-Bench cp was run with this netlist at tt, ss, ff and the four crossings, bench pump at tt, ss and
-ff and with the eight mismatch samples at tt, bench inlock at tt, ss and ff, and bench model at ss.
-Bench model at tt and bench lock were not run on it. Bench model at tt ran on the netlist with
-single pass devices on the cascode gate lines, which differs only in those static devices. Codes
-other than 3 were checked only in the DC sweep of the model bench's pump deck (`measure_pump` of
-benches/model.py run alone at each corner), which gave 50.3, 40.4 and 62.6 uA a unit at tt, ss and
-ff with todlc_bias in place on the earlier netlist, the same for UP and DN and for every code from
-0 to 7.
+Bench cp was run with this netlist at tt, ss, ff and the eight crossings, bench pump at tt, ss and ff
+and with two mismatch samples at tt, and bench inlock at tt, ss and ff. Benches model and lock were
+not run on it.

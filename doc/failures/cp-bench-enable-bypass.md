@@ -7,11 +7,12 @@ bench before that change. A scratch copy of the run with VSP and the filter plat
 that the departure came before the enable: in the first cycle, with EN low and no pump current
 into the outputs, the common mode rose to 0.30 V and VSP to 1.08 V, and both were still settling
 when EN rose. The same deck without device bypass held the common mode within 0.01 mV of VCM
-before the enable and gave 2.44 mV after it (2.29 mV with the 50 ps cap, 2.44 mV with 20 ps).
+before the enable and gave 2.29 mV after it, and 2.44 mV with a 20 ps step cap.
 The netlist with narrow NMOS cascodes gave 54.8 mV with bypass and 4.1 mV without it at ff. The
-saturated pump of commit ba482e4 gave 11.9 and 11.5 mV, so the fault does not show on every
-netlist.
+saturated pump of commit ba482e4 gave 11.9 mV with bypass and 11.5 mV without it (20 ps step
+cap), so the fault does not show on every netlist.
 
 The enable run is now solved without device bypass, and the bench fails when the common mode
 leaves VCM by more than 1 mV before the enable, so that a start that runs away is not read as the
-enable's departure. The run takes about 10 CPU seconds more at ff.
+enable's departure. Bench cp then took 1.24 to 1.88 CPU minutes at tt, ss and ff on the netlist of
+commit 5b9c04d.

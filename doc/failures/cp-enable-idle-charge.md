@@ -6,34 +6,35 @@ scratch copies of the enable and lock runs of bench cp at ff (schematic, common 
 saved and averaged over each cycle).
 
 The first is the charge of the idle NMOS cascode nodes. While EN is low the output branches do not
-switch, and each idle node between an NMOS switch and its cascode creeps up through the cascode in
-weak inversion until the junction leakage stops it. After two cycles of chopped operation it rests
-well below that level. The first pulse into each output branch must therefore pull its node
-further down, and the charge comes from the node rather than from the output. The first two pulses
-after the enable, one for each chop phase, put 38 and 33 fC of common-mode charge on the outputs,
-against -8 to -13 fC in every later cycle, which lifted the common mode by 6.5 mV. The 32 / 0.5 um
-NMOS cascodes of 16 fingers carried most of it. Within each cycle the same nodes gave a common-mode
-excursion of 5.4 mV that decayed over 2 to 3 ns.
+switch, and the node between each NMOS switch and its cascode is left at the level of the
+operating point, which the cascode reaches in weak inversion only slowly. Between pulses in lock it
+rests lower, so the first pulse into each output branch must pull its node further down, and that
+charge comes from the node rather than from the output. In the held-offset run described below,
+the first two cycles after the operating point, one for each chop phase, put 38 and 33 fC of
+common-mode charge on the outputs, against -8 to -13 fC in every later cycle. In the enable run the
+common mode rose by 6.5 mV over the first two pulses. Narrower NMOS cascodes cut the rise roughly
+in proportion to their width, as listed below (enable run of bench cp at ff with device bypass, whose
+start stayed within 0.1 mV of VCM in all three). Within each cycle the same nodes gave a
+common-mode excursion of 5.4 mV on the 32 / 0.5 um cascodes, which decayed over 2 to 3 ns.
 
 | NMOS cascode | Enable departure at ff (mV) | Common mode in the first cycle after the enable (mV) |
 |--------------|-----------------------------|------------------------------------------------------|
-| 32 / 0.5, 16 fingers | 11.5 | 3.5 |
+| 32 / 0.5, 16 fingers | 11.9 | 3.2 |
 | 16 / 0.5, 8 fingers  | 6.4  | 1.5 |
 | 8 / 0.5, 4 fingers   | 2.7  | 0.4 |
 
 The second is the loop gain. A scratch run that holds both outputs 4 mV above and then 4 mV below
 VCM, with both paths pulsing, gave the common-mode charge per cycle against the offset. On 11.6 pF
-of common-mode capacitance the saturated pump corrected 0.09 of an error per cycle at ff, and the
-earlier pump 0.50. The shorter starved delays change by fewer picoseconds for the same control
-current (4 ps/mV of common mode against about 14 ps/mV).
+of common-mode capacitance the saturated pump corrected 0.09 of an error per cycle at ff
+(1.0 fC/mV), and the earlier pump 0.50 (5.8 fC/mV). The shorter starved delays change by fewer picoseconds
+for the same control current.
 
 With the narrow NMOS cascodes alone the NMOS sinks kept only 9 mV of saturation margin at ss,
 because the narrower cascode needs more gate voltage, and the common mode settled 20 mV above VCM
 there with the PMOS pulse at its shortest. A 2.5 / 2 um VBNC diode in place of 4.5 / 2 um restored
 0.3 V across the sinks. The sense was then given a 60 uA tail with mirrors of ten and 8.93 times
 its sides, and the VSP diode was halved to 0.5 / 0.5 um, so the same sense current moves the
-starved current twice as far. The balance in the VSP diode was set from three trials (20, 26 and
-32 uA nominal), which put the static common mode 4.3 and 3.5 mV above VCM at ss before the last.
+starved current twice as far. The balance in the VSP diode was then set by trial.
 The results of the kept netlist are in doc/blocks/todlc_cp.md.
 
 | Netlist | Correction per cycle, ss | Correction per cycle, ff | Enable departure ss / ff (mV) |
@@ -42,3 +43,11 @@ The results of the kept netlist are in doc/blocks/todlc_cp.md.
 | narrow NMOS cascodes, 2.5 / 2 um VBNC diode | | 0.11 | 1.4 / 4.1 |
 | and the 60 uA sense with a 1 / 0.5 um VSP diode | 0.25 | 0.36 | 5.8 / 3.0 |
 | and the 0.5 / 0.5 um VSP diode at 26 uA | 0.41 | 0.70 | |
+| and 32 uA, kept (commit 5b9c04d) | 0.31 | 0.49 | 3.5 / 2.2 |
+
+The corrections come from the held-offset runs, and the departures from bench cp
+(`TODLC_CORNER=CORNER python3 benches/cp.py`, schematic). The ss departure of the second row was
+taken with the enable run under device bypass, and its ff departure from a scratch copy without
+it (doc/failures/cp-bench-enable-bypass.md). The 26 uA balance settled closer to VCM at ff but
+3.5 mV above it at ss in the held-offset run, so the balance was raised to 32 uA, which gives
+2.1 mV at ss and 0.3 mV at ff in the lock run of bench cp.

@@ -31,3 +31,8 @@ The design therefore keeps the earlier pump, and review finding S3 stays open. T
 netlist and its datasheet stand in the history at commit ba482e4 (spice/todlc_cp.spice and
 doc/blocks/todlc_cp.md there) for the next attempt, which must make the common-mode loop settle
 within a few reference cycles of the enable as well as hold the sources in saturation.
+
+The next attempt narrowed the NMOS cascodes, which held most of the charge behind the departure,
+and gave the common-mode sense more gain, as set out in cp-enable-idle-charge.md. That netlist
+keeps the sources saturated and met the correction sign at tt, ss and ff with the bench's hold
+switches unchanged, so it replaced the earlier pump.
