@@ -34,7 +34,11 @@ because the narrower cascode needs more gate voltage, and the common mode settle
 there with the PMOS pulse at its shortest. A 2.5 / 2 um VBNC diode in place of 4.5 / 2 um restored
 0.3 V across the sinks. The sense was then given a 60 uA tail with mirrors of ten and 8.93 times
 its sides, and the VSP diode was halved to 0.5 / 0.5 um, so the same sense current moves the
-starved current twice as far. The balance in the VSP diode was then set by trial.
+starved current twice as far. The balance in the VSP diode was then set by trial. The halved
+diode with the 40 uA sense of commit ba482e4 was tried first. At 20 uA it corrected 0.46 of an
+error per cycle at ff but left the common mode 4.5 mV above VCM at ss (lock run of bench cp), and
+at 34 uA it cut the PMOS pulse at ff from 176 to 124 ps past UP and took 19 fC of common-mode
+charge a cycle from the outputs at VCM.
 The results of the kept netlist are in doc/blocks/todlc_cp.md.
 
 | Netlist | Correction per cycle, ss | Correction per cycle, ff | Enable departure ss / ff (mV) |
