@@ -410,14 +410,18 @@ listed below. S4, S7 and S8 are taken up with the oscillator's temperature drift
      - serious
      - The PMOS source sat at VSD 0.246 V against VDsat 0.272 V at tt, so the pump current
        followed the output, and the on-time was about 0.5 ns.
-     - Open. A pump with its sources, sinks and cascodes resized for saturation at ss (least
-       margin 78 mV) and an on-time of 196 ps at tt held every pump row, but its common-mode loop
-       departs by about 10 mV after the enable, which failed the in-lock correction sign at ff,
-       so the design keeps the earlier pump (``doc/failures/cp-saturated-pump-inlock.md``). The
-       cp bench prints the least saturation margin of the sources and sinks at each lock point.
-     - cp bench ``cp.sat_margin_mv`` at each lock point; pump bench at tt, ss, ff and the eight
-       mismatch samples; in-lock bench at ff.
-     - partly
+     - Every source and sink is saturated at each lock point (least VDS - VDsat 78, 90 and
+       100 mV at ss, tt and ff), and the pulse ends in lock are 198, 222 and 162 ps at tt, ss
+       and ff. The NMOS cascodes are narrowed to 8 um, because the idle charge of wide ones
+       lifted the common mode at the first pulse of each chop phase, and the common-mode sense
+       has a 60 uA tail, so the loop removes 0.31 to 0.49 of an error each cycle and departs
+       2.2 to 3.5 mV from VCM after the enable (``doc/failures/cp-enable-idle-charge.md``). The
+       cp bench's enable run solves without device bypass, which had started it off VCM
+       (``doc/failures/cp-bench-enable-bypass.md``). The static phase error is 6.4, 9.9 and
+       4.9 ps at tt, ss and ff, so the stretch row (5 ps) is still missed at tt.
+     - cp bench ``cp.sat_margin_mv`` at each lock point and ``cp.enable_cm_mv``; pump bench at
+       tt, ss, ff and the eight mismatch samples; in-lock bench at tt, ss and ff.
+     - yes
    * - S4
      - serious
      - The coil's resistors have no temperature coefficient and the oscillator benches feed a
