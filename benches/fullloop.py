@@ -129,7 +129,9 @@ cckl   ckl  0 20f
 + v(xpll.xvco.tankp)={tankp0} v(xpll.xvco.tankn)={tankn0}
 + v(xpll.xpfd.a_y)={{vdd}} v(xpll.xpfd.b_y)={{vdd}}
 {held}
-.options method=trap klu {bypass}filetype=binary
+* A breakpoint less than 1 ps ahead would force a femtosecond step, at which the kit varactor's
+* Newton iterate has been lost in the whole loop.
+.options method=trap klu {bypass}minbreak=1e-12 filetype=binary
 .tran 2p {stop} 0 {max_step}
 .save {saved}
 .end

@@ -466,3 +466,12 @@ def test_drift_is_what_the_step_did_not_make():
     assert fl.drift_per_period(points, [20e-9, 20e-9 + cl.TREF / 100], gain) == pytest.approx(fl.DRIFT_MAX)
     with pytest.raises(BenchError):
         fl.drift_per_period(points, [20e-9, 20e-9], gain)
+
+
+def test_deck_drops_breakpoints_that_would_force_femtosecond_steps():
+    deck = fl.TOP_DECK.replace("{bypass}", "bypass=1 ")
+    cards = [line.split()[1:] for line in deck.splitlines() if line.startswith(".options")]
+    assert len(cards) == 1
+    options = dict(word.split("=") for word in cards[0] if "=" in word)
+    minbreak = float(options["minbreak"])
+    assert 30e-15 <= 0.1 * minbreak and minbreak <= fl.HOLD_RAMP / 100
