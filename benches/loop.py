@@ -36,6 +36,10 @@ WORKDIRS     = {"loop": "loop", "smoke": "loop_smoke"}
 # reaches it can be a few femtoseconds long, and at such a step a Newton iterate can take the kit
 # varactor's cosh out of range, which no retry of ngspice clears (loop-varactor-retry.md).
 OPTIONS  = "method=trap klu bypass=1 minbreak=1e-12"
+
+# The operating point is solved first without device bypass and then held on every node of the
+# PLL, because with bypass the deck at ff lands on a false solution that draws about 1 A.
+OP_OPTIONS = "method=trap klu minbreak=1e-12"
 MAX_STEP = fl.MAX_STEP
 
 # Saved vectors under their short names
@@ -112,7 +116,7 @@ cckob  ckob 0 50f
 .ic {control_ic}
 + v(xpll.xvco.tankp)={tankp} v(xpll.xvco.tankn)={tankn}
 + v(xpll.xpfd.a_y)={{vdd}} v(xpll.xpfd.b_y)={{vdd}}
-
+{held}
 .options {options} filetype=binary
 .tran 2p {stop} 0 {max_step}
 .save {saves}
@@ -128,7 +132,11 @@ def preset_levels(band, vdd):
     return levels
 
 
-def deck_text(title, band, vdd, vvp, stop):
+# PLL nodes that the deck's own .ic card sets
+GIVEN = {"xpll.xvco.tankp", "xpll.xvco.tankn", "xpll.xpfd.a_y", "xpll.xpfd.b_y"}
+
+
+def deck_text(title, band, vdd, vvp, stop, options=OPTIONS, held=""):
     """The whole deck, with the logic compiled to vvp and the band that the search picks."""
     lines = [name for name in DRIVES if name not in STATUS]
     levels = preset_levels(band, vdd)
@@ -141,8 +149,19 @@ def deck_text(title, band, vdd, vvp, stop):
         digital=" ".join(f"d_{name}" for name in DRIVES),
         levels=" ".join(name if name in STATUS else f"{name}_l" for name in DRIVES),
         vvp=vvp, buffers=buffers, control_ic=control_ic,
-        tankp=f"{0.7 + fl.KICK:.4g}", tankn=f"{0.7 - fl.KICK:.4g}", stop=stop, options=OPTIONS,
-        max_step=MAX_STEP, saves=" ".join(VECTORS.values()))
+        tankp=f"{0.7 + fl.KICK:.4g}", tankn=f"{0.7 - fl.KICK:.4g}", stop=stop, options=options,
+        held=held, max_step=MAX_STEP, saves=" ".join(VECTORS.values()))
+
+
+def held_operating_point(name, band, vdd, vvp, wd):
+    """.ic cards for the PLL's nodes at the deck's operating point, solved without bypass."""
+    deck = deck_text(f"{name} operating point", band, vdd, vvp, fl.OP_STOP, options=OP_OPTIONS)
+    log = ts.run_deck(f"{name}_op", deck, wd, raw=f"{name}_op.raw", solution_checked=True)
+    nodes = fl.initial_solution(log)
+    ts.check_solution(nodes, vdd)
+    print(f"operating point without bypass: {len(nodes)} nodes within the rails and the supply "
+          f"current", flush=True)
+    return fl.held_nodes(nodes, GIVEN)
 
 
 # ------------------------------------------------------------------------------------------------
@@ -554,7 +573,9 @@ def run(smoke=False):
     setup = dict(band=band, vdd=c["vdd"], run=name)
     (wd / "setup.json").write_text(json.dumps(setup))
     stop = SMOKE_STOP if smoke else STOP
-    deck = deck_text(f"{name} whole PLL on transistors with the logic", band, c["vdd"], vvp, stop)
+    held = held_operating_point(name, band, c["vdd"], vvp, wd)
+    deck = deck_text(f"{name} whole PLL on transistors with the logic", band, c["vdd"], vvp, stop,
+                     held=held)
     trace = run_logged(name, deck, wd, c["vdd"], smoke)
 
     data = trace.data()

@@ -354,6 +354,22 @@ def test_deck_keeps_the_step_cap():
     assert float(words[1]) == pytest.approx(1e-6)
 
 
+def test_operating_point_deck_solves_without_bypass():
+    deck = loop.deck_text("title", 9, VDD, "logic.vvp", 4e-12, options=loop.OP_OPTIONS)
+    options, _ = deck_settings(deck, ".options")
+    assert "bypass" not in options and options["minbreak"] == "1e-12"
+
+
+def test_run_deck_holds_the_solved_nodes():
+    nodes = loop.operating_point((CASES / "loop_op.txt").read_text())
+    nodes["xpll.xdiv1.xrl.n1"] = 0.9
+    held = loop.fl.held_nodes(nodes, loop.GIVEN)
+    deck = loop.deck_text("title", 9, VDD, "logic.vvp", 1e-6, held=held)
+    assert ".ic v(xpll.cpo)=0.9" in deck and ".ic v(xpll.xdiv1.xrl.n1)=0.9" in deck
+    assert ".ic v(xpll.xvco.tankp)" not in deck
+    assert deck.index(".ic v(xpll.cpo)") < deck.index(".options")
+
+
 def test_deck_settings_need_their_card():
     with pytest.raises(AssertionError):
         deck_settings("title\n.tran 2p 1u\n.end\n", ".options")
