@@ -325,9 +325,9 @@ and the whole loop has not run on the blocks of the design since the detector ch
 sfcold, fshot and fscold. The benches were run as the target runs them
 (``TODLC_CORNER=X python3 benches/B.py``, one thread each), the oscillator, drift, divider,
 output buffer, bias and detector benches on commit bbec3ce, whose blocks are those of the design.
-The cp and model benches were run on commit ac2cfb0, whose saturated pump did not stay in the
-design (``doc/failures/cp-saturated-pump-inlock.md``), so their rows below describe that pump.
-Every run is on the schematic and every one of the 64 runs exited 0. The figures are listed below, in the order sscold, ffhot, ssrlow, ffrhigh, sfhot,
+The cp bench was run on commit 5b9c04d and the model bench on commit c9dc65c, both with the
+saturated pump of the design, and the pump bench, which the target does not run, on commit c9dc65c
+with ``make crossings CROSSING_BENCHES=pump``. Every run is on the schematic and every one of the 72 runs exited 0. The figures are listed below, in the order sscold, ffhot, ssrlow, ffrhigh, sfhot,
 sfcold, fshot and fscold.
 
 .. list-table::
@@ -362,27 +362,37 @@ sfcold, fshot and fscold.
    * - cp: current over VCM +-0.2 V (%), least saturation margin (mV)
      - 0.62, 0.53, 0.53, 0.40, 0.52, 0.51, 0.60, 0.38; 60.8, 100.6, 78.4, 100.2, 82.7, 80.5,
        95.5, 99.8
-   * - cp: common mode from VCM (mV), settling (us)
-     - 14.2, 0.6, 3.0, 4.2, 0.4, 3.4, 9.7, 0.9; 0.27, 0.14, 0.11, 0.03, 0.14, 0.10, 0.21, 0.01
+   * - cp: common mode from VCM (mV), departure after the enable (mV)
+     - 1.97, 2.06, 2.50, 0.13, 0.20, 1.62, 7.36, 0.78; 7.35, 3.10, 4.06, 1.96, 1.04, 2.16, 7.15,
+       4.44
+   * - cp: PMOS pulse end past UP (ps), common-mode settling (us)
+     - 122, 121, 113, 161, 134, 163, 87, 160; 0.020, 0.077, 0.059, 0.052, 0.077, 0.045, 0.141,
+       0.052
+   * - pump: static phase error at Vd = -0.35, 0 and +0.35 V (ps)
+     - 6.72, 0.10, 6.33; 9.23, 0.00, 9.11; 8.23, 0.15, 7.90; 0.21, 0.21, 6.46; 8.41, 0.25, 8.34;
+       5.23, 0.72, 0.13; 11.35, 0.08, 10.72; 5.03, 0.00, 5.04
    * - model: bandwidth (MHz)
-     - 1.93 to 2.15, 2.05 to 2.45, 1.93 to 2.27, 2.02 to 2.43, 1.95 to 2.17, 2.00 to 2.32, 2.20
-       to 2.66, 2.05 to 2.34
+     - 1.91 to 2.13, 2.03 to 2.42, 1.92 to 2.25, 1.99 to 2.40, 1.93 to 2.15, 1.98 to 2.29, 2.18
+       to 2.63, 2.03 to 2.31
    * - model: least phase margin (degrees), settling (us), start-up (us)
-     - 64.9, 63.1, 62.9, 64.1, 64.7, 62.6, 63.0, 62.4; 2.71, 1.78, 1.64, 2.71, 2.59, 1.50,
+     - 65.3, 63.3, 63.0, 64.5, 65.0, 62.8, 63.5, 62.6; 2.71, 1.77, 1.63, 2.71, 2.60, 1.50,
        2.57, 1.56; 28.8, 28.7, 28.7, 28.8, 28.5, 28.7, 28.4, 28.7
 
-Every row that these benches judge holds at every crossing. The pump, lock and in-lock benches
-were not run at the crossings. The detector
-reaches every skew corner since its keepers were cut off (``doc/failures/pfd-skew-reset-keeper.md``);
-before, at sfcold it stayed in reset and the model bench stopped with it. At fshot the model
-bench's filter run prints the varactor's range error in its operating-point search, and the rule
-of finding S5 of the design review lets the checked solution through. The smallest margins are the
-highest frequency at fshot (5.127 GHz against 5.10) and ffrhigh (5.148 GHz), the chop margin at
-fshot (0.65 ns against 0.5), and the saturated pump's common mode at sscold, 14.2 mV from VCM.
-The 64 runs took 123 CPU minutes by their own count.
+Every row that these benches judge holds at every crossing, and the pump's static phase error
+stays within the 15 ps of the corners. The lock and in-lock benches were not run at the crossings.
+The detector reaches every skew corner since its keepers were cut off
+(``doc/failures/pfd-skew-reset-keeper.md``); before, at sfcold it stayed in reset and the model
+bench stopped with it. At fshot the model bench's filter run prints the varactor's range error in
+its operating-point search, and the rule of finding S5 of the design review lets the checked
+solution through. The smallest margins are the highest frequency at fshot (5.127 GHz against
+5.10) and ffrhigh (5.148 GHz), the chop margin at fshot (0.65 ns against 0.5), and the pump at
+fshot, whose PMOS pulse end (87 ps past UP) lies nearest the end of the common-mode loop's range,
+so its common mode settles 7.4 mV from VCM and its static phase error is the largest (11.3 ps).
+The 64 runs of the earlier set took 123 CPU minutes by their own count, and the eight model,
+eight cp and eight pump runs on the saturated pump 25.4, 11.1 and 13.4 CPU minutes.
 
-The pump of the design, with the detector of the design, was run at the skew crossings by the
-model bench (commit 7fd4fc8, ``TODLC_CORNER=X python3 benches/model.py``): least phase margin
+The pump before the saturated one, with the detector of the design, was run at the skew
+crossings by the model bench (commit 7fd4fc8, ``TODLC_CORNER=X python3 benches/model.py``): least phase margin
 65.1, 62.9 and 62.9 degrees and start-up 28.3, 28.7 and 28.7 us at sfhot, sfcold and fscold. At
 fshot that run stopped on the varactor's range error in the filter's operating point, before the
 rule of finding S5; with the rule (commit d360546, earlier detector) it gave 63.7 degrees and
