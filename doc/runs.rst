@@ -19,18 +19,14 @@ script, one thread).
 15-stage ring oscillator of kit inverters at tt), then ``signoff run signoff/todlc.toml`` at tt,
 ss and ff with eight mismatch samples of the pump bench and the two faults, and prints each
 bench's CPU minutes beside the reference deck's CPU seconds and the pending list. It was run on a
-clean clone of commit e8d1f89 with an empty HOME (``CI=true bash .ci/run``, 8 cores, nothing else
-simulating). It exited 0 after 1420 s: 521 unit tests passed, the reference deck took 15.0 CPU
-seconds, and ``signoff run`` ended ``SIGNOFF OPEN`` with 39 of 45 row items met, every other one
-on the pending list, and both faults caught (273 s). Its row figures are the README's table of
-results. The commits after it change documents, the pending list and the wording of the logic bench's
-no-corner reason in ``signoff/todlc.toml``. An earlier run of commit de5a75b, whose pump was the saturated one, exited 2 after
-1591 s on the in-lock correction sign at ff (``doc/failures/cp-saturated-pump-inlock.md``); its
-reference deck took 10.3 CPU seconds.
+clean clone of commit 1e5c513 with an empty HOME (``CI=true bash .ci/run``, 8 cores, five
+whole-loop runs of ``make corners`` held stopped meanwhile). It exited 0 after 911 s: 548 unit
+tests passed, the reference deck took 7.56 CPU seconds, and ``signoff run`` ended ``SIGNOFF OPEN``
+with 39 of 45 row items met (666 s), every other one on the pending list, and both faults caught
+(214 s). Its row figures are the README's table of results. The commits after it change documents
+and the pending list.
 
-The CPU minutes of each bench run are listed below with the bench's time-out. The time-outs are at
-least twice the slowest run recorded for each bench on the slower machine of the earlier review
-(1.6 to 2.2 times these figures), and each bench's run here is under a fifth of its time-out.
+The CPU minutes of each bench run are listed below with the bench's time-out.
 
 .. list-table::
    :header-rows: 1
@@ -42,79 +38,85 @@ least twice the slowest run recorded for each bench on the slower machine of the
      - Runs and total
      - Time-out
    * - lock
-     - 9.9
-     - 9.3
-     - 11.2
-     - 3, 30.4
+     - 7.2
+     - 6.8
+     - 7.2
+     - 3, 21.2
      - 80
-   * - pump (8 mismatch samples at tt: 3.4 to 4.2)
-     - 3.9
-     - 3.5
-     - 4.4
-     - 11, 41.3
+   * - pump (8 mismatch samples at tt: 1.6 to 2.0)
+     - 1.6
+     - 1.8
+     - 1.8
+     - 11, 20.1
      - 30
-   * - inlock
-     - 7.6
-     - 6.2
-     - 6.4
-     - 3, 20.2
-     - 55
-   * - model (filter fault: 3.9, 3.5, 4.5)
-     - 5.4
-     - 4.4
-     - 5.6
-     - 6, 27.2
+   * - model (filter fault: 3.1, 2.8, 3.5)
+     - 3.5
+     - 3.0
+     - 3.5
+     - 6, 19.5
      - 35
+   * - inlock
+     - 4.8
+     - 3.6
+     - 4.7
+     - 3, 13.1
+     - 55
    * - vco
-     - 2.7
-     - 2.4
-     - 3.2
-     - 3, 8.3
+     - 1.9
+     - 1.7
+     - 2.1
+     - 3, 5.7
      - 20
    * - cp
-     - 1.6
-     - 1.5
-     - 1.6
-     - 3, 4.7
-     - 20
-   * - drift
-     - 1.5
-     - 1.6
-     - 1.6
-     - 3, 4.6
-     - 15
-   * - div
      - 1.4
      - 1.3
      - 1.4
-     - 3, 4.1
+     - 3, 4.2
+     - 20
+   * - drift
+     - 1.4
+     - 1.4
+     - 1.5
+     - 3, 4.2
+     - 15
+   * - div
+     - 1.2
+     - 1.1
+     - 1.3
+     - 3, 3.6
      - 15
    * - pfd
-     - 0.7
-     - 0.7
-     - 0.8
-     - 3, 2.2
+     - 0.6
+     - 0.5
+     - 0.6
+     - 3, 1.7
      - 15
-   * - logic (no corner; logic fault 0.75)
-     - 1.0
+   * - logic (no corner; logic fault 0.70)
+     - 0.8
      -
      -
-     - 2, 1.7
+     - 2, 1.5
      - 15
    * - outbuf, bias
-     - 0.2, 0.1
-     - 0.2, 0.1
-     - 0.2, 0.1
-     - 6, 0.9
+     - 0.1, 0.1
+     - 0.1, 0.1
+     - 0.1, 0.1
+     - 6, 0.7
      - 10
 
-The bench runs add up to 146 CPU minutes. On a machine 2.2 times slower that is about 320 CPU
-minutes, over the 240 that the plan allows, and the lock bench alone would take about 25 minutes,
-so this stays on the pending list (cpu_table). The in-lock bench now makes one whole-deck run
-instead of three (7.1 to 14.7 CPU minutes before, ``doc/failures/inlock-run-time.md``). The
-attempts on the lock and model benches (``lock-cpu-xspice-trtol.md``, ``model-lock-run-bypass.md``,
-``model-pump-sweep-gmin.md``, ``model-tuning-points.md``) kept their figures but not their time,
-and the pump bench needs at least 36 reference cycles a lock point (``pump-bench-cpu.md``).
+The bench runs add up to 95.6 CPU minutes. The pump bench measures the spurs and its port gains at
+ss alone, where the spur rows hold (``doc/failures/pump-bench-cpu.md``), and the model bench
+simulates the tuning points that its loop figures read, with shorter lock and release runs
+(``doc/failures/model-bench-cpu.md``). The lock bench shares the model bench's pump and lock runs.
+
+The reference deck does not gauge the machine under the sign-off's load. It took 15.0 CPU seconds
+in the sign-off of commit e8d1f89 and 7.56 here, while the benches left unchanged since then ran
+0.7 to 0.9 times their CPU minutes of that run. The slower machine of the earlier review ran the
+oscillator, divider and drift benches, which have not changed since, in 3.3 to 4.2, 3.1 and 2.8 to
+3.1 CPU minutes a run, 2.16 times their sum here. On that machine this sign-off would take about
+207 CPU minutes, within the plan's 240, with every bench under a quarter of its time-out. The plan
+gives the parts not built yet (jitter budget, flow, the drawn pump's configuration and two faults)
+more than the 33 CPU minutes that are left, so ``signoff/pending`` keeps the row cpu_table.
 
 ``doc/img/lock_tt.png`` and ``doc/img/lock_phases_tt.png`` are drawn by ``tools/plots.py`` from
 the tt settling run of the sign-off run of commit 0ad6bc8 (schematic, with the model's run beside

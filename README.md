@@ -43,7 +43,7 @@ and is taken at the lock points of the bands that hold 5.0 GHz.
 | Kvco at the lock points     | 185 to 215 MHz/V at tt, 172 to 215 MHz/V over tt, ss and ff |
 | Pump current                | 200 uA (ICP code 3, reset value)         |
 | Rz, C1, C2 (differential)   | 7.5 kOhm, 64 pF, 2.8 pF                  |
-| Bandwidth, phase margin     | 1.99 to 2.30 MHz, at least 64.9 degrees at tt (model) |
+| Bandwidth, phase margin     | 1.97 to 2.28 MHz, at least 64.8 degrees at tt (model) |
 | Control range, lock window  | Vd = -0.4 to +0.4 V, -0.35 to +0.35 V    |
 
 The filter is the plan's 10 kOhm, 48 pF and 2.1 pF scaled by 3/4, 4/3 and 4/3, because the wider
@@ -53,7 +53,7 @@ oscillator bands have a lock-point gain of about 200 MHz/V instead of 150 MHz/V.
 
 The table gives each row of the specification with its value at tt, ss and ff, its source and the
 bench that made it. Every value comes from the sign-off run of `make test` on a clean clone of
-commit e8d1f89, recorded in `doc/runs.rst` section 2. No block is drawn yet, so no figure comes
+commit 1e5c513, recorded in `doc/runs.rst` section 2. No block is drawn yet, so no figure comes
 from an extracted layout. Model figures come from the real-number model fed by the corner's own
 transistor benches. A row marked pending is listed with its reason in `signoff/pending`.
 
@@ -63,25 +63,25 @@ transistor benches. A row marked pending is listed with its reason in `signoff/p
 | range_high: highest frequency | at least 5.10 GHz | 5.442 | 5.354 | 5.548 | schematic | vco |
 | band_overlap | at least 1/3 band | 0.54 | 0.58 | 0.51 | schematic | vco |
 | jitter (pending) | 1.5 ps | | | | model estimate | not built yet |
-| spur_ref | -45 dBc | | -60.6 dBc | | schematic | pump |
-| spur_half | -45 dBc | | -80.5 dBc | | schematic | pump |
-| static_phase_error | 15 ps | 7.1 ps | 11.6 ps | 5.1 ps | schematic | pump |
-| static_phase_error_mismatch, 8 samples | 15 ps | 7.4 to 9.3 ps | | | schematic | pump |
-| bandwidth_low, bandwidth_high | 1.5 to 3 MHz | 1.99 to 2.30 | 1.94 to 2.18 | 2.00 to 2.33 | model | model |
-| phase_margin | at least 55 deg | 64.9 | 65.1 | 62.8 | model | model |
-| settling: after band search | 5 us | 2.20 us | 2.88 us | 1.59 us | model | model |
+| spur_ref | -45 dBc | | -72.5 dBc | | schematic | pump |
+| spur_half | -45 dBc | | -96.0 dBc | | schematic | pump |
+| static_phase_error | 15 ps | 6.4 ps | 9.9 ps | 4.9 ps | schematic | pump |
+| static_phase_error_mismatch, 8 samples | 15 ps | 1.8 to 7.2 ps | | | schematic | pump |
+| bandwidth_low, bandwidth_high | 1.5 to 3 MHz | 1.97 to 2.28 | 1.91 to 2.15 | 1.99 to 2.31 | model | model |
+| phase_margin | at least 55 deg | 64.8 | 65.0 | 62.6 | model | model |
+| settling: after band search | 5 us | 2.19 us | 2.88 us | 1.59 us | model | model |
 | startup: enable to settled lock | 40 us | 28.8 us | 28.8 us | 28.7 us | model | model |
-| lock_typical, lock: settling run from preset | 5 us | 0.794 us | 0.749 us | 0.762 us | schematic, fitted oscillator | lock |
-| model_agreement | 20 % | 3.9 % | 6.2 % | 3.0 % | model against schematic | lock |
+| lock_typical, lock: settling run from preset | 5 us | 0.832 us | 0.800 us | 0.736 us | schematic, fitted oscillator | lock |
+| model_agreement | 20 % | 4.4 % | 5.5 % | 4.1 % | model against schematic | lock |
 | inlock_count_min, inlock_count_max | 32 | 32, 32 | 32, 32 | 32, 32 | schematic | inlock |
 | correction_sign | 1 | 1 | 1 | 1 | schematic | inlock |
-| power | 36 mW | 24.4 mW | | | schematic | inlock |
+| power | 36 mW | 25.1 mW | | | schematic | inlock |
 | duty_full | 45 to 55 % | 49.6 | 49.5 | 49.2 | schematic | outbuf |
 | duty_half | 45 to 55 % | 49.9 | 50.1 | 49.8 | schematic | outbuf |
 | logic_cases, logic_failures, logic_reset | at least 5, 0, 0 | 22, 0, 0 | | | RTL around the model | logic |
 | route_violations, slack at slow and fast (pending) | 0, at least 0 ns | | | | | not built yet |
 
-The stretch row of the static phase error (5 ps) is missed at every corner. The rows of the design
+The stretch row of the static phase error (5 ps) is missed at tt and ss and met at ff. The rows of the design
 review are listed below. All are from the schematic.
 
 | Row | Limit | tt | ss | ff | Bench |
@@ -94,16 +94,15 @@ review are listed below. All are from the schematic.
 | device_voltage: oscillator devices | 1.98 V | 1.83 V | 1.75 V | 1.91 V | vco |
 | band_half_width: least tuning either side of a band's middle | at least 60 MHz | 66.6 | 63.8 | 70.3 | vco |
 | kvco_lock_spread: Kvco at the lock points from 200 MHz/V | at most 25 % | 7.5 % | 5.6 % | 13.8 % | vco |
-| pump_range: Icp over VCM +-0.2 V | 2 % | 1.14 % | 1.61 % | 0.99 % | cp |
+| pump_range: Icp over VCM +-0.2 V | 2 % | 0.43 % | 0.53 % | 0.40 % | cp |
 | reset_pulse_min, reset_pulse_max | 150 to 400 ps | 258 ps | 343 ps | 207 ps | pfd |
 | chop_delay: later edge to CH change, lock and frequency cases | at least 1.2 ns | 1.62 ns | 2.02 ns | 1.30 ns | pfd |
 | chop_margin: CH change to the next falling edge, lock and frequency cases | at least 0.5 ns | 1.19 ns | 0.65 ns | 1.64 ns | pfd |
-| logic_figures: gap of the model bench's loop figures to the logic bench's files | at most 10 % | 0.01 to 0.14 % over the three corners | | | model |
+| logic_figures: gap of the model bench's loop figures to the logic bench's files | at most 10 % | 0 % | 0 % | 0 % | model |
 
-The pump's PMOS sources are not saturated at the ends of the control range (least VDS - VDsat
--32, -62 and -9 mV at tt, ss and ff in `cp.sat_margin_mv`); a saturated pump is kept apart
-because its common-mode loop failed the in-lock correction sign at ff
-(`doc/failures/cp-saturated-pump-inlock.md`). The detector's keepers are cut off while the device
+Every source and sink of the pump is saturated at each lock point (least VDS - VDsat 90, 78 and
+100 mV at tt, ss and ff in `cp.sat_margin_mv`, cp bench of commit 5b9c04d), and its common mode
+departs at most 3.5 mV from VCM after the enable at the three corners. The detector's keepers are cut off while the device
 they would oppose is on, so it works at the skew corners sf and fs
 (`doc/failures/pfd-skew-reset-keeper.md`). The whole transistor loop from preset (`make loop`,
 `make corners`) is recorded in `doc/runs.rst` section 5.
