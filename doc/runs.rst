@@ -276,12 +276,12 @@ varactor's range error. The logic did not declare lock in any run,
 because lock takes three further windows (4.9 us), which the logic bench judges around the model.
 All three runs are on the schematic, with the logic from ``rtl/`` through Icarus.
 
-``make corners JOBS=3`` was started again on commit 7d53def, whose detector is that of the
-design and whose pump is the saturated one that did not stay in it
-(``doc/failures/cp-saturated-pump-inlock.md``), without the whole-loop deck's least breakpoint
-distance, which came later (``doc/failures/loop-varactor-retry.md``). It shared the machine with
-the design runs, was paused for a sign-off run, and was stopped unsettled once the pump was set
-aside. ``make loop-partial`` gave the figures below from the three runs.
+``make corners`` was run to its end on commit 7f5d267, whose detector, filter, oscillator,
+dividers, bias and logic are those of the design and whose pump is the one before the saturated
+pump, with the whole-loop deck's least breakpoint distance of 1 ps
+(``doc/failures/loop-varactor-retry.md``). The three corners ran side by side in one checkout,
+beside the design runs, and were held stopped during a sign-off run. Every corner settled and
+held, and no range error of the varactor was printed. Their figures are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -294,30 +294,41 @@ aside. ``make loop-partial`` gave the figures below from the three runs.
      - 0.169, 0.283, 0.347
      - 0.169, 0.283, 0.347
      - 0.168, 0.283, 0.347
-   * - Simulated time when stopped (us)
-     - 1.03
-     - 1.06
-     - 0.91
-   * - Phase error at 0.6, 0.8 and 1.0 us (ps)
-     - -240, -202, -101
-     - -296, -343, -237
-     - -127, -137, -80 (0.9 us)
-   * - Chopping enabled, settled
-     - not reached
-     - not reached
-     - not reached
+   * - Chopping enabled (us)
+     - 2.165
+     - 2.523
+     - 2.344
+   * - Settled from the preset's release, within 10 ps (us)
+     - 1.82
+     - 2.37
+     - 1.47
+   * - Hold when stopped (us)
+     - 1.17
+     - 1.00
+     - 1.70
+   * - Final error, last 32 cycles (ps)
+     - 13.3
+     - 8.0
+     - 21.2
    * - Supply power (mW)
-     - 24.7
-     - 22.2
-     - 27.7
+     - 24.4
+     - 22.0
+     - 27.4
+   * - Simulated time, end (us)
+     - 3.16, settled and held
+     - 3.54, settled and held
+     - 3.34, settled and held
    * - CPU minutes
-     - 82.0
-     - 82.0
-     - 81.9
+     - 154
+     - 177
+     - 169
 
-The error overshot to -251, -373 and -182 ps near 0.7 us and was coming back, as in the earlier
-runs, and no range error of the varactor was printed. None of the three has run to its end,
-and the whole loop has not run on the blocks of the design since the detector changed.
+The error overshot to about -290 ps near 0.6 us at tt and came within 10 ps of its final value
+by 2.0 us. The final errors at tt and ff are larger than the pump bench's static phase error for
+that pump at the loop's own Vd (-61 mV at tt, -22 mV at ff, where the pump bench gave under 1 ps
+at its lock point of 0 V and 7.1 and 5.1 ps at +-0.35 V). At ff the final 21.2 ps is over the
+15 ps of the static phase error row, which the pump bench judges. The cause is not yet found, and
+``signoff/pending`` lists it (main_job_error).
 
 6 Block benches at the crossings
 ================================

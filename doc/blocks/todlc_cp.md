@@ -277,21 +277,20 @@ in the table below come from the bench as it was before, when it measured the sp
 
 The figures of the present netlist (commit 5b9c04d) are listed below, from
 `TODLC_CORNER=CORNER python3 benches/pump.py` (schematic), beside those of the earlier netlist
-(commit 7f5d267, datasheet figures). The CPU minutes were taken at a load of about 7 on the
-machine's 8 cores.
+(commit 7f5d267, the same command on that commit's bench). The CPU minutes were taken at a load
+of about 7 on the machine's 8 cores.
 
 | Figure | tt | ss | ff | tt before | ss before | ff before | Meaning |
 |--------|----|----|----|-----------|-----------|-----------|---------|
-| pump.spe_low_ps      | 6.38  | 9.89  | 4.90  | 7.32  | 11.83 | 0.23  | static phase error, lock point -0.35 V |
-| pump.spe_mid_ps      | 0.10  | 0.32  | 0.01  | 0.09  | 0.21  | 0.05  | static phase error, lock point 0 V |
-| pump.spe_high_ps     | 6.27  | 9.26  | 4.81  | 7.07  | 11.40 | 0.24  | static phase error, lock point +0.35 V |
-| pump.spur_ref_dbc    | -78.2 | -72.5 | -72.1 | -67.9 | -60.5 | -66.2 | reference spur, both ports |
-| pump.spur_half_dbc   | -91.3 | -96.0 | -85.9 | -85.9 | -81.0 | -73.8 | spur at half the reference, both ports |
+| pump.spe_low_ps      | 6.38  | 9.89  | 4.90  | 7.05  | 11.56 | 5.08  | static phase error, lock point -0.35 V |
+| pump.spe_mid_ps      | 0.10  | 0.32  | 0.01  | 0.10  | 0.28  | 0.28  | static phase error, lock point 0 V |
+| pump.spe_high_ps     | 6.27  | 9.26  | 4.81  | 6.94  | 11.13 | 5.14  | static phase error, lock point +0.35 V |
+| pump.spur_ref_dbc    | -78.2 | -72.5 | -72.1 | -68.2 | -60.6 | -73.4 | reference spur, both ports |
+| pump.spur_half_dbc   | -91.3 | -96.0 | -85.9 | -88.0 | -80.5 | -90.5 | spur at half the reference, both ports |
 | pump.port_gain_mhz_v | 362   | 370   | 407   | 362   | 370   | 407   | largest port gain, band 15 |
-| pump.cpu_min         | 2.07  | 1.90  | 2.26  | 2.18  | 2.26  | 3.31  | CPU time of the bench |
+| pump.cpu_min         | 2.07  | 1.90  | 2.26  | 1.94  | 1.72  | 2.19  | CPU time of the bench |
 
-The error at the outer lock points fell by about 1 ps at tt and 2 ps at ss. At ff it rose from
-0.2 to 4.9 ps, and with it the ff figure now follows Vd as the tt and ss figures do. The saturated
+The error at the outer lock points fell by about 0.7 ps at tt, 1.7 ps at ss and 0.2 ps at ff. The saturated
 netlist of commit ba482e4 gave 7.01, 10.30 and 0.37 ps at the -0.35 V point at tt, ss and ff
 (datasheet of that commit). The reference spur is 27 dB inside the limit at ss.
 
