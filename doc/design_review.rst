@@ -390,12 +390,15 @@ listed below. S4, S7 and S8 are taken up with the oscillator's temperature drift
        REF's phase are moved between frequency windows, so the fitted and probe runs are gone.
        Each bench's time-out is at least twice its slowest run on such a machine, and
        ``make signoff`` runs a fixed reference deck (``benches/reference.py``) whose CPU
-       seconds are printed beside the benches' CPU minutes. The lock, model and pump benches
-       are still over their CPU budgets, so the sum over a sign-off is not yet within 240 CPU
-       minutes on the slowest machine (``signoff/pending``, cpu_table).
+       seconds are printed beside the benches' CPU minutes. The pump bench measures its spurs
+       at ss alone, where the spur rows hold, and the model bench simulates only the tuning
+       points that its figures read. The sign-off of commit 1e5c513 took 95.6 CPU minutes, about
+       207 on the slower machine by the ratio of the benches unchanged since, with every bench
+       under a quarter of its time-out there. The parts not built yet have less room than the
+       plan gives them (``signoff/pending``, cpu_table).
      - CPU minutes of every bench and the reference deck in the CI log (``doc/runs.rst``
        section 2).
-     - partly
+     - yes
    * - S2
      - serious
      - At sfcold the detector's reset gate rested at 0.63 V, a weak keeper against two series
@@ -441,11 +444,14 @@ listed below. S4, S7 and S8 are taken up with the oscillator's temperature drift
        breakpoint less than 1 ps ahead (``minbreak=1e-12``), so that no step of a few
        femtoseconds is forced before a REF edge, the step at which the varactor's iterate was
        lost; this was found on a short copy of the ff run that stopped at 1.486 us
-       (``doc/failures/loop-varactor-retry.md``). The whole loop has not yet run to its end
-       with it, and the in-lock deck, a run of about 100 ns with the same varactors, does not
-       set it yet.
-     - Unit tests of ``first_error`` and ``run_deck``; model bench at fshot; ``make corners``.
-     - partly
+       (``doc/failures/loop-varactor-retry.md``). The in-lock deck sets the same distance. With
+       it ``make corners`` ran to its end at tt, ss and ff on commit 7f5d267 with no range error.
+       The whole-loop and in-lock decks solve their operating point without device bypass and
+       hold it, and both check it against the rails and the supply current
+       (``doc/failures/loop-ff-false-operating-point.md``).
+     - Unit tests of ``first_error``, ``run_deck`` and the deck options; model bench at fshot;
+       ``make corners``.
+     - yes
    * - S6
      - serious
      - The logic bench ran on typed figures (48 pF, 5.2 pF, 150 MHz/V) that were not the
