@@ -154,7 +154,7 @@ Other targets are listed below.
 | `make model-sim` | builds the model runner `build/model/obj/Vtodlc_model` |
 | `make loop-smoke`, `make loop-partial` | the whole loop's first 0.4 us with the release checks; figures of a run still going |
 | `make corners` | the whole transistor loop at tt, ss and ff side by side, logs in `build/corners` |
-| `make crossings` | each block bench and the model bench at the crossings sscold, ffhot, ssrlow, ffrhigh, sfhot, sfcold, fshot and fscold, in parallel |
+| `make crossings` | each block bench and the model bench at the crossings sscold, ffhot, ssrlow, ffrhigh, sfhot, sfcold, fshot and fscold, in parallel (`CROSSING_BENCHES=pump` runs other benches there) |
 | `make plots` | the figures in `doc/img` from the last runs |
 | `make budget`, `make layout`, `make flow`, `make datasheet` | not built yet; each stops with an error |
 
