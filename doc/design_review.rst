@@ -445,7 +445,8 @@ listed below. S4, S7 and S8 are taken up with the oscillator's temperature drift
        femtoseconds is forced before a REF edge, the step at which the varactor's iterate was
        lost; this was found on a short copy of the ff run that stopped at 1.486 us
        (``doc/failures/loop-varactor-retry.md``). The in-lock deck sets the same distance. With
-       it ``make corners`` ran to its end at tt, ss and ff on commit 7f5d267 with no range error.
+       it ``make corners`` ran to its end at tt, ss and ff with no range error, on commit 7f5d267
+       and on the saturated pump of the design.
        The whole-loop and in-lock decks solve their operating point without device bypass and
        hold it, and both check it against the rails and the supply current
        (``doc/failures/loop-ff-false-operating-point.md``).

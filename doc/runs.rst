@@ -330,6 +330,59 @@ at its lock point of 0 V and 7.1 and 5.1 ps at +-0.35 V). At ff the final 21.2 p
 15 ps of the static phase error row, which the pump bench judges. The cause is not yet found, and
 ``signoff/pending`` lists it (main_job_error).
 
+``make corners`` was then run on the saturated pump of the design, tt and ss on commit 20e9289
+and ff on commit 25dacf7. The ff run of 20e9289 was refused at its start on a false operating
+point that drew 1.19 A with every node inside the rails, and was restarted once the loop solved
+its operating point without device bypass (``doc/failures/loop-ff-false-operating-point.md``).
+The three ran side by side and were held stopped during the sign-off run of section 2. Their
+figures are listed below, and ``doc/img/loop_tt.png``, ``loop_ss.png`` and ``loop_ff.png`` are drawn
+from these runs by ``tools/plots.py`` (schematic, with the logic from ``rtl/`` through Icarus).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt (band 9)
+     - ss (band 11)
+     - ff (band 6)
+   * - Chopping enabled (us)
+     - 2.165
+     - 2.523
+     - 2.344
+   * - Settled from the preset's release, within 10 ps (us)
+     - 1.94
+     - 2.32
+     - 1.26
+   * - Hold when stopped (us)
+     - 1.06
+     - 1.03
+     - 1.91
+   * - Final error, last 32 cycles (ps)
+     - 20.6
+     - 11.6
+     - 26.0
+   * - Supply power (mW)
+     - 25.1
+     - 22.5
+     - 28.2
+   * - Simulated time, end (us)
+     - 3.16, settled and held
+     - 3.52, settled and held
+     - 3.34, settled and held
+   * - CPU minutes
+     - 166
+     - 162
+     - 186
+
+The release went as on commit 7f5d267, and no range error of the varactor was printed. The error
+kept rising slowly, before and after chopping was enabled, at tt from 4.0 ps at 1.9 us to 20.6 ps
+and at ss from -3.4 ps at 2.3 us to 11.6 ps, while the pump bench gives 6.4 and 9.9 ps at the ends
+of the lock window and 0.1 and 0.3 ps at Vd = 0, near the loop's own Vd of -58 mV. At ff the error
+held between 25 and 30 ps from 2.3 us, where the pump bench gives 4.9 ps at the window's ends and
+0.01 ps at Vd = 0 (the loop's Vd is -15 mV). The final errors at tt and ff are therefore over the
+15 ps of the static phase error row, which the pump bench judges, and the gap between the two runs is
+listed in ``signoff/pending`` (main_job_error).
+
 6 Block benches at the crossings
 ================================
 
