@@ -264,14 +264,14 @@ after the error last left +-0.35 ns. The figures are listed below.
      - 212
 
 At tt the error overshot to about -315 ps near 0.6 us and came within 10 ps of its final value
-by 2.2 us (``doc/img/loop_tt.png``). After chopping started it rose slowly from about 7 ps to
+by 2.2 us. After chopping started it rose slowly from about 7 ps to
 15 ps, as in the run on the blocks of commit bc5c243 (11.0 ps then). The pump bench gave 13.3 ps
 of static phase error at tt for this pump. The run at ss stopped at 2.523 us on the kit varactor's
 range error (``doc/failures/loop-ss-varactor-range.md``), the error that stopped the ff run of
 commit bc5c243 at 1.486 us (``doc/failures/loop-ff-varactor-range.md``). Its error had come to
-about -4 ps by then (``doc/img/loop_ss.png``). At ff the error overshot to about -306 ps near
-0.67 us, settled from 1.72 us and held between 10 and 13 ps with chopping on
-(``doc/img/loop_ff.png``). It passed the point at which the earlier ff run stopped without the
+about -4 ps by then. At ff the error overshot to about -306 ps near
+0.67 us, settled from 1.72 us and held between 10 and 13 ps with chopping on.
+It passed the point at which the earlier ff run stopped without the
 varactor's range error. The logic did not declare lock in any run,
 because lock takes three further windows (4.9 us), which the logic bench judges around the model.
 All three runs are on the schematic, with the logic from ``rtl/`` through Icarus.
