@@ -53,11 +53,19 @@ def worst_vd(coef, targets):
     return max(abs(required_vd(coef, target)) for target in targets)
 
 
+def middle_shift(coef, middle):
+    """Move of the fitted band's frequency at Vd = 0 from the middle found by the search, in Hz."""
+    if not np.isfinite(middle) or middle <= 0:
+        raise ts.BenchError(f"middle_shift: no middle frequency ({middle})")
+    return float(np.polyval(coef[::-1], 0.0) - middle)
+
+
 def run():
     import vco
 
     wd = ts.workdir("drift")
     worst = 0.0
+    shift = 0.0
     for start in START_TEMPS:
         seen = {}
 
@@ -74,14 +82,17 @@ def run():
 
         for temp, vdd in ENDS:
             curve = vco.tuning_curve([band], list(lock.FIT_POINTS), wd, temp=temp, vdd=vdd)
-            vd = worst_vd(lock.fit_band(curve, band), targets)
+            coef = lock.fit_band(curve, band)
+            vd = worst_vd(coef, targets)
             worst = max(worst, vd)
+            shift = max(shift, abs(middle_shift(coef, freq(band))))
             name = f"from{label}_{'cold' if temp < 0 else 'hot'}_{round(vdd * 100)}"
             ts.figure(f"drift.vd_{name}_mv", vd * 1e3)
         ts.figure(f"drift.band_{label}", band)
         ts.figure(f"drift.placement_{label}_mhz", (targets[-1] - targets[0]) / 1e6)
 
     ts.figure("drift.vd_max_v", worst)
+    ts.figure("drift.shift_max_mhz", shift / 1e6)
     ts.figure("drift.cpu_min", ts.cpu_minutes())
 
 

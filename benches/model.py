@@ -35,9 +35,9 @@ PLACEMENTS    = 21
 TOLERANCE     = 10e-12
 HOLD          = 1.0e-6
 
-# Drift of the lock point over temperature and supply within one band: the 0.140 V of Vd that the
-# drift bench needs at tt (make bench BLOCK=drift CORNER=tt, schematic) at the lock points' gain.
-DRIFT_HZ      = 18e6
+# Drift of a held band's middle over temperature and supply, above the drift bench's largest
+# (drift.shift_max_mhz, 21.3 MHz at ff and ffhot, schematic).
+DRIFT_HZ      = 22e6
 
 # ------------------------------------------------------------------------------------------------
 # Tuning table
@@ -85,10 +85,7 @@ STEP_SCALARS  = SCALARS[:8]
 # The pump takes IBCP and VCM from the bias block, so that Icp x Rz follows the corner as in the
 # loop. Bias outputs that feed no block here carry the diode loads of their blocks.
 def bias_lines():
-    return ["xbias vdd 0 en vcm ibcp ibvco ibdiv1 ibdiv2 ibout todlc_bias",
-            "xldiv1 ibdiv1 ibdiv1 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.6 ps=10.6",
-            "xldiv2 ibdiv2 ibdiv2 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.6 ps=10.6",
-            "xlout  ibout  ibout  0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.6 ps=10.6"]
+    return vco.bias_lines()
 
 
 def vco_load():
@@ -596,6 +593,17 @@ def sweep_loop(params, table, bands, icp):
     return points
 
 
+def code_figures(params, bands, codes=range(8)):
+    """Least and greatest bandwidth and least margin at each pump code, with the fixed filter."""
+    figures = {}
+    for code in codes:
+        if code not in params["icp_up"] or code not in params["icp_dn"]:
+            raise BenchError(f"code_figures: no pump current at code {code}")
+        icp = (params["icp_up"][code] + params["icp_dn"][code]) / 2
+        figures[code] = worst(sweep_loop(params, params["tune"], bands, icp))
+    return figures
+
+
 def worst(points):
     """Least and greatest bandwidth and least margin over the placements."""
     if not points:
@@ -973,6 +981,10 @@ def run():
     sim.figure("model.bw_min_mhz", bw_min / 1e6)
     sim.figure("model.bw_max_mhz", bw_max / 1e6)
     sim.figure("model.pm_min_deg", pm_min)
+    for code, (low, high, margin) in code_figures(params, bands).items():
+        sim.figure(f"model.bw_min_code{code}_mhz", low / 1e6)
+        sim.figure(f"model.bw_max_code{code}_mhz", high / 1e6)
+        sim.figure(f"model.pm_min_code{code}_deg", margin)
     sim.figure("model.settle_us", max(settles))
     sim.figure("model.startup_us", max(startups))
     sim.figure("model.cpu_min", sim.cpu_minutes())

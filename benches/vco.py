@@ -4,6 +4,7 @@
 # ------------------------------------------------------------------------------------------------
 import csv
 import itertools
+import re
 import resource
 import sys
 from pathlib import Path
@@ -31,8 +32,6 @@ CONTROL_OHM    = 10e3
 FILTER_CM_PF   = 4.9
 FILTER_DIFF_PF = 0
 BIT_OHM        = 1e3
-IBVCO          = 100e-6
-IBVCO_OHM      = 1e3
 LOAD_FF        = 80
 MIN_SWING      = 0.2
 RAIL_MARGIN    = 0.1
@@ -45,8 +44,11 @@ RAIL_MARGIN    = 0.1
 # over temperature and supply. Bands that reach the target get a finer grid for the slope.
 TARGET         = 5.0e9
 COUNT          = 9.8e6
-DRIFT          = 18e6
+DRIFT          = 22e6
 LOCK_VDS       = (-0.35, -0.25, -0.15, -0.05, 0.05, 0.15, 0.25, 0.35)
+
+# The search fails a band whose count lies further from its target than the logic's tolerance.
+LOGIC_PACKAGE  = Path(__file__).resolve().parent.parent / "rtl" / "todlc_logic_pkg.sv"
 
 # The loop is centred at 200 MHz/V, with ICP code 3 and the filter scaled to it. At 150 MHz/V the
 # lowest band at ss cannot tune 60 MHz either side of its middle.
@@ -93,11 +95,19 @@ def saved_vectors():
     return " ".join(["v(xvco.tankp)", "v(xvco.tankn)", "i(vdd)"] + [f"v({n})" for n in NODES])
 
 
+def bias_lines(supply="vdd"):
+    """The bias block with the diode loads of the dividers and the output buffer."""
+    return [f"xbias {supply} 0 en vcm ibcp ibvco ibdiv1 ibdiv2 ibout todlc_bias",
+            "xldiv1 ibdiv1 ibdiv1 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.6 ps=10.6",
+            "xldiv2 ibdiv2 ibdiv2 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.6 ps=10.6",
+            "xlout  ibout  ibout  0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.6 ps=10.6"]
+
+
 def deck(bands, vds, vdd):
     vcm = vdd / 2
     lines = ["vco tuning curves", ".option method=trap",
              "vdd vdd 0 {vdd}",
-             "vcm vcm 0 {vdd/2}",
+             "vddb vddb 0 {vdd}",
              "ven en_source 0 {vdd}",
              f"ren en_source en {BIT_OHM:g}"]
     for k in range(4):
@@ -113,9 +123,10 @@ def deck(bands, vds, vdd):
         f"cfiltern cpob 0 {FILTER_CM_PF:g}p",
         f"cfilter cpo cpob {FILTER_DIFF_PF:g}p",
         "",
-        "* bench reference current through a resistor",
-        f"ribvco ibvco ibvco_sink {IBVCO_OHM:g}",
-        f"iibvco ibvco_sink 0 {IBVCO:g}",
+        "* Bias block on a supply of its own, so that i(vdd) is the oscillator's. Its current and",
+        "* VCM follow the temperature and supply as in the loop.",
+        *bias_lines("vddb"),
+        "xlcp ibcp ibcp vddb vddb sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58",
         "",
         "xvco vdd 0 en b0 b1 b2 b3 cpo cpob vcm ibvco outp outn todlc_vco",
         "",
@@ -257,6 +268,30 @@ def band_figures(curve):
                 width_min=min(widths.values()), kvco_min=min(slopes), kvco_max=max(slopes))
 
 
+def search_tolerance(package=LOGIC_PACKAGE, target=TARGET):
+    """The band search's tolerance in Hz: COUNT_TOLERANCE counts of target / COUNT_TARGET."""
+    package = Path(package)
+    if not package.exists():
+        raise BenchError(f"missing logic package {package}")
+    text = package.read_text()
+    values = {}
+    for name in ("COUNT_TOLERANCE", "COUNT_TARGET"):
+        found = re.findall(rf"localparam\s+int\s+unsigned\s+{name}\s*=\s*(\d+)\s*;", text)
+        if len(found) != 1:
+            raise BenchError(f"{package}: {name} is defined {len(found)} times")
+        values[name] = int(found[0])
+    if values["COUNT_TARGET"] == 0:
+        raise BenchError(f"{package}: COUNT_TARGET is zero")
+    return values["COUNT_TOLERANCE"] * target / values["COUNT_TARGET"]
+
+
+def search_margin(step_max, tolerance):
+    """Tolerance left over half the widest band step, in Hz."""
+    if step_max <= 0:
+        raise BenchError("search_margin: the band step is not positive")
+    return tolerance - step_max / 2
+
+
 def band_points(curve, band):
     """The (vd, Hz) points of one band, in rising Vd."""
     points = sorted((vd, freq) for (b, vd), freq in curve.items() if b == band)
@@ -391,6 +426,7 @@ def run():
     sim.figure("vco.kvco_min_mhz_v", bands["kvco_min"] / 1e6)
     sim.figure("vco.kvco_max_mhz_v", bands["kvco_max"] / 1e6)
     sim.figure("vco.step_max_mhz", bands["step_max"] / 1e6)
+    sim.figure("vco.search_margin_mhz", search_margin(bands["step_max"], search_tolerance()) / 1e6)
     sim.figure("vco.width_min_mhz", bands["width_min"] / 1e6)
     sim.figure("vco.half_width_min_mhz", half_width_min(curve) / 1e6)
     sim.figure("vco.kvco_lock_min_mhz_v", lock["kvco_min"] / 1e6)

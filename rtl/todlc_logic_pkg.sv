@@ -29,7 +29,7 @@ package todlc_logic_pkg;
   // ----------------------------------------------------------------------------------------------
   localparam int unsigned COUNT_WIDTH     = 10;
   localparam int unsigned COUNT_TARGET    = 512;
-  localparam int unsigned COUNT_TOLERANCE = 4;
+  localparam int unsigned COUNT_TOLERANCE = 5;
   localparam int unsigned REF_PER_CKL     = 4;
   localparam int unsigned LOCK_WINDOWS    = 3;
 

@@ -22,12 +22,13 @@ xpen    IBVCO EN    VDD   VDD  sky130_fd_pr__pfet_01v8 w=2   l=0.15 nf=1  ad=0.5
 * ------------------------------------------------------------------------------------------------
 xcoil   tankp tankn tap VSS todlc_coil
 
-* 10 fingers of 3 um, tank common mode near 0.8 V at 1.9 mA a side
-xmcorep tankp tankn VSS   VSS  sky130_fd_pr__nfet_01v8 w=30  l=0.15 nf=10  ad=4.35 as=5.22 pd=2.9  ps=9.48
-xmcoren tankn tankp VSS   VSS  sky130_fd_pr__nfet_01v8 w=30  l=0.15 nf=10  ad=4.35 as=5.22 pd=2.9  ps=9.48
+* 20 fingers of 3 um. At 30 um the pair could not start band 0 at ss and 125 C, where the
+* coil's Q falls to 7.4. The tank common mode sits near 0.8 V at 1.9 mA a side.
+xmcorep tankp tankn VSS   VSS  sky130_fd_pr__nfet_01v8 w=60  l=0.15 nf=20  ad=8.7  as=9.57 pd=5.8  ps=12.4
+xmcoren tankn tankp VSS   VSS  sky130_fd_pr__nfet_01v8 w=60  l=0.15 nf=20  ad=8.7  as=9.57 pd=5.8  ps=12.4
 
-* fixed tank capacitance, 0.24 pF across, places band 15
-xcfix   tankp tankn sky130_fd_pr__cap_mim_m3_1 w=10.92 l=10.92
+* fixed tank capacitance, 0.18 pF across, places band 15
+xcfix   tankp tankn sky130_fd_pr__cap_mim_m3_1 w=9.6 l=9.6
 
 * ------------------------------------------------------------------------------------------------
 * Band bank
@@ -144,6 +145,23 @@ xrvb2p  well2p biasd  VSS sky130_fd_pr__res_high_po w=0.35 l=4.76
 xrvb2n  well2n biasd  VSS sky130_fd_pr__res_high_po w=0.35 l=4.76
 xvb2p   CPOB   well2p VSS sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=57
 xvb2n   CPOB   well2n VSS sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=57
+
+* group T, temperature, 27 fingers
+* Gate on a PNP's emitter and well on biasc, about +0.33 V at 27 C. The emitter falls by about
+* 0.25 V from -40 to 125 C, so the group sheds capacitance as the coil's loss and the swing pull
+* the tank down. It takes no control voltage, so Kvco is not moved.
+* 32 um of res_high_po for about 30 uA into a 3.4 um emitter
+xrpnp   VDD    biast  VSS sky130_fd_pr__res_high_po w=0.35 l=32
+xqref   VSS    VSS    biast sky130_fd_pr__pnp_05v5_W3p40L3p40
+xcdect  biast  VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+* 6 fF coupling a finger and 5k feeds, as in the tuning groups
+xcvtp   tankp  gatetp sky130_fd_pr__cap_mim_m3_1 w=9 l=9
+xcvtn   tankn  gatetn sky130_fd_pr__cap_mim_m3_1 w=9 l=9
+xrvtp   gatetp biast  VSS sky130_fd_pr__res_high_po w=0.35 l=4.76
+xrvtn   gatetn biast  VSS sky130_fd_pr__res_high_po w=0.35 l=4.76
+* 27 fingers lift band 12 by about 38 MHz from -40 to 125 C at ss
+xvtp    gatetp biasc  VSS sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=27
+xvtn    gatetn biasc  VSS sky130_fd_pr__cap_var_lvt w=2 l=0.25 vm=27
 
 * ------------------------------------------------------------------------------------------------
 * Band-switched varactors

@@ -74,3 +74,17 @@ def test_worst_placement_beyond_the_range():
 def test_no_target_fails():
     with pytest.raises(BenchError):
         drift.worst_vd(band(5.00e9, 150e6), [])
+
+
+# ------------------------------------------------------------------------------------------------
+# Shift of the band's middle
+# ------------------------------------------------------------------------------------------------
+@pytest.mark.parametrize("f0, sign", [(4.98e9, -1), (5.03e9, 1)])
+def test_middle_shift_is_signed_in_hertz(f0, sign):
+    assert drift.middle_shift(band(f0, 200e6), 5.0e9) == pytest.approx(sign * abs(f0 - 5.0e9))
+
+
+@pytest.mark.parametrize("middle", [0.0, float("nan")])
+def test_middle_shift_refuses_a_missing_middle(middle):
+    with pytest.raises(BenchError):
+        drift.middle_shift(band(5.0e9, 200e6), middle)

@@ -285,14 +285,37 @@ def test_placements_take_each_neighbour_step(wide_below):
 
 def test_sweep_reaches_every_placement():
     params = dict(rz_ohm=RZ, c1_f=C1, c2_f=2.0e-12, ndiv=NDIV, fref_hz=156.25e6)
-    table = linear_table(kvco=100e6)
+    table = linear_table(kvco=120e6)
     points = model.sweep_loop(params, table, [7], ICP)
     assert len(points) == model.PLACEMENTS
     inside = [p for p in points if abs(p["vd"]) <= 0.25]
-    assert all(p["kvco"] == pytest.approx(100e6, rel=1e-3) for p in inside)
-    assert min(p["kvco"] for p in points) == pytest.approx(25e6, rel=1e-3)
-    assert max(abs(p["vd"]) for p in points) == pytest.approx(0.4 + 4 * (57.765625e6 - 40e6) / 100e6)
+    assert all(p["kvco"] == pytest.approx(120e6, rel=1e-3) for p in inside)
+    assert min(p["kvco"] for p in points) == pytest.approx(30e6, rel=1e-3)
+    reach = 30e6 + model.COUNT_HZ + model.DRIFT_HZ
+    assert max(abs(p["vd"]) for p in points) == pytest.approx(0.4 + (reach - 48e6) / 30e6)
     assert len(inside) > 5
+
+
+def test_code_figures_follow_each_code_current():
+    params = dict(rz_ohm=RZ, c1_f=C1, c2_f=2.0e-12, ndiv=NDIV, fref_hz=156.25e6,
+                  tune=linear_table(kvco=200e6),
+                  icp_up={code: 50e-6 * (code + 1) for code in range(8)},
+                  icp_dn={code: 50e-6 * (code + 1) * 1.02 for code in range(8)})
+    figures = model.code_figures(params, [7])
+    assert sorted(figures) == list(range(8))
+    for code in (0, 3, 7):
+        icp = 50e-6 * (code + 1) * 1.01
+        alone = model.worst(model.sweep_loop(params, params["tune"], [7], icp))
+        assert figures[code] == pytest.approx(alone)
+    assert figures[7][0] > 4 * figures[0][0]
+    assert figures[0][2] < figures[3][2]
+
+
+def test_code_figures_refuse_a_missing_code():
+    params = dict(rz_ohm=RZ, c1_f=C1, c2_f=2.0e-12, ndiv=NDIV, fref_hz=156.25e6,
+                  tune=linear_table(kvco=200e6), icp_up={0: 50e-6}, icp_dn={0: 50e-6})
+    with pytest.raises(BenchError, match="code 1"):
+        model.code_figures(params, [7])
 
 
 # ------------------------------------------------------------------------------------------------

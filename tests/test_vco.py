@@ -313,3 +313,44 @@ def test_lock_slope_leaves_out_a_band_that_misses_the_target():
 def test_no_band_at_the_target_fails():
     with pytest.raises(BenchError):
         vco.lock_figures(lock_curve(middles=(4.60e9, 4.66e9)))
+
+
+# ------------------------------------------------------------------------------------------------
+# Search margin
+# ------------------------------------------------------------------------------------------------
+def package(tmp_path, tolerance="5", target="512"):
+    path = tmp_path / "pkg.sv"
+    path.write_text(f"  localparam int unsigned COUNT_TOLERANCE = {tolerance};\n"
+                    f"  localparam int unsigned COUNT_TARGET    = {target};\n")
+    return path
+
+
+def test_search_tolerance_in_counts_of_the_target(tmp_path):
+    assert vco.search_tolerance(package(tmp_path, "4")) == pytest.approx(39.0625e6)
+    assert vco.search_tolerance(package(tmp_path, "5", "1024")) == pytest.approx(24.4140625e6)
+
+
+def test_search_tolerance_of_the_logic_package():
+    assert vco.search_tolerance() > 0
+
+
+@pytest.mark.parametrize("text", ["", "localparam int unsigned COUNT_TOLERANCE = 4;",
+                                  "localparam int unsigned COUNT_TOLERANCE = x;\n"
+                                  "localparam int unsigned COUNT_TARGET = 512;"])
+def test_search_tolerance_refuses_a_garbled_package(tmp_path, text):
+    path = tmp_path / "pkg.sv"
+    path.write_text(text)
+    with pytest.raises(BenchError):
+        vco.search_tolerance(path)
+
+
+def test_search_tolerance_refuses_a_missing_package(tmp_path):
+    with pytest.raises(BenchError, match="missing"):
+        vco.search_tolerance(tmp_path / "none.sv")
+
+
+def test_search_margin_is_tolerance_less_half_the_step():
+    assert vco.search_margin(77.4e6, 39.0625e6) == pytest.approx(0.3625e6)
+    assert vco.search_margin(90e6, 39.0625e6) == pytest.approx(-5.9375e6)
+    with pytest.raises(BenchError):
+        vco.search_margin(0.0, 39e6)
