@@ -162,8 +162,9 @@ ERROR_PATTERNS = [r"^Error", r"\berror:", r"could not find a valid modelname", r
 # A Newton iterate of the operating point search can put some 100 V across a kit varactor, whose
 # behavioural charge source then prints a range error and goes on. Such an error is passed over
 # only where the solution found is checked, within the rails by OP_RAIL_MARGIN and with no more
-# than OP_CURRENT_MAX drawn from VDD.
-RANGE_ERROR = r"Error: \S+ out of range for \w+"
+# than OP_CURRENT_MAX drawn from VDD. The message names the function (cosh) or, for a product, the
+# operator and both operands.
+RANGE_ERROR = r"Error: -?[\d.e+-]+(, -?[\d.e+-]+)? out of range for (\w+|[*/+-])$"
 SEARCH_END = r"Initial Transient Solution|stepping completed"
 OP_HEADING = "Operating point for the check"
 OP_RAIL_MARGIN = 0.05

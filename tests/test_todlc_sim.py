@@ -107,6 +107,22 @@ def test_range_error_before_the_solution_passes_only_when_the_solution_is_checke
     assert ts.first_error(RANGE + SOLVED).startswith("Error: -1.01351e+08")
 
 
+PRODUCT = "Error: -5.8705e+307, -8 out of range for *\n    in line b.xvco.xva1n.bcg\n"
+
+
+def test_range_error_of_a_product_passes_only_before_a_checked_solution():
+    text = PRODUCT + "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
+    assert ts.first_error(SOLVED + text, solution_checked=True) is None
+    assert ts.first_error(SOLVED + text).startswith("Error: -5.8705e+307, -8")
+    assert ts.first_error(SOLVED + "Note: Dynamic gmin stepping completed\n" + PRODUCT,
+                          solution_checked=True).startswith("Error: -5.8705e+307")
+
+
+@pytest.mark.parametrize("line", ["Error: x out of range for cosh", "Error: 1e3 out of range for cosh (vd)"])
+def test_garbled_range_errors_count(line):
+    assert ts.first_error(line + "\n" + SOLVED, solution_checked=True).startswith(line[:12])
+
+
 def test_errors_after_the_solution_always_count():
     assert ts.first_error(SOLVED + RANGE, solution_checked=True).startswith("Error: -1.01351e+08")
     late = SOLVED + "doAnalyses: TRAN:  Timestep too small\n"
