@@ -27,8 +27,8 @@ xcoil   tankp tankn tap VSS todlc_coil
 xmcorep tankp tankn VSS   VSS  sky130_fd_pr__nfet_01v8 w=60  l=0.15 nf=20  ad=8.7  as=9.57 pd=5.8  ps=12.4
 xmcoren tankn tankp VSS   VSS  sky130_fd_pr__nfet_01v8 w=60  l=0.15 nf=20  ad=8.7  as=9.57 pd=5.8  ps=12.4
 
-* fixed tank capacitance, 0.17 pF across, places band 15
-xcfix   tankp tankn sky130_fd_pr__cap_mim_m3_1 w=9.1 l=9.1
+* fixed tank capacitance, 0.175 pF across, places band 15
+xcfix   tankp tankn sky130_fd_pr__cap_mim_m3_1 w=9.35 l=9.35
 
 * ------------------------------------------------------------------------------------------------
 * Band bank
