@@ -36,8 +36,8 @@ TOLERANCE     = 10e-12
 HOLD          = 1.0e-6
 
 # Drift of a held band's middle over temperature and supply, above the drift bench's largest
-# (drift.shift_max_mhz, 21.3 MHz at ff and ffhot, schematic).
-DRIFT_HZ      = 22e6
+# (drift.shift_max_mhz, 21.9 MHz at ff, schematic).
+DRIFT_HZ      = 25e6
 
 # ------------------------------------------------------------------------------------------------
 # Tuning table

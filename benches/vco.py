@@ -44,7 +44,7 @@ RAIL_MARGIN    = 0.1
 # over temperature and supply. Bands that reach the target get a finer grid for the slope.
 TARGET         = 5.0e9
 COUNT          = 9.8e6
-DRIFT          = 22e6
+DRIFT          = 25e6
 LOCK_VDS       = (-0.35, -0.25, -0.15, -0.05, 0.05, 0.15, 0.25, 0.35)
 
 # The search fails a band whose count lies further from its target than the logic's tolerance.
