@@ -370,7 +370,7 @@ Its findings are listed below.
 The landing of the logic, the model and the corners was reviewed by a clean-clone sign-off on a
 slower machine of the same kind, by block benches at corners and crossings, by a pump run with a
 forced source mismatch, and by reading the netlists, the logic and the model. Its findings are
-listed below. S4, S7 and S8 are taken up with the oscillator's temperature drift and stand open.
+listed below.
 
 .. list-table::
    :header-rows: 1
@@ -429,10 +429,19 @@ listed below. S4, S7 and S8 are taken up with the oscillator's temperature drift
      - serious
      - The coil's resistors have no temperature coefficient and the oscillator benches feed a
        fixed 100 uA, so the drift bench reads 0.339 V at ss where 0.445 V is expected.
-     - Open: taken up with the oscillator's temperature drift.
-     - Drift bench at every corner and crossing with the kit's top-metal resistor and the bias
-       block's current.
-     - no
+     - The coil's winding is the kit's met5 resistor (Q of 7.4 to 16.6 over the corners and
+       temperature ends), and the oscillator and drift benches take VCM and IBVCO from the bias
+       block. With them the band kept at -40 C needed 0.486 V at ss. A group of 27 varactors on
+       no control voltage, biased from a PNP's emitter, lifts the tank as it warms, the core pair
+       is widened to 60 um to start band 0 at Q = 7.4, and the fixed capacitor is 0.175 pF
+       (``doc/failures/vco-drift-compensation.md``, ``vco-coil-loss-start.md``). The drift
+       bench now gives at most 0.317 V at tt, ss and ff and 0.332 V at the crossings, inside the
+       0.35 V lock window, to which the row drift_range is tightened, and the band's middle moves
+       by at most 21.9 MHz, inside the 25 MHz that the lock-point windows allow.
+     - Drift bench at tt, ss, ff and the eight crossings (sscold gives the figures of ss, since
+       the bench sets both temperature ends); oscillator bench at the same corners; pump bench at
+       its three lock points, which stay at Vd = -0.35, 0 and +0.35 V.
+     - yes
    * - S5
      - serious
      - The kit varactor's charge source overflows (``out of range for cosh``) when a Newton
@@ -465,15 +474,22 @@ listed below. S4, S7 and S8 are taken up with the oscillator's temperature drift
    * - S7
      - minor
      - The pump code register reaches loops outside the rows (0.53 to 0.81 MHz at code 0).
-     - Open: the loop at every code is taken up with the oscillator's temperature drift.
-     - Model bench figures at every code.
-     - no
+     - The model bench prints the bandwidth range and the least margin at each of the eight codes
+       (``model.bw_min_code<k>_mhz``, ``model.bw_max_code<k>_mhz``, ``model.pm_min_code<k>_deg``).
+       Codes 3 and 4 keep every loop row at tt, ss and ff (1.81 to 2.84 MHz, at least 62.7
+       degrees), and the logic's datasheet gives the table and names those codes in its register
+       table. The gear shift that would scale Rz with the code is not built.
+     - Model bench at tt, ss and ff; unit tests of the figures at every code.
+     - yes
    * - S8
      - minor
      - The search's four-count tolerance leaves 0.36 MHz over half the widest band step at ff.
-     - Open: taken up with the oscillator's temperature drift.
-     - Oscillator bench margin against the tolerance.
-     - no
+     - The tolerance is five counts (48.8 MHz), which with one more count stays under the least
+       half width of a band. The oscillator bench prints the margin over half the widest step
+       (``vco.search_margin_mhz``), held at 5 MHz by the row search_margin: 12.4 to 14.3 MHz at
+       tt, ss and ff and at least 12.0 MHz at the crossings.
+     - Oscillator bench at tt, ss, ff and the eight crossings; unit tests of the margin.
+     - yes
    * - S9
      - minor
      - A bench run with a bad PDK_ROOT deleted the earlier run's waveforms before it stopped,

@@ -445,7 +445,8 @@ sfcold, fshot and fscold.
        2.57, 1.56; 28.8, 28.7, 28.7, 28.8, 28.5, 28.7, 28.4, 28.7
 
 Every row that these benches judge holds at every crossing, and the pump's static phase error
-stays within the 15 ps of the corners. The lock and in-lock benches were not run at the crossings.
+stays within the 15 ps of the corners. The oscillator and drift rows above are from the oscillator
+before its temperature group. They were run again on the current oscillator (section 7). The lock and in-lock benches were not run at the crossings.
 The detector reaches every skew corner since its keepers were cut off
 (``doc/failures/pfd-skew-reset-keeper.md``); before, at sfcold it stayed in reset and the model
 bench stopped with it. At fshot the model bench's filter run prints the varactor's range error in
@@ -465,3 +466,47 @@ rule of finding S5; with the rule (commit d360546, earlier detector) it gave 63.
 2.58 us of settling. The same pump at the crossings sscold, ssrlow, ffhot and ffrhigh (commit
 24e38ef, cp bench) held its current within 1.29, 1.61, 1.83 and 0.99 % over VCM +-0.2 V and
 settled its common mode 11.3, 5.8, 2.4 and 0.83 mV from VCM.
+
+7 Oscillator over temperature
+=============================
+
+The coil's winding was made the kit's met5 resistor, the oscillator and drift benches were given
+the bias block's current and VCM, and the oscillator gained its temperature group T, a 60 um core
+pair and a 0.175 pF fixed capacitor (``doc/blocks/todlc_vco.md``). Every run below is on the
+schematic, one ngspice thread each, with eight runs sharing the machine's eight cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Commit
+     - Result
+   * - ``TODLC_CORNER=X python3 benches/vco.py`` at tt, ss, ff and the eight crossings
+     - 58aecf3
+     - Every row met at every corner and crossing, except the lock-point gain at fshot
+       (25.1 % against 25 %, ``signoff/pending`` vco_gain_fshot). Search margin at least
+       12.0 MHz. 3.0 to 3.9 CPU minutes a run.
+   * - ``TODLC_CORNER=X python3 benches/drift.py`` at tt, ss, ff and seven crossings
+     - c2ee40a
+     - Largest Vd 0.280, 0.317 and 0.279 V at tt, ss and ff, at most 0.332 V (sfhot) at the
+       crossings; the band's middle moves by at most 21.9 MHz (ff). sscold gives the figures of
+       ss and was not run again. 2.2 to 2.7 CPU minutes a run.
+   * - ``TODLC_CORNER=X python3 benches/pump.py`` at tt, ss and ff
+     - b9be3ee (tt, ff), c2ee40a (ss)
+     - Static phase error 6.38, 9.89 and 4.90 ps, as before, since the pump bench holds its
+       outputs; at ss the spurs are -71.2 and -93.8 dBc with the new oscillator's port gains.
+       2.1 to 3.0 CPU minutes a run.
+   * - ``make logic-params`` (model bench at tt, ss and ff)
+     - 58aecf3
+     - Bandwidth 1.92 to 2.24, 1.81 to 2.18 and 2.02 to 2.20 MHz, least margin 64.7, 65.0 and
+       62.7 degrees, settling 2.04, 2.92 and 1.54 us, start-up 28.7, 29.0 and 28.7 us; the
+       loop at every pump code is in ``doc/blocks/todlc_logic.md`` section 3.1. 4.9 to 5.9
+       CPU minutes a run.
+   * - ``TODLC_CORNER=tt python3 benches/lock.py`` and ``benches/inlock.py``
+     - 58aecf3
+     - Settling 0.85 us, model agreement 4.9 %; in lock the count is 32, the correction's
+       sign right and the power 24.8 mW. 9.2 and 5.6 CPU minutes.
+
+The pump bench at tt and ff ran on b9be3ee, whose oscillator differs from the current one only in
+its fixed capacitor, which the pump bench does not simulate at those corners.
+

@@ -243,6 +243,15 @@ module todlc_tb;
     return best;
   endfunction
 
+  // The search compares counts of 512 reference cycles, one count being 1/512 of the target, so it
+  // may keep a band whose distance from the target exceeds the nearest band's by under one count.
+  function automatic bit searched_band(int b, real target);
+    real gap     = tune_at(b, 0.0) - target;
+    real nearest = tune_at(nearest_band(target), 0.0) - target;
+    return (gap < 0.0 ? -gap : gap) < (nearest < 0.0 ? -nearest : nearest)
+                                      + target / real'(todlc_logic_pkg::COUNT_TARGET);
+  endfunction
+
   // Kvco scaled about each band's Vd = 0 point, then every band moved by the same offset.
   function automatic void reshape_tuning(real kvco_scale, real offset_hz);
     for (int b = 0; b < BANDS; b++) begin
@@ -272,7 +281,8 @@ module todlc_tb;
     check(reached, "no lock within 40 us of enable");
     run_for(5e-6);
     check(cal_done && !cal_fail, "cal_done low or cal_fail high");
-    check(band == expected, $sformatf("band %0d kept, %0d nearest the target", band, expected));
+    check(searched_band(band, target_hz), $sformatf("band %0d kept, %0d nearest the target", band,
+                                                     expected));
     check(lock_falls == 0 && !loss_of_lock, "lock lost after it was declared");
     check(cp_en && ch_en && !preset, "pump, chopping or preset wrong in lock");
     check(vd_now() > -CONTROL_V && vd_now() < CONTROL_V, $sformatf("Vd = %0.3f V outside the control range", vd_now()));
@@ -490,8 +500,8 @@ module todlc_tb;
     wait_locked(STARTUP_S, reached);
     check(reached, "no lock again after the slip ended");
     run_for(5e-6);
-    check(locked && band == expected, $sformatf("band %0d in use, %0d nearest the target", band,
-                                                expected));
+    check(locked && searched_band(band, target_hz),
+          $sformatf("band %0d in use, %0d nearest the target", band, expected));
     check(cal_done && !cal_fail, "cal_done low or cal_fail high after the new search");
     end_case("recal_slip");
   endtask

@@ -23,8 +23,11 @@ The band search (`todlc_band_search`) sets the four band bits from the top. Band
 highest frequency, so a trial bit is kept when its count over 128 CKL cycles (512 reference cycles)
 is below 512. The last binary trial is one band of the pair that straddles the target, and the other
 band of that pair is then counted. The band whose count is nearer 512 is kept, and the search fails
-when that count is more than 4 from 512. A search takes five counts, or four when every band is
-slow, about 19 us in all.
+when that count is more than 5 from 512. Five counts are 48.8 MHz, above half the widest band step
+at every corner and crossing (by 12 MHz at least, vco.search_margin_mhz), so a band step never
+gives a false cal_fail, and with one more count still under the least half width of a band
+(60 MHz), so a band that passes holds the target. A search takes five counts, or four when every
+band is slow, about 19 us in all.
 
 The phase window (`todlc_phase_window`) samples DIV on REF delayed by delta, where it must be high,
 and samples DIV delayed by delta on REF, where it must be low. Both decisions lie delta away from
@@ -79,15 +82,40 @@ writes to them are ignored.
 |      |        | 3    | band_override | RW     | 0     | skips the search and uses BAND |
 |      |        | 4    | auto_recal    | RW     | 0     | a loss of lock or a pull-in time-out starts a new search |
 | 1    | BAND   | 3:0  | band          | RW     | 8     | written value used under band_override, reads the band in use |
-| 2    | ICP    | 2:0  | icp           | RW     | 3     | pump current code |
+| 2    | ICP    | 2:0  | icp           | RW     | 3     | pump current code, codes 3 and 4 keep the loop rows (section 3.1) |
 | 3    | STATUS | 0    | locked        | RO     | 0     | lock declared |
 |      |        | 1    | cal_done      | RO     | 0     | band chosen, by search or by override |
-|      |        | 2    | cal_fail      | RO     | 0     | no band within 4 counts of 512 |
+|      |        | 2    | cal_fail      | RO     | 0     | no band within 5 counts of 512 |
 |      |        | 3    | loss_of_lock  | W1C    | 0     | a lock was lost since the last clear |
 |      |        | 7:4  | state         | RO     | 0     | sequencer state, see section 4 |
 
 A loss of lock in the same cycle as a write that clears loss_of_lock leaves the bit set, so a second
 loss is never missed.
+
+### 3.1 Pump current codes
+
+The loop filter is fixed, so ICP moves the bandwidth with the pump current. The table below gives
+the closed-loop bandwidth and the least phase margin at each code over every band that holds
+5.0 GHz and every lock point of section 5 of the oscillator's datasheet. The figures come from
+the model bench (benches/model.py, `model.bw_min_code<k>_mhz`, `model.bw_max_code<k>_mhz` and
+`model.pm_min_code<k>_deg`) of commit 58aecf3, fed by the corner's schematic benches, in the runs
+of `make logic-params`. The specification's loop rows ask for 1.5 to 3 MHz and at least 55
+degrees.
+
+| ICP | Icp    | Bandwidth tt  | Bandwidth ss  | Bandwidth ff  | Margin tt, ss, ff | Loop rows |
+|-----|--------|---------------|---------------|---------------|-------------------|-----------|
+| 0   | 50 uA  | 0.61 to 0.68  | 0.54 to 0.61  | 0.69 to 0.73  | 47.6, 51.8, 42.7  | missed    |
+| 1   | 100 uA | 1.03 to 1.16  | 0.93 to 1.09  | 1.12 to 1.20  | 58.8, 62.0, 54.5  | missed    |
+| 2   | 150 uA | 1.46 to 1.68  | 1.35 to 1.61  | 1.56 to 1.68  | 63.2, 65.1, 60.1  | missed at tt and ss |
+| 3   | 200 uA | 1.92 to 2.24  | 1.81 to 2.18  | 2.02 to 2.20  | 64.7, 65.0, 62.7  | kept      |
+| 4   | 250 uA | 2.42 to 2.84  | 2.30 to 2.77  | 2.51 to 2.74  | 64.4, 63.5, 63.8  | kept      |
+| 5   | 300 uA | 2.94 to 3.46  | 2.80 to 3.36  | 3.02 to 3.32  | 63.2, 61.7, 63.8  | missed    |
+| 6   | 350 uA | 3.47 to 4.09  | 3.29 to 3.93  | 3.56 to 3.93  | 61.7, 59.6, 63.2  | missed    |
+| 7   | 400 uA | 4.01 to 4.70  | 3.78 to 4.47  | 4.12 to 4.54  | 60.1, 57.6, 62.2  | missed    |
+
+The bandwidths are in MHz and the margins in degrees. Codes 3 (the reset value) and 4 keep every
+loop row at tt, ss and ff. The other codes are for test and characterisation only. The static
+phase error and the spurs are judged at code 3.
 
 ## 4 Sequence
 

@@ -4,12 +4,16 @@
 
 The oscillator is an NMOS cross-coupled pair on a centre-tapped coil. A PMOS tail feeds the coil's
 centre tap from VDD, so the tank sits near 0.8 V and its peaks stay well below the 1.98 V device
-limit. The tail mirrors the 100 uA reference (IBVCO) that the bias block sinks from the
-diode-connected PMOS, with a ratio of 37.5 for 3.75 mA. EN low pulls the mirror gate to VDD and
-stops the tail and the buffer.
+limit. The tail mirrors the reference (IBVCO) that the bias block sinks from the diode-connected
+PMOS, 100 uA at tt, with a ratio of 37.5 for 3.75 mA. The reference comes from the bias block's
+constant-gm core, so it rises with temperature. EN low pulls the mirror gate to VDD and stops the
+tail and the buffer.
 
-The coil is the pi model todlc_coil (1.6 nH end to end, Q of 11.0 at 5.0 GHz), kept outside any
-drawn cell. A fixed MIM capacitor across the tank sets the top band. A 4-bit binary MIM bank of
+The coil is the pi model todlc_coil (1.6 nH end to end), kept outside any drawn cell. Its winding
+is the kit's top-metal resistor, so its loss follows the resistor corner and the temperature
+coefficient of met5 (3.5e-3 /K). The differential Q at 5.0 GHz is 11.0 at room temperature on the
+typical corner, 7.4 at 125 C on the high corner and 16.6 at -40 C on the low one. The core pair is
+20 fingers of 3 um, wide enough to start the lowest band at Q = 7.4. A fixed MIM capacitor across the tank sets the top band. A 4-bit binary MIM bank of
 unit 31 fF per side adds capacitance from each tank node to ground through NMOS switches. A band
 bit high opens its switches and leaves its capacitors floating, so band code B3..B0 = 0 is the
 lowest frequency and 15 the highest. Each bank node has a 50 kOhm feed from the centre tap, which
@@ -28,6 +32,15 @@ the knee at tt, has 20 fingers against 42 to 57 in the others, so that the sum d
 The bias taps come from one res_high_po string from VDD to VSS that is tapped at VCM and draws no
 net current from VCM. Each tap carries 5 pF, which holds it within about 10 mV while the varactors
 rectify part of the swing after start-up.
+
+A fifth group, T, holds the band over temperature. Its 27 fingers take no control voltage. Their
+gates sit on the emitter of a vertical PNP fed from VDD through 32 um of res_high_po, and their
+wells on the B1 tap, so they sit at about +0.33 V gate to well at 27 C. The emitter falls by about
+0.25 V from -40 to 125 C, so group T sheds capacitance while the coil's rising loss and the
+changing swing pull the tank down, and the middle of a band moves by at most 21 MHz over
+temperature and supply (section 6). Because group T is not on CPO or CPOB, the tuning groups keep
+their place on the C-V curve and Kvco is not moved. Biasing the tuning groups from the PNP instead
+flattened the bands when hot (doc/failures/vco-drift-compensation.md).
 
 The coupling capacitor is under twice the varactor's mean capacitance. The MIM corner then moves
 the gain about as much as the varactor's own process corner does, and the two offset each other
@@ -62,7 +75,7 @@ The ports are listed below in netlist order.
 | CPO   | input     | control, wells of group A                                          |
 | CPOB  | input     | control, gates of group B                                          |
 | VCM   | input     | VDD/2 from the bias block, tap of the varactor bias string         |
-| IBVCO | input     | node of the diode-connected PMOS, 100 uA sunk by the bias block    |
+| IBVCO | input     | node of the diode-connected PMOS, sunk by the bias block (100 uA at tt) |
 | OUTP  | output    | CML, in phase with the positive tank node                          |
 | OUTN  | output    | CML, complement of OUTP                                            |
 
@@ -72,9 +85,9 @@ The main devices and the reasons for their sizes are listed below.
 
 | Device              | Size                                  | Reason                                                  |
 |---------------------|---------------------------------------|---------------------------------------------------------|
-| Core pair           | nfet_01v8, 30/0.15 um, 10 fingers     | tank common mode near 0.8 V at 1.9 mA a side            |
+| Core pair           | nfet_01v8, 60/0.15 um, 20 fingers     | starts band 0 at ss and 125 C, where the coil's Q is 7.4 |
 | Tail                | pfet_01v8, 750/0.5 um, 150 fingers    | 37.5 times the 4-finger reference, 3.75 mA              |
-| Fixed capacitor     | MIM 10.92 um square, 0.24 pF across   | places band 15                                          |
+| Fixed capacitor     | MIM 9.35 um square, 0.175 pF across   | places band 15                                          |
 | Bank unit           | MIM 3.8 um square, 31 fF per side     | covers 4.90 to 5.10 GHz at the passive crossings        |
 | Bank switch unit    | nfet_01v8, 15/0.15 um, 4 fingers      | about 30 ohm against the 31 fF unit                     |
 | Bank node feeds     | res_high_po 0.35/49.2 um, 50 kOhm     | 16 uA from the tail through each closed switch          |
@@ -84,61 +97,65 @@ The main devices and the reasons for their sizes are listed below.
 | Varactor bias feeds | res_high_po 0.35/4.76 um, 5 kOhm      | rectified charge settles in about 2 ns                  |
 | Group switches      | pfet_01v8 and nfet_01v8, 1/0.15 um    | DC only, static decode from the bank's inverted bits    |
 | Bias tap capacitors | MIM 50 um square, 5 pF                | holds the taps against the rectified charge             |
+| Group T             | cap_var_lvt, 2/0.25 um, vm = 27       | lifts the tank by the 33 MHz that it falls at ss from -40 to 125 C |
+| Group T reference   | pnp_05v5 3.4 um square, 32 um res_high_po | emitter falls 0.25 V from -40 to 125 C at about 30 uA |
 | Buffer pair         | nfet_01v8_lvt, 10/0.15 um, 4 fingers  | switched fully by the tank swing                        |
 | Buffer loads        | res_high_po 2.85/1.4 um, 300 ohm      | 0.45 V swing at 1.5 mA before the output pole           |
 
 ## 4 Measured performance
 
 The figures below are from the schematic, with estimated wire loads and junction areas, printed by
-the testbench vco (benches/vco.py), run at each corner with
-`signoff sim signoff/todlc.toml vco --corner <corner>`. A second run after the testbench's
-operating-point check (doc/failures/vco-switch-op-range.md) gave the same figures, and the CPU
-minutes below are from the first.
+the testbench vco (benches/vco.py) of commit 58aecf3, run at each corner with
+`TODLC_CORNER=<corner> python3 benches/vco.py`. The CPU minutes were taken with eight runs sharing
+the machine's eight cores.
 
 | Figure                          | tt    | ss    | ff    | Unit  |
 |---------------------------------|-------|-------|-------|-------|
-| vco.fmin_ghz (band 0, Vd -0.4)  | 4.524 | 4.395 | 4.676 | GHz   |
-| vco.fmax_ghz (band 15, Vd +0.4) | 5.442 | 5.354 | 5.548 | GHz   |
-| vco.overlap_min                 | 0.54  | 0.58  | 0.51  | band  |
-| vco.half_width_min_mhz          | 66.6  | 63.8  | 70.3  | MHz   |
-| vco.kvco_lock_min_mhz_v         | 185   | 189   | 172   | MHz/V |
-| vco.kvco_lock_max_mhz_v         | 215   | 210   | 203   | MHz/V |
-| vco.kvco_lock_dev_pct           | 7.5   | 5.6   | 13.8  | %     |
-| vco.lock_band_low, high         | 8, 10 | 10, 11 | 4, 7 |       |
-| vco.kvco_min_mhz_v              | 169   | 154   | 165   | MHz/V |
-| vco.kvco_max_mhz_v              | 232   | 218   | 219   | MHz/V |
-| vco.step_max_mhz                | 72.5  | 65.8  | 77.4  | MHz   |
-| vco.width_min_mhz               | 139   | 129   | 141   | MHz   |
-| vco.swing_min_v                 | 0.88  | 0.57  | 1.08  | V     |
+| vco.fmin_ghz (band 0, Vd -0.4)  | 4.539 | 4.432 | 4.621 | GHz   |
+| vco.fmax_ghz (band 15, Vd +0.4) | 5.442 | 5.430 | 5.430 | GHz   |
+| vco.overlap_min                 | 0.53  | 0.57  | 0.51  | band  |
+| vco.half_width_min_mhz          | 64.6  | 64.9  | 64.2  | MHz   |
+| vco.kvco_lock_min_mhz_v         | 180   | 179   | 176   | MHz/V |
+| vco.kvco_lock_max_mhz_v         | 209   | 211   | 193   | MHz/V |
+| vco.kvco_lock_dev_pct           | 10.1  | 10.4  | 11.8  | %     |
+| vco.lock_band_low, high         | 8, 10 | 9, 11 | 6, 9  |       |
+| vco.kvco_min_mhz_v              | 162   | 162   | 161   | MHz/V |
+| vco.kvco_max_mhz_v              | 210   | 221   | 204   | MHz/V |
+| vco.step_max_mhz                | 71.3  | 69.0  | 72.8  | MHz   |
+| vco.search_margin_mhz           | 13.2  | 14.3  | 12.4  | MHz   |
+| vco.width_min_mhz               | 135   | 130   | 133   | MHz   |
+| vco.swing_min_v                 | 0.96  | 0.56  | 1.32  | V     |
 | vco.vmax_v                      | 1.83  | 1.75  | 1.91  | V     |
-| vco.power_mw                    | 9.23  | 8.50  | 9.93  | mW    |
-| vco.cpu_min                     | 4.74  | 4.95  | 4.88  | min   |
+| vco.power_mw                    | 9.01  | 8.26  | 10.24 | mW    |
+| vco.cpu_min                     | 3.50  | 3.33  | 3.91  | min   |
+
+The search margin is the band search's tolerance of five counts (48.8 MHz) less half the widest
+band step. It must stay at 5 MHz or more, so that no band step gives a false cal_fail.
 
 The half width is the lesser of f(+0.4) - f(0) and f(0) - f(-0.4), the least over every band. It
 is smallest in band 4 at tt and ss and in band 0 at ff. The gain of a fixed varactor scales with the
 cube of the frequency, and band 4 is the lowest band without group L. The largest step is from band
 3 to 4 at tt and ff, where group L is parked, and from band 14 to 15 at ss. The swing is the
 single-ended peak-to-peak voltage of each tank node, the least over every band, control voltage and
-side. The power includes the buffer, the bias string and the 100 uA reference.
-vco.kvco_min_mhz_v and vco.kvco_max_mhz_v are the slopes of the chords from Vd = -0.4 to 0 V and
-from 0 to +0.4 V over every band, and they include bands far from 5.0 GHz that the loop never uses.
-The table above gives the earlier local slopes near Vd = -0.35, 0 and +0.35 V, from the grid of
-seven points a band that the testbench used before it was cut to three. The loop is
-set by the gain at the lock points, given in section 5.
+side. The power includes the buffer, the bias string, group T's reference and the tail's
+reference current, and leaves out the bias block. The swing and the power follow the bias block's
+current, which is lowest cold. vco.kvco_min_mhz_v and vco.kvco_max_mhz_v are the slopes of the
+chords from Vd = -0.4 to 0 V and from 0 to +0.4 V over every band, and they include bands far from
+5.0 GHz that the loop never uses. The loop is set by the gain at the lock points, given in
+section 5.
 
 ## 5 Kvco at the lock points
 
 At 5.0 GHz the tank capacitance is fixed, so the gain that sets the loop is the slope of the bands
 that hold 5.0 GHz where they reach it. The band search keeps the band whose middle (its frequency
 at Vd = 0) is nearest the target. On any part the target can therefore lie half a band step plus
-one final count (9.8 MHz) from that middle, and the band must then hold about 18 MHz of drift over
-temperature and supply. For every band whose range over Vd = -0.4 to +0.4 V holds 5.0 GHz, the
+one final count (9.8 MHz) from that middle, and the band must then hold up to 25 MHz of drift over
+temperature and supply (section 6). For every band whose range over Vd = -0.4 to +0.4 V holds 5.0 GHz, the
 testbench takes the window from its middle less half the step to the band beneath, one count and
 the drift, to its middle plus half the step to the band above, one count and the drift. Kvco is
 the slope of each chord of the band's tuning points whose frequency span meets that window. These
 bands get the extra points Vd = -0.35, -0.25, -0.15, -0.05, +0.05, +0.15, +0.25 and +0.35 V, so
-the chords are 0.05 to 0.1 V long. The windows reach Vd = -0.35 to +0.31 V, the lower end in band 4 at ff, whose step from
-band 3 is the largest.
+the chords are 0.05 to 0.1 V long.
 
 The loop is centred at 200 MHz/V, and the figure vco.kvco_lock_dev_pct is the largest deviation
 of any lock-point slope from that centre. The centre was 150 MHz/V in the plan, but with that
@@ -148,36 +165,41 @@ lock-point slopes are listed below.
 
 | Corner | Bands holding 5.0 GHz | Kvco at the lock points | Deviation from 200 MHz/V |
 |--------|-----------------------|-------------------------|--------------------------|
-| tt     | 8 to 10               | 185 to 215 MHz/V        | 7.5 %                    |
-| ss     | 10 to 11              | 189 to 210 MHz/V        | 5.6 %                    |
-| ff     | 4 to 7                | 172 to 203 MHz/V        | 13.8 %                   |
+| tt     | 8 to 10               | 180 to 209 MHz/V        | 10.1 %                   |
+| ss     | 9 to 11               | 179 to 211 MHz/V        | 10.4 %                   |
+| ff     | 6 to 9                | 176 to 193 MHz/V        | 11.8 %                   |
 
 ### 5.1 Crossings
 
-The same testbench was run at each crossing with `TODLC_CORNER=<corner> python3
-benches/vco.py`, twice as at tt, ss and ff and with the same figures, with the results below.
+The same testbench was run at each crossing with `TODLC_CORNER=<corner> python3 benches/vco.py`
+(commit 58aecf3), with the results below.
 
-| Figure                          | sscold | ffhot | ssrlow | ffrhigh | Unit  |
-|---------------------------------|--------|-------|--------|---------|-------|
-| vco.fmin_ghz (band 0, Vd -0.4)  | 4.399  | 4.667 | 4.847  | 4.237   | GHz   |
-| vco.fmax_ghz (band 15, Vd +0.4) | 5.361  | 5.557 | 5.772  | 5.148   | GHz   |
-| vco.overlap_min                 | 0.56   | 0.57  | 0.60   | 0.50    | band  |
-| vco.half_width_min_mhz          | 63.6   | 77.7  | 73.4   | 63.6    | MHz   |
-| vco.kvco_lock_min_mhz_v         | 189    | 193   | 187    | 178     | MHz/V |
-| vco.kvco_lock_max_mhz_v         | 209    | 228   | 220    | 212     | MHz/V |
-| vco.kvco_lock_dev_pct           | 5.6    | 14.1  | 9.9    | 10.8    | %     |
-| vco.lock_band_low, high         | 10, 11 | 4, 7  | 0, 3   | 13, 15  |       |
-| vco.swing_min_v                 | 0.86   | 0.87  | 0.85   | 0.86    | V     |
-| vco.vmax_v                      | 1.74   | 1.74  | 1.75   | 1.91    | V     |
-| vco.power_mw                    | 8.60   | 8.82  | 8.60   | 9.86    | mW    |
-| vco.cpu_min                     | 4.47   | 4.94  | 4.69   | 5.19    | min   |
+| Figure                          | sscold | ffhot | ssrlow | ffrhigh | sfhot | sfcold | fshot | fscold | Unit  |
+|---------------------------------|--------|-------|--------|---------|-------|--------|-------|--------|-------|
+| vco.fmin_ghz (band 0, Vd -0.4)  | 4.436  | 4.634 | 4.832  | 4.243   | 4.439 | 4.817  | 4.224 | 4.625  | GHz   |
+| vco.fmax_ghz (band 15, Vd +0.4) | 5.418  | 5.463 | 5.701  | 5.161   | 5.480 | 5.721  | 5.143 | 5.401  | GHz   |
+| vco.overlap_min                 | 0.56   | 0.56  | 0.59   | 0.50    | 0.56  | 0.54   | 0.57  | 0.51   | band  |
+| vco.half_width_min_mhz          | 63.2   | 70.1  | 71.8   | 64.0    | 65.3  | 67.7   | 69.8  | 63.2   | MHz   |
+| vco.kvco_lock_min_mhz_v         | 178    | 190   | 181    | 168     | 175   | 176    | 186   | 176    | MHz/V |
+| vco.kvco_lock_max_mhz_v         | 206    | 207   | 203    | 231     | 207   | 196    | 250   | 189    | MHz/V |
+| vco.kvco_lock_dev_pct           | 11.1   | 5.1   | 9.6    | 15.8    | 12.4  | 12.1   | 25.1  | 11.9   | %     |
+| vco.lock_band_low, high         | 9, 11  | 6, 9  | 1, 3   | 13, 15  | 8, 10 | 2, 3   | 13, 15 | 7, 9  |       |
+| vco.search_margin_mhz           | 14.8   | 13.1  | 16.6   | 12.0    | 12.3  | 14.0   | 12.3  | 13.3   | MHz   |
+| vco.swing_min_v                 | 0.67   | 1.25  | 1.38   | 0.65    | 0.57  | 1.35   | 0.45  | 1.38   | V     |
+| vco.vmax_v                      | 1.74   | 1.75  | 1.77   | 1.91    | 1.74  | 1.92   | 1.74  | 1.92   | V     |
+| vco.power_mw                    | 5.57   | 13.12 | 14.00  | 6.53    | 8.19  | 10.45  | 8.01  | 10.44  | mW    |
+| vco.cpu_min                     | 3.29   | 3.65  | 3.57   | 3.23    | 3.12  | 3.28   | 3.00  | 3.49   | min   |
 
-Every row holds at every crossing. The range is closest at ssrlow (4.847 GHz) and ffrhigh
-(5.148 GHz). The lock-point slope is highest at ffhot, 228 MHz/V, where the fast varactor, the
-high temperature and the low supply all raise it. At ssrlow 5.0 GHz falls in bands 0 to 3, so
-group L tunes at the lock points, and at ffrhigh it falls in bands 13 to 15, where group M is
-parked. How the gain was brought within its limit at ffhot and ffrhigh is told in
-doc/failures/vco-crossing-gain.md.
+Every row holds at every crossing except the lock-point gain at fshot, 250 MHz/V in band 15 near
+Vd = -0.2 V, which is 25.1 % from the centre against the 25 % of kvco_lock_spread. There the fast
+varactor, the high MIM corner and 125 C all raise the slope, and 5.0 GHz falls in the top bands,
+where the gain of a fixed varactor is largest. A larger fixed capacitor would lower the gain by
+lowering every band, but the highest frequency at the same crossing (5.143 GHz) leaves 43 MHz to
+the range row. The miss is listed in signoff/pending. The range is closest at fshot and ffrhigh
+(5.143 and 5.161 GHz) and at ssrlow and sfcold (4.832 and 4.817 GHz). At ssrlow and sfcold
+5.0 GHz falls in bands 1 to 3, so group L tunes at the lock points, and at ffrhigh and fshot it
+falls in bands 13 to 15, where group M is parked. The least swing, 0.45 V at fshot, is in band 0,
+far from the bands that hold 5.0 GHz there.
 
 ## 6 Drift over temperature and supply
 
@@ -185,20 +207,37 @@ The testbench drift (benches/drift.py) picks the band by the search at -40 C and
 corner's supply. The target is then swept over the band step in nine points, from half the step to
 the band beneath plus one count below the band's middle to half the step to the band above plus
 one count above it. For each placement the Vd that holds it is found from a cubic through five
-tuning points at each end of the range (-40 and 125 C, 1.71 and 1.89 V). Each corner was run once
-with `signoff sim signoff/todlc.toml drift --corner <corner>`, with the results below.
+tuning points at each end of the range (-40 and 125 C, 1.71 and 1.89 V). The coil's loss, the bias
+block's current and VCM follow each end, so every temperature term of the tank is in the figure.
+The largest Vd must stay inside the lock window of +-0.35 V (row drift_range), over which the
+pump's static phase error is judged. The figure drift.shift_max_mhz is the largest move of the held
+band's middle from the frequency that the search measured, which the lock-point windows of section
+5 and of the model bound by 25 MHz. Each corner was run once with `TODLC_CORNER=<corner> python3
+benches/drift.py` on commit c2ee40a (schematic), with the results below.
 
-| Figure                              | tt    | ss     | ff    | Unit |
-|-------------------------------------|-------|--------|-------|------|
-| drift.band_cold, drift.band_hot     | 9, 9  | 11, 11 | 6, 6  |      |
-| drift.placement_cold_mhz            | 68.8  | 80.7   | 60.8  | MHz  |
-| drift.placement_hot_mhz             | 68.9  | 79.7   | 60.9  | MHz  |
-| drift.vd_max_v                      | 0.244 | 0.339  | 0.198 | V    |
-| drift.cpu_min                       | 1.56  | 1.73   | 1.91  | min  |
+| Figure                          | tt    | ss    | ff    | Unit |
+|---------------------------------|-------|-------|-------|------|
+| drift.band_cold, drift.band_hot | 9, 8  | 10, 10 | 8, 7 |      |
+| drift.placement_cold_mhz        | 68.0  | 77.2  | 63.4  | MHz  |
+| drift.placement_hot_mhz         | 68.4  | 78.2  | 62.7  | MHz  |
+| drift.vd_max_v                  | 0.280 | 0.317 | 0.279 | V    |
+| drift.shift_max_mhz             | 16.3  | 13.3  | 21.9  | MHz  |
+| drift.cpu_min                   | 2.66  | 2.51  | 2.66  | min  |
 
-The placement span is the sweep of the target, one band step plus two counts. The largest Vd at
-ss (0.339 V) is needed by the band kept at -40 C when it is held at 125 C and 1.89 V. It is larger
-than with the earlier netlist (0.309 V), because the lock-point gain at ss is lower.
+The crossings gave the figures below. At sscold the testbench gives the figures of ss, because
+process, resistor corner and supply are the same and both temperature ends are set by the
+testbench, so it was not run again.
+
+| Figure                          | ffhot | ssrlow | ffrhigh | sfhot | sfcold | fshot | fscold | Unit |
+|---------------------------------|-------|--------|---------|-------|--------|-------|--------|------|
+| drift.band_cold, drift.band_hot | 7, 7  | 3, 3   | 14, 13  | 9, 9  | 3, 3   | 14, 14 | 8, 8  |      |
+| drift.vd_max_v                  | 0.307 | 0.329  | 0.299   | 0.332 | 0.247  | 0.269 | 0.274  | V    |
+| drift.shift_max_mhz             | 21.8  | 20.2   | 16.0    | 14.5  | 21.2   | 10.5  | 19.6   | MHz  |
+
+The worst placement and the drift need at most 0.317 V at the corners and 0.332 V (sfhot) at the
+crossings. Without group T the band kept at -40 C needed 0.486 V at ss, past the 0.4 V control
+range (doc/failures/vco-drift-compensation.md). What remains is mostly the supply term: with the
+bias taps a fixed share of VDD, the tank falls by 5 to 10 MHz from 1.71 to 1.89 V at ss.
 
 ## 7 Testbench
 
@@ -206,7 +245,10 @@ Each band and control voltage is a separate transient of 8 ns with a 4 ps step (
 cycle). The tank is started by a 1 mA, 50 ps current pulse between its nodes, so every node starts
 from the circuit's own operating point. The frequency is measured from the rising zero crossings
 of the tank's differential voltage between 6 and 8 ns. CPO and CPOB are driven at VCM +- Vd/2
-through 10 kOhm, with the loop filter's grounded C2, 4.9 pF from each control node to VSS. VCM is VDD/2 from a source. IBVCO is a bench current of 100 uA through 1 kOhm.
+through 10 kOhm, with the loop filter's grounded C2, 4.9 pF from each control node to VSS. VCM and
+IBVCO come from the bias block, on a supply of its own so that the supply current read is the
+oscillator's, with the diode loads of the blocks that its other outputs feed. Its current and
+VCM then follow the temperature and supply of each run as in the loop.
 Each output carries 80 fF (one todlc_cmldiv input, the IN5 pair of todlc_outbuf and 20 fF of
 wiring). The grid is Vd = -0.4, 0 and +0.4 V for every band, with the extra points of section 5
 on the bands that hold 5.0 GHz. The table of frequencies is written to
@@ -226,11 +268,13 @@ repeated on this netlist. The lock-point deviation has its least margin at ffhot
 
 The kit's varactor model has no n-well junction. The well of group B2 swings down to -0.18 V at ss,
 so the n-well diode is forward-biased by that much on each negative peak, which the runs do not
-show. An open bank node goes no lower than -0.04 V. The largest device voltage (1.91 V at ff and
-ffrhigh) is across a closed bank switch, from its gate at VDD to its drain.
+show. An open bank node goes no lower than -0.04 V. The largest device voltage (1.92 V at sfcold
+and fscold) is across a closed bank switch, from its gate at VDD to its drain.
 
-The band half width has 3.8 MHz of margin at ss and sscold, in band 4. A parked group still adds
-its least capacitance, so the steps into band 4 and band 12 are 63 to 77 MHz against at most 52 to 66 MHz
-elsewhere, and the least overlap falls to 0.50 at ffrhigh. The band switching of groups L and M was
+The band half width has 3.2 MHz of margin at sscold and fscold. A parked group still adds its
+least capacitance, so the steps into band 4 and band 12 are the largest, up to 74 MHz, and the
+least overlap falls to 0.50 at ffrhigh. Group T is biased from a PNP's emitter, whose mismatch
+and whose spread over a wafer were not simulated; 10 mV on the emitter moves the tank by about
+1.5 MHz. The band switching of groups L and M was
 simulated only as static band codes. The settling of a group's 5 pF after its switch changes, EN
 low, mismatch, phase noise, start-up from rest and layout were not run on this netlist.

@@ -13,3 +13,11 @@ requires the sequencer to leave it for a new search within the 26.2 us bound. Th
 that search starts, and lock on the band nearest the target is then expected. The logic without
 the bound misses the case at that check (`pull-in not left for a new search within its
 time-out`), and the bounded logic passes it.
+
+On the model files of commit 58aecf3 bands 8 and 9 lie 22.0 and 25.3 MHz from the target at tt,
+well within one count (9.77 MHz) of each other, and the search after the slip kept band 9, so the
+case missed at its last check (`band 9 in use, 8 nearest the target`). The search compares counts,
+not frequencies, and promises the nearest band to within one count, which the oscillator's lock
+window already allows for. The start and recal_slip cases therefore accept a band whose distance
+from the target exceeds the nearest band's by less than one count. A band a step further off
+still fails them.

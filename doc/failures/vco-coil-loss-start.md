@@ -14,5 +14,11 @@ of the lowest bands, where every bank switch is on.
 
 The pair was widened to 20 fingers of 3 um. At 48 um band 0 started (0.98 V differential at
 8 ns) but the least single-ended swing at ss was 0.486 V, under the 0.5 V that the plan asks at
-ss. At 60 um it is 0.55 V. The wider pair lowers every band by about 60 MHz, so the fixed tank
-capacitor was cut from 0.24 to 0.18 pF.
+ss. At 60 um it is 0.55 V.
+
+The wider pair and the temperature group T (doc/failures/vco-drift-compensation.md) lower every
+band, so the fixed tank capacitor was cut from 0.24 pF. At 0.18 pF the highest frequency at fshot
+was 5.096 GHz, under the 5.10 GHz of range_high. At 0.166 pF every band rose by about 100 MHz,
+which took the lowest frequency at ssrlow toward 4.90 GHz and the lock-point gain at fshot to
+24.4 % off its 200 MHz/V centre. At 0.175 pF band 0 at Vd = -0.4 V gives 4.832 GHz at ssrlow and
+band 15 at +0.4 V gives 5.143 GHz at fshot.
