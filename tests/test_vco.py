@@ -338,13 +338,9 @@ def test_search_tolerance_of_the_logic_package():
                                   "localparam int unsigned COUNT_TOLERANCE = x;\n"
                                   "localparam int unsigned COUNT_TARGET = 512;"])
 def test_search_tolerance_refuses_a_garbled_package(tmp_path, text):
-    path = tmp_path / "pkg.sv"
-    path.write_text(text)
+    (tmp_path / "pkg.sv").write_text(text)
     with pytest.raises(BenchError):
-        vco.search_tolerance(path)
-
-
-def test_search_tolerance_refuses_a_missing_package(tmp_path):
+        vco.search_tolerance(tmp_path / "pkg.sv")
     with pytest.raises(BenchError, match="missing"):
         vco.search_tolerance(tmp_path / "none.sv")
 
