@@ -44,7 +44,9 @@ SETTLE = 2e-9
 WINDOW_CYCLES_MIN = 18
 CONVERGED_PPM = 20.0
 HELD_PPM = 30.0
-CORRECTIONS_MAX = 6
+# The oscillator's bias taps take some tens of nanoseconds to settle after the start, so at ff
+# the held level can take seven corrections.
+CORRECTIONS_MAX = 10
 # After a large step of the held level the frequency goes on moving by up to 15 ppm/ns, slowing
 # over some tens of nanoseconds, while the varactor taps settle. The window after such a step is
 # put off by half a period, a gain is taken only between levels at least this far apart, and each
