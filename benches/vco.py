@@ -32,6 +32,8 @@ CONTROL_OHM    = 10e3
 FILTER_CM_PF   = 4.9
 FILTER_DIFF_PF = 0
 BIT_OHM        = 1e3
+IBVCO_OHM      = 1e3
+IBVCO_RANGE    = (40e-6, 200e-6)
 LOAD_FF        = 80
 MIN_SWING      = 0.2
 RAIL_MARGIN    = 0.1
@@ -103,30 +105,57 @@ def bias_lines(supply="vdd"):
             "xlout  ibout  ibout  0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.6 ps=10.6"]
 
 
-def deck(bands, vds, vdd):
-    vcm = vdd / 2
-    lines = ["vco tuning curves", ".option method=trap",
-             "vdd vdd 0 {vdd}",
-             "vddb vddb 0 {vdd}",
+def inputs():
+    """Supply, enable, band bits and the control through the filter's resistance and capacitors."""
+    lines = ["vdd vdd 0 {vdd}",
              "ven en_source 0 {vdd}",
              f"ren en_source en {BIT_OHM:g}"]
     for k in range(4):
         lines += [f"vb{k} b{k}_source 0 0", f"rb{k} b{k}_source b{k} {BIT_OHM:g}"]
-    lines += [
-        "",
-        "* control through the filter's resistance, with its C2 and common-mode capacitors",
+    return lines + [
         "vcpo cpo_source 0 {vdd/2}",
         f"rcpo cpo_source cpo {CONTROL_OHM:g}",
         "vcpob cpob_source 0 {vdd/2}",
         f"rcpob cpob_source cpob {CONTROL_OHM:g}",
         f"cfilterp cpo 0 {FILTER_CM_PF:g}p",
         f"cfiltern cpob 0 {FILTER_CM_PF:g}p",
-        f"cfilter cpo cpob {FILTER_DIFF_PF:g}p",
-        "",
-        "* Bias block on a supply of its own, so that i(vdd) is the oscillator's. Its current and",
-        "* VCM follow the temperature and supply as in the loop.",
+        f"cfilter cpo cpob {FILTER_DIFF_PF:g}p"]
+
+
+def bias_deck():
+    """Operating point of the bias block feeding the oscillator, IBVCO read through a 0 V source."""
+    return "\n".join([
+        "vco bias point", *inputs(),
+        "vddb vddb 0 {vdd}",
         *bias_lines("vddb"),
         "xlcp ibcp ibcp vddb vddb sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+        "vmeas ibvco_vco ibvco 0",
+        "xvco vdd 0 en b0 b1 b2 b3 cpo cpob vcm ibvco_vco outp outn todlc_vco",
+        f"cloadp outp 0 {LOAD_FF:g}f",
+        f"cloadn outn 0 {LOAD_FF:g}f",
+        ".control", *sim.op_lines(), "quit", ".endc",
+        ".end"]) + "\n"
+
+
+def bias_point(log, vdd):
+    """IBVCO in A and VCM in V from the bias run's log, checked against their plausible range."""
+    ibvco, vcm = sim.log_value(log, "vmeas#branch"), sim.log_value(log, "vcm")
+    if not IBVCO_RANGE[0] <= ibvco <= IBVCO_RANGE[1]:
+        raise BenchError(f"bias point: IBVCO is {ibvco * 1e6:.1f} uA")
+    if not 0.4 * vdd <= vcm <= 0.6 * vdd:
+        raise BenchError(f"bias point: VCM is {vcm:.3f} V at VDD = {vdd:.2f} V")
+    return dict(ibvco=ibvco, vcm=vcm)
+
+
+def deck(bands, vds, vdd, bias):
+    vcm = bias["vcm"]
+    lines = ["vco tuning curves", ".option method=trap", *inputs()]
+    lines += [
+        "",
+        "* VCM and IBVCO at the bias block's operating point for this temperature and supply",
+        f"vvcm vcm 0 {bias['vcm']:.6g}",
+        f"ribvco ibvco ibvco_sink {IBVCO_OHM:g}",
+        f"iibvco ibvco_sink 0 {bias['ibvco']:.6g}",
         "",
         "xvco vdd 0 en b0 b1 b2 b3 cpo cpob vcm ibvco outp outn todlc_vco",
         "",
@@ -207,6 +236,27 @@ def load_run(path):
     return table
 
 
+def run_at(name, text, wd, vdd, temp=None):
+    """Run a deck at the given supply and, where given, temperature.
+
+    A parked group's feed node is held only through its switches, and in the first Newton steps
+    of the operating point search a varactor's source can overflow before gmin stepping takes
+    over. run_deck passes over such an error and checks every starting point instead.
+    """
+    title, _, rest = text.partition("\n")
+    override = f".param vdd={vdd:g}\n" + (f".temp {temp:g}\n" if temp is not None else "")
+    return sim.run_deck(name, f"{title}\n{override}{rest}", wd, rails=vdd)
+
+
+def run_bias(wd, vdd, temp=None):
+    """The bias block's IBVCO and VCM at this supply and temperature.
+
+    The tuning runs take them from sources, because the bias block in every transient adds
+    about half again to its CPU time.
+    """
+    return bias_point(run_at("bias", bias_deck(), wd, vdd, temp), vdd)
+
+
 def simulate(bands, vds, wd, temp=None, vdd=None):
     """Run every band and control voltage; return {(band, vd): measure_run result}.
 
@@ -220,13 +270,8 @@ def simulate(bands, vds, wd, temp=None, vdd=None):
     wd.mkdir(parents=True, exist_ok=True)
     for old in wd.glob("b[0-9][0-9]_vd*.txt"):
         old.unlink()
-    text = deck(bands, vds, vdd)
-    title, _, rest = text.partition("\n")
-    override = f".param vdd={vdd:g}\n" + (f".temp {temp:g}\n" if temp is not None else "")
-    # A parked group's feed node is held only through its switches, and in the first Newton
-    # steps of the operating point search a varactor's source can overflow before gmin stepping
-    # takes over. run_deck passes over such an error and checks every starting point instead.
-    sim.run_deck("vco", f"{title}\n{override}{rest}", wd, rails=vdd)
+    bias = run_bias(wd, vdd, temp)
+    run_at("vco", deck(bands, vds, vdd, bias), wd, vdd, temp)
     return {(band, vd): measure_run(load_run(wd / f"{run_name(band, vd)}.txt"), vdd)
             for band in bands for vd in vds}
 
@@ -458,9 +503,10 @@ def port_gains(band, vds, wd, step=0.05, vdd=None):
     if not vds or step <= 0:
         raise BenchError("port_gains: no control voltage or no step")
     vdd = vdd if vdd is not None else sim.corner()["vdd"]
-    vcm = vdd / 2
     wd = Path(wd)
     wd.mkdir(parents=True, exist_ok=True)
+    bias = run_bias(wd, vdd)
+    vcm = bias["vcm"]
     saved = saved_vectors()
     cases = {}
     for vd in vds:
@@ -470,9 +516,8 @@ def port_gains(band, vds, wd, step=0.05, vdd=None):
     for name, cpo, cpob in cases.values():
         runs += [f"alter vcpo dc = {cpo:.6g}", f"alter vcpob dc = {cpob:.6g}",
                  f"tran {STEP:g} {STOP:g} 0 {STEP:g}", f"wrdata {name}.txt {saved}", "destroy all"]
-    text = deck([band], [], vdd).replace("quit\n", "\n".join(runs) + "\nquit\n")
-    title, _, rest = text.partition("\n")
-    sim.run_deck("ports", f"{title}\n.param vdd={vdd:g}\n{rest}", wd, rails=vdd)
+    text = deck([band], [], vdd, bias).replace("quit\n", "\n".join(runs) + "\nquit\n")
+    run_at("ports", text, wd, vdd)
     freq = {key: measure_run(load_run(wd / f"{name}.txt"), vdd)["freq"]
             for key, (name, _, _) in cases.items()}
     return gain_table(freq, vds, step)

@@ -178,8 +178,11 @@ def test_missing_table_fails(tmp_path):
 # ------------------------------------------------------------------------------------------------
 # Deck
 # ------------------------------------------------------------------------------------------------
+BIAS = dict(ibvco=100e-6, vcm=0.9)
+
+
 def test_band_code_drives_the_right_bits():
-    text = vco.deck([5], [0.2], 1.8)
+    text = vco.deck([5], [0.2], 1.8, BIAS)
     assert "alter vb0 dc = 1.8" in text
     assert "alter vb1 dc = 0" in text
     assert "alter vb2 dc = 1.8" in text
@@ -187,7 +190,7 @@ def test_band_code_drives_the_right_bits():
 
 
 def test_only_the_written_vectors_are_saved():
-    text = vco.deck([5], [0.2], 1.8)
+    text = vco.deck([5], [0.2], 1.8, BIAS)
     saved = [line for line in text.splitlines() if line.startswith(".save")]
     written = [line for line in text.splitlines() if line.startswith("wrdata")]
     assert len(saved) == 1 and len(written) == 1
@@ -196,7 +199,7 @@ def test_only_the_written_vectors_are_saved():
 
 
 def test_control_polarity():
-    text = vco.deck([0], [0.2], 1.8)
+    text = vco.deck([0], [0.2], 1.8, BIAS)
     assert "alter vcpo dc = 1" in text
     assert "alter vcpob dc = 0.8" in text
 
@@ -350,3 +353,26 @@ def test_search_margin_is_tolerance_less_half_the_step():
     assert vco.search_margin(90e6, 39.0625e6) == pytest.approx(-5.9375e6)
     with pytest.raises(BenchError):
         vco.search_margin(0.0, 39e6)
+
+
+# ------------------------------------------------------------------------------------------------
+# Bias point
+# ------------------------------------------------------------------------------------------------
+def test_bias_point_reads_the_current_and_vcm():
+    log = "xvco.vcm = 1.0\nvcm = 8.52e-01\nvmeas#branch = 6.7e-05\n"
+    assert vco.bias_point(log, 1.71) == dict(ibvco=67e-6, vcm=0.852)
+
+
+def test_bias_point_sets_the_deck_sources():
+    text = vco.deck([0], [0.2], 1.8, dict(ibvco=103e-6, vcm=0.893))
+    assert "iibvco ibvco_sink 0 0.000103" in text
+    assert "vvcm vcm 0 0.893" in text
+    assert "alter vcpo dc = 0.993" in text
+
+
+@pytest.mark.parametrize("log", ["vcm = 0.9\nvmeas#branch = -1e-4\n", "vcm = 0.9\nvmeas#branch = 1e-7\n",
+                                 "vcm = 1.7\nvmeas#branch = 1e-4\n", "vcm = 0.9\n",
+                                 "vmeas#branch = 1e-4\n", "vcm = x\nvmeas#branch = 1e-4\n"])
+def test_bias_point_refuses_a_wrong_or_missing_value(log):
+    with pytest.raises(BenchError):
+        vco.bias_point(log, 1.8)

@@ -275,6 +275,9 @@ The band half width has 3.2 MHz of margin at sscold and fscold. A parked group s
 least capacitance, so the steps into band 4 and band 12 are the largest, up to 74 MHz, and the
 least overlap falls to 0.50 at ffrhigh. Group T is biased from a PNP's emitter, whose mismatch
 and whose spread over a wafer were not simulated; 10 mV on the emitter moves the tank by about
-1.5 MHz. The band switching of groups L and M was
+1.5 MHz. The well of group T sits on the B1 tap, so the charge that
+group T takes while the swing grows passes through that tap, and after a start the frequency
+still moves by up to about 5 ppm/ns for some tens of nanoseconds at ff
+(doc/failures/inlock-start-settling.md). The band switching of groups L and M was
 simulated only as static band codes. The settling of a group's 5 pF after its switch changes, EN
 low, mismatch, phase noise, start-up from rest and layout were not run on this netlist.
