@@ -36,7 +36,7 @@ TOLERANCE     = 10e-12
 HOLD          = 1.0e-6
 
 # Drift of a held band's middle over temperature and supply, above the drift bench's largest
-# (drift.shift_max_mhz, 21.9 MHz at ff, schematic).
+# (drift.shift_max_mhz, under 22 MHz at every corner and crossing, schematic).
 DRIFT_HZ      = 25e6
 
 # ------------------------------------------------------------------------------------------------

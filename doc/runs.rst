@@ -482,26 +482,31 @@ schematic, one ngspice thread each, with eight runs sharing the machine's eight 
      - Commit
      - Result
    * - ``TODLC_CORNER=X python3 benches/vco.py`` at tt, ss, ff and the eight crossings
-     - 58aecf3
+     - d8e5aa1
      - Every row met at every corner and crossing, except the lock-point gain at fshot
-       (25.1 % against 25 %, ``signoff/pending`` vco_gain_fshot). Search margin at least
-       12.0 MHz. 3.0 to 3.9 CPU minutes a run.
+       (27.9 % against 25 %, ``signoff/pending`` vco_gain_fshot). Search margin at least
+       12.0 MHz. 2.1 to 2.9 CPU minutes a run.
    * - ``TODLC_CORNER=X python3 benches/drift.py`` at tt, ss, ff and seven crossings
-     - c2ee40a
-     - Largest Vd 0.280, 0.317 and 0.279 V at tt, ss and ff, at most 0.332 V (sfhot) at the
-       crossings; the band's middle moves by at most 21.9 MHz (ff). sscold gives the figures of
-       ss and was not run again. 2.2 to 2.7 CPU minutes a run.
+     - d8e5aa1
+     - Largest Vd 0.274, 0.319 and 0.265 V at tt, ss and ff, at most 0.336 V (sfhot) at the
+       crossings; the band's middle moves by at most 21.0 MHz (sfcold). sscold gives the
+       figures of ss and was not run again. 1.7 to 2.1 CPU minutes a run.
+   * - The same two benches with the bias block in every tuning run
+     - 58aecf3 (oscillator), c2ee40a (drift)
+     - The same rows met and missed. The oscillator bench took 3.0 to 3.9 CPU minutes a run,
+       which led to the bias block's operating point in its place
+       (``doc/failures/vco-bench-bias-cpu.md``).
    * - ``TODLC_CORNER=X python3 benches/pump.py`` at tt, ss and ff
      - b9be3ee (tt, ff), c2ee40a (ss)
      - Static phase error 6.38, 9.89 and 4.90 ps, as before, since the pump bench holds its
        outputs; at ss the spurs are -71.2 and -93.8 dBc with the new oscillator's port gains.
        2.1 to 3.0 CPU minutes a run.
    * - ``make logic-params`` (model bench at tt, ss and ff)
-     - 58aecf3
-     - Bandwidth 1.92 to 2.24, 1.81 to 2.18 and 2.02 to 2.20 MHz, least margin 64.7, 65.0 and
-       62.7 degrees, settling 2.04, 2.92 and 1.54 us, start-up 28.7, 29.0 and 28.7 us; the
-       loop at every pump code is in ``doc/blocks/todlc_logic.md`` section 3.1. 4.9 to 5.9
-       CPU minutes a run.
+     - d8e5aa1
+     - Bandwidth 1.95 to 2.26, 1.88 to 2.22 and 2.04 to 2.22 MHz, least margin 64.8, 64.9 and
+       62.8 degrees, settling 2.23, 2.92 and 1.54 us, start-up 28.8, 29.0 and 28.7 us; the
+       loop at every pump code is in ``doc/blocks/todlc_logic.md`` section 3.1. 4.5 to 4.9
+       CPU minutes a run. The logic bench then passed its 22 cases.
    * - ``TODLC_CORNER=tt python3 benches/lock.py`` and ``benches/inlock.py``
      - 58aecf3
      - Settling 0.85 us, model agreement 4.9 %; in lock the count is 32, the correction's

@@ -98,20 +98,20 @@ The loop filter is fixed, so ICP moves the bandwidth with the pump current. The 
 the closed-loop bandwidth and the least phase margin at each code over every band that holds
 5.0 GHz and every lock point of section 5 of the oscillator's datasheet. The figures come from
 the model bench (benches/model.py, `model.bw_min_code<k>_mhz`, `model.bw_max_code<k>_mhz` and
-`model.pm_min_code<k>_deg`) of commit 58aecf3, fed by the corner's schematic benches, in the runs
+`model.pm_min_code<k>_deg`) of commit d8e5aa1, fed by the corner's schematic benches, in the runs
 of `make logic-params`. The specification's loop rows ask for 1.5 to 3 MHz and at least 55
 degrees.
 
 | ICP | Icp    | Bandwidth tt  | Bandwidth ss  | Bandwidth ff  | Margin tt, ss, ff | Loop rows |
 |-----|--------|---------------|---------------|---------------|-------------------|-----------|
-| 0   | 50 uA  | 0.61 to 0.68  | 0.54 to 0.61  | 0.69 to 0.73  | 47.6, 51.8, 42.7  | missed    |
-| 1   | 100 uA | 1.03 to 1.16  | 0.93 to 1.09  | 1.12 to 1.20  | 58.8, 62.0, 54.5  | missed    |
-| 2   | 150 uA | 1.46 to 1.68  | 1.35 to 1.61  | 1.56 to 1.68  | 63.2, 65.1, 60.1  | missed at tt and ss |
-| 3   | 200 uA | 1.92 to 2.24  | 1.81 to 2.18  | 2.02 to 2.20  | 64.7, 65.0, 62.7  | kept      |
-| 4   | 250 uA | 2.42 to 2.84  | 2.30 to 2.77  | 2.51 to 2.74  | 64.4, 63.5, 63.8  | kept      |
-| 5   | 300 uA | 2.94 to 3.46  | 2.80 to 3.36  | 3.02 to 3.32  | 63.2, 61.7, 63.8  | missed    |
-| 6   | 350 uA | 3.47 to 4.09  | 3.29 to 3.93  | 3.56 to 3.93  | 61.7, 59.6, 63.2  | missed    |
-| 7   | 400 uA | 4.01 to 4.70  | 3.78 to 4.47  | 4.12 to 4.54  | 60.1, 57.6, 62.2  | missed    |
+| 0   | 50 uA  | 0.62 to 0.69  | 0.56 to 0.62  | 0.70 to 0.74  | 47.9, 52.4, 42.9  | missed    |
+| 1   | 100 uA | 1.04 to 1.17  | 0.96 to 1.11  | 1.13 to 1.21  | 59.0, 62.4, 54.7  | missed    |
+| 2   | 150 uA | 1.48 to 1.70  | 1.40 to 1.64  | 1.57 to 1.70  | 63.3, 65.2, 60.2  | missed at tt and ss |
+| 3   | 200 uA | 1.95 to 2.26  | 1.88 to 2.22  | 2.04 to 2.22  | 64.8, 64.9, 62.8  | kept      |
+| 4   | 250 uA | 2.46 to 2.87  | 2.39 to 2.83  | 2.54 to 2.77  | 64.3, 63.4, 63.8  | kept      |
+| 5   | 300 uA | 2.99 to 3.50  | 2.90 to 3.43  | 3.06 to 3.36  | 63.1, 61.4, 63.8  | missed    |
+| 6   | 350 uA | 3.54 to 4.13  | 3.42 to 4.01  | 3.61 to 3.97  | 61.6, 59.4, 63.1  | missed    |
+| 7   | 400 uA | 4.08 to 4.74  | 3.91 to 4.55  | 4.17 to 4.60  | 60.0, 57.3, 62.1  | missed    |
 
 The bandwidths are in MHz and the margins in degrees. Codes 3 (the reset value) and 4 keep every
 loop row at tt, ss and ff. The other codes are for test and characterisation only. The static

@@ -105,29 +105,29 @@ The main devices and the reasons for their sizes are listed below.
 ## 4 Measured performance
 
 The figures below are from the schematic, with estimated wire loads and junction areas, printed by
-the testbench vco (benches/vco.py) of commit 58aecf3, run at each corner with
+the testbench vco (benches/vco.py) of commit d8e5aa1, run at each corner with
 `TODLC_CORNER=<corner> python3 benches/vco.py`. The CPU minutes were taken with eight runs sharing
 the machine's eight cores.
 
 | Figure                          | tt    | ss    | ff    | Unit  |
 |---------------------------------|-------|-------|-------|-------|
-| vco.fmin_ghz (band 0, Vd -0.4)  | 4.539 | 4.432 | 4.621 | GHz   |
-| vco.fmax_ghz (band 15, Vd +0.4) | 5.442 | 5.430 | 5.430 | GHz   |
-| vco.overlap_min                 | 0.53  | 0.57  | 0.51  | band  |
-| vco.half_width_min_mhz          | 64.6  | 64.9  | 64.2  | MHz   |
-| vco.kvco_lock_min_mhz_v         | 180   | 179   | 176   | MHz/V |
-| vco.kvco_lock_max_mhz_v         | 209   | 211   | 193   | MHz/V |
-| vco.kvco_lock_dev_pct           | 10.1  | 10.4  | 11.8  | %     |
+| vco.fmin_ghz (band 0, Vd -0.4)  | 4.538 | 4.430 | 4.620 | GHz   |
+| vco.fmax_ghz (band 15, Vd +0.4) | 5.443 | 5.433 | 5.430 | GHz   |
+| vco.overlap_min                 | 0.54  | 0.58  | 0.51  | band  |
+| vco.half_width_min_mhz          | 65.7  | 66.9  | 64.4  | MHz   |
+| vco.kvco_lock_min_mhz_v         | 183   | 186   | 179   | MHz/V |
+| vco.kvco_lock_max_mhz_v         | 211   | 216   | 195   | MHz/V |
+| vco.kvco_lock_dev_pct           | 8.6   | 7.9   | 10.7  | %     |
 | vco.lock_band_low, high         | 8, 10 | 9, 11 | 6, 9  |       |
-| vco.kvco_min_mhz_v              | 162   | 162   | 161   | MHz/V |
-| vco.kvco_max_mhz_v              | 210   | 221   | 204   | MHz/V |
-| vco.step_max_mhz                | 71.3  | 69.0  | 72.8  | MHz   |
-| vco.search_margin_mhz           | 13.2  | 14.3  | 12.4  | MHz   |
-| vco.width_min_mhz               | 135   | 130   | 133   | MHz   |
-| vco.swing_min_v                 | 0.96  | 0.56  | 1.32  | V     |
+| vco.kvco_min_mhz_v              | 164   | 167   | 161   | MHz/V |
+| vco.kvco_max_mhz_v              | 212   | 226   | 207   | MHz/V |
+| vco.step_max_mhz                | 71.5  | 69.0  | 72.9  | MHz   |
+| vco.search_margin_mhz           | 13.1  | 14.3  | 12.4  | MHz   |
+| vco.width_min_mhz               | 137   | 135   | 134   | MHz   |
+| vco.swing_min_v                 | 0.96  | 0.55  | 1.32  | V     |
 | vco.vmax_v                      | 1.83  | 1.75  | 1.91  | V     |
-| vco.power_mw                    | 9.01  | 8.26  | 10.24 | mW    |
-| vco.cpu_min                     | 3.50  | 3.33  | 3.91  | min   |
+| vco.power_mw                    | 9.00  | 8.26  | 10.23 | mW    |
+| vco.cpu_min                     | 2.37  | 2.07  | 2.68  | min   |
 
 The search margin is the band search's tolerance of five counts (48.8 MHz) less half the widest
 band step. It must stay at 5 MHz or more, so that no band step gives a false cal_fail.
@@ -165,38 +165,38 @@ lock-point slopes are listed below.
 
 | Corner | Bands holding 5.0 GHz | Kvco at the lock points | Deviation from 200 MHz/V |
 |--------|-----------------------|-------------------------|--------------------------|
-| tt     | 8 to 10               | 180 to 209 MHz/V        | 10.1 %                   |
-| ss     | 9 to 11               | 179 to 211 MHz/V        | 10.4 %                   |
-| ff     | 6 to 9                | 176 to 193 MHz/V        | 11.8 %                   |
+| tt     | 8 to 10               | 183 to 211 MHz/V        | 8.6 %                    |
+| ss     | 9 to 11               | 186 to 216 MHz/V        | 7.9 %                    |
+| ff     | 6 to 9                | 179 to 195 MHz/V        | 10.7 %                   |
 
 ### 5.1 Crossings
 
 The same testbench was run at each crossing with `TODLC_CORNER=<corner> python3 benches/vco.py`
-(commit 58aecf3), with the results below.
+(commit d8e5aa1), with the results below.
 
 | Figure                          | sscold | ffhot | ssrlow | ffrhigh | sfhot | sfcold | fshot | fscold | Unit  |
 |---------------------------------|--------|-------|--------|---------|-------|--------|-------|--------|-------|
-| vco.fmin_ghz (band 0, Vd -0.4)  | 4.436  | 4.634 | 4.832  | 4.243   | 4.439 | 4.817  | 4.224 | 4.625  | GHz   |
-| vco.fmax_ghz (band 15, Vd +0.4) | 5.418  | 5.463 | 5.701  | 5.161   | 5.480 | 5.721  | 5.143 | 5.401  | GHz   |
-| vco.overlap_min                 | 0.56   | 0.56  | 0.59   | 0.50    | 0.56  | 0.54   | 0.57  | 0.51   | band  |
-| vco.half_width_min_mhz          | 63.2   | 70.1  | 71.8   | 64.0    | 65.3  | 67.7   | 69.8  | 63.2   | MHz   |
-| vco.kvco_lock_min_mhz_v         | 178    | 190   | 181    | 168     | 175   | 176    | 186   | 176    | MHz/V |
-| vco.kvco_lock_max_mhz_v         | 206    | 207   | 203    | 231     | 207   | 196    | 250   | 189    | MHz/V |
-| vco.kvco_lock_dev_pct           | 11.1   | 5.1   | 9.6    | 15.8    | 12.4  | 12.1   | 25.1  | 11.9   | %     |
+| vco.fmin_ghz (band 0, Vd -0.4)  | 4.436  | 4.630 | 4.829  | 4.242   | 4.438 | 4.818  | 4.219 | 4.623  | GHz   |
+| vco.fmax_ghz (band 15, Vd +0.4) | 5.418  | 5.464 | 5.703  | 5.161   | 5.482 | 5.720  | 5.144 | 5.401  | GHz   |
+| vco.overlap_min                 | 0.56   | 0.56  | 0.60   | 0.51    | 0.56  | 0.54   | 0.58  | 0.51   | band  |
+| vco.half_width_min_mhz          | 63.2   | 70.9  | 73.4   | 64.8    | 66.2  | 67.0   | 75.2  | 63.4   | MHz   |
+| vco.kvco_lock_min_mhz_v         | 178    | 195   | 184    | 172     | 178   | 175    | 202   | 177    | MHz/V |
+| vco.kvco_lock_max_mhz_v         | 206    | 216   | 210    | 232     | 209   | 194    | 256   | 192    | MHz/V |
+| vco.kvco_lock_dev_pct           | 11.0   | 7.8   | 8.0    | 15.8    | 10.8  | 12.6   | 27.9  | 11.6   | %     |
 | vco.lock_band_low, high         | 9, 11  | 6, 9  | 1, 3   | 13, 15  | 8, 10 | 2, 3   | 13, 15 | 7, 9  |       |
-| vco.search_margin_mhz           | 14.8   | 13.1  | 16.6   | 12.0    | 12.3  | 14.0   | 12.3  | 13.3   | MHz   |
+| vco.search_margin_mhz           | 14.8   | 12.9  | 16.2   | 12.0    | 12.3  | 14.1   | 12.1  | 13.3   | MHz   |
 | vco.swing_min_v                 | 0.67   | 1.25  | 1.38   | 0.65    | 0.57  | 1.35   | 0.45  | 1.38   | V     |
 | vco.vmax_v                      | 1.74   | 1.75  | 1.77   | 1.91    | 1.74  | 1.92   | 1.74  | 1.92   | V     |
 | vco.power_mw                    | 5.57   | 13.12 | 14.00  | 6.53    | 8.19  | 10.45  | 8.01  | 10.44  | mW    |
-| vco.cpu_min                     | 3.29   | 3.65  | 3.57   | 3.23    | 3.12  | 3.28   | 3.00  | 3.49   | min   |
+| vco.cpu_min                     | 2.47   | 2.89  | 2.79   | 2.43    | 2.38  | 2.38   | 2.34  | 2.60   | min   |
 
-Every row holds at every crossing except the lock-point gain at fshot, 250 MHz/V in band 15 near
-Vd = -0.2 V, which is 25.1 % from the centre against the 25 % of kvco_lock_spread. There the fast
+Every row holds at every crossing except the lock-point gain at fshot, 256 MHz/V in band 15 near
+Vd = -0.2 V, which is 27.9 % from the centre against the 25 % of kvco_lock_spread. There the fast
 varactor, the high MIM corner and 125 C all raise the slope, and 5.0 GHz falls in the top bands,
 where the gain of a fixed varactor is largest. A larger fixed capacitor would lower the gain by
-lowering every band, but the highest frequency at the same crossing (5.143 GHz) leaves 43 MHz to
+lowering every band, but the highest frequency at the same crossing (5.144 GHz) leaves 44 MHz to
 the range row. The miss is listed in signoff/pending. The range is closest at fshot and ffrhigh
-(5.143 and 5.161 GHz) and at ssrlow and sfcold (4.832 and 4.817 GHz). At ssrlow and sfcold
+(5.144 and 5.161 GHz) and at ssrlow and sfcold (4.829 and 4.818 GHz). At ssrlow and sfcold
 5.0 GHz falls in bands 1 to 3, so group L tunes at the lock points, and at ffrhigh and fshot it
 falls in bands 13 to 15, where group M is parked. The least swing, 0.45 V at fshot, is in band 0,
 far from the bands that hold 5.0 GHz there.
@@ -213,16 +213,16 @@ The largest Vd must stay inside the lock window of +-0.35 V (row drift_range), o
 pump's static phase error is judged. The figure drift.shift_max_mhz is the largest move of the held
 band's middle from the frequency that the search measured, which the lock-point windows of section
 5 and of the model bound by 25 MHz. Each corner was run once with `TODLC_CORNER=<corner> python3
-benches/drift.py` on commit c2ee40a (schematic), with the results below.
+benches/drift.py` on commit d8e5aa1 (schematic), with the results below.
 
 | Figure                          | tt    | ss    | ff    | Unit |
 |---------------------------------|-------|-------|-------|------|
 | drift.band_cold, drift.band_hot | 9, 8  | 10, 10 | 8, 7 |      |
 | drift.placement_cold_mhz        | 68.0  | 77.2  | 63.4  | MHz  |
-| drift.placement_hot_mhz         | 68.4  | 78.2  | 62.7  | MHz  |
-| drift.vd_max_v                  | 0.280 | 0.317 | 0.279 | V    |
-| drift.shift_max_mhz             | 16.3  | 13.3  | 21.9  | MHz  |
-| drift.cpu_min                   | 2.66  | 2.51  | 2.66  | min  |
+| drift.placement_hot_mhz         | 68.4  | 78.2  | 62.6  | MHz  |
+| drift.vd_max_v                  | 0.274 | 0.319 | 0.265 | V    |
+| drift.shift_max_mhz             | 15.6  | 13.8  | 20.3  | MHz  |
+| drift.cpu_min                   | 1.90  | 1.70  | 2.04  | min  |
 
 The crossings gave the figures below. At sscold the testbench gives the figures of ss, because
 process, resistor corner and supply are the same and both temperature ends are set by the
@@ -231,10 +231,10 @@ testbench, so it was not run again.
 | Figure                          | ffhot | ssrlow | ffrhigh | sfhot | sfcold | fshot | fscold | Unit |
 |---------------------------------|-------|--------|---------|-------|--------|-------|--------|------|
 | drift.band_cold, drift.band_hot | 7, 7  | 3, 3   | 14, 13  | 9, 9  | 3, 3   | 14, 14 | 8, 8  |      |
-| drift.vd_max_v                  | 0.307 | 0.329  | 0.299   | 0.332 | 0.247  | 0.269 | 0.274  | V    |
-| drift.shift_max_mhz             | 21.8  | 20.2   | 16.0    | 14.5  | 21.2   | 10.5  | 19.6   | MHz  |
+| drift.vd_max_v                  | 0.295 | 0.330  | 0.283   | 0.336 | 0.244  | 0.246 | 0.244  | V    |
+| drift.shift_max_mhz             | 20.3  | 20.1   | 14.0    | 14.7  | 21.0   | 7.7   | 16.0   | MHz  |
 
-The worst placement and the drift need at most 0.317 V at the corners and 0.332 V (sfhot) at the
+The worst placement and the drift need at most 0.319 V at the corners and 0.336 V (sfhot) at the
 crossings. Without group T the band kept at -40 C needed 0.486 V at ss, past the 0.4 V control
 range (doc/failures/vco-drift-compensation.md). What remains is mostly the supply term: with the
 bias taps a fixed share of VDD, the tank falls by 5 to 10 MHz from 1.71 to 1.89 V at ss.
@@ -246,9 +246,11 @@ cycle). The tank is started by a 1 mA, 50 ps current pulse between its nodes, so
 from the circuit's own operating point. The frequency is measured from the rising zero crossings
 of the tank's differential voltage between 6 and 8 ns. CPO and CPOB are driven at VCM +- Vd/2
 through 10 kOhm, with the loop filter's grounded C2, 4.9 pF from each control node to VSS. VCM and
-IBVCO come from the bias block, on a supply of its own so that the supply current read is the
-oscillator's, with the diode loads of the blocks that its other outputs feed. Its current and
-VCM then follow the temperature and supply of each run as in the loop.
+IBVCO are those of the bias block at the run's temperature and supply. An operating point of the
+bias block, with the diode loads of the blocks that its other outputs feed and the oscillator on
+IBVCO through a 0 V source, gives them first (67 uA at -40 C and 103 uA at 125 C at ss), and the
+tuning runs then take VCM from a source and IBVCO from a current through 1 kOhm. The bias block in
+every tuning run gave the same frequencies within 2 MHz and took about half again as long.
 Each output carries 80 fF (one todlc_cmldiv input, the IN5 pair of todlc_outbuf and 20 fF of
 wiring). The grid is Vd = -0.4, 0 and +0.4 V for every band, with the extra points of section 5
 on the bands that hold 5.0 GHz. The table of frequencies is written to
