@@ -19,12 +19,11 @@ script, one thread).
 15-stage ring oscillator of kit inverters at tt), then ``signoff run signoff/todlc.toml`` at tt,
 ss and ff with eight mismatch samples of the pump bench and the two faults, and prints each
 bench's CPU minutes beside the reference deck's CPU seconds and the pending list. It was run on a
-clean clone of commit 1e5c513 with an empty HOME (``CI=true bash .ci/run``, 8 cores, five
-whole-loop runs of ``make corners`` held stopped meanwhile). It exited 0 after 911 s: 548 unit
-tests passed, the reference deck took 7.56 CPU seconds, and ``signoff run`` ended ``SIGNOFF OPEN``
-with 39 of 45 row items met (666 s), every other one on the pending list, and both faults caught
-(214 s). Its row figures are the README's table of results. The commits after it change documents
-and the pending list.
+clean clone of commit f66e0e3 with an empty HOME (``CI=true bash .ci/run``, 8 cores, nothing else
+running). It exited 0 after 21 minutes: 571 unit tests passed, the reference deck took 11.53 CPU
+seconds, and ``signoff run`` ended ``SIGNOFF OPEN`` with 40 of 46 row items met (916 s), every
+other one on the pending list, and both faults caught (286 s). Its row figures are the README's
+table of results. The commits after it change documents and the pending list.
 
 The CPU minutes of each bench run are listed below with the bench's time-out.
 
@@ -38,91 +37,91 @@ The CPU minutes of each bench run are listed below with the bench's time-out.
      - Runs and total
      - Time-out
    * - lock
-     - 7.2
-     - 6.8
-     - 7.2
-     - 3, 21.2
+     - 9.0
+     - 9.2
+     - 9.3
+     - 3, 27.4
      - 80
-   * - pump (8 mismatch samples at tt: 1.6 to 2.0)
-     - 1.6
-     - 1.8
-     - 1.8
-     - 11, 20.1
-     - 30
-   * - model (filter fault: 3.1, 2.8, 3.5)
-     - 3.5
+   * - pump (8 mismatch samples at tt: 1.8 to 2.9)
      - 3.0
-     - 3.5
-     - 6, 19.5
+     - 3.1
+     - 3.2
+     - 11, 28.2
+     - 30
+   * - model (filter fault: 4.2 to 4.9)
+     - 4.3
+     - 4.1
+     - 5.1
+     - 6, 26.7
      - 35
    * - inlock
-     - 4.8
-     - 3.6
-     - 4.7
-     - 3, 13.1
+     - 6.5
+     - 6.3
+     - 6.7
+     - 3, 19.5
      - 55
    * - vco
-     - 1.9
-     - 1.7
-     - 2.1
-     - 3, 5.7
-     - 20
-   * - cp
-     - 1.4
-     - 1.3
-     - 1.4
-     - 3, 4.2
+     - 2.9
+     - 2.8
+     - 3.4
+     - 3, 9.2
      - 20
    * - drift
-     - 1.4
+     - 1.8
+     - 1.7
+     - 1.7
+     - 3, 5.2
+     - 15
+   * - cp
+     - 1.9
+     - 1.3
+     - 1.7
+     - 3, 4.8
+     - 20
+   * - div
      - 1.4
      - 1.5
-     - 3, 4.2
-     - 15
-   * - div
-     - 1.2
-     - 1.1
-     - 1.3
-     - 3, 3.6
+     - 1.5
+     - 3, 4.4
      - 15
    * - pfd
      - 0.6
-     - 0.5
      - 0.6
-     - 3, 1.7
+     - 0.7
+     - 3, 1.8
      - 15
-   * - logic (no corner; logic fault 0.70)
-     - 0.8
+   * - logic (no corner; logic fault 0.8)
+     - 1.0
      -
      -
-     - 2, 1.5
+     - 2, 1.8
      - 15
    * - outbuf, bias
-     - 0.1, 0.1
-     - 0.1, 0.1
-     - 0.1, 0.1
-     - 6, 0.7
+     - 0.2, 0.1
+     - 0.3, 0.1
+     - 0.2, 0.1
+     - 6, 0.9
      - 10
 
-The bench runs add up to 95.6 CPU minutes. The pump bench measures the spurs and its port gains at
-ss alone, where the spur rows hold (``doc/failures/pump-bench-cpu.md``), and the model bench
-simulates the tuning points that its loop figures read, with shorter lock and release runs
-(``doc/failures/model-bench-cpu.md``). The lock bench shares the model bench's pump and lock runs.
+The bench runs add up to 130.1 CPU minutes. The divider, detector and pump benches, which did
+not change, ran 1.2 to 1.3 times their minutes of the sign-off of commit 893b6bb (128.7 CPU
+minutes in all), so the machine was that much slower in this run. Against that run the oscillator,
+model and drift benches took about 30 % less, because their tuning runs now take the bias block's
+operating point instead of the bias block itself (``doc/failures/vco-bench-bias-cpu.md``). Against
+the sign-off of commit 1e5c513 (95.6 CPU minutes) the oscillator's new temperature group, wider
+core and bias, and the in-lock bench's longer start at ff, added time to the oscillator, model,
+lock, drift and in-lock benches.
 
-The reference deck does not gauge the machine under the sign-off's load. It took 15.0 CPU seconds
-in the sign-off of commit e8d1f89 and 7.56 here, while the benches left unchanged since then ran
-0.7 to 0.9 times their CPU minutes of that run. The slower machine of the earlier review ran the
-oscillator, divider and drift benches, which have not changed since, in 3.3 to 4.2, 3.1 and 2.8 to
-3.1 CPU minutes a run, 2.16 times their sum here. On that machine this sign-off would take about
-207 CPU minutes, within the plan's 240, with every bench under a quarter of its time-out. The plan
-gives the parts not built yet (jitter budget, flow, the drawn pump's configuration and two faults)
-more than the 33 CPU minutes that are left, so ``signoff/pending`` keeps the row cpu_table.
+The slower machine of the earlier review ran the divider bench in 3.1 CPU minutes a run, 2.1
+times its minutes here. On that machine this sign-off would take about 275 CPU minutes, over the
+plan's 240, with every bench under half of its time-out (the oscillator bench nearest, at about
+36 %, then the model bench at 31 %). ``signoff/pending`` keeps the row cpu_table.
 
 ``doc/img/lock_tt.png`` and ``doc/img/lock_phases_tt.png`` are drawn by ``tools/plots.py`` from
 the tt settling run of the sign-off run of commit 0ad6bc8 (schematic, with the model's run beside
 it in the last), whose lock bench and blocks other than the detector are those of the design.
-``doc/img/tuning.png`` is drawn from the tuning tables of the sign-off run of commit 46dc6d9, whose
-oscillator is the same and whose bench still measured seven points on every band.
+``doc/img/tuning.png`` is drawn by the same tool from the tuning tables of the oscillator bench
+runs of commit d8e5aa1 at tt, ss and ff (section 7), whose oscillator is the design's.
 
 3 Logic and model
 =================

@@ -40,42 +40,47 @@ and is taken at the lock points of the bands that hold 5.0 GHz.
 | Quantity                    | Value                                    |
 |-----------------------------|------------------------------------------|
 | Reference, divider          | 156.25 MHz, N = 32 = 2 x 2 x 8           |
-| Kvco at the lock points     | 185 to 215 MHz/V at tt, 172 to 215 MHz/V over tt, ss and ff |
-| Pump current                | 200 uA (ICP code 3, reset value)         |
+| Kvco at the lock points     | 183 to 211 MHz/V at tt, 179 to 216 MHz/V over tt, ss and ff |
+| Pump current                | 200 uA (ICP code 3, reset value); codes 3 and 4 keep the loop rows |
 | Rz, C1, C2 (differential)   | 7.5 kOhm, 64 pF, 2.8 pF                  |
-| Bandwidth, phase margin     | 1.97 to 2.28 MHz, at least 64.8 degrees at tt (model) |
+| Bandwidth, phase margin     | 1.95 to 2.26 MHz, at least 64.8 degrees at tt (model) |
 | Control range, lock window  | Vd = -0.4 to +0.4 V, -0.35 to +0.35 V    |
 
 The filter is the plan's 10 kOhm, 48 pF and 2.1 pF scaled by 3/4, 4/3 and 4/3, because the wider
 oscillator bands have a lock-point gain of about 200 MHz/V instead of 150 MHz/V.
 
+A band chosen by the search at either end of the temperature range holds 5.0 GHz inside the lock
+window while temperature runs from -40 to 125 C and the supply from 1.71 to 1.89 V (row
+drift_range). A group of varactors on no control voltage, biased from a PNP's emitter, lifts the
+tank as the coil's loss rises with temperature (`doc/blocks/todlc_vco.md`).
+
 ## 3 Results
 
 The table gives each row of the specification with its value at tt, ss and ff, its source and the
 bench that made it. Every value comes from the sign-off run of `make test` on a clean clone of
-commit 1e5c513, recorded in `doc/runs.rst` section 2. No block is drawn yet, so no figure comes
+commit f66e0e3, recorded in `doc/runs.rst` section 2. No block is drawn yet, so no figure comes
 from an extracted layout. Model figures come from the real-number model fed by the corner's own
 transistor benches. A row marked pending is listed with its reason in `signoff/pending`.
 
 | Row | Limit | tt | ss | ff | Source | Bench |
 |-----|-------|----|----|----|--------|-------|
-| range_low: lowest frequency | at most 4.90 GHz | 4.524 | 4.395 | 4.675 | schematic | vco |
-| range_high: highest frequency | at least 5.10 GHz | 5.442 | 5.354 | 5.548 | schematic | vco |
+| range_low: lowest frequency | at most 4.90 GHz | 4.538 | 4.430 | 4.620 | schematic | vco |
+| range_high: highest frequency | at least 5.10 GHz | 5.443 | 5.433 | 5.430 | schematic | vco |
 | band_overlap | at least 1/3 band | 0.54 | 0.58 | 0.51 | schematic | vco |
 | jitter (pending) | 1.5 ps | | | | model estimate | not built yet |
-| spur_ref | -45 dBc | | -72.5 dBc | | schematic | pump |
-| spur_half | -45 dBc | | -96.0 dBc | | schematic | pump |
+| spur_ref | -45 dBc | | -71.2 dBc | | schematic | pump |
+| spur_half | -45 dBc | | -93.8 dBc | | schematic | pump |
 | static_phase_error | 15 ps | 6.4 ps | 9.9 ps | 4.9 ps | schematic | pump |
 | static_phase_error_mismatch, 8 samples | 15 ps | 1.8 to 7.2 ps | | | schematic | pump |
-| bandwidth_low, bandwidth_high | 1.5 to 3 MHz | 1.97 to 2.28 | 1.91 to 2.15 | 1.99 to 2.31 | model | model |
-| phase_margin | at least 55 deg | 64.8 | 65.0 | 62.6 | model | model |
-| settling: after band search | 5 us | 2.19 us | 2.88 us | 1.59 us | model | model |
-| startup: enable to settled lock | 40 us | 28.8 us | 28.8 us | 28.7 us | model | model |
-| lock_typical, lock: settling run from preset | 5 us | 0.832 us | 0.800 us | 0.736 us | schematic, fitted oscillator | lock |
-| model_agreement | 20 % | 4.4 % | 5.5 % | 4.1 % | model against schematic | lock |
+| bandwidth_low, bandwidth_high | 1.5 to 3 MHz | 1.95 to 2.26 | 1.88 to 2.22 | 2.04 to 2.22 | model | model |
+| phase_margin | at least 55 deg | 64.8 | 64.9 | 62.8 | model | model |
+| settling: after band search | 5 us | 2.23 us | 2.92 us | 1.54 us | model | model |
+| startup: enable to settled lock | 40 us | 28.8 us | 29.0 us | 28.7 us | model | model |
+| lock_typical, lock: settling run from preset | 5 us | 0.826 us | 0.807 us | 0.755 us | schematic, fitted oscillator | lock |
+| model_agreement | 20 % | 4.9 % | 5.2 % | 4.2 % | model against schematic | lock |
 | inlock_count_min, inlock_count_max | 32 | 32, 32 | 32, 32 | 32, 32 | schematic | inlock |
 | correction_sign | 1 | 1 | 1 | 1 | schematic | inlock |
-| power | 36 mW | 25.1 mW | | | schematic | inlock |
+| power | 36 mW | 24.8 mW | | | schematic | inlock |
 | duty_full | 45 to 55 % | 49.6 | 49.5 | 49.2 | schematic | outbuf |
 | duty_half | 45 to 55 % | 49.9 | 50.1 | 49.8 | schematic | outbuf |
 | logic_cases, logic_failures, logic_reset | at least 5, 0, 0 | 22, 0, 0 | | | RTL around the model | logic |
@@ -90,10 +95,11 @@ review are listed below. All are from the schematic.
 | refdiv_count | 4 | 4 | 4 | 4 | bias |
 | divider_count_min, divider_count_max at 4.0, 5.0 and 6.2 GHz and after HOLD | 32 | 32 | 32 | 32 | div |
 | divider_release: HOLD fall to the first DIV edge | 3.2 ns | 1.68 ns | 1.94 ns | 1.49 ns | div |
-| drift_range: Vd holding one band over temperature, supply and placement | 0.4 V | 0.244 V | 0.339 V | 0.198 V | drift |
+| drift_range: Vd holding one band over temperature, supply and placement | 0.35 V | 0.274 V | 0.319 V | 0.265 V | drift |
 | device_voltage: oscillator devices | 1.98 V | 1.83 V | 1.75 V | 1.91 V | vco |
-| band_half_width: least tuning either side of a band's middle | at least 60 MHz | 66.6 | 63.8 | 70.3 | vco |
-| kvco_lock_spread: Kvco at the lock points from 200 MHz/V | at most 25 % | 7.5 % | 5.6 % | 13.8 % | vco |
+| band_half_width: least tuning either side of a band's middle | at least 60 MHz | 65.7 | 66.9 | 64.4 | vco |
+| search_margin: search tolerance over half the widest band step | at least 5 MHz | 13.1 | 14.3 | 12.4 | vco |
+| kvco_lock_spread: Kvco at the lock points from 200 MHz/V | at most 25 % | 8.6 % | 7.9 % | 10.7 % | vco |
 | pump_range: Icp over VCM +-0.2 V | 2 % | 0.43 % | 0.53 % | 0.40 % | cp |
 | reset_pulse_min, reset_pulse_max | 150 to 400 ps | 258 ps | 343 ps | 207 ps | pfd |
 | chop_delay: later edge to CH change, lock and frequency cases | at least 1.2 ns | 1.62 ns | 2.02 ns | 1.30 ns | pfd |
