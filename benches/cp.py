@@ -3,6 +3,7 @@
 # cp.py   Charge pump current, mismatch, common mode and stretch
 # ------------------------------------------------------------------------------------------------
 import resource
+import sys
 
 import numpy as np
 
@@ -165,7 +166,7 @@ def sat_deck(vdd):
     return "\n".join(lines) + "\n"
 
 
-def held_deck(vdd, vd=HELD_VD):
+def held_deck(vdd, vd=HELD_VD, name="held"):
     vcm = vdd / 2
     cycles = len(HELD)
     stop = FIRST_PULSE + cycles * PERIOD
@@ -176,7 +177,7 @@ def held_deck(vdd, vd=HELD_VD):
              ".options method=trap klu",
              f".tran 1p {stop:.4e} 0 {STEP}",
              ".control", "run",
-             "wrdata held.txt i(vo) i(vob)",
+             f"wrdata {name}.txt i(vo) i(vob)",
              ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -438,14 +439,42 @@ def run_saturation(vdd, wd):
     return sat_margins(values, LOCK_POINTS)
 
 
-def run_held(vdd, wd):
-    sim.run_deck("held", held_deck(vdd), wd)
-    d = sim.read_table(wd / "held.txt", ["io", "iob"])
+def held_charges(vdd, wd, vd):
+    """Differential charge of each cycle of the held run at vd."""
+    name = f"held_{round(vd * 1000):+04d}"
+    sim.run_deck(name, held_deck(vdd, vd, name), wd)
+    d = sim.read_table(wd / f"{name}.txt", ["io", "iob"])
     starts = FIRST_PULSE - 1e-9 + PERIOD * np.arange(len(HELD) + 1)
     starts[-1] = min(starts[-1], d["time"][-1])
     q_cpo = cycle_charges(d["time"], d["io"], starts)
     q_cpob = cycle_charges(d["time"], d["iob"], starts)
-    return mismatch((q_cpo - q_cpob) / 2, HELD_LOCK, HELD_UP, HELD_DN)
+    return (q_cpo - q_cpob) / 2
+
+
+def chop_offset(qd, lock, icp):
+    """Net charge of a chop period with equal pulses, over the pump current, in seconds.
+
+    The lock cycles must hold whole chop periods; their mean is taken.
+    """
+    q = np.asarray(qd, float)[list(lock)]
+    if q.size < 2 or q.size % 2:
+        raise BenchError("chop_offset: the lock cycles must cover whole chop periods")
+    if not icp > 0:
+        raise BenchError(f"chop_offset: no pump current ({icp})")
+    return float(np.mean(q.reshape(-1, 2).sum(axis=1)) / icp)
+
+
+def run_held(vdd, wd, icp):
+    """Mismatch at the high lock point, and the chop-period offset at every lock point."""
+    offsets, result = {}, None
+    for point, vd in LOCK_POINTS.items():
+        qd = held_charges(vdd, wd, vd)
+        offsets[point] = chop_offset(qd, HELD_LOCK, icp)
+        if vd == HELD_VD:
+            result = mismatch(qd, HELD_LOCK, HELD_UP, HELD_DN)
+    if result is None:
+        raise BenchError("held run: no lock point at the mismatch run's Vd")
+    return (*result, offsets)
 
 
 def run_lock(vdd, wd):
@@ -481,13 +510,27 @@ def run_enable(vdd, wd):
     return largest_departure(d["time"], cm, enable_time())
 
 
+def run_offset():
+    """The pump alone at its three lock points: the current and the chop-period offset."""
+    wd = sim.workdir("cp_offset")
+    vdd = sim.corner()["vdd"]
+    icp, _ = run_static(vdd, wd)
+    _, _, offsets = run_held(vdd, wd, icp)
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    sim.figure("cp.icp_ua", icp * 1e6)
+    for point, offset in offsets.items():
+        sim.figure(f"cp.offset_{point}_ps", offset * 1e12)
+    sim.figure("cp.offset_ps", max(abs(o) for o in offsets.values()) * 1e12)
+    sim.figure("cp.cpu_min", (usage.ru_utime + usage.ru_stime) / 60)
+
+
 def run():
     c = sim.corner()
     wd = sim.workdir(BENCH)
     vdd = c["vdd"]
     icp, dev = run_static(vdd, wd)
     margins = run_saturation(vdd, wd)
-    worst, residue = run_held(vdd, wd)
+    worst, residue, offsets = run_held(vdd, wd, icp)
     lock = run_lock(vdd, wd)
     enable_cm = run_enable(vdd, wd)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -495,6 +538,9 @@ def run():
     sim.figure("cp.icp_dev_pct", dev)
     sim.figure("cp.mismatch_pct", worst)
     sim.figure("cp.residue_pct", residue)
+    for point, offset in offsets.items():
+        sim.figure(f"cp.offset_{point}_ps", offset * 1e12)
+    sim.figure("cp.offset_ps", max(abs(o) for o in offsets.values()) * 1e12)
     sim.figure("cp.cm_error_mv", lock["cm_error"] * 1e3)
     sim.figure("cp.cm_drift_mv", lock["cm_drift"] * 1e3)
     # 99 marks a common mode that never settles, and is printed as it is
@@ -510,5 +556,9 @@ def run():
     print(f"NMOS extension {lock['nstretch'] * 1e12:.1f} ps")
 
 
+MODES = {(): run, ("offset",): run_offset}
+
 if __name__ == "__main__":
-    sim.main(run)
+    if tuple(sys.argv[1:]) not in MODES:
+        sys.exit(f"usage: {sys.argv[0]} [offset]")
+    sim.main(MODES[tuple(sys.argv[1:])])

@@ -341,3 +341,23 @@ def test_saturation_deck_names_every_enabled_source_and_sink():
     deck = cp.sat_deck(1.8)
     assert deck.count("\nop\n") == 6
     assert "@m.xcp.xunit0.xhalfa.xps.msky130_fd_pr__pfet_01v8_lvt[vdsat]" in deck
+
+
+# ------------------------------------------------------------------------------------------------
+# Chop-period offset
+# ------------------------------------------------------------------------------------------------
+@pytest.mark.parametrize("sign", [1, -1])
+def test_chop_offset_is_the_mean_period_charge_over_the_current(sign):
+    qd = [9e-15, sign * 2e-15, sign * 1e-15, sign * 2e-15, sign * 1e-15, -9e-15]
+    assert cp.chop_offset(qd, range(1, 5), 200e-6) == pytest.approx(sign * 15e-12)
+
+
+def test_chop_offset_takes_each_chop_phase_once():
+    # a mismatch that chopping cancels leaves no offset
+    assert cp.chop_offset([4e-15, -4e-15, 4e-15, -4e-15], range(4), 200e-6) == pytest.approx(0.0)
+
+
+@pytest.mark.parametrize("lock, icp", [(range(3), 200e-6), (range(1), 200e-6), (range(4), 0.0)])
+def test_chop_offset_refuses_part_periods_and_no_current(lock, icp):
+    with pytest.raises(BenchError):
+        cp.chop_offset([1e-15] * 4, lock, icp)

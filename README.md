@@ -86,7 +86,10 @@ transistor benches. A row marked pending is listed with its reason in `signoff/p
 | logic_cases, logic_failures, logic_reset | at least 5, 0, 0 | 22, 0, 0 | | | RTL around the model | logic |
 | route_violations, slack at slow and fast (pending) | 0, at least 0 ns | | | | | not built yet |
 
-The stretch row of the static phase error (5 ps) is missed at tt and ss and met at ff. The rows of the design
+The stretch row of the static phase error (5 ps) is missed at tt and ss and met at ff. The drawn
+pump's configuration, `signoff/cp.toml`, holds the row pump_offset (15 ps, the pump alone). The
+pump is not drawn yet, and on the schematic the row gives 15.8, 18.5 and 15.3 ps at tt, ss and
+ff, so it stands in `signoff/pending`. The rows of the design
 review are listed below. All are from the schematic.
 
 | Row | Limit | tt | ss | ff | Bench |
