@@ -393,9 +393,10 @@ listed below.
        seconds are printed beside the benches' CPU minutes. The pump bench measures its spurs
        at ss alone, where the spur rows hold, and the model bench simulates only the tuning
        points that its figures read. The sign-off of commit 1e5c513 took 95.6 CPU minutes, about
-       207 on the slower machine by the ratio of the benches unchanged since, with every bench
-       under a quarter of its time-out there. The parts not built yet have less room than the
-       plan gives them (``signoff/pending``, cpu_table).
+       207 on the slower machine by the ratio of the benches unchanged since. With the
+       oscillator's temperature group the sign-off of commit f66e0e3 took 130.1, about 275 there,
+       over the plan's 240, with every bench under half its time-out (``signoff/pending``,
+       cpu_table).
      - CPU minutes of every bench and the reference deck in the CI log (``doc/runs.rst``
        section 2).
      - yes

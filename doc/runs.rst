@@ -23,7 +23,11 @@ clean clone of commit f66e0e3 with an empty HOME (``CI=true bash .ci/run``, 8 co
 running). It exited 0 after 21 minutes: 571 unit tests passed, the reference deck took 11.53 CPU
 seconds, and ``signoff run`` ended ``SIGNOFF OPEN`` with 40 of 46 row items met (916 s), every
 other one on the pending list, and both faults caught (286 s). Its row figures are the README's
-table of results. The commits after it change documents and the pending list.
+table of results. A clean-clone run of commit 16040a4, which adds ``signoff/cp.toml`` and the cp
+bench's offset mode, exited 0 after 25 minutes with the same row figures for todlc, both faults
+caught, and ``SIGNOFF OPEN`` for cp, whose row pump_offset gave 15.8, 18.5 and 15.3 ps on the
+schematic at tt, ss and ff (1.6 to 2.4 CPU minutes a run). The commits after it change documents
+and the pending list.
 
 The CPU minutes of each bench run are listed below with the bench's time-out.
 
