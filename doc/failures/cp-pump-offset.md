@@ -20,5 +20,5 @@ output. The fix is not chosen yet. The row stands in signoff/pending.
 A copy of the held run with the bench's pulses at 150, 250 and 500 ps (tt, Vd = +0.35 V, the same
 netlist) gave -1.25, -1.59 and -1.93 fC a cycle for one-path charges of 53, 78 and 130 fC. About
 -0.8 fC a cycle is therefore fixed, charge moved at the edges, and the rest grows by about 0.9 %
-of the path's charge, twice what the DC current change over the same output swing gives. Both
+of the path's charge, more than the DC current change over VCM +- 0.2 V (0.43 % at tt) suggests. Both
 parts must come down, so a shorter on-time alone would not bring the row under 15 ps.
