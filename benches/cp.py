@@ -510,6 +510,12 @@ def run_enable(vdd, wd):
     return largest_departure(d["time"], cm, enable_time())
 
 
+def offset_figures(offsets):
+    for point, offset in offsets.items():
+        sim.figure(f"cp.offset_{point}_ps", offset * 1e12)
+    sim.figure("cp.offset_ps", max(abs(o) for o in offsets.values()) * 1e12)
+
+
 def run_offset():
     """The pump alone at its three lock points: the current and the chop-period offset."""
     wd = sim.workdir("cp_offset")
@@ -518,9 +524,7 @@ def run_offset():
     _, _, offsets = run_held(vdd, wd, icp)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     sim.figure("cp.icp_ua", icp * 1e6)
-    for point, offset in offsets.items():
-        sim.figure(f"cp.offset_{point}_ps", offset * 1e12)
-    sim.figure("cp.offset_ps", max(abs(o) for o in offsets.values()) * 1e12)
+    offset_figures(offsets)
     sim.figure("cp.cpu_min", (usage.ru_utime + usage.ru_stime) / 60)
 
 
@@ -538,9 +542,7 @@ def run():
     sim.figure("cp.icp_dev_pct", dev)
     sim.figure("cp.mismatch_pct", worst)
     sim.figure("cp.residue_pct", residue)
-    for point, offset in offsets.items():
-        sim.figure(f"cp.offset_{point}_ps", offset * 1e12)
-    sim.figure("cp.offset_ps", max(abs(o) for o in offsets.values()) * 1e12)
+    offset_figures(offsets)
     sim.figure("cp.cm_error_mv", lock["cm_error"] * 1e3)
     sim.figure("cp.cm_drift_mv", lock["cm_drift"] * 1e3)
     # 99 marks a common mode that never settles, and is printed as it is

@@ -82,12 +82,6 @@ STEP_SCALARS  = SCALARS[:8]
 # ------------------------------------------------------------------------------------------------
 # Common deck lines
 # ------------------------------------------------------------------------------------------------
-# The pump takes IBCP and VCM from the bias block, so that Icp x Rz follows the corner as in the
-# loop. Bias outputs that feed no block here carry the diode loads of their blocks.
-def bias_lines():
-    return vco.bias_lines()
-
-
 def vco_load():
     return ["xlvco ibvco ibvco vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6"]
 
@@ -120,6 +114,8 @@ def code_bits(code):
 CASES = ("up_ch0", "up_ch1", "dn_ch0", "dn_ch1")
 
 
+# The pump takes IBCP and VCM from the bias block, so that Icp x Rz follows the corner as in the
+# loop. Bias outputs that feed no block here carry the diode loads of their blocks.
 def pump_deck(vdd):
     vcm = vdd / 2
     step = vdd / SWEEP_STEPS
@@ -129,7 +125,7 @@ def pump_deck(vdd):
               "ch": f"({case} - 2*floor({case}/2))"}
     for k in range(3):
         levels[f"icp{k}"] = f"(floor({code}/{2 ** k}) - 2*floor({code}/{2 ** (k + 1)}))"
-    lines = ["model pump currents", "vdd vdd 0 {vdd}", "ven en 0 {vdd}", *bias_lines(), *vco_load(),
+    lines = ["model pump currents", "vdd vdd 0 {vdd}", "ven en 0 {vdd}", *vco.bias_lines(), *vco_load(),
              "vsel sel 0 0"]
     for name, level in levels.items():
         lines.append(f"b{name} {name} 0 v = {vdd:g} * {level}")
@@ -192,7 +188,7 @@ def lock_deck(vdd):
     stop = pfd.FIRST_EDGE + LOCK_CYCLES * pfd.PERIOD
     lines = ["model detector and pump in lock", ".options method=trap trtol=1 klu",
              "vdd vdd 0 {vdd}", "vdrv vdrv 0 {vdd}", "ven en 0 {vdd}", "vchen chen 0 {vdd}",
-             *bias_lines(), *vco_load(),
+             *vco.bias_lines(), *vco_load(),
              *[f"vicp{k} icp{k} 0 {bit * vdd:g}" for k, bit in enumerate(code_bits(ICP_CODE))],
              f"vref sref 0 {pfd.pulse(pfd.FIRST_EDGE, pfd.PERIOD)}",
              f"vdiv sdiv 0 {pfd.pulse(pfd.FIRST_EDGE, pfd.PERIOD)}",
@@ -234,7 +230,7 @@ def filter_deck(vdd):
     vcm = vdd / 2
     band = [(AC_BAND >> k) & 1 for k in range(4)]
     lines = ["model filter impedance",
-             "vdd vdd 0 {vdd}", "ven en 0 {vdd}", "vpre preset 0 0", *bias_lines(),
+             "vdd vdd 0 {vdd}", "ven en 0 {vdd}", "vpre preset 0 0", *vco.bias_lines(),
              *[f"vicp{k} icp{k} 0 {bit * vdd:g}" for k, bit in enumerate(code_bits(ICP_CODE))],
              "vup up 0 0", "vupb upb 0 {vdd}", "vdn dn 0 0", "vdnb dnb 0 {vdd}",
              "vch ch 0 0", "vchb chb 0 {vdd}",
