@@ -436,7 +436,7 @@ listed below.
        no control voltage, biased from a PNP's emitter, lifts the tank as it warms, the core pair
        is widened to 60 um to start band 0 at Q = 7.4, and the fixed capacitor is 0.175 pF
        (``doc/failures/vco-drift-compensation.md``, ``vco-coil-loss-start.md``). The drift
-       bench now gives at most 0.319 V at tt, ss and ff and 0.336 V at the crossings, inside the
+       bench (commit d8e5aa1, schematic) now gives at most 0.319 V at tt, ss and ff and 0.336 V at the crossings, inside the
        0.35 V lock window, to which the row drift_range is tightened, and the band's middle moves
        by at most 21.0 MHz, inside the 25 MHz that the lock-point windows allow.
      - Drift bench at tt, ss, ff and the eight crossings (sscold gives the figures of ss, since
@@ -477,8 +477,8 @@ listed below.
      - The pump code register reaches loops outside the rows (0.53 to 0.81 MHz at code 0).
      - The model bench prints the bandwidth range and the least margin at each of the eight codes
        (``model.bw_min_code<k>_mhz``, ``model.bw_max_code<k>_mhz``, ``model.pm_min_code<k>_deg``).
-       Codes 3 and 4 keep every loop row at tt, ss and ff (1.88 to 2.87 MHz, at least 62.8
-       degrees), and the logic's datasheet gives the table and names those codes in its register
+       Codes 3 and 4 keep every loop row at tt, ss and ff (model bench of commit d8e5aa1: 1.88
+       to 2.87 MHz, at least 62.8 degrees), and the logic's datasheet gives the table and names those codes in its register
        table. The gear shift that would scale Rz with the code is not built.
      - Model bench at tt, ss and ff; unit tests of the figures at every code.
      - yes
@@ -488,7 +488,7 @@ listed below.
      - The tolerance is five counts (48.8 MHz), which with one more count stays under the least
        half width of a band. The oscillator bench prints the margin over half the widest step
        (``vco.search_margin_mhz``), held at 5 MHz by the row search_margin: 12.4 to 14.3 MHz at
-       tt, ss and ff and at least 12.0 MHz at the crossings.
+       tt, ss and ff and at least 12.0 MHz at the crossings (commit d8e5aa1, schematic).
      - Oscillator bench at tt, ss, ff and the eight crossings; unit tests of the margin.
      - yes
    * - S9

@@ -26,8 +26,12 @@ other one on the pending list, and both faults caught (286 s). Its row figures a
 table of results. A clean-clone run of commit 16040a4, which adds ``signoff/cp.toml`` and the cp
 bench's offset mode, exited 0 after 25 minutes with the same row figures for todlc, both faults
 caught, and ``SIGNOFF OPEN`` for cp, whose row pump_offset gave 15.8, 18.5 and 15.3 ps on the
-schematic at tt, ss and ff (1.6 to 2.4 CPU minutes a run). The commits after it change documents
-and the pending list.
+schematic at tt, ss and ff (1.6 to 2.4 CPU minutes a run). The last clean-clone run, of commit
+da8f61e, exited 0 after 20 minutes with the same row figures for todlc and cp, both faults
+caught, 577 unit tests, a reference deck of 13.49 CPU seconds and 115.9 CPU minutes of todlc
+benches plus 4.7 for cp. Its longest run was the lock bench at ff, 8.4 CPU minutes against a
+time-out of 80, and no run took more than 13 % of its time-out. The commits after it change
+documents.
 
 The CPU minutes of each bench run are listed below with the bench's time-out.
 

@@ -89,7 +89,7 @@ transistor benches. A row marked pending is listed with its reason in `signoff/p
 The stretch row of the static phase error (5 ps) is missed at tt and ss and met at ff. The drawn
 pump's configuration, `signoff/cp.toml`, holds the row pump_offset (15 ps, the pump alone). The
 pump is not drawn yet, and on the schematic the row gives 15.8, 18.5 and 15.3 ps at tt, ss and
-ff, so it stands in `signoff/pending`. The rows of the design
+ff (clean-clone sign-off of commit 16040a4), so it stands in `signoff/pending`. The rows of the design
 review are listed below. All are from the schematic.
 
 | Row | Limit | tt | ss | ff | Bench |

@@ -376,9 +376,10 @@ past the detector pulse at tt, on top of the detector's own reset pulse.
 
 The same output-dependent charge sets the offset of the pump alone, which signoff/cp.toml holds to
 15 ps in its row pump_offset. With equal 250 ps pulses and the outputs held, the cp bench's
-offset mode (`python3 benches/cp.py offset`) gives the net charge of one chop period over the
-pump current as 15.8, 18.5 and 15.3 ps at tt, ss and ff at Vd = +-0.35 V, and under 0.01 ps at
-Vd = 0. The row is missed on the schematic and listed in signoff/pending
+offset mode (`python3 benches/cp.py offset`, run by `signoff run signoff/cp.toml` in the
+clean-clone sign-off of commit 16040a4, schematic) gives the net charge of one chop period over
+the pump current as 15.8, 18.5 and 15.3 ps at tt, ss and ff at Vd = +-0.35 V, and under 0.01 ps
+at Vd = 0. The row is missed on the schematic and listed in signoff/pending
 (doc/failures/cp-pump-offset.md).
 
 The static common mode lies 2.1 mV above VCM at ss, where the loop's balance current is furthest
