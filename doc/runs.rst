@@ -30,7 +30,7 @@ schematic at tt, ss and ff (1.6 to 2.4 CPU minutes a run). The last clean-clone 
 da8f61e, exited 0 after 20 minutes with the same row figures for todlc and cp, both faults
 caught, 577 unit tests, a reference deck of 13.49 CPU seconds and 115.9 CPU minutes of todlc
 benches plus 4.7 for cp. Its longest run was the lock bench at ff, 8.4 CPU minutes against a
-time-out of 80, and no run took more than 13 % of its time-out. The commits after it change
+time-out of 80. No todlc run took more than 13 % of its time-out, and cp's offset runs 16 %. The commits after it change
 documents.
 
 The CPU minutes of each bench run are listed below with the bench's time-out.
