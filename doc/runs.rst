@@ -16,22 +16,21 @@ script, one thread).
 ==============
 
 ``make test`` runs the unit tests, then the fixed reference deck (``benches/reference.py``, a
-15-stage ring oscillator of kit inverters at tt), then ``signoff run signoff/todlc.toml`` at tt,
-ss and ff with eight mismatch samples of the pump bench and the two faults, and prints each
-bench's CPU minutes beside the reference deck's CPU seconds and the pending list. It was run on a
-clean clone of commit f66e0e3 with an empty HOME (``CI=true bash .ci/run``, 8 cores, nothing else
-running). It exited 0 after 21 minutes: 571 unit tests passed, the reference deck took 11.53 CPU
-seconds, and ``signoff run`` ended ``SIGNOFF OPEN`` with 40 of 46 row items met (916 s), every
-other one on the pending list, and both faults caught (286 s). Its row figures are the README's
-table of results. A clean-clone run of commit 16040a4, which adds ``signoff/cp.toml`` and the cp
-bench's offset mode, exited 0 after 25 minutes with the same row figures for todlc, both faults
-caught, and ``SIGNOFF OPEN`` for cp, whose row pump_offset gave 15.8, 18.5 and 15.3 ps on the
-schematic at tt, ss and ff (1.6 to 2.4 CPU minutes a run). The last clean-clone run, of commit
-da8f61e, exited 0 after 20 minutes with the same row figures for todlc and cp, both faults
-caught, 577 unit tests, a reference deck of 13.49 CPU seconds and 115.9 CPU minutes of todlc
-benches plus 4.7 for cp. Its longest run was the lock bench at ff, 8.4 CPU minutes against a
-time-out of 80. No todlc run took more than 13 % of its time-out, and cp's offset runs 16 %. The commits after it change
-documents.
+15-stage ring oscillator of kit inverters at tt), then ``signoff run signoff/todlc.toml`` at tt, ss
+and ff with eight mismatch samples of the pump bench and the two faults, and prints each bench's CPU
+minutes beside the reference deck's CPU seconds and the pending list. It was run on a clean clone of
+commit f66e0e3 with an empty HOME (``CI=true bash .ci/run``, 8 cores, nothing else running). It
+exited 0 after 21 minutes: 571 unit tests passed, the reference deck took 11.53 CPU seconds, and
+``signoff run`` ended ``SIGNOFF OPEN`` with 40 of 46 row items met (916 s), every other one on the
+pending list, and both faults caught (286 s). Its row figures are the README's table of results. A
+clean-clone run of commit 16040a4, which adds ``signoff/cp.toml`` and the cp bench's offset mode,
+exited 0 after 25 minutes with the same row figures for todlc, both faults caught, and
+``SIGNOFF OPEN`` for cp, whose row pump_offset gave 15.8, 18.5 and 15.3 ps on the schematic at tt, ss and ff
+(1.6 to 2.4 CPU minutes a run). The last clean-clone run, of commit da8f61e, exited 0 after 20
+minutes with the same row figures for todlc and cp, both faults caught, 577 unit tests, a reference
+deck of 13.49 CPU seconds and 115.9 CPU minutes of todlc benches plus 4.7 for cp. Its longest run
+was the lock bench at ff, 8.4 CPU minutes against a time-out of 80. No todlc run took more than 13 %
+of its time-out, and cp's offset runs 16 %. The commits after it change documents.
 
 The CPU minutes of each bench run are listed below with the bench's time-out.
 
@@ -451,19 +450,19 @@ sfcold, fshot and fscold.
      - 65.3, 63.3, 63.0, 64.5, 65.0, 62.8, 63.5, 62.6; 2.71, 1.77, 1.63, 2.71, 2.60, 1.50,
        2.57, 1.56; 28.8, 28.7, 28.7, 28.8, 28.5, 28.7, 28.4, 28.7
 
-Every row that these benches judge holds at every crossing, and the pump's static phase error
-stays within the 15 ps of the corners. The oscillator and drift rows above are from the oscillator
-before its temperature group. They were run again on the current oscillator (section 7). The lock and in-lock benches were not run at the crossings.
-The detector reaches every skew corner since its keepers were cut off
-(``doc/failures/pfd-skew-reset-keeper.md``); before, at sfcold it stayed in reset and the model
-bench stopped with it. At fshot the model bench's filter run prints the varactor's range error in
-its operating-point search, and the rule of finding S5 of the design review lets the checked
-solution through. The smallest margins are the highest frequency at fshot (5.127 GHz against
+Every row that these benches judge holds at every crossing, and the pump's static phase error stays
+within the 15 ps of the corners. The oscillator and drift rows above are from the oscillator before
+its temperature group. They were run again on the current oscillator (section 7). The lock and in-
+lock benches were not run at the crossings. The detector reaches every skew corner since its keepers
+were cut off (``doc/failures/pfd-skew-reset-keeper.md``); before, at sfcold it stayed in reset and
+the model bench stopped with it. At fshot the model bench's filter run prints the varactor's range
+error in its operating-point search, and the rule of finding S5 of the design review lets the
+checked solution through. The smallest margins are the highest frequency at fshot (5.127 GHz against
 5.10) and ffrhigh (5.148 GHz), the chop margin at fshot (0.65 ns against 0.5), and the pump at
-fshot, whose PMOS pulse end (87 ps past UP) lies nearest the end of the common-mode loop's range,
-so its common mode settles 7.4 mV from VCM and its static phase error is the largest (11.3 ps).
-The 64 runs of the earlier set took 123 CPU minutes by their own count, and the eight model,
-eight cp and eight pump runs on the saturated pump 25.4, 11.1 and 13.4 CPU minutes.
+fshot, whose PMOS pulse end (87 ps past UP) lies nearest the end of the common-mode loop's range, so
+its common mode settles 7.4 mV from VCM and its static phase error is the largest (11.3 ps). The 64
+runs of the earlier set took 123 CPU minutes by their own count, and the eight model, eight cp and
+eight pump runs on the saturated pump 25.4, 11.1 and 13.4 CPU minutes.
 
 The pump before the saturated one, with the detector of the design, was run at the skew
 crossings by the model bench (commit 7fd4fc8, ``TODLC_CORNER=X python3 benches/model.py``): least phase margin
