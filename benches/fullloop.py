@@ -71,8 +71,8 @@ BUFFER_DELAY_MAX = 1e-9
 TRAN_BOUND = 300e-9
 PIPE_MARK = "@@todlc-pipe@@"
 
-# The operating point is first solved without device bypass, and its node voltages are held as
-# initial conditions in the run itself. With bypass=1 the whole deck at ff lands on a false
+# The operating point is first solved on its own, and its node voltages are held as initial
+# conditions in the run itself. With bypass=1 the whole deck at ff landed on a false
 # solution that draws about 1 A with every node near mid-supply.
 OP_STOP = 4e-12
 
@@ -133,7 +133,7 @@ cckl   ckl  0 20f
 {held}
 * A breakpoint less than 1 ps ahead would force a femtosecond step, at which the kit varactor's
 * Newton iterate has been lost in the whole loop.
-.options method=trap klu {bypass}minbreak=1e-12 filetype=binary
+.options method=trap klu bypass=0 minbreak=1e-12 filetype=binary
 .tran 2p {stop} 0 {max_step}
 .save {saved}
 .end
@@ -199,7 +199,7 @@ def deck_values(name, band, vd0):
 
 def operating_point(name, wd, values):
     """Node voltages of the deck's operating point, solved without device bypass and checked."""
-    log = ts.run_deck(f"{name}_op", TOP_DECK.format(held="", bypass="", stop=OP_STOP, **values),
+    log = ts.run_deck(f"{name}_op", TOP_DECK.format(held="", stop=OP_STOP, **values),
                       wd, raw=f"{name}_op.raw", solution_checked=True)
     nodes = initial_solution(log)
     ts.check_solution(nodes, ts.corner()["vdd"])
@@ -533,7 +533,7 @@ def run_in_lock(name, wd, band, vd, gain, div_late, after, figures):
     values = deck_values(name, band, vd)
     nodes = operating_point(name, wd, values)
     given = set(re.findall(r"v\((xpll\.[^)]+)\)=", TOP_DECK))
-    deck = ts.write_deck(name, TOP_DECK.format(held=held_nodes(nodes, given), bypass="bypass=1 ",
+    deck = ts.write_deck(name, TOP_DECK.format(held=held_nodes(nodes, given),
                                                stop=TRAN_BOUND, **values), wd)
     pipe = PipeRun(name, deck, wd, f"tran 2p {TRAN_BOUND:g} 0 {MAX_STEP:g}")
     fitted_vd = vd

@@ -35,11 +35,14 @@ WORKDIRS     = {"loop": "loop", "smoke": "loop_smoke"}
 # A breakpoint less than 1 ps ahead of the last time point is dropped. Otherwise the step that
 # reaches it can be a few femtoseconds long, and at such a step a Newton iterate can take the kit
 # varactor's cosh out of range, which no retry of ngspice clears (loop-varactor-retry.md).
-OPTIONS  = "method=trap klu bypass=1 minbreak=1e-12"
+# Device bypass stays off. With the running tank on CPO and CPOB it left about -8.6 fC of false
+# charge a reference cycle at the pump outputs, some 40 ps of false static phase error
+# (loop-bypass-false-charge.md).
+OPTIONS  = "method=trap klu bypass=0 minbreak=1e-12"
 
-# The operating point is solved first without device bypass and then held on every node of the
-# PLL, because with bypass the deck at ff lands on a false solution that draws about 1 A.
-OP_OPTIONS = "method=trap klu minbreak=1e-12"
+# The operating point is solved first and then held on every node of the PLL, because a bypassed
+# search at ff landed on a false solution that draws about 1 A.
+OP_OPTIONS = "method=trap klu bypass=0 minbreak=1e-12"
 MAX_STEP = fl.MAX_STEP
 
 # Saved vectors under their short names

@@ -468,9 +468,15 @@ def test_drift_is_what_the_step_did_not_make():
         fl.drift_per_period(points, [20e-9, 20e-9], gain)
 
 
+def test_deck_runs_without_device_bypass():
+    cards = [line.split()[1:] for line in fl.TOP_DECK.splitlines() if line.startswith(".options")]
+    assert len(cards) == 1
+    options = dict(word.split("=") for word in cards[0] if "=" in word)
+    assert options["bypass"] == "0"
+
+
 def test_deck_drops_breakpoints_that_would_force_femtosecond_steps():
-    deck = fl.TOP_DECK.replace("{bypass}", "bypass=1 ")
-    cards = [line.split()[1:] for line in deck.splitlines() if line.startswith(".options")]
+    cards = [line.split()[1:] for line in fl.TOP_DECK.splitlines() if line.startswith(".options")]
     assert len(cards) == 1
     options = dict(word.split("=") for word in cards[0] if "=" in word)
     minbreak = float(options["minbreak"])

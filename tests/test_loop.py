@@ -337,7 +337,7 @@ def deck_settings(deck, card):
 def test_deck_drops_breakpoints_that_would_force_femtosecond_steps():
     deck = loop.deck_text("title", 9, VDD, "logic.vvp", 1e-6)
     options, _ = deck_settings(deck, ".options")
-    assert options["method"] == "trap" and options["bypass"] == "1"
+    assert options["method"] == "trap" and options["bypass"] == "0"
     minbreak = float(options["minbreak"])
 
     # a breakpoint just past minbreak gives a first step of a tenth of the gap, and the short
@@ -357,7 +357,7 @@ def test_deck_keeps_the_step_cap():
 def test_operating_point_deck_solves_without_bypass():
     deck = loop.deck_text("title", 9, VDD, "logic.vvp", 4e-12, options=loop.OP_OPTIONS)
     options, _ = deck_settings(deck, ".options")
-    assert "bypass" not in options and options["minbreak"] == "1e-12"
+    assert options["bypass"] == "0" and options["minbreak"] == "1e-12"
 
 
 def test_run_deck_holds_the_solved_nodes():
