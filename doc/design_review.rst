@@ -515,3 +515,66 @@ listed below.
      - Icarus reset test (enable cleared in lock and in the search); logic bench case
        ``enable_cleared``.
      - yes
+
+7 Findings on the third landing
+===============================
+
+The landing of the oscillator over temperature and the saturated pump (commit fd14bd0) was reviewed
+by a clean-clone sign-off, by the whole loop at tt, and by short copies of the whole-loop and pump
+decks. Its findings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 20 8
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+     - Exists
+   * - T1
+     - serious
+     - The whole loop at tt settled and held with a final error of 35.6 ps at Vd = +135 mV,
+       against the static phase error row's 15 ps and the pump bench's 6.4 ps.
+     - Device bypass left about -8.6 fC of false charge a cycle at the pump outputs under the
+       running tank. The whole-loop and in-lock decks run with ``bypass=0`` from commit c55b7ac,
+       at no cost in CPU time (``doc/failures/loop-bypass-false-charge.md``). The whole loop
+       has not yet run to its end on that commit.
+     - Unit tests of both decks' options; ``make corners`` at tt, ss and ff.
+     - partly
+   * - T2
+     - serious
+     - The pump alone gives 15.8, 18.5 and 15.3 ps at tt, ss and ff in the row pump_offset, which
+       takes a whole chop period (7.5 ps a cycle).
+     - Not mended yet (``doc/failures/cp-pump-offset.md``).
+     - ``signoff run signoff/cp.toml`` on the schematic, then extracted.
+     - no
+   * - T3
+     - serious
+     - The pump bench that judges the static phase error does not take the loop's drivers, loads
+       and Vd, and its fine search reads a point right after its step.
+     - Not mended yet; listed under pump_bench_resolution in ``signoff/pending``.
+     - Pump bench and whole loop at tt within 3 ps, side by side in ``doc/runs.rst``.
+     - no
+   * - T4
+     - minor
+     - The logic's datasheet says that locked changes on the same CKL edge as the state. At a
+       lock or a loss it leads the state by one CKL cycle.
+     - Not mended yet.
+     - Logic bench case.
+     - no
+   * - T5
+     - minor
+     - The coil's Q is 7.4 to 16.6 over corners and temperature, and the specification's 10 to 12
+       is its nominal at 5.0 GHz near room temperature (11.0).
+     - Not mended yet.
+     - The oscillator's datasheet.
+     - no
+   * - T6
+     - minor
+     - In a behavioural plant the slowest pull-in that locked took 1018 of the sequencer's
+       1024-cycle bound.
+     - Not mended yet.
+     - Model bench figure of the longest pull-in at tt, ss and ff.
+     - no

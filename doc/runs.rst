@@ -389,6 +389,60 @@ held between 25 and 30 ps from 2.3 us, where the pump bench gives 4.9 ps at the 
 15 ps of the static phase error row, which the pump bench judges, and the gap between the two runs is
 listed in ``signoff/pending`` (main_job_error).
 
+The run of ``make loop CORNER=tt`` on commit fd14bd0 (the current blocks, 155.6 CPU minutes)
+settled 0.96 us after the release, enabled chopping at 2.344 us, held 2.26 us and stopped with a
+final error of 35.6 ps at Vd = +135 mV in band 8. Short copies of its deck traced most of the gap
+to device bypass, which left false charge at the pump outputs under the running tank
+(``doc/failures/loop-bypass-false-charge.md``). From commit c55b7ac the whole-loop and in-lock
+decks run without bypass. ``make corners`` was started on that commit and stopped at 150 to 250 ns
+of simulated time, before the pump's enable, so no figure of the whole loop without bypass is
+recorded yet and main_job_error stays in ``signoff/pending``.
+
+The in-lock bench was run on both commits (``TODLC_CORNER=X python3 benches/inlock.py``,
+schematic, the machine shared with other runs). Its figures are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, fd14bd0, bypass
+     - tt, c55b7ac
+     - ss, c55b7ac
+     - ff, c55b7ac
+   * - Count, least and most
+     - 32, 32
+     - 32, 32
+     - 32, 32
+     - 32, 32
+   * - Correction sign, least step of Vd
+     - 1, +293 uV
+     - 1, +51.5 uV
+     - 1, +308 uV
+     - 1, +296 uV
+   * - Least step of C1's voltage
+     - +104 uV
+     - +136 uV
+     - +54.5 uV
+     - +236 uV
+   * - Error in the last cycle
+     - 83.6 ps
+     - 64.6 ps
+     - 70.0 ps
+     - 66.9 ps
+   * - Supply power
+     - 24.8 mW
+     - 24.7 mW
+     - 21.7 mW
+     - 28.3 mW
+   * - CPU minutes
+     - 4.47
+     - 4.19
+     - 6.39
+     - 7.29
+
+Without bypass the least step of Vd at tt falls from +293 to +51.5 uV, so the row correction_sign
+holds at tt with a smaller margin than before.
+
 6 Block benches at the crossings
 ================================
 

@@ -114,7 +114,11 @@ Every source and sink of the pump is saturated at each lock point (least VDS - V
 departs at most 3.5 mV from VCM after the enable at the three corners. The detector's keepers are cut off while the device
 they would oppose is on, so it works at the skew corners sf and fs
 (`doc/failures/pfd-skew-reset-keeper.md`). The whole transistor loop from preset (`make loop`,
-`make corners`) is recorded in `doc/runs.rst` section 5.
+`make corners`) is recorded in `doc/runs.rst` section 5. Its final error on the blocks of commit fd14bd0 was
+35.6 ps at tt, over the row's 15 ps. Most of it was false charge that device bypass left at the
+pump outputs under the running tank (`doc/failures/loop-bypass-false-charge.md`), and the
+whole-loop and in-lock decks run without bypass from commit c55b7ac. The whole loop has not yet
+run to its end on that commit, so the row stands in `signoff/pending` as main_job_error.
 
 ## 4 Use
 

@@ -1,0 +1,38 @@
+# False charge at the pump outputs under device bypass
+
+The whole loop on the blocks of commit fd14bd0 (`make loop CORNER=tt`, schematic, 155.6 CPU
+minutes) settled and held with a final error of 35.6 ps at Vd = +135 mV in band 8, where the pump
+bench gives 6.4 ps at the ends of the lock window. The earlier runs on the oscillator before its
+temperature group gave 20.6, 11.6 and 26.0 ps at tt, ss and ff.
+
+Short copies of the whole-loop deck at tt, started in band 8 at Vd = +135 mV (design review,
+finding T1), split the gap by solver settings. With device bypass on, as the whole-loop and
+in-lock decks ran, the pump outputs received about -8.6 fC of differential charge a reference
+cycle that the circuit does not make, a zero-charge offset of about +43 ps. The same deck with
+bypass off gave -0.52 fC and +2.6 ps, and with reltol 1e-4 as well the same. A 1 ps step cap moved
+the offset by +8.6 ps and Gear integration by +33 ps, so both stay as they were (trap, no cap
+below the deck's own). The oscillator's drift after its start accounts for at most about 1 ps. About 8 ps of the slow
+rise of the error after the loop first settled is not yet explained.
+The cause is bypass itself: a device whose terminal voltages move less than the tolerances keeps
+its last currents and charges, and the tank's small ripple on CPO and CPOB through the varactors
+is exactly such a move on the pump's output devices, so their charge is summed wrong every cycle.
+Candidates ruled out in the same copies: the drivers and loads at the detector pins (REF and DIV
+both rise in about 213 ps in the loop, and the pump bench with the loop's drivers and loads moved
+by 0.6 ps).
+
+ngspice 45 on this machine runs without bypass unless a deck asks for it. A 60 ns run of the
+reference ring at tt gave the same period to seven digits and the same 45,194 iterations with no
+option and with `bypass=0`, and 45,197 iterations and another period with `bypass=1`. The loop's
+operating-point searches, whose options carried no bypass word, were therefore already unbypassed.
+
+The fix (commit c55b7ac) sets `bypass=0` in the whole-loop deck (`benches/loop.py`) and in the
+in-lock deck (`benches/fullloop.py`), with tests that fail if bypass comes back. It costs no CPU
+time there: the first 250 ns of the whole loop at tt from the preset (smoke run with its stop
+moved, one copy each) took 6.04 CPU minutes with bypass and 5.96 without. The in-lock bench without
+bypass meets its rows at tt, ss and ff in 4.2 to 7.3 CPU minutes, its least correction step at tt
+falling from +293 to +51.5 uV (doc/runs.rst section 5).
+
+The pump bench (`benches/pump.py`), the pump's own bench (`benches/cp.py`, its held runs) and the
+settling bench (`benches/closedloop.py`, fitted oscillator with no tank on the pump outputs) still
+run with bypass. They have not yet been compared with and without it, and that comparison stands
+in `signoff/pending` under pump_bench_resolution.
