@@ -531,6 +531,75 @@ module todlc_tb;
     end_case("stall_reported");
   endtask
 
+  // At a lock and at a loss the lock detector decides on one CKL edge and the sequencer follows
+  // on the next, so locked leads STATUS.state, loss_of_lock and ch_en by exactly one CKL cycle.
+  // reg_addr stays on STATUS, so reg_rdata is sampled after every edge.
+  task automatic step_edge(inout int edge_count, output logic [7:0] status);
+    @(posedge ckl);
+    #(units(1e-9));
+    edge_count++;
+    status = reg_rdata;
+  endtask
+
+  task automatic case_lock_edges();
+    bit         reached;
+    logic [7:0] status;
+    logic [7:0] previous;
+    int         edge_count;
+    int         locked_edge;
+    int         state_edge;
+    int         loss_edge;
+    int         chop_edge;
+    real        stop_s;
+    begin_case("tt");
+    enable(8'h03);
+    read_register(2'd3, status);
+
+    // lock
+    edge_count  = 0;
+    locked_edge = -1;
+    state_edge  = -1;
+    stop_s      = now_s() + STARTUP_S;
+    while (state_edge < 0 && now_s() < stop_s) begin
+      previous = status;
+      step_edge(edge_count, status);
+      if (locked && locked_edge < 0) locked_edge = edge_count;
+      if (status[7:4] == STATE_LOCKED && previous[7:4] != STATE_LOCKED) state_edge = edge_count;
+    end
+    check(locked_edge >= 0 && state_edge >= 0, "no lock within 40 us of enable");
+    check(state_edge - locked_edge == 1,
+          $sformatf("state 9 %0d CKL edges after locked rose, 1 expected", state_edge - locked_edge));
+    run_for(2e-6);
+
+    // loss
+    start_slip();
+    edge_count  = 0;
+    locked_edge = -1;
+    state_edge  = -1;
+    loss_edge   = -1;
+    chop_edge   = -1;
+    stop_s      = now_s() + 10e-6;
+    while ((state_edge < 0 || loss_edge < 0 || chop_edge < 0) && now_s() < stop_s) begin
+      step_edge(edge_count, status);
+      if (!locked && locked_edge < 0) locked_edge = edge_count;
+      if (status[7:4] != STATE_LOCKED && state_edge < 0) state_edge = edge_count;
+      if (status[3] && loss_edge < 0) loss_edge = edge_count;
+      if (!ch_en && chop_edge < 0) chop_edge = edge_count;
+    end
+    check(locked_edge >= 0 && state_edge >= 0, "lock held through a 2500 ppm slip");
+    check(state_edge - locked_edge == 1,
+          $sformatf("state left 9 %0d CKL edges after locked fell, 1 expected",
+                    state_edge - locked_edge));
+    check(loss_edge == state_edge, $sformatf("loss_of_lock set %0d CKL edges after the state",
+                                             loss_edge - state_edge));
+    check(chop_edge == state_edge, $sformatf("ch_en fell %0d CKL edges after the state",
+                                             chop_edge - state_edge));
+    check(status[7:4] == STATE_PULL_IN, $sformatf("state %0d after the loss, 8 expected",
+                                                  status[7:4]));
+    end_slip();
+    end_case("lock_edges");
+  endtask
+
   // Every sequencer output is at its reset value on the CKL edge that makes the state idle, and
   // a new enable locks again.
   task automatic case_enable_cleared();
@@ -582,6 +651,7 @@ module todlc_tb;
     case_recal_slip();
     case_stall_reported();
     case_enable_cleared();
+    case_lock_edges();
 
     $display("cases = %0d", cases);
     $display("failures = %0d", failures);

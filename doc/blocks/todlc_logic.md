@@ -10,8 +10,9 @@ top is `todlc_logic`.
 The sequencer (`todlc_sequencer`) steps the loop through bias start, common-mode settle, preset,
 band search and release, and then hands it to the lock detector. Its outputs to the analog blocks
 are flops loaded from the next state, so no decoding glitch reaches the bias, the filter switches
-or the pump. The lock detector also runs from the next state, so locked changes on the same CKL
-edge as the state. The pull-in is bounded in time, so that a loop which cannot lock on the band
+or the pump. The lock detector is enabled from the next state, so locked falls on the same CKL
+edge as the state when enable is cleared or a new search begins. Lock and loss of lock are decided
+by the detector, and the sequencer follows them one CKL cycle later (section 4). The pull-in is bounded in time, so that a loop which cannot lock on the band
 kept by the search is searched again (with CTRL.auto_recal) or reported in STATUS.
 
 A free-running 10-bit counter of DIV rising edges (`todlc_div_counter`) is kept in Gray code in the
@@ -163,6 +164,10 @@ Special cases are handled as follows:
   and holds until CTRL.enable is cleared.
 - A loss of lock clears locked and sets loss_of_lock. With CTRL.auto_recal set, the sequencer returns
   to the preset state and searches again, otherwise it returns to pull-in and lock is qualified again.
+- At a lock and at a loss of lock, locked changes exactly one CKL cycle (25.6 ns) before the state.
+  The detector sets or clears locked on one CKL edge, and on the next edge the state moves to 9 or
+  leaves it, loss_of_lock is set and the pump outputs follow. A STATUS read in that cycle can
+  therefore show locked with state 8 or 11, or locked low with state 9.
 - Clearing CTRL.enable takes the state to idle on the next CKL edge from any state. On that same
   edge bias_en, preset, cp_en, ch_en, locked, cal_done and cal_fail fall and band returns to 8, the
   reset value of each, and div_hold falls on one of the next two REF edges. icp and half_rate
@@ -248,14 +253,16 @@ cases in Verilator around the real-number model, which reads
 `tests/cases/model_params_{tt,ss,ff}.txt`. `make logic-params` copies these from the model bench's
 own parameter files at each corner (schematic block figures, commit 62c7511), and the model bench
 fails when its figures leave them by more than 10 %, so the cases run on the loop that the blocks
-measure. The bench and its first 19 cases are described in `doc/blocks/todlc_model.md`. The three
-cases below check the pull-in bound and the outputs with enable cleared, all at tt.
+measure. The bench and its first 19 cases are described in `doc/blocks/todlc_model.md`. The four
+cases below check the pull-in bound, the outputs with enable cleared and the edges of locked, all
+at tt.
 
 | Case           | Set-up | Expected |
 |----------------|--------|----------|
 | recal_slip     | CTRL = 0x13, after lock Vd frozen and the oscillator 2500 ppm low through the new search and its pull-in, released as the next search starts | new search within 26.2 us of the pull-in, no lock in the slip, lock again on the band nearest the target with cal_done |
 | stall_reported | CTRL = 0x03, the same slip after lock, released once stalled | STATUS state 11 once the pull-in has run 26.2 us, with the pump on, lock and state 9 after the release |
 | enable_cleared | CTRL = 0x03, CTRL = 0x02 in lock, then 0x03 again | every sequencer output at reset and state 0 on the first CKL edge after the write, loss_of_lock low, lock after the new enable |
+| lock_edges     | CTRL = 0x03, STATUS read after every CKL edge, after lock the same slip as above | state 9 exactly one CKL edge after locked rises, state 8, loss_of_lock set and ch_en low exactly one edge after locked falls |
 
 The run at commit 02d4add gave the figures below.
 
