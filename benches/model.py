@@ -72,7 +72,7 @@ RUNNER        = sim.ROOT / "build" / "model" / "obj" / "Vtodlc_model"
 RELEASE_PS    = (0, 1600, 3200, 4800)
 STEP_PS       = (400, 1200, 2000, 2800)
 STEP_STOP_US  = 4
-RUNNER_KEYS   = ("startup_us", "settle_us", "band", "vd_lock_v", "locked_us")
+RUNNER_KEYS   = ("startup_us", "settle_us", "band", "vd_lock_v", "locked_us", "pullin_cycles")
 
 SCALARS       = ("fref_hz", "ndiv", "vdd", "vcm", "reset_s", "rz_ohm", "c1_f", "c2_f",
                  "bias_start_s", "preset_s", "div_release_s")
@@ -749,6 +749,13 @@ def startup_run(runner, params_path, options):
                                     *options))
 
 
+def longest_pullin(runs):
+    """The start-up run with the most CKL cycles of pull-in, as (cycles, run, band)."""
+    if not runs:
+        raise BenchError("no start-up run gave a pull-in")
+    return max(runs, key=lambda run: run[0])
+
+
 def searched_bands(params, wd):
     """Bands that the model's start-up runs lock in, on the tuning table measured so far.
 
@@ -949,7 +956,7 @@ def run():
 
     # model runs
     runner = build_runner()
-    settles, startups = [], []
+    settles, startups, pullins = [], [], []
     for options in startup_runs():
         figures = startup_run(runner, params_path, options)
         band = int(figures["band"])
@@ -957,6 +964,7 @@ def run():
             raise BenchError(f"the model locked in band {band}, which its search runs did not pick")
         settles.append(figures["settle_us"])
         startups.append(figures["startup_us"])
+        pullins.append((figures["pullin_cycles"], " ".join(options) or "measured release", band))
     for vd0 in (-VD_WINDOW, VD_WINDOW):
         for step in STEP_PS:
             trace = wd / f"step_{round(vd0 * 100):+d}_{step:+d}.txt"
@@ -983,6 +991,10 @@ def run():
         sim.figure(f"model.pm_min_code{code}_deg", margin)
     sim.figure("model.settle_us", max(settles))
     sim.figure("model.startup_us", max(startups))
+    cycles, longest, longest_band = longest_pullin(pullins)
+    print(f"longest pull-in {cycles:.0f} CKL cycles of 1024 in the start-up run with {longest}, "
+          f"band {longest_band}")
+    sim.figure("model.pullin_cycles", cycles)
     sim.figure("model.cpu_min", sim.cpu_minutes())
     gap = compare_logic_figures(params, c["name"])
     if gap is not None:

@@ -139,6 +139,21 @@ module todlc_model;
   end
 
   // ----------------------------------------------------------------------------------------------
+  // Pull-in length
+  // ----------------------------------------------------------------------------------------------
+  // CKL cycles in the pull-in and stalled states before the first lock, sampled mid-cycle. The
+  // sequencer leaves the pull-in state after 1024 of them.
+  int pullin_cycles = 0;
+  bit lock_state_seen = 1'b0;
+
+  always @(negedge ckl) begin
+    if (u_logic.state == todlc_logic_pkg::STATE_LOCKED) lock_state_seen = 1'b1;
+    if (!lock_state_seen && (u_logic.state == todlc_logic_pkg::STATE_PULL_IN
+                             || u_logic.state == todlc_logic_pkg::STATE_STALLED))
+      pullin_cycles++;
+  end
+
+  // ----------------------------------------------------------------------------------------------
   // Settling
   // ----------------------------------------------------------------------------------------------
   // The final error is averaged over the last HOLD_S in whole chop periods. The error has settled
@@ -233,6 +248,7 @@ module todlc_model;
     $display("vd_lock_v = %.5f", filter_vd(anchor_s, anchor_vd, anchor_vc1, anchor_current,
                                            anchor_preset, end_s));
     $display("locked_us = %.4f", locked_us);
+    $display("pullin_cycles = %0d", pullin_cycles);
     if (cal_fail) $display("cal_fail = 1");
   endtask
 

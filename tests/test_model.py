@@ -548,20 +548,38 @@ def test_step_parameters_simulate_only_the_missing_points(tmp_path, monkeypatch)
 # ------------------------------------------------------------------------------------------------
 # Model runner output
 # ------------------------------------------------------------------------------------------------
+RUNNER_TEXT = ("startup_us = 28.4, settle_us = 1.31, band = 9, vd_lock_v = -0.079, locked_us = 33.0, "
+               "pullin_cycles = 233\n")
+
+
 def test_runner_figures():
-    text = "startup_us = 28.4, settle_us = 1.31, band = 9, vd_lock_v = -0.079, locked_us = 33.0\n"
-    assert model.runner_figures(text) == dict(startup_us=28.4, settle_us=1.31, band=9,
-                                              vd_lock_v=-0.079, locked_us=33.0)
+    assert model.runner_figures(RUNNER_TEXT) == dict(startup_us=28.4, settle_us=1.31, band=9,
+                                                     vd_lock_v=-0.079, locked_us=33.0,
+                                                     pullin_cycles=233)
 
 
 @pytest.mark.parametrize("text", [
     "startup_us = 28.4, settle_us = 1.31, band = 9, vd_lock_v = -0.079\n",
     "startup_us = 28.4, settle_us = 1.3x, band = 9, vd_lock_v = -0.079, locked_us = 33.0\n",
+    RUNNER_TEXT.replace(", pullin_cycles = 233", ""),
+    RUNNER_TEXT.replace("= 233", "= 23x"),
     "",
 ])
 def test_runner_output_with_a_missing_or_garbled_figure_fails(text):
     with pytest.raises(BenchError):
         model.runner_figures(text)
+
+
+# Unequal pull-ins in both orders
+@pytest.mark.parametrize("order", [1, -1])
+def test_longest_pullin_is_picked(order):
+    runs = [(233.0, "measured release", 9), (240.0, "+release_phase_ps=1600", 10)][::order]
+    assert model.longest_pullin(runs) == (240.0, "+release_phase_ps=1600", 10)
+
+
+def test_no_pullin_fails():
+    with pytest.raises(BenchError):
+        model.longest_pullin([])
 
 
 def test_trace_and_its_settling(tmp_path):
@@ -610,7 +628,7 @@ def test_searched_bands_are_those_of_every_start_up_run(tmp_path, monkeypatch):
         asked.append(options)
         assert model.read_parameters(params_path)["tune"][(15, 1.8)] > 0
         return (f"startup_us = 28.4, settle_us = 1.31, band = {next(bands)}, vd_lock_v = -0.079, "
-                "locked_us = 33.0\n")
+                "locked_us = 33.0, pullin_cycles = 233\n")
 
     monkeypatch.setattr(model, "build_runner", lambda: "runner")
     monkeypatch.setattr(model, "run_model", runner)

@@ -77,6 +77,17 @@ def run_startup(runner, params):
                           capture_output=True, text=True)
 
 
+def test_pullin_counts_the_qualification(runner):
+    # Lock takes at least three clean windows of 64 CKL cycles after the flag clear, and the loop
+    # at tt holds within its first windows, so twice or half its count is wrong.
+    done = run_startup(runner, TT)
+    assert done.returncode == 0, done.stderr
+    cycles = [int(line.split("=")[1]) for line in done.stdout.splitlines()
+              if line.startswith("pullin_cycles =")]
+    assert len(cycles) == 1
+    assert 192 < cycles[0] < 2 * 192
+
+
 def test_missing_key_stops(runner, tmp_path):
     params = variant(tmp_path, "nokey.txt", lambda line: None if line.startswith("rz_ohm") else line)
     done = run_startup(runner, params)
