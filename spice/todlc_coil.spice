@@ -2,12 +2,12 @@
 * todlc_coil.spice   Centre-tapped tank coil, pi model
 * ------------------------------------------------------------------------------------------------
 * The kit has no inductor, so the coil is L and C with the kit's top-metal resistor for the
-* winding. Each half is 0.8 nH (1.6 nH end to end, mutual coupling left out) with 1.9 ohm of
-* winding loss near room temperature. Oxide capacitance to a lossy substrate sits at both ends
-* and at the tap. The differential Q is 11.0 at 5.0 GHz (10.6 at 4.6, 11.4 at 5.4), from an AC
-* run of this model alone with the tap open near room temperature. The loss follows the kit's
-* resistor corner and its temperature coefficient, so Q at 5.0 GHz runs from 7.4 (high corner,
-* 125 C) to 16.6 (low corner, -40 C).
+* winding. Each half is 0.8 nH (1.6 nH end to end, mutual coupling left out) with 1.8 ohm of
+* winding loss at 27 C. Oxide capacitance to a lossy substrate sits at both ends and at the tap.
+* The differential Q is 11.4 at 5.0 GHz (10.9 at 4.6, 11.7 at 5.4) at tt and 27 C, from
+* make coil-q, an AC run of this model alone with the tap open. The loss follows the kit's
+* resistor corner and its temperature coefficient, so Q at 5.0 GHz runs from 7.6 (ss, high
+* corner, 125 C) to 17.3 (ff, low corner, -40 C).
 
 .subckt todlc_coil END1 END2 TAP SUB
 

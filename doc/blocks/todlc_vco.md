@@ -11,10 +11,12 @@ tail and the buffer.
 
 The coil is the pi model todlc_coil (1.6 nH end to end), kept outside any drawn cell. Its winding
 is the kit's top-metal resistor, so its loss follows the resistor corner and the temperature
-coefficient of met5 (3.5e-3 /K). The differential Q at 5.0 GHz is 11.0 at room temperature on the
-typical corner, 7.4 at 125 C on the high corner and 16.6 at -40 C on the low one. The core pair is
-20 fingers of 3 um, wide enough to start the lowest band at Q = 7.4. A fixed MIM capacitor across the tank sets the top band. A 4-bit binary MIM bank of
-unit 31 fF per side adds capacitance from each tank node to ground through NMOS switches. A band
+coefficient of met5 (3.5e-3 /K). Its nominal differential Q at 5.0 GHz near room temperature is
+11.4 (tt, 27 C), inside the Q of 10 to 12 that the specification gives for the coil. Over the
+corners the loss moves it from 7.6 at ss (high resistor corner, 125 C) to 17.3 at ff (low
+resistor corner, -40 C), as section 4.1 gives. The core pair is 20 fingers of 3 um, wide enough
+to start the lowest band at Q = 7.6. A fixed MIM capacitor across the tank sets the top band. A
+4-bit binary MIM bank of unit 31 fF per side adds capacitance from each tank node to ground through NMOS switches. A band
 bit high opens its switches and leaves its capacitors floating, so band code B3..B0 = 0 is the
 lowest frequency and 15 the highest. Each bank node has a 50 kOhm feed from the centre tap, which
 holds an open node near 0.8 V so that its drain junction never conducts on the tank's negative
@@ -85,7 +87,7 @@ The main devices and the reasons for their sizes are listed below.
 
 | Device              | Size                                  | Reason                                                  |
 |---------------------|---------------------------------------|---------------------------------------------------------|
-| Core pair           | nfet_01v8, 60/0.15 um, 20 fingers     | starts band 0 at ss and 125 C, where the coil's Q is 7.4 |
+| Core pair           | nfet_01v8, 60/0.15 um, 20 fingers     | starts band 0 at ss and 125 C, where the coil's Q is 7.6 |
 | Tail                | pfet_01v8, 750/0.5 um, 150 fingers    | 37.5 times the 4-finger reference, 3.75 mA              |
 | Fixed capacitor     | MIM 9.35 um square, 0.175 pF across   | places band 15                                          |
 | Bank unit           | MIM 3.8 um square, 31 fF per side     | covers 4.90 to 5.10 GHz at the passive crossings        |
@@ -143,6 +145,26 @@ current, which is lowest cold. vco.kvco_min_mhz_v and vco.kvco_max_mhz_v are the
 chords from Vd = -0.4 to 0 V and from 0 to +0.4 V over every band, and they include bands far from
 5.0 GHz that the loop never uses. The loop is set by the gain at the lock points, given in
 section 5.
+
+### 4.1 Coil Q
+
+The coil's differential Q is the ratio of the imaginary to the real part of the impedance between
+its ends, with the ends driven by a floating AC source as the core pair drives them and the tap
+left open as at the tail's drain. `make coil-q` (tools/coil_q.py) runs the coil's model alone in
+ngspice at each corner. The table below gives its figures at commit c31e436, from the model of
+spice/todlc_coil.spice with the kit's met5 resistor, in 0.02 CPU minutes for the three corners.
+
+| Corner | Temperature | Resistor corner | Q at 4.6 GHz | Q at 5.0 GHz | Q at 5.4 GHz |
+|--------|-------------|-----------------|--------------|--------------|--------------|
+| tt     | 27 C        | typical         | 10.9         | 11.4         | 11.7         |
+| ss     | 125 C       | high            | 7.2          | 7.6          | 7.9          |
+| ff     | -40 C       | low             | 17.0         | 17.3         | 17.4         |
+
+The 4.6 and 5.4 GHz columns come from `make coil-q FREQUENCY_GHZ=4.6` and `FREQUENCY_GHZ=5.4` of
+the same commit. The specification's Q of 10 to 12 is the coil's nominal at 5.0 GHz near room
+temperature, which is the tt figure. At ss and ff the winding's loss follows the kit's resistor
+corner and its temperature coefficient, so Q lies outside that range there, and the oscillator's
+figures in this section are measured with the coil at each corner's own Q.
 
 ## 5 Kvco at the lock points
 
