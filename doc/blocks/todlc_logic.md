@@ -12,8 +12,9 @@ band search and release, and then hands it to the lock detector. Its outputs to 
 are flops loaded from the next state, so no decoding glitch reaches the bias, the filter switches
 or the pump. The lock detector is enabled from the next state, so locked falls on the same CKL
 edge as the state when enable is cleared or a new search begins. Lock and loss of lock are decided
-by the detector, and the sequencer follows them one CKL cycle later (section 4). The pull-in is bounded in time, so that a loop which cannot lock on the band
-kept by the search is searched again (with CTRL.auto_recal) or reported in STATUS.
+by the detector, and the sequencer follows them one CKL cycle later (section 4). The pull-in is
+bounded in time, so that a loop which cannot lock on the band kept by the search is searched again
+(with CTRL.auto_recal) or reported in STATUS.
 
 A free-running 10-bit counter of DIV rising edges (`todlc_div_counter`) is kept in Gray code in the
 DIV domain and brought into CKL through two flops. One CKL cycle is exactly four reference cycles,
@@ -176,6 +177,41 @@ Special cases are handled as follows:
   start of each search.
 - If no DIV edge follows the release, the sequencer waits in the align state with the pump off.
 
+### 4.1 Longest pull-in
+
+The model bench (benches/model.py) counts the CKL cycles that each of its five start-up runs spends
+in the pull-in and stalled states before the first lock, and prints the longest as
+`model.pullin_cycles`. The runs are the measured release and release phases of 0, 1.6, 3.2 and
+4.8 ns, at pump code 3. The table below gives the figure against the sequencer's bound of 1024
+cycles, from `signoff sim signoff/todlc.toml model --corner <corner>` at commit 3d4cfb7, the model
+fed by the corner's schematic block benches.
+
+| Corner | Longest pull-in | Run                  | Band | Bound | CPU minutes |
+|--------|-----------------|----------------------|------|-------|-------------|
+| tt     | 234 cycles      | release phase 4.8 ns | 9    | 1024  | 3.89        |
+| ss     | 241 cycles      | release phase 4.8 ns | 10   | 1024  | 3.84        |
+| ff     | 227 cycles      | release phase 3.2 ns | 8    | 1024  | 4.58        |
+
+A sweep of the release phase over one reference period in steps of 0.1 ns (`Vtodlc_model
++run=startup +target_hz=5e9 +release_phase_ps=<phase>` on `tests/cases/model_params_<corner>.txt`,
+same commit, 192 runs in 0.29 CPU minutes) gave 213 to 234 cycles at tt, 206 to 241 at ss and 199 to
+234 at ff. These files agree with the model bench's own figures at each corner (model.logic_gap_pct
+of 0 in the runs above). The longest case is therefore ss in band 10 with a release phase of 4.7 to
+6.0 ns, at 241 cycles (6.2 us). The shortest, 199 cycles at ff, is little more than the flag clear
+and the three windows of 64 cycles. The rest of each pull-in is the phase settling into the window,
+where every miss clears the flags and starts the windows again. In the model the bound therefore
+holds with 783 cycles to spare at the slowest corner, room for about four more complete
+qualifications.
+
+The bound is not shown to hold for every plant. A phase that keeps leaving the window during
+qualification restarts it on each miss, and a behavioural plant in the design review (case T6)
+took 1018 of the 1024 cycles in its slowest pull-in that locked. That plant is not one of the
+project's benches and was not run again. The logic bench's pump code 0 has the narrowest loop
+(section 3.1), and its pull-in of 6.6 us (258 cycles, commit 02d4add) is the longest that the
+bench has given. A pull-in that reaches the bound is not lost. Without CTRL.auto_recal the
+stalled state keeps the pump and the lock detector running and declares lock there, and with it
+a new search starts.
+
 ## 5 Timing constants
 
 The intervals are named localparams in `todlc_logic_pkg`, in CKL cycles rounded up. They are listed
@@ -264,15 +300,22 @@ at tt.
 | enable_cleared | CTRL = 0x03, CTRL = 0x02 in lock, then 0x03 again | every sequencer output at reset and state 0 on the first CKL edge after the write, loss_of_lock low, lock after the new enable |
 | lock_edges     | CTRL = 0x03, STATUS read after every CKL edge, after lock the same slip as above | state 9 exactly one CKL edge after locked rises, state 8, loss_of_lock set and ch_en low exactly one edge after locked falls |
 
-The run at commit 02d4add gave the figures below.
+The run at commit 23e5554 (RTL around the model, at tt) gave the figures below.
 
 | Run                                   | Figure          | Value |
 |---------------------------------------|-----------------|-------|
-| signoff sim signoff/todlc.toml logic  | cases           | 22 |
+| signoff sim signoff/todlc.toml logic  | cases           | 23 |
 | signoff sim signoff/todlc.toml logic  | failures        | 0 |
 | signoff sim signoff/todlc.toml logic  | unknown_outputs | 0 |
-| signoff sim signoff/todlc.toml logic  | CPU time        | 1.46 min, most of it the Verilator build |
+| signoff sim signoff/todlc.toml logic  | CPU time        | 0.81 min, most of it the Verilator build |
 
-With the logic at this commit the model runner's start-up from enable to settled lock is 27.9 to
+The case lock_edges is itself tested by `tests/test_logic_edges.py`, which applies each of two
+deliberate test bugs (`tests/cases/lock_edges_same_edge.patch` and
+`tests/cases/lock_edges_late_state.patch`) to a copy of the sources and runs the bench there. With
+locked taken from one more flop the state follows it on the same edge, and with the sequencer
+reading locked through one more flop it follows two edges later. The case misses in both, and the
+two builds take about 1.6 CPU minutes.
+
+With the logic at commit 02d4add the model runner's start-up from enable to settled lock is 27.9 to
 28.8 us at tt, ss and ff over the release phases that the model bench runs (`Vtodlc_model
 +run=startup` on each of the three files). The stock OpenROAD flow is not part of this section.
