@@ -430,11 +430,11 @@ listed below.
      - serious
      - The coil's resistors have no temperature coefficient and the oscillator benches feed a
        fixed 100 uA, so the drift bench reads 0.339 V at ss where 0.445 V is expected.
-     - The coil's winding is the kit's met5 resistor (Q of 7.4 to 16.6 over the corners and
-       temperature ends), and the oscillator and drift benches take VCM and IBVCO from the bias
+     - The coil's winding is the kit's met5 resistor (Q of 7.6 to 17.3 at 5.0 GHz over the corners
+       and temperature ends, ``make coil-q``), and the oscillator and drift benches take VCM and IBVCO from the bias
        block. With them the band kept at -40 C needed 0.486 V at ss. A group of 27 varactors on
        no control voltage, biased from a PNP's emitter, lifts the tank as it warms, the core pair
-       is widened to 60 um to start band 0 at Q = 7.4, and the fixed capacitor is 0.175 pF
+       is widened to 60 um to start band 0 at Q = 7.6, and the fixed capacitor is 0.175 pF
        (``doc/failures/vco-drift-compensation.md``, ``vco-coil-loss-start.md``). The drift
        bench (commit d8e5aa1, schematic) now gives at most 0.319 V at tt, ss and ff and 0.336 V at the crossings, inside the
        0.35 V lock window, to which the row drift_range is tightened, and the band's middle moves
@@ -561,20 +561,25 @@ decks. Its findings are listed below.
      - minor
      - The logic's datasheet says that locked changes on the same CKL edge as the state. At a
        lock or a loss it leads the state by one CKL cycle.
-     - Not mended yet.
-     - Logic bench case.
-     - no
+     - The datasheet states the lead of one CKL cycle at a lock and a loss, and the same edge
+       when enable is cleared. Two planted timing slips on copies of the logic are caught.
+     - Logic bench case lock_edges (23 of 23 cases pass); ``tests/test_logic_edges.py``.
+     - yes
    * - T5
      - minor
-     - The coil's Q is 7.4 to 16.6 over corners and temperature, and the specification's 10 to 12
-       is its nominal at 5.0 GHz near room temperature (11.0).
-     - Not mended yet.
-     - The oscillator's datasheet.
-     - no
+     - The coil's Q is 7.6 to 17.3 over corners and temperature, and the specification's 10 to 12
+       is its nominal at 5.0 GHz near room temperature (11.4).
+     - The oscillator's datasheet gives the nominal beside the corner spread. The earlier 11.0,
+       7.4 and 16.6 did not reproduce and were replaced in the coil, the core pair and the
+       start-up note.
+     - ``make coil-q`` (11.4, 7.61, 17.3 at tt, ss, ff) and its unit tests.
+     - yes
    * - T6
      - minor
      - In a behavioural plant the slowest pull-in that locked took 1018 of the sequencer's
        1024-cycle bound.
-     - Not mended yet.
+     - The model bench prints model.pullin_cycles. Its longest pull-in is 234, 241 and 227 of
+       1024 cycles at tt, ss and ff, in the logic's datasheet with the cases that can still
+       reach the bound.
      - Model bench figure of the longest pull-in at tt, ss and ff.
-     - no
+     - yes

@@ -23,7 +23,7 @@ xpen    IBVCO EN    VDD   VDD  sky130_fd_pr__pfet_01v8 w=2   l=0.15 nf=1  ad=0.5
 xcoil   tankp tankn tap VSS todlc_coil
 
 * 20 fingers of 3 um. At 30 um the pair could not start band 0 at ss and 125 C, where the
-* coil's Q falls to 7.4. The tank common mode sits near 0.8 V at 1.9 mA a side.
+* coil's Q falls to 7.6. The tank common mode sits near 0.8 V at 1.9 mA a side.
 xmcorep tankp tankn VSS   VSS  sky130_fd_pr__nfet_01v8 w=60  l=0.15 nf=20  ad=8.7  as=9.57 pd=5.8  ps=12.4
 xmcoren tankn tankp VSS   VSS  sky130_fd_pr__nfet_01v8 w=60  l=0.15 nf=20  ad=8.7  as=9.57 pd=5.8  ps=12.4
 

@@ -164,6 +164,7 @@ Other targets are listed below.
 | `make logic-reset` | the Icarus reset test alone, prints unknown_outputs |
 | `make logic-params` | runs the model bench at tt, ss and ff and copies its parameter files into `tests/cases` for the logic bench |
 | `make synth` | maps the logic to sky130_fd_sc_hd with Yosys, no latches, prints the cell count |
+| `make coil-q` | the coil alone at tt, ss and ff, its differential Q at 4.6, 5.0 and 5.4 GHz |
 | `make model-sim` | builds the model runner `build/model/obj/Vtodlc_model` |
 | `make loop-smoke`, `make loop-partial` | the whole loop's first 0.4 us with the release checks; figures of a run still going |
 | `make corners` | the whole transistor loop at tt, ss and ff side by side, logs in `build/corners` |
