@@ -57,24 +57,24 @@ xpb       Y      EN     VDD    VDD  sky130_fd_pr__pfet_01v8     w=0.42  l=0.15 n
 * IBCP is the gate line of every PMOS source. The cascode gates come from diodes fed by plain
 * mirrors, so the bias cannot rest with VBPC at VDD while the bias block sinks IBCP.
 .subckt todlc_cp_bias VDD VSS IBCP VBPC VBN VBNC
-xpref     PR1    IBCP   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=36    l=1    nf=4  ad=5.22   as=7.83   pd=37.16  ps=55.74  ; half a unit source, 25 uA
+xpref     PR1    IBCP   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=48    l=1    nf=4  ad=6.96   as=10.44  pd=49.16  ps=73.74  ; half a unit source, 25 uA
 xprsw     PR2    VSS    PR1    VDD  sky130_fd_pr__pfet_01v8     w=3     l=0.15 nf=1  ad=0.87   as=0.87   pd=6.58   ps=6.58   ; switch replica at the unit current density
-xprcas    IBCP   VBPC   PR2    VDD  sky130_fd_pr__pfet_01v8_lvt w=16    l=0.5  nf=4  ad=2.32   as=3.48   pd=17.16  ps=25.74  ; half a unit cascode
+xprcas    IBCP   VBPC   PR2    VDD  sky130_fd_pr__pfet_01v8     w=16    l=0.5  nf=4  ad=2.32   as=3.48   pd=17.16  ps=25.74  ; half a unit cascode, regular Vt as the unit's
 
-xpstart   NS     IBCP   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=36    l=1    nf=4  ad=5.22   as=7.83   pd=37.16  ps=55.74  ; plain 25 uA leg for the cascode bias
+xpstart   NS     IBCP   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=48    l=1    nf=4  ad=6.96   as=10.44  pd=49.16  ps=73.74  ; plain 25 uA leg for the cascode bias
 xnstart   NS     NS     VSS    VSS  sky130_fd_pr__nfet_01v8     w=4     l=1    nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58   ; diode for the VBPC sink
 xnpc      VBPC   NS     VSS    VSS  sky130_fd_pr__nfet_01v8     w=4     l=1    nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58   ; 25 uA into the VBPC diode
-xpc       VBPC   VBPC   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=5     l=1    nf=1  ad=1.45   as=1.45   pd=10.58  ps=10.58  ; sets VBPC, about 0.27 V across the sources at ss
+xpc       VBPC   VBPC   VDD    VDD  sky130_fd_pr__pfet_01v8     w=5     l=1    nf=1  ad=1.45   as=1.45   pd=10.58  ps=10.58  ; sets VBPC, regular Vt as the cascodes, about 70 mV to spare across the sources at ss
 
-xpnref    PN1    IBCP   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=36    l=1    nf=4  ad=5.22   as=7.83   pd=37.16  ps=55.74  ; cascoded 25 uA leg, feeds the NMOS reference
+xpnref    PN1    IBCP   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=48    l=1    nf=4  ad=6.96   as=10.44  pd=49.16  ps=73.74  ; cascoded 25 uA leg, feeds the NMOS reference
 xpnsw     PN2    VSS    PN1    VDD  sky130_fd_pr__pfet_01v8     w=3     l=0.15 nf=1  ad=0.87   as=0.87   pd=6.58   ps=6.58   ; switch replica
-xpncas    VBN    VBPC   PN2    VDD  sky130_fd_pr__pfet_01v8_lvt w=16    l=0.5  nf=4  ad=2.32   as=3.48   pd=17.16  ps=25.74  ; cascode replica
-xnrcas    VBN    VBNC   NR2    VSS  sky130_fd_pr__nfet_01v8_lvt w=16    l=0.5  nf=8  ad=2.32   as=2.9    pd=18.32  ps=22.9   ; half a unit NMOS cascode
+xpncas    VBN    VBPC   PN2    VDD  sky130_fd_pr__pfet_01v8     w=16    l=0.5  nf=4  ad=2.32   as=3.48   pd=17.16  ps=25.74  ; cascode replica, regular Vt
+xnrcas    VBN    VBNC   NR2    VSS  sky130_fd_pr__nfet_01v8     w=16    l=0.5  nf=8  ad=2.32   as=2.9    pd=18.32  ps=22.9   ; half a unit NMOS cascode, regular Vt as the unit's
 xnrsw     NR2    VDD    NR1    VSS  sky130_fd_pr__nfet_01v8     w=1.5   l=0.15 nf=1  ad=0.435  as=0.435  pd=3.58   ps=3.58   ; switch replica at the unit current density
 xnref     NR1    VBN    VSS    VSS  sky130_fd_pr__nfet_01v8     w=12    l=1    nf=3  ad=2.32   as=2.32   pd=17.16  ps=17.16  ; half a unit NMOS sink, 25 uA
 
-xpnc      VBNC   IBCP   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=36    l=1    nf=4  ad=5.22   as=7.83   pd=37.16  ps=55.74  ; plain 25 uA leg for the NMOS cascode bias
-xnc       VBNC   VBNC   VSS    VSS  sky130_fd_pr__nfet_01v8     w=2.5   l=2    nf=1  ad=0.725  as=0.725  pd=5.58   ps=5.58   ; sets VBNC, about 0.3 V across the NMOS sinks at ss with the narrow cascodes
+xpnc      VBNC   IBCP   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=48    l=1    nf=4  ad=6.96   as=10.44  pd=49.16  ps=73.74  ; plain 25 uA leg for the NMOS cascode bias
+xnc       VBNC   VBNC   VSS    VSS  sky130_fd_pr__nfet_01v8     w=2.5   l=2.5  nf=1  ad=0.725  as=0.725  pd=5.58   ps=5.58   ; sets VBNC, about 0.26 V across the NMOS sinks at ss with the regular-Vt cascodes
 
 xdbp      IBCP   VDD                sky130_fd_pr__cap_mim_m3_1  w=16 l=16                                                       ; 0.5 pF, holds the source gates to VDD
 xdbpc     VBPC   VDD                sky130_fd_pr__cap_mim_m3_1  w=16 l=16                                                       ; 0.5 pF
@@ -89,21 +89,21 @@ xdbnc     VBNC   VSS                sky130_fd_pr__cap_mim_m3_1  w=16 l=16       
 * Each source steers into CPO, CPOB or DUMP. Every branch has its own cascode, so the source
 * drain sits at the same voltage whichever switch is on.
 .subckt todlc_cp_half VDD VSS GP GN SWP_CPO SWP_CPOB SWP_DUMP SWN_CPO SWN_CPOB SWN_DUMP VBPC VBNC CPO CPOB DUMP
-xps       SP     GP     VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=72    l=1    nf=8  ad=10.44  as=13.05  pd=74.32  ps=92.9   ; 50 uA, 0.19 V saturation voltage at ss, long for matching
+xps       SP     GP     VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=96    l=1    nf=8  ad=13.92  as=17.4   pd=98.32  ps=122.9  ; 50 uA, 0.17 V saturation voltage at ss, wide to leave the cascode headroom, long for matching
 xpswo     PO     SWP_CPO SP     VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.15 nf=2  ad=0.87   as=1.74   pd=6.58   ps=13.16  ; 50 mV drop at 50 uA with the body effect
 xpswob    POB    SWP_CPOB SP     VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.15 nf=2  ad=0.87   as=1.74   pd=6.58   ps=13.16  ; same as xpswo
 xpswd     PD     SWP_DUMP SP     VDD  sky130_fd_pr__pfet_01v8     w=6     l=0.15 nf=2  ad=0.87   as=1.74   pd=6.58   ps=13.16  ; same as xpswo
-xpco      CPO    VBPC   PO     VDD  sky130_fd_pr__pfet_01v8_lvt w=32    l=0.5  nf=8  ad=4.64   as=5.8    pd=34.32  ps=42.9   ; cascode, saturated at VCM + 0.2 V at ss, short to keep its channel charge low
-xpcob     CPOB   VBPC   POB    VDD  sky130_fd_pr__pfet_01v8_lvt w=32    l=0.5  nf=8  ad=4.64   as=5.8    pd=34.32  ps=42.9   ; same as xpco
-xpcd      DUMP   VBPC   PD     VDD  sky130_fd_pr__pfet_01v8_lvt w=32    l=0.5  nf=8  ad=4.64   as=5.8    pd=34.32  ps=42.9   ; same as xpco
+xpco      CPO    VBPC   PO     VDD  sky130_fd_pr__pfet_01v8     w=32    l=0.5  nf=8  ad=4.64   as=5.8    pd=34.32  ps=42.9   ; cascode, regular Vt for four times the low-Vt gain, short to keep its channel charge low
+xpcob     CPOB   VBPC   POB    VDD  sky130_fd_pr__pfet_01v8     w=32    l=0.5  nf=8  ad=4.64   as=5.8    pd=34.32  ps=42.9   ; same as xpco
+xpcd      DUMP   VBPC   PD     VDD  sky130_fd_pr__pfet_01v8     w=32    l=0.5  nf=8  ad=4.64   as=5.8    pd=34.32  ps=42.9   ; same as xpco
 
 xns       SN     GN     VSS    VSS  sky130_fd_pr__nfet_01v8     w=24    l=1    nf=6  ad=3.48   as=4.64   pd=25.74  ps=34.32  ; 50 uA, 0.16 V saturation voltage at ss, long for matching
 xnswo     NO     SWN_CPO SN     VSS  sky130_fd_pr__nfet_01v8     w=3     l=0.15 nf=2  ad=0.435  as=0.87   pd=3.58   ps=7.16   ; 30 mV drop at 50 uA with the gate at VDD
 xnswob    NOB    SWN_CPOB SN     VSS  sky130_fd_pr__nfet_01v8     w=3     l=0.15 nf=2  ad=0.435  as=0.87   pd=3.58   ps=7.16   ; same as xnswo
 xnswd     ND     SWN_DUMP SN     VSS  sky130_fd_pr__nfet_01v8     w=3     l=0.15 nf=2  ad=0.435  as=0.87   pd=3.58   ps=7.16   ; same as xnswo
-xnco      CPO    VBNC   NO     VSS  sky130_fd_pr__nfet_01v8_lvt w=8     l=0.5  nf=4  ad=1.16   as=1.74   pd=9.16   ps=13.74  ; cascode, low Vt, narrow so that its idle node holds little charge
-xncob     CPOB   VBNC   NOB    VSS  sky130_fd_pr__nfet_01v8_lvt w=8     l=0.5  nf=4  ad=1.16   as=1.74   pd=9.16   ps=13.74  ; same as xnco
-xncd      DUMP   VBNC   ND     VSS  sky130_fd_pr__nfet_01v8_lvt w=8     l=0.5  nf=4  ad=1.16   as=1.74   pd=9.16   ps=13.74  ; same as xnco
+xnco      CPO    VBNC   NO     VSS  sky130_fd_pr__nfet_01v8     w=8     l=0.5  nf=4  ad=1.16   as=1.74   pd=9.16   ps=13.74  ; cascode, regular Vt as the PMOS cascodes, narrow so that its idle node holds little charge
+xncob     CPOB   VBNC   NOB    VSS  sky130_fd_pr__nfet_01v8     w=8     l=0.5  nf=4  ad=1.16   as=1.74   pd=9.16   ps=13.74  ; same as xnco
+xncd      DUMP   VBNC   ND     VSS  sky130_fd_pr__nfet_01v8     w=8     l=0.5  nf=4  ad=1.16   as=1.74   pd=9.16   ps=13.74  ; same as xnco
 .ends todlc_cp_half
 
 * ------------------------------------------------------------------------------------------------
@@ -186,9 +186,9 @@ cwnd1     ND1    VSS    2f                                                      
 xfo       FO     CPO    VSS    FO   sky130_fd_pr__pfet_01v8_lvt w=8     l=0.5  nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16  ; follower, own well, weak inversion
 xfob      FOB    CPOB   VSS    FOB  sky130_fd_pr__pfet_01v8_lvt w=8     l=0.5  nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16  ; same as xfo
 xfr       FR     VCM    VSS    FR   sky130_fd_pr__pfet_01v8_lvt w=8     l=0.5  nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16  ; same as xfo, on VCM
-xifo      FO     IBCP   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=12    l=1    nf=3  ad=2.32   as=2.32   pd=17.16  ps=17.16  ; 8 uA from the source gate line
-xifob     FOB    IBCP   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=12    l=1    nf=3  ad=2.32   as=2.32   pd=17.16  ps=17.16  ; same as xifo
-xifr      FR     IBCP   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=12    l=1    nf=3  ad=2.32   as=2.32   pd=17.16  ps=17.16  ; same as xifo
+xifo      FO     IBCP   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=16    l=1    nf=4  ad=2.32   as=3.48   pd=17.16  ps=25.74  ; 8 uA from the source gate line
+xifob     FOB    IBCP   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=16    l=1    nf=4  ad=2.32   as=3.48   pd=17.16  ps=25.74  ; same as xifo
+xifr      FR     IBCP   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=16    l=1    nf=4  ad=2.32   as=3.48   pd=17.16  ps=25.74  ; same as xifo
 xro       FO     CMS    VSS    sky130_fd_pr__res_high_po w=0.35 l=108                                                            ; 100 kOhm, 1.75 uA at Vd = 0.35 V
 xrob      FOB    CMS    VSS    sky130_fd_pr__res_high_po w=0.35 l=108                                                            ; same as xro
 
@@ -204,7 +204,7 @@ xsink     VSP    CR     VSS    VSS  sky130_fd_pr__nfet_01v8     w=53.6  l=1    n
 xdsp      VSP    VSP    VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.5   l=0.5  nf=1  ad=0.145  as=0.145  pd=1.58   ps=1.58   ; half the VSN diode, so the sense current moves the stretch twice as far
 xcsp      VSP    VSS                sky130_fd_pr__cap_mim_m3_1  w=10 l=10                                                       ; 0.2 pF, smooths the control
 
-xisn      VSN    IBCP   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=30    l=1    nf=2  ad=4.35   as=8.7    pd=30.58  ps=61.16  ; 21 uA, NMOS pulse ends about 200 ps past the detector pulse at tt
+xisn      VSN    IBCP   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=40    l=1    nf=2  ad=5.8    as=11.6   pd=40.58  ps=81.16  ; 21 uA, NMOS pulse ends about 200 ps past the detector pulse at tt
 xdsn      VSN    VSN    VSS    VSS  sky130_fd_pr__nfet_01v8     w=1     l=0.5  nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58   ; fixed NMOS pulse ends
 xcsn      VSN    VSS                sky130_fd_pr__cap_mim_m3_1  w=10 l=10                                                       ; 0.2 pF
 cwcms     CMS    VSS    5f                                                                                                   ; wire estimate
