@@ -204,7 +204,7 @@ xsink     VSP    CR     VSS    VSS  sky130_fd_pr__nfet_01v8     w=53.6  l=1    n
 xdsp      VSP    VSP    VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.5   l=0.5  nf=1  ad=0.145  as=0.145  pd=1.58   ps=1.58   ; half the VSN diode, so the sense current moves the stretch twice as far
 xcsp      VSP    VSS                sky130_fd_pr__cap_mim_m3_1  w=10 l=10                                                       ; 0.2 pF, smooths the control
 
-xisn      VSN    IBCP   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=40    l=1    nf=2  ad=5.8    as=11.6   pd=40.58  ps=81.16  ; 21 uA, NMOS pulse ends about 200 ps past the detector pulse at tt
+xisn      VSN    IBCP   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=34    l=1    nf=2  ad=4.93   as=9.86   pd=34.58  ps=69.16  ; 18 uA, NMOS pulse ends about 210 ps past the detector pulse at tt
 xdsn      VSN    VSN    VSS    VSS  sky130_fd_pr__nfet_01v8     w=1     l=0.5  nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58   ; fixed NMOS pulse ends
 xcsn      VSN    VSS                sky130_fd_pr__cap_mim_m3_1  w=10 l=10                                                       ; 0.2 pF
 cwcms     CMS    VSS    5f                                                                                                   ; wire estimate
