@@ -37,9 +37,13 @@ PMOS leg. The cascode gates VBPC and VBNC come from diodes fed by plain mirrors,
 rest with VBPC at VDD while IBCP is sunk. The sizes and the two cascode gate levels are set so that
 every source and sink stays saturated at ss (1.71 V, 125 C) with each output anywhere in
 VCM +- 0.2 V. The headroom there is 0.655 V on each side. At the lock points the PMOS source has
-0.27 V across it against a saturation voltage of 0.19 V, and the NMOS sink 0.30 V against 0.16 V.
-An idle PMOS cascode node rests above both outputs at tt, but at ss the node of the higher output
-comes down to that output's level (section 5).
+0.24 V across it against a saturation voltage of 0.17 V, and the NMOS sink 0.26 V against 0.16 V.
+The cascodes, their replicas and the VBPC diode are regular-Vt devices. At the same size such a
+cascode has about four times the gain of a low-Vt one, so the node between the switch and the
+cascode follows the output little, and the charge of a pulse depends little on the output it goes
+to (doc/failures/cp-pump-offset.md). The wide PMOS sources leave the cascodes enough headroom that
+an idle PMOS cascode node rests above both outputs at every corner, at ss 0.05 to 0.09 V above the
+higher output.
 
 The NMOS cascodes are narrow (8 / 0.5 um) so that the idle node between each switch and its
 cascode holds little charge. While EN is low the output branches do not switch, and such a node
@@ -53,7 +57,7 @@ steering stage the end of a pulse is delayed in a starved inverter on a light no
 onto the gate lines, so the delay is not lost to charge sharing on the heavy lines. Both paths have
 three stages and both starved inverters see a rising input at the pulse end. Each pulse starts
 through a 4 um pull-up on the light node, which passes the inverter's trip point within about 60 ps
-at ss. The NMOS path is starved from VSN, a 1 / 0.5 um diode that carries a fixed 21 uA, and its
+at ss. The NMOS path is starved from VSN, a 1 / 0.5 um diode that carries a fixed 18 uA, and its
 starved devices carry eight times that current. The PMOS path is starved from VSP, a 0.5 / 0.5 um
 diode that carries the common-mode control current, and its starved devices carry sixteen times
 that current. Each starved stage also has a fixed 20 uA pull-down on VBN, which bounds the longest
@@ -95,20 +99,20 @@ netlist, and estimated wire loads are placed on every port and on the twelve ste
 
 | Device | Size (W / L, um) | Reason |
 |--------|------------------|--------|
-| PMOS source | 72 / 1, low Vt, 8 fingers | 0.19 V saturation voltage at ss, about 80 mV to spare there, long for matching |
+| PMOS source | 96 / 1, low Vt, 8 fingers | 0.17 V saturation voltage at ss, about 70 mV to spare there, wide so that the cascode keeps its headroom, long for matching |
 | PMOS switch | 6 / 0.15, 2 fingers | about 45 mV drop with its body effect |
-| PMOS cascode | 32 / 0.5, low Vt, 8 fingers | 150 mV to spare at the outer lock points at ss; wider cascodes held too much charge on the idle node (doc/failures/cp-cascode-charge.md) |
+| PMOS cascode | 32 / 0.5, regular Vt, 8 fingers | four times the gain of a low-Vt cascode, so the pulse charge follows the output little; 210 mV to spare at the outer lock points at ss; wider cascodes held too much charge on the idle node (doc/failures/cp-cascode-charge.md) |
 | NMOS sink | 24 / 1, 6 fingers | 0.16 V saturation voltage at ss, long for matching |
 | NMOS switch | 3 / 0.15, 2 fingers | 30 mV drop with the gate at VDD |
-| NMOS cascode | 8 / 0.5, low Vt, 4 fingers | little charge on the idle node, so the first pulses after the enable move the common mode little; 155 mV to spare at the outer lock points at ss |
-| VBPC diode | 5 / 1, low Vt | about 0.27 V across the PMOS sources at ss |
-| VBNC diode | 2.5 / 2 | about 0.3 V across the NMOS sinks at ss with the narrow cascodes |
+| NMOS cascode | 8 / 0.5, regular Vt, 4 fingers | little charge on the idle node, so the first pulses after the enable move the common mode little; regular Vt as the PMOS cascodes; 197 mV to spare at the outer lock points at ss |
+| VBPC diode | 5 / 1, regular Vt | about 0.24 V across the PMOS sources at ss with the regular-Vt cascodes |
+| VBNC diode | 2.5 / 2.5 | about 0.26 V across the NMOS sinks at ss with the narrow regular-Vt cascodes |
 | Starved devices | 8 / 0.5, 2 fingers | sixteen times the VSP diode (0.5 / 0.5), eight times the VSN diode (1 / 0.5) |
-| VSN leg | 30 / 1, low Vt, on IBCP | 21 uA, the fixed NMOS pulse end |
+| VSN leg | 34 / 1, low Vt, on IBCP | 18 uA, the fixed NMOS pulse end, late enough that the PMOS stretch keeps its range at ss |
 | Pulse-start pull-ups | 4 / 0.15, 2 fingers | a 1 um pull-up lost the whole 250 ps pulse at ss |
 | Stretch floor | 9.6 / 1 on VBN | 20 uA, bounds the longest PMOS stretch |
 | NMOS line NOR | series PMOS of 8 / 0.15, NMOS of 1 / 0.15 | lifts the eight 3 um switch gates early where the PMOS is slow (fs, ss) |
-| Sense followers | three of 12 / 1 current legs, 8 / 0.5 low Vt followers in own wells | weak inversion, 8 uA each from the IBCP line |
+| Sense followers | three of 16 / 1 current legs, 8 / 0.5 low Vt followers in own wells | weak inversion, 8 uA each from the IBCP line |
 | Averaging resistors | two res_high_po 0.35 / 108 | 100 kOhm, 1.75 uA at Vd = 0.35 V |
 | Sense pair | two of 16 / 0.5, 4 fingers, 60 uA tail (28.8 / 1) | weak inversion for gain |
 | Sense loads | 6 / 0.5, low Vt, 3 fingers, and a 6 / 0.5 copy into a 6 / 1 diode | 30 uA each |
@@ -117,7 +121,7 @@ netlist, and estimated wire loads are placed on every port and on the twelve ste
 | Enable gates | NAND, two nfets of 1.3 / 0.15 in series | mid-supply trip, as the 0.65 / 1.3 inverter |
 | Cascode gate pass gates | nfet 0.5 / 0.15 with pfet 1 / 0.15, pull-offs 0.5 / 0.15 | as the source gate pass gates, static |
 
-Every IBCP and VBN mirror keeps its ratio to the reference, which is half a unit (36 / 1 for the
+Every IBCP and VBN mirror keeps its ratio to the reference, which is half a unit (48 / 1 for the
 PMOS, 12 / 1 for the NMOS). No gate in the steering or the decode holds a weak device against a
 stack. Each static gate is complementary CMOS, the enable NAND's parallel pull-up meets no
 conducting pull-down while EN is low, and each starved node is pulled up and down through devices
@@ -156,24 +160,26 @@ when the common mode leaves VCM by more than 1 mV before the enable. Under devic
 from the operating point ran away on some netlists, by 0.3 V with EN still low
 (doc/failures/cp-bench-enable-bypass.md).
 
-The figures of the present netlist (commit 5b9c04d) are listed below, from
-`TODLC_CORNER=CORNER python3 benches/cp.py` (schematic). The CPU minutes were taken with other runs
-beside the bench, at a load of about 7 on the machine's 8 cores.
+The figures of the present netlist (commit 08cff18) are listed below, from
+`TODLC_CORNER=CORNER python3 benches/cp.py` (schematic), beside those of the netlist of commit
+5b9c04d, which had low-Vt cascodes, 72 / 1 um PMOS sources and 21 uA in the VSN diode. The CPU
+minutes were taken with other runs beside the bench, at a load of about 7 on the machine's 8 cores.
 
-| Figure | tt | ss | ff | Meaning |
-|--------|----|----|----|---------|
-| cp.icp_ua          | 201.3 | 202.4 | 201.1 | up current at code 3, outputs at VCM |
-| cp.icp_dev_pct     | 0.43  | 0.53  | 0.40  | largest change of any output current over VCM +- 0.2 V |
-| cp.sat_margin_mv   | 90    | 78    | 100   | least VDS - VDsat of the sources and sinks over the three lock points |
-| cp.mismatch_pct    | 2.04  | 2.42  | 2.04  | up-to-down charge difference at Vd = +0.35 V, worst chop phase |
-| cp.residue_pct     | 2.04  | 2.40  | 2.04  | the same difference averaged over a chop period |
-| cp.cm_error_mv     | 0.03  | 2.09  | 0.34  | common mode minus VCM, magnitude, last chop period |
-| cp.cm_drift_mv     | 0.02  | 0.03  | 0.07  | change of the common mode over the last chop period |
-| cp.cm_settle_us    | 0.058 | 0.065 | 0.039 | time to stay within 20 mV of VCM from a 50 mV offset |
-| cp.stretch_ps      | 156   | 116   | 162   | PMOS switch pulse beyond the UP pulse |
-| cp.power_mw        | 2.31  | 2.19  | 2.46  | block supply power in lock |
-| cp.enable_cm_mv    | 2.83  | 3.52  | 2.18  | largest common-mode departure in ten cycles after the enable |
-| cp.cpu_min         | 1.47  | 1.24  | 1.88  | CPU time of the bench |
+| Figure | tt | ss | ff | tt, 5b9c04d | ss, 5b9c04d | ff, 5b9c04d | Meaning |
+|--------|----|----|----|-------------|-------------|-------------|---------|
+| cp.icp_ua          | 200.5 | 200.8 | 200.3 | 201.3 | 202.4 | 201.1 | up current at code 3, outputs at VCM |
+| cp.icp_dev_pct     | 0.15  | 0.16  | 0.14  | 0.43  | 0.53  | 0.40  | largest change of any output current over VCM +- 0.2 V |
+| cp.sat_margin_mv   | 63    | 69    | 60    | 90    | 78    | 100   | least VDS - VDsat of the sources and sinks over the three lock points |
+| cp.mismatch_pct    | 0.78  | 1.01  | 0.77  | 2.04  | 2.42  | 2.04  | up-to-down charge difference at Vd = +0.35 V, worst chop phase |
+| cp.residue_pct     | 0.78  | 1.00  | 0.77  | 2.04  | 2.40  | 2.04  | the same difference averaged over a chop period |
+| cp.offset_ps       | 5.69  | 7.41  | 5.39  |       |       |       | net charge of a chop period over the current, Vd = +-0.35 V |
+| cp.cm_error_mv     | 0.89  | 3.07  | 0.08  | 0.03  | 2.09  | 0.34  | common mode minus VCM, magnitude, last chop period |
+| cp.cm_drift_mv     | 0.02  | 0.01  | 0.03  | 0.02  | 0.03  | 0.07  | change of the common mode over the last chop period |
+| cp.cm_settle_us    | 0.071 | 0.065 | 0.045 | 0.058 | 0.065 | 0.039 | time to stay within 20 mV of VCM from a 50 mV offset |
+| cp.stretch_ps      | 150   | 110   | 167   | 156   | 116   | 162   | PMOS switch pulse beyond the UP pulse |
+| cp.power_mw        | 2.31  | 2.18  | 2.47  | 2.31  | 2.19  | 2.46  | block supply power in lock |
+| cp.enable_cm_mv    | 6.70  | 4.81  | 9.04  | 2.83  | 3.52  | 2.18  | largest common-mode departure in ten cycles after the enable |
+| cp.cpu_min         | 1.89  | 2.19  | 2.32  | 1.47  | 1.24  | 1.88  | CPU time of the bench |
 
 The least saturation margin lies at the PMOS source that steers into the higher output, at each
 outer lock point and every corner. The margins at each lock point are listed below, from the same
@@ -181,39 +187,49 @@ runs.
 
 | Lock point | tt (mV) | ss (mV) | ff (mV) |
 |------------|---------|---------|---------|
-| Vd = -0.35 V | 90.5 | 78.4 | 100.2 |
-| Vd = 0       | 96.6 | 85.7 | 106.1 |
-| Vd = +0.35 V | 90.5 | 78.4 | 100.2 |
+| Vd = -0.35 V | 63.4 | 68.6 | 59.6 |
+| Vd = 0       | 64.8 | 70.4 | 60.8 |
+| Vd = +0.35 V | 63.4 | 68.6 | 59.6 |
 
-In the same saturation run at ss the NMOS sinks keep 139 mV (0.30 V across them against 0.16 V).
-A scratch copy of that run which prints the output cascodes as well gives 150 mV for the conducting
-PMOS cascode at the higher output and 155 mV for the NMOS cascode at the lower output, at the outer
-lock points.
+In the same saturation runs the NMOS sinks keep 93, 101 and 83 mV at tt, ss and ff at the outer
+lock points. An operating point of the same half cells at ss, with UP held high and the outputs
+at the lock points, gives 211 mV for the conducting PMOS cascode at the higher output and 197 mV
+for the NMOS cascode at the lower output.
 
-The pulse ends are listed below, from the same runs, beside those of the earlier netlist (commit
-7f5d267, datasheet figures). The on-time in lock, the longer of the two pulse ends past the
-detector pulse, fell from 322 to 198 ps at tt, from 310 to 222 ps at ss and from 335 to 162 ps at
-ff.
+The pulse ends are listed below, from the same runs, beside those of two earlier netlists
+(datasheet figures). The on-time in lock, the longer of the two pulse ends past the detector
+pulse, is 209 ps at tt, 240 ps at ss and 180 ps at ff, against 198, 222 and 162 ps at commit
+5b9c04d, because the NMOS pulses now end later so that the PMOS stretch keeps its range.
 
 | Pulse end past UP (ps) | tt | ss | ff |
 |------------------------|----|----|----|
-| PMOS, earlier netlist  | 322 | 310 | 335 |
-| NMOS, earlier netlist  | 254 | 289 | 231 |
-| PMOS, present netlist  | 156 | 116 | 162 |
-| NMOS, present netlist  | 198 | 222 | 161 |
+| PMOS, commit 7f5d267   | 322 | 310 | 335 |
+| NMOS, commit 7f5d267   | 254 | 289 | 231 |
+| PMOS, commit 5b9c04d   | 156 | 116 | 162 |
+| NMOS, commit 5b9c04d   | 198 | 222 | 161 |
+| PMOS, present netlist  | 150 | 110 | 167 |
+| NMOS, present netlist  | 209 | 240 | 180 |
+
+The enable departure has grown. In the ff enable run the common mode falls by about 4 mV over the
+first three cycles after the enable, and in every later cycle it still swings from about -4.8 to
++2.2 mV within the cycle, with each cycle's mean within 0.4 mV of VCM. A likely cause is the tail
+of the regular-Vt PMOS cascode nodes, which deliver about 2 fC of each pulse's charge after the
+pulse (metered held runs at tt and ss), where the NMOS charge arrives within the pulse. Neither
+part has been reduced yet.
 
 A scratch run that holds both outputs 4 mV above and then 4 mV below VCM, with both paths pulsing,
-gives the common-mode charge per cycle against the offset. On 11.6 pF of common-mode capacitance one
-cycle removes 0.40 of an error at tt, 0.31 at ss and 0.49 at ff, against 0.50 at ff for the earlier
-netlist and 0.09 for the saturated netlist of commit ba482e4.
+gives the common-mode charge per cycle against the offset. On the netlist of commit 5b9c04d and
+11.6 pF of common-mode capacitance one cycle removed 0.40 of an error at tt, 0.31 at ss and 0.49
+at ff, against 0.50 at ff for the netlist of commit 7f5d267 and 0.09 for the saturated netlist of
+commit ba482e4. This run was not repeated on the present netlist.
 
 Without device bypass and with the 50 ps step cap of the present bench, the enable run of the
-earlier netlist gives 2.29 mV at ff. The saturated netlist of commit ba482e4 gave 11.5 mV at ff
-without device bypass and with a 20 ps step cap. The earlier netlist gave a current change of 1.14,
-1.61 and 0.99 % and a charge difference of 1.60, 2.51 and 1.48 % at tt, ss and ff.
+netlist of commit 7f5d267 gives 2.29 mV at ff. The saturated netlist of commit ba482e4 gave 11.5 mV
+at ff without device bypass and with a 20 ps step cap. The netlist of commit 7f5d267 gave a current
+change of 1.14, 1.61 and 0.99 % and a charge difference of 1.60, 2.51 and 1.48 % at tt, ss and ff.
 
 The same bench at the eight crossings (`TODLC_CORNER=sscold python3 benches/cp.py`, and so on,
-commit 5b9c04d) gives the figures below.
+commit 5b9c04d) gave the figures below. It has not been run at the crossings on the present netlist.
 
 | Figure | sscold | ssrlow | ffhot | ffrhigh | sfhot | sfcold | fshot | fscold |
 |--------|--------|--------|-------|---------|-------|--------|-------|--------|
@@ -228,7 +244,7 @@ commit 5b9c04d) gives the figures below.
 | cp.power_mw        | 2.12  | 2.18  | 2.30  | 2.47  | 2.18  | 2.43  | 2.37  | 2.47  |
 | cp.cpu_min         | 1.46  | 1.19  | 1.24  | 1.59  | 1.27  | 1.69  | 1.32  | 1.39  |
 
-The earlier netlist gave an enable departure of 15.5, 7.4, 5.8 and 1.9 mV and a common-mode error of
+The netlist of commit 7f5d267 gave an enable departure of 15.5, 7.4, 5.8 and 1.9 mV and a common-mode error of
 11.3, 5.8, 2.4 and 0.83 mV at sscold, ssrlow, ffhot and ffrhigh (datasheet of commit 7f5d267, from
 the bench with the enable run under device bypass).
 
@@ -275,28 +291,33 @@ the static phase errors and its CPU time, and saves the 0.3 CPU minutes of the p
 cycles are the same at every corner (doc/failures/pump-bench-cpu.md). The spur figures at tt and ff
 in the table below come from the bench as it was before, when it measured the spurs at every corner.
 
-The figures of the present netlist (commit 5b9c04d) are listed below, from
-`TODLC_CORNER=CORNER python3 benches/pump.py` (schematic), beside those of the earlier netlist
-(commit 7f5d267, the same command on that commit's bench). The CPU minutes were taken at a load
-of about 7 on the machine's 8 cores.
+The figures of the present netlist (commit 08cff18) at tt and ss are listed below, from
+`TODLC_CORNER=CORNER python3 benches/pump.py` (schematic), beside those of the netlist of commit
+5b9c04d. The present netlist has not been run at ff on this bench, and its spurs are measured at
+ss alone. The CPU minutes were taken at a load of about 7 on the machine's 8 cores.
 
-| Figure | tt | ss | ff | tt before | ss before | ff before | Meaning |
-|--------|----|----|----|-----------|-----------|-----------|---------|
-| pump.spe_low_ps      | 6.38  | 9.89  | 4.90  | 7.05  | 11.56 | 5.08  | static phase error, lock point -0.35 V |
-| pump.spe_mid_ps      | 0.10  | 0.32  | 0.01  | 0.10  | 0.28  | 0.28  | static phase error, lock point 0 V |
-| pump.spe_high_ps     | 6.27  | 9.26  | 4.81  | 6.94  | 11.13 | 5.14  | static phase error, lock point +0.35 V |
-| pump.spur_ref_dbc    | -78.2 | -72.5 | -72.1 | -68.2 | -60.6 | -73.4 | reference spur, both ports |
-| pump.spur_half_dbc   | -91.3 | -96.0 | -85.9 | -88.0 | -80.5 | -90.5 | spur at half the reference, both ports |
-| pump.port_gain_mhz_v | 362   | 370   | 407   | 362   | 370   | 407   | largest port gain, band 15 |
-| pump.cpu_min         | 2.07  | 1.90  | 2.26  | 1.94  | 1.72  | 2.19  | CPU time of the bench |
+| Figure | tt | ss | tt, 5b9c04d | ss, 5b9c04d | ff, 5b9c04d | Meaning |
+|--------|----|----|-------------|-------------|-------------|---------|
+| pump.spe_low_ps      | 2.54  | 4.22  | 6.38  | 9.89  | 4.90  | static phase error, lock point -0.35 V |
+| pump.spe_mid_ps      | 0.01  | 0.14  | 0.10  | 0.32  | 0.01  | static phase error, lock point 0 V |
+| pump.spe_high_ps     | 2.52  | 3.87  | 6.27  | 9.26  | 4.81  | static phase error, lock point +0.35 V |
+| pump.spur_ref_dbc    |       | -55.6 | -78.2 | -72.5 | -72.1 | reference spur, both ports |
+| pump.spur_half_dbc   |       | -79.6 | -91.3 | -96.0 | -85.9 | spur at half the reference, both ports |
+| pump.port_gain_mhz_v |       | 405   | 362   | 370   | 407   | largest port gain, band 15 |
+| pump.cpu_min         | 1.55  | 1.70  | 2.07  | 1.90  | 2.26  | CPU time of the bench |
 
-The error at the outer lock points fell by about 0.7 ps at tt, 1.7 ps at ss and 0.2 ps at ff. The saturated
-netlist of commit ba482e4 gave 7.01, 10.30 and 0.37 ps at the -0.35 V point at tt, ss and ff
-(datasheet of that commit). The reference spur is 27 dB inside the limit at ss.
+The error at the outer lock points fell from about 6.3 to 2.5 ps at tt and from about 9.6 to
+4.0 ps at ss. The reference spur at ss rose by 17 dB and is 10.6 dB inside the limit of -45 dBc.
+Part of that rise may come from the oscillator gain, which is 405 MHz/V in this run against
+370 MHz/V in the run of commit 5b9c04d, about 0.8 dB. The rest follows the pump's own ripple,
+which has not been split further. The netlist of commit 7f5d267 gave 7.05, 11.56 and 5.08 ps at
+the -0.35 V point at tt, ss and ff with spurs of -60.6 and -80.5 dBc at ss, and the saturated
+netlist of commit ba482e4 gave 7.01, 10.30 and 0.37 ps (datasheet figures of those commits).
 
 Two mismatch samples at tt (`signoff sim signoff/todlc.toml pump --corner tt --samples 2 -j 2`,
-schematic, commit 5b9c04d) gave the figures below. The call does not take a single sample. Its
-nominal run gave the figures of the table above, and each sample took 2.1 to 2.4 CPU minutes.
+schematic, commit 5b9c04d) gave the figures below. They were not repeated on the present
+netlist. The call does not take a single sample. Its nominal run gave the figures of commit
+5b9c04d in the table above, and each sample took 2.1 to 2.4 CPU minutes.
 
 | Sample | -0.35 V (ps) | 0 V (ps) | +0.35 V (ps) | Reference spur (dBc) | Half spur (dBc) |
 |--------|--------------|----------|--------------|----------------------|-----------------|
@@ -340,9 +361,10 @@ enable, and the wide switches on C1's plates put about 0.11 V of common mode on 
 The common-mode loop must remove that as well as the pump's own departure, because the two varactor
 groups tune with unequal gains on the common mode.
 
-The figures of the present netlist (commit 5b9c04d) are listed below, from
+The figures of the netlist of commit 5b9c04d are listed below, from
 `TODLC_CORNER=CORNER python3 benches/inlock.py` (schematic), beside the correction figures of the
-earlier netlist (commit 7f5d267, datasheet figures).
+netlist of commit 7f5d267 (datasheet figures). This bench has not been run on the present netlist,
+whose enable departure in bench cp is larger (section 4.1).
 
 | Figure | tt | ss | ff |
 |--------|----|----|----|
@@ -361,35 +383,41 @@ step -80.8 uV, doc/failures/cp-saturated-pump-inlock.md).
 
 ## 5 Limits of these results
 
-Every source and sink stays saturated over the control range at ss, with at least 78 mV to spare at
-the lock points (61 mV at sscold), and the largest change of an output current over
-VCM +- 0.2 V is 0.53 % there. The static phase error at the outer lock points is still about 6 ps
-at tt, 10 ps at ss and 5 ps at ff, so the stretch row of 5 ps is missed at tt. A metered copy of the held run of bench cp on the saturated netlist of commit ba482e4 showed
-that the PMOS path puts 3 to 4 % less charge into the higher output and the NMOS path draws about
-1 % more from it, at tt and at ss. Each pulse must lift its idle cascode node by about 0.3 V, which
-takes more charge than the source delivers in the pulse, so the output current lags the switch and
-shares with the source drain node in a way that follows the output. At ss the idle PMOS node of the
-higher output also rests at that output's level. The attempts on this error are recorded in
-doc/failures: cp-cmfb-gain, cp-cascode-rest, cp-output-switches, cp-disabled-unit-charge,
-cp-cascode-charge and pump-output-charge. The on-time in lock is set by the NMOS pulse end, 198 ps
-past the detector pulse at tt, on top of the detector's own reset pulse.
+Every source and sink stays saturated at the lock points at tt, ss and ff, with at least 60 mV to
+spare (at ff), and the largest change of an output current over VCM +- 0.2 V is 0.16 % at ss. The
+crossings have not been run on the present netlist, and sscold kept the least margin on the
+netlist of commit 5b9c04d (61 mV against 78 mV at ss), so its margin is likely below the 69 mV
+of ss now. The static phase error at the outer lock points is about 2.5 ps at tt and 4.2 ps at ss,
+so the stretch row of 5 ps is met there in the pump bench. The ff corner has not been run. A metered copy of
+the held run of bench cp on the netlist of commit 46d21da showed that, in one half of unit 0 over a
+chop period, the PMOS path put 0.63 fC less into the higher output and the NMOS path drew 0.18 fC
+more from it, at tt. With the regular-Vt cascodes each part is about 0.18 fC at ss. The attempts on this error are recorded in doc/failures:
+cp-cmfb-gain, cp-cascode-rest, cp-output-switches, cp-disabled-unit-charge, cp-cascode-charge,
+pump-output-charge and cp-pump-offset. The on-time in lock is set by the NMOS pulse end, 209 ps past
+the detector pulse at tt, on top of the detector's own reset pulse.
 
 The same output-dependent charge sets the offset of the pump alone, which signoff/cp.toml holds to
-15 ps in its row pump_offset. With equal 250 ps pulses and the outputs held, the cp bench's
-offset mode (`python3 benches/cp.py offset`, run by `signoff run signoff/cp.toml` in the
-clean-clone sign-off of commit 16040a4, schematic) gives the net charge of one chop period over
-the pump current as 15.8, 18.5 and 15.3 ps at tt, ss and ff at Vd = +-0.35 V, and under 0.01 ps
-at Vd = 0. The row is missed on the schematic and listed in signoff/pending
+15 ps in its row pump_offset. With equal 250 ps pulses and the outputs held, the cp bench
+(`TODLC_CORNER=CORNER python3 benches/cp.py`, commit 08cff18, schematic) gives the net charge of
+one chop period over the pump current as 5.69, 7.41 and 5.39 ps at tt, ss and ff at
+Vd = +-0.35 V, and under 0.01 ps at Vd = 0, against 15.8, 18.5 and 15.3 ps before. The row is met
+on the schematic. The pump is not drawn, so the row on the extracted pump stays in signoff/pending
 (doc/failures/cp-pump-offset.md).
 
-The static common mode lies 2.1 mV above VCM at ss, where the loop's balance current is furthest
-from the one the stretch needs. The common-mode loop removes 0.31 of an error a cycle there, against
-0.49 at ff.
+The static common mode lies 3.1 mV above VCM at ss, where the loop's balance current is furthest
+from the one the stretch needs. The common-mode loop's correction per cycle has not been measured on
+the present netlist.
 
-At fshot the PMOS pulse ends 87 ps after the UP pulse, near the shortest that its gates allow, and
-the common mode settles 7.4 mV above VCM. That crossing is the nearest to the end of the stretch
-range.
+The enable departure is 6.7, 4.8 and 9.0 mV at tt, ss and ff, against 2.8, 3.5 and 2.2 mV on the
+netlist of commit 5b9c04d, and most of it is a swing of the common mode within each cycle that stays
+in lock (section 4.1). The reference spur at ss is -55.6 dBc, 17 dB above its figure on that
+netlist and 10.6 dB inside the limit.
 
-Bench cp was run with this netlist at tt, ss, ff and the eight crossings, bench pump at tt, ss and ff
-and with two mismatch samples at tt, and bench inlock at tt, ss and ff. Benches model and lock were
-not run on it.
+At fshot the PMOS pulse of the netlist of commit 5b9c04d ended 87 ps after the UP pulse, near the
+shortest that its gates allow, and the common mode settled 7.4 mV above VCM. That crossing is the
+nearest to the end of the stretch range. The present netlist ends its PMOS pulses 6 ps earlier at
+ss than that netlist did, so fshot may now sit closer to that end.
+
+Bench cp was run with the present netlist at tt, ss and ff, and bench pump at tt and ss. The
+crossings of bench cp, bench pump at ff and with mismatch samples, and benches inlock, model and
+lock were not run on it.
