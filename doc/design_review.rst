@@ -547,9 +547,14 @@ decks. Its findings are listed below.
      - serious
      - The pump alone gives 15.8, 18.5 and 15.3 ps at tt, ss and ff in the row pump_offset, which
        takes a whole chop period (7.5 ps a cycle).
-     - Not mended yet (``doc/failures/cp-pump-offset.md``).
+     - The low-Vt cascodes let their source nodes follow the outputs, so the split of each
+       source's current followed Vd. Every cascode and its replica is regular Vt (about four times
+       the gain), the PMOS sources are wider to keep the cascode headroom, and the NMOS pulse
+       ends later to keep the stretch range. The row gives 5.69, 7.41 and 5.39 ps at tt, ss and ff
+       on the schematic (``doc/failures/cp-pump-offset.md``). The reference spur at ss rose to
+       -55.6 dBc, inside the -45 dBc row.
      - ``signoff run signoff/cp.toml`` on the schematic, then extracted.
-     - no
+     - partly (the pump is not drawn)
    * - T3
      - serious
      - The pump bench that judges the static phase error does not take the loop's drivers, loads
