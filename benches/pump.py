@@ -7,21 +7,25 @@ import os
 import numpy as np
 
 import closedloop as cl
+import lock
 import todlc_sim as ts
 import vco
 
 LOCK_POINTS   = {"low": -0.35, "mid": 0.0, "high": 0.35}
+LOOP_POINT    = "loop"
 COARSE        = (-40e-12, 0.0, 40e-12)
 COARSE_SETTLE = 2
 COARSE_HOLD   = 2
 FINE_SPAN     = 3e-12
-FINE_SETTLE   = 8
-FINE_HOLD     = 2
+FINE_SETTLE   = 16
+FINE_HOLD     = 4
+PLACE_CYCLES  = 4
 SPUR_CYCLES   = 4
 SPUR_CORNER   = "ss"
 SPUR_OPTION   = "TODLC_PUMP_SPURS"
 ITERATIONS    = 4
 EDGE          = 50e-12
+RISE_LEVELS   = (0.1, 0.9)
 HOLD_OHM      = 100e3
 MAX_STEP      = 200e-12
 RELTOL        = 1e-4
@@ -33,12 +37,32 @@ GAIN_BAND     = 15
 # ------------------------------------------------------------------------------------------------
 # Deck
 # ------------------------------------------------------------------------------------------------
-# REF comes from a pulse source and DIV from a PWL staircase of offsets, each through a kit
-# buffer, and their offset is measured at the detector pins, whose input chopper loads them
-# unevenly. The outputs are held at the lock point through resistors far above the filter's
-# impedance at the reference, so the ripple is the filter's own.
+# The detector sees the drivers and loads of the whole loop. REF comes from a PWL staircase of
+# offsets through the loop's reference buffer, and also drives the reference divider and the
+# logic. DIV comes from the divide-by-8 itself, clocked at 1.25 GHz as by the second CML divider
+# and released by HOLD as the logic releases it, so DIV is strictly periodic and REF carries the
+# offsets. The offset is measured at the detector pins, whose input chopper loads them unevenly.
+# The outputs are held at the lock point through resistors far above the filter's impedance at
+# the reference, so the ripple is the filter's own.
 # The decks are solved at a relative tolerance of 1e-4. At the default of 1e-3 the charge near its
 # zero jumped by several picoseconds of the nominal current between offsets 1 ps apart.
+# Device bypass is off, as in the whole loop, because a bypassed device keeps its last charge
+# while its terminals move by less than the tolerances, which is how the pump's output devices
+# see a small ripple on CPO and CPOB.
+OPTIONS       = "method=trap klu bypass=0 reltol={reltol}"
+
+# Clock of the divide-by-8, the second CML divider's output at tt and 5 GHz
+CLOCK_SWING   = 0.4
+CLOCK_EDGE    = 120e-12
+CLOCK_OHM     = 770
+CLOCK_DELAY   = 0.2e-9
+HOLD_FALL     = 3.0e-9
+HOLD_EDGE     = 30e-12
+NEVER         = 1.0
+
+# REF's first source edge before it is placed against DIV
+START_GUESS   = 5.0e-9
+
 CHARGE_DECK = """{title}
 .include benches/bench_cells.spice
 
@@ -55,14 +79,31 @@ vicp1  icp1   0 {{vdd}}
 vicp2  icp2   0 0
 
 * ------------------------------------------------------------------------------------------------
-* REF and DIV through their buffers
+* REF through its input buffer, with the reference divider and the logic as loads
 * ------------------------------------------------------------------------------------------------
-vref   refsrc 0 pulse(0 {vdd} {ref_delay} {edge} {edge} {half_period} {period})
+vref   refsrc 0 pwl(0 0 1 0)
 rref   refsrc refin 50
 xrefbuf refin ref vdd 0 bench_buffer
-vdiv   divsrc 0 pwl(0 0 1 0)
-rdiv   divsrc divin 50
-xdivbuf divin div vdd 0 bench_buffer
+xrefdiv vdd 0 ref ckl todlc_refdiv4
+creflogic ref 0 5f
+ccklogic  ckl 0 20f
+
+* ------------------------------------------------------------------------------------------------
+* DIV from the divide-by-8, with the logic as load
+* ------------------------------------------------------------------------------------------------
+* The CML clock hangs below VDD behind the second divider's load resistors, with that divider's
+* swing and edges at tt. A sine clock took 17 % fewer time points, but its slow crossings moved
+* DIV by up to 1.3 ps from cycle to cycle.
+vclkp  clkp   0 pulse({{vdd-{swing}}} {{vdd}} {clock_delay} {clock_edge} {clock_edge} {clock_high} {clock_period})
+vclkn  clkn   0 pulse({{vdd}} {{vdd-{swing}}} {clock_delay} {clock_edge} {clock_edge} {clock_high} {clock_period})
+rclkp  clkp   inp {clock_ohm}
+rclkn  clkn   inn {clock_ohm}
+
+* HOLD clears the count until it falls, through a logic output's two inverters
+vhold  holdsrc 0 pulse({{vdd}} 0 {hold_fall} {hold_edge} {hold_edge} {never} {never2})
+xholdbuf holdsrc hold vdd 0 bench_buffer
+xdiv8  vdd 0 inp inn hold div                                             todlc_tspcdiv8
+cdivlogic div 0 5f
 
 * ------------------------------------------------------------------------------------------------
 * Blocks on transistors
@@ -91,7 +132,7 @@ rhob   hob cpob {hold}
 * The detector starts in its reset state
 .ic v(xpfd.a_y)={{vdd}} v(xpfd.b_y)={{vdd}}
 
-.options method=trap klu bypass=1 reltol={reltol}
+.options {options}
 .control
 {runs}
 .endc
@@ -100,17 +141,12 @@ rhob   hob cpob {hold}
 
 RUN_LINES = """alter vho dc = {cpo0:.6f}
 alter vhob dc = {cpob0:.6f}
-alter @vdiv[pwl] = [ {pwl} ]
-tran 10p {stop:.6e} 0 {max_step:.3e}
+alter @vref[pwl] = [ {pwl} ]
+tran 10p {stop:.9e} 0 {max_step:.3e}
 wrdata {name}.txt v(ref) v(div) i(vmo) i(vmob) v(cpo) v(cpob)
 destroy all"""
 
 NAMES = ["ref", "div", "io", "iob", "cpo", "cpob"]
-
-
-def ref_delay():
-    """Source delay of the first REF edge, a quarter period in so the first pair is whole."""
-    return cl.TREF / 4
 
 
 def schedule(offsets, hold, settle):
@@ -120,63 +156,91 @@ def schedule(offsets, hold, settle):
     return [offsets[0]] * settle + [x for x in offsets for _ in range(hold)]
 
 
-def div_points(cycles, vdd, delay, edge=EDGE, period=None):
-    """PWL corners of DIV, each rising edge late on REF's by its cycle's offset.
+def ref_points(cycles, vdd, start, edge=EDGE, period=None):
+    """PWL corners of REF, each rising edge early by its cycle's offset, so that DIV is late by it.
 
-    Each cycle starts its rise at delay + k periods + offset and falls half a period later, with
-    the edges of REF's pulse source, so a zero offset gives DIV the same waveform as REF.
+    Each cycle starts its rise at start + k periods - offset and falls half a period later, with
+    the edges of the loop's reference source.
     """
     period = cl.TREF if period is None else period
     points = [(0.0, 0.0)]
     for k, offset in enumerate(cycles):
-        rise = delay + k * period + offset
+        rise = start + k * period - offset
         points += [(rise, 0.0), (rise + edge, vdd), (rise + period / 2, vdd),
                    (rise + period / 2 + edge, 0.0)]
     times = [p[0] for p in points]
     if np.any(np.diff(times) <= 0):
-        raise ts.BenchError("div_points: an offset so large that two DIV edges overlap")
+        raise ts.BenchError("ref_points: an offset so large that two REF edges overlap, or a "
+                            "start before the first edge")
     return points
 
 
-def charge_deck(title, vdd, runs):
+def run_stop(start, cycles):
+    """End of a run, a quarter period before the source edge of the cycle after the last."""
+    return start + (len(cycles) - 0.25) * cl.TREF
+
+
+def charge_deck(title, vdd, start, runs, options=None):
     """One deck that runs each (name, vd, cycles) in turn, DIV late on REF by each cycle's offset."""
+    options = OPTIONS if options is None else options
     lines = []
     for name, vd, cycles in runs:
-        pwl = " ".join(f"{t:.6e} {v:.4f}" for t, v in div_points(cycles, vdd, ref_delay()))
+        pwl = " ".join(f"{t:.9e} {v:.4f}" for t, v in ref_points(cycles, vdd, start))
         lines.append(RUN_LINES.format(
             cpo0=vdd / 2 + vd / 2, cpob0=vdd / 2 - vd / 2, pwl=pwl,
-            stop=ref_delay() + len(cycles) * cl.TREF, max_step=MAX_STEP, name=name))
+            stop=run_stop(start, cycles), max_step=MAX_STEP, name=name))
+    clock_period = cl.TREF / 8
     return CHARGE_DECK.format(
-        title=title, vdd=vdd, ref_delay=ref_delay(), edge=EDGE, half_period=cl.TREF / 2 - EDGE,
-        period=cl.TREF, cpo0=vdd / 2, cpob0=vdd / 2, hold=HOLD_OHM, reltol=RELTOL,
+        title=title, swing=CLOCK_SWING, clock_delay=CLOCK_DELAY, clock_edge=CLOCK_EDGE,
+        clock_high=clock_period / 2 - CLOCK_EDGE, clock_period=clock_period, clock_ohm=CLOCK_OHM,
+        hold_fall=HOLD_FALL, hold_edge=HOLD_EDGE, never=NEVER, never2=2 * NEVER,
+        cpo0=vdd / 2, cpob0=vdd / 2, hold=HOLD_OHM, options=options.format(reltol=RELTOL),
         runs="\n".join(lines))
 
 
 # ------------------------------------------------------------------------------------------------
 # Measurement
 # ------------------------------------------------------------------------------------------------
+def pin_edges(t, ref, div, level, cycles):
+    """Rising edges of REF and DIV at the pins, one pair for each cycle of the schedule.
+
+    DIV edges more than half a period before the first REF edge are left out, since the divider
+    may toggle once while its clear takes hold after the operating point.
+    """
+    t = np.asarray(t, float)
+    if t.size < 2 or np.any(np.diff(t) <= 0):
+        raise ts.BenchError("pin_edges: time does not rise")
+    ref_edges = ts.crossings(t, ref, level, "rise")
+    if ref_edges.size != cycles:
+        raise ts.BenchError(f"pin_edges: {ref_edges.size} REF edges for {cycles} cycles")
+    div_edges = ts.crossings(t, div, level, "rise")
+    div_edges = div_edges[div_edges > ref_edges[0] - cl.TREF / 2]
+    if div_edges.size != cycles:
+        raise ts.BenchError(f"pin_edges: {div_edges.size} DIV edges for {cycles} cycles")
+    if np.any(np.abs(div_edges - ref_edges) > cl.TREF / 4):
+        raise ts.BenchError("pin_edges: a DIV edge more than a quarter period from its REF edge")
+    return ref_edges, div_edges
+
+
 def held_charges(t, ref, div, io, iob, level, cycles, hold, settle):
     """Offset at the pins and differential charge per chop period of each held offset.
 
     cycles is the run's schedule. Each offset is measured over the last chop period of its hold,
-    in windows that start half a period before a REF edge so that every pulse lies inside one.
+    in windows that start half a period before a DIV edge so that every pulse lies inside one.
+    DIV is strictly periodic, so every window is exactly one period long.
     The charge is half of the charge into CPO less that into CPOB, from the currents out of the
     pump's output pins. Returns a list of (offset at the pins, charge).
     """
     t = np.asarray(t, float)
-    if t.size < 2 or np.any(np.diff(t) <= 0):
-        raise ts.BenchError("held_charges: time does not rise")
     count = (len(cycles) - settle) // hold
     if count < 1 or settle + count * hold != len(cycles):
         raise ts.BenchError("held_charges: the schedule is not the settling cycles and whole holds")
-    edges = ts.crossings(t, ref, level, "rise")
-    if edges.size != len(cycles):
-        raise ts.BenchError(f"held_charges: {edges.size} REF edges for {len(cycles)} cycles")
-    bounds = np.append(edges - cl.TREF / 2, edges[-1] + cl.TREF / 2)
+    ref_edges, div_edges = pin_edges(t, ref, div, level, len(cycles))
+    bounds = np.append(div_edges - cl.TREF / 2, div_edges[-1] + cl.TREF / 2)
     lasts = [settle + (k + 1) * hold for k in range(count)]
     if bounds[lasts[0] - 2] < t[0] or bounds[-1] > t[-1]:
         raise ts.BenchError("held_charges: a window lies outside the run")
-    _, errors = cl.phase_errors(t, ref, div, level)
+    errors = div_edges - ref_edges
     current = (np.asarray(io, float) - np.asarray(iob, float)) / 2
     charge = np.concatenate([[0.0], np.cumsum(np.diff(t) * (current[1:] + current[:-1]) / 2)])
     out = []
@@ -184,6 +248,46 @@ def held_charges(t, ref, div, io, iob, level, cycles, hold, settle):
         total = np.interp(bounds[last], t, charge) - np.interp(bounds[last - 2], t, charge)
         out.append((float(np.mean(errors[last - 2:last])), float(total)))
     return out
+
+
+def placed_start(t, ref, div, level, guess, cycles=PLACE_CYCLES):
+    """REF's first source edge that puts REF on DIV at the pins, from a run of zero offsets.
+
+    The run's REF starts at guess. The offset at the pins is read over its last chop period and
+    REF is moved by it, later where DIV is late.
+    """
+    if cycles < 4 or cycles % 2:
+        raise ts.BenchError("placed_start: the placing run needs whole chop periods, four cycles at least")
+    ref_edges, div_edges = pin_edges(t, ref, div, level, cycles)
+    return float(guess + np.mean(div_edges[-2:] - ref_edges[-2:]))
+
+
+def rise_time(t, v, vdd, skip=1, levels=RISE_LEVELS):
+    """Mean 10-90 % rise time of a clock's rising edges, leaving out the first skip."""
+    low = ts.crossings(t, v, levels[0] * vdd, "rise")[skip:]
+    high = ts.crossings(t, v, levels[1] * vdd, "rise")
+    if low.size < 2:
+        raise ts.BenchError("rise_time: fewer than two rising edges")
+    k = np.searchsorted(high, low)
+    if np.any(k >= high.size):
+        raise ts.BenchError("rise_time: an edge that does not reach its upper level")
+    rises = high[k] - low
+    if np.any(rises <= 0) or np.any(rises > cl.TREF / 4):
+        raise ts.BenchError("rise_time: an edge that does not rise within a quarter period")
+    return float(np.mean(rises))
+
+
+def loop_vd(wd):
+    """Band and Vd of the loop's lock point, as the in-lock bench finds them.
+
+    The band is the one that the search keeps, and Vd is where the cubic fitted to its tuning
+    curve on the transistor oscillator reaches the target.
+    """
+    measured = {}
+    band = lock.search_band(lock.centre_frequency(wd, measured))
+    measured.update(lock.tuning_curve([band], [v for v in lock.FIT_POINTS if (band, v) not in measured],
+                                      wd))
+    return band, lock.lock_point(lock.fit_band(measured, band))
 
 
 def secant(points):
@@ -279,15 +383,18 @@ def port_spur_dbc(phasor_cpo, phasor_cpob, gain_cpo, gain_cpob, freq):
 # ------------------------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------------------------
+# A short run of zero offsets first places REF on DIV at the pins, so that the source offsets
+# below are close to those at the pins, which the figures are read from.
 # A coarse staircase at each lock point finds the offset roughly, then pairs of offsets a span
 # either side of the estimate close on it. Every run starts with settling cycles, because the first
 # pulses after the operating point carry the pump's start-up. The coarse staircase also holds zero,
 # so that the bend of the charge between -40 and +40 ps does not carry the estimate a span away
-# from the zero. The second fine offset is measured over the first chop period after its step.
+# from the zero. A fine run settles 16 cycles, because the outputs' common mode still moves the
+# charge over the first eight, and holds each offset for two chop periods, measured over the
+# second, because the first chop period after a step still carries some charge of the step.
+# The lock points are the ends and the middle of the window and the loop's own Vd.
 # The spur rows hold at the slow corner alone, so the ripple fit and the oscillator's port gains
-# run only there, or at any corner with the option set. The fine runs keep their ten cycles at
-# every corner, because the outputs' common mode still settles over the first eight, and with
-# two settling cycles a mismatch sample at tt moved by 0.6 ps.
+# run only there, or at any corner with the option set.
 def spur_run(corner_name, option=None):
     """Whether this run measures the spurs: at the spur corner, or anywhere with the option at 1."""
     option = os.environ.get(SPUR_OPTION, "") if option is None else option
@@ -296,14 +403,24 @@ def spur_run(corner_name, option=None):
     return option == "1" or corner_name == SPUR_CORNER
 
 
-def run_points(tag, wd, vdd, plans):
+def place_reference(wd, vdd):
+    """REF's first source edge, placed on DIV at the pins, and the placing run's table."""
+    cycles = [0.0] * PLACE_CYCLES
+    deck = charge_deck("pump reference placing", vdd, START_GUESS, [("place", 0.0, cycles)])
+    ts.run_deck("place", deck, wd)
+    table = ts.read_table(wd / "place.txt", NAMES)
+    return placed_start(table["time"], table["ref"], table["div"], vdd / 2, START_GUESS), table
+
+
+def run_points(tag, wd, vdd, start, lock_points, plans):
     """Run every (point, offsets, hold, settle) in one deck; return (point, points, pins, table).
 
-    points pairs each source offset with its charge, pins pairs it with the offset at the pins.
+    lock_points gives each point's Vd. points pairs each source offset with its charge, pins
+    pairs it with the offset at the pins.
     """
-    named = [(f"{tag}_{point}", LOCK_POINTS[point], schedule(offsets, hold, settle))
+    named = [(f"{tag}_{point}", lock_points[point], schedule(offsets, hold, settle))
              for point, offsets, hold, settle in plans]
-    ts.run_deck(tag, charge_deck(f"pump charge balance {tag}", vdd, named), wd)
+    ts.run_deck(tag, charge_deck(f"pump charge balance {tag}", vdd, start, named), wd)
     out = []
     for (name, _, cycles), (point, offsets, hold, settle) in zip(named, plans):
         table = ts.read_table(wd / f"{name}.txt", NAMES)
@@ -314,24 +431,25 @@ def run_points(tag, wd, vdd, plans):
     return out
 
 
-def run():
-    c = ts.corner()
-    vdd = c["vdd"]
-    spurs = spur_run(c["name"])
-    wd = ts.workdir("pump")
-    coarse = {point: [] for point in LOCK_POINTS}
-    fine = {point: [] for point in LOCK_POINTS}
-    pins = {point: {} for point in LOCK_POINTS}
+def zero_offsets(lock_points, runner):
+    """Offset at the pins of zero charge at each lock point, in seconds, by name.
+
+    runner(tag, lock_points, plans) runs one deck as run_points does. Every point's charges are
+    printed, and a point without a narrow bracket after the last step fails.
+    """
+    coarse = {point: [] for point in lock_points}
+    fine = {point: [] for point in lock_points}
+    pins = {point: {} for point in lock_points}
     tables = {}
 
     # coarse staircase, then fine ones around the estimate
-    plans = [(point, list(COARSE), COARSE_HOLD, COARSE_SETTLE) for point in LOCK_POINTS]
+    plans = [(point, list(COARSE), COARSE_HOLD, COARSE_SETTLE) for point in lock_points]
     for k in range(ITERATIONS + 1):
-        for point, points, at_pins, table in run_points(f"step{k}", wd, vdd, plans):
+        for point, points, at_pins, table in runner(f"step{k}", lock_points, plans):
             (coarse if k == 0 else fine)[point] += points
             pins[point].update(at_pins)
             tables[point] = table
-        open_points = [p for p in LOCK_POINTS if fine_zero(fine[p]) is None]
+        open_points = [p for p in lock_points if fine_zero(fine[p]) is None]
         if not open_points or k == ITERATIONS:
             break
         plans = []
@@ -340,7 +458,7 @@ def run():
             plans.append((point, [centre - FINE_SPAN, centre + FINE_SPAN], FINE_HOLD, FINE_SETTLE))
 
     spe = {}
-    for point in LOCK_POINTS:
+    for point in lock_points:
         for stage, points in (("coarse", coarse[point]), ("fine", fine[point])):
             for offset, charge in points:
                 print(f"lock point {point}, {stage}: sources {offset * 1e12:+8.3f} ps, pins "
@@ -350,10 +468,34 @@ def run():
         if offset is None:
             raise ts.BenchError(f"lock point {point}: no zero of the charge in {ITERATIONS} steps")
         low, high = bracket(fine[point])
-        spe[point] = abs(float(np.interp(offset, [low[0], high[0]],
-                                         [pins[point][low[0]], pins[point][high[0]]])))
-        ts.figure(f"pump.spe_{point}_ps", spe[point] * 1e12)
-    ts.figure("pump.spe_ps", max(spe.values()) * 1e12)
+        spe[point] = float(np.interp(offset, [low[0], high[0]],
+                                     [pins[point][low[0]], pins[point][high[0]]]))
+    return spe, tables
+
+
+def run():
+    c = ts.corner()
+    vdd = c["vdd"]
+    spurs = spur_run(c["name"])
+    wd = ts.workdir("pump")
+
+    # the loop's lock point on the transistor oscillator
+    band, vd = loop_vd(wd / "loop_point")
+    lock_points = dict(LOCK_POINTS)
+    lock_points[LOOP_POINT] = vd
+
+    # REF placed on DIV, then the search at every lock point
+    start, placing = place_reference(wd, vdd)
+    spe, tables = zero_offsets(
+        lock_points, lambda tag, points, plans: run_points(tag, wd, vdd, start, points, plans))
+
+    for point in lock_points:
+        ts.figure(f"pump.spe_{point}_ps", abs(spe[point]) * 1e12)
+    ts.figure("pump.spe_ps", max(abs(x) for x in spe.values()) * 1e12)
+    ts.figure("pump.loop_band", band)
+    ts.figure("pump.loop_vd_mv", vd * 1e3)
+    ts.figure("pump.ref_rise_ps", rise_time(placing["time"], placing["ref"], vdd) * 1e12)
+    ts.figure("pump.div_rise_ps", rise_time(placing["time"], placing["div"], vdd) * 1e12)
     if spurs:
         spur_figures(tables, wd, vdd)
     else:
@@ -362,16 +504,17 @@ def run():
 
 
 def spur_figures(tables, wd, vdd):
-    """Spurs at the reference and at half of it, through each port's gain, over every lock point."""
+    """Spurs at the reference and at half of it, through each port's gain, over the window's points."""
     # The ripple is fitted over the first fine offset of each lock point's last run, which has been
-    # held since the start, so that no step of the offset lies in the window.
+    # held since the start, so that no step of the offset lies in the window. The window ends at
+    # the REF edge of the step.
     # The top band has the least fixed capacitance and so the largest gains of both ports.
     gains = vco.port_gains(GAIN_BAND, list(LOCK_POINTS.values()), wd / "ports", GAIN_STEP, vdd)
-    held = ref_delay() + (FINE_SETTLE + FINE_HOLD) * cl.TREF
     periods = {cl.FREF: SPUR_CYCLES, cl.FREF / 2: SPUR_CYCLES // 2}
     spur_ref, spur_half = [], []
     for point, vd in LOCK_POINTS.items():
         table = tables[point]
+        held = ts.crossings(table["time"], table["ref"], vdd / 2, "rise")[FINE_SETTLE + FINE_HOLD]
         first = table["time"] <= held
         ripple = {freq: [tone_phasor(table["time"][first], table[node][first], freq, periods[freq])
                          for node in ("cpo", "cpob")]

@@ -1,12 +1,15 @@
 # ------------------------------------------------------------------------------------------------
 # test_pump.py   Charge balance and spur measurements
 # ------------------------------------------------------------------------------------------------
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 import closedloop as cl
 import pump
 from todlc_sim import BenchError
+from todlc_sim import crossings as ts_crossings
 
 STEP = 1e-12
 ICP = 200e-6
@@ -25,23 +28,29 @@ def ramp(t, start, rise=10e-12):
     return np.clip((t - start) / rise, 0, 1)
 
 
-def staircase_run(cycles, kick=0.0, bias=0.0):
+START = 2e-9
+
+
+def staircase_run(cycles, kick=0.0, bias=0.0, kick_cycles=1, drift=0.0, drift_cycles=3.5):
     """REF, DIV and the output currents of a pump that adds ICP over each cycle's DIV delay.
 
-    The first cycle of every new offset adds kick seconds of ICP more, and every cycle bias.
+    DIV is periodic and REF leads it by each cycle's offset. The first kick_cycles cycles of every
+    new offset add kick seconds of ICP more, every cycle bias, and cycle k drift decaying over
+    drift_cycles.
     """
-    delay = pump.ref_delay()
-    t = np.arange(0, delay + len(cycles) * cl.TREF, STEP)
-    ref = square(t, delay)
-    div = np.zeros_like(t)
+    t = np.arange(0, pump.run_stop(START, cycles), STEP)
+    div = square(t, START)
+    ref = np.zeros_like(t)
     io = np.zeros_like(t)
+    since = 0
     for k, offset in enumerate(cycles):
-        start = delay + k * cl.TREF
-        cycle = (t >= start - cl.TREF / 2) & (t < start + cl.TREF / 2)
-        div[cycle] = square(t[cycle], start + offset)
-        extra = kick if k > 0 and offset != cycles[k - 1] else 0.0
-        width = 250e-12 + offset + bias + extra
-        io += ICP * (ramp(t, start + 250e-12) - ramp(t, start + width))
+        edge = START + k * cl.TREF
+        cycle = (t >= edge - cl.TREF / 4) & (t < edge + 3 * cl.TREF / 4)
+        ref[cycle] = square(t[cycle], edge - offset)
+        since = 0 if k == 0 or offset != cycles[k - 1] else since + 1
+        extra = kick if k > 0 and since < kick_cycles else 0.0
+        width = 250e-12 + offset + bias + extra + drift * np.exp(-k / drift_cycles)
+        io += ICP * (ramp(t, edge + 250e-12) - ramp(t, edge + width))
     return t, ref, div, io, -io
 
 
@@ -60,17 +69,26 @@ def test_schedule_refuses_an_odd_hold_or_no_offset():
         pump.schedule([], 2, settle=2)
 
 
-def test_div_points_delay_each_rise_by_its_offset():
-    points = pump.div_points([0.0, 10e-12, -10e-12], 1.8, 1e-9, edge=50e-12)
+def test_ref_points_lead_each_rise_by_its_offset():
+    points = pump.ref_points([0.0, 10e-12, -10e-12], 1.8, 1e-9, edge=50e-12)
     rises = [t for (t, v), (_, before) in zip(points[1:], points[:-1]) if v == 1.8 and before == 0.0]
-    assert rises == pytest.approx([1.05e-9, 1.06e-9 + cl.TREF, 1.04e-9 + 2 * cl.TREF], abs=1e-15)
+    assert rises == pytest.approx([1.05e-9, 1.04e-9 + cl.TREF, 1.06e-9 + 2 * cl.TREF], abs=1e-15)
     assert points[2][0] - points[1][0] == pytest.approx(50e-12)
     assert points[3][0] - points[1][0] == pytest.approx(cl.TREF / 2)
 
 
-def test_div_points_refuse_overlapping_edges():
+def test_ref_points_refuse_overlapping_edges_or_a_start_before_zero():
     with pytest.raises(BenchError):
-        pump.div_points([0.0, -cl.TREF], 1.8, 1e-9)
+        pump.ref_points([0.0, cl.TREF], 1.8, 1e-9)
+    with pytest.raises(BenchError):
+        pump.ref_points([0.0], 1.8, -1e-9)
+
+
+def test_run_stops_before_the_next_cycle_but_after_the_last_window():
+    cycles = [0.0] * 6
+    stop = pump.run_stop(START, cycles)
+    assert stop == pytest.approx(START + 5.75 * cl.TREF)
+    assert START + 5.5 * cl.TREF < stop < START + 6 * cl.TREF
 
 
 # ------------------------------------------------------------------------------------------------
@@ -110,6 +128,166 @@ def test_held_charges_of_a_garbled_run_fail():
         pump.held_charges(t, ref, np.zeros_like(div), io, iob, 0.9, cycles, 2, settle=2)
     with pytest.raises(BenchError):
         pump.held_charges(t[::-1], ref, div, io, iob, 0.9, cycles, 2, settle=2)
+
+
+def test_held_charges_of_the_fine_schedule_leave_out_a_step_that_lasts_two_cycles():
+    schedule = pump.schedule([0.0, 10e-12], pump.FINE_HOLD, pump.FINE_SETTLE)
+    run = staircase_run(schedule, kick=30e-12, kick_cycles=2)
+    held = pump.held_charges(*run, 0.9, schedule, pump.FINE_HOLD, pump.FINE_SETTLE)
+    assert held[1][1] == pytest.approx(2 * ICP * 10e-12, abs=2 * ICP * 0.1e-12)
+
+    # a hold of one chop period reads the step's charge
+    short = pump.schedule([0.0, 10e-12], 2, pump.FINE_SETTLE)
+    held = pump.held_charges(*staircase_run(short, kick=30e-12, kick_cycles=2), 0.9, short, 2,
+                             pump.FINE_SETTLE)
+    assert held[1][1] == pytest.approx(2 * ICP * 40e-12, abs=2 * ICP * 0.1e-12)
+
+
+def test_held_charges_of_the_fine_schedule_wait_for_the_start_up_to_decay():
+    schedule = pump.schedule([0.0, 6e-12], pump.FINE_HOLD, pump.FINE_SETTLE)
+    run = staircase_run(schedule, drift=15e-12)
+    held = pump.held_charges(*run, 0.9, schedule, pump.FINE_HOLD, pump.FINE_SETTLE)
+    assert held[0][1] == pytest.approx(0.0, abs=2 * ICP * 0.1e-12)
+    assert held[1][1] == pytest.approx(2 * ICP * 6e-12, abs=2 * ICP * 0.1e-12)
+
+    # eight settling cycles still read the start-up
+    short = pump.schedule([0.0, 6e-12], 2, 8)
+    held = pump.held_charges(*staircase_run(short, drift=15e-12), 0.9, short, 2, 8)
+    assert held[0][1] > 2 * ICP * 1e-12
+
+
+# ------------------------------------------------------------------------------------------------
+# Edges at the pins and REF's placing
+# ------------------------------------------------------------------------------------------------
+def periodic_pair(cycles, late, start=START):
+    """REF and DIV square waves, DIV late on REF by late in every cycle."""
+    t = np.arange(0, pump.run_stop(start, [0.0] * cycles), STEP)
+    return t, square(t, start), square(t, start + late)
+
+
+@pytest.mark.parametrize("late", [37e-12, -53e-12])
+def test_placed_start_moves_ref_onto_div(late):
+    t, ref, div = periodic_pair(pump.PLACE_CYCLES, late)
+    assert pump.placed_start(t, ref, div, 0.9, 4e-9) == pytest.approx(4e-9 + late, abs=0.01e-12)
+
+
+def test_placed_start_reads_the_last_chop_period():
+    t, ref, div = periodic_pair(pump.PLACE_CYCLES, 37e-12)
+    early = t < START + (pump.PLACE_CYCLES - 2.5) * cl.TREF
+    div = np.where(early, square(t, START + 400e-12), div)
+    assert pump.placed_start(t, ref, div, 0.9, 4e-9) == pytest.approx(4e-9 + 37e-12, abs=0.01e-12)
+
+
+def test_placed_start_of_a_short_or_broken_run_fails():
+    t, ref, div = periodic_pair(3, 37e-12)
+    with pytest.raises(BenchError):
+        pump.placed_start(t, ref, div, 0.9, 4e-9, cycles=3)
+    t, ref, div = periodic_pair(pump.PLACE_CYCLES, 37e-12)
+    with pytest.raises(BenchError):
+        pump.placed_start(t, ref, np.zeros_like(div), 0.9, 4e-9)
+    with pytest.raises(BenchError):
+        pump.placed_start(t, ref, div, 0.9, 4e-9, cycles=pump.PLACE_CYCLES + 2)
+
+
+def test_pin_edges_leave_out_a_div_edge_before_the_run():
+    t, ref, div = periodic_pair(4, 5e-12, start=4e-9)
+    div = np.where(t < 1e-9, 1.8 * ((t > 0.3e-9) & (t < 0.6e-9)), div)
+    assert ts_crossings(t, div, 0.9).size == 5
+    ref_edges, div_edges = pump.pin_edges(t, ref, div, 0.9, 4)
+    assert div_edges - ref_edges == pytest.approx([5e-12] * 4, abs=0.01e-12)
+
+
+def test_pin_edges_refuse_a_div_edge_far_from_its_ref_edge():
+    t, ref, div = periodic_pair(4, 2e-9)
+    with pytest.raises(BenchError):
+        pump.pin_edges(t, ref, div, 0.9, 4)
+
+
+@pytest.mark.parametrize("rise", [100e-12, 200e-12])
+def test_rise_time_of_a_ramp(rise):
+    t = np.arange(0, 5 * cl.TREF, STEP)
+    v = square(t, 1e-9, edge=rise)
+    assert pump.rise_time(t, v, 1.8) == pytest.approx(0.8 * rise, abs=0.5e-12)
+
+
+def test_rise_time_of_a_flat_or_short_clock_fails():
+    t = np.arange(0, 5 * cl.TREF, STEP)
+    with pytest.raises(BenchError):
+        pump.rise_time(t, np.zeros_like(t), 1.8)
+    with pytest.raises(BenchError):
+        pump.rise_time(t, 0.85 * square(t, 1e-9), 1.8)
+
+
+# ------------------------------------------------------------------------------------------------
+# Deck
+# ------------------------------------------------------------------------------------------------
+def deck_cards(deck, name):
+    """Words of every line of the deck that starts with name."""
+    return [line.split() for line in deck.splitlines() if line.split()[:1] == [name]]
+
+
+def test_deck_runs_without_device_bypass():
+    deck = pump.charge_deck("title", 1.8, 4e-9, [("run", 0.1, [0.0] * 4)])
+    cards = deck_cards(deck, ".options")
+    assert len(cards) == 1
+    options = dict(word.split("=") for word in cards[0] if "=" in word)
+    assert options["bypass"] == "0" and options["method"] == "trap"
+    assert float(options["reltol"]) == pump.RELTOL
+
+
+def test_deck_drives_the_detector_as_the_loop_does():
+    deck = pump.charge_deck("title", 1.8, 4e-9, [("run", 0.1, [0.0] * 4)])
+    assert deck_cards(deck, "xrefbuf") == [["xrefbuf", "refin", "ref", "vdd", "0", "bench_buffer"]]
+    assert deck_cards(deck, "xrefdiv") == [["xrefdiv", "vdd", "0", "ref", "ckl", "todlc_refdiv4"]]
+    assert deck_cards(deck, "xdiv8") == [["xdiv8", "vdd", "0", "inp", "inn", "hold", "div",
+                                          "todlc_tspcdiv8"]]
+    assert deck_cards(deck, "xpfd")[0][3:5] == ["ref", "div"]
+    assert deck_cards(deck, "creflogic")[0][1:] == ["ref", "0", "5f"]
+    assert deck_cards(deck, "cdivlogic")[0][1:] == ["div", "0", "5f"]
+    assert "alter @vref[pwl]" in deck and "@vdiv" not in deck
+
+
+def test_deck_clocks_the_divider_at_eight_times_the_reference():
+    deck = pump.charge_deck("title", 1.8, 4e-9, [("run", 0.1, [0.0] * 4)])
+    for name in ("vclkp", "vclkn"):
+        words = " ".join(deck_cards(deck, name)[0]).replace("pulse(", "").rstrip(")").split()
+        assert float(words[-1]) == pytest.approx(cl.TREF / 8)
+        assert float(words[-2]) + float(words[-3]) == pytest.approx(cl.TREF / 16)
+
+
+def test_deck_holds_each_run_at_its_lock_point_and_stop():
+    deck = pump.charge_deck("title", 1.8, 4e-9, [("a", 0.3, [0.0] * 4), ("b", -0.2, [5e-12] * 6)])
+    assert "alter vho dc = 1.050000" in deck and "alter vhob dc = 0.750000" in deck
+    assert "alter vho dc = 0.800000" in deck and "alter vhob dc = 1.000000" in deck
+    stops = [float(words[2]) for words in deck_cards(deck, "tran")]
+    assert stops == pytest.approx([4e-9 + 3.75 * cl.TREF, 4e-9 + 5.75 * cl.TREF])
+
+
+# ------------------------------------------------------------------------------------------------
+# The loop's lock point
+# ------------------------------------------------------------------------------------------------
+def fake_oscillator(monkeypatch, base, gain):
+    """Bands 50 MHz apart, band 0 at base at Vd = 0, rising by gain per volt."""
+    def tuning_curve(bands, vds, wd):
+        return {(band, vd): base + 50e6 * band + gain * vd for band in bands for vd in vds}
+    monkeypatch.setattr(pump.lock, "tuning_curve", tuning_curve)
+
+
+@pytest.mark.parametrize("base, band, vd", [
+    (4.61e9, 8, -0.01e9 / 150e6),
+    (4.585e9, 8, 0.015e9 / 150e6),
+])
+def test_loop_vd_is_the_searched_band_at_the_target(monkeypatch, base, band, vd):
+    fake_oscillator(monkeypatch, base, 150e6)
+    found_band, found_vd = pump.loop_vd(None)
+    assert found_band == band
+    assert found_vd == pytest.approx(vd, abs=1e-3)
+
+
+def test_loop_vd_out_of_the_control_range_fails(monkeypatch):
+    fake_oscillator(monkeypatch, 4.61e9, 10e6)
+    with pytest.raises(BenchError):
+        pump.loop_vd(None)
 
 
 # ------------------------------------------------------------------------------------------------
@@ -287,21 +465,39 @@ def test_spur_run_with_a_garbled_option_fails(option):
         pump.spur_run("ss", option)
 
 
-def fake_search(monkeypatch, corner, zero=5e-12):
-    """Bench on a pump of linear charge, with no simulation; returns the plans that it runs."""
+def fake_search(monkeypatch, corner, zeros=None, loop_vd=0.12):
+    """Bench on a pump of linear charge, with no simulation; returns the plans that it runs.
+
+    zeros gives the offset of zero charge at each lock point, 5 ps where it is not given.
+    """
+    zeros = zeros or {}
     plans_run = []
 
-    def run_points(tag, wd, vdd, plans):
+    def run_points(tag, wd, vdd, start, lock_points, plans):
+        assert start == pytest.approx(4.5e-9)
         plans_run.append(plans)
-        return [(point, [(x, ICP * 1.4 * (x - zero)) for x in offsets], {x: x for x in offsets},
-                 None) for point, offsets, _, _ in plans]
+        out = []
+        for point, offsets, _, _ in plans:
+            zero = zeros.get(point, 5e-12)
+            out.append((point, [(x, ICP * 1.4 * (x - zero)) for x in offsets],
+                        {x: x for x in offsets}, None))
+        return out
 
+    t = np.arange(0, 6 * cl.TREF, STEP)
+    placing = dict(time=t, ref=square(t, 1e-9, edge=200e-12), div=square(t, 1e-9, edge=250e-12))
     monkeypatch.setattr(pump.ts, "corner", lambda: dict(name=corner, vdd=1.8))
-    monkeypatch.setattr(pump.ts, "workdir", lambda bench: None)
+    monkeypatch.setattr(pump.ts, "workdir", lambda bench: Path("/nonexistent"))
+    monkeypatch.setattr(pump, "loop_vd", lambda wd: (8, loop_vd))
+    monkeypatch.setattr(pump, "place_reference", lambda wd, vdd: (4.5e-9, placing))
     monkeypatch.setattr(pump, "run_points", run_points)
     monkeypatch.setattr(pump, "spur_figures", lambda *args: print("spur_ref = -70"))
     monkeypatch.delenv(pump.SPUR_OPTION, raising=False)
     return plans_run
+
+
+def printed_figures(text):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in text.splitlines()
+            if " = " in line}
 
 
 @pytest.mark.parametrize("corner, spurs", [("tt", False), ("ff", False), ("ss", True)])
@@ -310,6 +506,46 @@ def test_bench_measures_spurs_at_the_slow_corner_only(monkeypatch, capsys, corne
     pump.run()
     printed = capsys.readouterr().out
     assert {plan[3] for plan in plans_run[1]} == {pump.FINE_SETTLE}
+    assert {plan[2] for plan in plans_run[1]} == {pump.FINE_HOLD}
     assert ("spur_ref = " in printed) is spurs
     assert "spe_ps = 5" in printed
     assert "cpu_min = " in printed
+
+
+def test_bench_searches_the_loop_point_beside_the_window(monkeypatch, capsys):
+    plans_run = fake_search(monkeypatch, "tt", loop_vd=0.135)
+    pump.run()
+    figures = printed_figures(capsys.readouterr().out)
+    assert [plan[0] for plan in plans_run[0]] == ["low", "mid", "high", "loop"]
+    assert figures["loop_vd_mv"] == pytest.approx(135)
+    assert figures["loop_band"] == 8
+    assert figures["spe_loop_ps"] == pytest.approx(5, abs=0.01)
+    assert figures["ref_rise_ps"] == pytest.approx(160, abs=1)
+    assert figures["div_rise_ps"] == pytest.approx(200, abs=1)
+
+
+@pytest.mark.parametrize("zeros, worst, loop", [
+    (dict(low=5e-12, mid=0.1e-12, high=-7e-12, loop=9e-12), 9, 9),
+    (dict(low=5e-12, mid=0.1e-12, high=-7e-12, loop=2e-12), 7, 2),
+    (dict(low=-8e-12, mid=0.1e-12, high=7e-12, loop=-2e-12), 8, 2),
+])
+def test_bench_takes_the_worst_magnitude_over_every_lock_point(monkeypatch, capsys, zeros, worst,
+                                                                loop):
+    fake_search(monkeypatch, "tt", zeros)
+    pump.run()
+    figures = printed_figures(capsys.readouterr().out)
+    assert figures["spe_ps"] == pytest.approx(worst, abs=0.01)
+    assert figures["spe_loop_ps"] == pytest.approx(loop, abs=0.01)
+    assert figures["spe_high_ps"] == pytest.approx(abs(zeros["high"]) * 1e12, abs=0.01)
+
+
+def test_bench_without_a_zero_at_a_lock_point_fails(monkeypatch):
+    plans_run = fake_search(monkeypatch, "tt")
+
+    def flat(tag, wd, vdd, start, lock_points, plans):
+        plans_run.append(plans)
+        return [(point, [(x, -ICP * 1e-12) for x in offsets], {x: x for x in offsets}, None)
+                for point, offsets, _, _ in plans]
+    monkeypatch.setattr(pump, "run_points", flat)
+    with pytest.raises(BenchError):
+        pump.run()
