@@ -40,15 +40,17 @@ GAIN_BAND     = 15
 # The detector sees the drivers and loads of the whole loop. REF comes from a PWL staircase of
 # offsets through the loop's reference buffer, and also drives the reference divider and the
 # logic. DIV comes from the divide-by-8 itself, clocked at 1.25 GHz as by the second CML divider
-# and released by HOLD as the logic releases it, so DIV is strictly periodic and REF carries the
-# offsets. The offset is measured at the detector pins, whose input chopper loads them unevenly.
+# and released by HOLD as the logic releases it, so DIV keeps the clock's period and REF carries
+# the offsets. The offset is measured at the detector pins, whose input chopper loads them
+# unevenly. DIV's edge at the pins moves by up to 1.5 ps from cycle to cycle in these runs, and
+# the pump's charge follows it, so the pins and not the sources give the figure.
 # The outputs are held at the lock point through resistors far above the filter's impedance at
 # the reference, so the ripple is the filter's own.
 # The decks are solved at a relative tolerance of 1e-4. At the default of 1e-3 the charge near its
 # zero jumped by several picoseconds of the nominal current between offsets 1 ps apart.
 # Device bypass is off, as in the whole loop, because a bypassed device keeps its last charge
 # while its terminals move by less than the tolerances, which is how the pump's output devices
-# see a small ripple on CPO and CPOB.
+# see a small ripple on CPO and CPOB. With bypass the loop's lock point at tt moved by 2.2 ps.
 OPTIONS       = "method=trap klu bypass=0 reltol={reltol}"
 
 # Clock of the divide-by-8, the second CML divider's output at tt and 5 GHz
@@ -227,7 +229,6 @@ def held_charges(t, ref, div, io, iob, level, cycles, hold, settle):
 
     cycles is the run's schedule. Each offset is measured over the last chop period of its hold,
     in windows that start half a period before a DIV edge so that every pulse lies inside one.
-    DIV is strictly periodic, so every window is exactly one period long.
     The charge is half of the charge into CPO less that into CPOB, from the currents out of the
     pump's output pins. Returns a list of (offset at the pins, charge).
     """

@@ -575,3 +575,53 @@ schematic, one ngspice thread each, with eight runs sharing the machine's eight 
 The pump bench at tt and ff ran on b9be3ee, whose oscillator differs from the current one only in
 its fixed capacitor, which the pump bench does not simulate at those corners.
 
+
+8 Pump bench under the loop's conditions
+========================================
+
+From commit 8e05639 the pump bench drives the detector as the whole loop does. REF comes through
+the loop's reference buffer with the reference divider and the logic as loads, and DIV comes from
+todlc_tspcdiv8 clocked as by the second CML divider. It adds the loop's own lock point to the
+window's ends and middle, settles its fine runs 16 cycles and holds each offset for 4, and runs
+without device bypass (``doc/failures/pump-bench-loop-conditions.md``). The runs below are on the
+schematic (``TODLC_CORNER=X python3 benches/pump.py``, one thread, the machine shared with three
+whole-loop runs). Their static phase errors are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Static phase error at -0.35, 0 and +0.35 V (ps)
+     - 5.82, 0.59, 7.26
+     - 8.97, 0.06, 9.32
+     - 5.37, 0.41, 4.64
+   * - Loop's lock point, band and Vd
+     - 8, +122.8 mV
+     - 10, -93.7 mV
+     - 8, -91.5 mV
+   * - Static phase error at the loop's lock point (ps)
+     - 2.86
+     - 2.35
+     - 1.74
+   * - Row figure, worst of the four (ps)
+     - 7.26
+     - 9.32
+     - 5.37
+   * - REF and DIV rise at the pins, 10-90 % (ps)
+     - 227, 232
+     - 273, 282
+     - 188, 199
+   * - CPU minutes
+     - 14.04
+     - 10.70
+     - 14.66
+
+At ss the spurs were -72.9 dBc at the reference and -100.3 dBc at half of it. The same bench with
+device bypass on gave 5.75, 0.67, 7.17 and 0.68 ps at tt in 9.96 CPU minutes, the loop's point
+2.2 ps away, so bypass stays off. The earlier bench on commit 46d21da gave 6.38, 0.10 and 6.27 ps
+at tt with bypass (2.06 CPU minutes) and 6.51, 0.07 and 6.31 ps without (2.52). The whole loop
+without bypass has not yet run to its end, so the bench's figure at the loop's point is not yet
+set beside the whole loop's final error. No mismatch sample was run.
