@@ -39,11 +39,12 @@ GAIN_BAND     = 15
 # ------------------------------------------------------------------------------------------------
 # The detector sees the drivers and loads of the whole loop. REF comes from a PWL staircase of
 # offsets through the loop's reference buffer, and also drives the reference divider and the
-# logic. DIV comes from the divide-by-8 itself, clocked at 1.25 GHz as by the second CML divider
-# and released by HOLD as the logic releases it, so DIV keeps the clock's period and REF carries
-# the offsets. The offset is measured at the detector pins, whose input chopper loads them
-# unevenly. DIV's edge at the pins moves by up to 1.5 ps from cycle to cycle in these runs, and
-# the pump's charge follows it, so the pins and not the sources give the figure.
+# logic. DIV comes from the divide-by-8's last stage, its own devices driving the detector pin,
+# clocked by a trapezoid with the swing, edges and duty of the divider's internal clock at the
+# run's corner. DIV keeps the clock's period, so REF carries the offsets. The offset is measured
+# at the detector pins, whose input chopper loads them unevenly. DIV's edge at the pins moves by
+# up to 3 ps from cycle to cycle in these runs, and the pump's charge follows it, so the pins and
+# not the sources give the figure.
 # The outputs are held at the lock point through resistors far above the filter's impedance at
 # the reference, so the ripple is the filter's own.
 # The decks are solved at a relative tolerance of 1e-4. At the default of 1e-3 the charge near its
@@ -53,7 +54,7 @@ GAIN_BAND     = 15
 # see a small ripple on CPO and CPOB. With bypass the loop's lock point at tt moved by 2.2 ps.
 OPTIONS       = "method=trap klu bypass=0 reltol={reltol}"
 
-# Clock of the divide-by-8, the second CML divider's output at tt and 5 GHz
+# Clock of the divide-by-8 in its own short run, the second CML divider's output at tt and 5 GHz
 CLOCK_SWING   = 0.4
 CLOCK_EDGE    = 120e-12
 CLOCK_OHM     = 770
@@ -61,6 +62,18 @@ CLOCK_DELAY   = 0.2e-9
 HOLD_FALL     = 3.0e-9
 HOLD_EDGE     = 30e-12
 NEVER         = 1.0
+CLOCK_FROM    = 6.0e-9
+CLOCK_STOP    = 20e-9
+
+# Last stage of the divide-by-8, copied into the charge decks
+DIVIDER       = "todlc_tspcdiv8"
+STAGE         = "bench_divider_stage"
+STAGE_CLOCK   = "ck3"
+STAGE_CLEAR   = "holds"
+STAGE_OUTPUT  = "div"
+STAGE_NODES   = ("n31", "x3", "y3", "e3", "f3", "q3b", "divb", "div")
+RAILS         = ("vdd", "vss")
+STAGE_START   = 4.0e-9
 
 # REF's first source edge before it is placed against DIV
 START_GUESS   = 5.0e-9
@@ -91,20 +104,14 @@ creflogic ref 0 5f
 ccklogic  ckl 0 20f
 
 * ------------------------------------------------------------------------------------------------
-* DIV from the divide-by-8, with the logic as load
+* DIV from the divider's last stage, with the logic as load
 * ------------------------------------------------------------------------------------------------
-* The CML clock hangs below VDD behind the second divider's load resistors, with that divider's
-* swing and edges at tt. A sine clock took 17 % fewer time points, but its slow crossings moved
-* DIV by up to 1.3 ps from cycle to cycle.
-vclkp  clkp   0 pulse({{vdd-{swing}}} {{vdd}} {clock_delay} {clock_edge} {clock_edge} {clock_high} {clock_period})
-vclkn  clkn   0 pulse({{vdd}} {{vdd-{swing}}} {clock_delay} {clock_edge} {clock_edge} {clock_high} {clock_period})
-rclkp  clkp   inp {clock_ohm}
-rclkn  clkn   inn {clock_ohm}
-
-* HOLD clears the count until it falls, through a logic output's two inverters
-vhold  holdsrc 0 pulse({{vdd}} 0 {hold_fall} {hold_edge} {hold_edge} {never} {never2})
-xholdbuf holdsrc hold vdd 0 bench_buffer
-xdiv8  vdd 0 inp inn hold div                                             todlc_tspcdiv8
+* The stage's toggle flop, output driver and clear are copied from the divider's netlist, and its
+* clock is a trapezoid with the swing, edges and duty of the divider's own internal clock.
+{stage}
+vck    ck     0 pulse({ck_low:.4f} {ck_high:.4f} {ck_delay:.4e} {ck_rise:.4e} {ck_fall:.4e} {ck_width:.4e} {ck_period:.4e})
+vclear clear  0 pulse({{vdd}} 0 {hold_fall} {hold_edge} {hold_edge} {never} {never2})
+xstage vdd 0 ck clear div                                                 {stage_name}
 cdivlogic div 0 5f
 
 * ------------------------------------------------------------------------------------------------
@@ -150,6 +157,35 @@ destroy all"""
 
 NAMES = ["ref", "div", "io", "iob", "cpo", "cpob"]
 
+CLOCK_DECK = """{title}
+.include benches/bench_cells.spice
+
+* ------------------------------------------------------------------------------------------------
+* Divide-by-8 under the second CML divider's clock
+* ------------------------------------------------------------------------------------------------
+* The CML clock hangs below VDD behind the second divider's load resistors, with that divider's
+* swing and edges at tt. A sine clock took 17 % fewer time points, but its slow crossings moved
+* DIV by up to 1.3 ps from cycle to cycle.
+vdd    vdd    0 {{vdd}}
+vclkp  clkp   0 pulse({{vdd-{swing}}} {{vdd}} {clock_delay} {clock_edge} {clock_edge} {clock_high} {clock_period})
+vclkn  clkn   0 pulse({{vdd}} {{vdd-{swing}}} {clock_delay} {clock_edge} {clock_edge} {clock_high} {clock_period})
+rclkp  clkp   inp {clock_ohm}
+rclkn  clkn   inn {clock_ohm}
+
+* HOLD clears the count until it falls, through a logic output's two inverters
+vhold  holdsrc 0 pulse({{vdd}} 0 {hold_fall} {hold_edge} {hold_edge} {never} {never2})
+xholdbuf holdsrc hold vdd 0 bench_buffer
+xdiv8  vdd 0 inp inn hold div                                             {divider}
+cdivlogic div 0 5f
+
+.options {options}
+.control
+tran 10p {stop:.9e} 0 {max_step:.3e}
+wrdata clock.txt v(xdiv8.{node})
+.endc
+.end
+"""
+
 
 def schedule(offsets, hold, settle):
     """DIV offset of every reference cycle: the first offset also settles, then each is held."""
@@ -182,8 +218,12 @@ def run_stop(start, cycles):
     return start + (len(cycles) - 0.25) * cl.TREF
 
 
-def charge_deck(title, vdd, start, runs, options=None):
-    """One deck that runs each (name, vd, cycles) in turn, DIV late on REF by each cycle's offset."""
+def charge_deck(title, vdd, start, runs, stage, clock, options=None):
+    """One deck that runs each (name, vd, cycles) in turn, DIV late on REF by each cycle's offset.
+
+    stage is the divider's last stage as a subcircuit, and clock the shape of its clock from
+    clock_shape.
+    """
     options = OPTIONS if options is None else options
     lines = []
     for name, vd, cycles in runs:
@@ -191,13 +231,169 @@ def charge_deck(title, vdd, start, runs, options=None):
         lines.append(RUN_LINES.format(
             cpo0=vdd / 2 + vd / 2, cpob0=vdd / 2 - vd / 2, pwl=pwl,
             stop=run_stop(start, cycles), max_step=MAX_STEP, name=name))
-    clock_period = cl.TREF / 8
+    rise = clock["rise"] / (RISE_LEVELS[1] - RISE_LEVELS[0])
+    fall = clock["fall"] / (RISE_LEVELS[1] - RISE_LEVELS[0])
+    width = clock["high_time"] - (rise + fall) / 2
+    if width <= 0 or width + rise + fall >= cl.TREF / 2:
+        raise ts.BenchError("charge_deck: the stage's clock edges leave no room for its high time")
     return CHARGE_DECK.format(
+        title=title, stage=stage.strip(), stage_name=STAGE, ck_low=clock["low"],
+        ck_high=clock["high"], ck_delay=STAGE_START, ck_rise=rise, ck_fall=fall, ck_width=width,
+        ck_period=cl.TREF / 2, hold_fall=HOLD_FALL, hold_edge=HOLD_EDGE, never=NEVER,
+        never2=2 * NEVER, cpo0=vdd / 2, cpob0=vdd / 2, hold=HOLD_OHM,
+        options=options.format(reltol=RELTOL), runs="\n".join(lines))
+
+
+def clock_deck(title, options=None):
+    """A short run of the whole divide-by-8 that records its last stage's clock."""
+    options = OPTIONS if options is None else options
+    clock_period = cl.TREF / 8
+    return CLOCK_DECK.format(
         title=title, swing=CLOCK_SWING, clock_delay=CLOCK_DELAY, clock_edge=CLOCK_EDGE,
         clock_high=clock_period / 2 - CLOCK_EDGE, clock_period=clock_period, clock_ohm=CLOCK_OHM,
         hold_fall=HOLD_FALL, hold_edge=HOLD_EDGE, never=NEVER, never2=2 * NEVER,
-        cpo0=vdd / 2, cpob0=vdd / 2, hold=HOLD_OHM, options=options.format(reltol=RELTOL),
-        runs="\n".join(lines))
+        divider=DIVIDER, node=STAGE_CLOCK, stop=CLOCK_STOP, max_step=MAX_STEP,
+        options=options.format(reltol=RELTOL))
+
+
+# ------------------------------------------------------------------------------------------------
+# Divider's last stage
+# ------------------------------------------------------------------------------------------------
+# The divider's 16 clock edges a reference cycle took about 70 % of the time points, so the charge
+# decks keep only the stage that drives DIV. Its devices are read from the divider's netlist as
+# the run is given it, so the copy follows the schematic. A device is in the stage when its
+# channel or either plate touches one of the stage's nodes, and the stage must be driven only by
+# the divider's internal clock and clear.
+def netlist_lines(text):
+    """Lines of a netlist with continuations joined and comments dropped."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split(";")[0].split(" $ ")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise ts.BenchError("netlist_lines: a continuation with no line before it")
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def device_nodes(words):
+    """A device line's nodes and, of those, the ones that carry its current."""
+    kind = words[0][0].lower()
+    names = [w.lower() for w in words[1:] if "=" not in w]
+    if kind == "x":
+        if len(names) < 2:
+            raise ts.BenchError(f"device_nodes: {words[0]} has no nodes")
+        nodes = names[:-1]
+        if "fet" in names[-1]:
+            if len(nodes) != 4:
+                raise ts.BenchError(f"device_nodes: transistor {words[0]} without four nodes")
+            return nodes, [nodes[0], nodes[2]]
+        return nodes, nodes
+    if kind in "crl":
+        if len(names) < 3:
+            raise ts.BenchError(f"device_nodes: {words[0]} without two nodes and a value")
+        return names[:2], names[:2]
+    raise ts.BenchError(f"device_nodes: {words[0]} is not a device that the stage copy knows")
+
+
+def divider_stage(text, divider=DIVIDER):
+    """The divider's last toggle flop, output driver and clear as a subcircuit of their own."""
+    lines = netlist_lines(text)
+    starts = [k for k, line in enumerate(lines)
+              if line.lower().split()[:2] == [".subckt", divider]]
+    if len(starts) != 1:
+        raise ts.BenchError(f"divider_stage: {len(starts)} definitions of {divider} in the netlist")
+    body = []
+    for line in lines[starts[0] + 1:]:
+        if line.lower().startswith(".ends"):
+            break
+        if line.lower().startswith(".subckt"):
+            raise ts.BenchError(f"divider_stage: a subcircuit inside {divider}")
+        body.append(line)
+    else:
+        raise ts.BenchError(f"divider_stage: {divider} has no .ends")
+    ports = [w.lower() for w in lines[starts[0]].split()[2:] if "=" not in w]
+    missing = [n for n in RAILS + (STAGE_OUTPUT,) if n not in ports]
+    if missing:
+        raise ts.BenchError(f"divider_stage: {divider} has no port {missing[0]}")
+
+    stage = set(STAGE_NODES)
+    kept, inputs, loads = [], set(), []
+    for line in body:
+        if line.startswith("."):
+            continue
+        words = line.split()
+        nodes, carrying = device_nodes(words)
+        if stage & set(carrying):
+            kept.append(line)
+            inputs |= set(nodes) - stage - set(RAILS)
+        elif stage & set(nodes):
+            loads.append(words[0])
+    if loads:
+        raise ts.BenchError(f"divider_stage: {', '.join(loads)} outside the stage load it")
+    if inputs != {STAGE_CLOCK, STAGE_CLEAR}:
+        raise ts.BenchError(f"divider_stage: the stage is driven by {', '.join(sorted(inputs))}, "
+                            f"not by {STAGE_CLOCK} and {STAGE_CLEAR} alone")
+    driven = set()
+    for line in kept:
+        if line[0].lower() == "x":
+            driven |= set(device_nodes(line.split())[1])
+    if not stage <= driven:
+        raise ts.BenchError(f"divider_stage: no transistor drives {', '.join(sorted(stage - driven))}")
+    ports = " ".join(RAILS + (STAGE_CLOCK, STAGE_CLEAR, STAGE_OUTPUT))
+    return "\n".join([f".subckt {STAGE} {ports}"] + kept + [f".ends {STAGE}"]) + "\n"
+
+
+def clock_shape(t, v, after, period, levels=RISE_LEVELS):
+    """Settled levels, mean 10-90 % rise and fall, and high time at mid-swing of a clock.
+
+    Only the edges after time after are taken, and the clock's period must be period.
+    """
+    t = np.asarray(t, float)
+    v = np.asarray(v, float)
+    if t.size < 2 or t.size != v.size or np.any(np.diff(t) <= 0) or not np.all(np.isfinite(v)):
+        raise ts.BenchError("clock_shape: empty, uneven, garbled or non-finite waveform")
+    if t[-1] - after < 2 * period or after < t[0]:
+        raise ts.BenchError("clock_shape: the run holds fewer than two periods after the start")
+    grid = np.linspace(after, t[-1], 4000)
+    w = np.interp(grid, t, v)
+    if np.ptp(w) <= 0:
+        raise ts.BenchError("clock_shape: no clock")
+    middle = (w.max() + w.min()) / 2
+    low, high = float(np.median(w[w < middle])), float(np.median(w[w >= middle]))
+    if high - low < 0.5 * np.ptp(w):
+        raise ts.BenchError("clock_shape: no clock")
+
+    def edges(first, second, edge):
+        start = ts.crossings(grid, w, first, edge)
+        end = ts.crossings(grid, w, second, edge)
+        k = np.searchsorted(end, start)
+        start, k = start[k < end.size], k[k < end.size]
+        return end[k] - start
+
+    lower = low + levels[0] * (high - low)
+    upper = low + levels[1] * (high - low)
+    rises = edges(lower, upper, "rise")
+    falls = edges(upper, lower, "fall")
+    mid = (low + high) / 2
+    up = ts.crossings(grid, w, mid, "rise")
+    down = ts.crossings(grid, w, mid, "fall")
+    down = down[down > up[0]] if up.size else down
+    count = min(up.size, down.size)
+    if rises.size < 2 or falls.size < 2 or count < 2:
+        raise ts.BenchError("clock_shape: fewer than two whole edges of each kind")
+    if np.any(rises > period / 4) or np.any(falls > period / 4):
+        raise ts.BenchError("clock_shape: an edge that takes more than a quarter period")
+    measured = float(np.mean(np.diff(up)))
+    if abs(measured - period) > 0.005 * period:
+        raise ts.BenchError(f"clock_shape: a period of {measured * 1e9:.4f} ns, not "
+                            f"{period * 1e9:.4f} ns")
+    return dict(low=low, high=high, rise=float(np.mean(rises)), fall=float(np.mean(falls)),
+                high_time=float(np.mean(down[:count] - up[:count])))
 
 
 # ------------------------------------------------------------------------------------------------
@@ -384,7 +580,8 @@ def port_spur_dbc(phasor_cpo, phasor_cpob, gain_cpo, gain_cpob, freq):
 # ------------------------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------------------------
-# A short run of zero offsets first places REF on DIV at the pins, so that the source offsets
+# A short run of the whole divider first gives the shape of its last stage's clock at the run's
+# corner. A short run of zero offsets then places REF on DIV at the pins, so that the source offsets
 # below are close to those at the pins, which the figures are read from.
 # A coarse staircase at each lock point finds the offset roughly, then pairs of offsets a span
 # either side of the estimate close on it. Every run starts with settling cycles, because the first
@@ -404,24 +601,33 @@ def spur_run(corner_name, option=None):
     return option == "1" or corner_name == SPUR_CORNER
 
 
-def place_reference(wd, vdd):
+def stage_drive(wd):
+    """The divider's last stage and the shape of its clock, from a short run of the divider."""
+    stage = divider_stage(ts.cells_path(wd).read_text())
+    ts.run_deck("clock", clock_deck("pump divider clock"), wd)
+    table = ts.read_table(wd / "clock.txt", [STAGE_CLOCK])
+    return stage, clock_shape(table["time"], table[STAGE_CLOCK], CLOCK_FROM, cl.TREF / 2)
+
+
+def place_reference(wd, vdd, drive):
     """REF's first source edge, placed on DIV at the pins, and the placing run's table."""
     cycles = [0.0] * PLACE_CYCLES
-    deck = charge_deck("pump reference placing", vdd, START_GUESS, [("place", 0.0, cycles)])
+    deck = charge_deck("pump reference placing", vdd, START_GUESS, [("place", 0.0, cycles)],
+                       *drive)
     ts.run_deck("place", deck, wd)
     table = ts.read_table(wd / "place.txt", NAMES)
     return placed_start(table["time"], table["ref"], table["div"], vdd / 2, START_GUESS), table
 
 
-def run_points(tag, wd, vdd, start, lock_points, plans):
+def run_points(tag, wd, vdd, drive, start, lock_points, plans):
     """Run every (point, offsets, hold, settle) in one deck; return (point, points, pins, table).
 
-    lock_points gives each point's Vd. points pairs each source offset with its charge, pins
-    pairs it with the offset at the pins.
+    drive is the stage and its clock from stage_drive, and lock_points gives each point's Vd.
+    points pairs each source offset with its charge, pins pairs it with the offset at the pins.
     """
     named = [(f"{tag}_{point}", lock_points[point], schedule(offsets, hold, settle))
              for point, offsets, hold, settle in plans]
-    ts.run_deck(tag, charge_deck(f"pump charge balance {tag}", vdd, start, named), wd)
+    ts.run_deck(tag, charge_deck(f"pump charge balance {tag}", vdd, start, named, *drive), wd)
     out = []
     for (name, _, cycles), (point, offsets, hold, settle) in zip(named, plans):
         table = ts.read_table(wd / f"{name}.txt", NAMES)
@@ -485,10 +691,12 @@ def run():
     lock_points = dict(LOCK_POINTS)
     lock_points[LOOP_POINT] = vd
 
-    # REF placed on DIV, then the search at every lock point
-    start, placing = place_reference(wd, vdd)
+    # the divider's last stage, REF placed on DIV, then the search at every lock point
+    drive = stage_drive(wd)
+    start, placing = place_reference(wd, vdd, drive)
     spe, tables = zero_offsets(
-        lock_points, lambda tag, points, plans: run_points(tag, wd, vdd, start, points, plans))
+        lock_points,
+        lambda tag, points, plans: run_points(tag, wd, vdd, drive, start, points, plans))
 
     for point in lock_points:
         ts.figure(f"pump.spe_{point}_ps", abs(spe[point]) * 1e12)
@@ -497,6 +705,8 @@ def run():
     ts.figure("pump.loop_vd_mv", vd * 1e3)
     ts.figure("pump.ref_rise_ps", rise_time(placing["time"], placing["ref"], vdd) * 1e12)
     ts.figure("pump.div_rise_ps", rise_time(placing["time"], placing["div"], vdd) * 1e12)
+    ts.figure("pump.stage_clock_rise_ps", drive[1]["rise"] * 1e12)
+    ts.figure("pump.stage_clock_fall_ps", drive[1]["fall"] * 1e12)
     if spurs:
         spur_figures(tables, wd, vdd)
     else:

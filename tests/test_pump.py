@@ -226,29 +226,69 @@ def deck_cards(deck, name):
     return [line.split() for line in deck.splitlines() if line.split()[:1] == [name]]
 
 
+CASES = Path(__file__).resolve().parent / "cases"
+STAGE_TEXT = pump.divider_stage((CASES / "pump_divider.spice").read_text())
+CLOCK = dict(low=0.0, high=1.8, rise=120e-12, fall=160e-12, high_time=1.5e-9)
+
+
+def small_deck(runs=None, clock=CLOCK):
+    runs = [("run", 0.1, [0.0] * 4)] if runs is None else runs
+    return pump.charge_deck("title", 1.8, 4e-9, runs, STAGE_TEXT, clock)
+
+
 def test_deck_runs_without_device_bypass():
-    deck = pump.charge_deck("title", 1.8, 4e-9, [("run", 0.1, [0.0] * 4)])
-    cards = deck_cards(deck, ".options")
-    assert len(cards) == 1
-    options = dict(word.split("=") for word in cards[0] if "=" in word)
-    assert options["bypass"] == "0" and options["method"] == "trap"
-    assert float(options["reltol"]) == pump.RELTOL
+    for deck in (small_deck(), pump.clock_deck("title")):
+        cards = deck_cards(deck, ".options")
+        assert len(cards) == 1
+        options = dict(word.split("=") for word in cards[0] if "=" in word)
+        assert options["bypass"] == "0" and options["method"] == "trap"
+        assert float(options["reltol"]) == pump.RELTOL
 
 
 def test_deck_drives_the_detector_as_the_loop_does():
-    deck = pump.charge_deck("title", 1.8, 4e-9, [("run", 0.1, [0.0] * 4)])
+    deck = small_deck()
     assert deck_cards(deck, "xrefbuf") == [["xrefbuf", "refin", "ref", "vdd", "0", "bench_buffer"]]
     assert deck_cards(deck, "xrefdiv") == [["xrefdiv", "vdd", "0", "ref", "ckl", "todlc_refdiv4"]]
-    assert deck_cards(deck, "xdiv8") == [["xdiv8", "vdd", "0", "inp", "inn", "hold", "div",
-                                          "todlc_tspcdiv8"]]
+    assert deck_cards(deck, "xstage") == [["xstage", "vdd", "0", "ck", "clear", "div",
+                                           pump.STAGE]]
+    assert deck_cards(deck, "xdiv8") == []
     assert deck_cards(deck, "xpfd")[0][3:5] == ["ref", "div"]
     assert deck_cards(deck, "creflogic")[0][1:] == ["ref", "0", "5f"]
     assert deck_cards(deck, "cdivlogic")[0][1:] == ["div", "0", "5f"]
     assert "alter @vref[pwl]" in deck and "@vdiv" not in deck
+    assert STAGE_TEXT.strip() in deck
 
 
-def test_deck_clocks_the_divider_at_eight_times_the_reference():
-    deck = pump.charge_deck("title", 1.8, 4e-9, [("run", 0.1, [0.0] * 4)])
+def pulse_words(deck, name):
+    return [float(w) for w in " ".join(deck_cards(deck, name)[0][3:]).replace("pulse(", "")
+            .rstrip(")").split()]
+
+
+@pytest.mark.parametrize("rise, fall", [(120e-12, 160e-12), (160e-12, 120e-12)])
+def test_deck_clocks_the_stage_with_the_measured_edges(rise, fall):
+    clock = dict(CLOCK, low=-0.03, high=1.86, rise=rise, fall=fall)
+    low, high, delay, rise_full, fall_full, width, period = pulse_words(small_deck(clock=clock),
+                                                                       "vck")
+    assert (low, high) == pytest.approx((-0.03, 1.86))
+    assert rise_full == pytest.approx(rise / 0.8, rel=1e-3)
+    assert fall_full == pytest.approx(fall / 0.8, rel=1e-3)
+    assert width + (rise_full + fall_full) / 2 == pytest.approx(CLOCK["high_time"], rel=1e-3)
+    assert period == pytest.approx(cl.TREF / 2, rel=1e-4)
+    assert delay == pytest.approx(pump.STAGE_START, rel=1e-3)
+    clear = [float(w) for w in deck_cards(small_deck(), "vclear")[0][5:7]]
+    assert clear[0] + clear[1] < delay
+
+
+def test_deck_refuses_a_clock_without_room_for_its_high_time():
+    with pytest.raises(BenchError):
+        small_deck(clock=dict(CLOCK, rise=1.3e-9, fall=1.3e-9))
+
+
+def test_clock_deck_clocks_the_divider_at_eight_times_the_reference():
+    deck = pump.clock_deck("title")
+    assert deck_cards(deck, "xdiv8") == [["xdiv8", "vdd", "0", "inp", "inn", "hold", "div",
+                                          "todlc_tspcdiv8"]]
+    assert deck_cards(deck, "wrdata") == [["wrdata", "clock.txt", "v(xdiv8.ck3)"]]
     for name in ("vclkp", "vclkn"):
         words = " ".join(deck_cards(deck, name)[0]).replace("pulse(", "").rstrip(")").split()
         assert float(words[-1]) == pytest.approx(cl.TREF / 8)
@@ -256,11 +296,107 @@ def test_deck_clocks_the_divider_at_eight_times_the_reference():
 
 
 def test_deck_holds_each_run_at_its_lock_point_and_stop():
-    deck = pump.charge_deck("title", 1.8, 4e-9, [("a", 0.3, [0.0] * 4), ("b", -0.2, [5e-12] * 6)])
+    deck = small_deck([("a", 0.3, [0.0] * 4), ("b", -0.2, [5e-12] * 6)])
     assert "alter vho dc = 1.050000" in deck and "alter vhob dc = 0.750000" in deck
     assert "alter vho dc = 0.800000" in deck and "alter vhob dc = 1.000000" in deck
     stops = [float(words[2]) for words in deck_cards(deck, "tran")]
     assert stops == pytest.approx([4e-9 + 3.75 * cl.TREF, 4e-9 + 5.75 * cl.TREF])
+
+
+# ------------------------------------------------------------------------------------------------
+# Divider's last stage
+# ------------------------------------------------------------------------------------------------
+def stage_devices(text):
+    return [line.split()[0].lower() for line in text.splitlines()
+            if line and not line.startswith(".")]
+
+
+def test_divider_stage_takes_the_last_toggle_driver_clear_and_output_wire():
+    assert STAGE_TEXT.splitlines()[0].split() == [".subckt", pump.STAGE, "vdd", "vss", "ck3",
+                                                  "holds", "div"]
+    assert STAGE_TEXT.splitlines()[-1].split() == [".ends", pump.STAGE]
+    assert sorted(stage_devices(STAGE_TEXT)) == sorted(
+        ["xclr3", "xp31", "xp32", "xn33", "xp34", "xn35", "xn36", "xp37", "xn38", "xn39", "xpo1",
+         "xno1", "xpo2", "xno2", "cwdiv"])
+    assert "xn39     F3    Y3   VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15" in STAGE_TEXT
+
+
+def test_divider_stage_of_the_schematic():
+    text = (Path(pump.ts.ROOT) / "spice" / "todlc_tspcdiv8.spice").read_text()
+    assert sorted(stage_devices(pump.divider_stage(text))) == sorted(stage_devices(STAGE_TEXT))
+
+
+@pytest.mark.parametrize("edit", [
+    ("xn38     Q3B   CK3  F3", "xn38     Q3B   CK2  F3"),
+    ("xclr3    Q3B   HOLDS", "xclr3    Q3B   HOLD"),
+    ("cwck3    CK3   VSS 2f", "cwck3    CK3   VSS 2f\nxload    ND    DIVB VSS VSS sky130_fd_pr__nfet_01v8"),
+    ("cwdiv    DIV   VSS 3f", "cwdiv    DIV   VSS 3f\nvprobe   DIV   VSS 0"),
+    ("xno2     DIV   DIVB VSS VSS", "xno2     DIV   DIVB VSS"),
+    (".ends todlc_tspcdiv8", ""),
+    (".subckt todlc_tspcdiv8 VDD VSS INP INN HOLD DIV", ".subckt todlc_tspcdiv8 VDD VSS INP INN HOLD OUT"),
+    (".subckt todlc_tspcdiv8", ".subckt todlc_tspcdiv4"),
+    ("xpo2     DIV   DIVB VDD VDD sky130_fd_pr__pfet_01v8 w=3   l=0.15 nf=2\n"
+     "xno2     DIV   DIVB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15", ""),
+])
+def test_divider_stage_of_a_changed_or_garbled_divider_fails(edit):
+    text = (CASES / "pump_divider.spice").read_text()
+    assert edit[0] in text
+    with pytest.raises(BenchError):
+        pump.divider_stage(text.replace(edit[0], edit[1]))
+
+
+def test_divider_stage_of_two_definitions_fails():
+    text = (CASES / "pump_divider.spice").read_text()
+    with pytest.raises(BenchError):
+        pump.divider_stage(text + text)
+
+
+def trapezoid(t, low, high, delay, rise, fall, high_time, period):
+    """Clock of 10-90 % rise and fall and a high time at mid-swing."""
+    full_rise, full_fall = rise / 0.8, fall / 0.8
+    flat = high_time - (full_rise + full_fall) / 2
+    phase = np.mod(t - delay, period)
+    up = np.clip(phase / full_rise, 0, 1)
+    down = np.clip((phase - full_rise - flat) / full_fall, 0, 1)
+    return low + (high - low) * (up - down)
+
+
+@pytest.mark.parametrize("rise, fall", [(100e-12, 150e-12), (150e-12, 100e-12)])
+def test_clock_shape_of_a_trapezoid(rise, fall):
+    period = cl.TREF / 2
+    t = np.arange(0, 20e-9, STEP)
+    v = trapezoid(t, -0.03, 1.86, 1.3e-9, rise, fall, 1.4e-9, period)
+    shape = pump.clock_shape(t, v, 6e-9, period)
+    assert shape["low"] == pytest.approx(-0.03, abs=1e-3)
+    assert shape["high"] == pytest.approx(1.86, abs=1e-3)
+    assert shape["rise"] == pytest.approx(rise, abs=0.5e-12)
+    assert shape["fall"] == pytest.approx(fall, abs=0.5e-12)
+    assert shape["high_time"] == pytest.approx(1.4e-9, abs=1e-12)
+
+
+def test_clock_shape_leaves_out_edges_before_the_start():
+    period = cl.TREF / 2
+    t = np.arange(0, 20e-9, STEP)
+    v = trapezoid(t, 0.0, 1.8, 1.3e-9, 100e-12, 150e-12, 1.4e-9, period)
+    v = np.where(t < 5e-9, trapezoid(t, 0.0, 1.8, 1.3e-9, 400e-12, 400e-12, 1.4e-9, period), v)
+    assert pump.clock_shape(t, v, 6e-9, period)["rise"] == pytest.approx(100e-12, abs=0.5e-12)
+
+
+def test_clock_shape_of_a_wrong_flat_short_or_garbled_clock_fails():
+    period = cl.TREF / 2
+    t = np.arange(0, 20e-9, STEP)
+    v = trapezoid(t, 0.0, 1.8, 1.3e-9, 100e-12, 150e-12, 1.4e-9, period)
+    with pytest.raises(BenchError):
+        pump.clock_shape(t, trapezoid(t, 0.0, 1.8, 1.3e-9, 100e-12, 150e-12, 1.4e-9, 2 * period),
+                         6e-9, period)
+    with pytest.raises(BenchError):
+        pump.clock_shape(t, np.zeros_like(t), 6e-9, period)
+    with pytest.raises(BenchError):
+        pump.clock_shape(t, v, 16e-9, period)
+    with pytest.raises(BenchError):
+        pump.clock_shape(t[::-1], v, 6e-9, period)
+    with pytest.raises(BenchError):
+        pump.clock_shape(t, np.where(t > 10e-9, np.nan, v), 6e-9, period)
 
 
 # ------------------------------------------------------------------------------------------------
@@ -473,7 +609,8 @@ def fake_search(monkeypatch, corner, zeros=None, loop_vd=0.12):
     zeros = zeros or {}
     plans_run = []
 
-    def run_points(tag, wd, vdd, start, lock_points, plans):
+    def run_points(tag, wd, vdd, drive, start, lock_points, plans):
+        assert drive == ("stage", CLOCK)
         assert start == pytest.approx(4.5e-9)
         plans_run.append(plans)
         out = []
@@ -488,7 +625,8 @@ def fake_search(monkeypatch, corner, zeros=None, loop_vd=0.12):
     monkeypatch.setattr(pump.ts, "corner", lambda: dict(name=corner, vdd=1.8))
     monkeypatch.setattr(pump.ts, "workdir", lambda bench: Path("/nonexistent"))
     monkeypatch.setattr(pump, "loop_vd", lambda wd: (8, loop_vd))
-    monkeypatch.setattr(pump, "place_reference", lambda wd, vdd: (4.5e-9, placing))
+    monkeypatch.setattr(pump, "stage_drive", lambda wd: ("stage", CLOCK))
+    monkeypatch.setattr(pump, "place_reference", lambda wd, vdd, drive: (4.5e-9, placing))
     monkeypatch.setattr(pump, "run_points", run_points)
     monkeypatch.setattr(pump, "spur_figures", lambda *args: print("spur_ref = -70"))
     monkeypatch.delenv(pump.SPUR_OPTION, raising=False)
@@ -522,6 +660,8 @@ def test_bench_searches_the_loop_point_beside_the_window(monkeypatch, capsys):
     assert figures["spe_loop_ps"] == pytest.approx(5, abs=0.01)
     assert figures["ref_rise_ps"] == pytest.approx(160, abs=1)
     assert figures["div_rise_ps"] == pytest.approx(200, abs=1)
+    assert figures["stage_clock_rise_ps"] == pytest.approx(120)
+    assert figures["stage_clock_fall_ps"] == pytest.approx(160)
 
 
 @pytest.mark.parametrize("zeros, worst, loop", [
@@ -542,7 +682,7 @@ def test_bench_takes_the_worst_magnitude_over_every_lock_point(monkeypatch, caps
 def test_bench_without_a_zero_at_a_lock_point_fails(monkeypatch):
     plans_run = fake_search(monkeypatch, "tt")
 
-    def flat(tag, wd, vdd, start, lock_points, plans):
+    def flat(tag, wd, vdd, drive, start, lock_points, plans):
         plans_run.append(plans)
         return [(point, [(x, -ICP * 1e-12) for x in offsets], {x: x for x in offsets}, None)
                 for point, offsets, _, _ in plans]
