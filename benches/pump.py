@@ -14,6 +14,7 @@ import vco
 LOCK_POINTS   = {"low": -0.35, "mid": 0.0, "high": 0.35}
 LOOP_POINT    = "loop"
 COARSE        = (-40e-12, 0.0, 40e-12)
+COARSE_POINTS = ("low", "high")
 COARSE_SETTLE = 2
 COARSE_HOLD   = 2
 FINE_SPAN     = 3e-12
@@ -535,6 +536,14 @@ def estimate(points, longest=LONGEST_STEP):
     return float(x0 - q0 * (x1 - x0) / (q1 - q0))
 
 
+def seeded_centre(vd, ends):
+    """Centre of a point's first fine pair on the line through the ends' (Vd, estimate) pairs."""
+    (vd0, x0), (vd1, x1) = sorted(ends)
+    if vd1 - vd0 <= 0:
+        raise ts.BenchError("seeded_centre: the two ends share one Vd")
+    return float(x0 + (vd - vd0) * (x1 - x0) / (vd1 - vd0))
+
+
 def next_centre(coarse, fine):
     """Centre of the next fine pair: from the fine points once there are any, else the coarse.
 
@@ -590,7 +599,10 @@ def port_spur_dbc(phasor_cpo, phasor_cpob, gain_cpo, gain_cpob, freq):
 # from the zero. A fine run settles 16 cycles, because the outputs' common mode still moves the
 # charge over the first eight, and holds each offset for two chop periods, measured over the
 # second, because the first chop period after a step still carries some charge of the step.
-# The lock points are the ends and the middle of the window and the loop's own Vd.
+# The lock points are the ends and the middle of the window and the loop's own Vd. Only the ends
+# run the coarse staircase. The other points start their fine pairs on the line between the ends'
+# estimates, which lay within 1.5 ps of their zeros at tt, ss and ff, no further than their own
+# staircases did. A point that its first pair misses goes on from its fine points as any other.
 # The spur rows hold at the slow corner alone, so the ripple fit and the oscillator's port gains
 # run only there, or at any corner with the option set.
 def spur_run(corner_name, option=None):
@@ -649,19 +661,24 @@ def zero_offsets(lock_points, runner):
     pins = {point: {} for point in lock_points}
     tables = {}
 
-    # coarse staircase, then fine ones around the estimate
-    plans = [(point, list(COARSE), COARSE_HOLD, COARSE_SETTLE) for point in lock_points]
+    # coarse staircase at the window's ends, then fine pairs around the estimates
+    plans = [(point, list(COARSE), COARSE_HOLD, COARSE_SETTLE) for point in COARSE_POINTS]
     for k in range(ITERATIONS + 1):
         for point, points, at_pins, table in runner(f"step{k}", lock_points, plans):
             (coarse if k == 0 else fine)[point] += points
             pins[point].update(at_pins)
             tables[point] = table
+        if k == 0:
+            ends = [(lock_points[p], estimate(coarse[p])) for p in COARSE_POINTS]
         open_points = [p for p in lock_points if fine_zero(fine[p]) is None]
         if not open_points or k == ITERATIONS:
             break
         plans = []
         for point in open_points:
-            centre = next_centre(coarse[point], fine[point])
+            if coarse[point] or fine[point]:
+                centre = next_centre(coarse[point], fine[point])
+            else:
+                centre = seeded_centre(lock_points[point], ends)
             plans.append((point, [centre - FINE_SPAN, centre + FINE_SPAN], FINE_HOLD, FINE_SETTLE))
 
     spe = {}

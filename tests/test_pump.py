@@ -562,6 +562,40 @@ def test_port_spur_of_common_mode_ripple_follows_the_gain_difference():
     assert swapped == pytest.approx(unequal)
 
 
+@pytest.mark.parametrize("ends", [
+    [(-0.35, -6e-12), (0.35, 8e-12)],
+    [(0.35, 8e-12), (-0.35, -6e-12)],
+])
+def test_seeded_centre_lies_on_the_line_between_the_ends_in_both_orders(ends):
+    assert pump.seeded_centre(0.0, ends) == pytest.approx(1e-12)
+    assert pump.seeded_centre(0.175, ends) == pytest.approx(4.5e-12)
+    assert pump.seeded_centre(-0.35, ends) == pytest.approx(-6e-12)
+
+
+def test_seeded_centre_of_ends_at_one_vd_fails():
+    with pytest.raises(BenchError):
+        pump.seeded_centre(0.0, [(0.1, -6e-12), (0.1, 8e-12)])
+
+
+@pytest.mark.parametrize("zeros", [
+    dict(low=-6e-12, mid=1e-12, high=8e-12, loop=3e-12),
+    dict(low=-6e-12, mid=9e-12, high=8e-12, loop=-12e-12),
+])
+def test_points_without_a_staircase_start_on_the_ends_line_and_still_close(zeros):
+    plans_run = []
+
+    def runner(tag, lock_points, plans):
+        plans_run.append(plans)
+        return [(point, [(x, ICP * 1.4 * (x - zeros[point])) for x in offsets],
+                 {x: x for x in offsets}, None) for point, offsets, _, _ in plans]
+    lock_points = dict(pump.LOCK_POINTS, loop=0.12)
+    spe, _ = pump.zero_offsets(lock_points, runner)
+    assert spe == pytest.approx(zeros, abs=0.01e-12)
+    first = {point: np.mean(offsets) for point, offsets, _, _ in plans_run[1]}
+    assert first["mid"] == pytest.approx(1e-12, abs=0.01e-12)
+    assert first["loop"] == pytest.approx(1e-12 + 0.12 / 0.7 * 14e-12, abs=0.01e-12)
+
+
 def test_next_centre_leaves_out_coarse_points_once_fine_points_exist():
     ps = 1e-12
     # the coarse hold at 0 ps still holds charge of the hold at -40 ps before it
@@ -654,7 +688,8 @@ def test_bench_searches_the_loop_point_beside_the_window(monkeypatch, capsys):
     plans_run = fake_search(monkeypatch, "tt", loop_vd=0.135)
     pump.run()
     figures = printed_figures(capsys.readouterr().out)
-    assert [plan[0] for plan in plans_run[0]] == ["low", "mid", "high", "loop"]
+    assert [plan[0] for plan in plans_run[0]] == ["low", "high"]
+    assert [plan[0] for plan in plans_run[1]] == ["low", "mid", "high", "loop"]
     assert figures["loop_vd_mv"] == pytest.approx(135)
     assert figures["loop_band"] == 8
     assert figures["spe_loop_ps"] == pytest.approx(5, abs=0.01)
