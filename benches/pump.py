@@ -344,7 +344,8 @@ def divider_stage(text, divider=DIVIDER):
         if line[0].lower() == "x":
             driven |= set(device_nodes(line.split())[1])
     if not stage <= driven:
-        raise ts.BenchError(f"divider_stage: no transistor drives {', '.join(sorted(stage - driven))}")
+        idle = ", ".join(sorted(stage - driven))
+        raise ts.BenchError(f"divider_stage: no transistor drives {idle}")
     ports = " ".join(RAILS + (STAGE_CLOCK, STAGE_CLEAR, STAGE_OUTPUT))
     return "\n".join([f".subckt {STAGE} {ports}"] + kept + [f".ends {STAGE}"]) + "\n"
 

@@ -625,3 +625,53 @@ device bypass on gave 5.75, 0.67, 7.17 and 0.68 ps at tt in 9.96 CPU minutes, th
 at tt with bypass (2.06 CPU minutes) and 6.51, 0.07 and 6.31 ps without (2.52). The whole loop
 without bypass has not yet run to its end, so the bench's figure at the loop's point is not yet
 set beside the whole loop's final error. No mismatch sample was run.
+
+From commit 2750b2d the charge decks hold only the divider's last stage, its toggle flop, output
+driver, clear and DIV wire copied from the divider's netlist, clocked by a trapezoid with the
+levels, edges and high time of the divider's internal clock CK3. A short run of the whole divider
+measures that clock at each corner. From commit 56f97c6 only the window's ends run the coarse
+staircase (``doc/failures/pump-bench-cpu.md``). The runs of 56f97c6 below are on the
+schematic (``TODLC_CORNER=X python3 benches/pump.py``, one thread, a load of about 5 on 8 cores).
+Their static phase errors are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Static phase error at -0.35, 0 and +0.35 V (ps)
+     - 5.42, 0.51, 6.79
+     - 9.65, 0.12, 9.85
+     - 5.41, 0.52, 4.32
+   * - Static phase error at the loop's lock point (ps)
+     - 2.63
+     - 2.24
+     - 1.75
+   * - Row figure, worst of the four (ps)
+     - 6.79
+     - 9.85
+     - 5.41
+   * - Stage clock rise and fall, 10-90 % (ps)
+     - 130, 150
+     - 163, 237
+     - 109, 105
+   * - DIV rise at the pins, 10-90 % (ps)
+     - 232.3
+     - 283.6
+     - 199.3
+   * - CPU minutes
+     - 6.42
+     - 7.47
+     - 6.75
+
+At tt the four points moved by -0.40, -0.08, -0.47 and -0.23 ps from the whole-divider bench of
+8e05639, within the bench's resolution of about 0.5 ps. At ss the window's ends moved by +0.68 and
++0.53 ps, and the spur at half the reference rose from -100.3 to -84.7 dBc (-72.6 against -72.9 dBc
+at the reference). The stage's DIV edge moves by up to 5.7 ps from cycle to cycle at a fixed offset,
+where the whole divider's stayed within 0.8 ps at ss, and the charge follows it, so the figures are
+read at the pins as before. ``signoff sim signoff/todlc.toml pump --corner tt -j 1 --samples 0``
+gave the same figures in 5.76 CPU minutes. Forced to tt, its spur rows, which hold at ss, printed no
+value, and the stretch row (5 ps) was missed at 6.79 ps. The direct runs take 6.4 to 7.5 CPU
+minutes, over the 6 minutes aimed at. No mismatch sample was run.

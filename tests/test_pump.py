@@ -329,11 +329,13 @@ def test_divider_stage_of_the_schematic():
 @pytest.mark.parametrize("edit", [
     ("xn38     Q3B   CK3  F3", "xn38     Q3B   CK2  F3"),
     ("xclr3    Q3B   HOLDS", "xclr3    Q3B   HOLD"),
-    ("cwck3    CK3   VSS 2f", "cwck3    CK3   VSS 2f\nxload    ND    DIVB VSS VSS sky130_fd_pr__nfet_01v8"),
+    ("cwck3    CK3   VSS 2f",
+     "cwck3    CK3   VSS 2f\nxload    ND    DIVB VSS VSS sky130_fd_pr__nfet_01v8"),
     ("cwdiv    DIV   VSS 3f", "cwdiv    DIV   VSS 3f\nvprobe   DIV   VSS 0"),
     ("xno2     DIV   DIVB VSS VSS", "xno2     DIV   DIVB VSS"),
     (".ends todlc_tspcdiv8", ""),
-    (".subckt todlc_tspcdiv8 VDD VSS INP INN HOLD DIV", ".subckt todlc_tspcdiv8 VDD VSS INP INN HOLD OUT"),
+    (".subckt todlc_tspcdiv8 VDD VSS INP INN HOLD DIV",
+     ".subckt todlc_tspcdiv8 VDD VSS INP INN HOLD OUT"),
     (".subckt todlc_tspcdiv8", ".subckt todlc_tspcdiv4"),
     ("xpo2     DIV   DIVB VDD VDD sky130_fd_pr__pfet_01v8 w=3   l=0.15 nf=2\n"
      "xno2     DIV   DIVB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15", ""),

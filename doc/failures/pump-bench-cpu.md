@@ -82,3 +82,41 @@ machine and 7 on the slowest. A shorter first fine offset would save about 0.6 C
 run, but only once the common mode starts near its settled value, for instance from an initial
 condition taken from the coarse run, and once the solver's steps no longer move the charge of a chop
 period by 1 ps.
+
+## Loop's drivers at the detector
+
+With the loop's drivers and loads at the detector (commit 8e05639) the pump bench took 10.7 to
+14.7 CPU minutes a run at tt, ss and ff, and sign-off runs it eleven times. A bench should stay
+well under half of its 30-minute time-out on a machine 2.1 times slower, which is about 6 CPU
+minutes here. The divide-by-8's 16 clock edges a reference cycle gave about 70 % of the time
+points, and each cycle cost about 6.3 CPU s.
+
+### Fix
+
+The charge decks now hold only the divider's last stage, copied from its netlist and clocked like
+its internal clock CK3, whose shape a short run of the whole divider measures at each corner
+(commit 2750b2d). The coarse staircase runs at the window's ends only, and the middle and the
+loop's point start on the line between the ends' estimates (commit 56f97c6). A cycle now costs
+about 2.5 CPU s at tt and 3.1 at ff, and a run holds 116 cycles instead of 132.
+
+### Result
+
+The runs are listed below in CPU minutes, on the schematic with one ngspice thread and a load of
+about 5 on 8 cores. The figures of each run are in `pump-bench-loop-conditions.md`.
+
+| Commit  | tt    | ss    | ff    |
+|---------|-------|-------|-------|
+| 8e05639 | 14.04 | 10.70 | 14.66 |
+| 2750b2d | 5.38  | 6.68  | 7.36  |
+| 56f97c6 | 6.42  | 7.47  | 6.75  |
+
+The same ss run of the whole-divider bench took 10.70 and 13.53 CPU minutes at two different loads,
+so rows a few tenths apart cannot be told apart, and the ss run of 56f97c6 shared the machine for
+about two minutes with a load of 13. The runs stay over the 6 minutes aimed at by up to 1.5 minutes.
+
+The middle and the loop's point now start without a staircase, as in the fourth attempt above,
+but on the line between the ends' estimates, so that a sample's input offset, which moves the
+ends' zeros at the sources as well, moves their seeds with them. No mismatch sample was run to
+confirm it. A run that continues each lock point's transient through stops, instead of
+settling every fine run from its operating point, would save about 16 more cycles and is not
+built.
