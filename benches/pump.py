@@ -7,21 +7,26 @@ import os
 import numpy as np
 
 import closedloop as cl
+import lock
 import todlc_sim as ts
 import vco
 
 LOCK_POINTS   = {"low": -0.35, "mid": 0.0, "high": 0.35}
+LOOP_POINT    = "loop"
 COARSE        = (-40e-12, 0.0, 40e-12)
+COARSE_POINTS = ("low", "high")
 COARSE_SETTLE = 2
 COARSE_HOLD   = 2
 FINE_SPAN     = 3e-12
-FINE_SETTLE   = 8
-FINE_HOLD     = 2
+FINE_SETTLE   = 16
+FINE_HOLD     = 4
+PLACE_CYCLES  = 4
 SPUR_CYCLES   = 4
 SPUR_CORNER   = "ss"
 SPUR_OPTION   = "TODLC_PUMP_SPURS"
 ITERATIONS    = 4
 EDGE          = 50e-12
+RISE_LEVELS   = (0.1, 0.9)
 HOLD_OHM      = 100e3
 MAX_STEP      = 200e-12
 RELTOL        = 1e-4
@@ -33,12 +38,47 @@ GAIN_BAND     = 15
 # ------------------------------------------------------------------------------------------------
 # Deck
 # ------------------------------------------------------------------------------------------------
-# REF comes from a pulse source and DIV from a PWL staircase of offsets, each through a kit
-# buffer, and their offset is measured at the detector pins, whose input chopper loads them
-# unevenly. The outputs are held at the lock point through resistors far above the filter's
-# impedance at the reference, so the ripple is the filter's own.
+# The detector sees the drivers and loads of the whole loop. REF comes from a PWL staircase of
+# offsets through the loop's reference buffer, and also drives the reference divider and the
+# logic. DIV comes from the divide-by-8's last stage, its own devices driving the detector pin,
+# clocked by a trapezoid with the swing, edges and duty of the divider's internal clock at the
+# run's corner. DIV keeps the clock's period, so REF carries the offsets. The offset is measured
+# at the detector pins, whose input chopper loads them unevenly. DIV's edge at the pins moves by
+# up to 3 ps from cycle to cycle in these runs, and the pump's charge follows it, so the pins and
+# not the sources give the figure.
+# The outputs are held at the lock point through resistors far above the filter's impedance at
+# the reference, so the ripple is the filter's own.
 # The decks are solved at a relative tolerance of 1e-4. At the default of 1e-3 the charge near its
 # zero jumped by several picoseconds of the nominal current between offsets 1 ps apart.
+# Device bypass is off, as in the whole loop, because a bypassed device keeps its last charge
+# while its terminals move by less than the tolerances, which is how the pump's output devices
+# see a small ripple on CPO and CPOB. With bypass the loop's lock point at tt moved by 2.2 ps.
+OPTIONS       = "method=trap klu bypass=0 reltol={reltol}"
+
+# Clock of the divide-by-8 in its own short run, the second CML divider's output at tt and 5 GHz
+CLOCK_SWING   = 0.4
+CLOCK_EDGE    = 120e-12
+CLOCK_OHM     = 770
+CLOCK_DELAY   = 0.2e-9
+HOLD_FALL     = 3.0e-9
+HOLD_EDGE     = 30e-12
+NEVER         = 1.0
+CLOCK_FROM    = 6.0e-9
+CLOCK_STOP    = 20e-9
+
+# Last stage of the divide-by-8, copied into the charge decks
+DIVIDER       = "todlc_tspcdiv8"
+STAGE         = "bench_divider_stage"
+STAGE_CLOCK   = "ck3"
+STAGE_CLEAR   = "holds"
+STAGE_OUTPUT  = "div"
+STAGE_NODES   = ("n31", "x3", "y3", "e3", "f3", "q3b", "divb", "div")
+RAILS         = ("vdd", "vss")
+STAGE_START   = 4.0e-9
+
+# REF's first source edge before it is placed against DIV
+START_GUESS   = 5.0e-9
+
 CHARGE_DECK = """{title}
 .include benches/bench_cells.spice
 
@@ -55,14 +95,25 @@ vicp1  icp1   0 {{vdd}}
 vicp2  icp2   0 0
 
 * ------------------------------------------------------------------------------------------------
-* REF and DIV through their buffers
+* REF through its input buffer, with the reference divider and the logic as loads
 * ------------------------------------------------------------------------------------------------
-vref   refsrc 0 pulse(0 {vdd} {ref_delay} {edge} {edge} {half_period} {period})
+vref   refsrc 0 pwl(0 0 1 0)
 rref   refsrc refin 50
 xrefbuf refin ref vdd 0 bench_buffer
-vdiv   divsrc 0 pwl(0 0 1 0)
-rdiv   divsrc divin 50
-xdivbuf divin div vdd 0 bench_buffer
+xrefdiv vdd 0 ref ckl todlc_refdiv4
+creflogic ref 0 5f
+ccklogic  ckl 0 20f
+
+* ------------------------------------------------------------------------------------------------
+* DIV from the divider's last stage, with the logic as load
+* ------------------------------------------------------------------------------------------------
+* The stage's toggle flop, output driver and clear are copied from the divider's netlist, and its
+* clock is a trapezoid with the swing, edges and duty of the divider's own internal clock.
+{stage}
+vck    ck     0 pulse({ck_low:.4f} {ck_high:.4f} {ck_delay:.4e} {ck_rise:.4e} {ck_fall:.4e} {ck_width:.4e} {ck_period:.4e})
+vclear clear  0 pulse({{vdd}} 0 {hold_fall} {hold_edge} {hold_edge} {never} {never2})
+xstage vdd 0 ck clear div                                                 {stage_name}
+cdivlogic div 0 5f
 
 * ------------------------------------------------------------------------------------------------
 * Blocks on transistors
@@ -91,7 +142,7 @@ rhob   hob cpob {hold}
 * The detector starts in its reset state
 .ic v(xpfd.a_y)={{vdd}} v(xpfd.b_y)={{vdd}}
 
-.options method=trap klu bypass=1 reltol={reltol}
+.options {options}
 .control
 {runs}
 .endc
@@ -100,17 +151,41 @@ rhob   hob cpob {hold}
 
 RUN_LINES = """alter vho dc = {cpo0:.6f}
 alter vhob dc = {cpob0:.6f}
-alter @vdiv[pwl] = [ {pwl} ]
-tran 10p {stop:.6e} 0 {max_step:.3e}
+alter @vref[pwl] = [ {pwl} ]
+tran 10p {stop:.9e} 0 {max_step:.3e}
 wrdata {name}.txt v(ref) v(div) i(vmo) i(vmob) v(cpo) v(cpob)
 destroy all"""
 
 NAMES = ["ref", "div", "io", "iob", "cpo", "cpob"]
 
+CLOCK_DECK = """{title}
+.include benches/bench_cells.spice
 
-def ref_delay():
-    """Source delay of the first REF edge, a quarter period in so the first pair is whole."""
-    return cl.TREF / 4
+* ------------------------------------------------------------------------------------------------
+* Divide-by-8 under the second CML divider's clock
+* ------------------------------------------------------------------------------------------------
+* The CML clock hangs below VDD behind the second divider's load resistors, with that divider's
+* swing and edges at tt. A sine clock took 17 % fewer time points, but its slow crossings moved
+* DIV by up to 1.3 ps from cycle to cycle.
+vdd    vdd    0 {{vdd}}
+vclkp  clkp   0 pulse({{vdd-{swing}}} {{vdd}} {clock_delay} {clock_edge} {clock_edge} {clock_high} {clock_period})
+vclkn  clkn   0 pulse({{vdd}} {{vdd-{swing}}} {clock_delay} {clock_edge} {clock_edge} {clock_high} {clock_period})
+rclkp  clkp   inp {clock_ohm}
+rclkn  clkn   inn {clock_ohm}
+
+* HOLD clears the count until it falls, through a logic output's two inverters
+vhold  holdsrc 0 pulse({{vdd}} 0 {hold_fall} {hold_edge} {hold_edge} {never} {never2})
+xholdbuf holdsrc hold vdd 0 bench_buffer
+xdiv8  vdd 0 inp inn hold div                                             {divider}
+cdivlogic div 0 5f
+
+.options {options}
+.control
+tran 10p {stop:.9e} 0 {max_step:.3e}
+wrdata clock.txt v(xdiv8.{node})
+.endc
+.end
+"""
 
 
 def schedule(offsets, hold, settle):
@@ -120,63 +195,251 @@ def schedule(offsets, hold, settle):
     return [offsets[0]] * settle + [x for x in offsets for _ in range(hold)]
 
 
-def div_points(cycles, vdd, delay, edge=EDGE, period=None):
-    """PWL corners of DIV, each rising edge late on REF's by its cycle's offset.
+def ref_points(cycles, vdd, start, edge=EDGE, period=None):
+    """PWL corners of REF, each rising edge early by its cycle's offset, so that DIV is late by it.
 
-    Each cycle starts its rise at delay + k periods + offset and falls half a period later, with
-    the edges of REF's pulse source, so a zero offset gives DIV the same waveform as REF.
+    Each cycle starts its rise at start + k periods - offset and falls half a period later, with
+    the edges of the loop's reference source.
     """
     period = cl.TREF if period is None else period
     points = [(0.0, 0.0)]
     for k, offset in enumerate(cycles):
-        rise = delay + k * period + offset
+        rise = start + k * period - offset
         points += [(rise, 0.0), (rise + edge, vdd), (rise + period / 2, vdd),
                    (rise + period / 2 + edge, 0.0)]
     times = [p[0] for p in points]
     if np.any(np.diff(times) <= 0):
-        raise ts.BenchError("div_points: an offset so large that two DIV edges overlap")
+        raise ts.BenchError("ref_points: an offset so large that two REF edges overlap, or a "
+                            "start before the first edge")
     return points
 
 
-def charge_deck(title, vdd, runs):
-    """One deck that runs each (name, vd, cycles) in turn, DIV late on REF by each cycle's offset."""
+def run_stop(start, cycles):
+    """End of a run, a quarter period before the source edge of the cycle after the last."""
+    return start + (len(cycles) - 0.25) * cl.TREF
+
+
+def charge_deck(title, vdd, start, runs, stage, clock, options=None):
+    """One deck that runs each (name, vd, cycles) in turn, DIV late on REF by each cycle's offset.
+
+    stage is the divider's last stage as a subcircuit, and clock the shape of its clock from
+    clock_shape.
+    """
+    options = OPTIONS if options is None else options
     lines = []
     for name, vd, cycles in runs:
-        pwl = " ".join(f"{t:.6e} {v:.4f}" for t, v in div_points(cycles, vdd, ref_delay()))
+        pwl = " ".join(f"{t:.9e} {v:.4f}" for t, v in ref_points(cycles, vdd, start))
         lines.append(RUN_LINES.format(
             cpo0=vdd / 2 + vd / 2, cpob0=vdd / 2 - vd / 2, pwl=pwl,
-            stop=ref_delay() + len(cycles) * cl.TREF, max_step=MAX_STEP, name=name))
+            stop=run_stop(start, cycles), max_step=MAX_STEP, name=name))
+    rise = clock["rise"] / (RISE_LEVELS[1] - RISE_LEVELS[0])
+    fall = clock["fall"] / (RISE_LEVELS[1] - RISE_LEVELS[0])
+    width = clock["high_time"] - (rise + fall) / 2
+    if width <= 0 or width + rise + fall >= cl.TREF / 2:
+        raise ts.BenchError("charge_deck: the stage's clock edges leave no room for its high time")
     return CHARGE_DECK.format(
-        title=title, vdd=vdd, ref_delay=ref_delay(), edge=EDGE, half_period=cl.TREF / 2 - EDGE,
-        period=cl.TREF, cpo0=vdd / 2, cpob0=vdd / 2, hold=HOLD_OHM, reltol=RELTOL,
-        runs="\n".join(lines))
+        title=title, stage=stage.strip(), stage_name=STAGE, ck_low=clock["low"],
+        ck_high=clock["high"], ck_delay=STAGE_START, ck_rise=rise, ck_fall=fall, ck_width=width,
+        ck_period=cl.TREF / 2, hold_fall=HOLD_FALL, hold_edge=HOLD_EDGE, never=NEVER,
+        never2=2 * NEVER, cpo0=vdd / 2, cpob0=vdd / 2, hold=HOLD_OHM,
+        options=options.format(reltol=RELTOL), runs="\n".join(lines))
+
+
+def clock_deck(title, options=None):
+    """A short run of the whole divide-by-8 that records its last stage's clock."""
+    options = OPTIONS if options is None else options
+    clock_period = cl.TREF / 8
+    return CLOCK_DECK.format(
+        title=title, swing=CLOCK_SWING, clock_delay=CLOCK_DELAY, clock_edge=CLOCK_EDGE,
+        clock_high=clock_period / 2 - CLOCK_EDGE, clock_period=clock_period, clock_ohm=CLOCK_OHM,
+        hold_fall=HOLD_FALL, hold_edge=HOLD_EDGE, never=NEVER, never2=2 * NEVER,
+        divider=DIVIDER, node=STAGE_CLOCK, stop=CLOCK_STOP, max_step=MAX_STEP,
+        options=options.format(reltol=RELTOL))
+
+
+# ------------------------------------------------------------------------------------------------
+# Divider's last stage
+# ------------------------------------------------------------------------------------------------
+# The divider's 16 clock edges a reference cycle took about 70 % of the time points, so the charge
+# decks keep only the stage that drives DIV. Its devices are read from the divider's netlist as
+# the run is given it, so the copy follows the schematic. A device is in the stage when its
+# channel or either plate touches one of the stage's nodes, and the stage must be driven only by
+# the divider's internal clock and clear.
+def netlist_lines(text):
+    """Lines of a netlist with continuations joined and comments dropped."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split(";")[0].split(" $ ")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise ts.BenchError("netlist_lines: a continuation with no line before it")
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def device_nodes(words):
+    """A device line's nodes and, of those, the ones that carry its current."""
+    kind = words[0][0].lower()
+    names = [w.lower() for w in words[1:] if "=" not in w]
+    if kind == "x":
+        if len(names) < 2:
+            raise ts.BenchError(f"device_nodes: {words[0]} has no nodes")
+        nodes = names[:-1]
+        if "fet" in names[-1]:
+            if len(nodes) != 4:
+                raise ts.BenchError(f"device_nodes: transistor {words[0]} without four nodes")
+            return nodes, [nodes[0], nodes[2]]
+        return nodes, nodes
+    if kind in "crl":
+        if len(names) < 3:
+            raise ts.BenchError(f"device_nodes: {words[0]} without two nodes and a value")
+        return names[:2], names[:2]
+    raise ts.BenchError(f"device_nodes: {words[0]} is not a device that the stage copy knows")
+
+
+def divider_stage(text, divider=DIVIDER):
+    """The divider's last toggle flop, output driver and clear as a subcircuit of their own."""
+    lines = netlist_lines(text)
+    starts = [k for k, line in enumerate(lines)
+              if line.lower().split()[:2] == [".subckt", divider]]
+    if len(starts) != 1:
+        raise ts.BenchError(f"divider_stage: {len(starts)} definitions of {divider} in the netlist")
+    body = []
+    for line in lines[starts[0] + 1:]:
+        if line.lower().startswith(".ends"):
+            break
+        if line.lower().startswith(".subckt"):
+            raise ts.BenchError(f"divider_stage: a subcircuit inside {divider}")
+        body.append(line)
+    else:
+        raise ts.BenchError(f"divider_stage: {divider} has no .ends")
+    ports = [w.lower() for w in lines[starts[0]].split()[2:] if "=" not in w]
+    missing = [n for n in RAILS + (STAGE_OUTPUT,) if n not in ports]
+    if missing:
+        raise ts.BenchError(f"divider_stage: {divider} has no port {missing[0]}")
+
+    stage = set(STAGE_NODES)
+    kept, inputs, loads = [], set(), []
+    for line in body:
+        if line.startswith("."):
+            continue
+        words = line.split()
+        nodes, carrying = device_nodes(words)
+        if stage & set(carrying):
+            kept.append(line)
+            inputs |= set(nodes) - stage - set(RAILS)
+        elif stage & set(nodes):
+            loads.append(words[0])
+    if loads:
+        raise ts.BenchError(f"divider_stage: {', '.join(loads)} outside the stage load it")
+    if inputs != {STAGE_CLOCK, STAGE_CLEAR}:
+        raise ts.BenchError(f"divider_stage: the stage is driven by {', '.join(sorted(inputs))}, "
+                            f"not by {STAGE_CLOCK} and {STAGE_CLEAR} alone")
+    driven = set()
+    for line in kept:
+        if line[0].lower() == "x":
+            driven |= set(device_nodes(line.split())[1])
+    if not stage <= driven:
+        idle = ", ".join(sorted(stage - driven))
+        raise ts.BenchError(f"divider_stage: no transistor drives {idle}")
+    ports = " ".join(RAILS + (STAGE_CLOCK, STAGE_CLEAR, STAGE_OUTPUT))
+    return "\n".join([f".subckt {STAGE} {ports}"] + kept + [f".ends {STAGE}"]) + "\n"
+
+
+def clock_shape(t, v, after, period, levels=RISE_LEVELS):
+    """Settled levels, mean 10-90 % rise and fall, and high time at mid-swing of a clock.
+
+    Only the edges after time after are taken, and the clock's period must be period.
+    """
+    t = np.asarray(t, float)
+    v = np.asarray(v, float)
+    if t.size < 2 or t.size != v.size or np.any(np.diff(t) <= 0) or not np.all(np.isfinite(v)):
+        raise ts.BenchError("clock_shape: empty, uneven, garbled or non-finite waveform")
+    if t[-1] - after < 2 * period or after < t[0]:
+        raise ts.BenchError("clock_shape: the run holds fewer than two periods after the start")
+    grid = np.linspace(after, t[-1], 4000)
+    w = np.interp(grid, t, v)
+    if np.ptp(w) <= 0:
+        raise ts.BenchError("clock_shape: no clock")
+    middle = (w.max() + w.min()) / 2
+    low, high = float(np.median(w[w < middle])), float(np.median(w[w >= middle]))
+    if high - low < 0.5 * np.ptp(w):
+        raise ts.BenchError("clock_shape: no clock")
+
+    def edges(first, second, edge):
+        start = ts.crossings(grid, w, first, edge)
+        end = ts.crossings(grid, w, second, edge)
+        k = np.searchsorted(end, start)
+        start, k = start[k < end.size], k[k < end.size]
+        return end[k] - start
+
+    lower = low + levels[0] * (high - low)
+    upper = low + levels[1] * (high - low)
+    rises = edges(lower, upper, "rise")
+    falls = edges(upper, lower, "fall")
+    mid = (low + high) / 2
+    up = ts.crossings(grid, w, mid, "rise")
+    down = ts.crossings(grid, w, mid, "fall")
+    down = down[down > up[0]] if up.size else down
+    count = min(up.size, down.size)
+    if rises.size < 2 or falls.size < 2 or count < 2:
+        raise ts.BenchError("clock_shape: fewer than two whole edges of each kind")
+    if np.any(rises > period / 4) or np.any(falls > period / 4):
+        raise ts.BenchError("clock_shape: an edge that takes more than a quarter period")
+    measured = float(np.mean(np.diff(up)))
+    if abs(measured - period) > 0.005 * period:
+        raise ts.BenchError(f"clock_shape: a period of {measured * 1e9:.4f} ns, not "
+                            f"{period * 1e9:.4f} ns")
+    return dict(low=low, high=high, rise=float(np.mean(rises)), fall=float(np.mean(falls)),
+                high_time=float(np.mean(down[:count] - up[:count])))
 
 
 # ------------------------------------------------------------------------------------------------
 # Measurement
 # ------------------------------------------------------------------------------------------------
+def pin_edges(t, ref, div, level, cycles):
+    """Rising edges of REF and DIV at the pins, one pair for each cycle of the schedule.
+
+    DIV edges more than half a period before the first REF edge are left out, since the divider
+    may toggle once while its clear takes hold after the operating point.
+    """
+    t = np.asarray(t, float)
+    if t.size < 2 or np.any(np.diff(t) <= 0):
+        raise ts.BenchError("pin_edges: time does not rise")
+    ref_edges = ts.crossings(t, ref, level, "rise")
+    if ref_edges.size != cycles:
+        raise ts.BenchError(f"pin_edges: {ref_edges.size} REF edges for {cycles} cycles")
+    div_edges = ts.crossings(t, div, level, "rise")
+    div_edges = div_edges[div_edges > ref_edges[0] - cl.TREF / 2]
+    if div_edges.size != cycles:
+        raise ts.BenchError(f"pin_edges: {div_edges.size} DIV edges for {cycles} cycles")
+    if np.any(np.abs(div_edges - ref_edges) > cl.TREF / 4):
+        raise ts.BenchError("pin_edges: a DIV edge more than a quarter period from its REF edge")
+    return ref_edges, div_edges
+
+
 def held_charges(t, ref, div, io, iob, level, cycles, hold, settle):
     """Offset at the pins and differential charge per chop period of each held offset.
 
     cycles is the run's schedule. Each offset is measured over the last chop period of its hold,
-    in windows that start half a period before a REF edge so that every pulse lies inside one.
+    in windows that start half a period before a DIV edge so that every pulse lies inside one.
     The charge is half of the charge into CPO less that into CPOB, from the currents out of the
     pump's output pins. Returns a list of (offset at the pins, charge).
     """
     t = np.asarray(t, float)
-    if t.size < 2 or np.any(np.diff(t) <= 0):
-        raise ts.BenchError("held_charges: time does not rise")
     count = (len(cycles) - settle) // hold
     if count < 1 or settle + count * hold != len(cycles):
         raise ts.BenchError("held_charges: the schedule is not the settling cycles and whole holds")
-    edges = ts.crossings(t, ref, level, "rise")
-    if edges.size != len(cycles):
-        raise ts.BenchError(f"held_charges: {edges.size} REF edges for {len(cycles)} cycles")
-    bounds = np.append(edges - cl.TREF / 2, edges[-1] + cl.TREF / 2)
+    ref_edges, div_edges = pin_edges(t, ref, div, level, len(cycles))
+    bounds = np.append(div_edges - cl.TREF / 2, div_edges[-1] + cl.TREF / 2)
     lasts = [settle + (k + 1) * hold for k in range(count)]
     if bounds[lasts[0] - 2] < t[0] or bounds[-1] > t[-1]:
         raise ts.BenchError("held_charges: a window lies outside the run")
-    _, errors = cl.phase_errors(t, ref, div, level)
+    errors = div_edges - ref_edges
     current = (np.asarray(io, float) - np.asarray(iob, float)) / 2
     charge = np.concatenate([[0.0], np.cumsum(np.diff(t) * (current[1:] + current[:-1]) / 2)])
     out = []
@@ -184,6 +447,46 @@ def held_charges(t, ref, div, io, iob, level, cycles, hold, settle):
         total = np.interp(bounds[last], t, charge) - np.interp(bounds[last - 2], t, charge)
         out.append((float(np.mean(errors[last - 2:last])), float(total)))
     return out
+
+
+def placed_start(t, ref, div, level, guess, cycles=PLACE_CYCLES):
+    """REF's first source edge that puts REF on DIV at the pins, from a run of zero offsets.
+
+    The run's REF starts at guess. The offset at the pins is read over its last chop period and
+    REF is moved by it, later where DIV is late.
+    """
+    if cycles < 4 or cycles % 2:
+        raise ts.BenchError("placed_start: the placing run needs whole chop periods, four cycles at least")
+    ref_edges, div_edges = pin_edges(t, ref, div, level, cycles)
+    return float(guess + np.mean(div_edges[-2:] - ref_edges[-2:]))
+
+
+def rise_time(t, v, vdd, skip=1, levels=RISE_LEVELS):
+    """Mean 10-90 % rise time of a clock's rising edges, leaving out the first skip."""
+    low = ts.crossings(t, v, levels[0] * vdd, "rise")[skip:]
+    high = ts.crossings(t, v, levels[1] * vdd, "rise")
+    if low.size < 2:
+        raise ts.BenchError("rise_time: fewer than two rising edges")
+    k = np.searchsorted(high, low)
+    if np.any(k >= high.size):
+        raise ts.BenchError("rise_time: an edge that does not reach its upper level")
+    rises = high[k] - low
+    if np.any(rises <= 0) or np.any(rises > cl.TREF / 4):
+        raise ts.BenchError("rise_time: an edge that does not rise within a quarter period")
+    return float(np.mean(rises))
+
+
+def loop_vd(wd):
+    """Band and Vd of the loop's lock point, as the in-lock bench finds them.
+
+    The band is the one that the search keeps, and Vd is where the cubic fitted to its tuning
+    curve on the transistor oscillator reaches the target.
+    """
+    measured = {}
+    band = lock.search_band(lock.centre_frequency(wd, measured))
+    measured.update(lock.tuning_curve([band], [v for v in lock.FIT_POINTS if (band, v) not in measured],
+                                      wd))
+    return band, lock.lock_point(lock.fit_band(measured, band))
 
 
 def secant(points):
@@ -234,6 +537,14 @@ def estimate(points, longest=LONGEST_STEP):
     return float(x0 - q0 * (x1 - x0) / (q1 - q0))
 
 
+def seeded_centre(vd, ends):
+    """Centre of a point's first fine pair on the line through the ends' (Vd, estimate) pairs."""
+    (vd0, x0), (vd1, x1) = sorted(ends)
+    if vd1 - vd0 <= 0:
+        raise ts.BenchError("seeded_centre: the two ends share one Vd")
+    return float(x0 + (vd - vd0) * (x1 - x0) / (vd1 - vd0))
+
+
 def next_centre(coarse, fine):
     """Centre of the next fine pair: from the fine points once there are any, else the coarse.
 
@@ -279,15 +590,22 @@ def port_spur_dbc(phasor_cpo, phasor_cpob, gain_cpo, gain_cpob, freq):
 # ------------------------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------------------------
+# A short run of the whole divider first gives the shape of its last stage's clock at the run's
+# corner. A short run of zero offsets then places REF on DIV at the pins, so that the source offsets
+# below are close to those at the pins, which the figures are read from.
 # A coarse staircase at each lock point finds the offset roughly, then pairs of offsets a span
 # either side of the estimate close on it. Every run starts with settling cycles, because the first
 # pulses after the operating point carry the pump's start-up. The coarse staircase also holds zero,
 # so that the bend of the charge between -40 and +40 ps does not carry the estimate a span away
-# from the zero. The second fine offset is measured over the first chop period after its step.
+# from the zero. A fine run settles 16 cycles, because the outputs' common mode still moves the
+# charge over the first eight, and holds each offset for two chop periods, measured over the
+# second, because the first chop period after a step still carries some charge of the step.
+# The lock points are the ends and the middle of the window and the loop's own Vd. Only the ends
+# run the coarse staircase. The other points start their fine pairs on the line between the ends'
+# estimates, which lay within 1.5 ps of their zeros at tt, ss and ff, no further than their own
+# staircases did. A point that its first pair misses goes on from its fine points as any other.
 # The spur rows hold at the slow corner alone, so the ripple fit and the oscillator's port gains
-# run only there, or at any corner with the option set. The fine runs keep their ten cycles at
-# every corner, because the outputs' common mode still settles over the first eight, and with
-# two settling cycles a mismatch sample at tt moved by 0.6 ps.
+# run only there, or at any corner with the option set.
 def spur_run(corner_name, option=None):
     """Whether this run measures the spurs: at the spur corner, or anywhere with the option at 1."""
     option = os.environ.get(SPUR_OPTION, "") if option is None else option
@@ -296,14 +614,33 @@ def spur_run(corner_name, option=None):
     return option == "1" or corner_name == SPUR_CORNER
 
 
-def run_points(tag, wd, vdd, plans):
+def stage_drive(wd):
+    """The divider's last stage and the shape of its clock, from a short run of the divider."""
+    stage = divider_stage(ts.cells_path(wd).read_text())
+    ts.run_deck("clock", clock_deck("pump divider clock"), wd)
+    table = ts.read_table(wd / "clock.txt", [STAGE_CLOCK])
+    return stage, clock_shape(table["time"], table[STAGE_CLOCK], CLOCK_FROM, cl.TREF / 2)
+
+
+def place_reference(wd, vdd, drive):
+    """REF's first source edge, placed on DIV at the pins, and the placing run's table."""
+    cycles = [0.0] * PLACE_CYCLES
+    deck = charge_deck("pump reference placing", vdd, START_GUESS, [("place", 0.0, cycles)],
+                       *drive)
+    ts.run_deck("place", deck, wd)
+    table = ts.read_table(wd / "place.txt", NAMES)
+    return placed_start(table["time"], table["ref"], table["div"], vdd / 2, START_GUESS), table
+
+
+def run_points(tag, wd, vdd, drive, start, lock_points, plans):
     """Run every (point, offsets, hold, settle) in one deck; return (point, points, pins, table).
 
+    drive is the stage and its clock from stage_drive, and lock_points gives each point's Vd.
     points pairs each source offset with its charge, pins pairs it with the offset at the pins.
     """
-    named = [(f"{tag}_{point}", LOCK_POINTS[point], schedule(offsets, hold, settle))
+    named = [(f"{tag}_{point}", lock_points[point], schedule(offsets, hold, settle))
              for point, offsets, hold, settle in plans]
-    ts.run_deck(tag, charge_deck(f"pump charge balance {tag}", vdd, named), wd)
+    ts.run_deck(tag, charge_deck(f"pump charge balance {tag}", vdd, start, named, *drive), wd)
     out = []
     for (name, _, cycles), (point, offsets, hold, settle) in zip(named, plans):
         table = ts.read_table(wd / f"{name}.txt", NAMES)
@@ -314,33 +651,39 @@ def run_points(tag, wd, vdd, plans):
     return out
 
 
-def run():
-    c = ts.corner()
-    vdd = c["vdd"]
-    spurs = spur_run(c["name"])
-    wd = ts.workdir("pump")
-    coarse = {point: [] for point in LOCK_POINTS}
-    fine = {point: [] for point in LOCK_POINTS}
-    pins = {point: {} for point in LOCK_POINTS}
+def zero_offsets(lock_points, runner):
+    """Offset at the pins of zero charge at each lock point, in seconds, by name.
+
+    runner(tag, lock_points, plans) runs one deck as run_points does. Every point's charges are
+    printed, and a point without a narrow bracket after the last step fails.
+    """
+    coarse = {point: [] for point in lock_points}
+    fine = {point: [] for point in lock_points}
+    pins = {point: {} for point in lock_points}
     tables = {}
 
-    # coarse staircase, then fine ones around the estimate
-    plans = [(point, list(COARSE), COARSE_HOLD, COARSE_SETTLE) for point in LOCK_POINTS]
+    # coarse staircase at the window's ends, then fine pairs around the estimates
+    plans = [(point, list(COARSE), COARSE_HOLD, COARSE_SETTLE) for point in COARSE_POINTS]
     for k in range(ITERATIONS + 1):
-        for point, points, at_pins, table in run_points(f"step{k}", wd, vdd, plans):
+        for point, points, at_pins, table in runner(f"step{k}", lock_points, plans):
             (coarse if k == 0 else fine)[point] += points
             pins[point].update(at_pins)
             tables[point] = table
-        open_points = [p for p in LOCK_POINTS if fine_zero(fine[p]) is None]
+        if k == 0:
+            ends = [(lock_points[p], estimate(coarse[p])) for p in COARSE_POINTS]
+        open_points = [p for p in lock_points if fine_zero(fine[p]) is None]
         if not open_points or k == ITERATIONS:
             break
         plans = []
         for point in open_points:
-            centre = next_centre(coarse[point], fine[point])
+            if coarse[point] or fine[point]:
+                centre = next_centre(coarse[point], fine[point])
+            else:
+                centre = seeded_centre(lock_points[point], ends)
             plans.append((point, [centre - FINE_SPAN, centre + FINE_SPAN], FINE_HOLD, FINE_SETTLE))
 
     spe = {}
-    for point in LOCK_POINTS:
+    for point in lock_points:
         for stage, points in (("coarse", coarse[point]), ("fine", fine[point])):
             for offset, charge in points:
                 print(f"lock point {point}, {stage}: sources {offset * 1e12:+8.3f} ps, pins "
@@ -350,10 +693,38 @@ def run():
         if offset is None:
             raise ts.BenchError(f"lock point {point}: no zero of the charge in {ITERATIONS} steps")
         low, high = bracket(fine[point])
-        spe[point] = abs(float(np.interp(offset, [low[0], high[0]],
-                                         [pins[point][low[0]], pins[point][high[0]]])))
-        ts.figure(f"pump.spe_{point}_ps", spe[point] * 1e12)
-    ts.figure("pump.spe_ps", max(spe.values()) * 1e12)
+        spe[point] = float(np.interp(offset, [low[0], high[0]],
+                                     [pins[point][low[0]], pins[point][high[0]]]))
+    return spe, tables
+
+
+def run():
+    c = ts.corner()
+    vdd = c["vdd"]
+    spurs = spur_run(c["name"])
+    wd = ts.workdir("pump")
+
+    # the loop's lock point on the transistor oscillator
+    band, vd = loop_vd(wd / "loop_point")
+    lock_points = dict(LOCK_POINTS)
+    lock_points[LOOP_POINT] = vd
+
+    # the divider's last stage, REF placed on DIV, then the search at every lock point
+    drive = stage_drive(wd)
+    start, placing = place_reference(wd, vdd, drive)
+    spe, tables = zero_offsets(
+        lock_points,
+        lambda tag, points, plans: run_points(tag, wd, vdd, drive, start, points, plans))
+
+    for point in lock_points:
+        ts.figure(f"pump.spe_{point}_ps", abs(spe[point]) * 1e12)
+    ts.figure("pump.spe_ps", max(abs(x) for x in spe.values()) * 1e12)
+    ts.figure("pump.loop_band", band)
+    ts.figure("pump.loop_vd_mv", vd * 1e3)
+    ts.figure("pump.ref_rise_ps", rise_time(placing["time"], placing["ref"], vdd) * 1e12)
+    ts.figure("pump.div_rise_ps", rise_time(placing["time"], placing["div"], vdd) * 1e12)
+    ts.figure("pump.stage_clock_rise_ps", drive[1]["rise"] * 1e12)
+    ts.figure("pump.stage_clock_fall_ps", drive[1]["fall"] * 1e12)
     if spurs:
         spur_figures(tables, wd, vdd)
     else:
@@ -362,16 +733,17 @@ def run():
 
 
 def spur_figures(tables, wd, vdd):
-    """Spurs at the reference and at half of it, through each port's gain, over every lock point."""
+    """Spurs at the reference and at half of it, through each port's gain, over the window's points."""
     # The ripple is fitted over the first fine offset of each lock point's last run, which has been
-    # held since the start, so that no step of the offset lies in the window.
+    # held since the start, so that no step of the offset lies in the window. The window ends at
+    # the REF edge of the step.
     # The top band has the least fixed capacitance and so the largest gains of both ports.
     gains = vco.port_gains(GAIN_BAND, list(LOCK_POINTS.values()), wd / "ports", GAIN_STEP, vdd)
-    held = ref_delay() + (FINE_SETTLE + FINE_HOLD) * cl.TREF
     periods = {cl.FREF: SPUR_CYCLES, cl.FREF / 2: SPUR_CYCLES // 2}
     spur_ref, spur_half = [], []
     for point, vd in LOCK_POINTS.items():
         table = tables[point]
+        held = ts.crossings(table["time"], table["ref"], vdd / 2, "rise")[FINE_SETTLE + FINE_HOLD]
         first = table["time"] <= held
         ripple = {freq: [tone_phasor(table["time"][first], table[node][first], freq, periods[freq])
                          for node in ("cpo", "cpob")]
