@@ -190,9 +190,9 @@ def lock_deck(vdd):
              "vpre  preset 0 0",
              "xlf   0 cpo cpob vcm preset todlc_lf",
              f".ic v(cpo)={vcm + CM_OFFSET} v(cpob)={vcm + CM_OFFSET}",
-             # KLU, device bypass and the longer step cap cut this run by about four; it judges
-             # only the common mode, the stretch and the power.
-             ".options method=trap klu bypass=1",
+             # KLU and the longer step cap cut this run by about four. Device bypass saves only
+             # about 5 % here and moved the common mode by 0.13 mV, so it stays off.
+             ".options method=trap klu",
              f".tran 1p {stop:.4e} 0 {LOCK_STEP}",
              ".control", "run",
              "wrdata lock.txt v(cpo) v(cpob) v(vcm) i(vdd) v(up) v(xcp.pa_cpo) v(xcp.pa_cpob) "

@@ -659,42 +659,48 @@ def zero_offsets(lock_points, runner):
     """
     coarse = {point: [] for point in lock_points}
     fine = {point: [] for point in lock_points}
-    pins = {point: {} for point in lock_points}
+    shifts = {point: [] for point in lock_points}
+    log = []
     tables = {}
 
-    # coarse staircase at the window's ends, then fine pairs around the estimates
+    # Points are kept at the pins. The stage's DIV edge wanders by a few picoseconds from one
+    # held offset to the next, so two fine offsets of the sources can swap order at the pins,
+    # while the charge follows the pins.
     plans = [(point, list(COARSE), COARSE_HOLD, COARSE_SETTLE) for point in COARSE_POINTS]
     for k in range(ITERATIONS + 1):
         for point, points, at_pins, table in runner(f"step{k}", lock_points, plans):
-            (coarse if k == 0 else fine)[point] += points
-            pins[point].update(at_pins)
+            placed = [(at_pins[x], q) for x, q in points]
+            (coarse if k == 0 else fine)[point] += placed
+            shifts[point] += [at_pins[x] - x for x, _ in points]
+            log += [(point, "coarse" if k == 0 else "fine", x, at_pins[x], q) for x, q in points]
             tables[point] = table
         if k == 0:
             ends = [(lock_points[p], estimate(coarse[p])) for p in COARSE_POINTS]
         open_points = [p for p in lock_points if fine_zero(fine[p]) is None]
         if not open_points or k == ITERATIONS:
             break
+
+        # next fine pair, its centre moved back from the pins to the sources
+        every = [x for values in shifts.values() for x in values]
         plans = []
         for point in open_points:
             if coarse[point] or fine[point]:
                 centre = next_centre(coarse[point], fine[point])
             else:
                 centre = seeded_centre(lock_points[point], ends)
+            centre -= float(np.mean(shifts[point] or every))
             plans.append((point, [centre - FINE_SPAN, centre + FINE_SPAN], FINE_HOLD, FINE_SETTLE))
 
+    for point, stage, offset, at_pins, charge in log:
+        print(f"lock point {point}, {stage}: sources {offset * 1e12:+8.3f} ps, pins "
+              f"{at_pins * 1e12:+8.3f} ps, charge {charge / ICP * 1e12:+8.3f} ps "
+              f"of the nominal current a chop period")
     spe = {}
     for point in lock_points:
-        for stage, points in (("coarse", coarse[point]), ("fine", fine[point])):
-            for offset, charge in points:
-                print(f"lock point {point}, {stage}: sources {offset * 1e12:+8.3f} ps, pins "
-                      f"{pins[point][offset] * 1e12:+8.3f} ps, charge {charge / ICP * 1e12:+8.3f} ps "
-                      f"of the nominal current a chop period")
         offset = fine_zero(fine[point])
         if offset is None:
             raise ts.BenchError(f"lock point {point}: no zero of the charge in {ITERATIONS} steps")
-        low, high = bracket(fine[point])
-        spe[point] = float(np.interp(offset, [low[0], high[0]],
-                                     [pins[point][low[0]], pins[point][high[0]]]))
+        spe[point] = offset
     return spe, tables
 
 

@@ -271,6 +271,10 @@ def test_enable_deck_runs_without_device_bypass():
     assert "bypass" not in cp.enable_deck(1.8)
 
 
+def test_lock_deck_runs_without_device_bypass():
+    assert "bypass" not in cp.lock_deck(1.8)
+
+
 def test_enable_deck_holds_enable_low_until_its_cycle():
     deck = cp.enable_deck(1.8)
     line = next(l for l in deck.splitlines() if l.startswith("ven"))

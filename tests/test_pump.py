@@ -598,6 +598,53 @@ def test_points_without_a_staircase_start_on_the_ends_line_and_still_close(zeros
     assert first["loop"] == pytest.approx(1e-12 + 0.12 / 0.7 * 14e-12, abs=0.01e-12)
 
 
+def pins_runner(zeros, wander, sign=1.0, plans_run=None):
+    """Runner whose DIV lands at the pins moved by wander(offset, its run's offsets).
+
+    The charge follows the offset at the pins.
+    """
+    def runner(tag, lock_points, plans):
+        if plans_run is not None:
+            plans_run.append(plans)
+        out = []
+        for point, offsets, _, _ in plans:
+            at_pins = {x: x + wander(x, offsets) for x in offsets}
+            out.append((point, [(x, sign * ICP * 1.4 * (at_pins[x] - zeros[point])) for x in offsets],
+                        at_pins, None))
+        return out
+    return runner
+
+
+ZEROS = dict(low=-6e-12, mid=1e-12, high=8e-12, loop=3e-12)
+
+
+def test_zero_is_found_at_the_pins_when_the_stage_swaps_two_fine_offsets():
+    # each fine pair lands at the pins in the opposite order to its sources
+    def wander(x, offsets):
+        if len(offsets) != 2:
+            return 0.0
+        return 4.5e-12 if x == min(offsets) else -4.5e-12
+    lock_points = dict(pump.LOCK_POINTS, loop=0.12)
+    spe, _ = pump.zero_offsets(lock_points, pins_runner(ZEROS, wander))
+    assert spe == pytest.approx(ZEROS, abs=0.01e-12)
+
+
+def test_a_steady_shift_at_the_pins_moves_the_next_pair_back_to_the_sources():
+    plans_run = []
+    lock_points = dict(pump.LOCK_POINTS, loop=0.12)
+    spe, _ = pump.zero_offsets(lock_points, pins_runner(ZEROS, lambda x, offsets: 2e-12, plans_run=plans_run))
+    assert spe == pytest.approx(ZEROS, abs=0.01e-12)
+    first = {point: np.mean(offsets) for point, offsets, _, _ in plans_run[1]}
+    assert first["low"] == pytest.approx(ZEROS["low"] - 2e-12, abs=0.01e-12)
+    assert first["high"] == pytest.approx(ZEROS["high"] - 2e-12, abs=0.01e-12)
+
+
+def test_a_charge_that_falls_with_the_offset_at_the_pins_fails():
+    lock_points = dict(pump.LOCK_POINTS, loop=0.12)
+    with pytest.raises(BenchError):
+        pump.zero_offsets(lock_points, pins_runner(ZEROS, lambda x, offsets: 0.0, sign=-1.0))
+
+
 def test_next_centre_leaves_out_coarse_points_once_fine_points_exist():
     ps = 1e-12
     # the coarse hold at 0 ps still holds charge of the hold at -40 ps before it
