@@ -539,8 +539,9 @@ decks. Its findings are listed below.
        against the static phase error row's 15 ps and the pump bench's 6.4 ps.
      - Device bypass left about -8.6 fC of false charge a cycle at the pump outputs under the
        running tank. The whole-loop and in-lock decks run with ``bypass=0`` from commit c55b7ac,
-       at no cost in CPU time (``doc/failures/loop-bypass-false-charge.md``). The whole loop
-       has not yet run to its end on that commit.
+       at no cost in CPU time (``doc/failures/loop-bypass-false-charge.md``). ``make corners``
+       on commit 46d21da (the same blocks, no bypass) ended at 3.04 ps at tt and 4.19 ps at ss.
+       The ff run and the whole loop on the pump with regular-Vt cascodes are not finished.
      - Unit tests of both decks' options; ``make corners`` at tt, ss and ff.
      - partly
    * - T2
@@ -559,9 +560,13 @@ decks. Its findings are listed below.
      - serious
      - The pump bench that judges the static phase error does not take the loop's drivers, loads
        and Vd, and its fine search reads a point right after its step.
-     - Not mended yet; listed under pump_bench_resolution in ``signoff/pending``.
+     - The bench takes the loop's reference buffer and loads, DIV from the divider's last stage
+       with its measured clock, the loop's own lock point, 16 settling cycles and holds of 4, and
+       no bypass. At tt it gives 2.63 ps at the loop's point against the whole loop's 3.04 ps on
+       the same pump (``doc/runs.rst`` sections 5 and 8). The stage's DIV edge wanders by a few
+       picoseconds, listed under pump_bench_resolution in ``signoff/pending``.
      - Pump bench and whole loop at tt within 3 ps, side by side in ``doc/runs.rst``.
-     - no
+     - yes
    * - T4
      - minor
      - The logic's datasheet says that locked changes on the same CKL edge as the state. At a

@@ -312,7 +312,7 @@ held, and no range error of the varactor was printed. Their figures are listed b
      - 1.17
      - 1.00
      - 1.70
-   * - Final error, last 32 cycles (ps)
+   * - Final error, magnitude over the last 32 cycles (ps)
      - 13.3
      - 8.0
      - 21.2
@@ -363,7 +363,7 @@ from these runs by ``tools/plots.py`` (schematic, with the logic from ``rtl/`` t
      - 1.06
      - 1.03
      - 1.91
-   * - Final error, last 32 cycles (ps)
+   * - Final error, magnitude over the last 32 cycles (ps)
      - 20.6
      - 11.6
      - 26.0
@@ -394,9 +394,63 @@ settled 0.96 us after the release, enabled chopping at 2.344 us, held 2.26 us an
 final error of 35.6 ps at Vd = +135 mV in band 8. Short copies of its deck traced most of the gap
 to device bypass, which left false charge at the pump outputs under the running tank
 (``doc/failures/loop-bypass-false-charge.md``). From commit c55b7ac the whole-loop and in-lock
-decks run without bypass. ``make corners`` was started on that commit and stopped at 150 to 250 ns
-of simulated time, before the pump's enable, so no figure of the whole loop without bypass is
-recorded yet and main_job_error stays in ``signoff/pending``.
+decks run without bypass.
+
+``make corners JOBS=3`` was then run on commit 46d21da, whose blocks are those of fd14bd0 and whose
+decks run without bypass (schematic, the logic through Icarus, one thread each, the machine shared
+with other benches at a load of 4 to 9 on 8 cores). Its figures are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt (band 8)
+     - ss (band 10)
+     - ff (band 8)
+   * - Chopping enabled (us)
+     - 2.344
+     - 2.703
+     - 2.523
+   * - Settled from the preset's release, within 10 ps (us)
+     - 1.09
+     - 2.44
+     - 1.41
+   * - Hold when stopped (us)
+     - 2.09
+     - 1.08
+     - 1.34, still running
+   * - Final error, magnitude over the last 32 cycles (ps)
+     - 3.04
+     - 4.19
+     - 2.04, still running
+   * - Vd at the end (mV)
+     - +138.6
+     - -88.1
+     - -68.7
+   * - Supply power (mW)
+     - 24.7
+     - 21.7
+     - 28.3
+   * - Simulated time, end (us)
+     - 3.34, settled and held
+     - 3.70, settled and held
+     - 2.94, still running, 0.42 us after chopping began
+   * - CPU minutes
+     - 215
+     - 223
+     - 214 when read
+
+Without bypass the error no longer rises after the loop first settles. At tt it stayed at 3.0 ps
+from 2.0 us to the end, through the chopper's enable, where the run on fd14bd0 with bypass rose to
+35.6 ps at the same Vd and band. At ss it fell slowly toward zero, from -24.1 ps at 2.3 us to
+-4.0 ps at 3.65 us, before and after chopping began. The slow rise of the earlier runs, with the
+8 ps of it that the short copies did not explain, therefore went with bypass. The pump bench of commit 56f97c6 on
+the same pump gave 2.63 ps at the loop's own lock point at tt (band 8, +122.8 mV), 0.41 ps from
+the whole loop's 3.04 ps, and 6.79 ps as the row's worst over the window (section 8). The pump
+with regular-Vt cascodes (commit de00bd3) came after these runs began, and the whole loop has not
+yet run on it, so main_job_error stays in ``signoff/pending``. The ff run had not stopped when
+this section was written, and its column gives the figures that ``make loop-partial CORNER=ff``
+read from it at 2.94 us of simulated time.
 
 The in-lock bench was run on both commits (``TODLC_CORNER=X python3 benches/inlock.py``,
 schematic, the machine shared with other runs). Its figures are listed below.
@@ -675,3 +729,39 @@ read at the pins as before. ``signoff sim signoff/todlc.toml pump --corner tt -j
 gave the same figures in 5.76 CPU minutes. Forced to tt, its spur rows, which hold at ss, printed no
 value, and the stretch row (5 ps) was missed at 6.79 ps. The direct runs take 6.4 to 7.5 CPU
 minutes, over the 6 minutes aimed at. No mismatch sample was run.
+
+The pump with regular-Vt cascodes (``doc/failures/cp-pump-offset.md``) was then run through this
+bench by ``signoff sim signoff/todlc.toml pump -j 5`` on commit de00bd3 (schematic, every row's
+corners and the eight mismatch samples, 19.5 minutes beside three whole-loop runs). Its static
+phase errors are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Static phase error at -0.35, 0 and +0.35 V (ps)
+     - 2.00, 0.46, 2.94
+     - 3.71, 0.10, 3.66
+     - 2.48, 0.47, 1.46
+   * - Static phase error at the loop's lock point (ps)
+     - 1.41
+     - 1.06
+     - 1.03
+   * - Row figure, worst of the four (ps)
+     - 2.94
+     - 3.71
+     - 2.48
+   * - CPU minutes
+     - 6.58
+     - 6.28
+     - 10.03
+
+The spurs at ss were -55.6 dBc at the reference and -77.2 dBc at half of it. Seven of the eight
+mismatch samples gave 2.97 to 4.33 ps in 5.7 to 10.1 CPU minutes, and sample 3 stopped on a
+bracket that its sources did not order (``doc/failures/pump-bench-stage-swap.md``). With the
+search kept at the pins (commit 2d6e619), ``signoff sim signoff/todlc.toml pump --corner tt
+--samples 3 -j 4`` gave 1.90, 0.47, 3.07 and 1.43 ps at tt (row figure 3.07 ps) and 3.07 to
+3.28 ps over samples 1 to 3, in 9.5 to 11.0 CPU minutes a run with every core of the machine busy.

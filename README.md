@@ -57,8 +57,13 @@ tank as the coil's loss rises with temperature (`doc/blocks/todlc_vco.md`).
 ## 3 Results
 
 The table gives each row of the specification with its value at tt, ss and ff, its source and the
-bench that made it. Every value comes from the sign-off run of `make test` on a clean clone of
-commit f66e0e3, recorded in `doc/runs.rst` section 2. No block is drawn yet, so no figure comes
+bench that made it. The values come from the sign-off run of `make test` on a clean clone of
+commit f66e0e3, recorded in `doc/runs.rst` section 2, except for the rows of the pump and logic
+benches and the pump's own rows. The pump bench's rows come from `signoff sim signoff/todlc.toml
+pump` on commit de00bd3 (the pump with regular-Vt cascodes, the bench under the loop's drivers),
+with the mismatch row over its seven samples there and samples 1 to 3 on commit 2d6e619
+(`doc/runs.rst` section 8). The logic cases come from the logic bench on commit 23e5554. No block
+is drawn yet, so no figure comes
 from an extracted layout. Model figures come from the real-number model fed by the corner's own
 transistor benches. A row marked pending is listed with its reason in `signoff/pending`.
 
@@ -68,10 +73,10 @@ transistor benches. A row marked pending is listed with its reason in `signoff/p
 | range_high: highest frequency | at least 5.10 GHz | 5.443 | 5.433 | 5.430 | schematic | vco |
 | band_overlap | at least 1/3 band | 0.54 | 0.58 | 0.51 | schematic | vco |
 | jitter (pending) | 1.5 ps | | | | model estimate | not built yet |
-| spur_ref | -45 dBc | | -71.2 dBc | | schematic | pump |
-| spur_half | -45 dBc | | -93.8 dBc | | schematic | pump |
-| static_phase_error | 15 ps | 6.4 ps | 9.9 ps | 4.9 ps | schematic | pump |
-| static_phase_error_mismatch, 8 samples | 15 ps | 1.8 to 7.2 ps | | | schematic | pump |
+| spur_ref | -45 dBc | | -55.6 dBc | | schematic | pump |
+| spur_half | -45 dBc | | -77.2 dBc | | schematic | pump |
+| static_phase_error | 15 ps | 2.9 ps | 3.7 ps | 2.5 ps | schematic | pump |
+| static_phase_error_mismatch, 8 samples | 15 ps | 2.97 to 4.33 ps | | | schematic | pump |
 | bandwidth_low, bandwidth_high | 1.5 to 3 MHz | 1.95 to 2.26 | 1.88 to 2.22 | 2.04 to 2.22 | model | model |
 | phase_margin | at least 55 deg | 64.8 | 64.9 | 62.8 | model | model |
 | settling: after band search | 5 us | 2.23 us | 2.92 us | 1.54 us | model | model |
@@ -83,13 +88,14 @@ transistor benches. A row marked pending is listed with its reason in `signoff/p
 | power | 36 mW | 24.8 mW | | | schematic | inlock |
 | duty_full | 45 to 55 % | 49.6 | 49.5 | 49.2 | schematic | outbuf |
 | duty_half | 45 to 55 % | 49.9 | 50.1 | 49.8 | schematic | outbuf |
-| logic_cases, logic_failures, logic_reset | at least 5, 0, 0 | 22, 0, 0 | | | RTL around the model | logic |
+| logic_cases, logic_failures, logic_reset | at least 5, 0, 0 | 23, 0, 0 | | | RTL around the model | logic |
 | route_violations, slack at slow and fast (pending) | 0, at least 0 ns | | | | | not built yet |
 
-The stretch row of the static phase error (5 ps) is missed at tt and ss and met at ff. The drawn
-pump's configuration, `signoff/cp.toml`, holds the row pump_offset (15 ps, the pump alone). The
-pump is not drawn yet, and on the schematic the row gives 15.8, 18.5 and 15.3 ps at tt, ss and
-ff (clean-clone sign-off of commit 16040a4), so it stands in `signoff/pending`. The rows of the design
+The stretch row of the static phase error (5 ps) is met at tt, ss and ff. The drawn pump's
+configuration, `signoff/cp.toml`, holds the row pump_offset (15 ps, the pump alone). On the
+schematic it gives 5.69, 7.41 and 5.39 ps at tt, ss and ff (cp bench, commit 08cff18), down from
+15.8, 18.5 and 15.3 ps before the cascodes were made regular Vt. The pump is not drawn yet, so the
+row stands in `signoff/pending`. The rows of the design
 review are listed below. All are from the schematic.
 
 | Row | Limit | tt | ss | ff | Bench |
@@ -103,22 +109,25 @@ review are listed below. All are from the schematic.
 | band_half_width: least tuning either side of a band's middle | at least 60 MHz | 65.7 | 66.9 | 64.4 | vco |
 | search_margin: search tolerance over half the widest band step | at least 5 MHz | 13.1 | 14.3 | 12.4 | vco |
 | kvco_lock_spread: Kvco at the lock points from 200 MHz/V | at most 25 % | 8.6 % | 7.9 % | 10.7 % | vco |
-| pump_range: Icp over VCM +-0.2 V | 2 % | 0.43 % | 0.53 % | 0.40 % | cp |
+| pump_range: Icp over VCM +-0.2 V | 2 % | 0.15 % | 0.16 % | 0.14 % | cp |
 | reset_pulse_min, reset_pulse_max | 150 to 400 ps | 258 ps | 343 ps | 207 ps | pfd |
 | chop_delay: later edge to CH change, lock and frequency cases | at least 1.2 ns | 1.62 ns | 2.02 ns | 1.30 ns | pfd |
 | chop_margin: CH change to the next falling edge, lock and frequency cases | at least 0.5 ns | 1.19 ns | 0.65 ns | 1.64 ns | pfd |
 | logic_figures: gap of the model bench's loop figures to the logic bench's files | at most 10 % | 0 % | 0 % | 0 % | model |
 
-Every source and sink of the pump is saturated at each lock point (least VDS - VDsat 90, 78 and
-100 mV at tt, ss and ff in `cp.sat_margin_mv`, cp bench of commit 5b9c04d), and its common mode
-departs at most 3.5 mV from VCM after the enable at the three corners. The detector's keepers are cut off while the device
+The pump_range row comes from the cp bench on commit 08cff18. Every source and sink of the pump
+is saturated at each lock point (least VDS - VDsat 63, 69 and 60 mV at tt, ss and ff in
+`cp.sat_margin_mv`, same run), and its common mode departs at most 9.0 mV from VCM after the
+enable at the three corners (6.7 mV at tt). The detector's keepers are cut off while the device
 they would oppose is on, so it works at the skew corners sf and fs
 (`doc/failures/pfd-skew-reset-keeper.md`). The whole transistor loop from preset (`make loop`,
-`make corners`) is recorded in `doc/runs.rst` section 5. Its final error on the blocks of commit fd14bd0 was
-35.6 ps at tt, over the row's 15 ps. Most of it was false charge that device bypass left at the
-pump outputs under the running tank (`doc/failures/loop-bypass-false-charge.md`), and the
-whole-loop and in-lock decks run without bypass from commit c55b7ac. The whole loop has not yet
-run to its end on that commit, so the row stands in `signoff/pending` as main_job_error.
+`make corners`) is recorded in `doc/runs.rst` section 5. Its final error on the blocks of commit
+fd14bd0 was 35.6 ps at tt, over the row's 15 ps. It was false charge that device bypass left at the
+pump outputs under the running tank (`doc/failures/loop-bypass-false-charge.md`). Without bypass
+(`make corners` on commit 46d21da, the same blocks) the final error is 3.04 ps at tt and 4.19 ps
+at ss, and the pump bench gives 2.63 ps at the loop's own lock point at tt on that pump. The ff
+run and any whole-loop run on the pump with regular-Vt cascodes are not finished, so the row
+stands in `signoff/pending` as main_job_error.
 
 ## 4 Use
 

@@ -32,7 +32,14 @@ moved, one copy each) took 6.04 CPU minutes with bypass and 5.96 without. The in
 bypass meets its rows at tt, ss and ff in 4.2 to 7.3 CPU minutes, its least correction step at tt
 falling from +293 to +51.5 uV (doc/runs.rst section 5).
 
-The pump bench (`benches/pump.py`), the pump's own bench (`benches/cp.py`, its held runs) and the
-settling bench (`benches/closedloop.py`, fitted oscillator with no tank on the pump outputs) still
-run with bypass. They have not yet been compared with and without it, and that comparison stands
-in `signoff/pending` under pump_bench_resolution.
+The other decks that judge the pump were then compared at tt, each once with and once without
+bypass, on the pump with regular-Vt cascodes. The pump bench under the loop's drivers moved its
+loop point by 2.2 ps with bypass on (doc/failures/pump-bench-loop-conditions.md), so it runs
+without bypass. The pump's own lock deck (`benches/cp.py`, commit de00bd3) gave a common-mode
+error of 1.02 mV and a stretch of 148.3 ps without bypass against 0.89 mV and 149.7 ps with it,
+in 2.27 and 2.15 CPU minutes, so it too runs without bypass from commit 2d6e619. Its held runs,
+which give the pump offset, never used bypass. The settling bench (`benches/lock.py`, fitted
+oscillator with no tank on the pump outputs, commit de00bd3) settled in 0.903 us with a model
+gap of 1.64 % and a final error of 0.05 ps without bypass, against 0.896 us, 2.50 % and 0.04 ps with
+it, in 10.9 and 9.8 CPU minutes. Its rows do not move beyond their resolution, so it keeps
+bypass.
