@@ -62,7 +62,9 @@ commit f66e0e3, recorded in `doc/runs.rst` section 2, except for the rows of the
 benches and the pump's own rows. The pump bench's rows come from `signoff sim signoff/todlc.toml
 pump` on commit de00bd3 (the pump with regular-Vt cascodes, the bench under the loop's drivers),
 with the mismatch row over its seven samples there and samples 1 to 3 on commit 2d6e619
-(`doc/runs.rst` section 8). The logic cases come from the logic bench on commit 23e5554. No block
+(`doc/runs.rst` section 8). The settling run's rows come from the clean-clone sign-off of commit
+6380a9e, in which model_agreement at ff was missed on the pump with regular-Vt cascodes, and the
+logic cases come from the logic bench on commit 23e5554. No block
 is drawn yet, so no figure comes
 from an extracted layout. Model figures come from the real-number model fed by the corner's own
 transistor benches. A row marked pending is listed with its reason in `signoff/pending`.
@@ -81,8 +83,8 @@ transistor benches. A row marked pending is listed with its reason in `signoff/p
 | phase_margin | at least 55 deg | 64.8 | 64.9 | 62.8 | model | model |
 | settling: after band search | 5 us | 2.23 us | 2.92 us | 1.54 us | model | model |
 | startup: enable to settled lock | 40 us | 28.8 us | 29.0 us | 28.7 us | model | model |
-| lock_typical, lock: settling run from preset | 5 us | 0.826 us | 0.807 us | 0.755 us | schematic, fitted oscillator | lock |
-| model_agreement | 20 % | 4.9 % | 5.2 % | 4.2 % | model against schematic | lock |
+| lock_typical, lock: settling run from preset | 5 us | 0.896 us | 0.871 us | 0.723 us | schematic, fitted oscillator | lock |
+| model_agreement (pending at ff) | 20 % | 2.5 % | 2.7 % | 45.1 % | model against schematic | lock |
 | inlock_count_min, inlock_count_max | 32 | 32, 32 | 32, 32 | 32, 32 | schematic | inlock |
 | correction_sign | 1 | 1 | 1 | 1 | schematic | inlock |
 | power | 36 mW | 24.8 mW | | | schematic | inlock |
