@@ -554,10 +554,25 @@ def next_centre(coarse, fine):
     return estimate(fine or coarse)
 
 
-def fine_zero(points, span=FINE_SPAN):
-    """Offset of zero charge once a bracket of fine points no wider than two spans holds it."""
+def fine_zero(points, span=FINE_SPAN, sources=None):
+    """Offset of zero charge once a bracket of fine points no wider than two spans holds it.
+
+    points are kept at the pins, and sources maps each one's offset at the pins to its offset at
+    the sources. The bracket counts as narrow where it is no wider than two spans at the pins or
+    at the sources: the stage's DIV edge moves each held offset at the pins by up to a few
+    picoseconds, so one fine pair of the sources can land wider than two spans at the pins, and
+    another pair would land no narrower.
+    """
     pair = bracket(points)
-    if pair is None or pair[1][0] - pair[0][0] > 2 * span * (1 + 1e-9):
+    if pair is None:
+        return None
+    (low, _), (high, _) = pair
+    widths = [high - low]
+    if sources is not None:
+        if low not in sources or high not in sources:
+            raise ts.BenchError("fine_zero: a point at the pins without its offset at the sources")
+        widths.append(abs(sources[high] - sources[low]))
+    if min(widths) > 2 * span * (1 + 1e-9):
         return None
     return estimate(points)
 
@@ -660,6 +675,7 @@ def zero_offsets(lock_points, runner):
     coarse = {point: [] for point in lock_points}
     fine = {point: [] for point in lock_points}
     shifts = {point: [] for point in lock_points}
+    sources = {point: {} for point in lock_points}
     log = []
     tables = {}
 
@@ -672,11 +688,13 @@ def zero_offsets(lock_points, runner):
             placed = [(at_pins[x], q) for x, q in points]
             (coarse if k == 0 else fine)[point] += placed
             shifts[point] += [at_pins[x] - x for x, _ in points]
+            if k:
+                sources[point].update({at_pins[x]: x for x, _ in points})
             log += [(point, "coarse" if k == 0 else "fine", x, at_pins[x], q) for x, q in points]
             tables[point] = table
         if k == 0:
             ends = [(lock_points[p], estimate(coarse[p])) for p in COARSE_POINTS]
-        open_points = [p for p in lock_points if fine_zero(fine[p]) is None]
+        open_points = [p for p in lock_points if fine_zero(fine[p], sources=sources[p]) is None]
         if not open_points or k == ITERATIONS:
             break
 
@@ -697,7 +715,7 @@ def zero_offsets(lock_points, runner):
               f"of the nominal current a chop period")
     spe = {}
     for point in lock_points:
-        offset = fine_zero(fine[point])
+        offset = fine_zero(fine[point], sources=sources[point])
         if offset is None:
             raise ts.BenchError(f"lock point {point}: no zero of the charge in {ITERATIONS} steps")
         spe[point] = offset

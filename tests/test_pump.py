@@ -500,6 +500,26 @@ def test_fine_zero_waits_for_a_narrow_bracket():
     assert pump.fine_zero(narrow, span=3e-12) == pytest.approx(1.5e-12)
 
 
+def test_fine_zero_takes_a_bracket_narrow_at_the_sources_in_both_orders():
+    # one fine pair 6 ps apart at the sources landed 7.2 ps apart at the pins
+    points = [(-1.7e-12, -7.2e-15), (5.5e-12, 8.2e-15)]
+    sources = {-1.7e-12: -1.8e-12, 5.5e-12: 4.2e-12}
+    zero = -1.7e-12 + 7.2e-12 * 7.2 / 15.4
+    assert pump.fine_zero(points, span=3e-12) is None
+    assert pump.fine_zero(points, span=3e-12, sources=sources) == pytest.approx(zero)
+    assert pump.fine_zero(points[::-1], span=3e-12, sources=sources) == pytest.approx(zero)
+    # a pair of pairs whose closest bracket spans 9 ps at the sources stays open
+    wide = {-1.7e-12: -4.8e-12, 5.5e-12: 4.2e-12}
+    assert pump.fine_zero(points, span=3e-12, sources=wide) is None
+    assert pump.fine_zero(points[::-1], span=3e-12, sources=wide) is None
+
+
+def test_fine_zero_of_a_point_without_its_source_fails():
+    points = [(-1.7e-12, -7.2e-15), (5.5e-12, 8.2e-15)]
+    with pytest.raises(BenchError):
+        pump.fine_zero(points, span=3e-12, sources={-1.7e-12: -1.8e-12})
+
+
 def test_a_falling_or_flat_charge_is_refused():
     with pytest.raises(BenchError):
         pump.estimate([(0.0, 1e-15), (10e-12, -1e-15)])
@@ -627,6 +647,20 @@ def test_zero_is_found_at_the_pins_when_the_stage_swaps_two_fine_offsets():
     lock_points = dict(pump.LOCK_POINTS, loop=0.12)
     spe, _ = pump.zero_offsets(lock_points, pins_runner(ZEROS, wander))
     assert spe == pytest.approx(ZEROS, abs=0.01e-12)
+
+
+def test_zero_is_found_when_the_pins_stretch_every_fine_pair_past_two_spans():
+    # as in a mismatch sample at tt: a fine pair 6 ps apart at the sources lands 7.2 ps apart at
+    # the pins, on every step
+    def wander(x, offsets):
+        if len(offsets) != 2:
+            return 0.0
+        return 0.2 * (x - float(np.mean(offsets))) + 1.0e-12
+    plans_run = []
+    lock_points = dict(pump.LOCK_POINTS, loop=0.12)
+    spe, _ = pump.zero_offsets(lock_points, pins_runner(ZEROS, wander, plans_run=plans_run))
+    assert spe == pytest.approx(ZEROS, abs=0.01e-12)
+    assert len(plans_run) <= 3
 
 
 def test_a_steady_shift_at_the_pins_moves_the_next_pair_back_to_the_sources():
