@@ -64,8 +64,10 @@ xosc cpo cpob div vdd 0 bench_oscdiv a0={a0} a1={a1} a2={a2} a3={a3} phase={lead
 .ic v(cpo)={cpo0} v(cpob)={cpob0} v(xlf.zp)={cpo0} v(xlf.zn)={cpob0}
 + v(xpfd.a_y)={{vdd}} v(xpfd.b_y)={{vdd}}
 
-* KLU and device bypass cut the run time by about three. The step cap divides no period of the deck.
-.options method=trap klu bypass=1 filetype=binary
+* Device bypass is off, as in the whole loop. With bypass on, the run at ff took a false charge at
+* the first detector pulse (both outputs up by 100 and 35 mV in 0.75 ns) and settled far faster
+* than the model. The step cap divides no period of the deck.
+.options method=trap klu bypass=0 filetype=binary
 .tran 10p {stop} 0 {max_step}
 .save v(ref) v(div) v(cpo) v(cpob)
 .end

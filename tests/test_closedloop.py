@@ -259,3 +259,10 @@ def test_run_without_a_point_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(cl, "start_deck", lambda name, deck, wd, raw_name: (proc, tmp_path / "none.raw"))
     with pytest.raises(BenchError, match="no point"):
         cl.run_loop("lock", tmp_path, COEF, 0.0, -200e-12, 0.5e-6, 0.9, until=settled)
+
+
+def test_settling_deck_runs_without_device_bypass():
+    cards = [line.split()[1:] for line in cl.LOOP_DECK.splitlines() if line.startswith(".options")]
+    assert len(cards) == 1
+    options = dict(word.split("=") for word in cards[0] if "=" in word)
+    assert options["bypass"] == "0"
