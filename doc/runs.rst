@@ -209,6 +209,40 @@ up to 10 ps a cycle, so most of that difference is the loop's own motion. After 
 difference is well under a picosecond on average. Averaging over chop pairs removes both parts
 before the agreement is taken.
 
+On the pump with regular-Vt cascodes the sign-off of commit 6380a9e missed the agreement at ff
+(45.1 % of the step), because device bypass gave the settling run a false charge at its first
+detector pulse (``doc/failures/loop-bypass-false-charge.md``). Without bypass (commit 5dbcfff,
+``TODLC_CORNER=X python3 benches/lock.py``, schematic, fitted oscillator, machine shared with three
+whole-loop runs; ff on commit 9554e53 with the settling deck's option changed alone) the runs gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Settling (us)
+     - 0.903
+     - 0.883
+     - 0.819
+   * - Model agreement, largest gap (% of the step)
+     - 1.64
+     - 2.06
+     - 0.89
+   * - Final error (ps)
+     - 0.05
+     - 3.42
+     - 0.57
+   * - Band, Vd at the lock point (V)
+     - 8, +0.123
+     - 10, -0.094
+     - 8, -0.091
+   * - CPU minutes
+     - 7.91
+     - 7.21
+     - 10.61
+
 5 Whole loop on transistors
 ===========================
 
@@ -765,3 +799,36 @@ bracket that its sources did not order (``doc/failures/pump-bench-stage-swap.md`
 search kept at the pins (commit 2d6e619), ``signoff sim signoff/todlc.toml pump --corner tt
 --samples 3 -j 4`` gave 1.90, 0.47, 3.07 and 1.43 ps at tt (row figure 3.07 ps) and 3.07 to
 3.28 ps over samples 1 to 3, in 9.5 to 11.0 CPU minutes a run with every core of the machine busy.
+
+The clean-clone sign-off of commit 9554e53 then stopped mismatch sample 5 at tt, whose fine pairs
+bracketed the zero but landed wider than two spans at the pins (``doc/failures/pump-bench-stage-swap.md``).
+With a bracket taken as narrow at the sources too (commit f34ffde), the bench gave, by ``signoff sim
+signoff/todlc.toml pump --corner X`` (schematic, eight samples at tt, machine shared with three
+whole-loop runs and two settling runs):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Static phase error at -0.35, 0 and +0.35 V (ps)
+     - 1.84, 0.47, 3.07
+     - 3.72, 0.10, 3.81
+     - 2.34, 0.55, 1.37
+   * - Static phase error at the loop's lock point (ps)
+     - 1.39
+     - 1.08
+     - 0.99
+   * - Row figure, worst of the four (ps)
+     - 3.07
+     - 3.81
+     - 2.34
+   * - CPU minutes
+     - 5.70
+     - 4.26
+     - 4.40
+
+The eight mismatch samples gave 2.98 to 4.50 ps (sample 5 3.14 ps) in 4.6 to 6.0 CPU minutes, and
+the spurs at ss were -55.6 dBc at the reference and -77.5 dBc at half of it.

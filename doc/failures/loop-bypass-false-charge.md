@@ -41,5 +41,19 @@ in 2.27 and 2.15 CPU minutes, so it too runs without bypass from commit 2d6e619.
 which give the pump offset, never used bypass. The settling bench (`benches/lock.py`, fitted
 oscillator with no tank on the pump outputs, commit de00bd3) settled in 0.903 us with a model
 gap of 1.64 % and a final error of 0.05 ps without bypass, against 0.896 us, 2.50 % and 0.04 ps with
-it, in 10.9 and 9.8 CPU minutes. Its rows do not move beyond their resolution, so it keeps
+it, in 10.9 and 9.8 CPU minutes. Its rows did not move beyond their resolution at tt, so it kept
 bypass.
+
+That choice failed at ff. The clean-clone sign-off of commit 6380a9e missed model_agreement at ff
+with 45.1 % of the step (2.50 % at tt, 2.73 % at ss): the settling run fell from 190 to 8 ps in its
+first six chop pairs, where the model fell to 94 ps. Read from that run's waveforms, the first
+detector pulse at 7.0 ns raised CPO by 100 mV and CPOB by 35 mV within 0.75 ns, where a 200 ps
+pulse of the measured 247.5 uA moves each output by about 19 mV in opposite directions. The
+common mode rose from 0.95 to 1.02 V, stayed there for about 100 ns and came back to the bias
+block's 0.94 V by 200 ns, while at tt and ss it moved by less than 10 mV. The same deck with
+`bypass=0` (TODLC_CORNER=ff python3 benches/lock.py on commit 9554e53, the settling deck's option
+changed alone) gave 0.89 % and settled in 0.819 us against 0.723, in 10.6 CPU minutes against 7.4,
+so the jump was bypass's false charge at the first pulse and not the pump. The settling deck now
+runs without bypass (commit 5dbcfff, with a test that fails if it comes back). On that commit the
+direct runs at tt and ss gave 0.903 and 0.883 us, 1.64 and 2.06 %, and final errors of 0.05 and
+3.42 ps, in 7.9 and 7.2 CPU minutes on a machine shared with three whole-loop runs.
