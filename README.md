@@ -58,13 +58,14 @@ tank as the coil's loss rises with temperature (`doc/blocks/todlc_vco.md`).
 
 The table gives each row of the specification with its value at tt, ss and ff, its source and the
 bench that made it. The values come from the sign-off run of `make test` on a clean clone of
-commit f66e0e3, recorded in `doc/runs.rst` section 2, except for the rows of the pump and logic
-benches and the pump's own rows. The pump bench's rows come from `signoff sim signoff/todlc.toml
-pump` on commit de00bd3 (the pump with regular-Vt cascodes, the bench under the loop's drivers),
-with the mismatch row over its seven samples there and samples 1 to 3 on commit 2d6e619
-(`doc/runs.rst` section 8). The settling run's rows come from the clean-clone sign-off of commit
-6380a9e, in which model_agreement at ff was missed on the pump with regular-Vt cascodes, and the
-logic cases come from the logic bench on commit 23e5554. No block
+commit f66e0e3, recorded in `doc/runs.rst` section 2, except for the rows of the pump, settling
+and logic benches and the pump's own rows. The pump bench's rows come from `signoff sim
+signoff/todlc.toml pump` on commit f34ffde (the pump with regular-Vt cascodes, the bench under the
+loop's drivers, its eight mismatch samples at tt), and the settling run's rows from
+`TODLC_CORNER=X python3 benches/lock.py` without device bypass on commit 5dbcfff (ff on commit
+9554e53 with that option changed alone; `doc/runs.rst` sections 4 and 8). The in-lock rows come
+from the clean-clone sign-off of commit 9554e53, and the logic cases from the logic bench on
+commit 23e5554. No block
 is drawn yet, so no figure comes
 from an extracted layout. Model figures come from the real-number model fed by the corner's own
 transistor benches. A row marked pending is listed with its reason in `signoff/pending`.
@@ -76,18 +77,18 @@ transistor benches. A row marked pending is listed with its reason in `signoff/p
 | band_overlap | at least 1/3 band | 0.54 | 0.58 | 0.51 | schematic | vco |
 | jitter (pending) | 1.5 ps | | | | model estimate | not built yet |
 | spur_ref | -45 dBc | | -55.6 dBc | | schematic | pump |
-| spur_half | -45 dBc | | -77.2 dBc | | schematic | pump |
-| static_phase_error | 15 ps | 2.9 ps | 3.7 ps | 2.5 ps | schematic | pump |
-| static_phase_error_mismatch, 8 samples | 15 ps | 2.97 to 4.33 ps | | | schematic | pump |
+| spur_half | -45 dBc | | -77.5 dBc | | schematic | pump |
+| static_phase_error | 15 ps | 3.07 ps | 3.81 ps | 2.34 ps | schematic | pump |
+| static_phase_error_mismatch, 8 samples | 15 ps | 2.98 to 4.50 ps | | | schematic | pump |
 | bandwidth_low, bandwidth_high | 1.5 to 3 MHz | 1.95 to 2.26 | 1.88 to 2.22 | 2.04 to 2.22 | model | model |
 | phase_margin | at least 55 deg | 64.8 | 64.9 | 62.8 | model | model |
 | settling: after band search | 5 us | 2.23 us | 2.92 us | 1.54 us | model | model |
 | startup: enable to settled lock | 40 us | 28.8 us | 29.0 us | 28.7 us | model | model |
-| lock_typical, lock: settling run from preset | 5 us | 0.896 us | 0.871 us | 0.723 us | schematic, fitted oscillator | lock |
-| model_agreement (pending at ff) | 20 % | 2.5 % | 2.7 % | 45.1 % | model against schematic | lock |
+| lock_typical, lock: settling run from preset | 5 us | 0.903 us | 0.883 us | 0.819 us | schematic, fitted oscillator | lock |
+| model_agreement | 20 % | 1.6 % | 2.1 % | 0.9 % | model against schematic | lock |
 | inlock_count_min, inlock_count_max | 32 | 32, 32 | 32, 32 | 32, 32 | schematic | inlock |
 | correction_sign | 1 | 1 | 1 | 1 | schematic | inlock |
-| power | 36 mW | 24.8 mW | | | schematic | inlock |
+| power | 36 mW | 24.7 mW | | | schematic | inlock |
 | duty_full | 45 to 55 % | 49.6 | 49.5 | 49.2 | schematic | outbuf |
 | duty_half | 45 to 55 % | 49.9 | 50.1 | 49.8 | schematic | outbuf |
 | logic_cases, logic_failures, logic_reset | at least 5, 0, 0 | 23, 0, 0 | | | RTL around the model | logic |
