@@ -63,8 +63,10 @@ CLOCK_DELAY   = 0.2e-9
 HOLD_FALL     = 3.0e-9
 HOLD_EDGE     = 30e-12
 NEVER         = 1.0
-CLOCK_FROM    = 6.0e-9
-CLOCK_STOP    = 20e-9
+# At sscold the divider's first period after its clear falls ended at 7.2 ns, 58 ps short, so the
+# shape is read from 9 ns, over four settled periods.
+CLOCK_FROM    = 9.0e-9
+CLOCK_STOP    = 23e-9
 
 # Last stage of the divide-by-8, copied into the charge decks
 DIVIDER       = "todlc_tspcdiv8"
