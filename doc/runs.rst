@@ -615,6 +615,39 @@ rule of finding S5; with the rule (commit d360546, earlier detector) it gave 63.
 24e38ef, cp bench) held its current within 1.29, 1.61, 1.83 and 0.99 % over VCM +-0.2 V and
 settled its common mode 11.3, 5.8, 2.4 and 0.83 mV from VCM.
 
+The pump with regular-Vt cascodes was run at the eight crossings by ``make crossings
+CROSSING_BENCHES="cp pump" JOBS=4`` on commit bdd942d (schematic, machine shared with three
+whole-loop runs). The pump bench stopped at sscold on the divider clock's shape, whose first
+period after the clear was 58 ps short inside the window read; with the window moved past it
+(commit 1f9fc7c) the sscold run was made again alone. Every other run exited 0. In the order
+sscold, ffhot, ssrlow, ffrhigh, sfhot, sfcold, fshot and fscold:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and figure
+     - Values at the eight crossings
+   * - cp: current over VCM +-0.2 V (%), least saturation margin (mV)
+     - 0.20, 0.15, 0.16, 0.14, 0.15, 0.14, 0.17, 0.16; 46.1, 66.2, 68.6, 59.6, 74.4, 68.8,
+       56.7, 52.7
+   * - cp: pump offset over a chop period (ps), row pump_offset
+     - 9.26, 6.89, 7.40, 5.34, 6.95, 8.41, 7.60, 5.54
+   * - cp: common mode from VCM (mV), departure after the enable (mV)
+     - 5.27, 0.20, 4.16, 0.23, 2.60, 0.77, 0.30, 0.96; 5.80, 7.90, 5.71, 7.39, 6.37, 8.92,
+       5.87, 7.63
+   * - cp: PMOS pulse end past UP (ps), common-mode settling (us)
+     - 101, 140, 99, 167, 116, 147, 143, 161; 0.020, 0.071, 0.058, 0.064, 0.103, 0.058,
+       0.084, 0.058
+   * - pump: static phase error at Vd = -0.35, 0 and +0.35 V and at the loop's point (ps)
+     - 1.00, 1.58, 4.58, 1.07; 3.05, 0.36, 2.72, 0.02; 3.57, 0.13, 3.44, 0.77; 2.97, 0.58,
+       1.94, 1.16; 2.70, 0.87, 4.41, 1.48; 1.40, 0.61, 2.59, 0.63; 4.06, 0.62, 3.12, 0.23;
+       2.30, 0.13, 1.70, 0.36
+
+The pump's rows hold at every crossing on the schematic: its current stays within 0.20 % against
+the 2 % of pump_range, and pump_offset within 9.26 ps against 15. The largest static phase error is
+4.58 ps at sscold, where the earlier pump gave 11.35 ps at fshot. The cp runs took 1.79 to 2.15 and
+the pump runs 3.85 to 5.72 CPU minutes.
+
 7 Oscillator over temperature
 =============================
 
