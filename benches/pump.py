@@ -28,7 +28,10 @@ ITERATIONS    = 4
 EDGE          = 50e-12
 RISE_LEVELS   = (0.1, 0.9)
 HOLD_OHM      = 100e3
-MAX_STEP      = 200e-12
+# Step cap of every deck. At 200 ps the stage's DIV edge wandered by up to 5 ps from cycle to cycle
+# at a fixed offset, the solver's own error on the stage's slow output edge; at 50 ps a 40-cycle
+# run held it within 0.22 ps p-p (0.05 ps at 25 ps, 0.01 ps at 10 ps) for 8 % more CPU time.
+MAX_STEP      = 50e-12
 RELTOL        = 1e-4
 LONGEST_STEP  = 20e-12
 ICP           = 200e-6
@@ -43,9 +46,8 @@ GAIN_BAND     = 15
 # logic. DIV comes from the divide-by-8's last stage, its own devices driving the detector pin,
 # clocked by a trapezoid with the swing, edges and duty of the divider's internal clock at the
 # run's corner. DIV keeps the clock's period, so REF carries the offsets. The offset is measured
-# at the detector pins, whose input chopper loads them unevenly. DIV's edge at the pins moves by
-# up to 3 ps from cycle to cycle in these runs, and the pump's charge follows it, so the pins and
-# not the sources give the figure.
+# at the detector pins, whose input chopper loads them unevenly, so the pins and not the sources
+# give the figure.
 # The outputs are held at the lock point through resistors far above the filter's impedance at
 # the reference, so the ripple is the filter's own.
 # The decks are solved at a relative tolerance of 1e-4. At the default of 1e-3 the charge near its
