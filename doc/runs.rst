@@ -865,3 +865,35 @@ whole-loop runs and two settling runs):
 
 The eight mismatch samples gave 2.98 to 4.50 ps (sample 5 3.14 ps) in 4.6 to 6.0 CPU minutes, and
 the spurs at ss were -55.6 dBc at the reference and -77.5 dBc at half of it.
+
+The stage's DIV wander was the solver's error at a 200 ps step cap
+(``doc/failures/pump-bench-stage-swap.md``). With a 50 ps cap (commit d01e510) every lock point
+closed on its first fine pair, and ``signoff sim signoff/todlc.toml pump --corner X`` (schematic,
+eight samples at tt with four runs at a time, machine shared with three whole-loop runs) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Static phase error at -0.35, 0 and +0.35 V (ps)
+     - 1.96, 0.49, 3.03
+     - 3.73, 0.11, 3.83
+     - 2.35, 0.54, 1.38
+   * - Static phase error at the loop's lock point (ps)
+     - 1.41
+     - 1.02
+     - 1.07
+   * - Row figure, worst of the four (ps)
+     - 3.03
+     - 3.83
+     - 2.35
+   * - CPU minutes
+     - 4.46
+     - 4.44
+     - 5.02
+
+The eight mismatch samples gave 3.09 to 4.61 ps in 5.0 to 5.6 CPU minutes (the tt run among them
+5.11), and the spurs at ss were -55.7 dBc at the reference and -77.3 dBc at half of it.

@@ -60,7 +60,7 @@ The table gives each row of the specification with its value at tt, ss and ff, i
 bench that made it. The values come from the sign-off run of `make test` on a clean clone of
 commit f66e0e3, recorded in `doc/runs.rst` section 2, except for the rows of the pump, settling
 and logic benches and the pump's own rows. The pump bench's rows come from `signoff sim
-signoff/todlc.toml pump` on commit f34ffde (the pump with regular-Vt cascodes, the bench under the
+signoff/todlc.toml pump` on commit d01e510 (the pump with regular-Vt cascodes, the bench under the
 loop's drivers, its eight mismatch samples at tt), and the settling run's rows from
 `TODLC_CORNER=X python3 benches/lock.py` without device bypass on commit 5dbcfff (ff on commit
 9554e53 with that option changed alone; `doc/runs.rst` sections 4 and 8). The in-lock rows come
@@ -76,10 +76,10 @@ transistor benches. A row marked pending is listed with its reason in `signoff/p
 | range_high: highest frequency | at least 5.10 GHz | 5.443 | 5.433 | 5.430 | schematic | vco |
 | band_overlap | at least 1/3 band | 0.54 | 0.58 | 0.51 | schematic | vco |
 | jitter (pending) | 1.5 ps | | | | model estimate | not built yet |
-| spur_ref | -45 dBc | | -55.6 dBc | | schematic | pump |
-| spur_half | -45 dBc | | -77.5 dBc | | schematic | pump |
-| static_phase_error | 15 ps | 3.07 ps | 3.81 ps | 2.34 ps | schematic | pump |
-| static_phase_error_mismatch, 8 samples | 15 ps | 2.98 to 4.50 ps | | | schematic | pump |
+| spur_ref | -45 dBc | | -55.7 dBc | | schematic | pump |
+| spur_half | -45 dBc | | -77.3 dBc | | schematic | pump |
+| static_phase_error | 15 ps | 3.03 ps | 3.83 ps | 2.35 ps | schematic | pump |
+| static_phase_error_mismatch, 8 samples | 15 ps | 3.09 to 4.61 ps | | | schematic | pump |
 | bandwidth_low, bandwidth_high | 1.5 to 3 MHz | 1.95 to 2.26 | 1.88 to 2.22 | 2.04 to 2.22 | model | model |
 | phase_margin | at least 55 deg | 64.8 | 64.9 | 62.8 | model | model |
 | settling: after band search | 5 us | 2.23 us | 2.92 us | 1.54 us | model | model |

@@ -19,7 +19,7 @@ change), a steady shift, and a falling charge.
 Rerun on commit 2d6e619 (`signoff sim signoff/todlc.toml pump --corner tt --samples 3 -j 4`,
 schematic, 11 minutes on a machine shared with three whole-loop runs), the row figure at tt was
 3.07 ps and mismatch samples 1 to 3 gave 3.07 to 3.28 ps, sample 3 among them. The DIV wander of
-the stage itself is not removed and stands in `signoff/pending` under pump_bench_resolution.
+the stage itself was not removed by this change; its cause and fix are in the last section.
 
 ## A fine pair wider than two spans at the pins
 
@@ -40,3 +40,21 @@ missing, which fails. Rerun by `signoff sim signoff/todlc.toml pump --corner tt 
 (schematic, machine shared with three whole-loop runs), the row figure at tt was 3.07 ps and the
 eight mismatch samples gave 2.98 to 4.50 ps, sample 5 at 3.14 ps, in 4.6 to 6.0 CPU minutes a run
 against 5.8 to 8.5 in the failed sign-off, since most points now close on their first fine pair.
+
+## The wander's cause: the solver's step
+
+The DIV wander itself came from the solver. A 40-cycle run of the charge deck at a fixed offset
+at tt (the bench's own deck, one run, schematic) put DIV's rising edge at the pins 803.9 to
+809.5 ps before REF's, with periods 4.1 ps short to 2.8 ps long, while REF's periods stayed within
+0.15 ps. The same run with the step cap cut from 200 ps to 50, 25 and 10 ps held DIV within 0.22,
+0.05 and 0.01 ps peak to peak, for 8, 20 and 70 % more CPU time. The stage's output edge is slow
+(232 ps, 10-90 %) and the only fast node of its deck apart from REF, so at a 200 ps cap the solver
+stepped across it with an error of a few picoseconds that changed from cycle to cycle. The pump's
+charge followed the solved edge, which is why the figures read at the pins stayed sound.
+
+The bench's step cap is now 50 ps (commit d01e510). `signoff sim signoff/todlc.toml pump --corner
+tt --samples 8 -j 4` on that commit moved each run's held offsets from their sources to the pins by
+a steady shift, within 0.6 ps over a run (-1.32 to -1.18 ps at tt), and every fine pair landed 5.5
+to 6.2 ps wide at the pins for 6 ps at the sources. Every lock point of every run closed on its first
+fine pair, in two decks. The row figure at tt was 3.03 ps, the eight samples gave 3.09 to 4.61 ps,
+and the runs took 5.0 to 5.6 CPU minutes with the machine shared with three whole-loop runs.
