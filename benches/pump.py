@@ -563,9 +563,8 @@ def fine_zero(points, span=FINE_SPAN, sources=None):
 
     points are kept at the pins, and sources maps each one's offset at the pins to its offset at
     the sources. The bracket counts as narrow where it is no wider than two spans at the pins or
-    at the sources: the stage's DIV edge moves each held offset at the pins by up to a few
-    picoseconds, so one fine pair of the sources can land wider than two spans at the pins, and
-    another pair would land no narrower.
+    at the sources, since the pins move each held offset by a shift that is not quite the same
+    for all, so that one fine pair of the sources can land a little wider than two spans there.
     """
     pair = bracket(points)
     if pair is None:
@@ -683,9 +682,9 @@ def zero_offsets(lock_points, runner):
     log = []
     tables = {}
 
-    # Points are kept at the pins. The stage's DIV edge wanders by a few picoseconds from one
-    # held offset to the next, so two fine offsets of the sources can swap order at the pins,
-    # while the charge follows the pins.
+    # Points are kept at the pins, whose edges decide the charge. They sit a shift away from the
+    # sources, and under a 200 ps step cap the stage's solved DIV edge wandered by a few
+    # picoseconds, enough to swap two fine offsets at the pins.
     plans = [(point, list(COARSE), COARSE_HOLD, COARSE_SETTLE) for point in COARSE_POINTS]
     for k in range(ITERATIONS + 1):
         for point, points, at_pins, table in runner(f"step{k}", lock_points, plans):
