@@ -65,8 +65,8 @@ CLOCK_DELAY   = 0.2e-9
 HOLD_FALL     = 3.0e-9
 HOLD_EDGE     = 30e-12
 NEVER         = 1.0
-# At sscold the divider's first period after its clear falls ended at 7.2 ns, 58 ps short, so the
-# shape is read from 9 ns, over four settled periods.
+# At sscold the clock's rising edges at 7.17 and 10.31 ns, its first after the clear falls, were
+# 58 ps closer than a period, so the shape is read from 9 ns, over four later periods.
 CLOCK_FROM    = 9.0e-9
 CLOCK_STOP    = 23e-9
 
