@@ -541,7 +541,9 @@ decks. Its findings are listed below.
        running tank. The whole-loop and in-lock decks run with ``bypass=0`` from commit c55b7ac,
        at no cost in CPU time (``doc/failures/loop-bypass-false-charge.md``). ``make corners``
        on commit 46d21da (the same blocks, no bypass) ended at 3.04 ps at tt and 4.19 ps at ss.
-       The ff run and the whole loop on the pump with regular-Vt cascodes are not finished.
+       On the current blocks with the pump's regular-Vt cascodes (commit 9554e53) it ended at
+       1.40 ps at tt and 3.08 ps at ss; the ff run had not stopped when this was written (3.03 ps
+       at 2.95 us, ``doc/runs.rst`` section 5).
      - Unit tests of both decks' options; ``make corners`` at tt, ss and ff.
      - partly
    * - T2
@@ -563,7 +565,8 @@ decks. Its findings are listed below.
      - The bench takes the loop's reference buffer and loads, DIV from the divider's last stage
        with its measured clock, the loop's own lock point, 16 settling cycles and holds of 4, and
        no bypass. At tt it gave 2.63 ps at the loop's point against the whole loop's 3.04 ps on
-       the same pump (``doc/runs.rst`` sections 5 and 8). The stage's DIV edge wandered by a few
+       the same pump, and on the current pump 1.41 ps against the whole loop's 1.40 ps
+       (``doc/runs.rst`` sections 5 and 8). The stage's DIV edge wandered by a few
        picoseconds under a 200 ps step cap, the solver's own error; with a 50 ps cap (commit
        d01e510) it holds within 0.22 ps and every point closes on its first fine pair.
      - Pump bench and whole loop at tt within 3 ps, side by side in ``doc/runs.rst``.

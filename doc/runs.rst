@@ -531,6 +531,62 @@ schematic, the machine shared with other runs). Its figures are listed below.
 Without bypass the least step of Vd at tt falls from +293 to +51.5 uV, so the row correction_sign
 holds at tt with a smaller margin than before.
 
+``make corners JOBS=3`` was then run on commit 9554e53, the current blocks with the pump whose
+cascodes are regular Vt (schematic, the logic through Icarus, one thread each, the machine shared
+with the pump, settling and crossing benches at a load of 3 to 8 on 8 cores). Its figures are
+listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt (band 8)
+     - ss (band 10)
+     - ff (band 8)
+   * - Chopping enabled (us)
+     - 2.344
+     - 2.703
+     - 2.498
+   * - Settled from the preset's release, within 10 ps (us)
+     - 1.09
+     - 2.47
+     - 1.42
+   * - Hold when stopped (us)
+     - 2.09
+     - 1.06
+     - 1.35, still running
+   * - Final error, magnitude over the last 32 cycles (ps)
+     - 1.40
+     - 3.08
+     - 3.03, still running
+   * - Vd at the end (mV)
+     - +138.4
+     - -88.1
+     - -69.4
+   * - Supply power (mW)
+     - 24.7
+     - 21.7
+     - 28.3
+   * - Simulated time, end (us)
+     - 3.34, settled and held
+     - 3.70, settled and held
+     - 2.95, still running, 0.45 us after chopping began
+   * - CPU minutes
+     - 170
+     - 176
+     - 174 when read
+
+At tt the whole loop ended at 1.40 ps, where the pump bench of commit d01e510 gives 1.41 ps at the
+loop's own lock point (band 8, +122.8 mV from the tuning curve, where the loop ended at +138.4 mV)
+and 3.03 ps as the row's worst over the window (section 8): at tt the two agree within 0.01 ps. At
+ss the loop ended at 3.08 ps against the bench's 1.02 ps at the loop's point and 3.83 ps over the
+window. Both are well under the row's 15 ps, on the pump with regular-Vt cascodes. At tt the
+progress lines read 2.2 ps at 2.2 us, 0.8 ps after the chopper's enable at 2.344 us, and 1.4 ps at
+the end. The ff run had not stopped when this section was written: its column gives the figures
+that ``make loop-partial CORNER=ff`` read from it at 2.95 us of simulated time, 0.45 us after
+chopping began, and it needs a whole hold of 1 us with chopping on before it stops. Until it has
+stopped under 15 ps, main_job_error stays in ``signoff/pending``.
+
 6 Block benches at the crossings
 ================================
 

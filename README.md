@@ -126,11 +126,11 @@ they would oppose is on, so it works at the skew corners sf and fs
 (`doc/failures/pfd-skew-reset-keeper.md`). The whole transistor loop from preset (`make loop`,
 `make corners`) is recorded in `doc/runs.rst` section 5. Its final error on the blocks of commit
 fd14bd0 was 35.6 ps at tt, over the row's 15 ps. It was false charge that device bypass left at the
-pump outputs under the running tank (`doc/failures/loop-bypass-false-charge.md`). Without bypass
-(`make corners` on commit 46d21da, the same blocks) the final error is 3.04 ps at tt and 4.19 ps
-at ss, and the pump bench gives 2.63 ps at the loop's own lock point at tt on that pump. The ff
-run and any whole-loop run on the pump with regular-Vt cascodes are not finished, so the row
-stands in `signoff/pending` as main_job_error.
+pump outputs under the running tank (`doc/failures/loop-bypass-false-charge.md`). Without bypass,
+on the current blocks with the pump's regular-Vt cascodes (`make corners` on commit 9554e53,
+schematic), the loop ended at 1.40 ps at tt and 3.08 ps at ss, and the pump bench gives 1.41 ps at
+the loop's own lock point at tt. The ff run read 3.03 ps at 2.95 us of simulated time, before its
+last hold was over, so the row stands in `signoff/pending` as main_job_error until it stops.
 
 ## 4 Use
 
