@@ -32,6 +32,19 @@ deck of 13.49 CPU seconds and 115.9 CPU minutes of todlc benches plus 4.7 for cp
 was the lock bench at ff, 8.4 CPU minutes against a time-out of 80. No todlc run took more than 13 %
 of its time-out, and cp's offset runs 16 %. The commits after it change documents.
 
+A clean-clone run of commit 6ed2c1d (``CI=true bash .ci/run``, empty HOME, 8 cores, with the
+whole loop's ff run of section 5 going on beside it) exited 0 after 29.0 minutes: 661 unit tests
+passed, the reference deck took 8.90 CPU seconds, cp ended ``SIGNOFF OPEN`` (pump_offset met on the
+schematic, open because the pump is not drawn), and todlc ended ``SIGNOFF OPEN`` with 40 of 46 row
+items met, the six others those of the jitter budget and the flow, which are not built, and both
+faults caught. Its worst figures were static phase error 3.83 ps (ss), mismatch 4.61 ps, spurs
+-55.7 and -77.3 dBc, lock 0.903 us and model agreement 2.06 % (ss). Its 49 bench runs took 163.1
+CPU minutes: pump 69.1 (eleven runs, 5.8 to 7.1 each), lock 26.4 (at most 8.97), inlock 14.3,
+model 12.2, the faults 11.7, cp 10.2, oscillator 7.7, drift 5.0, divider 3.4 (at most 1.13), and
+1.7, 0.7, 0.4 and 0.2 for the detector, logic, output buffer and bias. The slowest pump run, 7.09
+CPU minutes, would take 15.6 on a machine 2.2 times slower, just over half of its 30-minute
+time-out, so the pump bench is not yet well under half of it there (``signoff/pending``, cpu_table).
+
 The CPU minutes of each bench run are listed below with the bench's time-out.
 
 .. list-table::

@@ -65,7 +65,8 @@ loop's drivers, its eight mismatch samples at tt), and the settling run's rows f
 `TODLC_CORNER=X python3 benches/lock.py` without device bypass on commit 5dbcfff (ff on commit
 9554e53 with that option changed alone; `doc/runs.rst` sections 4 and 8). The in-lock rows come
 from the clean-clone sign-off of commit 9554e53, and the logic cases from the logic bench on
-commit 23e5554. No block
+commit 23e5554. The clean-clone sign-off of commit 6ed2c1d (`doc/runs.rst` section 2)
+gave the same worst figures for the pump, settling and in-lock rows. No block
 is drawn yet, so no figure comes
 from an extracted layout. Model figures come from the real-number model fed by the corner's own
 transistor benches. A row marked pending is listed with its reason in `signoff/pending`.
