@@ -542,10 +542,9 @@ decks. Its findings are listed below.
        at no cost in CPU time (``doc/failures/loop-bypass-false-charge.md``). ``make corners``
        on commit 46d21da (the same blocks, no bypass) ended at 3.04 ps at tt and 4.19 ps at ss.
        On the current blocks with the pump's regular-Vt cascodes (commit 9554e53) it ended at
-       1.40 ps at tt and 3.08 ps at ss; the ff run had not stopped when this was written (3.03 ps
-       at 2.95 us, ``doc/runs.rst`` section 5).
+       1.40, 3.08 and 0.92 ps at tt, ss and ff (``doc/runs.rst`` section 5).
      - Unit tests of both decks' options; ``make corners`` at tt, ss and ff.
-     - partly
+     - yes
    * - T2
      - serious
      - The pump alone gives 15.8, 18.5 and 15.3 ps at tt, ss and ff in the row pump_offset, which

@@ -497,7 +497,9 @@ the whole loop's 3.04 ps, and 6.79 ps as the row's worst over the window (sectio
 with regular-Vt cascodes (commit de00bd3) came after these runs began, and the whole loop has not
 yet run on it, so main_job_error stays in ``signoff/pending``. The ff run had not stopped when
 this section was written, and its column gives the figures that ``make loop-partial CORNER=ff``
-read from it at 2.94 us of simulated time.
+read from it at 2.94 us of simulated time. Its log last read -1.3 ps at 3.35 us, when the run was
+lost with the machine's reset before it stopped; it was not run again on those blocks, and the
+run on the current blocks below took its place.
 
 The in-lock bench was run on both commits (``TODLC_CORNER=X python3 benches/inlock.py``,
 schematic, the machine shared with other runs). Its figures are listed below.
@@ -563,19 +565,19 @@ listed below.
    * - Settled from the preset's release, within 10 ps (us)
      - 1.09
      - 2.47
-     - 1.42
+     - 1.47
    * - Hold when stopped (us)
      - 2.09
      - 1.06
-     - 1.35, still running
+     - 1.85
    * - Final error, magnitude over the last 32 cycles (ps)
      - 1.40
      - 3.08
-     - 3.03, still running
+     - 0.92
    * - Vd at the end (mV)
      - +138.4
      - -88.1
-     - -69.4
+     - -68.7
    * - Supply power (mW)
      - 24.7
      - 21.7
@@ -583,11 +585,11 @@ listed below.
    * - Simulated time, end (us)
      - 3.34, settled and held
      - 3.70, settled and held
-     - 2.95, still running, 0.45 us after chopping began
+     - 3.50, settled and held
    * - CPU minutes
      - 170
      - 176
-     - 174 when read
+     - 220
 
 At tt the whole loop ended at 1.40 ps, where the pump bench of commit d01e510 gives 1.41 ps at the
 loop's own lock point (band 8, +122.8 mV from the tuning curve, where the loop ended at +138.4 mV)
@@ -595,10 +597,11 @@ and 3.03 ps as the row's worst over the window (section 8): at tt the two agree 
 ss the loop ended at 3.08 ps against the bench's 1.02 ps at the loop's point and 3.83 ps over the
 window. Both are well under the row's 15 ps, on the pump with regular-Vt cascodes. At tt the
 progress lines read 2.2 ps at 2.2 us, 0.8 ps after the chopper's enable at 2.344 us, and 1.4 ps at
-the end. The ff run had not stopped when this section was written: its column gives the figures
-that ``make loop-partial CORNER=ff`` read from it at 2.95 us of simulated time, 0.45 us after
-chopping began, and it needs a whole hold of 1 us with chopping on before it stops. Until it has
-stopped under 15 ps, main_job_error stays in ``signoff/pending``.
+the end. At ff the loop ended at 0.92 ps, against the bench's 1.07 ps at the loop's point and
+2.35 ps over the window; ``make loop-partial CORNER=ff`` had read 3.03 ps at 2.95 us, before its
+last hold. The whole loop's final error is therefore under the row's 15 ps at tt, ss and ff on the
+current blocks, and main_job_error has left ``signoff/pending``. The ff run went on beside the
+clean-clone sign-off of commit 6ed2c1d (section 2) and stopped after it.
 
 6 Block benches at the crossings
 ================================
