@@ -497,9 +497,9 @@ the whole loop's 3.04 ps, and 6.79 ps as the row's worst over the window (sectio
 with regular-Vt cascodes (commit de00bd3) came after these runs began, and the whole loop has not
 yet run on it, so main_job_error stays in ``signoff/pending``. The ff run had not stopped when
 this section was written, and its column gives the figures that ``make loop-partial CORNER=ff``
-read from it at 2.94 us of simulated time. Its log last read -1.3 ps at 3.35 us, when the run was
-lost with the machine's reset before it stopped; it was not run again on those blocks, and the
-run on the current blocks below took its place.
+read from it at 2.94 us of simulated time. Its log ends at 3.35 us with -1.3 ps, the run cut off
+before it stopped. It was not run again on those blocks; the run on the current blocks below took
+its place.
 
 The in-lock bench was run on both commits (``TODLC_CORNER=X python3 benches/inlock.py``,
 schematic, the machine shared with other runs). Its figures are listed below.
