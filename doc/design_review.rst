@@ -596,3 +596,9 @@ decks. Its findings are listed below.
        reach the bound.
      - Model bench figure of the longest pull-in at tt, ss and ff.
      - yes
+   * - T7
+     - serious
+     - REF from sky130_fd_sc_hd__buf_2 rises far slower than DIV at the detector.
+     - The detector's port table states the REF drive.
+     - None, because every bench with the detector drives REF as stated.
+     - no

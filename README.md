@@ -131,7 +131,9 @@ pump outputs under the running tank (`doc/failures/loop-bypass-false-charge.md`)
 on the current blocks with the pump's regular-Vt cascodes (`make corners` on commit 9554e53,
 schematic), the loop ended at 1.40 ps at tt and 3.08 ps at ss, and the pump bench gives 1.41 ps at
 the loop's own lock point at tt. At ff it ended at 0.92 ps, so the whole loop's final error is
-under the row's 15 ps at all three corners.
+under the row's 15 ps at all three corners. The static phase error rows and the whole loop's final
+error hold with REF driven as the detector's port table states (`doc/blocks/todlc_pfd.md` section
+2).
 
 ## 4 Use
 
