@@ -25,7 +25,7 @@ The ports are listed below.
 | DN, DNB | output | path B pulse and its complement, to the pump |
 | CH, CHB | output | chop phase and its complement, to the pump |
 
-REF must reach the pin with edges like those of DIV. The chopper's REF gates and DIV gates each carry one input, so an edge on REF slower or faster than the edge on DIV changes their delay difference, and that difference is not chopped. Every testbench that contains the detector drives REF through two kit inverters (nfet 1.0 and pfet 2.0 um, then nfet 2.0 and pfet 4.0 um, all at L = 0.15 um). In short copies of the whole-loop deck at tt, REF and DIV both rise in about 213 ps (10-90 %) at the pins (doc/failures/loop-bypass-false-charge.md). A slower REF edge, as from sky130_fd_sc_hd__buf_2, fails the static_phase_error row.
+REF must reach the pin with edges like those of DIV. The chopper's REF gates and DIV gates each carry one input, so an edge on REF slower or faster than the edge on DIV changes their delay difference, and that difference is not chopped. Every testbench that contains the detector drives REF through two kit inverters (nfet 1.0 and pfet 2.0 um, then nfet 2.0 and pfet 4.0 um, all at L = 0.15 um). In short copies of the whole-loop deck at tt on the schematic, with the blocks of commit fd14bd0, REF and DIV both rise in about 213 ps at the pins (doc/failures/loop-bypass-false-charge.md). A slower REF edge, as from sky130_fd_sc_hd__buf_2, fails the static_phase_error row.
 
 ## 3 Key sizes
 

@@ -18,11 +18,8 @@ The ports are listed below in subcircuit order.
 |------|-----------|-------|----------|
 | VDD  | supply    | 1.8 V | supply |
 | VSS  | supply    | 0 V   | ground |
-| REF  | input     | CMOS  | 156.25 MHz reference, shared with the detector and driven as its port table states |
+| REF  | input     | CMOS  | 156.25 MHz reference, shared with the detector and driven as its port table states (doc/blocks/todlc_pfd.md section 2) |
 | CKL  | output    | CMOS  | REF / 4 for the logic, designed for 20 fF |
-
-REF is the same pin as the detector's REF, so it must be driven as the port table of todlc_pfd
-(doc/blocks/todlc_pfd.md section 2) states.
 
 ## 3 Key sizes
 
